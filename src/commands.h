@@ -1,0 +1,16 @@
+// Subcommands of idle-stress
+#pragma once
+
+#include <CLI/CLI.hpp>
+
+namespace idle {
+
+void addNetlistCommand(CLI::App& app);       // netlist/command.cc
+void addWorkloadCommand(CLI::App& app);      // workload/command.cc
+void addMonitorCommand(CLI::App& app);       // workload/command.cc
+void addAgeCommand(CLI::App& app);           // ageing/command.cc
+void addCharacteriseCommand(CLI::App& app);  // characterise/command.cc
+void addGridCommand(CLI::App& app);          // characterise/command.cc
+void addLibertyCommand(CLI::App& app);       // liberty/command.cc
+
+}  // namespace idle

@@ -1,0 +1,23 @@
+// ngspice job runner
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace idle {
+
+struct SpiceJob {
+    std::string folder;  // the run's own folder; the deck is written there as run.sp
+    std::string deck;    // the whole deck text
+    std::string label;   // what the progress line names
+};
+
+// Runs every job, at most `workers` at once, each as one single-threaded ngspice in its own folder.
+// Returns the text of each run's log, in the order given. A run that exits non-zero, or whose log
+// holds an ngspice error, throws FlowError naming its folder.
+std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers);
+
+// The number of parallel runs: $IDLE_STRESS_JOBS when set, else the machine's cores.
+int defaultWorkers();
+
+}  // namespace idle

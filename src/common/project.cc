@@ -1,0 +1,99 @@
+// Project configuration
+#include "common/project.h"
+
+#include <toml++/toml.hpp>
+
+#include "common/error.h"
+#include "common/text.h"
+
+namespace idle {
+
+namespace {
+
+std::string required(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<std::string>();
+    if (!value)
+        throw FlowError(where + ": missing text key '" + key + "'");
+    return *value;
+}
+
+double requiredNumber(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<double>();
+    if (!value)
+        throw FlowError(where + ": missing number key '" + key + "'");
+    return *value;
+}
+
+std::vector<std::string> names(const toml::table& table, const std::string& key, const std::string& where)
+{
+    std::vector<std::string> found;
+    const toml::array* list = table[key].as_array();
+    if (!list)
+        throw FlowError(where + ": missing list '" + key + "'");
+    for (const auto& item : *list) {
+        auto name = item.value<std::string>();
+        if (!name)
+            throw FlowError(where + ": '" + key + "' holds a value that is not text");
+        found.push_back(*name);
+    }
+    return found;
+}
+
+}  // namespace
+
+const LibraryInfo& Project::library(const std::string& name) const
+{
+    for (const LibraryInfo& info : libraries)
+        if (info.name == name)
+            return info;
+    throw FlowError("no library " + name + " in the project configuration");
+}
+
+Project loadProject(const std::string& path)
+{
+    toml::table table;
+    try {
+        table = toml::parse(readFile(path), path);
+    } catch (const toml::parse_error& error) {
+        throw FlowError(path + ": " + std::string(error.description()));
+    }
+
+    Project project;
+    project.corner = required(table, "corner", path);
+    project.vdd = requiredNumber(table, "vdd", path);
+    project.temperature = requiredNumber(table, "temperature", path);
+    project.models = expandEnvironment(required(table, "models", path));
+    project.modelSection = required(table, "model_section", path);
+    project.cells = names(table, "cells", path);
+    project.laterCells = names(table, "later_cells", path);
+
+    const toml::array* libraries = table["library"].as_array();
+    if (!libraries || libraries->empty())
+        throw FlowError(path + ": no [[library]] entry");
+    for (const auto& entry : *libraries) {
+        const toml::table* library = entry.as_table();
+        if (!library)
+            throw FlowError(path + ": a [[library]] entry is not a table");
+        LibraryInfo info;
+        info.name = required(*library, "name", path);
+        std::string where = path + " [[library]] " + info.name;
+        info.kit = required(*library, "kit", where);
+        info.netlist = expandEnvironment(required(*library, "netlist", where));
+        info.netlistForm = required(*library, "netlist_form", where);
+        if (info.netlistForm != "cdl" && info.netlistForm != "spice")
+            throw FlowError(where + ": netlist_form must be cdl or spice");
+        info.liberty = expandEnvironment(required(*library, "liberty", where));
+        info.lef = expandEnvironment(required(*library, "lef", where));
+        project.libraries.push_back(info);
+    }
+    return project;
+}
+
+std::string fullCellName(const std::string& library, const std::string& cell)
+{
+    return library + "__" + cell;
+}
+
+}  // namespace idle

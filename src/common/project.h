@@ -1,0 +1,37 @@
+// Project configuration
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace idle {
+
+struct LibraryInfo {
+    std::string name;         // sky130_fd_sc_hdll
+    std::string kit;          // the signoff kit name, sky130hdll
+    std::string netlist;      // expanded path of the kit netlist
+    std::string netlistForm;  // "cdl" or "spice"
+    std::string liberty;      // expanded path of the kit Liberty at the timing corner
+    std::string lef;          // expanded path of the kit LEF
+};
+
+struct Project {
+    std::string corner;  // tt_025C_1v80
+    double vdd = 0;
+    double temperature = 0;
+    std::string models;        // expanded path of the combined model library
+    std::string modelSection;  // tt
+    std::vector<std::string> cells;       // short names, built in every library
+    std::vector<std::string> laterCells;  // short names, not built yet
+    std::vector<LibraryInfo> libraries;
+
+    const LibraryInfo& library(const std::string& name) const;
+};
+
+// Reads config/cells.toml (or another path); throws FlowError on a missing or malformed key.
+Project loadProject(const std::string& path = "config/cells.toml");
+
+// The full cell name, as in sky130_fd_sc_hdll__nand3_1.
+std::string fullCellName(const std::string& library, const std::string& cell);
+
+}  // namespace idle

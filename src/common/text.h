@@ -1,0 +1,34 @@
+// Text helpers
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace idle {
+
+std::string trim(const std::string& text);
+std::string lower(std::string text);
+std::vector<std::string> splitWords(const std::string& text);
+std::vector<std::string> split(const std::string& text, char separator);
+bool startsWith(const std::string& text, const std::string& prefix);
+bool endsWith(const std::string& text, const std::string& suffix);
+
+// Reads a whole file, transparently inflating a .gz file; throws FlowError naming the path.
+std::string readFile(const std::string& path);
+
+// Writes through a temporary file and a rename, so a failed step never leaves half a file.
+void writeFile(const std::string& path, const std::string& text);
+
+// Parses a number with an optional SPICE scale suffix (f p n u m k meg g); throws on garbage.
+double parseSpiceNumber(const std::string& text);
+
+// Parses a plain floating-point number, the whole text; throws FlowError naming what on garbage.
+double parseNumber(const std::string& text, const std::string& what);
+
+// Replaces $NAME and ${NAME} with the environment's value; an unset name is an error.
+std::string expandEnvironment(const std::string& text);
+
+// Formats a number with the given significant digits, as Liberty and SPICE decks print them.
+std::string formatNumber(double value, int digits = 6);
+
+}  // namespace idle

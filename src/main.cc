@@ -1,0 +1,29 @@
+// idle-stress command line
+#include <cstdio>
+
+#include "commands.h"
+#include "common/error.h"
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"idle-stress: BTI ageing of standard cells into NLDM Liberty"};
+    app.require_subcommand(1);
+
+    idle::addNetlistCommand(app);
+    idle::addWorkloadCommand(app);
+    idle::addMonitorCommand(app);
+    idle::addAgeCommand(app);
+    idle::addGridCommand(app);
+    idle::addCharacteriseCommand(app);
+    idle::addLibertyCommand(app);
+
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::ParseError& error) {
+        return app.exit(error);
+    } catch (const idle::FlowError& error) {
+        std::fprintf(stderr, "idle-stress: error: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}
