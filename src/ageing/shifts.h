@@ -5,6 +5,9 @@
 #include <string>
 #include <vector>
 
+#include "ageing/occupancy.h"
+#include "workload/stress.h"
+
 namespace idle {
 
 // One row of reports/shifts/LIB.WORKLOAD.csv.
@@ -17,11 +20,22 @@ struct ShiftRow {
     double shift = 0;        // V, the mean threshold increase, never negative
 };
 
+// Largest shift (V) for which the delay fit holds.
+constexpr double kShiftLimit = 0.1;
+
 // The CSV has the header "cell,transistor,polarity,golden,duty_cycle,dvth_mV".
 void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows);
 std::vector<ShiftRow> readShifts(const std::string& path);
 
 // {transistor: shift in V} of one cell and golden; throws FlowError if the cell has no rows.
 std::map<std::string, double> shiftsOf(const std::vector<ShiftRow>& rows, const std::string& cell, const std::string& golden);
+
+// One row per transistor at `lifetime`, computed on up to `workers` threads, in the order of the stress file.
+// A shift above kShiftLimit throws FlowError naming the cell and transistor.
+std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress, double lifetime, int workers = 1);
+
+// Rows of every stress file, which must share one workload and name each cell and golden once.
+// Prints one progress line per cell; a failure names the file.
+std::vector<ShiftRow> ageStressFiles(const PdoConfig& config, const std::vector<std::string>& paths, double lifetime, int workers);
 
 }  // namespace idle

@@ -1,16 +1,244 @@
-// characterise subcommands
+// characterise and grid subcommands
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <set>
+
+#include "characterise/characterise.h"
+#include "characterise/grid.h"
 #include "commands.h"
+#include "common/error.h"
+#include "common/jobs.h"
+#include "common/project.h"
+#include "common/text.h"
+#include "liberty/kit.h"
+#include "netlist/netlist.h"
 
 namespace idle {
 
+namespace {
+
+// Half the arcs bound of the specification: 5% or 2 ps, whichever is larger
+const double boundPercent = 5.0;
+const double boundFloor = 0.002;  // ns
+
+struct StepOptions {
+    std::string config = "config/cells.toml";
+    std::string library;
+    std::string corner;
+    std::vector<std::string> cells;
+    std::string netlists;
+    std::string grids;
+    std::string out;
+    int jobs = 0;
+};
+
+void addCommonOptions(CLI::App* command, StepOptions& options)
+{
+    command->add_option("--config", options.config, "project configuration")->capture_default_str();
+    command->add_option("--library", options.library, "kit library, such as sky130_fd_sc_hdll")->required();
+    command->add_option("--corner", options.corner, "corner name (default: the project's timing corner)");
+    command->add_option("--cells", options.cells, "short cell names (default: the project's cells)")->delimiter(',');
+    command->add_option("--netlists", options.netlists, "folder of the cell netlists (default: build/netlists/CORNER)");
+    command->add_option("--jobs", options.jobs, "parallel ngspice runs (default: one a core)");
+}
+
+Thresholds thresholdsOf(const LibraryHeader& header)
+{
+    Thresholds limits;
+    limits.inputRise = header.inputThresholdRise;
+    limits.inputFall = header.inputThresholdFall;
+    limits.outputRise = header.outputThresholdRise;
+    limits.outputFall = header.outputThresholdFall;
+    limits.lowerRise = header.slewLowerRise;
+    limits.lowerFall = header.slewLowerFall;
+    limits.upperRise = header.slewUpperRise;
+    limits.upperFall = header.slewUpperFall;
+    limits.slewDerate = header.slewDerate;
+    return limits;
+}
+
+// Fill the setup of one cell from the kit Liberty, its netlist and a grid
+CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const std::string& fullName,
+                            const std::string& corner, const std::string& netlistFolder, const IndexGrid& grid,
+                            const std::string& runFolder)
+{
+    CharacteriseSetup setup;
+    setup.cell = fullName;
+    setup.corner = corner;
+    setup.netlist = netlistFolder + "/" + fullName + ".sp";
+    CellNetlist netlist = readCellNetlist(setup.netlist);
+    if (netlist.name != fullName)
+        throw FlowError(setup.netlist + " holds " + netlist.name + ", not " + fullName);
+    setup.ports = netlist.ports;
+
+    // Take pins and functions from the kit Liberty and hold them to the netlist
+    KitCell facts = kit.cell(fullName);
+    setup.inputs = netlist.inputPins();
+    std::vector<std::string> kitInputs = facts.inputs();
+    if (std::set<std::string>(kitInputs.begin(), kitInputs.end()) != std::set<std::string>(setup.inputs.begin(), setup.inputs.end()))
+        throw FlowError(fullName + ": the input pins of " + setup.netlist + " differ from the kit Liberty's");
+    for (const std::string& output : facts.outputs())
+        setup.outputs.emplace(output, Function::parse(facts.pin(output).function));
+
+    setup.vdd = project.vdd;
+    setup.temperature = project.temperature;
+    setup.thresholds = thresholdsOf(kit.header());
+    setup.slews = grid.slews;
+    setup.loads = grid.loads;
+    setup.models = project.models;
+    setup.section = project.modelSection;
+    setup.options = "decks/options.spice";
+    setup.runFolder = runFolder;
+    return setup;
+}
+
+IndexGrid kitGrid(const KitLibrary& kit, const std::string& fullName)
+{
+    KitGrid grid = kit.cell(fullName).timingGrid();
+    return {grid.slews, grid.loads};
+}
+
+void runCharacterise(const StepOptions& given)
+{
+    StepOptions options = given;
+    Project project = loadProject(options.config);
+    const LibraryInfo& library = project.library(options.library);
+    if (options.corner.empty())
+        options.corner = project.corner;
+    if (options.cells.empty())
+        options.cells = project.cells;
+    if (options.netlists.empty())
+        options.netlists = "build/netlists/" + options.corner;
+    if (options.grids.empty())
+        options.grids = "config/grids/" + library.name + ".toml";
+    if (options.out.empty())
+        options.out = "build/arcs/" + options.corner;
+    int workers = options.jobs > 0 ? options.jobs : defaultWorkers();
+
+    KitLibrary kit = readKitLibrary(library);
+    auto grids = readGrids(options.grids);
+    for (const std::string& cell : options.cells) {
+        std::string fullName = fullCellName(library.name, cell);
+        auto found = grids.find(fullName);
+        if (found == grids.end())
+            throw FlowError(options.grids + " has no grid for " + fullName + "; run idle-stress grid first");
+        std::string runFolder = "build/runs/" + options.corner + "/" + fullName;
+        CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, found->second, runFolder);
+        CellResult result = characteriseCell(setup, workers);
+        std::string path = options.out + "/" + fullName + ".json";
+        writeCellResult(path, result);
+        std::printf("wrote %s\n", path.c_str());
+    }
+}
+
+// Probe the kit grid of every arc case and add midpoints where interpolation needs them
+void runGrid(const StepOptions& given)
+{
+    StepOptions options = given;
+    Project project = loadProject(options.config);
+    const LibraryInfo& library = project.library(options.library);
+    if (options.corner.empty())
+        options.corner = project.corner;
+    if (options.cells.empty())
+        options.cells = project.cells;
+    if (options.netlists.empty())
+        options.netlists = "build/netlists/" + options.corner;
+    if (options.grids.empty())
+        options.grids = "config/grids/" + library.name + ".toml";
+    int workers = options.jobs > 0 ? options.jobs : defaultWorkers();
+
+    KitLibrary kit = readKitLibrary(library);
+    std::map<std::string, IndexGrid> grids;
+    if (std::filesystem::exists(options.grids))
+        grids = readGrids(options.grids);
+
+    for (const std::string& cell : options.cells) {
+        std::string fullName = fullCellName(library.name, cell);
+        IndexGrid start = kitGrid(kit, fullName);
+        std::string runFolder = "build/runs/grid/" + fullName;
+        CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, start, runFolder);
+
+        // Lay out the grid and the three kinds of probe
+        std::vector<double> slewMids = midpoints(start.slews), loadMids = midpoints(start.loads);
+        std::vector<GridPoint> points;
+        for (double slew : start.slews)
+            for (double load : start.loads)
+                points.push_back({slew, load});
+        for (double slew : slewMids)
+            for (double load : start.loads)
+                points.push_back({slew, load});
+        for (double slew : start.slews)
+            for (double load : loadMids)
+                points.push_back({slew, load});
+        for (double slew : slewMids)
+            for (double load : loadMids)
+                points.push_back({slew, load});
+
+        std::vector<ArcCase> cases;
+        for (const ArcGroup& group : arcGroups(setup))
+            cases.insert(cases.end(), group.cases.begin(), group.cases.end());
+        std::printf("%s: probing %zu points of %zu arc cases\n", fullName.c_str(), points.size(), cases.size());
+        std::fflush(stdout);
+        auto measured = measureCases(setup, cases, points, workers);
+
+        // Refine on every delay and transition table
+        size_t rows = start.slews.size(), columns = start.loads.size();
+        Refinement total{std::vector<bool>(rows - 1, false), std::vector<bool>(columns - 1, false)};
+        for (size_t k = 0; k < cases.size(); ++k) {
+            for (bool delay : {true, false}) {
+                auto value = [&](size_t index) { return delay ? measured[k][index].delay : measured[k][index].transition; };
+                std::vector<std::vector<double>> table(rows, std::vector<double>(columns));
+                std::vector<std::vector<double>> slewProbes(rows - 1, std::vector<double>(columns));
+                std::vector<std::vector<double>> loadProbes(rows, std::vector<double>(columns - 1));
+                std::vector<std::vector<double>> cellProbes(rows - 1, std::vector<double>(columns - 1));
+                size_t index = 0;
+                for (size_t i = 0; i < rows; ++i)
+                    for (size_t j = 0; j < columns; ++j)
+                        table[i][j] = value(index++);
+                for (size_t i = 0; i + 1 < rows; ++i)
+                    for (size_t j = 0; j < columns; ++j)
+                        slewProbes[i][j] = value(index++);
+                for (size_t i = 0; i < rows; ++i)
+                    for (size_t j = 0; j + 1 < columns; ++j)
+                        loadProbes[i][j] = value(index++);
+                for (size_t i = 0; i + 1 < rows; ++i)
+                    for (size_t j = 0; j + 1 < columns; ++j)
+                        cellProbes[i][j] = value(index++);
+                Refinement one = refine(table, slewProbes, loadProbes, cellProbes, boundPercent, boundFloor);
+                for (size_t i = 0; i + 1 < rows; ++i)
+                    total.slewIntervals[i] = total.slewIntervals[i] || one.slewIntervals[i];
+                for (size_t j = 0; j + 1 < columns; ++j)
+                    total.loadIntervals[j] = total.loadIntervals[j] || one.loadIntervals[j];
+            }
+        }
+        grids[fullName] = refinedGrid(start, total);
+        std::printf("%s: grid %zu slews by %zu loads\n", fullName.c_str(), grids[fullName].slews.size(),
+                    grids[fullName].loads.size());
+    }
+    writeGrids(options.grids, grids, "idle-stress grid --library " + library.name);
+    std::printf("wrote %s\n", options.grids.c_str());
+}
+
+}  // namespace
+
 void addCharacteriseCommand(CLI::App& app)
 {
-    app.add_subcommand("characterise", "placeholder");
+    static StepOptions options;
+    CLI::App* command = app.add_subcommand("characterise", "measure delay, transition, pin capacitance and leakage in ngspice");
+    addCommonOptions(command, options);
+    command->add_option("--grids", options.grids, "index grids (default: config/grids/LIB.toml)");
+    command->add_option("--out", options.out, "folder of the measured tables (default: build/arcs/CORNER)");
+    command->callback([] { runCharacterise(options); });
 }
 
 void addGridCommand(CLI::App& app)
 {
-    app.add_subcommand("grid", "placeholder");
+    static StepOptions options;
+    CLI::App* command = app.add_subcommand("grid", "add index points where interpolation between the kit's points misses");
+    addCommonOptions(command, options);
+    command->add_option("--grids", options.grids, "grid file to write (default: config/grids/LIB.toml)");
+    command->callback([] { runGrid(options); });
 }
 
 }  // namespace idle

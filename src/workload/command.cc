@@ -1,16 +1,48 @@
 // workload subcommands
+#include <cstdio>
+#include <memory>
+
 #include "commands.h"
+#include "netlist/netlist.h"
+#include "workload/vectors.h"
 
 namespace idle {
 
-void addWorkloadCommand(CLI::App& app)
+namespace {
+
+struct WorkloadOptions {
+    std::vector<std::string> netlists;
+    std::string out;
+    std::string config = "config/workloads.toml";
+};
+
+void runWorkload(const WorkloadOptions& options)
 {
-    app.add_subcommand("workload", "placeholder");
+    WorkloadConfig config = loadWorkloads(options.config);
+    for (const std::string& path : options.netlists) {
+        CellNetlist cell = readCellNetlist(path);
+        std::vector<std::string> pins = cell.inputPins();
+        for (const auto& [name, stream] : makeWorkloads(pins, config)) {
+            std::string target = options.out + "/" + cell.name + "." + name + ".vec";
+            writeVectors(target, stream);
+            std::string names;
+            for (const std::string& pin : pins)
+                names += " " + pin;
+            std::printf("workload: %s, pins%s, %zu vectors\n", target.c_str(), names.c_str(), stream.vectors.size());
+        }
+    }
 }
 
-void addMonitorCommand(CLI::App& app)
+}  // namespace
+
+void addWorkloadCommand(CLI::App& app)
 {
-    app.add_subcommand("monitor", "placeholder");
+    auto options = std::make_shared<WorkloadOptions>();
+    CLI::App* command = app.add_subcommand("workload", "write the random and sleep vector streams of each cell");
+    command->add_option("--netlist", options->netlists, "cell netlists (build/netlists/CORNER/CELL.sp)")->required();
+    command->add_option("--out", options->out, "folder for CELL.WORKLOAD.vec")->required();
+    command->add_option("--config", options->config, "workload definitions")->capture_default_str();
+    command->callback([options] { runWorkload(*options); });
 }
 
 }  // namespace idle

@@ -1,0 +1,89 @@
+# idle-stress flow
+
+CORNER    := tt_025C_1v80
+LIBRARIES := sky130_fd_sc_hdll sky130_fd_sc_hd
+CELLS     := nand3_1 inv_8
+WORKLOADS := random sleep
+LIFETIME  := 10y
+JOBS      ?= $(shell nproc)
+
+BUILD     := build
+CMAKE_DIR := $(BUILD)/cmake
+TOOL      := $(CMAKE_DIR)/idle-stress
+AGED      := $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
+CORNERS   := $(CORNER) $(AGED)
+FULL      := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(library)__$(cell)))
+
+.PHONY: all flow tool netlists workloads stress shifts aged characterise liberty install grids check check-one clean
+
+all: flow install
+
+# Build the program
+tool:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# Run every step into build/
+flow: liberty
+
+netlists: tool
+	$(TOOL) netlist
+
+workloads: netlists
+	for cell in $(FULL); do \
+	  $(TOOL) workload --netlist $(BUILD)/netlists/$(CORNER)/$$cell.sp --out tests/cases/workloads || exit 1; \
+	done
+
+stress: workloads
+	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do for cell in $(CELLS); do \
+	  $(TOOL) monitor --netlist $(BUILD)/netlists/$(CORNER)/$${library}__$$cell.sp \
+	    --vectors tests/cases/workloads/$${library}__$$cell.$$workload.vec \
+	    --out $(BUILD)/stress/$$library/$$workload/$${library}__$$cell.digital.json || exit 1; \
+	done; done; done
+
+shifts: stress
+	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
+	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload --out reports/shifts/$$library.$$workload.csv || exit 1; \
+	done; done
+
+aged: shifts
+	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
+	  $(TOOL) netlist --aged --library $$library --shifts reports/shifts/$$library.$$workload.csv \
+	    --corner $(CORNER)_$${workload}_$(LIFETIME) --golden digital || exit 1; \
+	done; done
+
+characterise: aged
+	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
+	  $(TOOL) characterise --library $$library --corner $$corner --jobs $(JOBS) || exit 1; \
+	done; done
+
+liberty: characterise
+	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
+	  $(TOOL) liberty --library $$library --corner $$corner || exit 1; \
+	done; done
+
+# Copy the written Liberty into the committed lib/ folder
+install:
+	for library in $(LIBRARIES); do \
+	  mkdir -p lib/$$library && cp $(BUILD)/lib/$$library/*.lib lib/$$library/ || exit 1; \
+	done
+
+# Probe the kit grids and write config/grids (committed)
+grids: netlists
+	for library in $(LIBRARIES); do \
+	  $(TOOL) grid --library $$library --jobs $(JOBS) || exit 1; \
+	done
+
+# Unit tests
+check: tool
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+
+# One unit test in a build folder of its own, as the fault entries run it in a patched copy
+check-one:
+	rm -rf $(BUILD)/check-one
+	cmake -S . -B $(BUILD)/check-one -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/check-one -j $(JOBS) --target unit_tests > /dev/null
+	$(BUILD)/check-one/unit_tests --gtest_filter='$(TEST)'
+
+clean:
+	rm -rf $(BUILD)

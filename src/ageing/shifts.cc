@@ -1,0 +1,177 @@
+// Threshold shift tables
+#include "ageing/shifts.h"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <exception>
+#include <set>
+#include <thread>
+
+#include "common/error.h"
+#include "common/text.h"
+
+namespace idle {
+
+namespace {
+
+const char* const kHeader = "cell,transistor,polarity,golden,duty_cycle,dvth_mV";
+
+}  // namespace
+
+void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows)
+{
+    std::string text = std::string(kHeader) + "\n";
+    for (const ShiftRow& row : rows)
+        text += row.cell + "," + row.transistor + "," + row.polarity + "," + row.golden + "," +
+                formatNumber(row.dutyCycle, 9) + "," + formatNumber(row.shift * 1e3, 9) + "\n";
+    writeFile(path, text);
+}
+
+std::vector<ShiftRow> readShifts(const std::string& path)
+{
+    std::vector<std::string> lines = split(readFile(path), '\n');
+    if (lines.empty() || trim(lines[0]) != kHeader)
+        throw FlowError(path + ":1: expected the header " + kHeader);
+
+    std::vector<ShiftRow> rows;
+    std::set<std::string> seen;
+    for (size_t number = 2; number <= lines.size(); ++number) {
+        std::string line = trim(lines[number - 1]);
+        if (line.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(number);
+        std::vector<std::string> fields = split(line, ',');
+        if (fields.size() != 6)
+            throw FlowError(where + ": expected 6 fields, found " + std::to_string(fields.size()));
+
+        ShiftRow row;
+        row.cell = trim(fields[0]);
+        row.transistor = trim(fields[1]);
+        row.polarity = trim(fields[2]);
+        row.golden = trim(fields[3]);
+        if (row.cell.empty() || row.transistor.empty())
+            throw FlowError(where + ": empty cell or transistor name");
+        if (row.polarity != "nfet" && row.polarity != "pfet")
+            throw FlowError(where + ": polarity '" + row.polarity + "' is neither nfet nor pfet");
+        if (row.golden != "digital" && row.golden != "analog")
+            throw FlowError(where + ": golden '" + row.golden + "' is neither digital nor analog");
+        row.dutyCycle = parseNumber(trim(fields[4]), where + " duty_cycle");
+        row.shift = parseNumber(trim(fields[5]), where + " dvth_mV") * 1e-3;
+        if (!(row.dutyCycle >= 0 && row.dutyCycle <= 1))
+            throw FlowError(where + ": duty cycle outside 0 to 1");
+        if (!(row.shift >= 0))
+            throw FlowError(where + ": negative threshold shift");
+        if (!seen.insert(row.cell + "," + row.golden + "," + row.transistor).second)
+            throw FlowError(where + ": second row for " + row.cell + " " + row.transistor + " (" + row.golden + ")");
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw FlowError(path + ": no shift rows");
+    return rows;
+}
+
+std::map<std::string, double> shiftsOf(const std::vector<ShiftRow>& rows, const std::string& cell, const std::string& golden)
+{
+    std::map<std::string, double> shifts;
+    for (const ShiftRow& row : rows)
+        if (row.cell == cell && row.golden == golden)
+            shifts[row.transistor] = row.shift;
+    if (shifts.empty())
+        throw FlowError("no " + golden + " shifts for " + cell);
+    return shifts;
+}
+
+std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress, double lifetime, int workers)
+{
+    if (stress.transistors.empty())
+        throw FlowError(stress.cell + ": the stress file holds no transistor");
+
+    // Compute every transistor, a few at a time
+    size_t count = stress.transistors.size();
+    std::vector<double> shifts(count);
+    std::vector<std::exception_ptr> failures(count);
+    std::atomic<size_t> next{0};
+    auto work = [&] {
+        for (size_t n = next++; n < count; n = next++) {
+            try {
+                shifts[n] = meanShift(config, stress.transistors[n], lifetime);
+            } catch (...) {
+                failures[n] = std::current_exception();
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int t = 1; t < std::min<int>(workers, static_cast<int>(count)); ++t)
+        threads.emplace_back(work);
+    work();
+    for (std::thread& thread : threads)
+        thread.join();
+
+    std::vector<ShiftRow> rows;
+    for (size_t n = 0; n < count; ++n) {
+        const TransistorStress& transistor = stress.transistors[n];
+        if (failures[n]) {
+            try {
+                std::rethrow_exception(failures[n]);
+            } catch (const FlowError& error) {
+                throw FlowError(stress.cell + ": " + error.what());
+            }
+        }
+        if (shifts[n] > kShiftLimit)
+            throw FlowError(stress.cell + " " + transistor.transistor + ": shift " + formatNumber(shifts[n] * 1e3, 4) +
+                            " mV is above the 100 mV for which the delay fit holds");
+
+        ShiftRow row;
+        row.cell = stress.cell;
+        row.transistor = transistor.transistor;
+        row.polarity = transistor.pfet ? "pfet" : "nfet";
+        row.golden = stress.golden;
+        row.dutyCycle = transistor.dutyCycle(stress.vdd);
+        row.shift = shifts[n];
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+std::vector<ShiftRow> ageStressFiles(const PdoConfig& config, const std::vector<std::string>& paths, double lifetime, int workers)
+{
+    if (paths.empty())
+        throw FlowError("no stress files to age");
+
+    std::vector<ShiftRow> rows;
+    std::string workload;
+    std::set<std::string> seen;
+    for (const std::string& path : paths) {
+        CellStress stress = readStress(path);
+
+        // Keep one workload per table and one file per cell and golden
+        if (workload.empty())
+            workload = stress.workload;
+        else if (stress.workload != workload)
+            throw FlowError(path + ": workload " + stress.workload + " differs from " + workload + " of the files before it");
+        if (!seen.insert(stress.cell + " " + stress.golden).second)
+            throw FlowError(path + ": a second " + stress.golden + " stress file for " + stress.cell);
+
+        auto start = std::chrono::steady_clock::now();
+        std::vector<ShiftRow> cellRows;
+        try {
+            cellRows = ageCell(config, stress, lifetime, workers);
+        } catch (const FlowError& error) {
+            throw FlowError(path + ": " + error.what());
+        }
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+        double largest = 0;
+        for (const ShiftRow& row : cellRows)
+            largest = std::max(largest, row.shift);
+        std::printf("age: %s %s %s, %zu transistors, largest shift %.2f mV, %.1f s\n", stress.cell.c_str(),
+                    stress.workload.c_str(), stress.golden.c_str(), cellRows.size(), largest * 1e3, seconds);
+        std::fflush(stdout);
+        rows.insert(rows.end(), cellRows.begin(), cellRows.end());
+    }
+    return rows;
+}
+
+}  // namespace idle

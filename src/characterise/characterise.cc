@@ -1,0 +1,492 @@
+// Cell characterisation in ngspice
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <nlohmann/json.hpp>
+#include <sstream>
+
+#include "common/error.h"
+#include "common/jobs.h"
+#include "common/text.h"
+
+namespace idle {
+
+namespace {
+
+std::string absolute(const std::string& path)
+{
+    return std::filesystem::absolute(path).lexically_normal().string();
+}
+
+std::string deckTemplate(const std::string& name)
+{
+    return readFile("decks/" + name);
+}
+
+std::string volts(double value)
+{
+    return formatNumber(value, 9);
+}
+
+std::string seconds(double value)
+{
+    return formatNumber(value, 9);
+}
+
+std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, const std::string& purpose)
+{
+    std::string ports;
+    for (const std::string& port : setup.ports)
+        ports += (ports.empty() ? "" : " ") + port;
+    return {{"purpose", purpose},
+            {"cell", setup.cell},
+            {"models", absolute(setup.models)},
+            {"section", setup.section},
+            {"netlist", absolute(setup.netlist)},
+            {"options", absolute(setup.options)},
+            {"temperature", formatNumber(setup.temperature, 6)},
+            {"vdd", volts(setup.vdd)},
+            {"ports", ports}};
+}
+
+// Input sources for a state, every one a PWL so that later points can alter them
+std::string inputSources(const CharacteriseSetup& setup, const std::map<std::string, bool>& state)
+{
+    std::string text;
+    for (const std::string& pin : setup.inputs) {
+        auto found = state.find(pin);
+        double level = found != state.end() && found->second ? setup.vdd : 0.0;
+        text += "V" + pin + " " + pin + " 0 pwl(0 " + volts(level) + ")\n";
+    }
+    return text;
+}
+
+std::string edgePwl(double startLevel, double endLevel, double start, double ramp)
+{
+    return "[ 0 " + volts(startLevel) + " " + seconds(start) + " " + volts(startLevel) + " " + seconds(start + ramp) +
+           " " + volts(endLevel) + " ]";
+}
+
+const double edgeStart = 10e-12;
+
+// Simulation span after the ramp, long enough for the heaviest load to settle
+double settleTime(double load)
+{
+    return 3e-9 + 60e-9 * (load / 1e-12);
+}
+
+}  // namespace
+
+double rampTime(double slew, const Thresholds& thresholds, bool rising)
+{
+    double span = rising ? thresholds.upperRise - thresholds.lowerRise : thresholds.upperFall - thresholds.lowerFall;
+    if (!(span > 0 && span <= 100))
+        throw FlowError("slew thresholds span " + formatNumber(span) + "% of the swing");
+    return slew * thresholds.slewDerate * 100.0 / span;
+}
+
+std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values)
+{
+    std::string result;
+    size_t position = 0;
+    while (true) {
+        size_t open = text.find("{{", position);
+        if (open == std::string::npos) {
+            result += text.substr(position);
+            break;
+        }
+        size_t close = text.find("}}", open);
+        if (close == std::string::npos)
+            throw FlowError("deck template has an unclosed {{");
+        result += text.substr(position, open - position);
+        std::string key = text.substr(open + 2, close - open - 2);
+        auto found = values.find(key);
+        if (found == values.end())
+            throw FlowError("deck template needs {{" + key + "}}, which was not given");
+        result += found->second;
+        position = close + 2;
+    }
+    return result;
+}
+
+std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points)
+{
+    const Thresholds& limits = setup.thresholds;
+    double swing = setup.vdd;
+    double inputLevel = swing * (arcCase.inputRises ? limits.inputRise : limits.inputFall) / 100;
+    double outputLevel = swing * (arcCase.outputRises ? limits.outputRise : limits.outputFall) / 100;
+    double lowerLevel = swing * (arcCase.outputRises ? limits.lowerRise : limits.lowerFall) / 100;
+    double upperLevel = swing * (arcCase.outputRises ? limits.upperRise : limits.upperFall) / 100;
+    std::string inputEdge = arcCase.inputRises ? "rise=1" : "fall=1";
+    std::string outputEdge = arcCase.outputRises ? "rise=1" : "fall=1";
+    double startLevel = arcCase.inputRises ? 0 : swing, endLevel = arcCase.inputRises ? swing : 0;
+
+    std::map<std::string, bool> state = arcCase.sideState;
+    state[arcCase.relatedPin] = !arcCase.inputRises;
+
+    std::ostringstream lines;
+    for (size_t k = 0; k < points.size(); ++k) {
+        double ramp = rampTime(points[k].slew, limits, arcCase.inputRises) * 1e-9;
+        double load = points[k].load * 1e-12;
+        double stop = edgeStart + ramp + settleTime(load);
+        double step = std::clamp(ramp / 20, 1e-12, 10e-12);
+        double maximum = std::max(step, stop / 400);
+        std::string output = "v(" + arcCase.outputPin + ")";
+        std::string later = arcCase.outputRises ? "upper0" : "lower0";
+        lines << "alter Cload " << formatNumber(load, 9) << "\n"
+              << "alter @V" << arcCase.relatedPin << "[pwl] = " << edgePwl(startLevel, endLevel, edgeStart, ramp) << "\n";
+
+        // Find the output edge on a coarse run, then resolve it with steps of a fortieth of the
+        // faster of the two edges (a fortieth); ngspice's step control alone leaves millivolt kinks on 5 ps edges.
+        lines << "tran " << seconds(step) << " " << seconds(stop) << " 0 " << seconds(maximum) << "\n"
+              << "meas tran lower0 when " << output << "=" << volts(lowerLevel) << " " << outputEdge << "\n"
+              << "meas tran upper0 when " << output << "=" << volts(upperLevel) << " " << outputEdge << "\n"
+              << "let window = abs(upper0 - lower0)\n"
+              << "let finemax = " << seconds(ramp / 40) << "\n"
+              << "if window < " << seconds(ramp) << "\n  let finemax = window / 40\nend\n"
+              << "if finemax < 5e-14\n  let finemax = 5e-14\nend\n"
+              << "let finestop = " << later << " + 3 * window + 2e-11\n"
+              << "tran $&finemax $&finestop 0 $&finemax\n";
+
+        // Measure on the fine run
+        lines << "meas tran delay trig v(" << arcCase.relatedPin << ") val=" << volts(inputLevel) << " " << inputEdge
+              << " targ " << output << " val=" << volts(outputLevel) << " " << outputEdge << "\n"
+              << "meas tran lower when " << output << "=" << volts(lowerLevel) << " " << outputEdge << "\n"
+              << "meas tran upper when " << output << "=" << volts(upperLevel) << " " << outputEdge << "\n"
+              << "echo \"point " << k << " $&delay $&lower $&upper\"\n"
+              << "destroy all\n";
+    }
+
+    auto values = commonValues(setup, "delay and transition, " + arcCase.relatedPin + " " +
+                                          (arcCase.inputRises ? "rising" : "falling") + " to " + arcCase.outputPin +
+                                          " with " + arcCase.when);
+    values["input_sources"] = inputSources(setup, state);
+    values["output"] = arcCase.outputPin;
+    values["points"] = lines.str();
+    return fillTemplate(deckTemplate("transient.spice"), values);
+}
+
+std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder)
+{
+    std::vector<PointResult> results(count, {NAN, NAN});
+    for (const std::string& line : split(log, '\n')) {
+        if (!startsWith(line, "point "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 5)
+            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
+        std::string where = folder + "/run.log point " + words[1];
+        double index = parseNumber(words[1], where);
+        if (index < 0 || index >= count || index != std::floor(index))
+            throw FlowError("point out of range in " + folder + "/run.log: '" + line + "'");
+        double delay = parseNumber(words[2], where + " delay");
+        double lower = parseNumber(words[3], where + " lower crossing");
+        double upper = parseNumber(words[4], where + " upper crossing");
+        results[static_cast<size_t>(index)] = {delay * 1e9, std::fabs(upper - lower) * 1e9 / slewDerate};
+    }
+    for (size_t k = 0; k < count; ++k)
+        if (std::isnan(results[k].delay))
+            throw FlowError("no measurement of point " + std::to_string(k) + " in " + folder + "/run.log");
+    return results;
+}
+
+namespace {
+
+std::string caseFolderName(const ArcCase& arcCase)
+{
+    std::string name = arcCase.relatedPin + (arcCase.inputRises ? "_rise_" : "_fall_") + arcCase.outputPin + "_" +
+                       (arcCase.when == "1" ? std::string("all") : arcCase.when);
+    std::replace(name.begin(), name.end(), '&', '_');
+    std::replace(name.begin(), name.end(), '!', 'n');
+    return name;
+}
+
+}  // namespace
+
+std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup)
+{
+    std::vector<ArcGroup> groups;
+    for (const auto& [output, function] : setup.outputs)
+        for (const ArcGroup& group : arcsOf(output, function, setup.inputs))
+            groups.push_back(group);
+    return groups;
+}
+
+std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                                   const std::vector<GridPoint>& points, int workers)
+{
+    std::vector<SpiceJob> jobs;
+    for (const ArcCase& arcCase : cases)
+        jobs.push_back({setup.runFolder + "/" + caseFolderName(arcCase), delayDeck(setup, arcCase, points),
+                        setup.cell + " " + arcCase.relatedPin + "->" + arcCase.outputPin + " when " + arcCase.when});
+    std::vector<std::string> logs = runSpiceJobs(jobs, workers);
+    std::vector<std::vector<PointResult>> results;
+    for (size_t k = 0; k < cases.size(); ++k)
+        results.push_back(readDelayLog(logs[k], points.size(), setup.thresholds.slewDerate, jobs[k].folder));
+    return results;
+}
+
+namespace {
+
+std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases, double slew, double load)
+{
+    std::ostringstream points;
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const ArcCase& arcCase = cases[k];
+        double ramp = rampTime(slew, setup.thresholds, arcCase.inputRises) * 1e-9;
+        double stop = edgeStart + ramp + settleTime(load * 1e-12);
+        for (const std::string& pin : setup.inputs) {
+            bool level = pin == arcCase.relatedPin ? !arcCase.inputRises : arcCase.sideState.at(pin);
+            double startLevel = level ? setup.vdd : 0;
+            if (pin == arcCase.relatedPin)
+                points << "alter @V" << pin << "[pwl] = " << edgePwl(startLevel, setup.vdd - startLevel, edgeStart, ramp) << "\n";
+            else
+                points << "alter @V" << pin << "[pwl] = [ 0 " << volts(startLevel) << " ]\n";
+        }
+        points << "alter Cload " << formatNumber(load * 1e-12, 9) << "\n"
+               << "tran " << seconds(std::clamp(ramp / 20, 1e-12, 10e-12)) << " " << seconds(stop) << " 0 "
+               << seconds(stop / 400) << "\n"
+               << "let charge = integ(-i(V" << arcCase.relatedPin << "))\n"
+               << "let total = charge[length(charge) - 1]\n"
+               << "echo \"charge " << k << " $&total\"\n"
+               << "destroy all\n";
+    }
+    auto values = commonValues(setup, "input pin charge");
+    values["input_sources"] = inputSources(setup, {});
+    values["output"] = setup.outputs.begin()->first;
+    values["points"] = points.str();
+    return fillTemplate(deckTemplate("transient.spice"), values);
+}
+
+std::string leakageDeck(const CharacteriseSetup& setup)
+{
+    std::ostringstream states;
+    size_t count = setup.inputs.size();
+    for (unsigned state = 0; state < (1u << count); ++state) {
+        std::string power = "-(v(VPWR)*i(Vvpwr) + v(VPB)*i(Vvpb)";
+        for (size_t k = 0; k < count; ++k) {
+            bool level = (state >> (count - 1 - k)) & 1u;
+            const std::string& pin = setup.inputs[k];
+            states << "alter @V" << pin << "[pwl] = [ 0 " << volts(level ? setup.vdd : 0) << " ]\n";
+            power += " + v(" + pin + ")*i(V" + pin + ")";
+        }
+        power += ")";
+        states << "op\n"
+               << "let power = " << power << "\n"
+               << "echo \"state " << state << " $&power\"\n"
+               << "destroy all\n";
+    }
+    auto values = commonValues(setup, "leakage in every input state");
+    values["input_sources"] = inputSources(setup, {});
+    values["states"] = states.str();
+    return fillTemplate(deckTemplate("leakage.spice"), values);
+}
+
+}  // namespace
+
+CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
+{
+    if (setup.slews.empty() || setup.loads.empty())
+        throw FlowError(setup.cell + ": empty index grid");
+    if (setup.outputs.empty() || setup.inputs.empty())
+        throw FlowError(setup.cell + ": no input or no output pin");
+
+    CellResult result;
+    result.cell = setup.cell;
+    result.corner = setup.corner;
+    result.vdd = setup.vdd;
+    result.slews = setup.slews;
+    result.loads = setup.loads;
+
+    // Enumerate arcs, their side states and the grid
+    std::vector<ArcCase> cases;
+    for (const ArcGroup& group : arcGroups(setup)) {
+        result.groups.push_back({group.relatedPin, group.outputPin, group.sense, {}});
+        for (const ArcCase& arcCase : group.cases) {
+            result.groups.back().cases.push_back({arcCase, {}, {}});
+            cases.push_back(arcCase);
+        }
+    }
+    std::vector<GridPoint> points;
+    for (double slew : setup.slews)
+        for (double load : setup.loads)
+            points.push_back({slew, load});
+
+    // Build the delay, pin charge and leakage runs
+    std::vector<SpiceJob> jobs;
+    for (const ArcCase& arcCase : cases)
+        jobs.push_back({setup.runFolder + "/" + caseFolderName(arcCase), delayDeck(setup, arcCase, points),
+                        setup.cell + " " + arcCase.relatedPin + "->" + arcCase.outputPin + " when " + arcCase.when});
+    double quickSlew = setup.slews.front(), lightLoad = setup.loads.front();
+    jobs.push_back({setup.runFolder + "/capacitance", capacitanceDeck(setup, cases, quickSlew, lightLoad),
+                    setup.cell + " pin capacitance"});
+    jobs.push_back({setup.runFolder + "/leakage", leakageDeck(setup), setup.cell + " leakage"});
+
+    std::printf("%s at %s: %zu ngspice runs\n", setup.cell.c_str(), setup.corner.c_str(), jobs.size());
+    std::fflush(stdout);
+    std::vector<std::string> logs = runSpiceJobs(jobs, workers);
+
+    // Gather the delay tables
+    size_t next = 0;
+    for (GroupResult& group : result.groups) {
+        for (CaseResult& caseResult : group.cases) {
+            auto measured = readDelayLog(logs[next], points.size(), setup.thresholds.slewDerate, jobs[next].folder);
+            caseResult.delay.assign(setup.slews.size(), std::vector<double>(setup.loads.size()));
+            caseResult.transition = caseResult.delay;
+            for (size_t i = 0; i < setup.slews.size(); ++i)
+                for (size_t j = 0; j < setup.loads.size(); ++j) {
+                    caseResult.delay[i][j] = measured[i * setup.loads.size() + j].delay;
+                    caseResult.transition[i][j] = measured[i * setup.loads.size() + j].transition;
+                }
+            ++next;
+        }
+    }
+    const std::vector<ArcCase>& chargeCases = cases;
+    size_t chargeJob = next, leakageJob = next + 1;
+
+    // Gather pin charges
+    const std::string& chargeLog = logs[chargeJob];
+    std::map<std::string, std::vector<double>> rises, falls;
+    std::vector<bool> seen(chargeCases.size(), false);
+    for (const std::string& line : split(chargeLog, '\n')) {
+        if (!startsWith(line, "charge "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 3)
+            throw FlowError("unreadable line '" + line + "' in " + jobs[chargeJob].folder + "/run.log");
+        size_t k = std::stoul(words[1]);
+        if (k >= chargeCases.size())
+            throw FlowError("charge index out of range in " + jobs[chargeJob].folder + "/run.log");
+        double farads = std::fabs(parseNumber(words[2], jobs[chargeJob].folder + "/run.log charge")) / setup.vdd;
+        (chargeCases[k].inputRises ? rises : falls)[chargeCases[k].relatedPin].push_back(farads * 1e12);
+        seen[k] = true;
+    }
+    if (std::find(seen.begin(), seen.end(), false) != seen.end())
+        throw FlowError("a pin charge is missing in " + jobs[chargeJob].folder + "/run.log");
+    for (const std::string& pin : setup.inputs) {
+        if (rises[pin].empty() || falls[pin].empty())
+            throw FlowError(setup.cell + ": input " + pin + " moves no output, so its capacitance was not measured");
+        auto mean = [](const std::vector<double>& values) {
+            double total = 0;
+            for (double value : values)
+                total += value;
+            return total / values.size();
+        };
+        result.capacitance[pin] = {mean(rises[pin]), mean(falls[pin])};
+    }
+
+    // Gather leakage by state
+    const std::string& leakageLog = logs[leakageJob];
+    std::string leakageFolder = jobs[leakageJob].folder;
+    size_t count = setup.inputs.size();
+    std::vector<double> powers(1u << count, NAN);
+    for (const std::string& line : split(leakageLog, '\n')) {
+        if (!startsWith(line, "state "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 3)
+            throw FlowError("unreadable line '" + line + "' in " + leakageFolder + "/run.log");
+        size_t state = std::stoul(words[1]);
+        if (state >= powers.size())
+            throw FlowError("state out of range in " + leakageFolder + "/run.log");
+        powers[state] = parseNumber(words[2], leakageFolder + "/run.log state " + words[1]);
+    }
+    for (unsigned state = 0; state < powers.size(); ++state) {
+        if (std::isnan(powers[state]))
+            throw FlowError("leakage of state " + std::to_string(state) + " is missing in " + leakageFolder + "/run.log");
+        if (powers[state] < 0)
+            throw FlowError("negative leakage in state " + std::to_string(state) + " in " + leakageFolder + "/run.log");
+        std::map<std::string, bool> values;
+        for (size_t k = 0; k < count; ++k)
+            values[setup.inputs[k]] = (state >> (count - 1 - k)) & 1u;
+        result.leakage.push_back({whenText(setup.inputs, values), powers[state] * 1e9});
+    }
+    return result;
+}
+
+void writeCellResult(const std::string& path, const CellResult& result)
+{
+    nlohmann::json document;
+    document["cell"] = result.cell;
+    document["corner"] = result.corner;
+    document["vdd"] = result.vdd;
+    document["slews_ns"] = result.slews;
+    document["loads_pF"] = result.loads;
+    for (const GroupResult& group : result.groups) {
+        nlohmann::json entry;
+        entry["related_pin"] = group.relatedPin;
+        entry["output_pin"] = group.outputPin;
+        entry["sense"] = group.sense;
+        for (const CaseResult& caseResult : group.cases) {
+            nlohmann::json item;
+            item["when"] = caseResult.arcCase.when;
+            item["input_rises"] = caseResult.arcCase.inputRises;
+            item["output_rises"] = caseResult.arcCase.outputRises;
+            nlohmann::json side;
+            for (const auto& [pin, level] : caseResult.arcCase.sideState)
+                side[pin] = level;
+            item["side_state"] = side;
+            item["delay_ns"] = caseResult.delay;
+            item["transition_ns"] = caseResult.transition;
+            entry["cases"].push_back(item);
+        }
+        document["arcs"].push_back(entry);
+    }
+    for (const auto& [pin, charge] : result.capacitance)
+        document["capacitance_pF"][pin] = {{"rise", charge.rise}, {"fall", charge.fall}};
+    for (const auto& [when, power] : result.leakage)
+        document["leakage_nW"].push_back({{"when", when}, {"power", power}});
+    writeFile(path, document.dump(1) + "\n");
+}
+
+CellResult readCellResult(const std::string& path)
+{
+    CellResult result;
+    try {
+        nlohmann::json document = nlohmann::json::parse(readFile(path));
+        result.cell = document.at("cell").get<std::string>();
+        result.corner = document.at("corner").get<std::string>();
+        result.vdd = document.at("vdd").get<double>();
+        result.slews = document.at("slews_ns").get<std::vector<double>>();
+        result.loads = document.at("loads_pF").get<std::vector<double>>();
+        for (const auto& entry : document.at("arcs")) {
+            GroupResult group;
+            group.relatedPin = entry.at("related_pin").get<std::string>();
+            group.outputPin = entry.at("output_pin").get<std::string>();
+            group.sense = entry.at("sense").get<std::string>();
+            for (const auto& item : entry.at("cases")) {
+                CaseResult caseResult;
+                caseResult.arcCase.relatedPin = group.relatedPin;
+                caseResult.arcCase.outputPin = group.outputPin;
+                caseResult.arcCase.when = item.at("when").get<std::string>();
+                caseResult.arcCase.inputRises = item.at("input_rises").get<bool>();
+                caseResult.arcCase.outputRises = item.at("output_rises").get<bool>();
+                for (const auto& [pin, level] : item.at("side_state").items())
+                    caseResult.arcCase.sideState[pin] = level.get<bool>();
+                caseResult.delay = item.at("delay_ns").get<std::vector<std::vector<double>>>();
+                caseResult.transition = item.at("transition_ns").get<std::vector<std::vector<double>>>();
+                if (caseResult.delay.size() != result.slews.size() || caseResult.transition.size() != result.slews.size())
+                    throw FlowError("a table of " + group.relatedPin + " does not match the slew axis");
+                for (size_t i = 0; i < result.slews.size(); ++i)
+                    if (caseResult.delay[i].size() != result.loads.size() || caseResult.transition[i].size() != result.loads.size())
+                        throw FlowError("a table of " + group.relatedPin + " does not match the load axis");
+                group.cases.push_back(caseResult);
+            }
+            result.groups.push_back(group);
+        }
+        for (const auto& [pin, charge] : document.at("capacitance_pF").items())
+            result.capacitance[pin] = {charge.at("rise").get<double>(), charge.at("fall").get<double>()};
+        for (const auto& item : document.at("leakage_nW"))
+            result.leakage.push_back({item.at("when").get<std::string>(), item.at("power").get<double>()});
+    } catch (const nlohmann::json::exception& error) {
+        throw FlowError(path + ": " + error.what());
+    } catch (const FlowError& error) {
+        throw FlowError(path + ": " + error.what());
+    }
+    return result;
+}
+
+}  // namespace idle

@@ -1,0 +1,94 @@
+// Cell characterisation in ngspice
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/arcs.h"
+#include "common/logic.h"
+
+namespace idle {
+
+// Measurement thresholds and the slew derate, as the kit's Liberty header states them (percent of the swing).
+struct Thresholds {
+    double inputRise = 50, inputFall = 50, outputRise = 50, outputFall = 50;
+    double lowerRise = 20, lowerFall = 20, upperRise = 80, upperFall = 80;
+    double slewDerate = 1;
+};
+
+struct CharacteriseSetup {
+    std::string cell;     // full cell name
+    std::string corner;
+    std::string netlist;  // the file ngspice includes
+    std::vector<std::string> ports;
+    std::vector<std::string> inputs;
+    std::map<std::string, Function> outputs;  // output pin and its function
+    double vdd = 0;
+    double temperature = 0;
+    Thresholds thresholds;
+    std::vector<double> slews;  // ns, Liberty index_1 (already derated values as written)
+    std::vector<double> loads;  // pF
+    std::string models, section, options;  // model library, its section and the options deck
+    std::string runFolder;                 // each run gets a folder below this one
+};
+
+struct CaseResult {
+    ArcCase arcCase;
+    std::vector<std::vector<double>> delay;       // ns, [slew][load]
+    std::vector<std::vector<double>> transition;  // ns, already divided by the derate
+};
+
+struct GroupResult {
+    std::string relatedPin, outputPin, sense;
+    std::vector<CaseResult> cases;
+};
+
+struct PinCharge {
+    double rise = 0, fall = 0;  // pF, charge over swing averaged over side states
+};
+
+struct CellResult {
+    std::string cell, corner;
+    double vdd = 0;
+    std::vector<double> slews, loads;
+    std::vector<GroupResult> groups;
+    std::map<std::string, PinCharge> capacitance;
+    std::vector<std::pair<std::string, double>> leakage;  // when and nW
+};
+
+// Runs every deck of one cell and gathers the figures; any failed run or measurement throws FlowError.
+CellResult characteriseCell(const CharacteriseSetup& setup, int workers);
+
+// One slew and load of a delay run, in ns and pF.
+struct GridPoint {
+    double slew = 0, load = 0;
+};
+
+// Delay and transition at one point, in ns; the transition is already divided by the derate.
+struct PointResult {
+    double delay = 0, transition = 0;
+};
+
+// Deck text, exposed for tests.
+std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values);
+std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points);
+
+// Reads the "point K DELAY LOWER UPPER" lines of a delay run; a missing or garbled point throws.
+std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder);
+
+// Delay runs of many cases at the same points, one ngspice run a case.
+std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                                   const std::vector<GridPoint>& points, int workers);
+
+// Every side state of every arc of the setup's outputs.
+std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup);
+
+// Full input ramp (0 to 100%) for a Liberty slew index value, both in ns.
+double rampTime(double slew, const Thresholds& thresholds, bool rising);
+
+// JSON under build/arcs/CORNER/CELL.json
+void writeCellResult(const std::string& path, const CellResult& result);
+CellResult readCellResult(const std::string& path);
+
+}  // namespace idle

@@ -1,0 +1,41 @@
+// Index grids of the characterised tables
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace idle {
+
+struct IndexGrid {
+    std::vector<double> slews;  // ns
+    std::vector<double> loads;  // pF
+};
+
+// config/grids/LIB.toml: one [CELL] table a cell with slews and loads lists.
+std::map<std::string, IndexGrid> readGrids(const std::string& path);
+void writeGrids(const std::string& path, const std::map<std::string, IndexGrid>& grids, const std::string& generator);
+
+// Bilinear error of a table at the midpoints of its intervals, and which intervals need a point.
+struct Refinement {
+    std::vector<bool> slewIntervals;  // true: add the geometric midpoint of this slew interval
+    std::vector<bool> loadIntervals;
+};
+
+// Tables on the kit grid and probes at the arithmetic midpoint of each slew interval (at every load),
+// of each load interval (at every slew) and of each cell; every value in ns. An interval gains a point
+// when a probe on it misses bilinear interpolation by more than half the bound (the larger of
+// `percent` of the probe and `floor` ns, halved).
+Refinement refine(const std::vector<std::vector<double>>& grid,
+                  const std::vector<std::vector<double>>& slewProbes,   // [interval][load]
+                  const std::vector<std::vector<double>>& loadProbes,   // [slew][interval]
+                  const std::vector<std::vector<double>>& cellProbes,   // [slew interval][load interval]
+                  double percent, double floor);
+
+// Adds geometric midpoints where the refinement asks for them.
+IndexGrid refinedGrid(const IndexGrid& grid, const Refinement& refinement);
+
+// Arithmetic midpoints of consecutive axis values.
+std::vector<double> midpoints(const std::vector<double>& axis);
+
+}  // namespace idle

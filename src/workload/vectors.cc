@@ -1,0 +1,197 @@
+// Input vector streams
+#include "workload/vectors.h"
+
+#include <cmath>
+#include <cstdio>
+#include <random>
+#include <set>
+#include <toml++/toml.hpp>
+
+#include "common/error.h"
+#include "common/text.h"
+
+namespace idle {
+
+namespace {
+
+// Print a time with a SPICE suffix (10n, 100p)
+std::string spiceTime(double seconds)
+{
+    static const std::vector<std::pair<double, const char*>> scales = {
+        {1.0, ""}, {1e-3, "m"}, {1e-6, "u"}, {1e-9, "n"}, {1e-12, "p"}, {1e-15, "f"}};
+    for (const auto& [scale, suffix] : scales) {
+        if (seconds >= scale * (1 - 1e-12) || scale == 1e-15) {
+            char buffer[64];
+            std::snprintf(buffer, sizeof buffer, "%.12g%s", seconds / scale, suffix);
+            return buffer;
+        }
+    }
+    return formatNumber(seconds, 12);
+}
+
+void checkTiming(double period, double ramp, const std::string& where)
+{
+    if (!(period > 0))
+        throw FlowError(where + ": the period must be positive");
+    if (!(ramp > 0 && ramp < period))
+        throw FlowError(where + ": the ramp must be positive and shorter than the period");
+}
+
+int count(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<int64_t>();
+    if (!value)
+        throw FlowError(where + ": missing whole number key '" + key + "'");
+    if (*value < 0 || *value > 100000000)
+        throw FlowError(where + ": '" + key + "' is out of range");
+    return static_cast<int>(*value);
+}
+
+double seconds(const toml::table& table, const std::string& key, const std::string& where)
+{
+    auto value = table[key].value<double>();
+    if (!value || !std::isfinite(*value))
+        throw FlowError(where + ": missing number key '" + key + "'");
+    return *value;
+}
+
+}  // namespace
+
+VectorStream readVectors(const std::string& path)
+{
+    std::vector<std::string> lines = split(readFile(path), '\n');
+
+    // Read the header
+    VectorStream stream;
+    std::string where = path + ":1";
+    std::vector<std::string> words = lines.empty() ? std::vector<std::string>{} : splitWords(lines[0]);
+    if (words.size() < 2 || words[0] != "#" || words[1] != "pins")
+        throw FlowError(where + ": expected the header '# pins NAMES period TIME ramp TIME'");
+    size_t index = 2;
+    std::set<std::string> unique;
+    while (index < words.size() && words[index] != "period") {
+        if (!unique.insert(words[index]).second)
+            throw FlowError(where + ": pin " + words[index] + " is named twice");
+        stream.pins.push_back(words[index++]);
+    }
+    if (stream.pins.empty())
+        throw FlowError(where + ": the header names no pin");
+    if (words.size() != index + 4 || words[index + 2] != "ramp")
+        throw FlowError(where + ": expected 'period TIME ramp TIME' after the pins");
+    try {
+        stream.period = parseSpiceNumber(words[index + 1]);
+        stream.ramp = parseSpiceNumber(words[index + 3]);
+    } catch (const FlowError& error) {
+        throw FlowError(where + ": " + error.what());
+    }
+    checkTiming(stream.period, stream.ramp, where);
+
+    // Read one vector per line, blank lines aside
+    for (size_t number = 2; number <= lines.size(); ++number) {
+        std::string line = trim(lines[number - 1]);
+        if (line.empty())
+            continue;
+        where = path + ":" + std::to_string(number);
+        if (line.size() != stream.pins.size())
+            throw FlowError(where + ": " + std::to_string(line.size()) + " levels for " +
+                            std::to_string(stream.pins.size()) + " pins");
+        std::vector<bool> vector;
+        for (char level : line) {
+            if (level != '0' && level != '1')
+                throw FlowError(where + ": '" + std::string(1, level) + "' is neither 0 nor 1");
+            vector.push_back(level == '1');
+        }
+        stream.vectors.push_back(vector);
+    }
+    if (stream.vectors.empty())
+        throw FlowError(path + ": no vectors after the header");
+    return stream;
+}
+
+void writeVectors(const std::string& path, const VectorStream& stream)
+{
+    if (stream.pins.empty() || stream.vectors.empty())
+        throw FlowError(path + ": a vector stream needs pins and vectors");
+    checkTiming(stream.period, stream.ramp, path);
+
+    std::string text = "# pins";
+    for (const std::string& pin : stream.pins)
+        text += " " + pin;
+    text += " period " + spiceTime(stream.period) + " ramp " + spiceTime(stream.ramp) + "\n";
+    for (const std::vector<bool>& vector : stream.vectors) {
+        if (vector.size() != stream.pins.size())
+            throw FlowError(path + ": a vector's width differs from the pin count");
+        for (bool level : vector)
+            text += level ? '1' : '0';
+        text += '\n';
+    }
+    writeFile(path, text);
+}
+
+WorkloadConfig loadWorkloads(const std::string& path)
+{
+    toml::table root;
+    try {
+        root = toml::parse(readFile(path), path);
+    } catch (const toml::parse_error& error) {
+        throw FlowError(path + ": " + std::string(error.description()));
+    }
+    const toml::table* random = root["random"].as_table();
+    const toml::table* sleep = root["sleep"].as_table();
+    if (!random || !sleep)
+        throw FlowError(path + ": missing table [random] or [sleep]");
+
+    WorkloadConfig config;
+    config.randomVectors = count(*random, "vectors", path + " [random]");
+    config.period = seconds(*random, "period_s", path + " [random]");
+    config.ramp = seconds(*random, "ramp_s", path + " [random]");
+    int64_t seed = count(*random, "seed", path + " [random]");
+    config.seed = static_cast<std::uint32_t>(seed);
+    config.activeVectors = count(*sleep, "active_vectors", path + " [sleep]");
+    config.sleepVectors = count(*sleep, "sleep_vectors", path + " [sleep]");
+
+    checkTiming(config.period, config.ramp, path + " [random]");
+    if (config.randomVectors < 1)
+        throw FlowError(path + " [random]: vectors must be at least 1");
+    if (config.activeVectors > config.randomVectors)
+        throw FlowError(path + " [sleep]: active_vectors is more than the random workload holds");
+    if (config.activeVectors + config.sleepVectors < 1)
+        throw FlowError(path + " [sleep]: no vectors");
+    return config;
+}
+
+VectorStream randomWorkload(const std::vector<std::string>& pins, const WorkloadConfig& config)
+{
+    if (pins.empty())
+        throw FlowError("a workload needs at least one input pin");
+    VectorStream stream;
+    stream.pins = pins;
+    stream.period = config.period;
+    stream.ramp = config.ramp;
+
+    // Take the top bit of each draw; std::uniform_int_distribution differs between libraries
+    std::mt19937 generator(config.seed);
+    for (int k = 0; k < config.randomVectors; ++k) {
+        std::vector<bool> vector;
+        for (size_t p = 0; p < pins.size(); ++p)
+            vector.push_back((generator() >> 31) != 0);
+        stream.vectors.push_back(vector);
+    }
+    return stream;
+}
+
+VectorStream sleepWorkload(const std::vector<std::string>& pins, const WorkloadConfig& config)
+{
+    VectorStream stream = randomWorkload(pins, config);
+    stream.vectors.resize(config.activeVectors);
+    for (int k = 0; k < config.sleepVectors; ++k)
+        stream.vectors.push_back(std::vector<bool>(pins.size(), false));
+    return stream;
+}
+
+std::vector<std::pair<std::string, VectorStream>> makeWorkloads(const std::vector<std::string>& pins, const WorkloadConfig& config)
+{
+    return {{"random", randomWorkload(pins, config)}, {"sleep", sleepWorkload(pins, config)}};
+}
+
+}  // namespace idle

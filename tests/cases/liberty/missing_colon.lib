@@ -1,0 +1,6 @@
+library (broken) {
+    time_unit : "1ns" ;
+    cell ("small") {
+        area 2.5 ;
+    }
+}

@@ -1,0 +1,8 @@
+library (broken) {
+    time_unit : "1ns" ;
+    cell ("small") {
+        area : 2.5 ;
+        pin (A) {
+            direction : input ;
+        }
+}

@@ -1,0 +1,167 @@
+// Characterisation tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "characterise/arcs.h"
+#include "characterise/characterise.h"
+#include "characterise/grid.h"
+#include "common/error.h"
+
+using namespace idle;
+
+TEST(CharacteriseArcs, Nand3HasOneSideStatePerPin)
+{
+    auto groups = arcsOf("Y", Function::parse("(!A) | (!B) | (!C)"), {"A", "B", "C"});
+    ASSERT_EQ(groups.size(), 3u);
+    for (const ArcGroup& group : groups) {
+        EXPECT_EQ(group.sense, "negative_unate");
+        ASSERT_EQ(group.cases.size(), 2u);
+        for (const ArcCase& arcCase : group.cases) {
+            EXPECT_NE(arcCase.inputRises, arcCase.outputRises);
+            for (const auto& [pin, level] : arcCase.sideState)
+                EXPECT_TRUE(level) << pin;
+        }
+    }
+    EXPECT_EQ(groups[1].cases[0].when, "A&C");
+}
+
+TEST(CharacteriseArcs, XnorIsNonUnateWithTwoSideStates)
+{
+    auto groups = arcsOf("Y", Function::parse("!(A^B)"), {"A", "B"});
+    ASSERT_EQ(groups.size(), 2u);
+    EXPECT_EQ(groups[0].sense, "non_unate");
+    EXPECT_EQ(groups[0].cases.size(), 4u);
+}
+
+TEST(CharacteriseArcs, PositiveUnateAndUnusedPin)
+{
+    auto groups = arcsOf("X", Function::parse("A&B"), {"A", "B", "C"});
+    ASSERT_EQ(groups.size(), 2u);
+    EXPECT_EQ(groups[0].sense, "positive_unate");
+    EXPECT_EQ(groups[0].cases.size(), 4u);  // two states of C, two edges
+}
+
+TEST(CharacteriseArcs, UnknownPinFails)
+{
+    EXPECT_THROW(arcsOf("Y", Function::parse("!(A&D)"), {"A", "B"}), FlowError);
+}
+
+TEST(CharacteriseDeck, RampFollowsThresholdsAndDerate)
+{
+    Thresholds limits;
+    limits.slewDerate = 0.75;
+    EXPECT_NEAR(rampTime(1.0, limits, true), 1.25, 1e-12);
+    limits.lowerFall = 10;
+    limits.upperFall = 90;
+    EXPECT_NEAR(rampTime(1.0, limits, false), 0.9375, 1e-12);
+    limits.upperRise = limits.lowerRise;
+    EXPECT_THROW(rampTime(1.0, limits, true), FlowError);
+}
+
+TEST(CharacteriseDeck, TemplateNeedsEveryKey)
+{
+    EXPECT_EQ(fillTemplate("* {{a}} and {{b}}", {{"a", "1"}, {"b", "2"}}), "* 1 and 2");
+    EXPECT_THROW(fillTemplate("* {{a}} and {{b}}", {{"a", "1"}}), FlowError);
+    EXPECT_THROW(fillTemplate("* {{a", {{"a", "1"}}), FlowError);
+}
+
+TEST(CharacteriseDeck, ReadsPointsAndDividesByDerate)
+{
+    std::string log = "noise\npoint 1 2e-11 1e-9 1.06e-9\npoint 0 -1.5e-12 2e-9 2.03e-9\n";
+    auto results = readDelayLog(log, 2, 0.75, "run");
+    EXPECT_NEAR(results[0].delay, -0.0015, 1e-12);
+    EXPECT_NEAR(results[0].transition, 0.04, 1e-12);
+    EXPECT_NEAR(results[1].delay, 0.02, 1e-12);
+    EXPECT_NEAR(results[1].transition, 0.08, 1e-12);
+}
+
+TEST(CharacteriseDeck, MissingOrGarbledPointsFail)
+{
+    EXPECT_THROW(readDelayLog("point 0 1e-11 1e-9 2e-9\n", 2, 1, "run"), FlowError);
+    EXPECT_THROW(readDelayLog("point 0 1e-11 1e-9\npoint 1 1e-11 1e-9 2e-9\n", 2, 1, "run"), FlowError);
+    EXPECT_THROW(readDelayLog("point 0 delay 1e-9 2e-9\npoint 1 1e-11 1e-9 2e-9\n", 2, 1, "run"), FlowError);
+    EXPECT_THROW(readDelayLog("point 0 1e-11 1e-9 2e-9\npoint 2 1e-11 1e-9 2e-9\n", 2, 1, "run"), FlowError);
+    EXPECT_THROW(readDelayLog("point 0 1e-11 1e-9 2e-9\npoint 1.5 1e-11 1e-9 2e-9\n", 2, 1, "run"), FlowError);
+}
+
+namespace {
+
+// A 3 by 3 table of ones, with every probe at one except those set by the test
+struct Probes {
+    std::vector<std::vector<double>> grid = std::vector<std::vector<double>>(3, std::vector<double>(3, 1.0));
+    std::vector<std::vector<double>> slew = std::vector<std::vector<double>>(2, std::vector<double>(3, 1.0));
+    std::vector<std::vector<double>> load = std::vector<std::vector<double>>(3, std::vector<double>(2, 1.0));
+    std::vector<std::vector<double>> cell = std::vector<std::vector<double>>(2, std::vector<double>(2, 1.0));
+
+    Refinement run() const { return refine(grid, slew, load, cell, 5.0, 0.002); }
+};
+
+}  // namespace
+
+TEST(CharacteriseGrid, SlewProbeJustPastHalfTheBound)
+{
+    Probes probes;
+    probes.slew[1][2] = 1.026;  // 0.026 off, half the bound is 0.02565
+    Refinement marked = probes.run();
+    EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{false, true}));
+    EXPECT_EQ(marked.loadIntervals, (std::vector<bool>{false, false}));
+
+    probes.slew[1][2] = 1.025;  // 0.025 off, half the bound is 0.025625
+    marked = probes.run();
+    EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{false, false}));
+}
+
+TEST(CharacteriseGrid, FloorOfTwoPicoseconds)
+{
+    Probes probes;
+    for (auto& row : probes.grid)
+        for (double& value : row)
+            value = 0.010;
+    for (auto* table : {&probes.slew, &probes.load, &probes.cell})
+        for (auto& row : *table)
+            for (double& value : row)
+                value = 0.010;
+    probes.load[0][0] = 0.0111;  // 1.1 ps off, half the floor is 1 ps
+    EXPECT_EQ(probes.run().loadIntervals, (std::vector<bool>{true, false}));
+    probes.load[0][0] = 0.0109;
+    EXPECT_EQ(probes.run().loadIntervals, (std::vector<bool>{false, false}));
+}
+
+TEST(CharacteriseGrid, MissInEitherIntervalIsFound)
+{
+    Probes first, last;
+    first.load[2][0] = 0.9;
+    last.load[2][1] = 0.9;
+    EXPECT_EQ(first.run().loadIntervals, (std::vector<bool>{true, false}));
+    EXPECT_EQ(last.run().loadIntervals, (std::vector<bool>{false, true}));
+}
+
+TEST(CharacteriseGrid, CellCentreSplitsBothAxes)
+{
+    Probes probes;
+    probes.cell[1][0] = 1.2;
+    Refinement marked = probes.run();
+    EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{false, true}));
+    EXPECT_EQ(marked.loadIntervals, (std::vector<bool>{true, false}));
+
+    IndexGrid grid = refinedGrid({{0.01, 0.04, 0.16}, {0.001, 0.004, 0.016}}, marked);
+    EXPECT_EQ(grid.slews.size(), 4u);
+    EXPECT_NEAR(grid.slews[2], 0.08, 1e-12);
+    EXPECT_NEAR(grid.loads[1], 0.002, 1e-12);
+}
+
+TEST(CharacteriseGrid, MismatchedProbesFail)
+{
+    Probes probes;
+    probes.slew.pop_back();
+    EXPECT_THROW(probes.run(), FlowError);
+    Probes columns;
+    columns.load[1].pop_back();
+    EXPECT_THROW(columns.run(), FlowError);
+}
+
+TEST(CharacteriseGrid, MidpointsAreArithmetic)
+{
+    EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+}

@@ -1,0 +1,245 @@
+// Digital golden tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+
+#include "ageing/occupancy.h"
+#include "common/error.h"
+#include "common/logic.h"
+#include "common/project.h"
+#include "netlist/netlist.h"
+#include "workload/monitor.h"
+#include "workload/vectors.h"
+
+using namespace idle;
+
+namespace {
+
+const std::string root = PROJECT_ROOT;
+
+template <typename Call>
+void expectFailure(Call call, const std::vector<std::string>& parts)
+{
+    try {
+        call();
+        ADD_FAILURE() << "no FlowError";
+    } catch (const FlowError& error) {
+        for (const std::string& part : parts)
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
+    }
+}
+
+Transistor device(const std::string& name, bool pfet, const std::string& drain, const std::string& gate,
+                  const std::string& source)
+{
+    Transistor transistor;
+    transistor.name = name;
+    transistor.pfet = pfet;
+    transistor.drain = drain;
+    transistor.gate = gate;
+    transistor.source = source;
+    transistor.body = pfet ? "VPB" : "VNB";
+    transistor.model = pfet ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__nfet_01v8";
+    transistor.width = pfet ? 1.0 : 0.65;
+    transistor.length = 0.15;
+    return transistor;
+}
+
+CellNetlist handCell(const std::string& name, const std::vector<std::string>& ports, const std::vector<Transistor>& devices)
+{
+    CellNetlist cell;
+    cell.name = name;
+    cell.ports = ports;
+    cell.transistors = devices;
+    return cell;
+}
+
+VectorStream stream(const std::vector<std::string>& pins, const std::vector<std::vector<bool>>& vectors)
+{
+    VectorStream result;
+    result.pins = pins;
+    result.period = 10e-9;
+    result.ramp = 100e-12;
+    result.vectors = vectors;
+    return result;
+}
+
+}  // namespace
+
+TEST(Monitor, StressVoltageTakesTheWorstTerminal)
+{
+    // nfet: the lower of drain and source, in both orders
+    EXPECT_DOUBLE_EQ(stressVoltage(false, 1.8, 0.3, 0.1), 1.7);
+    EXPECT_DOUBLE_EQ(stressVoltage(false, 1.8, 0.1, 0.3), 1.7);
+    // pfet: the higher of drain and source, in both orders
+    EXPECT_DOUBLE_EQ(stressVoltage(true, 0.2, 1.5, 1.7), 1.5);
+    EXPECT_DOUBLE_EQ(stressVoltage(true, 0.2, 1.7, 1.5), 1.5);
+    // Off devices see no stress, or a negative one
+    EXPECT_DOUBLE_EQ(stressVoltage(false, 0.0, 0.0, 0.0), 0.0);
+    EXPECT_DOUBLE_EQ(stressVoltage(true, 1.8, 1.8, 1.8), 0.0);
+    EXPECT_DOUBLE_EQ(stressVoltage(true, 1.8, 0.0, 0.0), -1.8);
+}
+
+TEST(Monitor, SquareWavesOfTheInverter)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__inv_8");
+    CellStress stress = digitalStress(cell, stream({"A"}, {{false}, {false}, {true}, {false}}), 1.8, "hand");
+    EXPECT_EQ(stress.golden, "digital");
+    EXPECT_EQ(stress.workload, "hand");
+    EXPECT_EQ(stress.cell, cell.name);
+    ASSERT_EQ(stress.transistors.size(), 16u);
+
+    const TransistorStress& nfet = stress.transistors[0];
+    const TransistorStress& pfet = stress.transistors[1];
+    ASSERT_EQ(nfet.transistor, "X0");
+    ASSERT_EQ(pfet.transistor, "X1");
+    EXPECT_DOUBLE_EQ(pfet.gateArea, 0.15);
+    ASSERT_EQ(nfet.intervals.size(), 3u);
+    ASSERT_EQ(pfet.intervals.size(), 3u);
+    EXPECT_DOUBLE_EQ(nfet.intervals[0].duration, 20e-9);
+    EXPECT_DOUBLE_EQ(nfet.intervals[0].voltage, 0.0);
+    EXPECT_DOUBLE_EQ(nfet.intervals[1].duration, 10e-9);
+    EXPECT_DOUBLE_EQ(nfet.intervals[1].voltage, 1.8);
+    EXPECT_DOUBLE_EQ(pfet.intervals[0].voltage, 1.8);
+    EXPECT_DOUBLE_EQ(pfet.intervals[1].voltage, 0.0);
+    EXPECT_DOUBLE_EQ(pfet.intervals[2].duration, 10e-9);
+    EXPECT_DOUBLE_EQ(pfet.intervals[2].voltage, 1.8);
+    EXPECT_DOUBLE_EQ(pfet.dutyCycle(1.8), 0.75);
+}
+
+TEST(Monitor, InnerGatesFollowTheFirstStage)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    CellNetlist hdMux = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__mux2i_1");
+    CellNetlist hdllMux = readKitCell(project.library("sky130_fd_sc_hdll"), "sky130_fd_sc_hdll__mux2i_1");
+    CellNetlist hdXnor = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__xnor2_1");
+    CellNetlist hdllXnor = readKitCell(project.library("sky130_fd_sc_hdll"), "sky130_fd_sc_hdll__xnor2_1");
+    for (bool select : {false, true}) {
+        std::map<std::string, bool> inputs = {{"A0", true}, {"A1", false}, {"S", select}};
+        EXPECT_EQ(switchLevels(hdMux, inputs).at("a_283_205#"), !select);
+        EXPECT_EQ(switchLevels(hdllMux, inputs).at("Sb"), !select);
+    }
+    for (bool a : {false, true}) {
+        for (bool b : {false, true}) {
+            EXPECT_EQ(switchLevels(hdXnor, {{"A", a}, {"B", b}}).at("a_47_47#"), !(a && b));
+            EXPECT_EQ(switchLevels(hdllXnor, {{"A", a}, {"B", b}}).at("inand"), !(a && b));
+        }
+    }
+
+    // A gate on an inner node takes that node's square wave
+    CellStress stress = digitalStress(hdMux, stream({"S", "A0", "A1"}, {{true, false, false}, {false, false, false}}), 1.8,
+                                      "hand");
+    for (const TransistorStress& transistor : stress.transistors) {
+        if (transistor.transistor != "X5")
+            continue;
+        ASSERT_EQ(transistor.intervals.size(), 2u);
+        EXPECT_DOUBLE_EQ(transistor.intervals[0].voltage, 0.0);
+        EXPECT_DOUBLE_EQ(transistor.intervals[1].voltage, 1.8);
+    }
+}
+
+// Switch-level outputs of every cell against its function, over every input vector
+TEST(Monitor, OutputsFollowTheCellFunctions)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    std::map<std::string, std::string> functions = {
+        {"nand3_1", "!(A&B&C)"},        {"o22ai_1", "!((A1|A2)&(B1|B2))"}, {"mux2i_1", "(!A0&!S)|(!A1&S)"},
+        {"xnor2_1", "!(A^B)"},          {"a21oi_2", "!((A1&A2)|B1)"},      {"inv_8", "!A"}};
+    for (const LibraryInfo& library : project.libraries) {
+        for (const auto& [name, text] : functions) {
+            CellNetlist cell = readKitCell(library, fullCellName(library.name, name));
+            Function function = Function::parse(text);
+            std::vector<std::string> pins = cell.inputPins();
+            ASSERT_EQ(cell.outputPins(), std::vector<std::string>{"Y"}) << cell.name;
+            for (unsigned code = 0; code < (1u << pins.size()); ++code) {
+                std::map<std::string, bool> inputs;
+                for (size_t p = 0; p < pins.size(); ++p)
+                    inputs[pins[p]] = (code >> p) & 1u;
+                std::map<std::string, bool> levels = switchLevels(cell, inputs);
+                ASSERT_TRUE(levels.count("Y")) << cell.name << " vector " << code;
+                EXPECT_EQ(levels.at("Y"), function.evaluate(inputs)) << cell.name << " vector " << code;
+            }
+            std::printf("Monitor: %s matches %s\n", cell.name.c_str(), text.c_str());
+        }
+    }
+}
+
+TEST(Monitor, BrokenNetsFailNamingTheNet)
+{
+    std::vector<std::string> ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+
+    // Both rails on one net
+    CellNetlist shorted = handCell("hand_short", ports,
+                                   {device("N1", false, "Y", "A", "VGND"), device("P1", true, "Y", "VGND", "VPWR"),
+                                    device("P2", true, "Y", "A", "VPWR")});
+    expectFailure([&] { switchLevels(shorted, {{"A", true}}); }, {"hand_short", "net Y", "both"});
+    EXPECT_TRUE(switchLevels(shorted, {{"A", false}}).at("Y"));
+
+    // An inner gate net that only an off device reaches
+    CellNetlist floating = handCell("hand_float", ports,
+                                    {device("N1", false, "inner", "A", "VGND"), device("N2", false, "Y", "inner", "VGND"),
+                                     device("P2", true, "Y", "A", "VPWR")});
+    EXPECT_FALSE(switchLevels(floating, {{"A", true}}).at("inner"));
+    expectFailure([&] { switchLevels(floating, {{"A", false}}); }, {"hand_float", "net inner", "floats", "N2"});
+
+    // Two inner nets that drive each other's gates settle nowhere
+    CellNetlist loop = handCell("hand_loop", ports,
+                                {device("N1", false, "p", "q", "VGND"), device("P1", true, "p", "q", "VPWR"),
+                                 device("N2", false, "q", "p", "VGND"), device("P2", true, "q", "p", "VPWR"),
+                                 device("N3", false, "Y", "A", "p"), device("P3", true, "Y", "A", "VPWR")});
+    expectFailure([&] { switchLevels(loop, {{"A", true}}); }, {"hand_loop", "settle"});
+
+    // Inputs must be given exactly
+    expectFailure([&] { switchLevels(floating, {}); }, {"hand_float", "A"});
+    expectFailure([&] { switchLevels(floating, {{"A", true}, {"B", true}}); }, {"hand_float", "B"});
+}
+
+TEST(Monitor, StreamMustMatchTheCell)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__nand3_1");
+    expectFailure([&] { digitalStress(cell, stream({"A", "B"}, {{true, true}}), 1.8, "hand"); },
+                  {"sky130_fd_sc_hd__nand3_1", "pin C"});
+    expectFailure([&] { digitalStress(cell, stream({"A", "B", "C", "D"}, {{true, true, true, true}}), 1.8, "hand"); },
+                  {"sky130_fd_sc_hd__nand3_1", "4 pins"});
+    expectFailure([&] { digitalStress(cell, stream({"A", "B", "C"}, {{true, true, true}, {true}}), 1.8, "hand"); },
+                  {"sky130_fd_sc_hd__nand3_1", "vector 1"});
+    expectFailure([&] { digitalStress(cell, stream({"A", "B", "C"}, {}), 1.8, "hand"); }, {"empty"});
+    expectFailure([&] { digitalStress(cell, stream({"A", "B", "C"}, {{true, true, true}}), 0.0, "hand"); }, {"VDD"});
+}
+
+// inv_8 with its input low for one random-workload period: the pfets see DC stress, the nfets none
+TEST(MonitorPolarity, Inv8HeldLow)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    WorkloadConfig workloads = loadWorkloads(root + "/config/workloads.toml");
+    PdoConfig pdo = loadPdoConfig(root + "/config/pdo_assumed.toml");
+    CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__inv_8");
+
+    VectorStream held = stream({"A"}, std::vector<std::vector<bool>>(workloads.randomVectors, {false}));
+    held.period = workloads.period;
+    held.ramp = workloads.ramp;
+    CellStress stress = digitalStress(cell, held, project.vdd, "held_low");
+
+    double pfetShift = dcShift(pdo, true, 1.8, pdo.lifetime);
+    std::printf("MonitorPolarity: hand DC shift of a pfet at 1.8 V for %.4g s is %.6g mV\n", pdo.lifetime, pfetShift * 1e3);
+    ASSERT_GT(pfetShift, 0);
+    int pfets = 0, nfets = 0;
+    for (const TransistorStress& transistor : stress.transistors) {
+        ASSERT_EQ(transistor.intervals.size(), 1u) << transistor.transistor;
+        EXPECT_DOUBLE_EQ(transistor.length(), workloads.randomVectors * workloads.period);
+        double shift = meanShift(pdo, transistor, pdo.lifetime);
+        if (transistor.pfet) {
+            ++pfets;
+            EXPECT_NEAR(shift / pfetShift, 1.0, 1e-6) << transistor.transistor;
+        } else {
+            ++nfets;
+            EXPECT_EQ(transistor.intervals[0].voltage, 0.0) << transistor.transistor;
+            EXPECT_EQ(shift, 0.0) << transistor.transistor;
+        }
+    }
+    EXPECT_EQ(pfets, 8);
+    EXPECT_EQ(nfets, 8);
+}

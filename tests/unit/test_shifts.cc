@@ -1,0 +1,192 @@
+// Shift table tests
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "ageing/shifts.h"
+#include "common/error.h"
+#include "common/text.h"
+
+namespace {
+
+std::string scratch(const std::string& name)
+{
+    std::filesystem::path folder = std::filesystem::temp_directory_path() / "idle_stress_shifts";
+    std::filesystem::create_directories(folder);
+    return (folder / name).string();
+}
+
+std::string writeText(const std::string& name, const std::string& text)
+{
+    std::string path = scratch(name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+template <typename Call>
+std::string failure(Call call)
+{
+    try {
+        call();
+    } catch (const idle::FlowError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+const std::string header = "cell,transistor,polarity,golden,duty_cycle,dvth_mV\n";
+
+idle::TransistorStress held(const std::string& name, bool pfet, double voltage)
+{
+    idle::TransistorStress stress;
+    stress.transistor = name;
+    stress.pfet = pfet;
+    stress.gateArea = 0.0975;
+    stress.intervals = {{4e-9, voltage}, {6e-9, voltage}};
+    return stress;
+}
+
+}  // namespace
+
+TEST(ShiftTable, WritesAndReadsBack)
+{
+    std::vector<idle::ShiftRow> rows = {
+        {"sky130_fd_sc_hd__inv_8", "X0", "pfet", "digital", 0.25, 0.031234567},
+        {"sky130_fd_sc_hd__inv_8", "X1", "nfet", "digital", 0.75, 0.0},
+        {"sky130_fd_sc_hd__inv_8", "X0", "pfet", "analog", 0.25, 0.0305},
+    };
+    std::string path = scratch("inv.csv");
+    idle::writeShifts(path, rows);
+    EXPECT_EQ(idle::split(idle::readFile(path), '\n')[1], "sky130_fd_sc_hd__inv_8,X0,pfet,digital,0.25,31.234567");
+
+    std::vector<idle::ShiftRow> back = idle::readShifts(path);
+    ASSERT_EQ(back.size(), 3u);
+    EXPECT_EQ(back[1].transistor, "X1");
+    EXPECT_EQ(back[1].polarity, "nfet");
+    EXPECT_DOUBLE_EQ(back[1].dutyCycle, 0.75);
+    EXPECT_NEAR(back[0].shift, 0.031234567, 1e-12);
+
+    auto digital = idle::shiftsOf(back, "sky130_fd_sc_hd__inv_8", "digital");
+    EXPECT_EQ(digital.size(), 2u);
+    EXPECT_NEAR(digital.at("X0"), 0.031234567, 1e-12);
+    EXPECT_NEAR(idle::shiftsOf(back, "sky130_fd_sc_hd__inv_8", "analog").at("X0"), 0.0305, 1e-12);
+    EXPECT_NE(failure([&] { idle::shiftsOf(back, "sky130_fd_sc_hd__nand3_1", "digital"); }).find("nand3_1"), std::string::npos);
+}
+
+TEST(ShiftTable, GarbledFilesFailNamingPathAndLine)
+{
+    struct Case {
+        std::string name, text, expected;
+    };
+    std::vector<Case> cases = {
+        {"header.csv", "cell,transistor,dvth\nc,X0,pfet,digital,0.5,10\n", ":1:"},
+        {"fields.csv", header + "c,X0,pfet,digital,0.5\n", ":2:"},
+        {"number.csv", header + "c,X0,pfet,digital,0.5,10\nc,X1,nfet,digital,0.5,ten\n", ":3"},
+        {"polarity.csv", header + "c,X0,pmos,digital,0.5,10\n", ":2:"},
+        {"golden.csv", header + "c,X0,pfet,spice,0.5,10\n", ":2:"},
+        {"negative.csv", header + "c,X0,pfet,digital,0.5,-0.001\n", ":2:"},
+        {"duty.csv", header + "c,X0,pfet,digital,1.001,10\n", ":2:"},
+        {"twice.csv", header + "c,X0,pfet,digital,0.5,10\nc,X0,pfet,digital,0.5,11\n", ":3:"},
+        {"empty.csv", header, "no shift rows"},
+    };
+    for (const Case& item : cases) {
+        std::string path = writeText(item.name, item.text);
+        std::string message = failure([&] { idle::readShifts(path); });
+        EXPECT_NE(message.find(path), std::string::npos) << item.name << ": " << message;
+        EXPECT_NE(message.find(item.expected), std::string::npos) << item.name << ": " << message;
+    }
+
+    // Duty cycle and shift at their limits are read
+    EXPECT_EQ(failure([&] { idle::readShifts(writeText("edges.csv", header + "c,X0,pfet,digital,1,0\nc,X1,nfet,digital,0,0\n")); }), "");
+
+    std::string missing = scratch("absent.csv");
+    std::filesystem::remove(missing);
+    EXPECT_NE(failure([&] { idle::readShifts(missing); }).find(missing), std::string::npos);
+}
+
+TEST(ShiftLimit, ShiftJustPastTheFitRangeFailsNamingTheTransistor)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    double dc = idle::dcShift(config, true, 1.8, config.lifetime);
+
+    // Scale the defect density so the held pfet lands just under, then just over, 100 mV
+    idle::CellStress cell;
+    cell.cell = "sky130_fd_sc_hd__inv_8";
+    cell.workload = "random";
+    cell.golden = "digital";
+    cell.vdd = 1.8;
+    idle::PdoConfig under = config, over = config;
+    under.nbti.defectDensity *= 0.0999 / dc;
+    over.nbti.defectDensity *= 0.1001 / dc;
+
+    cell.transistors = {held("X0", true, 1.8), held("X1", false, 0.0)};
+    std::vector<idle::ShiftRow> rows = idle::ageCell(under, cell, config.lifetime, 2);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_NEAR(rows[0].shift, 0.0999, 1e-9);
+    EXPECT_EQ(rows[0].polarity, "pfet");
+    EXPECT_DOUBLE_EQ(rows[0].dutyCycle, 1.0);
+    EXPECT_EQ(rows[1].transistor, "X1");
+    EXPECT_DOUBLE_EQ(rows[1].dutyCycle, 0.0);
+    EXPECT_LT(rows[1].shift, rows[0].shift);
+
+    // The transistor past the limit is named whether it comes first or last
+    std::string message = failure([&] { idle::ageCell(over, cell, config.lifetime, 2); });
+    EXPECT_NE(message.find("inv_8 X0"), std::string::npos) << message;
+    cell.transistors = {held("X1", false, 0.0), held("X0", true, 1.8)};
+    message = failure([&] { idle::ageCell(over, cell, config.lifetime, 1); });
+    EXPECT_NE(message.find("inv_8 X0"), std::string::npos) << message;
+}
+
+TEST(ShiftLimit, ThreadCountDoesNotChangeTheRows)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    idle::CellStress cell;
+    cell.cell = "sky130_fd_sc_hdll__nand3_1";
+    cell.golden = "digital";
+    cell.vdd = 1.8;
+    for (int n = 0; n < 5; ++n)
+        cell.transistors.push_back(held("X" + std::to_string(n), n % 2 == 0, 0.3 * n));
+    std::vector<idle::ShiftRow> one = idle::ageCell(config, cell, config.lifetime, 1);
+    std::vector<idle::ShiftRow> four = idle::ageCell(config, cell, config.lifetime, 4);
+    ASSERT_EQ(one.size(), 5u);
+    for (size_t n = 0; n < 5; ++n) {
+        EXPECT_EQ(four[n].transistor, one[n].transistor);
+        EXPECT_EQ(four[n].shift, one[n].shift);
+    }
+
+    cell.transistors.clear();
+    EXPECT_NE(failure([&] { idle::ageCell(config, cell, config.lifetime, 1); }).find("nand3_1"), std::string::npos);
+}
+
+TEST(ShiftFiles, OneWorkloadAndOneFilePerCell)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    auto file = [&](const std::string& name, const std::string& cell, const std::string& workload) {
+        idle::CellStress stress;
+        stress.cell = cell;
+        stress.workload = workload;
+        stress.golden = "digital";
+        stress.vdd = 1.8;
+        stress.transistors = {held("X0", true, 1.8), held("X1", false, 0.0)};
+        std::string path = scratch(name);
+        idle::writeStress(path, stress);
+        return path;
+    };
+    std::string nand = file("nand.json", "sky130_fd_sc_hd__nand3_1", "random");
+    std::string inv = file("inv.json", "sky130_fd_sc_hd__inv_8", "random");
+    std::string sleep = file("sleep.json", "sky130_fd_sc_hd__inv_8", "sleep");
+    std::string again = file("again.json", "sky130_fd_sc_hd__nand3_1", "random");
+
+    std::vector<idle::ShiftRow> rows = idle::ageStressFiles(config, {nand, inv}, config.lifetime, 2);
+    ASSERT_EQ(rows.size(), 4u);
+    EXPECT_EQ(rows[2].cell, "sky130_fd_sc_hd__inv_8");
+    EXPECT_NEAR(rows[0].shift, idle::dcShift(config, true, 1.8, config.lifetime), 1e-12);
+
+    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, sleep}, config.lifetime, 1); }).find(sleep), std::string::npos);
+    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, inv, again}, config.lifetime, 1); }).find(again), std::string::npos);
+    std::string missing = scratch("absent.json");
+    std::filesystem::remove(missing);
+    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, missing}, config.lifetime, 1); }).find(missing), std::string::npos);
+    EXPECT_THROW(idle::ageStressFiles(config, {}, config.lifetime, 1), idle::FlowError);
+}

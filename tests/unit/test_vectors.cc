@@ -1,0 +1,163 @@
+// Vector stream tests
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <fstream>
+
+#include "common/error.h"
+#include "common/text.h"
+#include "workload/vectors.h"
+
+namespace {
+
+std::string scratch(const std::string& name)
+{
+    std::filesystem::path folder = std::filesystem::temp_directory_path() / "idle_stress_vectors";
+    std::filesystem::create_directories(folder);
+    return (folder / name).string();
+}
+
+std::string writeText(const std::string& name, const std::string& text)
+{
+    std::string path = scratch(name);
+    std::ofstream(path) << text;
+    return path;
+}
+
+template <typename Call>
+std::string failure(Call call)
+{
+    try {
+        call();
+    } catch (const idle::FlowError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+idle::WorkloadConfig defaults()
+{
+    return idle::loadWorkloads(std::string(PROJECT_ROOT) + "/config/workloads.toml");
+}
+
+}  // namespace
+
+TEST(VectorFile, WritesTheHeaderAndReadsItBack)
+{
+    idle::VectorStream stream;
+    stream.pins = {"A", "B", "C"};
+    stream.period = 10e-9;
+    stream.ramp = 100e-12;
+    stream.vectors = {{false, true, true}, {true, false, false}, {false, false, true}};
+    std::string path = scratch("three.vec");
+    idle::writeVectors(path, stream);
+    EXPECT_EQ(idle::readFile(path), "# pins A B C period 10n ramp 100p\n011\n100\n001\n");
+
+    idle::VectorStream back = idle::readVectors(path);
+    EXPECT_EQ(back.pins, stream.pins);
+    EXPECT_NEAR(back.period, 10e-9, 1e-21);
+    EXPECT_NEAR(back.ramp, 100e-12, 1e-23);
+    EXPECT_EQ(back.vectors, stream.vectors);
+}
+
+TEST(VectorFile, GarbledFilesFailNamingPathAndLine)
+{
+    struct Case {
+        std::string name, text, expected;
+    };
+    std::vector<Case> cases = {
+        {"width.vec", "# pins A B period 10n ramp 100p\n01\n011\n", ":3:"},
+        {"narrow.vec", "# pins A B period 10n ramp 100p\n01\n\n0\n", ":4:"},
+        {"letter.vec", "# pins A B period 10n ramp 100p\n0x\n", ":2:"},
+        {"header.vec", "01\n10\n", ":1:"},
+        {"noramp.vec", "# pins A B period 10n\n01\n", ":1:"},
+        {"nopins.vec", "# pins period 10n ramp 100p\n01\n", ":1:"},
+        {"twice.vec", "# pins A A period 10n ramp 100p\n01\n", ":1:"},
+        {"period.vec", "# pins A B period ten ramp 100p\n01\n", ":1:"},
+        {"slowramp.vec", "# pins A B period 10n ramp 10n\n01\n", ":1:"},
+        {"empty.vec", "# pins A B period 10n ramp 100p\n\n", "no vectors"},
+    };
+    for (const Case& item : cases) {
+        std::string path = writeText(item.name, item.text);
+        std::string message = failure([&] { idle::readVectors(path); });
+        EXPECT_NE(message.find(path), std::string::npos) << item.name << ": " << message;
+        EXPECT_NE(message.find(item.expected), std::string::npos) << item.name << ": " << message;
+    }
+
+    // A ramp just short of the period is still read
+    EXPECT_EQ(failure([&] { idle::readVectors(writeText("fastramp.vec", "# pins A period 10n ramp 9.9n\n1\n")); }), "");
+
+    std::string missing = scratch("absent.vec");
+    std::filesystem::remove(missing);
+    EXPECT_NE(failure([&] { idle::readVectors(missing); }).find(missing), std::string::npos);
+}
+
+TEST(VectorWorkloads, RandomTakesTheTopBitOfEachDraw)
+{
+    idle::WorkloadConfig config = defaults();
+    EXPECT_EQ(config.randomVectors, 1000);
+    EXPECT_DOUBLE_EQ(config.period, 10e-9);
+    EXPECT_DOUBLE_EQ(config.ramp, 100e-12);
+    EXPECT_EQ(config.seed, 1u);
+
+    // std::mt19937 seeded with 1 starts 1791095845, 4282876139, 3093770124, 4005303368, 491263, 550290313,
+    // 1298508491, 4290846341, 630311759; a draw of 2^31 or more is a 1
+    idle::VectorStream stream = idle::randomWorkload({"A", "B", "C"}, config);
+    ASSERT_EQ(stream.vectors.size(), 1000u);
+    EXPECT_EQ(stream.vectors[0], (std::vector<bool>{false, true, true}));
+    EXPECT_EQ(stream.vectors[1], (std::vector<bool>{true, false, false}));
+    EXPECT_EQ(stream.vectors[2], (std::vector<bool>{false, true, false}));
+
+    // Check each input is near one half high
+    for (size_t p = 0; p < 3; ++p) {
+        int high = 0;
+        for (const std::vector<bool>& vector : stream.vectors)
+            high += vector[p];
+        std::printf("pin %s high in %d of 1000 vectors\n", stream.pins[p].c_str(), high);
+        EXPECT_GT(high, 450);
+        EXPECT_LT(high, 550);
+    }
+    EXPECT_EQ(idle::randomWorkload({"A", "B", "C"}, config).vectors, stream.vectors);
+    EXPECT_THROW(idle::randomWorkload({}, config), idle::FlowError);
+}
+
+TEST(VectorWorkloads, SleepKeepsTheRandomStartThenHoldsZero)
+{
+    idle::WorkloadConfig config = defaults();
+    idle::VectorStream random = idle::randomWorkload({"A1", "A2", "B1"}, config);
+    idle::VectorStream sleep = idle::sleepWorkload({"A1", "A2", "B1"}, config);
+    ASSERT_EQ(sleep.vectors.size(), 1000u);
+    for (size_t k = 0; k < 800; ++k)
+        EXPECT_EQ(sleep.vectors[k], random.vectors[k]) << "vector " << k;
+    for (size_t k = 800; k < 1000; ++k)
+        EXPECT_EQ(sleep.vectors[k], std::vector<bool>(3, false)) << "vector " << k;
+
+    auto workloads = idle::makeWorkloads({"A"}, config);
+    ASSERT_EQ(workloads.size(), 2u);
+    EXPECT_EQ(workloads[0].first, "random");
+    EXPECT_EQ(workloads[1].first, "sleep");
+}
+
+TEST(VectorWorkloads, ConfigLimitsAndGarbledFiles)
+{
+    std::string text = idle::readFile(std::string(PROJECT_ROOT) + "/config/workloads.toml");
+    auto withActive = [&](const std::string& value) {
+        std::string changed = text;
+        size_t line = changed.find("\nactive_vectors =") + 1;
+        changed.replace(line, changed.find('\n', line) - line, "active_vectors = " + value);
+        return changed;
+    };
+
+    // The sleep workload can keep all of random, but no more
+    EXPECT_EQ(failure([&] { idle::loadWorkloads(writeText("all.toml", withActive("1000"))); }), "");
+    std::string past = writeText("past.toml", withActive("1001"));
+    EXPECT_NE(failure([&] { idle::loadWorkloads(past); }).find(past), std::string::npos);
+
+    std::string garbled = writeText("garbled.toml", "[random\nvectors = 1000\n");
+    EXPECT_NE(failure([&] { idle::loadWorkloads(garbled); }).find(garbled), std::string::npos);
+    std::string noSeed = writeText("noseed.toml", "[random]\nvectors = 10\nperiod_s = 1e-8\nramp_s = 1e-10\n"
+                                                  "[sleep]\nactive_vectors = 5\nsleep_vectors = 5\n");
+    std::string message = failure([&] { idle::loadWorkloads(noSeed); });
+    EXPECT_NE(message.find(noSeed), std::string::npos);
+    EXPECT_NE(message.find("seed"), std::string::npos);
+}
