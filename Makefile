@@ -12,6 +12,8 @@ CMAKE_DIR := $(BUILD)/cmake
 TOOL      := $(CMAKE_DIR)/idle-stress
 AGED      := $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
 CORNERS   := $(CORNER) $(AGED)
+comma     := ,
+space     := $(subst ,, )
 FULL      := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(library)__$(cell)))
 
 .PHONY: all flow tool netlists workloads stress shifts aged characterise liberty install grids check check-one clean
@@ -43,12 +45,14 @@ stress: workloads
 
 shifts: stress
 	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
-	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload --out reports/shifts/$$library.$$workload.csv || exit 1; \
-	done; done
+	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload/*.digital.json --out reports/shifts/$$library.$$workload.csv || exit 1; \
+	done; \
+	$(TOOL) summary --library $$library --workloads $(subst $(space),$(comma),$(WORKLOADS)) || exit 1; \
+	done
 
 aged: shifts
 	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
-	  $(TOOL) netlist --aged --library $$library --shifts reports/shifts/$$library.$$workload.csv \
+	  $(TOOL) netlist --aged --shifts reports/shifts/$$library.$$workload.csv \
 	    --corner $(CORNER)_$${workload}_$(LIFETIME) --golden digital || exit 1; \
 	done; done
 

@@ -9,6 +9,7 @@ void addNetlistCommand(CLI::App& app);       // netlist/command.cc
 void addWorkloadCommand(CLI::App& app);      // workload/command.cc
 void addMonitorCommand(CLI::App& app);       // workload/monitor_command.cc
 void addAgeCommand(CLI::App& app);           // ageing/command.cc
+void addSummaryCommand(CLI::App& app);       // ageing/command.cc
 void addCharacteriseCommand(CLI::App& app);  // characterise/command.cc
 void addGridCommand(CLI::App& app);          // characterise/command.cc
 void addLibertyCommand(CLI::App& app);       // liberty/command.cc

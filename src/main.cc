@@ -13,6 +13,7 @@ int main(int argc, char** argv)
     idle::addWorkloadCommand(app);
     idle::addMonitorCommand(app);
     idle::addAgeCommand(app);
+    idle::addSummaryCommand(app);
     idle::addGridCommand(app);
     idle::addCharacteriseCommand(app);
     idle::addLibertyCommand(app);

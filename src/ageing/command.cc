@@ -4,8 +4,10 @@
 
 #include "ageing/occupancy.h"
 #include "ageing/shifts.h"
+#include "ageing/summary.h"
 #include "commands.h"
 #include "common/jobs.h"
+#include "common/text.h"
 
 namespace idle {
 
@@ -29,7 +31,34 @@ void runAge(const AgeOptions& options)
     std::printf("age: wrote %zu rows to %s\n", rows.size(), options.out.c_str());
 }
 
+struct SummaryOptions {
+    std::string library;
+    std::vector<std::string> workloads;
+    std::string folder = "reports/shifts";
+};
+
+void runSummary(const SummaryOptions& options)
+{
+    std::vector<std::vector<ShiftRow>> tables;
+    for (const std::string& workload : options.workloads)
+        tables.push_back(readShifts(options.folder + "/" + options.library + "." + workload + ".csv"));
+    std::string generator = "idle-stress summary --library " + options.library;
+    std::string path = options.folder + "/" + options.library + ".md";
+    writeFile(path, shiftSummary(options.library, options.workloads, tables, generator));
+    std::printf("summary: wrote %s\n", path.c_str());
+}
+
 }  // namespace
+
+void addSummaryCommand(CLI::App& app)
+{
+    auto options = std::make_shared<SummaryOptions>();
+    CLI::App* command = app.add_subcommand("summary", "table of every transistor's duty cycle and shift under each workload");
+    command->add_option("--library", options->library, "kit library, such as sky130_fd_sc_hdll")->required();
+    command->add_option("--workloads", options->workloads, "workloads, side by side")->required()->delimiter(',');
+    command->add_option("--folder", options->folder, "folder of the shift tables")->capture_default_str();
+    command->callback([options] { runSummary(*options); });
+}
 
 void addAgeCommand(CLI::App& app)
 {

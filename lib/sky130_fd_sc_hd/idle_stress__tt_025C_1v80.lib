@@ -1,0 +1,455 @@
+/* idle-stress liberty --library sky130_fd_sc_hd --corner tt_025C_1v80 (every table from the project's own ngspice runs) */
+library ("idle_stress__tt_025C_1v80") {
+  technology ("cmos") ;
+  delay_model : "table_lookup" ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  leakage_power_unit : "1nW" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  default_cell_leakage_power : 0.0000000000 ;
+  default_fanout_load : 1.0000000000 ;
+  default_inout_pin_cap : 0.0000000000 ;
+  default_input_pin_cap : 0.0000000000 ;
+  default_max_transition : 1.5000000000 ;
+  default_output_pin_cap : 0.0000000000 ;
+  default_leakage_power_density : 0.0000000000 ;
+  input_threshold_pct_fall : 50.000000000 ;
+  input_threshold_pct_rise : 50.000000000 ;
+  nom_process : 1.0000000000 ;
+  nom_temperature : 25.000000000 ;
+  nom_voltage : 1.8000000000 ;
+  output_threshold_pct_fall : 50.000000000 ;
+  output_threshold_pct_rise : 50.000000000 ;
+  slew_derate_from_library : 1.0000000000 ;
+  slew_lower_threshold_pct_fall : 20.000000000 ;
+  slew_lower_threshold_pct_rise : 20.000000000 ;
+  slew_upper_threshold_pct_fall : 80.00000000 ;
+  slew_upper_threshold_pct_rise : 80.00000000 ;
+  capacitive_load_unit (1.0000000000, "pf") ;
+  voltage_map ("VSS", 0.0000000000) ;
+  voltage_map ("KAPWR", 1.8000000000) ;
+  voltage_map ("LOWLVPWR", 1.8000000000) ;
+  voltage_map ("VGND", 0.0000000000) ;
+  voltage_map ("VNB", 0.0000000000) ;
+  voltage_map ("VPB", 1.8000000000) ;
+  voltage_map ("VPWR", 1.8000000000) ;
+  voltage_map ("VPWRIN", 1.8000000000) ;
+  operating_conditions ("tt_025C_1v80") {
+    voltage : 1.8000000000 ;
+    process : 1.0000000000 ;
+    temperature : 25.000000000 ;
+    tree_type : "balanced_tree" ;
+  }
+  default_operating_conditions : "tt_025C_1v80" ;
+  lu_table_template ("delay_11x13") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+  }
+  lu_table_template ("delay_12x12") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+  }
+
+  cell ("sky130_fd_sc_hd__nand3_1") {
+    area : 5.0048 ;
+    cell_leakage_power : 0.0011476812 ;
+    leakage_power () {
+      when : "!A&!B&!C" ;
+      value : 5.93166e-05 ;
+    }
+    leakage_power () {
+      when : "!A&!B&C" ;
+      value : 6.21128e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&!C" ;
+      value : 8.10539e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&C" ;
+      value : 0.00022505 ;
+    }
+    leakage_power () {
+      when : "A&!B&!C" ;
+      value : 0.00010099 ;
+    }
+    leakage_power () {
+      when : "A&!B&C" ;
+      value : 0.00021692 ;
+    }
+    leakage_power () {
+      when : "A&B&!C" ;
+      value : 0.000252386 ;
+    }
+    leakage_power () {
+      when : "A&B&C" ;
+      value : 0.00818362 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.0020568806 ;
+      rise_capacitance : 0.0020596778 ;
+      fall_capacitance : 0.0020540833 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("B") {
+      direction : input ;
+      capacitance : 0.0020197222 ;
+      rise_capacitance : 0.0020373944 ;
+      fall_capacitance : 0.00200205 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("C") {
+      direction : input ;
+      capacitance : 0.0020123389 ;
+      rise_capacitance : 0.0020320944 ;
+      fall_capacitance : 0.0019925833 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A) | (!B) | (!C)" ;
+      max_capacitance : 0.146494 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0220846, 0.0247381, 0.0288398, 0.0351502, 0.0449017, 0.0601411, 0.0842319, 0.122599, 0.183967, 0.282327, 0.440126, 0.693383, 1.09991", \
+            "0.027403, 0.0299689, 0.0340138, 0.040348, 0.050225, 0.0656588, 0.089949, 0.128489, 0.189991, 0.288447, 0.446311, 0.699609, 1.10616", \
+            "0.0404546, 0.0433384, 0.0472951, 0.0534361, 0.0632135, 0.0786892, 0.103147, 0.141911, 0.203621, 0.302245, 0.460234, 0.713618, 1.12022", \
+            "0.0500988, 0.0536806, 0.0588007, 0.0659225, 0.0756522, 0.0910211, 0.115466, 0.154296, 0.216118, 0.314854, 0.472934, 0.726387, 1.13304", \
+            "0.0624482, 0.0669593, 0.0733852, 0.082278, 0.0942714, 0.110176, 0.134491, 0.173304, 0.235194, 0.334037, 0.492224, 0.745765, 1.15248", \
+            "0.0781928, 0.0839147, 0.0920541, 0.103284, 0.118347, 0.138133, 0.16386, 0.20252, 0.26438, 0.36328, 0.521566, 0.775205, 1.182", \
+            "0.098312, 0.105557, 0.115886, 0.130137, 0.149213, 0.17414, 0.206218, 0.247398, 0.309073, 0.407923, 0.566243, 0.819963, 1.22685", \
+            "0.124313, 0.133401, 0.146412, 0.164449, 0.188661, 0.220267, 0.26074, 0.312052, 0.377503, 0.476117, 0.634345, 0.888066, 1.295", \
+            "0.158538, 0.169773, 0.185966, 0.208575, 0.239136, 0.279216, 0.330557, 0.395337, 0.476648, 0.580301, 0.738225, 0.991766, 1.39866", \
+            "0.204494, 0.218226, 0.238109, 0.266083, 0.304231, 0.354728, 0.419793, 0.501962, 0.604631, 0.732661, 0.896677, 1.14982, 1.55645", \
+            "0.267342, 0.283974, 0.308154, 0.342355, 0.389379, 0.452264, 0.534146, 0.638264, 0.768461, 0.93006, 1.13087, 1.39067, 1.79672") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0220685, 0.0246519, 0.0286752, 0.034938, 0.044743, 0.0602287, 0.0848699, 0.124261, 0.187382, 0.288635, 0.45113, 0.711959, 1.13066", \
+            "0.0253713, 0.0279586, 0.0320372, 0.0384153, 0.0483788, 0.0640316, 0.0888176, 0.12832, 0.191518, 0.292823, 0.455353, 0.716203, 1.13492", \
+            "0.0335476, 0.0366489, 0.0411769, 0.0475658, 0.0575184, 0.0732924, 0.098244, 0.137911, 0.201243, 0.302647, 0.465244, 0.726139, 1.14488", \
+            "0.038465, 0.0422511, 0.047763, 0.0555878, 0.0664508, 0.0821073, 0.107085, 0.146814, 0.210221, 0.311689, 0.474335, 0.735264, 1.15403", \
+            "0.0435381, 0.0481955, 0.0549666, 0.0645481, 0.0777811, 0.0957234, 0.12078, 0.160502, 0.223948, 0.325473, 0.48817, 0.749139, 1.16793", \
+            "0.0481895, 0.0539515, 0.0623175, 0.0741328, 0.0903995, 0.112326, 0.141505, 0.181595, 0.244986, 0.34651, 0.509238, 0.77024, 1.18906", \
+            "0.0514642, 0.0586068, 0.0689757, 0.0836023, 0.103699, 0.130696, 0.166399, 0.213268, 0.277301, 0.378693, 0.541365, 0.80236, 1.22119", \
+            "0.0518997, 0.0607226, 0.0735424, 0.091651, 0.116534, 0.149916, 0.193904, 0.251265, 0.32586, 0.428025, 0.590444, 0.851302, 1.27008", \
+            "0.0472576, 0.0580917, 0.0738608, 0.0961849, 0.12693, 0.168233, 0.222621, 0.293297, 0.384553, 0.502573, 0.665593, 0.92602, 1.34453", \
+            "0.0340836, 0.0473012, 0.066571, 0.0939193, 0.131707, 0.182654, 0.249905, 0.337254, 0.449663, 0.593915, 0.779881, 1.04032, 1.45814", \
+            "0.00696759, 0.0230225, 0.0464431, 0.0797478, 0.125909, 0.188389, 0.271235, 0.379181, 0.51808, 0.69567, 0.922721, 1.21501, 1.63181") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0166363, 0.0198116, 0.0249109, 0.033095, 0.0462325, 0.0673215, 0.1011728, 0.1555135, 0.2427478, 0.382789, 0.607603, 0.968505, 1.547881", \
+            "0.0166362, 0.0198128, 0.0249118, 0.0330991, 0.0462364, 0.0673224, 0.1011732, 0.1555136, 0.242749, 0.382789, 0.607603, 0.968503, 1.547882", \
+            "0.0209274, 0.0231632, 0.0271307, 0.0341382, 0.0463429, 0.067328, 0.101176, 0.15552, 0.242752, 0.382791, 0.607604, 0.968505, 1.547888", \
+            "0.026956, 0.029255, 0.032354, 0.0382, 0.048914, 0.068001, 0.101184, 0.155528, 0.242758, 0.382795, 0.607605, 0.968511, 1.547886", \
+            "0.034289, 0.037127, 0.041269, 0.047033, 0.055853, 0.072516, 0.102708, 0.155535, 0.242772, 0.382801, 0.607608, 0.968515, 1.547887", \
+            "0.044274, 0.047733, 0.052727, 0.059775, 0.069639, 0.083666, 0.11, 0.15816, 0.242768, 0.382818, 0.607614, 0.968515, 1.547896", \
+            "0.057361, 0.061758, 0.068013, 0.076674, 0.088497, 0.104551, 0.127267, 0.16939, 0.246764, 0.382818, 0.607641, 0.968541, 1.547886", \
+            "0.074139, 0.079817, 0.087871, 0.098901, 0.113616, 0.133089, 0.158965, 0.195569, 0.263548, 0.388349, 0.607674, 0.968559, 1.547916", \
+            "0.095615, 0.102884, 0.113234, 0.127477, 0.146365, 0.170833, 0.202389, 0.24374, 0.302687, 0.412871, 0.61493, 0.96863, 1.54797", \
+            "0.123586, 0.132615, 0.1457, 0.16391, 0.18829, 0.21976, 0.25959, 0.31012, 0.37565, 0.47091, 0.65005, 0.97747, 1.54796", \
+            "0.16091, 0.1719, 0.18799, 0.21074, 0.24175, 0.28229, 0.3336, 0.39745, 0.47753, 0.58115, 0.73531, 1.02727, 1.55814") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0189245, 0.0220609, 0.0270698, 0.0350761, 0.0478884, 0.0684183, 0.1013448, 0.154181, 0.2389834, 0.37511, 0.593631, 0.944425, 1.507577", \
+            "0.0186958, 0.0217814, 0.0269111, 0.0350143, 0.0478765, 0.0684194, 0.1013455, 0.154182, 0.238984, 0.37511, 0.593632, 0.944425, 1.507573", \
+            "0.0235489, 0.0258827, 0.0298715, 0.036689, 0.0483894, 0.0682863, 0.10135, 0.154189, 0.238985, 0.375113, 0.593632, 0.944431, 1.50758", \
+            "0.027351, 0.0306, 0.035506, 0.041665, 0.052008, 0.070122, 0.101454, 0.154197, 0.238994, 0.375117, 0.593636, 0.944429, 1.507576", \
+            "0.033207, 0.036721, 0.041951, 0.049664, 0.060487, 0.076504, 0.104913, 0.154643, 0.239006, 0.375126, 0.593634, 0.944437, 1.507576", \
+            "0.041763, 0.045786, 0.051697, 0.060248, 0.07251, 0.090084, 0.115321, 0.160401, 0.239858, 0.375135, 0.593654, 0.944443, 1.507584", \
+            "0.053336, 0.058203, 0.065228, 0.075168, 0.08909, 0.108601, 0.136194, 0.176624, 0.248751, 0.376389, 0.593677, 0.944461, 1.507603", \
+            "0.068542, 0.07456, 0.083181, 0.095227, 0.11173, 0.134267, 0.165252, 0.208637, 0.273406, 0.389472, 0.595157, 0.944489, 1.507609", \
+            "0.088534, 0.095972, 0.106639, 0.121504, 0.1417, 0.168687, 0.204818, 0.253824, 0.322164, 0.426253, 0.613918, 0.94609, 1.50771", \
+            "0.115115, 0.124237, 0.137366, 0.155712, 0.180672, 0.213858, 0.257422, 0.314882, 0.39231, 0.4999, 0.66796, 0.972, 1.50902", \
+            "0.15105, 0.16213, 0.17817, 0.20068, 0.23145, 0.27246, 0.32606, 0.39552, 0.48647, 0.60859, 0.77832, 1.05045, 1.54378") ;
+        }
+      }
+      timing () {
+        related_pin : "B" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0311459, 0.033588, 0.0374308, 0.0434749, 0.0530016, 0.0680847, 0.0920806, 0.130403, 0.191757, 0.290121, 0.447931, 0.701199, 1.10773", \
+            "0.0363141, 0.0387898, 0.042693, 0.0488288, 0.0584784, 0.0736985, 0.0978245, 0.136255, 0.197691, 0.296112, 0.453961, 0.707255, 1.1138", \
+            "0.0495438, 0.0519814, 0.0558505, 0.0619767, 0.0716602, 0.086973, 0.11124, 0.149828, 0.211405, 0.309939, 0.467869, 0.721218, 1.1278", \
+            "0.0617084, 0.0644417, 0.0684719, 0.0745186, 0.0841425, 0.0994281, 0.123713, 0.162357, 0.224013, 0.322622, 0.480612, 0.734005, 1.14062", \
+            "0.0773437, 0.0807412, 0.0857953, 0.0931335, 0.103477, 0.118667, 0.142895, 0.18154, 0.243242, 0.341924, 0.499983, 0.753432, 1.16009", \
+            "0.0974028, 0.101669, 0.10802, 0.117212, 0.130145, 0.14788, 0.172379, 0.210932, 0.272615, 0.371325, 0.529443, 0.782954, 1.18966", \
+            "0.123026, 0.128433, 0.136465, 0.148073, 0.164373, 0.186624, 0.216278, 0.255952, 0.3175, 0.41615, 0.574282, 0.827832, 1.23459", \
+            "0.15584, 0.162658, 0.172804, 0.187525, 0.208172, 0.236302, 0.273624, 0.322254, 0.386089, 0.484557, 0.642569, 0.8961, 1.30287", \
+            "0.19817, 0.206714, 0.219474, 0.238031, 0.264177, 0.299836, 0.347118, 0.408398, 0.486846, 0.588911, 0.74667, 1.00001, 1.4067", \
+            "0.253679, 0.264248, 0.2801, 0.303258, 0.336101, 0.381152, 0.441075, 0.518737, 0.617667, 0.742758, 0.905329, 1.15826, 1.56466", \
+            "0.327848, 0.340758, 0.360201, 0.388753, 0.429503, 0.485856, 0.561428, 0.659842, 0.785246, 0.942993, 1.1408, 1.39933, 1.80514") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.029143, 0.0316624, 0.0356015, 0.0417726, 0.0514941, 0.0669147, 0.0915102, 0.130871, 0.193972, 0.295213, 0.4577, 0.718524, 1.13722", \
+            "0.0327193, 0.0352874, 0.0393073, 0.0455925, 0.0554485, 0.0710012, 0.0957078, 0.135153, 0.198313, 0.299593, 0.462107, 0.722948, 1.14166", \
+            "0.040324, 0.0432358, 0.0475786, 0.0539952, 0.0639647, 0.0796672, 0.104538, 0.144129, 0.207403, 0.308764, 0.471334, 0.732211, 1.15094", \
+            "0.0456557, 0.0488906, 0.0537624, 0.0610378, 0.0717461, 0.0875705, 0.112545, 0.152243, 0.215611, 0.317045, 0.479666, 0.740577, 1.15933", \
+            "0.0519059, 0.0557906, 0.0615258, 0.0698494, 0.0818573, 0.0992954, 0.124694, 0.164542, 0.228045, 0.329588, 0.49229, 0.753258, 1.17205", \
+            "0.0582194, 0.0630647, 0.0701661, 0.0803171, 0.0945336, 0.11434, 0.142418, 0.183157, 0.246874, 0.348593, 0.511426, 0.772487, 1.19134", \
+            "0.0635254, 0.06965, 0.0785944, 0.0913026, 0.108899, 0.132799, 0.165176, 0.210207, 0.275323, 0.37735, 0.540414, 0.801637, 1.2206", \
+            "0.0661555, 0.0739371, 0.0852767, 0.101336, 0.123451, 0.153196, 0.192604, 0.244928, 0.316806, 0.420761, 0.58426, 0.845783, 1.26496", \
+            "0.0635689, 0.0734514, 0.0878338, 0.108168, 0.136092, 0.173479, 0.222587, 0.286462, 0.370179, 0.484481, 0.650419, 0.912556, 1.33214", \
+            "0.0521407, 0.0646161, 0.0827535, 0.108386, 0.143574, 0.190632, 0.252251, 0.331813, 0.434005, 0.566968, 0.748271, 1.0133, 1.43374", \
+            "0.0269906, 0.0425014, 0.0650817, 0.0970459, 0.141026, 0.199965, 0.277229, 0.376816, 0.503931, 0.665988, 0.876153, 1.16335, 1.58703") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0232848, 0.0264834, 0.031611, 0.0398323, 0.053018, 0.0741665, 0.108092, 0.1625178, 0.2498464, 0.389985, 0.614899, 0.975899, 1.555376", \
+            "0.0232877, 0.0264865, 0.0316122, 0.0398336, 0.0530212, 0.074167, 0.1080925, 0.162519, 0.249846, 0.389985, 0.614898, 0.975897, 1.555378", \
+            "0.0247677, 0.0275925, 0.0322577, 0.0400057, 0.053024, 0.07417, 0.108102, 0.162524, 0.24985, 0.389986, 0.6149, 0.975906, 1.55538", \
+            "0.029217, 0.031627, 0.035697, 0.042594, 0.054351, 0.074359, 0.108104, 0.162535, 0.249857, 0.389991, 0.6149, 0.975902, 1.555376", \
+            "0.037041, 0.03975, 0.043645, 0.049472, 0.059699, 0.077685, 0.108956, 0.162531, 0.249868, 0.389995, 0.614901, 0.975908, 1.55537", \
+            "0.047276, 0.050534, 0.055314, 0.062195, 0.071759, 0.087185, 0.115045, 0.16443, 0.249881, 0.390018, 0.61492, 0.975914, 1.555378", \
+            "0.061051, 0.065084, 0.070953, 0.079284, 0.090866, 0.106838, 0.130651, 0.174461, 0.253137, 0.390038, 0.614949, 0.97593, 1.555385", \
+            "0.079015, 0.084151, 0.091585, 0.102013, 0.116274, 0.135454, 0.161244, 0.198994, 0.268724, 0.394912, 0.614986, 0.975969, 1.555414", \
+            "0.10196, 0.108608, 0.118186, 0.131564, 0.149658, 0.173534, 0.204766, 0.246028, 0.306261, 0.418219, 0.62154, 0.97601, 1.55547", \
+            "0.13103, 0.1396, 0.15197, 0.16927, 0.19261, 0.22317, 0.26232, 0.31248, 0.37803, 0.47466, 0.65565, 0.98429, 1.55545", \
+            "0.16819, 0.17905, 0.1948, 0.21701, 0.24718, 0.28668, 0.33702, 0.40016, 0.48005, 0.58351, 0.73939, 1.03306, 1.56513") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0190401, 0.0221392, 0.0271137, 0.0350944, 0.0478929, 0.0684189, 0.1013455, 0.154181, 0.238984, 0.375109, 0.593632, 0.94443, 1.507575", \
+            "0.0191014, 0.0221808, 0.0271369, 0.0351056, 0.0478979, 0.0684217, 0.1013465, 0.1541827, 0.238984, 0.37511, 0.593631, 0.944431, 1.507575", \
+            "0.0217125, 0.0243882, 0.0288458, 0.0362195, 0.0483524, 0.068478, 0.101357, 0.154187, 0.238988, 0.375112, 0.593633, 0.944429, 1.50758", \
+            "0.025368, 0.028224, 0.032457, 0.039112, 0.05054, 0.069727, 0.101544, 0.154197, 0.23899, 0.375115, 0.593634, 0.944426, 1.507574", \
+            "0.030476, 0.033421, 0.038004, 0.045125, 0.055893, 0.073523, 0.103851, 0.154736, 0.238994, 0.375128, 0.593639, 0.944438, 1.507578", \
+            "0.038241, 0.041476, 0.046413, 0.053888, 0.06523, 0.082715, 0.110262, 0.158386, 0.2399, 0.375134, 0.593658, 0.944437, 1.507583", \
+            "0.049283, 0.052984, 0.058569, 0.066862, 0.079089, 0.097218, 0.124847, 0.168685, 0.245497, 0.376352, 0.593667, 0.944464, 1.507599", \
+            "0.064533, 0.068905, 0.075432, 0.085011, 0.098817, 0.118682, 0.147608, 0.191371, 0.261432, 0.384663, 0.595218, 0.94449, 1.507636", \
+            "0.085413, 0.090607, 0.098393, 0.109722, 0.125894, 0.148623, 0.180649, 0.226744, 0.296163, 0.40863, 0.606997, 0.94614, 1.50764", \
+            "0.113965, 0.120101, 0.129375, 0.142938, 0.162289, 0.189176, 0.226149, 0.27744, 0.35082, 0.46123, 0.64238, 0.96259, 1.50944", \
+            "0.15264, 0.15989, 0.1709, 0.1872, 0.21057, 0.24304, 0.28717, 0.34672, 0.42858, 0.54523, 0.72121, 1.01408, 1.53167") ;
+        }
+      }
+      timing () {
+        related_pin : "C" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0365143, 0.0390443, 0.043013, 0.0492276, 0.0589701, 0.0743021, 0.0985598, 0.137136, 0.198721, 0.297286, 0.455265, 0.70867, 1.11531", \
+            "0.0419782, 0.0445367, 0.0485458, 0.0548099, 0.0646111, 0.0800031, 0.104315, 0.142936, 0.204554, 0.303142, 0.461137, 0.714553, 1.1212", \
+            "0.0553927, 0.0579545, 0.061978, 0.0682738, 0.0781228, 0.0935797, 0.11797, 0.15667, 0.218356, 0.316996, 0.475029, 0.72847, 1.13514", \
+            "0.0682903, 0.0707303, 0.0746651, 0.0809155, 0.0907509, 0.106213, 0.130622, 0.169353, 0.231078, 0.329754, 0.487815, 0.741276, 1.14796", \
+            "0.0862556, 0.0892713, 0.0938048, 0.100479, 0.110197, 0.125599, 0.149991, 0.188723, 0.250467, 0.349174, 0.507265, 0.760752, 1.16745", \
+            "0.109325, 0.113067, 0.118682, 0.126949, 0.138802, 0.155365, 0.179625, 0.218309, 0.280027, 0.378737, 0.536847, 0.790356, 1.19707", \
+            "0.138889, 0.143563, 0.150607, 0.160961, 0.175783, 0.196425, 0.224505, 0.263487, 0.325115, 0.423765, 0.58184, 0.835357, 1.24208", \
+            "0.176732, 0.182612, 0.191457, 0.204501, 0.223185, 0.249169, 0.28435, 0.331008, 0.393874, 0.492363, 0.65034, 0.903774, 1.31048", \
+            "0.225364, 0.232713, 0.243837, 0.260239, 0.283818, 0.316671, 0.36112, 0.419766, 0.495942, 0.596912, 0.754627, 1.00789, 1.41446", \
+            "0.28849, 0.297598, 0.311434, 0.331973, 0.361602, 0.403077, 0.459331, 0.533534, 0.629457, 0.752042, 0.913472, 1.16636, 1.57262", \
+            "0.371739, 0.382912, 0.399958, 0.425368, 0.462248, 0.514203, 0.585144, 0.67909, 0.800521, 0.954957, 1.15013, 1.40763, 1.8133") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0323057, 0.0348255, 0.0387654, 0.0449365, 0.0546582, 0.0700789, 0.0946743, 0.134036, 0.197137, 0.298377, 0.460865, 0.721689, 1.14039", \
+            "0.0357939, 0.0383633, 0.0423857, 0.0486751, 0.0585351, 0.0740908, 0.0988001, 0.138247, 0.201409, 0.30269, 0.465204, 0.726045, 1.14475", \
+            "0.0428956, 0.0455905, 0.0496984, 0.0560468, 0.0660022, 0.0817029, 0.106574, 0.146166, 0.20944, 0.310803, 0.473373, 0.734251, 1.15298", \
+            "0.0478048, 0.0506946, 0.0551457, 0.0619588, 0.0722766, 0.0880373, 0.112983, 0.152664, 0.216021, 0.317447, 0.480064, 0.740973, 1.15973", \
+            "0.0537855, 0.0570074, 0.0619016, 0.0692885, 0.0804067, 0.0971529, 0.122396, 0.162169, 0.225631, 0.327144, 0.489826, 0.750782, 1.16957", \
+            "0.0603491, 0.0641932, 0.0699231, 0.0783485, 0.0906883, 0.108865, 0.135881, 0.176402, 0.239991, 0.341628, 0.504407, 0.765435, 1.18427", \
+            "0.0663272, 0.0711443, 0.0782557, 0.0885142, 0.103054, 0.123629, 0.153244, 0.196723, 0.261649, 0.363466, 0.526402, 0.787545, 1.20646", \
+            "0.0699092, 0.0760732, 0.085132, 0.0980955, 0.116177, 0.140944, 0.174922, 0.222861, 0.292594, 0.396464, 0.559652, 0.820993, 1.24004", \
+            "0.0682159, 0.07619, 0.0878694, 0.1045, 0.127514, 0.158592, 0.199935, 0.255326, 0.332392, 0.443873, 0.609893, 0.871601, 1.2909", \
+            "0.0567704, 0.0671474, 0.0822878, 0.103759, 0.133309, 0.172911, 0.224911, 0.292563, 0.381788, 0.504961, 0.682749, 0.94808, 1.36788", \
+            "0.029099, 0.0425964, 0.0622001, 0.0898984, 0.127857, 0.178502, 0.244604, 0.329618, 0.438542, 0.580919, 0.776999, 1.06009, 1.48425") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.029806, 0.033035, 0.0381899, 0.0464253, 0.0596074, 0.0807401, 0.1146537, 0.16909, 0.256458, 0.396666, 0.621671, 0.982779, 1.562361", \
+            "0.0297976, 0.0330332, 0.0381924, 0.0464287, 0.0596107, 0.0807431, 0.1146556, 0.1690915, 0.256459, 0.396667, 0.62167, 0.98278, 1.562366", \
+            "0.030042, 0.0331365, 0.0381346, 0.0463144, 0.059593, 0.080751, 0.114664, 0.169097, 0.256462, 0.396668, 0.621672, 0.982775, 1.562364", \
+            "0.032961, 0.035751, 0.040295, 0.047761, 0.060124, 0.080714, 0.114664, 0.169099, 0.256463, 0.39667, 0.621674, 0.982782, 1.562367", \
+            "0.040287, 0.042635, 0.046538, 0.053097, 0.064186, 0.083022, 0.115083, 0.169115, 0.256472, 0.396672, 0.621679, 0.982779, 1.562367", \
+            "0.050613, 0.053703, 0.058295, 0.064986, 0.074546, 0.09109, 0.120087, 0.170439, 0.256478, 0.396694, 0.621696, 0.982793, 1.562362", \
+            "0.064728, 0.06851, 0.074082, 0.082099, 0.093409, 0.109084, 0.134195, 0.179334, 0.2591, 0.396721, 0.621714, 0.982799, 1.562378", \
+            "0.083466, 0.088222, 0.095182, 0.105129, 0.118928, 0.137801, 0.16345, 0.202343, 0.27358, 0.400932, 0.621756, 0.98282, 1.562377", \
+            "0.107686, 0.113811, 0.122709, 0.135345, 0.152726, 0.17605, 0.206951, 0.24808, 0.309544, 0.423203, 0.62773, 0.98287, 1.56239", \
+            "0.13846, 0.14634, 0.15786, 0.17414, 0.1965, 0.22614, 0.26473, 0.31461, 0.38006, 0.47806, 0.66068, 0.99064, 1.56247", \
+            "0.17731, 0.18739, 0.20221, 0.22324, 0.25213, 0.29047, 0.33988, 0.40249, 0.48205, 0.58547, 0.74286, 1.03826, 1.57168") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.019041, 0.022139, 0.0271132, 0.0350945, 0.0478932, 0.0684188, 0.1013454, 0.1541817, 0.238983, 0.375109, 0.593631, 0.944425, 1.50758", \
+            "0.0190688, 0.0221587, 0.0271256, 0.0351003, 0.0478952, 0.0684199, 0.1013474, 0.1541827, 0.238985, 0.37511, 0.593632, 0.944434, 1.507578", \
+            "0.0203477, 0.0232246, 0.0279198, 0.0355772, 0.0480516, 0.068444, 0.101355, 0.154186, 0.238989, 0.375111, 0.593634, 0.944429, 1.50758", \
+            "0.02271, 0.025596, 0.03008, 0.037331, 0.04938, 0.069152, 0.101458, 0.1542, 0.238987, 0.375117, 0.593635, 0.944431, 1.50758", \
+            "0.026246, 0.029133, 0.033754, 0.04114, 0.052764, 0.071637, 0.103035, 0.154612, 0.239012, 0.375116, 0.593642, 0.944434, 1.507582", \
+            "0.032221, 0.03515, 0.039805, 0.047197, 0.058923, 0.077572, 0.107361, 0.157324, 0.239863, 0.375142, 0.593656, 0.944439, 1.507587", \
+            "0.041506, 0.044655, 0.049556, 0.05716, 0.068982, 0.087552, 0.117076, 0.164467, 0.244222, 0.376514, 0.593657, 0.944467, 1.507593", \
+            "0.055039, 0.058614, 0.064091, 0.072362, 0.084819, 0.103743, 0.133159, 0.179959, 0.255499, 0.383206, 0.595602, 0.944521, 1.50761", \
+            "0.074364, 0.07853, 0.084862, 0.094295, 0.108128, 0.128394, 0.15865, 0.205362, 0.279682, 0.400522, 0.60564, 0.947091, 1.50771", \
+            "0.102042, 0.10687, 0.11422, 0.125186, 0.141112, 0.163902, 0.196617, 0.244903, 0.3192, 0.43765, 0.63145, 0.96152, 1.51082", \
+            "0.142, 0.1474, 0.15576, 0.16844, 0.18697, 0.21343, 0.2505, 0.30308, 0.38004, 0.49847, 0.68773, 0.9997, 1.53121") ;
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__inv_8") {
+    area : 11.2608 ;
+    cell_leakage_power : 0.01181044 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.00179908 ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.0218218 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.016487694 ;
+      rise_capacitance : 0.0164345 ;
+      fall_capacitance : 0.016540889 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A)" ;
+      max_capacitance : 1.03547 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0132912, 0.0147639, 0.0165382, 0.0197844, 0.0256575, 0.036241, 0.0554989, 0.0911355, 0.15789, 0.283646, 0.521038, 0.969467", \
+            "0.0193941, 0.0207093, 0.022323, 0.0253543, 0.031005, 0.0414711, 0.0608079, 0.0966522, 0.163618, 0.289528, 0.527016, 0.9755", \
+            "0.0235938, 0.0255296, 0.0276379, 0.0308606, 0.0363632, 0.0466899, 0.0659547, 0.101841, 0.168915, 0.294931, 0.532495, 0.981026", \
+            "0.0289408, 0.0313696, 0.0340034, 0.0382604, 0.0447773, 0.0549283, 0.0740513, 0.109892, 0.177037, 0.303165, 0.540825, 0.98942", \
+            "0.0357482, 0.0388321, 0.0421665, 0.0475344, 0.0557364, 0.0677455, 0.0866709, 0.122378, 0.189509, 0.315726, 0.553493, 1.00217", \
+            "0.0443902, 0.0483181, 0.0525645, 0.0593895, 0.0697725, 0.0848672, 0.106173, 0.141667, 0.208677, 0.334909, 0.572773, 1.02155", \
+            "0.0554783, 0.0604396, 0.0658253, 0.0745052, 0.0877127, 0.106833, 0.133632, 0.171325, 0.23811, 0.364238, 0.602137, 1.05101", \
+            "0.0700901, 0.0762418, 0.0829684, 0.0938954, 0.110638, 0.134935, 0.168837, 0.215291, 0.283201, 0.409084, 0.646893, 1.09581", \
+            "0.0899474, 0.0974239, 0.105665, 0.119182, 0.140149, 0.170891, 0.213922, 0.272543, 0.351989, 0.477607, 0.715139, 1.16397", \
+            "0.117593, 0.126548, 0.136484, 0.15292, 0.178741, 0.217191, 0.271631, 0.345958, 0.445857, 0.582203, 0.819246, 1.26775", \
+            "0.156783, 0.1674, 0.179241, 0.198966, 0.230281, 0.277628, 0.345828, 0.439945, 0.5664, 0.735365, 0.977962, 1.42583", \
+            "0.213195, 0.225643, 0.239622, 0.263062, 0.3006, 0.358057, 0.442282, 0.560549, 0.720779, 0.934134, 1.21917, 1.66669") ;
+        }
+        cell_fall ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0085109, 0.00917104, 0.00996145, 0.0113906, 0.0139354, 0.0184821, 0.0267828, 0.042241, 0.0713062, 0.126143, 0.229712, 0.425381", \
+            "0.0110284, 0.0121695, 0.0134192, 0.015448, 0.0185556, 0.0231979, 0.0315727, 0.0470992, 0.0762113, 0.131076, 0.234661, 0.430339", \
+            "0.0123496, 0.0137783, 0.0153432, 0.0178895, 0.021802, 0.0275182, 0.0360244, 0.0515768, 0.0807148, 0.135598, 0.239194, 0.434878", \
+            "0.0135565, 0.0153521, 0.0173167, 0.0205125, 0.0254327, 0.0326312, 0.0428093, 0.0584273, 0.0875767, 0.142475, 0.246082, 0.441773", \
+            "0.0143799, 0.0166463, 0.0191221, 0.0231438, 0.0293331, 0.0383973, 0.0511923, 0.068931, 0.0980518, 0.152942, 0.256554, 0.452248", \
+            "0.0143595, 0.0172273, 0.0203554, 0.0254323, 0.0332347, 0.044653, 0.0607614, 0.0830091, 0.114067, 0.1689, 0.272481, 0.468168", \
+            "0.0127475, 0.0163785, 0.0203368, 0.026755, 0.0366102, 0.051018, 0.0713133, 0.0992717, 0.137449, 0.193254, 0.296736, 0.492371", \
+            "0.00836367, 0.0129576, 0.0179622, 0.0260746, 0.0385291, 0.056726, 0.0823345, 0.11753, 0.165378, 0.230413, 0.333722, 0.529204", \
+            "-0.00060661, 0.00518382, 0.0114925, 0.0217208, 0.0374343, 0.0604136, 0.092752, 0.137132, 0.197268, 0.278538, 0.390194, 0.585317", \
+            "-0.0168983, -0.0096591, -0.00175941, 0.0110726, 0.0308282, 0.0597791, 0.100597, 0.156615, 0.232361, 0.334285, 0.471808, 0.670916", \
+            "-0.0446491, -0.0357081, -0.0259102, -0.00993373, 0.0147615, 0.0510957, 0.102495, 0.173187, 0.268736, 0.39693, 0.568993, 0.801366", \
+            "-0.0901539, -0.0792631, -0.0672559, -0.0475609, -0.016918, 0.0284402, 0.0929174, 0.181954, 0.302536, 0.4641, 0.680133, 0.97014") ;
+        }
+        rise_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.00669, 0.0083786, 0.0104647, 0.0144058, 0.0218504, 0.0359031, 0.0624462, 0.112589, 0.2073267, 0.38633, 0.724554, 1.363632", \
+            "0.0079829, 0.0092224, 0.0109111, 0.0144195, 0.0218516, 0.0359067, 0.0624478, 0.1125908, 0.207328, 0.38633, 0.724555, 1.363623", \
+            "0.0109651, 0.0117923, 0.0131008, 0.0160219, 0.0223671, 0.035907, 0.062449, 0.1125907, 0.207329, 0.386331, 0.724555, 1.363632", \
+            "0.0135596, 0.0152828, 0.0171955, 0.01972, 0.0249906, 0.0369131, 0.062452, 0.112593, 0.207331, 0.386331, 0.724557, 1.363625", \
+            "0.017315, 0.019355, 0.021584, 0.025257, 0.030726, 0.040759, 0.063712, 0.112601, 0.207338, 0.386335, 0.724563, 1.363627", \
+            "0.022451, 0.024989, 0.027729, 0.032142, 0.039007, 0.04915, 0.068903, 0.113674, 0.207351, 0.38634, 0.724565, 1.363633", \
+            "0.029124, 0.032391, 0.035878, 0.041416, 0.049793, 0.06223, 0.080701, 0.12009, 0.2078, 0.386362, 0.724558, 1.363633", \
+            "0.037611, 0.041799, 0.046294, 0.053425, 0.064074, 0.079371, 0.101334, 0.136002, 0.214722, 0.386344, 0.724582, 1.363632", \
+            "0.048571, 0.053785, 0.059481, 0.068643, 0.082397, 0.101878, 0.128866, 0.167162, 0.235144, 0.391966, 0.724649, 1.363674", \
+            "0.063233, 0.069506, 0.076479, 0.087939, 0.105562, 0.130756, 0.165021, 0.211698, 0.278463, 0.416314, 0.72688, 1.36374", \
+            "0.08359, 0.090883, 0.099153, 0.113033, 0.134974, 0.16722, 0.21156, 0.27045, 0.35039, 0.47377, 0.7526, 1.36383", \
+            "0.11278, 0.12098, 0.13049, 0.14676, 0.17323, 0.21347, 0.27043, 0.34639, 0.44615, 0.58327, 0.82517, 1.38402") ;
+        }
+        fall_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0029294, 0.0034673, 0.0041895, 0.0057204, 0.0087138, 0.0143699, 0.0250572, 0.0452498, 0.0834044, 0.1554964, 0.291715, 0.5491", \
+            "0.0050037, 0.0057487, 0.0065721, 0.0079303, 0.0100423, 0.0148421, 0.0250602, 0.0452535, 0.0834067, 0.1554976, 0.291715, 0.549099", \
+            "0.0065502, 0.0074606, 0.0084551, 0.010088, 0.0126721, 0.016752, 0.0258346, 0.0452537, 0.0834106, 0.1555, 0.291716, 0.5491", \
+            "0.0087084, 0.0098427, 0.011069, 0.013058, 0.0161612, 0.0208815, 0.0286476, 0.0461675, 0.083417, 0.155504, 0.291716, 0.549101", \
+            "0.0116374, 0.0130775, 0.0146201, 0.0170911, 0.020883, 0.026554, 0.034935, 0.049984, 0.084154, 0.155513, 0.291721, 0.549103", \
+            "0.015584, 0.017426, 0.019389, 0.022503, 0.027218, 0.03414, 0.044201, 0.058865, 0.088857, 0.155783, 0.291738, 0.549112", \
+            "0.020938, 0.023286, 0.025783, 0.029732, 0.035659, 0.044244, 0.056497, 0.074004, 0.10082, 0.160767, 0.291759, 0.549118", \
+            "0.028285, 0.031254, 0.034413, 0.03941, 0.046892, 0.057642, 0.072771, 0.094044, 0.124264, 0.176054, 0.295563, 0.549165", \
+            "0.038486, 0.042199, 0.046162, 0.052454, 0.061894, 0.075417, 0.094293, 0.12046, 0.157029, 0.20911, 0.313646, 0.550512", \
+            "0.052779, 0.05736, 0.062298, 0.070172, 0.08205, 0.099086, 0.12278, 0.155303, 0.200111, 0.26274, 0.357194, 0.569194", \
+            "0.072982, 0.078555, 0.08462, 0.094423, 0.109308, 0.130769, 0.160588, 0.201302, 0.256787, 0.33325, 0.44049, 0.62385", \
+            "0.102, 0.10858, 0.1159, 0.12792, 0.14646, 0.17343, 0.21104, 0.26226, 0.33151, 0.42579, 0.55602, 0.74039") ;
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,455 @@
+/* idle-stress liberty --library sky130_fd_sc_hd --corner tt_025C_1v80_random_10y (every table from the project's own ngspice runs) */
+library ("idle_stress__tt_025C_1v80_random_10y") {
+  technology ("cmos") ;
+  delay_model : "table_lookup" ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  leakage_power_unit : "1nW" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  default_cell_leakage_power : 0.0000000000 ;
+  default_fanout_load : 1.0000000000 ;
+  default_inout_pin_cap : 0.0000000000 ;
+  default_input_pin_cap : 0.0000000000 ;
+  default_max_transition : 1.5000000000 ;
+  default_output_pin_cap : 0.0000000000 ;
+  default_leakage_power_density : 0.0000000000 ;
+  input_threshold_pct_fall : 50.000000000 ;
+  input_threshold_pct_rise : 50.000000000 ;
+  nom_process : 1.0000000000 ;
+  nom_temperature : 25.000000000 ;
+  nom_voltage : 1.8000000000 ;
+  output_threshold_pct_fall : 50.000000000 ;
+  output_threshold_pct_rise : 50.000000000 ;
+  slew_derate_from_library : 1.0000000000 ;
+  slew_lower_threshold_pct_fall : 20.000000000 ;
+  slew_lower_threshold_pct_rise : 20.000000000 ;
+  slew_upper_threshold_pct_fall : 80.00000000 ;
+  slew_upper_threshold_pct_rise : 80.00000000 ;
+  capacitive_load_unit (1.0000000000, "pf") ;
+  voltage_map ("VSS", 0.0000000000) ;
+  voltage_map ("KAPWR", 1.8000000000) ;
+  voltage_map ("LOWLVPWR", 1.8000000000) ;
+  voltage_map ("VGND", 0.0000000000) ;
+  voltage_map ("VNB", 0.0000000000) ;
+  voltage_map ("VPB", 1.8000000000) ;
+  voltage_map ("VPWR", 1.8000000000) ;
+  voltage_map ("VPWRIN", 1.8000000000) ;
+  operating_conditions ("tt_025C_1v80") {
+    voltage : 1.8000000000 ;
+    process : 1.0000000000 ;
+    temperature : 25.000000000 ;
+    tree_type : "balanced_tree" ;
+  }
+  default_operating_conditions : "tt_025C_1v80" ;
+  lu_table_template ("delay_11x13") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+  }
+  lu_table_template ("delay_12x12") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+  }
+
+  cell ("sky130_fd_sc_hd__nand3_1") {
+    area : 5.0048 ;
+    cell_leakage_power : 0.0012807281 ;
+    leakage_power () {
+      when : "!A&!B&!C" ;
+      value : 5.29249e-05 ;
+    }
+    leakage_power () {
+      when : "!A&!B&C" ;
+      value : 5.40084e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&!C" ;
+      value : 6.92649e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&C" ;
+      value : 0.000147788 ;
+    }
+    leakage_power () {
+      when : "A&!B&!C" ;
+      value : 9.26603e-05 ;
+    }
+    leakage_power () {
+      when : "A&!B&C" ;
+      value : 0.000156915 ;
+    }
+    leakage_power () {
+      when : "A&B&!C" ;
+      value : 0.000194693 ;
+    }
+    leakage_power () {
+      when : "A&B&C" ;
+      value : 0.00947757 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.0020388472 ;
+      rise_capacitance : 0.0020429222 ;
+      fall_capacitance : 0.0020347722 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("B") {
+      direction : input ;
+      capacitance : 0.0020018944 ;
+      rise_capacitance : 0.0020202278 ;
+      fall_capacitance : 0.0019835611 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("C") {
+      direction : input ;
+      capacitance : 0.0019944722 ;
+      rise_capacitance : 0.00201535 ;
+      fall_capacitance : 0.0019735944 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A) | (!B) | (!C)" ;
+      max_capacitance : 0.146494 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0229121, 0.0256785, 0.0299501, 0.0365191, 0.0466741, 0.0625562, 0.087677, 0.127698, 0.19172, 0.294343, 0.458986, 0.723229, 1.14739", \
+            "0.0283539, 0.0310379, 0.0352635, 0.0418709, 0.0521659, 0.0682518, 0.0935757, 0.133771, 0.197929, 0.300647, 0.465354, 0.729639, 1.15382", \
+            "0.0420076, 0.0448487, 0.0488669, 0.0552939, 0.0655069, 0.0816561, 0.107164, 0.147592, 0.211962, 0.314851, 0.479684, 0.744054, 1.1683", \
+            "0.0523891, 0.0559882, 0.0611278, 0.0682092, 0.0782639, 0.0943161, 0.119826, 0.16033, 0.224822, 0.327824, 0.492751, 0.757191, 1.18148", \
+            "0.0658083, 0.0703555, 0.0768235, 0.0857565, 0.0977802, 0.11397, 0.139366, 0.179868, 0.244438, 0.34756, 0.512595, 0.777125, 1.20148", \
+            "0.0830701, 0.0888708, 0.0971006, 0.108419, 0.123561, 0.143406, 0.169506, 0.209871, 0.274433, 0.377623, 0.542773, 0.807405, 1.23184", \
+            "0.105262, 0.112679, 0.123202, 0.137652, 0.156913, 0.181988, 0.214169, 0.255943, 0.320336, 0.423502, 0.588704, 0.853428, 1.27796", \
+            "0.133944, 0.143385, 0.156817, 0.175287, 0.199899, 0.231849, 0.272584, 0.324072, 0.390597, 0.493548, 0.658692, 0.923442, 1.34805", \
+            "0.171505, 0.183384, 0.200368, 0.223857, 0.255279, 0.296119, 0.348046, 0.413259, 0.49486, 0.600524, 0.765408, 1.03001, 1.45461", \
+            "0.221579, 0.236311, 0.257512, 0.287052, 0.326881, 0.378945, 0.445307, 0.528453, 0.631789, 0.760275, 0.928131, 1.19238, 1.61674", \
+            "0.289606, 0.307659, 0.333773, 0.370435, 0.420324, 0.486175, 0.570705, 0.676934, 0.808672, 0.971322, 1.1728, 1.43976, 1.8636") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0225853, 0.0252271, 0.0293409, 0.0357475, 0.0457864, 0.0616548, 0.0869194, 0.12732, 0.192066, 0.295933, 0.462629, 0.730201, 1.15973", \
+            "0.0259819, 0.0286383, 0.0328181, 0.0393483, 0.0495487, 0.065582, 0.0909867, 0.131493, 0.196313, 0.300229, 0.466956, 0.734549, 1.16409", \
+            "0.0345611, 0.0376872, 0.0422475, 0.048713, 0.0589346, 0.075102, 0.100677, 0.141346, 0.206296, 0.310306, 0.477097, 0.744733, 1.1743", \
+            "0.0399007, 0.0437214, 0.0492789, 0.0571593, 0.068066, 0.0841304, 0.109742, 0.15048, 0.215505, 0.319579, 0.486417, 0.754085, 1.18368", \
+            "0.0455808, 0.0502899, 0.0571266, 0.066788, 0.0801153, 0.0981762, 0.123758, 0.164502, 0.229574, 0.333705, 0.500597, 0.768303, 1.19792", \
+            "0.0510832, 0.0569296, 0.0653997, 0.0773378, 0.0937398, 0.115822, 0.145188, 0.186079, 0.251111, 0.355255, 0.522179, 0.789922, 1.21957", \
+            "0.0554756, 0.0627668, 0.073317, 0.0881541, 0.108478, 0.135711, 0.171665, 0.21884, 0.28416, 0.388192, 0.555075, 0.822818, 1.25247", \
+            "0.0572494, 0.0663445, 0.0795077, 0.0980038, 0.123296, 0.157078, 0.201464, 0.259233, 0.334328, 0.438637, 0.605295, 0.872924, 1.30253", \
+            "0.0540331, 0.0653417, 0.0817232, 0.104767, 0.136279, 0.178334, 0.233418, 0.304735, 0.396652, 0.515466, 0.682131, 0.949368, 1.37875", \
+            "0.0421781, 0.0561602, 0.0764337, 0.105022, 0.144204, 0.196558, 0.26511, 0.353599, 0.467037, 0.612318, 0.799581, 1.06622, 1.49496", \
+            "0.0160546, 0.0332157, 0.0581575, 0.0934035, 0.14187, 0.20685, 0.292112, 0.402198, 0.542918, 0.722114, 0.950786, 1.24514, 1.67253") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0172192, 0.0205212, 0.0258247, 0.0343361, 0.0479985, 0.0699289, 0.1051328, 0.1616452, 0.2523654, 0.398002, 0.631799, 1.007126, 1.609649", \
+            "0.0172193, 0.020524, 0.0258268, 0.0343398, 0.048002, 0.0699292, 0.1051335, 0.1616457, 0.252365, 0.398002, 0.6318, 1.007121, 1.609657", \
+            "0.0208993, 0.0233139, 0.0275687, 0.0350249, 0.0480036, 0.069938, 0.10514, 0.161652, 0.252369, 0.398003, 0.631801, 1.007127, 1.609657", \
+            "0.026938, 0.028972, 0.032343, 0.03863, 0.050054, 0.070284, 0.10514, 0.161659, 0.252373, 0.398008, 0.631802, 1.007124, 1.609656", \
+            "0.034371, 0.037171, 0.041291, 0.046858, 0.056337, 0.074116, 0.106085, 0.161663, 0.252385, 0.398015, 0.631809, 1.007132, 1.60966", \
+            "0.044615, 0.048017, 0.052929, 0.059904, 0.069626, 0.084318, 0.112389, 0.163382, 0.252376, 0.398022, 0.631825, 1.007131, 1.609665", \
+            "0.058281, 0.062571, 0.068682, 0.07717, 0.088811, 0.104747, 0.128286, 0.173159, 0.255014, 0.398026, 0.631838, 1.007139, 1.609661", \
+            "0.076103, 0.081651, 0.089478, 0.100201, 0.114596, 0.13373, 0.15936, 0.197323, 0.269623, 0.401642, 0.631836, 1.007149, 1.60969", \
+            "0.099012, 0.106231, 0.116434, 0.130331, 0.148697, 0.172535, 0.20348, 0.244347, 0.305726, 0.422846, 0.63636, 1.00725, 1.60975", \
+            "0.128589, 0.137849, 0.15103, 0.16916, 0.19303, 0.2236, 0.26239, 0.31192, 0.37675, 0.47626, 0.66653, 1.01245, 1.60984", \
+            "0.16746, 0.17903, 0.19574, 0.21897, 0.25001, 0.28988, 0.33974, 0.40185, 0.4804, 0.58273, 0.74482, 1.05452, 1.61514") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0192301, 0.0224353, 0.0275558, 0.0357416, 0.0488429, 0.0698368, 0.103507, 0.1575347, 0.244249, 0.383445, 0.606893, 0.965605, 1.541447", \
+            "0.018953, 0.022185, 0.0274181, 0.0356895, 0.0488311, 0.069838, 0.1035082, 0.1575345, 0.244249, 0.383445, 0.606894, 0.965601, 1.54145", \
+            "0.0234927, 0.0259217, 0.0300473, 0.0371051, 0.049189, 0.0697057, 0.103505, 0.157541, 0.244254, 0.383448, 0.606894, 0.965599, 1.541451", \
+            "0.027464, 0.030745, 0.035684, 0.041821, 0.05252, 0.071239, 0.103507, 0.157546, 0.244261, 0.383449, 0.606895, 0.965601, 1.54145", \
+            "0.033337, 0.036859, 0.04213, 0.049904, 0.060679, 0.077209, 0.106573, 0.1578, 0.244269, 0.383455, 0.606904, 0.965605, 1.541448", \
+            "0.042007, 0.046039, 0.051949, 0.060511, 0.072855, 0.090385, 0.116369, 0.162957, 0.244809, 0.383487, 0.606914, 0.965614, 1.541459", \
+            "0.0539, 0.05874, 0.06572, 0.075629, 0.089567, 0.109147, 0.136917, 0.178293, 0.252793, 0.384281, 0.606918, 0.965635, 1.541468", \
+            "0.069656, 0.075651, 0.084227, 0.096186, 0.112599, 0.135064, 0.166113, 0.209771, 0.276121, 0.396001, 0.607859, 0.965643, 1.541501", \
+            "0.090384, 0.097886, 0.108572, 0.123364, 0.1434, 0.170181, 0.206179, 0.255218, 0.323882, 0.430759, 0.624526, 0.96648, 1.54157", \
+            "0.117795, 0.12714, 0.140486, 0.158943, 0.183838, 0.216731, 0.259878, 0.31707, 0.39454, 0.50259, 0.67549, 0.98932, 1.5421", \
+            "0.15449, 0.16604, 0.18257, 0.2056, 0.23667, 0.27762, 0.33074, 0.39956, 0.48993, 0.61209, 0.78307, 1.06323, 1.57234") ;
+        }
+      }
+      timing () {
+        related_pin : "B" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0322726, 0.0348137, 0.038814, 0.045109, 0.0550359, 0.0707588, 0.0957787, 0.135741, 0.199723, 0.302302, 0.466873, 0.730991, 1.15494", \
+            "0.0375945, 0.0401757, 0.0442403, 0.0506315, 0.0606849, 0.0765467, 0.101697, 0.141768, 0.205831, 0.308467, 0.473077, 0.737219, 1.16118", \
+            "0.05116, 0.0537068, 0.0577463, 0.0641371, 0.0742364, 0.0902018, 0.115502, 0.155734, 0.219942, 0.32269, 0.487381, 0.751579, 1.17558", \
+            "0.0639274, 0.0666713, 0.0706784, 0.0770004, 0.0870471, 0.102995, 0.128321, 0.168617, 0.232907, 0.335734, 0.500487, 0.764729, 1.18876", \
+            "0.0806514, 0.084073, 0.0891526, 0.0965192, 0.106882, 0.122739, 0.14802, 0.188328, 0.252672, 0.355578, 0.520404, 0.784705, 1.20878", \
+            "0.1023, 0.106614, 0.113019, 0.122265, 0.135253, 0.153044, 0.178279, 0.218512, 0.28285, 0.385796, 0.550691, 0.815056, 1.23918", \
+            "0.130207, 0.135682, 0.143824, 0.155554, 0.171978, 0.194336, 0.224088, 0.264718, 0.328944, 0.43185, 0.596768, 0.86119, 1.28537", \
+            "0.166123, 0.173112, 0.18349, 0.198454, 0.219375, 0.247762, 0.285298, 0.334092, 0.399352, 0.502098, 0.666924, 0.931343, 1.35556", \
+            "0.212581, 0.221448, 0.234647, 0.25372, 0.280435, 0.316658, 0.364417, 0.426074, 0.504794, 0.609229, 0.773821, 1.03807, 1.46225", \
+            "0.273241, 0.284398, 0.301058, 0.32522, 0.359204, 0.405426, 0.466404, 0.544927, 0.6445, 0.770007, 0.936703, 1.20063, 1.62452", \
+            "0.353683, 0.367554, 0.388303, 0.418595, 0.461452, 0.520122, 0.597876, 0.698144, 0.82495, 0.983687, 1.18216, 1.44808, 1.87149") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0297705, 0.0323442, 0.0363711, 0.0426851, 0.052642, 0.0684477, 0.0936687, 0.13404, 0.198768, 0.302624, 0.469311, 0.73688, 1.16641", \
+            "0.0335141, 0.036139, 0.0402492, 0.0466779, 0.0567674, 0.0727005, 0.098028, 0.138479, 0.203263, 0.307156, 0.473868, 0.741452, 1.17099", \
+            "0.0415964, 0.044551, 0.0488905, 0.0554286, 0.065631, 0.0817153, 0.107201, 0.147792, 0.212684, 0.316653, 0.483417, 0.751035, 1.18059", \
+            "0.0473635, 0.0506287, 0.055557, 0.0629328, 0.0737329, 0.0899186, 0.115507, 0.156202, 0.221184, 0.325222, 0.492034, 0.759685, 1.18926", \
+            "0.0543526, 0.0582523, 0.0640173, 0.0724043, 0.0845484, 0.102239, 0.128107, 0.168949, 0.234061, 0.338202, 0.505092, 0.772795, 1.20241", \
+            "0.0617888, 0.0666501, 0.0737755, 0.0839674, 0.0982671, 0.118262, 0.146727, 0.188239, 0.253561, 0.35787, 0.524885, 0.792677, 1.22235", \
+            "0.0687082, 0.0748667, 0.083856, 0.0966226, 0.1143, 0.138332, 0.17099, 0.216625, 0.283027, 0.387638, 0.554871, 0.822818, 1.2526", \
+            "0.0735384, 0.081408, 0.092858, 0.109048, 0.13131, 0.161225, 0.200865, 0.253638, 0.32648, 0.432579, 0.600237, 0.868472, 1.29845", \
+            "0.0736856, 0.0837818, 0.0984416, 0.119097, 0.147373, 0.185109, 0.234577, 0.298876, 0.383318, 0.499182, 0.668704, 0.937533, 1.3679", \
+            "0.0651826, 0.0781193, 0.09688, 0.123259, 0.159272, 0.207151, 0.269528, 0.349776, 0.452709, 0.586892, 0.770746, 1.04176, 1.47297", \
+            "0.0423964, 0.0588338, 0.0826501, 0.116151, 0.161879, 0.222622, 0.301572, 0.40261, 0.530972, 0.694279, 0.906496, 1.19786, 1.63153") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0239557, 0.0272798, 0.0326122, 0.0411592, 0.0548661, 0.0768492, 0.1121127, 0.1686851, 0.259457, 0.405122, 0.638905, 1.014145, 1.616475", \
+            "0.0239583, 0.0272807, 0.0326139, 0.0411647, 0.0548672, 0.0768516, 0.1121126, 0.168686, 0.259458, 0.405122, 0.638905, 1.014141, 1.616475", \
+            "0.0250374, 0.0280386, 0.0329776, 0.0411694, 0.054873, 0.076857, 0.112121, 0.16869, 0.25946, 0.405124, 0.638906, 1.014142, 1.616469", \
+            "0.02903, 0.031612, 0.035958, 0.043293, 0.05575, 0.076873, 0.112119, 0.168699, 0.259466, 0.405129, 0.638909, 1.014146, 1.616473", \
+            "0.036813, 0.039528, 0.043297, 0.049528, 0.060437, 0.079524, 0.112559, 0.168695, 0.259472, 0.405137, 0.638914, 1.014153, 1.616478", \
+            "0.047131, 0.050379, 0.055145, 0.062028, 0.071624, 0.088067, 0.117661, 0.169845, 0.259491, 0.405156, 0.638921, 1.01415, 1.616482", \
+            "0.061175, 0.065187, 0.071023, 0.079295, 0.090837, 0.106634, 0.13189, 0.178412, 0.26153, 0.40516, 0.63895, 1.014153, 1.61648", \
+            "0.079837, 0.084941, 0.092291, 0.102575, 0.116669, 0.135693, 0.161319, 0.200934, 0.274965, 0.40822, 0.63897, 1.014212, 1.6165", \
+            "0.104124, 0.110718, 0.120182, 0.133373, 0.151121, 0.174622, 0.205424, 0.246385, 0.309479, 0.428297, 0.64295, 1.01427, 1.61653", \
+            "0.13522, 0.1438, 0.15616, 0.17329, 0.19626, 0.22612, 0.2645, 0.31392, 0.37878, 0.4801, 0.67216, 1.01902, 1.61665", \
+            "0.17492, 0.18605, 0.2021, 0.22442, 0.25439, 0.29318, 0.3423, 0.40395, 0.48242, 0.58486, 0.74882, 1.06033, 1.6217") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0193378, 0.0225089, 0.0275969, 0.035759, 0.0488475, 0.0698365, 0.1035067, 0.1575342, 0.244249, 0.383445, 0.606894, 0.965596, 1.541451", \
+            "0.0193886, 0.0225403, 0.0276167, 0.035769, 0.0488532, 0.0698385, 0.1035081, 0.1575357, 0.244249, 0.383445, 0.606894, 0.965599, 1.541444", \
+            "0.0217548, 0.024534, 0.0291335, 0.0367193, 0.0491758, 0.069876, 0.103511, 0.157542, 0.244253, 0.383448, 0.606895, 0.965607, 1.54145", \
+            "0.02536, 0.028284, 0.032497, 0.039422, 0.051214, 0.070945, 0.103626, 0.157544, 0.24426, 0.383449, 0.606898, 0.965601, 1.541453", \
+            "0.030322, 0.033329, 0.038006, 0.045287, 0.056216, 0.074476, 0.10569, 0.157919, 0.244273, 0.383451, 0.606904, 0.965603, 1.54145", \
+            "0.03796, 0.041243, 0.046266, 0.05387, 0.065429, 0.083168, 0.111664, 0.161232, 0.244926, 0.383472, 0.60691, 0.965609, 1.541455", \
+            "0.048907, 0.05266, 0.058317, 0.066723, 0.079121, 0.09755, 0.125734, 0.17086, 0.249974, 0.384377, 0.606922, 0.965635, 1.541474", \
+            "0.064144, 0.068571, 0.075177, 0.08485, 0.098796, 0.118876, 0.148232, 0.192792, 0.264898, 0.39181, 0.60804, 0.96568, 1.541502", \
+            "0.085101, 0.090413, 0.098307, 0.109773, 0.126059, 0.148932, 0.181167, 0.227864, 0.298512, 0.414263, 0.618583, 0.96683, 1.54149", \
+            "0.113936, 0.120299, 0.129789, 0.143591, 0.163069, 0.189993, 0.22706, 0.27861, 0.35269, 0.46507, 0.65167, 0.98129, 1.54256", \
+            "0.15346, 0.16102, 0.17241, 0.18908, 0.21271, 0.24527, 0.28926, 0.34867, 0.43072, 0.54851, 0.7275, 1.02924, 1.56207") ;
+        }
+      }
+      timing () {
+        related_pin : "C" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0378464, 0.0404804, 0.0446133, 0.0510878, 0.0612411, 0.0772259, 0.102523, 0.142758, 0.206997, 0.309812, 0.474603, 0.738933, 1.1631", \
+            "0.0434798, 0.0461445, 0.0503156, 0.0568397, 0.0670513, 0.0830955, 0.108446, 0.148725, 0.212996, 0.315834, 0.480641, 0.74498, 1.16915", \
+            "0.0572648, 0.0599349, 0.0641259, 0.0706847, 0.0809493, 0.0970608, 0.122493, 0.162853, 0.227192, 0.330083, 0.494926, 0.759292, 1.18348", \
+            "0.0704075, 0.072999, 0.0771352, 0.0836654, 0.093924, 0.110048, 0.135499, 0.175894, 0.240275, 0.343203, 0.508075, 0.772461, 1.19667", \
+            "0.089513, 0.0925459, 0.0971033, 0.103761, 0.113872, 0.129953, 0.155399, 0.195802, 0.260208, 0.363171, 0.528075, 0.792487, 1.21671", \
+            "0.114211, 0.117981, 0.12365, 0.131961, 0.143862, 0.16048, 0.185828, 0.226194, 0.290584, 0.393557, 0.558489, 0.822925, 1.24717", \
+            "0.146141, 0.150875, 0.157999, 0.168453, 0.183376, 0.204118, 0.232292, 0.272582, 0.336897, 0.439823, 0.604735, 0.869188, 1.29345", \
+            "0.187327, 0.19332, 0.202325, 0.215554, 0.234454, 0.260646, 0.296026, 0.342841, 0.407497, 0.510291, 0.675113, 0.939507, 1.36376", \
+            "0.240483, 0.248055, 0.259478, 0.276289, 0.300303, 0.333619, 0.378496, 0.437491, 0.513937, 0.617633, 0.782243, 1.04647, 1.47063", \
+            "0.309521, 0.31903, 0.333448, 0.354761, 0.385277, 0.427687, 0.484864, 0.559852, 0.656356, 0.779368, 0.945346, 1.20926, 1.63313", \
+            "0.400078, 0.411961, 0.43001, 0.456762, 0.495322, 0.549175, 0.622009, 0.717685, 0.840457, 0.995844, 1.19166, 1.45698, 1.88034") ;
+        }
+        cell_fall ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.0329766, 0.0355502, 0.0395774, 0.0458915, 0.0558484, 0.0716541, 0.0968751, 0.137247, 0.201975, 0.30583, 0.472518, 0.740086, 1.16961", \
+            "0.0366534, 0.0392799, 0.043392, 0.0498254, 0.0599175, 0.0758539, 0.101183, 0.141636, 0.206421, 0.310314, 0.477027, 0.744611, 1.17415", \
+            "0.0442269, 0.0469443, 0.0511179, 0.0576084, 0.0678028, 0.0838854, 0.109374, 0.149966, 0.214859, 0.31883, 0.485595, 0.753213, 1.18277", \
+            "0.0495758, 0.0525118, 0.0570379, 0.0639712, 0.074442, 0.0905776, 0.116142, 0.156824, 0.221795, 0.325826, 0.492635, 0.760283, 1.18986", \
+            "0.0562502, 0.0595052, 0.0644612, 0.0719579, 0.0832616, 0.100309, 0.126074, 0.166847, 0.231918, 0.336034, 0.502905, 0.770598, 1.2002", \
+            "0.0639238, 0.0677822, 0.0735443, 0.0820434, 0.0945395, 0.113003, 0.140497, 0.181845, 0.247045, 0.351277, 0.518242, 0.786001, 1.21566", \
+            "0.0715986, 0.0764257, 0.0835538, 0.0938488, 0.10848, 0.129281, 0.159344, 0.203588, 0.269844, 0.374256, 0.541374, 0.809243, 1.23897", \
+            "0.0776424, 0.0838316, 0.0929246, 0.105935, 0.124088, 0.148993, 0.183315, 0.231969, 0.302932, 0.408974, 0.576339, 0.844399, 1.27426", \
+            "0.079364, 0.0874094, 0.0991847, 0.115934, 0.139092, 0.170343, 0.211941, 0.267893, 0.346117, 0.459579, 0.62918, 0.897594, 1.32771", \
+            "0.0723011, 0.0828581, 0.0982477, 0.120036, 0.149959, 0.18996, 0.242379, 0.310537, 0.400703, 0.525774, 0.706767, 0.977994, 1.40861", \
+            "0.0495277, 0.0634412, 0.083633, 0.112104, 0.150991, 0.202642, 0.269724, 0.355651, 0.465531, 0.609529, 0.80872, 1.09699, 1.53089") ;
+        }
+        rise_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.030561, 0.0339207, 0.0392829, 0.0478493, 0.0615583, 0.0835338, 0.1187966, 0.1753949, 0.26623, 0.412, 0.64593, 1.021362, 1.623939", \
+            "0.0305571, 0.0339187, 0.0392864, 0.0478538, 0.0615606, 0.0835356, 0.1187971, 0.1753949, 0.26623, 0.411999, 0.64593, 1.021359, 1.623939", \
+            "0.030574, 0.0338403, 0.039114, 0.047783, 0.061555, 0.083547, 0.118806, 0.175399, 0.266232, 0.412001, 0.645929, 1.021359, 1.623932", \
+            "0.033028, 0.035996, 0.04082, 0.048721, 0.061778, 0.083522, 0.118813, 0.175399, 0.266239, 0.412004, 0.645933, 1.021364, 1.623933", \
+            "0.039707, 0.042215, 0.046397, 0.053392, 0.065176, 0.085128, 0.118944, 0.175417, 0.266234, 0.412009, 0.645936, 1.02137, 1.62394", \
+            "0.05021, 0.053313, 0.057925, 0.064508, 0.074594, 0.09222, 0.122958, 0.176111, 0.266252, 0.41203, 0.645942, 1.021369, 1.62395", \
+            "0.064448, 0.068233, 0.07381, 0.081832, 0.093152, 0.108911, 0.135639, 0.183564, 0.26781, 0.412055, 0.645978, 1.021387, 1.623958", \
+            "0.083621, 0.088364, 0.095311, 0.105199, 0.118943, 0.137709, 0.163221, 0.204467, 0.280096, 0.41459, 0.645982, 1.021372, 1.62397", \
+            "0.108902, 0.11498, 0.123843, 0.136376, 0.153542, 0.176632, 0.207286, 0.248157, 0.312992, 0.433544, 0.64957, 1.0215, 1.624", \
+            "0.14157, 0.14946, 0.16096, 0.17715, 0.19918, 0.22837, 0.26632, 0.31558, 0.3805, 0.48378, 0.67762, 1.02578, 1.62409", \
+            "0.18327, 0.19352, 0.20848, 0.22955, 0.25826, 0.296, 0.34438, 0.40569, 0.48406, 0.5866, 0.75277, 1.06605, 1.62879") ;
+        }
+        fall_transition ("delay_11x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00080267677, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
+          values ("0.01934, 0.0225085, 0.0275974, 0.035759, 0.0488475, 0.0698371, 0.1035062, 0.1575347, 0.244249, 0.383445, 0.606894, 0.9656, 1.541445", \
+            "0.0193616, 0.0225238, 0.0276061, 0.0357657, 0.0488498, 0.0698392, 0.1035078, 0.157536, 0.24425, 0.383445, 0.606893, 0.9656, 1.541444", \
+            "0.0204999, 0.0234608, 0.0282883, 0.0361455, 0.048961, 0.069859, 0.103511, 0.157542, 0.244254, 0.383448, 0.606895, 0.965599, 1.541452", \
+            "0.02279, 0.025745, 0.030295, 0.037778, 0.05016, 0.070438, 0.10358, 0.157543, 0.244261, 0.383447, 0.606897, 0.965603, 1.541446", \
+            "0.026173, 0.029144, 0.033892, 0.041458, 0.053319, 0.072753, 0.104977, 0.157839, 0.244273, 0.383462, 0.606901, 0.965601, 1.541454", \
+            "0.031927, 0.034935, 0.03972, 0.047304, 0.059338, 0.078431, 0.109035, 0.160308, 0.244931, 0.383456, 0.606914, 0.965613, 1.54145", \
+            "0.040984, 0.0442, 0.049213, 0.056993, 0.069104, 0.088138, 0.118392, 0.167046, 0.248926, 0.384547, 0.60694, 0.965631, 1.541468", \
+            "0.054295, 0.057938, 0.063513, 0.071941, 0.084636, 0.10397, 0.134107, 0.182011, 0.259547, 0.390705, 0.608474, 0.965684, 1.541469", \
+            "0.073346, 0.077619, 0.084091, 0.093684, 0.107747, 0.128325, 0.159145, 0.206902, 0.282984, 0.407046, 0.617622, 0.96757, 1.54158", \
+            "0.100578, 0.105628, 0.113251, 0.124505, 0.140731, 0.16382, 0.196933, 0.24598, 0.3218, 0.44297, 0.64204, 0.98085, 1.54393", \
+            "0.13987, 0.14571, 0.1546, 0.16785, 0.18693, 0.21378, 0.25119, 0.30413, 0.38209, 0.50287, 0.69647, 1.01696, 1.56245") ;
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hd__inv_8") {
+    area : 11.2608 ;
+    cell_leakage_power : 0.013209805 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.00117341 ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.0252462 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.016358361 ;
+      rise_capacitance : 0.016308333 ;
+      fall_capacitance : 0.016408389 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A)" ;
+      max_capacitance : 1.03547 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0137401, 0.0152866, 0.0171447, 0.0205346, 0.0266538, 0.0376701, 0.0577267, 0.0948661, 0.164461, 0.295585, 0.543123, 1.01073", \
+            "0.0199736, 0.0213542, 0.0230541, 0.0262331, 0.032138, 0.0430521, 0.0632016, 0.100556, 0.170363, 0.301641, 0.549275, 1.01693", \
+            "0.0246453, 0.0265896, 0.0287038, 0.031861, 0.0376252, 0.0484071, 0.0684933, 0.105897, 0.175817, 0.307202, 0.554912, 1.02262", \
+            "0.0304608, 0.0329075, 0.0355549, 0.0398262, 0.0462375, 0.0568514, 0.0768055, 0.114175, 0.184174, 0.315674, 0.56348, 1.03125", \
+            "0.0379264, 0.0410469, 0.0444128, 0.0498171, 0.0580511, 0.0699834, 0.0897492, 0.126998, 0.196997, 0.328594, 0.57651, 1.04436", \
+            "0.047478, 0.0514826, 0.0557962, 0.062702, 0.0731655, 0.0883218, 0.109747, 0.146798, 0.216685, 0.348317, 0.596337, 1.06429", \
+            "0.0597314, 0.0648627, 0.0703958, 0.0792559, 0.0926468, 0.111922, 0.138825, 0.177225, 0.246911, 0.378451, 0.626524, 1.09457", \
+            "0.0756876, 0.0821851, 0.0892258, 0.100548, 0.117705, 0.142361, 0.176525, 0.22314, 0.29318, 0.424506, 0.672514, 1.14063", \
+            "0.0970178, 0.105085, 0.113897, 0.128188, 0.150023, 0.181563, 0.225204, 0.284225, 0.363894, 0.494842, 0.742602, 1.21068", \
+            "0.126301, 0.136134, 0.146956, 0.16468, 0.192102, 0.232173, 0.287941, 0.363187, 0.463638, 0.602176, 0.849512, 1.31729", \
+            "0.16738, 0.179184, 0.192271, 0.213888, 0.247767, 0.298045, 0.368924, 0.465025, 0.592764, 0.762496, 1.01241, 1.47963", \
+            "0.226023, 0.240018, 0.25564, 0.281654, 0.322879, 0.384991, 0.474104, 0.596439, 0.759461, 0.974526, 1.26055, 1.72689") ;
+        }
+        cell_fall ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.00865428, 0.00933046, 0.0101385, 0.0115962, 0.0141879, 0.0188178, 0.0272795, 0.0430494, 0.0727097, 0.128675, 0.23438, 0.434085", \
+            "0.0114118, 0.0125596, 0.0138145, 0.0158478, 0.0189553, 0.0236492, 0.0321868, 0.0480228, 0.077728, 0.13372, 0.239439, 0.439152", \
+            "0.0129236, 0.0143621, 0.0159356, 0.0184915, 0.0224101, 0.028123, 0.0367399, 0.0526039, 0.0823333, 0.138343, 0.244073, 0.443792", \
+            "0.0144061, 0.0162174, 0.0181965, 0.02141, 0.0263457, 0.0335504, 0.0437227, 0.0596057, 0.0893493, 0.145373, 0.251113, 0.450839", \
+            "0.0156231, 0.0179181, 0.0204196, 0.0244734, 0.0306943, 0.0397804, 0.0525818, 0.0703335, 0.100053, 0.156071, 0.261816, 0.461545", \
+            "0.0161435, 0.0190664, 0.0222454, 0.0273844, 0.0352513, 0.046721, 0.0628572, 0.0851109, 0.116408, 0.172372, 0.27809, 0.477812", \
+            "0.0152372, 0.0189724, 0.0230281, 0.0295712, 0.0395602, 0.0540815, 0.0744568, 0.102449, 0.140634, 0.197246, 0.302867, 0.502545", \
+            "0.0117244, 0.0165041, 0.021686, 0.0300381, 0.0427637, 0.0612112, 0.0870028, 0.122308, 0.170203, 0.23526, 0.34064, 0.540171", \
+            "0.00376601, 0.00986631, 0.01648, 0.0271361, 0.0433633, 0.0668551, 0.0996044, 0.144254, 0.204536, 0.285872, 0.398291, 0.597482", \
+            "-0.0114366, -0.00370501, 0.0046888, 0.0182337, 0.0388934, 0.0688136, 0.110485, 0.16712, 0.243233, 0.345354, 0.482955, 0.68487", \
+            "-0.038094, -0.0284083, -0.0178542, -0.000763149, 0.025398, 0.0634213, 0.116459, 0.18845, 0.28486, 0.413534, 0.585854, 0.818314", \
+            "-0.0825996, -0.070634, -0.0575267, -0.0361828, -0.0032964, 0.0447746, 0.112132, 0.203708, 0.326132, 0.488847, 0.70548, 0.99578") ;
+        }
+        rise_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0068791, 0.0086326, 0.0108018, 0.0148992, 0.0226335, 0.0372391, 0.0648268, 0.1169437, 0.2154124, 0.401464, 0.753007, 1.417246", \
+            "0.0078703, 0.0092157, 0.0110317, 0.0148988, 0.0226355, 0.037242, 0.0648301, 0.1169449, 0.215413, 0.401465, 0.753006, 1.417244", \
+            "0.0105963, 0.0115484, 0.012989, 0.0161431, 0.0229108, 0.037241, 0.0648332, 0.1169476, 0.215414, 0.401465, 0.753004, 1.417246", \
+            "0.0135075, 0.0152183, 0.0171277, 0.0195229, 0.0252159, 0.0379051, 0.064834, 0.116948, 0.215418, 0.401465, 0.753012, 1.417249", \
+            "0.017324, 0.019348, 0.021565, 0.025218, 0.030517, 0.041298, 0.065644, 0.116959, 0.215421, 0.401471, 0.753006, 1.417249", \
+            "0.022668, 0.025166, 0.02786, 0.032217, 0.039022, 0.049081, 0.070189, 0.117544, 0.215432, 0.401466, 0.753012, 1.417245", \
+            "0.029763, 0.032971, 0.036381, 0.041801, 0.050041, 0.062341, 0.081102, 0.122992, 0.215531, 0.401496, 0.753014, 1.417256", \
+            "0.038931, 0.043097, 0.047521, 0.054487, 0.064864, 0.079854, 0.101562, 0.137554, 0.221038, 0.401514, 0.753041, 1.41726", \
+            "0.050696, 0.056042, 0.061788, 0.070861, 0.084294, 0.103244, 0.129642, 0.167449, 0.23934, 0.405151, 0.753075, 1.417274", \
+            "0.066102, 0.072758, 0.080037, 0.091733, 0.109239, 0.13381, 0.167111, 0.212816, 0.279982, 0.426292, 0.7539, 1.41736", \
+            "0.086993, 0.094992, 0.103898, 0.118537, 0.14102, 0.17306, 0.21614, 0.27331, 0.35192, 0.47933, 0.77467, 1.41743", \
+            "0.11635, 0.12559, 0.13612, 0.15384, 0.18186, 0.22301, 0.27927, 0.35288, 0.44996, 0.58523, 0.84017, 1.43074") ;
+        }
+        fall_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00178511, 0.0033729685, 0.00637323, 0.012042226, 0.0227538, 0.042993345, 0.081236, 0.15349553, 0.29003, 0.54801219, 1.03547") ;
+          values ("0.0029249, 0.0034841, 0.0042314, 0.005825, 0.0088784, 0.0146504, 0.0255524, 0.0461528, 0.0850772, 0.1586261, 0.297594, 0.560176", \
+            "0.0049953, 0.0057405, 0.0065638, 0.0078787, 0.0100805, 0.0150422, 0.0255528, 0.0461566, 0.0850797, 0.1586261, 0.297595, 0.560176", \
+            "0.0065323, 0.0074429, 0.0084356, 0.0100708, 0.01266, 0.0168315, 0.02621, 0.0461598, 0.0850812, 0.158629, 0.297596, 0.560177", \
+            "0.0086907, 0.0098215, 0.0110454, 0.0130328, 0.0161381, 0.0208677, 0.0288507, 0.0469157, 0.085091, 0.158633, 0.297598, 0.560178", \
+            "0.0116528, 0.0130813, 0.0146135, 0.0170711, 0.0208573, 0.02653, 0.034897, 0.050467, 0.085653, 0.158638, 0.297605, 0.560182", \
+            "0.015683, 0.017506, 0.019447, 0.022532, 0.027219, 0.034129, 0.044181, 0.058961, 0.08997, 0.158772, 0.297608, 0.560188", \
+            "0.021172, 0.023512, 0.025987, 0.029894, 0.035761, 0.044284, 0.056504, 0.074016, 0.101342, 0.163216, 0.297642, 0.56019", \
+            "0.028692, 0.03169, 0.034853, 0.039821, 0.047226, 0.057858, 0.072875, 0.094085, 0.12429, 0.177613, 0.300663, 0.560223", \
+            "0.039076, 0.042886, 0.046918, 0.053249, 0.062641, 0.076008, 0.094662, 0.120644, 0.157119, 0.20939, 0.317461, 0.561027", \
+            "0.053525, 0.058318, 0.063421, 0.071464, 0.083418, 0.100342, 0.123713, 0.155856, 0.200388, 0.262881, 0.358998, 0.577759", \
+            "0.073769, 0.079715, 0.086104, 0.096287, 0.111487, 0.133031, 0.162571, 0.2027, 0.257581, 0.33362, 0.44065, 0.62933", \
+            "0.1025, 0.1097, 0.11758, 0.13032, 0.14959, 0.17705, 0.21462, 0.26519, 0.33346, 0.42685, 0.55652, 0.74159") ;
+        }
+      }
+    }
+  }
+}

@@ -1,0 +1,463 @@
+/* idle-stress liberty --library sky130_fd_sc_hdll --corner tt_025C_1v80_sleep_10y (every table from the project's own ngspice runs) */
+library ("idle_stress__tt_025C_1v80_sleep_10y") {
+  technology ("cmos") ;
+  delay_model : "table_lookup" ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  leakage_power_unit : "1nW" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  default_cell_leakage_power : 0.0000000000 ;
+  default_fanout_load : 1.0000000000 ;
+  default_inout_pin_cap : 0.0000000000 ;
+  default_input_pin_cap : 0.0000000000 ;
+  default_max_transition : 1.5000000000 ;
+  default_output_pin_cap : 0.0000000000 ;
+  default_leakage_power_density : 0.0000000000 ;
+  input_threshold_pct_fall : 50.000000000 ;
+  input_threshold_pct_rise : 50.000000000 ;
+  nom_process : 1.0000000000 ;
+  nom_temperature : 25.000000000 ;
+  nom_voltage : 1.8000000000 ;
+  output_threshold_pct_fall : 50.000000000 ;
+  output_threshold_pct_rise : 50.000000000 ;
+  slew_derate_from_library : 0.7500000000 ;
+  slew_lower_threshold_pct_fall : 20.000000000 ;
+  slew_lower_threshold_pct_rise : 20.000000000 ;
+  slew_upper_threshold_pct_fall : 80.00000000 ;
+  slew_upper_threshold_pct_rise : 80.00000000 ;
+  capacitive_load_unit (1.0000000000, "pf") ;
+  voltage_map ("VPWR", 1.8000000000) ;
+  voltage_map ("VGND", 0.0000000000) ;
+  voltage_map ("VNB", 0.0000000000) ;
+  voltage_map ("VPB", 1.8000000000) ;
+  operating_conditions ("tt_025C_1v80") {
+    voltage : 1.8000000000 ;
+    process : 1.0000000000 ;
+    temperature : 25.000000000 ;
+    tree_type : "balanced_tree" ;
+  }
+  default_operating_conditions : "tt_025C_1v80" ;
+  lu_table_template ("delay_12x12") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+  }
+  lu_table_template ("delay_12x12_2") {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+  }
+
+  cell ("sky130_fd_sc_hdll__nand3_1") {
+    area : 6.256 ;
+    cell_leakage_power : 0.00033714189 ;
+    leakage_power () {
+      when : "!A&!B&!C" ;
+      value : 4.2797e-05 ;
+    }
+    leakage_power () {
+      when : "!A&!B&C" ;
+      value : 4.29219e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&!C" ;
+      value : 5.09358e-05 ;
+    }
+    leakage_power () {
+      when : "!A&B&C" ;
+      value : 7.28152e-05 ;
+    }
+    leakage_power () {
+      when : "A&!B&!C" ;
+      value : 8.12116e-05 ;
+    }
+    leakage_power () {
+      when : "A&!B&C" ;
+      value : 9.99716e-05 ;
+    }
+    leakage_power () {
+      when : "A&B&!C" ;
+      value : 0.000139562 ;
+    }
+    leakage_power () {
+      when : "A&B&C" ;
+      value : 0.00216692 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.0022140889 ;
+      rise_capacitance : 0.0022134111 ;
+      fall_capacitance : 0.0022147667 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("B") {
+      direction : input ;
+      capacitance : 0.0021710306 ;
+      rise_capacitance : 0.0021862 ;
+      fall_capacitance : 0.0021558611 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("C") {
+      direction : input ;
+      capacitance : 0.0021658278 ;
+      rise_capacitance : 0.0021839278 ;
+      fall_capacitance : 0.0021477278 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A) | (!B) | (!C)" ;
+      max_capacitance : 0.0995736 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.021783, 0.0242035, 0.0277972, 0.0331271, 0.0410992, 0.0531797, 0.071687, 0.100235, 0.144447, 0.213059, 0.319639, 0.742702", \
+            "0.0257931, 0.0281788, 0.0317838, 0.0372, 0.0453278, 0.0575905, 0.076266, 0.104956, 0.149278, 0.21797, 0.324604, 0.747728", \
+            "0.029826, 0.0321578, 0.0357182, 0.0411175, 0.0492751, 0.0616164, 0.0803926, 0.109178, 0.153579, 0.222333, 0.329012, 0.752187", \
+            "0.0362296, 0.0384893, 0.0419702, 0.0473059, 0.0554424, 0.0678207, 0.0866828, 0.115573, 0.160073, 0.228907, 0.335647, 0.758896", \
+            "0.0453528, 0.0480939, 0.0518015, 0.0570307, 0.0650857, 0.0774366, 0.0963419, 0.125323, 0.169933, 0.238867, 0.345688, 0.76904", \
+            "0.056715, 0.0602146, 0.0650631, 0.0716016, 0.0800992, 0.0923512, 0.111225, 0.140251, 0.184956, 0.254001, 0.360922, 0.784413", \
+            "0.0711393, 0.0756543, 0.0818961, 0.0902816, 0.101262, 0.115348, 0.134169, 0.163163, 0.20791, 0.277044, 0.384077, 0.807744", \
+            "0.0893318, 0.0951864, 0.103272, 0.114116, 0.128265, 0.146311, 0.168968, 0.198304, 0.243016, 0.312193, 0.419307, 0.843176", \
+            "0.11219, 0.119776, 0.130263, 0.144331, 0.162661, 0.185967, 0.215064, 0.251, 0.296694, 0.365829, 0.472978, 0.897013", \
+            "0.140984, 0.150737, 0.164268, 0.182471, 0.206233, 0.236442, 0.274058, 0.320265, 0.376658, 0.447648, 0.554745, 0.97885", \
+            "0.177671, 0.190028, 0.207266, 0.230609, 0.261262, 0.300368, 0.349114, 0.408875, 0.481406, 0.569213, 0.67931, 1.10334", \
+            "0.225249, 0.240645, 0.262271, 0.291789, 0.330884, 0.381164, 0.444187, 0.5216, 0.615419, 0.728377, 0.86439, 1.2927") ;
+        }
+        cell_fall ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0246161, 0.0272148, 0.0311411, 0.0370671, 0.0460515, 0.059779, 0.0809081, 0.11359, 0.164276, 0.242987, 0.36529, 0.850845", \
+            "0.026741, 0.0294081, 0.0334455, 0.0395278, 0.0486983, 0.0626118, 0.0838999, 0.116704, 0.167477, 0.246247, 0.36859, 0.854189", \
+            "0.0292617, 0.0319108, 0.0359548, 0.0420801, 0.0513326, 0.0653512, 0.0867464, 0.119642, 0.170485, 0.249306, 0.371684, 0.857321", \
+            "0.0337072, 0.0362176, 0.0401687, 0.0462684, 0.0555571, 0.0696592, 0.0911642, 0.124168, 0.175101, 0.253991, 0.376417, 0.862109", \
+            "0.0394784, 0.04258, 0.0470066, 0.0531222, 0.0623111, 0.0764354, 0.098018, 0.131129, 0.182166, 0.261142, 0.383633, 0.869403", \
+            "0.0461356, 0.0499201, 0.055307, 0.0628056, 0.0730312, 0.0870963, 0.108675, 0.141849, 0.19298, 0.272052, 0.394622, 0.880493", \
+            "0.0535808, 0.0582446, 0.0648641, 0.0740522, 0.0865253, 0.103165, 0.125275, 0.158401, 0.209567, 0.28871, 0.41136, 0.89735", \
+            "0.0614547, 0.0672429, 0.0754466, 0.0867991, 0.102155, 0.122539, 0.149219, 0.18402, 0.23507, 0.314199, 0.436885, 0.922983", \
+            "0.069087, 0.0763027, 0.086518, 0.100629, 0.119662, 0.144823, 0.177585, 0.219864, 0.274377, 0.353288, 0.47588, 0.961983", \
+            "0.0753778, 0.0843682, 0.0970963, 0.114674, 0.138356, 0.169587, 0.210095, 0.262069, 0.328414, 0.413368, 0.53559, 1.02139", \
+            "0.0785765, 0.089741, 0.105559, 0.127414, 0.15688, 0.195735, 0.246039, 0.310329, 0.39194, 0.495367, 0.6272, 1.112", \
+            "0.0759526, 0.0897416, 0.109299, 0.136359, 0.172917, 0.22118, 0.283715, 0.363551, 0.464546, 0.591762, 0.752222, 1.2505") ;
+        }
+        rise_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0221164, 0.025892933, 0.031764267, 0.040889333, 0.055071867, 0.0771152, 0.111376, 0.164632, 0.2474168, 0.37610267, 0.576148, 1.3705253", \
+            "0.022116133, 0.025894533, 0.031763867, 0.040889867, 0.0550752, 0.077117867, 0.11137813, 0.164634, 0.24741667, 0.37610267, 0.576148, 1.370536", \
+            "0.022117333, 0.025893333, 0.031764533, 0.0408932, 0.055076133, 0.077117733, 0.11138093, 0.16463427, 0.24741733, 0.376104, 0.576148, 1.3705293", \
+            "0.0236856, 0.026845467, 0.0320756, 0.040894667, 0.0550768, 0.077119467, 0.1113864, 0.16463733, 0.247416, 0.37610533, 0.576148, 1.3705373", \
+            "0.028736133, 0.031228533, 0.035543867, 0.042998667, 0.055697333, 0.077121333, 0.11138667, 0.16463867, 0.24742667, 0.376108, 0.57614933, 1.3705333", \
+            "0.037464, 0.040388, 0.043885333, 0.049824, 0.060549333, 0.079390667, 0.11155467, 0.16465467, 0.24743333, 0.37611733, 0.57615733, 1.3705307", \
+            "0.048226667, 0.051716, 0.056652, 0.063546667, 0.072433333, 0.088132, 0.11643733, 0.16546133, 0.24744, 0.37614267, 0.57617333, 1.370544", \
+            "0.063022667, 0.067334667, 0.073362667, 0.08164, 0.092832, 0.10752933, 0.13098933, 0.17400667, 0.24932533, 0.37614667, 0.57617733, 1.3705453", \
+            "0.082746667, 0.088262667, 0.095890667, 0.10619733, 0.11985733, 0.13788533, 0.16152667, 0.19720933, 0.26317733, 0.37953733, 0.57617333, 1.3705813", \
+            "0.10832133, 0.11557333, 0.12554, 0.13882, 0.156128, 0.17838667, 0.20699733, 0.24416667, 0.299256, 0.40117733, 0.581704, 1.370552", \
+            "0.14094, 0.15052667, 0.16368933, 0.18120267, 0.20376267, 0.23221067, 0.267916, 0.31298933, 0.37086533, 0.45648, 0.61469333, 1.3706533", \
+            "0.18248, 0.19492, 0.21217333, 0.23530667, 0.26521333, 0.3026, 0.34856, 0.40504, 0.47548, 0.56512, 0.69846667, 1.3824667") ;
+        }
+        fall_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0269856, 0.031130533, 0.037555867, 0.047517467, 0.062968133, 0.086947067, 0.12418547, 0.1820388, 0.271948, 0.41169467, 0.62891867, 1.4915", \
+            "0.026851067, 0.0310416, 0.037510267, 0.047499333, 0.062964933, 0.086947067, 0.12418613, 0.18203973, 0.27194853, 0.41169467, 0.62892, 1.4914987", \
+            "0.026555333, 0.030771467, 0.037354933, 0.047435333, 0.0629468, 0.086948133, 0.1241868, 0.18204213, 0.27195067, 0.411696, 0.62892, 1.4915013", \
+            "0.0282032, 0.031869467, 0.037776, 0.0473148, 0.0628016, 0.08693, 0.12419267, 0.18204667, 0.271952, 0.411696, 0.62892, 1.491496", \
+            "0.0331024, 0.036233333, 0.041369333, 0.049839733, 0.063846667, 0.086864, 0.12416533, 0.18205333, 0.27195467, 0.411696, 0.628924, 1.4915067", \
+            "0.038814667, 0.04306, 0.049289333, 0.057132, 0.069404, 0.090137333, 0.12485333, 0.18202533, 0.271964, 0.41171067, 0.628928, 1.491508", \
+            "0.047538667, 0.052144, 0.058826667, 0.068433333, 0.082105333, 0.100304, 0.13134133, 0.18414267, 0.271924, 0.41172533, 0.628944, 1.491512", \
+            "0.060233333, 0.065556, 0.073146667, 0.083854667, 0.098854667, 0.11982133, 0.14841467, 0.195444, 0.27634, 0.41173733, 0.62897867, 1.491524", \
+            "0.077448, 0.083914667, 0.093002667, 0.10557467, 0.122744, 0.146232, 0.17847067, 0.22280133, 0.294784, 0.419444, 0.629068, 1.491552", \
+            "0.10008933, 0.108152, 0.11940667, 0.13476133, 0.15533067, 0.18271333, 0.21935067, 0.269024, 0.33755067, 0.448524, 0.641464, 1.4916187", \
+            "0.129664, 0.13978267, 0.15388533, 0.17301067, 0.198408, 0.23158, 0.27491333, 0.331928, 0.40851867, 0.51426667, 0.68615867, 1.4919067", \
+            "0.16845867, 0.181128, 0.19880267, 0.22277467, 0.25452, 0.29572, 0.34856, 0.41645333, 0.50502667, 0.62302667, 0.78642667, 1.5201067") ;
+        }
+      }
+      timing () {
+        related_pin : "B" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.030379, 0.0325646, 0.0359018, 0.0409963, 0.0487892, 0.0607527, 0.0791904, 0.107699, 0.15188, 0.220444, 0.326934, 0.749559", \
+            "0.034406, 0.0366425, 0.0400497, 0.0452352, 0.0531339, 0.0652052, 0.0837403, 0.112329, 0.15657, 0.225178, 0.331699, 0.754358", \
+            "0.0383332, 0.0405802, 0.0440077, 0.049229, 0.0571784, 0.0693153, 0.0879195, 0.116571, 0.160864, 0.229511, 0.33606, 0.758751", \
+            "0.0445595, 0.0467994, 0.0502289, 0.0554617, 0.0634442, 0.0756328, 0.0943073, 0.123034, 0.167393, 0.236094, 0.342682, 0.765421", \
+            "0.0543545, 0.0565652, 0.0599666, 0.065181, 0.0731597, 0.0853734, 0.104098, 0.132895, 0.177332, 0.246101, 0.352743, 0.775549", \
+            "0.0686058, 0.0712259, 0.0750028, 0.080269, 0.0882001, 0.100391, 0.119128, 0.147972, 0.192476, 0.261322, 0.368032, 0.79093", \
+            "0.0867934, 0.0901307, 0.0949408, 0.101713, 0.110999, 0.123498, 0.142196, 0.17104, 0.215584, 0.284492, 0.391275, 0.814291", \
+            "0.109986, 0.114277, 0.120463, 0.129153, 0.141038, 0.156879, 0.177518, 0.206324, 0.250856, 0.319795, 0.426628, 0.849775", \
+            "0.139349, 0.1449, 0.152892, 0.164121, 0.179464, 0.199834, 0.226244, 0.259868, 0.304681, 0.373594, 0.480445, 0.903686", \
+            "0.176416, 0.183576, 0.193907, 0.208444, 0.228299, 0.254654, 0.288714, 0.331815, 0.385644, 0.45556, 0.562382, 0.985618", \
+            "0.223239, 0.232425, 0.245701, 0.26443, 0.29008, 0.324193, 0.368294, 0.423976, 0.493104, 0.578174, 0.687069, 1.11023", \
+            "0.282858, 0.294469, 0.311346, 0.335265, 0.368202, 0.41219, 0.469214, 0.541317, 0.630652, 0.739994, 0.873148, 1.2997") ;
+        }
+        cell_fall ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0320284, 0.0345663, 0.0384127, 0.0442502, 0.053153, 0.0668156, 0.0878983, 0.120549, 0.171214, 0.249911, 0.372206, 0.857752", \
+            "0.0347028, 0.0373173, 0.0412748, 0.0472528, 0.056311, 0.0701216, 0.0913287, 0.124074, 0.174807, 0.253552, 0.375877, 0.861458", \
+            "0.0373088, 0.0399368, 0.043924, 0.0499573, 0.0590937, 0.0729944, 0.0942881, 0.127106, 0.177894, 0.256678, 0.379031, 0.864641", \
+            "0.0413441, 0.0439735, 0.0479663, 0.0540252, 0.0632183, 0.0772054, 0.098595, 0.131503, 0.182365, 0.261203, 0.383594, 0.869249", \
+            "0.0469863, 0.0499224, 0.054161, 0.0602915, 0.0695242, 0.08358, 0.105071, 0.138085, 0.189043, 0.267957, 0.390404, 0.876124", \
+            "0.0541523, 0.0574052, 0.0621777, 0.0691227, 0.0791361, 0.0933427, 0.114931, 0.148071, 0.199152, 0.278172, 0.400701, 0.886521", \
+            "0.0630509, 0.0669468, 0.0725604, 0.0805247, 0.0917438, 0.107598, 0.129963, 0.163254, 0.214497, 0.293663, 0.416313, 0.902289", \
+            "0.0730704, 0.0779315, 0.084885, 0.0946174, 0.107987, 0.1262, 0.151248, 0.186295, 0.237776, 0.31716, 0.439992, 0.926211", \
+            "0.0835044, 0.0896636, 0.0984424, 0.110658, 0.127274, 0.149456, 0.178843, 0.21832, 0.272978, 0.352741, 0.475866, 0.962489", \
+            "0.0931609, 0.101028, 0.112212, 0.127719, 0.148692, 0.17645, 0.212626, 0.259541, 0.321456, 0.406405, 0.530135, 1.01748", \
+            "0.100068, 0.110153, 0.124459, 0.14424, 0.170898, 0.205997, 0.251382, 0.309398, 0.383495, 0.48013, 0.611865, 1.10071", \
+            "0.101279, 0.114178, 0.132455, 0.15768, 0.191605, 0.236144, 0.293491, 0.366305, 0.458104, 0.574122, 0.724299, 1.22649") ;
+        }
+        rise_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0301584, 0.0339488, 0.039835867, 0.048983733, 0.063194, 0.085269867, 0.11957, 0.17285773, 0.2556564, 0.38431733, 0.584264, 1.3780467", \
+            "0.030162, 0.0339536, 0.039842133, 0.0489852, 0.063196533, 0.085272533, 0.11957187, 0.1728596, 0.255656, 0.38431733, 0.584264, 1.37804", \
+            "0.030158667, 0.033949467, 0.039842133, 0.048990933, 0.063199067, 0.085277333, 0.11957387, 0.1728604, 0.25565733, 0.38431733, 0.584264, 1.3780413", \
+            "0.030126533, 0.033937467, 0.039838533, 0.048989333, 0.0631976, 0.0852836, 0.1195788, 0.17286533, 0.25565867, 0.38431867, 0.584264, 1.3780467", \
+            "0.032566667, 0.035834667, 0.041066667, 0.049510667, 0.063204, 0.085282667, 0.11958267, 0.17287467, 0.25566133, 0.38432267, 0.584268, 1.3780493", \
+            "0.039557333, 0.042272, 0.046704, 0.054013333, 0.066148, 0.0863, 0.11958533, 0.172884, 0.25568, 0.38433067, 0.584276, 1.3780507", \
+            "0.050781333, 0.054137333, 0.058950667, 0.065321333, 0.075530667, 0.093044, 0.12294133, 0.173236, 0.25568933, 0.38432533, 0.58427733, 1.3780507", \
+            "0.065646667, 0.069733333, 0.075558667, 0.083689333, 0.094826667, 0.10984933, 0.13542133, 0.18026267, 0.25692667, 0.38436933, 0.58429867, 1.37806", \
+            "0.085848, 0.090989333, 0.098244, 0.108224, 0.121736, 0.13968667, 0.163348, 0.20135867, 0.26929333, 0.387028, 0.58432267, 1.3780733", \
+            "0.112664, 0.11926133, 0.12856, 0.14122, 0.15807733, 0.180128, 0.20869467, 0.2459, 0.303328, 0.407232, 0.58904933, 1.3781587", \
+            "0.14737467, 0.15602133, 0.16814933, 0.18460133, 0.206316, 0.23420933, 0.269632, 0.31466667, 0.372668, 0.46048, 0.62078667, 1.37812", \
+            "0.19144, 0.20285333, 0.21885333, 0.24058667, 0.26905333, 0.30529333, 0.35061333, 0.40684, 0.4772, 0.56713333, 0.70257333, 1.38944") ;
+        }
+        fall_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.027054533, 0.031177733, 0.0375824, 0.047529733, 0.062971867, 0.086948267, 0.12418533, 0.1820392, 0.27194773, 0.41169333, 0.62891867, 1.491504", \
+            "0.0270688, 0.0311884, 0.0375916, 0.047535067, 0.062973733, 0.086950267, 0.12418533, 0.1820392, 0.27194933, 0.41169333, 0.62892, 1.4915", \
+            "0.0271212, 0.031224, 0.037609333, 0.047546267, 0.062976933, 0.086953867, 0.12418627, 0.182042, 0.27195067, 0.411696, 0.62892, 1.4915013", \
+            "0.027754667, 0.0316228, 0.037822133, 0.047631067, 0.063005867, 0.086962, 0.12418933, 0.18204133, 0.271952, 0.41169733, 0.62892133, 1.4914973", \
+            "0.030514933, 0.0341128, 0.039873333, 0.049057333, 0.063670667, 0.087053333, 0.12420933, 0.18204933, 0.27195467, 0.4117, 0.628924, 1.491504", \
+            "0.035614667, 0.039417333, 0.044932, 0.053226667, 0.066917333, 0.089154667, 0.12484267, 0.18207867, 0.271968, 0.411708, 0.62892933, 1.491496", \
+            "0.042886667, 0.046812, 0.052738667, 0.061664, 0.074937333, 0.09514, 0.12883733, 0.183728, 0.27201733, 0.41171333, 0.628944, 1.4915133", \
+            "0.054013333, 0.058336, 0.064744, 0.074170667, 0.088018667, 0.10863333, 0.139432, 0.1906, 0.27514667, 0.41186933, 0.62896, 1.491528", \
+            "0.069882667, 0.074868, 0.082161333, 0.092684, 0.10774133, 0.129356, 0.16101333, 0.20838667, 0.28656, 0.41707333, 0.629292, 1.491544", \
+            "0.091853333, 0.097782667, 0.10639333, 0.11863067, 0.13583067, 0.15978133, 0.19352933, 0.24219867, 0.31516933, 0.435364, 0.637488, 1.491632", \
+            "0.12190667, 0.129084, 0.13945467, 0.154116, 0.174412, 0.20216933, 0.24004533, 0.29254933, 0.36767467, 0.48013733, 0.66595067, 1.49248", \
+            "0.162844, 0.17151733, 0.18410667, 0.20189333, 0.22644, 0.25958667, 0.30388, 0.36341333, 0.44488, 0.56097333, 0.73478667, 1.51064") ;
+        }
+      }
+      timing () {
+        related_pin : "C" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0351487, 0.0374435, 0.0409319, 0.0462247, 0.0542609, 0.0664996, 0.0852255, 0.114017, 0.158461, 0.227265, 0.333971, 0.756973", \
+            "0.0394281, 0.0417464, 0.0452658, 0.0505951, 0.0586707, 0.0709479, 0.0897081, 0.118527, 0.162993, 0.231813, 0.33853, 0.761544", \
+            "0.043515, 0.0458461, 0.0493829, 0.0547362, 0.0628415, 0.0751509, 0.0939431, 0.122791, 0.167279, 0.236116, 0.342845, 0.765873", \
+            "0.0498728, 0.0522125, 0.0557632, 0.0611368, 0.0692693, 0.0816116, 0.100444, 0.129328, 0.173849, 0.242711, 0.349458, 0.772509", \
+            "0.0597512, 0.0620801, 0.0656264, 0.0710056, 0.0791571, 0.0915287, 0.11039, 0.139316, 0.183876, 0.252772, 0.359546, 0.782629", \
+            "0.0752237, 0.0775183, 0.080923, 0.0862188, 0.09434, 0.106718, 0.125607, 0.154559, 0.199157, 0.268093, 0.3749, 0.798027", \
+            "0.0959737, 0.0989056, 0.103175, 0.109267, 0.117723, 0.129979, 0.148852, 0.177821, 0.22244, 0.291405, 0.398249, 0.821433", \
+            "0.122605, 0.126331, 0.131749, 0.139477, 0.150237, 0.164858, 0.184356, 0.21329, 0.257914, 0.326889, 0.43375, 0.856994", \
+            "0.156546, 0.1613, 0.168238, 0.178142, 0.191925, 0.210603, 0.235314, 0.267336, 0.311929, 0.380898, 0.487758, 0.911025", \
+            "0.199591, 0.2057, 0.214608, 0.227349, 0.245092, 0.269142, 0.300864, 0.341786, 0.393681, 0.463063, 0.569897, 0.993117", \
+            "0.25407, 0.261881, 0.273299, 0.289662, 0.312529, 0.343586, 0.384552, 0.437282, 0.503792, 0.586645, 0.69479, 1.11791", \
+            "0.323157, 0.333086, 0.347639, 0.36859, 0.397918, 0.437925, 0.490851, 0.559027, 0.644848, 0.751199, 0.881933, 1.30759") ;
+        }
+        cell_fall ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.0352786, 0.0378179, 0.0416649, 0.0475029, 0.0564056, 0.0700684, 0.0911512, 0.123802, 0.174467, 0.253164, 0.375459, 0.861005", \
+            "0.0380907, 0.0407066, 0.0446651, 0.050644, 0.0597025, 0.0735136, 0.0947207, 0.127466, 0.1782, 0.256944, 0.37927, 0.864851", \
+            "0.0405968, 0.0432264, 0.0472164, 0.053254, 0.0623949, 0.0762991, 0.0975957, 0.130416, 0.181206, 0.259991, 0.382344, 0.867956", \
+            "0.0443374, 0.046958, 0.0509491, 0.0570101, 0.0662104, 0.0802055, 0.101602, 0.134515, 0.18538, 0.264221, 0.386615, 0.872271", \
+            "0.0496523, 0.0523711, 0.0564095, 0.062478, 0.0716962, 0.0857492, 0.107242, 0.140259, 0.191219, 0.270136, 0.392584, 0.878306", \
+            "0.0563197, 0.0592402, 0.0636123, 0.0701162, 0.0797152, 0.0938323, 0.115389, 0.148512, 0.19958, 0.278592, 0.401117, 0.886932", \
+            "0.0648663, 0.0681118, 0.0729132, 0.0799693, 0.0903031, 0.105426, 0.127504, 0.16071, 0.2119, 0.291032, 0.413657, 0.899607", \
+            "0.0751369, 0.0789963, 0.0846075, 0.092667, 0.104184, 0.120687, 0.144489, 0.179068, 0.230409, 0.309692, 0.432454, 0.918599", \
+            "0.0863688, 0.0912051, 0.09817, 0.108002, 0.121655, 0.14052, 0.166873, 0.2043, 0.258241, 0.337902, 0.460857, 0.9473", \
+            "0.0972879, 0.103494, 0.112392, 0.124857, 0.141926, 0.164882, 0.19562, 0.237509, 0.296183, 0.380177, 0.503845, 0.99075", \
+            "0.105729, 0.113801, 0.125337, 0.141417, 0.163268, 0.192301, 0.230254, 0.279775, 0.345918, 0.437576, 0.568157, 1.05656", \
+            "0.108058, 0.118657, 0.133751, 0.154691, 0.182985, 0.220288, 0.268499, 0.330068, 0.408871, 0.512628, 0.655342, 1.15615") ;
+        }
+        rise_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.038191333, 0.042003733, 0.047907867, 0.057055733, 0.071246933, 0.0932868, 0.12754947, 0.18082147, 0.26364013, 0.392364, 0.59241467, 1.386504", \
+            "0.038194133, 0.0420044, 0.047907067, 0.057059333, 0.071248533, 0.0932896, 0.12755053, 0.18082227, 0.26364013, 0.392364, 0.592416, 1.386508", \
+            "0.038174667, 0.0419948, 0.047903867, 0.057060933, 0.071249867, 0.093292533, 0.12755267, 0.18082427, 0.26364133, 0.39236533, 0.592416, 1.3865147", \
+            "0.038000667, 0.041881333, 0.0478436, 0.0570336, 0.071250533, 0.0933004, 0.12755947, 0.18082667, 0.26364133, 0.392364, 0.592416, 1.3865133", \
+            "0.03866, 0.042265333, 0.047934667, 0.056872, 0.071165333, 0.093288, 0.12756667, 0.180836, 0.26364533, 0.392368, 0.59242, 1.3865133", \
+            "0.043388, 0.046562667, 0.051604, 0.05966, 0.072617333, 0.093562667, 0.12753867, 0.18083467, 0.263664, 0.39237733, 0.592424, 1.3865173", \
+            "0.054353333, 0.057553333, 0.061768, 0.068626667, 0.079921333, 0.098632, 0.129656, 0.18091867, 0.263676, 0.39240133, 0.59243733, 1.386524", \
+            "0.069149333, 0.073044, 0.078629333, 0.086524, 0.097241333, 0.11312933, 0.140272, 0.186556, 0.26445733, 0.392396, 0.59245333, 1.3865373", \
+            "0.089524, 0.094376, 0.10128267, 0.11092667, 0.12412267, 0.14186533, 0.16577733, 0.20564267, 0.27534267, 0.394472, 0.59250667, 1.386556", \
+            "0.11701333, 0.12316533, 0.13187867, 0.144016, 0.16036133, 0.182072, 0.210488, 0.24777067, 0.307216, 0.413188, 0.596532, 1.386584", \
+            "0.153164, 0.16109733, 0.17241333, 0.18799733, 0.20883067, 0.23615733, 0.27124, 0.31618133, 0.374272, 0.46425333, 0.62661333, 1.3865867", \
+            "0.19958667, 0.21004, 0.22485333, 0.24521333, 0.27242667, 0.3076, 0.35225333, 0.40808, 0.47850667, 0.56858667, 0.70628, 1.3970267") ;
+        }
+        fall_transition ("delay_12x12") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
+          values ("0.027055333, 0.031178133, 0.037583467, 0.047529467, 0.062972, 0.0869472, 0.12418533, 0.18203907, 0.2719476, 0.41169467, 0.62892, 1.4915", \
+            "0.0270676, 0.031187467, 0.0375912, 0.047534267, 0.062975733, 0.0869504, 0.12418653, 0.18204013, 0.271948, 0.41169467, 0.62892, 1.4914973", \
+            "0.027089067, 0.031201333, 0.037597733, 0.047540267, 0.0629752, 0.0869528, 0.1241868, 0.18204267, 0.27194933, 0.41169467, 0.62892, 1.4914947", \
+            "0.027269067, 0.0313192, 0.037664667, 0.047564533, 0.0629844, 0.086962533, 0.124192, 0.182044, 0.27195333, 0.41169733, 0.62892, 1.4915067", \
+            "0.028741333, 0.032584, 0.03864, 0.048185333, 0.063217333, 0.086998667, 0.12419467, 0.18204267, 0.27195733, 0.41170133, 0.62892267, 1.4915013", \
+            "0.032006667, 0.035869333, 0.041686667, 0.050722667, 0.0652, 0.088192, 0.124552, 0.18207333, 0.27196267, 0.41171067, 0.62892933, 1.4915093", \
+            "0.036913333, 0.0408, 0.046806667, 0.056076, 0.070281333, 0.092089333, 0.12725733, 0.18327067, 0.27202133, 0.41173067, 0.62893067, 1.4915027", \
+            "0.045252, 0.049212, 0.055298667, 0.064616, 0.078902667, 0.10082533, 0.13435867, 0.188192, 0.2746, 0.41204, 0.62894, 1.491516", \
+            "0.058358667, 0.062628, 0.069058667, 0.078696, 0.093182667, 0.11512667, 0.14874, 0.200396, 0.28294933, 0.41649867, 0.62968667, 1.491556", \
+            "0.07758, 0.082468, 0.089693333, 0.10027067, 0.11566, 0.13822933, 0.171968, 0.223436, 0.30300933, 0.430104, 0.63694267, 1.4915747", \
+            "0.10503467, 0.11080533, 0.11927733, 0.131472, 0.148792, 0.17328133, 0.20842133, 0.26033067, 0.33937733, 0.461924, 0.658408, 1.4934267", \
+            "0.14417333, 0.15102667, 0.16108, 0.17550667, 0.19576, 0.22374667, 0.26244, 0.31697333, 0.39693333, 0.51864, 0.70790667, 1.5109067") ;
+        }
+      }
+    }
+  }
+
+  cell ("sky130_fd_sc_hdll__inv_8") {
+    area : 12.512 ;
+    cell_leakage_power : 0.0031795895 ;
+    leakage_power () {
+      when : "!A" ;
+      value : 0.000578949 ;
+    }
+    leakage_power () {
+      when : "A" ;
+      value : 0.00578023 ;
+    }
+    pg_pin ("VPWR") {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    pg_pin ("VGND") {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin ("VPB") {
+      pg_type : nwell ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin ("VNB") {
+      pg_type : pwell ;
+      voltage_name : "VNB" ;
+    }
+    pin ("A") {
+      direction : input ;
+      capacitance : 0.017842389 ;
+      rise_capacitance : 0.017973889 ;
+      fall_capacitance : 0.017710889 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+    }
+    pin ("Y") {
+      direction : output ;
+      function : "(!A)" ;
+      max_capacitance : 0.711374 ;
+      max_transition : 1.5 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : negative_unate ;
+        timing_type : combinational ;
+        cell_rise ("delay_12x12_2") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0128082, 0.014248, 0.0158878, 0.0187433, 0.0236453, 0.0320692, 0.0468153, 0.0731935, 0.121036, 0.208351, 0.36807, 0.660461", \
+            "0.0174545, 0.0187404, 0.0202353, 0.0229088, 0.0276552, 0.0360493, 0.0509231, 0.0775045, 0.125533, 0.21298, 0.372783, 0.665223", \
+            "0.0218849, 0.023121, 0.0245439, 0.0271217, 0.031757, 0.0400574, 0.0549092, 0.0815574, 0.129692, 0.217234, 0.377104, 0.669586", \
+            "0.0269121, 0.0287721, 0.0307176, 0.0337317, 0.0382479, 0.0464274, 0.0611958, 0.0878483, 0.136069, 0.223717, 0.383673, 0.676214", \
+            "0.0332632, 0.0356613, 0.0381616, 0.042097, 0.0479896, 0.0563799, 0.0710232, 0.0976071, 0.14586, 0.233606, 0.393665, 0.686282", \
+            "0.0412158, 0.044336, 0.0475838, 0.0526817, 0.0602743, 0.0710816, 0.0862397, 0.112703, 0.160907, 0.248709, 0.40887, 0.701581", \
+            "0.0511308, 0.0551967, 0.0594281, 0.0660652, 0.075923, 0.0898726, 0.108951, 0.135925, 0.184015, 0.271791, 0.432024, 0.724838", \
+            "0.0634845, 0.0687572, 0.0742551, 0.0828908, 0.0957201, 0.113832, 0.138436, 0.171186, 0.219412, 0.307083, 0.467307, 0.760201", \
+            "0.0790647, 0.0858031, 0.0928675, 0.10402, 0.120662, 0.1442, 0.176104, 0.21824, 0.273446, 0.360975, 0.521097, 0.814003", \
+            "0.0992553, 0.10768, 0.116586, 0.130756, 0.152112, 0.182552, 0.223947, 0.278491, 0.349311, 0.443125, 0.603077, 0.89588", \
+            "0.126254, 0.136569, 0.147547, 0.165196, 0.192134, 0.231047, 0.284512, 0.355204, 0.446684, 0.56442, 0.727919, 1.02052", \
+            "0.163284, 0.17571, 0.189023, 0.210599, 0.243929, 0.29287, 0.361191, 0.452485, 0.570937, 0.722628, 0.917272, 1.21018") ;
+        }
+        cell_fall ("delay_12x12_2") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.00848347, 0.00916891, 0.00994977, 0.0113104, 0.0136449, 0.0176534, 0.0246864, 0.0373132, 0.0602717, 0.102218, 0.17898, 0.319524", \
+            "0.0115044, 0.0123997, 0.0133525, 0.0148393, 0.0171817, 0.0212623, 0.0283994, 0.041116, 0.0641353, 0.106118, 0.182901, 0.323457", \
+            "0.013325, 0.0144435, 0.0156357, 0.0175505, 0.0204667, 0.0246861, 0.0318555, 0.0446216, 0.0676824, 0.109693, 0.186493, 0.327058", \
+            "0.0153695, 0.016772, 0.0182662, 0.0206676, 0.024335, 0.029662, 0.037189, 0.0499866, 0.0730864, 0.115129, 0.191949, 0.332527", \
+            "0.0175699, 0.0193394, 0.0212197, 0.0242373, 0.0288473, 0.0355558, 0.0449533, 0.0582146, 0.0813347, 0.123403, 0.200244, 0.340836", \
+            "0.0197593, 0.0220054, 0.0243854, 0.0281961, 0.0340039, 0.0424531, 0.0542894, 0.070489, 0.0939433, 0.136011, 0.212859, 0.353461", \
+            "0.0216079, 0.0244726, 0.0275019, 0.0323391, 0.0396891, 0.0503543, 0.0652752, 0.0856499, 0.113179, 0.15525, 0.232062, 0.372658", \
+            "0.0225422, 0.0262071, 0.0300764, 0.0362404, 0.0455843, 0.0590987, 0.0779464, 0.103618, 0.138153, 0.18466, 0.261342, 0.401861", \
+            "0.0216145, 0.0263083, 0.0312564, 0.0391298, 0.0510374, 0.0682191, 0.0921073, 0.124526, 0.167968, 0.225972, 0.306031, 0.446347", \
+            "0.0173258, 0.0233282, 0.0296485, 0.0396992, 0.0548854, 0.0767678, 0.107123, 0.148185, 0.202985, 0.275799, 0.372727, 0.514182", \
+            "0.00739142, 0.0150167, 0.0230519, 0.0358348, 0.0551621, 0.0830207, 0.121649, 0.173783, 0.243109, 0.334806, 0.456197, 0.61779", \
+            "-0.0116543, -0.00206078, 0.00806814, 0.0242153, 0.0486931, 0.084057, 0.133164, 0.199445, 0.287387, 0.403238, 0.555834, 0.757696") ;
+        }
+        rise_transition ("delay_12x12_2") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0092005333, 0.011205467, 0.0135836, 0.017936, 0.025901867, 0.040476, 0.067149067, 0.11597827, 0.20538653, 0.36911067, 0.668932, 1.2179947", \
+            "0.0092088, 0.011206533, 0.013583733, 0.017936533, 0.025901733, 0.040477867, 0.06715, 0.11598, 0.20538693, 0.36911067, 0.668932, 1.217996", \
+            "0.010990267, 0.01242, 0.014297067, 0.018058667, 0.025902533, 0.040481067, 0.0671508, 0.11598, 0.20538827, 0.36911067, 0.668932, 1.2179973", \
+            "0.015379467, 0.016255733, 0.017617733, 0.020634, 0.027088267, 0.0404852, 0.067150933, 0.11598253, 0.20538933, 0.369112, 0.66893333, 1.2179933", \
+            "0.0189276, 0.021065067, 0.023338, 0.0265308, 0.0315596, 0.043022667, 0.067338667, 0.11599467, 0.20539333, 0.36911067, 0.668936, 1.217996", \
+            "0.024365333, 0.02694, 0.029644, 0.033976, 0.040653333, 0.050022667, 0.071097333, 0.116188, 0.205412, 0.36912133, 0.66893333, 1.2179987", \
+            "0.032010667, 0.035230667, 0.038576, 0.043861333, 0.051837333, 0.063649333, 0.081334667, 0.12098533, 0.20542, 0.36912533, 0.66895333, 1.2180053", \
+            "0.042184, 0.046368, 0.050668, 0.057338667, 0.067250667, 0.081486667, 0.10189867, 0.13514933, 0.210592, 0.36915867, 0.668972, 1.2180013", \
+            "0.055245333, 0.060758667, 0.066421333, 0.075136, 0.087850667, 0.105684, 0.13039333, 0.164992, 0.22917733, 0.37326, 0.668956, 1.2180573", \
+            "0.071813333, 0.078978667, 0.086414667, 0.097924, 0.114684, 0.13775467, 0.168764, 0.21083867, 0.27082, 0.39600933, 0.67089333, 1.218096", \
+            "0.093145333, 0.10218, 0.11167467, 0.12666, 0.14876, 0.17927733, 0.21946133, 0.272172, 0.343224, 0.45218667, 0.69585333, 1.2181867", \
+            "0.12158667, 0.13253333, 0.14428, 0.16317333, 0.19174667, 0.23197333, 0.28512, 0.35321333, 0.44146667, 0.56114667, 0.76865333, 1.2400667") ;
+        }
+        fall_transition ("delay_12x12_2") {
+          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.003748, 0.0046394667, 0.0056990667, 0.0076422667, 0.011204667, 0.017730267, 0.029680533, 0.051562933, 0.091638, 0.16502493, 0.29942, 0.54553867", \
+            "0.0054528, 0.0061869333, 0.0068952, 0.0083841333, 0.011461333, 0.017731733, 0.029684133, 0.051566533, 0.0916392, 0.16502667, 0.29942, 0.54553733", \
+            "0.0069688, 0.0079564, 0.0090068, 0.0107112, 0.013223467, 0.018599333, 0.029728933, 0.051565867, 0.091640533, 0.16502707, 0.29942133, 0.54553733", \
+            "0.0091738667, 0.010383733, 0.011664, 0.013720267, 0.016906933, 0.021638667, 0.0313484, 0.051691733, 0.091651067, 0.16503333, 0.299424, 0.54553867", \
+            "0.012264133, 0.01378, 0.015365067, 0.017886533, 0.021746267, 0.027501067, 0.036091867, 0.054041467, 0.091724, 0.16504133, 0.29942933, 0.54554133", \
+            "0.016507867, 0.018432, 0.020433333, 0.023574667, 0.028324, 0.035292, 0.045381333, 0.060956, 0.094669333, 0.16505333, 0.29944133, 0.54554667", \
+            "0.022273333, 0.024746667, 0.027294667, 0.031266667, 0.037193333, 0.045758667, 0.057958667, 0.075309333, 0.10419733, 0.16801333, 0.29943733, 0.545556", \
+            "0.030110667, 0.033297333, 0.036565333, 0.041628, 0.049106667, 0.059774667, 0.074733333, 0.095669333, 0.12511333, 0.18034933, 0.30154667, 0.54556667", \
+            "0.040804, 0.044905333, 0.049102667, 0.05558, 0.065082667, 0.078498667, 0.09706, 0.12265067, 0.158164, 0.209264, 0.316324, 0.54621733", \
+            "0.055457333, 0.060713333, 0.066094667, 0.074396, 0.086534667, 0.10353067, 0.12678533, 0.15842533, 0.20172133, 0.261628, 0.35483867, 0.56168667", \
+            "0.075605333, 0.082293333, 0.089168, 0.099790667, 0.11533867, 0.137028, 0.16642, 0.20591467, 0.25926533, 0.33210667, 0.43302133, 0.61086667", \
+            "0.10338133, 0.11182, 0.120548, 0.13412933, 0.15406667, 0.18187333, 0.21933333, 0.26912, 0.33546667, 0.42494667, 0.54721333, 0.71896") ;
+        }
+      }
+    }
+  }
+}
