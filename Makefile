@@ -8,6 +8,12 @@ LIFETIME  := 10y
 JOBS      ?= $(shell nproc)
 
 BUILD     := build
+
+# Share compiled objects between this tree and the patched copies that the fault entries build
+export CCACHE_DIR     ?= $(HOME)/.cache/idle-stress-ccache
+export CCACHE_BASEDIR := $(CURDIR)
+export CCACHE_NOHASHDIR := 1
+CMAKE_FLAGS := -DCMAKE_BUILD_TYPE=Release $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 CMAKE_DIR := $(BUILD)/cmake
 TOOL      := $(CMAKE_DIR)/idle-stress
 AGED      := $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
@@ -22,7 +28,7 @@ all: flow install
 
 # Build the program
 tool:
-	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B $(CMAKE_DIR) $(CMAKE_FLAGS) > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 # Run every step into build/
@@ -85,7 +91,7 @@ check: tool
 # One unit test in a build folder of its own, as the fault entries run it in a patched copy
 check-one:
 	rm -rf $(BUILD)/check-one
-	cmake -S . -B $(BUILD)/check-one -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B $(BUILD)/check-one $(CMAKE_FLAGS) > /dev/null
 	cmake --build $(BUILD)/check-one -j $(JOBS) --target unit_tests > /dev/null
 	$(BUILD)/check-one/unit_tests --gtest_filter='$(TEST)'
 

@@ -99,22 +99,28 @@ IndexGrid kitGrid(const KitLibrary& kit, const std::string& fullName)
     return {grid.slews, grid.loads};
 }
 
-void runCharacterise(const StepOptions& given)
+// Fill what the command line left out from the project
+StepOptions withDefaults(const StepOptions& given, const Project& project)
 {
     StepOptions options = given;
-    Project project = loadProject(options.config);
-    const LibraryInfo& library = project.library(options.library);
-    if (options.corner.empty())
-        options.corner = project.corner;
-    if (options.cells.empty())
-        options.cells = project.cells;
+    defaultSelection(project, options.corner, options.cells);
     if (options.netlists.empty())
         options.netlists = "build/netlists/" + options.corner;
     if (options.grids.empty())
-        options.grids = "config/grids/" + library.name + ".toml";
+        options.grids = "config/grids/" + project.library(options.library).name + ".toml";
     if (options.out.empty())
         options.out = "build/arcs/" + options.corner;
-    int workers = options.jobs > 0 ? options.jobs : defaultWorkers();
+    if (options.jobs <= 0)
+        options.jobs = defaultWorkers();
+    return options;
+}
+
+void runCharacterise(const StepOptions& given)
+{
+    Project project = loadProject(given.config);
+    StepOptions options = withDefaults(given, project);
+    const LibraryInfo& library = project.library(options.library);
+    int workers = options.jobs;
 
     KitLibrary kit = readKitLibrary(library);
     auto grids = readGrids(options.grids);
@@ -135,18 +141,10 @@ void runCharacterise(const StepOptions& given)
 // Probe the kit grid of every arc case and add midpoints where interpolation needs them
 void runGrid(const StepOptions& given)
 {
-    StepOptions options = given;
-    Project project = loadProject(options.config);
+    Project project = loadProject(given.config);
+    StepOptions options = withDefaults(given, project);
     const LibraryInfo& library = project.library(options.library);
-    if (options.corner.empty())
-        options.corner = project.corner;
-    if (options.cells.empty())
-        options.cells = project.cells;
-    if (options.netlists.empty())
-        options.netlists = "build/netlists/" + options.corner;
-    if (options.grids.empty())
-        options.grids = "config/grids/" + library.name + ".toml";
-    int workers = options.jobs > 0 ? options.jobs : defaultWorkers();
+    int workers = options.jobs;
 
     KitLibrary kit = readKitLibrary(library);
     std::map<std::string, IndexGrid> grids;

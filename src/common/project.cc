@@ -91,6 +91,14 @@ Project loadProject(const std::string& path)
     return project;
 }
 
+void defaultSelection(const Project& project, std::string& corner, std::vector<std::string>& cells)
+{
+    if (corner.empty())
+        corner = project.corner;
+    if (cells.empty())
+        cells = project.cells;
+}
+
 std::string fullCellName(const std::string& library, const std::string& cell)
 {
     return library + "__" + cell;

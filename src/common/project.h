@@ -31,6 +31,9 @@ struct Project {
 // Reads config/cells.toml (or another path); throws FlowError on a missing or malformed key.
 Project loadProject(const std::string& path = "config/cells.toml");
 
+// Fills an empty corner or cell list with the project's timing corner and cells.
+void defaultSelection(const Project& project, std::string& corner, std::vector<std::string>& cells);
+
 // The full cell name, as in sky130_fd_sc_hdll__nand3_1.
 std::string fullCellName(const std::string& library, const std::string& cell);
 

@@ -113,10 +113,7 @@ void runLiberty(const LibertyOptions& given)
     LibertyOptions options = given;
     Project project = loadProject(options.config);
     const LibraryInfo& library = project.library(options.library);
-    if (options.corner.empty())
-        options.corner = project.corner;
-    if (options.cells.empty())
-        options.cells = project.cells;
+    defaultSelection(project, options.corner, options.cells);
     if (options.arcs.empty())
         options.arcs = "build/arcs/" + options.corner;
     if (options.out.empty())

@@ -1,6 +1,5 @@
 // Characterisation against second simulations
 #include <gtest/gtest.h>
-#include <stdlib.h>
 
 #include <cmath>
 #include <cstdio>
@@ -12,32 +11,25 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "support.h"
 
 using namespace idle;
+using namespace idle::support;
 
 namespace {
-
-std::string temporaryFolder(const std::string& name)
-{
-    std::string pattern = (std::filesystem::temp_directory_path() / (name + "-XXXXXX")).string();
-    if (!mkdtemp(pattern.data()))
-        throw FlowError("cannot make a temporary folder");
-    return pattern;
-}
 
 // hd nand3_1 on a one-point grid, in a folder of its own
 struct Nand3 {
     Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
-    std::string folder = temporaryFolder("idle-stress-characterise");
+    std::string folder = scratchFolder("idle-stress-characterise");
     CharacteriseSetup setup;
 
     Nand3()
     {
         CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__nand3_1");
-        writeFile(folder + "/nand3_1.sp", spiceText(cell));
         setup.cell = cell.name;
         setup.corner = project.corner;
-        setup.netlist = folder + "/nand3_1.sp";
+        setup.netlist = writeScratch(folder, "nand3_1.sp", spiceText(cell));
         setup.ports = cell.ports;
         setup.inputs = {"A", "B", "C"};
         setup.outputs.emplace("Y", Function::parse("(!A) | (!B) | (!C)"));

@@ -9,26 +9,16 @@
 #include "common/logic.h"
 #include "common/project.h"
 #include "netlist/netlist.h"
+#include "support.h"
 #include "workload/monitor.h"
 #include "workload/vectors.h"
 
 using namespace idle;
+using namespace idle::support;
 
 namespace {
 
 const std::string root = PROJECT_ROOT;
-
-template <typename Call>
-void expectFailure(Call call, const std::vector<std::string>& parts)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no FlowError";
-    } catch (const FlowError& error) {
-        for (const std::string& part : parts)
-            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
-    }
-}
 
 Transistor device(const std::string& name, bool pfet, const std::string& drain, const std::string& gate,
                   const std::string& source)

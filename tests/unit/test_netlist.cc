@@ -1,7 +1,6 @@
 // Netlist reader and writer tests
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <filesystem>
 #include <set>
 
@@ -9,8 +8,10 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "support.h"
 
 using namespace idle;
+using namespace idle::support;
 
 namespace {
 
@@ -25,27 +26,6 @@ LibraryInfo testLibrary(const std::string& name, const std::string& file, const 
     library.netlist = cases + file;
     library.netlistForm = form;
     return library;
-}
-
-std::string scratchFolder(const std::string& name)
-{
-    std::string pattern = (std::filesystem::temp_directory_path() / (name + "-XXXXXX")).string();
-    if (!mkdtemp(pattern.data()))
-        throw FlowError("cannot make a scratch folder for " + name);
-    return pattern;
-}
-
-// Expect a FlowError whose message holds every part
-template <typename Call>
-void expectFailure(Call call, const std::vector<std::string>& parts)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no FlowError";
-    } catch (const FlowError& error) {
-        for (const std::string& part : parts)
-            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
-    }
 }
 
 }  // namespace
@@ -141,8 +121,7 @@ TEST(NetlistCdl, WrittenNetlistReadsBack)
     LibraryInfo library = testLibrary("test_cdl", "small.cdl", "cdl");
     CellNetlist cell = readKitCell(library, "test_cdl__nand2_2");
     std::string folder = scratchFolder("netlist-read-back");
-    std::string path = folder + "/test_cdl__nand2_2.sp";
-    writeFile(path, spiceText(cell));
+    std::string path = writeScratch(folder, "test_cdl__nand2_2.sp", spiceText(cell));
 
     std::map<std::string, double> shifts;
     CellNetlist back = readCellNetlist(path, shifts);
@@ -191,8 +170,7 @@ TEST(NetlistGarbled, WrittenNetlistFailsNamingTheFile)
     std::string good = spiceText(readKitCell(testLibrary("test_spice", "small.spice", "spice"), "test_spice__nand2_2"));
 
     auto attempt = [&](const std::string& name, const std::string& text, const std::vector<std::string>& parts) {
-        std::string path = folder + "/" + name;
-        writeFile(path, text);
+        std::string path = writeScratch(folder, name, text);
         std::vector<std::string> expected = parts;
         expected.push_back(path);
         expectFailure([&] { readCellNetlist(path); }, expected);
@@ -233,10 +211,10 @@ TEST(NetlistDevices, ListReadsBack)
         EXPECT_EQ(back[i].users, types[i].users);
     }
 
-    writeFile(folder + "/garbled.toml", "[[device]]\nkey = \"nfet\"\nmodel = \"m\"\npolarity = \"xfet\"\n");
-    expectFailure([&] { readDeviceList(folder + "/garbled.toml"); }, {"garbled.toml", "xfet"});
-    writeFile(folder + "/broken.toml", "[[device]\n");
-    expectFailure([&] { readDeviceList(folder + "/broken.toml"); }, {"broken.toml"});
+    std::string garbled = writeScratch(folder, "garbled.toml", "[[device]]\nkey = \"nfet\"\nmodel = \"m\"\npolarity = \"xfet\"\n");
+    expectFailure([&] { readDeviceList(garbled); }, {"garbled.toml", "xfet"});
+    std::string broken = writeScratch(folder, "broken.toml", "[[device]\n");
+    expectFailure([&] { readDeviceList(broken); }, {"broken.toml"});
     expectFailure([&] { readDeviceList(folder + "/absent.toml"); }, {"absent.toml"});
     std::filesystem::remove_all(folder);
 }

@@ -3,7 +3,6 @@
 
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 
 #include "ageing/shifts.h"
@@ -12,32 +11,14 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "support.h"
 
 using namespace idle;
+using namespace idle::support;
 
 namespace {
 
 const std::string root = PROJECT_ROOT;
-
-std::string scratchFolder(const std::string& name)
-{
-    std::string pattern = (std::filesystem::temp_directory_path() / (name + "-XXXXXX")).string();
-    if (!mkdtemp(pattern.data()))
-        throw FlowError("cannot make a scratch folder for " + name);
-    return pattern;
-}
-
-template <typename Call>
-void expectFailure(Call call, const std::vector<std::string>& parts)
-{
-    try {
-        call();
-        ADD_FAILURE() << "no FlowError";
-    } catch (const FlowError& error) {
-        for (const std::string& part : parts)
-            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
-    }
-}
 
 CellNetlist hdInverter(const Project& project)
 {
@@ -94,9 +75,8 @@ TEST(NetlistAgeing, SourceSignFollowsPolarity)
 
     // Read back onto the cell's own nets
     std::string folder = scratchFolder("netlist-aged");
-    writeFile(folder + "/aged.sp", text);
     std::map<std::string, double> back;
-    CellNetlist aged = readCellNetlist(folder + "/aged.sp", back);
+    CellNetlist aged = readCellNetlist(writeScratch(folder, "aged.sp", text), back);
     EXPECT_EQ(aged.transistor("X0").gate, "A");
     EXPECT_EQ(spiceText(aged), spiceText(cell));
     ASSERT_EQ(back.size(), 16u);
@@ -107,8 +87,8 @@ TEST(NetlistAgeing, SourceSignFollowsPolarity)
     // A source that speeds a device up is read as a negative shift
     std::string flipped = text;
     flipped.replace(flipped.find("A -0.03"), 7, "A 0.03");
-    writeFile(folder + "/flipped.sp", flipped);
-    expectFailure([&] { readCellNetlist(folder + "/flipped.sp"); }, {"flipped.sp", "Vage_X0"});
+    std::string flippedPath = writeScratch(folder, "flipped.sp", flipped);
+    expectFailure([&] { readCellNetlist(flippedPath); }, {"flipped.sp", "Vage_X0"});
     std::filesystem::remove_all(folder);
 }
 

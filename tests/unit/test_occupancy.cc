@@ -10,20 +10,14 @@
 
 #include "ageing/occupancy.h"
 #include "common/error.h"
+#include "support.h"
+
+using namespace idle::support;
 
 namespace {
 
 const std::string defaultConfig = std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml";
 constexpr double boltzmann = 8.617333262e-5;
-
-std::string writeConfig(const std::string& name, const std::string& text)
-{
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / "idle_stress_occupancy";
-    std::filesystem::create_directories(folder);
-    std::string path = (folder / name).string();
-    std::ofstream(path) << text;
-    return path;
-}
 
 std::string defaultText()
 {
@@ -48,17 +42,6 @@ idle::TransistorStress stressOf(bool pfet, std::vector<idle::StressInterval> int
     stress.gateArea = area;
     stress.intervals = std::move(intervals);
     return stress;
-}
-
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const idle::FlowError& error) {
-        return error.what();
-    }
-    return "";
 }
 
 // Eq. 1 with eq. 2 over the grid, read straight from the TOML file, as a direct double loop
@@ -242,7 +225,9 @@ TEST(OccupancyNearUnityB, SlowDefectFollowsTheAnalyticAnswer)
     text = withValue(text, "nbti", "sigma_log10_emission", "0.01");
     text = withValue(text, "nbti", "capture_acceleration_dec_per_V", "3.5");
     text = withValue(text, "nbti", "emission_acceleration_dec_per_V", "1.5");
-    idle::PdoConfig config = idle::loadPdoConfig(writeConfig("slow.toml", text));
+    std::string folder = scratchFolder("occupancy-slow");
+    idle::PdoConfig config = idle::loadPdoConfig(writeScratch(folder, "slow.toml", text));
+    std::filesystem::remove_all(folder);
     ASSERT_EQ(config.nbti.grid.weight.size(), 1);
     const double lifetime = 1e8;
 
@@ -274,18 +259,18 @@ TEST(OccupancyGateArea, MeanShiftDoesNotDependOnSize)
     double small = idle::meanShift(config, stressOf(false, wave, 0.0975), config.lifetime);
     double large = idle::meanShift(config, stressOf(false, wave, 1.3), config.lifetime);
     EXPECT_NEAR(small, large, 1e-12 * large);
-    EXPECT_NE(failure([&] { idle::meanShift(config, stressOf(false, wave, 0.0), config.lifetime); }).find("MN0"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::meanShift(config, stressOf(false, wave, 0.0), config.lifetime); }).find("MN0"), std::string::npos);
 }
 
 TEST(OccupancyStress, BadWaveformsFailNamingTheTransistor)
 {
     idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
-    EXPECT_NE(failure([&] { idle::meanShift(config, stressOf(true, {}), 1.0); }).find("MP0"), std::string::npos);
-    EXPECT_NE(failure([&] { idle::meanShift(config, stressOf(true, {{0.0, 1.8}}), 1.0); }).find("MP0"), std::string::npos);
-    EXPECT_NE(failure([&] { idle::meanShift(config, stressOf(true, {{1.0, NAN}}), 1.0); }).find("MP0"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::meanShift(config, stressOf(true, {}), 1.0); }).find("MP0"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::meanShift(config, stressOf(true, {{0.0, 1.8}}), 1.0); }).find("MP0"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::meanShift(config, stressOf(true, {{1.0, NAN}}), 1.0); }).find("MP0"), std::string::npos);
 
     // Lifetime just short of one period, then exactly one
-    EXPECT_NE(failure([&] { idle::meanShift(config, stressOf(true, {{1.0, 1.8}}), 0.999); }).find("MP0"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::meanShift(config, stressOf(true, {{1.0, 1.8}}), 0.999); }).find("MP0"), std::string::npos);
     EXPECT_NEAR(idle::meanShift(config, stressOf(true, {{1.0, 1.8}}), 1.0), idle::dcShift(config, true, 1.8, 1.0), 1e-15);
     EXPECT_THROW(idle::dcShift(config, true, 1.8, 0.0), idle::FlowError);
 }
@@ -306,26 +291,28 @@ TEST(OccupancyStress, UnstressedTransistorDoesNotShift)
 
 TEST(OccupancyConfig, MissingOrGarbledFileFailsNamingIt)
 {
-    std::string missing = (std::filesystem::temp_directory_path() / "idle_stress_occupancy" / "absent.toml").string();
-    std::filesystem::remove(missing);
-    EXPECT_NE(failure([&] { idle::loadPdoConfig(missing); }).find(missing), std::string::npos);
+    std::string folder = scratchFolder("occupancy-files");
+    std::string missing = folder + "/absent.toml";
+    EXPECT_NE(failureText([&] { idle::loadPdoConfig(missing); }).find(missing), std::string::npos);
 
-    std::string garbled = writeConfig("garbled.toml", "vref = = 1.8\n[nbti\n");
-    EXPECT_NE(failure([&] { idle::loadPdoConfig(garbled); }).find(garbled), std::string::npos);
+    std::string garbled = writeScratch(folder, "garbled.toml", "vref = = 1.8\n[nbti\n");
+    EXPECT_NE(failureText([&] { idle::loadPdoConfig(garbled); }).find(garbled), std::string::npos);
 
     std::string text = defaultText();
     size_t line = text.find("correlation", text.find("[pbti]"));
-    std::string noKey = writeConfig("nokey.toml", text.substr(0, line) + text.substr(text.find('\n', line) + 1));
-    std::string message = failure([&] { idle::loadPdoConfig(noKey); });
+    std::string noKey = writeScratch(folder, "nokey.toml", text.substr(0, line) + text.substr(text.find('\n', line) + 1));
+    std::string message = failureText([&] { idle::loadPdoConfig(noKey); });
     EXPECT_NE(message.find(noKey), std::string::npos);
     EXPECT_NE(message.find("correlation"), std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(OccupancyConfig, LimitsOfTheParameters)
 {
     std::string text = defaultText();
+    std::string folder = scratchFolder("occupancy-limits");
     auto load = [&](const std::string& name, const std::string& table, const std::string& key, const std::string& value) {
-        return failure([&] { idle::loadPdoConfig(writeConfig(name, withValue(text, table, key, value))); });
+        return failureText([&] { idle::loadPdoConfig(writeScratch(folder, name, withValue(text, table, key, value))); });
     };
     EXPECT_EQ(load("rho_inside.toml", "nbti", "correlation", "0.999"), "");
     EXPECT_NE(load("rho_past.toml", "nbti", "correlation", "1.0"), "");
@@ -333,22 +320,25 @@ TEST(OccupancyConfig, LimitsOfTheParameters)
     EXPECT_NE(load("sigma_zero.toml", "pbti", "sigma_log10_emission", "0.0"), "");
     EXPECT_NE(load("density_zero.toml", "nbti", "defects_per_um2", "0.0"), "");
     EXPECT_NE(load("lifetime_zero.toml", "", "lifetime_s", "0.0"), "");
+    std::filesystem::remove_all(folder);
 }
 
 TEST(OccupancyConfig, VanishingWeightsFail)
 {
     std::string text = defaultText();
     text = withValue(text, "pbti", "sigma_log10_capture", "0.5");
+    std::string folder = scratchFolder("occupancy-weights");
 
     // Centred on the grid edge, the distribution keeps weight
-    std::string edge = writeConfig("edge.toml", withValue(text, "pbti", "mean_log10_capture_s", "10.0"));
-    EXPECT_EQ(failure([&] { idle::loadPdoConfig(edge); }), "");
+    std::string edge = writeScratch(folder, "edge.toml", withValue(text, "pbti", "mean_log10_capture_s", "10.0"));
+    EXPECT_EQ(failureText([&] { idle::loadPdoConfig(edge); }), "");
 
     // Fifty sigmas off the grid, every weight underflows
-    std::string far = writeConfig("far.toml", withValue(text, "pbti", "mean_log10_capture_s", "35.0"));
-    std::string message = failure([&] { idle::loadPdoConfig(far); });
+    std::string far = writeScratch(folder, "far.toml", withValue(text, "pbti", "mean_log10_capture_s", "35.0"));
+    std::string message = failureText([&] { idle::loadPdoConfig(far); });
     EXPECT_NE(message.find(far), std::string::npos);
     EXPECT_NE(message.find("pbti"), std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(OccupancyBenchmark, AnalogGoldenOfOneTransistor)

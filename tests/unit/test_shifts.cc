@@ -2,38 +2,15 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <fstream>
 
 #include "ageing/shifts.h"
 #include "common/error.h"
 #include "common/text.h"
+#include "support.h"
+
+using namespace idle::support;
 
 namespace {
-
-std::string scratch(const std::string& name)
-{
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / "idle_stress_shifts";
-    std::filesystem::create_directories(folder);
-    return (folder / name).string();
-}
-
-std::string writeText(const std::string& name, const std::string& text)
-{
-    std::string path = scratch(name);
-    std::ofstream(path) << text;
-    return path;
-}
-
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const idle::FlowError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 const std::string header = "cell,transistor,polarity,golden,duty_cycle,dvth_mV\n";
 
@@ -56,7 +33,8 @@ TEST(ShiftTable, WritesAndReadsBack)
         {"sky130_fd_sc_hd__inv_8", "X1", "nfet", "digital", 0.75, 0.0},
         {"sky130_fd_sc_hd__inv_8", "X0", "pfet", "analog", 0.25, 0.0305},
     };
-    std::string path = scratch("inv.csv");
+    std::string folder = scratchFolder("shifts-read-back");
+    std::string path = folder + "/inv.csv";
     idle::writeShifts(path, rows);
     EXPECT_EQ(idle::split(idle::readFile(path), '\n')[1], "sky130_fd_sc_hd__inv_8,X0,pfet,digital,0.25,31.234567");
 
@@ -71,11 +49,13 @@ TEST(ShiftTable, WritesAndReadsBack)
     EXPECT_EQ(digital.size(), 2u);
     EXPECT_NEAR(digital.at("X0"), 0.031234567, 1e-12);
     EXPECT_NEAR(idle::shiftsOf(back, "sky130_fd_sc_hd__inv_8", "analog").at("X0"), 0.0305, 1e-12);
-    EXPECT_NE(failure([&] { idle::shiftsOf(back, "sky130_fd_sc_hd__nand3_1", "digital"); }).find("nand3_1"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::shiftsOf(back, "sky130_fd_sc_hd__nand3_1", "digital"); }).find("nand3_1"), std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(ShiftTable, GarbledFilesFailNamingPathAndLine)
 {
+    std::string folder = scratchFolder("shifts-garbled");
     struct Case {
         std::string name, text, expected;
     };
@@ -91,18 +71,18 @@ TEST(ShiftTable, GarbledFilesFailNamingPathAndLine)
         {"empty.csv", header, "no shift rows"},
     };
     for (const Case& item : cases) {
-        std::string path = writeText(item.name, item.text);
-        std::string message = failure([&] { idle::readShifts(path); });
+        std::string path = writeScratch(folder, item.name, item.text);
+        std::string message = failureText([&] { idle::readShifts(path); });
         EXPECT_NE(message.find(path), std::string::npos) << item.name << ": " << message;
         EXPECT_NE(message.find(item.expected), std::string::npos) << item.name << ": " << message;
     }
 
     // Duty cycle and shift at their limits are read
-    EXPECT_EQ(failure([&] { idle::readShifts(writeText("edges.csv", header + "c,X0,pfet,digital,1,0\nc,X1,nfet,digital,0,0\n")); }), "");
+    EXPECT_EQ(failureText([&] { idle::readShifts(writeScratch(folder, "edges.csv", header + "c,X0,pfet,digital,1,0\nc,X1,nfet,digital,0,0\n")); }), "");
 
-    std::string missing = scratch("absent.csv");
-    std::filesystem::remove(missing);
-    EXPECT_NE(failure([&] { idle::readShifts(missing); }).find(missing), std::string::npos);
+    std::string missing = folder + "/absent.csv";
+    EXPECT_NE(failureText([&] { idle::readShifts(missing); }).find(missing), std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(ShiftLimit, ShiftJustPastTheFitRangeFailsNamingTheTransistor)
@@ -131,10 +111,10 @@ TEST(ShiftLimit, ShiftJustPastTheFitRangeFailsNamingTheTransistor)
     EXPECT_LT(rows[1].shift, rows[0].shift);
 
     // The transistor past the limit is named whether it comes first or last
-    std::string message = failure([&] { idle::ageCell(over, cell, config.lifetime, 2); });
+    std::string message = failureText([&] { idle::ageCell(over, cell, config.lifetime, 2); });
     EXPECT_NE(message.find("inv_8 X0"), std::string::npos) << message;
     cell.transistors = {held("X1", false, 0.0), held("X0", true, 1.8)};
-    message = failure([&] { idle::ageCell(over, cell, config.lifetime, 1); });
+    message = failureText([&] { idle::ageCell(over, cell, config.lifetime, 1); });
     EXPECT_NE(message.find("inv_8 X0"), std::string::npos) << message;
 }
 
@@ -156,12 +136,13 @@ TEST(ShiftLimit, ThreadCountDoesNotChangeTheRows)
     }
 
     cell.transistors.clear();
-    EXPECT_NE(failure([&] { idle::ageCell(config, cell, config.lifetime, 1); }).find("nand3_1"), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::ageCell(config, cell, config.lifetime, 1); }).find("nand3_1"), std::string::npos);
 }
 
 TEST(ShiftFiles, OneWorkloadAndOneFilePerCell)
 {
     idle::PdoConfig config = idle::loadPdoConfig(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    std::string folder = scratchFolder("shifts-stress-files");
     auto file = [&](const std::string& name, const std::string& cell, const std::string& workload) {
         idle::CellStress stress;
         stress.cell = cell;
@@ -169,7 +150,7 @@ TEST(ShiftFiles, OneWorkloadAndOneFilePerCell)
         stress.golden = "digital";
         stress.vdd = 1.8;
         stress.transistors = {held("X0", true, 1.8), held("X1", false, 0.0)};
-        std::string path = scratch(name);
+        std::string path = folder + "/" + name;
         idle::writeStress(path, stress);
         return path;
     };
@@ -183,10 +164,10 @@ TEST(ShiftFiles, OneWorkloadAndOneFilePerCell)
     EXPECT_EQ(rows[2].cell, "sky130_fd_sc_hd__inv_8");
     EXPECT_NEAR(rows[0].shift, idle::dcShift(config, true, 1.8, config.lifetime), 1e-12);
 
-    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, sleep}, config.lifetime, 1); }).find(sleep), std::string::npos);
-    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, inv, again}, config.lifetime, 1); }).find(again), std::string::npos);
-    std::string missing = scratch("absent.json");
-    std::filesystem::remove(missing);
-    EXPECT_NE(failure([&] { idle::ageStressFiles(config, {nand, missing}, config.lifetime, 1); }).find(missing), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::ageStressFiles(config, {nand, sleep}, config.lifetime, 1); }).find(sleep), std::string::npos);
+    EXPECT_NE(failureText([&] { idle::ageStressFiles(config, {nand, inv, again}, config.lifetime, 1); }).find(again), std::string::npos);
+    std::string missing = folder + "/absent.json";
+    EXPECT_NE(failureText([&] { idle::ageStressFiles(config, {nand, missing}, config.lifetime, 1); }).find(missing), std::string::npos);
     EXPECT_THROW(idle::ageStressFiles(config, {}, config.lifetime, 1), idle::FlowError);
+    std::filesystem::remove_all(folder);
 }

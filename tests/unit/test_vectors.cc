@@ -2,38 +2,15 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
-#include <fstream>
 
 #include "common/error.h"
 #include "common/text.h"
+#include "support.h"
 #include "workload/vectors.h"
 
+using namespace idle::support;
+
 namespace {
-
-std::string scratch(const std::string& name)
-{
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / "idle_stress_vectors";
-    std::filesystem::create_directories(folder);
-    return (folder / name).string();
-}
-
-std::string writeText(const std::string& name, const std::string& text)
-{
-    std::string path = scratch(name);
-    std::ofstream(path) << text;
-    return path;
-}
-
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const idle::FlowError& error) {
-        return error.what();
-    }
-    return "";
-}
 
 idle::WorkloadConfig defaults()
 {
@@ -49,7 +26,8 @@ TEST(VectorFile, WritesTheHeaderAndReadsItBack)
     stream.period = 10e-9;
     stream.ramp = 100e-12;
     stream.vectors = {{false, true, true}, {true, false, false}, {false, false, true}};
-    std::string path = scratch("three.vec");
+    std::string folder = scratchFolder("vectors-read-back");
+    std::string path = folder + "/three.vec";
     idle::writeVectors(path, stream);
     EXPECT_EQ(idle::readFile(path), "# pins A B C period 10n ramp 100p\n011\n100\n001\n");
 
@@ -58,10 +36,12 @@ TEST(VectorFile, WritesTheHeaderAndReadsItBack)
     EXPECT_NEAR(back.period, 10e-9, 1e-21);
     EXPECT_NEAR(back.ramp, 100e-12, 1e-23);
     EXPECT_EQ(back.vectors, stream.vectors);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(VectorFile, GarbledFilesFailNamingPathAndLine)
 {
+    std::string folder = scratchFolder("vectors-garbled");
     struct Case {
         std::string name, text, expected;
     };
@@ -78,18 +58,18 @@ TEST(VectorFile, GarbledFilesFailNamingPathAndLine)
         {"empty.vec", "# pins A B period 10n ramp 100p\n\n", "no vectors"},
     };
     for (const Case& item : cases) {
-        std::string path = writeText(item.name, item.text);
-        std::string message = failure([&] { idle::readVectors(path); });
+        std::string path = writeScratch(folder, item.name, item.text);
+        std::string message = failureText([&] { idle::readVectors(path); });
         EXPECT_NE(message.find(path), std::string::npos) << item.name << ": " << message;
         EXPECT_NE(message.find(item.expected), std::string::npos) << item.name << ": " << message;
     }
 
     // A ramp just short of the period is still read
-    EXPECT_EQ(failure([&] { idle::readVectors(writeText("fastramp.vec", "# pins A period 10n ramp 9.9n\n1\n")); }), "");
+    EXPECT_EQ(failureText([&] { idle::readVectors(writeScratch(folder, "fastramp.vec", "# pins A period 10n ramp 9.9n\n1\n")); }), "");
 
-    std::string missing = scratch("absent.vec");
-    std::filesystem::remove(missing);
-    EXPECT_NE(failure([&] { idle::readVectors(missing); }).find(missing), std::string::npos);
+    std::string missing = folder + "/absent.vec";
+    EXPECT_NE(failureText([&] { idle::readVectors(missing); }).find(missing), std::string::npos);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(VectorWorkloads, RandomTakesTheTopBitOfEachDraw)
@@ -147,17 +127,19 @@ TEST(VectorWorkloads, ConfigLimitsAndGarbledFiles)
         changed.replace(line, changed.find('\n', line) - line, "active_vectors = " + value);
         return changed;
     };
+    std::string folder = scratchFolder("vectors-config");
 
     // The sleep workload can keep all of random, but no more
-    EXPECT_EQ(failure([&] { idle::loadWorkloads(writeText("all.toml", withActive("1000"))); }), "");
-    std::string past = writeText("past.toml", withActive("1001"));
-    EXPECT_NE(failure([&] { idle::loadWorkloads(past); }).find(past), std::string::npos);
+    EXPECT_EQ(failureText([&] { idle::loadWorkloads(writeScratch(folder, "all.toml", withActive("1000"))); }), "");
+    std::string past = writeScratch(folder, "past.toml", withActive("1001"));
+    EXPECT_NE(failureText([&] { idle::loadWorkloads(past); }).find(past), std::string::npos);
 
-    std::string garbled = writeText("garbled.toml", "[random\nvectors = 1000\n");
-    EXPECT_NE(failure([&] { idle::loadWorkloads(garbled); }).find(garbled), std::string::npos);
-    std::string noSeed = writeText("noseed.toml", "[random]\nvectors = 10\nperiod_s = 1e-8\nramp_s = 1e-10\n"
-                                                  "[sleep]\nactive_vectors = 5\nsleep_vectors = 5\n");
-    std::string message = failure([&] { idle::loadWorkloads(noSeed); });
+    std::string garbled = writeScratch(folder, "garbled.toml", "[random\nvectors = 1000\n");
+    EXPECT_NE(failureText([&] { idle::loadWorkloads(garbled); }).find(garbled), std::string::npos);
+    std::string noSeed = writeScratch(folder, "noseed.toml", "[random]\nvectors = 10\nperiod_s = 1e-8\nramp_s = 1e-10\n"
+                                                                "[sleep]\nactive_vectors = 5\nsleep_vectors = 5\n");
+    std::string message = failureText([&] { idle::loadWorkloads(noSeed); });
     EXPECT_NE(message.find(noSeed), std::string::npos);
     EXPECT_NE(message.find("seed"), std::string::npos);
+    std::filesystem::remove_all(folder);
 }

@@ -1,0 +1,60 @@
+// Unit test helpers
+#pragma once
+
+#include <gtest/gtest.h>
+#include <stdlib.h>
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "common/error.h"
+#include "common/text.h"
+
+// Named support rather than testing, because files that say "using namespace idle" would then
+// find two namespaces called testing (this one and GoogleTest's).
+namespace idle::support {
+
+// Make a fresh folder under the system temporary folder
+inline std::string scratchFolder(const std::string& name)
+{
+    std::string pattern = (std::filesystem::temp_directory_path() / (name + "-XXXXXX")).string();
+    if (!mkdtemp(pattern.data()))
+        throw FlowError("cannot make a scratch folder for " + name);
+    return pattern;
+}
+
+// Write one file into a scratch folder
+inline std::string writeScratch(const std::string& folder, const std::string& name, const std::string& text)
+{
+    std::string path = folder + "/" + name;
+    writeFile(path, text);
+    return path;
+}
+
+// Return the FlowError text, or an empty string when the call succeeds
+template <typename Call>
+std::string failureText(Call call)
+{
+    try {
+        call();
+    } catch (const FlowError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+// Expect a FlowError whose text holds every part
+template <typename Call>
+void expectFailure(Call call, const std::vector<std::string>& parts)
+{
+    try {
+        call();
+        ADD_FAILURE() << "no FlowError";
+    } catch (const FlowError& error) {
+        for (const std::string& part : parts)
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
+    }
+}
+
+}  // namespace idle::support
