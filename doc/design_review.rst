@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of idle-stress was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they showed, the fix that went into the plan, and the test or run that now covers it. "Not built yet" means that the part which the finding concerns is not built, and the part stands on ``signoff/pending``. The last three rows come from a second reading of the plan against the specification.
+The plan of idle-stress was reviewed before design work by reviewers who had only the specification and the plan. Each finding below is a failing case that they showed, the fix that went into the plan, and the test or run that now covers it. "Not built yet" means that the part which the finding concerns is not built, and the part stands on ``signoff/pending``. The figures in the failing cases come from the reviewers' own small ngspice 45 runs at tt and numerical models, and were not repeated here. The last three rows (S1 to S3) come from a second reading of the plan against the specification, in which nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - The Liberty templates hold placeholder indexes (1 to 7). Read as the grid, hdll nand3_1 would be characterised at slews of 1 to 7 ns and loads of 1 to 7 pF.
      - high
      - Index grids are read from each cell's own timing tables, per library.
-     - ``LibertyKit`` unit tests: inv_8's load axis differs from nand3_1's and equals the kit cell's own, for hd and hdll.
+     - ``LibertyKit.LoadAxisIsEachCellsOwn``: inv_8's load axis differs from nand3_1's and equals the kit cell's own, for hd and hdll.
    * - 2
      - hdll states ``slew_derate_from_library : 0.75``. Read but not written, OpenSTA takes 1.0 and misreads every slew by 33%.
      - medium
      - The derate is written into every header, input ramps use the index value times the derate, and stored slews are divided by it.
-     - ``LibertyWriter`` read-back test of every header attribute; ``CharacteriseDeck.RampFollowsThresholdsAndDerate``; ``signoff run signoff/hdll.toml`` (arcs).
+     - ``LibertyWriter.HeaderReadsBackAsTheKits``, a read-back of every header attribute; ``CharacteriseDeck.RampFollowsThresholdsAndDerate``; ``signoff run signoff/hdll.toml`` (arcs).
    * - 3
      - The hdll CDL adds sa, sb and sd, which change the nfet current by 5.9% at full bias and 2.5 times in weak inversion, so one shared table gives one library the wrong stack leakage.
      - medium
      - Four device types, one table each.
-     - ``Netlist`` unit test: hd and hdll nfets map to different device types. The tables themselves are not built yet.
+     - ``NetlistKit.HdAndHdllNfetsAreDifferentDeviceTypes``. The tables themselves are not built yet.
    * - 4
      - Aged netlists written under a long corner name and looked up by signoff under a short one, and short cell names that let the twins overwrite each other.
      - medium
@@ -61,7 +61,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - Stress voltage referred to the corner's VDD gives tt, ss and ff the same capture and emission times.
      - medium
      - Vref is a number in ``config/pdo_assumed.toml`` (1.8 V).
-     - ``OccupancyVoltage`` unit test: the DC shift at 1.44 V is below that at 1.8 V.
+     - ``OccupancyVoltage.DcShiftAt1v44IsBelowThatAt1v8``.
    * - 11
      - Aged leakage taken from fresh runs: inv_8 hd with A = 0 leaks 4.50 pA fresh and 1.06 pA aged.
      - medium
@@ -81,7 +81,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - The stress waveform is simulated at the timing corner, not at the mission's stress temperature and supply, so a floating stack node that leaks away at 125 °C is held near 1.2 V at 25 °C and ageing is understated.
      - high
      - Device tables, the golden workload and its ngspice comparison are to run at the mission's stress conditions, and the shifts are applied at every timing corner. The digital golden of today takes no node voltage, so the case cannot show yet.
-     - Not built yet (device tables and solver); ``spec:stress_conditions`` on ``signoff/pending``.
+     - ``ReviewCases.StackNodesDrainAtMissionTemperature`` shows the case in ngspice: with the stack nodes started at 1.2 V, the middle nfet's stress after 10 us is -0.016 V at 25 °C (the nodes charge to VDD) and 0.307 V at 125 °C. The fix is not built yet (device tables and solver), and ``spec:stress_conditions`` stands on ``signoff/pending``.
    * - S2
      - CI signed off the committed libraries, so a Liberty writer fault that keeps the delays passed CI, and only size-1 cells were in the sample.
      - medium

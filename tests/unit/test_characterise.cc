@@ -2,10 +2,12 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
 
 #include "characterise/arcs.h"
 #include "characterise/characterise.h"
 #include "characterise/grid.h"
+#include "support.h"
 #include "common/error.h"
 
 using namespace idle;
@@ -164,4 +166,33 @@ TEST(CharacteriseGrid, MismatchedProbesFail)
 TEST(CharacteriseGrid, MidpointsAreArithmetic)
 {
     EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
+}
+
+TEST(CharacteriseGrid, GridFileReadsBack)
+{
+    std::string folder = support::scratchFolder("idle-stress-grids");
+    std::string path = folder + "/grids.toml";
+    writeGrids(path, {{"nokit__inv_1", {{0.01, 0.1, 1.0}, {0.001, 0.01}}}}, "test");
+    auto grids = readGrids(path);
+    ASSERT_EQ(grids.count("nokit__inv_1"), 1u);
+    EXPECT_EQ(grids["nokit__inv_1"].slews, (std::vector<double>{0.01, 0.1, 1.0}));
+    EXPECT_EQ(grids["nokit__inv_1"].loads, (std::vector<double>{0.001, 0.01}));
+    std::filesystem::remove_all(folder);
+}
+
+TEST(CharacteriseGrid, GarbledGridFilesFail)
+{
+    std::string folder = support::scratchFolder("idle-stress-grids");
+    for (const std::string& text : {std::string("[cell]\nslews = [0.01, 0.1]\n"),
+                                    std::string("[cell]\nslews = [0.1, 0.01]\nloads = [0.001, 0.01]\n"),
+                                    std::string("[cell]\nslews = [0.01, 0.01]\nloads = [0.001, 0.01]\n"),
+                                    std::string("[cell]\nslews = [0.01, 0.1]\nloads = [0.001]\n"),
+                                    std::string("[cell]\nslews = [0.01, \"x\"]\nloads = [0.001, 0.01]\n"),
+                                    std::string("[cell]\nslews = [-0.01, 0.1]\nloads = [0.001, 0.01]\n"),
+                                    std::string("cell = 1\n"), std::string(""), std::string("[cell\n")}) {
+        std::string path = support::writeScratch(folder, "grids.toml", text);
+        support::expectFailure([&] { readGrids(path); }, {path});
+    }
+    support::expectFailure([&] { readGrids(folder + "/absent.toml"); }, {"absent.toml"});
+    std::filesystem::remove_all(folder);
 }
