@@ -22,17 +22,29 @@ comma     := ,
 space     := $(subst ,, )
 FULL      := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(library)__$(cell)))
 
-.PHONY: all flow tool netlists workloads stress shifts aged characterise liberty install grids check check-one clean
+PACKAGES  := cmake g++ make pkg-config patch ccache libeigen3-dev libgtest-dev libtomlplusplus-dev \
+             nlohmann-json3-dev libcli11-dev zlib1g-dev
+
+.PHONY: all flow setup tool netlists workloads stress shifts aged characterise liberty report install grids check check-one clean
 
 all: flow install
 
+# Install the Debian packages that the build uses, where one is missing
+setup:
+	@missing=$$(for package in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' $$package 2>/dev/null | grep -q 'install ok installed' || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+	  echo "installing $$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing > /dev/null; \
+	fi
+
 # Build the program
-tool:
+tool: setup
 	cmake -S . -B $(CMAKE_DIR) $(CMAKE_FLAGS) > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 # Run every step into build/
-flow: liberty
+flow: report
 
 netlists: tool
 	$(TOOL) netlist
@@ -71,6 +83,14 @@ liberty: characterise
 	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
 	  $(TOOL) liberty --library $$library --corner $$corner || exit 1; \
 	done; done
+
+# Report how far every aged table moves from the fresh one, per library
+report: liberty
+	for library in $(LIBRARIES); do \
+	  $(TOOL) compare --fresh $(BUILD)/lib/$$library/idle_stress__$(CORNER).lib \
+	    $(foreach corner,$(AGED),--aged $(BUILD)/lib/$$library/idle_stress__$(corner).lib) \
+	    --names $(subst $(space),$(comma),$(WORKLOADS)) --out reports/ageing/$$library.md || exit 1; \
+	done
 
 # Copy the written Liberty into the committed lib/ folder
 install:

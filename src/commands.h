@@ -13,5 +13,6 @@ void addSummaryCommand(CLI::App& app);       // ageing/command.cc
 void addCharacteriseCommand(CLI::App& app);  // characterise/command.cc
 void addGridCommand(CLI::App& app);          // characterise/command.cc
 void addLibertyCommand(CLI::App& app);       // liberty/command.cc
+void addCompareCommand(CLI::App& app);       // liberty/compare_command.cc
 
 }  // namespace idle

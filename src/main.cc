@@ -14,6 +14,7 @@ int main(int argc, char** argv)
     idle::addMonitorCommand(app);
     idle::addAgeCommand(app);
     idle::addSummaryCommand(app);
+    idle::addCompareCommand(app);
     idle::addGridCommand(app);
     idle::addCharacteriseCommand(app);
     idle::addLibertyCommand(app);

@@ -38,17 +38,17 @@ library ("idle_stress__tt_025C_1v80") {
     tree_type : "balanced_tree" ;
   }
   default_operating_conditions : "tt_025C_1v80" ;
-  lu_table_template ("delay_12x12") {
+  lu_table_template ("delay_11x12") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
     index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
   }
-  lu_table_template ("delay_12x12_2") {
+  lu_table_template ("delay_12x13") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
   }
 
   cell ("sky130_fd_sc_hdll__nand3_1") {
@@ -140,12 +140,11 @@ library ("idle_stress__tt_025C_1v80") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0208508, 0.0231576, 0.0265845, 0.0316671, 0.0392629, 0.050761, 0.0683648, 0.0955088, 0.137539, 0.20276, 0.304068, 0.706199", \
             "0.0247777, 0.0270434, 0.0304708, 0.0356259, 0.0433662, 0.05504, 0.072809, 0.100093, 0.142233, 0.207533, 0.308895, 0.711086", \
-            "0.0287249, 0.0309358, 0.0343142, 0.0394472, 0.0472099, 0.0589555, 0.0768205, 0.104197, 0.146415, 0.211776, 0.313183, 0.715425", \
             "0.0349902, 0.0371262, 0.0404252, 0.0454887, 0.0532239, 0.0649974, 0.0829409, 0.110418, 0.152732, 0.218172, 0.319639, 0.721954", \
             "0.043425, 0.0461608, 0.0499683, 0.0549866, 0.0626333, 0.0743719, 0.0923486, 0.119908, 0.162328, 0.227865, 0.329411, 0.731828", \
             "0.0538672, 0.0573511, 0.0621846, 0.068712, 0.0772821, 0.0889181, 0.106857, 0.134451, 0.176956, 0.242598, 0.344242, 0.746795", \
@@ -156,12 +155,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.16131, 0.17297, 0.189362, 0.211762, 0.241458, 0.279709, 0.327751, 0.386979, 0.459138, 0.546708, 0.65442, 1.05742", \
             "0.203559, 0.217856, 0.23807, 0.265894, 0.303163, 0.351668, 0.41316, 0.489366, 0.582296, 0.694652, 0.830283, 1.24192") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0241226, 0.0266663, 0.0305107, 0.0363116, 0.0450993, 0.0585143, 0.0791484, 0.111052, 0.160522, 0.237338, 0.356691, 0.830527", \
             "0.0261664, 0.0287726, 0.0327209, 0.0386731, 0.0476463, 0.0612509, 0.0820505, 0.114083, 0.163645, 0.240524, 0.35992, 0.833803", \
-            "0.0286366, 0.0312178, 0.0351652, 0.0411529, 0.0502011, 0.0639081, 0.0848161, 0.116943, 0.166579, 0.243512, 0.362945, 0.836868", \
             "0.0330233, 0.0354664, 0.0393009, 0.0452476, 0.0543208, 0.0681038, 0.0891178, 0.121354, 0.171084, 0.248088, 0.367572, 0.841554", \
             "0.0384626, 0.0415349, 0.0459234, 0.052001, 0.0609384, 0.0747272, 0.0958105, 0.128149, 0.177983, 0.255076, 0.374628, 0.848691", \
             "0.0447052, 0.0484489, 0.0537841, 0.0612173, 0.0713651, 0.085185, 0.106242, 0.138631, 0.188555, 0.265742, 0.385375, 0.859544", \
@@ -172,12 +170,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.0724878, 0.0831591, 0.09834, 0.11943, 0.148052, 0.186036, 0.235515, 0.299047, 0.379935, 0.48261, 0.613461, 1.08639", \
             "0.0691161, 0.0821502, 0.100705, 0.126514, 0.161599, 0.208305, 0.269311, 0.347753, 0.447499, 0.573574, 0.732859, 1.22227") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0212996, 0.024912267, 0.030526933, 0.039256, 0.052822933, 0.073907867, 0.10668133, 0.157622, 0.23680733, 0.3599, 0.55124933, 1.3110973", \
             "0.021299733, 0.0249144, 0.030529733, 0.039257867, 0.052825733, 0.0739092, 0.10668187, 0.1576224, 0.23680693, 0.3599, 0.55124933, 1.3111067", \
-            "0.021303733, 0.0249132, 0.030529467, 0.0392608, 0.052825867, 0.073913867, 0.10668387, 0.15762507, 0.236808, 0.35990133, 0.55124933, 1.3111", \
             "0.023435333, 0.026346267, 0.0312, 0.039277067, 0.052829067, 0.073916267, 0.1066832, 0.15762933, 0.23681067, 0.35990133, 0.55125067, 1.3111067", \
             "0.029031467, 0.0312784, 0.0352308, 0.042121333, 0.053949333, 0.073921333, 0.10669067, 0.15763467, 0.236812, 0.35990667, 0.551252, 1.3111027", \
             "0.037522667, 0.040466667, 0.044326667, 0.049728, 0.059612, 0.077130667, 0.107272, 0.15763733, 0.236816, 0.35991067, 0.55125867, 1.3111093", \
@@ -188,12 +185,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.13582933, 0.145456, 0.15883867, 0.17680533, 0.200068, 0.22940933, 0.26594533, 0.31175067, 0.37017067, 0.451644, 0.59913333, 1.3111733", \
             "0.17484, 0.18697333, 0.20409333, 0.22732, 0.25776, 0.29628, 0.34368, 0.40172, 0.47336, 0.56397333, 0.69081333, 1.33044") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.026566133, 0.030622933, 0.036910267, 0.046659333, 0.061779067, 0.085244667, 0.12168587, 0.17830213, 0.26628813, 0.40304533, 0.615624, 1.4597547", \
             "0.0264164, 0.030522667, 0.036857867, 0.0466392, 0.0617752, 0.085246267, 0.12168627, 0.17830333, 0.26628853, 0.40304533, 0.615624, 1.4597653", \
-            "0.026186267, 0.030224933, 0.0366808, 0.0465636, 0.0617584, 0.085243733, 0.1216892, 0.17830253, 0.26628933, 0.40304667, 0.61562533, 1.4597627", \
             "0.028018, 0.031566133, 0.037287333, 0.0465412, 0.0615836, 0.085223333, 0.12169067, 0.17830533, 0.26629067, 0.403048, 0.61562533, 1.4597613", \
             "0.0331596, 0.0361736, 0.041146667, 0.04934, 0.062906667, 0.085246667, 0.12166133, 0.178316, 0.26629733, 0.403052, 0.615628, 1.4597653", \
             "0.038653333, 0.042845333, 0.049016, 0.056965333, 0.068849333, 0.088922667, 0.122616, 0.17825733, 0.26631333, 0.40305733, 0.61563067, 1.4597627", \
@@ -209,12 +205,11 @@ library ("idle_stress__tt_025C_1v80") {
         related_pin : "B" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0291347, 0.0312205, 0.0344037, 0.03926, 0.0466838, 0.0580752, 0.0756257, 0.102758, 0.144803, 0.21005, 0.311389, 0.713575", \
             "0.0330461, 0.0351791, 0.03843, 0.043375, 0.0509031, 0.0624015, 0.0800496, 0.107262, 0.149368, 0.21466, 0.316029, 0.718249", \
-            "0.036873, 0.0390158, 0.0422852, 0.0472631, 0.0548379, 0.0664, 0.0841157, 0.111391, 0.153548, 0.218879, 0.320276, 0.722528", \
             "0.0429512, 0.0450862, 0.0483529, 0.053339, 0.0609423, 0.0725526, 0.0903347, 0.117682, 0.159905, 0.225289, 0.326726, 0.729025", \
             "0.0525325, 0.0546258, 0.0578596, 0.0628211, 0.0704172, 0.082046, 0.0998732, 0.127287, 0.169584, 0.235035, 0.336525, 0.738892", \
             "0.0658758, 0.0684871, 0.0722591, 0.0775482, 0.0850903, 0.0966906, 0.114525, 0.141979, 0.184339, 0.249862, 0.351419, 0.753876", \
@@ -225,12 +220,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.205459, 0.214278, 0.227097, 0.245277, 0.270315, 0.303818, 0.347376, 0.402593, 0.471391, 0.556234, 0.662403, 1.06506", \
             "0.258594, 0.269577, 0.285614, 0.308447, 0.340155, 0.382847, 0.438699, 0.509762, 0.598314, 0.707101, 0.839869, 1.24974") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0314262, 0.0339131, 0.0376807, 0.043394, 0.0520985, 0.0654461, 0.0860315, 0.117902, 0.16735, 0.244152, 0.363496, 0.837322", \
             "0.0339816, 0.0365437, 0.0404205, 0.0462753, 0.0551387, 0.0686405, 0.0893567, 0.121328, 0.170848, 0.2477, 0.367078, 0.84094", \
-            "0.036482, 0.0390547, 0.0429587, 0.0488648, 0.0578063, 0.0713989, 0.0922047, 0.124252, 0.173831, 0.250724, 0.370131, 0.844026", \
             "0.0403694, 0.0429453, 0.0468538, 0.052782, 0.0617751, 0.075453, 0.0963574, 0.128498, 0.178154, 0.255105, 0.374553, 0.848495", \
             "0.0456663, 0.0485584, 0.0527977, 0.0588331, 0.0678668, 0.0816094, 0.102613, 0.134862, 0.184619, 0.261651, 0.381158, 0.85517", \
             "0.0523758, 0.0555979, 0.0603174, 0.0671734, 0.077086, 0.0910547, 0.112153, 0.144529, 0.194412, 0.271554, 0.391148, 0.865267", \
@@ -241,12 +235,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.0900673, 0.0999068, 0.113897, 0.133296, 0.159529, 0.194196, 0.239151, 0.296728, 0.370276, 0.465914, 0.595797, 1.07326", \
             "0.08885, 0.101242, 0.11885, 0.143248, 0.176228, 0.219787, 0.276187, 0.34815, 0.439133, 0.554239, 0.702849, 1.19539") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.029195467, 0.032821867, 0.038456667, 0.0472116, 0.0608156, 0.081952667, 0.1147924, 0.16581773, 0.2450992, 0.368296, 0.55975333, 1.3198227", \
             "0.029196667, 0.032822933, 0.038460933, 0.047215867, 0.060816933, 0.081955467, 0.11479293, 0.165818, 0.2450992, 0.368296, 0.55975333, 1.3198213", \
-            "0.0291992, 0.032826, 0.038462667, 0.0472148, 0.060818267, 0.081958, 0.114798, 0.16581973, 0.2451, 0.36829733, 0.55975467, 1.319828", \
             "0.029344667, 0.03281, 0.038452667, 0.047216133, 0.060818667, 0.081965067, 0.1148012, 0.16582267, 0.24510267, 0.368296, 0.55975467, 1.319824", \
             "0.032378933, 0.035416, 0.040298667, 0.048193333, 0.061010667, 0.081965333, 0.11480667, 0.16583067, 0.245108, 0.36829867, 0.55975733, 1.3198293", \
             "0.040128, 0.042622667, 0.046712, 0.053492, 0.064806667, 0.083670667, 0.114916, 0.16584267, 0.24512133, 0.368304, 0.55976267, 1.3198267", \
@@ -257,12 +250,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.14408667, 0.15282533, 0.16512667, 0.18183733, 0.20393067, 0.232376, 0.26839067, 0.313928, 0.37228667, 0.45542667, 0.60509333, 1.3199067", \
             "0.18509333, 0.19646667, 0.21248, 0.23441333, 0.26338667, 0.30048, 0.34684, 0.40422667, 0.47558667, 0.56622667, 0.6948, 1.3383733") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0266388, 0.030672267, 0.036939067, 0.046671867, 0.061783333, 0.0852456, 0.12168573, 0.17830213, 0.26628787, 0.40304533, 0.61562533, 1.4597613", \
             "0.0266544, 0.030682667, 0.036945067, 0.046677067, 0.0617868, 0.0852472, 0.12168613, 0.1783032, 0.266288, 0.40304533, 0.615624, 1.4597547", \
-            "0.0267188, 0.030727867, 0.036973467, 0.046688667, 0.0617948, 0.0852512, 0.12168893, 0.17830427, 0.26628933, 0.40304533, 0.61562533, 1.459752", \
             "0.0275156, 0.031262667, 0.037249867, 0.0468028, 0.061826267, 0.085262267, 0.12169253, 0.178308, 0.26628933, 0.40304667, 0.61562533, 1.45976", \
             "0.030452933, 0.033921467, 0.0395036, 0.048434667, 0.062674667, 0.085408, 0.121712, 0.17831733, 0.26629733, 0.403048, 0.615628, 1.4597533", \
             "0.035625333, 0.039344, 0.044893333, 0.052896, 0.066138667, 0.08776, 0.122556, 0.17833467, 0.26629467, 0.40306, 0.615636, 1.4597587", \
@@ -278,12 +270,11 @@ library ("idle_stress__tt_025C_1v80") {
         related_pin : "C" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0336683, 0.035859, 0.0391873, 0.0442342, 0.0518925, 0.0635498, 0.0813785, 0.108782, 0.151077, 0.216547, 0.318079, 0.720567", \
             "0.0378264, 0.0400422, 0.043401, 0.0484855, 0.0561836, 0.0678807, 0.0857448, 0.113177, 0.155494, 0.220981, 0.322524, 0.725024", \
-            "0.041803, 0.0440312, 0.0474066, 0.0525154, 0.0602419, 0.071972, 0.0898685, 0.117329, 0.159669, 0.225173, 0.326729, 0.729243", \
             "0.047996, 0.05023, 0.0536193, 0.058748, 0.0665019, 0.0782625, 0.0961976, 0.123696, 0.166068, 0.231597, 0.333172, 0.735708", \
             "0.0576478, 0.0598585, 0.063236, 0.0683637, 0.0761331, 0.0879221, 0.105887, 0.133424, 0.175835, 0.241398, 0.342998, 0.745568", \
             "0.0725662, 0.0748932, 0.0782271, 0.0832209, 0.0909397, 0.102727, 0.120714, 0.148277, 0.190722, 0.256323, 0.357955, 0.760569", \
@@ -294,12 +285,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.235452, 0.243045, 0.25413, 0.27011, 0.292524, 0.323064, 0.363573, 0.415899, 0.482095, 0.564715, 0.66974, 1.07229", \
             "0.297227, 0.306707, 0.320651, 0.340811, 0.369242, 0.408203, 0.460119, 0.527384, 0.612484, 0.718276, 0.848641, 1.25719") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0346484, 0.0371371, 0.0409056, 0.0466192, 0.055324, 0.0686717, 0.0892573, 0.121128, 0.170576, 0.247378, 0.366722, 0.840548", \
             "0.0373177, 0.039881, 0.0437594, 0.0496154, 0.0584796, 0.0719818, 0.0926984, 0.12467, 0.174191, 0.251042, 0.37042, 0.844283", \
-            "0.0397075, 0.0422819, 0.0461885, 0.0520995, 0.0610456, 0.0746422, 0.0954514, 0.127501, 0.177082, 0.253977, 0.373384, 0.84728", \
             "0.0432814, 0.0458444, 0.0497482, 0.0556781, 0.0646787, 0.0783644, 0.0992745, 0.13142, 0.18108, 0.258034, 0.377485, 0.851429", \
             "0.0482718, 0.0509643, 0.0549468, 0.0608916, 0.0699049, 0.0836433, 0.104648, 0.1369, 0.186657, 0.26369, 0.383199, 0.857213", \
             "0.0544769, 0.0573529, 0.0616549, 0.0680515, 0.0775118, 0.0913518, 0.112414, 0.144768, 0.194638, 0.271771, 0.391359, 0.865473", \
@@ -310,12 +300,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.0943477, 0.102332, 0.113747, 0.129673, 0.151342, 0.180165, 0.217862, 0.266981, 0.332327, 0.422567, 0.550896, 1.02804", \
             "0.0925091, 0.102903, 0.117719, 0.138289, 0.166136, 0.202938, 0.250636, 0.311675, 0.389774, 0.492245, 0.632734, 1.1235") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.037102133, 0.0407452, 0.0463892, 0.055137867, 0.068713867, 0.089804933, 0.12259813, 0.17359453, 0.25288067, 0.37612, 0.567652, 1.3279333", \
             "0.0371028, 0.040740933, 0.046389333, 0.0551392, 0.0687152, 0.089807733, 0.1225992, 0.1735944, 0.25288027, 0.37612, 0.567652, 1.32794", \
-            "0.037064933, 0.0407248, 0.046381067, 0.055136533, 0.068716933, 0.0898116, 0.122602, 0.1735956, 0.25288133, 0.37612, 0.56765333, 1.3279347", \
             "0.036779867, 0.0405336, 0.046280267, 0.0550896, 0.0687092, 0.089812, 0.12260307, 0.17360133, 0.25288133, 0.37612133, 0.56765467, 1.3279333", \
             "0.038073333, 0.041448, 0.046762667, 0.055168, 0.068568, 0.089793333, 0.12261067, 0.173608, 0.25289067, 0.37612, 0.567656, 1.3279347", \
             "0.043588, 0.04654, 0.051226667, 0.058742667, 0.070865333, 0.090545333, 0.12257333, 0.17360667, 0.25290533, 0.376128, 0.56765867, 1.327936", \
@@ -326,12 +315,11 @@ library ("idle_stress__tt_025C_1v80") {
             "0.15127333, 0.159264, 0.17062133, 0.18634667, 0.20747333, 0.23503733, 0.270528, 0.31584667, 0.37427333, 0.45893333, 0.61062667, 1.3280667", \
             "0.19482667, 0.20525333, 0.22008, 0.24065333, 0.2682, 0.304, 0.3494, 0.4062, 0.47726667, 0.56797333, 0.69822667, 1.3456933") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.026639067, 0.030672133, 0.036940133, 0.046672667, 0.061782933, 0.085246133, 0.121686, 0.17830227, 0.26628787, 0.403044, 0.61562533, 1.4597533", \
             "0.026650667, 0.030681867, 0.0369472, 0.046677867, 0.061785867, 0.085248133, 0.12168653, 0.17830293, 0.266288, 0.40304533, 0.615624, 1.4597507", \
-            "0.026677733, 0.030699467, 0.036956, 0.046682933, 0.0617924, 0.085250533, 0.12168933, 0.178304, 0.266288, 0.40304533, 0.615624, 1.45976", \
             "0.026906933, 0.0308528, 0.03704, 0.046716533, 0.0617984, 0.085253733, 0.12169067, 0.17830667, 0.266292, 0.403048, 0.61562533, 1.4597547", \
             "0.028533867, 0.032265333, 0.038162667, 0.047469333, 0.062126667, 0.085313333, 0.121708, 0.178312, 0.26629333, 0.40305067, 0.61562933, 1.4597627", \
             "0.031888, 0.035658667, 0.041418667, 0.050185333, 0.064272, 0.086701333, 0.12218933, 0.178324, 0.26629867, 0.40305733, 0.61563333, 1.4597653", \
@@ -393,69 +381,69 @@ library ("idle_stress__tt_025C_1v80") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0123146, 0.0136747, 0.0152282, 0.0179423, 0.0226152, 0.0306492, 0.0446978, 0.0698045, 0.11532, 0.198372, 0.350286, 0.628383", \
-            "0.0168686, 0.0180775, 0.0194885, 0.0220207, 0.0265307, 0.0345217, 0.0486869, 0.0739915, 0.119691, 0.202876, 0.354873, 0.633019", \
-            "0.020992, 0.0223671, 0.0237088, 0.0261432, 0.0305391, 0.0384326, 0.0525688, 0.077934, 0.123736, 0.207015, 0.359079, 0.637267", \
-            "0.0256009, 0.0274544, 0.0293961, 0.0324715, 0.0368851, 0.0446508, 0.0586974, 0.0840585, 0.129942, 0.213324, 0.365474, 0.64372", \
-            "0.0313564, 0.0337393, 0.0362286, 0.0401543, 0.0460439, 0.0543698, 0.0682837, 0.0935699, 0.139476, 0.222951, 0.375201, 0.653523", \
-            "0.038475, 0.0415596, 0.0447782, 0.0498427, 0.0574072, 0.0682017, 0.0831326, 0.108291, 0.15414, 0.237661, 0.390007, 0.668421", \
-            "0.0472359, 0.0512238, 0.0553892, 0.0619458, 0.0717222, 0.0856091, 0.104655, 0.130938, 0.176668, 0.26015, 0.412561, 0.691071", \
-            "0.0580868, 0.0631831, 0.0685316, 0.0769816, 0.0896177, 0.10756, 0.132046, 0.164731, 0.211179, 0.294547, 0.446937, 0.725516", \
-            "0.0718877, 0.0782625, 0.0850025, 0.0957404, 0.111934, 0.135066, 0.166663, 0.2086, 0.263725, 0.347081, 0.499355, 0.777934", \
-            "0.0900829, 0.0978747, 0.106177, 0.119537, 0.139948, 0.169481, 0.210153, 0.264194, 0.33471, 0.427167, 0.579277, 0.857716", \
-            "0.114779, 0.124147, 0.134191, 0.150484, 0.175702, 0.212797, 0.264677, 0.334208, 0.424939, 0.542247, 0.700963, 0.979195", \
-            "0.149028, 0.160171, 0.172176, 0.191771, 0.222397, 0.268133, 0.333311, 0.422105, 0.538863, 0.689491, 0.883571, 1.16409") ;
+        cell_rise ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0123146, 0.0136747, 0.0152282, 0.0179423, 0.0199661, 0.0226152, 0.0306492, 0.0446978, 0.0698045, 0.11532, 0.198372, 0.350286, 0.628383", \
+            "0.0168686, 0.0180775, 0.0194885, 0.0220207, 0.0239542, 0.0265307, 0.0345217, 0.0486869, 0.0739915, 0.119691, 0.202876, 0.354873, 0.633019", \
+            "0.0256009, 0.0274544, 0.0293961, 0.0324715, 0.0344306, 0.0368851, 0.0446508, 0.0586974, 0.0840585, 0.129942, 0.213324, 0.365474, 0.64372", \
+            "0.0313564, 0.0337393, 0.0362286, 0.0401543, 0.0428175, 0.0460439, 0.0543698, 0.0682837, 0.0935699, 0.139476, 0.222951, 0.375201, 0.653523", \
+            "0.038475, 0.0415596, 0.0447782, 0.0498427, 0.0532698, 0.0574072, 0.0682017, 0.0831326, 0.108291, 0.15414, 0.237661, 0.390007, 0.668421", \
+            "0.0472359, 0.0512238, 0.0553892, 0.0619458, 0.0663769, 0.0717222, 0.0856091, 0.104655, 0.130938, 0.176668, 0.26015, 0.412561, 0.691071", \
+            "0.0580868, 0.0631831, 0.0685316, 0.0769816, 0.0827065, 0.0896177, 0.10756, 0.132046, 0.164731, 0.211179, 0.294547, 0.446937, 0.725516", \
+            "0.0718877, 0.0782625, 0.0850025, 0.0957404, 0.103062, 0.111934, 0.135066, 0.166663, 0.2086, 0.263725, 0.347081, 0.499355, 0.777934", \
+            "0.0900829, 0.0978747, 0.106177, 0.119537, 0.12873, 0.139948, 0.169481, 0.210153, 0.264194, 0.33471, 0.427167, 0.579277, 0.857716", \
+            "0.114779, 0.124147, 0.134191, 0.150484, 0.161797, 0.175702, 0.212797, 0.264677, 0.334208, 0.424939, 0.542247, 0.700963, 0.979195", \
+            "0.130468, 0.140698, 0.151694, 0.169585, 0.182049, 0.197428, 0.238708, 0.29699, 0.375663, 0.478617, 0.611469, 0.783839, 1.06198", \
+            "0.149028, 0.160171, 0.172176, 0.191771, 0.20546, 0.222397, 0.268133, 0.333311, 0.422105, 0.538863, 0.689491, 0.883571, 1.16409") ;
         }
-        cell_fall ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.00836328, 0.00903525, 0.00980176, 0.0111395, 0.0134369, 0.0173807, 0.0242913, 0.0366852, 0.0592095, 0.100356, 0.175649, 0.313502", \
-            "0.0112542, 0.012144, 0.0130927, 0.0145981, 0.0168949, 0.0209042, 0.0279176, 0.0404045, 0.0629928, 0.104178, 0.179494, 0.317359", \
-            "0.0129474, 0.0140576, 0.0152427, 0.0171495, 0.0200604, 0.0242594, 0.0313009, 0.0438368, 0.0664676, 0.107682, 0.183015, 0.320891", \
-            "0.0148046, 0.0161954, 0.0176783, 0.0200658, 0.0237201, 0.0290414, 0.0365306, 0.0490934, 0.0717637, 0.113012, 0.188367, 0.326255", \
-            "0.0167316, 0.0184826, 0.0203462, 0.0233421, 0.0279273, 0.0346177, 0.0440106, 0.0571654, 0.0798522, 0.121125, 0.196502, 0.334405", \
-            "0.0185304, 0.0207443, 0.0230964, 0.0268693, 0.0326354, 0.0410476, 0.0528619, 0.0690588, 0.0922256, 0.133492, 0.208877, 0.346792", \
-            "0.0198546, 0.022659, 0.0256336, 0.0304008, 0.0376723, 0.0482653, 0.0631336, 0.0834807, 0.111006, 0.152375, 0.227723, 0.365626", \
-            "0.0201252, 0.0236805, 0.0274472, 0.0334757, 0.0426627, 0.0560282, 0.0747619, 0.10036, 0.134856, 0.181259, 0.25646, 0.394285", \
-            "0.0184092, 0.0229171, 0.0276852, 0.0353085, 0.0469156, 0.0637928, 0.0874265, 0.119669, 0.16301, 0.22097, 0.300345, 0.437951", \
-            "0.0132584, 0.0189557, 0.0249786, 0.0346026, 0.0492493, 0.0705423, 0.10037, 0.14103, 0.195572, 0.268247, 0.365121, 0.504564", \
-            "0.00248046, 0.00963061, 0.0171969, 0.0292891, 0.0477122, 0.0745244, 0.112118, 0.163408, 0.232149, 0.323497, 0.444704, 0.606197", \
-            "-0.0172611, -0.00837642, 0.00104376, 0.0161389, 0.0391913, 0.0728268, 0.1201, 0.184719, 0.271412, 0.386442, 0.53857, 0.740201") ;
+        cell_fall ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.00836328, 0.00903525, 0.00980176, 0.0111395, 0.012135, 0.0134369, 0.0173807, 0.0242913, 0.0366852, 0.0592095, 0.100356, 0.175649, 0.313502", \
+            "0.0112542, 0.012144, 0.0130927, 0.0145981, 0.0155857, 0.0168949, 0.0209042, 0.0279176, 0.0404045, 0.0629928, 0.104178, 0.179494, 0.317359", \
+            "0.0148046, 0.0161954, 0.0176783, 0.0200658, 0.0217105, 0.0237201, 0.0290414, 0.0365306, 0.0490934, 0.0717637, 0.113012, 0.188367, 0.326255", \
+            "0.0167316, 0.0184826, 0.0203462, 0.0233421, 0.0254049, 0.0279273, 0.0346177, 0.0440106, 0.0571654, 0.0798522, 0.121125, 0.196502, 0.334405", \
+            "0.0185304, 0.0207443, 0.0230964, 0.0268693, 0.0294644, 0.0326354, 0.0410476, 0.0528619, 0.0690588, 0.0922256, 0.133492, 0.208877, 0.346792", \
+            "0.0198546, 0.022659, 0.0256336, 0.0304008, 0.0336746, 0.0376723, 0.0482653, 0.0631336, 0.0834807, 0.111006, 0.152375, 0.227723, 0.365626", \
+            "0.0201252, 0.0236805, 0.0274472, 0.0334757, 0.0376136, 0.0426627, 0.0560282, 0.0747619, 0.10036, 0.134856, 0.181259, 0.25646, 0.394285", \
+            "0.0184092, 0.0229171, 0.0276852, 0.0353085, 0.0405372, 0.0469156, 0.0637928, 0.0874265, 0.119669, 0.16301, 0.22097, 0.300345, 0.437951", \
+            "0.0132584, 0.0189557, 0.0249786, 0.0346026, 0.0412, 0.0492493, 0.0705423, 0.10037, 0.14103, 0.195572, 0.268247, 0.365121, 0.504564", \
+            "0.00248046, 0.00963061, 0.0171969, 0.0292891, 0.0375871, 0.0477122, 0.0745244, 0.112118, 0.163408, 0.232149, 0.323497, 0.444704, 0.606197", \
+            "-0.00600077, 0.00198073, 0.0104315, 0.0239559, 0.0332434, 0.0445782, 0.0746255, 0.116797, 0.174379, 0.251574, 0.354074, 0.48982, 0.670166", \
+            "-0.0172611, -0.00837642, 0.00104376, 0.0161389, 0.0265135, 0.0391913, 0.0728268, 0.1201, 0.184719, 0.271412, 0.386442, 0.53857, 0.740201") ;
         }
-        rise_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0089414667, 0.0108608, 0.013136, 0.017301067, 0.024925467, 0.038875067, 0.0644036, 0.11113587, 0.1967044, 0.35339827, 0.64034267, 1.165824", \
-            "0.0090013333, 0.010865333, 0.013136133, 0.0173016, 0.0249268, 0.038875867, 0.064406133, 0.11113773, 0.19670627, 0.35339733, 0.640344, 1.1658187", \
-            "0.011255867, 0.012543333, 0.014255867, 0.017727067, 0.024928267, 0.038879467, 0.064406133, 0.11113907, 0.19670587, 0.35339733, 0.640344, 1.165828", \
-            "0.015503733, 0.016814267, 0.017984533, 0.0207036, 0.0266424, 0.0390984, 0.0644048, 0.111144, 0.196708, 0.3534, 0.640344, 1.1658307", \
-            "0.019039733, 0.021189733, 0.023465733, 0.027142667, 0.031668, 0.042236, 0.06496, 0.111152, 0.196708, 0.353404, 0.640344, 1.1658267", \
-            "0.024393333, 0.026986667, 0.029718667, 0.034074667, 0.040770667, 0.050004, 0.069518667, 0.11175333, 0.19670933, 0.35341067, 0.64035067, 1.1658307", \
-            "0.031749333, 0.035036, 0.038434667, 0.043790667, 0.051852, 0.063712, 0.080849333, 0.11773067, 0.197024, 0.353412, 0.64035733, 1.1658333", \
-            "0.041305333, 0.045574667, 0.049978667, 0.056796, 0.066897333, 0.081328, 0.10186933, 0.133516, 0.20397067, 0.353436, 0.64037733, 1.165828", \
-            "0.05336, 0.058894667, 0.064652, 0.07358, 0.086641333, 0.10489333, 0.12999333, 0.165108, 0.22501467, 0.35996267, 0.64042533, 1.16588", \
-            "0.068678667, 0.075674667, 0.083036, 0.094633333, 0.111756, 0.13554933, 0.16737067, 0.21014933, 0.26975067, 0.38645467, 0.64440933, 1.1658827", \
-            "0.088833333, 0.097333333, 0.106436, 0.121068, 0.14320133, 0.17441467, 0.21591067, 0.270008, 0.34209733, 0.44771867, 0.67525333, 1.1669333", \
-            "0.11636, 0.12637333, 0.13728, 0.15512, 0.1828, 0.22301333, 0.27757333, 0.34797333, 0.43846667, 0.55969333, 0.75624, 1.1975733") ;
+        rise_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0089414667, 0.0108608, 0.013136, 0.017301067, 0.020542267, 0.024925467, 0.038875067, 0.0644036, 0.11113587, 0.1967044, 0.35339827, 0.64034267, 1.165824", \
+            "0.0090013333, 0.010865333, 0.013136133, 0.0173016, 0.020542267, 0.0249268, 0.038875867, 0.064406133, 0.11113773, 0.19670627, 0.35339733, 0.640344, 1.1658187", \
+            "0.015503733, 0.016814267, 0.017984533, 0.0207036, 0.023115467, 0.0266424, 0.0390984, 0.0644048, 0.111144, 0.196708, 0.3534, 0.640344, 1.1658307", \
+            "0.019039733, 0.021189733, 0.023465733, 0.027142667, 0.028893333, 0.031668, 0.042236, 0.06496, 0.111152, 0.196708, 0.353404, 0.640344, 1.1658267", \
+            "0.024393333, 0.026986667, 0.029718667, 0.034074667, 0.037072, 0.040770667, 0.050004, 0.069518667, 0.11175333, 0.19670933, 0.35341067, 0.64035067, 1.1658307", \
+            "0.031749333, 0.035036, 0.038434667, 0.043790667, 0.04742, 0.051852, 0.063712, 0.080849333, 0.11773067, 0.197024, 0.353412, 0.64035733, 1.1658333", \
+            "0.041305333, 0.045574667, 0.049978667, 0.056796, 0.061388, 0.066897333, 0.081328, 0.10186933, 0.133516, 0.20397067, 0.353436, 0.64037733, 1.165828", \
+            "0.05336, 0.058894667, 0.064652, 0.07358, 0.079534667, 0.086641333, 0.10489333, 0.12999333, 0.165108, 0.22501467, 0.35996267, 0.64042533, 1.16588", \
+            "0.068678667, 0.075674667, 0.083036, 0.094633333, 0.10244, 0.111756, 0.13554933, 0.16737067, 0.21014933, 0.26975067, 0.38645467, 0.64440933, 1.1658827", \
+            "0.088833333, 0.097333333, 0.106436, 0.121068, 0.131092, 0.14320133, 0.17441467, 0.21591067, 0.270008, 0.34209733, 0.44771867, 0.67525333, 1.1669333", \
+            "0.10146133, 0.11072933, 0.12073333, 0.13694533, 0.14815067, 0.16180267, 0.197336, 0.24496267, 0.30654667, 0.38694667, 0.49736, 0.70765333, 1.17568", \
+            "0.11636, 0.12637333, 0.13728, 0.15512, 0.16754667, 0.1828, 0.22301333, 0.27757333, 0.34797333, 0.43846667, 0.55969333, 0.75624, 1.1975733") ;
         }
-        fall_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0036909333, 0.0045650667, 0.0056045333, 0.0075118667, 0.011006933, 0.0174104, 0.0291336, 0.0506032, 0.089921067, 0.1619232, 0.29378187, 0.535252", \
-            "0.0054501333, 0.0062392, 0.0069157333, 0.0083484, 0.011329467, 0.017410667, 0.029134267, 0.0506064, 0.0899212, 0.16192347, 0.29378133, 0.535252", \
-            "0.0069769333, 0.0079626667, 0.0090117333, 0.010714133, 0.013204933, 0.018404267, 0.029228267, 0.050610133, 0.089925467, 0.16192613, 0.29378267, 0.53525333", \
-            "0.0091942667, 0.0104048, 0.0116808, 0.0137368, 0.016922267, 0.021616133, 0.031006267, 0.050804267, 0.0899348, 0.1619316, 0.29378533, 0.53525467", \
-            "0.012279467, 0.0138016, 0.015390267, 0.017914933, 0.021772133, 0.027515867, 0.0359956, 0.0533892, 0.090082667, 0.16193867, 0.29378533, 0.53525467", \
-            "0.016464, 0.018407467, 0.02042, 0.023584, 0.028345333, 0.03532, 0.045396, 0.060661333, 0.093388, 0.16193733, 0.2938, 0.53525733", \
-            "0.022096, 0.024590667, 0.027164, 0.031178667, 0.037152, 0.045758667, 0.057977333, 0.075302667, 0.10344, 0.165468, 0.29382667, 0.53527733", \
-            "0.029709333, 0.032906667, 0.036192, 0.041308, 0.048873333, 0.059641333, 0.074681333, 0.095652, 0.12512267, 0.17859333, 0.29649333, 0.535308", \
-            "0.040109333, 0.044174667, 0.048354667, 0.054858667, 0.064452, 0.078025333, 0.096781333, 0.12252133, 0.15809067, 0.20868267, 0.312468, 0.53631867", \
-            "0.05442, 0.059549333, 0.064842667, 0.073074667, 0.085237333, 0.10239867, 0.125968, 0.15794, 0.20147067, 0.26149467, 0.35283067, 0.553608", \
-            "0.074198667, 0.080626667, 0.087281333, 0.097684, 0.11308533, 0.13483333, 0.16456933, 0.20462267, 0.258516, 0.33170133, 0.432816, 0.6056", \
-            "0.10167333, 0.10964133, 0.11796667, 0.13104933, 0.150548, 0.17812267, 0.21578933, 0.26624, 0.33356, 0.42382667, 0.54668, 0.71772") ;
+        fall_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0036909333, 0.0045650667, 0.0056045333, 0.0075118667, 0.0089969333, 0.011006933, 0.0174104, 0.0291336, 0.0506032, 0.089921067, 0.1619232, 0.29378187, 0.535252", \
+            "0.0054501333, 0.0062392, 0.0069157333, 0.0083484, 0.0095724, 0.011329467, 0.017410667, 0.029134267, 0.0506064, 0.0899212, 0.16192347, 0.29378133, 0.535252", \
+            "0.0091942667, 0.0104048, 0.0116808, 0.0137368, 0.015161067, 0.016922267, 0.021616133, 0.031006267, 0.050804267, 0.0899348, 0.1619316, 0.29378533, 0.53525467", \
+            "0.012279467, 0.0138016, 0.015390267, 0.017914933, 0.019647867, 0.021772133, 0.027515867, 0.0359956, 0.0533892, 0.090082667, 0.16193867, 0.29378533, 0.53525467", \
+            "0.016464, 0.018407467, 0.02042, 0.023584, 0.025732, 0.028345333, 0.03532, 0.045396, 0.060661333, 0.093388, 0.16193733, 0.2938, 0.53525733", \
+            "0.022096, 0.024590667, 0.027164, 0.031178667, 0.033884, 0.037152, 0.045758667, 0.057977333, 0.075302667, 0.10344, 0.165468, 0.29382667, 0.53527733", \
+            "0.029709333, 0.032906667, 0.036192, 0.041308, 0.044741333, 0.048873333, 0.059641333, 0.074681333, 0.095652, 0.12512267, 0.17859333, 0.29649333, 0.535308", \
+            "0.040109333, 0.044174667, 0.048354667, 0.054858667, 0.059216, 0.064452, 0.078025333, 0.096781333, 0.12252133, 0.15809067, 0.20868267, 0.312468, 0.53631867", \
+            "0.05442, 0.059549333, 0.064842667, 0.073074667, 0.078602667, 0.085237333, 0.10239867, 0.125968, 0.15794, 0.20147067, 0.26149467, 0.35283067, 0.553608", \
+            "0.074198667, 0.080626667, 0.087281333, 0.097684, 0.10468267, 0.11308533, 0.13483333, 0.16456933, 0.20462267, 0.258516, 0.33170133, 0.432816, 0.6056", \
+            "0.086794667, 0.093962667, 0.10141867, 0.11309867, 0.12096267, 0.13041467, 0.154892, 0.188356, 0.23327333, 0.293448, 0.37467333, 0.48590667, 0.65205333", \
+            "0.10167333, 0.10964133, 0.11796667, 0.13104933, 0.13989467, 0.150548, 0.17812267, 0.21578933, 0.26624, 0.33356, 0.42382667, 0.54668, 0.71772") ;
         }
       }
     }

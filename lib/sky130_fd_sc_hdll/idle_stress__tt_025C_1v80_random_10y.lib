@@ -38,17 +38,17 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
     tree_type : "balanced_tree" ;
   }
   default_operating_conditions : "tt_025C_1v80" ;
-  lu_table_template ("delay_12x12") {
+  lu_table_template ("delay_11x12") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
     index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
   }
-  lu_table_template ("delay_12x12_2") {
+  lu_table_template ("delay_12x13") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
   }
 
   cell ("sky130_fd_sc_hdll__nand3_1") {
@@ -140,12 +140,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0217148, 0.0241261, 0.0277051, 0.0330141, 0.0409555, 0.0529898, 0.071427, 0.0998673, 0.143913, 0.212268, 0.318448, 0.739927", \
             "0.0257214, 0.0280975, 0.0316887, 0.037083, 0.0451794, 0.0573949, 0.0759992, 0.104581, 0.148736, 0.21717, 0.323404, 0.744943", \
-            "0.0297481, 0.0320713, 0.0356176, 0.0409959, 0.0491222, 0.061416, 0.0801206, 0.108796, 0.15303, 0.221525, 0.327804, 0.749393", \
             "0.0361423, 0.0383925, 0.0418601, 0.0471747, 0.0552804, 0.0676106, 0.0864011, 0.115182, 0.159514, 0.228088, 0.334428, 0.75609", \
             "0.0452177, 0.0479588, 0.0516747, 0.0568837, 0.0649075, 0.0772108, 0.0960445, 0.124914, 0.169358, 0.23803, 0.34445, 0.766215", \
             "0.0565105, 0.0600099, 0.0648583, 0.071397, 0.0798951, 0.0921006, 0.110903, 0.139818, 0.184355, 0.25314, 0.359658, 0.78156", \
@@ -156,12 +155,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.176115, 0.18846, 0.20569, 0.229021, 0.259652, 0.298749, 0.34749, 0.407245, 0.479773, 0.567572, 0.677462, 1.0999", \
             "0.222939, 0.23832, 0.259925, 0.289413, 0.328482, 0.378736, 0.441734, 0.519127, 0.612945, 0.725902, 0.861901, 1.2889") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0246749, 0.0272799, 0.0312157, 0.037156, 0.0461611, 0.0599196, 0.0810953, 0.113848, 0.164644, 0.243525, 0.366092, 0.852697", \
             "0.0267983, 0.0294718, 0.0335191, 0.0396163, 0.0488088, 0.0627543, 0.0840903, 0.116966, 0.16785, 0.246791, 0.369399, 0.856047", \
-            "0.0293213, 0.031977, 0.0360308, 0.0421709, 0.0514454, 0.0654967, 0.0869402, 0.119909, 0.170864, 0.249856, 0.372498, 0.859185", \
             "0.0337706, 0.0362888, 0.0402505, 0.0463651, 0.0556756, 0.0698098, 0.0913646, 0.124442, 0.175488, 0.254549, 0.37724, 0.863983", \
             "0.039578, 0.0426802, 0.0471087, 0.0532282, 0.0624402, 0.0765972, 0.0982288, 0.131414, 0.182565, 0.261713, 0.38447, 0.87129", \
             "0.0462833, 0.0500679, 0.0554562, 0.0629569, 0.0731875, 0.0872759, 0.108905, 0.142153, 0.193397, 0.272643, 0.395479, 0.882402", \
@@ -172,12 +170,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.0797648, 0.0909262, 0.106735, 0.128583, 0.158045, 0.196899, 0.247203, 0.311502, 0.393128, 0.496593, 0.628504, 1.11436", \
             "0.0777839, 0.0915705, 0.11111, 0.138161, 0.174694, 0.222952, 0.285478, 0.365321, 0.466319, 0.593568, 0.754083, 1.25314") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0220548, 0.025818933, 0.0316696, 0.040764667, 0.054901067, 0.0768712, 0.11102, 0.16410027, 0.24661107, 0.374872, 0.57425733, 1.3660293", \
             "0.0220536, 0.025818667, 0.031670667, 0.040768533, 0.054903333, 0.076872, 0.11102027, 0.1641016, 0.24661147, 0.37487333, 0.57425867, 1.3660267", \
-            "0.022056, 0.025817867, 0.0316708, 0.040769733, 0.054907467, 0.076875067, 0.11102187, 0.16410293, 0.246612, 0.37487333, 0.57425867, 1.3660173", \
             "0.023661067, 0.026799067, 0.032003067, 0.0407684, 0.0549068, 0.076874267, 0.11102493, 0.164104, 0.246616, 0.374876, 0.57425867, 1.366028", \
             "0.028751067, 0.0312172, 0.0355132, 0.042922667, 0.055558667, 0.07688, 0.11102933, 0.16411467, 0.246616, 0.37487867, 0.57426267, 1.3660213", \
             "0.037468, 0.040397333, 0.043913333, 0.049806667, 0.06046, 0.079202667, 0.11122, 0.16412133, 0.24661733, 0.37487733, 0.574264, 1.3660307", \
@@ -188,12 +185,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.14085467, 0.15042667, 0.16363333, 0.18114667, 0.203712, 0.23222, 0.267932, 0.31298667, 0.370812, 0.45610667, 0.61349333, 1.36616", \
             "0.18234667, 0.1948, 0.21208, 0.23522667, 0.26506667, 0.30250667, 0.34853333, 0.40504, 0.47545333, 0.56512, 0.69792, 1.3784133") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.027022133, 0.0311736, 0.0376112, 0.047591867, 0.063072133, 0.087097467, 0.12440653, 0.18237013, 0.27245093, 0.412464, 0.630104, 1.4943293", \
             "0.0268876, 0.031086533, 0.037566667, 0.047572667, 0.063070533, 0.087099067, 0.12440707, 0.18237213, 0.27245173, 0.412464, 0.630104, 1.4943333", \
-            "0.0265864, 0.030818133, 0.037413333, 0.0475104, 0.063052533, 0.087097467, 0.12440947, 0.18237267, 0.272452, 0.41246533, 0.630104, 1.494328", \
             "0.028215733, 0.0318944, 0.037817467, 0.047380933, 0.0629076, 0.0870852, 0.1244136, 0.18237467, 0.272456, 0.41246667, 0.63010533, 1.4943373", \
             "0.033096267, 0.036235467, 0.0413908, 0.049881333, 0.063926667, 0.087004, 0.12439067, 0.18238667, 0.27246133, 0.41247067, 0.63010667, 1.494328", \
             "0.038837333, 0.043078667, 0.049312, 0.057142667, 0.069453333, 0.090245333, 0.12505467, 0.18235867, 0.27247333, 0.41247333, 0.63010933, 1.494328", \
@@ -209,12 +205,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         related_pin : "B" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0302817, 0.0324606, 0.0357877, 0.0408661, 0.0486349, 0.0605609, 0.078941, 0.10736, 0.151402, 0.219751, 0.325907, 0.747202", \
             "0.0343055, 0.0365352, 0.0399318, 0.0451013, 0.0529751, 0.065008, 0.083485, 0.111984, 0.156086, 0.224479, 0.330664, 0.751993", \
-            "0.038228, 0.0404686, 0.0438851, 0.0490899, 0.0570142, 0.0691129, 0.0876587, 0.11622, 0.160374, 0.228805, 0.335018, 0.756379", \
             "0.0444455, 0.0466797, 0.0500979, 0.0553148, 0.063272, 0.0754221, 0.0940379, 0.122674, 0.166893, 0.235378, 0.341631, 0.763039", \
             "0.0542277, 0.0564317, 0.0598221, 0.0650209, 0.072974, 0.0851494, 0.103815, 0.132521, 0.176817, 0.24537, 0.351676, 0.773152", \
             "0.0684229, 0.0710404, 0.0748204, 0.0800862, 0.0879916, 0.100145, 0.118823, 0.147575, 0.191939, 0.260568, 0.366942, 0.788509", \
@@ -225,12 +220,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.221866, 0.231047, 0.244335, 0.263041, 0.288698, 0.322809, 0.36692, 0.422584, 0.491723, 0.576786, 0.685478, 1.10731", \
             "0.280795, 0.292421, 0.309315, 0.333215, 0.366118, 0.4101, 0.467146, 0.539214, 0.628569, 0.737884, 0.871044, 1.29648") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0320955, 0.0346394, 0.0384948, 0.044346, 0.0532688, 0.0669618, 0.0880906, 0.120812, 0.171587, 0.250455, 0.373013, 0.859608", \
             "0.0347702, 0.037391, 0.041358, 0.0473502, 0.0564292, 0.0702711, 0.0915253, 0.124342, 0.175186, 0.254101, 0.376691, 0.86332", \
-            "0.0373805, 0.0400146, 0.0440113, 0.0500586, 0.0592163, 0.0731489, 0.09449, 0.12738, 0.178279, 0.257234, 0.379851, 0.866511", \
             "0.0414243, 0.0440593, 0.0480608, 0.0541336, 0.0633478, 0.077367, 0.0988043, 0.131785, 0.182758, 0.261768, 0.384424, 0.871128", \
             "0.0470916, 0.0500318, 0.0542711, 0.0604127, 0.0696655, 0.0837528, 0.10529, 0.13838, 0.189449, 0.268534, 0.391248, 0.878018", \
             "0.0542916, 0.0575474, 0.0623251, 0.069279, 0.0793023, 0.0935349, 0.115171, 0.148385, 0.199577, 0.27877, 0.401565, 0.888436", \
@@ -241,12 +235,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.101086, 0.111169, 0.125477, 0.145259, 0.171917, 0.207021, 0.252412, 0.310445, 0.384575, 0.481293, 0.613195, 1.10307", \
             "0.102837, 0.115738, 0.134009, 0.159233, 0.193152, 0.237693, 0.295045, 0.367875, 0.459688, 0.57576, 0.726058, 1.22912") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.030064933, 0.033844133, 0.039716133, 0.048836933, 0.0630076, 0.085023333, 0.11922533, 0.1723672, 0.2549348, 0.38323867, 0.582632, 1.374216", \
             "0.030068267, 0.0338496, 0.0397216, 0.04884, 0.063008533, 0.085024933, 0.11922573, 0.17236707, 0.25493413, 0.38323867, 0.582632, 1.3742053", \
-            "0.0300656, 0.0338456, 0.039717467, 0.0488448, 0.0630148, 0.085025733, 0.1192284, 0.17236893, 0.254936, 0.38323867, 0.582632, 1.374216", \
             "0.0300344, 0.033832533, 0.039716267, 0.048840667, 0.063012267, 0.0850352, 0.11923547, 0.17237067, 0.25493867, 0.38324133, 0.58263067, 1.3742093", \
             "0.032518667, 0.035768, 0.040976, 0.049389333, 0.063018667, 0.085036, 0.119236, 0.17238, 0.254944, 0.38324267, 0.58263467, 1.3742053", \
             "0.039554667, 0.042254667, 0.046658667, 0.053941333, 0.066025333, 0.086086667, 0.11923867, 0.172392, 0.25495333, 0.38325333, 0.58263467, 1.374212", \
@@ -257,12 +250,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.147252, 0.15590933, 0.168072, 0.184548, 0.20621867, 0.23416267, 0.269616, 0.31466267, 0.37269467, 0.46010667, 0.61968, 1.37432", \
             "0.19128, 0.20270667, 0.21870667, 0.2404, 0.26890667, 0.3052, 0.35050667, 0.40676, 0.47709333, 0.56706667, 0.70198667, 1.3860133") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0270892, 0.031221067, 0.0376388, 0.047604, 0.063076, 0.087097867, 0.12440613, 0.18237053, 0.2724512, 0.412464, 0.630104, 1.494328", \
             "0.027103067, 0.0312316, 0.037647067, 0.0476092, 0.063078267, 0.087099467, 0.12440733, 0.18237213, 0.272452, 0.412464, 0.630104, 1.4943293", \
-            "0.0271556, 0.031266, 0.0376652, 0.047620533, 0.0630836, 0.087101867, 0.12441027, 0.18237227, 0.272452, 0.41246533, 0.630104, 1.4943333", \
             "0.027776533, 0.031656933, 0.0378724, 0.047702133, 0.0631092, 0.087110933, 0.12441333, 0.182376, 0.272452, 0.41246533, 0.630104, 1.4943293", \
             "0.030523333, 0.034132533, 0.039908, 0.049116, 0.063758667, 0.087202667, 0.12442267, 0.18238533, 0.27245733, 0.412468, 0.63010667, 1.4943307", \
             "0.03562, 0.039429333, 0.044944, 0.053262667, 0.066986667, 0.08928, 0.12504267, 0.18240933, 0.27246267, 0.41248133, 0.63011333, 1.494336", \
@@ -278,12 +270,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         related_pin : "C" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0350248, 0.0373139, 0.0407929, 0.046071, 0.0540841, 0.0662872, 0.0849579, 0.113663, 0.157975, 0.226573, 0.332958, 0.754687", \
             "0.0393006, 0.0416122, 0.0451222, 0.0504358, 0.0584881, 0.0707296, 0.0894345, 0.118168, 0.162501, 0.231114, 0.337511, 0.759252", \
-            "0.0433815, 0.0457066, 0.0492333, 0.0545715, 0.062653, 0.0749276, 0.0936639, 0.122425, 0.166781, 0.235411, 0.341819, 0.763574", \
             "0.0497309, 0.0520645, 0.0556054, 0.0609638, 0.069073, 0.0813787, 0.100155, 0.128953, 0.173341, 0.241996, 0.348423, 0.7702", \
             "0.059595, 0.0619174, 0.0654553, 0.0708183, 0.0789459, 0.0912814, 0.110088, 0.138927, 0.183354, 0.252043, 0.358496, 0.780305", \
             "0.0750408, 0.077343, 0.0807325, 0.08601, 0.0941078, 0.106449, 0.125282, 0.154148, 0.198612, 0.26734, 0.373827, 0.795681", \
@@ -294,12 +285,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.252714, 0.2605, 0.271937, 0.288312, 0.311188, 0.342235, 0.383212, 0.435948, 0.502461, 0.585307, 0.693233, 1.11508", \
             "0.321163, 0.331067, 0.345609, 0.366571, 0.3959, 0.435889, 0.488824, 0.556993, 0.642838, 0.749179, 0.879907, 1.30449") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0353468, 0.0378921, 0.0417482, 0.0475997, 0.0565226, 0.0702156, 0.0913446, 0.124066, 0.174841, 0.253708, 0.376267, 0.862862", \
             "0.0381611, 0.0407831, 0.044751, 0.0507438, 0.0598234, 0.0736656, 0.0949199, 0.127737, 0.178581, 0.257496, 0.380086, 0.866715", \
-            "0.0406724, 0.0433078, 0.0473074, 0.0533589, 0.0625209, 0.0764569, 0.0978007, 0.130693, 0.181594, 0.260549, 0.383168, 0.869828", \
             "0.0444226, 0.0470489, 0.0510491, 0.0571243, 0.0663456, 0.0803728, 0.101817, 0.134802, 0.185779, 0.264791, 0.38745, 0.874156", \
             "0.0497604, 0.0524817, 0.0565262, 0.0626072, 0.0718463, 0.0859313, 0.107472, 0.140563, 0.191634, 0.270722, 0.393437, 0.880209", \
             "0.0564612, 0.0593859, 0.0637645, 0.0702789, 0.0798918, 0.0940373, 0.115643, 0.148838, 0.200019, 0.279204, 0.401994, 0.88886", \
@@ -310,12 +300,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.106688, 0.11476, 0.126296, 0.142375, 0.164231, 0.193262, 0.231226, 0.280775, 0.346988, 0.438772, 0.569558, 1.05899", \
             "0.109521, 0.120119, 0.135211, 0.15615, 0.184443, 0.221745, 0.269959, 0.331547, 0.410383, 0.514242, 0.657149, 1.15887") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.038069467, 0.0418704, 0.0477588, 0.056881467, 0.071032933, 0.0930132, 0.1271824, 0.1803112, 0.26290853, 0.39128933, 0.59080933, 1.3827893", \
             "0.038071467, 0.0418736, 0.0477608, 0.056883067, 0.071036133, 0.0930128, 0.1271832, 0.18031333, 0.2629088, 0.39129067, 0.59080933, 1.3828", \
-            "0.0380524, 0.041861333, 0.0477536, 0.0568864, 0.071039467, 0.093016667, 0.1271852, 0.18031413, 0.26290933, 0.39129067, 0.59080933, 1.3827893", \
             "0.0378716, 0.0417444, 0.047692133, 0.0568552, 0.0710356, 0.0930244, 0.12718947, 0.18031467, 0.26291333, 0.391292, 0.59081067, 1.3828013", \
             "0.038561333, 0.042152, 0.0478, 0.056706667, 0.070945333, 0.093013333, 0.12720133, 0.180328, 0.262916, 0.391296, 0.590812, 1.3827947", \
             "0.043333333, 0.046497333, 0.051522667, 0.059544, 0.07244, 0.093309333, 0.12716667, 0.180328, 0.26293333, 0.39130533, 0.590816, 1.3828027", \
@@ -326,12 +315,11 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
             "0.15301067, 0.16099733, 0.17229733, 0.18788533, 0.20874667, 0.23605333, 0.271152, 0.316148, 0.374228, 0.46385333, 0.62554667, 1.3828533", \
             "0.1994, 0.20985333, 0.22466667, 0.24504, 0.27226667, 0.30753333, 0.35208, 0.40805333, 0.47842667, 0.5686, 0.70572, 1.3938267") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.027090933, 0.031220667, 0.037638933, 0.047604667, 0.063076133, 0.087098133, 0.12440627, 0.18237067, 0.27245107, 0.412464, 0.63010267, 1.494336", \
             "0.027102933, 0.03123, 0.037646533, 0.0476096, 0.063078133, 0.087100133, 0.12440773, 0.1823724, 0.272452, 0.41246533, 0.630104, 1.494336", \
-            "0.0271244, 0.031244533, 0.037654133, 0.0476152, 0.063082667, 0.087101733, 0.1244092, 0.182372, 0.272452, 0.41246533, 0.630104, 1.4943373", \
             "0.027299067, 0.031360933, 0.037718667, 0.0476376, 0.0630876, 0.08711, 0.12440933, 0.18237467, 0.27245467, 0.41246667, 0.630104, 1.4943333", \
             "0.028764, 0.032612, 0.038685333, 0.048252, 0.063313333, 0.087145333, 0.12441733, 0.18238133, 0.272456, 0.41246667, 0.630108, 1.4943293", \
             "0.032021333, 0.035890667, 0.041714667, 0.050772, 0.065284, 0.088325333, 0.12476533, 0.18240267, 0.27246, 0.41248, 0.630112, 1.4943307", \
@@ -393,69 +381,69 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.012776, 0.0142101, 0.0158436, 0.0186879, 0.0235707, 0.031962, 0.046651, 0.0729281, 0.120589, 0.207572, 0.366685, 0.657968", \
-            "0.0174149, 0.0186956, 0.0201846, 0.0228477, 0.0275757, 0.0359377, 0.050754, 0.0772337, 0.125079, 0.212194, 0.37139, 0.662721", \
-            "0.0218261, 0.023069, 0.0244864, 0.0270537, 0.0316709, 0.0399398, 0.0547347, 0.0812807, 0.129231, 0.216441, 0.375703, 0.667076", \
-            "0.0268207, 0.0286807, 0.0306259, 0.033651, 0.0381508, 0.0462984, 0.0610106, 0.0875607, 0.135597, 0.222912, 0.382261, 0.673691", \
-            "0.0331259, 0.0355236, 0.0380242, 0.0419595, 0.0478518, 0.0562334, 0.0708199, 0.0973026, 0.145371, 0.232784, 0.392234, 0.683741", \
-            "0.0410097, 0.0441287, 0.0473764, 0.0524733, 0.0600658, 0.0708739, 0.0860092, 0.112372, 0.160392, 0.247859, 0.407411, 0.699012", \
-            "0.0508219, 0.0548861, 0.0591168, 0.0657515, 0.0756088, 0.0895594, 0.108636, 0.13555, 0.183458, 0.270897, 0.430525, 0.722226", \
-            "0.0630216, 0.0682928, 0.0737881, 0.0824223, 0.0952496, 0.113358, 0.137962, 0.170709, 0.218787, 0.306125, 0.465743, 0.757526", \
-            "0.0783766, 0.0851093, 0.0921701, 0.103318, 0.119952, 0.143482, 0.175387, 0.21752, 0.272721, 0.359917, 0.519431, 0.81122", \
-            "0.0982389, 0.106653, 0.115547, 0.129708, 0.151052, 0.181477, 0.222863, 0.277402, 0.348219, 0.441907, 0.601261, 0.892946", \
-            "0.12475, 0.13505, 0.146013, 0.163639, 0.190549, 0.229441, 0.282878, 0.353563, 0.445023, 0.562754, 0.725865, 1.01734", \
-            "0.161056, 0.173458, 0.186749, 0.20829, 0.241586, 0.290479, 0.358744, 0.450003, 0.568438, 0.720124, 0.914751, 1.20664") ;
+        cell_rise ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.012776, 0.0142101, 0.0158436, 0.0186879, 0.0208034, 0.0235707, 0.031962, 0.046651, 0.0729281, 0.120589, 0.207572, 0.366685, 0.657968", \
+            "0.0174149, 0.0186956, 0.0201846, 0.0228477, 0.0248763, 0.0275757, 0.0359377, 0.050754, 0.0772337, 0.125079, 0.212194, 0.37139, 0.662721", \
+            "0.0268207, 0.0286807, 0.0306259, 0.033651, 0.0355696, 0.0381508, 0.0462984, 0.0610106, 0.0875607, 0.135597, 0.222912, 0.382261, 0.673691", \
+            "0.0331259, 0.0355236, 0.0380242, 0.0419595, 0.0446258, 0.0478518, 0.0562334, 0.0708199, 0.0973026, 0.145371, 0.232784, 0.392234, 0.683741", \
+            "0.0410097, 0.0441287, 0.0473764, 0.0524733, 0.0559154, 0.0600658, 0.0708739, 0.0860092, 0.112372, 0.160392, 0.247859, 0.407411, 0.699012", \
+            "0.0508219, 0.0548861, 0.0591168, 0.0657515, 0.0702251, 0.0756088, 0.0895594, 0.108636, 0.13555, 0.183458, 0.270897, 0.430525, 0.722226", \
+            "0.0630216, 0.0682928, 0.0737881, 0.0824223, 0.088243, 0.0952496, 0.113358, 0.137962, 0.170709, 0.218787, 0.306125, 0.465743, 0.757526", \
+            "0.0783766, 0.0851093, 0.0921701, 0.103318, 0.110859, 0.119952, 0.143482, 0.175387, 0.21752, 0.272721, 0.359917, 0.519431, 0.81122", \
+            "0.0982389, 0.106653, 0.115547, 0.129708, 0.13936, 0.151052, 0.181477, 0.222863, 0.277402, 0.348219, 0.441907, 0.601261, 0.892946", \
+            "0.12475, 0.13505, 0.146013, 0.163639, 0.175765, 0.190549, 0.229441, 0.282878, 0.353563, 0.445023, 0.562754, 0.725865, 1.01734", \
+            "0.141432, 0.152752, 0.164847, 0.184374, 0.197859, 0.214369, 0.258077, 0.318581, 0.398953, 0.503029, 0.636548, 0.810723, 1.10213", \
+            "0.161056, 0.173458, 0.186749, 0.20829, 0.223229, 0.241586, 0.290479, 0.358744, 0.450003, 0.568438, 0.720124, 0.914751, 1.20664") ;
         }
-        cell_fall ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.00849775, 0.00918474, 0.0099674, 0.0113312, 0.013671, 0.0176884, 0.0247355, 0.0373865, 0.0603882, 0.102413, 0.179319, 0.320125", \
-            "0.0115311, 0.0124265, 0.0133794, 0.0148644, 0.017212, 0.0213016, 0.0284535, 0.041195, 0.0642581, 0.10632, 0.183246, 0.324064", \
-            "0.013365, 0.0144834, 0.0156758, 0.0175908, 0.0205073, 0.0247302, 0.0319147, 0.044706, 0.0678111, 0.109901, 0.186844, 0.327672", \
-            "0.0154304, 0.0168326, 0.0183265, 0.0207282, 0.0243955, 0.0297233, 0.0372563, 0.0500795, 0.0732239, 0.115346, 0.192311, 0.333151", \
-            "0.0176626, 0.0194315, 0.0213115, 0.0243294, 0.0289387, 0.0356476, 0.0450456, 0.0583208, 0.081486, 0.123634, 0.200619, 0.341474", \
-            "0.0199001, 0.0221456, 0.0245259, 0.028336, 0.0341427, 0.0425914, 0.054428, 0.070629, 0.0941155, 0.136263, 0.213257, 0.354122", \
-            "0.0218241, 0.0246876, 0.0277159, 0.0325523, 0.0399014, 0.0505658, 0.0654863, 0.0858602, 0.113391, 0.155534, 0.232492, 0.373351", \
-            "0.0228733, 0.0265365, 0.0304037, 0.0365669, 0.0459074, 0.0594186, 0.0782666, 0.103937, 0.138471, 0.184993, 0.261824, 0.402607", \
-            "0.0221244, 0.0268153, 0.0317613, 0.0396293, 0.0515329, 0.0687117, 0.0925944, 0.125013, 0.168454, 0.22646, 0.306587, 0.447168", \
-            "0.0181124, 0.0241088, 0.0304254, 0.0404678, 0.0556465, 0.0775214, 0.107869, 0.148922, 0.203719, 0.276534, 0.373463, 0.515121", \
-            "0.00860581, 0.0162233, 0.0242513, 0.0370236, 0.0563368, 0.0841776, 0.122788, 0.174909, 0.244229, 0.335923, 0.457312, 0.618906", \
-            "-0.00977948, -0.000197421, 0.0099201, 0.0260487, 0.0505014, 0.0858418, 0.134923, 0.201175, 0.289107, 0.404938, 0.557538, 0.759399") ;
+        cell_fall ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.00849775, 0.00918474, 0.0099674, 0.0113312, 0.0123455, 0.013671, 0.0176884, 0.0247355, 0.0373865, 0.0603882, 0.102413, 0.179319, 0.320125", \
+            "0.0115311, 0.0124265, 0.0133794, 0.0148644, 0.0158747, 0.017212, 0.0213016, 0.0284535, 0.041195, 0.0642581, 0.10632, 0.183246, 0.324064", \
+            "0.0154304, 0.0168326, 0.0183265, 0.0207282, 0.0223798, 0.0243955, 0.0297233, 0.0372563, 0.0500795, 0.0732239, 0.115346, 0.192311, 0.333151", \
+            "0.0176626, 0.0194315, 0.0213115, 0.0243294, 0.0264041, 0.0289387, 0.0356476, 0.0450456, 0.0583208, 0.081486, 0.123634, 0.200619, 0.341474", \
+            "0.0199001, 0.0221456, 0.0245259, 0.028336, 0.0309513, 0.0341427, 0.0425914, 0.054428, 0.070629, 0.0941155, 0.136263, 0.213257, 0.354122", \
+            "0.0218241, 0.0246876, 0.0277159, 0.0325523, 0.0358647, 0.0399014, 0.0505658, 0.0654863, 0.0858602, 0.113391, 0.155534, 0.232492, 0.373351", \
+            "0.0228733, 0.0265365, 0.0304037, 0.0365669, 0.0407801, 0.0459074, 0.0594186, 0.0782666, 0.103937, 0.138471, 0.184993, 0.261824, 0.402607", \
+            "0.0221244, 0.0268153, 0.0317613, 0.0396293, 0.0450024, 0.0515329, 0.0687117, 0.0925944, 0.125013, 0.168454, 0.22646, 0.306587, 0.447168", \
+            "0.0181124, 0.0241088, 0.0304254, 0.0404678, 0.0473212, 0.0556465, 0.0775214, 0.107869, 0.148922, 0.203719, 0.276534, 0.373463, 0.515121", \
+            "0.00860581, 0.0162233, 0.0242513, 0.0370236, 0.0457406, 0.0563368, 0.0841776, 0.122788, 0.174909, 0.244229, 0.335923, 0.457312, 0.618906", \
+            "0.000795845, 0.00934987, 0.0183728, 0.0327417, 0.0425562, 0.0544884, 0.0858736, 0.129412, 0.188181, 0.266228, 0.369253, 0.505283, 0.68578", \
+            "-0.00977948, -0.000197421, 0.0099201, 0.0260487, 0.0370809, 0.0505014, 0.0858418, 0.134923, 0.201175, 0.289107, 0.404938, 0.557538, 0.759399") ;
         }
-        rise_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0091802667, 0.011178267, 0.013548533, 0.017886133, 0.025825467, 0.040351467, 0.0669356, 0.1156016, 0.20471133, 0.36788933, 0.66671067, 1.2139333", \
-            "0.0091894667, 0.01118, 0.013548267, 0.017886533, 0.025826133, 0.0403552, 0.0669376, 0.11560147, 0.2047128, 0.36788933, 0.66670933, 1.2139467", \
-            "0.011002133, 0.0124204, 0.014287467, 0.018026133, 0.025825867, 0.040355867, 0.066940667, 0.11560413, 0.20471227, 0.36788933, 0.66671067, 1.2139453", \
-            "0.0153924, 0.0162844, 0.017633733, 0.020627067, 0.027046533, 0.040365467, 0.066936267, 0.1156068, 0.20471733, 0.367892, 0.66671067, 1.213944", \
-            "0.018927467, 0.0210692, 0.0233356, 0.026566533, 0.031555867, 0.042953333, 0.067146667, 0.11561867, 0.204724, 0.367896, 0.66671333, 1.2139453", \
-            "0.02436, 0.026933333, 0.029641333, 0.033972, 0.04066, 0.050012, 0.070966667, 0.11583467, 0.20472267, 0.36789733, 0.66671867, 1.2139453", \
-            "0.032002667, 0.035236, 0.038582667, 0.043853333, 0.051846667, 0.063644, 0.081285333, 0.120712, 0.20474667, 0.36790933, 0.666716, 1.2139427", \
-            "0.042170667, 0.046354667, 0.050658667, 0.057337333, 0.067245333, 0.081488, 0.1019, 0.135012, 0.21005867, 0.36794, 0.66675733, 1.21396", \
-            "0.055221333, 0.060737333, 0.066396, 0.075113333, 0.087841333, 0.10568, 0.130392, 0.16501733, 0.22884133, 0.37222667, 0.666756, 1.2139907", \
-            "0.071766667, 0.078928, 0.08636, 0.097874667, 0.114624, 0.13771733, 0.16876, 0.21083733, 0.27072933, 0.39521867, 0.668764, 1.2140707", \
-            "0.093070667, 0.1021, 0.11159067, 0.12657467, 0.14869467, 0.17918533, 0.21944267, 0.27210267, 0.343184, 0.45188, 0.69416, 1.21412", \
-            "0.12148, 0.13242667, 0.14416, 0.16304, 0.1916, 0.2318, 0.28504, 0.35316, 0.44148, 0.56117333, 0.76764, 1.2366533") ;
+        rise_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0091802667, 0.011178267, 0.013548533, 0.017886133, 0.021261067, 0.025825467, 0.040351467, 0.0669356, 0.1156016, 0.20471133, 0.36788933, 0.66671067, 1.2139333", \
+            "0.0091894667, 0.01118, 0.013548267, 0.017886533, 0.021260667, 0.025826133, 0.0403552, 0.0669376, 0.11560147, 0.2047128, 0.36788933, 0.66670933, 1.2139467", \
+            "0.0153924, 0.0162844, 0.017633733, 0.020627067, 0.023245733, 0.027046533, 0.040365467, 0.066936267, 0.1156068, 0.20471733, 0.367892, 0.66671067, 1.213944", \
+            "0.018927467, 0.0210692, 0.0233356, 0.026566533, 0.028511467, 0.031555867, 0.042953333, 0.067146667, 0.11561867, 0.204724, 0.367896, 0.66671333, 1.2139453", \
+            "0.02436, 0.026933333, 0.029641333, 0.033972, 0.036966667, 0.04066, 0.050012, 0.070966667, 0.11583467, 0.20472267, 0.36789733, 0.66671867, 1.2139453", \
+            "0.032002667, 0.035236, 0.038582667, 0.043853333, 0.047456, 0.051846667, 0.063644, 0.081285333, 0.120712, 0.20474667, 0.36790933, 0.666716, 1.2139427", \
+            "0.042170667, 0.046354667, 0.050658667, 0.057337333, 0.061822667, 0.067245333, 0.081488, 0.1019, 0.135012, 0.21005867, 0.36794, 0.66675733, 1.21396", \
+            "0.055221333, 0.060737333, 0.066396, 0.075113333, 0.080922667, 0.087841333, 0.10568, 0.130392, 0.16501733, 0.22884133, 0.37222667, 0.666756, 1.2139907", \
+            "0.071766667, 0.078928, 0.08636, 0.097874667, 0.10553067, 0.114624, 0.13771733, 0.16876, 0.21083733, 0.27072933, 0.39521867, 0.668764, 1.2140707", \
+            "0.093070667, 0.1021, 0.11159067, 0.12657467, 0.136644, 0.14869467, 0.17918533, 0.21944267, 0.27210267, 0.343184, 0.45188, 0.69416, 1.21412", \
+            "0.10620133, 0.11617867, 0.126788, 0.14366667, 0.15513867, 0.16889733, 0.20398667, 0.25018267, 0.30992, 0.38874667, 0.499, 0.72308, 1.21944", \
+            "0.12148, 0.13242667, 0.14416, 0.16304, 0.17594667, 0.1916, 0.2318, 0.28504, 0.35316, 0.44148, 0.56117333, 0.76764, 1.2366533") ;
         }
-        fall_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0037537333, 0.0046462667, 0.005708, 0.0076552, 0.0112248, 0.017761733, 0.0297332, 0.051657067, 0.0918044, 0.16532747, 0.29996987, 0.54654", \
-            "0.0054526667, 0.0061813333, 0.0068930667, 0.0083868, 0.0114732, 0.017763333, 0.029737333, 0.051660667, 0.091806533, 0.16532827, 0.29997067, 0.54654", \
-            "0.0069702667, 0.0079550667, 0.0090068, 0.0107104, 0.0132256, 0.018617333, 0.029777467, 0.0516604, 0.091808133, 0.1653312, 0.29997067, 0.54654133", \
-            "0.0091736, 0.0103848, 0.011664267, 0.013719467, 0.016906267, 0.021643067, 0.03138, 0.051777733, 0.091816133, 0.16533333, 0.29997467, 0.54654267", \
-            "0.0122664, 0.013779733, 0.015366933, 0.017886933, 0.0217472, 0.027499733, 0.036100933, 0.054104933, 0.091886667, 0.16534133, 0.29997867, 0.54654667", \
-            "0.016506933, 0.018433333, 0.020433333, 0.023576, 0.028324, 0.035290667, 0.045377333, 0.060986667, 0.094798667, 0.16535467, 0.299992, 0.54654667", \
-            "0.022270667, 0.024744, 0.027292, 0.031266667, 0.037193333, 0.04576, 0.05796, 0.075309333, 0.10427067, 0.16826533, 0.29998267, 0.54656533", \
-            "0.030105333, 0.033292, 0.036558667, 0.041624, 0.049101333, 0.059769333, 0.074732, 0.095669333, 0.12510667, 0.18053067, 0.302036, 0.546588", \
-            "0.040793333, 0.044894667, 0.049086667, 0.055570667, 0.065074667, 0.078492, 0.097056, 0.12265333, 0.15815733, 0.20931067, 0.31669867, 0.547176", \
-            "0.055441333, 0.060694667, 0.066074667, 0.074373333, 0.086509333, 0.10351467, 0.126768, 0.15842, 0.201704, 0.261628, 0.35502933, 0.56246267", \
-            "0.075578667, 0.082261333, 0.089133333, 0.09976, 0.11530667, 0.13698533, 0.16639467, 0.205904, 0.25924667, 0.33209467, 0.43302533, 0.61138667", \
-            "0.103348, 0.11177733, 0.12049067, 0.13405733, 0.154, 0.18180533, 0.219264, 0.26906667, 0.33542667, 0.42490667, 0.54721333, 0.71897333") ;
+        fall_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0037537333, 0.0046462667, 0.005708, 0.0076552, 0.0091718667, 0.0112248, 0.017761733, 0.0297332, 0.051657067, 0.0918044, 0.16532747, 0.29996987, 0.54654", \
+            "0.0054526667, 0.0061813333, 0.0068930667, 0.0083868, 0.0096573333, 0.0114732, 0.017763333, 0.029737333, 0.051660667, 0.091806533, 0.16532827, 0.29997067, 0.54654", \
+            "0.0091736, 0.0103848, 0.011664267, 0.013719467, 0.015145467, 0.016906267, 0.021643067, 0.03138, 0.051777733, 0.091816133, 0.16533333, 0.29997467, 0.54654267", \
+            "0.0122664, 0.013779733, 0.015366933, 0.017886933, 0.019618267, 0.0217472, 0.027499733, 0.036100933, 0.054104933, 0.091886667, 0.16534133, 0.29997867, 0.54654667", \
+            "0.016506933, 0.018433333, 0.020433333, 0.023576, 0.025717333, 0.028324, 0.035290667, 0.045377333, 0.060986667, 0.094798667, 0.16535467, 0.299992, 0.54654667", \
+            "0.022270667, 0.024744, 0.027292, 0.031266667, 0.033946667, 0.037193333, 0.04576, 0.05796, 0.075309333, 0.10427067, 0.16826533, 0.29998267, 0.54656533", \
+            "0.030105333, 0.033292, 0.036558667, 0.041624, 0.045018667, 0.049101333, 0.059769333, 0.074732, 0.095669333, 0.12510667, 0.18053067, 0.302036, 0.546588", \
+            "0.040793333, 0.044894667, 0.049086667, 0.055570667, 0.059894667, 0.065074667, 0.078492, 0.097056, 0.12265333, 0.15815733, 0.20931067, 0.31669867, 0.547176", \
+            "0.055441333, 0.060694667, 0.066074667, 0.074373333, 0.079904, 0.086509333, 0.10351467, 0.126768, 0.15842, 0.201704, 0.261628, 0.35502933, 0.56246267", \
+            "0.075578667, 0.082261333, 0.089133333, 0.09976, 0.10684533, 0.11530667, 0.13698533, 0.16639467, 0.205904, 0.25924667, 0.33209467, 0.43302533, 0.61138667", \
+            "0.088341333, 0.095857333, 0.10360667, 0.11562, 0.12363733, 0.13322, 0.15776667, 0.19092133, 0.235216, 0.29464533, 0.37528133, 0.48621333, 0.65586667", \
+            "0.103348, 0.11177733, 0.12049067, 0.13405733, 0.14313867, 0.154, 0.18180533, 0.219264, 0.26906667, 0.33542667, 0.42490667, 0.54721333, 0.71897333") ;
         }
       }
     }

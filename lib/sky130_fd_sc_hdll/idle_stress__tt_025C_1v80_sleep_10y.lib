@@ -38,17 +38,17 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
     tree_type : "balanced_tree" ;
   }
   default_operating_conditions : "tt_025C_1v80" ;
-  lu_table_template ("delay_12x12") {
+  lu_table_template ("delay_11x12") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
     index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
   }
-  lu_table_template ("delay_12x12_2") {
+  lu_table_template ("delay_12x13") {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
-    index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+    index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
   }
 
   cell ("sky130_fd_sc_hdll__nand3_1") {
@@ -140,12 +140,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.021783, 0.0242035, 0.0277972, 0.0331271, 0.0410992, 0.0531797, 0.071687, 0.100235, 0.144447, 0.213059, 0.319639, 0.742702", \
             "0.0257931, 0.0281788, 0.0317838, 0.0372, 0.0453278, 0.0575905, 0.076266, 0.104956, 0.149278, 0.21797, 0.324604, 0.747728", \
-            "0.029826, 0.0321578, 0.0357182, 0.0411175, 0.0492751, 0.0616164, 0.0803926, 0.109178, 0.153579, 0.222333, 0.329012, 0.752187", \
             "0.0362296, 0.0384893, 0.0419702, 0.0473059, 0.0554424, 0.0678207, 0.0866828, 0.115573, 0.160073, 0.228907, 0.335647, 0.758896", \
             "0.0453528, 0.0480939, 0.0518015, 0.0570307, 0.0650857, 0.0774366, 0.0963419, 0.125323, 0.169933, 0.238867, 0.345688, 0.76904", \
             "0.056715, 0.0602146, 0.0650631, 0.0716016, 0.0800992, 0.0923512, 0.111225, 0.140251, 0.184956, 0.254001, 0.360922, 0.784413", \
@@ -156,12 +155,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.177671, 0.190028, 0.207266, 0.230609, 0.261262, 0.300368, 0.349114, 0.408875, 0.481406, 0.569213, 0.67931, 1.10334", \
             "0.225249, 0.240645, 0.262271, 0.291789, 0.330884, 0.381164, 0.444187, 0.5216, 0.615419, 0.728377, 0.86439, 1.2927") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0246161, 0.0272148, 0.0311411, 0.0370671, 0.0460515, 0.059779, 0.0809081, 0.11359, 0.164276, 0.242987, 0.36529, 0.850845", \
             "0.026741, 0.0294081, 0.0334455, 0.0395278, 0.0486983, 0.0626118, 0.0838999, 0.116704, 0.167477, 0.246247, 0.36859, 0.854189", \
-            "0.0292617, 0.0319108, 0.0359548, 0.0420801, 0.0513326, 0.0653512, 0.0867464, 0.119642, 0.170485, 0.249306, 0.371684, 0.857321", \
             "0.0337072, 0.0362176, 0.0401687, 0.0462684, 0.0555571, 0.0696592, 0.0911642, 0.124168, 0.175101, 0.253991, 0.376417, 0.862109", \
             "0.0394784, 0.04258, 0.0470066, 0.0531222, 0.0623111, 0.0764354, 0.098018, 0.131129, 0.182166, 0.261142, 0.383633, 0.869403", \
             "0.0461356, 0.0499201, 0.055307, 0.0628056, 0.0730312, 0.0870963, 0.108675, 0.141849, 0.19298, 0.272052, 0.394622, 0.880493", \
@@ -172,12 +170,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.0785765, 0.089741, 0.105559, 0.127414, 0.15688, 0.195735, 0.246039, 0.310329, 0.39194, 0.495367, 0.6272, 1.112", \
             "0.0759526, 0.0897416, 0.109299, 0.136359, 0.172917, 0.22118, 0.283715, 0.363551, 0.464546, 0.591762, 0.752222, 1.2505") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0221164, 0.025892933, 0.031764267, 0.040889333, 0.055071867, 0.0771152, 0.111376, 0.164632, 0.2474168, 0.37610267, 0.576148, 1.3705253", \
             "0.022116133, 0.025894533, 0.031763867, 0.040889867, 0.0550752, 0.077117867, 0.11137813, 0.164634, 0.24741667, 0.37610267, 0.576148, 1.370536", \
-            "0.022117333, 0.025893333, 0.031764533, 0.0408932, 0.055076133, 0.077117733, 0.11138093, 0.16463427, 0.24741733, 0.376104, 0.576148, 1.3705293", \
             "0.0236856, 0.026845467, 0.0320756, 0.040894667, 0.0550768, 0.077119467, 0.1113864, 0.16463733, 0.247416, 0.37610533, 0.576148, 1.3705373", \
             "0.028736133, 0.031228533, 0.035543867, 0.042998667, 0.055697333, 0.077121333, 0.11138667, 0.16463867, 0.24742667, 0.376108, 0.57614933, 1.3705333", \
             "0.037464, 0.040388, 0.043885333, 0.049824, 0.060549333, 0.079390667, 0.11155467, 0.16465467, 0.24743333, 0.37611733, 0.57615733, 1.3705307", \
@@ -188,12 +185,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.14094, 0.15052667, 0.16368933, 0.18120267, 0.20376267, 0.23221067, 0.267916, 0.31298933, 0.37086533, 0.45648, 0.61469333, 1.3706533", \
             "0.18248, 0.19492, 0.21217333, 0.23530667, 0.26521333, 0.3026, 0.34856, 0.40504, 0.47548, 0.56512, 0.69846667, 1.3824667") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0269856, 0.031130533, 0.037555867, 0.047517467, 0.062968133, 0.086947067, 0.12418547, 0.1820388, 0.271948, 0.41169467, 0.62891867, 1.4915", \
             "0.026851067, 0.0310416, 0.037510267, 0.047499333, 0.062964933, 0.086947067, 0.12418613, 0.18203973, 0.27194853, 0.41169467, 0.62892, 1.4914987", \
-            "0.026555333, 0.030771467, 0.037354933, 0.047435333, 0.0629468, 0.086948133, 0.1241868, 0.18204213, 0.27195067, 0.411696, 0.62892, 1.4915013", \
             "0.0282032, 0.031869467, 0.037776, 0.0473148, 0.0628016, 0.08693, 0.12419267, 0.18204667, 0.271952, 0.411696, 0.62892, 1.491496", \
             "0.0331024, 0.036233333, 0.041369333, 0.049839733, 0.063846667, 0.086864, 0.12416533, 0.18205333, 0.27195467, 0.411696, 0.628924, 1.4915067", \
             "0.038814667, 0.04306, 0.049289333, 0.057132, 0.069404, 0.090137333, 0.12485333, 0.18202533, 0.271964, 0.41171067, 0.628928, 1.491508", \
@@ -209,12 +205,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         related_pin : "B" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.030379, 0.0325646, 0.0359018, 0.0409963, 0.0487892, 0.0607527, 0.0791904, 0.107699, 0.15188, 0.220444, 0.326934, 0.749559", \
             "0.034406, 0.0366425, 0.0400497, 0.0452352, 0.0531339, 0.0652052, 0.0837403, 0.112329, 0.15657, 0.225178, 0.331699, 0.754358", \
-            "0.0383332, 0.0405802, 0.0440077, 0.049229, 0.0571784, 0.0693153, 0.0879195, 0.116571, 0.160864, 0.229511, 0.33606, 0.758751", \
             "0.0445595, 0.0467994, 0.0502289, 0.0554617, 0.0634442, 0.0756328, 0.0943073, 0.123034, 0.167393, 0.236094, 0.342682, 0.765421", \
             "0.0543545, 0.0565652, 0.0599666, 0.065181, 0.0731597, 0.0853734, 0.104098, 0.132895, 0.177332, 0.246101, 0.352743, 0.775549", \
             "0.0686058, 0.0712259, 0.0750028, 0.080269, 0.0882001, 0.100391, 0.119128, 0.147972, 0.192476, 0.261322, 0.368032, 0.79093", \
@@ -225,12 +220,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.223239, 0.232425, 0.245701, 0.26443, 0.29008, 0.324193, 0.368294, 0.423976, 0.493104, 0.578174, 0.687069, 1.11023", \
             "0.282858, 0.294469, 0.311346, 0.335265, 0.368202, 0.41219, 0.469214, 0.541317, 0.630652, 0.739994, 0.873148, 1.2997") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0320284, 0.0345663, 0.0384127, 0.0442502, 0.053153, 0.0668156, 0.0878983, 0.120549, 0.171214, 0.249911, 0.372206, 0.857752", \
             "0.0347028, 0.0373173, 0.0412748, 0.0472528, 0.056311, 0.0701216, 0.0913287, 0.124074, 0.174807, 0.253552, 0.375877, 0.861458", \
-            "0.0373088, 0.0399368, 0.043924, 0.0499573, 0.0590937, 0.0729944, 0.0942881, 0.127106, 0.177894, 0.256678, 0.379031, 0.864641", \
             "0.0413441, 0.0439735, 0.0479663, 0.0540252, 0.0632183, 0.0772054, 0.098595, 0.131503, 0.182365, 0.261203, 0.383594, 0.869249", \
             "0.0469863, 0.0499224, 0.054161, 0.0602915, 0.0695242, 0.08358, 0.105071, 0.138085, 0.189043, 0.267957, 0.390404, 0.876124", \
             "0.0541523, 0.0574052, 0.0621777, 0.0691227, 0.0791361, 0.0933427, 0.114931, 0.148071, 0.199152, 0.278172, 0.400701, 0.886521", \
@@ -241,12 +235,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.100068, 0.110153, 0.124459, 0.14424, 0.170898, 0.205997, 0.251382, 0.309398, 0.383495, 0.48013, 0.611865, 1.10071", \
             "0.101279, 0.114178, 0.132455, 0.15768, 0.191605, 0.236144, 0.293491, 0.366305, 0.458104, 0.574122, 0.724299, 1.22649") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0301584, 0.0339488, 0.039835867, 0.048983733, 0.063194, 0.085269867, 0.11957, 0.17285773, 0.2556564, 0.38431733, 0.584264, 1.3780467", \
             "0.030162, 0.0339536, 0.039842133, 0.0489852, 0.063196533, 0.085272533, 0.11957187, 0.1728596, 0.255656, 0.38431733, 0.584264, 1.37804", \
-            "0.030158667, 0.033949467, 0.039842133, 0.048990933, 0.063199067, 0.085277333, 0.11957387, 0.1728604, 0.25565733, 0.38431733, 0.584264, 1.3780413", \
             "0.030126533, 0.033937467, 0.039838533, 0.048989333, 0.0631976, 0.0852836, 0.1195788, 0.17286533, 0.25565867, 0.38431867, 0.584264, 1.3780467", \
             "0.032566667, 0.035834667, 0.041066667, 0.049510667, 0.063204, 0.085282667, 0.11958267, 0.17287467, 0.25566133, 0.38432267, 0.584268, 1.3780493", \
             "0.039557333, 0.042272, 0.046704, 0.054013333, 0.066148, 0.0863, 0.11958533, 0.172884, 0.25568, 0.38433067, 0.584276, 1.3780507", \
@@ -257,12 +250,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.14737467, 0.15602133, 0.16814933, 0.18460133, 0.206316, 0.23420933, 0.269632, 0.31466667, 0.372668, 0.46048, 0.62078667, 1.37812", \
             "0.19144, 0.20285333, 0.21885333, 0.24058667, 0.26905333, 0.30529333, 0.35061333, 0.40684, 0.4772, 0.56713333, 0.70257333, 1.38944") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.027054533, 0.031177733, 0.0375824, 0.047529733, 0.062971867, 0.086948267, 0.12418533, 0.1820392, 0.27194773, 0.41169333, 0.62891867, 1.491504", \
             "0.0270688, 0.0311884, 0.0375916, 0.047535067, 0.062973733, 0.086950267, 0.12418533, 0.1820392, 0.27194933, 0.41169333, 0.62892, 1.4915", \
-            "0.0271212, 0.031224, 0.037609333, 0.047546267, 0.062976933, 0.086953867, 0.12418627, 0.182042, 0.27195067, 0.411696, 0.62892, 1.4915013", \
             "0.027754667, 0.0316228, 0.037822133, 0.047631067, 0.063005867, 0.086962, 0.12418933, 0.18204133, 0.271952, 0.41169733, 0.62892133, 1.4914973", \
             "0.030514933, 0.0341128, 0.039873333, 0.049057333, 0.063670667, 0.087053333, 0.12420933, 0.18204933, 0.27195467, 0.4117, 0.628924, 1.491504", \
             "0.035614667, 0.039417333, 0.044932, 0.053226667, 0.066917333, 0.089154667, 0.12484267, 0.18207867, 0.271968, 0.411708, 0.62892933, 1.491496", \
@@ -278,12 +270,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         related_pin : "C" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_rise ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0351487, 0.0374435, 0.0409319, 0.0462247, 0.0542609, 0.0664996, 0.0852255, 0.114017, 0.158461, 0.227265, 0.333971, 0.756973", \
             "0.0394281, 0.0417464, 0.0452658, 0.0505951, 0.0586707, 0.0709479, 0.0897081, 0.118527, 0.162993, 0.231813, 0.33853, 0.761544", \
-            "0.043515, 0.0458461, 0.0493829, 0.0547362, 0.0628415, 0.0751509, 0.0939431, 0.122791, 0.167279, 0.236116, 0.342845, 0.765873", \
             "0.0498728, 0.0522125, 0.0557632, 0.0611368, 0.0692693, 0.0816116, 0.100444, 0.129328, 0.173849, 0.242711, 0.349458, 0.772509", \
             "0.0597512, 0.0620801, 0.0656264, 0.0710056, 0.0791571, 0.0915287, 0.11039, 0.139316, 0.183876, 0.252772, 0.359546, 0.782629", \
             "0.0752237, 0.0775183, 0.080923, 0.0862188, 0.09434, 0.106718, 0.125607, 0.154559, 0.199157, 0.268093, 0.3749, 0.798027", \
@@ -294,12 +285,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.25407, 0.261881, 0.273299, 0.289662, 0.312529, 0.343586, 0.384552, 0.437282, 0.503792, 0.586645, 0.69479, 1.11791", \
             "0.323157, 0.333086, 0.347639, 0.36859, 0.397918, 0.437925, 0.490851, 0.559027, 0.644848, 0.751199, 0.881933, 1.30759") ;
         }
-        cell_fall ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        cell_fall ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.0352786, 0.0378179, 0.0416649, 0.0475029, 0.0564056, 0.0700684, 0.0911512, 0.123802, 0.174467, 0.253164, 0.375459, 0.861005", \
             "0.0380907, 0.0407066, 0.0446651, 0.050644, 0.0597025, 0.0735136, 0.0947207, 0.127466, 0.1782, 0.256944, 0.37927, 0.864851", \
-            "0.0405968, 0.0432264, 0.0472164, 0.053254, 0.0623949, 0.0762991, 0.0975957, 0.130416, 0.181206, 0.259991, 0.382344, 0.867956", \
             "0.0443374, 0.046958, 0.0509491, 0.0570101, 0.0662104, 0.0802055, 0.101602, 0.134515, 0.18538, 0.264221, 0.386615, 0.872271", \
             "0.0496523, 0.0523711, 0.0564095, 0.062478, 0.0716962, 0.0857492, 0.107242, 0.140259, 0.191219, 0.270136, 0.392584, 0.878306", \
             "0.0563197, 0.0592402, 0.0636123, 0.0701162, 0.0797152, 0.0938323, 0.115389, 0.148512, 0.19958, 0.278592, 0.401117, 0.886932", \
@@ -310,12 +300,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.105729, 0.113801, 0.125337, 0.141417, 0.163268, 0.192301, 0.230254, 0.279775, 0.345918, 0.437576, 0.568157, 1.05656", \
             "0.108058, 0.118657, 0.133751, 0.154691, 0.182985, 0.220288, 0.268499, 0.330068, 0.408871, 0.512628, 0.655342, 1.15615") ;
         }
-        rise_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        rise_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.038191333, 0.042003733, 0.047907867, 0.057055733, 0.071246933, 0.0932868, 0.12754947, 0.18082147, 0.26364013, 0.392364, 0.59241467, 1.386504", \
             "0.038194133, 0.0420044, 0.047907067, 0.057059333, 0.071248533, 0.0932896, 0.12755053, 0.18082227, 0.26364013, 0.392364, 0.592416, 1.386508", \
-            "0.038174667, 0.0419948, 0.047903867, 0.057060933, 0.071249867, 0.093292533, 0.12755267, 0.18082427, 0.26364133, 0.39236533, 0.592416, 1.3865147", \
             "0.038000667, 0.041881333, 0.0478436, 0.0570336, 0.071250533, 0.0933004, 0.12755947, 0.18082667, 0.26364133, 0.392364, 0.592416, 1.3865133", \
             "0.03866, 0.042265333, 0.047934667, 0.056872, 0.071165333, 0.093288, 0.12756667, 0.180836, 0.26364533, 0.392368, 0.59242, 1.3865133", \
             "0.043388, 0.046562667, 0.051604, 0.05966, 0.072617333, 0.093562667, 0.12753867, 0.18083467, 0.263664, 0.39237733, 0.592424, 1.3865173", \
@@ -326,12 +315,11 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
             "0.153164, 0.16109733, 0.17241333, 0.18799733, 0.20883067, 0.23615733, 0.27124, 0.31618133, 0.374272, 0.46425333, 0.62661333, 1.3865867", \
             "0.19958667, 0.21004, 0.22485333, 0.24521333, 0.27242667, 0.3076, 0.35225333, 0.40808, 0.47850667, 0.56858667, 0.70628, 1.3970267") ;
         }
-        fall_transition ("delay_12x12") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
+        fall_transition ("delay_11x12") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
           values ("0.027055333, 0.031178133, 0.037583467, 0.047529467, 0.062972, 0.0869472, 0.12418533, 0.18203907, 0.2719476, 0.41169467, 0.62892, 1.4915", \
             "0.0270676, 0.031187467, 0.0375912, 0.047534267, 0.062975733, 0.0869504, 0.12418653, 0.18204013, 0.271948, 0.41169467, 0.62892, 1.4914973", \
-            "0.027089067, 0.031201333, 0.037597733, 0.047540267, 0.0629752, 0.0869528, 0.1241868, 0.18204267, 0.27194933, 0.41169467, 0.62892, 1.4914947", \
             "0.027269067, 0.0313192, 0.037664667, 0.047564533, 0.0629844, 0.086962533, 0.124192, 0.182044, 0.27195333, 0.41169733, 0.62892, 1.4915067", \
             "0.028741333, 0.032584, 0.03864, 0.048185333, 0.063217333, 0.086998667, 0.12419467, 0.18204267, 0.27195733, 0.41170133, 0.62892267, 1.4915013", \
             "0.032006667, 0.035869333, 0.041686667, 0.050722667, 0.0652, 0.088192, 0.124552, 0.18207333, 0.27196267, 0.41171067, 0.62892933, 1.4915093", \
@@ -393,69 +381,69 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0128082, 0.014248, 0.0158878, 0.0187433, 0.0236453, 0.0320692, 0.0468153, 0.0731935, 0.121036, 0.208351, 0.36807, 0.660461", \
-            "0.0174545, 0.0187404, 0.0202353, 0.0229088, 0.0276552, 0.0360493, 0.0509231, 0.0775045, 0.125533, 0.21298, 0.372783, 0.665223", \
-            "0.0218849, 0.023121, 0.0245439, 0.0271217, 0.031757, 0.0400574, 0.0549092, 0.0815574, 0.129692, 0.217234, 0.377104, 0.669586", \
-            "0.0269121, 0.0287721, 0.0307176, 0.0337317, 0.0382479, 0.0464274, 0.0611958, 0.0878483, 0.136069, 0.223717, 0.383673, 0.676214", \
-            "0.0332632, 0.0356613, 0.0381616, 0.042097, 0.0479896, 0.0563799, 0.0710232, 0.0976071, 0.14586, 0.233606, 0.393665, 0.686282", \
-            "0.0412158, 0.044336, 0.0475838, 0.0526817, 0.0602743, 0.0710816, 0.0862397, 0.112703, 0.160907, 0.248709, 0.40887, 0.701581", \
-            "0.0511308, 0.0551967, 0.0594281, 0.0660652, 0.075923, 0.0898726, 0.108951, 0.135925, 0.184015, 0.271791, 0.432024, 0.724838", \
-            "0.0634845, 0.0687572, 0.0742551, 0.0828908, 0.0957201, 0.113832, 0.138436, 0.171186, 0.219412, 0.307083, 0.467307, 0.760201", \
-            "0.0790647, 0.0858031, 0.0928675, 0.10402, 0.120662, 0.1442, 0.176104, 0.21824, 0.273446, 0.360975, 0.521097, 0.814003", \
-            "0.0992553, 0.10768, 0.116586, 0.130756, 0.152112, 0.182552, 0.223947, 0.278491, 0.349311, 0.443125, 0.603077, 0.89588", \
-            "0.126254, 0.136569, 0.147547, 0.165196, 0.192134, 0.231047, 0.284512, 0.355204, 0.446684, 0.56442, 0.727919, 1.02052", \
-            "0.163284, 0.17571, 0.189023, 0.210599, 0.243929, 0.29287, 0.361191, 0.452485, 0.570937, 0.722628, 0.917272, 1.21018") ;
+        cell_rise ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0128082, 0.014248, 0.0158878, 0.0187433, 0.0208672, 0.0236453, 0.0320692, 0.0468153, 0.0731935, 0.121036, 0.208351, 0.36807, 0.660461", \
+            "0.0174545, 0.0187404, 0.0202353, 0.0229088, 0.0249453, 0.0276552, 0.0360493, 0.0509231, 0.0775045, 0.125533, 0.21298, 0.372783, 0.665223", \
+            "0.0269121, 0.0287721, 0.0307176, 0.0337317, 0.0356563, 0.0382479, 0.0464274, 0.0611958, 0.0878483, 0.136069, 0.223717, 0.383673, 0.676214", \
+            "0.0332632, 0.0356613, 0.0381616, 0.042097, 0.0447631, 0.0479896, 0.0563799, 0.0710232, 0.0976071, 0.14586, 0.233606, 0.393665, 0.686282", \
+            "0.0412158, 0.044336, 0.0475838, 0.0526817, 0.0561234, 0.0602743, 0.0710816, 0.0862397, 0.112703, 0.160907, 0.248709, 0.40887, 0.701581", \
+            "0.0511308, 0.0551967, 0.0594281, 0.0660652, 0.070538, 0.075923, 0.0898726, 0.108951, 0.135925, 0.184015, 0.271791, 0.432024, 0.724838", \
+            "0.0634845, 0.0687572, 0.0742551, 0.0828908, 0.0887135, 0.0957201, 0.113832, 0.138436, 0.171186, 0.219412, 0.307083, 0.467307, 0.760201", \
+            "0.0790647, 0.0858031, 0.0928675, 0.10402, 0.111568, 0.120662, 0.1442, 0.176104, 0.21824, 0.273446, 0.360975, 0.521097, 0.814003", \
+            "0.0992553, 0.10768, 0.116586, 0.130756, 0.140418, 0.152112, 0.182552, 0.223947, 0.278491, 0.349311, 0.443125, 0.603077, 0.89588", \
+            "0.126254, 0.136569, 0.147547, 0.165196, 0.177332, 0.192134, 0.231047, 0.284512, 0.355204, 0.446684, 0.56442, 0.727919, 1.02052", \
+            "0.143262, 0.154602, 0.166713, 0.186266, 0.199769, 0.216301, 0.260038, 0.320573, 0.400972, 0.505064, 0.638597, 0.812952, 1.10546", \
+            "0.163284, 0.17571, 0.189023, 0.210599, 0.225555, 0.243929, 0.29287, 0.361191, 0.452485, 0.570937, 0.722628, 0.917272, 1.21018") ;
         }
-        cell_fall ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.00848347, 0.00916891, 0.00994977, 0.0113104, 0.0136449, 0.0176534, 0.0246864, 0.0373132, 0.0602717, 0.102218, 0.17898, 0.319524", \
-            "0.0115044, 0.0123997, 0.0133525, 0.0148393, 0.0171817, 0.0212623, 0.0283994, 0.041116, 0.0641353, 0.106118, 0.182901, 0.323457", \
-            "0.013325, 0.0144435, 0.0156357, 0.0175505, 0.0204667, 0.0246861, 0.0318555, 0.0446216, 0.0676824, 0.109693, 0.186493, 0.327058", \
-            "0.0153695, 0.016772, 0.0182662, 0.0206676, 0.024335, 0.029662, 0.037189, 0.0499866, 0.0730864, 0.115129, 0.191949, 0.332527", \
-            "0.0175699, 0.0193394, 0.0212197, 0.0242373, 0.0288473, 0.0355558, 0.0449533, 0.0582146, 0.0813347, 0.123403, 0.200244, 0.340836", \
-            "0.0197593, 0.0220054, 0.0243854, 0.0281961, 0.0340039, 0.0424531, 0.0542894, 0.070489, 0.0939433, 0.136011, 0.212859, 0.353461", \
-            "0.0216079, 0.0244726, 0.0275019, 0.0323391, 0.0396891, 0.0503543, 0.0652752, 0.0856499, 0.113179, 0.15525, 0.232062, 0.372658", \
-            "0.0225422, 0.0262071, 0.0300764, 0.0362404, 0.0455843, 0.0590987, 0.0779464, 0.103618, 0.138153, 0.18466, 0.261342, 0.401861", \
-            "0.0216145, 0.0263083, 0.0312564, 0.0391298, 0.0510374, 0.0682191, 0.0921073, 0.124526, 0.167968, 0.225972, 0.306031, 0.446347", \
-            "0.0173258, 0.0233282, 0.0296485, 0.0396992, 0.0548854, 0.0767678, 0.107123, 0.148185, 0.202985, 0.275799, 0.372727, 0.514182", \
-            "0.00739142, 0.0150167, 0.0230519, 0.0358348, 0.0551621, 0.0830207, 0.121649, 0.173783, 0.243109, 0.334806, 0.456197, 0.61779", \
-            "-0.0116543, -0.00206078, 0.00806814, 0.0242153, 0.0486931, 0.084057, 0.133164, 0.199445, 0.287387, 0.403238, 0.555834, 0.757696") ;
+        cell_fall ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.00848347, 0.00916891, 0.00994977, 0.0113104, 0.0123223, 0.0136449, 0.0176534, 0.0246864, 0.0373132, 0.0602717, 0.102218, 0.17898, 0.319524", \
+            "0.0115044, 0.0123997, 0.0133525, 0.0148393, 0.0158474, 0.0171817, 0.0212623, 0.0283994, 0.041116, 0.0641353, 0.106118, 0.182901, 0.323457", \
+            "0.0153695, 0.016772, 0.0182662, 0.0206676, 0.0223194, 0.024335, 0.029662, 0.037189, 0.0499866, 0.0730864, 0.115129, 0.191949, 0.332527", \
+            "0.0175699, 0.0193394, 0.0212197, 0.0242373, 0.0263127, 0.0288473, 0.0355558, 0.0449533, 0.0582146, 0.0813347, 0.123403, 0.200244, 0.340836", \
+            "0.0197593, 0.0220054, 0.0243854, 0.0281961, 0.0308116, 0.0340039, 0.0424531, 0.0542894, 0.070489, 0.0939433, 0.136011, 0.212859, 0.353461", \
+            "0.0216079, 0.0244726, 0.0275019, 0.0323391, 0.0356527, 0.0396891, 0.0503543, 0.0652752, 0.0856499, 0.113179, 0.15525, 0.232062, 0.372658", \
+            "0.0225422, 0.0262071, 0.0300764, 0.0362404, 0.0404563, 0.0455843, 0.0590987, 0.0779464, 0.103618, 0.138153, 0.18466, 0.261342, 0.401861", \
+            "0.0216145, 0.0263083, 0.0312564, 0.0391298, 0.0445044, 0.0510374, 0.0682191, 0.0921073, 0.124526, 0.167968, 0.225972, 0.306031, 0.446347", \
+            "0.0173258, 0.0233282, 0.0296485, 0.0396992, 0.0465561, 0.0548854, 0.0767678, 0.107123, 0.148185, 0.202985, 0.275799, 0.372727, 0.514182", \
+            "0.00739142, 0.0150167, 0.0230519, 0.0358348, 0.0445596, 0.0551621, 0.0830207, 0.121649, 0.173783, 0.243109, 0.334806, 0.456197, 0.61779", \
+            "-0.000713995, 0.00785136, 0.0168829, 0.0312651, 0.0410877, 0.053033, 0.0844355, 0.128001, 0.186776, 0.264837, 0.367868, 0.503904, 0.684406", \
+            "-0.0116543, -0.00206078, 0.00806814, 0.0242153, 0.0352595, 0.0486931, 0.084057, 0.133164, 0.199445, 0.287387, 0.403238, 0.555834, 0.757696") ;
         }
-        rise_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.0092005333, 0.011205467, 0.0135836, 0.017936, 0.025901867, 0.040476, 0.067149067, 0.11597827, 0.20538653, 0.36911067, 0.668932, 1.2179947", \
-            "0.0092088, 0.011206533, 0.013583733, 0.017936533, 0.025901733, 0.040477867, 0.06715, 0.11598, 0.20538693, 0.36911067, 0.668932, 1.217996", \
-            "0.010990267, 0.01242, 0.014297067, 0.018058667, 0.025902533, 0.040481067, 0.0671508, 0.11598, 0.20538827, 0.36911067, 0.668932, 1.2179973", \
-            "0.015379467, 0.016255733, 0.017617733, 0.020634, 0.027088267, 0.0404852, 0.067150933, 0.11598253, 0.20538933, 0.369112, 0.66893333, 1.2179933", \
-            "0.0189276, 0.021065067, 0.023338, 0.0265308, 0.0315596, 0.043022667, 0.067338667, 0.11599467, 0.20539333, 0.36911067, 0.668936, 1.217996", \
-            "0.024365333, 0.02694, 0.029644, 0.033976, 0.040653333, 0.050022667, 0.071097333, 0.116188, 0.205412, 0.36912133, 0.66893333, 1.2179987", \
-            "0.032010667, 0.035230667, 0.038576, 0.043861333, 0.051837333, 0.063649333, 0.081334667, 0.12098533, 0.20542, 0.36912533, 0.66895333, 1.2180053", \
-            "0.042184, 0.046368, 0.050668, 0.057338667, 0.067250667, 0.081486667, 0.10189867, 0.13514933, 0.210592, 0.36915867, 0.668972, 1.2180013", \
-            "0.055245333, 0.060758667, 0.066421333, 0.075136, 0.087850667, 0.105684, 0.13039333, 0.164992, 0.22917733, 0.37326, 0.668956, 1.2180573", \
-            "0.071813333, 0.078978667, 0.086414667, 0.097924, 0.114684, 0.13775467, 0.168764, 0.21083867, 0.27082, 0.39600933, 0.67089333, 1.218096", \
-            "0.093145333, 0.10218, 0.11167467, 0.12666, 0.14876, 0.17927733, 0.21946133, 0.272172, 0.343224, 0.45218667, 0.69585333, 1.2181867", \
-            "0.12158667, 0.13253333, 0.14428, 0.16317333, 0.19174667, 0.23197333, 0.28512, 0.35321333, 0.44146667, 0.56114667, 0.76865333, 1.2400667") ;
+        rise_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.0092005333, 0.011205467, 0.0135836, 0.017936, 0.021322267, 0.025901867, 0.040476, 0.067149067, 0.11597827, 0.20538653, 0.36911067, 0.668932, 1.2179947", \
+            "0.0092088, 0.011206533, 0.013583733, 0.017936533, 0.0213208, 0.025901733, 0.040477867, 0.06715, 0.11598, 0.20538693, 0.36911067, 0.668932, 1.217996", \
+            "0.015379467, 0.016255733, 0.017617733, 0.020634, 0.023265333, 0.027088267, 0.0404852, 0.067150933, 0.11598253, 0.20538933, 0.369112, 0.66893333, 1.2179933", \
+            "0.0189276, 0.021065067, 0.023338, 0.0265308, 0.0284952, 0.0315596, 0.043022667, 0.067338667, 0.11599467, 0.20539333, 0.36911067, 0.668936, 1.217996", \
+            "0.024365333, 0.02694, 0.029644, 0.033976, 0.036965333, 0.040653333, 0.050022667, 0.071097333, 0.116188, 0.205412, 0.36912133, 0.66893333, 1.2179987", \
+            "0.032010667, 0.035230667, 0.038576, 0.043861333, 0.047452, 0.051837333, 0.063649333, 0.081334667, 0.12098533, 0.20542, 0.36912533, 0.66895333, 1.2180053", \
+            "0.042184, 0.046368, 0.050668, 0.057338667, 0.061836, 0.067250667, 0.081486667, 0.10189867, 0.13514933, 0.210592, 0.36915867, 0.668972, 1.2180013", \
+            "0.055245333, 0.060758667, 0.066421333, 0.075136, 0.080937333, 0.087850667, 0.105684, 0.13039333, 0.164992, 0.22917733, 0.37326, 0.668956, 1.2180573", \
+            "0.071813333, 0.078978667, 0.086414667, 0.097924, 0.10558267, 0.114684, 0.13775467, 0.168764, 0.21083867, 0.27082, 0.39600933, 0.67089333, 1.218096", \
+            "0.093145333, 0.10218, 0.11167467, 0.12666, 0.136732, 0.14876, 0.17927733, 0.21946133, 0.272172, 0.343224, 0.45218667, 0.69585333, 1.2181867", \
+            "0.106284, 0.11627867, 0.12687867, 0.143788, 0.15524267, 0.168992, 0.20409333, 0.250276, 0.30993333, 0.38873333, 0.49912, 0.72438667, 1.2231867", \
+            "0.12158667, 0.13253333, 0.14428, 0.16317333, 0.17610667, 0.19174667, 0.23197333, 0.28512, 0.35321333, 0.44146667, 0.56114667, 0.76865333, 1.2400667") ;
         }
-        fall_transition ("delay_12x12_2") {
-          index_1 ("0.01, 0.0230506, 0.03499636, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
-          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
-          values ("0.003748, 0.0046394667, 0.0056990667, 0.0076422667, 0.011204667, 0.017730267, 0.029680533, 0.051562933, 0.091638, 0.16502493, 0.29942, 0.54553867", \
-            "0.0054528, 0.0061869333, 0.0068952, 0.0083841333, 0.011461333, 0.017731733, 0.029684133, 0.051566533, 0.0916392, 0.16502667, 0.29942, 0.54553733", \
-            "0.0069688, 0.0079564, 0.0090068, 0.0107112, 0.013223467, 0.018599333, 0.029728933, 0.051565867, 0.091640533, 0.16502707, 0.29942133, 0.54553733", \
-            "0.0091738667, 0.010383733, 0.011664, 0.013720267, 0.016906933, 0.021638667, 0.0313484, 0.051691733, 0.091651067, 0.16503333, 0.299424, 0.54553867", \
-            "0.012264133, 0.01378, 0.015365067, 0.017886533, 0.021746267, 0.027501067, 0.036091867, 0.054041467, 0.091724, 0.16504133, 0.29942933, 0.54554133", \
-            "0.016507867, 0.018432, 0.020433333, 0.023574667, 0.028324, 0.035292, 0.045381333, 0.060956, 0.094669333, 0.16505333, 0.29944133, 0.54554667", \
-            "0.022273333, 0.024746667, 0.027294667, 0.031266667, 0.037193333, 0.045758667, 0.057958667, 0.075309333, 0.10419733, 0.16801333, 0.29943733, 0.545556", \
-            "0.030110667, 0.033297333, 0.036565333, 0.041628, 0.049106667, 0.059774667, 0.074733333, 0.095669333, 0.12511333, 0.18034933, 0.30154667, 0.54556667", \
-            "0.040804, 0.044905333, 0.049102667, 0.05558, 0.065082667, 0.078498667, 0.09706, 0.12265067, 0.158164, 0.209264, 0.316324, 0.54621733", \
-            "0.055457333, 0.060713333, 0.066094667, 0.074396, 0.086534667, 0.10353067, 0.12678533, 0.15842533, 0.20172133, 0.261628, 0.35483867, 0.56168667", \
-            "0.075605333, 0.082293333, 0.089168, 0.099790667, 0.11533867, 0.137028, 0.16642, 0.20591467, 0.25926533, 0.33210667, 0.43302133, 0.61086667", \
-            "0.10338133, 0.11182, 0.120548, 0.13412933, 0.15406667, 0.18187333, 0.21933333, 0.26912, 0.33546667, 0.42494667, 0.54721333, 0.71896") ;
+        fall_transition ("delay_12x13") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
+          index_2 ("0.0005, 0.0016768, 0.0030707739, 0.0056236, 0.0076101727, 0.010298515, 0.0188597, 0.034537819, 0.0632492, 0.11582873, 0.212118, 0.38845235, 0.711374") ;
+          values ("0.003748, 0.0046394667, 0.0056990667, 0.0076422667, 0.009156, 0.011204667, 0.017730267, 0.029680533, 0.051562933, 0.091638, 0.16502493, 0.29942, 0.54553867", \
+            "0.0054528, 0.0061869333, 0.0068952, 0.0083841333, 0.0096501333, 0.011461333, 0.017731733, 0.029684133, 0.051566533, 0.0916392, 0.16502667, 0.29942, 0.54553733", \
+            "0.0091738667, 0.010383733, 0.011664, 0.013720267, 0.015145067, 0.016906933, 0.021638667, 0.0313484, 0.051691733, 0.091651067, 0.16503333, 0.299424, 0.54553867", \
+            "0.012264133, 0.01378, 0.015365067, 0.017886533, 0.0196196, 0.021746267, 0.027501067, 0.036091867, 0.054041467, 0.091724, 0.16504133, 0.29942933, 0.54554133", \
+            "0.016507867, 0.018432, 0.020433333, 0.023574667, 0.025714667, 0.028324, 0.035292, 0.045381333, 0.060956, 0.094669333, 0.16505333, 0.29944133, 0.54554667", \
+            "0.022273333, 0.024746667, 0.027294667, 0.031266667, 0.033949333, 0.037193333, 0.045758667, 0.057958667, 0.075309333, 0.10419733, 0.16801333, 0.29943733, 0.545556", \
+            "0.030110667, 0.033297333, 0.036565333, 0.041628, 0.045022667, 0.049106667, 0.059774667, 0.074733333, 0.095669333, 0.12511333, 0.18034933, 0.30154667, 0.54556667", \
+            "0.040804, 0.044905333, 0.049102667, 0.05558, 0.059905333, 0.065082667, 0.078498667, 0.09706, 0.12265067, 0.158164, 0.209264, 0.316324, 0.54621733", \
+            "0.055457333, 0.060713333, 0.066094667, 0.074396, 0.079924, 0.086534667, 0.10353067, 0.12678533, 0.15842533, 0.20172133, 0.261628, 0.35483867, 0.56168667", \
+            "0.075605333, 0.082293333, 0.089168, 0.099790667, 0.10688133, 0.11533867, 0.137028, 0.16642, 0.20591467, 0.25926533, 0.33210667, 0.43302133, 0.61086667", \
+            "0.088374667, 0.095889333, 0.103648, 0.11566133, 0.12368533, 0.13327067, 0.15781467, 0.19096533, 0.23524267, 0.294672, 0.37528933, 0.48622667, 0.65550667", \
+            "0.10338133, 0.11182, 0.120548, 0.13412933, 0.143204, 0.15406667, 0.18187333, 0.21933333, 0.26912, 0.33546667, 0.42494667, 0.54721333, 0.71896") ;
         }
       }
     }

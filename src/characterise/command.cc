@@ -1,4 +1,5 @@
 // characterise and grid subcommands
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -18,9 +19,10 @@ namespace idle {
 
 namespace {
 
-// Half the arcs bound of the specification: 5% or 2 ps, whichever is larger
+// The arcs bound of the specification (5% or 2 ps, whichever is larger); probes are held to half of it
 const double boundPercent = 5.0;
 const double boundFloor = 0.002;  // ns
+const int refinementRounds = 4;
 
 struct StepOptions {
     std::string config = "config/cells.toml";
@@ -138,6 +140,64 @@ void runCharacterise(const StepOptions& given)
     }
 }
 
+// Probe a grid at its points and at the midpoints of its intervals, and mark the intervals that miss
+Refinement probeGrid(CharacteriseSetup setup, const std::vector<ArcCase>& cases, const IndexGrid& grid, int workers,
+                     const std::string& fullName, int round)
+{
+    // Lay out the grid and the three kinds of probe
+    std::vector<double> slewMids = midpoints(grid.slews), loadMids = midpoints(grid.loads);
+    std::vector<GridPoint> points;
+    for (double slew : grid.slews)
+        for (double load : grid.loads)
+            points.push_back({slew, load});
+    for (double slew : slewMids)
+        for (double load : grid.loads)
+            points.push_back({slew, load});
+    for (double slew : grid.slews)
+        for (double load : loadMids)
+            points.push_back({slew, load});
+    for (double slew : slewMids)
+        for (double load : loadMids)
+            points.push_back({slew, load});
+
+    setup.runFolder += "/round" + std::to_string(round);
+    std::printf("%s: round %d probes %zu points of %zu arc cases\n", fullName.c_str(), round, points.size(), cases.size());
+    std::fflush(stdout);
+    auto measured = measureCases(setup, cases, points, workers);
+
+    // Refine on every delay and transition table
+    size_t rows = grid.slews.size(), columns = grid.loads.size();
+    Refinement total{std::vector<bool>(rows - 1, false), std::vector<bool>(columns - 1, false)};
+    for (size_t k = 0; k < cases.size(); ++k) {
+        for (bool delay : {true, false}) {
+            auto value = [&](size_t index) { return delay ? measured[k][index].delay : measured[k][index].transition; };
+            std::vector<std::vector<double>> table(rows, std::vector<double>(columns));
+            std::vector<std::vector<double>> slewProbes(rows - 1, std::vector<double>(columns));
+            std::vector<std::vector<double>> loadProbes(rows, std::vector<double>(columns - 1));
+            std::vector<std::vector<double>> cellProbes(rows - 1, std::vector<double>(columns - 1));
+            size_t index = 0;
+            for (size_t i = 0; i < rows; ++i)
+                for (size_t j = 0; j < columns; ++j)
+                    table[i][j] = value(index++);
+            for (size_t i = 0; i + 1 < rows; ++i)
+                for (size_t j = 0; j < columns; ++j)
+                    slewProbes[i][j] = value(index++);
+            for (size_t i = 0; i < rows; ++i)
+                for (size_t j = 0; j + 1 < columns; ++j)
+                    loadProbes[i][j] = value(index++);
+            for (size_t i = 0; i + 1 < rows; ++i)
+                for (size_t j = 0; j + 1 < columns; ++j)
+                    cellProbes[i][j] = value(index++);
+            Refinement one = refine(table, slewProbes, loadProbes, cellProbes, boundPercent, boundFloor);
+            for (size_t i = 0; i + 1 < rows; ++i)
+                total.slewIntervals[i] = total.slewIntervals[i] || one.slewIntervals[i];
+            for (size_t j = 0; j + 1 < columns; ++j)
+                total.loadIntervals[j] = total.loadIntervals[j] || one.loadIntervals[j];
+        }
+    }
+    return total;
+}
+
 // Probe the kit grid of every arc case and add midpoints where interpolation needs them
 void runGrid(const StepOptions& given)
 {
@@ -153,66 +213,29 @@ void runGrid(const StepOptions& given)
 
     for (const std::string& cell : options.cells) {
         std::string fullName = fullCellName(library.name, cell);
-        IndexGrid start = kitGrid(kit, fullName);
+        IndexGrid grid = kitGrid(kit, fullName);
         std::string runFolder = "build/runs/grid/" + fullName;
-        CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, start, runFolder);
-
-        // Lay out the grid and the three kinds of probe
-        std::vector<double> slewMids = midpoints(start.slews), loadMids = midpoints(start.loads);
-        std::vector<GridPoint> points;
-        for (double slew : start.slews)
-            for (double load : start.loads)
-                points.push_back({slew, load});
-        for (double slew : slewMids)
-            for (double load : start.loads)
-                points.push_back({slew, load});
-        for (double slew : start.slews)
-            for (double load : loadMids)
-                points.push_back({slew, load});
-        for (double slew : slewMids)
-            for (double load : loadMids)
-                points.push_back({slew, load});
-
+        CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, grid, runFolder);
         std::vector<ArcCase> cases;
         for (const ArcGroup& group : arcGroups(setup))
             cases.insert(cases.end(), group.cases.begin(), group.cases.end());
-        std::printf("%s: probing %zu points of %zu arc cases\n", fullName.c_str(), points.size(), cases.size());
-        std::fflush(stdout);
-        auto measured = measureCases(setup, cases, points, workers);
 
-        // Refine on every delay and transition table
-        size_t rows = start.slews.size(), columns = start.loads.size();
-        Refinement total{std::vector<bool>(rows - 1, false), std::vector<bool>(columns - 1, false)};
-        for (size_t k = 0; k < cases.size(); ++k) {
-            for (bool delay : {true, false}) {
-                auto value = [&](size_t index) { return delay ? measured[k][index].delay : measured[k][index].transition; };
-                std::vector<std::vector<double>> table(rows, std::vector<double>(columns));
-                std::vector<std::vector<double>> slewProbes(rows - 1, std::vector<double>(columns));
-                std::vector<std::vector<double>> loadProbes(rows, std::vector<double>(columns - 1));
-                std::vector<std::vector<double>> cellProbes(rows - 1, std::vector<double>(columns - 1));
-                size_t index = 0;
-                for (size_t i = 0; i < rows; ++i)
-                    for (size_t j = 0; j < columns; ++j)
-                        table[i][j] = value(index++);
-                for (size_t i = 0; i + 1 < rows; ++i)
-                    for (size_t j = 0; j < columns; ++j)
-                        slewProbes[i][j] = value(index++);
-                for (size_t i = 0; i < rows; ++i)
-                    for (size_t j = 0; j + 1 < columns; ++j)
-                        loadProbes[i][j] = value(index++);
-                for (size_t i = 0; i + 1 < rows; ++i)
-                    for (size_t j = 0; j + 1 < columns; ++j)
-                        cellProbes[i][j] = value(index++);
-                Refinement one = refine(table, slewProbes, loadProbes, cellProbes, boundPercent, boundFloor);
-                for (size_t i = 0; i + 1 < rows; ++i)
-                    total.slewIntervals[i] = total.slewIntervals[i] || one.slewIntervals[i];
-                for (size_t j = 0; j + 1 < columns; ++j)
-                    total.loadIntervals[j] = total.loadIntervals[j] || one.loadIntervals[j];
-            }
+        // Split intervals until every probe lies within half the bound; each round probes the whole grid again
+        bool settled = false;
+        for (int round = 1; round <= refinementRounds && !settled; ++round) {
+            Refinement total = probeGrid(setup, cases, grid, workers, fullName, round);
+            settled = std::find(total.slewIntervals.begin(), total.slewIntervals.end(), true) == total.slewIntervals.end() &&
+                      std::find(total.loadIntervals.begin(), total.loadIntervals.end(), true) == total.loadIntervals.end();
+            if (!settled)
+                grid = refinedGrid(grid, total);
+            std::printf("%s: round %d, grid %zu slews by %zu loads%s\n", fullName.c_str(), round, grid.slews.size(),
+                        grid.loads.size(), settled ? ", settled" : "");
+            std::fflush(stdout);
         }
-        grids[fullName] = refinedGrid(start, total);
-        std::printf("%s: grid %zu slews by %zu loads\n", fullName.c_str(), grids[fullName].slews.size(),
-                    grids[fullName].loads.size());
+        if (!settled)
+            throw FlowError(fullName + ": interpolation still misses half the bound after " +
+                            std::to_string(refinementRounds) + " rounds of refinement; see " + runFolder);
+        grids[fullName] = grid;
     }
     writeGrids(options.grids, grids, "idle-stress grid --library " + library.name);
     std::printf("wrote %s\n", options.grids.c_str());

@@ -6,7 +6,7 @@ The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025
 
 ## Commands
 
-You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_ROOT`, and the `signoff` command. `.ci/run` installs the Debian packages that the build uses (cmake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, zlib and ccache, which lets the fault entries rebuild a patched copy in seconds).
+You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_ROOT`, and the `signoff` command. Both commands below first install any missing Debian package that the build uses (cmake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, zlib and ccache, which lets the fault entries rebuild a patched copy in seconds), so run them as root on a fresh machine.
 
 | Command | What it does |
 |---|---|
