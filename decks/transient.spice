@@ -15,6 +15,9 @@ Vvnb VNB 0 0
 {{input_sources}}
 Cload {{output}} 0 1f
 
+* Inner nodes as the previous edge left them
+{{initial_conditions}}
+
 .control
 set num_threads=1
 {{points}}

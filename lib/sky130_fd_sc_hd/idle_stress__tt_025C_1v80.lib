@@ -232,18 +232,18 @@ library ("idle_stress__tt_025C_1v80") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.029143, 0.0316624, 0.0334129, 0.0356015, 0.0417726, 0.0514941, 0.0669147, 0.0915102, 0.130871, 0.193972, 0.295213, 0.4577, 0.718524, 1.13722", \
-            "0.0327193, 0.0352874, 0.037074, 0.0393073, 0.0455925, 0.0554485, 0.0710012, 0.0957078, 0.135153, 0.198313, 0.299593, 0.462107, 0.722948, 1.14166", \
-            "0.040324, 0.0432358, 0.0452169, 0.0475786, 0.0539952, 0.0639647, 0.0796672, 0.104538, 0.144129, 0.207403, 0.308764, 0.471334, 0.732211, 1.15094", \
-            "0.0456557, 0.0488906, 0.0510809, 0.0537624, 0.0610378, 0.0717461, 0.0875705, 0.112545, 0.152243, 0.215611, 0.317045, 0.479666, 0.740577, 1.15933", \
-            "0.0519059, 0.0557906, 0.0583866, 0.0615258, 0.0698494, 0.0818573, 0.0992954, 0.124694, 0.164542, 0.228045, 0.329588, 0.49229, 0.753258, 1.17205", \
-            "0.0582194, 0.0630647, 0.0662877, 0.0701661, 0.0803171, 0.0945336, 0.11434, 0.142418, 0.183157, 0.246874, 0.348593, 0.511426, 0.772487, 1.19134", \
-            "0.0635254, 0.06965, 0.0737144, 0.0785944, 0.0913026, 0.108899, 0.132799, 0.165176, 0.210207, 0.275323, 0.37735, 0.540414, 0.801637, 1.2206", \
-            "0.0661555, 0.0739371, 0.0790935, 0.0852767, 0.101336, 0.123451, 0.153196, 0.192604, 0.244928, 0.316806, 0.420761, 0.58426, 0.845783, 1.26496", \
-            "0.0635689, 0.0734514, 0.079992, 0.0878338, 0.108168, 0.136092, 0.173479, 0.222587, 0.286462, 0.370179, 0.484481, 0.650419, 0.912556, 1.33214", \
-            "0.0521407, 0.0646161, 0.0728721, 0.0827535, 0.108386, 0.143574, 0.190632, 0.252251, 0.331813, 0.434005, 0.566968, 0.748271, 1.0133, 1.43374", \
-            "0.0416491, 0.0555838, 0.0648209, 0.0758752, 0.104544, 0.143936, 0.196651, 0.265682, 0.354682, 0.468529, 0.614747, 0.808583, 1.08134, 1.50256", \
-            "0.0269906, 0.0425014, 0.0527728, 0.0650817, 0.0970459, 0.141026, 0.199965, 0.277229, 0.376816, 0.503931, 0.665988, 0.876153, 1.16335, 1.58703") ;
+          values ("0.0284244, 0.0309425, 0.032692, 0.0348802, 0.0410492, 0.0507693, 0.0661885, 0.0907828, 0.130143, 0.193243, 0.294482, 0.456969, 0.717791, 1.13649", \
+            "0.0319361, 0.0345034, 0.0362885, 0.0385208, 0.0448031, 0.0546554, 0.0702046, 0.0949087, 0.134352, 0.19751, 0.298789, 0.461301, 0.722139, 1.14084", \
+            "0.0393787, 0.0423191, 0.0443296, 0.0467388, 0.0531864, 0.0631578, 0.0788603, 0.103728, 0.143317, 0.206589, 0.30795, 0.470517, 0.731391, 1.15012", \
+            "0.0445888, 0.0478747, 0.0500933, 0.052804, 0.0601379, 0.0709309, 0.0867723, 0.111744, 0.151444, 0.21481, 0.316242, 0.478861, 0.739771, 1.15852", \
+            "0.0506276, 0.0545917, 0.0572339, 0.0604228, 0.068847, 0.0809458, 0.0984572, 0.123906, 0.163755, 0.227256, 0.328799, 0.4915, 0.752465, 1.17126", \
+            "0.0566678, 0.0616166, 0.0649001, 0.0688444, 0.0791383, 0.0934999, 0.113428, 0.141594, 0.182384, 0.246102, 0.347819, 0.510651, 0.771709, 1.19056", \
+            "0.061664, 0.0679126, 0.072051, 0.0770119, 0.0898986, 0.107681, 0.131756, 0.164276, 0.209402, 0.274567, 0.376594, 0.539652, 0.800873, 1.21984", \
+            "0.0640023, 0.0719194, 0.077159, 0.0834334, 0.0996927, 0.122021, 0.151976, 0.191578, 0.244049, 0.316025, 0.420016, 0.583514, 0.845033, 1.2642", \
+            "0.0612821, 0.0712902, 0.077908, 0.0858315, 0.106353, 0.134487, 0.172093, 0.221409, 0.285476, 0.369333, 0.483724, 0.64969, 0.911817, 1.33139", \
+            "0.0501088, 0.0626381, 0.0709369, 0.0808666, 0.106611, 0.141938, 0.189161, 0.250961, 0.3307, 0.433071, 0.566152, 0.747536, 1.01258, 1.43301", \
+            "0.0399334, 0.0538996, 0.0631363, 0.0742046, 0.102919, 0.142383, 0.195207, 0.264375, 0.353534, 0.467553, 0.613886, 0.807826, 1.08063, 1.50184", \
+            "0.0257103, 0.0411877, 0.0514432, 0.0637404, 0.0956764, 0.139643, 0.198608, 0.27595, 0.375664, 0.502901, 0.66509, 0.87537, 1.16263, 1.58632") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -264,18 +264,18 @@ library ("idle_stress__tt_025C_1v80") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0190401, 0.0221392, 0.0243337, 0.0271137, 0.0350944, 0.0478929, 0.0684189, 0.1013455, 0.154181, 0.238984, 0.375109, 0.593632, 0.94443, 1.507575", \
-            "0.0191014, 0.0221808, 0.0243663, 0.0271369, 0.0351056, 0.0478979, 0.0684217, 0.1013465, 0.1541827, 0.238984, 0.37511, 0.593631, 0.944431, 1.507575", \
-            "0.0217125, 0.0243882, 0.0263378, 0.0288458, 0.0362195, 0.0483524, 0.068478, 0.101357, 0.154187, 0.238988, 0.375112, 0.593633, 0.944429, 1.50758", \
-            "0.025368, 0.028224, 0.030203, 0.032457, 0.039112, 0.05054, 0.069727, 0.101544, 0.154197, 0.23899, 0.375115, 0.593634, 0.944426, 1.507574", \
-            "0.030476, 0.033421, 0.03546, 0.038004, 0.045125, 0.055893, 0.073523, 0.103851, 0.154736, 0.238994, 0.375128, 0.593639, 0.944438, 1.507578", \
-            "0.038241, 0.041476, 0.043689, 0.046413, 0.053888, 0.06523, 0.082715, 0.110262, 0.158386, 0.2399, 0.375134, 0.593658, 0.944437, 1.507583", \
-            "0.049283, 0.052984, 0.055494, 0.058569, 0.066862, 0.079089, 0.097218, 0.124847, 0.168685, 0.245497, 0.376352, 0.593667, 0.944464, 1.507599", \
-            "0.064533, 0.068905, 0.071842, 0.075432, 0.085011, 0.098817, 0.118682, 0.147608, 0.191371, 0.261432, 0.384663, 0.595218, 0.94449, 1.507636", \
-            "0.085413, 0.090607, 0.094117, 0.098393, 0.109722, 0.125894, 0.148623, 0.180649, 0.226744, 0.296163, 0.40863, 0.606997, 0.94614, 1.50764", \
-            "0.113965, 0.120101, 0.124286, 0.129375, 0.142938, 0.162289, 0.189176, 0.226149, 0.27744, 0.35082, 0.46123, 0.64238, 0.96259, 1.50944", \
-            "0.13189, 0.13854, 0.14309, 0.14864, 0.16352, 0.18476, 0.21425, 0.25447, 0.30946, 0.38654, 0.49924, 0.67512, 0.98232, 1.51629", \
-            "0.15264, 0.15989, 0.16482, 0.1709, 0.1872, 0.21057, 0.24304, 0.28717, 0.34672, 0.42858, 0.54523, 0.72121, 1.01408, 1.53167") ;
+          values ("0.019041, 0.0221395, 0.0243338, 0.0271139, 0.0350938, 0.0478928, 0.0684182, 0.1013459, 0.1541813, 0.238984, 0.37511, 0.593631, 0.944433, 1.507581", \
+            "0.0191258, 0.0221962, 0.024377, 0.0271464, 0.0351103, 0.047897, 0.0684213, 0.1013468, 0.1541821, 0.238984, 0.37511, 0.593631, 0.94443, 1.507578", \
+            "0.022046, 0.0246712, 0.0265875, 0.0290683, 0.036381, 0.0484652, 0.06849, 0.101353, 0.154186, 0.238989, 0.375112, 0.593632, 0.944429, 1.507573", \
+            "0.025843, 0.028661, 0.030637, 0.032899, 0.039444, 0.050757, 0.069862, 0.1016, 0.154187, 0.238995, 0.375112, 0.593634, 0.944433, 1.507575", \
+            "0.031194, 0.034094, 0.036097, 0.038609, 0.045642, 0.056336, 0.073807, 0.104005, 0.154799, 0.239, 0.375126, 0.593641, 0.94444, 1.507584", \
+            "0.039254, 0.042422, 0.044592, 0.047272, 0.054642, 0.065857, 0.083219, 0.110586, 0.158535, 0.239965, 0.375123, 0.593663, 0.944435, 1.507585", \
+            "0.050634, 0.054253, 0.05671, 0.059724, 0.06789, 0.079956, 0.097911, 0.125382, 0.169024, 0.245656, 0.376429, 0.593659, 0.944468, 1.507597", \
+            "0.06627, 0.070528, 0.073409, 0.076921, 0.086331, 0.099951, 0.119609, 0.148355, 0.1919, 0.261797, 0.384818, 0.595274, 0.94449, 1.507632", \
+            "0.087487, 0.092559, 0.095984, 0.100171, 0.111314, 0.127274, 0.149786, 0.181618, 0.227524, 0.296758, 0.408963, 0.607142, 0.94617, 1.50763", \
+            "0.116095, 0.122122, 0.126225, 0.131252, 0.144656, 0.163816, 0.190514, 0.227256, 0.27834, 0.35155, 0.4618, 0.64271, 0.96272, 1.50948", \
+            "0.133832, 0.14042, 0.14491, 0.15041, 0.16518, 0.18627, 0.21562, 0.25564, 0.31049, 0.38726, 0.49988, 0.67546, 0.98253, 1.51634", \
+            "0.15421, 0.16142, 0.16636, 0.17242, 0.18869, 0.212, 0.24438, 0.28837, 0.34781, 0.42937, 0.54586, 0.72174, 1.01436, 1.5318") ;
         }
       }
       timing () {
@@ -301,18 +301,18 @@ library ("idle_stress__tt_025C_1v80") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0323057, 0.0348255, 0.0365764, 0.0387654, 0.0449365, 0.0546582, 0.0700789, 0.0946743, 0.134036, 0.197137, 0.298377, 0.460865, 0.721689, 1.14039", \
-            "0.0357939, 0.0383633, 0.0401509, 0.0423857, 0.0486751, 0.0585351, 0.0740908, 0.0988001, 0.138247, 0.201409, 0.30269, 0.465204, 0.726045, 1.14475", \
-            "0.0428956, 0.0455905, 0.0474278, 0.0496984, 0.0560468, 0.0660022, 0.0817029, 0.106574, 0.146166, 0.20944, 0.310803, 0.473373, 0.734251, 1.15298", \
-            "0.0478048, 0.0506946, 0.0526825, 0.0551457, 0.0619588, 0.0722766, 0.0880373, 0.112983, 0.152664, 0.216021, 0.317447, 0.480064, 0.740973, 1.15973", \
-            "0.0537855, 0.0570074, 0.0592021, 0.0619016, 0.0692885, 0.0804067, 0.0971529, 0.122396, 0.162169, 0.225631, 0.327144, 0.489826, 0.750782, 1.16957", \
-            "0.0603491, 0.0641932, 0.0667786, 0.0699231, 0.0783485, 0.0906883, 0.108865, 0.135881, 0.176402, 0.239991, 0.341628, 0.504407, 0.765435, 1.18427", \
-            "0.0663272, 0.0711443, 0.0743647, 0.0782557, 0.0885142, 0.103054, 0.123629, 0.153244, 0.196723, 0.261649, 0.363466, 0.526402, 0.787545, 1.20646", \
-            "0.0699092, 0.0760732, 0.0801818, 0.085132, 0.0980955, 0.116177, 0.140944, 0.174922, 0.222861, 0.292594, 0.396464, 0.559652, 0.820993, 1.24004", \
-            "0.0682159, 0.07619, 0.0814932, 0.0878694, 0.1045, 0.127514, 0.158592, 0.199935, 0.255326, 0.332392, 0.443873, 0.609893, 0.871601, 1.2909", \
-            "0.0567704, 0.0671474, 0.0740315, 0.0822878, 0.103759, 0.133309, 0.172911, 0.224911, 0.292563, 0.381788, 0.504961, 0.682749, 0.94808, 1.36788", \
-            "0.0454356, 0.057284, 0.065131, 0.0745347, 0.0989354, 0.132441, 0.177227, 0.235827, 0.311527, 0.409589, 0.541106, 0.727045, 0.999779, 1.42009", \
-            "0.029099, 0.0425964, 0.0515172, 0.0622001, 0.0898984, 0.127857, 0.178502, 0.244604, 0.329618, 0.438542, 0.580919, 0.776999, 1.06009, 1.48425") ;
+          values ("0.0309345, 0.0334543, 0.0352047, 0.0373939, 0.0435649, 0.0532864, 0.0687069, 0.093302, 0.132663, 0.195762, 0.297001, 0.459486, 0.720305, 1.139", \
+            "0.034273, 0.036843, 0.0386296, 0.0408647, 0.0471531, 0.0570128, 0.072568, 0.0972769, 0.136723, 0.199884, 0.301163, 0.463674, 0.72451, 1.14321", \
+            "0.040987, 0.0437366, 0.045612, 0.0479143, 0.0542861, 0.0642416, 0.079941, 0.10481, 0.1444, 0.207673, 0.309034, 0.471601, 0.732474, 1.1512", \
+            "0.0456115, 0.0485604, 0.0505828, 0.0530822, 0.0599714, 0.0703969, 0.0861798, 0.111123, 0.150805, 0.214159, 0.315584, 0.478197, 0.739102, 1.15785", \
+            "0.0512017, 0.0545296, 0.0567842, 0.0595472, 0.0670623, 0.0783035, 0.0951605, 0.120485, 0.160262, 0.22372, 0.325231, 0.487911, 0.748864, 1.16764", \
+            "0.0571699, 0.0611906, 0.0638798, 0.0671352, 0.0757894, 0.0883388, 0.106691, 0.133849, 0.174473, 0.238063, 0.339699, 0.502478, 0.763501, 1.18233", \
+            "0.0623302, 0.0673951, 0.0707638, 0.074817, 0.0854298, 0.100325, 0.121199, 0.151035, 0.194679, 0.259714, 0.361531, 0.524465, 0.785606, 1.20452", \
+            "0.0649032, 0.0713895, 0.0756939, 0.0808571, 0.0942937, 0.112874, 0.138109, 0.172456, 0.220648, 0.290555, 0.394529, 0.557713, 0.819053, 1.2381", \
+            "0.06213, 0.0705043, 0.0760437, 0.0826787, 0.0998867, 0.123518, 0.155202, 0.197081, 0.25288, 0.330201, 0.441854, 0.607968, 0.869664, 1.28895", \
+            "0.0499258, 0.0607117, 0.0678476, 0.0763867, 0.0984731, 0.128685, 0.168956, 0.221586, 0.289779, 0.379398, 0.502816, 0.680759, 0.946159, 1.36594", \
+            "0.0385687, 0.0507966, 0.0588668, 0.0685218, 0.0934992, 0.127633, 0.173067, 0.232293, 0.308556, 0.407081, 0.538883, 0.725005, 0.99786, 1.41816", \
+            "0.0226047, 0.0363881, 0.0454908, 0.0563786, 0.0845428, 0.123033, 0.174248, 0.24093, 0.326486, 0.435895, 0.578619, 0.774909, 1.05814, 1.48234") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -333,18 +333,18 @@ library ("idle_stress__tt_025C_1v80") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.019041, 0.022139, 0.0243333, 0.0271132, 0.0350945, 0.0478932, 0.0684188, 0.1013454, 0.1541817, 0.238983, 0.375109, 0.593631, 0.944425, 1.50758", \
-            "0.0190688, 0.0221587, 0.0243488, 0.0271256, 0.0351003, 0.0478952, 0.0684199, 0.1013474, 0.1541827, 0.238985, 0.37511, 0.593632, 0.944434, 1.507578", \
-            "0.0203477, 0.0232246, 0.0252848, 0.0279198, 0.0355772, 0.0480516, 0.068444, 0.101355, 0.154186, 0.238989, 0.375111, 0.593634, 0.944429, 1.50758", \
-            "0.02271, 0.025596, 0.027609, 0.03008, 0.037331, 0.04938, 0.069152, 0.101458, 0.1542, 0.238987, 0.375117, 0.593635, 0.944431, 1.50758", \
-            "0.026246, 0.029133, 0.031175, 0.033754, 0.04114, 0.052764, 0.071637, 0.103035, 0.154612, 0.239012, 0.375116, 0.593642, 0.944434, 1.507582", \
-            "0.032221, 0.03515, 0.037215, 0.039805, 0.047197, 0.058923, 0.077572, 0.107361, 0.157324, 0.239863, 0.375142, 0.593656, 0.944439, 1.507587", \
-            "0.041506, 0.044655, 0.046838, 0.049556, 0.05716, 0.068982, 0.087552, 0.117076, 0.164467, 0.244222, 0.376514, 0.593657, 0.944467, 1.507593", \
-            "0.055039, 0.058614, 0.061062, 0.064091, 0.072362, 0.084819, 0.103743, 0.133159, 0.179959, 0.255499, 0.383206, 0.595602, 0.944521, 1.50761", \
-            "0.074364, 0.07853, 0.081368, 0.084862, 0.094295, 0.108128, 0.128394, 0.15865, 0.205362, 0.279682, 0.400522, 0.60564, 0.947091, 1.50771", \
-            "0.102042, 0.10687, 0.110169, 0.11422, 0.125186, 0.141112, 0.163902, 0.196617, 0.244903, 0.3192, 0.43765, 0.63145, 0.96152, 1.51082", \
-            "0.12019, 0.12532, 0.12886, 0.1332, 0.145, 0.16219, 0.18667, 0.22135, 0.27135, 0.34653, 0.46457, 0.65506, 0.97648, 1.51789", \
-            "0.142, 0.1474, 0.15114, 0.15576, 0.16844, 0.18697, 0.21343, 0.2505, 0.30308, 0.38004, 0.49847, 0.68773, 0.9997, 1.53121") ;
+          values ("0.0190431, 0.0221409, 0.0243348, 0.0271146, 0.0350941, 0.047893, 0.0684188, 0.1013457, 0.1541808, 0.238984, 0.375109, 0.593631, 0.944429, 1.507581", \
+            "0.0190854, 0.0221705, 0.0243586, 0.0271309, 0.0351012, 0.0478989, 0.0684215, 0.1013464, 0.1541815, 0.238984, 0.37511, 0.593631, 0.944428, 1.50758", \
+            "0.0207314, 0.0235502, 0.0255799, 0.0281836, 0.0357716, 0.0481646, 0.068459, 0.101358, 0.154189, 0.238986, 0.375113, 0.593633, 0.944426, 1.507575", \
+            "0.023333, 0.026167, 0.028176, 0.030641, 0.037756, 0.049667, 0.069334, 0.101525, 0.154195, 0.238996, 0.375116, 0.593635, 0.944432, 1.507579", \
+            "0.027337, 0.030131, 0.032118, 0.034637, 0.041875, 0.053387, 0.072031, 0.103268, 0.154725, 0.239004, 0.375126, 0.593636, 0.944432, 1.507577", \
+            "0.033977, 0.036793, 0.038775, 0.041281, 0.04845, 0.059926, 0.078322, 0.107844, 0.157584, 0.239969, 0.375123, 0.593657, 0.944442, 1.507587", \
+            "0.044106, 0.047105, 0.049192, 0.051797, 0.059121, 0.070603, 0.088805, 0.117947, 0.165019, 0.244477, 0.376621, 0.593672, 0.944466, 1.507587", \
+            "0.058721, 0.062084, 0.064401, 0.067273, 0.075189, 0.087213, 0.105646, 0.134606, 0.180938, 0.256071, 0.383482, 0.595732, 0.94451, 1.507596", \
+            "0.07941, 0.083258, 0.085915, 0.089191, 0.098126, 0.111404, 0.131086, 0.160747, 0.206888, 0.280659, 0.401074, 0.605903, 0.947174, 1.50771", \
+            "0.108605, 0.112993, 0.116029, 0.119791, 0.130118, 0.145333, 0.167429, 0.199444, 0.247054, 0.32074, 0.43867, 0.63208, 0.96176, 1.51094", \
+            "0.12736, 0.13201, 0.13526, 0.13928, 0.1504, 0.16683, 0.19056, 0.22452, 0.27385, 0.34832, 0.46591, 0.65583, 0.97682, 1.51808", \
+            "0.14946, 0.15435, 0.15781, 0.16212, 0.1741, 0.19192, 0.21761, 0.25396, 0.30586, 0.38215, 0.49988, 0.68881, 1.00026, 1.53145") ;
         }
       }
     }

@@ -232,18 +232,18 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0297705, 0.0323442, 0.0341333, 0.0363711, 0.0426851, 0.052642, 0.0684477, 0.0936687, 0.13404, 0.198768, 0.302624, 0.469311, 0.73688, 1.16641", \
-            "0.0335141, 0.036139, 0.0379654, 0.0402492, 0.0466779, 0.0567674, 0.0727005, 0.098028, 0.138479, 0.203263, 0.307156, 0.473868, 0.741452, 1.17099", \
-            "0.0415964, 0.044551, 0.0465179, 0.0488905, 0.0554286, 0.065631, 0.0817153, 0.107201, 0.147792, 0.212684, 0.316653, 0.483417, 0.751035, 1.18059", \
-            "0.0473635, 0.0506287, 0.0528431, 0.055557, 0.0629328, 0.0737329, 0.0899186, 0.115507, 0.156202, 0.221184, 0.325222, 0.492034, 0.759685, 1.18926", \
-            "0.0543526, 0.0582523, 0.0608603, 0.0640173, 0.0724043, 0.0845484, 0.102239, 0.128107, 0.168949, 0.234061, 0.338202, 0.505092, 0.772795, 1.20241", \
-            "0.0617888, 0.0666501, 0.0698839, 0.0737755, 0.0839674, 0.0982671, 0.118262, 0.146727, 0.188239, 0.253561, 0.35787, 0.524885, 0.792677, 1.22235", \
-            "0.0687082, 0.0748667, 0.0789523, 0.083856, 0.0966226, 0.1143, 0.138332, 0.17099, 0.216625, 0.283027, 0.387638, 0.554871, 0.822818, 1.2526", \
-            "0.0735384, 0.081408, 0.0866166, 0.092858, 0.109048, 0.13131, 0.161225, 0.200865, 0.253638, 0.32648, 0.432579, 0.600237, 0.868472, 1.29845", \
-            "0.0736856, 0.0837818, 0.0904556, 0.0984416, 0.119097, 0.147373, 0.185109, 0.234577, 0.298876, 0.383318, 0.499182, 0.668704, 0.937533, 1.3679", \
-            "0.0651826, 0.0781193, 0.0866661, 0.09688, 0.123259, 0.159272, 0.207151, 0.269528, 0.349776, 0.452709, 0.586892, 0.770746, 1.04176, 1.47297", \
-            "0.0559877, 0.0706002, 0.0802506, 0.0917738, 0.121537, 0.162152, 0.216098, 0.286263, 0.376254, 0.491039, 0.638387, 0.834535, 1.11219, 1.54414", \
-            "0.0423964, 0.0588338, 0.0696791, 0.0826501, 0.116151, 0.161879, 0.222622, 0.301572, 0.40261, 0.530972, 0.694279, 0.906496, 1.19786, 1.63153") ;
+          values ("0.0290069, 0.0315792, 0.0333673, 0.0356041, 0.0419165, 0.0518717, 0.0676761, 0.092896, 0.133267, 0.197994, 0.301848, 0.468535, 0.736101, 1.16562", \
+            "0.0326852, 0.0353091, 0.0371339, 0.0394167, 0.0458417, 0.0559276, 0.0718577, 0.0971823, 0.137632, 0.202413, 0.306305, 0.473015, 0.740596, 1.17013", \
+            "0.040603, 0.0435891, 0.0456072, 0.0480124, 0.0545718, 0.0647754, 0.0808571, 0.106342, 0.14693, 0.21182, 0.315788, 0.482551, 0.750166, 1.17972", \
+            "0.0462469, 0.0495641, 0.0518073, 0.054551, 0.0619866, 0.0728752, 0.0890707, 0.114659, 0.155354, 0.220333, 0.324369, 0.491181, 0.758829, 1.1884", \
+            "0.0530142, 0.0569973, 0.0596533, 0.0628612, 0.0713523, 0.0835894, 0.101357, 0.127269, 0.168113, 0.233224, 0.337366, 0.504254, 0.771954, 1.20157", \
+            "0.0601475, 0.0651202, 0.0684195, 0.0723829, 0.0827275, 0.0971784, 0.117301, 0.145858, 0.187418, 0.25274, 0.357049, 0.524061, 0.791852, 1.22152", \
+            "0.0666994, 0.0729988, 0.0771671, 0.0821607, 0.0951247, 0.113006, 0.137227, 0.170037, 0.215773, 0.282218, 0.38683, 0.554063, 0.822008, 1.25178", \
+            "0.0711183, 0.0791578, 0.0844672, 0.0908171, 0.107246, 0.129759, 0.159916, 0.199768, 0.252701, 0.32565, 0.431785, 0.599443, 0.867672, 1.29765", \
+            "0.0709049, 0.0811855, 0.0879675, 0.0960729, 0.116992, 0.145546, 0.183564, 0.233285, 0.297799, 0.382415, 0.498374, 0.667924, 0.936748, 1.36711", \
+            "0.0623138, 0.0754079, 0.0840436, 0.0943574, 0.120974, 0.157248, 0.205403, 0.26804, 0.348544, 0.45168, 0.586015, 0.769958, 1.04099, 1.47219", \
+            "0.053287, 0.0680085, 0.0777209, 0.0893245, 0.11927, 0.160103, 0.21429, 0.284704, 0.374934, 0.489919, 0.637451, 0.833722, 1.11143, 1.54337", \
+            "0.0400316, 0.0565183, 0.0673951, 0.0804094, 0.114019, 0.15989, 0.220812, 0.299961, 0.401228, 0.52982, 0.693308, 0.905648, 1.19709, 1.63076") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -264,18 +264,18 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0193378, 0.0225089, 0.0247536, 0.0275969, 0.035759, 0.0488475, 0.0698365, 0.1035067, 0.1575342, 0.244249, 0.383445, 0.606894, 0.965596, 1.541451", \
-            "0.0193886, 0.0225403, 0.0247802, 0.0276167, 0.035769, 0.0488532, 0.0698385, 0.1035081, 0.1575357, 0.244249, 0.383445, 0.606894, 0.965599, 1.541444", \
-            "0.0217548, 0.024534, 0.0265476, 0.0291335, 0.0367193, 0.0491758, 0.069876, 0.103511, 0.157542, 0.244253, 0.383448, 0.606895, 0.965607, 1.54145", \
-            "0.02536, 0.028284, 0.030203, 0.032497, 0.039422, 0.051214, 0.070945, 0.103626, 0.157544, 0.24426, 0.383449, 0.606898, 0.965601, 1.541453", \
-            "0.030322, 0.033329, 0.035406, 0.038006, 0.045287, 0.056216, 0.074476, 0.10569, 0.157919, 0.244273, 0.383451, 0.606904, 0.965603, 1.54145", \
-            "0.03796, 0.041243, 0.043497, 0.046266, 0.05387, 0.065429, 0.083168, 0.111664, 0.161232, 0.244926, 0.383472, 0.60691, 0.965609, 1.541455", \
-            "0.048907, 0.05266, 0.055204, 0.058317, 0.066723, 0.079121, 0.09755, 0.125734, 0.17086, 0.249974, 0.384377, 0.606922, 0.965635, 1.541474", \
-            "0.064144, 0.068571, 0.071553, 0.075177, 0.08485, 0.098796, 0.118876, 0.148232, 0.192792, 0.264898, 0.39181, 0.60804, 0.96568, 1.541502", \
-            "0.085101, 0.090413, 0.093989, 0.098307, 0.109773, 0.126059, 0.148932, 0.181167, 0.227864, 0.298512, 0.414263, 0.618583, 0.96683, 1.54149", \
-            "0.113936, 0.120299, 0.124584, 0.129789, 0.143591, 0.163069, 0.189993, 0.22706, 0.27861, 0.35269, 0.46507, 0.65167, 0.98129, 1.54256", \
-            "0.13216, 0.1391, 0.1438, 0.14952, 0.16467, 0.18611, 0.21565, 0.25586, 0.31091, 0.38839, 0.50271, 0.68274, 0.99957, 1.54829", \
-            "0.15346, 0.16102, 0.16616, 0.17241, 0.18908, 0.21271, 0.24527, 0.28926, 0.34867, 0.43072, 0.54851, 0.7275, 1.02924, 1.56207") ;
+          values ("0.0193389, 0.0225093, 0.0247535, 0.0275965, 0.0357589, 0.0488474, 0.069837, 0.1035063, 0.1575347, 0.24425, 0.383445, 0.606894, 0.965596, 1.541453", \
+            "0.0194091, 0.0225568, 0.0247883, 0.0276244, 0.0357716, 0.0488536, 0.0698395, 0.1035078, 0.1575355, 0.24425, 0.383445, 0.606894, 0.965604, 1.541453", \
+            "0.0220808, 0.0248106, 0.0267923, 0.0293547, 0.0368817, 0.0492853, 0.06989, 0.10352, 0.157541, 0.244252, 0.383447, 0.606895, 0.965606, 1.541453", \
+            "0.025837, 0.028723, 0.030677, 0.032941, 0.039746, 0.051434, 0.071072, 0.103648, 0.157552, 0.244253, 0.383452, 0.606899, 0.965607, 1.541452", \
+            "0.031054, 0.034012, 0.036057, 0.038614, 0.04581, 0.05666, 0.074749, 0.105841, 0.157969, 0.244276, 0.383457, 0.606905, 0.965604, 1.541454", \
+            "0.039008, 0.042224, 0.044429, 0.047152, 0.054644, 0.066074, 0.083694, 0.111987, 0.161378, 0.244972, 0.383479, 0.606903, 0.965614, 1.541454", \
+            "0.050343, 0.054002, 0.056488, 0.059538, 0.067798, 0.080031, 0.098265, 0.126285, 0.171208, 0.250148, 0.384417, 0.606931, 0.965636, 1.541468", \
+            "0.066049, 0.070349, 0.073251, 0.076792, 0.086274, 0.100015, 0.119876, 0.149016, 0.193331, 0.265237, 0.391957, 0.608074, 0.965678, 1.541494", \
+            "0.08753, 0.092672, 0.096149, 0.100373, 0.111591, 0.127603, 0.15023, 0.182238, 0.228642, 0.299107, 0.414618, 0.618709, 0.96687, 1.5415", \
+            "0.116739, 0.122931, 0.127113, 0.132203, 0.145734, 0.164933, 0.191587, 0.228349, 0.27963, 0.35354, 0.46568, 0.652, 0.98144, 1.54257", \
+            "0.135, 0.14178, 0.14638, 0.15198, 0.16692, 0.18807, 0.21733, 0.25726, 0.31209, 0.38937, 0.50338, 0.6832, 0.99979, 1.54836", \
+            "0.15611, 0.16356, 0.16862, 0.17479, 0.19129, 0.21471, 0.24703, 0.29073, 0.34992, 0.43175, 0.54927, 0.72805, 1.02953, 1.5622") ;
         }
       }
       timing () {
@@ -301,18 +301,18 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0329766, 0.0355502, 0.0373392, 0.0395774, 0.0458915, 0.0558484, 0.0716541, 0.0968751, 0.137247, 0.201975, 0.30583, 0.472518, 0.740086, 1.16961", \
-            "0.0366534, 0.0392799, 0.0411074, 0.043392, 0.0498254, 0.0599175, 0.0758539, 0.101183, 0.141636, 0.206421, 0.310314, 0.477027, 0.744611, 1.17415", \
-            "0.0442269, 0.0469443, 0.0488063, 0.0511179, 0.0576084, 0.0678028, 0.0838854, 0.109374, 0.149966, 0.214859, 0.31883, 0.485595, 0.753213, 1.18277", \
-            "0.0495758, 0.0525118, 0.0545327, 0.0570379, 0.0639712, 0.074442, 0.0905776, 0.116142, 0.156824, 0.221795, 0.325826, 0.492635, 0.760283, 1.18986", \
-            "0.0562502, 0.0595052, 0.061726, 0.0644612, 0.0719579, 0.0832616, 0.100309, 0.126074, 0.166847, 0.231918, 0.336034, 0.502905, 0.770598, 1.2002", \
-            "0.0639238, 0.0677822, 0.0703804, 0.0735443, 0.0820434, 0.0945395, 0.113003, 0.140497, 0.181845, 0.247045, 0.351277, 0.518242, 0.786001, 1.21566", \
-            "0.0715986, 0.0764257, 0.079653, 0.0835538, 0.0938488, 0.10848, 0.129281, 0.159344, 0.203588, 0.269844, 0.374256, 0.541374, 0.809243, 1.23897", \
-            "0.0776424, 0.0838316, 0.0879561, 0.0929246, 0.105935, 0.124088, 0.148993, 0.183315, 0.231969, 0.302932, 0.408974, 0.576339, 0.844399, 1.27426", \
-            "0.079364, 0.0874094, 0.0927582, 0.0991847, 0.115934, 0.139092, 0.170343, 0.211941, 0.267893, 0.346117, 0.459579, 0.62918, 0.897594, 1.32771", \
-            "0.0723011, 0.0828581, 0.0898577, 0.0982477, 0.120036, 0.149959, 0.18996, 0.242379, 0.310537, 0.400703, 0.525774, 0.706767, 0.977994, 1.40861", \
-            "0.0634244, 0.0755376, 0.0835634, 0.093172, 0.118072, 0.152174, 0.197598, 0.256829, 0.333167, 0.43211, 0.565396, 0.754514, 1.03242, 1.46345", \
-            "0.0495277, 0.0634412, 0.0726316, 0.083633, 0.112104, 0.150991, 0.202642, 0.269724, 0.355651, 0.465531, 0.609529, 0.80872, 1.09699, 1.53089") ;
+          values ("0.031536, 0.0341098, 0.0358988, 0.0381366, 0.0444508, 0.0544074, 0.0702128, 0.0954335, 0.135804, 0.200531, 0.304385, 0.47107, 0.738633, 1.16815", \
+            "0.0350606, 0.0376877, 0.0395147, 0.0417999, 0.0482324, 0.0583243, 0.0742597, 0.0995887, 0.140041, 0.204824, 0.308716, 0.475426, 0.743005, 1.17253", \
+            "0.0422412, 0.0450296, 0.046925, 0.04926, 0.0557654, 0.0659594, 0.0820403, 0.107526, 0.148117, 0.213008, 0.316976, 0.483738, 0.751352, 1.1809", \
+            "0.0472954, 0.0502909, 0.0523463, 0.054888, 0.0618988, 0.0724811, 0.0886282, 0.114191, 0.154871, 0.219839, 0.323869, 0.490675, 0.758318, 1.18789", \
+            "0.0535696, 0.0569312, 0.0592123, 0.0620106, 0.0696363, 0.0810649, 0.098226, 0.124063, 0.16484, 0.22991, 0.334022, 0.500892, 0.76858, 1.19818", \
+            "0.0606273, 0.0646674, 0.0673714, 0.070648, 0.0793781, 0.0920858, 0.110728, 0.138369, 0.179811, 0.245011, 0.349247, 0.516209, 0.783967, 1.21361", \
+            "0.0674231, 0.0725116, 0.0758956, 0.0799671, 0.0906334, 0.105631, 0.126736, 0.157027, 0.201443, 0.267804, 0.37222, 0.539334, 0.807199, 1.23693", \
+            "0.0723252, 0.0788668, 0.0832022, 0.0884024, 0.101924, 0.120613, 0.146017, 0.180721, 0.229638, 0.300786, 0.406931, 0.574297, 0.842355, 1.27221", \
+            "0.0726618, 0.0811666, 0.086789, 0.0935161, 0.110928, 0.134789, 0.166717, 0.208908, 0.265293, 0.343795, 0.457446, 0.62713, 0.895543, 1.32565", \
+            "0.0641899, 0.0752995, 0.0826218, 0.0913767, 0.113963, 0.144733, 0.185566, 0.238741, 0.307529, 0.398141, 0.52348, 0.704653, 0.975952, 1.40655", \
+            "0.0547718, 0.0674613, 0.0758222, 0.0858067, 0.111535, 0.146522, 0.192828, 0.252871, 0.329909, 0.429382, 0.563007, 0.752338, 1.03039, 1.4614", \
+            "0.0406369, 0.0550822, 0.0646046, 0.0759777, 0.105253, 0.145015, 0.19755, 0.265468, 0.352133, 0.462627, 0.607031, 0.806469, 1.09491, 1.52885") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -333,18 +333,18 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.01934, 0.0225085, 0.0247539, 0.0275974, 0.035759, 0.0488475, 0.0698371, 0.1035062, 0.1575347, 0.244249, 0.383445, 0.606894, 0.9656, 1.541445", \
-            "0.0193616, 0.0225238, 0.0247664, 0.0276061, 0.0357657, 0.0488498, 0.0698392, 0.1035078, 0.157536, 0.24425, 0.383445, 0.606893, 0.9656, 1.541444", \
-            "0.0204999, 0.0234608, 0.0255811, 0.0282883, 0.0361455, 0.048961, 0.069859, 0.103511, 0.157542, 0.244254, 0.383448, 0.606895, 0.965599, 1.541452", \
-            "0.02279, 0.025745, 0.027756, 0.030295, 0.037778, 0.05016, 0.070438, 0.10358, 0.157543, 0.244261, 0.383447, 0.606897, 0.965603, 1.541446", \
-            "0.026173, 0.029144, 0.03124, 0.033892, 0.041458, 0.053319, 0.072753, 0.104977, 0.157839, 0.244273, 0.383462, 0.606901, 0.965601, 1.541454", \
-            "0.031927, 0.034935, 0.03705, 0.03972, 0.047304, 0.059338, 0.078431, 0.109035, 0.160308, 0.244931, 0.383456, 0.606914, 0.965613, 1.54145", \
-            "0.040984, 0.0442, 0.04643, 0.049213, 0.056993, 0.069104, 0.088138, 0.118392, 0.167046, 0.248926, 0.384547, 0.60694, 0.965631, 1.541468", \
-            "0.054295, 0.057938, 0.060435, 0.063513, 0.071941, 0.084636, 0.10397, 0.134107, 0.182011, 0.259547, 0.390705, 0.608474, 0.965684, 1.541469", \
-            "0.073346, 0.077619, 0.080525, 0.084091, 0.093684, 0.107747, 0.128325, 0.159145, 0.206902, 0.282984, 0.407046, 0.617622, 0.96757, 1.54158", \
-            "0.100578, 0.105628, 0.109052, 0.113251, 0.124505, 0.140731, 0.16382, 0.196933, 0.24598, 0.3218, 0.44297, 0.64204, 0.98085, 1.54393", \
-            "0.11841, 0.12386, 0.12757, 0.13213, 0.14433, 0.16193, 0.18672, 0.22174, 0.27238, 0.3488, 0.46951, 0.66449, 0.99499, 1.55019", \
-            "0.13987, 0.14571, 0.1497, 0.1546, 0.16785, 0.18693, 0.21378, 0.25119, 0.30413, 0.38209, 0.50287, 0.69647, 1.01696, 1.56245") ;
+          values ("0.0193412, 0.0225107, 0.0247544, 0.0275971, 0.035759, 0.0488475, 0.0698373, 0.1035069, 0.1575341, 0.244249, 0.383444, 0.606894, 0.965603, 1.541445", \
+            "0.0193789, 0.022536, 0.0247741, 0.0276126, 0.0357683, 0.0488517, 0.0698393, 0.1035083, 0.1575343, 0.24425, 0.383445, 0.606894, 0.965606, 1.541448", \
+            "0.0208726, 0.0237769, 0.0258667, 0.0285418, 0.0363352, 0.0490473, 0.069867, 0.103514, 0.157541, 0.244255, 0.383448, 0.606895, 0.965601, 1.541451", \
+            "0.023406, 0.026314, 0.028348, 0.030843, 0.038193, 0.050449, 0.070614, 0.103621, 0.157553, 0.244255, 0.383452, 0.606898, 0.965608, 1.541449", \
+            "0.02725, 0.030129, 0.032171, 0.034759, 0.04219, 0.053928, 0.073142, 0.1052, 0.157945, 0.244265, 0.383457, 0.606903, 0.965608, 1.541449", \
+            "0.03369, 0.03658, 0.038614, 0.041196, 0.04856, 0.060337, 0.079181, 0.109516, 0.160586, 0.245021, 0.38348, 0.606905, 0.965609, 1.541452", \
+            "0.043634, 0.046696, 0.048827, 0.051492, 0.058983, 0.070739, 0.0894, 0.119277, 0.16759, 0.249207, 0.384663, 0.606952, 0.965613, 1.541467", \
+            "0.058108, 0.061533, 0.063894, 0.066812, 0.07486, 0.087108, 0.105937, 0.135547, 0.182979, 0.260155, 0.390981, 0.608588, 0.965672, 1.541481", \
+            "0.078701, 0.082651, 0.085361, 0.088687, 0.097782, 0.111241, 0.131177, 0.161351, 0.208452, 0.284024, 0.407575, 0.617907, 0.96769, 1.54157", \
+            "0.107889, 0.112441, 0.115591, 0.119462, 0.129989, 0.14542, 0.167678, 0.199984, 0.24826, 0.32342, 0.44403, 0.64263, 0.98109, 1.54401", \
+            "0.12674, 0.13163, 0.135, 0.13916, 0.15055, 0.16724, 0.19113, 0.22527, 0.27505, 0.35078, 0.47078, 0.66526, 0.99539, 1.55037", \
+            "0.14912, 0.15431, 0.15791, 0.16242, 0.17473, 0.19285, 0.2187, 0.25515, 0.30723, 0.38448, 0.50438, 0.69738, 1.01747, 1.56268") ;
         }
       }
     }

@@ -232,18 +232,18 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0297128, 0.0322802, 0.0340653, 0.0362982, 0.0425982, 0.0525335, 0.0683057, 0.0934738, 0.133761, 0.198355, 0.301995, 0.468338, 0.735352, 1.16399", \
-            "0.0334507, 0.0360698, 0.0378918, 0.0401706, 0.0465849, 0.0566521, 0.0725506, 0.0978248, 0.138192, 0.20284, 0.306518, 0.472885, 0.739914, 1.16856", \
-            "0.0415028, 0.0444541, 0.0464215, 0.048792, 0.0553179, 0.065499, 0.0815475, 0.106979, 0.147485, 0.212241, 0.315994, 0.482413, 0.749476, 1.17815", \
-            "0.0472403, 0.0505025, 0.0527147, 0.0554257, 0.0627918, 0.0735816, 0.089734, 0.115268, 0.155878, 0.220723, 0.324545, 0.491012, 0.758107, 1.1868", \
-            "0.0541764, 0.0580746, 0.0606816, 0.0638365, 0.0722179, 0.0843492, 0.102017, 0.127841, 0.168597, 0.233573, 0.337499, 0.504041, 0.77119, 1.19991", \
-            "0.0615284, 0.0663887, 0.069622, 0.0735125, 0.0837008, 0.0979928, 0.117972, 0.146402, 0.187845, 0.253031, 0.357124, 0.523791, 0.791029, 1.21981", \
-            "0.0683188, 0.0744771, 0.0785614, 0.0834642, 0.0962288, 0.113902, 0.137924, 0.170557, 0.21614, 0.282429, 0.386824, 0.553712, 0.821104, 1.24999", \
-            "0.0729516, 0.0808204, 0.0860295, 0.0922704, 0.108458, 0.130718, 0.160624, 0.200249, 0.252988, 0.325747, 0.431662, 0.598976, 0.866654, 1.29575", \
-            "0.0727981, 0.0828958, 0.0895688, 0.0975509, 0.118207, 0.146477, 0.184211, 0.233665, 0.297942, 0.382332, 0.498066, 0.667287, 0.935565, 1.36505", \
-            "0.0638197, 0.0767681, 0.0853088, 0.0955213, 0.121907, 0.157918, 0.205796, 0.26816, 0.348392, 0.451294, 0.585391, 0.769035, 1.03955, 1.46987", \
-            "0.0543107, 0.0689275, 0.0785667, 0.090098, 0.119865, 0.160479, 0.214431, 0.284585, 0.374569, 0.489312, 0.6366, 0.832571, 1.10981, 1.54088", \
-            "0.0402918, 0.0567462, 0.0675939, 0.0805612, 0.114078, 0.159813, 0.220563, 0.2995, 0.400541, 0.528876, 0.692133, 0.904203, 1.19522, 1.62807") ;
+          values ("0.0289521, 0.0315185, 0.0333027, 0.0355346, 0.0418328, 0.0517666, 0.0675374, 0.0927045, 0.132991, 0.197584, 0.301223, 0.467565, 0.734577, 1.16321", \
+            "0.0326252, 0.0352431, 0.037064, 0.0393413, 0.0457525, 0.0558158, 0.0717113, 0.0969825, 0.137347, 0.201994, 0.30567, 0.472035, 0.739062, 1.16771", \
+            "0.0405132, 0.043495, 0.0455131, 0.0479168, 0.0544646, 0.0646466, 0.0806944, 0.106124, 0.146627, 0.211381, 0.315133, 0.48155, 0.748611, 1.17728", \
+            "0.0461272, 0.0494415, 0.0516823, 0.0544231, 0.0618489, 0.072727, 0.0888902, 0.114425, 0.155034, 0.219876, 0.323697, 0.490162, 0.757255, 1.18594", \
+            "0.0528414, 0.0568227, 0.0594778, 0.062684, 0.071169, 0.0833934, 0.101137, 0.127008, 0.167765, 0.23274, 0.336666, 0.503206, 0.770353, 1.19907", \
+            "0.0598907, 0.0648622, 0.0681605, 0.0721229, 0.0824644, 0.0969072, 0.117013, 0.145535, 0.187027, 0.252213, 0.356306, 0.52297, 0.790207, 1.21899", \
+            "0.0663145, 0.0726128, 0.0767801, 0.0817732, 0.0947343, 0.112611, 0.136821, 0.169607, 0.215291, 0.281626, 0.38602, 0.552908, 0.820296, 1.24918", \
+            "0.0705391, 0.0785743, 0.0838833, 0.0902332, 0.106658, 0.129168, 0.159317, 0.199155, 0.252053, 0.32492, 0.430875, 0.598185, 0.865858, 1.29495", \
+            "0.070023, 0.0803025, 0.0870831, 0.0951856, 0.116105, 0.144657, 0.182668, 0.232378, 0.296872, 0.381432, 0.49726, 0.666509, 0.934782, 1.36426", \
+            "0.0609484, 0.0740494, 0.0826844, 0.0930045, 0.119619, 0.155894, 0.204043, 0.26668, 0.347159, 0.450272, 0.584516, 0.76825, 1.03878, 1.46909", \
+            "0.0516032, 0.0663201, 0.0760317, 0.0876404, 0.117597, 0.158429, 0.212624, 0.283036, 0.373247, 0.488203, 0.635667, 0.83176, 1.10905, 1.54011", \
+            "0.0379179, 0.0544213, 0.0653004, 0.078326, 0.111939, 0.157821, 0.218752, 0.2979, 0.399156, 0.527714, 0.691161, 0.903358, 1.19445, 1.6273") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -264,18 +264,18 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0193154, 0.0224793, 0.0247204, 0.0275587, 0.0357056, 0.0487705, 0.0697218, 0.1033301, 0.1572607, 0.243819, 0.382764, 0.605809, 0.963867, 1.538678", \
-            "0.0193656, 0.0225123, 0.0247474, 0.0275788, 0.0357163, 0.0487756, 0.0697235, 0.1033329, 0.1572613, 0.243821, 0.382764, 0.605809, 0.96387, 1.538671", \
-            "0.0217497, 0.0245217, 0.0265289, 0.0291106, 0.0366791, 0.0491064, 0.069763, 0.103339, 0.157269, 0.243821, 0.382765, 0.605811, 0.963869, 1.538679", \
-            "0.025355, 0.028275, 0.030201, 0.032492, 0.039393, 0.051156, 0.070844, 0.103453, 0.157276, 0.243825, 0.382771, 0.605814, 0.963872, 1.53868", \
-            "0.030328, 0.03333, 0.035406, 0.038003, 0.04527, 0.056186, 0.074396, 0.105535, 0.157658, 0.243847, 0.382777, 0.605818, 0.963872, 1.538686", \
-            "0.037974, 0.041259, 0.043501, 0.046268, 0.053866, 0.06541, 0.083126, 0.111542, 0.160996, 0.244515, 0.3828, 0.605825, 0.963881, 1.538684", \
-            "0.048934, 0.052682, 0.055224, 0.058334, 0.066731, 0.079112, 0.097518, 0.125656, 0.170681, 0.249605, 0.383714, 0.605853, 0.963893, 1.538699", \
-            "0.064174, 0.068598, 0.071574, 0.075196, 0.084859, 0.098809, 0.118852, 0.148184, 0.192675, 0.264599, 0.391218, 0.606984, 0.963958, 1.538707", \
-            "0.085163, 0.090468, 0.094032, 0.098359, 0.109808, 0.126061, 0.148932, 0.181161, 0.227785, 0.298326, 0.413794, 0.617602, 0.96514, 1.53877", \
-            "0.114007, 0.120372, 0.12466, 0.129865, 0.143643, 0.1631, 0.190029, 0.227051, 0.27857, 0.35255, 0.46478, 0.65092, 0.97976, 1.53982", \
-            "0.13225, 0.1392, 0.14389, 0.14959, 0.16475, 0.18615, 0.21565, 0.25583, 0.31091, 0.38832, 0.50246, 0.68213, 0.99814, 1.54568", \
-            "0.15357, 0.16112, 0.16624, 0.17251, 0.18918, 0.21281, 0.24529, 0.28926, 0.3487, 0.43059, 0.54831, 0.727, 1.02802, 1.5596") ;
+          values ("0.0193149, 0.0224801, 0.0247207, 0.0275587, 0.0357059, 0.0487707, 0.0697221, 0.1033304, 0.1572609, 0.243819, 0.382764, 0.60581, 0.963873, 1.538677", \
+            "0.019386, 0.0225286, 0.0247559, 0.0275864, 0.0357175, 0.0487766, 0.0697231, 0.1033322, 0.1572616, 0.24382, 0.382764, 0.60581, 0.963872, 1.538677", \
+            "0.0220768, 0.0247958, 0.0267739, 0.0293303, 0.036841, 0.0492186, 0.069776, 0.103344, 0.157264, 0.243824, 0.382766, 0.60581, 0.963875, 1.538678", \
+            "0.025836, 0.028715, 0.030673, 0.032935, 0.039718, 0.051376, 0.070975, 0.10348, 0.157279, 0.243827, 0.38277, 0.60581, 0.963874, 1.538676", \
+            "0.031061, 0.034014, 0.036056, 0.038612, 0.045791, 0.056626, 0.074663, 0.105691, 0.157705, 0.243846, 0.38278, 0.605815, 0.963879, 1.538676", \
+            "0.039025, 0.042233, 0.04444, 0.047158, 0.054639, 0.066056, 0.083655, 0.111861, 0.161137, 0.24456, 0.382803, 0.605824, 0.963883, 1.538689", \
+            "0.050364, 0.05402, 0.056505, 0.059552, 0.067805, 0.08002, 0.098233, 0.126207, 0.171023, 0.249776, 0.383752, 0.605868, 0.96388, 1.538689", \
+            "0.066078, 0.070373, 0.073283, 0.076822, 0.086298, 0.100027, 0.119851, 0.148966, 0.193207, 0.264933, 0.391353, 0.607016, 0.963953, 1.538706", \
+            "0.087573, 0.092726, 0.096197, 0.100412, 0.111624, 0.127638, 0.150224, 0.182214, 0.228572, 0.298914, 0.414156, 0.617736, 0.96518, 1.53877", \
+            "0.116821, 0.122999, 0.127185, 0.132271, 0.1458, 0.16498, 0.191629, 0.228328, 0.2796, 0.35341, 0.46538, 0.65124, 0.97991, 1.53982", \
+            "0.13509, 0.14186, 0.14647, 0.15207, 0.16697, 0.18813, 0.21736, 0.25729, 0.31204, 0.38926, 0.50312, 0.68259, 0.99835, 1.54576", \
+            "0.15624, 0.16367, 0.16873, 0.1749, 0.19139, 0.2148, 0.24705, 0.29078, 0.34993, 0.43168, 0.54903, 0.72756, 1.02831, 1.55972") ;
         }
       }
       timing () {
@@ -301,18 +301,18 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         cell_fall ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.0329166, 0.0354843, 0.0372691, 0.0395022, 0.0458024, 0.0557378, 0.0715101, 0.0966784, 0.136966, 0.20156, 0.3052, 0.471543, 0.738557, 1.16719", \
-            "0.0365864, 0.039207, 0.0410303, 0.0433099, 0.0497289, 0.059799, 0.0757009, 0.100977, 0.141345, 0.205995, 0.309673, 0.47604, 0.74307, 1.17172", \
-            "0.0441308, 0.0468459, 0.0487051, 0.0510128, 0.0574894, 0.0676621, 0.0837095, 0.109145, 0.149651, 0.214408, 0.318163, 0.484582, 0.751646, 1.18032", \
-            "0.04945, 0.052382, 0.0543999, 0.0569013, 0.0638237, 0.0742791, 0.0903813, 0.115891, 0.156486, 0.221322, 0.325137, 0.4916, 0.758693, 1.18738", \
-            "0.0560771, 0.0593291, 0.0615476, 0.0642798, 0.0717664, 0.0830536, 0.100074, 0.125792, 0.16648, 0.231414, 0.335312, 0.501837, 0.768975, 1.19769", \
-            "0.0636741, 0.067531, 0.0701279, 0.0732899, 0.0817821, 0.0942642, 0.112702, 0.140154, 0.181428, 0.246493, 0.350508, 0.517126, 0.784331, 1.2131", \
-            "0.0712274, 0.0760536, 0.0792808, 0.0831809, 0.0934724, 0.108095, 0.128876, 0.158901, 0.203079, 0.269219, 0.373416, 0.540186, 0.807498, 1.23634", \
-            "0.0770859, 0.0832749, 0.0873984, 0.0923665, 0.105375, 0.123523, 0.148419, 0.182712, 0.231306, 0.302164, 0.408022, 0.57504, 0.842545, 1.27152", \
-            "0.0785239, 0.0865652, 0.0919152, 0.0983416, 0.115091, 0.138248, 0.16949, 0.211076, 0.266984, 0.345114, 0.45841, 0.627705, 0.895566, 1.32479", \
-            "0.0710215, 0.081575, 0.0885768, 0.0969719, 0.118759, 0.148682, 0.188682, 0.241091, 0.309226, 0.399329, 0.524246, 0.704973, 0.975709, 1.40543", \
-            "0.0618371, 0.0739553, 0.0819838, 0.091593, 0.116494, 0.150598, 0.196024, 0.255253, 0.331575, 0.430465, 0.563618, 0.752478, 1.02996, 1.46009", \
-            "0.0475688, 0.0614823, 0.0706805, 0.0816827, 0.110151, 0.149046, 0.200695, 0.267783, 0.353689, 0.463546, 0.607435, 0.806381, 1.09423, 1.52732") ;
+          values ("0.0314807, 0.0340487, 0.0358337, 0.0380665, 0.0443665, 0.0543019, 0.0700739, 0.0952417, 0.135529, 0.200121, 0.30376, 0.470099, 0.737109, 1.16574", \
+            "0.0349988, 0.0376199, 0.0394427, 0.041723, 0.048141, 0.0582105, 0.074112, 0.0993872, 0.139755, 0.204404, 0.30808, 0.474444, 0.741469, 1.17011", \
+            "0.0421504, 0.0449357, 0.0468287, 0.0491601, 0.0556529, 0.0658244, 0.0818703, 0.107302, 0.147808, 0.212563, 0.316316, 0.482732, 0.749791, 1.17845", \
+            "0.0471758, 0.0501674, 0.0522197, 0.0547577, 0.0617574, 0.0723248, 0.0884386, 0.113947, 0.154541, 0.219374, 0.323187, 0.489646, 0.756735, 1.18541", \
+            "0.0534033, 0.0567618, 0.0590406, 0.0618359, 0.0694517, 0.0808637, 0.0979973, 0.123789, 0.164479, 0.229413, 0.333309, 0.499832, 0.766964, 1.19568", \
+            "0.0603843, 0.0644227, 0.0671255, 0.0704005, 0.0791238, 0.0918177, 0.110434, 0.138033, 0.179403, 0.244466, 0.348486, 0.5151, 0.782304, 1.21106", \
+            "0.0670588, 0.0721474, 0.0755302, 0.0796009, 0.0902628, 0.105253, 0.126338, 0.156591, 0.200941, 0.267187, 0.371383, 0.538152, 0.805461, 1.2343", \
+            "0.0717739, 0.0783172, 0.0826514, 0.0878517, 0.101371, 0.120055, 0.145447, 0.180125, 0.228982, 0.300025, 0.405984, 0.573005, 0.840507, 1.26947", \
+            "0.0718317, 0.0803322, 0.0859544, 0.0926813, 0.110093, 0.13395, 0.165874, 0.208049, 0.264392, 0.342799, 0.456283, 0.625675, 0.893521, 1.32274", \
+            "0.0629164, 0.0740226, 0.0813531, 0.0901066, 0.112689, 0.143459, 0.184291, 0.237459, 0.306226, 0.39677, 0.521958, 0.702866, 0.973674, 1.40338", \
+            "0.0532003, 0.0658787, 0.0742466, 0.0842305, 0.109963, 0.144952, 0.191256, 0.251302, 0.328314, 0.427743, 0.561235, 0.750308, 1.02792, 1.45805", \
+            "0.0386747, 0.0531307, 0.0626473, 0.0740212, 0.103301, 0.143072, 0.195606, 0.263521, 0.35018, 0.460649, 0.604941, 0.804137, 1.09215, 1.52528") ;
         }
         rise_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
@@ -333,18 +333,18 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         fall_transition ("delay_12x14") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.217365, 1.5") ;
           index_2 ("0.0005, 0.00080267677, 0.0010170119, 0.00128858, 0.0020686275, 0.00332088, 0.005331193, 0.00855846, 0.013739348, 0.0220565, 0.035408533, 0.0568433, 0.091253506, 0.146494") ;
-          values ("0.019317, 0.0224801, 0.0247202, 0.0275586, 0.0357051, 0.0487701, 0.0697224, 0.1033306, 0.1572611, 0.24382, 0.382764, 0.605809, 0.963873, 1.538674", \
-            "0.019339, 0.0224948, 0.0247336, 0.0275671, 0.0357129, 0.0487745, 0.0697235, 0.1033329, 0.157262, 0.24382, 0.382764, 0.60581, 0.963864, 1.538675", \
-            "0.0204863, 0.0234404, 0.0255557, 0.0282571, 0.0361003, 0.048886, 0.069744, 0.10334, 0.157269, 0.243821, 0.382765, 0.605811, 0.963869, 1.538679", \
-            "0.022781, 0.025733, 0.027744, 0.030274, 0.037741, 0.050093, 0.070334, 0.103407, 0.157269, 0.243829, 0.38277, 0.605814, 0.963866, 1.538676", \
-            "0.026174, 0.029136, 0.031229, 0.033878, 0.041431, 0.05327, 0.072655, 0.104818, 0.157578, 0.243837, 0.38278, 0.605817, 0.963877, 1.538677", \
-            "0.031941, 0.034949, 0.037062, 0.03972, 0.047291, 0.0593, 0.078356, 0.108893, 0.160067, 0.244516, 0.382789, 0.605821, 0.963878, 1.538682", \
-            "0.041015, 0.044228, 0.046453, 0.049229, 0.056992, 0.069079, 0.088082, 0.118277, 0.166822, 0.24854, 0.383895, 0.60587, 0.963889, 1.538683", \
-            "0.054344, 0.057982, 0.060481, 0.063556, 0.071971, 0.084641, 0.10394, 0.13402, 0.181836, 0.259208, 0.390079, 0.607426, 0.963934, 1.538716", \
-            "0.073413, 0.077681, 0.080587, 0.084148, 0.093745, 0.107785, 0.128344, 0.15911, 0.206774, 0.282707, 0.406478, 0.61663, 0.9659, 1.53879", \
-            "0.100679, 0.105717, 0.109151, 0.113345, 0.124591, 0.140789, 0.163848, 0.196932, 0.2459, 0.3216, 0.44253, 0.64115, 0.97924, 1.54122", \
-            "0.11853, 0.12396, 0.12767, 0.13223, 0.14442, 0.16198, 0.18677, 0.22176, 0.27234, 0.34863, 0.46912, 0.66367, 0.99345, 1.54757", \
-            "0.14001, 0.14583, 0.14981, 0.15473, 0.16795, 0.18704, 0.21383, 0.25119, 0.30416, 0.38199, 0.50253, 0.69575, 1.0155, 1.55984") ;
+          values ("0.0193174, 0.0224816, 0.0247217, 0.0275594, 0.0357062, 0.0487711, 0.0697216, 0.1033313, 0.1572606, 0.243819, 0.382763, 0.60581, 0.963871, 1.538679", \
+            "0.0193562, 0.0225075, 0.0247417, 0.0275746, 0.0357153, 0.0487724, 0.0697254, 0.1033312, 0.1572619, 0.243819, 0.382764, 0.60581, 0.963865, 1.538673", \
+            "0.0208587, 0.023757, 0.025844, 0.0285126, 0.0362896, 0.0489745, 0.069755, 0.103335, 0.157269, 0.243823, 0.382767, 0.605812, 0.963865, 1.538682", \
+            "0.023398, 0.026299, 0.028331, 0.030826, 0.038157, 0.050385, 0.07051, 0.103451, 0.157279, 0.24383, 0.382768, 0.605813, 0.963874, 1.538682", \
+            "0.027253, 0.030127, 0.032165, 0.034747, 0.04216, 0.05388, 0.073052, 0.105041, 0.157681, 0.243842, 0.38277, 0.605821, 0.963877, 1.538685", \
+            "0.033708, 0.036591, 0.038625, 0.041192, 0.048545, 0.060294, 0.079103, 0.109376, 0.160337, 0.2446, 0.382805, 0.605824, 0.963886, 1.538686", \
+            "0.043668, 0.046723, 0.04885, 0.051508, 0.058985, 0.070722, 0.08934, 0.119163, 0.167371, 0.248812, 0.383995, 0.605874, 0.963903, 1.538696", \
+            "0.058154, 0.061573, 0.063929, 0.066845, 0.07489, 0.087113, 0.105908, 0.135468, 0.182803, 0.259818, 0.390347, 0.607543, 0.963914, 1.53873", \
+            "0.078775, 0.082716, 0.085419, 0.088752, 0.097815, 0.111253, 0.131168, 0.161306, 0.208327, 0.283742, 0.407049, 0.616844, 0.96602, 1.53878", \
+            "0.107989, 0.112546, 0.115681, 0.119542, 0.130063, 0.145473, 0.167708, 0.200009, 0.24817, 0.32321, 0.44359, 0.64178, 0.97948, 1.54129", \
+            "0.12687, 0.13175, 0.13511, 0.13928, 0.15065, 0.16731, 0.19117, 0.22526, 0.27499, 0.35062, 0.47036, 0.66443, 0.99386, 1.54775", \
+            "0.14926, 0.15444, 0.15805, 0.16254, 0.17483, 0.19291, 0.21877, 0.25522, 0.30724, 0.38435, 0.50405, 0.69666, 1.01601, 1.56006") ;
         }
       }
     }

@@ -223,17 +223,17 @@ library ("idle_stress__tt_025C_1v80") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0314262, 0.0339131, 0.0376807, 0.043394, 0.0520985, 0.0654461, 0.0860315, 0.117902, 0.16735, 0.244152, 0.363496, 0.837322", \
-            "0.0339816, 0.0365437, 0.0404205, 0.0462753, 0.0551387, 0.0686405, 0.0893567, 0.121328, 0.170848, 0.2477, 0.367078, 0.84094", \
-            "0.0403694, 0.0429453, 0.0468538, 0.052782, 0.0617751, 0.075453, 0.0963574, 0.128498, 0.178154, 0.255105, 0.374553, 0.848495", \
-            "0.0456663, 0.0485584, 0.0527977, 0.0588331, 0.0678668, 0.0816094, 0.102613, 0.134862, 0.184619, 0.261651, 0.381158, 0.85517", \
-            "0.0523758, 0.0555979, 0.0603174, 0.0671734, 0.077086, 0.0910547, 0.112153, 0.144529, 0.194412, 0.271554, 0.391148, 0.865267", \
-            "0.0605091, 0.0643871, 0.0699689, 0.0778756, 0.0889831, 0.104634, 0.126708, 0.159237, 0.209284, 0.286576, 0.406297, 0.880579", \
-            "0.0693809, 0.0742189, 0.0811403, 0.0908268, 0.104122, 0.122187, 0.146947, 0.18155, 0.231851, 0.309362, 0.429271, 0.903809", \
-            "0.0781855, 0.0842982, 0.0930174, 0.105162, 0.121685, 0.143745, 0.172921, 0.211974, 0.265891, 0.343879, 0.464087, 0.939039", \
-            "0.0856888, 0.0934472, 0.104494, 0.119837, 0.140628, 0.16819, 0.204132, 0.250715, 0.311994, 0.395744, 0.516747, 0.992432", \
-            "0.0900673, 0.0999068, 0.113897, 0.133296, 0.159529, 0.194196, 0.239151, 0.296728, 0.370276, 0.465914, 0.595797, 1.07326", \
-            "0.08885, 0.101242, 0.11885, 0.143248, 0.176228, 0.219787, 0.276187, 0.34815, 0.439133, 0.554239, 0.702849, 1.19539") ;
+          values ("0.0305957, 0.033081, 0.0368468, 0.0425582, 0.0512611, 0.0646073, 0.0851916, 0.117061, 0.166508, 0.243309, 0.362652, 0.836474", \
+            "0.0331264, 0.0356872, 0.0395623, 0.0454145, 0.0542749, 0.0677737, 0.0884875, 0.120457, 0.169976, 0.246826, 0.366202, 0.840061", \
+            "0.0394463, 0.0420292, 0.0459408, 0.0518682, 0.0608593, 0.0745335, 0.0954334, 0.127572, 0.177225, 0.254174, 0.37362, 0.847557", \
+            "0.0446009, 0.0475221, 0.0518324, 0.0579144, 0.0669541, 0.0806961, 0.101696, 0.133945, 0.183698, 0.260728, 0.380234, 0.854241", \
+            "0.0511747, 0.0544491, 0.0592276, 0.0661449, 0.0761193, 0.0901515, 0.111252, 0.143626, 0.193505, 0.270647, 0.390239, 0.864354", \
+            "0.0590793, 0.0630365, 0.0687146, 0.0767252, 0.0879305, 0.103664, 0.125821, 0.158349, 0.208394, 0.285688, 0.405405, 0.879683", \
+            "0.0676599, 0.0726, 0.0796478, 0.0894772, 0.10292, 0.121121, 0.145984, 0.180676, 0.230983, 0.308492, 0.428399, 0.90293", \
+            "0.0761429, 0.082378, 0.0912482, 0.103564, 0.120275, 0.142517, 0.171854, 0.211026, 0.265025, 0.343029, 0.463234, 0.938177", \
+            "0.0833764, 0.0912656, 0.102474, 0.118005, 0.139, 0.166772, 0.202909, 0.24967, 0.311068, 0.394899, 0.515918, 0.991589", \
+            "0.0877077, 0.0976561, 0.111782, 0.131344, 0.157762, 0.192621, 0.237774, 0.295547, 0.369268, 0.46502, 0.594974, 1.07243", \
+            "0.0868922, 0.0993269, 0.116985, 0.141455, 0.174528, 0.218203, 0.274755, 0.346865, 0.43801, 0.553257, 0.70198, 1.19458") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -253,17 +253,17 @@ library ("idle_stress__tt_025C_1v80") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0266388, 0.030672267, 0.036939067, 0.046671867, 0.061783333, 0.0852456, 0.12168573, 0.17830213, 0.26628787, 0.40304533, 0.61562533, 1.4597613", \
-            "0.0266544, 0.030682667, 0.036945067, 0.046677067, 0.0617868, 0.0852472, 0.12168613, 0.1783032, 0.266288, 0.40304533, 0.615624, 1.4597547", \
-            "0.0275156, 0.031262667, 0.037249867, 0.0468028, 0.061826267, 0.085262267, 0.12169253, 0.178308, 0.26628933, 0.40304667, 0.61562533, 1.45976", \
-            "0.030452933, 0.033921467, 0.0395036, 0.048434667, 0.062674667, 0.085408, 0.121712, 0.17831733, 0.26629733, 0.403048, 0.615628, 1.4597533", \
-            "0.035625333, 0.039344, 0.044893333, 0.052896, 0.066138667, 0.08776, 0.122556, 0.17833467, 0.26629467, 0.40306, 0.615636, 1.4597587", \
-            "0.043092, 0.046949333, 0.052753333, 0.061496, 0.074646667, 0.094165333, 0.12687333, 0.180336, 0.26639333, 0.40308, 0.61564133, 1.4597707", \
-            "0.054370667, 0.058633333, 0.064952, 0.074224, 0.087833333, 0.10805867, 0.13816533, 0.18775467, 0.27005333, 0.403376, 0.61564933, 1.4597747", \
-            "0.070306667, 0.075238667, 0.082450667, 0.092869333, 0.10775067, 0.12904933, 0.16015733, 0.20655067, 0.28233067, 0.40931467, 0.61633733, 1.4597893", \
-            "0.092182667, 0.098056, 0.106572, 0.11872933, 0.135784, 0.15956267, 0.192912, 0.24088267, 0.31239867, 0.428988, 0.625588, 1.459884", \
-            "0.12188667, 0.128944, 0.13916267, 0.15370267, 0.173876, 0.20152133, 0.23925067, 0.29130667, 0.365476, 0.4758, 0.656104, 1.46112", \
-            "0.16203333, 0.17046933, 0.18275333, 0.20030667, 0.22466667, 0.25778667, 0.30214667, 0.36161333, 0.44270667, 0.55742667, 0.72801333, 1.482") ;
+          values ("0.026638267, 0.030671867, 0.036939867, 0.046672667, 0.061782933, 0.085245333, 0.12168573, 0.178302, 0.2662876, 0.40304533, 0.615624, 1.4597587", \
+            "0.026658267, 0.030686533, 0.036951467, 0.046679067, 0.061786933, 0.0852484, 0.12168653, 0.1783032, 0.266288, 0.40304533, 0.615624, 1.4597533", \
+            "0.027769733, 0.031486933, 0.0373752, 0.04685, 0.061835467, 0.085264133, 0.1216956, 0.17830667, 0.26629333, 0.403048, 0.61562667, 1.4597573", \
+            "0.0309464, 0.0343392, 0.03984, 0.048697333, 0.062857333, 0.085462667, 0.121712, 0.17830933, 0.266292, 0.403052, 0.615628, 1.4597653", \
+            "0.036332, 0.039994667, 0.045549333, 0.053428, 0.066522667, 0.088006667, 0.122692, 0.178356, 0.26630667, 0.40306133, 0.61563467, 1.459764", \
+            "0.044154667, 0.047946667, 0.053664, 0.062294667, 0.075350667, 0.094670667, 0.127172, 0.18050267, 0.26640267, 0.403072, 0.61564667, 1.4597653", \
+            "0.055849333, 0.060036, 0.066241333, 0.07538, 0.088824, 0.10886133, 0.13876, 0.18813733, 0.27022533, 0.40344533, 0.61564667, 1.4597853", \
+            "0.072265333, 0.077093333, 0.084169333, 0.094408, 0.10908533, 0.13017733, 0.16104933, 0.207252, 0.282752, 0.409524, 0.61636933, 1.4597907", \
+            "0.094638667, 0.10037067, 0.10872133, 0.12068267, 0.13748933, 0.16103867, 0.194128, 0.241816, 0.31313467, 0.42935733, 0.625772, 1.4598867", \
+            "0.12470133, 0.13160933, 0.141656, 0.15595733, 0.17593733, 0.20332933, 0.24078667, 0.29253067, 0.36646267, 0.476568, 0.656496, 1.4611733", \
+            "0.16470133, 0.17304, 0.185204, 0.20258667, 0.22678667, 0.25973333, 0.30388, 0.36309333, 0.44388, 0.55830667, 0.72873333, 1.4822533") ;
         }
       }
       timing () {
@@ -288,17 +288,17 @@ library ("idle_stress__tt_025C_1v80") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0346484, 0.0371371, 0.0409056, 0.0466192, 0.055324, 0.0686717, 0.0892573, 0.121128, 0.170576, 0.247378, 0.366722, 0.840548", \
-            "0.0373177, 0.039881, 0.0437594, 0.0496154, 0.0584796, 0.0719818, 0.0926984, 0.12467, 0.174191, 0.251042, 0.37042, 0.844283", \
-            "0.0432814, 0.0458444, 0.0497482, 0.0556781, 0.0646787, 0.0783644, 0.0992745, 0.13142, 0.18108, 0.258034, 0.377485, 0.851429", \
-            "0.0482718, 0.0509643, 0.0549468, 0.0608916, 0.0699049, 0.0836433, 0.104648, 0.1369, 0.186657, 0.26369, 0.383199, 0.857213", \
-            "0.0544769, 0.0573529, 0.0616549, 0.0680515, 0.0775118, 0.0913518, 0.112414, 0.144768, 0.194638, 0.271771, 0.391359, 0.865473", \
-            "0.0622948, 0.0655074, 0.0702516, 0.0772107, 0.0873862, 0.102259, 0.123979, 0.156419, 0.206406, 0.283662, 0.403355, 0.877611", \
-            "0.0714074, 0.0752495, 0.0808284, 0.088823, 0.100211, 0.116483, 0.139905, 0.1739, 0.224108, 0.301511, 0.421351, 0.89581", \
-            "0.0808889, 0.0857083, 0.0926482, 0.102438, 0.116013, 0.134709, 0.160718, 0.197561, 0.250575, 0.328516, 0.448544, 0.923307", \
-            "0.0892999, 0.095468, 0.104316, 0.116718, 0.133702, 0.156532, 0.187022, 0.228395, 0.286165, 0.368716, 0.489718, 0.964952", \
-            "0.0943477, 0.102332, 0.113747, 0.129673, 0.151342, 0.180165, 0.217862, 0.266981, 0.332327, 0.422567, 0.550896, 1.02804", \
-            "0.0925091, 0.102903, 0.117719, 0.138289, 0.166136, 0.202938, 0.250636, 0.311675, 0.389774, 0.492245, 0.632734, 1.1235") ;
+          values ("0.033136, 0.0356239, 0.0393919, 0.0451053, 0.0538099, 0.0671575, 0.0877426, 0.119613, 0.16906, 0.24586, 0.365202, 0.83902", \
+            "0.0356946, 0.0382569, 0.042135, 0.0479906, 0.0568551, 0.070357, 0.0910733, 0.123045, 0.172564, 0.249415, 0.368791, 0.842645", \
+            "0.0414258, 0.0439933, 0.0478981, 0.0538272, 0.0628249, 0.0765084, 0.0974174, 0.129562, 0.179221, 0.256173, 0.375621, 0.849556", \
+            "0.0461161, 0.0488526, 0.0529188, 0.0588999, 0.0679173, 0.0816527, 0.102655, 0.134904, 0.18466, 0.261692, 0.381198, 0.855203", \
+            "0.0520028, 0.0549399, 0.0593145, 0.0657911, 0.0753421, 0.0892586, 0.110321, 0.142673, 0.19254, 0.269671, 0.389257, 0.863362", \
+            "0.0593843, 0.062707, 0.067579, 0.0746729, 0.0849802, 0.0999755, 0.121825, 0.154273, 0.204261, 0.281514, 0.401208, 0.875455", \
+            "0.0678378, 0.0718615, 0.0776601, 0.0858933, 0.0975082, 0.113975, 0.13756, 0.171688, 0.221947, 0.299351, 0.419186, 0.893638", \
+            "0.0764228, 0.0814947, 0.088748, 0.0989, 0.112849, 0.131878, 0.158147, 0.195187, 0.248351, 0.326348, 0.446377, 0.921134", \
+            "0.0837563, 0.0902515, 0.0995078, 0.112382, 0.129874, 0.153201, 0.184117, 0.2258, 0.283788, 0.366496, 0.487558, 0.96278", \
+            "0.0877357, 0.09611, 0.10801, 0.124498, 0.146778, 0.176209, 0.214481, 0.264075, 0.329749, 0.420211, 0.548692, 1.02587", \
+            "0.0853189, 0.096115, 0.111414, 0.132551, 0.161016, 0.198451, 0.246766, 0.308364, 0.386933, 0.489723, 0.630417, 1.12135") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -318,17 +318,17 @@ library ("idle_stress__tt_025C_1v80") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.026639067, 0.030672133, 0.036940133, 0.046672667, 0.061782933, 0.085246133, 0.121686, 0.17830227, 0.26628787, 0.403044, 0.61562533, 1.4597533", \
-            "0.026650667, 0.030681867, 0.0369472, 0.046677867, 0.061785867, 0.085248133, 0.12168653, 0.17830293, 0.266288, 0.40304533, 0.615624, 1.4597507", \
-            "0.026906933, 0.0308528, 0.03704, 0.046716533, 0.0617984, 0.085253733, 0.12169067, 0.17830667, 0.266292, 0.403048, 0.61562533, 1.4597547", \
-            "0.028533867, 0.032265333, 0.038162667, 0.047469333, 0.062126667, 0.085313333, 0.121708, 0.178312, 0.26629333, 0.40305067, 0.61562933, 1.4597627", \
-            "0.031888, 0.035658667, 0.041418667, 0.050185333, 0.064272, 0.086701333, 0.12218933, 0.178324, 0.26629867, 0.40305733, 0.61563333, 1.4597653", \
-            "0.037005333, 0.040788, 0.046650667, 0.0557, 0.069628, 0.090856, 0.12512667, 0.17978533, 0.26642667, 0.40307333, 0.615648, 1.459768", \
-            "0.045637333, 0.049501333, 0.055438667, 0.064528, 0.078466667, 0.099882667, 0.132664, 0.185056, 0.269364, 0.40354267, 0.615664, 1.4597733", \
-            "0.059025333, 0.063214667, 0.069522667, 0.078962667, 0.093128, 0.11458133, 0.147404, 0.19797467, 0.27825467, 0.40851467, 0.61663333, 1.4597787", \
-            "0.078490667, 0.083290667, 0.090408, 0.100812, 0.115964, 0.13809867, 0.17110133, 0.22145867, 0.29931333, 0.42298, 0.62472667, 1.4598747", \
-            "0.10619733, 0.11183067, 0.12013067, 0.13212267, 0.14920933, 0.17338133, 0.20799467, 0.25893067, 0.336252, 0.45615867, 0.64740533, 1.46252", \
-            "0.145696, 0.15228267, 0.162, 0.17604, 0.19593333, 0.22354667, 0.26190667, 0.31589333, 0.39453333, 0.51369333, 0.69901333, 1.48152") ;
+          values ("0.026639333, 0.030673333, 0.036940533, 0.0466728, 0.061783067, 0.0852452, 0.1216856, 0.17830133, 0.26628693, 0.40304533, 0.615624, 1.459764", \
+            "0.026656133, 0.030686533, 0.03695, 0.046677333, 0.061784133, 0.085246533, 0.12168653, 0.17830227, 0.266288, 0.40304533, 0.615624, 1.4597613", \
+            "0.0271128, 0.0310044, 0.037123733, 0.046753333, 0.061813733, 0.0852608, 0.12169333, 0.178304, 0.266292, 0.403048, 0.61562667, 1.4597573", \
+            "0.029104133, 0.032758267, 0.038568, 0.04778, 0.062334667, 0.085365333, 0.12171067, 0.17831733, 0.26629733, 0.40304667, 0.615628, 1.4597627", \
+            "0.032813333, 0.036516, 0.042248, 0.050870667, 0.064768, 0.087026667, 0.12237067, 0.17835333, 0.26631333, 0.40305867, 0.61563067, 1.4597533", \
+            "0.038626667, 0.042289333, 0.047993333, 0.056850667, 0.070566667, 0.091568, 0.12557333, 0.18003467, 0.26652, 0.403084, 0.61563333, 1.4597627", \
+            "0.048249333, 0.051958667, 0.057674667, 0.066482667, 0.080084, 0.101136, 0.133596, 0.18561333, 0.26964533, 0.40368, 0.61565333, 1.4597733", \
+            "0.062869333, 0.066861333, 0.072898667, 0.081986667, 0.095701333, 0.11664667, 0.14893067, 0.19907067, 0.27889333, 0.40889333, 0.61679067, 1.459796", \
+            "0.083877333, 0.088402667, 0.095144, 0.105096, 0.119696, 0.14122267, 0.173552, 0.223248, 0.300524, 0.42368267, 0.625056, 1.4598547", \
+            "0.11346, 0.118696, 0.126484, 0.13786533, 0.15423867, 0.17763733, 0.21147733, 0.261596, 0.33822, 0.457488, 0.64815467, 1.4625733", \
+            "0.154788, 0.160848, 0.16988667, 0.18316, 0.2022, 0.22896, 0.26641333, 0.31952, 0.39726667, 0.51570667, 0.70022667, 1.48204") ;
         }
       }
     }

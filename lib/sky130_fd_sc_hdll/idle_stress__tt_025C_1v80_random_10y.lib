@@ -223,17 +223,17 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0320955, 0.0346394, 0.0384948, 0.044346, 0.0532688, 0.0669618, 0.0880906, 0.120812, 0.171587, 0.250455, 0.373013, 0.859608", \
-            "0.0347702, 0.037391, 0.041358, 0.0473502, 0.0564292, 0.0702711, 0.0915253, 0.124342, 0.175186, 0.254101, 0.376691, 0.86332", \
-            "0.0414243, 0.0440593, 0.0480608, 0.0541336, 0.0633478, 0.077367, 0.0988043, 0.131785, 0.182758, 0.261768, 0.384424, 0.871128", \
-            "0.0470916, 0.0500318, 0.0542711, 0.0604127, 0.0696655, 0.0837528, 0.10529, 0.13838, 0.189449, 0.268534, 0.391248, 0.878018", \
-            "0.0542916, 0.0575474, 0.0623251, 0.069279, 0.0793023, 0.0935349, 0.115171, 0.148385, 0.199577, 0.27877, 0.401565, 0.888436", \
-            "0.0632509, 0.0671483, 0.0727644, 0.0807343, 0.0919642, 0.107839, 0.130234, 0.163598, 0.214952, 0.294292, 0.417209, 0.904235", \
-            "0.0733666, 0.0782288, 0.0851837, 0.0949204, 0.108295, 0.12652, 0.151597, 0.186689, 0.23828, 0.317836, 0.440933, 0.928205", \
-            "0.0839479, 0.0901077, 0.0988874, 0.111107, 0.127728, 0.149917, 0.179319, 0.218836, 0.273562, 0.353493, 0.476883, 0.964558", \
-            "0.0938303, 0.101698, 0.112883, 0.128391, 0.149371, 0.177134, 0.21332, 0.260257, 0.322227, 0.407285, 0.531267, 1.01966", \
-            "0.101086, 0.111169, 0.125477, 0.145259, 0.171917, 0.207021, 0.252412, 0.310445, 0.384575, 0.481293, 0.613195, 1.10307", \
-            "0.102837, 0.115738, 0.134009, 0.159233, 0.193152, 0.237693, 0.295045, 0.367875, 0.459688, 0.57576, 0.726058, 1.22912") ;
+          values ("0.0312184, 0.0337605, 0.0376142, 0.0434637, 0.0523848, 0.0660764, 0.0872042, 0.119925, 0.170699, 0.249565, 0.372123, 0.858714", \
+            "0.0338754, 0.036495, 0.0404595, 0.0464489, 0.0555253, 0.0693644, 0.0906162, 0.123431, 0.174273, 0.253187, 0.375776, 0.862401", \
+            "0.0404588, 0.0430992, 0.047103, 0.0531742, 0.0623849, 0.0764, 0.0978353, 0.130813, 0.181782, 0.26079, 0.383444, 0.870143", \
+            "0.0459807, 0.0489512, 0.0532772, 0.0594495, 0.0687062, 0.0827925, 0.104329, 0.137413, 0.188481, 0.267565, 0.390276, 0.877041", \
+            "0.0530427, 0.0563516, 0.0611896, 0.0682063, 0.0783175, 0.0925842, 0.114223, 0.147434, 0.198626, 0.277816, 0.40061, 0.887476", \
+            "0.061759, 0.0657401, 0.0714566, 0.0795336, 0.0908649, 0.106825, 0.129299, 0.162664, 0.21402, 0.293356, 0.416272, 0.903294", \
+            "0.0715507, 0.0765232, 0.0836138, 0.0935033, 0.107038, 0.125402, 0.150588, 0.18577, 0.237365, 0.316921, 0.440016, 0.927282", \
+            "0.0817452, 0.0880433, 0.0969929, 0.109406, 0.126232, 0.148621, 0.178198, 0.21784, 0.27266, 0.352595, 0.475983, 0.963654", \
+            "0.0912177, 0.0992479, 0.110633, 0.126371, 0.147592, 0.175604, 0.212011, 0.25914, 0.32125, 0.406396, 0.530388, 1.01877", \
+            "0.098168, 0.108419, 0.122934, 0.142956, 0.169878, 0.205251, 0.250896, 0.309159, 0.383489, 0.480333, 0.612324, 1.1022", \
+            "0.0999833, 0.113006, 0.131434, 0.156847, 0.190984, 0.23576, 0.293354, 0.366413, 0.458446, 0.574692, 0.725132, 1.22826") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -253,17 +253,17 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0270892, 0.031221067, 0.0376388, 0.047604, 0.063076, 0.087097867, 0.12440613, 0.18237053, 0.2724512, 0.412464, 0.630104, 1.494328", \
-            "0.027103067, 0.0312316, 0.037647067, 0.0476092, 0.063078267, 0.087099467, 0.12440733, 0.18237213, 0.272452, 0.412464, 0.630104, 1.4943293", \
-            "0.027776533, 0.031656933, 0.0378724, 0.047702133, 0.0631092, 0.087110933, 0.12441333, 0.182376, 0.272452, 0.41246533, 0.630104, 1.4943293", \
-            "0.030523333, 0.034132533, 0.039908, 0.049116, 0.063758667, 0.087202667, 0.12442267, 0.18238533, 0.27245733, 0.412468, 0.63010667, 1.4943307", \
-            "0.03562, 0.039429333, 0.044944, 0.053262667, 0.066986667, 0.08928, 0.12504267, 0.18240933, 0.27246267, 0.41248133, 0.63011333, 1.494336", \
-            "0.042873333, 0.046812, 0.052746667, 0.061685333, 0.074969333, 0.095232, 0.12901333, 0.18403067, 0.272516, 0.412496, 0.630128, 1.4943373", \
-            "0.053992, 0.058325333, 0.064742667, 0.074170667, 0.088044, 0.108696, 0.13955867, 0.190864, 0.27561333, 0.41262667, 0.63012267, 1.49434", \
-            "0.069848, 0.074842667, 0.082136, 0.092673333, 0.10774667, 0.129384, 0.16108533, 0.20854667, 0.286952, 0.41776133, 0.63043733, 1.4943507", \
-            "0.091802667, 0.097745333, 0.10634667, 0.11861733, 0.135816, 0.159812, 0.19357467, 0.24232267, 0.31540933, 0.43596133, 0.63856133, 1.49446", \
-            "0.12182133, 0.129008, 0.139388, 0.15406133, 0.17436533, 0.20215067, 0.24008133, 0.29261333, 0.367852, 0.48048, 0.66682933, 1.4952533", \
-            "0.16273067, 0.17142533, 0.184, 0.20181333, 0.22636, 0.25956, 0.30390667, 0.36346667, 0.44504, 0.56128, 0.73537333, 1.51324") ;
+          values ("0.02709, 0.031220933, 0.037638933, 0.047604267, 0.063075867, 0.087097067, 0.1244068, 0.1823712, 0.27245147, 0.41246533, 0.63010267, 1.4943333", \
+            "0.027108267, 0.031233867, 0.037648667, 0.047610533, 0.063078533, 0.087100533, 0.12440733, 0.182372, 0.27245067, 0.41246533, 0.630104, 1.494328", \
+            "0.028032133, 0.031858, 0.037968133, 0.047739733, 0.063121067, 0.0871152, 0.12441573, 0.18237733, 0.272456, 0.41246667, 0.63010533, 1.494336", \
+            "0.031003067, 0.0345376, 0.040236, 0.049366667, 0.063933333, 0.087248, 0.12442933, 0.18237867, 0.27246, 0.41247067, 0.630108, 1.4943267", \
+            "0.036322667, 0.04008, 0.045612, 0.053781333, 0.067349333, 0.089510667, 0.12517867, 0.18240667, 0.27247467, 0.41247733, 0.63011467, 1.494336", \
+            "0.043956, 0.047821333, 0.053669333, 0.062488, 0.075697333, 0.095708, 0.12929733, 0.18418133, 0.27253333, 0.41248133, 0.63012933, 1.4943387", \
+            "0.05552, 0.059766667, 0.066068, 0.075358667, 0.089048, 0.10951867, 0.14014533, 0.19120933, 0.27576133, 0.41265733, 0.63013867, 1.4943427", \
+            "0.071924, 0.076797333, 0.083946667, 0.0943, 0.10915733, 0.13056667, 0.16202667, 0.20923867, 0.28733867, 0.41796667, 0.63048, 1.4943573", \
+            "0.094509333, 0.100304, 0.108724, 0.12073733, 0.13766667, 0.161396, 0.19484133, 0.24334533, 0.31612933, 0.43632667, 0.63872267, 1.49446", \
+            "0.12516133, 0.13216933, 0.142316, 0.15670667, 0.17670933, 0.20412267, 0.241736, 0.293964, 0.36886267, 0.481236, 0.66724667, 1.4952933", \
+            "0.16637867, 0.17490133, 0.18725333, 0.20478667, 0.22904, 0.26188, 0.30593333, 0.36514667, 0.44641333, 0.56218667, 0.73610667, 1.5133867") ;
         }
       }
       timing () {
@@ -288,17 +288,17 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0353468, 0.0378921, 0.0417482, 0.0475997, 0.0565226, 0.0702156, 0.0913446, 0.124066, 0.174841, 0.253708, 0.376267, 0.862862", \
-            "0.0381611, 0.0407831, 0.044751, 0.0507438, 0.0598234, 0.0736656, 0.0949199, 0.127737, 0.178581, 0.257496, 0.380086, 0.866715", \
-            "0.0444226, 0.0470489, 0.0510491, 0.0571243, 0.0663456, 0.0803728, 0.101817, 0.134802, 0.185779, 0.264791, 0.38745, 0.874156", \
-            "0.0497604, 0.0524817, 0.0565262, 0.0626072, 0.0718463, 0.0859313, 0.107472, 0.140563, 0.191634, 0.270722, 0.393437, 0.880209", \
-            "0.0564612, 0.0593859, 0.0637645, 0.0702789, 0.0798918, 0.0940373, 0.115643, 0.148838, 0.200019, 0.279204, 0.401994, 0.88886", \
-            "0.0650611, 0.0683099, 0.0731168, 0.080182, 0.0905311, 0.105678, 0.127793, 0.161073, 0.212374, 0.291679, 0.41457, 0.901572", \
-            "0.075419, 0.0792801, 0.0848944, 0.09296, 0.104489, 0.121015, 0.144853, 0.179487, 0.230937, 0.310391, 0.43342, 0.920619", \
-            "0.0867892, 0.0916262, 0.0985931, 0.108428, 0.122087, 0.140969, 0.167353, 0.204835, 0.258862, 0.338684, 0.461905, 0.949403", \
-            "0.0979209, 0.104127, 0.113026, 0.125494, 0.142564, 0.165528, 0.196287, 0.238222, 0.296979, 0.381106, 0.50502, 0.992979", \
-            "0.106688, 0.11476, 0.126296, 0.142375, 0.164231, 0.193262, 0.231226, 0.280775, 0.346988, 0.438772, 0.569558, 1.05899", \
-            "0.109521, 0.120119, 0.135211, 0.15615, 0.184443, 0.221745, 0.269959, 0.331547, 0.410383, 0.514242, 0.657149, 1.15887") ;
+          values ("0.0337684, 0.0363129, 0.0401686, 0.0460199, 0.0549426, 0.0686354, 0.0897639, 0.122485, 0.173259, 0.252125, 0.374681, 0.861268", \
+            "0.0364748, 0.0390966, 0.0430641, 0.049057, 0.0581362, 0.0719784, 0.0932323, 0.126049, 0.176892, 0.255805, 0.378393, 0.865014", \
+            "0.0425005, 0.0451301, 0.0491307, 0.0552046, 0.0644241, 0.0784494, 0.0998918, 0.132876, 0.183851, 0.262862, 0.385518, 0.872215", \
+            "0.0475373, 0.0503271, 0.0544378, 0.0605427, 0.069783, 0.0838661, 0.105403, 0.138493, 0.189562, 0.268647, 0.391359, 0.878122", \
+            "0.0539097, 0.0568959, 0.0613477, 0.0679433, 0.0776668, 0.091861, 0.113465, 0.146656, 0.197837, 0.277019, 0.399807, 0.886664", \
+            "0.0620633, 0.0654221, 0.0703565, 0.0775571, 0.0880399, 0.103312, 0.125551, 0.158834, 0.210134, 0.289439, 0.412329, 0.899322", \
+            "0.0717375, 0.0757846, 0.081623, 0.0899293, 0.101687, 0.118412, 0.142417, 0.1772, 0.228679, 0.308135, 0.431164, 0.918354", \
+            "0.0821417, 0.0872455, 0.0945428, 0.104755, 0.118801, 0.138024, 0.164675, 0.202361, 0.256545, 0.336417, 0.459643, 0.947129", \
+            "0.0920339, 0.0985981, 0.107942, 0.120924, 0.138542, 0.162039, 0.193244, 0.235502, 0.29449, 0.378786, 0.502754, 0.990706", \
+            "0.0993575, 0.107889, 0.119992, 0.136729, 0.159284, 0.189018, 0.22762, 0.277692, 0.344264, 0.436289, 0.567245, 1.05671", \
+            "0.100864, 0.111995, 0.127748, 0.149449, 0.178558, 0.216682, 0.265674, 0.327942, 0.407325, 0.511546, 0.654693, 1.1566") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -318,17 +318,17 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.027090933, 0.031220667, 0.037638933, 0.047604667, 0.063076133, 0.087098133, 0.12440627, 0.18237067, 0.27245107, 0.412464, 0.63010267, 1.494336", \
-            "0.027102933, 0.03123, 0.037646533, 0.0476096, 0.063078133, 0.087100133, 0.12440773, 0.1823724, 0.272452, 0.41246533, 0.630104, 1.494336", \
-            "0.027299067, 0.031360933, 0.037718667, 0.0476376, 0.0630876, 0.08711, 0.12440933, 0.18237467, 0.27245467, 0.41246667, 0.630104, 1.4943333", \
-            "0.028764, 0.032612, 0.038685333, 0.048252, 0.063313333, 0.087145333, 0.12441733, 0.18238133, 0.272456, 0.41246667, 0.630108, 1.4943293", \
-            "0.032021333, 0.035890667, 0.041714667, 0.050772, 0.065284, 0.088325333, 0.12476533, 0.18240267, 0.27246, 0.41248, 0.630112, 1.4943307", \
-            "0.036912, 0.040810667, 0.046830667, 0.056116, 0.070342667, 0.092201333, 0.12744533, 0.183588, 0.27252667, 0.41249333, 0.63012, 1.4943413", \
-            "0.045230667, 0.0492, 0.055297333, 0.064634667, 0.078952, 0.10091733, 0.134512, 0.18847467, 0.275064, 0.4128, 0.63013733, 1.494348", \
-            "0.058312, 0.062588, 0.069030667, 0.078689333, 0.093197333, 0.11518533, 0.14887067, 0.200628, 0.28336667, 0.41722267, 0.63084533, 1.4943707", \
-            "0.077509333, 0.082398667, 0.089642667, 0.10023333, 0.11564667, 0.138252, 0.17204267, 0.223628, 0.303348, 0.430768, 0.63806667, 1.494436", \
-            "0.10493467, 0.11071067, 0.11918267, 0.131408, 0.148752, 0.17328533, 0.208452, 0.26046133, 0.33965467, 0.46245467, 0.65940933, 1.4961733", \
-            "0.14402667, 0.15089333, 0.16094667, 0.17541333, 0.19565333, 0.22365333, 0.2624, 0.31705333, 0.39714667, 0.51906667, 0.70872, 1.51352") ;
+          values ("0.0270916, 0.031221333, 0.037639333, 0.0476048, 0.063076133, 0.0870984, 0.12440573, 0.18237107, 0.27245147, 0.412464, 0.630104, 1.494328", \
+            "0.027106267, 0.0312336, 0.0376488, 0.047608, 0.063079867, 0.0870992, 0.1244072, 0.1823712, 0.272452, 0.412464, 0.630104, 1.494324", \
+            "0.027473333, 0.031481067, 0.037784133, 0.0476672, 0.063099333, 0.087112667, 0.124412, 0.18237333, 0.27245467, 0.41246667, 0.630104, 1.4943347", \
+            "0.029311333, 0.033089333, 0.039076, 0.048548, 0.0635, 0.087178667, 0.124424, 0.18238667, 0.27245733, 0.412468, 0.63010533, 1.4943387", \
+            "0.032925333, 0.036728, 0.042548, 0.051434667, 0.065765333, 0.088650667, 0.12493467, 0.18238933, 0.27247733, 0.41247067, 0.630112, 1.4943373", \
+            "0.0385, 0.042278667, 0.048148, 0.057244, 0.071310667, 0.092897333, 0.12788667, 0.18381867, 0.27256133, 0.41250133, 0.63012267, 1.4943413", \
+            "0.047836, 0.051645333, 0.057517333, 0.066572, 0.080549333, 0.102164, 0.13542533, 0.18900133, 0.27535733, 0.41287867, 0.63013867, 1.49434", \
+            "0.06222, 0.066292, 0.072450667, 0.081737333, 0.095794667, 0.117272, 0.15039067, 0.201712, 0.28400533, 0.417548, 0.63095733, 1.4943893", \
+            "0.0831, 0.087696, 0.094552, 0.10466133, 0.11950267, 0.14144933, 0.17451067, 0.22544, 0.304568, 0.43139333, 0.63836, 1.4944267", \
+            "0.11269067, 0.118048, 0.12598533, 0.13752667, 0.15410533, 0.17780667, 0.21211867, 0.26320133, 0.34162933, 0.46381467, 0.66008933, 1.49632", \
+            "0.15433333, 0.16058667, 0.16990667, 0.18344, 0.20270667, 0.22965333, 0.26736, 0.32097333, 0.40010667, 0.52109333, 0.71006667, 1.51392") ;
         }
       }
     }

@@ -223,17 +223,17 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0320284, 0.0345663, 0.0384127, 0.0442502, 0.053153, 0.0668156, 0.0878983, 0.120549, 0.171214, 0.249911, 0.372206, 0.857752", \
-            "0.0347028, 0.0373173, 0.0412748, 0.0472528, 0.056311, 0.0701216, 0.0913287, 0.124074, 0.174807, 0.253552, 0.375877, 0.861458", \
-            "0.0413441, 0.0439735, 0.0479663, 0.0540252, 0.0632183, 0.0772054, 0.098595, 0.131503, 0.182365, 0.261203, 0.383594, 0.869249", \
-            "0.0469863, 0.0499224, 0.054161, 0.0602915, 0.0695242, 0.08358, 0.105071, 0.138085, 0.189043, 0.267957, 0.390404, 0.876124", \
-            "0.0541523, 0.0574052, 0.0621777, 0.0691227, 0.0791361, 0.0933427, 0.114931, 0.148071, 0.199152, 0.278172, 0.400701, 0.886521", \
-            "0.0630509, 0.0669468, 0.0725604, 0.0805247, 0.0917438, 0.107598, 0.129963, 0.163254, 0.214497, 0.293663, 0.416313, 0.902289", \
-            "0.0730704, 0.0779315, 0.084885, 0.0946174, 0.107987, 0.1262, 0.151248, 0.186295, 0.237776, 0.31716, 0.439992, 0.926211", \
-            "0.0835044, 0.0896636, 0.0984424, 0.110658, 0.127274, 0.149456, 0.178843, 0.21832, 0.272978, 0.352741, 0.475866, 0.962489", \
-            "0.0931609, 0.101028, 0.112212, 0.127719, 0.148692, 0.17645, 0.212626, 0.259541, 0.321456, 0.406405, 0.530135, 1.01748", \
-            "0.100068, 0.110153, 0.124459, 0.14424, 0.170898, 0.205997, 0.251382, 0.309398, 0.383495, 0.48013, 0.611865, 1.10071", \
-            "0.101279, 0.114178, 0.132455, 0.15768, 0.191605, 0.236144, 0.293491, 0.366305, 0.458104, 0.574122, 0.724299, 1.22649") ;
+          values ("0.0311546, 0.0336907, 0.0375354, 0.0433713, 0.0522722, 0.0659335, 0.0870151, 0.119665, 0.170329, 0.249026, 0.371319, 0.856861", \
+            "0.0338108, 0.0364241, 0.040379, 0.0463546, 0.0554098, 0.0692178, 0.0904223, 0.123166, 0.173898, 0.252641, 0.374965, 0.860541", \
+            "0.0403816, 0.0430168, 0.0470118, 0.0530692, 0.0622588, 0.0762419, 0.0976289, 0.130533, 0.181392, 0.260229, 0.382618, 0.868267", \
+            "0.0458787, 0.0488448, 0.0531694, 0.0593315, 0.0685683, 0.0826227, 0.104111, 0.137123, 0.188078, 0.266991, 0.389436, 0.875151", \
+            "0.0529061, 0.0562122, 0.0610451, 0.0680529, 0.0781526, 0.0923955, 0.113986, 0.147124, 0.198204, 0.277222, 0.399749, 0.885565", \
+            "0.0615613, 0.0655411, 0.0712551, 0.0793266, 0.090647, 0.106587, 0.129031, 0.162324, 0.213567, 0.292732, 0.41538, 0.901352", \
+            "0.0712571, 0.0762287, 0.0833171, 0.0932032, 0.106732, 0.125084, 0.150242, 0.185379, 0.236863, 0.316248, 0.439077, 0.925292", \
+            "0.0813041, 0.0876011, 0.0965497, 0.10896, 0.12578, 0.148162, 0.177722, 0.217327, 0.27208, 0.351846, 0.474968, 0.961588", \
+            "0.0905505, 0.0985797, 0.109963, 0.125699, 0.146918, 0.174922, 0.21132, 0.258427, 0.320481, 0.405516, 0.529259, 1.01659", \
+            "0.0971483, 0.107402, 0.121916, 0.141938, 0.168856, 0.204224, 0.249863, 0.308113, 0.382413, 0.479172, 0.610995, 1.09984", \
+            "0.0984173, 0.111443, 0.129875, 0.15529, 0.18943, 0.234209, 0.291795, 0.364845, 0.456858, 0.573059, 0.723373, 1.22564") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -253,17 +253,17 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.027054533, 0.031177733, 0.0375824, 0.047529733, 0.062971867, 0.086948267, 0.12418533, 0.1820392, 0.27194773, 0.41169333, 0.62891867, 1.491504", \
-            "0.0270688, 0.0311884, 0.0375916, 0.047535067, 0.062973733, 0.086950267, 0.12418533, 0.1820392, 0.27194933, 0.41169333, 0.62892, 1.4915", \
-            "0.027754667, 0.0316228, 0.037822133, 0.047631067, 0.063005867, 0.086962, 0.12418933, 0.18204133, 0.271952, 0.41169733, 0.62892133, 1.4914973", \
-            "0.030514933, 0.0341128, 0.039873333, 0.049057333, 0.063670667, 0.087053333, 0.12420933, 0.18204933, 0.27195467, 0.4117, 0.628924, 1.491504", \
-            "0.035614667, 0.039417333, 0.044932, 0.053226667, 0.066917333, 0.089154667, 0.12484267, 0.18207867, 0.271968, 0.411708, 0.62892933, 1.491496", \
-            "0.042886667, 0.046812, 0.052738667, 0.061664, 0.074937333, 0.09514, 0.12883733, 0.183728, 0.27201733, 0.41171333, 0.628944, 1.4915133", \
-            "0.054013333, 0.058336, 0.064744, 0.074170667, 0.088018667, 0.10863333, 0.139432, 0.1906, 0.27514667, 0.41186933, 0.62896, 1.491528", \
-            "0.069882667, 0.074868, 0.082161333, 0.092684, 0.10774133, 0.129356, 0.16101333, 0.20838667, 0.28656, 0.41707333, 0.629292, 1.491544", \
-            "0.091853333, 0.097782667, 0.10639333, 0.11863067, 0.13583067, 0.15978133, 0.19352933, 0.24219867, 0.31516933, 0.435364, 0.637488, 1.491632", \
-            "0.12190667, 0.129084, 0.13945467, 0.154116, 0.174412, 0.20216933, 0.24004533, 0.29254933, 0.36767467, 0.48013733, 0.66595067, 1.49248", \
-            "0.162844, 0.17151733, 0.18410667, 0.20189333, 0.22644, 0.25958667, 0.30388, 0.36341333, 0.44488, 0.56097333, 0.73478667, 1.51064") ;
+          values ("0.027053867, 0.031178, 0.037583067, 0.047529467, 0.062971867, 0.0869484, 0.12418547, 0.1820392, 0.2719476, 0.41169467, 0.62892, 1.4915053", \
+            "0.027073733, 0.031190533, 0.037592667, 0.047535467, 0.0629756, 0.086950267, 0.1241856, 0.18203933, 0.271948, 0.41169467, 0.62892, 1.491496", \
+            "0.028010133, 0.031827067, 0.037918667, 0.0476664, 0.063017467, 0.0869644, 0.1241948, 0.18204667, 0.27195067, 0.411696, 0.62892133, 1.4914987", \
+            "0.030996667, 0.034519333, 0.0402, 0.049309333, 0.063846667, 0.087102667, 0.12421067, 0.182052, 0.27195867, 0.41170133, 0.62892133, 1.491508", \
+            "0.03632, 0.040068, 0.045597333, 0.053746667, 0.067274667, 0.089388, 0.124976, 0.18207333, 0.27197333, 0.4117, 0.62892533, 1.4915053", \
+            "0.043966667, 0.047824, 0.05366, 0.062465333, 0.075661333, 0.095622667, 0.12911467, 0.18388133, 0.27203333, 0.41171467, 0.62894, 1.4915107", \
+            "0.055541333, 0.059778667, 0.066069333, 0.075349333, 0.089029333, 0.10946, 0.140032, 0.19094267, 0.27531333, 0.411904, 0.62896933, 1.4915267", \
+            "0.071954667, 0.076825333, 0.083968, 0.094312, 0.109156, 0.13054133, 0.16192667, 0.20906933, 0.28694133, 0.41727733, 0.62933067, 1.4915467", \
+            "0.094561333, 0.10034933, 0.108748, 0.12077067, 0.13767733, 0.16137333, 0.19478533, 0.24321733, 0.31588667, 0.435724, 0.637636, 1.491628", \
+            "0.12524933, 0.132236, 0.142364, 0.156756, 0.17673467, 0.20415333, 0.24172667, 0.29388533, 0.36870533, 0.48086267, 0.66636667, 1.4925067", \
+            "0.16650267, 0.175004, 0.18734667, 0.20488, 0.22909333, 0.26193333, 0.30592, 0.36506667, 0.44629333, 0.56192, 0.73550667, 1.5107867") ;
         }
       }
       timing () {
@@ -288,17 +288,17 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         cell_fall ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.0352786, 0.0378179, 0.0416649, 0.0475029, 0.0564056, 0.0700684, 0.0911512, 0.123802, 0.174467, 0.253164, 0.375459, 0.861005", \
-            "0.0380907, 0.0407066, 0.0446651, 0.050644, 0.0597025, 0.0735136, 0.0947207, 0.127466, 0.1782, 0.256944, 0.37927, 0.864851", \
-            "0.0443374, 0.046958, 0.0509491, 0.0570101, 0.0662104, 0.0802055, 0.101602, 0.134515, 0.18538, 0.264221, 0.386615, 0.872271", \
-            "0.0496523, 0.0523711, 0.0564095, 0.062478, 0.0716962, 0.0857492, 0.107242, 0.140259, 0.191219, 0.270136, 0.392584, 0.878306", \
-            "0.0563197, 0.0592402, 0.0636123, 0.0701162, 0.0797152, 0.0938323, 0.115389, 0.148512, 0.19958, 0.278592, 0.401117, 0.886932", \
-            "0.0648663, 0.0681118, 0.0729132, 0.0799693, 0.0903031, 0.105426, 0.127504, 0.16071, 0.2119, 0.291032, 0.413657, 0.899607", \
-            "0.0751369, 0.0789963, 0.0846075, 0.092667, 0.104184, 0.120687, 0.144489, 0.179068, 0.230409, 0.309692, 0.432454, 0.918599", \
-            "0.0863688, 0.0912051, 0.09817, 0.108002, 0.121655, 0.14052, 0.166873, 0.2043, 0.258241, 0.337902, 0.460857, 0.9473", \
-            "0.0972879, 0.103494, 0.112392, 0.124857, 0.141926, 0.164882, 0.19562, 0.237509, 0.296183, 0.380177, 0.503845, 0.99075", \
-            "0.105729, 0.113801, 0.125337, 0.141417, 0.163268, 0.192301, 0.230254, 0.279775, 0.345918, 0.437576, 0.568157, 1.05656", \
-            "0.108058, 0.118657, 0.133751, 0.154691, 0.182985, 0.220288, 0.268499, 0.330068, 0.408871, 0.512628, 0.655342, 1.15615") ;
+          values ("0.0337049, 0.0362435, 0.0400901, 0.0459279, 0.0548304, 0.068493, 0.0895754, 0.122225, 0.17289, 0.251586, 0.373878, 0.859416", \
+            "0.0364089, 0.0390246, 0.0429827, 0.0489615, 0.0580196, 0.0718307, 0.0930378, 0.125783, 0.176515, 0.255258, 0.377582, 0.863154", \
+            "0.0424201, 0.0450438, 0.0490356, 0.0550958, 0.064294, 0.0782865, 0.0996819, 0.132593, 0.183457, 0.262297, 0.384688, 0.870336", \
+            "0.047434, 0.0502192, 0.0543256, 0.0604186, 0.0696385, 0.0836893, 0.105179, 0.138195, 0.189152, 0.268066, 0.390513, 0.876225", \
+            "0.0537735, 0.0567556, 0.0612008, 0.0677859, 0.0774945, 0.0916621, 0.113218, 0.146336, 0.197404, 0.276415, 0.398936, 0.884743", \
+            "0.0618737, 0.0652296, 0.0701586, 0.0773502, 0.0878178, 0.103065, 0.125269, 0.15848, 0.209666, 0.288799, 0.411423, 0.897364", \
+            "0.0714599, 0.0755057, 0.0813414, 0.0896415, 0.101388, 0.11809, 0.14206, 0.176787, 0.228159, 0.307442, 0.430204, 0.916343", \
+            "0.0817262, 0.086829, 0.0941241, 0.104333, 0.118374, 0.137582, 0.164201, 0.201833, 0.25593, 0.335641, 0.458602, 0.945033", \
+            "0.0914058, 0.0979695, 0.107312, 0.120291, 0.137908, 0.161397, 0.192582, 0.234795, 0.293701, 0.377863, 0.501586, 0.988483", \
+            "0.0984011, 0.106933, 0.119036, 0.135771, 0.158328, 0.188056, 0.226649, 0.276693, 0.343199, 0.4351, 0.56585, 1.0543", \
+            "0.0993991, 0.110533, 0.126287, 0.147989, 0.177104, 0.21523, 0.264219, 0.326471, 0.405815, 0.509937, 0.65289, 1.15389") ;
         }
         rise_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
@@ -318,17 +318,17 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
         fall_transition ("delay_11x12") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.08066845, 0.122474, 0.18594558, 0.282311, 0.42861627, 0.650743, 0.98798507, 1.5") ;
           index_2 ("0.0005, 0.00077727087, 0.0012083, 0.0018783278, 0.0029199, 0.0045390323, 0.007056, 0.010968708, 0.0170511, 0.026506393, 0.0412049, 0.0995736") ;
-          values ("0.027055333, 0.031178133, 0.037583467, 0.047529467, 0.062972, 0.0869472, 0.12418533, 0.18203907, 0.2719476, 0.41169467, 0.62892, 1.4915", \
-            "0.0270676, 0.031187467, 0.0375912, 0.047534267, 0.062975733, 0.0869504, 0.12418653, 0.18204013, 0.271948, 0.41169467, 0.62892, 1.4914973", \
-            "0.027269067, 0.0313192, 0.037664667, 0.047564533, 0.0629844, 0.086962533, 0.124192, 0.182044, 0.27195333, 0.41169733, 0.62892, 1.4915067", \
-            "0.028741333, 0.032584, 0.03864, 0.048185333, 0.063217333, 0.086998667, 0.12419467, 0.18204267, 0.27195733, 0.41170133, 0.62892267, 1.4915013", \
-            "0.032006667, 0.035869333, 0.041686667, 0.050722667, 0.0652, 0.088192, 0.124552, 0.18207333, 0.27196267, 0.41171067, 0.62892933, 1.4915093", \
-            "0.036913333, 0.0408, 0.046806667, 0.056076, 0.070281333, 0.092089333, 0.12725733, 0.18327067, 0.27202133, 0.41173067, 0.62893067, 1.4915027", \
-            "0.045252, 0.049212, 0.055298667, 0.064616, 0.078902667, 0.10082533, 0.13435867, 0.188192, 0.2746, 0.41204, 0.62894, 1.491516", \
-            "0.058358667, 0.062628, 0.069058667, 0.078696, 0.093182667, 0.11512667, 0.14874, 0.200396, 0.28294933, 0.41649867, 0.62968667, 1.491556", \
-            "0.07758, 0.082468, 0.089693333, 0.10027067, 0.11566, 0.13822933, 0.171968, 0.223436, 0.30300933, 0.430104, 0.63694267, 1.4915747", \
-            "0.10503467, 0.11080533, 0.11927733, 0.131472, 0.148792, 0.17328133, 0.20842133, 0.26033067, 0.33937733, 0.461924, 0.658408, 1.4934267", \
-            "0.14417333, 0.15102667, 0.16108, 0.17550667, 0.19576, 0.22374667, 0.26244, 0.31697333, 0.39693333, 0.51864, 0.70790667, 1.5109067") ;
+          values ("0.027055867, 0.0311788, 0.037583733, 0.0475296, 0.062972, 0.086947733, 0.1241852, 0.18203987, 0.27194827, 0.41169467, 0.62892, 1.4915", \
+            "0.027069867, 0.031190667, 0.037593333, 0.047533333, 0.062975467, 0.0869488, 0.12418667, 0.18204093, 0.27194933, 0.41169467, 0.62892, 1.4915053", \
+            "0.027445067, 0.031440133, 0.0377308, 0.0475948, 0.062993733, 0.0869628, 0.12419333, 0.18204533, 0.27195333, 0.411696, 0.62892, 1.4915013", \
+            "0.029293733, 0.0330612, 0.039032, 0.048488, 0.063404, 0.087028, 0.12420133, 0.18205067, 0.27195467, 0.4117, 0.628924, 1.4915013", \
+            "0.032913333, 0.036705333, 0.042521333, 0.051382667, 0.065677333, 0.088517333, 0.12472267, 0.18206267, 0.271972, 0.41170667, 0.628924, 1.491508", \
+            "0.038502667, 0.042270667, 0.048126667, 0.057205333, 0.071245333, 0.092782667, 0.12769867, 0.18351067, 0.272048, 0.41172667, 0.628944, 1.4915067", \
+            "0.047854667, 0.051665333, 0.057521333, 0.066556, 0.080505333, 0.10207067, 0.13526133, 0.18872667, 0.27488267, 0.41212533, 0.62897067, 1.4915253", \
+            "0.062268, 0.066330667, 0.072476, 0.081746667, 0.095776, 0.117212, 0.15026133, 0.20149333, 0.28357733, 0.41684267, 0.62979467, 1.491564", \
+            "0.083166667, 0.087764, 0.094609333, 0.10470933, 0.11951733, 0.14142133, 0.17443867, 0.22525067, 0.304216, 0.43076933, 0.637264, 1.4915427", \
+            "0.11279733, 0.11813467, 0.126056, 0.13760667, 0.15415867, 0.17782, 0.21207467, 0.263092, 0.341344, 0.46329067, 0.65906267, 1.4935733", \
+            "0.15448267, 0.16074667, 0.17001333, 0.18353333, 0.20278667, 0.22973333, 0.26734667, 0.32094667, 0.39990667, 0.52068, 0.70926667, 1.5113067") ;
         }
       }
     }

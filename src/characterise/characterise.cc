@@ -72,6 +72,15 @@ std::string edgePwl(double startLevel, double endLevel, double start, double ram
 
 const double edgeStart = 10e-12;
 
+// Hold inner nets at these voltages while the operating point is found; they are free from t = 0
+std::string initialConditions(const InnerState& inner)
+{
+    std::string text;
+    for (const auto& [net, value] : inner)
+        text += ".ic v(xdut." + net + ")=" + formatNumber(value, 9) + "\n";
+    return text;
+}
+
 // Simulation span after the ramp, long enough for the heaviest load to settle
 double settleTime(double load)
 {
@@ -112,7 +121,8 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
     return result;
 }
 
-std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points)
+std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
+                      const InnerState& inner)
 {
     const Thresholds& limits = setup.thresholds;
     double swing = setup.vdd;
@@ -166,7 +176,62 @@ std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, co
     values["input_sources"] = inputSources(setup, state);
     values["output"] = arcCase.outputPin;
     values["points"] = lines.str();
+    values["initial_conditions"] = initialConditions(inner);
     return fillTemplate(deckTemplate("transient.spice"), values);
+}
+
+std::string preconditionDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases)
+{
+    if (!(setup.settle > 0 && setup.previousRamp > 0))
+        throw FlowError(setup.cell + ": the settle time and the previous ramp must be positive");
+    std::ostringstream lines;
+    double edgeEnd = edgeStart + setup.previousRamp, stop = edgeEnd + setup.settle;
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const ArcCase& arcCase = cases[k];
+        for (const std::string& pin : setup.inputs) {
+            if (pin == arcCase.relatedPin) {
+                double after = arcCase.inputRises ? setup.vdd : 0;
+                lines << "alter @V" << pin << "[pwl] = " << edgePwl(after, setup.vdd - after, edgeStart, setup.previousRamp) << "\n";
+            } else {
+                lines << "alter @V" << pin << "[pwl] = [ 0 " << volts(arcCase.sideState.at(pin) ? setup.vdd : 0) << " ]\n";
+            }
+        }
+        lines << "alter Cload " << formatNumber(setup.loads.front() * 1e-12, 9) << "\n"
+              << "tran " << seconds(setup.previousRamp / 20) << " " << seconds(stop) << "\n";
+        for (const std::string& net : setup.innerNets)
+            lines << "meas tran level find v(xdut." << net << ") at=" << seconds(stop) << "\n"
+                  << "echo \"node " << k << " " << net << " $&level\"\n";
+        lines << "destroy all\n";
+    }
+    auto values = commonValues(setup, "inner nodes before each measured edge");
+    values["input_sources"] = inputSources(setup, {});
+    values["output"] = setup.outputs.begin()->first;
+    values["points"] = lines.str();
+    values["initial_conditions"] = "";
+    return fillTemplate(deckTemplate("transient.spice"), values);
+}
+
+std::vector<InnerState> readPreconditionLog(const std::string& log, const CharacteriseSetup& setup, size_t count,
+                                            const std::string& folder)
+{
+    std::vector<InnerState> states(count);
+    for (const std::string& line : split(log, '\n')) {
+        if (!startsWith(line, "node "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 4)
+            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
+        double index = parseNumber(words[1], folder + "/run.log case");
+        if (index < 0 || index >= count || index != std::floor(index))
+            throw FlowError("case out of range in " + folder + "/run.log: '" + line + "'");
+        if (std::find(setup.innerNets.begin(), setup.innerNets.end(), words[2]) == setup.innerNets.end())
+            throw FlowError("unknown net " + words[2] + " in " + folder + "/run.log");
+        states[static_cast<size_t>(index)][words[2]] = parseNumber(words[3], folder + "/run.log net " + words[2]);
+    }
+    for (size_t k = 0; k < count; ++k)
+        if (states[k].size() != setup.innerNets.size())
+            throw FlowError("case " + std::to_string(k) + " lacks an inner net voltage in " + folder + "/run.log");
+    return states;
 }
 
 std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder)
@@ -215,13 +280,36 @@ std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup)
     return groups;
 }
 
+namespace {
+
+SpiceJob preconditionJob(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases)
+{
+    return {setup.runFolder + "/precondition", preconditionDeck(setup, cases), setup.cell + " inner nodes before each edge"};
+}
+
+std::vector<SpiceJob> caseJobs(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                               const std::vector<GridPoint>& points, const std::vector<InnerState>& inner)
+{
+    std::vector<SpiceJob> jobs;
+    for (size_t k = 0; k < cases.size(); ++k)
+        jobs.push_back({setup.runFolder + "/" + caseFolderName(cases[k]), delayDeck(setup, cases[k], points, inner[k]),
+                        setup.cell + " " + cases[k].relatedPin + "->" + cases[k].outputPin + " when " + cases[k].when});
+    return jobs;
+}
+
+}  // namespace
+
 std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
                                                    const std::vector<GridPoint>& points, int workers)
 {
-    std::vector<SpiceJob> jobs;
-    for (const ArcCase& arcCase : cases)
-        jobs.push_back({setup.runFolder + "/" + caseFolderName(arcCase), delayDeck(setup, arcCase, points),
-                        setup.cell + " " + arcCase.relatedPin + "->" + arcCase.outputPin + " when " + arcCase.when});
+    // Find the inner nodes first, where the cell has any
+    std::vector<InnerState> inner(cases.size());
+    if (!setup.innerNets.empty()) {
+        SpiceJob job = preconditionJob(setup, cases);
+        inner = readPreconditionLog(runSpiceJobs({job}, 1)[0], setup, cases.size(), job.folder);
+    }
+
+    std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
     std::vector<std::string> logs = runSpiceJobs(jobs, workers);
     std::vector<std::vector<PointResult>> results;
     for (size_t k = 0; k < cases.size(); ++k)
@@ -258,6 +346,7 @@ std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<Ar
     values["input_sources"] = inputSources(setup, {});
     values["output"] = setup.outputs.begin()->first;
     values["points"] = points.str();
+    values["initial_conditions"] = "";
     return fillTemplate(deckTemplate("transient.spice"), values);
 }
 
@@ -315,18 +404,21 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
         for (double load : setup.loads)
             points.push_back({slew, load});
 
-    // Build the delay, pin charge and leakage runs
-    std::vector<SpiceJob> jobs;
-    for (const ArcCase& arcCase : cases)
-        jobs.push_back({setup.runFolder + "/" + caseFolderName(arcCase), delayDeck(setup, arcCase, points),
-                        setup.cell + " " + arcCase.relatedPin + "->" + arcCase.outputPin + " when " + arcCase.when});
+    // Run the pin charge, leakage and inner node runs, then the delay runs
     double quickSlew = setup.slews.front(), lightLoad = setup.loads.front();
-    jobs.push_back({setup.runFolder + "/capacitance", capacitanceDeck(setup, cases, quickSlew, lightLoad),
-                    setup.cell + " pin capacitance"});
-    jobs.push_back({setup.runFolder + "/leakage", leakageDeck(setup), setup.cell + " leakage"});
-
-    std::printf("%s at %s: %zu ngspice runs\n", setup.cell.c_str(), setup.corner.c_str(), jobs.size());
+    std::vector<SpiceJob> first = {{setup.runFolder + "/capacitance", capacitanceDeck(setup, cases, quickSlew, lightLoad),
+                                    setup.cell + " pin capacitance"},
+                                   {setup.runFolder + "/leakage", leakageDeck(setup), setup.cell + " leakage"}};
+    if (!setup.innerNets.empty())
+        first.push_back(preconditionJob(setup, cases));
+    std::printf("%s at %s: %zu ngspice runs\n", setup.cell.c_str(), setup.corner.c_str(), first.size() + cases.size());
     std::fflush(stdout);
+    std::vector<std::string> firstLogs = runSpiceJobs(first, workers);
+    std::vector<InnerState> inner(cases.size());
+    if (!setup.innerNets.empty())
+        inner = readPreconditionLog(firstLogs[2], setup, cases.size(), first[2].folder);
+
+    std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
     std::vector<std::string> logs = runSpiceJobs(jobs, workers);
 
     // Gather the delay tables
@@ -345,10 +437,9 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
         }
     }
     const std::vector<ArcCase>& chargeCases = cases;
-    size_t chargeJob = next, leakageJob = next + 1;
 
     // Gather pin charges
-    const std::string& chargeLog = logs[chargeJob];
+    const std::string& chargeLog = firstLogs[0];
     std::map<std::string, std::vector<double>> rises, falls;
     std::vector<bool> seen(chargeCases.size(), false);
     for (const std::string& line : split(chargeLog, '\n')) {
@@ -356,16 +447,16 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
             continue;
         auto words = splitWords(line);
         if (words.size() != 3)
-            throw FlowError("unreadable line '" + line + "' in " + jobs[chargeJob].folder + "/run.log");
+            throw FlowError("unreadable line '" + line + "' in " + first[0].folder + "/run.log");
         size_t k = std::stoul(words[1]);
         if (k >= chargeCases.size())
-            throw FlowError("charge index out of range in " + jobs[chargeJob].folder + "/run.log");
-        double farads = std::fabs(parseNumber(words[2], jobs[chargeJob].folder + "/run.log charge")) / setup.vdd;
+            throw FlowError("charge index out of range in " + first[0].folder + "/run.log");
+        double farads = std::fabs(parseNumber(words[2], first[0].folder + "/run.log charge")) / setup.vdd;
         (chargeCases[k].inputRises ? rises : falls)[chargeCases[k].relatedPin].push_back(farads * 1e12);
         seen[k] = true;
     }
     if (std::find(seen.begin(), seen.end(), false) != seen.end())
-        throw FlowError("a pin charge is missing in " + jobs[chargeJob].folder + "/run.log");
+        throw FlowError("a pin charge is missing in " + first[0].folder + "/run.log");
     for (const std::string& pin : setup.inputs) {
         if (rises[pin].empty() || falls[pin].empty())
             throw FlowError(setup.cell + ": input " + pin + " moves no output, so its capacitance was not measured");
@@ -379,8 +470,8 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     }
 
     // Gather leakage by state
-    const std::string& leakageLog = logs[leakageJob];
-    std::string leakageFolder = jobs[leakageJob].folder;
+    const std::string& leakageLog = firstLogs[1];
+    std::string leakageFolder = first[1].folder;
     size_t count = setup.inputs.size();
     std::vector<double> powers(1u << count, NAN);
     for (const std::string& line : split(leakageLog, '\n')) {

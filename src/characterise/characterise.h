@@ -31,7 +31,13 @@ struct CharacteriseSetup {
     std::vector<double> loads;  // pF
     std::string models, section, options;  // model library, its section and the options deck
     std::string runFolder;                 // each run gets a folder below this one
+    std::vector<std::string> innerNets;    // nets of the netlist that are no port
+    double settle = 0;                     // s, from the pin's previous edge to the measured one
+    double previousRamp = 0;               // s, 0 to 100% time of the previous edge
 };
+
+// Inner net voltages that the previous edge leaves, {net: V}, one map a case.
+using InnerState = std::map<std::string, double>;
 
 struct CaseResult {
     ArcCase arcCase;
@@ -72,7 +78,14 @@ struct PointResult {
 
 // Deck text, exposed for tests.
 std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values);
-std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points);
+std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
+                      const InnerState& inner = {});
+
+// The state of every case just before its measured edge: the pin starts where the edge will leave it,
+// moves the other way with the previous ramp, and rests for the settle time. One ngspice run a cell.
+std::string preconditionDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases);
+std::vector<InnerState> readPreconditionLog(const std::string& log, const CharacteriseSetup& setup, size_t count,
+                                            const std::string& folder);
 
 // Reads the "point K DELAY LOWER UPPER" lines of a delay run; a missing or garbled point throws.
 std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder);

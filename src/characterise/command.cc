@@ -14,6 +14,7 @@
 #include "common/text.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
+#include "workload/vectors.h"
 
 namespace idle {
 
@@ -73,6 +74,17 @@ CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const
     if (netlist.name != fullName)
         throw FlowError(setup.netlist + " holds " + netlist.name + ", not " + fullName);
     setup.ports = netlist.ports;
+    for (const Transistor& device : netlist.transistors)
+        for (const std::string& net : {device.drain, device.source})
+            if (std::find(netlist.ports.begin(), netlist.ports.end(), net) == netlist.ports.end() &&
+                std::find(setup.innerNets.begin(), setup.innerNets.end(), net) == setup.innerNets.end())
+                setup.innerNets.push_back(net);
+
+    // Let the pin's previous edge come one workload period before the measured one, with the workload's ramp,
+    // so that stacked nodes hold the charge a running circuit leaves rather than their DC operating point
+    WorkloadConfig workload = loadWorkloads();
+    setup.settle = workload.period;
+    setup.previousRamp = workload.ramp;
 
     // Take pins and functions from the kit Liberty and hold them to the netlist
     KitCell facts = kit.cell(fullName);

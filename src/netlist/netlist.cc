@@ -239,42 +239,38 @@ std::string agedSourceName(const std::string& transistor)
     return "Vage_" + transistor;
 }
 
-std::vector<std::string> CellNetlist::inputPins() const
+namespace {
+
+// Signal ports of a cell: those that reach a drain or source, or else only gates
+std::vector<std::string> signalPorts(const CellNetlist& cell, bool outputs)
 {
     std::vector<std::string> pins;
-    for (const std::string& port : ports) {
+    for (const std::string& port : cell.ports) {
         if (isSupply(port))
             continue;
         bool gate = false, channel = false;
-        for (const Transistor& device : transistors) {
+        for (const Transistor& device : cell.transistors) {
             gate = gate || device.gate == port;
             channel = channel || device.drain == port || device.source == port;
         }
         if (!gate && !channel)
-            throw FlowError("port " + port + " of " + name + " reaches no device");
-        if (gate && !channel)
+            throw FlowError("port " + port + " of " + cell.name + " reaches no device");
+        if (channel == outputs)
             pins.push_back(port);
     }
     return pins;
 }
 
+}  // namespace
+
+std::vector<std::string> CellNetlist::inputPins() const
+{
+    return signalPorts(*this, false);
+}
+
 std::vector<std::string> CellNetlist::outputPins() const
 {
-    std::vector<std::string> pins;
-    for (const std::string& port : ports) {
-        if (isSupply(port))
-            continue;
-        bool gate = false, channel = false;
-        for (const Transistor& device : transistors) {
-            gate = gate || device.gate == port;
-            channel = channel || device.drain == port || device.source == port;
-        }
-        if (!gate && !channel)
-            throw FlowError("port " + port + " of " + name + " reaches no device");
-        if (channel)
-            pins.push_back(port);
-    }
-    return pins;
+    return signalPorts(*this, true);
 }
 
 const Transistor& CellNetlist::transistor(const std::string& wanted) const

@@ -196,3 +196,41 @@ TEST(CharacteriseGrid, GarbledGridFilesFail)
     support::expectFailure([&] { readGrids(folder + "/absent.toml"); }, {"absent.toml"});
     std::filesystem::remove_all(folder);
 }
+
+namespace {
+
+CharacteriseSetup twoNetSetup()
+{
+    CharacteriseSetup setup;
+    setup.cell = "nokit__nand2_1";
+    setup.innerNets = {"n1", "n2"};
+    return setup;
+}
+
+}  // namespace
+
+TEST(CharacterisePrecondition, ReadsEveryInnerNetOfEveryCase)
+{
+    std::string log = "level = 1.2\nnode 1 n2 0.25\nnode 0 n1 1.1\nnode 0 n2 1.15\nnode 1 n1 0.2\n";
+    auto states = readPreconditionLog(log, twoNetSetup(), 2, "run");
+    EXPECT_DOUBLE_EQ(states[0].at("n1"), 1.1);
+    EXPECT_DOUBLE_EQ(states[0].at("n2"), 1.15);
+    EXPECT_DOUBLE_EQ(states[1].at("n1"), 0.2);
+    EXPECT_DOUBLE_EQ(states[1].at("n2"), 0.25);
+}
+
+TEST(CharacterisePrecondition, MissingOrGarbledNetsFail)
+{
+    CharacteriseSetup setup = twoNetSetup();
+    EXPECT_THROW(readPreconditionLog("node 0 n1 1.1\nnode 0 n2 1.1\nnode 1 n1 0.2\n", setup, 2, "run"), FlowError);
+    EXPECT_THROW(readPreconditionLog("node 0 n1 1.1\nnode 0 n3 1.1\n", setup, 1, "run"), FlowError);
+    EXPECT_THROW(readPreconditionLog("node 0 n1 x\nnode 0 n2 1.1\n", setup, 1, "run"), FlowError);
+    EXPECT_THROW(readPreconditionLog("node 2 n1 1\nnode 0 n1 1\nnode 0 n2 1\n", setup, 1, "run"), FlowError);
+    EXPECT_THROW(readPreconditionLog("node 0 n1\nnode 0 n2 1\n", setup, 1, "run"), FlowError);
+}
+
+TEST(CharacterisePrecondition, DeckNeedsSettleAndRamp)
+{
+    CharacteriseSetup setup = twoNetSetup();
+    EXPECT_THROW(preconditionDeck(setup, {}), FlowError);
+}

@@ -24,14 +24,38 @@ Each step reads files on disk and writes files, so you can rerun any step alone.
 | Netlists | `idle-stress netlist` | `build/netlists/tt_025C_1v80/CELL.sp`, `build/netlists/devices.toml`, `reports/twins.md` |
 | Workloads | `idle-stress workload` | `tests/cases/workloads/CELL.random.vec`, `CELL.sleep.vec` |
 | Digital golden | `idle-stress monitor` | `build/stress/LIB/WORKLOAD/CELL.digital.json` |
-| Occupancy | `idle-stress age` | `reports/shifts/LIB.WORKLOAD.csv` |
+| Occupancy | `idle-stress age`, `idle-stress summary` | `reports/shifts/LIB.WORKLOAD.csv`, `reports/shifts/LIB.md` |
 | Aged netlists | `idle-stress netlist --aged` | `build/netlists/CORNER/CELL.sp` |
 | Characterisation | `idle-stress characterise` | `build/arcs/CORNER/CELL.json` |
 | Liberty | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
+| Report | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
 
 CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
 
 Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count). A failed run stops the step with the run's folder in the message.
+
+## Method
+
+Arcs come from the output function in the kit's Liberty. For each input pin and output edge, every side state in which the output follows the pin is simulated, and the written table holds the slowest side state at each point, so an arc needs no `when`. Input edges are straight ramps whose 20 to 80% time is the index value times `slew_derate_from_library` (0.75 for hdll, 1.0 for hd), and measured slews are divided by the derate. Thresholds, units and the derate are read from the kit's header.
+
+Before a measured edge, the same pin makes the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes of a stack, and the delay runs hold them while the operating point is found. A DC operating point alone charges those nodes as only a pin held for milliseconds does, and the sign-off found such a table 5.3% slower than the cell switches after a recent edge (`signoff run signoff/hd_aged.toml`, hd nand3_1 C to Y falling at 1.22 ns and 0.5 fF on the random corner).
+
+Each point is simulated twice. A coarse run finds the output edge, and a second run resolves it with steps of a fortieth of the faster of the input and output edges, because ngspice's own step control put the 20 to 80% time of a 5 ps edge at 8.8 ps, which the sign-off flagged (`signoff run signoff/hd.toml`, hd inv_8 falling at 23 ps and 0.5 fF).
+
+The index grids start from each cell's own kit grid. `make grids` probes the middle of every interval and of every cell of the grid, and adds a geometric midpoint wherever bilinear interpolation misses by more than half the specification's bound (5% or 2 ps). It repeats until no probe misses, for at most four rounds.
+
+Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing, at the fastest slew and lightest load. Leakage is the DC power of all sources in every input state. The aged corners repeat every measurement on the aged netlists, in which each transistor's gate is fed through a source of its threshold shift.
+
+## Results
+
+The figures below come from `make all` and the four `signoff run` commands on the committed grids, and the committed files hold them. Every configuration ends in `SIGNOFF PASS`.
+
+| Library | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, fresh and aged, all within 5% or 2 ps |
+|---|---|---|
+| sky130_fd_sc_hdll | 14.1% | 38 fresh, 76 aged |
+| sky130_fd_sc_hd | 8.5% | 32 fresh, 64 aged |
+
+Ten years of either workload slow every delay entry of both cells. The median rise delay grows by 4.1 to 5.0% and the median fall delay by 2.4 to 5.3%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less: inv_8's pfet shifts 32.8 mV under sleep and 30.4 mV under random (`reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
 
 ## Files
 
