@@ -12,27 +12,12 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "liberty/kit.h"
+#include "kit_cache.h"
+
+using idle::support::kit;
+using idle::support::project;
 
 namespace {
-
-const idle::Project& project()
-{
-    static const idle::Project loaded = idle::loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
-    return loaded;
-}
-
-// Parse each kit Liberty once for the whole test binary.
-const idle::KitLibrary& kit(const std::string& library)
-{
-    static std::map<std::string, std::unique_ptr<idle::KitLibrary>> cache;
-    auto found = cache.find(library);
-    if (found == cache.end()) {
-        std::cout << "  reading " << project().library(library).liberty << std::endl;
-        found = cache.emplace(library, std::make_unique<idle::KitLibrary>(idle::readKitLibrary(project().library(library))))
-                    .first;
-    }
-    return *found->second;
-}
 
 std::string casePath(const std::string& name)
 {

@@ -20,30 +20,15 @@
 #include "liberty/lef.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "kit_cache.h"
+
+using idle::support::kit;
+using idle::support::project;
 
 namespace {
 
-const idle::Project& project()
-{
-    static const idle::Project loaded = idle::loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
-    return loaded;
-}
-
 const std::string hdll = "sky130_fd_sc_hdll";
 const std::string hd = "sky130_fd_sc_hd";
-
-// Parse each kit Liberty once for the whole test binary.
-const idle::KitLibrary& kit(const std::string& library)
-{
-    static std::map<std::string, std::unique_ptr<idle::KitLibrary>> cache;
-    auto found = cache.find(library);
-    if (found == cache.end()) {
-        std::cout << "  reading " << project().library(library).liberty << std::endl;
-        found = cache.emplace(library, std::make_unique<idle::KitLibrary>(idle::readKitLibrary(project().library(library))))
-                    .first;
-    }
-    return *found->second;
-}
 
 // A table on the kit cell's grid whose values follow a made-up plane, so that no kit value is copied.
 idle::Table2D planeTable(const idle::KitGrid& grid, double offset, double perSlew, double perLoad)
