@@ -44,7 +44,7 @@ Each point is simulated twice. A coarse run finds the output edge, and a second 
 
 The index grids start from each cell's own kit grid. `make grids` probes the middle of every interval and of every cell of the grid, and adds a geometric midpoint wherever bilinear interpolation misses by more than half the specification's bound (5% or 2 ps). It repeats until no probe misses, for at most four rounds.
 
-Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing, at the fastest slew and lightest load. Leakage is the DC power of all sources in every input state. The aged corners repeat every measurement on the aged netlists, in which each transistor's gate is fed through a source of its threshold shift.
+Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing, at the fastest slew and lightest load. Leakage is the DC power of all sources in every input state. The aged corners repeat every measurement on the aged netlists, in which each transistor's gate is fed through a source of its threshold shift. Today the shifts come from the digital golden, the square-wave stress read straight from the vectors, with an nfet's source taken at ground and a pfet's at VDD, and the defect parameters of `config/pdo_assumed.toml` at a 125 °C mission temperature.
 
 ## Results
 
