@@ -72,6 +72,28 @@ std::string edgePwl(double startLevel, double endLevel, double start, double ram
 
 const double edgeStart = 10e-12;
 
+// The index that a log line gives in its second word; anything but a whole number below count fails
+size_t lineIndex(const std::vector<std::string>& words, size_t count, const std::string& folder)
+{
+    double index = parseNumber(words.at(1), folder + "/run.log index");
+    if (index < 0 || index >= count || index != std::floor(index))
+        throw FlowError("index out of range in " + folder + "/run.log: '" + words.at(1) + "'");
+    return static_cast<size_t>(index);
+}
+
+// Alter lines that set every input of a case: the side inputs held, the pin making one edge
+std::string caseInputs(const CharacteriseSetup& setup, const ArcCase& arcCase, double pinStart, double start, double ramp)
+{
+    std::ostringstream lines;
+    for (const std::string& pin : setup.inputs) {
+        if (pin == arcCase.relatedPin)
+            lines << "alter @V" << pin << "[pwl] = " << edgePwl(pinStart, setup.vdd - pinStart, start, ramp) << "\n";
+        else
+            lines << "alter @V" << pin << "[pwl] = [ 0 " << volts(arcCase.sideState.at(pin) ? setup.vdd : 0) << " ]\n";
+    }
+    return lines.str();
+}
+
 // Hold inner nets at these voltages while the operating point is found; they are free from t = 0
 std::string initialConditions(const InnerState& inner)
 {
@@ -187,16 +209,9 @@ std::string preconditionDeck(const CharacteriseSetup& setup, const std::vector<A
     std::ostringstream lines;
     double edgeEnd = edgeStart + setup.previousRamp, stop = edgeEnd + setup.settle;
     for (size_t k = 0; k < cases.size(); ++k) {
-        const ArcCase& arcCase = cases[k];
-        for (const std::string& pin : setup.inputs) {
-            if (pin == arcCase.relatedPin) {
-                double after = arcCase.inputRises ? setup.vdd : 0;
-                lines << "alter @V" << pin << "[pwl] = " << edgePwl(after, setup.vdd - after, edgeStart, setup.previousRamp) << "\n";
-            } else {
-                lines << "alter @V" << pin << "[pwl] = [ 0 " << volts(arcCase.sideState.at(pin) ? setup.vdd : 0) << " ]\n";
-            }
-        }
-        lines << "alter Cload " << formatNumber(setup.loads.front() * 1e-12, 9) << "\n"
+        double after = cases[k].inputRises ? setup.vdd : 0;
+        lines << caseInputs(setup, cases[k], after, edgeStart, setup.previousRamp)
+              << "alter Cload " << formatNumber(setup.loads.front() * 1e-12, 9) << "\n"
               << "tran " << seconds(setup.previousRamp / 20) << " " << seconds(stop) << "\n";
         for (const std::string& net : setup.innerNets)
             lines << "meas tran level find v(xdut." << net << ") at=" << seconds(stop) << "\n"
@@ -221,12 +236,10 @@ std::vector<InnerState> readPreconditionLog(const std::string& log, const Charac
         auto words = splitWords(line);
         if (words.size() != 4)
             throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
-        double index = parseNumber(words[1], folder + "/run.log case");
-        if (index < 0 || index >= count || index != std::floor(index))
-            throw FlowError("case out of range in " + folder + "/run.log: '" + line + "'");
+        size_t index = lineIndex(words, count, folder);
         if (std::find(setup.innerNets.begin(), setup.innerNets.end(), words[2]) == setup.innerNets.end())
             throw FlowError("unknown net " + words[2] + " in " + folder + "/run.log");
-        states[static_cast<size_t>(index)][words[2]] = parseNumber(words[3], folder + "/run.log net " + words[2]);
+        states[index][words[2]] = parseNumber(words[3], folder + "/run.log net " + words[2]);
     }
     for (size_t k = 0; k < count; ++k)
         if (states[k].size() != setup.innerNets.size())
@@ -244,13 +257,11 @@ std::vector<PointResult> readDelayLog(const std::string& log, size_t count, doub
         if (words.size() != 5)
             throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
         std::string where = folder + "/run.log point " + words[1];
-        double index = parseNumber(words[1], where);
-        if (index < 0 || index >= count || index != std::floor(index))
-            throw FlowError("point out of range in " + folder + "/run.log: '" + line + "'");
+        size_t index = lineIndex(words, count, folder);
         double delay = parseNumber(words[2], where + " delay");
         double lower = parseNumber(words[3], where + " lower crossing");
         double upper = parseNumber(words[4], where + " upper crossing");
-        results[static_cast<size_t>(index)] = {delay * 1e9, std::fabs(upper - lower) * 1e9 / slewDerate};
+        results[index] = {delay * 1e9, std::fabs(upper - lower) * 1e9 / slewDerate};
     }
     for (size_t k = 0; k < count; ++k)
         if (std::isnan(results[k].delay))
@@ -326,14 +337,7 @@ std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<Ar
         const ArcCase& arcCase = cases[k];
         double ramp = rampTime(slew, setup.thresholds, arcCase.inputRises) * 1e-9;
         double stop = edgeStart + ramp + settleTime(load * 1e-12);
-        for (const std::string& pin : setup.inputs) {
-            bool level = pin == arcCase.relatedPin ? !arcCase.inputRises : arcCase.sideState.at(pin);
-            double startLevel = level ? setup.vdd : 0;
-            if (pin == arcCase.relatedPin)
-                points << "alter @V" << pin << "[pwl] = " << edgePwl(startLevel, setup.vdd - startLevel, edgeStart, ramp) << "\n";
-            else
-                points << "alter @V" << pin << "[pwl] = [ 0 " << volts(startLevel) << " ]\n";
-        }
+        points << caseInputs(setup, arcCase, arcCase.inputRises ? 0 : setup.vdd, edgeStart, ramp);
         points << "alter Cload " << formatNumber(load * 1e-12, 9) << "\n"
                << "tran " << seconds(std::clamp(ramp / 20, 1e-12, 10e-12)) << " " << seconds(stop) << " 0 "
                << seconds(stop / 400) << "\n"
@@ -375,6 +379,69 @@ std::string leakageDeck(const CharacteriseSetup& setup)
 }
 
 }  // namespace
+
+std::map<std::string, PinCharge> readChargeLog(const std::string& log, const CharacteriseSetup& setup,
+                                              const std::vector<ArcCase>& cases, const std::string& folder)
+{
+    std::map<std::string, std::vector<double>> rises, falls;
+    std::vector<bool> seen(cases.size(), false);
+    for (const std::string& line : split(log, '\n')) {
+        if (!startsWith(line, "charge "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 3)
+            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
+        size_t k = lineIndex(words, cases.size(), folder);
+        double farads = std::fabs(parseNumber(words[2], folder + "/run.log charge")) / setup.vdd;
+        (cases[k].inputRises ? rises : falls)[cases[k].relatedPin].push_back(farads * 1e12);
+        seen[k] = true;
+    }
+    if (std::find(seen.begin(), seen.end(), false) != seen.end())
+        throw FlowError("a pin charge is missing in " + folder + "/run.log");
+
+    // Average each pin's edges over its side states
+    auto mean = [](const std::vector<double>& values) {
+        double total = 0;
+        for (double value : values)
+            total += value;
+        return total / values.size();
+    };
+    std::map<std::string, PinCharge> charges;
+    for (const std::string& pin : setup.inputs) {
+        if (rises[pin].empty() || falls[pin].empty())
+            throw FlowError(setup.cell + ": input " + pin + " moves no output, so its capacitance was not measured");
+        charges[pin] = {mean(rises[pin]), mean(falls[pin])};
+    }
+    return charges;
+}
+
+std::vector<std::pair<std::string, double>> readLeakageLog(const std::string& log, const CharacteriseSetup& setup,
+                                                           const std::string& folder)
+{
+    size_t count = setup.inputs.size();
+    std::vector<double> powers(1u << count, NAN);
+    for (const std::string& line : split(log, '\n')) {
+        if (!startsWith(line, "state "))
+            continue;
+        auto words = splitWords(line);
+        if (words.size() != 3)
+            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
+        powers[lineIndex(words, powers.size(), folder)] = parseNumber(words[2], folder + "/run.log state " + words[1]);
+    }
+
+    std::vector<std::pair<std::string, double>> leakage;
+    for (unsigned state = 0; state < powers.size(); ++state) {
+        if (std::isnan(powers[state]))
+            throw FlowError("leakage of state " + std::to_string(state) + " is missing in " + folder + "/run.log");
+        if (powers[state] < 0)
+            throw FlowError("negative leakage in state " + std::to_string(state) + " in " + folder + "/run.log");
+        std::map<std::string, bool> values;
+        for (size_t k = 0; k < count; ++k)
+            values[setup.inputs[k]] = (state >> (count - 1 - k)) & 1u;
+        leakage.push_back({whenText(setup.inputs, values), powers[state] * 1e9});
+    }
+    return leakage;
+}
 
 CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
 {
@@ -436,65 +503,8 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
             ++next;
         }
     }
-    const std::vector<ArcCase>& chargeCases = cases;
-
-    // Gather pin charges
-    const std::string& chargeLog = firstLogs[0];
-    std::map<std::string, std::vector<double>> rises, falls;
-    std::vector<bool> seen(chargeCases.size(), false);
-    for (const std::string& line : split(chargeLog, '\n')) {
-        if (!startsWith(line, "charge "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 3)
-            throw FlowError("unreadable line '" + line + "' in " + first[0].folder + "/run.log");
-        size_t k = std::stoul(words[1]);
-        if (k >= chargeCases.size())
-            throw FlowError("charge index out of range in " + first[0].folder + "/run.log");
-        double farads = std::fabs(parseNumber(words[2], first[0].folder + "/run.log charge")) / setup.vdd;
-        (chargeCases[k].inputRises ? rises : falls)[chargeCases[k].relatedPin].push_back(farads * 1e12);
-        seen[k] = true;
-    }
-    if (std::find(seen.begin(), seen.end(), false) != seen.end())
-        throw FlowError("a pin charge is missing in " + first[0].folder + "/run.log");
-    for (const std::string& pin : setup.inputs) {
-        if (rises[pin].empty() || falls[pin].empty())
-            throw FlowError(setup.cell + ": input " + pin + " moves no output, so its capacitance was not measured");
-        auto mean = [](const std::vector<double>& values) {
-            double total = 0;
-            for (double value : values)
-                total += value;
-            return total / values.size();
-        };
-        result.capacitance[pin] = {mean(rises[pin]), mean(falls[pin])};
-    }
-
-    // Gather leakage by state
-    const std::string& leakageLog = firstLogs[1];
-    std::string leakageFolder = first[1].folder;
-    size_t count = setup.inputs.size();
-    std::vector<double> powers(1u << count, NAN);
-    for (const std::string& line : split(leakageLog, '\n')) {
-        if (!startsWith(line, "state "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 3)
-            throw FlowError("unreadable line '" + line + "' in " + leakageFolder + "/run.log");
-        size_t state = std::stoul(words[1]);
-        if (state >= powers.size())
-            throw FlowError("state out of range in " + leakageFolder + "/run.log");
-        powers[state] = parseNumber(words[2], leakageFolder + "/run.log state " + words[1]);
-    }
-    for (unsigned state = 0; state < powers.size(); ++state) {
-        if (std::isnan(powers[state]))
-            throw FlowError("leakage of state " + std::to_string(state) + " is missing in " + leakageFolder + "/run.log");
-        if (powers[state] < 0)
-            throw FlowError("negative leakage in state " + std::to_string(state) + " in " + leakageFolder + "/run.log");
-        std::map<std::string, bool> values;
-        for (size_t k = 0; k < count; ++k)
-            values[setup.inputs[k]] = (state >> (count - 1 - k)) & 1u;
-        result.leakage.push_back({whenText(setup.inputs, values), powers[state] * 1e9});
-    }
+    result.capacitance = readChargeLog(firstLogs[0], setup, cases, first[0].folder);
+    result.leakage = readLeakageLog(firstLogs[1], setup, first[1].folder);
     return result;
 }
 

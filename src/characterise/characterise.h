@@ -90,6 +90,13 @@ std::vector<InnerState> readPreconditionLog(const std::string& log, const Charac
 // Reads the "point K DELAY LOWER UPPER" lines of a delay run; a missing or garbled point throws.
 std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder);
 
+// Pin charge over swing ({pin: pF}, each edge averaged over its side states) and DC power in every input
+// state (when and nW), from the "charge K Q" and "state K W" lines; a missing or garbled line throws.
+std::map<std::string, PinCharge> readChargeLog(const std::string& log, const CharacteriseSetup& setup,
+                                              const std::vector<ArcCase>& cases, const std::string& folder);
+std::vector<std::pair<std::string, double>> readLeakageLog(const std::string& log, const CharacteriseSetup& setup,
+                                                           const std::string& folder);
+
 // Delay runs of many cases at the same points, one ngspice run a case.
 std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
                                                    const std::vector<GridPoint>& points, int workers);

@@ -234,3 +234,68 @@ TEST(CharacterisePrecondition, DeckNeedsSettleAndRamp)
     CharacteriseSetup setup = twoNetSetup();
     EXPECT_THROW(preconditionDeck(setup, {}), FlowError);
 }
+
+namespace {
+
+// A two-input cell with one rising and one falling case of pin A, and one rising and one falling of B
+CharacteriseSetup nandSetup(std::vector<ArcCase>& cases)
+{
+    CharacteriseSetup setup;
+    setup.cell = "nokit__nand2_1";
+    setup.inputs = {"A", "B"};
+    setup.vdd = 2.0;
+    cases = {{"A", "Y", false, true, {{"B", true}}, "B"},
+             {"A", "Y", true, false, {{"B", true}}, "B"},
+             {"B", "Y", false, true, {{"A", true}}, "A"},
+             {"B", "Y", true, false, {{"A", true}}, "A"}};
+    return setup;
+}
+
+}  // namespace
+
+TEST(CharacteriseLogs, ChargeOverSwingPerEdge)
+{
+    std::vector<ArcCase> cases;
+    CharacteriseSetup setup = nandSetup(cases);
+    auto charges = readChargeLog("charge 3 -5e-15\ncharge 0 4e-15\ncharge 1 -4.4e-15\ncharge 2 6e-15\n", setup, cases, "run");
+    EXPECT_DOUBLE_EQ(charges["A"].rise, 0.002);
+    EXPECT_DOUBLE_EQ(charges["A"].fall, 0.0022);
+    EXPECT_DOUBLE_EQ(charges["B"].rise, 0.003);
+    EXPECT_DOUBLE_EQ(charges["B"].fall, 0.0025);
+}
+
+TEST(CharacteriseLogs, MissingOrGarbledChargesFail)
+{
+    std::vector<ArcCase> cases;
+    CharacteriseSetup setup = nandSetup(cases);
+    for (const std::string& log : {std::string("charge 0 4e-15\ncharge 1 4e-15\ncharge 2 4e-15\n"),
+                                   std::string("charge 0 4e-15\ncharge 1 4e-15\ncharge 2 4e-15\ncharge x 4e-15\n"),
+                                   std::string("charge 0 4e-15\ncharge 1 4e-15\ncharge 2 4e-15\ncharge 4 4e-15\n"),
+                                   std::string("charge 0 4e-15\ncharge 1 4e-15\ncharge 2 4e-15\ncharge 3 q\n"),
+                                   std::string("charge 0 4e-15\ncharge 1 4e-15\ncharge 2 4e-15\ncharge 3\n")})
+        support::expectFailure([&] { readChargeLog(log, setup, cases, "run"); }, {"run"});
+}
+
+TEST(CharacteriseLogs, LeakageByStateInNanowatts)
+{
+    std::vector<ArcCase> cases;
+    CharacteriseSetup setup = nandSetup(cases);
+    auto leakage = readLeakageLog("state 3 4e-12\nstate 0 1e-12\nstate 2 3e-12\nstate 1 2e-12\n", setup, "run");
+    ASSERT_EQ(leakage.size(), 4u);
+    EXPECT_EQ(leakage[1].first, "!A&B");
+    EXPECT_DOUBLE_EQ(leakage[1].second, 0.002);
+    EXPECT_EQ(leakage[3].first, "A&B");
+    EXPECT_DOUBLE_EQ(leakage[3].second, 0.004);
+}
+
+TEST(CharacteriseLogs, MissingNegativeOrGarbledLeakageFails)
+{
+    std::vector<ArcCase> cases;
+    CharacteriseSetup setup = nandSetup(cases);
+    for (const std::string& log : {std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\n"),
+                                   std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate 3 -1e-15\n"),
+                                   std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate 3 x\n"),
+                                   std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate 4 1e-12\n"),
+                                   std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate three 1e-12\n")})
+        support::expectFailure([&] { readLeakageLog(log, setup, "run"); }, {"run"});
+}
