@@ -92,3 +92,58 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - medium
      - Onsets are to be counted cyclically within each segment, including the step from its last level to its first.
      - Not built yet (compressions); ``spec:segment_onsets`` on ``signoff/pending``.
+
+Occupancy change
+----------------
+
+A check of the shifts against an independent implementation of the article's eq. 1 to 6 found that the code followed the equations but that the assumed parameters and the defect grid were not credible. Rows P1 to P3 are those cases. The occupancy section of the plan was then changed (separate activation energies for capture and emission, new assumed distributions held to a growth band, a grid whose span follows the parameters and a weight floor of 1e-10 instead of 1e-9), and the changed section was reviewed against the specification alone, with numerical models of the plan's formulas. Rows R1 to R5 are that review's findings. Its figures come from the review's own numerical models and were not repeated, except where the covering test prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - With every capture time below a few months at 125 °C, inv_8's pfet under the random workload shifted 30.38247 mV at 1e6 s and 30.38255 mV from 1e7 s to 1e10 s, so a ten-year corner equalled a four-month one.
+     - high
+     - Capture times are centred so far out that only part of the distribution has captured at ten years. The DC shift at vref and the mission temperature must grow 1.2 to 1.8 times from one to ten years, and a file outside that band is refused.
+     - ``OccupancyGrowth.TenYearToOneYearRatioInItsBand`` (1.383 for nbti, 1.437 for pbti, and files at 1.199 and 1.802 refused). ``reports/shifts/LIB.md`` gives every shift at 1, 3 and 10 years.
+   * - P2
+     - One activation energy moved capture and emission together, so the steady state did not depend on temperature and a 150 °C mission aged slightly less than a 25 °C one.
+     - medium
+     - Capture and emission each have an activation energy, capture the larger.
+     - ``OccupancyTemperature.HotterMissionAgesMore``: ten years of DC at 1.8 V shift a pfet 43.15 mV at 125 °C and 19.26 mV at 25 °C, and with equal energies the steady state is the same at both.
+   * - P3
+     - The fixed grid from -10 to 10 decades held 97.66% of the nbti weight and 96.02% of the pbti weight, so every shift was 2 to 4% low, and the hand integral shared the grid.
+     - high
+     - Each axis spans the mean plus and minus 6.79 sigmas and two steps, at most 50 decades. The kept cells may miss at most 1e-9 of the weight. The floor drops cells below 1e-10 of the largest weight, because the weight outside the contour where a bivariate normal falls to c times its peak is exactly c.
+     - ``OccupancyGrid.WeightOutsideStaysBelowItsBound`` (8.95e-10 missed at a capture sigma of 4.08 passes, 1.07e-9 at 4.10 fails), ``OccupancyGrid.RimCarriesNoOccupancy``, and ``OccupancyDcStress.TenYearsMatchesHandIntegral`` on a grid of its own (0.05 decade, ten sigmas each way), within 1e-9 relative at one and ten years.
+   * - R1
+     - The plan named expm1 for B but not for A. Formed as P_ss + (P - P_ss) exp(-s), A cancels for slow defects, whose exponent in a 10 ns interval is 4e-17, and the ten-year DC shift split into 26,000 intervals came out 43% low.
+     - high
+     - None needed in the code, which forms every interval as P + (P - P_ss) expm1(-s) and splits expm1 of a cell into its capture and emission lines. The plan now states it.
+     - ``OccupancySeries.ManyShortIntervalsAgeAsOneLong``: 2000 intervals of 5 ns against one DC interval, within 1e-8 relative.
+   * - R2
+     - An expm1 for every cell and interval costs 10 to 17 ns, so the analog golden of one transistor (26,000 intervals, 62,643 cells) would take 15 to 27 s against the 10 s budget.
+     - medium
+     - None needed. The code takes exp and expm1 once a capture line and once an emission line, and a cell costs one multiply-add.
+     - ``OccupancyBenchmark.AnalogGoldenOfOneTransistor`` prints ``occupancy_ns_per_cell_interval`` (3.0 ns and 5.0 s in the run of this change).
+   * - R3
+     - Swapping capture and emission in the steady state negates every shift, so the growth band, the iteration test and the weight test cannot see it.
+     - medium
+     - The fault stays tied to the hand integral, which codes its own steady state and compares signed values.
+     - The ``swapped_capture_emission`` fault entry of ``signoff/hd_aged.toml`` with ``OccupancyDcStress.*``.
+   * - R4
+     - A transistor never stressed was expected to shift by exactly zero, but a model that forms each interval from the two rates shifts by 3e-20 V.
+     - low
+     - None needed. The code computes the zero-stress steady state and the fresh state from the same numbers, so their difference is exactly zero.
+     - ``OccupancyStress.UnstressedTransistorDoesNotShift`` (exact zero).
+   * - R5
+     - A sigma of 0.1 decade with its mean between two lattice points misses 5.4e-9 of the weight, and the message blamed the 50-decade span, which was not reached.
+     - low
+     - The message blames the span only when the span was cut, and otherwise a distribution too narrow for the lattice.
+     - ``OccupancyGrid.WeightOutsideStaysBelowItsBound``, the case centred between two lattice points.

@@ -23,10 +23,16 @@ void runAge(const AgeOptions& options)
 {
     PdoConfig config = loadPdoConfig(options.config);
     int workers = defaultWorkers();
-    std::printf("age: %zu stress files, lifetime %g s, %d threads\n", options.stressFiles.size(), config.lifetime, workers);
+    std::string ages;
+    for (double years : config.reportYears)
+        ages += formatNumber(years, 4) + " y, ";
+    std::printf("age: %zu stress files, report ages %slifetime %g s, %d threads\n", options.stressFiles.size(), ages.c_str(),
+                config.lifetime, workers);
+    std::printf("age: DC growth from one to ten years %.3f (nbti), %.3f (pbti)\n", tenYearGrowth(config, true),
+                tenYearGrowth(config, false));
     std::fflush(stdout);
 
-    std::vector<ShiftRow> rows = ageStressFiles(config, options.stressFiles, config.lifetime, workers);
+    std::vector<ShiftRow> rows = ageStressFiles(config, options.stressFiles, workers);
     writeShifts(options.out, rows);
     std::printf("age: wrote %zu rows to %s\n", rows.size(), options.out.c_str());
 }
@@ -35,6 +41,7 @@ struct SummaryOptions {
     std::string library;
     std::vector<std::string> workloads;
     std::string folder = "reports/shifts";
+    std::string config = "config/pdo_assumed.toml";
 };
 
 void runSummary(const SummaryOptions& options)
@@ -43,8 +50,10 @@ void runSummary(const SummaryOptions& options)
     for (const std::string& workload : options.workloads)
         tables.push_back(readShifts(options.folder + "/" + options.library + "." + workload + ".csv"));
     std::string generator = "idle-stress summary --library " + options.library;
+    PdoConfig config = loadPdoConfig(options.config);
     std::string path = options.folder + "/" + options.library + ".md";
-    writeFile(path, shiftSummary(options.library, options.workloads, tables, generator));
+    writeFile(path, shiftSummary(options.library, options.workloads, tables, generator, config.lifetime / kSecondsPerYear) +
+                        growthSummary(config));
     std::printf("summary: wrote %s\n", path.c_str());
 }
 
@@ -57,6 +66,8 @@ void addSummaryCommand(CLI::App& app)
     command->add_option("--library", options->library, "kit library, such as sky130_fd_sc_hdll")->required();
     command->add_option("--workloads", options->workloads, "workloads, side by side")->required()->delimiter(',');
     command->add_option("--folder", options->folder, "folder of the shift tables")->capture_default_str();
+    command->add_option("--config", options->config, "defect parameters, for the lifetime and the DC growth")
+        ->capture_default_str();
     command->callback([options] { runSummary(*options); });
 }
 

@@ -15,7 +15,7 @@ namespace {
 constexpr double kBoltzmann = 8.617333262e-5;  // eV/K
 constexpr double kKelvin = 273.15;
 constexpr double kPi = 3.14159265358979323846;
-constexpr double kWeightFloor = 1e-9;           // of the largest cell weight
+constexpr double kMeanLimit = 50.0;             // decades of log10 tau from 1 s
 
 double number(const toml::table& table, const std::string& key, const std::string& where)
 {
@@ -29,6 +29,21 @@ void require(bool condition, const std::string& where, const std::string& messag
 {
     if (!condition)
         throw FlowError(where + ": " + message);
+}
+
+std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& where)
+{
+    const toml::array* array = table[key].as_array();
+    if (!array)
+        throw FlowError(where + ": '" + key + "' is missing or not an array of numbers");
+    std::vector<double> values;
+    for (const toml::node& element : *array) {
+        auto value = element.value<double>();
+        if (!value || !std::isfinite(*value))
+            throw FlowError(where + ": '" + key + "' holds an entry that is not a finite number");
+        values.push_back(*value);
+    }
+    return values;
 }
 
 BtiParameters readPolarity(const toml::table& root, const std::string& name, const std::string& path)
@@ -49,29 +64,33 @@ BtiParameters readPolarity(const toml::table& root, const std::string& name, con
     parameters.shiftPerDefect = number(*table, "shift_per_defect_mV_um2", where) * 1e-3;
     parameters.captureAcceleration = number(*table, "capture_acceleration_dec_per_V", where);
     parameters.emissionAcceleration = number(*table, "emission_acceleration_dec_per_V", where);
-    parameters.activationEnergy = number(*table, "activation_energy_eV", where);
+    parameters.captureActivation = number(*table, "capture_activation_energy_eV", where);
+    parameters.emissionActivation = number(*table, "emission_activation_energy_eV", where);
 
+    require(std::abs(parameters.meanLogCapture) <= kMeanLimit && std::abs(parameters.meanLogEmission) <= kMeanLimit, where,
+            "mean log10 times must lie within 50 decades of 1 s");
     require(parameters.sigmaLogCapture > 0 && parameters.sigmaLogEmission > 0, where, "sigmas must be positive");
     require(std::abs(parameters.correlation) < 1, where, "correlation must lie strictly between -1 and 1");
     require(parameters.defectDensity > 0, where, "defects_per_um2 must be positive");
     require(parameters.shiftPerDefect > 0, where, "shift_per_defect_mV_um2 must be positive");
     require(parameters.captureAcceleration >= 0 && parameters.emissionAcceleration >= 0, where,
             "accelerations must not be negative");
-    require(parameters.activationEnergy >= 0, where, "activation_energy_eV must not be negative");
+    require(parameters.captureActivation >= 0 && parameters.emissionActivation >= 0, where,
+            "activation energies must not be negative");
 
     buildDefectGrid(parameters, where);
     return parameters;
 }
 
-// Decades by which every time moves from the reference to the stress temperature
-double arrheniusDecades(const PdoConfig& config, const BtiParameters& parameters)
+// Decades by which a time with this activation energy moves from the reference to the mission temperature
+double arrheniusDecades(const PdoConfig& config, double energy)
 {
     double reference = config.referenceTemperature + kKelvin;
     double stress = config.stressTemperature + kKelvin;
-    return parameters.activationEnergy / (kBoltzmann * std::log(10.0)) * (1.0 / stress - 1.0 / reference);
+    return energy / (kBoltzmann * std::log(10.0)) * (1.0 / stress - 1.0 / reference);
 }
 
-// Steady state tau_e / (tau_e + tau_c) for every emission index minus capture index
+// Steady state tau_e / (tau_e + tau_c) for every emission line minus capture line
 void steadyStates(const Eigen::ArrayXd& timeRatio, double captureScale, double emissionScale, Eigen::ArrayXd& steady)
 {
     for (Eigen::Index k = 0; k < steady.size(); ++k) {
@@ -79,6 +98,19 @@ void steadyStates(const Eigen::ArrayXd& timeRatio, double captureScale, double e
         double emissionTime = timeRatio[k] * captureScale / emissionScale;
         steady[k] = emissionTime / (emissionTime + captureTime);
     }
+}
+
+// Lattice span of one axis: the floor's ellipse reaches sqrt(2 ln(1 / floor)) sigmas from the mean.
+// Returns true when the span had to be cut to kMaxAxisPoints.
+bool axisSpan(double mean, double sigma, int& first, int& points)
+{
+    double reach = std::sqrt(2.0 * std::log(1.0 / kWeightFloor)) * sigma;
+    long centre = std::lround(mean / kGridStep);
+    long wanted = static_cast<long>(std::ceil(reach / kGridStep)) + 2;
+    long half = std::min<long>(wanted, (kMaxAxisPoints - 1) / 2);
+    first = static_cast<int>(centre - half);
+    points = static_cast<int>(2 * half + 1);
+    return half < wanted;
 }
 
 }  // namespace
@@ -98,54 +130,104 @@ PdoConfig loadPdoConfig(const std::string& path)
     config.referenceTemperature = number(root, "reference_temperature", path);
     config.stressTemperature = number(root, "stress_temperature", path);
     config.lifetime = number(root, "lifetime_s", path);
+    config.reportYears = numbers(root, "report_years", path);
     require(config.vref > 0, path, "vref must be positive");
     require(config.referenceTemperature > -kKelvin && config.stressTemperature > -kKelvin, path,
             "temperatures must lie above absolute zero");
     require(config.lifetime > 0, path, "lifetime_s must be positive");
+    for (size_t k = 0; k < config.reportYears.size(); ++k) {
+        double years = config.reportYears[k];
+        require(years > 0 && (k == 0 || years > config.reportYears[k - 1]), path, "report_years must be positive and rising");
+        require(years * kSecondsPerYear < config.lifetime, path,
+                "report_years entry " + formatNumber(years) + " is not below the lifetime of " +
+                formatNumber(config.lifetime / kSecondsPerYear) + " years");
+    }
 
     config.nbti = readPolarity(root, "nbti", path);
     config.pbti = readPolarity(root, "pbti", path);
+
+    // Hold each polarity to the growth of measured BTI
+    for (bool pfet : {true, false})
+        checkGrowth(tenYearGrowth(config, pfet), path + " [" + config.polarity(pfet).name + "]");
     return config;
 }
 
 void buildDefectGrid(BtiParameters& parameters, const std::string& where)
 {
-    // Evaluate the bivariate normal of log10 tau on every cell
+    DefectGrid& grid = parameters.grid;
+    bool cut = axisSpan(parameters.meanLogCapture, parameters.sigmaLogCapture, grid.captureFirst, grid.capturePoints);
+    cut = axisSpan(parameters.meanLogEmission, parameters.sigmaLogEmission, grid.emissionFirst, grid.emissionPoints) || cut;
+
+    // Evaluate the bivariate normal of log10 tau on every lattice cell of the span
     double rho = parameters.correlation;
     double norm = 1.0 / (2 * kPi * parameters.sigmaLogCapture * parameters.sigmaLogEmission * std::sqrt(1 - rho * rho));
-    Eigen::ArrayXXd weight(kGridPoints, kGridPoints);
-    for (int i = 0; i < kGridPoints; ++i) {
-        double zc = (kGridLow + i * kGridStep - parameters.meanLogCapture) / parameters.sigmaLogCapture;
-        for (int j = 0; j < kGridPoints; ++j) {
-            double ze = (kGridLow + j * kGridStep - parameters.meanLogEmission) / parameters.sigmaLogEmission;
+    Eigen::ArrayXXd weight(grid.capturePoints, grid.emissionPoints);
+    for (int i = 0; i < grid.capturePoints; ++i) {
+        double zc = ((grid.captureFirst + i) * kGridStep - parameters.meanLogCapture) / parameters.sigmaLogCapture;
+        for (int j = 0; j < grid.emissionPoints; ++j) {
+            double ze = ((grid.emissionFirst + j) * kGridStep - parameters.meanLogEmission) / parameters.sigmaLogEmission;
             double q = (zc * zc - 2 * rho * zc * ze + ze * ze) / (1 - rho * rho);
             weight(i, j) = norm * std::exp(-0.5 * q) * kGridStep * kGridStep;
         }
     }
     double largest = weight.maxCoeff();
     if (!(largest > 0))
-        throw FlowError(where + ": the defect distribution leaves no weight on the log10 tau grid from -10 to 10");
+        throw FlowError(where + ": the defect distribution leaves no weight on its grid");
 
-    // Drop negligible cells and renormalise
+    // Drop negligible cells
     std::vector<int> captureIndex, emissionIndex;
     std::vector<double> kept;
-    for (int i = 0; i < kGridPoints; ++i) {
-        for (int j = 0; j < kGridPoints; ++j) {
+    double held = 0;
+    for (int i = 0; i < grid.capturePoints; ++i) {
+        for (int j = 0; j < grid.emissionPoints; ++j) {
             if (weight(i, j) < kWeightFloor * largest)
                 continue;
             captureIndex.push_back(i);
             emissionIndex.push_back(j);
             kept.push_back(weight(i, j));
+            held += weight(i, j);
         }
     }
-    DefectGrid& grid = parameters.grid;
+
+    // Check the weight held against the whole distribution, then renormalise
+    grid.outside = 1.0 - held;
+    std::string span = "log10 tau_c " + formatNumber(grid.captureFirst * kGridStep, 4) + " to " +
+                       formatNumber((grid.captureFirst + grid.capturePoints - 1) * kGridStep, 4) + ", log10 tau_e " +
+                       formatNumber(grid.emissionFirst * kGridStep, 4) + " to " +
+                       formatNumber((grid.emissionFirst + grid.emissionPoints - 1) * kGridStep, 4);
+    // Name the cause: a span cut at its largest size, or a distribution too narrow for the lattice
+    if (!(std::abs(grid.outside) <= kOutsideLimit)) {
+        std::string held = grid.outside >= 0 ? "misses " + formatNumber(grid.outside, 3)
+                                              : "holds 1 + " + formatNumber(-grid.outside, 3);
+        std::string cause = cut && grid.outside > 0
+            ? "a sigma this wide needs more than " + std::to_string((kMaxAxisPoints - 1) / 10) + " decades"
+            : "the distribution is too narrow for steps of 0.1 decade, so widen the sigmas or bring the correlation "
+              "away from 1";
+        throw FlowError(where + ": the defect grid (" + span + ") " + held +
+                        " of the distribution's weight, more than the 1e-9 allowed; " + cause);
+    }
+
     Eigen::Index cells = static_cast<Eigen::Index>(kept.size());
     grid.captureIndex = Eigen::Map<Eigen::ArrayXi>(captureIndex.data(), cells);
     grid.emissionIndex = Eigen::Map<Eigen::ArrayXi>(emissionIndex.data(), cells);
-    grid.logCapture = kGridLow + grid.captureIndex.cast<double>() * kGridStep;
-    grid.logEmission = kGridLow + grid.emissionIndex.cast<double>() * kGridStep;
-    grid.weight = Eigen::Map<Eigen::ArrayXd>(kept.data(), cells);
-    grid.weight /= grid.weight.sum();
+    grid.logCapture = (grid.captureFirst + grid.captureIndex).cast<double>() * kGridStep;
+    grid.logEmission = (grid.emissionFirst + grid.emissionIndex).cast<double>() * kGridStep;
+    grid.weight = Eigen::Map<Eigen::ArrayXd>(kept.data(), cells) / held;
+}
+
+double tenYearGrowth(const PdoConfig& config, bool pfet)
+{
+    double early = dcShift(config, pfet, config.vref, kSecondsPerYear);
+    double late = dcShift(config, pfet, config.vref, 10 * kSecondsPerYear);
+    return late / early;
+}
+
+void checkGrowth(double ratio, const std::string& where)
+{
+    if (!(ratio >= kGrowthLow && ratio <= kGrowthHigh))
+        throw FlowError(where + ": the DC shift at vref and the mission temperature grows " + formatNumber(ratio, 4) +
+                        " times from one to ten years, outside the 1.2 to 1.8 times (a time exponent of 0.08 to 0.25) "
+                        "of measured BTI");
 }
 
 PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<StressInterval>& intervals)
@@ -153,7 +235,7 @@ PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<Stre
     const BtiParameters& parameters = config.polarity(pfet);
     const DefectGrid& grid = parameters.grid;
     Eigen::Index cells = grid.weight.size();
-    if (cells == 0)
+    if (cells == 0 || grid.capturePoints <= 0 || grid.emissionPoints <= 0)
         throw FlowError(config.path + ": no defect grid for " + parameters.name);
     if (intervals.empty())
         throw FlowError("empty stress waveform");
@@ -181,7 +263,7 @@ PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<Stre
     std::vector<Run> runs;
     for (Eigen::Index n = 0; n < cells; ++n) {
         int i = grid.captureIndex[n], j = grid.emissionIndex[n];
-        if (i < 0 || i >= kGridPoints || j < 0 || j >= kGridPoints)
+        if (i < 0 || i >= grid.capturePoints || j < 0 || j >= grid.emissionPoints)
             throw FlowError(config.path + ": defect cell " + std::to_string(n) + " of " + parameters.name + " lies off the grid");
         if (!runs.empty() && runs.back().capture == i && runs.back().emission + runs.back().size == j)
             ++runs.back().size;
@@ -189,16 +271,25 @@ PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<Stre
             runs.push_back({n, 1, i, j});
     }
 
-    // Set the line rates at vref and the stress temperature, and tau_e / tau_c by index offset
-    double decades = arrheniusDecades(config, parameters);
-    Eigen::ArrayXd axis = kGridLow + Eigen::ArrayXd::LinSpaced(kGridPoints, 0, kGridPoints - 1) * kGridStep;
-    Eigen::ArrayXd rate0 = (-(axis + decades) * std::log(10.0)).exp();
-    Eigen::ArrayXd timeRatio(2 * kGridPoints - 1);
-    for (int offset = -(kGridPoints - 1); offset < kGridPoints; ++offset)
-        timeRatio[offset + kGridPoints - 1] = std::pow(10.0, offset * kGridStep);
+    // Set the line rates at vref and the mission temperature, each time with its own activation energy
+    double captureDecades = arrheniusDecades(config, parameters.captureActivation);
+    double emissionDecades = arrheniusDecades(config, parameters.emissionActivation);
+    Eigen::ArrayXd captureRate0(grid.capturePoints), emissionRate0(grid.emissionPoints);
+    for (int i = 0; i < grid.capturePoints; ++i)
+        captureRate0[i] = std::pow(10.0, -((grid.captureFirst + i) * kGridStep + captureDecades));
+    for (int j = 0; j < grid.emissionPoints; ++j)
+        emissionRate0[j] = std::pow(10.0, -((grid.emissionFirst + j) * kGridStep + emissionDecades));
+
+    // Set tau_e / tau_c at vref by emission line minus capture line, stored from capturePoints - 1 below zero
+    int offsets = grid.capturePoints + grid.emissionPoints - 1;
+    Eigen::ArrayXd timeRatio(offsets);
+    for (int k = 0; k < offsets; ++k) {
+        int lattice = grid.emissionFirst - grid.captureFirst + k - (grid.capturePoints - 1);
+        timeRatio[k] = std::pow(10.0, lattice * kGridStep + emissionDecades - captureDecades);
+    }
 
     // Take the fresh state as the equilibrium at zero stress
-    Eigen::ArrayXd fresh(2 * kGridPoints - 1), steady(2 * kGridPoints - 1), excess(2 * kGridPoints - 1);
+    Eigen::ArrayXd fresh(offsets), steady(offsets), excess(offsets);
     steadyStates(timeRatio, std::pow(10.0, -parameters.captureAcceleration * config.vref),
                  std::pow(10.0, parameters.emissionAcceleration * config.vref), fresh);
 
@@ -206,20 +297,23 @@ PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<Stre
     // of a capture part (its row) and an emission part (its column), so only the lines need exp and expm1,
     // and the steady state depends on the column minus the row alone.
     Eigen::ArrayXd a = Eigen::ArrayXd::Zero(cells);
-    Eigen::ArrayXd captureExponent = Eigen::ArrayXd::Zero(kGridPoints), emissionExponent = Eigen::ArrayXd::Zero(kGridPoints);
-    Eigen::ArrayXd captureM1(kGridPoints), captureDecay(kGridPoints), emissionM1(kGridPoints);
+    Eigen::ArrayXd captureExponent = Eigen::ArrayXd::Zero(grid.capturePoints);
+    Eigen::ArrayXd emissionExponent = Eigen::ArrayXd::Zero(grid.emissionPoints);
+    Eigen::ArrayXd captureM1(grid.capturePoints), captureDecay(grid.capturePoints), emissionM1(grid.emissionPoints);
     for (const StressInterval& interval : merged) {
         double overdrive = interval.voltage - config.vref;
         double captureScale = std::pow(10.0, parameters.captureAcceleration * overdrive);
         double emissionScale = std::pow(10.0, -parameters.emissionAcceleration * overdrive);
-        for (int k = 0; k < kGridPoints; ++k) {
-            double capture = rate0[k] * captureScale * interval.duration;
-            double emission = rate0[k] * emissionScale * interval.duration;
-            captureM1[k] = std::expm1(-capture);
-            captureDecay[k] = std::exp(-capture);
-            emissionM1[k] = std::expm1(-emission);
-            captureExponent[k] += capture;
-            emissionExponent[k] += emission;
+        for (int i = 0; i < grid.capturePoints; ++i) {
+            double capture = captureRate0[i] * captureScale * interval.duration;
+            captureM1[i] = std::expm1(-capture);
+            captureDecay[i] = std::exp(-capture);
+            captureExponent[i] += capture;
+        }
+        for (int j = 0; j < grid.emissionPoints; ++j) {
+            double emission = emissionRate0[j] * emissionScale * interval.duration;
+            emissionM1[j] = std::expm1(-emission);
+            emissionExponent[j] += emission;
         }
 
         steadyStates(timeRatio, captureScale, emissionScale, steady);
@@ -228,7 +322,7 @@ PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<Stre
         // Use expm1(-x - y) = expm1(-x) + exp(-x) expm1(-y), whose terms share one sign
         for (const Run& run : runs) {
             auto cell = a.segment(run.first, run.size);
-            cell += (cell - excess.segment(run.emission - run.capture + kGridPoints - 1, run.size)) *
+            cell += (cell - excess.segment(run.emission - run.capture + grid.capturePoints - 1, run.size)) *
                     (captureM1[run.capture] + captureDecay[run.capture] * emissionM1.segment(run.emission, run.size));
         }
     }
@@ -258,7 +352,7 @@ double shiftOf(const BtiParameters& parameters, const Eigen::ArrayXd& occupancy)
     return parameters.fullShift() * (parameters.grid.weight * occupancy).sum();
 }
 
-double meanShift(const PdoConfig& config, const TransistorStress& stress, double lifetime)
+std::vector<double> meanShifts(const PdoConfig& config, const TransistorStress& stress, const std::vector<double>& ages)
 {
     if (!(stress.gateArea > 0))
         throw FlowError("transistor " + stress.transistor + " has no positive gate area");
@@ -268,16 +362,25 @@ double meanShift(const PdoConfig& config, const TransistorStress& stress, double
     } catch (const FlowError& error) {
         throw FlowError("transistor " + stress.transistor + ": " + error.what());
     }
-    if (!(lifetime >= fold.length))
-        throw FlowError("transistor " + stress.transistor + ": lifetime " + formatNumber(lifetime) +
-                        " s is shorter than one workload period of " + formatNumber(fold.length) + " s");
 
     // Scale defect count and shift per defect by the gate area; the mean does not depend on it
     const BtiParameters& parameters = config.polarity(stress.pfet);
     double defects = parameters.defectDensity * stress.gateArea;
     double perDefect = parameters.shiftPerDefect / stress.gateArea;
-    Eigen::ArrayXd occupancy = extrapolate(fold, lifetime / fold.length);
-    return defects * perDefect * (parameters.grid.weight * occupancy).sum();
+    std::vector<double> shifts;
+    for (double age : ages) {
+        if (!(age >= fold.length))
+            throw FlowError("transistor " + stress.transistor + ": age " + formatNumber(age) +
+                            " s is shorter than one workload period of " + formatNumber(fold.length) + " s");
+        Eigen::ArrayXd occupancy = extrapolate(fold, age / fold.length);
+        shifts.push_back(defects * perDefect * (parameters.grid.weight * occupancy).sum());
+    }
+    return shifts;
+}
+
+double meanShift(const PdoConfig& config, const TransistorStress& stress, double lifetime)
+{
+    return meanShifts(config, stress, {lifetime}).front();
 }
 
 double dcShift(const PdoConfig& config, bool pfet, double voltage, double time)

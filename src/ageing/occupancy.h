@@ -10,18 +10,38 @@
 
 namespace idle {
 
-// Grid of log10 tau, the same on both axes
-constexpr int kGridPoints = 201;
-constexpr double kGridLow = -10.0;
+// Lattice of log10 tau (s): index k stands for k * kGridStep, on both axes
 constexpr double kGridStep = 0.1;
 
-// Kept defect cells at vref and the reference temperature, ordered by capture index, then emission index.
+// Largest axis of a defect grid, 50 decades
+constexpr int kMaxAxisPoints = 501;
+
+// Cells below this share of the largest cell weight are dropped
+constexpr double kWeightFloor = 1e-10;
+
+// Largest share of the distribution's weight that the kept cells may miss
+constexpr double kOutsideLimit = 1e-9;
+
+constexpr double kSecondsPerYear = 3.156e7;
+
+// Band of the ten-year to one-year DC shift at vref and the mission temperature
+constexpr double kGrowthLow = 1.2;
+constexpr double kGrowthHigh = 1.8;
+
+// Kept defect cells at vref and the reference temperature, ordered by capture line, then emission line.
+// The capture axis holds lattice indexes captureFirst to captureFirst + capturePoints - 1, the emission
+// axis likewise, and both follow the distribution's means and sigmas.
 struct DefectGrid {
-    Eigen::ArrayXi captureIndex;   // log10 tau_c = kGridLow + index * kGridStep
+    int captureFirst = 0;
+    int capturePoints = 0;
+    int emissionFirst = 0;
+    int emissionPoints = 0;
+    Eigen::ArrayXi captureIndex;   // line of each kept cell, counted from the axis start
     Eigen::ArrayXi emissionIndex;
     Eigen::ArrayXd logCapture;     // log10 of the mean capture time (s)
     Eigen::ArrayXd logEmission;    // log10 of the mean emission time (s)
     Eigen::ArrayXd weight;         // sums to one over the kept cells
+    double outside = 0;            // share of the distribution's weight on no kept cell
 };
 
 // One polarity: nbti (pfets) or pbti (nfets).
@@ -36,7 +56,8 @@ struct BtiParameters {
     double shiftPerDefect = 0;        // V for one charged defect in a gate of 1 um2, divided by the gate area
     double captureAcceleration = 0;   // decades per V
     double emissionAcceleration = 0;  // decades per V
-    double activationEnergy = 0;      // eV
+    double captureActivation = 0;     // eV
+    double emissionActivation = 0;    // eV
     DefectGrid grid;
 
     // Mean shift (V) with every defect occupied; the same for every gate area.
@@ -49,18 +70,27 @@ struct PdoConfig {
     double referenceTemperature = 0;  // C, where the times are given
     double stressTemperature = 0;     // C, mission profile
     double lifetime = 0;              // s
+    std::vector<double> reportYears;  // earlier ages reported beside the lifetime, rising, each below it
     BtiParameters nbti, pbti;
 
     const BtiParameters& polarity(bool pfet) const { return pfet ? nbti : pbti; }
 };
 
+// Reads and checks the file: every key, the grid's held weight and each polarity's ten-year growth.
 PdoConfig loadPdoConfig(const std::string& path = "config/pdo_assumed.toml");
 
-// Fills parameters.grid from the distribution; throws FlowError naming `where` if no weight is left.
+// Fills parameters.grid from the distribution; throws FlowError naming `where` if the kept cells miss more
+// than kOutsideLimit of the weight, or hold more than all of it (sigmas too narrow for the lattice).
 void buildDefectGrid(BtiParameters& parameters, const std::string& where);
 
-// Occupancy is counted from the fresh state, the equilibrium at zero stress, so a transistor that is never
-// stressed does not shift. A negative stress voltage is taken as zero.
+// DC shift at vref and the mission temperature after ten years over that after one year.
+double tenYearGrowth(const PdoConfig& config, bool pfet);
+
+// Throws FlowError naming `where` and the ratio unless it lies within kGrowthLow to kGrowthHigh.
+void checkGrowth(double ratio, const std::string& where);
+
+// Occupancy is counted from the fresh state, the equilibrium at zero stress at the mission temperature,
+// so a transistor that is never stressed does not shift. A negative stress voltage is taken as zero.
 
 // One period folded into Pocc(t0 + period) = A + B Pocc(t0) for every defect cell (eq. 3), with Pocc
 // counted from its fresh value.
@@ -78,7 +108,9 @@ Eigen::ArrayXd extrapolate(const PeriodFold& fold, double periods);
 // Defect-weighted sum of the occupancy change (eq. 1), in V.
 double shiftOf(const BtiParameters& parameters, const Eigen::ArrayXd& occupancy);
 
-// Mean threshold increase (V) at `lifetime` seconds of the stress waveform repeated periodically (eq. 4).
+// Mean threshold increase (V) at each of `ages` (s) of the stress waveform repeated periodically (eq. 4),
+// from one fold. Every age must hold at least one workload period.
+std::vector<double> meanShifts(const PdoConfig& config, const TransistorStress& stress, const std::vector<double>& ages);
 double meanShift(const PdoConfig& config, const TransistorStress& stress, double lifetime);
 
 // Mean threshold increase (V) after constant stress `voltage` for `time` seconds from a fresh device (eq. 2).

@@ -22,18 +22,49 @@ const char* const kHeader = "cell,transistor,polarity,golden,duty_cycle,dvth_mV"
 
 void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows)
 {
-    std::string text = std::string(kHeader) + "\n";
-    for (const ShiftRow& row : rows)
+    // Name one column for each earlier age of the first row
+    std::string text = kHeader;
+    const std::vector<std::pair<double, double>> none;
+    const auto& ages = rows.empty() ? none : rows.front().earlier;
+    for (const auto& age : ages)
+        text += ",dvth_" + formatNumber(age.first, 6) + "y_mV";
+    text += "\n";
+
+    for (const ShiftRow& row : rows) {
+        if (row.earlier.size() != ages.size())
+            throw FlowError(path + ": " + row.cell + " " + row.transistor + " has other report ages than the first row");
         text += row.cell + "," + row.transistor + "," + row.polarity + "," + row.golden + "," +
-                formatNumber(row.dutyCycle, 9) + "," + formatNumber(row.shift * 1e3, 9) + "\n";
+                formatNumber(row.dutyCycle, 9) + "," + formatNumber(row.shift * 1e3, 9);
+        for (size_t k = 0; k < ages.size(); ++k) {
+            if (row.earlier[k].first != ages[k].first)
+                throw FlowError(path + ": " + row.cell + " " + row.transistor + " has other report ages than the first row");
+            text += "," + formatNumber(row.earlier[k].second * 1e3, 9);
+        }
+        text += "\n";
+    }
     writeFile(path, text);
 }
 
 std::vector<ShiftRow> readShifts(const std::string& path)
 {
     std::vector<std::string> lines = split(readFile(path), '\n');
-    if (lines.empty() || trim(lines[0]) != kHeader)
-        throw FlowError(path + ":1: expected the header " + kHeader);
+    std::string header = lines.empty() ? "" : trim(lines[0]);
+    if (!startsWith(header, kHeader))
+        throw FlowError(path + ":1: expected the header " + kHeader + ", then any dvth_<years>y_mV columns");
+
+    // Read the earlier ages from the column names
+    std::vector<double> ages;
+    std::vector<std::string> columns = split(header, ',');
+    for (size_t k = 6; k < columns.size(); ++k) {
+        std::string column = trim(columns[k]);
+        if (!startsWith(column, "dvth_") || !endsWith(column, "y_mV") || column.size() <= 9)
+            throw FlowError(path + ":1: column '" + column + "' is not of the form dvth_<years>y_mV");
+        double years = parseNumber(column.substr(5, column.size() - 9), path + ":1: years of column " + column);
+        if (!(years > 0) || (!ages.empty() && !(years > ages.back())))
+            throw FlowError(path + ":1: the ages of the dvth_<years>y_mV columns must be positive and rising");
+        ages.push_back(years);
+    }
+    size_t expected = 6 + ages.size();
 
     std::vector<ShiftRow> rows;
     std::set<std::string> seen;
@@ -43,8 +74,8 @@ std::vector<ShiftRow> readShifts(const std::string& path)
             continue;
         std::string where = path + ":" + std::to_string(number);
         std::vector<std::string> fields = split(line, ',');
-        if (fields.size() != 6)
-            throw FlowError(where + ": expected 6 fields, found " + std::to_string(fields.size()));
+        if (fields.size() != expected)
+            throw FlowError(where + ": expected " + std::to_string(expected) + " fields, found " + std::to_string(fields.size()));
 
         ShiftRow row;
         row.cell = trim(fields[0]);
@@ -63,6 +94,12 @@ std::vector<ShiftRow> readShifts(const std::string& path)
             throw FlowError(where + ": duty cycle outside 0 to 1");
         if (!(row.shift >= 0))
             throw FlowError(where + ": negative threshold shift");
+        for (size_t k = 0; k < ages.size(); ++k) {
+            double shift = parseNumber(trim(fields[6 + k]), where + " " + trim(columns[6 + k])) * 1e-3;
+            if (!(shift >= 0))
+                throw FlowError(where + ": negative threshold shift in " + trim(columns[6 + k]));
+            row.earlier.push_back({ages[k], shift});
+        }
         if (!seen.insert(row.cell + "," + row.golden + "," + row.transistor).second)
             throw FlowError(where + ": second row for " + row.cell + " " + row.transistor + " (" + row.golden + ")");
         rows.push_back(row);
@@ -83,20 +120,24 @@ std::map<std::string, double> shiftsOf(const std::vector<ShiftRow>& rows, const 
     return shifts;
 }
 
-std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress, double lifetime, int workers)
+std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress, int workers)
 {
     if (stress.transistors.empty())
         throw FlowError(stress.cell + ": the stress file holds no transistor");
 
-    // Compute every transistor, a few at a time
+    // Compute every transistor at every age, a few at a time
+    std::vector<double> ages;
+    for (double years : config.reportYears)
+        ages.push_back(years * kSecondsPerYear);
+    ages.push_back(config.lifetime);
     size_t count = stress.transistors.size();
-    std::vector<double> shifts(count);
+    std::vector<std::vector<double>> shifts(count);
     std::vector<std::exception_ptr> failures(count);
     std::atomic<size_t> next{0};
     auto work = [&] {
         for (size_t n = next++; n < count; n = next++) {
             try {
-                shifts[n] = meanShift(config, stress.transistors[n], lifetime);
+                shifts[n] = meanShifts(config, stress.transistors[n], ages);
             } catch (...) {
                 failures[n] = std::current_exception();
             }
@@ -119,8 +160,9 @@ std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress,
                 throw FlowError(stress.cell + ": " + error.what());
             }
         }
-        if (shifts[n] > kShiftLimit)
-            throw FlowError(stress.cell + " " + transistor.transistor + ": shift " + formatNumber(shifts[n] * 1e3, 4) +
+        double shift = shifts[n].back();
+        if (shift > kShiftLimit)
+            throw FlowError(stress.cell + " " + transistor.transistor + ": shift " + formatNumber(shift * 1e3, 4) +
                             " mV is above the 100 mV for which the delay fit holds");
 
         ShiftRow row;
@@ -129,13 +171,15 @@ std::vector<ShiftRow> ageCell(const PdoConfig& config, const CellStress& stress,
         row.polarity = transistor.pfet ? "pfet" : "nfet";
         row.golden = stress.golden;
         row.dutyCycle = transistor.dutyCycle(stress.vdd);
-        row.shift = shifts[n];
+        row.shift = shift;
+        for (size_t k = 0; k < config.reportYears.size(); ++k)
+            row.earlier.push_back({config.reportYears[k], shifts[n][k]});
         rows.push_back(row);
     }
     return rows;
 }
 
-std::vector<ShiftRow> ageStressFiles(const PdoConfig& config, const std::vector<std::string>& paths, double lifetime, int workers)
+std::vector<ShiftRow> ageStressFiles(const PdoConfig& config, const std::vector<std::string>& paths, int workers)
 {
     if (paths.empty())
         throw FlowError("no stress files to age");
@@ -157,7 +201,7 @@ std::vector<ShiftRow> ageStressFiles(const PdoConfig& config, const std::vector<
         auto start = std::chrono::steady_clock::now();
         std::vector<ShiftRow> cellRows;
         try {
-            cellRows = ageCell(config, stress, lifetime, workers);
+            cellRows = ageCell(config, stress, workers);
         } catch (const FlowError& error) {
             throw FlowError(path + ": " + error.what());
         }

@@ -123,7 +123,7 @@ TEST(NetlistAgeing, WritesTheCornerFromTheShiftTable)
 
     std::vector<ShiftRow> rows;
     for (const Transistor& device : cell.transistors)
-        rows.push_back({cell.name, device.name, device.pfet ? "pfet" : "nfet", "digital", 0.5, device.pfet ? 0.03 : 0.02});
+        rows.push_back({cell.name, device.name, device.pfet ? "pfet" : "nfet", "digital", 0.5, device.pfet ? 0.03 : 0.02, {}});
     writeShifts(folder + "/shifts.csv", rows);
 
     std::vector<std::string> paths =

@@ -6,6 +6,8 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <set>
+#include <utility>
 #include <toml++/toml.hpp>
 
 #include "ageing/occupancy.h"
@@ -44,7 +46,8 @@ idle::TransistorStress stressOf(bool pfet, std::vector<idle::StressInterval> int
     return stress;
 }
 
-// Eq. 1 with eq. 2 over the grid, read straight from the TOML file, as a direct double loop
+// Eq. 1 with eq. 2 as a direct double loop, read straight from the TOML file, on a grid of its own: half
+// the product's step, ten sigmas each way and no cell dropped
 double handDcShift(const std::string& path, const std::string& polarity, double voltage, double time, bool swapped)
 {
     toml::table root = toml::parse_file(path);
@@ -61,30 +64,22 @@ double handDcShift(const std::string& path, const std::string& polarity, double 
     double perDefect = table["shift_per_defect_mV_um2"].value<double>().value() * 1e-3;
     double gammaC = table["capture_acceleration_dec_per_V"].value<double>().value();
     double gammaE = table["emission_acceleration_dec_per_V"].value<double>().value();
-    double energy = table["activation_energy_eV"].value<double>().value();
+    double energyC = table["capture_activation_energy_eV"].value<double>().value();
+    double energyE = table["emission_activation_energy_eV"].value<double>().value();
 
-    auto density2d = [&](int i, int j) {
-        double zc = (-10.0 + 0.1 * i - meanC) / sigmaC;
-        double ze = (-10.0 + 0.1 * j - meanE) / sigmaE;
-        return std::exp(-0.5 * (zc * zc - 2 * rho * zc * ze + ze * ze) / (1 - rho * rho));
-    };
-    double largest = 0;
-    for (int i = 0; i <= 200; ++i)
-        for (int j = 0; j <= 200; ++j)
-            largest = std::max(largest, density2d(i, j));
-
-    // Fresh defects sit in their equilibrium at zero stress
-    double arrhenius = energy / boltzmann * (1 / stress - 1 / reference) / std::log(10.0);
+    // Fresh defects sit in their equilibrium at zero stress, at the mission temperature
+    const double step = 0.05;
+    double arrheniusC = energyC / boltzmann * (1 / stress - 1 / reference) / std::log(10.0);
+    double arrheniusE = energyE / boltzmann * (1 / stress - 1 / reference) / std::log(10.0);
     double total = 0, occupied = 0;
-    for (int i = 0; i <= 200; ++i) {
-        for (int j = 0; j <= 200; ++j) {
-            double weight = density2d(i, j);
-            if (weight < 1e-9 * largest)
-                continue;
-            double tauC = std::pow(10.0, -10.0 + 0.1 * i + arrhenius - gammaC * (voltage - vref));
-            double tauE = std::pow(10.0, -10.0 + 0.1 * j + arrhenius + gammaE * (voltage - vref));
-            double tauC0 = std::pow(10.0, -10.0 + 0.1 * i + arrhenius + gammaC * vref);
-            double tauE0 = std::pow(10.0, -10.0 + 0.1 * j + arrhenius - gammaE * vref);
+    for (double logC = meanC - 10 * sigmaC; logC <= meanC + 10 * sigmaC; logC += step) {
+        for (double logE = meanE - 10 * sigmaE; logE <= meanE + 10 * sigmaE; logE += step) {
+            double zc = (logC - meanC) / sigmaC, ze = (logE - meanE) / sigmaE;
+            double weight = std::exp(-0.5 * (zc * zc - 2 * rho * zc * ze + ze * ze) / (1 - rho * rho));
+            double tauC = std::pow(10.0, logC + arrheniusC - gammaC * (voltage - vref));
+            double tauE = std::pow(10.0, logE + arrheniusE + gammaE * (voltage - vref));
+            double tauC0 = std::pow(10.0, logC + arrheniusC + gammaC * vref);
+            double tauE0 = std::pow(10.0, logE + arrheniusE - gammaE * vref);
             double steady = (swapped ? tauC : tauE) / (tauE + tauC);
             double fresh = (swapped ? tauC0 : tauE0) / (tauE0 + tauC0);
             total += weight;
@@ -99,19 +94,20 @@ double iteratedShift(const idle::PdoConfig& config, bool pfet, const std::vector
 {
     const idle::BtiParameters& parameters = config.polarity(pfet);
     const idle::DefectGrid& grid = parameters.grid;
-    long double arrhenius = parameters.activationEnergy / boltzmann *
-                            (1 / (config.stressTemperature + 273.15) - 1 / (config.referenceTemperature + 273.15)) / std::log(10.0);
+    long double inverse = 1 / (config.stressTemperature + 273.15) - 1 / (config.referenceTemperature + 273.15);
+    long double arrheniusC = parameters.captureActivation / boltzmann * inverse / std::log(10.0);
+    long double arrheniusE = parameters.emissionActivation / boltzmann * inverse / std::log(10.0);
     long double sum = 0;
     for (Eigen::Index n = 0; n < grid.weight.size(); ++n) {
-        long double tauC0 = std::pow(10.0L, grid.logCapture[n] + arrhenius + parameters.captureAcceleration * config.vref);
-        long double tauE0 = std::pow(10.0L, grid.logEmission[n] + arrhenius - parameters.emissionAcceleration * config.vref);
+        long double tauC0 = std::pow(10.0L, grid.logCapture[n] + arrheniusC + parameters.captureAcceleration * config.vref);
+        long double tauE0 = std::pow(10.0L, grid.logEmission[n] + arrheniusE - parameters.emissionAcceleration * config.vref);
         long double fresh = tauE0 / (tauE0 + tauC0);
         long double occupancy = fresh;
         std::vector<long double> steady, exponentM1;
         for (const idle::StressInterval& interval : intervals) {
             long double overdrive = interval.voltage - config.vref;
-            long double tauC = std::pow(10.0L, grid.logCapture[n] + arrhenius - parameters.captureAcceleration * overdrive);
-            long double tauE = std::pow(10.0L, grid.logEmission[n] + arrhenius + parameters.emissionAcceleration * overdrive);
+            long double tauC = std::pow(10.0L, grid.logCapture[n] + arrheniusC - parameters.captureAcceleration * overdrive);
+            long double tauE = std::pow(10.0L, grid.logEmission[n] + arrheniusE + parameters.emissionAcceleration * overdrive);
             steady.push_back(tauE / (tauE + tauC));
             exponentM1.push_back(std::expm1(-(1 / tauE + 1 / tauC) * interval.duration));
         }
@@ -130,15 +126,22 @@ TEST(OccupancyConfig, DefaultIsAsymmetricAndBelowTheFitLimit)
     idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
     EXPECT_DOUBLE_EQ(config.vref, 1.8);
     EXPECT_DOUBLE_EQ(config.lifetime, 3.156e8);
+    EXPECT_EQ(config.reportYears, (std::vector<double>{1.0, 3.0}));
     for (bool pfet : {true, false}) {
         const idle::BtiParameters& parameters = config.polarity(pfet);
-        std::printf("%s: %td defect cells kept, %.1f mV with every defect occupied\n", parameters.name.c_str(),
-                    parameters.grid.weight.size(), parameters.fullShift() * 1e3);
+        const idle::DefectGrid& grid = parameters.grid;
+        std::printf("%s: %td defect cells kept, log10 tau_c %g to %g, log10 tau_e %g to %g, %.3g of the weight outside, "
+                    "%.1f mV with every defect occupied\n", parameters.name.c_str(), grid.weight.size(),
+                    grid.captureFirst * idle::kGridStep, (grid.captureFirst + grid.capturePoints - 1) * idle::kGridStep,
+                    grid.emissionFirst * idle::kGridStep, (grid.emissionFirst + grid.emissionPoints - 1) * idle::kGridStep,
+                    grid.outside, parameters.fullShift() * 1e3);
         EXPECT_NE(parameters.meanLogCapture, parameters.meanLogEmission);
+        EXPECT_NE(parameters.captureActivation, parameters.emissionActivation);
         EXPECT_LT(parameters.fullShift(), 0.1);
-        EXPECT_NEAR(parameters.grid.weight.sum(), 1.0, 1e-12);
-        EXPECT_GT(parameters.grid.weight.size(), 30000);
-        EXPECT_LE(parameters.grid.weight.size(), 201 * 201);
+        EXPECT_NEAR(grid.weight.sum(), 1.0, 1e-12);
+        EXPECT_LT(std::abs(grid.outside), idle::kOutsideLimit);
+        EXPECT_GT(grid.weight.size(), 30000);
+        EXPECT_LE(grid.weight.size(), grid.capturePoints * grid.emissionPoints);
     }
     EXPECT_EQ(config.polarity(true).name, "nbti");
     EXPECT_EQ(config.polarity(false).name, "pbti");
@@ -149,20 +152,174 @@ TEST(OccupancyDcStress, TenYearsMatchesHandIntegral)
     idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
     for (bool pfet : {true, false}) {
         std::string polarity = pfet ? "nbti" : "pbti";
-        double hand = handDcShift(defaultConfig, polarity, 1.8, config.lifetime, false);
-        double swapped = handDcShift(defaultConfig, polarity, 1.8, config.lifetime, true);
-        double direct = idle::dcShift(config, pfet, 1.8, config.lifetime);
-        double periodic = idle::meanShift(config, stressOf(pfet, {{1e-3, 1.8}}), config.lifetime);
-        std::printf("%s 10 y DC at 1.8 V: hand %.9f mV, dcShift %.9f mV, meanShift %.9f mV (relative difference %.1e), "
-                    "swapped steady state %.6f mV\n", polarity.c_str(), hand * 1e3, direct * 1e3, periodic * 1e3,
-                    std::max(std::abs(direct / hand - 1), std::abs(periodic / hand - 1)), swapped * 1e3);
+        for (double age : {idle::kSecondsPerYear, config.lifetime}) {
+            double hand = handDcShift(defaultConfig, polarity, 1.8, age, false);
+            double swapped = handDcShift(defaultConfig, polarity, 1.8, age, true);
+            double direct = idle::dcShift(config, pfet, 1.8, age);
+            double periodic = idle::meanShift(config, stressOf(pfet, {{1e-3, 1.8}}), age);
+            std::printf("%s DC at 1.8 V for %.4g s: hand %.9f mV, dcShift %.9f mV, meanShift %.9f mV (relative difference "
+                        "%.1e), swapped steady state %.6f mV\n", polarity.c_str(), age, hand * 1e3, direct * 1e3,
+                        periodic * 1e3, std::max(std::abs(direct / hand - 1), std::abs(periodic / hand - 1)), swapped * 1e3);
 
-        // The default must tell a swapped steady state from the right one
-        EXPECT_GT(std::abs(swapped - hand), 0.1 * hand);
-        EXPECT_NEAR(direct, hand, 1e-9 * hand);
-        EXPECT_NEAR(periodic, hand, 1e-9 * hand);
-        EXPECT_GT(hand, 0.01);
-        EXPECT_LT(hand, 0.1);
+            // The default must tell a swapped steady state from the right one
+            EXPECT_GT(std::abs(swapped - hand), 0.1 * hand);
+            EXPECT_NEAR(direct, hand, 1e-9 * hand);
+            EXPECT_NEAR(periodic, hand, 1e-9 * hand);
+            EXPECT_GT(hand, 0.01);
+            EXPECT_LT(hand, 0.1);
+        }
+    }
+}
+
+// The kept cells on the rim of the grid carry a negligible share of the ten-year occupancy change
+TEST(OccupancyGrid, RimCarriesNoOccupancy)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
+    for (bool pfet : {true, false}) {
+        const idle::DefectGrid& grid = config.polarity(pfet).grid;
+        std::set<std::pair<int, int>> kept;
+        for (Eigen::Index n = 0; n < grid.weight.size(); ++n)
+            kept.insert({grid.captureIndex[n], grid.emissionIndex[n]});
+
+        // Sum w dPocc over every cell and over those with a neighbour that is not kept
+        idle::PeriodFold fold = idle::foldPeriod(config, pfet, {{config.lifetime, 1.8}});
+        double total = 0, rim = 0;
+        for (Eigen::Index n = 0; n < grid.weight.size(); ++n) {
+            int i = grid.captureIndex[n], j = grid.emissionIndex[n];
+            double share = grid.weight[n] * fold.a[n];
+            total += share;
+            if (!kept.count({i - 1, j}) || !kept.count({i + 1, j}) || !kept.count({i, j - 1}) || !kept.count({i, j + 1}))
+                rim += std::abs(share);
+        }
+        std::printf("%s: rim share of the ten-year occupancy change %.3g\n", config.polarity(pfet).name.c_str(), rim / total);
+        EXPECT_GT(total, 0.0);
+        EXPECT_LT(rim, 1e-9 * total);
+
+        // No kept cell sits on the outer lines of the span
+        EXPECT_GT(grid.captureIndex.minCoeff(), 0);
+        EXPECT_LT(grid.captureIndex.maxCoeff(), grid.capturePoints - 1);
+        EXPECT_GT(grid.emissionIndex.minCoeff(), 0);
+        EXPECT_LT(grid.emissionIndex.maxCoeff(), grid.emissionPoints - 1);
+    }
+}
+
+// The product's grid misses at most 1e-9 of the weight; a sigma past the 50-decade span or below a step fails
+TEST(OccupancyGrid, WeightOutsideStaysBelowItsBound)
+{
+    auto grid = [](double sigmaCapture, double correlation = 0.5, double meanEmission = 13.0) {
+        idle::BtiParameters parameters;
+        parameters.name = "nbti";
+        parameters.meanLogCapture = 10.5;
+        parameters.sigmaLogCapture = sigmaCapture;
+        parameters.meanLogEmission = meanEmission;
+        parameters.sigmaLogEmission = sigmaCapture < 1 ? sigmaCapture : 2.0;
+        parameters.correlation = correlation;
+        std::string message = failureText([&] { idle::buildDefectGrid(parameters, "case.toml [nbti]"); });
+        std::printf("sigma_log10_capture %.2f, correlation %.3f: outside %.3g %s\n", sigmaCapture, correlation,
+                    parameters.grid.outside, message.c_str());
+        return std::make_pair(parameters.grid.outside, message);
+    };
+
+    // Just inside and just past the bound, as the 50-decade span cuts the capture axis
+    auto inside = grid(4.08);
+    EXPECT_EQ(inside.second, "");
+    EXPECT_LT(inside.first, idle::kOutsideLimit);
+    EXPECT_GT(inside.first, 0.5 * idle::kOutsideLimit);
+    auto past = grid(4.10);
+    EXPECT_NE(past.second.find("case.toml [nbti]"), std::string::npos);
+    EXPECT_NE(past.second.find("misses 1.07e-09"), std::string::npos) << past.second;
+    EXPECT_NE(past.second.find("50 decades"), std::string::npos) << past.second;
+
+    // The floor alone drops its own share of the weight
+    auto usual = grid(2.5);
+    EXPECT_NEAR(usual.first, idle::kWeightFloor, 0.1 * idle::kWeightFloor);
+    EXPECT_EQ(grid(2.5, 0.999).second, "");
+
+    // Too narrow for the lattice: centred on a lattice point the cells hold more than the whole, centred
+    // between two they hold less, and neither is a span cut
+    auto narrow = grid(0.10);
+    EXPECT_NE(narrow.second.find("holds 1 + "), std::string::npos) << narrow.second;
+    EXPECT_NE(narrow.second.find("too narrow"), std::string::npos) << narrow.second;
+    auto between = grid(0.10, 0.5, 13.05);
+    EXPECT_GT(between.first, idle::kOutsideLimit);
+    EXPECT_NE(between.second.find("too narrow"), std::string::npos) << between.second;
+    EXPECT_EQ(between.second.find("decades"), std::string::npos) << between.second;
+    EXPECT_EQ(grid(0.15).second, "");
+}
+
+// The ten-year to one-year DC shift at vref lies within 1.2 to 1.8, and a file just outside either end fails
+TEST(OccupancyGrowth, TenYearToOneYearRatioInItsBand)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
+    for (bool pfet : {true, false}) {
+        std::vector<double> shifts;
+        for (double years : {1.0, 3.0, 10.0})
+            shifts.push_back(idle::dcShift(config, pfet, config.vref, years * idle::kSecondsPerYear));
+        double ratio = idle::tenYearGrowth(config, pfet);
+        std::printf("%s DC at vref: %.3f, %.3f, %.3f mV at 1, 3, 10 years, ratio %.4f, time exponent %.3f\n",
+                    config.polarity(pfet).name.c_str(), shifts[0] * 1e3, shifts[1] * 1e3, shifts[2] * 1e3, ratio,
+                    std::log10(ratio));
+        EXPECT_DOUBLE_EQ(ratio, shifts[2] / shifts[0]);
+        EXPECT_GT(ratio, 1.2);
+        EXPECT_LT(ratio, 1.8);
+        EXPECT_GT(shifts[1], shifts[0]);
+        EXPECT_GT(shifts[2], shifts[1]);
+    }
+
+    // Move the nbti capture times, which raises the ratio, to either side of each end
+    std::string folder = scratchFolder("occupancy-growth");
+    auto load = [&](const std::string& mean) {
+        return failureText([&] {
+            idle::loadPdoConfig(writeScratch(folder, "capture_" + mean + ".toml", withValue(defaultText(), "nbti", "mean_log10_capture_s", mean)));
+        });
+    };
+    std::string low = load("8.70");
+    EXPECT_NE(low.find("[nbti]"), std::string::npos) << low;
+    EXPECT_NE(low.find("grows 1.199 times"), std::string::npos) << low;
+    EXPECT_EQ(load("8.73"), "");
+    EXPECT_EQ(load("13.10"), "");
+    std::string high = load("13.13");
+    EXPECT_NE(high.find("grows 1.802 times"), std::string::npos) << high;
+    std::filesystem::remove_all(folder);
+
+    // The band itself, at and past its ends
+    EXPECT_EQ(failureText([] { idle::checkGrowth(1.2, "x"); }), "");
+    EXPECT_EQ(failureText([] { idle::checkGrowth(1.8, "x"); }), "");
+    EXPECT_NE(failureText([] { idle::checkGrowth(1.1999, "x"); }), "");
+    EXPECT_NE(failureText([] { idle::checkGrowth(1.8001, "x"); }), "");
+    EXPECT_NE(failureText([] { idle::checkGrowth(NAN, "x"); }), "");
+}
+
+// A 125 C mission ages more than a 25 C one, because capture is the more strongly activated time
+TEST(OccupancyTemperature, HotterMissionAgesMore)
+{
+    std::string folder = scratchFolder("occupancy-temperature");
+    idle::PdoConfig hot = idle::loadPdoConfig(defaultConfig);
+    idle::PdoConfig cool = idle::loadPdoConfig(writeScratch(folder, "cool.toml", withValue(defaultText(), "", "stress_temperature", "25.0")));
+    std::string equal = withValue(defaultText(), "nbti", "emission_activation_energy_eV", "0.5");
+    equal = withValue(equal, "pbti", "emission_activation_energy_eV", "0.4");
+    idle::PdoConfig equalHot = idle::loadPdoConfig(writeScratch(folder, "equal_hot.toml", equal));
+    idle::PdoConfig equalCool = idle::loadPdoConfig(writeScratch(folder, "equal_cool.toml", withValue(equal, "", "stress_temperature", "25.0")));
+    std::filesystem::remove_all(folder);
+
+    std::vector<idle::StressInterval> wave = {{5e-9, 1.8}, {5e-9, 0.0}};
+    for (bool pfet : {true, false}) {
+        double dcHot = idle::dcShift(hot, pfet, 1.8, hot.lifetime), dcCool = idle::dcShift(cool, pfet, 1.8, cool.lifetime);
+        double acHot = idle::meanShift(hot, stressOf(pfet, wave), hot.lifetime);
+        double acCool = idle::meanShift(cool, stressOf(pfet, wave), cool.lifetime);
+
+        // Take the steady state as the shift after 1e30 s
+        double steadyHot = idle::dcShift(hot, pfet, 1.8, 1e30), steadyCool = idle::dcShift(cool, pfet, 1.8, 1e30);
+        double equalSteadyHot = idle::dcShift(equalHot, pfet, 1.8, 1e30);
+        double equalSteadyCool = idle::dcShift(equalCool, pfet, 1.8, 1e30);
+        std::printf("%s 10 y: DC %.3f mV at 125 C, %.3f mV at 25 C; 50%% duty %.3f mV and %.3f mV; steady state %.3f and "
+                    "%.3f mV, with equal energies %.6f and %.6f mV\n", hot.polarity(pfet).name.c_str(), dcHot * 1e3,
+                    dcCool * 1e3, acHot * 1e3, acCool * 1e3, steadyHot * 1e3, steadyCool * 1e3, equalSteadyHot * 1e3,
+                    equalSteadyCool * 1e3);
+        EXPECT_GT(dcHot, 1.5 * dcCool);
+        EXPECT_GT(acHot, 1.5 * acCool);
+        EXPECT_GT(steadyHot, steadyCool);
+        EXPECT_NEAR(equalSteadyHot, equalSteadyCool, 1e-9 * equalSteadyHot);
     }
 }
 
@@ -184,6 +341,23 @@ TEST(OccupancySeries, IteratedEquationTwoEqualsEquationFour)
         EXPECT_NEAR(series, iterated, 1e-9 * iterated);
         EXPECT_GT(std::abs(steady - series), 0.05 * series);
         EXPECT_GT(std::abs(series - single), 0.05 * series);
+    }
+}
+
+// A period cut into many short intervals ages as one long interval, so no slow defect loses its fill to
+// rounding in a per-interval exponent of 1e-17
+TEST(OccupancySeries, ManyShortIntervalsAgeAsOneLong)
+{
+    idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
+    std::vector<idle::StressInterval> wave;
+    for (int k = 0; k < 2000; ++k)
+        wave.push_back({5e-9, k % 2 == 0 ? 1.8 : 1.8 - 1e-12});
+    for (bool pfet : {true, false}) {
+        double pieces = idle::meanShift(config, stressOf(pfet, wave), config.lifetime);
+        double whole = idle::dcShift(config, pfet, 1.8, config.lifetime);
+        std::printf("%s: 2000 intervals of 5 ns %.9f mV, one DC interval %.9f mV\n", config.polarity(pfet).name.c_str(),
+                    pieces * 1e3, whole * 1e3);
+        EXPECT_NEAR(pieces, whole, 1e-8 * whole);
     }
 }
 
@@ -217,18 +391,20 @@ TEST(OccupancyDuty, ShiftGrowsWithDutyAndStaysBelowTheLimit)
 TEST(OccupancyNearUnityB, SlowDefectFollowsTheAnalyticAnswer)
 {
     // One cell at log10 tau_c = 9, log10 tau_e = 9.5, at the reference temperature
-    std::string text = defaultText();
-    text = withValue(text, "", "stress_temperature", "25.0");
-    text = withValue(text, "nbti", "mean_log10_capture_s", "9.0");
-    text = withValue(text, "nbti", "mean_log10_emission_s", "9.5");
-    text = withValue(text, "nbti", "sigma_log10_capture", "0.01");
-    text = withValue(text, "nbti", "sigma_log10_emission", "0.01");
-    text = withValue(text, "nbti", "capture_acceleration_dec_per_V", "3.5");
-    text = withValue(text, "nbti", "emission_acceleration_dec_per_V", "1.5");
-    std::string folder = scratchFolder("occupancy-slow");
-    idle::PdoConfig config = idle::loadPdoConfig(writeScratch(folder, "slow.toml", text));
-    std::filesystem::remove_all(folder);
-    ASSERT_EQ(config.nbti.grid.weight.size(), 1);
+    idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
+    config.stressTemperature = config.referenceTemperature;
+    idle::DefectGrid& grid = config.nbti.grid;
+    grid.captureFirst = 90;
+    grid.capturePoints = 1;
+    grid.emissionFirst = 95;
+    grid.emissionPoints = 1;
+    grid.captureIndex = Eigen::ArrayXi::Zero(1);
+    grid.emissionIndex = Eigen::ArrayXi::Zero(1);
+    grid.logCapture = Eigen::ArrayXd::Constant(1, 9.0);
+    grid.logEmission = Eigen::ArrayXd::Constant(1, 9.5);
+    grid.weight = Eigen::ArrayXd::Ones(1);
+    ASSERT_EQ(config.nbti.captureAcceleration, 3.5);
+    ASSERT_EQ(config.nbti.emissionAcceleration, 1.5);
     const double lifetime = 1e8;
 
     // Hold 1.8 V in periods of 1 ns, so B = 1 - 1.3e-18
@@ -314,30 +490,30 @@ TEST(OccupancyConfig, LimitsOfTheParameters)
     auto load = [&](const std::string& name, const std::string& table, const std::string& key, const std::string& value) {
         return failureText([&] { idle::loadPdoConfig(writeScratch(folder, name, withValue(text, table, key, value))); });
     };
-    EXPECT_EQ(load("rho_inside.toml", "nbti", "correlation", "0.999"), "");
+    EXPECT_EQ(load("rho_inside.toml", "nbti", "correlation", "0.99"), "");
     EXPECT_NE(load("rho_past.toml", "nbti", "correlation", "1.0"), "");
     EXPECT_NE(load("rho_negative.toml", "pbti", "correlation", "-1.0"), "");
     EXPECT_NE(load("sigma_zero.toml", "pbti", "sigma_log10_emission", "0.0"), "");
     EXPECT_NE(load("density_zero.toml", "nbti", "defects_per_um2", "0.0"), "");
     EXPECT_NE(load("lifetime_zero.toml", "", "lifetime_s", "0.0"), "");
-    std::filesystem::remove_all(folder);
-}
+    EXPECT_NE(load("mean_far.toml", "pbti", "mean_log10_emission_s", "50.1").find("50 decades"), std::string::npos);
+    EXPECT_NE(load("energy_negative.toml", "nbti", "emission_activation_energy_eV", "-0.01").find("activation"), std::string::npos);
+    EXPECT_EQ(load("energy_zero.toml", "nbti", "emission_activation_energy_eV", "0.0"), "");
 
-TEST(OccupancyConfig, VanishingWeightsFail)
-{
-    std::string text = defaultText();
-    text = withValue(text, "pbti", "sigma_log10_capture", "0.5");
-    std::string folder = scratchFolder("occupancy-weights");
+    // Report ages rise and stay below the lifetime
+    EXPECT_EQ(load("ages_inside.toml", "", "report_years", "[1.0, 9.99]"), "");
+    EXPECT_NE(load("ages_lifetime.toml", "", "report_years", "[1.0, 10.0]").find("report_years"), std::string::npos);
+    EXPECT_NE(load("ages_falling.toml", "", "report_years", "[3.0, 1.0]").find("rising"), std::string::npos);
+    EXPECT_NE(load("ages_zero.toml", "", "report_years", "[0.0, 1.0]").find("rising"), std::string::npos);
+    EXPECT_NE(load("ages_text.toml", "", "report_years", "[1.0, \"3\"]").find("report_years"), std::string::npos);
+    EXPECT_EQ(load("ages_none.toml", "", "report_years", "[]"), "");
 
-    // Centred on the grid edge, the distribution keeps weight
-    std::string edge = writeScratch(folder, "edge.toml", withValue(text, "pbti", "mean_log10_capture_s", "10.0"));
-    EXPECT_EQ(failureText([&] { idle::loadPdoConfig(edge); }), "");
-
-    // Fifty sigmas off the grid, every weight underflows
-    std::string far = writeScratch(folder, "far.toml", withValue(text, "pbti", "mean_log10_capture_s", "35.0"));
-    std::string message = failureText([&] { idle::loadPdoConfig(far); });
-    EXPECT_NE(message.find(far), std::string::npos);
-    EXPECT_NE(message.find("pbti"), std::string::npos);
+    // The single activation energy of earlier files is no longer read
+    std::string old = text;
+    size_t line = old.find("capture_activation_energy_eV");
+    old.replace(line, old.find('\n', line) - line, "activation_energy_eV = 0.5");
+    std::string message = failureText([&] { idle::loadPdoConfig(writeScratch(folder, "old.toml", old)); });
+    EXPECT_NE(message.find("capture_activation_energy_eV"), std::string::npos) << message;
     std::filesystem::remove_all(folder);
 }
 

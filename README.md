@@ -46,6 +46,12 @@ The index grids start from each cell's own kit grid. `make grids` probes the mid
 
 Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing, at the fastest slew and lightest load. Leakage is the DC power of all sources in every input state. The aged corners repeat every measurement on the aged netlists, in which each transistor's gate is fed through a source of its threshold shift. Today the shifts come from the digital golden, the square-wave stress read straight from the vectors, with an nfet's source taken at ground and a pfet's at VDD, and the defect parameters of `config/pdo_assumed.toml` at a 125 °C mission temperature.
 
+### Defect parameters
+
+The shifts follow the article's eq. 1 to 4 on a lattice of log10 capture and emission times in steps of 0.1 decade. Each axis spans the distribution's mean plus and minus 6.79 sigmas, where the density falls to 1e-10 of its peak, and cells below 1e-10 of the largest weight are dropped. A parameter file whose kept cells miss more than 1e-9 of the distribution's weight is refused, with the cause: a sigma that needs more than 50 decades, or one too narrow for the lattice.
+
+The parameters are assumed, and they are chosen so that the shift grows like measured BTI, as a small power of time. Under DC stress at 1.8 V and 125 °C a pfet shifts 31.2, 36.9 and 43.1 mV after 1, 3 and 10 years, and an nfet 19.9, 23.9 and 28.5 mV. That is 1.38 and 1.44 times from one to ten years, time exponents of 0.14 and 0.16. `idle-stress` refuses a file whose ten-year to one-year ratio lies outside 1.2 to 1.8 (exponents of 0.08 to 0.25). Capture and emission each have an activation energy, and capture has the larger one, so a hotter mission ages more. Ten years of DC stress shift a pfet 43.1 mV at 125 °C and 19.3 mV at 25 °C. These figures are printed by the unit tests `OccupancyGrowth.*` and `OccupancyTemperature.*`, and `reports/shifts/LIB.md` repeats the DC growth below every shift table.
+
 ## Results
 
 The figures below come from `make all` and the four `signoff run` commands on the committed grids, and the committed files hold them. Every configuration ends in `SIGNOFF PASS`.
@@ -55,7 +61,14 @@ The figures below come from `make all` and the four `signoff run` commands on th
 | sky130_fd_sc_hdll | 14.1% | 38 fresh, 76 aged |
 | sky130_fd_sc_hd | 8.5% | 32 fresh, 64 aged |
 
-Ten years of either workload slow every delay entry of both cells. The median rise delay grows by 4.1 to 5.0% and the median fall delay by 2.4 to 5.3%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less: inv_8's pfet shifts 32.8 mV under sleep and 30.4 mV under random (`reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
+Ten years of either workload slow every delay entry of both cells. The median rise delay grows by 4.3 to 5.2% and the median fall delay by 2.7 to 5.9%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
+
+| inv_8 transistor | Workload | 1 year (mV) | 3 years (mV) | 10 years (mV) |
+|---|---|---:|---:|---:|
+| pfet | random | 24.13 | 28.22 | 32.49 |
+| pfet | sleep | 25.51 | 29.79 | 34.25 |
+| nfet | random | 14.80 | 17.54 | 20.46 |
+| nfet | sleep | 13.76 | 16.34 | 19.09 |
 
 ## Files
 
