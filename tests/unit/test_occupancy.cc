@@ -496,6 +496,10 @@ TEST(OccupancyConfig, LimitsOfTheParameters)
     EXPECT_NE(load("sigma_zero.toml", "pbti", "sigma_log10_emission", "0.0"), "");
     EXPECT_NE(load("density_zero.toml", "nbti", "defects_per_um2", "0.0"), "");
     EXPECT_NE(load("lifetime_zero.toml", "", "lifetime_s", "0.0"), "");
+    // At 50 decades the mean passes its range check, and the growth band then refuses so slow an emission
+    std::string edge = load("mean_edge.toml", "pbti", "mean_log10_emission_s", "50.0");
+    EXPECT_EQ(edge.find("50 decades"), std::string::npos) << edge;
+    EXPECT_NE(edge.find("grows"), std::string::npos) << edge;
     EXPECT_NE(load("mean_far.toml", "pbti", "mean_log10_emission_s", "50.1").find("50 decades"), std::string::npos);
     EXPECT_NE(load("energy_negative.toml", "nbti", "emission_activation_energy_eV", "-0.01").find("activation"), std::string::npos);
     EXPECT_EQ(load("energy_zero.toml", "nbti", "emission_activation_energy_eV", "0.0"), "");
