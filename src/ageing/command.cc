@@ -28,8 +28,7 @@ void runAge(const AgeOptions& options)
         ages += formatNumber(years, 4) + " y, ";
     std::printf("age: %zu stress files, report ages %slifetime %g s, %d threads\n", options.stressFiles.size(), ages.c_str(),
                 config.lifetime, workers);
-    std::printf("age: DC growth from one to ten years %.3f (nbti), %.3f (pbti)\n", tenYearGrowth(config, true),
-                tenYearGrowth(config, false));
+    std::printf("age: DC growth from one to ten years %.3f (nbti), %.3f (pbti)\n", config.nbti.growth, config.pbti.growth);
     std::fflush(stdout);
 
     std::vector<ShiftRow> rows = ageStressFiles(config, options.stressFiles, workers);

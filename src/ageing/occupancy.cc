@@ -5,6 +5,7 @@
 #include <cmath>
 #include <toml++/toml.hpp>
 
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -29,21 +30,6 @@ void require(bool condition, const std::string& where, const std::string& messag
 {
     if (!condition)
         throw FlowError(where + ": " + message);
-}
-
-std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& where)
-{
-    const toml::array* array = table[key].as_array();
-    if (!array)
-        throw FlowError(where + ": '" + key + "' is missing or not an array of numbers");
-    std::vector<double> values;
-    for (const toml::node& element : *array) {
-        auto value = element.value<double>();
-        if (!value || !std::isfinite(*value))
-            throw FlowError(where + ": '" + key + "' holds an entry that is not a finite number");
-        values.push_back(*value);
-    }
-    return values;
 }
 
 BtiParameters readPolarity(const toml::table& root, const std::string& name, const std::string& path)
@@ -130,25 +116,24 @@ PdoConfig loadPdoConfig(const std::string& path)
     config.referenceTemperature = number(root, "reference_temperature", path);
     config.stressTemperature = number(root, "stress_temperature", path);
     config.lifetime = number(root, "lifetime_s", path);
-    config.reportYears = numbers(root, "report_years", path);
+    config.reportYears = risingNumbers(root, "report_years", path, 0);
     require(config.vref > 0, path, "vref must be positive");
     require(config.referenceTemperature > -kKelvin && config.stressTemperature > -kKelvin, path,
             "temperatures must lie above absolute zero");
     require(config.lifetime > 0, path, "lifetime_s must be positive");
-    for (size_t k = 0; k < config.reportYears.size(); ++k) {
-        double years = config.reportYears[k];
-        require(years > 0 && (k == 0 || years > config.reportYears[k - 1]), path, "report_years must be positive and rising");
+    for (double years : config.reportYears)
         require(years * kSecondsPerYear < config.lifetime, path,
                 "report_years entry " + formatNumber(years) + " is not below the lifetime of " +
                 formatNumber(config.lifetime / kSecondsPerYear) + " years");
-    }
 
     config.nbti = readPolarity(root, "nbti", path);
     config.pbti = readPolarity(root, "pbti", path);
 
     // Hold each polarity to the growth of measured BTI
-    for (bool pfet : {true, false})
-        checkGrowth(tenYearGrowth(config, pfet), path + " [" + config.polarity(pfet).name + "]");
+    for (BtiParameters* parameters : {&config.nbti, &config.pbti}) {
+        parameters->growth = tenYearGrowth(config, parameters == &config.nbti);
+        checkGrowth(parameters->growth, path + " [" + parameters->name + "]");
+    }
     return config;
 }
 

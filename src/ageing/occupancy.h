@@ -59,6 +59,7 @@ struct BtiParameters {
     double captureActivation = 0;     // eV
     double emissionActivation = 0;    // eV
     DefectGrid grid;
+    double growth = 0;                // ten-year over one-year DC shift, set and checked by loadPdoConfig
 
     // Mean shift (V) with every defect occupied; the same for every gate area.
     double fullShift() const { return defectDensity * shiftPerDefect; }

@@ -30,16 +30,17 @@ void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows)
         text += ",dvth_" + formatNumber(age.first, 6) + "y_mV";
     text += "\n";
 
+    auto sameAges = [&](const ShiftRow& row) {
+        return std::equal(row.earlier.begin(), row.earlier.end(), ages.begin(), ages.end(),
+                          [](const auto& one, const auto& other) { return one.first == other.first; });
+    };
     for (const ShiftRow& row : rows) {
-        if (row.earlier.size() != ages.size())
+        if (!sameAges(row))
             throw FlowError(path + ": " + row.cell + " " + row.transistor + " has other report ages than the first row");
         text += row.cell + "," + row.transistor + "," + row.polarity + "," + row.golden + "," +
                 formatNumber(row.dutyCycle, 9) + "," + formatNumber(row.shift * 1e3, 9);
-        for (size_t k = 0; k < ages.size(); ++k) {
-            if (row.earlier[k].first != ages[k].first)
-                throw FlowError(path + ": " + row.cell + " " + row.transistor + " has other report ages than the first row");
-            text += "," + formatNumber(row.earlier[k].second * 1e3, 9);
-        }
+        for (const auto& age : row.earlier)
+            text += "," + formatNumber(age.second * 1e3, 9);
         text += "\n";
     }
     writeFile(path, text);

@@ -128,7 +128,7 @@ std::string growthSummary(const PdoConfig& config)
         for (double age : years)
             text << " " << millivolts(dcShift(config, pfet, config.vref, age * kSecondsPerYear)) << " |";
         char ratio[32];
-        std::snprintf(ratio, sizeof ratio, " %.3f |", tenYearGrowth(config, pfet));
+        std::snprintf(ratio, sizeof ratio, " %.3f |", parameters.growth);
         text << ratio << "\n";
     }
     return text.str();

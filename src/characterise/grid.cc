@@ -5,33 +5,13 @@
 #include <sstream>
 #include <toml++/toml.hpp>
 
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
 namespace idle {
 
 namespace {
-
-std::vector<double> numberList(const toml::table& table, const std::string& key, const std::string& where)
-{
-    const toml::array* list = table[key].as_array();
-    if (!list || list->empty())
-        throw FlowError(where + ": missing list '" + key + "'");
-    std::vector<double> values;
-    for (const auto& item : *list) {
-        auto value = item.value<double>();
-        if (!value)
-            throw FlowError(where + ": '" + key + "' holds a value that is not a number");
-        if (!values.empty() && !(*value > values.back()))
-            throw FlowError(where + ": '" + key + "' does not rise strictly");
-        if (!(*value > 0))
-            throw FlowError(where + ": '" + key + "' holds a value that is not positive");
-        values.push_back(*value);
-    }
-    if (values.size() < 2)
-        throw FlowError(where + ": '" + key + "' needs at least two values");
-    return values;
-}
 
 std::string listText(const std::vector<double>& values)
 {
@@ -63,7 +43,7 @@ std::map<std::string, IndexGrid> readGrids(const std::string& path)
         std::string name(key.str());
         if (!cell)
             throw FlowError(path + ": " + name + " is not a table");
-        grids[name] = {numberList(*cell, "slews", path + " [" + name + "]"), numberList(*cell, "loads", path + " [" + name + "]")};
+        grids[name] = {risingNumbers(*cell, "slews", path + " [" + name + "]", 2), risingNumbers(*cell, "loads", path + " [" + name + "]", 2)};
     }
     if (grids.empty())
         throw FlowError(path + ": no cell grid");

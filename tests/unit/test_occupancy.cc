@@ -260,6 +260,7 @@ TEST(OccupancyGrowth, TenYearToOneYearRatioInItsBand)
                     config.polarity(pfet).name.c_str(), shifts[0] * 1e3, shifts[1] * 1e3, shifts[2] * 1e3, ratio,
                     std::log10(ratio));
         EXPECT_DOUBLE_EQ(ratio, shifts[2] / shifts[0]);
+        EXPECT_EQ(config.polarity(pfet).growth, ratio);
         EXPECT_GT(ratio, 1.2);
         EXPECT_LT(ratio, 1.8);
         EXPECT_GT(shifts[1], shifts[0]);
@@ -507,8 +508,10 @@ TEST(OccupancyConfig, LimitsOfTheParameters)
     // Report ages rise and stay below the lifetime
     EXPECT_EQ(load("ages_inside.toml", "", "report_years", "[1.0, 9.99]"), "");
     EXPECT_NE(load("ages_lifetime.toml", "", "report_years", "[1.0, 10.0]").find("report_years"), std::string::npos);
-    EXPECT_NE(load("ages_falling.toml", "", "report_years", "[3.0, 1.0]").find("rising"), std::string::npos);
-    EXPECT_NE(load("ages_zero.toml", "", "report_years", "[0.0, 1.0]").find("rising"), std::string::npos);
+    EXPECT_NE(load("ages_falling.toml", "", "report_years", "[3.0, 1.0]").find("does not rise"), std::string::npos);
+    EXPECT_NE(load("ages_zero.toml", "", "report_years", "[0.0, 1.0]").find("not positive"), std::string::npos);
+    EXPECT_NE(load("ages_infinite.toml", "", "report_years", "[1.0, inf]").find("finite"), std::string::npos);
+    EXPECT_NE(load("ages_missing.toml", "", "report_years", "1.0").find("missing list 'report_years'"), std::string::npos);
     EXPECT_NE(load("ages_text.toml", "", "report_years", "[1.0, \"3\"]").find("report_years"), std::string::npos);
     EXPECT_EQ(load("ages_none.toml", "", "report_years", "[]"), "");
 
