@@ -1,5 +1,6 @@
 // idle-stress command line
 #include <cstdio>
+#include <exception>
 
 #include "commands.h"
 #include "common/error.h"
@@ -24,6 +25,10 @@ int main(int argc, char** argv)
     } catch (const CLI::ParseError& error) {
         return app.exit(error);
     } catch (const idle::FlowError& error) {
+        std::fprintf(stderr, "idle-stress: error: %s\n", error.what());
+        return 1;
+    } catch (const std::exception& error) {
+        // Report a library failure (file system, JSON, allocation) as an error, not an abort
         std::fprintf(stderr, "idle-stress: error: %s\n", error.what());
         return 1;
     }

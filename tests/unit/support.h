@@ -1,6 +1,7 @@
 // Unit test helpers
 #pragma once
 
+#include <CLI/CLI.hpp>
 #include <gtest/gtest.h>
 #include <stdlib.h>
 
@@ -55,6 +56,17 @@ void expectFailure(Call call, const std::vector<std::string>& parts)
         for (const std::string& part : parts)
             EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
     }
+}
+
+// Run one subcommand as main() does, from the words after the program name. FlowError and
+// CLI::ParseError pass through to the test.
+inline void runSubcommand(void (*add)(CLI::App&), const std::vector<std::string>& words)
+{
+    CLI::App app{"idle-stress under test"};
+    app.require_subcommand(1);
+    add(app);
+    std::vector<std::string> reversed(words.rbegin(), words.rend());
+    app.parse(reversed);
 }
 
 }  // namespace idle::support
