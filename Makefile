@@ -1,13 +1,19 @@
 # idle-stress flow
 
-CORNER    := tt_025C_1v80
-LIBRARIES := sky130_fd_sc_hdll sky130_fd_sc_hd
-CELLS     := nand3_1 inv_8
+# Read the corner, libraries and cells from the project configuration, which holds the one list
+CONFIG    := config/cells.toml
+CORNER    := $(shell sed -n 's/^corner *= *"\(.*\)".*/\1/p' $(CONFIG))
+LIBRARIES := $(shell sed -n 's/^name *= *"\(.*\)".*/\1/p' $(CONFIG))
+CELLS     := $(shell sed -n 's/^cells *= *\[\(.*\)\].*/\1/p' $(CONFIG) | tr -d '",')
+$(if $(and $(CORNER),$(LIBRARIES),$(CELLS)),,$(error cannot read the corner, libraries and cells from $(CONFIG)))
 WORKLOADS := random sleep
 LIFETIME  := 10y
 JOBS      ?= $(shell nproc)
 
 BUILD     := build
+
+# ALONE=1 runs a step on what earlier steps left in build/, without rerunning them
+after      = $(if $(ALONE),tool,$(1))
 
 # Share compiled objects between this tree and the patched copies that the fault entries build
 export CCACHE_DIR     ?= $(HOME)/.cache/idle-stress-ccache
@@ -49,43 +55,43 @@ flow: report
 netlists: tool
 	$(TOOL) netlist
 
-workloads: netlists
+workloads: $(call after,netlists)
 	for cell in $(FULL); do \
 	  $(TOOL) workload --netlist $(BUILD)/netlists/$(CORNER)/$$cell.sp --out tests/cases/workloads || exit 1; \
 	done
 
-stress: workloads
+stress: $(call after,workloads)
 	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do for cell in $(CELLS); do \
 	  $(TOOL) monitor --netlist $(BUILD)/netlists/$(CORNER)/$${library}__$$cell.sp \
 	    --vectors tests/cases/workloads/$${library}__$$cell.$$workload.vec \
 	    --out $(BUILD)/stress/$$library/$$workload/$${library}__$$cell.digital.json || exit 1; \
 	done; done; done
 
-shifts: stress
+shifts: $(call after,stress)
 	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
 	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload/*.digital.json --out reports/shifts/$$library.$$workload.csv || exit 1; \
 	done; \
 	$(TOOL) summary --library $$library --workloads $(subst $(space),$(comma),$(WORKLOADS)) || exit 1; \
 	done
 
-aged: shifts
+aged: $(call after,shifts)
 	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
 	  $(TOOL) netlist --aged --shifts reports/shifts/$$library.$$workload.csv \
 	    --corner $(CORNER)_$${workload}_$(LIFETIME) --golden digital || exit 1; \
 	done; done
 
-characterise: aged
+characterise: $(call after,aged)
 	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
 	  $(TOOL) characterise --library $$library --corner $$corner --jobs $(JOBS) || exit 1; \
 	done; done
 
-liberty: characterise
+liberty: $(call after,characterise)
 	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
 	  $(TOOL) liberty --library $$library --corner $$corner || exit 1; \
 	done; done
 
 # Report how far every aged table moves from the fresh one, per library
-report: liberty
+report: $(call after,liberty)
 	for library in $(LIBRARIES); do \
 	  $(TOOL) compare --fresh $(BUILD)/lib/$$library/idle_stress__$(CORNER).lib \
 	    $(foreach corner,$(AGED),--aged $(BUILD)/lib/$$library/idle_stress__$(corner).lib) \
@@ -106,7 +112,7 @@ grids: netlists
 
 # Unit tests
 check: tool
-	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+	cd $(CMAKE_DIR) && IDLE_STRESS_JOBS=$(JOBS) ctest --output-on-failure -j $(JOBS)
 
 # One unit test in a build folder of its own, as the fault entries run it in a patched copy
 check-one:

@@ -17,22 +17,34 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 
 ## Flow
 
-Each step reads files on disk and writes files, so you can rerun any step alone. The Makefile runs them in this order.
+Each step reads files on disk and writes files. The Makefile runs them in this order, and `make STEP` reruns every step before STEP too. To rerun one step alone on what the earlier steps left in `build/`, add `ALONE=1` (for example `make characterise ALONE=1`), or call its command as the Makefile does (`build/cmake/idle-stress characterise --library sky130_fd_sc_hd --corner tt_025C_1v80`).
 
-| Step | Command | Writes |
+| Step (`make` target) | Command | Writes |
 |---|---|---|
-| Netlists | `idle-stress netlist` | `build/netlists/tt_025C_1v80/CELL.sp`, `build/netlists/devices.toml`, `reports/twins.md` |
-| Workloads | `idle-stress workload` | `tests/cases/workloads/CELL.random.vec`, `CELL.sleep.vec` |
-| Digital golden | `idle-stress monitor` | `build/stress/LIB/WORKLOAD/CELL.digital.json` |
-| Occupancy | `idle-stress age`, `idle-stress summary` | `reports/shifts/LIB.WORKLOAD.csv`, `reports/shifts/LIB.md` |
-| Aged netlists | `idle-stress netlist --aged` | `build/netlists/CORNER/CELL.sp` |
-| Characterisation | `idle-stress characterise` | `build/arcs/CORNER/CELL.json` |
-| Liberty | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
-| Report | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
+| Netlists (`netlists`) | `idle-stress netlist` | `build/netlists/tt_025C_1v80/CELL.sp`, `build/netlists/devices.toml`, `reports/twins.md` |
+| Workloads (`workloads`) | `idle-stress workload` | `tests/cases/workloads/CELL.random.vec`, `CELL.sleep.vec` |
+| Digital golden (`stress`) | `idle-stress monitor` | `build/stress/LIB/WORKLOAD/CELL.digital.json` |
+| Occupancy (`shifts`) | `idle-stress age`, `idle-stress summary` | `reports/shifts/LIB.WORKLOAD.csv`, `reports/shifts/LIB.md` |
+| Aged netlists (`aged`) | `idle-stress netlist --aged` | `build/netlists/CORNER/CELL.sp` |
+| Characterisation (`characterise`) | `idle-stress characterise` | `build/arcs/CORNER/CELL.json` |
+| Liberty (`liberty`) | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
+| Report (`report`) | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
 
 CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
 
 Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count). A failed run stops the step with the run's folder in the message.
+
+## Adding a cell
+
+The cells of the flow are listed once, as short names under `cells` in `config/cells.toml`, and the Makefile reads them from there. The sign-off can't read that file, so each library's full cell names also stand in `signoff/cells/LIB.toml`, which the fresh and aged configurations of the library include. The unit test `CellLists.*` fails when the two lists differ. To add a cell that both kits hold:
+
+1. Move its short name from `later_cells` to `cells` in `config/cells.toml`.
+2. Add its full name to `signoff/cells/sky130_fd_sc_hdll.toml` and `signoff/cells/sky130_fd_sc_hd.toml`.
+3. Run `make grids`, which probes the new cell's grid and rewrites `config/grids/LIB.toml`.
+4. Run `make all` and the four `signoff run` commands, then remove the cell's `spec:cells` rows from `signoff/pending`.
+5. Commit `config/`, `signoff/`, `lib/`, `reports/` and any workload that `make` wrote to `tests/cases/workloads/`.
+
+A cell that neither kit holds stops `idle-stress netlist` with an error. A cell that only one kit holds is listed in `reports/twins.md`.
 
 ## Method
 
