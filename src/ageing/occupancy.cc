@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <toml++/toml.hpp>
 
 #include "common/config.h"
 #include "common/error.h"
@@ -17,14 +16,6 @@ constexpr double kBoltzmann = 8.617333262e-5;  // eV/K
 constexpr double kKelvin = 273.15;
 constexpr double kPi = 3.14159265358979323846;
 constexpr double kMeanLimit = 50.0;             // decades of log10 tau from 1 s
-
-double number(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<double>();
-    if (!value || !std::isfinite(*value))
-        throw FlowError(where + ": '" + key + "' is missing or not a finite number");
-    return *value;
-}
 
 void require(bool condition, const std::string& where, const std::string& message)
 {
@@ -41,17 +32,22 @@ BtiParameters readPolarity(const toml::table& root, const std::string& name, con
 
     BtiParameters parameters;
     parameters.name = name;
-    parameters.meanLogCapture = number(*table, "mean_log10_capture_s", where);
-    parameters.sigmaLogCapture = number(*table, "sigma_log10_capture", where);
-    parameters.meanLogEmission = number(*table, "mean_log10_emission_s", where);
-    parameters.sigmaLogEmission = number(*table, "sigma_log10_emission", where);
-    parameters.correlation = number(*table, "correlation", where);
-    parameters.defectDensity = number(*table, "defects_per_um2", where);
-    parameters.shiftPerDefect = number(*table, "shift_per_defect_mV_um2", where) * 1e-3;
-    parameters.captureAcceleration = number(*table, "capture_acceleration_dec_per_V", where);
-    parameters.emissionAcceleration = number(*table, "emission_acceleration_dec_per_V", where);
-    parameters.captureActivation = number(*table, "capture_activation_energy_eV", where);
-    parameters.emissionActivation = number(*table, "emission_activation_energy_eV", where);
+    parameters.meanLogCapture = requiredNumber(*table, "mean_log10_capture_s", where);
+    parameters.sigmaLogCapture = requiredNumber(*table, "sigma_log10_capture", where);
+    parameters.meanLogEmission = requiredNumber(*table, "mean_log10_emission_s", where);
+    parameters.sigmaLogEmission = requiredNumber(*table, "sigma_log10_emission", where);
+    parameters.correlation = requiredNumber(*table, "correlation", where);
+    parameters.defectDensity = requiredNumber(*table, "defects_per_um2", where);
+    parameters.shiftPerDefect = requiredNumber(*table, "shift_per_defect_mV_um2", where) * 1e-3;
+    parameters.captureAcceleration = requiredNumber(*table, "capture_acceleration_dec_per_V", where);
+    parameters.emissionAcceleration = requiredNumber(*table, "emission_acceleration_dec_per_V", where);
+    parameters.captureActivation = requiredNumber(*table, "capture_activation_energy_eV", where);
+    parameters.emissionActivation = requiredNumber(*table, "emission_activation_energy_eV", where);
+    checkKeys(*table,
+              {"mean_log10_capture_s", "sigma_log10_capture", "mean_log10_emission_s", "sigma_log10_emission",
+               "correlation", "defects_per_um2", "shift_per_defect_mV_um2", "capture_acceleration_dec_per_V",
+               "emission_acceleration_dec_per_V", "capture_activation_energy_eV", "emission_activation_energy_eV"},
+              where);
 
     require(std::abs(parameters.meanLogCapture) <= kMeanLimit && std::abs(parameters.meanLogEmission) <= kMeanLimit, where,
             "mean log10 times must lie within 50 decades of 1 s");
@@ -103,20 +99,16 @@ bool axisSpan(double mean, double sigma, int& first, int& points)
 
 PdoConfig loadPdoConfig(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse(readFile(path), path);
-    } catch (const toml::parse_error& error) {
-        throw FlowError(path + ": " + std::string(error.description()));
-    }
+    toml::table root = parseConfig(path);
 
     PdoConfig config;
     config.path = path;
-    config.vref = number(root, "vref", path);
-    config.referenceTemperature = number(root, "reference_temperature", path);
-    config.stressTemperature = number(root, "stress_temperature", path);
-    config.lifetime = number(root, "lifetime_s", path);
+    config.vref = requiredNumber(root, "vref", path);
+    config.referenceTemperature = requiredNumber(root, "reference_temperature", path);
+    config.stressTemperature = requiredNumber(root, "stress_temperature", path);
+    config.lifetime = requiredNumber(root, "lifetime_s", path);
     config.reportYears = risingNumbers(root, "report_years", path, 0);
+    checkKeys(root, {"vref", "reference_temperature", "stress_temperature", "lifetime_s", "report_years", "nbti", "pbti"}, path);
     require(config.vref > 0, path, "vref must be positive");
     require(config.referenceTemperature > -kKelvin && config.stressTemperature > -kKelvin, path,
             "temperatures must lie above absolute zero");

@@ -31,19 +31,16 @@ bool misses(double interpolated, double probe, double percent, double floor)
 
 std::map<std::string, IndexGrid> readGrids(const std::string& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse(readFile(path), path);
-    } catch (const toml::parse_error& error) {
-        throw FlowError(path + ": " + std::string(error.description()));
-    }
+    toml::table table = parseConfig(path);
     std::map<std::string, IndexGrid> grids;
     for (const auto& [key, value] : table) {
         const toml::table* cell = value.as_table();
         std::string name(key.str());
         if (!cell)
-            throw FlowError(path + ": " + name + " is not a table");
-        grids[name] = {risingNumbers(*cell, "slews", path + " [" + name + "]", 2), risingNumbers(*cell, "loads", path + " [" + name + "]", 2)};
+            throw FlowError(path + ": '" + name + "' on line " + std::to_string(key.source().begin.line) + " is not a cell table");
+        std::string where = path + " [" + name + "]";
+        grids[name] = {risingNumbers(*cell, "slews", where, 2), risingNumbers(*cell, "loads", where, 2)};
+        checkKeys(*cell, {"slews", "loads"}, where);
     }
     if (grids.empty())
         throw FlowError(path + ": no cell grid");

@@ -1,30 +1,13 @@
 // Project configuration
 #include "common/project.h"
 
-#include <toml++/toml.hpp>
-
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
 namespace idle {
 
 namespace {
-
-std::string required(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<std::string>();
-    if (!value)
-        throw FlowError(where + ": missing text key '" + key + "'");
-    return *value;
-}
-
-double requiredNumber(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<double>();
-    if (!value)
-        throw FlowError(where + ": missing number key '" + key + "'");
-    return *value;
-}
 
 std::vector<std::string> names(const toml::table& table, const std::string& key, const std::string& where)
 {
@@ -53,21 +36,17 @@ const LibraryInfo& Project::library(const std::string& name) const
 
 Project loadProject(const std::string& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse(readFile(path), path);
-    } catch (const toml::parse_error& error) {
-        throw FlowError(path + ": " + std::string(error.description()));
-    }
+    toml::table table = parseConfig(path);
 
     Project project;
-    project.corner = required(table, "corner", path);
+    project.corner = requiredText(table, "corner", path);
     project.vdd = requiredNumber(table, "vdd", path);
     project.temperature = requiredNumber(table, "temperature", path);
-    project.models = expandEnvironment(required(table, "models", path));
-    project.modelSection = required(table, "model_section", path);
+    project.models = expandEnvironment(requiredText(table, "models", path));
+    project.modelSection = requiredText(table, "model_section", path);
     project.cells = names(table, "cells", path);
     project.laterCells = names(table, "later_cells", path);
+    checkKeys(table, {"corner", "vdd", "temperature", "models", "model_section", "cells", "later_cells", "library"}, path);
 
     const toml::array* libraries = table["library"].as_array();
     if (!libraries || libraries->empty())
@@ -77,15 +56,16 @@ Project loadProject(const std::string& path)
         if (!library)
             throw FlowError(path + ": a [[library]] entry is not a table");
         LibraryInfo info;
-        info.name = required(*library, "name", path);
+        info.name = requiredText(*library, "name", path + " [[library]]");
         std::string where = path + " [[library]] " + info.name;
-        info.kit = required(*library, "kit", where);
-        info.netlist = expandEnvironment(required(*library, "netlist", where));
-        info.netlistForm = required(*library, "netlist_form", where);
+        info.kit = requiredText(*library, "kit", where);
+        info.netlist = expandEnvironment(requiredText(*library, "netlist", where));
+        info.netlistForm = requiredText(*library, "netlist_form", where);
         if (info.netlistForm != "cdl" && info.netlistForm != "spice")
             throw FlowError(where + ": netlist_form must be cdl or spice");
-        info.liberty = expandEnvironment(required(*library, "liberty", where));
-        info.lef = expandEnvironment(required(*library, "lef", where));
+        info.liberty = expandEnvironment(requiredText(*library, "liberty", where));
+        info.lef = expandEnvironment(requiredText(*library, "lef", where));
+        checkKeys(*library, {"name", "kit", "netlist", "netlist_form", "liberty", "lef"}, where);
         project.libraries.push_back(info);
     }
     return project;

@@ -7,6 +7,7 @@
 #include <set>
 #include <toml++/toml.hpp>
 
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -45,14 +46,6 @@ int count(const toml::table& table, const std::string& key, const std::string& w
     if (*value < 0 || *value > 100000000)
         throw FlowError(where + ": '" + key + "' is out of range");
     return static_cast<int>(*value);
-}
-
-double seconds(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<double>();
-    if (!value || !std::isfinite(*value))
-        throw FlowError(where + ": missing number key '" + key + "'");
-    return *value;
 }
 
 }  // namespace
@@ -130,12 +123,7 @@ void writeVectors(const std::string& path, const VectorStream& stream)
 
 WorkloadConfig loadWorkloads(const std::string& path)
 {
-    toml::table root;
-    try {
-        root = toml::parse(readFile(path), path);
-    } catch (const toml::parse_error& error) {
-        throw FlowError(path + ": " + std::string(error.description()));
-    }
+    toml::table root = parseConfig(path);
     const toml::table* random = root["random"].as_table();
     const toml::table* sleep = root["sleep"].as_table();
     if (!random || !sleep)
@@ -143,12 +131,15 @@ WorkloadConfig loadWorkloads(const std::string& path)
 
     WorkloadConfig config;
     config.randomVectors = count(*random, "vectors", path + " [random]");
-    config.period = seconds(*random, "period_s", path + " [random]");
-    config.ramp = seconds(*random, "ramp_s", path + " [random]");
+    config.period = requiredNumber(*random, "period_s", path + " [random]");
+    config.ramp = requiredNumber(*random, "ramp_s", path + " [random]");
     int64_t seed = count(*random, "seed", path + " [random]");
     config.seed = static_cast<std::uint32_t>(seed);
     config.activeVectors = count(*sleep, "active_vectors", path + " [sleep]");
     config.sleepVectors = count(*sleep, "sleep_vectors", path + " [sleep]");
+    checkKeys(root, {"random", "sleep"}, path);
+    checkKeys(*random, {"vectors", "period_s", "ramp_s", "seed"}, path + " [random]");
+    checkKeys(*sleep, {"active_vectors", "sleep_vectors"}, path + " [sleep]");
 
     checkTiming(config.period, config.ramp, path + " [random]");
     if (config.randomVectors < 1)
