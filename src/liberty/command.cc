@@ -1,6 +1,7 @@
 // liberty subcommand
 #include <algorithm>
 #include <cstdio>
+#include <memory>
 
 #include "characterise/characterise.h"
 #include "commands.h"
@@ -63,15 +64,15 @@ void runLiberty(const LibertyOptions& given)
 
 void addLibertyCommand(CLI::App& app)
 {
-    static LibertyOptions options;
+    auto options = std::make_shared<LibertyOptions>();
     CLI::App* command = app.add_subcommand("liberty", "write NLDM Liberty from the measured tables");
-    command->add_option("--config", options.config, "project configuration")->capture_default_str();
-    command->add_option("--library", options.library, "kit library, such as sky130_fd_sc_hdll")->required();
-    command->add_option("--corner", options.corner, "corner name (default: the project's timing corner)");
-    command->add_option("--cells", options.cells, "short cell names (default: the project's cells)")->delimiter(',');
-    command->add_option("--arcs", options.arcs, "folder of the measured tables (default: build/arcs/CORNER)");
-    command->add_option("--out", options.out, "Liberty file (default: build/lib/LIB/idle_stress__CORNER.lib)");
-    command->callback([] { runLiberty(options); });
+    command->add_option("--config", options->config, "project configuration")->capture_default_str();
+    command->add_option("--library", options->library, "kit library, such as sky130_fd_sc_hdll")->required();
+    command->add_option("--corner", options->corner, "corner name (default: the project's timing corner)");
+    command->add_option("--cells", options->cells, "short cell names (default: the project's cells)")->delimiter(',');
+    command->add_option("--arcs", options->arcs, "folder of the measured tables (default: build/arcs/CORNER)");
+    command->add_option("--out", options->out, "Liberty file (default: build/lib/LIB/idle_stress__CORNER.lib)");
+    command->callback([options] { runLiberty(*options); });
 }
 
 }  // namespace idle

@@ -2,7 +2,10 @@
 #include <gtest/gtest.h>
 
 #include <cstdio>
+#include <regex>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "liberty/compare.h"
 #include "support.h"
@@ -38,6 +41,39 @@ void expectPairFails(const std::string& fresh, const std::string& aged, const st
     EXPECT_FALSE(message.empty()) << fresh << " against " << aged << " passed";
     for (const std::string& part : parts)
         EXPECT_NE(message.find(part), std::string::npos) << message << " lacks " << part;
+}
+
+struct Tick {
+    bool zero = false;
+    std::string label;
+};
+
+// Grid lines of a chart and the labels under them, left to right
+std::vector<Tick> chartTicks(const std::string& chart)
+{
+    static const std::regex pattern("<line x1=\"[^\"]*\" y1=\"[^\"]*\" x2=\"[^\"]*\" y2=\"[^\"]*\" stroke=\"(#000000|#dddddd)\"/>\n"
+                                    "<text x=\"[^\"]*\" y=\"[^\"]*\" text-anchor=\"middle\">([^<]*)</text>");
+    std::vector<Tick> ticks;
+    for (std::sregex_iterator match(chart.begin(), chart.end(), pattern), end; match != end; ++match)
+        ticks.push_back({(*match)[1] == "#000000", (*match)[2]});
+    return ticks;
+}
+
+// One table whose median percent changes are given, one an aged corner
+LibraryComparison medians(const std::vector<double>& percents)
+{
+    LibraryComparison comparison;
+    TableComparison row{"test__inv", "Y", "A", "A to Y", "cell_rise", {}};
+    for (double percent : percents) {
+        comparison.names.push_back("corner" + std::to_string(comparison.names.size() + 1));
+        TableChange change;
+        change.points = 4;
+        change.hasPercent = true;
+        change.medianPercent = percent;
+        row.corners.push_back(change);
+    }
+    comparison.tables.push_back(row);
+    return comparison;
 }
 
 }  // namespace
@@ -218,6 +254,38 @@ TEST(CompareReport, MarkdownAndChart)
     EXPECT_NE(chart.find(">3.75</text>"), std::string::npos);
     EXPECT_NE(chart.find(">n/a</text>"), std::string::npos);
     EXPECT_EQ(chart.substr(chart.size() - 7), "</svg>\n");
+}
+
+TEST(CompareReport, ZeroTickReadsZero)
+{
+    const std::vector<std::pair<std::string, LibraryComparison>> charts = {
+        {"library figures", figures()},
+        {"negative first", medians({-0.3, 0.5})},
+        {"positive first", medians({0.5, -0.3})},
+        {"negative only", medians({-2.5, -0.7})},
+    };
+    for (const auto& [label, comparison] : charts) {
+        std::vector<Tick> ticks = chartTicks(comparisonSvg(comparison, "testlib"));
+        std::string labels;
+        for (const Tick& tick : ticks)
+            labels += (labels.empty() ? "" : " ") + tick.label + (tick.zero ? "*" : "");
+        std::printf("  %s: %s\n", label.c_str(), labels.c_str());
+        ASSERT_GE(ticks.size(), 3u) << label;
+
+        // Expect one zero line, labelled 0, and evenly stepped labels around it
+        size_t zeros = 0;
+        for (const Tick& tick : ticks)
+            if (tick.zero) {
+                ++zeros;
+                EXPECT_EQ(tick.label, "0") << label << ": " << labels;
+            }
+        EXPECT_EQ(zeros, 1u) << label << ": " << labels;
+        double step = parseNumber(ticks[1].label, label) - parseNumber(ticks[0].label, label);
+        EXPECT_GT(step, 0) << label;
+        for (size_t k = 1; k < ticks.size(); ++k)
+            EXPECT_NEAR(parseNumber(ticks[k].label, label) - parseNumber(ticks[k - 1].label, label), step, step * 1e-6)
+                << label << ": " << labels;
+    }
 }
 
 TEST(CompareFailures, MissingItemInEitherFile)

@@ -4,11 +4,15 @@
 #include <zlib.h>
 
 #include <filesystem>
+#include <iostream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/reader.h"
+#include "support.h"
 
 namespace {
 
@@ -103,9 +107,47 @@ TEST(LibertyReader, GarbledFilesFailNamingPathAndLine)
     expectFailure("extra_brace.lib", 7, "no open group");
     expectFailure("missing_semicolon.lib", 4, "missing ';' after attribute 'area'");
     expectFailure("missing_complex_semicolon.lib", 3, "missing ';' after voltage_map");
+    expectFailure("missing_quoted_semicolon.lib", 5, "missing ';' after attribute 'function'");
     expectFailure("missing_colon.lib", 4, "expected ':' or '(' after 'area'");
     expectFailure("unterminated_string.lib", 3, "string is not closed");
     expectFailure("unterminated_comment.lib", 3, "comment is not closed");
+}
+
+TEST(LibertyReader, LineBreakBeforeArgumentSeparator)
+{
+    idle::LibertyGroup library = idle::parseLiberty("library (a) {\n"
+                                                    "    values (\"1.0, 2.0\"\n"
+                                                    "            , \"3.0, 4.0\" /* last row */\n"
+                                                    "           ) ;\n"
+                                                    "    voltage_map (\"VPWR\"\n"
+                                                    "                 , 1.8) ;\n"
+                                                    "}\n",
+                                                    "break.lib");
+    const idle::LibertyComplexAttribute* values = library.complex("values");
+    ASSERT_NE(values, nullptr);
+    EXPECT_EQ(values->values, (std::vector<std::string>{"1.0, 2.0", "3.0, 4.0"}));
+    EXPECT_EQ(values->line, 2);
+    const idle::LibertyComplexAttribute* voltage = library.complex("voltage_map");
+    ASSERT_NE(voltage, nullptr);
+    EXPECT_EQ(voltage->values, (std::vector<std::string>{"VPWR", "1.8"}));
+    EXPECT_EQ(voltage->line, 5);
+}
+
+TEST(LibertyReader, QuotedValueWithoutSemicolonFails)
+{
+    // Check a quoted value followed by a newline, a brace and another attribute on its line
+    const std::vector<std::pair<std::string, std::string>> texts = {
+        {"newline", "library (a) {\n    time_unit : \"1ns\"\n    area : 2 ;\n}\n"},
+        {"brace", "library (a) {\n    time_unit : \"1ns\" }\n"},
+        {"attribute", "library (a) {\n    time_unit : \"1ns\" area : 2 ;\n}\n"},
+        {"end of file", "library (a) {\n    time_unit : \"1ns\""},
+    };
+    for (const auto& [label, text] : texts) {
+        std::string message = idle::support::failureText([&] { idle::parseLiberty(text, "quoted.lib"); });
+        std::cout << "  " << label << ": " << message << "\n";
+        EXPECT_NE(message.find("quoted.lib:2: missing ';' after attribute 'time_unit'"), std::string::npos)
+            << label << ": " << message;
+    }
 }
 
 TEST(LibertyReader, MalformedTextFails)
