@@ -18,6 +18,19 @@ namespace {
 
 const char* const kHeader = "cell,transistor,polarity,golden,duty_cycle,dvth_mV";
 
+// Read one shift field (mV) into volts, within the range of the delay fit
+double shiftInRange(const std::string& field, const std::string& column, const std::string& where)
+{
+    double millivolts = parseNumber(trim(field), where + ": " + column);
+    double shift = millivolts * 1e-3;
+    if (shift < 0)
+        throw FlowError(where + ": negative threshold shift of " + formatNumber(millivolts, 9) + " mV in " + column);
+    if (shift > kShiftLimit)
+        throw FlowError(where + ": threshold shift of " + formatNumber(millivolts, 9) + " mV in " + column +
+                        " is above the " + formatNumber(kShiftLimit * 1e3) + " mV for which the delay fit holds");
+    return shift;
+}
+
 }  // namespace
 
 void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows)
@@ -89,18 +102,12 @@ std::vector<ShiftRow> readShifts(const std::string& path)
             throw FlowError(where + ": polarity '" + row.polarity + "' is neither nfet nor pfet");
         if (row.golden != "digital" && row.golden != "analog")
             throw FlowError(where + ": golden '" + row.golden + "' is neither digital nor analog");
-        row.dutyCycle = parseNumber(trim(fields[4]), where + " duty_cycle");
-        row.shift = parseNumber(trim(fields[5]), where + " dvth_mV") * 1e-3;
+        row.dutyCycle = parseNumber(trim(fields[4]), where + ": duty_cycle");
         if (!(row.dutyCycle >= 0 && row.dutyCycle <= 1))
             throw FlowError(where + ": duty cycle outside 0 to 1");
-        if (!(row.shift >= 0))
-            throw FlowError(where + ": negative threshold shift");
-        for (size_t k = 0; k < ages.size(); ++k) {
-            double shift = parseNumber(trim(fields[6 + k]), where + " " + trim(columns[6 + k])) * 1e-3;
-            if (!(shift >= 0))
-                throw FlowError(where + ": negative threshold shift in " + trim(columns[6 + k]));
-            row.earlier.push_back({ages[k], shift});
-        }
+        row.shift = shiftInRange(fields[5], "dvth_mV", where);
+        for (size_t k = 0; k < ages.size(); ++k)
+            row.earlier.push_back({ages[k], shiftInRange(fields[6 + k], trim(columns[6 + k]), where)});
         if (!seen.insert(row.cell + "," + row.golden + "," + row.transistor).second)
             throw FlowError(where + ": second row for " + row.cell + " " + row.transistor + " (" + row.golden + ")");
         rows.push_back(row);

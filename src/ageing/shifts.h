@@ -22,11 +22,12 @@ struct ShiftRow {
     std::vector<std::pair<double, double>> earlier;  // (years, V) at the report ages before the end of life
 };
 
-// Largest shift (V) for which the delay fit holds.
+// Largest shift (V) for which the delay fit holds. Every step takes shifts from 0 to this.
 constexpr double kShiftLimit = 0.1;
 
 // The CSV has the header "cell,transistor,polarity,golden,duty_cycle,dvth_mV", followed by one column
-// "dvth_<years>y_mV" for each earlier age, oldest first. Every row must hold the same ages.
+// "dvth_<years>y_mV" for each earlier age, oldest first. Every row must hold the same ages. The reader
+// refuses a shift outside 0 to kShiftLimit in any column, naming the file and line.
 void writeShifts(const std::string& path, const std::vector<ShiftRow>& rows);
 std::vector<ShiftRow> readShifts(const std::string& path);
 

@@ -286,6 +286,14 @@ bool kitHasCell(const LibraryInfo& library, const std::string& fullName)
     return kitSubcircuits(library).count(fullName) > 0;
 }
 
+bool kitHasLibrary(const LibraryInfo& library)
+{
+    const auto& cells = kitSubcircuits(library);
+    std::string prefix = fullCellName(library.name, "");
+    auto first = cells.lower_bound(prefix);
+    return first != cells.end() && startsWith(first->first, prefix);
+}
+
 CellNetlist readKitCell(const LibraryInfo& library, const std::string& fullName)
 {
     const auto& cells = kitSubcircuits(library);
@@ -403,9 +411,9 @@ std::string spiceText(const CellNetlist& cell, const std::map<std::string, doubl
             if (!(shift >= 0))
                 throw FlowError("shift of " + name + " in " + cell.name + " is " + formatNumber(shift) +
                                 " V; it must not be negative");
-            if (shift > maximumShift)
+            if (shift > kShiftLimit)
                 throw FlowError("shift of " + name + " in " + cell.name + " is " + formatNumber(shift) +
-                                " V, above the fit's limit of " + formatNumber(maximumShift) + " V");
+                                " V, above the fit's limit of " + formatNumber(kShiftLimit) + " V");
         }
         for (const Transistor& device : cell.transistors) {
             if (!shifts.count(device.name))
@@ -544,9 +552,15 @@ NetlistRun writeFreshNetlists(const Project& project, const std::string& folder,
     std::vector<std::string> cells = project.cells;
     cells.insert(cells.end(), project.laterCells.begin(), project.laterCells.end());
 
-    // Write every cell that a library holds
+    // Match every library entry to its kit netlist
+    for (const LibraryInfo& library : project.libraries)
+        if (!kitHasLibrary(library))
+            throw FlowError(library.netlist + ": the kit netlist of library " + library.name + " holds no cell named " +
+                            fullCellName(library.name, "*"));
+
+    // Read every cell that a library holds
     NetlistRun run;
-    std::vector<CellNetlist> written;
+    std::vector<CellNetlist> read;
     std::map<std::string, std::map<std::string, bool>> present;  // {cell: {library: present}}
     for (const LibraryInfo& library : project.libraries) {
         for (const std::string& cell : cells) {
@@ -557,21 +571,29 @@ NetlistRun writeFreshNetlists(const Project& project, const std::string& folder,
                 std::printf("netlist: %s is not in %s\n", full.c_str(), library.netlist.c_str());
                 continue;
             }
-            CellNetlist netlist = readKitCell(library, full);
-            std::string path = folder + "/" + project.corner + "/" + full + ".sp";
-            writeFile(path, spiceText(netlist));
-            run.netlists.push_back(path);
-            written.push_back(netlist);
-            std::printf("netlist: %s (%zu transistors)\n", path.c_str(), netlist.transistors.size());
-            std::fflush(stdout);
+            read.push_back(readKitCell(library, full));
+            run.netlists.push_back(folder + "/" + project.corner + "/" + full + ".sp");
         }
     }
-    if (written.empty())
+
+    // Refuse a cell that no library holds
+    for (const std::string& cell : cells) {
+        std::string searched;
+        for (const LibraryInfo& library : project.libraries) {
+            if (present[cell][library.name]) {
+                searched.clear();
+                break;
+            }
+            searched += (searched.empty() ? "" : ", ") + std::string("no cell ") + fullCellName(library.name, cell) +
+                        " in " + library.netlist;
+        }
+        if (!searched.empty())
+            throw FlowError("cell " + cell + " of the project is in no kit netlist: " + searched);
+    }
+    if (read.empty())
         throw FlowError("no cell of the project is in any kit netlist");
 
-    std::vector<DeviceType> types = collectDeviceTypes(written);
-    writeDeviceList(deviceList, types);
-    std::printf("netlist: %s (%zu device types)\n", deviceList.c_str(), types.size());
+    std::vector<DeviceType> types = collectDeviceTypes(read);
 
     // Tabulate the twins
     std::string report =
@@ -599,6 +621,15 @@ NetlistRun writeFreshNetlists(const Project& project, const std::string& folder,
     }
     report += run.missing.empty() ? "\nEvery cell has its twin.\n"
                                   : "\n" + std::to_string(run.missing.size()) + " cell netlists are missing.\n";
+
+    // Write the netlists, the device list and the twin table
+    for (size_t n = 0; n < read.size(); ++n) {
+        writeFile(run.netlists[n], spiceText(read[n]));
+        std::printf("netlist: %s (%zu transistors)\n", run.netlists[n].c_str(), read[n].transistors.size());
+        std::fflush(stdout);
+    }
+    writeDeviceList(deviceList, types);
+    std::printf("netlist: %s (%zu device types)\n", deviceList.c_str(), types.size());
     writeFile(twinReport, report);
     std::printf("netlist: %s\n", twinReport.c_str());
     return run;
@@ -619,7 +650,8 @@ std::vector<std::string> writeAgedNetlists(const Project& project, const std::st
     if (cells.empty())
         throw FlowError(shiftTable + ": no rows with golden '" + golden + "'");
 
-    std::vector<std::string> paths;
+    // Build every netlist of the corner before writing any, so that a bad row leaves the corner as it was
+    std::vector<std::pair<std::string, std::string>> netlists;  // (path, text)
     for (const std::string& full : cells) {
         const LibraryInfo* library = nullptr;
         for (const LibraryInfo& candidate : project.libraries)
@@ -627,9 +659,11 @@ std::vector<std::string> writeAgedNetlists(const Project& project, const std::st
                 library = &candidate;
         if (!library)
             throw FlowError(shiftTable + ": cell " + full + " belongs to no library of the project");
+        if (!kitHasCell(*library, full))
+            throw FlowError(shiftTable + ": cell " + full + " is not in the kit netlist " + library->netlist);
         CellNetlist cell = readKitCell(*library, full);
 
-        // Match polarities before writing
+        // Match polarities
         for (const ShiftRow& row : rows) {
             if (row.cell != full || row.golden != golden)
                 continue;
@@ -642,13 +676,16 @@ std::vector<std::string> writeAgedNetlists(const Project& project, const std::st
                                 " but the netlist has a " + (device.pfet ? "pfet" : "nfet"));
         }
 
-        std::string text;
         try {
-            text = spiceText(cell, shiftsOf(rows, full, golden));
+            netlists.emplace_back(folder + "/" + corner + "/" + full + ".sp", spiceText(cell, shiftsOf(rows, full, golden)));
         } catch (const FlowError& error) {
             throw FlowError(shiftTable + ": " + error.what());
         }
-        std::string path = folder + "/" + corner + "/" + full + ".sp";
+    }
+
+    // Write the corner
+    std::vector<std::string> paths;
+    for (const auto& [path, text] : netlists) {
         writeFile(path, text);
         paths.push_back(path);
         std::printf("netlist: %s (aged, %s golden)\n", path.c_str(), golden.c_str());

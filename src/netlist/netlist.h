@@ -42,6 +42,9 @@ CellNetlist readKitCell(const LibraryInfo& library, const std::string& fullName)
 // Whether the kit netlist of a library holds the cell.
 bool kitHasCell(const LibraryInfo& library, const std::string& fullName);
 
+// Whether the kit netlist of a library holds any cell named after the library (LIB__*).
+bool kitHasLibrary(const LibraryInfo& library);
+
 // Reads a netlist that the netlist step wrote (build/netlists/CORNER/CELL.sp).
 CellNetlist readCellNetlist(const std::string& path);
 
@@ -51,10 +54,8 @@ CellNetlist readCellNetlist(const std::string& path, std::map<std::string, doubl
 
 // The ngspice form of the cell: .subckt with the kit's name and port order. With shifts ({transistor: V}),
 // each shifted transistor's gate is fed through Vage_NAME as the architecture's "Ageing the netlist" says.
+// An aged cell needs a shift for every transistor, each from 0 to kShiftLimit (ageing/shifts.h).
 std::string spiceText(const CellNetlist& cell, const std::map<std::string, double>& shifts = {});
-
-// The shift limits of an aged netlist: every transistor needs one, from 0 to this (V).
-constexpr double maximumShift = 0.1;
 
 // The inner gate node of an aged transistor, and its source.
 std::string agedGateNode(const std::string& transistor);
@@ -80,6 +81,8 @@ void writeDeviceList(const std::string& path, const std::vector<DeviceType>& typ
 std::vector<DeviceType> readDeviceList(const std::string& path);
 
 // What the netlist command writes for the fresh corner: one file per cell, the device list and the twin table.
+// Every library entry must match cells of its kit netlist and every cell must be in at least one kit netlist;
+// all cells are read and checked before the first file is written.
 struct NetlistRun {
     std::vector<std::string> netlists;  // paths written
     std::vector<std::string> missing;   // full names of cells that a library lacks
@@ -87,7 +90,8 @@ struct NetlistRun {
 NetlistRun writeFreshNetlists(const Project& project, const std::string& folder, const std::string& deviceList,
                               const std::string& twinReport);
 
-// Writes FOLDER/CORNER/CELL.sp for every cell of the shift table with the golden; returns the paths.
+// Writes FOLDER/CORNER/CELL.sp for every cell of the shift table with the golden; returns the paths. Every row
+// is checked against its kit cell before the first file is written.
 std::vector<std::string> writeAgedNetlists(const Project& project, const std::string& shiftTable, const std::string& corner,
                                            const std::string& golden, const std::string& folder);
 
