@@ -11,6 +11,7 @@
 #include <toml++/toml.hpp>
 
 #include "ageing/shifts.h"
+#include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
 
@@ -491,12 +492,8 @@ void writeDeviceList(const std::string& path, const std::vector<DeviceType>& typ
 
 std::vector<DeviceType> readDeviceList(const std::string& path)
 {
-    toml::table table;
-    try {
-        table = toml::parse(readFile(path), path);
-    } catch (const toml::parse_error& error) {
-        throw FlowError(path + ": " + std::string(error.description()));
-    }
+    toml::table table = parseConfig(path);
+    checkKeys(table, {"device"}, path);
     const toml::array* devices = table["device"].as_array();
     if (!devices || devices->empty())
         throw FlowError(path + ": no [[device]] entry");
@@ -506,6 +503,7 @@ std::vector<DeviceType> readDeviceList(const std::string& path)
         const toml::table* device = entry.as_table();
         if (!device)
             throw FlowError(path + ": a [[device]] entry is not a table");
+        checkKeys(*device, {"key", "model", "polarity", "parameters", "user"}, path + " [[device]]");
         DeviceType type;
         auto text = [&](const char* key) {
             auto value = (*device)[key].value<std::string>();
@@ -534,6 +532,7 @@ std::vector<DeviceType> readDeviceList(const std::string& path)
             const toml::array* transistors = user ? (*user)["transistors"].as_array() : nullptr;
             if (!cell || !transistors || transistors->empty())
                 throw FlowError(path + ": a user of device " + type.key + " lacks its cell or transistors");
+            checkKeys(*user, {"cell", "transistors"}, path + " [[device.user]] " + *cell);
             for (const auto& name : *transistors) {
                 auto value = name.value<std::string>();
                 if (!value)

@@ -214,8 +214,21 @@ TEST(NetlistDevices, ListReadsBack)
     std::string garbled = writeScratch(folder, "garbled.toml", "[[device]]\nkey = \"nfet\"\nmodel = \"m\"\npolarity = \"xfet\"\n");
     expectFailure([&] { readDeviceList(garbled); }, {"garbled.toml", "xfet"});
     std::string broken = writeScratch(folder, "broken.toml", "[[device]\n");
-    expectFailure([&] { readDeviceList(broken); }, {"broken.toml"});
+    expectFailure([&] { readDeviceList(broken); }, {"broken.toml:1:"});
     expectFailure([&] { readDeviceList(folder + "/absent.toml"); }, {"absent.toml"});
+
+    // Refuse a key the writer never writes, at each level of the file
+    std::string good = readFile(folder + "/devices.toml");
+    std::string stray = writeScratch(folder, "stray.toml", "corner = \"tt\"\n" + good);
+    expectFailure([&] { readDeviceList(stray); }, {"stray.toml", "'corner'", "line 1"});
+    std::string strayDevice = good;
+    strayDevice.insert(strayDevice.find("model = "), "width = 1\n");
+    expectFailure([&] { readDeviceList(writeScratch(folder, "stray_device.toml", strayDevice)); },
+                  {"stray_device.toml [[device]]", "'width'"});
+    std::string strayUser = good;
+    strayUser.insert(strayUser.find("transistors = "), "fingers = 2\n");
+    expectFailure([&] { readDeviceList(writeScratch(folder, "stray_user.toml", strayUser)); },
+                  {"stray_user.toml [[device.user]]", "'fingers'"});
     std::filesystem::remove_all(folder);
 }
 
