@@ -5,9 +5,11 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -91,21 +93,57 @@ std::string readFile(const std::string& path)
     return text.str();
 }
 
+void checkWriteTarget(const std::string& path)
+{
+    namespace fs = std::filesystem;
+    fs::path target(path);
+    if (path.empty() || !target.has_filename())
+        throw FlowError("cannot write '" + path + "': the path names no file");
+    std::error_code status;
+    if (fs::is_directory(target, status))
+        throw FlowError("cannot write " + path + ": it is a folder");
+
+    // Find the nearest folder above that exists
+    for (fs::path above = target.parent_path(); !above.empty(); above = above.parent_path()) {
+        if (fs::exists(fs::symlink_status(above, status))) {
+            if (!fs::is_directory(above, status))
+                throw FlowError("cannot write " + path + ": " + above.string() + " is not a folder");
+            return;
+        }
+        if (above == above.parent_path())
+            return;
+    }
+}
+
 void writeFile(const std::string& path, const std::string& text)
 {
-    std::filesystem::path target(path);
-    if (target.has_parent_path())
-        std::filesystem::create_directories(target.parent_path());
+    namespace fs = std::filesystem;
+    checkWriteTarget(path);
+
+    // Write the temporary file and rename it; remove it on any failure
     std::string temporary = path + ".partial";
-    {
+    auto reason = [] { return errno != 0 ? std::string(std::strerror(errno)) : std::string("the write failed"); };
+    std::error_code ignored;
+    try {
+        fs::path target(path);
+        if (target.has_parent_path())
+            fs::create_directories(target.parent_path());
+        errno = 0;
         std::ofstream stream(temporary, std::ios::binary);
         if (!stream)
-            throw FlowError("cannot write " + path);
+            throw FlowError("cannot write " + path + ": " + reason());
         stream << text;
+        stream.close();
         if (!stream)
-            throw FlowError("cannot write " + path);
+            throw FlowError("cannot write " + path + ": " + reason());
+        fs::rename(temporary, target);
+    } catch (const fs::filesystem_error& error) {
+        fs::remove(temporary, ignored);
+        throw FlowError("cannot write " + path + ": " + error.code().message());
+    } catch (const FlowError&) {
+        fs::remove(temporary, ignored);
+        throw;
     }
-    std::filesystem::rename(temporary, target);
 }
 
 double parseSpiceNumber(const std::string& text)

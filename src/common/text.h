@@ -16,7 +16,13 @@ bool endsWith(const std::string& text, const std::string& suffix);
 // Reads a whole file, transparently inflating a .gz file; throws FlowError naming the path.
 std::string readFile(const std::string& path);
 
-// Writes through a temporary file and a rename, so a failed step never leaves half a file.
+// Throws FlowError naming the path when it names a folder, or when a file stands where one of its
+// folders should be. A step with several outputs checks them all before it writes the first.
+void checkWriteTarget(const std::string& path);
+
+// Writes through PATH.partial and a rename, so a failed step never leaves half a file, and makes the
+// missing folders. Every failure throws FlowError naming the path, leaves no PATH.partial and leaves
+// an existing file at PATH as it was.
 void writeFile(const std::string& path, const std::string& text);
 
 // Parses a number with an optional SPICE scale suffix (f p n u m k meg g); throws on garbage.
