@@ -1,16 +1,20 @@
 // ngspice job runner
 #include "common/jobs.h"
 
-#include <fcntl.h>
+#include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <map>
+#include <set>
 #include <thread>
+#include <utility>
 
 #include "common/error.h"
 #include "common/text.h"
@@ -21,19 +25,34 @@ namespace idle {
 
 namespace {
 
-pid_t startRun(const SpiceJob& job)
+void checkJobs(const std::vector<SpiceJob>& jobs, int workers)
 {
-    std::filesystem::create_directories(job.folder);
-    writeFile(job.folder + "/run.sp", job.deck);
-    std::filesystem::remove(job.folder + "/run.log");
+    if (workers < 1)
+        throw FlowError("the runner needs at least one worker, not " + std::to_string(workers));
+    std::set<std::string> folders;
+    for (const SpiceJob& job : jobs) {
+        if (job.folder.empty())
+            throw FlowError("the ngspice run '" + job.label + "' has no folder");
+        std::filesystem::path folder = std::filesystem::path(job.folder).lexically_normal();
+        if (!folder.has_filename())
+            folder = folder.parent_path();
+        if (!folders.insert(folder.string()).second)
+            throw FlowError("two ngspice runs share the folder " + job.folder);
+    }
+}
 
-    // Start ngspice in the run folder through the shell, so that relative paths in the deck resolve there.
-    std::string command = "cd '" + job.folder + "' && exec ngspice -b run.sp > run.log 2>&1";
-    const char* arguments[] = {"sh", "-c", command.c_str(), nullptr};
-    pid_t pid = 0;
-    if (posix_spawnp(&pid, "sh", nullptr, nullptr, const_cast<char**>(arguments), environ) != 0)
-        throw FlowError("cannot start ngspice for " + job.folder);
-    return pid;
+// Empty the run folder and write the deck
+void prepareFolder(const SpiceJob& job)
+{
+    namespace fs = std::filesystem;
+    try {
+        fs::create_directories(job.folder);
+        for (const fs::directory_entry& entry : fs::directory_iterator(job.folder))
+            fs::remove_all(entry.path());
+    } catch (const fs::filesystem_error& error) {
+        throw FlowError("cannot empty the run folder " + job.folder + ": " + error.code().message());
+    }
+    writeFile(job.folder + "/run.sp", job.deck);
 }
 
 std::string finishRun(const SpiceJob& job, int status)
@@ -51,6 +70,135 @@ std::string finishRun(const SpiceJob& job, int status)
     return log;
 }
 
+// Running ngspice groups and the signals held while they run
+class Runs {
+public:
+    explicit Runs(const std::vector<SpiceJob>& jobs) : jobs_(jobs)
+    {
+        // Hold SIGINT and SIGTERM unless the caller ignores them, and SIGCHLD
+        sigemptyset(&waited_);
+        for (int number : {SIGINT, SIGTERM}) {
+            struct sigaction action {};
+            if (sigaction(number, nullptr, &action) == 0 && action.sa_handler != SIG_IGN)
+                sigaddset(&waited_, number);
+        }
+        sigaddset(&waited_, SIGCHLD);
+        pthread_sigmask(SIG_BLOCK, &waited_, &previous_);
+    }
+
+    ~Runs()
+    {
+        stopAll();
+        pthread_sigmask(SIG_SETMASK, &previous_, nullptr);
+    }
+
+    Runs(const Runs&) = delete;
+    Runs& operator=(const Runs&) = delete;
+
+    size_t count() const { return running_.size(); }
+
+    void start(size_t index)
+    {
+        const SpiceJob& job = jobs_[index];
+        prepareFolder(job);
+
+        // Start ngspice in the run folder through the shell, so that relative paths in the deck resolve there.
+        // Its group is not the terminal's foreground group, so stdin is /dev/null: a read would stop it.
+        std::string command = "cd '" + job.folder + "' && exec ngspice -b run.sp < /dev/null > run.log 2>&1";
+        const char* arguments[] = {"sh", "-c", command.c_str(), nullptr};
+
+        // Give the run a group of its own, no held signal and the default SIGTERM
+        posix_spawnattr_t attributes;
+        posix_spawnattr_init(&attributes);
+        sigset_t none, defaults;
+        sigemptyset(&none);
+        sigemptyset(&defaults);
+        sigaddset(&defaults, SIGTERM);
+        posix_spawnattr_setpgroup(&attributes, 0);
+        posix_spawnattr_setsigmask(&attributes, &none);
+        posix_spawnattr_setsigdefault(&attributes, &defaults);
+        posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF);
+        pid_t pid = 0;
+        int failed = posix_spawnp(&pid, "sh", nullptr, &attributes, const_cast<char**>(arguments), environ);
+        posix_spawnattr_destroy(&attributes);
+        if (failed != 0)
+            throw FlowError("cannot start ngspice for " + job.folder + ": " + std::strerror(failed));
+        running_[pid] = index;
+    }
+
+    // Wait for runs to end; returns {job index, wait status} of each that has
+    std::vector<std::pair<size_t, int>> wait()
+    {
+        siginfo_t information;
+        int number = sigwaitinfo(&waited_, &information);
+        if (number < 0) {
+            if (errno == EINTR)
+                return {};
+            throw FlowError(std::string("lost track of the ngspice runs: ") + std::strerror(errno));
+        }
+        if (number != SIGCHLD)
+            stopOn(number);
+
+        // Reap every run that has ended; one SIGCHLD may stand for several
+        std::vector<std::pair<size_t, int>> ended;
+        for (auto run = running_.begin(); run != running_.end();) {
+            int status = 0;
+            pid_t pid = waitpid(run->first, &status, WNOHANG);
+            if (pid < 0 && errno != EINTR)
+                throw FlowError("lost track of the ngspice run in " + jobs_[run->second].folder);
+            if (pid == run->first) {
+                ended.emplace_back(run->second, status);
+                run = running_.erase(run);
+            } else {
+                ++run;
+            }
+        }
+        return ended;
+    }
+
+private:
+    // Send SIGTERM to every running group, reap them and remove their logs
+    void stopAll()
+    {
+        for (const auto& [pid, index] : running_) {
+            kill(-pid, SIGTERM);
+            // Wake a stopped group as well, or its SIGTERM waits
+            kill(-pid, SIGCONT);
+        }
+        for (const auto& [pid, index] : running_) {
+            int status = 0;
+            while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+            }
+            std::error_code ignored;
+            std::filesystem::remove(jobs_[index].folder + "/run.log", ignored);
+        }
+        running_.clear();
+    }
+
+    [[noreturn]] void stopOn(int number)
+    {
+        // Name the stopped runs
+        std::string folders;
+        for (const auto& [pid, index] : running_)
+            folders += " " + jobs_[index].folder;
+        const char* name = number == SIGINT ? "SIGINT" : "SIGTERM";
+        std::fprintf(stderr, "idle-stress: %s: stopping the ngspice runs in%s\n", name, folders.c_str());
+        std::fflush(stderr);
+
+        // Stop, restore the caller's mask and take the signal as the caller would have
+        stopAll();
+        pthread_sigmask(SIG_SETMASK, &previous_, nullptr);
+        raise(number);
+
+        // Stop the step where a handler of the caller's own took the signal
+        throw FlowError(std::string("stopped by ") + name + "; the runs in" + folders + " were stopped");
+    }
+
+    const std::vector<SpiceJob>& jobs_;
+    std::map<pid_t, size_t> running_;
+    sigset_t waited_, previous_;
+};
+
 }  // namespace
 
 int defaultWorkers()
@@ -67,40 +215,32 @@ int defaultWorkers()
 
 std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers)
 {
-    if (workers < 1)
-        throw FlowError("the runner needs at least one worker");
+    checkJobs(jobs, workers);
     std::vector<std::string> logs(jobs.size());
-    std::map<pid_t, size_t> running;
+    if (jobs.empty())
+        return logs;
+
+    Runs runs(jobs);
     size_t next = 0, done = 0;
     std::string failure;
-
     while (done < jobs.size()) {
         // Start runs up to the worker count, unless one has already failed
-        while (failure.empty() && next < jobs.size() && static_cast<int>(running.size()) < workers) {
-            running[startRun(jobs[next])] = next;
-            ++next;
-        }
-        if (running.empty())
+        while (failure.empty() && next < jobs.size() && static_cast<int>(runs.count()) < workers)
+            runs.start(next++);
+        if (runs.count() == 0)
             break;
 
-        // Collect one finished run
-        int status = 0;
-        pid_t pid = waitpid(-1, &status, 0);
-        if (pid < 0)
-            throw FlowError("lost track of the ngspice runs");
-        auto found = running.find(pid);
-        if (found == running.end())
-            continue;
-        size_t index = found->second;
-        running.erase(found);
-        ++done;
-        try {
-            logs[index] = finishRun(jobs[index], status);
-            std::printf("  [%zu/%zu] %s\n", done, jobs.size(), jobs[index].label.c_str());
-            std::fflush(stdout);
-        } catch (const FlowError& error) {
-            if (failure.empty())
-                failure = error.what();
+        // Collect the finished runs
+        for (const auto& [index, status] : runs.wait()) {
+            ++done;
+            try {
+                logs[index] = finishRun(jobs[index], status);
+                std::printf("  [%zu/%zu] %s\n", done, jobs.size(), jobs[index].label.c_str());
+                std::fflush(stdout);
+            } catch (const FlowError& error) {
+                if (failure.empty())
+                    failure = error.what();
+            }
         }
     }
     if (!failure.empty())

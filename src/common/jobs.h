@@ -7,14 +7,19 @@
 namespace idle {
 
 struct SpiceJob {
-    std::string folder;  // the run's own folder; the deck is written there as run.sp
+    std::string folder;  // the run's own folder; emptied, then the deck is written there as run.sp
     std::string deck;    // the whole deck text
     std::string label;   // what the progress line names
 };
 
-// Runs every job, at most `workers` at once, each as one single-threaded ngspice in its own folder.
-// Returns the text of each run's log, in the order given. A run that exits non-zero, or whose log
-// holds an ngspice error, throws FlowError naming its folder.
+// Runs every job, at most `workers` at once, each as one single-threaded ngspice in its own folder and
+// its own process group. Returns the text of each run's log, in the order given. A run that exits
+// non-zero, or whose log holds an ngspice error, throws FlowError naming its folder; so do a worker
+// count below 1 and a job without a folder or sharing one, before any folder is touched.
+//
+// While runs are going, SIGINT and SIGTERM are held in the calling thread (the tool has no other). On
+// one of them every running group gets SIGTERM and is reaped, the run.log of each stopped run is
+// removed, and the signal is raised again once the caller's signal mask is back.
 std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers);
 
 // The number of parallel runs: $IDLE_STRESS_JOBS when set, else the machine's cores.

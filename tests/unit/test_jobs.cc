@@ -1,0 +1,239 @@
+// ngspice runner tests
+#include <gtest/gtest.h>
+#include <signal.h>
+#include <stdlib.h>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cstdio>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "common/error.h"
+#include "common/jobs.h"
+#include "common/text.h"
+#include "support.h"
+
+using namespace idle;
+using namespace idle::support;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// A fake ngspice that writes its pid into the run folder and sleeps
+const std::string sleeper =
+    "#!/bin/sh\n"
+    "echo $$ > ngspice.pid.partial\n"
+    "mv ngspice.pid.partial ngspice.pid\n"
+    "exec sleep 300\n";
+
+// Write a fake ngspice into FOLDER/bin and return that folder
+std::string fakeNgspice(const std::string& folder, const std::string& script)
+{
+    std::string bin = folder + "/bin";
+    std::string path = writeScratch(folder, "bin/ngspice", script);
+    if (chmod(path.c_str(), 0755) != 0)
+        throw FlowError("cannot make " + path + " executable");
+    return bin;
+}
+
+// Put a folder at the front of PATH for one scope
+class FrontOfPath {
+public:
+    explicit FrontOfPath(const std::string& folder) : previous_(std::getenv("PATH") ? std::getenv("PATH") : "")
+    {
+        setenv("PATH", (folder + ":" + previous_).c_str(), 1);
+    }
+    ~FrontOfPath() { setenv("PATH", previous_.c_str(), 1); }
+
+private:
+    std::string previous_;
+};
+
+std::vector<SpiceJob> threeJobs(const std::string& folder)
+{
+    std::vector<SpiceJob> jobs;
+    for (const char* name : {"first", "second", "third"})
+        jobs.push_back({folder + "/runs/" + name, std::string("* fake deck ") + name + "\n.end\n", std::string("fake ") + name});
+    return jobs;
+}
+
+// Wait a bounded number of short sleeps for a whole pid file; 0 when it never comes
+pid_t waitForPid(const std::string& path)
+{
+    for (int attempt = 0; attempt < 3000; ++attempt) {
+        if (fs::exists(path)) {
+            std::string text = readFile(path);
+            if (!text.empty() && text.back() == '\n')
+                return static_cast<pid_t>(std::stol(text));
+        }
+        usleep(10000);
+    }
+    return 0;
+}
+
+std::string describeStatus(int status)
+{
+    if (WIFSIGNALED(status))
+        return "killed by signal " + std::to_string(WTERMSIG(status));
+    if (WIFEXITED(status))
+        return "exit " + std::to_string(WEXITSTATUS(status));
+    return "status " + std::to_string(status);
+}
+
+// Run three sleeping jobs on two workers in a forked child, send it the signal once both
+// runs have started, and check that nothing of them is left
+void expectStopBy(int number, const std::string& folder)
+{
+    std::string bin = fakeNgspice(folder, sleeper);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+
+    std::fflush(nullptr);
+    pid_t child = fork();
+    ASSERT_GE(child, 0) << "cannot fork";
+    if (child == 0) {
+        // Take both signals as a tool started from a terminal does
+        signal(SIGINT, SIG_DFL);
+        signal(SIGTERM, SIG_DFL);
+        sigset_t none;
+        sigemptyset(&none);
+        sigprocmask(SIG_SETMASK, &none, nullptr);
+        setenv("PATH", (bin + ":" + std::getenv("PATH")).c_str(), 1);
+        try {
+            runSpiceJobs(jobs, 2);
+        } catch (...) {
+            _exit(3);
+        }
+        _exit(2);
+    }
+
+    // Wait for both first runs
+    pid_t first = waitForPid(jobs[0].folder + "/ngspice.pid");
+    pid_t second = waitForPid(jobs[1].folder + "/ngspice.pid");
+    if (first == 0 || second == 0) {
+        kill(child, SIGKILL);
+        waitpid(child, nullptr, 0);
+        FAIL() << "the fake ngspice runs did not start";
+    }
+    std::printf("JobsStop: runs %d and %d started, sending signal %d\n", first, second, number);
+    std::fflush(stdout);
+
+    // Stop the runner and wait a bounded number of short sleeps for it to end
+    ASSERT_EQ(kill(child, number), 0);
+    int status = 0;
+    pid_t ended = 0;
+    for (int attempt = 0; attempt < 3000 && ended == 0; ++attempt) {
+        ended = waitpid(child, &status, WNOHANG);
+        if (ended == 0)
+            usleep(10000);
+    }
+    if (ended != child) {
+        kill(child, SIGKILL);
+        waitpid(child, nullptr, 0);
+        kill(first, SIGKILL);
+        kill(second, SIGKILL);
+        FAIL() << "the runner did not end after signal " << number;
+    }
+    EXPECT_TRUE(WIFSIGNALED(status) && WTERMSIG(status) == number) << "the runner ended with " << describeStatus(status);
+
+    // Check that no run is left, and no log of one
+    for (pid_t run : {first, second}) {
+        EXPECT_NE(kill(run, 0), 0) << "fake ngspice " << run << " still runs";
+        kill(run, SIGKILL);
+    }
+    EXPECT_FALSE(fs::exists(jobs[0].folder + "/run.log"));
+    EXPECT_FALSE(fs::exists(jobs[1].folder + "/run.log"));
+    EXPECT_FALSE(fs::exists(jobs[2].folder + "/run.sp")) << "the third run started after the stop";
+}
+
+}  // namespace
+
+TEST(JobsStop, SigtermStopsEveryRun)
+{
+    std::string folder = scratchFolder("jobs-sigterm");
+    expectStopBy(SIGTERM, folder);
+    fs::remove_all(folder);
+}
+
+TEST(JobsStop, SigintStopsEveryRun)
+{
+    std::string folder = scratchFolder("jobs-sigint");
+    expectStopBy(SIGINT, folder);
+    fs::remove_all(folder);
+}
+
+TEST(JobsStop, RerunAfterAStopStartsClean)
+{
+    std::string folder = scratchFolder("jobs-rerun");
+    expectStopBy(SIGTERM, folder);
+
+    // Rerun into the same folders with a fake ngspice that lists its folder
+    std::string bin = fakeNgspice(folder, "#!/bin/sh\nls\n");
+    FrontOfPath path(bin);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+    std::vector<std::string> logs = runSpiceJobs(jobs, 2);
+    ASSERT_EQ(logs.size(), 3u);
+    for (size_t k = 0; k < jobs.size(); ++k)
+        EXPECT_EQ(logs[k], "run.log\nrun.sp\n") << jobs[k].folder;
+    fs::remove_all(folder);
+}
+
+TEST(JobsFailure, FailedRunNamesItsFolder)
+{
+    std::string folder = scratchFolder("jobs-failure");
+    std::string bin = fakeNgspice(folder,
+                                  "#!/bin/sh\n"
+                                  "case \"$PWD\" in\n"
+                                  "  */second) echo 'simulation stopped'; exit 1 ;;\n"
+                                  "  */third) echo 'Error: unknown model nokit_cell_1' ;;\n"
+                                  "esac\n"
+                                  "echo done\n");
+    FrontOfPath path(bin);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+
+    // The run that exits 1
+    std::string message = failureText([&] { runSpiceJobs(jobs, 2); });
+    EXPECT_NE(message.find(jobs[1].folder), std::string::npos) << message;
+    EXPECT_EQ(message.find(jobs[0].folder), std::string::npos) << message;
+
+    // The run whose log holds an error
+    message = failureText([&] { runSpiceJobs({jobs[0], jobs[2]}, 1); });
+    EXPECT_NE(message.find(jobs[2].folder), std::string::npos) << message;
+    EXPECT_NE(message.find("nokit_cell_1"), std::string::npos) << message;
+
+    // The good run alone
+    std::vector<std::string> logs = runSpiceJobs({jobs[0]}, 1);
+    ASSERT_EQ(logs.size(), 1u);
+    EXPECT_EQ(logs[0], "done\n");
+    fs::remove_all(folder);
+}
+
+TEST(JobsFailure, BadInputsFailBeforeAnyFolderIsMade)
+{
+    std::string folder = scratchFolder("jobs-inputs");
+    std::string bin = fakeNgspice(folder, "#!/bin/sh\necho done\n");
+    FrontOfPath path(bin);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+
+    // Worker counts below one
+    expectFailure([&] { runSpiceJobs(jobs, 0); }, {"worker", "0"});
+    expectFailure([&] { runSpiceJobs(jobs, -1); }, {"worker", "-1"});
+
+    // A job without a folder, and two jobs in one folder
+    std::vector<SpiceJob> unnamed = jobs;
+    unnamed[2].folder = "";
+    expectFailure([&] { runSpiceJobs(unnamed, 2); }, {"fake third", "no folder"});
+    std::vector<SpiceJob> shared = jobs;
+    shared[2].folder = jobs[0].folder + "/";
+    expectFailure([&] { runSpiceJobs(shared, 2); }, {jobs[0].folder, "share"});
+    EXPECT_FALSE(fs::exists(folder + "/runs")) << "a run folder was made before the inputs were checked";
+
+    // One worker runs them all in turn
+    std::vector<std::string> logs = runSpiceJobs(jobs, 1);
+    ASSERT_EQ(logs.size(), 3u);
+    EXPECT_EQ(logs[2], "done\n");
+    fs::remove_all(folder);
+}
