@@ -1,8 +1,10 @@
 // workload subcommands
 #include <cstdio>
 #include <memory>
+#include <utility>
 
 #include "commands.h"
+#include "common/text.h"
 #include "netlist/netlist.h"
 #include "workload/vectors.h"
 
@@ -19,17 +21,25 @@ struct WorkloadOptions {
 void runWorkload(const WorkloadOptions& options)
 {
     WorkloadConfig config = loadWorkloads(options.config);
+
+    // Read every netlist and check every target before the first stream is written
+    std::vector<std::pair<std::string, VectorStream>> streams;
     for (const std::string& path : options.netlists) {
         CellNetlist cell = readCellNetlist(path);
-        std::vector<std::string> pins = cell.inputPins();
-        for (const auto& [name, stream] : makeWorkloads(pins, config)) {
+        for (auto& [name, stream] : makeWorkloads(cell.inputPins(), config)) {
             std::string target = options.out + "/" + cell.name + "." + name + ".vec";
-            writeVectors(target, stream);
-            std::string names;
-            for (const std::string& pin : pins)
-                names += " " + pin;
-            std::printf("workload: %s, pins%s, %zu vectors\n", target.c_str(), names.c_str(), stream.vectors.size());
+            checkWriteTarget(target);
+            streams.emplace_back(target, std::move(stream));
         }
+    }
+
+    // Write the streams
+    for (const auto& [target, stream] : streams) {
+        writeVectors(target, stream);
+        std::string names;
+        for (const std::string& pin : stream.pins)
+            names += " " + pin;
+        std::printf("workload: %s, pins%s, %zu vectors\n", target.c_str(), names.c_str(), stream.vectors.size());
     }
 }
 

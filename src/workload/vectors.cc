@@ -194,4 +194,13 @@ std::vector<std::pair<std::string, VectorStream>> makeWorkloads(const std::vecto
     return {{"random", randomWorkload(pins, config)}, {"sleep", sleepWorkload(pins, config)}};
 }
 
+int workloadVectors(const WorkloadConfig& config, const std::string& workload, const std::string& where)
+{
+    if (workload == "random")
+        return config.randomVectors;
+    if (workload == "sleep")
+        return config.activeVectors + config.sleepVectors;
+    throw FlowError(where + " defines the workloads random and sleep, not '" + workload + "'");
+}
+
 }  // namespace idle

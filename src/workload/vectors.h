@@ -33,6 +33,10 @@ struct WorkloadConfig {
 
 WorkloadConfig loadWorkloads(const std::string& path = "config/workloads.toml");
 
+// The vector count of a workload: vectors of [random] for random, active_vectors plus sleep_vectors for
+// sleep. Another name throws FlowError naming `where`, the file the configuration came from.
+int workloadVectors(const WorkloadConfig& config, const std::string& workload, const std::string& where);
+
 // Every input uniformly random, one std::mt19937 draw per bit (its top bit), vector by vector, pin by pin.
 VectorStream randomWorkload(const std::vector<std::string>& pins, const WorkloadConfig& config);
 

@@ -3,14 +3,17 @@
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 
 #include "ageing/occupancy.h"
+#include "commands.h"
 #include "common/error.h"
 #include "common/logic.h"
 #include "common/project.h"
 #include "netlist/netlist.h"
 #include "support.h"
 #include "workload/monitor.h"
+#include "workload/stress.h"
 #include "workload/vectors.h"
 
 using namespace idle;
@@ -53,6 +56,31 @@ VectorStream stream(const std::vector<std::string>& pins, const std::vector<std:
     result.ramp = 100e-12;
     result.vectors = vectors;
     return result;
+}
+
+// The committed stream of inv_8, cut or lengthened to `count` vectors, as FOLDER/NAME
+std::string inv8Vectors(const std::string& folder, const std::string& workload, const std::string& name, size_t count)
+{
+    std::vector<std::string> lines =
+        split(readFile(root + "/tests/cases/workloads/sky130_fd_sc_hd__inv_8." + workload + ".vec"), '\n');
+    std::string text = lines.at(0) + "\n";
+    for (size_t k = 0; k < count; ++k)
+        text += (k + 1 < lines.size() && !lines[k + 1].empty() ? lines[k + 1] : "0") + "\n";
+    return writeScratch(folder, name, text);
+}
+
+// The fresh inv_8 netlist, written as the netlist step writes it
+std::string inv8Netlist(const std::string& folder)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    return writeScratch(folder, "sky130_fd_sc_hd__inv_8.sp",
+                        spiceText(readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__inv_8")));
+}
+
+void monitor(const std::string& netlist, const std::string& vectors, const std::string& out, const std::string& workloads)
+{
+    runSubcommand(addMonitorCommand, {"monitor", "--config", root + "/config/cells.toml", "--workloads-config", workloads,
+                                      "--netlist", netlist, "--vectors", vectors, "--out", out});
 }
 
 }  // namespace
@@ -232,4 +260,128 @@ TEST(MonitorPolarity, Inv8HeldLow)
     }
     EXPECT_EQ(pfets, 8);
     EXPECT_EQ(nfets, 8);
+}
+
+// The vector count of a stream against config/workloads.toml, through the monitor driver
+TEST(MonitorCommand, VectorCountFollowsTheWorkloadConfig)
+{
+    std::string folder = scratchFolder("monitor-count");
+    std::string netlist = inv8Netlist(folder);
+    std::string out = writeScratch(folder, "stress/inv_8.digital.json", "sentinel\n");
+    std::string workloads = root + "/config/workloads.toml";
+    ASSERT_EQ(loadWorkloads(workloads).randomVectors, 1000);
+
+    // Random: one vector short and one long fail, naming the file and both counts
+    for (size_t count : {999u, 1001u}) {
+        std::string vectors = inv8Vectors(folder, "random", "cut" + std::to_string(count) + "/sky130_fd_sc_hd__inv_8.random.vec", count);
+        expectFailure([&] { monitor(netlist, vectors, out, workloads); }, {vectors, std::to_string(count), "1000", workloads});
+        EXPECT_EQ(readFile(out), "sentinel\n") << count << " vectors";
+    }
+    std::printf("MonitorCommand: random streams of 999 and 1001 vectors refused\n");
+
+    // Sleep: active_vectors plus sleep_vectors, made unlike the random count
+    std::string text = readFile(workloads);
+    size_t line = text.find("\nsleep_vectors = 200");
+    ASSERT_NE(line, std::string::npos);
+    std::string shorter = writeScratch(folder, "workloads.toml", text.replace(line, 20, "\nsleep_vectors = 199"));
+    for (size_t count : {998u, 1000u}) {
+        std::string vectors = inv8Vectors(folder, "sleep", "cut" + std::to_string(count) + "/sky130_fd_sc_hd__inv_8.sleep.vec", count);
+        expectFailure([&] { monitor(netlist, vectors, out, shorter); }, {vectors, std::to_string(count), "999", shorter});
+        EXPECT_EQ(readFile(out), "sentinel\n") << count << " vectors";
+    }
+    std::printf("MonitorCommand: sleep streams of 998 and 1000 vectors refused\n");
+
+    // A workload that the configuration does not define
+    std::string hand = inv8Vectors(folder, "random", "sky130_fd_sc_hd__inv_8.hand.vec", 1000);
+    expectFailure([&] { monitor(netlist, hand, out, workloads); }, {workloads, "hand"});
+    EXPECT_EQ(readFile(out), "sentinel\n");
+
+    // Exact counts are read
+    monitor(netlist, inv8Vectors(folder, "sleep", "exact/sky130_fd_sc_hd__inv_8.sleep.vec", 999), out, shorter);
+    CellStress sleep = readStress(out);
+    EXPECT_EQ(sleep.workload, "sleep");
+    EXPECT_EQ(sleep.cell, "sky130_fd_sc_hd__inv_8");
+    monitor(netlist, inv8Vectors(folder, "random", "exact/sky130_fd_sc_hd__inv_8.random.vec", 1000), out, workloads);
+    CellStress random = readStress(out);
+    EXPECT_EQ(random.workload, "random");
+    ASSERT_FALSE(random.transistors.empty());
+    EXPECT_NEAR(random.transistors[0].length(), 1000 * 10e-9, 1e-15);
+    std::filesystem::remove_all(folder);
+}
+
+// An --out that names a folder, or lies below a file
+TEST(MonitorCommand, OutMustBeAFilePath)
+{
+    std::string folder = scratchFolder("monitor-out");
+    std::string netlist = inv8Netlist(folder);
+    std::string vectors = inv8Vectors(folder, "random", "sky130_fd_sc_hd__inv_8.random.vec", 1000);
+    std::string workloads = root + "/config/workloads.toml";
+    std::string file = writeScratch(folder, "README.md", "kept\n");
+    std::string stress = folder + "/stress";
+    writeScratch(folder, "stress/kept.json", "kept\n");
+
+    for (const std::string& out : {file + "/x.json", stress}) {
+        expectFailure([&] { monitor(netlist, vectors, out, workloads); }, {out});
+        EXPECT_FALSE(std::filesystem::exists(out + ".partial")) << out;
+    }
+    EXPECT_EQ(readFile(file), "kept\n");
+    EXPECT_EQ(readFile(stress + "/kept.json"), "kept\n");
+    EXPECT_FALSE(std::filesystem::exists(folder + "/stress.partial"));
+    std::filesystem::remove_all(folder);
+}
+
+// With --all, a stream of the wrong length in either cell leaves every stress file as it was
+TEST(MonitorCommand, AllChecksEveryCellBeforeWriting)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    const LibraryInfo& library = project.library("sky130_fd_sc_hd");
+    for (std::string cut : {"nand3_1", "inv_8"}) {
+        std::string folder = scratchFolder("monitor-all");
+        std::vector<std::string> outs;
+        for (std::string cell : {"nand3_1", "inv_8"}) {
+            std::string full = fullCellName(library.name, cell);
+            writeScratch(folder, "netlists/" + project.corner + "/" + full + ".sp", spiceText(readKitCell(library, full)));
+            std::string text = readFile(root + "/tests/cases/workloads/" + full + ".random.vec");
+            if (cell == cut)
+                text.erase(text.rfind('\n', text.size() - 2) + 1);
+            writeScratch(folder, "vectors/" + full + ".random.vec", text);
+            outs.push_back(writeScratch(folder, "stress/" + library.name + "/random/" + full + ".digital.json", "sentinel\n"));
+        }
+        std::string message = failureText([&] {
+            runSubcommand(addMonitorCommand, {"monitor", "--config", root + "/config/cells.toml", "--workloads-config",
+                                              root + "/config/workloads.toml", "--all", "random", "--netlists", folder + "/netlists",
+                                              "--workloads", folder + "/vectors", "--stress", folder + "/stress"});
+        });
+        EXPECT_NE(message.find(cut + ".random.vec"), std::string::npos) << message;
+        EXPECT_NE(message.find("999"), std::string::npos) << message;
+        for (const std::string& out : outs)
+            EXPECT_EQ(readFile(out), "sentinel\n") << out << " with " << cut << " cut";
+        std::filesystem::remove_all(folder);
+    }
+}
+
+// The workload driver reads every netlist before it writes the first stream
+TEST(WorkloadCommand, BadNetlistWritesNoStream)
+{
+    std::string folder = scratchFolder("workload-command");
+    std::string netlist = inv8Netlist(folder);
+    std::string out = folder + "/workloads";
+    std::string missing = folder + "/sky130_fd_sc_hd__nokit_cell_1.sp";
+
+    expectFailure([&] { runSubcommand(addWorkloadCommand, {"workload", "--netlist", netlist, "--netlist", missing, "--out", out,
+                                                           "--config", root + "/config/workloads.toml"}); },
+                  {missing});
+    EXPECT_FALSE(std::filesystem::exists(out)) << "a stream was written before every netlist was read";
+
+    std::string file = writeScratch(folder, "README.md", "kept\n");
+    expectFailure([&] { runSubcommand(addWorkloadCommand, {"workload", "--netlist", netlist, "--out", file,
+                                                           "--config", root + "/config/workloads.toml"}); },
+                  {file, "not a folder"});
+    EXPECT_EQ(readFile(file), "kept\n");
+
+    // Both streams of a good netlist
+    runSubcommand(addWorkloadCommand, {"workload", "--netlist", netlist, "--out", out, "--config", root + "/config/workloads.toml"});
+    EXPECT_EQ(readVectors(out + "/sky130_fd_sc_hd__inv_8.random.vec").vectors.size(), 1000u);
+    EXPECT_EQ(readVectors(out + "/sky130_fd_sc_hd__inv_8.sleep.vec").vectors.size(), 1000u);
+    std::filesystem::remove_all(folder);
 }

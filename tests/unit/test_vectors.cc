@@ -143,3 +143,14 @@ TEST(VectorWorkloads, ConfigLimitsAndGarbledFiles)
     EXPECT_NE(message.find("seed"), std::string::npos);
     std::filesystem::remove_all(folder);
 }
+
+TEST(VectorWorkloads, CountsFollowTheConfig)
+{
+    idle::WorkloadConfig config = defaults();
+    config.randomVectors = 1000;
+    config.activeVectors = 700;
+    config.sleepVectors = 199;
+    EXPECT_EQ(idle::workloadVectors(config, "random", "workloads.toml"), 1000);
+    EXPECT_EQ(idle::workloadVectors(config, "sleep", "workloads.toml"), 899);
+    expectFailure([&] { idle::workloadVectors(config, "nokit", "workloads.toml"); }, {"workloads.toml", "nokit"});
+}
