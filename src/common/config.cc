@@ -61,6 +61,21 @@ double requiredNumber(const toml::table& table, const std::string& key, const st
     return *value;
 }
 
+long long requiredCount(const toml::table& table, const std::string& key, const std::string& where, long long least,
+                        long long most)
+{
+    const toml::node* node = table.get(key);
+    if (!node)
+        throw FlowError(where + ": missing whole number key '" + key + "'");
+    auto value = node->value_exact<int64_t>();
+    if (!value)
+        throw FlowError(where + ": '" + key + "' on line " + lineOf(*node) + " is not a whole number");
+    if (*value < least || *value > most)
+        throw FlowError(where + ": '" + key + "' on line " + lineOf(*node) + " lies outside " + std::to_string(least) +
+                        " to " + std::to_string(most));
+    return *value;
+}
+
 std::vector<double> risingNumbers(const toml::table& table, const std::string& key, const std::string& where, size_t least)
 {
     const toml::array* list = table[key].as_array();

@@ -24,6 +24,11 @@ std::string requiredText(const toml::table& table, const std::string& key, const
 // the key when it is missing, and its line when it holds something else.
 double requiredNumber(const toml::table& table, const std::string& key, const std::string& where);
 
+// The whole number under `key`, from `least` to `most`. Throws FlowError naming `where` and the key when
+// it is missing, and its line when it holds something else or lies outside the range.
+long long requiredCount(const toml::table& table, const std::string& key, const std::string& where, long long least,
+                        long long most);
+
 // The list under `key`: at least `least` finite numbers, each positive and above the one before it.
 // Throws FlowError naming `where` and the key.
 std::vector<double> risingNumbers(const toml::table& table, const std::string& key, const std::string& where, size_t least);

@@ -2,6 +2,7 @@
 #include "workload/vectors.h"
 
 #include <cmath>
+#include <cstdint>
 #include <cstdio>
 #include <random>
 #include <set>
@@ -30,22 +31,15 @@ std::string spiceTime(double seconds)
     return formatNumber(seconds, 12);
 }
 
+// A workload longer than this is taken for a typing error
+const long long maximumVectors = 100000000;
+
 void checkTiming(double period, double ramp, const std::string& where)
 {
     if (!(period > 0))
         throw FlowError(where + ": the period must be positive");
     if (!(ramp > 0 && ramp < period))
         throw FlowError(where + ": the ramp must be positive and shorter than the period");
-}
-
-int count(const toml::table& table, const std::string& key, const std::string& where)
-{
-    auto value = table[key].value<int64_t>();
-    if (!value)
-        throw FlowError(where + ": missing whole number key '" + key + "'");
-    if (*value < 0 || *value > 100000000)
-        throw FlowError(where + ": '" + key + "' is out of range");
-    return static_cast<int>(*value);
 }
 
 }  // namespace
@@ -130,20 +124,17 @@ WorkloadConfig loadWorkloads(const std::string& path)
         throw FlowError(path + ": missing table [random] or [sleep]");
 
     WorkloadConfig config;
-    config.randomVectors = count(*random, "vectors", path + " [random]");
+    config.randomVectors = static_cast<int>(requiredCount(*random, "vectors", path + " [random]", 1, maximumVectors));
     config.period = requiredNumber(*random, "period_s", path + " [random]");
     config.ramp = requiredNumber(*random, "ramp_s", path + " [random]");
-    int64_t seed = count(*random, "seed", path + " [random]");
-    config.seed = static_cast<std::uint32_t>(seed);
-    config.activeVectors = count(*sleep, "active_vectors", path + " [sleep]");
-    config.sleepVectors = count(*sleep, "sleep_vectors", path + " [sleep]");
+    config.seed = static_cast<std::uint32_t>(requiredCount(*random, "seed", path + " [random]", 0, UINT32_MAX));
+    config.activeVectors = static_cast<int>(requiredCount(*sleep, "active_vectors", path + " [sleep]", 0, maximumVectors));
+    config.sleepVectors = static_cast<int>(requiredCount(*sleep, "sleep_vectors", path + " [sleep]", 0, maximumVectors));
     checkKeys(root, {"random", "sleep"}, path);
     checkKeys(*random, {"vectors", "period_s", "ramp_s", "seed"}, path + " [random]");
     checkKeys(*sleep, {"active_vectors", "sleep_vectors"}, path + " [sleep]");
 
     checkTiming(config.period, config.ramp, path + " [random]");
-    if (config.randomVectors < 1)
-        throw FlowError(path + " [random]: vectors must be at least 1");
     if (config.activeVectors > config.randomVectors)
         throw FlowError(path + " [sleep]: active_vectors is more than the random workload holds");
     if (config.activeVectors + config.sleepVectors < 1)

@@ -144,6 +144,48 @@ TEST(VectorWorkloads, ConfigLimitsAndGarbledFiles)
     std::filesystem::remove_all(folder);
 }
 
+// Whole-number keys take the shared count reader, with its limits and the line of a bad value
+TEST(VectorWorkloads, CountKeysHoldWholeNumbersInRange)
+{
+    std::string text = idle::readFile(std::string(PROJECT_ROOT) + "/config/workloads.toml");
+    auto with = [](std::string changed, const std::string& key, const std::string& value) {
+        size_t line = changed.find("\n" + key + " =") + 1;
+        changed.replace(line, changed.find('\n', line) - line, key + " = " + value);
+        return changed;
+    };
+
+    // Keep the sleep workload's active part within a single random vector, so vectors = 1 is legal
+    text = with(text, "active_vectors", "1");
+    std::string folder = scratchFolder("vectors-counts");
+    auto check = [&](const std::string& key, const std::string& value, bool passes, const std::string& says) {
+        std::string path = writeScratch(folder, key + ".toml", with(text, key, value));
+        std::string message = failureText([&] { idle::loadWorkloads(path); });
+        std::printf("  %s = %s: %s\n", key.c_str(), value.c_str(), message.empty() ? "read" : message.c_str());
+        if (passes) {
+            EXPECT_EQ(message, "") << key << " = " << value;
+        } else {
+            EXPECT_NE(message.find(path), std::string::npos) << message;
+            EXPECT_NE(message.find("'" + key + "' on line"), std::string::npos) << message;
+            EXPECT_NE(message.find(says), std::string::npos) << message;
+        }
+    };
+
+    // Check each limit from both sides
+    check("vectors", "1", true, "");
+    check("vectors", "0", false, "outside 1 to");
+    check("seed", "0", true, "");
+    check("seed", "-1", false, "outside 0 to");
+    check("seed", "4294967295", true, "");
+    check("seed", "4294967296", false, "outside 0 to");
+    check("sleep_vectors", "100000000", true, "");
+    check("sleep_vectors", "100000001", false, "outside 0 to");
+
+    // Refuse a count written as text or as a fraction
+    check("vectors", "\"1000\"", false, "not a whole number");
+    check("active_vectors", "800.5", false, "not a whole number");
+    std::filesystem::remove_all(folder);
+}
+
 TEST(VectorWorkloads, CountsFollowTheConfig)
 {
     idle::WorkloadConfig config = defaults();
