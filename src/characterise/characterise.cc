@@ -171,8 +171,8 @@ std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, co
         lines << "alter Cload " << formatNumber(load, 9) << "\n"
               << "alter @V" << arcCase.relatedPin << "[pwl] = " << edgePwl(startLevel, endLevel, edgeStart, ramp) << "\n";
 
-        // Find the output edge on a coarse run, then resolve it with steps of a fortieth of the
-        // faster of the two edges (a fortieth); ngspice's step control alone leaves millivolt kinks on 5 ps edges.
+        // Find the output edge on a coarse run, then resolve it with steps of a fortieth of the faster of the
+        // two edges; ngspice's step control alone leaves millivolt kinks on 5 ps edges.
         lines << "tran " << seconds(step) << " " << seconds(stop) << " 0 " << seconds(maximum) << "\n"
               << "meas tran lower0 when " << output << "=" << volts(lowerLevel) << " " << outputEdge << "\n"
               << "meas tran upper0 when " << output << "=" << volts(upperLevel) << " " << outputEdge << "\n"
@@ -456,6 +456,7 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     result.vdd = setup.vdd;
     result.slews = setup.slews;
     result.loads = setup.loads;
+    result.runFolder = setup.runFolder;
 
     // Enumerate arcs, their side states and the grid
     std::vector<ArcCase> cases;
@@ -508,11 +509,76 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     return result;
 }
 
+namespace {
+
+// Throw when a value lies outside its range; `least` itself lies inside only where `leastInside` says so
+void checkRange(double value, double least, bool leastInside, double greatest, const std::string& what,
+                const std::string& unit, const std::string& folder)
+{
+    bool inside = (leastInside ? value >= least : value > least) && value <= greatest;
+    if (!inside)
+        throw FlowError(what + " is " + formatNumber(value) + " " + unit + ", outside " + (leastInside ? "" : "above ") +
+                        formatNumber(least) + " to " + formatNumber(greatest) + " " + unit + "; see " + folder);
+}
+
+}  // namespace
+
+void checkCellResult(const CellResult& result)
+{
+    std::string cell = result.cell + " at " + result.corner + ": ";
+    size_t rows = result.slews.size(), columns = result.loads.size();
+    if (rows == 0 || columns == 0)
+        throw FlowError(cell + "empty index grid; see " + result.runFolder);
+
+    // Delay and slew tables of every case
+    for (const GroupResult& group : result.groups)
+        for (const CaseResult& caseResult : group.cases) {
+            const ArcCase& arcCase = caseResult.arcCase;
+            std::string folder = result.runFolder + "/" + caseFolderName(arcCase);
+            std::string arc = arcCase.relatedPin + (arcCase.inputRises ? " rising" : " falling") + " to " +
+                              arcCase.outputPin + " when " + arcCase.when;
+            for (bool delay : {true, false}) {
+                const auto& table = delay ? caseResult.delay : caseResult.transition;
+                std::string name = cell + (delay ? "delay of " : "slew of ") + arc;
+                if (table.size() != rows)
+                    throw FlowError(name + " does not match the slew axis; see " + folder);
+                for (size_t i = 0; i < rows; ++i) {
+                    if (table[i].size() != columns)
+                        throw FlowError(name + " does not match the load axis; see " + folder);
+                    std::string slew = " at slew " + formatNumber(result.slews[i]) + " ns";
+                    for (size_t j = 0; j < columns; ++j) {
+                        std::string what = name + slew + " and load " + formatNumber(result.loads[j]) + " pF";
+                        if (delay)
+                            checkRange(table[i][j], leastDelay, true, greatestDelay, what, "ns", folder);
+                        else
+                            checkRange(table[i][j], 0, false, greatestSlew, what, "ns", folder);
+                        if (j > 0 && table[i][j] < table[i][j - 1])
+                            throw FlowError(name + slew + " falls from " + formatNumber(table[i][j - 1]) + " to " +
+                                            formatNumber(table[i][j]) + " ns as the load grows from " +
+                                            formatNumber(result.loads[j - 1]) + " to " + formatNumber(result.loads[j]) +
+                                            " pF; see " + folder);
+                    }
+                }
+            }
+        }
+
+    // Pin capacitance and leakage
+    for (const auto& [pin, charge] : result.capacitance) {
+        std::string folder = result.runFolder + "/capacitance";
+        checkRange(charge.rise, 0, false, greatestCapacitance, cell + "rise capacitance of " + pin, "pF", folder);
+        checkRange(charge.fall, 0, false, greatestCapacitance, cell + "fall capacitance of " + pin, "pF", folder);
+    }
+    for (const auto& [when, power] : result.leakage)
+        checkRange(power, 0, true, greatestLeakage, cell + "leakage when " + when, "nW", result.runFolder + "/leakage");
+}
+
 void writeCellResult(const std::string& path, const CellResult& result)
 {
+    checkCellResult(result);
     nlohmann::json document;
     document["cell"] = result.cell;
     document["corner"] = result.corner;
+    document["run_folder"] = result.runFolder;
     document["vdd"] = result.vdd;
     document["slews_ns"] = result.slews;
     document["loads_pF"] = result.loads;
@@ -550,6 +616,7 @@ CellResult readCellResult(const std::string& path)
         nlohmann::json document = nlohmann::json::parse(readFile(path));
         result.cell = document.at("cell").get<std::string>();
         result.corner = document.at("corner").get<std::string>();
+        result.runFolder = document.at("run_folder").get<std::string>();
         result.vdd = document.at("vdd").get<double>();
         result.slews = document.at("slews_ns").get<std::vector<double>>();
         result.loads = document.at("loads_pF").get<std::vector<double>>();
@@ -582,6 +649,7 @@ CellResult readCellResult(const std::string& path)
             result.capacitance[pin] = {charge.at("rise").get<double>(), charge.at("fall").get<double>()};
         for (const auto& item : document.at("leakage_nW"))
             result.leakage.push_back({item.at("when").get<std::string>(), item.at("power").get<double>()});
+        checkCellResult(result);
     } catch (const nlohmann::json::exception& error) {
         throw FlowError(path + ": " + error.what());
     } catch (const FlowError& error) {

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "characterise/arcs.h"
+#include "characterise/grid.h"
 #include "common/logic.h"
 
 namespace idle {
@@ -61,15 +62,20 @@ struct CellResult {
     std::vector<GroupResult> groups;
     std::map<std::string, PinCharge> capacitance;
     std::vector<std::pair<std::string, double>> leakage;  // when and nW
+    std::string runFolder;                                 // the cell's runs, a folder below it for each deck
 };
+
+// Physical ranges of a measured result, each far outside what the committed libraries hold: delays of
+// -0.09 to 1.9 ns, slews of 0.003 to 1.7 ns, pin capacitances of 0.002 to 0.018 pF and leakage below 0.03 nW.
+// A number that lost its exponent in an ngspice log lands some nine decades outside.
+constexpr double leastDelay = -1.0;          // ns; a slow input ramp lets the output lead its midpoint, but by far less
+constexpr double greatestDelay = 100.0;      // ns; fifty times the slowest entry, at the heaviest kit load
+constexpr double greatestSlew = 100.0;       // ns, and above 0; an edge takes time, and no kit slew index passes 1.5 ns
+constexpr double greatestCapacitance = 1.0;  // pF, and above 0; every input reaches a gate, the largest 0.018 pF
+constexpr double greatestLeakage = 1000.0;   // nW a state (1 uW), from 0; no cell here leaks 0.03 nW
 
 // Runs every deck of one cell and gathers the figures; any failed run or measurement throws FlowError.
 CellResult characteriseCell(const CharacteriseSetup& setup, int workers);
-
-// One slew and load of a delay run, in ns and pF.
-struct GridPoint {
-    double slew = 0, load = 0;
-};
 
 // Delay and transition at one point, in ns; the transition is already divided by the derate.
 struct PointResult {
@@ -107,7 +113,11 @@ std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup);
 // Full input ramp (0 to 100%) for a Liberty slew index value, both in ns.
 double rampTime(double slew, const Thresholds& thresholds, bool rising);
 
-// JSON under build/arcs/CORNER/CELL.json
+// Holds a result to its axes and the physical ranges above, and every delay and slew to a load that does
+// not lower it at a fixed slew. A failure throws FlowError naming the cell and the run folder of the value.
+void checkCellResult(const CellResult& result);
+
+// JSON under build/arcs/CORNER/CELL.json; both check the result, so no step writes or reads one that fails.
 void writeCellResult(const std::string& path, const CellResult& result);
 CellResult readCellResult(const std::string& path);
 

@@ -2,7 +2,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
+#include <memory>
 #include <set>
 
 #include "characterise/characterise.h"
@@ -33,8 +35,19 @@ struct StepOptions {
     std::string netlists;
     std::string grids;
     std::string out;
-    int jobs = 0;
+    std::string runs = "build/runs";
+    int jobs = 0;  // 0 until given: one run a core
 };
+
+// Refuse a run count below one, naming the count rather than the range of a double as CLI::PositiveNumber does
+std::string positiveCount(std::string& text)
+{
+    char* end = nullptr;
+    long count = std::strtol(text.c_str(), &end, 10);
+    if (end != text.c_str() && *end == '\0' && count < 1)
+        return "the count of parallel runs must be at least 1, not " + text;
+    return "";
+}
 
 void addCommonOptions(CLI::App* command, StepOptions& options)
 {
@@ -43,7 +56,10 @@ void addCommonOptions(CLI::App* command, StepOptions& options)
     command->add_option("--corner", options.corner, "corner name (default: the project's timing corner)");
     command->add_option("--cells", options.cells, "short cell names (default: the project's cells)")->delimiter(',');
     command->add_option("--netlists", options.netlists, "folder of the cell netlists (default: build/netlists/CORNER)");
-    command->add_option("--jobs", options.jobs, "parallel ngspice runs (default: one a core)");
+    command->add_option("--jobs", options.jobs, "parallel ngspice runs (default: one a core)")
+        ->check(CLI::Validator(positiveCount, "COUNT"));
+    command->add_option("--runs", options.runs, "folder below which each ngspice run gets a folder of its own")
+        ->capture_default_str();
 }
 
 Thresholds thresholdsOf(const LibraryHeader& header)
@@ -124,7 +140,7 @@ StepOptions withDefaults(const StepOptions& given, const Project& project)
         options.grids = "config/grids/" + project.library(options.library).name + ".toml";
     if (options.out.empty())
         options.out = "build/arcs/" + options.corner;
-    if (options.jobs <= 0)
+    if (options.jobs == 0)
         options.jobs = defaultWorkers();
     return options;
 }
@@ -134,19 +150,28 @@ void runCharacterise(const StepOptions& given)
     Project project = loadProject(given.config);
     StepOptions options = withDefaults(given, project);
     const LibraryInfo& library = project.library(options.library);
-    int workers = options.jobs;
 
+    // Check the grid and netlist of every cell before any result is touched
     KitLibrary kit = readKitLibrary(library);
     auto grids = readGrids(options.grids);
+    std::vector<CharacteriseSetup> setups;
     for (const std::string& cell : options.cells) {
         std::string fullName = fullCellName(library.name, cell);
         auto found = grids.find(fullName);
         if (found == grids.end())
             throw FlowError(options.grids + " has no grid for " + fullName + "; run idle-stress grid first");
-        std::string runFolder = "build/runs/" + options.corner + "/" + fullName;
-        CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, found->second, runFolder);
-        CellResult result = characteriseCell(setup, workers);
-        std::string path = options.out + "/" + fullName + ".json";
+        std::string runFolder = options.runs + "/" + options.corner + "/" + fullName;
+        setups.push_back(makeSetup(project, kit, fullName, options.corner, options.netlists, found->second, runFolder));
+    }
+
+    // Remove a cell's old result before its first run, so that a run that fails leaves none for the liberty step
+    for (const CharacteriseSetup& setup : setups) {
+        std::string path = options.out + "/" + setup.cell + ".json";
+        std::error_code failure;
+        std::filesystem::remove(path, failure);
+        if (failure)
+            throw FlowError("cannot remove the old result " + path + ": " + failure.message());
+        CellResult result = characteriseCell(setup, options.jobs);
         writeCellResult(path, result);
         std::printf("wrote %s\n", path.c_str());
     }
@@ -156,58 +181,24 @@ void runCharacterise(const StepOptions& given)
 Refinement probeGrid(CharacteriseSetup setup, const std::vector<ArcCase>& cases, const IndexGrid& grid, int workers,
                      const std::string& fullName, int round)
 {
-    // Lay out the grid and the three kinds of probe
-    std::vector<double> slewMids = midpoints(grid.slews), loadMids = midpoints(grid.loads);
-    std::vector<GridPoint> points;
-    for (double slew : grid.slews)
-        for (double load : grid.loads)
-            points.push_back({slew, load});
-    for (double slew : slewMids)
-        for (double load : grid.loads)
-            points.push_back({slew, load});
-    for (double slew : grid.slews)
-        for (double load : loadMids)
-            points.push_back({slew, load});
-    for (double slew : slewMids)
-        for (double load : loadMids)
-            points.push_back({slew, load});
-
+    std::vector<GridPoint> points = probePoints(grid);
     setup.runFolder += "/round" + std::to_string(round);
     std::printf("%s: round %d probes %zu points of %zu arc cases\n", fullName.c_str(), round, points.size(), cases.size());
     std::fflush(stdout);
     auto measured = measureCases(setup, cases, points, workers);
 
     // Refine on every delay and transition table
-    size_t rows = grid.slews.size(), columns = grid.loads.size();
-    Refinement total{std::vector<bool>(rows - 1, false), std::vector<bool>(columns - 1, false)};
-    for (size_t k = 0; k < cases.size(); ++k) {
-        for (bool delay : {true, false}) {
-            auto value = [&](size_t index) { return delay ? measured[k][index].delay : measured[k][index].transition; };
-            std::vector<std::vector<double>> table(rows, std::vector<double>(columns));
-            std::vector<std::vector<double>> slewProbes(rows - 1, std::vector<double>(columns));
-            std::vector<std::vector<double>> loadProbes(rows, std::vector<double>(columns - 1));
-            std::vector<std::vector<double>> cellProbes(rows - 1, std::vector<double>(columns - 1));
-            size_t index = 0;
-            for (size_t i = 0; i < rows; ++i)
-                for (size_t j = 0; j < columns; ++j)
-                    table[i][j] = value(index++);
-            for (size_t i = 0; i + 1 < rows; ++i)
-                for (size_t j = 0; j < columns; ++j)
-                    slewProbes[i][j] = value(index++);
-            for (size_t i = 0; i < rows; ++i)
-                for (size_t j = 0; j + 1 < columns; ++j)
-                    loadProbes[i][j] = value(index++);
-            for (size_t i = 0; i + 1 < rows; ++i)
-                for (size_t j = 0; j + 1 < columns; ++j)
-                    cellProbes[i][j] = value(index++);
-            Refinement one = refine(table, slewProbes, loadProbes, cellProbes, boundPercent, boundFloor);
-            for (size_t i = 0; i + 1 < rows; ++i)
-                total.slewIntervals[i] = total.slewIntervals[i] || one.slewIntervals[i];
-            for (size_t j = 0; j + 1 < columns; ++j)
-                total.loadIntervals[j] = total.loadIntervals[j] || one.loadIntervals[j];
+    std::vector<std::vector<double>> lists;
+    for (const std::vector<PointResult>& results : measured) {
+        std::vector<double> delays, transitions;
+        for (const PointResult& point : results) {
+            delays.push_back(point.delay);
+            transitions.push_back(point.transition);
         }
+        lists.push_back(delays);
+        lists.push_back(transitions);
     }
-    return total;
+    return refineAll(grid, lists, boundPercent, boundFloor);
 }
 
 // Probe the kit grid of every arc case and add midpoints where interpolation needs them
@@ -216,7 +207,6 @@ void runGrid(const StepOptions& given)
     Project project = loadProject(given.config);
     StepOptions options = withDefaults(given, project);
     const LibraryInfo& library = project.library(options.library);
-    int workers = options.jobs;
 
     KitLibrary kit = readKitLibrary(library);
     std::map<std::string, IndexGrid> grids;
@@ -226,25 +216,24 @@ void runGrid(const StepOptions& given)
     for (const std::string& cell : options.cells) {
         std::string fullName = fullCellName(library.name, cell);
         IndexGrid grid = kitGrid(kit, fullName);
-        std::string runFolder = "build/runs/grid/" + fullName;
+        std::string runFolder = options.runs + "/grid/" + fullName;
         CharacteriseSetup setup = makeSetup(project, kit, fullName, options.corner, options.netlists, grid, runFolder);
         std::vector<ArcCase> cases;
         for (const ArcGroup& group : arcGroups(setup))
             cases.insert(cases.end(), group.cases.begin(), group.cases.end());
 
         // Split intervals until every probe lies within half the bound; each round probes the whole grid again
-        bool settled = false;
-        for (int round = 1; round <= refinementRounds && !settled; ++round) {
-            Refinement total = probeGrid(setup, cases, grid, workers, fullName, round);
-            settled = std::find(total.slewIntervals.begin(), total.slewIntervals.end(), true) == total.slewIntervals.end() &&
-                      std::find(total.loadIntervals.begin(), total.loadIntervals.end(), true) == total.loadIntervals.end();
-            if (!settled)
+        bool done = false;
+        for (int round = 1; round <= refinementRounds && !done; ++round) {
+            Refinement total = probeGrid(setup, cases, grid, options.jobs, fullName, round);
+            done = settled(total);
+            if (!done)
                 grid = refinedGrid(grid, total);
             std::printf("%s: round %d, grid %zu slews by %zu loads%s\n", fullName.c_str(), round, grid.slews.size(),
-                        grid.loads.size(), settled ? ", settled" : "");
+                        grid.loads.size(), done ? ", settled" : "");
             std::fflush(stdout);
         }
-        if (!settled)
+        if (!done)
             throw FlowError(fullName + ": interpolation still misses half the bound after " +
                             std::to_string(refinementRounds) + " rounds of refinement; see " + runFolder);
         grids[fullName] = grid;
@@ -257,21 +246,21 @@ void runGrid(const StepOptions& given)
 
 void addCharacteriseCommand(CLI::App& app)
 {
-    static StepOptions options;
+    auto options = std::make_shared<StepOptions>();
     CLI::App* command = app.add_subcommand("characterise", "measure delay, transition, pin capacitance and leakage in ngspice");
-    addCommonOptions(command, options);
-    command->add_option("--grids", options.grids, "index grids (default: config/grids/LIB.toml)");
-    command->add_option("--out", options.out, "folder of the measured tables (default: build/arcs/CORNER)");
-    command->callback([] { runCharacterise(options); });
+    addCommonOptions(command, *options);
+    command->add_option("--grids", options->grids, "index grids (default: config/grids/LIB.toml)");
+    command->add_option("--out", options->out, "folder of the measured tables (default: build/arcs/CORNER)");
+    command->callback([options] { runCharacterise(*options); });
 }
 
 void addGridCommand(CLI::App& app)
 {
-    static StepOptions options;
+    auto options = std::make_shared<StepOptions>();
     CLI::App* command = app.add_subcommand("grid", "add index points where interpolation between the kit's points misses");
-    addCommonOptions(command, options);
-    command->add_option("--grids", options.grids, "grid file to write (default: config/grids/LIB.toml)");
-    command->callback([] { runGrid(options); });
+    addCommonOptions(command, *options);
+    command->add_option("--grids", options->grids, "grid file to write (default: config/grids/LIB.toml)");
+    command->callback([options] { runGrid(*options); });
 }
 
 }  // namespace idle

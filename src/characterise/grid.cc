@@ -1,6 +1,7 @@
 // Index grids of the characterised tables
 #include "characterise/grid.h"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <toml++/toml.hpp>
@@ -130,6 +131,80 @@ std::vector<double> midpoints(const std::vector<double>& axis)
     for (size_t k = 0; k + 1 < axis.size(); ++k)
         result.push_back((axis[k] + axis[k + 1]) / 2);
     return result;
+}
+
+std::vector<GridPoint> probePoints(const IndexGrid& grid)
+{
+    std::vector<double> slewMids = midpoints(grid.slews), loadMids = midpoints(grid.loads);
+    std::vector<GridPoint> points;
+    auto add = [&points](const std::vector<double>& slews, const std::vector<double>& loads) {
+        for (double slew : slews)
+            for (double load : loads)
+                points.push_back({slew, load});
+    };
+    add(grid.slews, grid.loads);
+    add(slewMids, grid.loads);
+    add(grid.slews, loadMids);
+    add(slewMids, loadMids);
+    return points;
+}
+
+ProbeTables probeTables(const IndexGrid& grid, const std::vector<double>& values)
+{
+    size_t rows = grid.slews.size(), columns = grid.loads.size();
+    if (rows < 2 || columns < 2)
+        throw FlowError("probing needs a grid of at least 2 by 2");
+    size_t count = (2 * rows - 1) * (2 * columns - 1);
+    if (values.size() != count)
+        throw FlowError("a probe round measured " + std::to_string(values.size()) + " points where the grid has " +
+                        std::to_string(count));
+
+    ProbeTables tables;
+    tables.table.assign(rows, std::vector<double>(columns));
+    tables.slewProbes.assign(rows - 1, std::vector<double>(columns));
+    tables.loadProbes.assign(rows, std::vector<double>(columns - 1));
+    tables.cellProbes.assign(rows - 1, std::vector<double>(columns - 1));
+
+    // Read back in the order of probePoints
+    size_t index = 0;
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < columns; ++j)
+            tables.table[i][j] = values[index++];
+    for (size_t i = 0; i + 1 < rows; ++i)
+        for (size_t j = 0; j < columns; ++j)
+            tables.slewProbes[i][j] = values[index++];
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j + 1 < columns; ++j)
+            tables.loadProbes[i][j] = values[index++];
+    for (size_t i = 0; i + 1 < rows; ++i)
+        for (size_t j = 0; j + 1 < columns; ++j)
+            tables.cellProbes[i][j] = values[index++];
+    if (index != count)
+        throw FlowError("a probe round read " + std::to_string(index) + " of its " + std::to_string(count) + " points");
+    return tables;
+}
+
+Refinement refineAll(const IndexGrid& grid, const std::vector<std::vector<double>>& lists, double percent, double floor)
+{
+    size_t rows = grid.slews.size(), columns = grid.loads.size();
+    if (rows < 2 || columns < 2)
+        throw FlowError("probing needs a grid of at least 2 by 2");
+    Refinement total{std::vector<bool>(rows - 1, false), std::vector<bool>(columns - 1, false)};
+    for (const std::vector<double>& values : lists) {
+        ProbeTables tables = probeTables(grid, values);
+        Refinement one = refine(tables.table, tables.slewProbes, tables.loadProbes, tables.cellProbes, percent, floor);
+        for (size_t i = 0; i + 1 < rows; ++i)
+            total.slewIntervals[i] = total.slewIntervals[i] || one.slewIntervals[i];
+        for (size_t j = 0; j + 1 < columns; ++j)
+            total.loadIntervals[j] = total.loadIntervals[j] || one.loadIntervals[j];
+    }
+    return total;
+}
+
+bool settled(const Refinement& refinement)
+{
+    return std::find(refinement.slewIntervals.begin(), refinement.slewIntervals.end(), true) == refinement.slewIntervals.end() &&
+           std::find(refinement.loadIntervals.begin(), refinement.loadIntervals.end(), true) == refinement.loadIntervals.end();
 }
 
 }  // namespace idle

@@ -38,4 +38,28 @@ IndexGrid refinedGrid(const IndexGrid& grid, const Refinement& refinement);
 // Arithmetic midpoints of consecutive axis values.
 std::vector<double> midpoints(const std::vector<double>& axis);
 
+// One slew and load of a delay run, in ns and pF.
+struct GridPoint {
+    double slew = 0, load = 0;
+};
+
+// The points of one refinement round: the grid, then the slew, load and cell probes, each slew by slew.
+std::vector<GridPoint> probePoints(const IndexGrid& grid);
+
+// One measured quantity at the points of probePoints, split back into the table and its three kinds of probe.
+struct ProbeTables {
+    std::vector<std::vector<double>> table;
+    std::vector<std::vector<double>> slewProbes;  // [interval][load]
+    std::vector<std::vector<double>> loadProbes;  // [slew][interval]
+    std::vector<std::vector<double>> cellProbes;  // [slew interval][load interval]
+};
+ProbeTables probeTables(const IndexGrid& grid, const std::vector<double>& values);
+
+// Refines on every list (one a case and quantity, in the order of probePoints) and marks each interval
+// that any of them needs.
+Refinement refineAll(const IndexGrid& grid, const std::vector<std::vector<double>>& lists, double percent, double floor);
+
+// Whether a round asks for no new point.
+bool settled(const Refinement& refinement);
+
 }  // namespace idle

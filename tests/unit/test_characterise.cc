@@ -7,8 +7,9 @@
 #include "characterise/arcs.h"
 #include "characterise/characterise.h"
 #include "characterise/grid.h"
-#include "support.h"
 #include "common/error.h"
+#include "common/text.h"
+#include "support.h"
 
 using namespace idle;
 
@@ -168,6 +169,108 @@ TEST(CharacteriseGrid, MidpointsAreArithmetic)
     EXPECT_EQ(midpoints({1, 3, 7}), (std::vector<double>{2, 5}));
 }
 
+namespace {
+
+// A 3 by 4 grid whose probe values all differ: 1000 times the slew plus the load
+IndexGrid probeGrid()
+{
+    return {{0.01, 0.04, 0.16}, {0.001, 0.002, 0.004, 0.008}};
+}
+
+std::vector<double> probeValues(const IndexGrid& grid, double (*value)(double slew, double load))
+{
+    std::vector<double> values;
+    for (const GridPoint& point : probePoints(grid))
+        values.push_back(value(point.slew, point.load));
+    return values;
+}
+
+double distinct(double slew, double load)
+{
+    return 1000 * slew + load;
+}
+
+// Bilinear in slew and load, so interpolation between grid points meets every probe
+double bilinear(double slew, double load)
+{
+    return 0.02 + 0.5 * slew + 3 * load + 40 * slew * load;
+}
+
+}  // namespace
+
+TEST(CharacteriseGrid, ProbePointsReadBackIntoTheirTables)
+{
+    IndexGrid grid = probeGrid();
+    std::vector<double> slewMids = midpoints(grid.slews), loadMids = midpoints(grid.loads);
+    std::vector<double> values = probeValues(grid, distinct);
+    ASSERT_EQ(values.size(), 5u * 7u);
+    ProbeTables tables = probeTables(grid, values);
+
+    // Check every entry of every table against the point it names
+    ASSERT_EQ(tables.table.size(), 3u);
+    ASSERT_EQ(tables.slewProbes.size(), 2u);
+    ASSERT_EQ(tables.loadProbes.size(), 3u);
+    ASSERT_EQ(tables.cellProbes.size(), 2u);
+    for (size_t i = 0; i < 3; ++i) {
+        ASSERT_EQ(tables.table[i].size(), 4u);
+        ASSERT_EQ(tables.loadProbes[i].size(), 3u);
+        for (size_t j = 0; j < 4; ++j)
+            EXPECT_DOUBLE_EQ(tables.table[i][j], distinct(grid.slews[i], grid.loads[j])) << i << " " << j;
+        for (size_t j = 0; j < 3; ++j)
+            EXPECT_DOUBLE_EQ(tables.loadProbes[i][j], distinct(grid.slews[i], loadMids[j])) << i << " " << j;
+    }
+    for (size_t i = 0; i < 2; ++i) {
+        ASSERT_EQ(tables.slewProbes[i].size(), 4u);
+        ASSERT_EQ(tables.cellProbes[i].size(), 3u);
+        for (size_t j = 0; j < 4; ++j)
+            EXPECT_DOUBLE_EQ(tables.slewProbes[i][j], distinct(slewMids[i], grid.loads[j])) << i << " " << j;
+        for (size_t j = 0; j < 3; ++j)
+            EXPECT_DOUBLE_EQ(tables.cellProbes[i][j], distinct(slewMids[i], loadMids[j])) << i << " " << j;
+    }
+}
+
+TEST(CharacteriseGrid, ProbeCountMustMatchTheGrid)
+{
+    IndexGrid grid = probeGrid();
+    std::vector<double> values = probeValues(grid, distinct);
+    values.pop_back();
+    support::expectFailure([&] { probeTables(grid, values); }, {"34", "35"});
+    values.push_back(1);
+    values.push_back(2);
+    support::expectFailure([&] { probeTables(grid, values); }, {"36", "35"});
+    support::expectFailure([&] { probeTables({{0.01}, {0.001, 0.002}}, {1, 2}); }, {"2 by 2"});
+}
+
+TEST(CharacteriseGrid, EveryCaseAndQuantityCanSplitAnInterval)
+{
+    IndexGrid grid = probeGrid();
+    std::vector<double> exact = probeValues(grid, bilinear);
+    Refinement none = refineAll(grid, {exact, exact}, 5.0, 0.002);
+    EXPECT_EQ(none.slewIntervals, (std::vector<bool>{false, false}));
+    EXPECT_EQ(none.loadIntervals, (std::vector<bool>{false, false, false}));
+
+    // Move the slew probe of the first interval at the second load in one list, and the load probe of the
+    // last interval at the last slew in another; the places follow the order of probePoints
+    std::vector<double> slewMiss = exact, loadMiss = exact;
+    slewMiss[12 + 1] *= 1.2;
+    loadMiss[12 + 8 + 2 * 3 + 2] *= 1.2;
+    for (const auto& lists : {std::vector<std::vector<double>>{slewMiss, loadMiss}, {loadMiss, exact, slewMiss}}) {
+        Refinement total = refineAll(grid, lists, 5.0, 0.002);
+        EXPECT_EQ(total.slewIntervals, (std::vector<bool>{true, false}));
+        EXPECT_EQ(total.loadIntervals, (std::vector<bool>{false, false, true}));
+    }
+}
+
+TEST(CharacteriseGrid, SettledOnlyWhenNoIntervalSplits)
+{
+    EXPECT_TRUE(settled({{false, false}, {false, false, false}}));
+    EXPECT_FALSE(settled({{true, false}, {false, false, false}}));
+    EXPECT_FALSE(settled({{false, true}, {false, false, false}}));
+    EXPECT_FALSE(settled({{false, false}, {true, false, false}}));
+    EXPECT_FALSE(settled({{false, false}, {false, false, true}}));
+    EXPECT_FALSE(settled({{true, true}, {true, true, true}}));
+}
+
 TEST(CharacteriseGrid, GridFileReadsBack)
 {
     std::string folder = support::scratchFolder("idle-stress-grids");
@@ -298,4 +401,84 @@ TEST(CharacteriseLogs, MissingNegativeOrGarbledLeakageFails)
                                    std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate 4 1e-12\n"),
                                    std::string("state 0 1e-12\nstate 1 1e-12\nstate 2 1e-12\nstate three 1e-12\n")})
         support::expectFailure([&] { readLeakageLog(log, setup, "run"); }, {"run"});
+}
+
+namespace {
+
+// A two-input nor, whose side input is held low while the other pin switches
+CharacteriseSetup norSetup()
+{
+    CharacteriseSetup setup;
+    setup.cell = "nokit__nor2_1";
+    setup.corner = "tt_025C_1v80";
+    setup.netlist = "nokit__nor2_1.sp";
+    setup.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    setup.inputs = {"A", "B"};
+    setup.outputs.emplace("Y", Function::parse("!(A|B)"));
+    setup.vdd = 1.8;
+    setup.temperature = 25;
+    setup.slews = {0.01, 0.5};
+    setup.loads = {0.001, 0.01};
+    setup.models = "models.lib";
+    setup.section = "tt";
+    setup.options = "decks/options.spice";
+    setup.runFolder = "runs";
+    setup.settle = 10e-9;
+    setup.previousRamp = 100e-12;
+    return setup;
+}
+
+// Every line of a deck that starts with the prefix
+std::vector<std::string> linesStarting(const std::string& deck, const std::string& prefix)
+{
+    std::vector<std::string> found;
+    for (const std::string& line : split(deck, '\n'))
+        if (startsWith(line, prefix))
+            found.push_back(line);
+    return found;
+}
+
+}  // namespace
+
+TEST(CharacteriseDeck, SideInputHeldLowIsDrivenAtZero)
+{
+    CharacteriseSetup setup = norSetup();
+    std::vector<ArcGroup> groups = arcGroups(setup);
+    ASSERT_EQ(groups.size(), 2u);
+    std::vector<ArcCase> cases = groups[0].cases;
+    ASSERT_EQ(cases.size(), 2u);
+    for (const ArcCase& arcCase : cases)
+        ASSERT_FALSE(arcCase.sideState.at("B")) << arcCase.when;
+
+    std::string deck = preconditionDeck(setup, cases);
+    std::vector<std::string> side = linesStarting(deck, "alter @VB[pwl]");
+    ASSERT_EQ(side.size(), 2u) << deck;
+    for (const std::string& line : side)
+        EXPECT_EQ(line, "alter @VB[pwl] = [ 0 0 ]");
+
+    // A side input held high is driven at the supply
+    cases[0].sideState["B"] = true;
+    side = linesStarting(preconditionDeck(setup, cases), "alter @VB[pwl]");
+    ASSERT_EQ(side.size(), 2u);
+    EXPECT_EQ(side[0], "alter @VB[pwl] = [ 0 1.8 ]");
+    EXPECT_EQ(side[1], "alter @VB[pwl] = [ 0 0 ]");
+}
+
+TEST(CharacteriseDeck, FineStepIsAFortiethOfTheRamp)
+{
+    CharacteriseSetup setup = norSetup();
+    ArcCase arcCase = arcGroups(setup)[0].cases[0];
+    std::vector<GridPoint> points = {{0.01, 0.001}, {0.5, 0.01}};
+    std::string deck = delayDeck(setup, arcCase, points);
+
+    std::vector<std::string> steps = linesStarting(deck, "let finemax = ");
+    ASSERT_EQ(steps.size(), 2u) << deck;
+    for (size_t k = 0; k < points.size(); ++k) {
+        double ramp = rampTime(points[k].slew, setup.thresholds, arcCase.inputRises) * 1e-9;
+        double step = parseNumber(steps[k].substr(std::string("let finemax = ").size()), "fine step");
+        EXPECT_NEAR(step, ramp / 40, 1e-6 * ramp / 40) << steps[k];
+    }
+
+    // A faster output edge sets the step instead, also at a fortieth
+    EXPECT_EQ(linesStarting(deck, "  let finemax = window / 40").size(), 2u) << deck;
 }

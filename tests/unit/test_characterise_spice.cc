@@ -98,7 +98,7 @@ TEST(CharacteriseSpice, PinChargeAndLeakageAgainstSecondSimulations)
 {
     Nand3 nand3;
     std::printf("characterising hd nand3_1 on one grid point in %s\n", nand3.folder.c_str());
-    CellResult result = characteriseCell(nand3.setup, 4);
+    CellResult result = characteriseCell(nand3.setup, defaultWorkers());
 
     // Pin capacitance of A, rising and falling, against a metered run
     auto [rise, fall] = nand3.meteredCharges();

@@ -1,0 +1,149 @@
+// characterise and grid drivers
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+
+#include "commands.h"
+#include "common/error.h"
+#include "common/project.h"
+#include "common/text.h"
+#include "netlist/netlist.h"
+#include "support.h"
+
+using namespace idle;
+using namespace idle::support;
+
+namespace {
+
+const std::string library = "sky130_fd_sc_hd";
+const std::string inverter = "sky130_fd_sc_hd__inv_8";
+const std::string nand = "sky130_fd_sc_hd__nand3_1";
+const std::string oldResult = "{\"result\": \"of an earlier run\"}\n";
+
+// A scratch project: kit netlists of inv_8 and nand3_1, a 2 by 2 grid of each, and an earlier result of each
+struct Scratch {
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::string folder = scratchFolder("idle-stress-characterise-command");
+    std::string netlists = folder + "/netlists";
+    std::string grids = folder + "/grids.toml";
+    std::string out = folder + "/arcs";
+    std::string runs = folder + "/runs";
+
+    Scratch()
+    {
+        for (const std::string& cell : {inverter, nand})
+            writeNetlist(cell, spiceText(readKitCell(project.library(library), cell)));
+        writeFile(grids, "[" + inverter + "]\nslews = [0.01, 0.1]\nloads = [0.0005, 0.005]\n\n[" + nand +
+                             "]\nslews = [0.01, 0.1]\nloads = [0.0005, 0.005]\n");
+        writeFile(resultPath(inverter), oldResult);
+        writeFile(resultPath(nand), oldResult);
+    }
+
+    ~Scratch() { std::filesystem::remove_all(folder); }
+
+    void writeNetlist(const std::string& cell, const std::string& text) const
+    {
+        writeFile(netlists + "/" + cell + ".sp", text);
+    }
+
+    std::string resultPath(const std::string& cell) const { return out + "/" + cell + ".json"; }
+
+    bool keepsOldResult(const std::string& cell) const
+    {
+        return std::filesystem::exists(resultPath(cell)) && readFile(resultPath(cell)) == oldResult;
+    }
+
+    void characterise(const std::string& cells, const std::string& jobs = "1") const
+    {
+        runSubcommand(addCharacteriseCommand, {"characterise", "--library", library, "--cells", cells, "--netlists", netlists,
+                                               "--grids", grids, "--out", out, "--runs", runs, "--jobs", jobs});
+    }
+};
+
+// Expect a command-line refusal whose text holds every part
+template <typename Call>
+void expectRefusal(Call call, const std::vector<std::string>& parts)
+{
+    try {
+        call();
+        ADD_FAILURE() << "no CLI::ParseError";
+    } catch (const CLI::ParseError& error) {
+        for (const std::string& part : parts)
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
+    }
+}
+
+}  // namespace
+
+TEST(CharacteriseCommand, RunCountBelowOneIsRefused)
+{
+    Scratch scratch;
+    for (const char* jobs : {"0", "-1"}) {
+        expectRefusal([&] { scratch.characterise("inv_8", jobs); }, {"--jobs", jobs});
+        expectRefusal([&] { runSubcommand(addGridCommand, {"grid", "--library", library, "--grids", scratch.grids,
+                                                           "--runs", scratch.runs, "--jobs", jobs}); },
+                      {"--jobs", jobs});
+    }
+    EXPECT_TRUE(scratch.keepsOldResult(inverter));
+    EXPECT_NE(readFile(scratch.grids).find(inverter), std::string::npos);
+    EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+
+    // One run passes the command line and stops at the absent configuration
+    std::string absent = scratch.folder + "/absent.toml";
+    expectFailure([&] { runSubcommand(addCharacteriseCommand, {"characterise", "--config", absent, "--library", library, "--jobs", "1"}); },
+                  {absent});
+    expectFailure([&] { runSubcommand(addGridCommand, {"grid", "--config", absent, "--library", library, "--jobs", "1"}); },
+                  {absent});
+}
+
+TEST(CharacteriseCommand, InputErrorKeepsEveryOldResult)
+{
+    // A netlist that holds another cell
+    {
+        Scratch scratch;
+        std::string path = scratch.netlists + "/" + inverter + ".sp";
+        scratch.writeNetlist(inverter, readFile(scratch.netlists + "/" + nand + ".sp"));
+        expectFailure([&] { scratch.characterise("nand3_1,inv_8"); }, {path, nand, inverter});
+        EXPECT_TRUE(scratch.keepsOldResult(inverter));
+        EXPECT_TRUE(scratch.keepsOldResult(nand));
+        EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+    }
+
+    // A garbled netlist
+    {
+        Scratch scratch;
+        std::string path = scratch.netlists + "/" + nand + ".sp";
+        scratch.writeNetlist(nand, "* " + nand + ", written by idle-stress netlist\n.subckt " + nand + " A B\n");
+        expectFailure([&] { scratch.characterise("inv_8,nand3_1"); }, {path});
+        EXPECT_TRUE(scratch.keepsOldResult(inverter));
+        EXPECT_TRUE(scratch.keepsOldResult(nand));
+        EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+    }
+
+    // A grid file without the second cell
+    {
+        Scratch scratch;
+        writeFile(scratch.grids, "[" + inverter + "]\nslews = [0.01, 0.1]\nloads = [0.0005, 0.005]\n");
+        expectFailure([&] { scratch.characterise("inv_8,nand3_1"); }, {scratch.grids, nand});
+        EXPECT_TRUE(scratch.keepsOldResult(inverter));
+        EXPECT_TRUE(scratch.keepsOldResult(nand));
+        EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+    }
+}
+
+TEST(CharacteriseCommand, FailedSimulationLeavesNoOldResult)
+{
+    // The netlist reads as a cell, but ngspice knows no such nfet
+    Scratch scratch;
+    std::string netlist = readFile(scratch.netlists + "/" + inverter + ".sp");
+    size_t model = netlist.find("sky130_fd_pr__nfet_01v8 ");
+    ASSERT_NE(model, std::string::npos);
+    scratch.writeNetlist(inverter, netlist.replace(model, std::string("sky130_fd_pr__nfet_01v8").size(), "sky130_fd_pr__nfet_nokit"));
+
+    std::printf("characterising inv_8 on a netlist that ngspice refuses, in %s\n", scratch.folder.c_str());
+    std::fflush(stdout);
+    expectFailure([&] { scratch.characterise("inv_8"); }, {scratch.runs + "/" + scratch.project.corner + "/" + inverter});
+    EXPECT_FALSE(std::filesystem::exists(scratch.resultPath(inverter)));
+    EXPECT_TRUE(scratch.keepsOldResult(nand));
+}
