@@ -517,8 +517,9 @@ void checkRange(double value, double least, bool leastInside, double greatest, c
 {
     bool inside = (leastInside ? value >= least : value > least) && value <= greatest;
     if (!inside)
-        throw FlowError(what + " is " + formatNumber(value) + " " + unit + ", outside " + (leastInside ? "" : "above ") +
-                        formatNumber(least) + " to " + formatNumber(greatest) + " " + unit + "; see " + folder);
+        throw FlowError(what + " is " + formatNumber(value) + " " + unit + "; it must lie " +
+                        (leastInside ? "from " + formatNumber(least) + " to " : "above " + formatNumber(least) + " and up to ") +
+                        formatNumber(greatest) + " " + unit + "; see " + folder);
 }
 
 }  // namespace
