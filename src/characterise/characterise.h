@@ -72,7 +72,7 @@ constexpr double leastDelay = -1.0;          // ns; a slow input ramp lets the o
 constexpr double greatestDelay = 100.0;      // ns; fifty times the slowest entry, at the heaviest kit load
 constexpr double greatestSlew = 100.0;       // ns, and above 0; an edge takes time, and no kit slew index passes 1.5 ns
 constexpr double greatestCapacitance = 1.0;  // pF, and above 0; every input reaches a gate, the largest 0.018 pF
-constexpr double greatestLeakage = 1000.0;   // nW a state (1 uW), from 0; no cell here leaks 0.03 nW
+constexpr double greatestLeakage = 1000.0;   // nW a state (1 uW), from 0; no cell here leaks more than 0.03 nW
 
 // Runs every deck of one cell and gathers the figures; any failed run or measurement throws FlowError.
 CellResult characteriseCell(const CharacteriseSetup& setup, int workers);

@@ -32,7 +32,19 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 
 CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
 
-Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count). A failed run stops the step with the run's folder in the message.
+Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
+
+Each step reads and checks all of its input before it writes its first file, so a step that stops on bad input leaves every earlier output as it was. A step that has started simulating removes its old result first, so no later step reads a stale one. The checks that you are most likely to meet are these:
+
+| Input | Refused |
+|---|---|
+| Any file in `config/` | a key that the file does not use, in any table (the message names the file, table, key and line), and a TOML syntax error (given as file:line:column) |
+| `config/cells.toml` | a cell that neither kit holds, and a library whose kit netlist holds no cell of its name; a cell that only one kit holds is listed in `reports/twins.md` |
+| Vector files | a stream whose length differs from `config/workloads.toml` (random: `vectors`; sleep: `active_vectors` plus `sleep_vectors`) |
+| Shift tables | a shift outside 0 to 100 mV in any column, the range of the delay fit; `summary` and `netlist --aged` read the table the same way |
+| Measured tables (`characterise` writes them, `liberty` reads them) | a delay or slew that falls as the load grows at a fixed slew, a delay outside -1 to 100 ns, a slew outside 0 to 100 ns, a pin capacitance outside 0 to 1 pF, and a leakage outside 0 to 1000 nW a state; the message names the ngspice run folder |
+| `--out` | a folder, or a path below a file |
+| `--jobs` | a count below 1 |
 
 ## Adding a cell
 
