@@ -162,6 +162,7 @@ void runCharacterise(const StepOptions& given)
             throw FlowError(options.grids + " has no grid for " + fullName + "; run idle-stress grid first");
         std::string runFolder = options.runs + "/" + options.corner + "/" + fullName;
         setups.push_back(makeSetup(project, kit, fullName, options.corner, options.netlists, found->second, runFolder));
+        checkWriteTarget(options.out + "/" + fullName + ".json");
     }
 
     // Remove a cell's old result before its first run, so that a run that fails leaves none for the liberty step

@@ -121,6 +121,16 @@ TEST(CharacteriseCommand, InputErrorKeepsEveryOldResult)
         EXPECT_FALSE(std::filesystem::exists(scratch.runs));
     }
 
+    // A result path on a folder
+    {
+        Scratch scratch;
+        std::filesystem::remove(scratch.resultPath(nand));
+        std::filesystem::create_directories(scratch.resultPath(nand));
+        expectFailure([&] { scratch.characterise("inv_8,nand3_1"); }, {scratch.resultPath(nand)});
+        EXPECT_TRUE(scratch.keepsOldResult(inverter));
+        EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+    }
+
     // A grid file without the second cell
     {
         Scratch scratch;
