@@ -621,7 +621,11 @@ NetlistRun writeFreshNetlists(const Project& project, const std::string& folder,
     report += run.missing.empty() ? "\nEvery cell has its twin.\n"
                                   : "\n" + std::to_string(run.missing.size()) + " cell netlists are missing.\n";
 
-    // Write the netlists, the device list and the twin table
+    // Write the netlists, the device list and the twin table, once every path can take its file
+    for (const std::string& path : run.netlists)
+        checkWriteTarget(path);
+    checkWriteTarget(deviceList);
+    checkWriteTarget(twinReport);
     for (size_t n = 0; n < read.size(); ++n) {
         writeFile(run.netlists[n], spiceText(read[n]));
         std::printf("netlist: %s (%zu transistors)\n", run.netlists[n].c_str(), read[n].transistors.size());
@@ -682,7 +686,9 @@ std::vector<std::string> writeAgedNetlists(const Project& project, const std::st
         }
     }
 
-    // Write the corner
+    // Write the corner, once every path can take its file
+    for (const auto& entry : netlists)
+        checkWriteTarget(entry.first);
     std::vector<std::string> paths;
     for (const auto& [path, text] : netlists) {
         writeFile(path, text);

@@ -120,6 +120,20 @@ TEST(NetlistStep, CellInNoKitFailsBeforeWriting)
     }
 }
 
+TEST(NetlistStep, TwinTablePathOnAFolderFailsBeforeWriting)
+{
+    std::string folder = scratchFolder("netlist-twins-on-folder");
+    placeSentinels(folder);
+    std::filesystem::remove(folder + "/twins.md");
+    std::filesystem::create_directories(folder + "/twins.md");
+    auto before = folderState(folder);
+
+    expectFailure([&] { runSubcommand(addNetlistCommand, freshRun(folder, root + "/config/cells.toml")); },
+                  {folder + "/twins.md", "folder"});
+    EXPECT_EQ(changedFiles(before, folderState(folder)), std::vector<std::string>{});
+    std::filesystem::remove_all(folder);
+}
+
 TEST(NetlistStep, LibraryOfNoKitFailsBeforeWriting)
 {
     Project project = loadProject(root + "/config/cells.toml");
@@ -203,6 +217,8 @@ TEST(NetlistStep, BadRowOfTheLastCellLeavesTheCornerAsItWas)
     for (ShiftRow& row : rows)
         row.cell = "nokit__nokit_cell_1";
     cases.push_back({"cell of no library", rows, {"nokit__nokit_cell_1"}});
+    std::string blocked = folder + "/netlists/" + agedCorner + "/sky130_fd_sc_hd__nand3_1.sp";
+    cases.push_back({"last netlist path on a folder", nandRows, {blocked, "folder"}});
 
     for (const Case& item : cases) {
         std::printf("BadRowOfTheLastCellLeavesTheCornerAsItWas: %s\n", item.label.c_str());
@@ -211,7 +227,13 @@ TEST(NetlistStep, BadRowOfTheLastCellLeavesTheCornerAsItWas)
         std::string path = folder + "/bad.csv";
         writeShifts(path, table);
         std::vector<std::string> expected = item.expected;
-        expected.push_back(path);
+        if (item.label == "last netlist path on a folder") {
+            std::filesystem::remove(blocked);
+            std::filesystem::create_directories(blocked);
+            before = folderState(folder + "/netlists");
+        } else {
+            expected.push_back(path);
+        }
         expectFailure([&] { runSubcommand(addNetlistCommand, agedRun(folder, path)); }, expected);
         EXPECT_EQ(changedFiles(before, folderState(folder + "/netlists")), std::vector<std::string>{}) << item.label;
     }
