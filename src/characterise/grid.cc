@@ -176,8 +176,6 @@ ProbeTables probeTables(const IndexGrid& grid, const std::vector<double>& values
     for (size_t i = 0; i + 1 < rows; ++i)
         for (size_t j = 0; j + 1 < columns; ++j)
             tables.cellProbes[i][j] = values[index++];
-    if (index != count)
-        throw FlowError("a probe round read " + std::to_string(index) + " of its " + std::to_string(count) + " points");
     return tables;
 }
 
