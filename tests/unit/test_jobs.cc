@@ -194,8 +194,9 @@ TEST(JobsFailure, FailedRunNamesItsFolder)
     FrontOfPath path(bin);
     std::vector<SpiceJob> jobs = threeJobs(folder);
 
-    // The run that exits 1
-    std::string message = failureText([&] { runSpiceJobs(jobs, 2); });
+    // The run that exits 1, beside a good one; the third run is left out, because its own error could be
+    // collected first
+    std::string message = failureText([&] { runSpiceJobs({jobs[0], jobs[1]}, 2); });
     EXPECT_NE(message.find(jobs[1].folder), std::string::npos) << message;
     EXPECT_EQ(message.find(jobs[0].folder), std::string::npos) << message;
 
