@@ -328,8 +328,6 @@ std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setu
     return results;
 }
 
-namespace {
-
 std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases, double slew, double load)
 {
     std::ostringstream points;
@@ -377,8 +375,6 @@ std::string leakageDeck(const CharacteriseSetup& setup)
     values["states"] = states.str();
     return fillTemplate(deckTemplate("leakage.spice"), values);
 }
-
-}  // namespace
 
 std::map<std::string, PinCharge> readChargeLog(const std::string& log, const CharacteriseSetup& setup,
                                               const std::vector<ArcCase>& cases, const std::string& folder)

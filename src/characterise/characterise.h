@@ -90,6 +90,10 @@ std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, co
 // The state of every case just before its measured edge: the pin starts where the edge will leave it,
 // moves the other way with the previous ramp, and rests for the settle time. One ngspice run a cell.
 std::string preconditionDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases);
+// Pin charge over one edge of every case, at one slew and load; leakage in every input state.
+std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases, double slew, double load);
+std::string leakageDeck(const CharacteriseSetup& setup);
+
 std::vector<InnerState> readPreconditionLog(const std::string& log, const CharacteriseSetup& setup, size_t count,
                                             const std::string& folder);
 
