@@ -6,8 +6,8 @@
 #include "ageing/shifts.h"
 #include "ageing/summary.h"
 #include "commands.h"
-#include "common/jobs.h"
 #include "common/text.h"
+#include "spice/runs.h"
 
 namespace idle {
 

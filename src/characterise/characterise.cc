@@ -9,31 +9,23 @@
 #include <sstream>
 
 #include "common/error.h"
-#include "common/jobs.h"
 #include "common/text.h"
+#include "spice/deck.h"
+#include "spice/echo.h"
+#include "spice/runs.h"
 
 namespace idle {
 
 namespace {
 
-std::string absolute(const std::string& path)
-{
-    return std::filesystem::absolute(path).lexically_normal().string();
-}
-
-std::string deckTemplate(const std::string& name)
-{
-    return readFile("decks/" + name);
-}
-
 std::string volts(double value)
 {
-    return formatNumber(value, 9);
+    return deckNumber(value);
 }
 
 std::string seconds(double value)
 {
-    return formatNumber(value, 9);
+    return deckNumber(value);
 }
 
 std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, const std::string& purpose)
@@ -41,15 +33,13 @@ std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, 
     std::string ports;
     for (const std::string& port : setup.ports)
         ports += (ports.empty() ? "" : " ") + port;
-    return {{"purpose", purpose},
-            {"cell", setup.cell},
-            {"models", absolute(setup.models)},
-            {"section", setup.section},
-            {"netlist", absolute(setup.netlist)},
-            {"options", absolute(setup.options)},
-            {"temperature", formatNumber(setup.temperature, 6)},
-            {"vdd", volts(setup.vdd)},
-            {"ports", ports}};
+    auto values = modelFields({setup.models, setup.section, setup.options, setup.temperature});
+    values.insert({{"purpose", purpose},
+                   {"cell", setup.cell},
+                   {"netlist", deckPath(setup.netlist)},
+                   {"vdd", volts(setup.vdd)},
+                   {"ports", ports}});
+    return values;
 }
 
 // Input sources for a state, every one a PWL so that later points can alter them
@@ -71,15 +61,6 @@ std::string edgePwl(double startLevel, double endLevel, double start, double ram
 }
 
 const double edgeStart = 10e-12;
-
-// The index that a log line gives in its second word; anything but a whole number below count fails
-size_t lineIndex(const std::vector<std::string>& words, size_t count, const std::string& folder)
-{
-    double index = parseNumber(words.at(1), folder + "/run.log index");
-    if (index < 0 || index >= count || index != std::floor(index))
-        throw FlowError("index out of range in " + folder + "/run.log: '" + words.at(1) + "'");
-    return static_cast<size_t>(index);
-}
 
 // Alter lines that set every input of a case: the side inputs held, the pin making one edge
 std::string caseInputs(const CharacteriseSetup& setup, const ArcCase& arcCase, double pinStart, double start, double ramp)
@@ -117,30 +98,6 @@ double rampTime(double slew, const Thresholds& thresholds, bool rising)
     if (!(span > 0 && span <= 100))
         throw FlowError("slew thresholds span " + formatNumber(span) + "% of the swing");
     return slew * thresholds.slewDerate * 100.0 / span;
-}
-
-std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values)
-{
-    std::string result;
-    size_t position = 0;
-    while (true) {
-        size_t open = text.find("{{", position);
-        if (open == std::string::npos) {
-            result += text.substr(position);
-            break;
-        }
-        size_t close = text.find("}}", open);
-        if (close == std::string::npos)
-            throw FlowError("deck template has an unclosed {{");
-        result += text.substr(position, open - position);
-        std::string key = text.substr(open + 2, close - open - 2);
-        auto found = values.find(key);
-        if (found == values.end())
-            throw FlowError("deck template needs {{" + key + "}}, which was not given");
-        result += found->second;
-        position = close + 2;
-    }
-    return result;
 }
 
 std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
@@ -230,16 +187,11 @@ std::vector<InnerState> readPreconditionLog(const std::string& log, const Charac
                                             const std::string& folder)
 {
     std::vector<InnerState> states(count);
-    for (const std::string& line : split(log, '\n')) {
-        if (!startsWith(line, "node "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 4)
-            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
-        size_t index = lineIndex(words, count, folder);
-        if (std::find(setup.innerNets.begin(), setup.innerNets.end(), words[2]) == setup.innerNets.end())
-            throw FlowError("unknown net " + words[2] + " in " + folder + "/run.log");
-        states[index][words[2]] = parseNumber(words[3], folder + "/run.log net " + words[2]);
+    for (const EchoLine& line : readEchoLines(log, "node", 2, count, folder)) {
+        const std::string& net = line.fields[0];
+        if (std::find(setup.innerNets.begin(), setup.innerNets.end(), net) == setup.innerNets.end())
+            throw FlowError("unknown net " + net + " in " + line.log);
+        states[line.index][net] = line.number(1, "net " + net);
     }
     for (size_t k = 0; k < count; ++k)
         if (states[k].size() != setup.innerNets.size())
@@ -250,18 +202,12 @@ std::vector<InnerState> readPreconditionLog(const std::string& log, const Charac
 std::vector<PointResult> readDelayLog(const std::string& log, size_t count, double slewDerate, const std::string& folder)
 {
     std::vector<PointResult> results(count, {NAN, NAN});
-    for (const std::string& line : split(log, '\n')) {
-        if (!startsWith(line, "point "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 5)
-            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
-        std::string where = folder + "/run.log point " + words[1];
-        size_t index = lineIndex(words, count, folder);
-        double delay = parseNumber(words[2], where + " delay");
-        double lower = parseNumber(words[3], where + " lower crossing");
-        double upper = parseNumber(words[4], where + " upper crossing");
-        results[index] = {delay * 1e9, std::fabs(upper - lower) * 1e9 / slewDerate};
+    for (const EchoLine& line : readEchoLines(log, "point", 3, count, folder)) {
+        std::string point = "point " + std::to_string(line.index);
+        double delay = line.number(0, point + " delay");
+        double lower = line.number(1, point + " lower crossing");
+        double upper = line.number(2, point + " upper crossing");
+        results[line.index] = {delay * 1e9, std::fabs(upper - lower) * 1e9 / slewDerate};
     }
     for (size_t k = 0; k < count; ++k)
         if (std::isnan(results[k].delay))
@@ -381,16 +327,11 @@ std::map<std::string, PinCharge> readChargeLog(const std::string& log, const Cha
 {
     std::map<std::string, std::vector<double>> rises, falls;
     std::vector<bool> seen(cases.size(), false);
-    for (const std::string& line : split(log, '\n')) {
-        if (!startsWith(line, "charge "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 3)
-            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
-        size_t k = lineIndex(words, cases.size(), folder);
-        double farads = std::fabs(parseNumber(words[2], folder + "/run.log charge")) / setup.vdd;
-        (cases[k].inputRises ? rises : falls)[cases[k].relatedPin].push_back(farads * 1e12);
-        seen[k] = true;
+    for (const EchoLine& line : readEchoLines(log, "charge", 1, cases.size(), folder)) {
+        const ArcCase& arcCase = cases[line.index];
+        double farads = std::fabs(line.number(0, "charge")) / setup.vdd;
+        (arcCase.inputRises ? rises : falls)[arcCase.relatedPin].push_back(farads * 1e12);
+        seen[line.index] = true;
     }
     if (std::find(seen.begin(), seen.end(), false) != seen.end())
         throw FlowError("a pin charge is missing in " + folder + "/run.log");
@@ -416,14 +357,8 @@ std::vector<std::pair<std::string, double>> readLeakageLog(const std::string& lo
 {
     size_t count = setup.inputs.size();
     std::vector<double> powers(1u << count, NAN);
-    for (const std::string& line : split(log, '\n')) {
-        if (!startsWith(line, "state "))
-            continue;
-        auto words = splitWords(line);
-        if (words.size() != 3)
-            throw FlowError("unreadable line '" + line + "' in " + folder + "/run.log");
-        powers[lineIndex(words, powers.size(), folder)] = parseNumber(words[2], folder + "/run.log state " + words[1]);
-    }
+    for (const EchoLine& line : readEchoLines(log, "state", 1, powers.size(), folder))
+        powers[line.index] = line.number(0, "state " + std::to_string(line.index));
 
     std::vector<std::pair<std::string, double>> leakage;
     for (unsigned state = 0; state < powers.size(); ++state) {

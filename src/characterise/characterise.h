@@ -83,7 +83,6 @@ struct PointResult {
 };
 
 // Deck text, exposed for tests.
-std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values);
 std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
                       const InnerState& inner = {});
 

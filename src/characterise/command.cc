@@ -11,11 +11,12 @@
 #include "characterise/grid.h"
 #include "commands.h"
 #include "common/error.h"
-#include "common/jobs.h"
 #include "common/project.h"
 #include "common/text.h"
 #include "liberty/kit.h"
 #include "netlist/netlist.h"
+#include "spice/deck.h"
+#include "spice/runs.h"
 #include "workload/vectors.h"
 
 namespace idle {
@@ -35,7 +36,7 @@ struct StepOptions {
     std::string netlists;
     std::string grids;
     std::string out;
-    std::string runs = "build/runs";
+    std::string runs = runRoot;
     int jobs = 0;  // 0 until given: one run a core
 };
 
@@ -118,7 +119,7 @@ CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const
     setup.loads = grid.loads;
     setup.models = project.models;
     setup.section = project.modelSection;
-    setup.options = "decks/options.spice";
+    setup.options = optionsDeck;
     setup.runFolder = runFolder;
     return setup;
 }

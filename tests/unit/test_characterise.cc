@@ -62,13 +62,6 @@ TEST(CharacteriseDeck, RampFollowsThresholdsAndDerate)
     EXPECT_THROW(rampTime(1.0, limits, true), FlowError);
 }
 
-TEST(CharacteriseDeck, TemplateNeedsEveryKey)
-{
-    EXPECT_EQ(fillTemplate("* {{a}} and {{b}}", {{"a", "1"}, {"b", "2"}}), "* 1 and 2");
-    EXPECT_THROW(fillTemplate("* {{a}} and {{b}}", {{"a", "1"}}), FlowError);
-    EXPECT_THROW(fillTemplate("* {{a", {{"a", "1"}}), FlowError);
-}
-
 TEST(CharacteriseDeck, ReadsPointsAndDividesByDerate)
 {
     std::string log = "noise\npoint 1 2e-11 1e-9 1.06e-9\npoint 0 -1.5e-12 2e-9 2.03e-9\n";

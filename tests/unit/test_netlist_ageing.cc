@@ -7,10 +7,10 @@
 
 #include "ageing/shifts.h"
 #include "common/error.h"
-#include "common/jobs.h"
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "spice/runs.h"
 #include "support.h"
 
 using namespace idle;

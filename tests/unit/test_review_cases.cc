@@ -5,10 +5,11 @@
 #include <filesystem>
 
 #include "characterise/characterise.h"
-#include "common/jobs.h"
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "spice/deck.h"
+#include "spice/runs.h"
 #include "support.h"
 
 using namespace idle;

@@ -1,5 +1,5 @@
-// ngspice job runner
-#include "common/jobs.h"
+// ngspice run pool
+#include "spice/runs.h"
 
 #include <signal.h>
 #include <spawn.h>

@@ -1,10 +1,13 @@
-// ngspice job runner
+// ngspice run pool
 #pragma once
 
 #include <string>
 #include <vector>
 
 namespace idle {
+
+// The folder below which each step gives every ngspice run a folder of its own.
+inline const std::string runRoot = "build/runs";
 
 struct SpiceJob {
     std::string folder;  // the run's own folder; emptied, then the deck is written there as run.sp

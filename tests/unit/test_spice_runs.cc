@@ -12,8 +12,8 @@
 #include <vector>
 
 #include "common/error.h"
-#include "common/jobs.h"
 #include "common/text.h"
+#include "spice/runs.h"
 #include "support.h"
 
 using namespace idle;
