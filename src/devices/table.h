@@ -1,0 +1,79 @@
+// Device tables
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "devices/interpolate.h"
+
+namespace idle {
+
+// Currents are kept as asinh(I / kCurrentScale), close to a logarithm for leakage and exact in sign.
+constexpr double kCurrentScale = 1e-15;  // A
+
+// Terminals in table order; the body is the fourth, held at its rail.
+enum Terminal { kGate = 0, kDrain = 1, kSource = 2, kBody = 3 };
+
+// One device type at one condition, as idle-stress devices writes it to build/devices/CONDITION/TYPE.tbl.
+// Every grid is the same on Vg, Vd and Vs, and every block is stored Vg fastest, then Vd, then Vs.
+struct DeviceTable {
+    std::string device;      // type key, nfet_01v8_w0.65_l0.15
+    std::string model;       // sky130_fd_pr__nfet_01v8
+    std::string polarity;    // nfet or pfet
+    std::string parameters;  // w=0.65 l=0.15
+    std::string condition;   // stress_125C_1v80
+    double temperature = 0;  // C
+    double vdd = 0;          // V
+    double body = 0;         // V, the body's rail
+    std::string command;     // the command that made the table
+    UniformAxis currentAxis{0, 0, 0}, chargeAxis{0, 0, 0};
+
+    // On the current grid, as asinh(value / kCurrentScale): the channel part (Id - Is) / 2 divided by
+    // tanh((Vd - Vs) / 2 U_T), with its limit where Vd = Vs; the common part (Id + Is) / 2; and Ig.
+    // Currents flow into the terminal.
+    std::vector<double> channel, common, gate;
+
+    // On the charge grid: Qg, Qd, Qs (C), zero at the grid's first corner, and C(i, j) = dQi / dVj (F).
+    std::array<std::vector<double>, 3> charge;
+    std::array<std::array<std::vector<double>, 3>, 3> capacitance;
+};
+
+// The thermal voltage kT/q at a temperature in C.
+double thermalVoltage(double temperature);
+
+// Writes a short text header (device, condition, grids, units, command) and the blocks as little-endian
+// doubles. Reading checks every header line, the block sizes and that every value is finite; a
+// garbled or truncated file throws FlowError naming its path.
+void writeDeviceTable(const std::string& path, const DeviceTable& table);
+DeviceTable readDeviceTable(const std::string& path);
+
+// build/devices/CONDITION/TYPE.tbl
+std::string deviceTablePath(const std::string& folder, const std::string& condition, const std::string& device);
+
+// Terminal currents and charges of one device at a bias, with their derivatives by Vg, Vd and Vs.
+struct DeviceSample {
+    std::array<double, 4> current{};                       // A into g, d, s, b; the body's by balance
+    std::array<std::array<double, 3>, 4> conductance{};    // dI(terminal) / dV(g, d, s)
+    std::array<double, 3> charge{};                        // C on g, d, s
+    std::array<std::array<double, 3>, 3> capacitance{};    // dQ(terminal) / dV(g, d, s), F
+};
+
+// Interpolates one table: tricubic B-splines for the currents, tricubic Hermite on the measured
+// capacitances for the charges. A bias outside a grid throws FlowError naming the device.
+class DeviceModel {
+public:
+    explicit DeviceModel(const DeviceTable& table);
+
+    DeviceSample evaluate(double vg, double vd, double vs) const;
+
+    const std::string& device() const { return device_; }
+
+private:
+    std::string device_;
+    double thermal_;
+    SplineTable3 channel_, common_, gate_;
+    std::array<HermiteTable3, 3> charges_;
+};
+
+}  // namespace idle
