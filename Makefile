@@ -31,7 +31,7 @@ FULL      := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(library)__
 PACKAGES  := cmake g++ make pkg-config patch ccache libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev zlib1g-dev
 
-.PHONY: all flow setup tool netlists workloads stress shifts aged characterise liberty report install grids check check-one clean
+.PHONY: all flow setup tool netlists devices playback workloads stress shifts aged characterise liberty report install grids check check-one clean
 
 all: flow install
 
@@ -55,7 +55,15 @@ flow: report
 netlists: tool
 	$(TOOL) netlist
 
-workloads: $(call after,netlists)
+# Device tables at the stress condition, one single-threaded ngspice run a type
+devices: $(call after,netlists)
+	$(TOOL) devices --jobs $(JOBS)
+
+# Play the tables back against direct ngspice runs, as signoff/device_tables.toml does
+playback: $(call after,devices)
+	$(TOOL) playback --jobs $(JOBS) --report reports/devices/playback.md
+
+workloads: $(call after,devices)
 	for cell in $(FULL); do \
 	  $(TOOL) workload --netlist $(BUILD)/netlists/$(CORNER)/$$cell.sp --out tests/cases/workloads || exit 1; \
 	done

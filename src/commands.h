@@ -6,6 +6,8 @@
 namespace idle {
 
 void addNetlistCommand(CLI::App& app);       // netlist/command.cc
+void addDevicesCommand(CLI::App& app);       // devices/command.cc
+void addPlaybackCommand(CLI::App& app);      // devices/playback_command.cc
 void addWorkloadCommand(CLI::App& app);      // workload/command.cc
 void addMonitorCommand(CLI::App& app);       // workload/monitor_command.cc
 void addAgeCommand(CLI::App& app);           // ageing/command.cc

@@ -11,6 +11,8 @@ int main(int argc, char** argv)
     app.require_subcommand(1);
 
     idle::addNetlistCommand(app);
+    idle::addDevicesCommand(app);
+    idle::addPlaybackCommand(app);
     idle::addWorkloadCommand(app);
     idle::addMonitorCommand(app);
     idle::addAgeCommand(app);

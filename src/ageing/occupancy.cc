@@ -108,7 +108,10 @@ PdoConfig loadPdoConfig(const std::string& path)
     config.stressTemperature = requiredNumber(root, "stress_temperature", path);
     config.lifetime = requiredNumber(root, "lifetime_s", path);
     config.reportYears = risingNumbers(root, "report_years", path, 0);
-    checkKeys(root, {"vref", "reference_temperature", "stress_temperature", "lifetime_s", "report_years", "nbti", "pbti"}, path);
+    checkKeys(root,
+              {"vref", "reference_temperature", "stress_temperature", "stress_supply", "lifetime_s", "report_years", "nbti",
+               "pbti"},
+              path);
     require(config.vref > 0, path, "vref must be positive");
     require(config.referenceTemperature > -kKelvin && config.stressTemperature > -kKelvin, path,
             "temperatures must lie above absolute zero");

@@ -40,16 +40,6 @@ struct StepOptions {
     int jobs = 0;  // 0 until given: one run a core
 };
 
-// Refuse a run count below one, naming the count rather than the range of a double as CLI::PositiveNumber does
-std::string positiveCount(std::string& text)
-{
-    char* end = nullptr;
-    long count = std::strtol(text.c_str(), &end, 10);
-    if (end != text.c_str() && *end == '\0' && count < 1)
-        return "the count of parallel runs must be at least 1, not " + text;
-    return "";
-}
-
 void addCommonOptions(CLI::App* command, StepOptions& options)
 {
     command->add_option("--config", options.config, "project configuration")->capture_default_str();
@@ -58,7 +48,7 @@ void addCommonOptions(CLI::App* command, StepOptions& options)
     command->add_option("--cells", options.cells, "short cell names (default: the project's cells)")->delimiter(',');
     command->add_option("--netlists", options.netlists, "folder of the cell netlists (default: build/netlists/CORNER)");
     command->add_option("--jobs", options.jobs, "parallel ngspice runs (default: one a core)")
-        ->check(CLI::Validator(positiveCount, "COUNT"));
+        ->check(runCountValidator());
     command->add_option("--runs", options.runs, "folder below which each ngspice run gets a folder of its own")
         ->capture_default_str();
 }

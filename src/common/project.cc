@@ -1,6 +1,10 @@
 // Project configuration
 #include "common/project.h"
 
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+
 #include "common/config.h"
 #include "common/error.h"
 #include "common/text.h"
@@ -69,6 +73,38 @@ Project loadProject(const std::string& path)
         project.libraries.push_back(info);
     }
     return project;
+}
+
+std::string conditionName(const std::string& prefix, double temperature, double vdd)
+{
+    double millivolts = std::round(vdd * 1000);
+    if (temperature != std::round(temperature) || std::fabs(millivolts - vdd * 1000) > 1e-6 || vdd <= 0 ||
+        std::fmod(millivolts, 10) != 0)
+        throw FlowError("a condition needs a whole temperature and a supply in steps of 10 mV, not " +
+                        formatNumber(temperature) + " C and " + formatNumber(vdd) + " V");
+    // Pad as the kit does: 025C, 125C and n40C
+    int degrees = static_cast<int>(std::round(temperature));
+    int volts = static_cast<int>(millivolts) / 1000, hundredths = (static_cast<int>(millivolts) % 1000) / 10;
+    char text[64];
+    if (degrees < 0)
+        std::snprintf(text, sizeof text, "n%02dC_%dv%02d", -degrees, volts, hundredths);
+    else
+        std::snprintf(text, sizeof text, "%03dC_%dv%02d", degrees, volts, hundredths);
+    return prefix + "_" + text;
+}
+
+StressCondition loadStressCondition(const std::string& path)
+{
+    toml::table table = parseConfig(path);
+    StressCondition condition;
+    condition.temperature = requiredNumber(table, "stress_temperature", path);
+    condition.vdd = requiredNumber(table, "stress_supply", path);
+    if (condition.temperature < -55 || condition.temperature > 175)
+        throw FlowError(path + ": stress_temperature must lie from -55 to 175 C, not " + formatNumber(condition.temperature));
+    if (condition.vdd < 0.5 || condition.vdd > 2.5)
+        throw FlowError(path + ": stress_supply must lie from 0.5 to 2.5 V, not " + formatNumber(condition.vdd));
+    condition.name = conditionName("stress", condition.temperature, condition.vdd);
+    return condition;
 }
 
 void defaultSelection(const Project& project, std::string& corner, std::vector<std::string>& cells)

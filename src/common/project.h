@@ -31,6 +31,20 @@ struct Project {
 // Reads config/cells.toml (or another path); throws FlowError on a missing or malformed key.
 Project loadProject(const std::string& path = "config/cells.toml");
 
+// The mission's stress condition: the project's models at the stress temperature and supply of
+// config/pdo_assumed.toml. Device tables, the solver and the analog golden work there.
+struct StressCondition {
+    std::string name;        // stress_125C_1v80
+    double temperature = 0;  // C
+    double vdd = 0;          // V
+};
+
+// Reads stress_temperature and stress_supply; a missing or out-of-range value throws FlowError naming the file.
+StressCondition loadStressCondition(const std::string& path = "config/pdo_assumed.toml");
+
+// A condition named as the kit names corners: PREFIX_125C_1v80, PREFIX_025C_1v80, PREFIX_n40C_1v44.
+std::string conditionName(const std::string& prefix, double temperature, double vdd);
+
 // Fills an empty corner or cell list with the project's timing corner and cells.
 void defaultSelection(const Project& project, std::string& corner, std::vector<std::string>& cells);
 

@@ -16,7 +16,12 @@ constexpr double kCurrentScale = 1e-15;  // A
 enum Terminal { kGate = 0, kDrain = 1, kSource = 2, kBody = 3 };
 
 // One device type at one condition, as idle-stress devices writes it to build/devices/CONDITION/TYPE.tbl.
-// Every grid is the same on Vg, Vd and Vs, and every block is stored Vg fastest, then Vd, then Vs.
+//
+// BSIM4 swaps drain and source where Vd falls below Vs, so its charges kink on the plane Vd = Vs
+// (Cgd and Cgs trade places there) and its currents bend. The tables therefore hold the device with
+// the drain as the upper terminal, on the axes Vg, Vds = |Vd - Vs| from 0 and Vlow = min(Vd, Vs), and
+// the model mirrors a bias with Vd below Vs. The Vds = 0 plane is simulated at kDeltaFloor, so that it
+// lies on the same side. Every block is stored Vg fastest, then Vds, then Vlow.
 struct DeviceTable {
     std::string device;      // type key, nfet_01v8_w0.65_l0.15
     std::string model;       // sky130_fd_pr__nfet_01v8
@@ -27,17 +32,23 @@ struct DeviceTable {
     double vdd = 0;          // V
     double body = 0;         // V, the body's rail
     std::string command;     // the command that made the table
-    UniformAxis currentAxis{0, 0, 0}, chargeAxis{0, 0, 0};
+    UniformAxis currentAxis{0, 0, 0}, chargeAxis{0, 0, 0};  // Vg and Vlow; Vds runs from 0 with the same step and count
 
     // On the current grid, as asinh(value / kCurrentScale): the channel part (Id - Is) / 2 divided by
-    // tanh((Vd - Vs) / 2 U_T), with its limit where Vd = Vs; the common part (Id + Is) / 2; and Ig.
-    // Currents flow into the terminal.
+    // tanh(Vds / 2 U_T), the common part (Id + Is) / 2, and Ig. Currents flow into the terminal.
     std::vector<double> channel, common, gate;
 
-    // On the charge grid: Qg, Qd, Qs (C), zero at the grid's first corner, and C(i, j) = dQi / dVj (F).
+    // On the charge grid: Qg, Qd, Qs (C), zero at the grid's first corner, and C(i, j) = dQi / dVj (F)
+    // for i and j in g, d, s, with the drain as the upper terminal.
     std::array<std::vector<double>, 3> charge;
     std::array<std::array<std::vector<double>, 3>, 3> capacitance;
 };
+
+// The Vds at which the plane Vds = 0 of a table is simulated (V).
+constexpr double kDeltaFloor = 1e-6;
+
+// The Vds axis that goes with a table's Vg and Vlow axis: from 0, with the same step and count.
+UniformAxis deltaAxis(const UniformAxis& axis);
 
 // The thermal voltage kT/q at a temperature in C.
 double thermalVoltage(double temperature);
@@ -60,7 +71,8 @@ struct DeviceSample {
 };
 
 // Interpolates one table: tricubic B-splines for the currents, tricubic Hermite on the measured
-// capacitances for the charges. A bias outside a grid throws FlowError naming the device.
+// capacitances for the charges, each on the drain-above axes. A bias with Vd below Vs is mirrored.
+// A bias outside a grid throws FlowError naming the device.
 class DeviceModel {
 public:
     explicit DeviceModel(const DeviceTable& table);

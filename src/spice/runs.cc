@@ -7,6 +7,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -201,6 +202,18 @@ private:
 
 }  // namespace
 
+CLI::Validator runCountValidator()
+{
+    auto check = [](std::string& text) -> std::string {
+        char* end = nullptr;
+        long count = std::strtol(text.c_str(), &end, 10);
+        if (end != text.c_str() && *end == '\0' && count < 1)
+            return "the count of parallel runs must be at least 1, not " + text;
+        return "";
+    };
+    return CLI::Validator(check, "COUNT");
+}
+
 int defaultWorkers()
 {
     if (const char* text = std::getenv("IDLE_STRESS_JOBS")) {
@@ -213,10 +226,13 @@ int defaultWorkers()
     return cores > 0 ? static_cast<int>(cores) : 1;
 }
 
-std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers)
+std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers, std::vector<double>* seconds)
 {
     checkJobs(jobs, workers);
     std::vector<std::string> logs(jobs.size());
+    std::vector<std::chrono::steady_clock::time_point> started(jobs.size());
+    if (seconds)
+        seconds->assign(jobs.size(), 0.0);
     if (jobs.empty())
         return logs;
 
@@ -225,8 +241,10 @@ std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int wor
     std::string failure;
     while (done < jobs.size()) {
         // Start runs up to the worker count, unless one has already failed
-        while (failure.empty() && next < jobs.size() && static_cast<int>(runs.count()) < workers)
+        while (failure.empty() && next < jobs.size() && static_cast<int>(runs.count()) < workers) {
+            started[next] = std::chrono::steady_clock::now();
             runs.start(next++);
+        }
         if (runs.count() == 0)
             break;
 
@@ -235,7 +253,10 @@ std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int wor
             ++done;
             try {
                 logs[index] = finishRun(jobs[index], status);
-                std::printf("  [%zu/%zu] %s\n", done, jobs.size(), jobs[index].label.c_str());
+                double took = std::chrono::duration<double>(std::chrono::steady_clock::now() - started[index]).count();
+                if (seconds)
+                    (*seconds)[index] = took;
+                std::printf("  [%zu/%zu] %s (%.1f s)\n", done, jobs.size(), jobs[index].label.c_str(), took);
                 std::fflush(stdout);
             } catch (const FlowError& error) {
                 if (failure.empty())

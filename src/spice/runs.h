@@ -1,6 +1,8 @@
 // ngspice run pool
 #pragma once
 
+#include <CLI/CLI.hpp>
+
 #include <string>
 #include <vector>
 
@@ -23,7 +25,14 @@ struct SpiceJob {
 // While runs are going, SIGINT and SIGTERM are held in the calling thread (the tool has no other). On
 // one of them every running group gets SIGTERM and is reaped, the run.log of each stopped run is
 // removed, and the signal is raised again once the caller's signal mask is back.
-std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers);
+//
+// With `seconds`, the wall-clock time of each run is returned there, in the same order.
+std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers,
+                                      std::vector<double>* seconds = nullptr);
+
+// Refuses a --jobs count below one, naming the count rather than the range of a double as
+// CLI::PositiveNumber does.
+CLI::Validator runCountValidator();
 
 // The number of parallel runs: $IDLE_STRESS_JOBS when set, else the machine's cores.
 int defaultWorkers();

@@ -1,0 +1,48 @@
+* idle-stress current and capacitance sweeps of {{device}} at {{condition}}
+.lib "{{models}}" {{section}}
+.include "{{options}}"
+.temp {{temperature}}
+
+* Gate, source and body, shared by every copy
+Vg g 0 0
+Vs s 0 0
+Vb b 0 {{body}}
+
+* Drain levels and device copies
+* Each drain level of the current grid has a copy that gives the currents. On the charge grid that
+* copy also takes the gate's AC excitation, and two more copies take the drain's and the source's.
+{{copies}}
+
+.control
+set num_threads=1
+set filetype=binary
+set appendwrite
+
+* Currents: Vg inner, Vs outer, every drain level at once
+* A save list keeps each write short; naming the vectors in every write costs half a second an AC point.
+save {{current_vectors}}
+dc vg {{low}} {{high}} {{current_step}} vs {{low}} {{high}} {{current_step}}
+write dc.raw
+destroy all
+delete all
+echo "currents done"
+
+* Capacitances: one AC point for each gate and source level, Vs inner
+save {{charge_vectors}}
+let ig = 0
+while ig < {{charge_count}}
+  let is = 0
+  while is < {{charge_count}}
+    alter vg dc = {{low}} + {{charge_step}} * ig
+    alter vs dc = {{low}} + {{charge_step}} * is
+    ac lin 1 {{frequency}} {{frequency}}
+    write ac.raw
+    destroy all
+    let is = is + 1
+  end
+  let ig = ig + 1
+end
+echo "capacitances done"
+quit
+.endc
+.end

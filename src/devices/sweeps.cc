@@ -1,0 +1,278 @@
+// Device sweeps in ngspice
+#include "devices/sweeps.h"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+#include "common/error.h"
+#include "common/text.h"
+#include "spice/raw.h"
+
+namespace idle {
+
+namespace {
+
+const char* const kTerminals = "gds";
+
+UniformAxis axisOf(const DeviceSweepSetup& setup, double step)
+{
+    double low = -setup.grid.margin, high = setup.condition.vdd + setup.grid.margin;
+    double intervals = (high - low) / step;
+    if (!(step > 0) || std::fabs(intervals - std::round(intervals)) > 1e-6 || std::round(intervals) < 3)
+        throw FlowError(setup.type.key + ": a step of " + formatNumber(step) + " V does not divide the span from " +
+                        formatNumber(low) + " to " + formatNumber(high) + " V into three or more intervals");
+    return {low, step, static_cast<size_t>(std::round(intervals)) + 1};
+}
+
+// Current-grid drain levels per charge-grid level
+size_t chargeStride(const DeviceSweepSetup& setup)
+{
+    double ratio = setup.grid.chargeStep / setup.grid.currentStep;
+    if (std::fabs(ratio - std::round(ratio)) > 1e-9 || std::round(ratio) < 1)
+        throw FlowError(setup.type.key + ": the charge step must be a whole multiple of the current step");
+    return static_cast<size_t>(std::round(ratio));
+}
+
+// Copy names: the level's index and the excited terminal, or n for a copy that only gives currents
+std::string copyName(size_t level, char excited)
+{
+    return std::to_string(level) + excited;
+}
+
+std::string senseName(char terminal, const std::string& copy)
+{
+    return std::string("vt") + terminal + copy;
+}
+
+double body(const DeviceSweepSetup& setup)
+{
+    return setup.type.pfet ? setup.condition.vdd : 0.0;
+}
+
+std::string parameterText(const DeviceType& type)
+{
+    std::string text;
+    for (const auto& [key, value] : type.parameters)
+        text += (text.empty() ? "" : " ") + key + "=" + value;
+    return text;
+}
+
+// The copy of a drain level that gives its currents
+char currentCopy(size_t level, size_t stride)
+{
+    return level % stride == 0 ? 'g' : 'n';
+}
+
+}  // namespace
+
+UniformAxis currentAxis(const DeviceSweepSetup& setup)
+{
+    return axisOf(setup, setup.grid.currentStep);
+}
+
+UniformAxis chargeAxis(const DeviceSweepSetup& setup)
+{
+    return axisOf(setup, setup.grid.chargeStep);
+}
+
+std::string sweepDeck(const DeviceSweepSetup& setup)
+{
+    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
+    size_t stride = chargeStride(setup);
+    std::string parameters = parameterText(setup.type);
+
+    // Write the drain levels, each a fixed Vds above the source, and their copies
+    std::ostringstream copies, currentVectors, chargeVectors;
+    for (size_t level = 0; level < currents.count; ++level) {
+        double delta = level == 0 ? kDeltaFloor : currents.step * level;
+        copies << "Ed" << level << " e" << level << " 0 s 0 1\n"
+               << "Vd" << level << " d" << level << " e" << level << " " << deckNumber(delta) << "\n";
+        std::string excited = level % stride == 0 ? "gds" : "n";
+        for (char terminal : excited) {
+            std::string copy = copyName(level, terminal);
+            for (char sensed : std::string(kTerminals)) {
+                std::string bias = sensed == 'd' ? "d" + std::to_string(level) : std::string(1, sensed);
+                copies << senseName(sensed, copy) << " t" << sensed << copy << " " << bias << " dc 0"
+                       << (sensed == terminal ? " ac 1" : "") << "\n";
+                if (terminal == currentCopy(level, stride))
+                    currentVectors << " i(" << senseName(sensed, copy) << ")";
+                if (terminal != 'n')
+                    chargeVectors << " i(" << senseName(sensed, copy) << ")";
+            }
+            copies << "X" << copy << " td" << copy << " tg" << copy << " ts" << copy << " b " << setup.type.model << " "
+                   << parameters << "\n";
+        }
+    }
+
+    auto values = modelFields(setup.models);
+    values.insert({{"device", setup.type.key},
+                   {"condition", setup.condition.name},
+                   {"body", deckNumber(body(setup))},
+                   {"copies", copies.str()},
+                   {"low", deckNumber(currents.start)},
+                   {"high", deckNumber(currents.end())},
+                   {"current_step", deckNumber(currents.step)},
+                   {"current_vectors", trim(currentVectors.str())},
+                   {"charge_count", std::to_string(charges.count)},
+                   {"charge_step", deckNumber(charges.step)},
+                   {"frequency", deckNumber(setup.grid.frequency)},
+                   {"charge_vectors", trim(chargeVectors.str())}});
+    return fillTemplate(deckTemplate("device_sweeps.spice"), values);
+}
+
+std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
+                                const UniformAxis& axis, double thermal)
+{
+    size_t n = axis.count;
+    if (drain.size() != n * n * n || source.size() != drain.size())
+        throw FlowError("channel part: the currents do not fill the grid");
+    std::vector<double> stored(drain.size());
+    for (size_t low = 0; low < n; ++low)
+        for (size_t level = 0; level < n; ++level) {
+            double delta = level == 0 ? kDeltaFloor : axis.step * level;
+            double shape = std::tanh(delta / (2 * thermal));
+            for (size_t g = 0; g < n; ++g) {
+                size_t k = (low * n + level) * n + g;
+                stored[k] = std::asinh((drain[k] - source[k]) / 2 / shape / kCurrentScale);
+            }
+        }
+    return stored;
+}
+
+std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
+                                                    size_t count, double step)
+{
+    size_t n = count;
+    double h = step;
+    auto at = [n](size_t x, size_t y, size_t z) { return (z * n + y) * n + x; };
+    std::array<std::vector<double>, 3> charges;
+    for (int i = 0; i < 3; ++i) {
+        for (int j = 0; j < 3; ++j)
+            if (slopes[i][j].size() != n * n * n)
+                throw FlowError("charges: the capacitances do not fill the grid");
+        std::vector<double>& charge = charges[i];
+        charge.assign(n * n * n, 0.0);
+
+        // One step along an axis: trapezoid less h^2/12 times the change of the slope
+        auto step = [&](int j, size_t x, size_t y, size_t z, size_t from, size_t to) {
+            const std::vector<double>& c = slopes[i][j];
+            auto value = [&](size_t index) {
+                return c[at(j == 0 ? index : x, j == 1 ? index : y, j == 2 ? index : z)];
+            };
+            auto slope = [&](size_t index) {
+                if (index == 0)
+                    return (-3 * value(0) + 4 * value(1) - value(2)) / (2 * h);
+                if (index == n - 1)
+                    return (3 * value(n - 1) - 4 * value(n - 2) + value(n - 3)) / (2 * h);
+                return (value(index + 1) - value(index - 1)) / (2 * h);
+            };
+            return h / 2 * (value(from) + value(to)) + h * h / 12 * (slope(from) - slope(to));
+        };
+
+        // Integrate along the first axis, then the second, then the third
+        for (size_t x = 1; x < n; ++x)
+            charge[at(x, 0, 0)] = charge[at(x - 1, 0, 0)] + step(0, 0, 0, 0, x - 1, x);
+        for (size_t x = 0; x < n; ++x)
+            for (size_t y = 1; y < n; ++y)
+                charge[at(x, y, 0)] = charge[at(x, y - 1, 0)] + step(1, x, 0, 0, y - 1, y);
+        for (size_t x = 0; x < n; ++x)
+            for (size_t y = 0; y < n; ++y)
+                for (size_t z = 1; z < n; ++z)
+                    charge[at(x, y, z)] = charge[at(x, y, z - 1)] + step(2, x, y, 0, z - 1, z);
+    }
+    return charges;
+}
+
+DeviceTable readSweeps(const DeviceSweepSetup& setup)
+{
+    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
+    size_t stride = chargeStride(setup);
+    size_t n = currents.count, nc = charges.count;
+    const std::string& folder = setup.folder;
+
+    DeviceTable table;
+    table.device = setup.type.key;
+    table.model = setup.type.model;
+    table.polarity = setup.type.pfet ? "pfet" : "nfet";
+    table.parameters = parameterText(setup.type);
+    table.condition = setup.condition.name;
+    table.temperature = setup.condition.temperature;
+    table.vdd = setup.condition.vdd;
+    table.body = body(setup);
+    table.command = setup.command;
+    table.currentAxis = currents;
+    table.chargeAxis = charges;
+
+    // Read the DC sweep: Vg inner, Vs outer, one copy a Vds level
+    std::vector<RawPlot> dc = readRawFile(folder + "/dc.raw");
+    if (dc.size() != 1 || dc[0].complex || dc[0].points != n * n)
+        throw FlowError(folder + "/dc.raw must hold one real plot of " + std::to_string(n * n) + " points; the run is incomplete");
+    const RawPlot& sweep = dc[0];
+    for (size_t point = 0; point < n * n; ++point) {
+        double expected = currents.start + currents.step * double(point % n);
+        if (std::fabs(sweep.at(point, 0) - expected) > 1e-9)
+            throw FlowError(folder + "/dc.raw point " + std::to_string(point) + " has Vg = " +
+                            formatNumber(sweep.at(point, 0), 9) + " V where the grid has " + formatNumber(expected, 9));
+    }
+    std::vector<double> gate(n * n * n), drain(n * n * n), source(n * n * n);
+    for (size_t d = 0; d < n; ++d) {
+        std::string copy = copyName(d, currentCopy(d, stride));
+        size_t columns[3];
+        for (int t = 0; t < 3; ++t)
+            columns[t] = sweep.column("i(" + senseName(kTerminals[t], copy) + ")");
+        for (size_t s = 0; s < n; ++s)
+            for (size_t g = 0; g < n; ++g) {
+                size_t point = s * n + g, k = (s * n + d) * n + g;
+                gate[k] = -sweep.at(point, columns[0]);
+                drain[k] = -sweep.at(point, columns[1]);
+                source[k] = -sweep.at(point, columns[2]);
+            }
+    }
+    table.channel = channelPart(drain, source, currents, thermalVoltage(setup.condition.temperature));
+    table.common.resize(n * n * n);
+    table.gate.resize(n * n * n);
+    for (size_t k = 0; k < n * n * n; ++k) {
+        table.common[k] = std::asinh((drain[k] + source[k]) / 2 / kCurrentScale);
+        table.gate[k] = std::asinh(gate[k] / kCurrentScale);
+    }
+
+    // Read the AC points: Vg outer, Vs inner, three excited copies a Vds level
+    std::vector<RawPlot> ac = readRawFile(folder + "/ac.raw");
+    if (ac.size() != nc * nc)
+        throw FlowError(folder + "/ac.raw holds " + std::to_string(ac.size()) + " AC points of " + std::to_string(nc * nc) +
+                        "; the run is incomplete");
+    double omega = 2 * M_PI * setup.grid.frequency;
+    for (auto& row : table.capacitance)
+        for (auto& block : row)
+            block.assign(nc * nc * nc, 0.0);
+    for (size_t plot = 0; plot < ac.size(); ++plot) {
+        const RawPlot& point = ac[plot];
+        if (!point.complex || point.points != 1 ||
+            std::fabs(point.at(0, point.column("frequency")) - setup.grid.frequency) > 1e-6 * setup.grid.frequency)
+            throw FlowError(folder + "/ac.raw point " + std::to_string(plot + 1) + " is not one complex point at " +
+                            formatNumber(setup.grid.frequency) + " Hz");
+        size_t g = plot / nc, s = plot % nc;
+        for (size_t d = 0; d < nc; ++d)
+            for (int j = 0; j < 3; ++j) {
+                std::string copy = copyName(d * stride, kTerminals[j]);
+                for (int i = 0; i < 3; ++i) {
+                    size_t column = point.column("i(" + senseName(kTerminals[i], copy) + ")");
+                    table.capacitance[i][j][(s * nc + d) * nc + g] = -point.imaginary[column] / omega;
+                }
+            }
+    }
+    // Integrate along Vg, Vds (the drain alone) and Vlow (drain and source together)
+    std::array<std::array<std::vector<double>, 3>, 3> slopes;
+    for (int i = 0; i < 3; ++i) {
+        slopes[i][0] = table.capacitance[i][kGate];
+        slopes[i][1] = table.capacitance[i][kDrain];
+        slopes[i][2] = table.capacitance[i][kDrain];
+        for (size_t k = 0; k < slopes[i][2].size(); ++k)
+            slopes[i][2][k] += table.capacitance[i][kSource][k];
+    }
+    table.charge = integrateCharges(slopes, nc, charges.step);
+    return table;
+}
+
+}  // namespace idle

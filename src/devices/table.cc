@@ -1,0 +1,322 @@
+// Device tables
+#include "devices/table.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstring>
+#include <map>
+#include <sstream>
+
+#include "common/error.h"
+#include "common/text.h"
+
+namespace idle {
+
+namespace {
+
+const char* const kFirstLine = "idle-stress device table";
+const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| from 0, then Vlow = min(Vd, Vs); drain above; little-endian doubles";
+const char* const kUnits = "V, A, C and F; channel, common and gate as asinh(I / 1e-15 A)";
+const char* const kBlocks = "channel common gate qg qd qs cgg cgd cgs cdg cdd cds csg csd css";
+const char* const kTerminals = "gds";
+
+std::string axisText(const UniformAxis& axis)
+{
+    return formatNumber(axis.start, 12) + " " + formatNumber(axis.step, 12) + " " + std::to_string(axis.count);
+}
+
+size_t nodeCount(const UniformAxis& axis)
+{
+    return axis.count * axis.count * axis.count;
+}
+
+// Every block in file order, with its name and the grid it lies on
+struct Block {
+    std::string name;
+    const std::vector<double>* values;
+    std::vector<double>* target;
+    bool current;
+};
+
+std::vector<Block> blocks(const DeviceTable& table, DeviceTable* target)
+{
+    std::vector<Block> list = {{"channel", &table.channel, target ? &target->channel : nullptr, true},
+                               {"common", &table.common, target ? &target->common : nullptr, true},
+                               {"gate", &table.gate, target ? &target->gate : nullptr, true}};
+    for (int i = 0; i < 3; ++i)
+        list.push_back({std::string("q") + kTerminals[i], &table.charge[i], target ? &target->charge[i] : nullptr, false});
+    for (int i = 0; i < 3; ++i)
+        for (int j = 0; j < 3; ++j)
+            list.push_back({std::string("c") + kTerminals[i] + kTerminals[j], &table.capacitance[i][j],
+                            target ? &target->capacitance[i][j] : nullptr, false});
+    return list;
+}
+
+// Three numbers "START STEP COUNT" of a grid line in the header
+UniformAxis parseAxis(const std::string& text, const std::string& where)
+{
+    auto words = splitWords(text);
+    if (words.size() != 3)
+        throw FlowError(where + " must hold a start, a step and a count, not '" + text + "'");
+    double start = parseNumber(words[0], where + " start");
+    double step = parseNumber(words[1], where + " step");
+    double count = parseNumber(words[2], where + " count");
+    if (!(step > 0) || count < 4 || count != std::floor(count) || count > 10000)
+        throw FlowError(where + " has a step of " + words[1] + " and a count of " + words[2]);
+    return {start, step, static_cast<size_t>(count)};
+}
+
+}  // namespace
+
+UniformAxis deltaAxis(const UniformAxis& axis)
+{
+    return {0.0, axis.step, axis.count};
+}
+
+double thermalVoltage(double temperature)
+{
+    const double boltzmann = 1.380649e-23, charge = 1.602176634e-19;
+    return boltzmann * (temperature + 273.15) / charge;
+}
+
+std::string deviceTablePath(const std::string& folder, const std::string& condition, const std::string& device)
+{
+    return folder + "/" + condition + "/" + device + ".tbl";
+}
+
+void writeDeviceTable(const std::string& path, const DeviceTable& table)
+{
+    // Check every block against its grid
+    for (const Block& block : blocks(table, nullptr)) {
+        size_t expected = nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+        if (block.values->size() != expected)
+            throw FlowError(table.device + ": block " + block.name + " holds " + std::to_string(block.values->size()) +
+                            " values, its grid " + std::to_string(expected) + "; nothing written to " + path);
+        for (double value : *block.values)
+            if (!std::isfinite(value))
+                throw FlowError(table.device + ": block " + block.name + " holds a value that is not finite; nothing written to " +
+                                path);
+    }
+
+    // Write the header, then the blocks
+    std::ostringstream text;
+    text << kFirstLine << "\n"
+         << "device " << table.device << "\n"
+         << "model " << table.model << "\n"
+         << "polarity " << table.polarity << "\n"
+         << "parameters " << table.parameters << "\n"
+         << "condition " << table.condition << "\n"
+         << "temperature " << formatNumber(table.temperature, 12) << "\n"
+         << "vdd " << formatNumber(table.vdd, 12) << "\n"
+         << "body " << formatNumber(table.body, 12) << "\n"
+         << "current_grid " << axisText(table.currentAxis) << "\n"
+         << "charge_grid " << axisText(table.chargeAxis) << "\n"
+         << "layout " << kLayout << "\n"
+         << "units " << kUnits << "\n"
+         << "blocks " << kBlocks << "\n"
+         << "command " << table.command << "\n"
+         << "binary\n";
+    std::string bytes = text.str();
+    for (const Block& block : blocks(table, nullptr)) {
+        for (double value : *block.values) {
+            unsigned char raw[8];
+            uint64_t bits;
+            std::memcpy(&bits, &value, 8);
+            for (int k = 0; k < 8; ++k)
+                raw[k] = static_cast<unsigned char>(bits >> (8 * k));
+            bytes.append(reinterpret_cast<const char*>(raw), 8);
+        }
+    }
+    writeFile(path, bytes);
+}
+
+DeviceTable readDeviceTable(const std::string& path)
+{
+    std::string bytes = readFile(path);
+
+    // Read the header lines up to "binary"
+    std::map<std::string, std::string> header;
+    size_t position = 0, line = 0;
+    bool binary = false;
+    while (position < bytes.size()) {
+        size_t end = bytes.find('\n', position);
+        if (end == std::string::npos)
+            break;
+        std::string text = bytes.substr(position, end - position);
+        position = end + 1;
+        ++line;
+        std::string where = path + ":" + std::to_string(line);
+        if (line == 1) {
+            if (text != kFirstLine)
+                throw FlowError(where + ": not an idle-stress device table");
+            continue;
+        }
+        if (text == "binary") {
+            binary = true;
+            break;
+        }
+        size_t space = text.find(' ');
+        std::string key = text.substr(0, space), value = space == std::string::npos ? "" : text.substr(space + 1);
+        static const std::vector<std::string> known = {"device", "model",        "polarity",    "parameters", "condition",
+                                                       "temperature", "vdd",      "body",        "current_grid",
+                                                       "charge_grid", "layout",   "units",       "blocks",     "command"};
+        if (std::find(known.begin(), known.end(), key) == known.end())
+            throw FlowError(where + ": unknown header line '" + text + "'");
+        if (header.count(key))
+            throw FlowError(where + ": '" + key + "' is given twice");
+        header[key] = value;
+    }
+    if (line == 0)
+        throw FlowError(path + ": empty file, not a device table");
+    if (!binary)
+        throw FlowError(path + ": the header ends without its 'binary' line; the file is truncated or garbled");
+    for (const char* key : {"device", "model", "polarity", "parameters", "condition", "temperature", "vdd", "body",
+                            "current_grid", "charge_grid", "layout", "units", "blocks", "command"})
+        if (!header.count(key) || header[key].empty())
+            throw FlowError(path + ": the header has no '" + key + "' line");
+    if (header["layout"] != kLayout || header["units"] != kUnits || header["blocks"] != kBlocks)
+        throw FlowError(path + ": the layout, units or blocks differ from this tool's; rebuild the table");
+
+    DeviceTable table;
+    table.device = header["device"];
+    table.model = header["model"];
+    table.polarity = header["polarity"];
+    if (table.polarity != "nfet" && table.polarity != "pfet")
+        throw FlowError(path + ": polarity must be nfet or pfet, not '" + table.polarity + "'");
+    table.parameters = header["parameters"];
+    table.condition = header["condition"];
+    table.temperature = parseNumber(header["temperature"], path + " temperature");
+    table.vdd = parseNumber(header["vdd"], path + " vdd");
+    table.body = parseNumber(header["body"], path + " body");
+    table.command = header["command"];
+    table.currentAxis = parseAxis(header["current_grid"], path + " current_grid");
+    table.chargeAxis = parseAxis(header["charge_grid"], path + " charge_grid");
+
+    // Read the blocks, which must fill the rest of the file exactly
+    size_t expected = 0;
+    auto list = blocks(table, &table);
+    for (const Block& block : list)
+        expected += nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+    size_t have = bytes.size() - position;
+    if (have != expected * 8)
+        throw FlowError(path + ": the blocks need " + std::to_string(expected * 8) + " bytes after the header, the file has " +
+                        std::to_string(have) + "; it is truncated or garbled");
+    const unsigned char* data = reinterpret_cast<const unsigned char*>(bytes.data()) + position;
+    for (const Block& block : list) {
+        size_t count = nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+        block.target->resize(count);
+        for (size_t k = 0; k < count; ++k, data += 8) {
+            uint64_t bits = 0;
+            for (int b = 0; b < 8; ++b)
+                bits |= uint64_t(data[b]) << (8 * b);
+            double value;
+            std::memcpy(&value, &bits, 8);
+            if (!std::isfinite(value))
+                throw FlowError(path + ": block " + block.name + " value " + std::to_string(k) + " is not finite");
+            (*block.target)[k] = value;
+        }
+    }
+    return table;
+}
+
+namespace {
+
+// Charge of one terminal on the drain-above axes: d/dVds moves the drain alone, d/dVlow both
+HermiteTable3 chargeTable(const DeviceTable& table, int terminal)
+{
+    const UniformAxis& axis = table.chargeAxis;
+    const auto& row = table.capacitance[terminal];
+    std::vector<double> low(row[kDrain].size());
+    for (size_t k = 0; k < low.size(); ++k)
+        low[k] = row[kDrain][k] + row[kSource][k];
+    return HermiteTable3(axis, deltaAxis(axis), axis, table.charge[terminal], row[kGate], row[kDrain], low,
+                         table.device + " charge q" + std::string(1, kTerminals[terminal]));
+}
+
+SplineTable3 currentTable(const DeviceTable& table, const std::vector<double>& values, const std::string& what)
+{
+    const UniformAxis& axis = table.currentAxis;
+    return SplineTable3(axis, deltaAxis(axis), axis, values, table.device + " " + what);
+}
+
+}  // namespace
+
+DeviceModel::DeviceModel(const DeviceTable& table)
+    : device_(table.device),
+      thermal_(thermalVoltage(table.temperature)),
+      channel_(currentTable(table, table.channel, "channel current")),
+      common_(currentTable(table, table.common, "common current")),
+      gate_(currentTable(table, table.gate, "gate current")),
+      charges_{chargeTable(table, kGate), chargeTable(table, kDrain), chargeTable(table, kSource)}
+{
+}
+
+DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
+{
+    // Fold the bias onto the drain-above side; upper and lower are the terminals at the higher and lower level
+    bool mirrored = vd < vs;
+    int upper = mirrored ? kSource : kDrain, lower = mirrored ? kDrain : kSource;
+    double delta = std::fabs(vd - vs), low = std::min(vd, vs);
+
+    // Hold the upper terminal to the grid too, because the Vds axis alone reaches further
+    const UniformAxis& span = channel_.axis(0);
+    if (std::max(vd, vs) > span.end() + 1e-9 * span.step)
+        throw FlowError(device_ + ": Vd = " + formatNumber(vd, 9) + " and Vs = " + formatNumber(vs, 9) +
+                        " must lie within the grid from " + formatNumber(span.start) + " to " + formatNumber(span.end()) + " V");
+
+    // Turn a gradient on (Vg, Vds, Vlow) into one on (Vg, Vd, Vs)
+    auto terminals = [&](const double folded[3], double out[3]) {
+        out[kGate] = folded[0];
+        out[upper] = folded[1];
+        out[lower] = folded[2] - folded[1];
+    };
+
+    // Undo the asinh form: I = scale sinh(u), dI = scale cosh(u) du
+    auto current = [&](const Sample& stored, double& value, double gradient[3]) {
+        value = kCurrentScale * std::sinh(stored.value);
+        double slope = kCurrentScale * std::cosh(stored.value), folded[3];
+        for (int j = 0; j < 3; ++j)
+            folded[j] = slope * stored.gradient[j];
+        terminals(folded, gradient);
+    };
+    double ratio, ratioGradient[3], common, commonGradient[3], gate, gateGradient[3];
+    current(channel_.evaluate(vg, delta, low), ratio, ratioGradient);
+    current(common_.evaluate(vg, delta, low), common, commonGradient);
+    current(gate_.evaluate(vg, delta, low), gate, gateGradient);
+
+    // Restore the channel part, from the upper terminal to the lower, by its tanh factor
+    double shape = std::tanh(delta / (2 * thermal_));
+    double shapeSlope = (1 - shape * shape) / (2 * thermal_);
+    double channel = ratio * shape;
+    double channelGradient[3];
+    for (int j = 0; j < 3; ++j)
+        channelGradient[j] = ratioGradient[j] * shape;
+    channelGradient[upper] += ratio * shapeSlope;
+    channelGradient[lower] -= ratio * shapeSlope;
+
+    // Assemble the terminal currents; the body's closes the balance
+    DeviceSample sample;
+    sample.current[kGate] = gate;
+    sample.current[upper] = common + channel;
+    sample.current[lower] = common - channel;
+    sample.current[kBody] = -(sample.current[kGate] + sample.current[kDrain] + sample.current[kSource]);
+    for (int j = 0; j < 3; ++j) {
+        sample.conductance[kGate][j] = gateGradient[j];
+        sample.conductance[upper][j] = commonGradient[j] + channelGradient[j];
+        sample.conductance[lower][j] = commonGradient[j] - channelGradient[j];
+        sample.conductance[kBody][j] =
+            -(sample.conductance[kGate][j] + sample.conductance[kDrain][j] + sample.conductance[kSource][j]);
+    }
+
+    // Take the charges and their gradients, the capacitances; the upper terminal holds the drain's table
+    const int table[3] = {kGate, upper, lower};
+    for (int i = 0; i < 3; ++i) {
+        Sample charge = charges_[i].evaluate(vg, delta, low);
+        sample.charge[table[i]] = charge.value;
+        terminals(charge.gradient, sample.capacitance[table[i]].data());
+    }
+    return sample;
+}
+
+}  // namespace idle

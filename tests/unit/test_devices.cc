@@ -1,0 +1,464 @@
+// Device tables
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+
+#include "commands.h"
+#include "common/error.h"
+#include "common/project.h"
+#include "common/text.h"
+#include "devices/sweeps.h"
+#include "devices/table.h"
+#include "netlist/netlist.h"
+#include "spice/deck.h"
+#include "spice/echo.h"
+#include "spice/raw.h"
+#include "spice/runs.h"
+#include "support.h"
+
+using namespace idle;
+using namespace idle::support;
+
+namespace {
+
+const double kThermal = thermalVoltage(125);
+
+// Made-up device on the drain-above axes (Vg, Vds, Vlow): channel ratio, common part and gate current (A)
+double ratioOf(double vg, double delta, double low)
+{
+    return 1e-9 * std::exp(3 * vg - 0.5 * delta - 0.7 * low) * (1 + 0.2 * delta * low);
+}
+double commonOf(double vg, double delta, double low)
+{
+    return -2e-12 * (1 + delta + 0.5 * low) + 1e-13 * vg;
+}
+double gateOf(double vg, double delta, double low)
+{
+    return 1e-14 * (vg - 0.3 * delta - 0.2 * low);
+}
+
+// Charges of the gate, the upper and the lower terminal, and their slopes along Vg, Vds and Vlow. The
+// upper and lower terminals hold the same charge at Vds = 0, as on a symmetric device.
+double chargeOf(int i, double vg, double delta, double low)
+{
+    double scale = i == 0 ? 2e-15 : 1e-15, phase = i == 0 ? 0.4 : 0.2;
+    return scale * (vg * vg + (0.5 + 0.2 * i) * vg * delta - (0.3 + 0.1 * i) * delta * low + std::sin(low + phase) +
+                    0.1 * (1 + i) * vg * delta * low);
+}
+double slopeOf(int i, int axis, double vg, double delta, double low)
+{
+    double scale = i == 0 ? 2e-15 : 1e-15, phase = i == 0 ? 0.4 : 0.2;
+    if (axis == 0)
+        return scale * (2 * vg + (0.5 + 0.2 * i) * delta + 0.1 * (1 + i) * delta * low);
+    if (axis == 1)
+        return scale * ((0.5 + 0.2 * i) * vg - (0.3 + 0.1 * i) * low + 0.1 * (1 + i) * vg * low);
+    return scale * (-(0.3 + 0.1 * i) * delta + std::cos(low + phase) + 0.1 * (1 + i) * vg * delta);
+}
+
+// What a bias with either terminal above should give: currents into g, d, s and C(i, j)
+struct Expected {
+    double current[3];
+    double capacitance[3][3];
+};
+
+Expected expectedAt(double vg, double vd, double vs)
+{
+    bool mirrored = vd < vs;
+    int upper = mirrored ? 2 : 1, lower = mirrored ? 1 : 2;
+    double delta = std::fabs(vd - vs), low = std::min(vd, vs);
+    double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
+    Expected expected;
+    expected.current[0] = gateOf(vg, delta, low);
+    expected.current[upper] = commonOf(vg, delta, low) + channel;
+    expected.current[lower] = commonOf(vg, delta, low) - channel;
+    const int terminal[3] = {0, upper, lower};
+    for (int i = 0; i < 3; ++i) {
+        double* row = expected.capacitance[terminal[i]];
+        row[0] = slopeOf(i, 0, vg, delta, low);
+        row[upper] = slopeOf(i, 1, vg, delta, low);
+        row[lower] = slopeOf(i, 2, vg, delta, low) - slopeOf(i, 1, vg, delta, low);
+    }
+    return expected;
+}
+
+// A table of the made-up device, as the sweeps would store it
+DeviceTable madeUpTable(const UniformAxis& currents, const UniformAxis& charges)
+{
+    DeviceTable table;
+    table.device = "nfet_made_up";
+    table.model = "nokit__nfet";
+    table.polarity = "nfet";
+    table.parameters = "w=1 l=0.15";
+    table.condition = "stress_125C_1v80";
+    table.temperature = 125;
+    table.vdd = 1.8;
+    table.command = "test";
+    table.currentAxis = currents;
+    table.chargeAxis = charges;
+    size_t n = currents.count;
+    std::vector<double> drain, source;
+    for (size_t l = 0; l < n; ++l)
+        for (size_t level = 0; level < n; ++level)
+            for (size_t g = 0; g < n; ++g) {
+                double vg = currents.start + g * currents.step, low = currents.start + l * currents.step;
+                double delta = level == 0 ? kDeltaFloor : level * currents.step;
+                double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
+                drain.push_back(commonOf(vg, delta, low) + channel);
+                source.push_back(commonOf(vg, delta, low) - channel);
+                table.common.push_back(std::asinh(commonOf(vg, delta, low) / kCurrentScale));
+                table.gate.push_back(std::asinh(gateOf(vg, delta, low) / kCurrentScale));
+            }
+    table.channel = channelPart(drain, source, currents, kThermal);
+    size_t m = charges.count;
+    for (int i = 0; i < 3; ++i)
+        for (size_t l = 0; l < m; ++l)
+            for (size_t level = 0; level < m; ++level)
+                for (size_t g = 0; g < m; ++g) {
+                    double vg = charges.start + g * charges.step, delta = level * charges.step,
+                           low = charges.start + l * charges.step;
+                    table.capacitance[i][0].push_back(slopeOf(i, 0, vg, delta, low));
+                    table.capacitance[i][1].push_back(slopeOf(i, 1, vg, delta, low));
+                    table.capacitance[i][2].push_back(slopeOf(i, 2, vg, delta, low) - slopeOf(i, 1, vg, delta, low));
+                    table.charge[i].push_back(chargeOf(i, vg, delta, low) -
+                                              chargeOf(i, charges.start, 0, charges.start));
+                }
+    return table;
+}
+
+}  // namespace
+
+TEST(DeviceTable, ChannelPartDividesByTheTanhFactor)
+{
+    UniformAxis axis{-0.4, 0.325, 9};
+    size_t n = axis.count;
+    std::printf("channel part on a %zu-point grid; the Vds = 0 level lies at %g V\n", n, kDeltaFloor);
+    std::vector<double> drain, source;
+    for (size_t l = 0; l < n; ++l)
+        for (size_t level = 0; level < n; ++level)
+            for (size_t g = 0; g < n; ++g) {
+                double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
+                double delta = level == 0 ? kDeltaFloor : level * axis.step;
+                double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
+                drain.push_back(1e-12 + channel);
+                source.push_back(1e-12 - channel);
+            }
+    std::vector<double> stored = channelPart(drain, source, axis, kThermal);
+    for (size_t l : {size_t(0), n - 1})
+        for (size_t level : {size_t(0), size_t(1), n - 1})
+            for (size_t g : {size_t(2), n - 1}) {
+                double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
+                double delta = level == 0 ? kDeltaFloor : level * axis.step;
+                double expected = std::asinh(ratioOf(vg, delta, low) / kCurrentScale);
+                EXPECT_NEAR(stored[(l * n + level) * n + g], expected, 1e-6 * std::fabs(expected)) << l << level << g;
+            }
+}
+
+TEST(DeviceTable, ChargesIntegrateTheirSlopes)
+{
+    size_t n = 53;
+    double start = -0.4, h = 0.05;
+    std::array<std::array<std::vector<double>, 3>, 3> slopes;
+    for (int i = 0; i < 3; ++i)
+        for (int axis = 0; axis < 3; ++axis)
+            for (size_t z = 0; z < n; ++z)
+                for (size_t y = 0; y < n; ++y)
+                    for (size_t x = 0; x < n; ++x)
+                        slopes[i][axis].push_back(slopeOf(i, axis, start + x * h, start + y * h, start + z * h));
+    auto charges = integrateCharges(slopes, n, h);
+    double worst = 0;
+    for (int i = 0; i < 3; ++i)
+        for (size_t z : {size_t(0), size_t(17), n - 1})
+            for (size_t y : {size_t(0), size_t(30), n - 1})
+                for (size_t x : {size_t(0), size_t(9), n - 1}) {
+                    double expected = chargeOf(i, start + x * h, start + y * h, start + z * h) - chargeOf(i, start, start, start);
+                    worst = std::max(worst, std::fabs(charges[i][(z * n + y) * n + x] - expected));
+                }
+    std::printf("worst charge error: %.2e C over swings of a few fC\n", worst);
+    EXPECT_LT(worst, 1e-20);
+    EXPECT_EQ(charges[1][0], 0.0);
+}
+
+TEST(DeviceTable, ModelOffTheGridInEveryAxisAndTheLastInterval)
+{
+    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
+    std::printf("evaluate the made-up device between grid points, in the last interval and mirrored\n");
+    struct Point {
+        double vg, vd, vs;
+    };
+    for (Point point : {Point{0.4123, 1.0371, 0.2219}, Point{0.4123, 0.2219, 1.0371}, Point{2.1913, 2.1888, -0.3977},
+                        Point{-0.3911, -0.3777, 2.1942}, Point{1.3, 0.7017, 0.6991}, Point{1.3, 0.6991, 0.7017}}) {
+        DeviceSample sample = model.evaluate(point.vg, point.vd, point.vs);
+        Expected expected = expectedAt(point.vg, point.vd, point.vs);
+        std::printf("  at %.4f %.4f %.4f: Id %.6e (%.6e), Is %.6e (%.6e)\n", point.vg, point.vd, point.vs,
+                    sample.current[kDrain], expected.current[1], sample.current[kSource], expected.current[2]);
+        double total = 0;
+        for (int t = 0; t < 3; ++t) {
+            EXPECT_NEAR(sample.current[t], expected.current[t], 1e-4 * std::fabs(expected.current[t]) + 1e-18) << t;
+            total += expected.current[t];
+        }
+        EXPECT_NEAR(sample.current[kBody], -total, 1e-4 * std::fabs(total) + 1e-17);
+        for (int i = 0; i < 3; ++i)
+            for (int j = 0; j < 3; ++j)
+                EXPECT_NEAR(sample.capacitance[i][j], expected.capacitance[i][j],
+                            1e-3 * std::fabs(expected.capacitance[i][j]) + 1e-19)
+                    << i << j;
+    }
+}
+
+TEST(DeviceTable, ContinuousThroughVdEqualsVs)
+{
+    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
+    double vg = 1.2, level = 0.6012, step = 1e-12;
+    DeviceSample above = model.evaluate(vg, level + step, level), below = model.evaluate(vg, level - step, level);
+    std::printf("Id just above and below Vs: %.6e %.6e; Qd %.6e %.6e\n", above.current[kDrain], below.current[kDrain],
+                above.charge[kDrain], below.charge[kDrain]);
+    for (int t = 0; t < 4; ++t)
+        EXPECT_NEAR(above.current[t], below.current[t], 1e-5 * std::fabs(above.current[t]) + 1e-18) << t;
+    for (int i = 0; i < 3; ++i)
+        EXPECT_NEAR(above.charge[i], below.charge[i], 1e-24) << i;
+}
+
+TEST(DeviceTable, ConductanceIsTheSlopeOfTheCurrent)
+{
+    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
+    std::printf("conductances near Vd = Vs, on both sides, against central differences\n");
+    for (double vd : {0.3333, 0.3101}) {
+        double bias[3] = {0.9012, vd, 0.3217}, h = 1e-6;
+        DeviceSample sample = model.evaluate(bias[0], bias[1], bias[2]);
+        for (int j = 0; j < 3; ++j) {
+            double up[3] = {bias[0], bias[1], bias[2]}, down[3] = {bias[0], bias[1], bias[2]};
+            up[j] += h;
+            down[j] -= h;
+            DeviceSample above = model.evaluate(up[0], up[1], up[2]), below = model.evaluate(down[0], down[1], down[2]);
+            for (int t = 0; t < 4; ++t) {
+                double slope = (above.current[t] - below.current[t]) / (2 * h);
+                EXPECT_NEAR(sample.conductance[t][j], slope, 1e-5 * std::fabs(slope) + 1e-15) << t << j;
+            }
+            for (int t = 0; t < 3; ++t) {
+                double slope = (above.charge[t] - below.charge[t]) / (2 * h);
+                EXPECT_NEAR(sample.capacitance[t][j], slope, 1e-5 * std::fabs(slope) + 1e-21) << t << j;
+            }
+        }
+    }
+}
+
+TEST(DeviceTable, BiasOutsideTheGridFails)
+{
+    DeviceModel model(madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5}));
+    std::printf("just inside and just outside each axis\n");
+    EXPECT_NO_THROW(model.evaluate(2.2, -0.4, 0.5));
+    EXPECT_NO_THROW(model.evaluate(0.5, -0.4, 2.2));
+    expectFailure([&] { model.evaluate(2.2001, 0.5, 0.5); }, {"nfet_made_up", "2.2001"});
+    expectFailure([&] { model.evaluate(0.5, -0.4001, 0.5); }, {"nfet_made_up"});
+    expectFailure([&] { model.evaluate(0.5, 0.5, 2.25); }, {"nfet_made_up", "2.25"});
+    expectFailure([&] { model.evaluate(0.5, 2.2001, 0.5); }, {"nfet_made_up", "2.2001"});
+}
+
+TEST(DeviceTable, FileReadsBackExactly)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    DeviceTable table = madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5});
+    std::string path = deviceTablePath(folder, table.condition, table.device);
+    writeDeviceTable(path, table);
+    DeviceTable back = readDeviceTable(path);
+    std::printf("%s: %ju bytes\n", path.c_str(), std::uintmax_t(std::filesystem::file_size(path)));
+    EXPECT_EQ(back.device, table.device);
+    EXPECT_EQ(back.parameters, table.parameters);
+    EXPECT_EQ(back.currentAxis.count, 5u);
+    EXPECT_DOUBLE_EQ(back.chargeAxis.step, 0.65);
+    EXPECT_EQ(back.channel, table.channel);
+    EXPECT_EQ(back.charge[2], table.charge[2]);
+    EXPECT_EQ(back.capacitance[2][1], table.capacitance[2][1]);
+    EXPECT_NE(back.capacitance[1][2], table.capacitance[2][1]);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    DeviceTable table = madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5});
+    std::string path = folder + "/good.tbl";
+    writeDeviceTable(path, table);
+    std::string good = readFile(path);
+    auto broken = [&](const std::string& name, const std::string& text, const std::string& says) {
+        std::printf("  %s\n", name.c_str());
+        std::string bad = writeScratch(folder, name + ".tbl", text);
+        expectFailure([&] { readDeviceTable(bad); }, {bad, says});
+    };
+    broken("truncated", good.substr(0, good.size() - 1), "truncated");
+    broken("longer", good + "x", "truncated or garbled");
+    broken("header_cut", good.substr(0, 120), "binary");
+    broken("other_file", "* a SPICE deck\n", "not an idle-stress device table");
+    broken("empty", "", "empty");
+    std::string text = good;
+    text.replace(text.find("current_grid -0.4 0.65 5"), 24, "current_grid -0.4 0.65 x");
+    broken("bad_count", text, "current_grid count");
+    text = good;
+    text.replace(text.find("\nvdd "), 5, "\nvcc ");
+    broken("unknown_key", text, "unknown header line");
+    text = good;
+    text.replace(text.find("polarity nfet"), 13, "polarity nmos");
+    broken("bad_polarity", text, "polarity");
+
+    // A value that is not finite, in the last block
+    text = good;
+    double nan = std::nan("");
+    text.replace(text.size() - 8, 8, std::string(reinterpret_cast<const char*>(&nan), 8));
+    broken("nan", text, "css");
+    expectFailure([&] { readDeviceTable(folder + "/missing.tbl"); }, {"missing.tbl"});
+    std::filesystem::remove_all(folder);
+}
+
+// Review row 3: the hdll CDL adds sa, sb and sd, so its nfet is a type and a table of its own
+TEST(DeviceTable, HdAndHdllNfetsMapToDifferentTables)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::vector<CellNetlist> cells = {readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__nand3_1"),
+                                      readKitCell(project.library("sky130_fd_sc_hdll"), "sky130_fd_sc_hdll__nand3_1")};
+    std::map<std::string, std::string> tables;
+    for (const DeviceType& type : collectDeviceTypes(cells))
+        for (const auto& [cell, transistors] : type.users)
+            if (!type.pfet)
+                tables[cell] = deviceTablePath("build/devices", "stress_125C_1v80", type.key);
+    std::printf("hd nfet: %s\nhdll nfet: %s\n", tables["sky130_fd_sc_hd__nand3_1"].c_str(),
+                tables["sky130_fd_sc_hdll__nand3_1"].c_str());
+    ASSERT_EQ(tables.size(), 2u);
+    EXPECT_NE(tables["sky130_fd_sc_hd__nand3_1"], tables["sky130_fd_sc_hdll__nand3_1"]);
+    EXPECT_NE(tables["sky130_fd_sc_hdll__nand3_1"].find("sa0.265"), std::string::npos);
+}
+
+TEST(StressCondition, NamedLikeACorner)
+{
+    std::printf("stress_125C_1v80, tt_025C_1v80 and ss_n40C_1v44 from their numbers\n");
+    EXPECT_EQ(conditionName("stress", 125, 1.8), "stress_125C_1v80");
+    EXPECT_EQ(conditionName("tt", 25, 1.8), "tt_025C_1v80");
+    EXPECT_EQ(conditionName("ss", -40, 1.44), "ss_n40C_1v44");
+    expectFailure([] { conditionName("stress", 125.5, 1.8); }, {"whole temperature"});
+    expectFailure([] { conditionName("stress", 125, 1.805); }, {"10 mV"});
+    StressCondition condition = loadStressCondition(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    EXPECT_EQ(condition.name, "stress_125C_1v80");
+    EXPECT_EQ(condition.temperature, 125);
+    EXPECT_EQ(condition.vdd, 1.8);
+}
+
+namespace {
+
+// The hd nfet type on a coarse grid (9 current and 5 charge levels), so one run takes seconds
+DeviceSweepSetup coarseSetup(const std::string& folder)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    DeviceSweepSetup setup;
+    setup.type.key = "nfet_01v8_w0.65_l0.15";
+    setup.type.model = "sky130_fd_pr__nfet_01v8";
+    setup.type.parameters = {{"w", "0.65"}, {"l", "0.15"}};
+    setup.condition = {"stress_125C_1v80", 125, 1.8};
+    setup.models = {project.models, project.modelSection, std::string(PROJECT_ROOT) + "/" + optionsDeck, 125};
+    setup.grid.currentStep = 0.325;
+    setup.grid.chargeStep = 0.65;
+    setup.folder = folder + "/sweeps";
+    setup.command = "unit test";
+    return setup;
+}
+
+// Terminal currents and capacitances of one direct operating point and AC run
+std::vector<double> directRun(const DeviceSweepSetup& setup, const std::string& folder, double vg, double vd, double vs)
+{
+    std::string deck = "* direct run of one bias\n.lib \"" + setup.models.library + "\" " + setup.models.section +
+                       "\n.include \"" + deckPath(setup.models.options) + "\"\n.temp 125\n"
+                       "Vg g 0 " + deckNumber(vg) + "\nVd d 0 " + deckNumber(vd) + "\nVs s 0 " + deckNumber(vs) +
+                       " ac 1\nVb b 0 0\n"
+                       "X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       ".control\nset num_threads=1\nop\nlet id = -i(vd)\nlet is = -i(vs)\n"
+                       "echo \"current 0 $&id $&is\"\n"
+                       "ac lin 1 1e6 1e6\nlet cds = -imag(i(vd)) / (2 * pi * 1e6)\nlet css = -imag(i(vs)) / (2 * pi * 1e6)\n"
+                       "echo \"capacitance 0 $&cds $&css\"\nquit\n.endc\n.end\n";
+    std::string log = runSpiceJobs({{folder + "/direct", deck, "direct run"}}, 1)[0];
+    auto currents = readEchoLines(log, "current", 2, 1, folder + "/direct");
+    auto capacitances = readEchoLines(log, "capacitance", 2, 1, folder + "/direct");
+    if (currents.size() != 1 || capacitances.size() != 1)
+        throw FlowError("the direct run printed no result");
+    return {currents[0].number(0, "id"), currents[0].number(1, "is"), capacitances[0].number(0, "cds"),
+            capacitances[0].number(1, "css")};
+}
+
+}  // namespace
+
+// A second simulation at one grid point of each table: a direct operating point and AC run
+TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)
+{
+    std::string folder = scratchFolder("idle-stress-sweeps");
+    DeviceSweepSetup setup = coarseSetup(folder);
+    std::printf("sweep the hd nfet on a coarse grid in %s\n", setup.folder.c_str());
+    runSpiceJobs({{setup.folder, sweepDeck(setup), "coarse sweeps"}}, 1);
+    DeviceTable table = readSweeps(setup);
+    ASSERT_EQ(table.currentAxis.count, 9u);
+    ASSERT_EQ(table.chargeAxis.count, 5u);
+    DeviceModel model(table);
+
+    // Vg = 1.55, Vd = 0.9, Vs = 0.25 lie on both grids
+    double vg = 1.55, vd = 0.9, vs = 0.25;
+    std::vector<double> direct = directRun(setup, folder, vg, vd, vs);
+    DeviceSample sample = model.evaluate(vg, vd, vs);
+    std::printf("Id %.6e (direct %.6e), Is %.6e (%.6e), Cds %.6e (%.6e), Css %.6e (%.6e)\n", sample.current[kDrain],
+                direct[0], sample.current[kSource], direct[1], sample.capacitance[kDrain][kSource], direct[2],
+                sample.capacitance[kSource][kSource], direct[3]);
+    EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
+    EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
+    EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]));
+    EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
+    EXPECT_GT(direct[0], 1e-5);
+    EXPECT_GT(direct[3], 1e-17);
+
+    // The same grid node with drain and source swapped, which the model mirrors
+    direct = directRun(setup, folder, vg, vs, vd);
+    sample = model.evaluate(vg, vs, vd);
+    std::printf("mirrored: Id %.6e (direct %.6e), Cds %.6e (%.6e)\n", sample.current[kDrain], direct[0],
+                sample.capacitance[kDrain][kSource], direct[2]);
+    EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
+    EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
+    EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]));
+    EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
+
+    // An incomplete run names its folder
+    std::string ac = readFile(setup.folder + "/ac.raw");
+    writeFile(setup.folder + "/ac.raw", ac.substr(0, ac.size() / 2));
+    expectFailure([&] { readSweeps(setup); }, {setup.folder});
+    std::filesystem::remove(setup.folder + "/dc.raw");
+    expectFailure([&] { readSweeps(setup); }, {setup.folder + "/dc.raw"});
+    std::filesystem::remove_all(folder);
+}
+
+TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    std::string config = readFile(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    size_t models = config.find("models = ");
+    config.replace(models, config.find('\n', models) - models, "models = \"" + folder + "/nokit.lib.spice\"");
+    writeScratch(folder, "cells.toml", config);
+
+    // A device list of the hd nfet, and an old table that the run must remove
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::vector<DeviceType> types =
+        collectDeviceTypes({readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__inv_8")});
+    writeDeviceList(folder + "/devices.toml", types);
+    std::string old = deviceTablePath(folder + "/tables", "stress_125C_1v80", "nfet_01v8_w0.65_l0.15");
+    writeFile(old, "old table\n");
+
+    std::printf("devices with a model library that does not exist\n");
+    expectFailure(
+        [&] {
+            runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices",
+                                              folder + "/devices.toml", "--out", folder + "/tables", "--runs",
+                                              folder + "/runs", "--types", "nfet_01v8_w0.65_l0.15", "--jobs", "1"});
+        },
+        {folder + "/runs/devices/stress_125C_1v80/nfet_01v8_w0.65_l0.15"});
+    EXPECT_FALSE(std::filesystem::exists(old));
+    expectFailure(
+        [&] {
+            runSubcommand(addDevicesCommand, {"devices", "--devices", folder + "/devices.toml", "--types", "nokit_fet"});
+        },
+        {"nokit_fet", "devices.toml"});
+    std::filesystem::remove_all(folder);
+}
