@@ -26,7 +26,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - The hdll CDL adds sa, sb and sd, which change the nfet current by 5.9% at full bias and 2.5 times in weak inversion, so one shared table gives one library the wrong stack leakage.
      - medium
      - Four device types, one table each.
-     - ``NetlistKit.HdAndHdllNfetsAreDifferentDeviceTypes``. The tables themselves are not built yet.
+     - ``NetlistKit.HdAndHdllNfetsAreDifferentDeviceTypes`` and ``DeviceTable.HdAndHdllNfetsMapToDifferentTables`` (the two nfets of nand3_1 read different table files); ``signoff run signoff/device_tables.toml`` plays both tables back against ngspice.
    * - 4
      - Aged netlists written under a long corner name and looked up by signoff under a short one, and short cell names that let the twins overwrite each other.
      - medium
@@ -41,12 +41,12 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - asinh(I / 1 fA) jumps within microvolts of Vd = Vs on an on device, so a 25 mV table gives 26 pA where ngspice gives 7.0 uA.
      - high
      - The channel part is stored divided by tanh((Vd - Vs) / 2 U_T), the common part and Ig separately.
-     - Not built yet (device tables).
+     - ``DeviceTable.ChannelPartDividesByTheTanhFactor``, ``DeviceTable.ContinuousThroughVdEqualsVs``, and ``signoff run signoff/device_tables.toml``, whose playback holds 100 of its 1000 points a type within 50 mV of Vd = Vs on an on device. The solver node bench is not built yet.
    * - 7
      - On inv_8 at 5 fF a 1% current error moves the output by 28.5 mV and a 3% capacitance error by 67 mV. The first 200 vectors of sleep equal random, so the sleep was never compared.
      - high
      - Table bounds of 0.3%, a 50 mV capacitance grid, a 0.5 ps reference compared at ngspice's own time points, windows at vectors 1 to 100 of random and 801 to 900 of sleep.
-     - Not built yet (device tables and solver).
+     - The table bounds are the ``[[spec]]`` rows of ``signoff/device_tables.toml``, on the 50 mV capacitance grid. The solver part is not built yet.
    * - 8
      - Relative coefficients a/d0 blow up where d0 crosses zero (inv_8 hd cell_fall).
      - high
@@ -76,7 +76,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - A 5 minute device-table budget cannot hold a 50 mV AC grid.
      - medium
      - The budget is 10 minutes a type, and AC decks place many device copies in one run.
-     - Not built yet (device tables).
+     - The device-table run time of each type in ``reports/benchmarks.md``, as ``idle-stress devices`` prints it.
    * - S1
      - The stress waveform is simulated at the timing corner, not at the mission's stress temperature and supply, so a floating stack node that leaks away at 125 °C is held near 1.2 V at 25 °C and ageing is understated.
      - high
@@ -147,3 +147,33 @@ A check of the shifts against an independent implementation of the article's eq.
      - low
      - The message blames the span only when the span was cut, and otherwise a distribution too narrow for the lattice.
      - ``OccupancyGrid.WeightOutsideStaysBelowItsBound``, the case centred between two lattice points.
+
+Device tables
+-------------
+
+A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found three more cases, rows D1 to D3. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - BSIM4 swaps drain and source where Vds changes sign, so Cgd and Cgs trade places at Vd = Vs. On the hd nfet at Vg = 1.15 V and Vs = 0.55 V, Cgd is -0.158 fF at Vds = -1 mV and -0.381 fF at +1 mV. At exactly Vd = Vs the side that ngspice takes follows the rounding of the node voltages. In the probe the table missed a capacitance by 0.52 fF next to the diagonal, a hundred times the 0.005 fF bound, and a current 13 mV from it by 0.42%.
+     - high
+     - The tables hold the device in BSIM4's normal mode, on (Vg, Vds = abs(Vd - Vs), source level), and the model mirrors a bias the other way round. The Vds = 0 plane is simulated at 1 uV, so that every node lies on the normal side, which also gives the limit of the channel part without extrapolation.
+     - ``ReviewCases.CapacitancesTradePlacesAtVdEqualsVs`` prints the swap from ngspice. ``DeviceSweeps.CoarseRunAgreesWithADirectRunAtAGridPoint`` compares an nfet and a pfet table with direct ngspice runs at one grid node, in normal mode and mirrored. ``signoff run signoff/device_tables.toml`` holds the playback to its bounds.
+   * - D2
+     - BSIM4's capacitances jump where a junction turns forward: the hd pfet's Css changes by more than 0.05 fF between Vs = 1.799 V and 1.801 V with the n-well at 1.8 V. With the lower terminal as the third axis of every type, that plane lay across the pfet's grid cells, and the first playback missed a pfet capacitance next to the VDD rail by 0.050 fF.
+     - high
+     - The source is the lower terminal of an nfet and the upper one of a pfet, so the plane where it reaches the body's rail is a grid plane of both. The playback draws its points between the rails, where a cell's nodes lie. Beyond them the grid only keeps a transient overshoot on the table.
+     - ``ReviewCases.CapacitanceJumpsWhereAJunctionTurnsForward`` prints the jump from ngspice. ``signoff run signoff/device_tables.toml``.
+   * - D3
+     - Charges integrated along one path from the first corner gather the small error of every step, so two neighbouring columns differ by up to 0.03 fF times the step after 40 steps, and the capacitance of the interpolant between them missed by 0.03 fF. The capacitances also bend so sharply along Vds near 0 that a 50 mV Vds step missed by 0.02 fF.
+     - high
+     - The charges are the least-squares fit to the integral of every grid edge, with edges beyond the grid's span weighted 1e-6, and the Vds step of the charges is 25 mV.
+     - ``DeviceTable.ChargesIntegrateTheirSlopes`` and ``signoff run signoff/device_tables.toml``.

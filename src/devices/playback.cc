@@ -22,16 +22,14 @@ constexpr size_t kDrawTries = 1000000;
 // Class bounds of the playback
 constexpr double kLargeCurrent = 1e-6;     // A
 constexpr double kSmallCurrent = 1e-12;    // A
-constexpr double kCapacitanceFloor = 0.005e-15;  // F
-constexpr double kCapacitancePercent = 0.3;
-constexpr double kLargeCapacitance = kCapacitanceFloor / (kCapacitancePercent / 100);
+constexpr double kCapacitanceFloor = 0.005;  // fF
+constexpr double kCapacitanceShare = 0.003;  // of |C|
 
 const ClassLimit kLimits[kPlaybackClasses] = {
     {"current_above_1uA_pct", "%", 0.3, "Current above 1 uA"},
     {"current_1pA_to_1uA_pct", "%", 1.0, "Current from 1 pA to 1 uA"},
     {"current_below_1pA_fA", "fA", 10.0, "Current below 1 pA"},
-    {"capacitance_pct", "%", kCapacitancePercent, "Capacitance from 1.667 fF"},
-    {"capacitance_small_fF", "fF", kCapacitanceFloor * 1e15, "Capacitance below 1.667 fF"},
+    {"capacitance_fF", "fF", kCapacitanceFloor, "Capacitance, scaled to 0.005 fF or 0.3%"},
 };
 
 const char kTerminalNames[] = "gdsb";
@@ -106,12 +104,12 @@ std::vector<BiasPoint> drawBiasPoints(const DeviceTable& table, size_t count, ui
     std::vector<BiasPoint> points;
     size_t diagonal = count / 10;
 
-    // Draw uniform points over the whole span
+    // Draw uniform points between the rails, where a cell's nodes and inputs lie
     while (points.size() < count - diagonal) {
         BiasPoint point;
-        point.vg = drawer.draw(low, high);
-        point.vd = drawer.draw(low, high);
-        point.vs = drawer.draw(low, high);
+        point.vg = drawer.draw(railLow, railHigh);
+        point.vd = drawer.draw(railLow, railHigh);
+        point.vs = drawer.draw(railLow, railHigh);
         points.push_back(point);
     }
 
@@ -126,7 +124,7 @@ std::vector<BiasPoint> drawBiasPoints(const DeviceTable& table, size_t count, ui
         point.vd = drawer.draw(point.vs - kDiagonalWindow, point.vs + kDiagonalWindow);
         if (point.vd < railLow || point.vd > railHigh || !(std::fabs(point.vd - point.vs) < kDiagonalWindow))
             continue;
-        double gateLow = low, gateHigh = high;
+        double gateLow = railLow, gateHigh = railHigh;
         if (pfet)
             gateHigh = std::max(point.vd, point.vs) - table.vdd / 2;
         else
@@ -246,11 +244,10 @@ Judgement judgeCurrent(double model, double reference)
 
 Judgement judgeCapacitance(double model, double reference)
 {
-    double size = std::fabs(reference);
-    double difference = std::fabs(model - reference);
-    if (size >= kLargeCapacitance)
-        return {kCapacitanceLarge, 100 * difference / size};
-    return {kCapacitanceSmall, difference * 1e15};
+    double size = std::fabs(reference) * 1e15;
+    double difference = std::fabs(model - reference) * 1e15;
+    double allowance = std::max(kCapacitanceShare * size, kCapacitanceFloor);
+    return {kCapacitance, difference * kCapacitanceFloor / allowance};
 }
 
 std::optional<Deviation> worstDeviation(const std::vector<Deviation>& deviations)
@@ -337,9 +334,11 @@ std::string playbackReport(const std::vector<PlaybackResult>& results, const std
     text << "# Device table playback at " << condition << "\n\n"
          << "The table model of every device type is compared with direct ngspice runs at random bias points off "
             "the grid. A tenth of the points lie within 50 mV of Vd = Vs on a device that is on. Each of the four "
-            "terminal currents and nine capacitances is judged on its own, in the class that the magnitude of the "
-            "ngspice value selects. The tables give the worst error of every class, with the bias and both values "
-            "where it occurred.\n\n"
+            "terminal currents and nine capacitances is judged on its own. A current falls in the class that the "
+            "magnitude of the ngspice value selects. Every capacitance falls in one class, whose error is the "
+            "difference in fF scaled by 0.005 fF / max(0.3% of |C|, 0.005 fF), C being the ngspice value. Below "
+            "1.667 fF it is the plain difference, and above it an error of 0.3% reads as 0.005 fF. The tables give "
+            "the worst error of every class, with the bias and both values where it occurred.\n\n"
          << "The report was made by `" << command << "`.\n";
 
     for (const PlaybackResult& result : results) {

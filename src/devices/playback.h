@@ -17,9 +17,11 @@ struct BiasPoint {
     bool nearDiagonal = false;      // on, with |Vd - Vs| below 50 mV
 };
 
-// Draws `count` points with std::mt19937_64 from `seed`. Nine in ten are uniform over the span that both
-// grids of the table cover. The last tenth lie on an on device with Vd and Vs between the rails and
-// |Vd - Vs| < 50 mV, the gate at least VDD/2 beyond the source side. Every coordinate is a whole number
+// Draws `count` points with std::mt19937_64 from `seed`, every terminal between the rails (0 and VDD), where
+// a cell's inputs and nodes lie. The grid's 0.4 V margin beyond the rails only keeps a transient overshoot on
+// the table: there BSIM4's capacitances jump where a junction turns forward, which no smooth table follows.
+// Nine in ten points are uniform. The last tenth lie on an on device with |Vd - Vs| < 50 mV, the gate at
+// least VDD/2 beyond the source side. Every coordinate is a whole number
 // of 0.1 uV, so the deck states it exactly, and lies more than 1 uV from every grid line.
 std::vector<BiasPoint> drawBiasPoints(const DeviceTable& table, size_t count, uint64_t seed);
 
@@ -45,13 +47,14 @@ struct ReferenceSample {
 // count, throws FlowError naming FOLDER/run.log.
 std::vector<ReferenceSample> readPlaybackLog(const std::string& log, size_t count, const std::string& folder);
 
-// Error classes, each judged by the magnitude of the ngspice value
+// Error classes. A current is judged in the class that the magnitude of the ngspice value picks. Every
+// capacitance falls in one class, its error in fF scaled by 0.005 fF / max(0.3% of |C|, 0.005 fF). Below
+// 1.667 fF that is the plain error, and above it an error of 0.3% reads as 0.005 fF.
 enum PlaybackClass {
-    kCurrentAbove1uA,    // relative, %
-    kCurrent1pATo1uA,    // relative, %
-    kCurrentBelow1pA,    // absolute, fA
-    kCapacitanceLarge,   // relative, %, from 0.005 fF / 0.3% up
-    kCapacitanceSmall,   // absolute, fF
+    kCurrentAbove1uA,  // relative, %
+    kCurrent1pATo1uA,  // relative, %
+    kCurrentBelow1pA,  // absolute, fA
+    kCapacitance,      // scaled, fF
     kPlaybackClasses
 };
 

@@ -15,6 +15,11 @@ namespace {
 
 const char* const kTerminals = "gds";
 
+// Limits of the charge fit: iterations by count, and the residual against the right-hand side
+constexpr int kChargeIterations = 20000;
+constexpr double kChargeTolerance = 1e-11;
+constexpr double kOutsideWeight = 1e-6;
+
 UniformAxis axisOf(const DeviceSweepSetup& setup, double step)
 {
     double low = -setup.grid.margin, high = setup.condition.vdd + setup.grid.margin;
@@ -28,9 +33,9 @@ UniformAxis axisOf(const DeviceSweepSetup& setup, double step)
 // Current-grid drain levels per charge-grid level
 size_t chargeStride(const DeviceSweepSetup& setup)
 {
-    double ratio = setup.grid.chargeStep / setup.grid.currentStep;
+    double ratio = setup.grid.chargeDeltaStep / setup.grid.currentStep;
     if (std::fabs(ratio - std::round(ratio)) > 1e-9 || std::round(ratio) < 1)
-        throw FlowError(setup.type.key + ": the charge step must be a whole multiple of the current step");
+        throw FlowError(setup.type.key + ": the Vds step of the charges must be a whole multiple of the current step");
     return static_cast<size_t>(std::round(ratio));
 }
 
@@ -76,16 +81,22 @@ UniformAxis chargeAxis(const DeviceSweepSetup& setup)
     return axisOf(setup, setup.grid.chargeStep);
 }
 
+UniformAxis chargeDeltaAxis(const DeviceSweepSetup& setup)
+{
+    return deltaAxis(axisOf(setup, setup.grid.chargeDeltaStep));
+}
+
 std::string sweepDeck(const DeviceSweepSetup& setup)
 {
     UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
     size_t stride = chargeStride(setup);
     std::string parameters = parameterText(setup.type);
+    double side = setup.type.pfet ? -1.0 : 1.0;
 
-    // Write the drain levels, each a fixed Vds above the source, and their copies
+    // Write the drain levels, each a fixed Vds from the source on its normal-mode side, and their copies
     std::ostringstream copies, currentVectors, chargeVectors;
     for (size_t level = 0; level < currents.count; ++level) {
-        double delta = level == 0 ? kDeltaFloor : currents.step * level;
+        double delta = side * (level == 0 ? kDeltaFloor : currents.step * level);
         copies << "Ed" << level << " e" << level << " 0 s 0 1\n"
                << "Vd" << level << " d" << level << " e" << level << " " << deckNumber(delta) << "\n";
         std::string excited = level % stride == 0 ? "gds" : "n";
@@ -122,7 +133,7 @@ std::string sweepDeck(const DeviceSweepSetup& setup)
 }
 
 std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
-                                const UniformAxis& axis, double thermal)
+                                const UniformAxis& axis, double thermal, double side)
 {
     size_t n = axis.count;
     if (drain.size() != n * n * n || source.size() != drain.size())
@@ -131,7 +142,7 @@ std::vector<double> channelPart(const std::vector<double>& drain, const std::vec
     for (size_t low = 0; low < n; ++low)
         for (size_t level = 0; level < n; ++level) {
             double delta = level == 0 ? kDeltaFloor : axis.step * level;
-            double shape = std::tanh(delta / (2 * thermal));
+            double shape = std::tanh(side * delta / (2 * thermal));
             for (size_t g = 0; g < n; ++g) {
                 size_t k = (low * n + level) * n + g;
                 stored[k] = std::asinh((drain[k] - source[k]) / 2 / shape / kCurrentScale);
@@ -141,54 +152,135 @@ std::vector<double> channelPart(const std::vector<double>& drain, const std::vec
 }
 
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
-                                                    size_t count, double step)
+                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside)
 {
-    size_t n = count;
-    double h = step;
-    auto at = [n](size_t x, size_t y, size_t z) { return (z * n + y) * n + x; };
+    const size_t count[3] = {axes[0].count, axes[1].count, axes[2].count};
+    const size_t stride[3] = {1, count[0], count[0] * count[1]};
+    size_t nodes = count[0] * count[1] * count[2];
+    auto at = [&](size_t x, size_t y, size_t z) { return (z * count[1] + y) * count[0] + x; };
     std::array<std::vector<double>, 3> charges;
     for (int i = 0; i < 3; ++i) {
         for (int j = 0; j < 3; ++j)
-            if (slopes[i][j].size() != n * n * n)
+            if (slopes[i][j].size() != nodes || inside.size() != nodes)
                 throw FlowError("charges: the capacitances do not fill the grid");
-        std::vector<double>& charge = charges[i];
-        charge.assign(n * n * n, 0.0);
 
-        // One step along an axis: trapezoid less h^2/12 times the change of the slope
-        auto step = [&](int j, size_t x, size_t y, size_t z, size_t from, size_t to) {
+        // Integrate every grid edge on its own: trapezoid less h^2/12 times the change of the slope
+        std::array<std::vector<double>, 3> edges;
+        for (int j = 0; j < 3; ++j) {
             const std::vector<double>& c = slopes[i][j];
-            auto value = [&](size_t index) {
-                return c[at(j == 0 ? index : x, j == 1 ? index : y, j == 2 ? index : z)];
+            size_t n = count[j], s = stride[j];
+            double h = axes[j].step;
+            auto slope = [&](size_t node, size_t along) {
+                if (along == 0)
+                    return (-3 * c[node] + 4 * c[node + s] - c[node + 2 * s]) / (2 * h);
+                if (along == n - 1)
+                    return (3 * c[node] - 4 * c[node - s] + c[node - 2 * s]) / (2 * h);
+                return (c[node + s] - c[node - s]) / (2 * h);
             };
-            auto slope = [&](size_t index) {
-                if (index == 0)
-                    return (-3 * value(0) + 4 * value(1) - value(2)) / (2 * h);
-                if (index == n - 1)
-                    return (3 * value(n - 1) - 4 * value(n - 2) + value(n - 3)) / (2 * h);
-                return (value(index + 1) - value(index - 1)) / (2 * h);
-            };
-            return h / 2 * (value(from) + value(to)) + h * h / 12 * (slope(from) - slope(to));
-        };
+            edges[j].assign(nodes, 0.0);
+            for (size_t k = 0; k < nodes; ++k) {
+                size_t index = (k / s) % n;
+                if (index + 1 < n)
+                    edges[j][k] = h / 2 * (c[k] + c[k + s]) + h * h / 12 * (slope(k, index) - slope(k + s, index + 1));
+            }
+        }
 
-        // Integrate along the first axis, then the second, then the third
-        for (size_t x = 1; x < n; ++x)
-            charge[at(x, 0, 0)] = charge[at(x - 1, 0, 0)] + step(0, 0, 0, 0, x - 1, x);
-        for (size_t x = 0; x < n; ++x)
-            for (size_t y = 1; y < n; ++y)
-                charge[at(x, y, 0)] = charge[at(x, y - 1, 0)] + step(1, x, 0, 0, y - 1, y);
-        for (size_t x = 0; x < n; ++x)
-            for (size_t y = 0; y < n; ++y)
-                for (size_t z = 1; z < n; ++z)
-                    charge[at(x, y, z)] = charge[at(x, y, z - 1)] + step(2, x, y, 0, z - 1, z);
+        // Take the charges whose differences fit every edge best, in weighted least squares, so that the
+        // small error of each edge stays local instead of adding up along a path: solve the grid Laplacian
+        // against the divergence of the edges by conjugate gradients, with the first corner held at 0.
+        // Edges that leave the biases of a cell weigh next to nothing, so that a junction biased far
+        // forward there cannot pull on the charges inside.
+        auto weight = [&](size_t k, int j) { return inside[k] && inside[k + stride[j]] ? 1.0 : kOutsideWeight; };
+        std::vector<double> divergence(nodes, 0.0), degree(nodes, 0.0);
+        for (int j = 0; j < 3; ++j)
+            for (size_t k = 0; k < nodes; ++k) {
+                if ((k / stride[j]) % count[j] + 1 >= count[j])
+                    continue;
+                double w = weight(k, j);
+                divergence[k] -= w * edges[j][k];
+                divergence[k + stride[j]] += w * edges[j][k];
+                degree[k] += w;
+                degree[k + stride[j]] += w;
+            }
+        auto laplacian = [&](const std::vector<double>& q, std::vector<double>& out) {
+            for (size_t k = 0; k < nodes; ++k)
+                out[k] = degree[k] * q[k];
+            for (int j = 0; j < 3; ++j)
+                for (size_t k = 0; k < nodes; ++k) {
+                    if ((k / stride[j]) % count[j] + 1 >= count[j])
+                        continue;
+                    double w = weight(k, j);
+                    out[k] -= w * q[k + stride[j]];
+                    out[k + stride[j]] -= w * q[k];
+                }
+            out[0] = q[0];
+        };
+        divergence[0] = 0;
+        degree[0] = 1;
+
+        // Start from the charges integrated along Vg, then Vds, then Vlow
+        std::vector<double>& charge = charges[i];
+        charge.assign(nodes, 0.0);
+        for (size_t x = 1; x < count[0]; ++x)
+            charge[at(x, 0, 0)] = charge[at(x - 1, 0, 0)] + edges[0][at(x - 1, 0, 0)];
+        for (size_t x = 0; x < count[0]; ++x)
+            for (size_t y = 1; y < count[1]; ++y)
+                charge[at(x, y, 0)] = charge[at(x, y - 1, 0)] + edges[1][at(x, y - 1, 0)];
+        for (size_t x = 0; x < count[0]; ++x)
+            for (size_t y = 0; y < count[1]; ++y)
+                for (size_t z = 1; z < count[2]; ++z)
+                    charge[at(x, y, z)] = charge[at(x, y, z - 1)] + edges[2][at(x, y, z - 1)];
+
+        std::vector<double> residual(nodes), direction(nodes), product(nodes), preconditioned(nodes);
+        laplacian(charge, product);
+        double norm = 0;
+        for (size_t k = 0; k < nodes; ++k) {
+            residual[k] = divergence[k] - product[k];
+            norm += divergence[k] * divergence[k];
+        }
+        if (norm == 0)
+            continue;
+        for (size_t k = 0; k < nodes; ++k)
+            direction[k] = preconditioned[k] = residual[k] / degree[k];
+        double rho = 0;
+        for (size_t k = 0; k < nodes; ++k)
+            rho += residual[k] * preconditioned[k];
+        int iteration = 0;
+        for (; iteration < kChargeIterations; ++iteration) {
+            laplacian(direction, product);
+            double curvature = 0;
+            for (size_t k = 0; k < nodes; ++k)
+                curvature += direction[k] * product[k];
+            double alpha = rho / curvature, left = 0;
+            for (size_t k = 0; k < nodes; ++k) {
+                charge[k] += alpha * direction[k];
+                residual[k] -= alpha * product[k];
+                left += residual[k] * residual[k];
+            }
+            if (left <= kChargeTolerance * kChargeTolerance * norm)
+                break;
+            double next = 0;
+            for (size_t k = 0; k < nodes; ++k) {
+                preconditioned[k] = residual[k] / degree[k];
+                next += residual[k] * preconditioned[k];
+            }
+            for (size_t k = 0; k < nodes; ++k)
+                direction[k] = preconditioned[k] + next / rho * direction[k];
+            rho = next;
+        }
+        if (iteration == kChargeIterations)
+            throw FlowError("charges: the least-squares fit did not settle in " + std::to_string(kChargeIterations) +
+                            " iterations");
     }
     return charges;
 }
 
 DeviceTable readSweeps(const DeviceSweepSetup& setup)
 {
-    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
+    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup), deltas = chargeDeltaAxis(setup);
     size_t stride = chargeStride(setup);
-    size_t n = currents.count, nc = charges.count;
+    size_t n = currents.count, nc = charges.count, nd = deltas.count;
+    double side = setup.type.pfet ? -1.0 : 1.0;
     const std::string& folder = setup.folder;
 
     DeviceTable table;
@@ -203,6 +295,7 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
     table.command = setup.command;
     table.currentAxis = currents;
     table.chargeAxis = charges;
+    table.chargeDeltaAxis = deltas;
 
     // Read the DC sweep: Vg inner, Vs outer, one copy a Vds level
     std::vector<RawPlot> dc = readRawFile(folder + "/dc.raw");
@@ -229,7 +322,7 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
                 source[k] = -sweep.at(point, columns[2]);
             }
     }
-    table.channel = channelPart(drain, source, currents, thermalVoltage(setup.condition.temperature));
+    table.channel = channelPart(drain, source, currents, thermalVoltage(setup.condition.temperature), side);
     table.common.resize(n * n * n);
     table.gate.resize(n * n * n);
     for (size_t k = 0; k < n * n * n; ++k) {
@@ -243,9 +336,10 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
         throw FlowError(folder + "/ac.raw holds " + std::to_string(ac.size()) + " AC points of " + std::to_string(nc * nc) +
                         "; the run is incomplete");
     double omega = 2 * M_PI * setup.grid.frequency;
+    size_t nodes = nc * nd * nc;
     for (auto& row : table.capacitance)
         for (auto& block : row)
-            block.assign(nc * nc * nc, 0.0);
+            block.assign(nodes, 0.0);
     for (size_t plot = 0; plot < ac.size(); ++plot) {
         const RawPlot& point = ac[plot];
         if (!point.complex || point.points != 1 ||
@@ -253,25 +347,37 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
             throw FlowError(folder + "/ac.raw point " + std::to_string(plot + 1) + " is not one complex point at " +
                             formatNumber(setup.grid.frequency) + " Hz");
         size_t g = plot / nc, s = plot % nc;
-        for (size_t d = 0; d < nc; ++d)
+        for (size_t d = 0; d < nd; ++d)
             for (int j = 0; j < 3; ++j) {
                 std::string copy = copyName(d * stride, kTerminals[j]);
                 for (int i = 0; i < 3; ++i) {
                     size_t column = point.column("i(" + senseName(kTerminals[i], copy) + ")");
-                    table.capacitance[i][j][(s * nc + d) * nc + g] = -point.imaginary[column] / omega;
+                    table.capacitance[i][j][(s * nd + d) * nc + g] = -point.imaginary[column] / omega;
                 }
             }
     }
-    // Integrate along Vg, Vds (the drain alone) and Vlow (drain and source together)
+
+    // Integrate along Vg, Vds (the drain alone) and the source level (drain and source together); the
+    // edges that reach a drain beyond the grid's span weigh next to nothing
     std::array<std::array<std::vector<double>, 3>, 3> slopes;
     for (int i = 0; i < 3; ++i) {
         slopes[i][0] = table.capacitance[i][kGate];
         slopes[i][1] = table.capacitance[i][kDrain];
         slopes[i][2] = table.capacitance[i][kDrain];
-        for (size_t k = 0; k < slopes[i][2].size(); ++k)
+        for (size_t k = 0; k < nodes; ++k) {
+            slopes[i][1][k] *= side;
             slopes[i][2][k] += table.capacitance[i][kSource][k];
+        }
     }
-    table.charge = integrateCharges(slopes, nc, charges.step);
+    std::vector<bool> inside(nodes);
+    for (size_t s = 0; s < nc; ++s)
+        for (size_t d = 0; d < nd; ++d) {
+            double drainLevel = charges.start + charges.step * s + side * deltas.step * d;
+            for (size_t g = 0; g < nc; ++g)
+                inside[(s * nd + d) * nc + g] =
+                    drainLevel >= charges.start - 1e-9 && drainLevel <= charges.end() + 1e-9;
+        }
+    table.charge = integrateCharges(slopes, {charges, deltas, charges}, inside);
     return table;
 }
 

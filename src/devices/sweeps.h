@@ -12,14 +12,16 @@
 
 namespace idle {
 
-// Vg and Vlow run from -margin to VDD + margin, and Vds from 0 over the same span. The charge step
-// must be a whole multiple of the current step, because every Vds level of the charge grid is also
-// one of the current grid.
+// Vg and the source level run from -margin to VDD + margin, and Vds from 0 over the same span. The
+// charges take Vds on a finer step than Vg and the source, because their capacitances bend most along
+// Vds near 0. That step must be a whole multiple of the current step, because every Vds level of the
+// charges is also one of the currents.
 struct DeviceGrid {
-    double margin = 0.4;        // V
-    double currentStep = 0.025;  // V
-    double chargeStep = 0.05;    // V
-    double frequency = 1e6;      // Hz, of the AC point
+    double margin = 0.4;            // V
+    double currentStep = 0.025;     // V
+    double chargeStep = 0.05;       // V, Vg and the source level
+    double chargeDeltaStep = 0.025;  // V, Vds
+    double frequency = 1e6;         // Hz, of the AC point
 };
 
 struct DeviceSweepSetup {
@@ -31,13 +33,14 @@ struct DeviceSweepSetup {
     std::string command;  // written into the table's header
 };
 
-// The Vg and Vlow axes of the two grids; deltaAxis() gives their Vds axis.
+// The Vg and source axes of the two grids; deltaAxis() gives the Vds axis of the currents.
 UniformAxis currentAxis(const DeviceSweepSetup& setup);
 UniformAxis chargeAxis(const DeviceSweepSetup& setup);
+UniformAxis chargeDeltaAxis(const DeviceSweepSetup& setup);
 
 // One deck loads the models once and runs every sweep: a nested DC sweep of Vg and Vs with a copy
-// for each Vds level, its drain held that far above the source, then an AC point for each gate and
-// source level of the charge grid.
+// for each Vds level, its drain held that far from the source on the normal-mode side, then an AC point
+// for each gate and source level of the charge grid.
 std::string sweepDeck(const DeviceSweepSetup& setup);
 
 // Reads dc.raw and ac.raw of the run folder into a table. A missing, short or garbled file, or a
@@ -45,13 +48,15 @@ std::string sweepDeck(const DeviceSweepSetup& setup);
 DeviceTable readSweeps(const DeviceSweepSetup& setup);
 
 // The stored channel part, asinh(ratio / 1 fA), from Id and Is on the current grid (Vg fastest, then
-// Vds, then Vlow): ratio = (Id - Is) / 2 / tanh(Vds / 2 U_T), with Vds = kDeltaFloor on its first level.
+// Vds, then the source level): ratio = (Id - Is) / 2 / tanh(side Vds / 2 U_T), with Vds = kDeltaFloor
+// on its first level and side the drainSide() of the polarity.
 std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
-                                const UniformAxis& axis, double thermal);
+                                const UniformAxis& axis, double thermal, double side);
 
-// Charges from their slopes along the three axes of a cubic grid (first axis fastest), slopes[i][axis]:
-// zero at the first corner, then integrated along each axis in turn with the end-corrected trapezoid rule.
+// Charges from their slopes along the three axes of a grid (first axis fastest), slopes[i][axis].
+// Every grid edge is integrated with the end-corrected trapezoid rule, and the charges are the least-squares
+// fit to all edges, zero at the first corner. Edges with a node outside `inside` weigh 1e-6.
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
-                                                    size_t count, double step);
+                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside);
 
 }  // namespace idle

@@ -16,7 +16,7 @@ namespace idle {
 namespace {
 
 const char* const kFirstLine = "idle-stress device table";
-const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| from 0, then Vlow = min(Vd, Vs); drain above; little-endian doubles";
+const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| from 0, then the source level; normal mode; little-endian doubles";
 const char* const kUnits = "V, A, C and F; channel, common and gate as asinh(I / 1e-15 A)";
 const char* const kBlocks = "channel common gate qg qd qs cgg cgd cgs cdg cdd cds csg csd css";
 const char* const kTerminals = "gds";
@@ -26,9 +26,14 @@ std::string axisText(const UniformAxis& axis)
     return formatNumber(axis.start, 12) + " " + formatNumber(axis.step, 12) + " " + std::to_string(axis.count);
 }
 
-size_t nodeCount(const UniformAxis& axis)
+size_t currentCount(const DeviceTable& table)
 {
-    return axis.count * axis.count * axis.count;
+    return table.currentAxis.count * table.currentAxis.count * table.currentAxis.count;
+}
+
+size_t chargeCount(const DeviceTable& table)
+{
+    return table.chargeAxis.count * table.chargeAxis.count * table.chargeDeltaAxis.count;
 }
 
 // Every block in file order, with its name and the grid it lies on
@@ -74,6 +79,15 @@ UniformAxis deltaAxis(const UniformAxis& axis)
     return {0.0, axis.step, axis.count};
 }
 
+double drainSide(const std::string& polarity)
+{
+    if (polarity == "nfet")
+        return 1.0;
+    if (polarity == "pfet")
+        return -1.0;
+    throw FlowError("polarity must be nfet or pfet, not '" + polarity + "'");
+}
+
 double thermalVoltage(double temperature)
 {
     const double boltzmann = 1.380649e-23, charge = 1.602176634e-19;
@@ -89,7 +103,7 @@ void writeDeviceTable(const std::string& path, const DeviceTable& table)
 {
     // Check every block against its grid
     for (const Block& block : blocks(table, nullptr)) {
-        size_t expected = nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+        size_t expected = block.current ? currentCount(table) : chargeCount(table);
         if (block.values->size() != expected)
             throw FlowError(table.device + ": block " + block.name + " holds " + std::to_string(block.values->size()) +
                             " values, its grid " + std::to_string(expected) + "; nothing written to " + path);
@@ -112,6 +126,7 @@ void writeDeviceTable(const std::string& path, const DeviceTable& table)
          << "body " << formatNumber(table.body, 12) << "\n"
          << "current_grid " << axisText(table.currentAxis) << "\n"
          << "charge_grid " << axisText(table.chargeAxis) << "\n"
+         << "charge_vds_grid " << axisText(table.chargeDeltaAxis) << "\n"
          << "layout " << kLayout << "\n"
          << "units " << kUnits << "\n"
          << "blocks " << kBlocks << "\n"
@@ -160,7 +175,8 @@ DeviceTable readDeviceTable(const std::string& path)
         std::string key = text.substr(0, space), value = space == std::string::npos ? "" : text.substr(space + 1);
         static const std::vector<std::string> known = {"device", "model",        "polarity",    "parameters", "condition",
                                                        "temperature", "vdd",      "body",        "current_grid",
-                                                       "charge_grid", "layout",   "units",       "blocks",     "command"};
+                                                       "charge_grid", "charge_vds_grid", "layout", "units", "blocks",
+                                                       "command"};
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw FlowError(where + ": unknown header line '" + text + "'");
         if (header.count(key))
@@ -172,7 +188,7 @@ DeviceTable readDeviceTable(const std::string& path)
     if (!binary)
         throw FlowError(path + ": the header ends without its 'binary' line; the file is truncated or garbled");
     for (const char* key : {"device", "model", "polarity", "parameters", "condition", "temperature", "vdd", "body",
-                            "current_grid", "charge_grid", "layout", "units", "blocks", "command"})
+                            "current_grid", "charge_grid", "charge_vds_grid", "layout", "units", "blocks", "command"})
         if (!header.count(key) || header[key].empty())
             throw FlowError(path + ": the header has no '" + key + "' line");
     if (header["layout"] != kLayout || header["units"] != kUnits || header["blocks"] != kBlocks)
@@ -192,19 +208,20 @@ DeviceTable readDeviceTable(const std::string& path)
     table.command = header["command"];
     table.currentAxis = parseAxis(header["current_grid"], path + " current_grid");
     table.chargeAxis = parseAxis(header["charge_grid"], path + " charge_grid");
+    table.chargeDeltaAxis = parseAxis(header["charge_vds_grid"], path + " charge_vds_grid");
 
     // Read the blocks, which must fill the rest of the file exactly
     size_t expected = 0;
     auto list = blocks(table, &table);
     for (const Block& block : list)
-        expected += nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+        expected += block.current ? currentCount(table) : chargeCount(table);
     size_t have = bytes.size() - position;
     if (have != expected * 8)
         throw FlowError(path + ": the blocks need " + std::to_string(expected * 8) + " bytes after the header, the file has " +
                         std::to_string(have) + "; it is truncated or garbled");
     const unsigned char* data = reinterpret_cast<const unsigned char*>(bytes.data()) + position;
     for (const Block& block : list) {
-        size_t count = nodeCount(block.current ? table.currentAxis : table.chargeAxis);
+        size_t count = block.current ? currentCount(table) : chargeCount(table);
         block.target->resize(count);
         for (size_t k = 0; k < count; ++k, data += 8) {
             uint64_t bits = 0;
@@ -222,16 +239,18 @@ DeviceTable readDeviceTable(const std::string& path)
 
 namespace {
 
-// Charge of one terminal on the drain-above axes: d/dVds moves the drain alone, d/dVlow both
+// Charge of one terminal on the normal-mode axes: d/dVds moves the drain alone, d/dVsource both
 HermiteTable3 chargeTable(const DeviceTable& table, int terminal)
 {
-    const UniformAxis& axis = table.chargeAxis;
+    double side = drainSide(table.polarity);
     const auto& row = table.capacitance[terminal];
-    std::vector<double> low(row[kDrain].size());
-    for (size_t k = 0; k < low.size(); ++k)
-        low[k] = row[kDrain][k] + row[kSource][k];
-    return HermiteTable3(axis, deltaAxis(axis), axis, table.charge[terminal], row[kGate], row[kDrain], low,
-                         table.device + " charge q" + std::string(1, kTerminals[terminal]));
+    std::vector<double> delta(row[kDrain].size()), source(row[kDrain].size());
+    for (size_t k = 0; k < delta.size(); ++k) {
+        delta[k] = side * row[kDrain][k];
+        source[k] = row[kDrain][k] + row[kSource][k];
+    }
+    return HermiteTable3(table.chargeAxis, table.chargeDeltaAxis, table.chargeAxis, table.charge[terminal], row[kGate],
+                         delta, source, table.device + " charge q" + std::string(1, kTerminals[terminal]));
 }
 
 SplineTable3 currentTable(const DeviceTable& table, const std::vector<double>& values, const std::string& what)
@@ -245,6 +264,7 @@ SplineTable3 currentTable(const DeviceTable& table, const std::vector<double>& v
 DeviceModel::DeviceModel(const DeviceTable& table)
     : device_(table.device),
       thermal_(thermalVoltage(table.temperature)),
+      side_(drainSide(table.polarity)),
       channel_(currentTable(table, table.channel, "channel current")),
       common_(currentTable(table, table.common, "common current")),
       gate_(currentTable(table, table.gate, "gate current")),
@@ -254,22 +274,23 @@ DeviceModel::DeviceModel(const DeviceTable& table)
 
 DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
 {
-    // Fold the bias onto the drain-above side; upper and lower are the terminals at the higher and lower level
-    bool mirrored = vd < vs;
-    int upper = mirrored ? kSource : kDrain, lower = mirrored ? kDrain : kSource;
-    double delta = std::fabs(vd - vs), low = std::min(vd, vs);
+    // Fold the bias into normal mode: the table's drain and source are the physical ones, or swapped
+    bool mirrored = side_ * (vd - vs) < 0;
+    int drain = mirrored ? kSource : kDrain, source = mirrored ? kDrain : kSource;
+    double delta = std::fabs(vd - vs), level = mirrored ? vd : vs;
 
-    // Hold the upper terminal to the grid too, because the Vds axis alone reaches further
+    // Hold the drain to the grid too, because the Vds axis alone reaches further
     const UniformAxis& span = channel_.axis(0);
-    if (std::max(vd, vs) > span.end() + 1e-9 * span.step)
+    double drainLevel = level + side_ * delta;
+    if (drainLevel > span.end() + 1e-9 * span.step || drainLevel < span.start - 1e-9 * span.step)
         throw FlowError(device_ + ": Vd = " + formatNumber(vd, 9) + " and Vs = " + formatNumber(vs, 9) +
                         " must lie within the grid from " + formatNumber(span.start) + " to " + formatNumber(span.end()) + " V");
 
-    // Turn a gradient on (Vg, Vds, Vlow) into one on (Vg, Vd, Vs)
+    // Turn a gradient on (Vg, Vds, Vsource) into one on (Vg, Vd, Vs)
     auto terminals = [&](const double folded[3], double out[3]) {
         out[kGate] = folded[0];
-        out[upper] = folded[1];
-        out[lower] = folded[2] - folded[1];
+        out[drain] = side_ * folded[1];
+        out[source] = folded[2] - side_ * folded[1];
     };
 
     // Undo the asinh form: I = scale sinh(u), dI = scale cosh(u) du
@@ -281,38 +302,38 @@ DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
         terminals(folded, gradient);
     };
     double ratio, ratioGradient[3], common, commonGradient[3], gate, gateGradient[3];
-    current(channel_.evaluate(vg, delta, low), ratio, ratioGradient);
-    current(common_.evaluate(vg, delta, low), common, commonGradient);
-    current(gate_.evaluate(vg, delta, low), gate, gateGradient);
+    current(channel_.evaluate(vg, delta, level), ratio, ratioGradient);
+    current(common_.evaluate(vg, delta, level), common, commonGradient);
+    current(gate_.evaluate(vg, delta, level), gate, gateGradient);
 
-    // Restore the channel part, from the upper terminal to the lower, by its tanh factor
-    double shape = std::tanh(delta / (2 * thermal_));
+    // Restore the channel part, from drain to source, by its tanh factor
+    double shape = std::tanh(side_ * delta / (2 * thermal_));
     double shapeSlope = (1 - shape * shape) / (2 * thermal_);
     double channel = ratio * shape;
     double channelGradient[3];
     for (int j = 0; j < 3; ++j)
         channelGradient[j] = ratioGradient[j] * shape;
-    channelGradient[upper] += ratio * shapeSlope;
-    channelGradient[lower] -= ratio * shapeSlope;
+    channelGradient[drain] += ratio * shapeSlope;
+    channelGradient[source] -= ratio * shapeSlope;
 
     // Assemble the terminal currents; the body's closes the balance
     DeviceSample sample;
     sample.current[kGate] = gate;
-    sample.current[upper] = common + channel;
-    sample.current[lower] = common - channel;
+    sample.current[drain] = common + channel;
+    sample.current[source] = common - channel;
     sample.current[kBody] = -(sample.current[kGate] + sample.current[kDrain] + sample.current[kSource]);
     for (int j = 0; j < 3; ++j) {
         sample.conductance[kGate][j] = gateGradient[j];
-        sample.conductance[upper][j] = commonGradient[j] + channelGradient[j];
-        sample.conductance[lower][j] = commonGradient[j] - channelGradient[j];
+        sample.conductance[drain][j] = commonGradient[j] + channelGradient[j];
+        sample.conductance[source][j] = commonGradient[j] - channelGradient[j];
         sample.conductance[kBody][j] =
             -(sample.conductance[kGate][j] + sample.conductance[kDrain][j] + sample.conductance[kSource][j]);
     }
 
-    // Take the charges and their gradients, the capacitances; the upper terminal holds the drain's table
-    const int table[3] = {kGate, upper, lower};
+    // Take the charges and their gradients, the capacitances
+    const int table[3] = {kGate, drain, source};
     for (int i = 0; i < 3; ++i) {
-        Sample charge = charges_[i].evaluate(vg, delta, low);
+        Sample charge = charges_[i].evaluate(vg, delta, level);
         sample.charge[table[i]] = charge.value;
         terminals(charge.gradient, sample.capacitance[table[i]].data());
     }

@@ -17,11 +17,13 @@ enum Terminal { kGate = 0, kDrain = 1, kSource = 2, kBody = 3 };
 
 // One device type at one condition, as idle-stress devices writes it to build/devices/CONDITION/TYPE.tbl.
 //
-// BSIM4 swaps drain and source where Vd falls below Vs, so its charges kink on the plane Vd = Vs
-// (Cgd and Cgs trade places there) and its currents bend. The tables therefore hold the device with
-// the drain as the upper terminal, on the axes Vg, Vds = |Vd - Vs| from 0 and Vlow = min(Vd, Vs), and
-// the model mirrors a bias with Vd below Vs. The Vds = 0 plane is simulated at kDeltaFloor, so that it
-// lies on the same side. Every block is stored Vg fastest, then Vds, then Vlow.
+// BSIM4 swaps drain and source where Vds changes sign, so its charges kink on the plane Vd = Vs (Cgd
+// and Cgs trade places there) and its capacitances jump where a junction turns forward. The tables
+// therefore hold the device as BSIM4 sees it in normal mode: the source is the lower terminal of an
+// nfet and the upper terminal of a pfet, and the axes are Vg, Vds = abs(Vd - Vs) from 0 and the source
+// level. A bias the other way round is mirrored, and a junction turns forward only on a grid plane at
+// the body's rail. The Vds = 0 plane is simulated at kDeltaFloor, so that it lies on the normal side.
+// Every block is stored Vg fastest, then Vds, then the source level.
 struct DeviceTable {
     std::string device;      // type key, nfet_01v8_w0.65_l0.15
     std::string model;       // sky130_fd_pr__nfet_01v8
@@ -32,14 +34,16 @@ struct DeviceTable {
     double vdd = 0;          // V
     double body = 0;         // V, the body's rail
     std::string command;     // the command that made the table
-    UniformAxis currentAxis{0, 0, 0}, chargeAxis{0, 0, 0};  // Vg and Vlow; Vds runs from 0 with the same step and count
+    UniformAxis currentAxis{0, 0, 0};      // Vg and the source level; Vds runs from 0 with the same step and count
+    UniformAxis chargeAxis{0, 0, 0};       // Vg and the source level of the charges
+    UniformAxis chargeDeltaAxis{0, 0, 0};  // Vds of the charges, from 0
 
     // On the current grid, as asinh(value / kCurrentScale): the channel part (Id - Is) / 2 divided by
-    // tanh(Vds / 2 U_T), the common part (Id + Is) / 2, and Ig. Currents flow into the terminal.
+    // tanh((Vd - Vs) / 2 U_T), the common part (Id + Is) / 2, and Ig. Currents flow into the terminal.
     std::vector<double> channel, common, gate;
 
     // On the charge grid: Qg, Qd, Qs (C), zero at the grid's first corner, and C(i, j) = dQi / dVj (F)
-    // for i and j in g, d, s, with the drain as the upper terminal.
+    // for i and j in g, d, s.
     std::array<std::vector<double>, 3> charge;
     std::array<std::array<std::vector<double>, 3>, 3> capacitance;
 };
@@ -47,8 +51,11 @@ struct DeviceTable {
 // The Vds at which the plane Vds = 0 of a table is simulated (V).
 constexpr double kDeltaFloor = 1e-6;
 
-// The Vds axis that goes with a table's Vg and Vlow axis: from 0, with the same step and count.
+// The Vds axis that goes with a table's current axis: from 0, with the same step and count.
 UniformAxis deltaAxis(const UniformAxis& axis);
+
+// The sign of Vd - Vs in normal mode: +1 for an nfet, -1 for a pfet.
+double drainSide(const std::string& polarity);
 
 // The thermal voltage kT/q at a temperature in C.
 double thermalVoltage(double temperature);
@@ -71,7 +78,7 @@ struct DeviceSample {
 };
 
 // Interpolates one table: tricubic B-splines for the currents, tricubic Hermite on the measured
-// capacitances for the charges, each on the drain-above axes. A bias with Vd below Vs is mirrored.
+// capacitances for the charges, each on the normal-mode axes; a bias the other way round is mirrored.
 // A bias outside a grid throws FlowError naming the device.
 class DeviceModel {
 public:
@@ -84,6 +91,7 @@ public:
 private:
     std::string device_;
     double thermal_;
+    double side_;  // drainSide() of the polarity
     SplineTable3 channel_, common_, gate_;
     std::array<HermiteTable3, 3> charges_;
 };

@@ -57,39 +57,42 @@ double slopeOf(int i, int axis, double vg, double delta, double low)
     return scale * (-(0.3 + 0.1 * i) * delta + std::cos(low + phase) + 0.1 * (1 + i) * vg * delta);
 }
 
-// What a bias with either terminal above should give: currents into g, d, s and C(i, j)
+// What a bias in either orientation should give: currents into g, d, s and C(i, j). The made-up
+// functions take (Vg, Vds, Vsource) in normal mode, where the drain lies on `side` of the source.
 struct Expected {
     double current[3];
     double capacitance[3][3];
 };
 
-Expected expectedAt(double vg, double vd, double vs)
+Expected expectedAt(double side, double vg, double vd, double vs)
 {
-    bool mirrored = vd < vs;
-    int upper = mirrored ? 2 : 1, lower = mirrored ? 1 : 2;
-    double delta = std::fabs(vd - vs), low = std::min(vd, vs);
-    double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
+    bool mirrored = side * (vd - vs) < 0;
+    int drain = mirrored ? 2 : 1, source = mirrored ? 1 : 2;
+    double delta = std::fabs(vd - vs), level = mirrored ? vd : vs;
+    double channel = ratioOf(vg, delta, level) * std::tanh(side * delta / (2 * kThermal));
     Expected expected;
-    expected.current[0] = gateOf(vg, delta, low);
-    expected.current[upper] = commonOf(vg, delta, low) + channel;
-    expected.current[lower] = commonOf(vg, delta, low) - channel;
-    const int terminal[3] = {0, upper, lower};
+    expected.current[0] = gateOf(vg, delta, level);
+    expected.current[drain] = commonOf(vg, delta, level) + channel;
+    expected.current[source] = commonOf(vg, delta, level) - channel;
+    const int terminal[3] = {0, drain, source};
     for (int i = 0; i < 3; ++i) {
         double* row = expected.capacitance[terminal[i]];
-        row[0] = slopeOf(i, 0, vg, delta, low);
-        row[upper] = slopeOf(i, 1, vg, delta, low);
-        row[lower] = slopeOf(i, 2, vg, delta, low) - slopeOf(i, 1, vg, delta, low);
+        row[0] = slopeOf(i, 0, vg, delta, level);
+        row[drain] = side * slopeOf(i, 1, vg, delta, level);
+        row[source] = slopeOf(i, 2, vg, delta, level) - side * slopeOf(i, 1, vg, delta, level);
     }
     return expected;
 }
 
 // A table of the made-up device, as the sweeps would store it
-DeviceTable madeUpTable(const UniformAxis& currents, const UniformAxis& charges)
+DeviceTable madeUpTable(const std::string& polarity, const UniformAxis& currents, const UniformAxis& charges,
+                        const UniformAxis& deltas)
 {
+    double side = drainSide(polarity);
     DeviceTable table;
-    table.device = "nfet_made_up";
-    table.model = "nokit__nfet";
-    table.polarity = "nfet";
+    table.device = polarity + "_made_up";
+    table.model = "nokit__" + polarity;
+    table.polarity = polarity;
     table.parameters = "w=1 l=0.15";
     table.condition = "stress_125C_1v80";
     table.temperature = 125;
@@ -97,6 +100,7 @@ DeviceTable madeUpTable(const UniformAxis& currents, const UniformAxis& charges)
     table.command = "test";
     table.currentAxis = currents;
     table.chargeAxis = charges;
+    table.chargeDeltaAxis = deltas;
     size_t n = currents.count;
     std::vector<double> drain, source;
     for (size_t l = 0; l < n; ++l)
@@ -104,27 +108,35 @@ DeviceTable madeUpTable(const UniformAxis& currents, const UniformAxis& charges)
             for (size_t g = 0; g < n; ++g) {
                 double vg = currents.start + g * currents.step, low = currents.start + l * currents.step;
                 double delta = level == 0 ? kDeltaFloor : level * currents.step;
-                double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
+                double channel = ratioOf(vg, delta, low) * std::tanh(side * delta / (2 * kThermal));
                 drain.push_back(commonOf(vg, delta, low) + channel);
                 source.push_back(commonOf(vg, delta, low) - channel);
                 table.common.push_back(std::asinh(commonOf(vg, delta, low) / kCurrentScale));
                 table.gate.push_back(std::asinh(gateOf(vg, delta, low) / kCurrentScale));
             }
-    table.channel = channelPart(drain, source, currents, kThermal);
-    size_t m = charges.count;
+    table.channel = channelPart(drain, source, currents, kThermal, side);
     for (int i = 0; i < 3; ++i)
-        for (size_t l = 0; l < m; ++l)
-            for (size_t level = 0; level < m; ++level)
-                for (size_t g = 0; g < m; ++g) {
-                    double vg = charges.start + g * charges.step, delta = level * charges.step,
+        for (size_t l = 0; l < charges.count; ++l)
+            for (size_t level = 0; level < deltas.count; ++level)
+                for (size_t g = 0; g < charges.count; ++g) {
+                    double vg = charges.start + g * charges.step, delta = level * deltas.step,
                            low = charges.start + l * charges.step;
                     table.capacitance[i][0].push_back(slopeOf(i, 0, vg, delta, low));
-                    table.capacitance[i][1].push_back(slopeOf(i, 1, vg, delta, low));
-                    table.capacitance[i][2].push_back(slopeOf(i, 2, vg, delta, low) - slopeOf(i, 1, vg, delta, low));
-                    table.charge[i].push_back(chargeOf(i, vg, delta, low) -
-                                              chargeOf(i, charges.start, 0, charges.start));
+                    table.capacitance[i][1].push_back(side * slopeOf(i, 1, vg, delta, low));
+                    table.capacitance[i][2].push_back(slopeOf(i, 2, vg, delta, low) - side * slopeOf(i, 1, vg, delta, low));
+                    table.charge[i].push_back(chargeOf(i, vg, delta, low) - chargeOf(i, charges.start, 0, charges.start));
                 }
     return table;
+}
+
+DeviceTable madeUpTable(const std::string& polarity = "nfet")
+{
+    return madeUpTable(polarity, {-0.4, 0.025, 105}, {-0.4, 0.05, 53}, {0, 0.025, 105});
+}
+
+DeviceTable coarseMadeUpTable()
+{
+    return madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0, 0.65, 5});
 }
 
 }  // namespace
@@ -144,7 +156,7 @@ TEST(DeviceTable, ChannelPartDividesByTheTanhFactor)
                 drain.push_back(1e-12 + channel);
                 source.push_back(1e-12 - channel);
             }
-    std::vector<double> stored = channelPart(drain, source, axis, kThermal);
+    std::vector<double> stored = channelPart(drain, source, axis, kThermal, 1.0);
     for (size_t l : {size_t(0), n - 1})
         for (size_t level : {size_t(0), size_t(1), n - 1})
             for (size_t g : {size_t(2), n - 1}) {
@@ -166,7 +178,8 @@ TEST(DeviceTable, ChargesIntegrateTheirSlopes)
                 for (size_t y = 0; y < n; ++y)
                     for (size_t x = 0; x < n; ++x)
                         slopes[i][axis].push_back(slopeOf(i, axis, start + x * h, start + y * h, start + z * h));
-    auto charges = integrateCharges(slopes, n, h);
+    UniformAxis axis{start, h, n};
+    auto charges = integrateCharges(slopes, {axis, axis, axis}, std::vector<bool>(n * n * n, true));
     double worst = 0;
     for (int i = 0; i < 3; ++i)
         for (size_t z : {size_t(0), size_t(17), n - 1})
@@ -182,15 +195,16 @@ TEST(DeviceTable, ChargesIntegrateTheirSlopes)
 
 TEST(DeviceTable, ModelOffTheGridInEveryAxisAndTheLastInterval)
 {
-    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
-    std::printf("evaluate the made-up device between grid points, in the last interval and mirrored\n");
+    for (std::string polarity : {"nfet", "pfet"}) {
+    DeviceModel model(madeUpTable(polarity));
+    std::printf("evaluate the made-up %s between grid points, in the last interval and mirrored\n", polarity.c_str());
     struct Point {
         double vg, vd, vs;
     };
     for (Point point : {Point{0.4123, 1.0371, 0.2219}, Point{0.4123, 0.2219, 1.0371}, Point{2.1913, 2.1888, -0.3977},
                         Point{-0.3911, -0.3777, 2.1942}, Point{1.3, 0.7017, 0.6991}, Point{1.3, 0.6991, 0.7017}}) {
         DeviceSample sample = model.evaluate(point.vg, point.vd, point.vs);
-        Expected expected = expectedAt(point.vg, point.vd, point.vs);
+        Expected expected = expectedAt(drainSide(polarity), point.vg, point.vd, point.vs);
         std::printf("  at %.4f %.4f %.4f: Id %.6e (%.6e), Is %.6e (%.6e)\n", point.vg, point.vd, point.vs,
                     sample.current[kDrain], expected.current[1], sample.current[kSource], expected.current[2]);
         double total = 0;
@@ -203,13 +217,14 @@ TEST(DeviceTable, ModelOffTheGridInEveryAxisAndTheLastInterval)
             for (int j = 0; j < 3; ++j)
                 EXPECT_NEAR(sample.capacitance[i][j], expected.capacitance[i][j],
                             1e-3 * std::fabs(expected.capacitance[i][j]) + 1e-19)
-                    << i << j;
+                    << polarity << " " << i << j;
+    }
     }
 }
 
 TEST(DeviceTable, ContinuousThroughVdEqualsVs)
 {
-    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
+    DeviceModel model(madeUpTable());
     double vg = 1.2, level = 0.6012, step = 1e-12;
     DeviceSample above = model.evaluate(vg, level + step, level), below = model.evaluate(vg, level - step, level);
     std::printf("Id just above and below Vs: %.6e %.6e; Qd %.6e %.6e\n", above.current[kDrain], below.current[kDrain],
@@ -222,7 +237,7 @@ TEST(DeviceTable, ContinuousThroughVdEqualsVs)
 
 TEST(DeviceTable, ConductanceIsTheSlopeOfTheCurrent)
 {
-    DeviceModel model(madeUpTable({-0.4, 0.025, 105}, {-0.4, 0.05, 53}));
+    DeviceModel model(madeUpTable());
     std::printf("conductances near Vd = Vs, on both sides, against central differences\n");
     for (double vd : {0.3333, 0.3101}) {
         double bias[3] = {0.9012, vd, 0.3217}, h = 1e-6;
@@ -246,7 +261,7 @@ TEST(DeviceTable, ConductanceIsTheSlopeOfTheCurrent)
 
 TEST(DeviceTable, BiasOutsideTheGridFails)
 {
-    DeviceModel model(madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5}));
+    DeviceModel model(coarseMadeUpTable());
     std::printf("just inside and just outside each axis\n");
     EXPECT_NO_THROW(model.evaluate(2.2, -0.4, 0.5));
     EXPECT_NO_THROW(model.evaluate(0.5, -0.4, 2.2));
@@ -259,7 +274,7 @@ TEST(DeviceTable, BiasOutsideTheGridFails)
 TEST(DeviceTable, FileReadsBackExactly)
 {
     std::string folder = scratchFolder("idle-stress-devices");
-    DeviceTable table = madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5});
+    DeviceTable table = coarseMadeUpTable();
     std::string path = deviceTablePath(folder, table.condition, table.device);
     writeDeviceTable(path, table);
     DeviceTable back = readDeviceTable(path);
@@ -278,7 +293,7 @@ TEST(DeviceTable, FileReadsBackExactly)
 TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
 {
     std::string folder = scratchFolder("idle-stress-devices");
-    DeviceTable table = madeUpTable({-0.4, 0.65, 5}, {-0.4, 0.65, 5});
+    DeviceTable table = coarseMadeUpTable();
     std::string path = folder + "/good.tbl";
     writeDeviceTable(path, table);
     std::string good = readFile(path);
@@ -345,18 +360,20 @@ TEST(StressCondition, NamedLikeACorner)
 
 namespace {
 
-// The hd nfet type on a coarse grid (9 current and 5 charge levels), so one run takes seconds
-DeviceSweepSetup coarseSetup(const std::string& folder)
+// The hd nfet type on a coarse grid (9 current levels, 5 charge levels and 9 of Vds), so one run takes seconds
+DeviceSweepSetup coarseSetup(const std::string& folder, bool pfet = false)
 {
     Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
     DeviceSweepSetup setup;
-    setup.type.key = "nfet_01v8_w0.65_l0.15";
-    setup.type.model = "sky130_fd_pr__nfet_01v8";
-    setup.type.parameters = {{"w", "0.65"}, {"l", "0.15"}};
+    setup.type.key = pfet ? "pfet_01v8_hvt_w1_l0.15" : "nfet_01v8_w0.65_l0.15";
+    setup.type.model = pfet ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__nfet_01v8";
+    setup.type.pfet = pfet;
+    setup.type.parameters = {{"w", pfet ? "1" : "0.65"}, {"l", "0.15"}};
     setup.condition = {"stress_125C_1v80", 125, 1.8};
     setup.models = {project.models, project.modelSection, std::string(PROJECT_ROOT) + "/" + optionsDeck, 125};
     setup.grid.currentStep = 0.325;
     setup.grid.chargeStep = 0.65;
+    setup.grid.chargeDeltaStep = 0.325;
     setup.folder = folder + "/sweeps";
     setup.command = "unit test";
     return setup;
@@ -368,8 +385,8 @@ std::vector<double> directRun(const DeviceSweepSetup& setup, const std::string& 
     std::string deck = "* direct run of one bias\n.lib \"" + setup.models.library + "\" " + setup.models.section +
                        "\n.include \"" + deckPath(setup.models.options) + "\"\n.temp 125\n"
                        "Vg g 0 " + deckNumber(vg) + "\nVd d 0 " + deckNumber(vd) + "\nVs s 0 " + deckNumber(vs) +
-                       " ac 1\nVb b 0 0\n"
-                       "X1 d g s b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                       " ac 1\nVb b 0 " + (setup.type.pfet ? "1.8" : "0") + "\n"
+                       "X1 d g s b " + setup.type.model + " w=" + setup.type.parameters[0].second + " l=0.15\n"
                        ".control\nset num_threads=1\nop\nlet id = -i(vd)\nlet is = -i(vs)\n"
                        "echo \"current 0 $&id $&is\"\n"
                        "ac lin 1 1e6 1e6\nlet cds = -imag(i(vd)) / (2 * pi * 1e6)\nlet css = -imag(i(vs)) / (2 * pi * 1e6)\n"
@@ -385,49 +402,45 @@ std::vector<double> directRun(const DeviceSweepSetup& setup, const std::string& 
 
 }  // namespace
 
-// A second simulation at one grid point of each table: a direct operating point and AC run
+// A second simulation at one grid point of each table: a direct operating point and AC run, with the
+// bias in normal mode and mirrored, for an nfet and a pfet
 TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)
 {
-    std::string folder = scratchFolder("idle-stress-sweeps");
-    DeviceSweepSetup setup = coarseSetup(folder);
-    std::printf("sweep the hd nfet on a coarse grid in %s\n", setup.folder.c_str());
-    runSpiceJobs({{setup.folder, sweepDeck(setup), "coarse sweeps"}}, 1);
-    DeviceTable table = readSweeps(setup);
-    ASSERT_EQ(table.currentAxis.count, 9u);
-    ASSERT_EQ(table.chargeAxis.count, 5u);
-    DeviceModel model(table);
+    for (bool pfet : {false, true}) {
+        std::string folder = scratchFolder("idle-stress-sweeps");
+        DeviceSweepSetup setup = coarseSetup(folder, pfet);
+        std::printf("sweep the hd %s on a coarse grid in %s\n", pfet ? "pfet" : "nfet", setup.folder.c_str());
+        runSpiceJobs({{setup.folder, sweepDeck(setup), "coarse sweeps"}}, 1);
+        DeviceTable table = readSweeps(setup);
+        ASSERT_EQ(table.currentAxis.count, 9u);
+        ASSERT_EQ(table.chargeAxis.count, 5u);
+        DeviceModel model(table);
 
-    // Vg = 1.55, Vd = 0.9, Vs = 0.25 lie on both grids
-    double vg = 1.55, vd = 0.9, vs = 0.25;
-    std::vector<double> direct = directRun(setup, folder, vg, vd, vs);
-    DeviceSample sample = model.evaluate(vg, vd, vs);
-    std::printf("Id %.6e (direct %.6e), Is %.6e (%.6e), Cds %.6e (%.6e), Css %.6e (%.6e)\n", sample.current[kDrain],
-                direct[0], sample.current[kSource], direct[1], sample.capacitance[kDrain][kSource], direct[2],
-                sample.capacitance[kSource][kSource], direct[3]);
-    EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
-    EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
-    EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]));
-    EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
-    EXPECT_GT(direct[0], 1e-5);
-    EXPECT_GT(direct[3], 1e-17);
+        // These levels lie on both grids; the nfet's drain is the upper terminal, the pfet's the lower
+        double vg = pfet ? -0.4 : 1.55, upper = 0.9, lower = 0.25;
+        for (bool mirrored : {false, true}) {
+            double vd = (pfet != mirrored) ? lower : upper, vs = (pfet != mirrored) ? upper : lower;
+            std::vector<double> direct = directRun(setup, folder, vg, vd, vs);
+            DeviceSample sample = model.evaluate(vg, vd, vs);
+            std::printf("  Vd %.2f Vs %.2f: Id %.6e (direct %.6e), Is %.6e (%.6e), Cds %.6e (%.6e), Css %.6e (%.6e)\n", vd, vs,
+                        sample.current[kDrain], direct[0], sample.current[kSource], direct[1],
+                        sample.capacitance[kDrain][kSource], direct[2], sample.capacitance[kSource][kSource], direct[3]);
+            EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
+            EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
+            EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]) + 1e-21);
+            EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
+            EXPECT_GT(std::fabs(direct[0]), 1e-6);
+            EXPECT_GT(direct[3], 1e-17);
+        }
 
-    // The same grid node with drain and source swapped, which the model mirrors
-    direct = directRun(setup, folder, vg, vs, vd);
-    sample = model.evaluate(vg, vs, vd);
-    std::printf("mirrored: Id %.6e (direct %.6e), Cds %.6e (%.6e)\n", sample.current[kDrain], direct[0],
-                sample.capacitance[kDrain][kSource], direct[2]);
-    EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
-    EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
-    EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]));
-    EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
-
-    // An incomplete run names its folder
-    std::string ac = readFile(setup.folder + "/ac.raw");
-    writeFile(setup.folder + "/ac.raw", ac.substr(0, ac.size() / 2));
-    expectFailure([&] { readSweeps(setup); }, {setup.folder});
-    std::filesystem::remove(setup.folder + "/dc.raw");
-    expectFailure([&] { readSweeps(setup); }, {setup.folder + "/dc.raw"});
-    std::filesystem::remove_all(folder);
+        // An incomplete run names its folder
+        std::string ac = readFile(setup.folder + "/ac.raw");
+        writeFile(setup.folder + "/ac.raw", ac.substr(0, ac.size() / 2));
+        expectFailure([&] { readSweeps(setup); }, {setup.folder});
+        std::filesystem::remove(setup.folder + "/dc.raw");
+        expectFailure([&] { readSweeps(setup); }, {setup.folder + "/dc.raw"});
+        std::filesystem::remove_all(folder);
+    }
 }
 
 TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)

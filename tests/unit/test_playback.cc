@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "commands.h"
 #include "common/error.h"
 #include "common/project.h"
 #include "common/text.h"
@@ -14,12 +15,6 @@
 #include "devices/table.h"
 #include "spice/runs.h"
 #include "support.h"
-
-// The table model and the table files come with devices/table.cc. The tests that evaluate or read a table are
-// built once that file is in the tree, because the test binary would not link before.
-#if __has_include("devices/table.cc")
-#define PLAYBACK_WITH_TABLES 1
-#endif
 
 using namespace idle;
 using namespace idle::support;
@@ -49,6 +44,7 @@ DeviceTable stressFrame(const std::string& polarity)
     table.body = polarity == "pfet" ? 1.8 : 0;
     table.currentAxis = {-0.4, 0.025, 105};
     table.chargeAxis = {-0.4, 0.05, 53};
+    table.chargeDeltaAxis = {0, 0.025, 105};
     return table;
 }
 
@@ -183,26 +179,32 @@ TEST(PlaybackClasses, GivesAFigureJustPastEveryCurrentBound)
     EXPECT_LT(floor.error, classLimit(floor.kind).bound);
 }
 
-TEST(PlaybackClasses, SplitsCapacitancesAt1p667Femtofarad)
+TEST(PlaybackClasses, ScalesCapacitancesFrom1p667Femtofarad)
 {
-    Judgement large = judgeCapacitance(1.667e-15 * 1.00301, 1.667e-15);
-    std::printf("PlaybackClasses: 1.667 fF off by 0.301%% gives %.6g %s\n", large.error, classLimit(large.kind).unit);
-    EXPECT_EQ(large.kind, kCapacitanceLarge);
-    EXPECT_NEAR(large.error, 0.301, 1e-9);
-    EXPECT_GT(large.error, classLimit(kCapacitanceLarge).bound);
+    // Reference and model in fF, and the scaled error by hand
+    struct Case {
+        double reference, model, error;
+        bool within;
+    };
+    for (Case item : {Case{1, 1.00501, 0.00501, false}, Case{1, 1.00499, 0.00499, true},
+                      Case{10, 10.0301, 0.005 * 0.301 / 0.3, false}, Case{10, 10.0299, 0.005 * 0.299 / 0.3, true},
+                      Case{-1, -1.00501, 0.00501, false}, Case{-1, -0.99501, 0.00499, true},
+                      Case{-10, -10.0301, 0.005 * 0.301 / 0.3, false}, Case{-10, -9.9701, 0.005 * 0.299 / 0.3, true},
+                      Case{0, 0.004, 0.004, true}}) {
+        Judgement judgement = judgeCapacitance(item.model * 1e-15, item.reference * 1e-15);
+        const ClassLimit& limit = classLimit(judgement.kind);
+        std::printf("PlaybackClasses: %g fF against %g fF gives %.6g %s, bound %g %s\n", item.model, item.reference,
+                    judgement.error, limit.unit, limit.bound, limit.unit);
+        EXPECT_EQ(judgement.kind, kCapacitance) << item.reference;
+        EXPECT_NEAR(judgement.error, item.error, 1e-9) << item.reference << " " << item.model;
+        EXPECT_EQ(judgement.error < limit.bound, item.within) << item.reference << " " << item.model;
+    }
 
-    Judgement small = judgeCapacitance(1.666e-15 + 0.00501e-15, 1.666e-15);
-    std::printf("PlaybackClasses: 1.666 fF off by 0.00501 fF gives %.6g %s\n", small.error, classLimit(small.kind).unit);
-    EXPECT_EQ(small.kind, kCapacitanceSmall);
-    EXPECT_NEAR(small.error, 0.00501, 1e-9);
-    EXPECT_GT(small.error, classLimit(kCapacitanceSmall).bound);
-
-    // Negative capacitances by magnitude
-    EXPECT_EQ(judgeCapacitance(0, -1.667e-15).kind, kCapacitanceLarge);
-    EXPECT_EQ(judgeCapacitance(0, -1.666e-15).kind, kCapacitanceSmall);
-
-    // 0.3% of 1.667 fF and 0.005 fF meet at the class limit
-    EXPECT_NEAR(classLimit(kCapacitanceLarge).bound / 100 * 1.6666667e-15 * 1e15, classLimit(kCapacitanceSmall).bound, 1e-9);
+    // The bound is 0.005 fF, and 0.3% of 1.6667 fF is judged the same from either formula
+    EXPECT_EQ(classLimit(kCapacitance).bound, 0.005);
+    EXPECT_STREQ(classLimit(kCapacitance).name, "capacitance_fF");
+    double meeting = 0.005 / 0.003;
+    EXPECT_NEAR(judgeCapacitance(meeting * 1.003e-15, meeting * 1e-15).error, 0.005, 1e-9);
 }
 
 TEST(PlaybackLog, ReadsEveryPoint)
@@ -352,9 +354,9 @@ TEST(PlaybackCompare, FindsTheWorstOfEveryClassOnHandValues)
     model[0].current[3] *= 1.004;           // 0.4% between 1 pA and 1 uA, smaller
     model[0].current[0] += 7e-15;           // 7 fA below 1 pA at point 0
     model[1].current[3] += 4e-15;           // 4 fA, smaller
-    model[1].capacitance[2][2] *= 1.0025;   // 0.25% of Css at point 1
-    model[0].capacitance[0][0] *= 0.999;    // 0.1% of Cgg
-    model[1].capacitance[1][0] -= 0.004e-15;  // 0.004 fF of Cdg at point 1
+    model[1].capacitance[2][2] *= 1.0027;   // 0.27% of Css at point 1, 0.0045 fF scaled
+    model[0].capacitance[0][0] *= 0.999;    // 0.1% of Cgg, 0.00167 fF scaled
+    model[1].capacitance[1][0] -= 0.004e-15;  // 0.004 fF of Cdg, plain
 
     PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, model, reference);
     struct Expected {
@@ -364,8 +366,7 @@ TEST(PlaybackCompare, FindsTheWorstOfEveryClassOnHandValues)
         const char* terminals;
     };
     for (Expected item : {Expected{kCurrentAbove1uA, 0.2, 0, "d"}, Expected{kCurrent1pATo1uA, 0.5, 1, "d"},
-                          Expected{kCurrentBelow1pA, 7, 0, "g"}, Expected{kCapacitanceLarge, 0.25, 1, "ss"},
-                          Expected{kCapacitanceSmall, 0.004, 1, "dg"}}) {
+                          Expected{kCurrentBelow1pA, 7, 0, "g"}, Expected{kCapacitance, 0.0045, 1, "ss"}}) {
         const auto& worst = result.worst[item.kind];
         const ClassLimit& limit = classLimit(item.kind);
         ASSERT_TRUE(worst) << limit.label;
@@ -383,12 +384,44 @@ TEST(PlaybackCompare, FindsTheWorstOfEveryClassOnHandValues)
     EXPECT_NE(lines.find("nfet_01v8_w0p65_l0p15_near_diagonal_points = 0\n"), std::string::npos);
     EXPECT_NE(lines.find("nfet_01v8_w0p65_l0p15_current_above_1uA_pct = 0.2\n"), std::string::npos);
     EXPECT_NE(lines.find("nfet_01v8_w0p65_l0p15_current_below_1pA_fA = 7\n"), std::string::npos);
-    EXPECT_NE(lines.find("nfet_01v8_w0p65_l0p15_capacitance_small_fF = 0.004\n"), std::string::npos);
+    EXPECT_NE(lines.find("nfet_01v8_w0p65_l0p15_capacitance_fF = 0.0045\n"), std::string::npos);
     EXPECT_NO_THROW(checkEveryClass({result}));
     std::string report = playbackReport({result}, "stress_125C_1v80", "idle-stress playback --points 2");
     EXPECT_NE(report.find("idle-stress playback --points 2"), std::string::npos);
     EXPECT_NE(report.find("| Current above 1 uA | 0.2 % | 0.3 % | 0 | 1.21 | 0.93 | 0.11 | Id |"), std::string::npos)
         << report;
+    EXPECT_NE(report.find("| Capacitance, scaled to 0.005 fF or 0.3% | 0.0045 fF | 0.005 fF | 1 | 0.31 | 1.77 | 0.02 | "
+                          "C(s, s) | 1.90513 fF | 1.9 fF |"),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("0.005 fF / max(0.3% of |C|, 0.005 fF)"), std::string::npos);
+}
+
+TEST(PlaybackCompare, PicksTheWorstCapacitanceInBothOrders)
+{
+    // A plain 0.0048 fF at 0.4 fF leads 0.27% at 1.9 fF, which is 0.00513 fF off but 0.0045 fF scaled
+    std::vector<BiasPoint> points(2);
+    std::vector<ReferenceSample> reference(2);
+    std::vector<DeviceSample> model(2);
+    for (size_t k = 0; k < 2; ++k)
+        reference[k].capacitance = {{{1.9e-15, -0.4e-15, 0}, {0, 0, 0}, {0, 0, 0}}};
+    for (size_t first : {0, 1}) {
+        size_t second = 1 - first;
+        for (size_t k = 0; k < 2; ++k)
+            for (size_t i = 0; i < 3; ++i)
+                for (size_t j = 0; j < 3; ++j)
+                    model[k].capacitance[i][j] = reference[k].capacitance[i][j];
+        model[first].capacitance[0][0] *= 1.0027;
+        model[second].capacitance[0][1] -= 0.0048e-15;
+        PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, model, reference);
+        const auto& worst = result.worst[kCapacitance];
+        ASSERT_TRUE(worst);
+        std::printf("PlaybackCompare: Cgg off at point %zu, Cgd at point %zu: worst %.6g fF at point %zu on %s\n", first,
+                    second, worst->error, worst->point, worst->terminals.c_str());
+        EXPECT_EQ(worst->point, second);
+        EXPECT_EQ(worst->terminals, "gd");
+        EXPECT_NEAR(worst->error, 0.0048, 1e-9);
+    }
 }
 
 TEST(PlaybackCompare, RefusesAClassWithoutValue)
@@ -402,11 +435,22 @@ TEST(PlaybackCompare, RefusesAClassWithoutValue)
 
     PlaybackResult result = comparePlayback("pfet_01v8_hvt_w1_l0.15", points, model, reference);
     std::string lines = signoffLines(result);
-    std::printf("PlaybackCompare: no current between 1 pA and 1 uA and no large capacitance\n%s", lines.c_str());
+    std::printf("PlaybackCompare: no current between 1 pA and 1 uA\n%s", lines.c_str());
     EXPECT_EQ(lines.find("current_1pA_to_1uA"), std::string::npos);
-    EXPECT_EQ(lines.find("capacitance_pct"), std::string::npos);
-    expectFailure([&] { checkEveryClass({result}); },
-                  {"pfet_01v8_hvt_w1_l0.15 current_1pA_to_1uA_pct", "pfet_01v8_hvt_w1_l0.15 capacitance_pct"});
+    EXPECT_NE(lines.find("pfet_01v8_hvt_w1_l0p15_capacitance_fF = 0\n"), std::string::npos);
+
+    // A second type with every current between 1 pA and 1 uA
+    std::vector<ReferenceSample> middle(1);
+    middle[0].current = {2e-12, 50e-9, -50e-9, -2e-12};
+    std::vector<DeviceSample> same(1);
+    same[0].current = middle[0].current;
+    PlaybackResult other = comparePlayback("nfet_01v8_w0.65_l0.15", points, same, middle);
+    std::printf("PlaybackCompare: a second type without currents above 1 uA or below 1 pA\n");
+    expectFailure([&] { checkEveryClass({result, other}); },
+                  {"pfet_01v8_hvt_w1_l0.15 current_1pA_to_1uA_pct", "nfet_01v8_w0.65_l0.15 current_above_1uA_pct",
+                   "nfet_01v8_w0.65_l0.15 current_below_1pA_fA"});
+    std::string text = failureText([&] { checkEveryClass({result, other}); });
+    EXPECT_EQ(text.find("capacitance"), std::string::npos) << text;
 
     std::printf("PlaybackCompare: two model samples for one point\n");
     model.push_back(model[0]);
@@ -473,49 +517,61 @@ TEST(PlaybackSpice, ReadsThreePointsOfTheHdNfet)
     }
 }
 
-#ifdef PLAYBACK_WITH_TABLES
+constexpr double kBoltzmann = 1.380649e-23;  // J/K
+constexpr double kCharge = 1.602176634e-19;  // C
 
-}  // namespace
+// One term coefficient * Vg^a * Vds^b * Vlow^c of a polynomial on the drain-above axes
+struct Term {
+    double coefficient;
+    int power[3];
+};
+using Polynomial = std::vector<Term>;
 
-namespace idle {
-void addPlaybackCommand(CLI::App& app);
+// Value of a polynomial, or its slope along axis 0 (Vg), 1 (Vds) or 2 (Vlow)
+double evaluatePolynomial(const Polynomial& terms, const double (&at)[3], int along = -1)
+{
+    double sum = 0;
+    for (const Term& term : terms) {
+        double product = term.coefficient;
+        for (int axis = 0; axis < 3; ++axis) {
+            int power = term.power[axis];
+            if (axis == along) {
+                product *= power;
+                --power;
+            }
+            for (int k = 0; k < power; ++k)
+                product *= at[axis];
+        }
+        sum += product;
+    }
+    return sum;
 }
 
-namespace {
+Polynomial joined(Polynomial first, const Polynomial& second)
+{
+    first.insert(first.end(), second.begin(), second.end());
+    return first;
+}
 
-constexpr double kBoltzmann = 1.380649e-23;     // J/K
-constexpr double kCharge = 1.602176634e-19;     // C
+// Stored currents, asinh(I / 1 fA), of the channel ratio, the common part and the gate
+const Polynomial kChannel = {{22, {0, 0, 0}}, {6, {1, 0, 0}}, {-1, {0, 1, 0}}, {0.5, {0, 0, 1}}, {0.1, {1, 1, 1}},
+                             {-0.05, {0, 3, 0}}};
+const Polynomial kCommon = {{2, {0, 0, 0}}, {0.3, {1, 0, 0}}, {5, {0, 1, 0}}, {2, {0, 0, 1}}, {-0.2, {2, 0, 1}}};
+const Polynomial kGateCurrent = {{1, {0, 0, 0}}, {1, {1, 0, 0}}, {-0.2, {0, 1, 0}}, {0.1, {0, 0, 1}}, {0.05, {3, 0, 0}}};
 
-// Cgg stays above 1.667 fF everywhere, so that it is judged relative
-const double kLinear[3][3] = {{2.5, -0.2, -0.4}, {-0.3, 0.5, -0.1}, {-0.5, -0.2, 0.6}};
-const double kSquare[3] = {0.3, 0.05, 0.07};
+// Charges (fF) of the gate, the upper and the lower terminal. Cgg stays above 2.4 fF. Every term in which the
+// upper and lower charges differ carries Vds, so that they are equal at Vds = 0 as on a symmetric device.
+const Polynomial kShared = {{-0.4, {1, 0, 0}}, {-0.3, {0, 0, 1}}, {0.1, {0, 0, 2}}, {0.02, {2, 0, 1}}};
+const Polynomial kCharges[3] = {
+    {{2.5, {1, 0, 0}}, {0.1, {3, 0, 0}}, {-0.3, {0, 1, 0}}, {-0.6, {0, 0, 1}}, {0.05, {1, 1, 1}}},
+    joined(kShared, {{0.2, {0, 1, 0}}, {-0.1, {1, 1, 0}}, {0.15, {0, 1, 1}}, {0.03, {0, 3, 0}}}),
+    joined(kShared, {{-0.1, {0, 1, 0}}, {0.05, {1, 1, 0}}, {-0.05, {0, 1, 1}}, {-0.02, {0, 2, 0}}}),
+};
 
-// A coarse table whose stored currents are linear in asinh form and whose charges are quadratic, so that the
-// splines reproduce both exactly
+// A coarse table of the made-up device, whose stored currents and charges are cubic in each axis, so that the
+// B-splines and the Hermite tables reproduce them exactly
 struct AnalyticTable {
     DeviceTable table;
-
-    static double channel(double vg, double vd, double vs) { return 22 + 6 * vg - vd + 0.5 * vs; }
-    static double common(double vg, double vd, double vs) { return 2 + 0.3 * vg + 5 * vd - 3 * vs; }
-    static double gate(double vg, double vd, double vs) { return 1 + vg - 0.2 * vd + 0.1 * vs; }
-
-    // Charges (C) quadratic in the bias and their capacitances (F), from coefficients in fF
-    static double charge(int i, const double (&v)[3])
-    {
-        double q = kSquare[i] * v[i] * v[i] + 0.02 * v[0] * v[1];
-        for (int j = 0; j < 3; ++j)
-            q += kLinear[i][j] * v[j];
-        return q * 1e-15;
-    }
-    static double capacitance(int i, int j, const double (&v)[3])
-    {
-        double c = kLinear[i][j] + (i == j ? 2 * kSquare[i] * v[i] : 0);
-        if (j == 0)
-            c += 0.02 * v[1];
-        if (j == 1)
-            c += 0.02 * v[0];
-        return c * 1e-15;
-    }
 
     AnalyticTable()
     {
@@ -529,48 +585,67 @@ struct AnalyticTable {
         table.command = "test_playback";
         table.currentAxis = {-0.4, 0.1, 27};
         table.chargeAxis = {-0.4, 0.2, 14};
+        table.chargeDeltaAxis = deltaAxis(table.chargeAxis);
 
+        // Fill the current grid, Vg fastest, then Vds from 0, then Vlow
         const UniformAxis& current = table.currentAxis;
-        for (size_t k = 0; k < current.count; ++k)
-            for (size_t j = 0; j < current.count; ++j)
-                for (size_t i = 0; i < current.count; ++i) {
-                    double vg = current.start + i * current.step, vd = current.start + j * current.step,
-                           vs = current.start + k * current.step;
-                    table.channel.push_back(channel(vg, vd, vs));
-                    table.common.push_back(common(vg, vd, vs));
-                    table.gate.push_back(gate(vg, vd, vs));
+        for (size_t l = 0; l < current.count; ++l)
+            for (size_t d = 0; d < current.count; ++d)
+                for (size_t g = 0; g < current.count; ++g) {
+                    const double at[3] = {current.start + g * current.step, d * current.step,
+                                          current.start + l * current.step};
+                    table.channel.push_back(evaluatePolynomial(kChannel, at));
+                    table.common.push_back(evaluatePolynomial(kCommon, at));
+                    table.gate.push_back(evaluatePolynomial(kGateCurrent, at));
                 }
 
+        // Fill the charge grid: charges from the first corner, C(i, d) along Vds, C(i, s) = dQi/dVlow - C(i, d)
         const UniformAxis& axis = table.chargeAxis;
-        const double corner[3] = {axis.start, axis.start, axis.start};
-        for (size_t k = 0; k < axis.count; ++k)
-            for (size_t j = 0; j < axis.count; ++j)
-                for (size_t i = 0; i < axis.count; ++i) {
-                    const double v[3] = {axis.start + i * axis.step, axis.start + j * axis.step, axis.start + k * axis.step};
-                    for (int row = 0; row < 3; ++row) {
-                        table.charge[row].push_back(charge(row, v) - charge(row, corner));
-                        for (int column = 0; column < 3; ++column)
-                            table.capacitance[row][column].push_back(capacitance(row, column, v));
+        const double corner[3] = {axis.start, 0, axis.start};
+        for (size_t l = 0; l < axis.count; ++l)
+            for (size_t d = 0; d < axis.count; ++d)
+                for (size_t g = 0; g < axis.count; ++g) {
+                    const double at[3] = {axis.start + g * axis.step, d * axis.step, axis.start + l * axis.step};
+                    for (int i = 0; i < 3; ++i) {
+                        double slope[3];
+                        for (int along = 0; along < 3; ++along)
+                            slope[along] = evaluatePolynomial(kCharges[i], at, along) * 1e-15;
+                        table.charge[i].push_back(
+                            (evaluatePolynomial(kCharges[i], at) - evaluatePolynomial(kCharges[i], corner)) * 1e-15);
+                        table.capacitance[i][kGate].push_back(slope[0]);
+                        table.capacitance[i][kDrain].push_back(slope[1]);
+                        table.capacitance[i][kSource].push_back(slope[2] - slope[1]);
                     }
                 }
     }
 
-    // The terminal currents and capacitances by hand
+    // The terminal currents and capacitances by hand, with the higher of drain and source as the upper terminal
     ReferenceSample exact(const BiasPoint& point) const
     {
+        bool mirrored = point.vd < point.vs;
+        int upper = mirrored ? kSource : kDrain, lower = mirrored ? kDrain : kSource;
+        const double at[3] = {point.vg, std::fabs(point.vd - point.vs), std::min(point.vd, point.vs)};
         double thermal = kBoltzmann * (table.temperature + 273.15) / kCharge;
-        double half = kCurrentScale * std::sinh(channel(point.vg, point.vd, point.vs)) *
-                      std::tanh((point.vd - point.vs) / (2 * thermal));
-        double middle = kCurrentScale * std::sinh(common(point.vg, point.vd, point.vs));
+        double half = kCurrentScale * std::sinh(evaluatePolynomial(kChannel, at)) * std::tanh(at[1] / (2 * thermal));
+        double common = kCurrentScale * std::sinh(evaluatePolynomial(kCommon, at));
+
         ReferenceSample sample;
-        sample.current[kGate] = kCurrentScale * std::sinh(gate(point.vg, point.vd, point.vs));
-        sample.current[kDrain] = middle + half;
-        sample.current[kSource] = middle - half;
+        sample.current[kGate] = kCurrentScale * std::sinh(evaluatePolynomial(kGateCurrent, at));
+        sample.current[upper] = common + half;
+        sample.current[lower] = common - half;
         sample.current[kBody] = -(sample.current[kGate] + sample.current[kDrain] + sample.current[kSource]);
-        const double v[3] = {point.vg, point.vd, point.vs};
-        for (int i = 0; i < 3; ++i)
-            for (int j = 0; j < 3; ++j)
-                sample.capacitance[i][j] = capacitance(i, j, v);
+
+        // Moving the upper terminal moves Vds, moving the lower one moves Vlow up and Vds down
+        const int terminal[3] = {kGate, upper, lower};
+        for (int i = 0; i < 3; ++i) {
+            double slope[3];
+            for (int along = 0; along < 3; ++along)
+                slope[along] = evaluatePolynomial(kCharges[i], at, along) * 1e-15;
+            auto& row = sample.capacitance[terminal[i]];
+            row[kGate] = slope[0];
+            row[upper] = slope[1];
+            row[lower] = slope[2] - slope[1];
+        }
         return sample;
     }
 };
@@ -581,8 +656,20 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
     std::vector<BiasPoint> points = drawBiasPoints(analytic.table, 60, 3);
     DeviceModel model(analytic.table);
     std::vector<DeviceSample> samples;
-    for (const BiasPoint& point : points)
+    size_t mirrored = 0;
+    for (const BiasPoint& point : points) {
         samples.push_back(model.evaluate(point.vg, point.vd, point.vs));
+        mirrored += point.vd < point.vs;
+    }
+    std::printf("PlaybackChain: %zu points, %zu of them with Vd below Vs\n", points.size(), mirrored);
+    EXPECT_GT(mirrored, 10u);
+
+    // At Vd = Vs the drain and the source hold one charge and one current, as on a symmetric device
+    DeviceSample diagonal = model.evaluate(1.23, 0.71, 0.71);
+    std::printf("PlaybackChain: at Vd = Vs, Qd %.6g C, Qs %.6g C, Id %.6g A, Is %.6g A\n", diagonal.charge[kDrain],
+                diagonal.charge[kSource], diagonal.current[kDrain], diagonal.current[kSource]);
+    EXPECT_NEAR(diagonal.charge[kDrain], diagonal.charge[kSource], 1e-28);
+    EXPECT_NEAR(diagonal.current[kDrain], diagonal.current[kSource], 1e-12 * std::fabs(diagonal.current[kSource]));
 
     // Write the hand values as ngspice would echo them, with Cgg of point 5 off by 1% and Id of point 41 by 0.5%
     std::string log;
@@ -598,6 +685,19 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
     PlaybackResult result = comparePlayback(analytic.table.device, points, samples, reference);
     std::printf("%s", signoffLines(result).c_str());
 
+    // Without the two errors every class sees only interpolation on exact polynomials
+    std::vector<ReferenceSample> clean;
+    for (const BiasPoint& point : points)
+        clean.push_back(analytic.exact(point));
+    PlaybackResult exact = comparePlayback(analytic.table.device, points, samples, clean);
+    for (size_t kind = 0; kind < kPlaybackClasses; ++kind) {
+        const ClassLimit& limit = classLimit(PlaybackClass(kind));
+        ASSERT_TRUE(exact.worst[kind]) << limit.label;
+        std::printf("PlaybackChain: without the errors, %s worst %.3g %s at point %zu on %s\n", limit.label,
+                    exact.worst[kind]->error, limit.unit, exact.worst[kind]->point, exact.worst[kind]->terminals.c_str());
+        EXPECT_LT(exact.worst[kind]->error, 1e-6) << limit.label;
+    }
+
     for (size_t kind = 0; kind < kPlaybackClasses; ++kind) {
         const ClassLimit& limit = classLimit(PlaybackClass(kind));
         ASSERT_TRUE(result.worst[kind]) << limit.label;
@@ -606,11 +706,12 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
                     worst.point, worst.terminals.c_str());
     }
 
-    // Cgg: |C - 1.01 C| / 1.01 C
-    const Deviation& capacitance = *result.worst[kCapacitanceLarge];
+    // Cgg above 1.667 fF: |C - 1.01 C| / 1.01 C as a share of 0.3%, times 0.005 fF
+    const Deviation& capacitance = *result.worst[kCapacitance];
     EXPECT_EQ(capacitance.point, 5u);
     EXPECT_EQ(capacitance.terminals, "gg");
-    EXPECT_NEAR(capacitance.error, 100 * 0.01 / 1.01, 1e-6);
+    EXPECT_GT(capacitance.reference, 1.667e-15);
+    EXPECT_NEAR(capacitance.error, 0.005 * (0.01 / 1.01) / 0.003, 1e-9);
 
     // Id of point 41 in the class its magnitude picks
     Judgement drain = judgeCurrent(reference[41].current[kDrain] / 1.005, reference[41].current[kDrain]);
@@ -621,7 +722,7 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
 
     // Every other class only sees interpolation on exact polynomials
     for (size_t kind = 0; kind < kPlaybackClasses; ++kind) {
-        if (kind == kCapacitanceLarge || kind == size_t(drain.kind))
+        if (kind == kCapacitance || kind == size_t(drain.kind))
             continue;
         EXPECT_LT(result.worst[kind]->error, 1e-6) << classLimit(PlaybackClass(kind)).label;
     }
@@ -651,7 +752,5 @@ TEST(PlaybackCommand, NamesAMissingTableAndAWrongCondition)
                       {"playback", "--tables", folder, "--devices", devices, "--temperature", "125", "--vdd", "1.6"});
     }, {"nfet_01v8_w0.65_l0.15.tbl", "--vdd"});
 }
-
-#endif
 
 }  // namespace

@@ -13,7 +13,7 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 | `make` | builds `idle-stress`, runs every step on the default cells and copies the Liberty into `lib/` |
 | `make check` | builds and runs the unit tests |
 
-`signoff` is a tool that the project needs. It is installed on the machine and judges the written libraries: `signoff run signoff/hdll.toml` and the three other configurations in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+`signoff` is a tool that the project needs. It is installed on the machine and judges the written libraries: `signoff run signoff/hdll.toml` and the three other configurations of the libraries in `signoff/`. `signoff run signoff/device_tables.toml` plays the device tables back against ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
 ## Flow
 
@@ -22,6 +22,7 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 | Step (`make` target) | Command | Writes |
 |---|---|---|
 | Netlists (`netlists`) | `idle-stress netlist` | `build/netlists/tt_025C_1v80/CELL.sp`, `build/netlists/devices.toml`, `reports/twins.md` |
+| Device tables (`devices`) | `idle-stress devices` | `build/devices/stress_125C_1v80/TYPE.tbl` |
 | Workloads (`workloads`) | `idle-stress workload` | `tests/cases/workloads/CELL.random.vec`, `CELL.sleep.vec` |
 | Digital golden (`stress`) | `idle-stress monitor` | `build/stress/LIB/WORKLOAD/CELL.digital.json` |
 | Occupancy (`shifts`) | `idle-stress age`, `idle-stress summary` | `reports/shifts/LIB.WORKLOAD.csv`, `reports/shifts/LIB.md` |
@@ -30,7 +31,7 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 | Liberty (`liberty`) | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
 | Report (`report`) | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
 
-CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
+CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1), and TYPE a device type of `build/netlists/devices.toml` (nfet_01v8_w0.65_l0.15). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
 
 Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
 
@@ -43,6 +44,7 @@ Each step reads and checks all of its input before it writes its first file, so 
 | Vector files | a stream whose length differs from `config/workloads.toml` (random: `vectors`; sleep: `active_vectors` plus `sleep_vectors`) |
 | Shift tables | a shift outside 0 to 100 mV in any column, the range of the delay fit; `summary` and `netlist --aged` read the table the same way |
 | Measured tables (`characterise` writes them, `liberty` reads them) | a delay or slew that falls as the load grows at a fixed slew, a delay outside -1 to 100 ns, a slew outside 0 to 100 ns, a pin capacitance outside 0 to 1 pF, and a leakage outside 0 to 1000 nW a state; the message names the ngspice run folder |
+| Device tables (`devices` writes them, `playback` reads them) | a garbled or truncated table file (the message names its path), a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written) |
 | `--out` | a folder, or a path below a file |
 | `--jobs` | a count below 1 |
 
@@ -69,6 +71,21 @@ Each point is simulated twice. A coarse run finds the output edge, and a second 
 The index grids start from each cell's own kit grid. `make grids` probes the middle of every interval and of every cell of the grid, and adds a geometric midpoint wherever bilinear interpolation misses by more than half the specification's bound (5% or 2 ps). It repeats until no probe misses, for at most four rounds.
 
 Pin capacitance is the charge that the pin's source delivers over one edge, divided by the swing, at the fastest slew and lightest load. Leakage is the DC power of all sources in every input state. The aged corners repeat every measurement on the aged netlists, in which each transistor's gate is fed through a source of its threshold shift. Today the shifts come from the digital golden, the square-wave stress read straight from the vectors, with an nfet's source taken at ground and a pfet's at VDD, and the defect parameters of `config/pdo_assumed.toml` at a 125 °C mission temperature.
+
+### Device tables
+
+The transient solver of the analog golden works on device tables, one for each device type of the cell netlists: the model name with every instance parameter but `m` and `mult`. The hdll CDL adds `sa`, `sb` and `sd`, so the hd and hdll nfets are two types and read two tables. The tables are built at the mission's stress condition, stress_125C_1v80: the tt models at the `stress_temperature` and `stress_supply` of `config/pdo_assumed.toml`. One ngspice run a type (deck template `decks/device_sweeps.spice`, one thread) loads the models once and runs every sweep:
+
+| Table | Grid | Sweep | Stored |
+|---|---|---|---|
+| Current | 25 mV on every axis, 105 points each | a nested DC sweep of Vg and the source, with a device copy for each Vds level | the channel part (Id - Is) / 2 over tanh((Vd - Vs) / 2 U_T), the common part (Id + Is) / 2 and Ig, each as asinh(I / 1 fA) |
+| Capacitance and charge | 50 mV on Vg and the source, 25 mV on Vds | one AC point at 1 MHz for each gate and source level, three copies for each Vds level, each excited at one terminal | C(i, j) = Im(Y(i, j)) / 2 pi f, and Qg, Qd, Qs fitted to them |
+
+The tables hold each device as BSIM4 computes it in normal mode, with the source as the lower terminal of an nfet and the upper terminal of a pfet. The axes are Vg and the source level from -0.4 V to VDD + 0.4 V, and Vds = abs(Vd - Vs) from 0 over the same span. A bias the other way round is mirrored. This is because BSIM4 swaps drain and source where Vds changes sign, and there its Cgd and Cgs trade places (-0.158 fF and -0.381 fF on the hd nfet 1 mV either side, from `ReviewCases.CapacitancesTradePlacesAtVdEqualsVs`), so no smooth table on (Vg, Vd, Vs) can follow it. With the source as an axis, the plane where its junction turns forward, at the body's rail, is a grid plane too. The Vds = 0 plane is simulated at 1 uV, so that it lies on the normal side, and the Vds grid of the charges is as fine as that of the currents, because the capacitances bend most along Vds in the linear region.
+
+The charges are the least-squares fit to the integral of the capacitances along every grid edge, so that the error of one edge stays local instead of adding up along a path. Edges whose drain lies beyond the grid's span (Vds can reach 2.6 V above any source level) weigh next to nothing. Currents are interpolated by tricubic B-splines and charges by tricubic Hermite on the measured capacitances, so the solver gets values and continuous first derivatives. A bias outside the grid is an error.
+
+The tables are played back against ngspice by `idle-stress playback`, which `signoff run signoff/device_tables.toml` runs on the model header that signoff supplies. It draws 1000 bias points a type off the grid (seed 1) with every terminal between the rails, where a cell's inputs and nodes lie, 100 of them within 50 mV of Vd = Vs on an on device, and compares every terminal current and every C(i, j) with an operating point and an AC run. The grid's margin beyond the rails only keeps a transient overshoot on the table, and it is not held to the bounds: there BSIM4's capacitances jump where a junction turns forward (by 0.09 fF on the hd pfet at Vs = 1.8 V), which no smooth table follows. The bounds follow from the solver's 20 mV node bound: 0.3% for a current above 1 uA, 1% or 10 fA below, and 0.3% or 0.005 fF for a capacitance, whichever is larger. `make playback` writes the worst point of each class to `reports/devices/playback.md`.
 
 ### Defect parameters
 
@@ -98,7 +115,7 @@ Ten years of either workload slow every delay entry of both cells. The median ri
 
 | Folder | Contents |
 |---|---|
-| `src/` | C++ sources, one folder a step |
+| `src/` | C++ sources, one folder a step, and the shared modules `spice` (deck templates, the run pool, echoed lines and raw files) and `common` (configuration and text) |
 | `decks/` | SPICE deck templates and the shared options line |
 | `config/` | cells and kits, index grids, workloads, `pdo_assumed.toml` |
 | `signoff/` | sign-off configurations and the list of open items |
