@@ -28,13 +28,19 @@ delete all
 echo "currents done"
 
 * Capacitances: one AC point for each gate and source level, Vs inner
+* The source level at the body's rail is taken 1 uV on the reverse side, because the junction
+* capacitance jumps where it turns forward and rounding would pick either side.
 save {{charge_vectors}}
 let ig = 0
 while ig < {{charge_count}}
   let is = 0
   while is < {{charge_count}}
     alter vg dc = {{low}} + {{charge_step}} * ig
-    alter vs dc = {{low}} + {{charge_step}} * is
+    let level = {{low}} + {{charge_step}} * is
+    if abs(level - {{body}}) < 1e-9
+      let level = {{body}} + {{reverse}}
+    end
+    alter vs dc = $&level
     ac lin 1 {{frequency}} {{frequency}}
     write ac.raw
     destroy all

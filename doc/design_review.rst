@@ -151,7 +151,7 @@ A check of the shifts against an independent implementation of the article's eq.
 Device tables
 -------------
 
-A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found three more cases, rows D1 to D3. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
+A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found four more cases, rows D1 to D4. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
      - high
      - The charges are the least-squares fit to the integral of every grid edge, with edges beyond the grid's span weighted 1e-6, and the Vds step of the charges is 25 mV.
      - ``DeviceTable.ChargesIntegrateTheirSlopes`` and ``signoff run signoff/device_tables.toml``.
+   * - D4
+     - The project's ngspice runs started without the kit's start-up settings, which the kit's own spinit and the sign-off both use (``set ngbehavior=hsa``). The hdll pfet (l 0.18 with sa, sb and sd) then conducts about 6% less: at the first playback point, Id was -3.078e-8 A in the project's run and -3.263e-8 A under ``signoff run signoff/device_tables.toml``, whose current rows for that pfet missed by up to 4.2%.
+     - high
+     - Every run folder gets ``decks/spiceinit`` as ``.spiceinit``, which ngspice reads ahead of the home folder's, so that every project run and every sign-off run simulates the same models.
+     - ``JobsStartup.RunFolderStartupWinsOverTheHome``; ``signoff run signoff/device_tables.toml``; the libraries rebuilt with it and signed off by the four library configurations.

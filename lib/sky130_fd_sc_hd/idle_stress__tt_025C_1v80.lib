@@ -57,18 +57,18 @@ library ("idle_stress__tt_025C_1v80") {
 
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048 ;
-    cell_leakage_power : 0.0011476812 ;
+    cell_leakage_power : 0.0011476845 ;
     leakage_power () {
       when : "!A&!B&!C" ;
-      value : 5.93166e-05 ;
+      value : 5.93229e-05 ;
     }
     leakage_power () {
       when : "!A&!B&C" ;
-      value : 6.21128e-05 ;
+      value : 6.21315e-05 ;
     }
     leakage_power () {
       when : "!A&B&!C" ;
-      value : 8.10539e-05 ;
+      value : 8.10586e-05 ;
     }
     leakage_power () {
       when : "!A&B&C" ;
@@ -76,15 +76,15 @@ library ("idle_stress__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A&!B&!C" ;
-      value : 0.00010099 ;
+      value : 0.000100983 ;
     }
     leakage_power () {
       when : "A&!B&C" ;
-      value : 0.00021692 ;
+      value : 0.000216917 ;
     }
     leakage_power () {
       when : "A&B&!C" ;
-      value : 0.000252386 ;
+      value : 0.000252393 ;
     }
     leakage_power () {
       when : "A&B&C" ;

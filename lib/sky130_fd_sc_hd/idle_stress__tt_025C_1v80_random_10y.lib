@@ -57,34 +57,34 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
 
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048 ;
-    cell_leakage_power : 0.0012901089 ;
+    cell_leakage_power : 0.0012901046 ;
     leakage_power () {
       when : "!A&!B&!C" ;
-      value : 5.23285e-05 ;
+      value : 5.233e-05 ;
     }
     leakage_power () {
       when : "!A&!B&C" ;
-      value : 5.33058e-05 ;
+      value : 5.33089e-05 ;
     }
     leakage_power () {
       when : "!A&B&!C" ;
-      value : 6.81486e-05 ;
+      value : 6.8158e-05 ;
     }
     leakage_power () {
       when : "!A&B&C" ;
-      value : 0.000141787 ;
+      value : 0.000141799 ;
     }
     leakage_power () {
       when : "A&!B&!C" ;
-      value : 9.19593e-05 ;
+      value : 9.19296e-05 ;
     }
     leakage_power () {
       when : "A&!B&C" ;
-      value : 0.000152478 ;
+      value : 0.00015247 ;
     }
     leakage_power () {
       when : "A&B&!C" ;
-      value : 0.000190354 ;
+      value : 0.000190331 ;
     }
     leakage_power () {
       when : "A&B&C" ;
@@ -352,10 +352,10 @@ library ("idle_stress__tt_025C_1v80_random_10y") {
 
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608 ;
-    cell_leakage_power : 0.013313685 ;
+    cell_leakage_power : 0.013313665 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.00112727 ;
+      value : 0.00112723 ;
     }
     leakage_power () {
       when : "A" ;

@@ -57,30 +57,30 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
 
   cell ("sky130_fd_sc_hd__nand3_1") {
     area : 5.0048 ;
-    cell_leakage_power : 0.0013002315 ;
+    cell_leakage_power : 0.0013002357 ;
     leakage_power () {
       when : "!A&!B&!C" ;
-      value : 5.27359e-05 ;
+      value : 5.27516e-05 ;
     }
     leakage_power () {
       when : "!A&!B&C" ;
-      value : 5.37898e-05 ;
+      value : 5.37867e-05 ;
     }
     leakage_power () {
       when : "!A&B&!C" ;
-      value : 6.89355e-05 ;
+      value : 6.89527e-05 ;
     }
     leakage_power () {
       when : "!A&B&C" ;
-      value : 0.000146128 ;
+      value : 0.000146132 ;
     }
     leakage_power () {
       when : "A&!B&!C" ;
-      value : 9.23745e-05 ;
+      value : 9.23667e-05 ;
     }
     leakage_power () {
       when : "A&!B&C" ;
-      value : 0.000155199 ;
+      value : 0.000155207 ;
     }
     leakage_power () {
       when : "A&B&!C" ;
@@ -352,10 +352,10 @@ library ("idle_stress__tt_025C_1v80_sleep_10y") {
 
   cell ("sky130_fd_sc_hd__inv_8") {
     area : 11.2608 ;
-    cell_leakage_power : 0.01343702 ;
+    cell_leakage_power : 0.013436955 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.00116184 ;
+      value : 0.00116171 ;
     }
     leakage_power () {
       when : "A" ;

@@ -333,8 +333,8 @@ std::string playbackReport(const std::vector<PlaybackResult>& results, const std
     std::ostringstream text;
     text << "# Device table playback at " << condition << "\n\n"
          << "The table model of every device type is compared with direct ngspice runs at random bias points off "
-            "the grid. A tenth of the points lie within 50 mV of Vd = Vs on a device that is on. Each of the four "
-            "terminal currents and nine capacitances is judged on its own. A current falls in the class that the "
+            "the grid, every terminal between the rails. A tenth of the points lie within 50 mV of Vd = Vs on a "
+            "device that is on. Each of the four terminal currents and nine capacitances is judged on its own. A current falls in the class that the "
             "magnitude of the ngspice value selects. Every capacitance falls in one class, whose error is the "
             "difference in fF scaled by 0.005 fF / max(0.3% of |C|, 0.005 fF), C being the ngspice value. Below "
             "1.667 fF it is the plain difference, and above it an error of 0.3% reads as 0.005 fF. The tables give "

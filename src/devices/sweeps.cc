@@ -18,7 +18,9 @@ const char* const kTerminals = "gds";
 // Limits of the charge fit: iterations by count, and the residual against the right-hand side
 constexpr int kChargeIterations = 20000;
 constexpr double kChargeTolerance = 1e-11;
-constexpr double kOutsideWeight = 1e-6;
+
+// How far the source level at the body's rail is taken to the reverse side (V)
+constexpr double kRailOffset = 1e-6;
 
 UniformAxis axisOf(const DeviceSweepSetup& setup, double step)
 {
@@ -30,16 +32,7 @@ UniformAxis axisOf(const DeviceSweepSetup& setup, double step)
     return {low, step, static_cast<size_t>(std::round(intervals)) + 1};
 }
 
-// Current-grid drain levels per charge-grid level
-size_t chargeStride(const DeviceSweepSetup& setup)
-{
-    double ratio = setup.grid.chargeDeltaStep / setup.grid.currentStep;
-    if (std::fabs(ratio - std::round(ratio)) > 1e-9 || std::round(ratio) < 1)
-        throw FlowError(setup.type.key + ": the Vds step of the charges must be a whole multiple of the current step");
-    return static_cast<size_t>(std::round(ratio));
-}
-
-// Copy names: the level's index and the excited terminal, or n for a copy that only gives currents
+// Copy names: the Vds level's index and the excited terminal
 std::string copyName(size_t level, char excited)
 {
     return std::to_string(level) + excited;
@@ -55,6 +48,11 @@ double body(const DeviceSweepSetup& setup)
     return setup.type.pfet ? setup.condition.vdd : 0.0;
 }
 
+double side(const DeviceSweepSetup& setup)
+{
+    return setup.type.pfet ? -1.0 : 1.0;
+}
+
 std::string parameterText(const DeviceType& type)
 {
     std::string text;
@@ -63,10 +61,10 @@ std::string parameterText(const DeviceType& type)
     return text;
 }
 
-// The copy of a drain level that gives its currents
-char currentCopy(size_t level, size_t stride)
+// Vds as simulated: the first level lies just off 0, on the normal side
+double simulatedDelta(const DeltaGrid& deltas, size_t level)
 {
-    return level % stride == 0 ? 'g' : 'n';
+    return level == 0 ? kDeltaFloor : deltas.level(level);
 }
 
 }  // namespace
@@ -81,35 +79,41 @@ UniformAxis chargeAxis(const DeviceSweepSetup& setup)
     return axisOf(setup, setup.grid.chargeStep);
 }
 
-UniformAxis chargeDeltaAxis(const DeviceSweepSetup& setup)
+DeltaGrid deltaGrid(const DeviceSweepSetup& setup)
 {
-    return deltaAxis(axisOf(setup, setup.grid.chargeDeltaStep));
+    const DeviceGrid& grid = setup.grid;
+    if (!(grid.deltaStep > 0) || !(grid.deltaBend > 0))
+        throw FlowError(setup.type.key + ": the Vds step and bend must be positive");
+    DeltaGrid deltas{grid.deltaStep, 0, grid.deltaBend};
+    double end = deltas.coordinate(setup.condition.vdd + 2 * grid.margin);
+    deltas.count = static_cast<size_t>(std::ceil(end / grid.deltaStep - 1e-9)) + 1;
+    if (deltas.count < 4)
+        throw FlowError(setup.type.key + ": the Vds grid needs four or more levels");
+    return deltas;
 }
 
 std::string sweepDeck(const DeviceSweepSetup& setup)
 {
     UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
-    size_t stride = chargeStride(setup);
+    DeltaGrid deltas = deltaGrid(setup);
     std::string parameters = parameterText(setup.type);
-    double side = setup.type.pfet ? -1.0 : 1.0;
 
-    // Write the drain levels, each a fixed Vds from the source on its normal-mode side, and their copies
+    // Write the Vds levels, each a drain that follows the source on its normal-mode side, and three
+    // copies a level, each excited at one terminal; the copy excited at the gate gives the currents
     std::ostringstream copies, currentVectors, chargeVectors;
-    for (size_t level = 0; level < currents.count; ++level) {
-        double delta = side * (level == 0 ? kDeltaFloor : currents.step * level);
+    for (size_t level = 0; level < deltas.count; ++level) {
         copies << "Ed" << level << " e" << level << " 0 s 0 1\n"
-               << "Vd" << level << " d" << level << " e" << level << " " << deckNumber(delta) << "\n";
-        std::string excited = level % stride == 0 ? "gds" : "n";
-        for (char terminal : excited) {
+               << "Vd" << level << " d" << level << " e" << level << " "
+               << deckNumber(side(setup) * simulatedDelta(deltas, level)) << "\n";
+        for (char terminal : std::string(kTerminals)) {
             std::string copy = copyName(level, terminal);
             for (char sensed : std::string(kTerminals)) {
                 std::string bias = sensed == 'd' ? "d" + std::to_string(level) : std::string(1, sensed);
                 copies << senseName(sensed, copy) << " t" << sensed << copy << " " << bias << " dc 0"
                        << (sensed == terminal ? " ac 1" : "") << "\n";
-                if (terminal == currentCopy(level, stride))
+                if (terminal == 'g')
                     currentVectors << " i(" << senseName(sensed, copy) << ")";
-                if (terminal != 'n')
-                    chargeVectors << " i(" << senseName(sensed, copy) << ")";
+                chargeVectors << " i(" << senseName(sensed, copy) << ")";
             }
             copies << "X" << copy << " td" << copy << " tg" << copy << " ts" << copy << " b " << setup.type.model << " "
                    << parameters << "\n";
@@ -120,6 +124,7 @@ std::string sweepDeck(const DeviceSweepSetup& setup)
     values.insert({{"device", setup.type.key},
                    {"condition", setup.condition.name},
                    {"body", deckNumber(body(setup))},
+                   {"reverse", deckNumber(side(setup) * kRailOffset)},
                    {"copies", copies.str()},
                    {"low", deckNumber(currents.start)},
                    {"high", deckNumber(currents.end())},
@@ -133,18 +138,17 @@ std::string sweepDeck(const DeviceSweepSetup& setup)
 }
 
 std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
-                                const UniformAxis& axis, double thermal, double side)
+                                const UniformAxis& axis, const DeltaGrid& deltas, double thermal, double side)
 {
     size_t n = axis.count;
-    if (drain.size() != n * n * n || source.size() != drain.size())
+    if (drain.size() != n * n * deltas.count || source.size() != drain.size())
         throw FlowError("channel part: the currents do not fill the grid");
     std::vector<double> stored(drain.size());
     for (size_t low = 0; low < n; ++low)
-        for (size_t level = 0; level < n; ++level) {
-            double delta = level == 0 ? kDeltaFloor : axis.step * level;
-            double shape = std::tanh(side * delta / (2 * thermal));
+        for (size_t level = 0; level < deltas.count; ++level) {
+            double shape = std::tanh(side * simulatedDelta(deltas, level) / (2 * thermal));
             for (size_t g = 0; g < n; ++g) {
-                size_t k = (low * n + level) * n + g;
+                size_t k = (low * deltas.count + level) * n + g;
                 stored[k] = std::asinh((drain[k] - source[k]) / 2 / shape / kCurrentScale);
             }
         }
@@ -164,61 +168,38 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
             if (slopes[i][j].size() != nodes || inside.size() != nodes)
                 throw FlowError("charges: the capacitances do not fill the grid");
 
-        // Integrate every grid edge on its own: trapezoid less h^2/12 times the change of the slope
+        // Integrate every grid edge on its own: trapezoid less h^2/12 times the change of the slope. The
+        // slope of a node takes only neighbours on its own side of the border of `inside`, so that a
+        // forward junction's capacitance does not reach an edge inside.
         std::array<std::vector<double>, 3> edges;
         for (int j = 0; j < 3; ++j) {
             const std::vector<double>& c = slopes[i][j];
             size_t n = count[j], s = stride[j];
             double h = axes[j].step;
+            auto usable = [&](size_t node, size_t along, long offset) {
+                long index = long(along) + offset;
+                return index >= 0 && index < long(n) && inside[size_t(long(node) + offset * long(s))] == inside[node];
+            };
             auto slope = [&](size_t node, size_t along) {
-                if (along == 0)
+                if (usable(node, along, -1) && usable(node, along, 1))
+                    return (c[node + s] - c[node - s]) / (2 * h);
+                if (usable(node, along, 1) && usable(node, along, 2))
                     return (-3 * c[node] + 4 * c[node + s] - c[node + 2 * s]) / (2 * h);
-                if (along == n - 1)
+                if (usable(node, along, -1) && usable(node, along, -2))
                     return (3 * c[node] - 4 * c[node - s] + c[node - 2 * s]) / (2 * h);
-                return (c[node + s] - c[node - s]) / (2 * h);
+                return std::nan("");
             };
             edges[j].assign(nodes, 0.0);
             for (size_t k = 0; k < nodes; ++k) {
                 size_t index = (k / s) % n;
-                if (index + 1 < n)
-                    edges[j][k] = h / 2 * (c[k] + c[k + s]) + h * h / 12 * (slope(k, index) - slope(k + s, index + 1));
+                if (index + 1 >= n)
+                    continue;
+                double correction = h * h / 12 * (slope(k, index) - slope(k + s, index + 1));
+                edges[j][k] = h / 2 * (c[k] + c[k + s]) + (std::isfinite(correction) ? correction : 0.0);
             }
         }
 
-        // Take the charges whose differences fit every edge best, in weighted least squares, so that the
-        // small error of each edge stays local instead of adding up along a path: solve the grid Laplacian
-        // against the divergence of the edges by conjugate gradients, with the first corner held at 0.
-        // Edges that leave the biases of a cell weigh next to nothing, so that a junction biased far
-        // forward there cannot pull on the charges inside.
-        auto weight = [&](size_t k, int j) { return inside[k] && inside[k + stride[j]] ? 1.0 : kOutsideWeight; };
-        std::vector<double> divergence(nodes, 0.0), degree(nodes, 0.0);
-        for (int j = 0; j < 3; ++j)
-            for (size_t k = 0; k < nodes; ++k) {
-                if ((k / stride[j]) % count[j] + 1 >= count[j])
-                    continue;
-                double w = weight(k, j);
-                divergence[k] -= w * edges[j][k];
-                divergence[k + stride[j]] += w * edges[j][k];
-                degree[k] += w;
-                degree[k + stride[j]] += w;
-            }
-        auto laplacian = [&](const std::vector<double>& q, std::vector<double>& out) {
-            for (size_t k = 0; k < nodes; ++k)
-                out[k] = degree[k] * q[k];
-            for (int j = 0; j < 3; ++j)
-                for (size_t k = 0; k < nodes; ++k) {
-                    if ((k / stride[j]) % count[j] + 1 >= count[j])
-                        continue;
-                    double w = weight(k, j);
-                    out[k] -= w * q[k + stride[j]];
-                    out[k + stride[j]] -= w * q[k];
-                }
-            out[0] = q[0];
-        };
-        divergence[0] = 0;
-        degree[0] = 1;
-
-        // Start from the charges integrated along Vg, then Vds, then Vlow
+        // Start from the charges integrated along the first axis, then the second, then the third
         std::vector<double>& charge = charges[i];
         charge.assign(nodes, 0.0);
         for (size_t x = 1; x < count[0]; ++x)
@@ -231,56 +212,105 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
                 for (size_t z = 1; z < count[2]; ++z)
                     charge[at(x, y, z)] = charge[at(x, y, z - 1)] + edges[2][at(x, y, z - 1)];
 
-        std::vector<double> residual(nodes), direction(nodes), product(nodes), preconditioned(nodes);
-        laplacian(charge, product);
-        double norm = 0;
-        for (size_t k = 0; k < nodes; ++k) {
-            residual[k] = divergence[k] - product[k];
-            norm += divergence[k] * divergence[k];
-        }
-        if (norm == 0)
-            continue;
-        for (size_t k = 0; k < nodes; ++k)
-            direction[k] = preconditioned[k] = residual[k] / degree[k];
-        double rho = 0;
-        for (size_t k = 0; k < nodes; ++k)
-            rho += residual[k] * preconditioned[k];
-        int iteration = 0;
-        for (; iteration < kChargeIterations; ++iteration) {
-            laplacian(direction, product);
-            double curvature = 0;
+        // Fit the free nodes to the used edges in least squares, every other node held: solve the grid
+        // Laplacian of the free nodes against the divergence of the edges by conjugate gradients
+        auto fit = [&](const std::vector<bool>& free, auto used) {
+            auto edge = [&](size_t k, int j) { return (k / stride[j]) % count[j] + 1 < count[j] && used(k, k + stride[j]); };
+            std::vector<double> right(nodes, 0.0), degree(nodes, 0.0);
+            for (int j = 0; j < 3; ++j)
+                for (size_t k = 0; k < nodes; ++k) {
+                    if (!edge(k, j))
+                        continue;
+                    size_t next = k + stride[j];
+                    if (free[k]) {
+                        right[k] -= edges[j][k] - (free[next] ? 0.0 : charge[next]);
+                        degree[k] += 1;
+                    }
+                    if (free[next]) {
+                        right[next] += edges[j][k] + (free[k] ? 0.0 : charge[k]);
+                        degree[next] += 1;
+                    }
+                }
             for (size_t k = 0; k < nodes; ++k)
-                curvature += direction[k] * product[k];
-            double alpha = rho / curvature, left = 0;
-            for (size_t k = 0; k < nodes; ++k) {
-                charge[k] += alpha * direction[k];
-                residual[k] -= alpha * product[k];
-                left += residual[k] * residual[k];
-            }
-            if (left <= kChargeTolerance * kChargeTolerance * norm)
-                break;
-            double next = 0;
-            for (size_t k = 0; k < nodes; ++k) {
-                preconditioned[k] = residual[k] / degree[k];
-                next += residual[k] * preconditioned[k];
-            }
+                if (!free[k] || degree[k] == 0) {
+                    right[k] = 0;
+                    degree[k] = 1;
+                }
+            std::vector<std::pair<size_t, size_t>> couplings;
+            for (int j = 0; j < 3; ++j)
+                for (size_t k = 0; k < nodes; ++k)
+                    if (edge(k, j) && free[k] && free[k + stride[j]])
+                        couplings.push_back({k, k + stride[j]});
+            auto laplacian = [&](const std::vector<double>& q, std::vector<double>& out) {
+                for (size_t k = 0; k < nodes; ++k)
+                    out[k] = free[k] ? degree[k] * q[k] : 0.0;
+                for (const auto& [a, b] : couplings) {
+                    out[a] -= q[b];
+                    out[b] -= q[a];
+                }
+            };
+
+            std::vector<double> residual(nodes), direction(nodes), product(nodes), preconditioned(nodes);
+            std::vector<double> start(nodes);
             for (size_t k = 0; k < nodes; ++k)
-                direction[k] = preconditioned[k] + next / rho * direction[k];
-            rho = next;
-        }
-        if (iteration == kChargeIterations)
-            throw FlowError("charges: the least-squares fit did not settle in " + std::to_string(kChargeIterations) +
-                            " iterations");
+                start[k] = free[k] ? charge[k] : 0.0;
+            laplacian(start, product);
+            double norm = 0, rho = 0;
+            for (size_t k = 0; k < nodes; ++k) {
+                residual[k] = free[k] ? right[k] - product[k] : 0.0;
+                norm += right[k] * right[k];
+                direction[k] = preconditioned[k] = residual[k] / degree[k];
+                rho += residual[k] * preconditioned[k];
+            }
+            if (norm == 0 || rho == 0)
+                return;
+            int iteration = 0;
+            for (; iteration < kChargeIterations; ++iteration) {
+                laplacian(direction, product);
+                double curvature = 0;
+                for (size_t k = 0; k < nodes; ++k)
+                    curvature += direction[k] * product[k];
+                double alpha = rho / curvature, left = 0;
+                for (size_t k = 0; k < nodes; ++k) {
+                    charge[k] += alpha * direction[k];
+                    residual[k] -= alpha * product[k];
+                    left += residual[k] * residual[k];
+                }
+                if (left <= kChargeTolerance * kChargeTolerance * norm)
+                    break;
+                double next = 0;
+                for (size_t k = 0; k < nodes; ++k) {
+                    preconditioned[k] = residual[k] / degree[k];
+                    next += residual[k] * preconditioned[k];
+                }
+                for (size_t k = 0; k < nodes; ++k)
+                    direction[k] = preconditioned[k] + next / rho * direction[k];
+                rho = next;
+            }
+            if (iteration == kChargeIterations)
+                throw FlowError("charges: the least-squares fit did not settle in " + std::to_string(kChargeIterations) +
+                                " iterations");
+        };
+
+        // Fit the nodes inside to the edges between them, so that the small error of each edge stays local
+        // instead of adding up along a path, with the first corner held at 0. Then fit the nodes outside
+        // to their own edges, the inside held, so that a junction biased forward out there pulls on nothing
+        // inside and the charge still runs on smoothly across the border.
+        std::vector<bool> first(inside), second(nodes);
+        first[0] = false;
+        for (size_t k = 0; k < nodes; ++k)
+            second[k] = !inside[k];
+        fit(first, [&](size_t a, size_t b) { return inside[a] && inside[b]; });
+        fit(second, [&](size_t a, size_t b) { return !inside[a] || !inside[b]; });
     }
     return charges;
 }
 
 DeviceTable readSweeps(const DeviceSweepSetup& setup)
 {
-    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup), deltas = chargeDeltaAxis(setup);
-    size_t stride = chargeStride(setup);
+    UniformAxis currents = currentAxis(setup), charges = chargeAxis(setup);
+    DeltaGrid deltas = deltaGrid(setup);
     size_t n = currents.count, nc = charges.count, nd = deltas.count;
-    double side = setup.type.pfet ? -1.0 : 1.0;
     const std::string& folder = setup.folder;
 
     DeviceTable table;
@@ -295,7 +325,7 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
     table.command = setup.command;
     table.currentAxis = currents;
     table.chargeAxis = charges;
-    table.chargeDeltaAxis = deltas;
+    table.deltas = deltas;
 
     // Read the DC sweep: Vg inner, Vs outer, one copy a Vds level
     std::vector<RawPlot> dc = readRawFile(folder + "/dc.raw");
@@ -308,24 +338,25 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
             throw FlowError(folder + "/dc.raw point " + std::to_string(point) + " has Vg = " +
                             formatNumber(sweep.at(point, 0), 9) + " V where the grid has " + formatNumber(expected, 9));
     }
-    std::vector<double> gate(n * n * n), drain(n * n * n), source(n * n * n);
-    for (size_t d = 0; d < n; ++d) {
-        std::string copy = copyName(d, currentCopy(d, stride));
+    size_t count = n * nd * n;
+    std::vector<double> gate(count), drain(count), source(count);
+    for (size_t d = 0; d < nd; ++d) {
+        std::string copy = copyName(d, 'g');
         size_t columns[3];
         for (int t = 0; t < 3; ++t)
             columns[t] = sweep.column("i(" + senseName(kTerminals[t], copy) + ")");
         for (size_t s = 0; s < n; ++s)
             for (size_t g = 0; g < n; ++g) {
-                size_t point = s * n + g, k = (s * n + d) * n + g;
+                size_t point = s * n + g, k = (s * nd + d) * n + g;
                 gate[k] = -sweep.at(point, columns[0]);
                 drain[k] = -sweep.at(point, columns[1]);
                 source[k] = -sweep.at(point, columns[2]);
             }
     }
-    table.channel = channelPart(drain, source, currents, thermalVoltage(setup.condition.temperature), side);
-    table.common.resize(n * n * n);
-    table.gate.resize(n * n * n);
-    for (size_t k = 0; k < n * n * n; ++k) {
+    table.channel = channelPart(drain, source, currents, deltas, thermalVoltage(setup.condition.temperature), side(setup));
+    table.common.resize(count);
+    table.gate.resize(count);
+    for (size_t k = 0; k < count; ++k) {
         table.common[k] = std::asinh((drain[k] + source[k]) / 2 / kCurrentScale);
         table.gate[k] = std::asinh(gate[k] / kCurrentScale);
     }
@@ -349,7 +380,7 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
         size_t g = plot / nc, s = plot % nc;
         for (size_t d = 0; d < nd; ++d)
             for (int j = 0; j < 3; ++j) {
-                std::string copy = copyName(d * stride, kTerminals[j]);
+                std::string copy = copyName(d, kTerminals[j]);
                 for (int i = 0; i < 3; ++i) {
                     size_t column = point.column("i(" + senseName(kTerminals[i], copy) + ")");
                     table.capacitance[i][j][(s * nd + d) * nc + g] = -point.imaginary[column] / omega;
@@ -357,27 +388,30 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
             }
     }
 
-    // Integrate along Vg, Vds (the drain alone) and the source level (drain and source together); the
-    // edges that reach a drain beyond the grid's span weigh next to nothing
+    // Integrate along Vg, u (the drain alone) and the source level (drain and source together). Inside
+    // lie the nodes whose drain is on the grid's span and whose junctions are not forward biased.
     std::array<std::array<std::vector<double>, 3>, 3> slopes;
     for (int i = 0; i < 3; ++i) {
         slopes[i][0] = table.capacitance[i][kGate];
         slopes[i][1] = table.capacitance[i][kDrain];
         slopes[i][2] = table.capacitance[i][kDrain];
         for (size_t k = 0; k < nodes; ++k) {
-            slopes[i][1][k] *= side;
+            double u = deltas.step * double((k / nc) % nd);
+            slopes[i][1][k] *= side(setup) * deltas.slope(u);
             slopes[i][2][k] += table.capacitance[i][kSource][k];
         }
     }
     std::vector<bool> inside(nodes);
     for (size_t s = 0; s < nc; ++s)
         for (size_t d = 0; d < nd; ++d) {
-            double drainLevel = charges.start + charges.step * s + side * deltas.step * d;
+            double sourceLevel = charges.start + charges.step * s;
+            double drainLevel = sourceLevel + side(setup) * deltas.level(d);
+            bool reverse = setup.type.pfet ? sourceLevel <= body(setup) + 1e-9 : sourceLevel >= body(setup) - 1e-9;
             for (size_t g = 0; g < nc; ++g)
                 inside[(s * nd + d) * nc + g] =
-                    drainLevel >= charges.start - 1e-9 && drainLevel <= charges.end() + 1e-9;
+                    reverse && drainLevel >= charges.start - 1e-9 && drainLevel <= charges.end() + 1e-9;
         }
-    table.charge = integrateCharges(slopes, {charges, deltas, charges}, inside);
+    table.charge = integrateCharges(slopes, {charges, deltas.axis(), charges}, inside);
     return table;
 }
 

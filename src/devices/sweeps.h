@@ -12,16 +12,15 @@
 
 namespace idle {
 
-// Vg and the source level run from -margin to VDD + margin, and Vds from 0 over the same span. The
-// charges take Vds on a finer step than Vg and the source, because their capacitances bend most along
-// Vds near 0. That step must be a whole multiple of the current step, because every Vds level of the
-// charges is also one of the currents.
+// Vg and the source level run from -margin to VDD + margin, and Vds from 0 over the same span on the
+// levels of a DeltaGrid: 12.5 mV apart at 0, where the capacitances bend most, and 58 mV at 2.6 V.
 struct DeviceGrid {
-    double margin = 0.4;            // V
-    double currentStep = 0.025;     // V
-    double chargeStep = 0.05;       // V, Vg and the source level
-    double chargeDeltaStep = 0.025;  // V, Vds
-    double frequency = 1e6;         // Hz, of the AC point
+    double margin = 0.4;        // V
+    double currentStep = 0.025;  // V, Vg and the source level of the currents
+    double chargeStep = 0.05;    // V, Vg and the source level of the charges
+    double deltaStep = 0.0125;   // V, Vds at 0
+    double deltaBend = 0.25;     // V
+    double frequency = 1e6;      // Hz, of the AC point
 };
 
 struct DeviceSweepSetup {
@@ -33,13 +32,13 @@ struct DeviceSweepSetup {
     std::string command;  // written into the table's header
 };
 
-// The Vg and source axes of the two grids; deltaAxis() gives the Vds axis of the currents.
+// The Vg and source axes of the two grids, and their Vds levels.
 UniformAxis currentAxis(const DeviceSweepSetup& setup);
 UniformAxis chargeAxis(const DeviceSweepSetup& setup);
-UniformAxis chargeDeltaAxis(const DeviceSweepSetup& setup);
+DeltaGrid deltaGrid(const DeviceSweepSetup& setup);
 
-// One deck loads the models once and runs every sweep: a nested DC sweep of Vg and Vs with a copy
-// for each Vds level, its drain held that far from the source on the normal-mode side, then an AC point
+// One deck loads the models once and runs every sweep: a nested DC sweep of Vg and Vs with copies for
+// each Vds level, their drain held that far from the source on the normal-mode side, then an AC point
 // for each gate and source level of the charge grid.
 std::string sweepDeck(const DeviceSweepSetup& setup);
 
@@ -48,14 +47,15 @@ std::string sweepDeck(const DeviceSweepSetup& setup);
 DeviceTable readSweeps(const DeviceSweepSetup& setup);
 
 // The stored channel part, asinh(ratio / 1 fA), from Id and Is on the current grid (Vg fastest, then
-// Vds, then the source level): ratio = (Id - Is) / 2 / tanh(side Vds / 2 U_T), with Vds = kDeltaFloor
-// on its first level and side the drainSide() of the polarity.
+// the Vds levels, then the source level): ratio = (Id - Is) / 2 / tanh(side Vds / 2 U_T), with
+// Vds = kDeltaFloor on its first level and side the drainSide() of the polarity.
 std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
-                                const UniformAxis& axis, double thermal, double side);
+                                const UniformAxis& axis, const DeltaGrid& deltas, double thermal, double side);
 
 // Charges from their slopes along the three axes of a grid (first axis fastest), slopes[i][axis].
-// Every grid edge is integrated with the end-corrected trapezoid rule, and the charges are the least-squares
-// fit to all edges, zero at the first corner. Edges with a node outside `inside` weigh 1e-6.
+// Every grid edge is integrated with the end-corrected trapezoid rule. The charges of the nodes `inside`
+// are the least-squares fit to the edges between them, zero at the first corner, which must be inside;
+// the others keep the charge integrated along the axes in turn.
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
                                                     const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside);
 

@@ -16,7 +16,7 @@ namespace idle {
 namespace {
 
 const char* const kFirstLine = "idle-stress device table";
-const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| from 0, then the source level; normal mode; little-endian doubles";
+const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| on its levels, then the source level; normal mode; little-endian doubles";
 const char* const kUnits = "V, A, C and F; channel, common and gate as asinh(I / 1e-15 A)";
 const char* const kBlocks = "channel common gate qg qd qs cgg cgd cgs cdg cdd cds csg csd css";
 const char* const kTerminals = "gds";
@@ -28,12 +28,12 @@ std::string axisText(const UniformAxis& axis)
 
 size_t currentCount(const DeviceTable& table)
 {
-    return table.currentAxis.count * table.currentAxis.count * table.currentAxis.count;
+    return table.currentAxis.count * table.currentAxis.count * table.deltas.count;
 }
 
 size_t chargeCount(const DeviceTable& table)
 {
-    return table.chargeAxis.count * table.chargeAxis.count * table.chargeDeltaAxis.count;
+    return table.chargeAxis.count * table.chargeAxis.count * table.deltas.count;
 }
 
 // Every block in file order, with its name and the grid it lies on
@@ -74,9 +74,21 @@ UniformAxis parseAxis(const std::string& text, const std::string& where)
 
 }  // namespace
 
-UniformAxis deltaAxis(const UniformAxis& axis)
+double DeltaGrid::level(size_t k) const
 {
-    return {0.0, axis.step, axis.count};
+    double u = step * double(k);
+    return u + u * u / (2 * bend);
+}
+
+double DeltaGrid::coordinate(double delta) const
+{
+    // The root of u + u^2 / 2 bend = delta, in the form that keeps its digits for a large bend
+    return 2 * delta / (std::sqrt(1 + 2 * delta / bend) + 1);
+}
+
+double DeltaGrid::slope(double u) const
+{
+    return 1 + u / bend;
 }
 
 double drainSide(const std::string& polarity)
@@ -126,7 +138,8 @@ void writeDeviceTable(const std::string& path, const DeviceTable& table)
          << "body " << formatNumber(table.body, 12) << "\n"
          << "current_grid " << axisText(table.currentAxis) << "\n"
          << "charge_grid " << axisText(table.chargeAxis) << "\n"
-         << "charge_vds_grid " << axisText(table.chargeDeltaAxis) << "\n"
+         << "vds_grid " << formatNumber(table.deltas.step, 12) << " " << table.deltas.count << " "
+         << formatNumber(table.deltas.bend, 12) << "\n"
          << "layout " << kLayout << "\n"
          << "units " << kUnits << "\n"
          << "blocks " << kBlocks << "\n"
@@ -175,7 +188,7 @@ DeviceTable readDeviceTable(const std::string& path)
         std::string key = text.substr(0, space), value = space == std::string::npos ? "" : text.substr(space + 1);
         static const std::vector<std::string> known = {"device", "model",        "polarity",    "parameters", "condition",
                                                        "temperature", "vdd",      "body",        "current_grid",
-                                                       "charge_grid", "charge_vds_grid", "layout", "units", "blocks",
+                                                       "charge_grid", "vds_grid", "layout", "units", "blocks",
                                                        "command"};
         if (std::find(known.begin(), known.end(), key) == known.end())
             throw FlowError(where + ": unknown header line '" + text + "'");
@@ -188,7 +201,7 @@ DeviceTable readDeviceTable(const std::string& path)
     if (!binary)
         throw FlowError(path + ": the header ends without its 'binary' line; the file is truncated or garbled");
     for (const char* key : {"device", "model", "polarity", "parameters", "condition", "temperature", "vdd", "body",
-                            "current_grid", "charge_grid", "charge_vds_grid", "layout", "units", "blocks", "command"})
+                            "current_grid", "charge_grid", "vds_grid", "layout", "units", "blocks", "command"})
         if (!header.count(key) || header[key].empty())
             throw FlowError(path + ": the header has no '" + key + "' line");
     if (header["layout"] != kLayout || header["units"] != kUnits || header["blocks"] != kBlocks)
@@ -208,7 +221,15 @@ DeviceTable readDeviceTable(const std::string& path)
     table.command = header["command"];
     table.currentAxis = parseAxis(header["current_grid"], path + " current_grid");
     table.chargeAxis = parseAxis(header["charge_grid"], path + " charge_grid");
-    table.chargeDeltaAxis = parseAxis(header["charge_vds_grid"], path + " charge_vds_grid");
+    auto vds = splitWords(header["vds_grid"]);
+    if (vds.size() != 3)
+        throw FlowError(path + " vds_grid must hold a step, a count and a bend, not '" + header["vds_grid"] + "'");
+    table.deltas.step = parseNumber(vds[0], path + " vds_grid step");
+    double count = parseNumber(vds[1], path + " vds_grid count");
+    table.deltas.bend = parseNumber(vds[2], path + " vds_grid bend");
+    if (!(table.deltas.step > 0) || !(table.deltas.bend > 0) || count < 4 || count > 10000 || count != std::floor(count))
+        throw FlowError(path + " vds_grid has a step of " + vds[0] + ", a count of " + vds[1] + " and a bend of " + vds[2]);
+    table.deltas.count = static_cast<size_t>(count);
 
     // Read the blocks, which must fill the rest of the file exactly
     size_t expected = 0;
@@ -239,24 +260,26 @@ DeviceTable readDeviceTable(const std::string& path)
 
 namespace {
 
-// Charge of one terminal on the normal-mode axes: d/dVds moves the drain alone, d/dVsource both
+// Charge of one terminal on the normal-mode axes: d/du moves the drain alone, d/dVsource both
 HermiteTable3 chargeTable(const DeviceTable& table, int terminal)
 {
     double side = drainSide(table.polarity);
     const auto& row = table.capacitance[terminal];
+    size_t n = table.chargeAxis.count;
     std::vector<double> delta(row[kDrain].size()), source(row[kDrain].size());
     for (size_t k = 0; k < delta.size(); ++k) {
-        delta[k] = side * row[kDrain][k];
+        double u = table.deltas.step * double((k / n) % table.deltas.count);
+        delta[k] = side * row[kDrain][k] * table.deltas.slope(u);
         source[k] = row[kDrain][k] + row[kSource][k];
     }
-    return HermiteTable3(table.chargeAxis, table.chargeDeltaAxis, table.chargeAxis, table.charge[terminal], row[kGate],
+    return HermiteTable3(table.chargeAxis, table.deltas.axis(), table.chargeAxis, table.charge[terminal], row[kGate],
                          delta, source, table.device + " charge q" + std::string(1, kTerminals[terminal]));
 }
 
 SplineTable3 currentTable(const DeviceTable& table, const std::vector<double>& values, const std::string& what)
 {
     const UniformAxis& axis = table.currentAxis;
-    return SplineTable3(axis, deltaAxis(axis), axis, values, table.device + " " + what);
+    return SplineTable3(axis, table.deltas.axis(), axis, values, table.device + " " + what);
 }
 
 }  // namespace
@@ -265,6 +288,7 @@ DeviceModel::DeviceModel(const DeviceTable& table)
     : device_(table.device),
       thermal_(thermalVoltage(table.temperature)),
       side_(drainSide(table.polarity)),
+      deltas_(table.deltas),
       channel_(currentTable(table, table.channel, "channel current")),
       common_(currentTable(table, table.common, "common current")),
       gate_(currentTable(table, table.gate, "gate current")),
@@ -278,6 +302,7 @@ DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
     bool mirrored = side_ * (vd - vs) < 0;
     int drain = mirrored ? kSource : kDrain, source = mirrored ? kDrain : kSource;
     double delta = std::fabs(vd - vs), level = mirrored ? vd : vs;
+    double u = deltas_.coordinate(delta), stretch = 1 / deltas_.slope(u);
 
     // Hold the drain to the grid too, because the Vds axis alone reaches further
     const UniformAxis& span = channel_.axis(0);
@@ -286,11 +311,12 @@ DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
         throw FlowError(device_ + ": Vd = " + formatNumber(vd, 9) + " and Vs = " + formatNumber(vs, 9) +
                         " must lie within the grid from " + formatNumber(span.start) + " to " + formatNumber(span.end()) + " V");
 
-    // Turn a gradient on (Vg, Vds, Vsource) into one on (Vg, Vd, Vs)
+    // Turn a gradient on (Vg, u, Vsource) into one on (Vg, Vd, Vs)
     auto terminals = [&](const double folded[3], double out[3]) {
+        double alongDelta = folded[1] * stretch;
         out[kGate] = folded[0];
-        out[drain] = side_ * folded[1];
-        out[source] = folded[2] - side_ * folded[1];
+        out[drain] = side_ * alongDelta;
+        out[source] = folded[2] - side_ * alongDelta;
     };
 
     // Undo the asinh form: I = scale sinh(u), dI = scale cosh(u) du
@@ -302,9 +328,9 @@ DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
         terminals(folded, gradient);
     };
     double ratio, ratioGradient[3], common, commonGradient[3], gate, gateGradient[3];
-    current(channel_.evaluate(vg, delta, level), ratio, ratioGradient);
-    current(common_.evaluate(vg, delta, level), common, commonGradient);
-    current(gate_.evaluate(vg, delta, level), gate, gateGradient);
+    current(channel_.evaluate(vg, u, level), ratio, ratioGradient);
+    current(common_.evaluate(vg, u, level), common, commonGradient);
+    current(gate_.evaluate(vg, u, level), gate, gateGradient);
 
     // Restore the channel part, from drain to source, by its tanh factor
     double shape = std::tanh(side_ * delta / (2 * thermal_));
@@ -333,7 +359,7 @@ DeviceSample DeviceModel::evaluate(double vg, double vd, double vs) const
     // Take the charges and their gradients, the capacitances
     const int table[3] = {kGate, drain, source};
     for (int i = 0; i < 3; ++i) {
-        Sample charge = charges_[i].evaluate(vg, delta, level);
+        Sample charge = charges_[i].evaluate(vg, u, level);
         sample.charge[table[i]] = charge.value;
         terminals(charge.gradient, sample.capacitance[table[i]].data());
     }

@@ -15,6 +15,20 @@ constexpr double kCurrentScale = 1e-15;  // A
 // Terminals in table order; the body is the fourth, held at its rail.
 enum Terminal { kGate = 0, kDrain = 1, kSource = 2, kBody = 3 };
 
+// Levels of Vds from 0, fine near 0, where the linear region bends the capacitances most, and coarser
+// towards the end of the span: level k lies at Vds = u + u^2 / (2 bend), with u = k step. The tables
+// interpolate on u, so their axis is uniform.
+struct DeltaGrid {
+    double step = 0;   // V, the Vds step at 0
+    size_t count = 0;
+    double bend = 0;   // V
+
+    double level(size_t k) const;
+    double coordinate(double delta) const;  // u of a Vds
+    double slope(double u) const;            // dVds / du
+    UniformAxis axis() const { return {0.0, step, count}; }
+};
+
 // One device type at one condition, as idle-stress devices writes it to build/devices/CONDITION/TYPE.tbl.
 //
 // BSIM4 swaps drain and source where Vds changes sign, so its charges kink on the plane Vd = Vs (Cgd
@@ -34,9 +48,9 @@ struct DeviceTable {
     double vdd = 0;          // V
     double body = 0;         // V, the body's rail
     std::string command;     // the command that made the table
-    UniformAxis currentAxis{0, 0, 0};      // Vg and the source level; Vds runs from 0 with the same step and count
-    UniformAxis chargeAxis{0, 0, 0};       // Vg and the source level of the charges
-    UniformAxis chargeDeltaAxis{0, 0, 0};  // Vds of the charges, from 0
+    UniformAxis currentAxis{0, 0, 0};  // Vg and the source level of the currents
+    UniformAxis chargeAxis{0, 0, 0};   // Vg and the source level of the charges
+    DeltaGrid deltas;                  // Vds of both
 
     // On the current grid, as asinh(value / kCurrentScale): the channel part (Id - Is) / 2 divided by
     // tanh((Vd - Vs) / 2 U_T), the common part (Id + Is) / 2, and Ig. Currents flow into the terminal.
@@ -50,9 +64,6 @@ struct DeviceTable {
 
 // The Vds at which the plane Vds = 0 of a table is simulated (V).
 constexpr double kDeltaFloor = 1e-6;
-
-// The Vds axis that goes with a table's current axis: from 0, with the same step and count.
-UniformAxis deltaAxis(const UniformAxis& axis);
 
 // The sign of Vd - Vs in normal mode: +1 for an nfet, -1 for a pfet.
 double drainSide(const std::string& polarity);
@@ -92,6 +103,7 @@ private:
     std::string device_;
     double thermal_;
     double side_;  // drainSide() of the polarity
+    DeltaGrid deltas_;
     SplineTable3 channel_, common_, gate_;
     std::array<HermiteTable3, 3> charges_;
 };

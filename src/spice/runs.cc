@@ -19,12 +19,15 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "spice/deck.h"
 
 extern char** environ;
 
 namespace idle {
 
 namespace {
+
+const char* const kStartupFile = "spiceinit";
 
 void checkJobs(const std::vector<SpiceJob>& jobs, int workers)
 {
@@ -43,7 +46,7 @@ void checkJobs(const std::vector<SpiceJob>& jobs, int workers)
 }
 
 // Empty the run folder and write the deck
-void prepareFolder(const SpiceJob& job)
+void prepareFolder(const SpiceJob& job, const std::string& startup)
 {
     namespace fs = std::filesystem;
     try {
@@ -54,6 +57,7 @@ void prepareFolder(const SpiceJob& job)
         throw FlowError("cannot empty the run folder " + job.folder + ": " + error.code().message());
     }
     writeFile(job.folder + "/run.sp", job.deck);
+    writeFile(job.folder + "/.spiceinit", startup);
 }
 
 std::string finishRun(const SpiceJob& job, int status)
@@ -74,7 +78,7 @@ std::string finishRun(const SpiceJob& job, int status)
 // Running ngspice groups and the signals held while they run
 class Runs {
 public:
-    explicit Runs(const std::vector<SpiceJob>& jobs) : jobs_(jobs)
+    Runs(const std::vector<SpiceJob>& jobs, const std::string& startup) : jobs_(jobs), startup_(startup)
     {
         // Hold SIGINT and SIGTERM unless the caller ignores them, and SIGCHLD
         sigemptyset(&waited_);
@@ -101,7 +105,7 @@ public:
     void start(size_t index)
     {
         const SpiceJob& job = jobs_[index];
-        prepareFolder(job);
+        prepareFolder(job, startup_);
 
         // Start ngspice in the run folder through the shell, so that relative paths in the deck resolve there.
         // Its group is not the terminal's foreground group, so stdin is /dev/null: a read would stop it.
@@ -196,6 +200,7 @@ private:
     }
 
     const std::vector<SpiceJob>& jobs_;
+    std::string startup_;
     std::map<pid_t, size_t> running_;
     sigset_t waited_, previous_;
 };
@@ -236,7 +241,8 @@ std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int wor
     if (jobs.empty())
         return logs;
 
-    Runs runs(jobs);
+    // Give every run the project's start-up file, so that the caller's home holds no sway
+    Runs runs(jobs, deckTemplate(kStartupFile));
     size_t next = 0, done = 0;
     std::string failure;
     while (done < jobs.size()) {

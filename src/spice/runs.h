@@ -12,7 +12,8 @@ namespace idle {
 inline const std::string runRoot = "build/runs";
 
 struct SpiceJob {
-    std::string folder;  // the run's own folder; emptied, then the deck is written there as run.sp
+    std::string folder;  // the run's own folder; emptied, then the deck is written there as run.sp, and
+                         // decks/spiceinit as .spiceinit, which ngspice reads ahead of any in the home folder
     std::string deck;    // the whole deck text
     std::string label;   // what the progress line names
 };

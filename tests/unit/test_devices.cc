@@ -86,7 +86,7 @@ Expected expectedAt(double side, double vg, double vd, double vs)
 
 // A table of the made-up device, as the sweeps would store it
 DeviceTable madeUpTable(const std::string& polarity, const UniformAxis& currents, const UniformAxis& charges,
-                        const UniformAxis& deltas)
+                        const DeltaGrid& deltas)
 {
     double side = drainSide(polarity);
     DeviceTable table;
@@ -100,26 +100,26 @@ DeviceTable madeUpTable(const std::string& polarity, const UniformAxis& currents
     table.command = "test";
     table.currentAxis = currents;
     table.chargeAxis = charges;
-    table.chargeDeltaAxis = deltas;
+    table.deltas = deltas;
     size_t n = currents.count;
     std::vector<double> drain, source;
     for (size_t l = 0; l < n; ++l)
-        for (size_t level = 0; level < n; ++level)
+        for (size_t level = 0; level < deltas.count; ++level)
             for (size_t g = 0; g < n; ++g) {
                 double vg = currents.start + g * currents.step, low = currents.start + l * currents.step;
-                double delta = level == 0 ? kDeltaFloor : level * currents.step;
+                double delta = level == 0 ? kDeltaFloor : deltas.level(level);
                 double channel = ratioOf(vg, delta, low) * std::tanh(side * delta / (2 * kThermal));
                 drain.push_back(commonOf(vg, delta, low) + channel);
                 source.push_back(commonOf(vg, delta, low) - channel);
                 table.common.push_back(std::asinh(commonOf(vg, delta, low) / kCurrentScale));
                 table.gate.push_back(std::asinh(gateOf(vg, delta, low) / kCurrentScale));
             }
-    table.channel = channelPart(drain, source, currents, kThermal, side);
+    table.channel = channelPart(drain, source, currents, deltas, kThermal, side);
     for (int i = 0; i < 3; ++i)
         for (size_t l = 0; l < charges.count; ++l)
             for (size_t level = 0; level < deltas.count; ++level)
                 for (size_t g = 0; g < charges.count; ++g) {
-                    double vg = charges.start + g * charges.step, delta = level * deltas.step,
+                    double vg = charges.start + g * charges.step, delta = deltas.level(level),
                            low = charges.start + l * charges.step;
                     table.capacitance[i][0].push_back(slopeOf(i, 0, vg, delta, low));
                     table.capacitance[i][1].push_back(side * slopeOf(i, 1, vg, delta, low));
@@ -131,12 +131,12 @@ DeviceTable madeUpTable(const std::string& polarity, const UniformAxis& currents
 
 DeviceTable madeUpTable(const std::string& polarity = "nfet")
 {
-    return madeUpTable(polarity, {-0.4, 0.025, 105}, {-0.4, 0.05, 53}, {0, 0.025, 105});
+    return madeUpTable(polarity, {-0.4, 0.025, 105}, {-0.4, 0.05, 53}, {0.025, 61, 1.0});
 }
 
 DeviceTable coarseMadeUpTable()
 {
-    return madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0, 0.65, 5});
+    return madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0.65, 5, 1.0});
 }
 
 }  // namespace
@@ -144,27 +144,45 @@ DeviceTable coarseMadeUpTable()
 TEST(DeviceTable, ChannelPartDividesByTheTanhFactor)
 {
     UniformAxis axis{-0.4, 0.325, 9};
+    DeltaGrid deltas{0.325, 7, 1.0};
     size_t n = axis.count;
-    std::printf("channel part on a %zu-point grid; the Vds = 0 level lies at %g V\n", n, kDeltaFloor);
-    std::vector<double> drain, source;
-    for (size_t l = 0; l < n; ++l)
-        for (size_t level = 0; level < n; ++level)
-            for (size_t g = 0; g < n; ++g) {
-                double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
-                double delta = level == 0 ? kDeltaFloor : level * axis.step;
-                double channel = ratioOf(vg, delta, low) * std::tanh(delta / (2 * kThermal));
-                drain.push_back(1e-12 + channel);
-                source.push_back(1e-12 - channel);
-            }
-    std::vector<double> stored = channelPart(drain, source, axis, kThermal, 1.0);
-    for (size_t l : {size_t(0), n - 1})
-        for (size_t level : {size_t(0), size_t(1), n - 1})
-            for (size_t g : {size_t(2), n - 1}) {
-                double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
-                double delta = level == 0 ? kDeltaFloor : level * axis.step;
-                double expected = std::asinh(ratioOf(vg, delta, low) / kCurrentScale);
-                EXPECT_NEAR(stored[(l * n + level) * n + g], expected, 1e-6 * std::fabs(expected)) << l << level << g;
-            }
+    std::printf("channel part of an nfet and a pfet; the Vds = 0 level lies at %g V\n", kDeltaFloor);
+    for (double side : {1.0, -1.0}) {
+        std::vector<double> drain, source;
+        for (size_t l = 0; l < n; ++l)
+            for (size_t level = 0; level < deltas.count; ++level)
+                for (size_t g = 0; g < n; ++g) {
+                    double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
+                    double delta = level == 0 ? kDeltaFloor : deltas.level(level);
+                    double channel = ratioOf(vg, delta, low) * std::tanh(side * delta / (2 * kThermal));
+                    drain.push_back(1e-12 + channel);
+                    source.push_back(1e-12 - channel);
+                }
+        std::vector<double> stored = channelPart(drain, source, axis, deltas, kThermal, side);
+        for (size_t l : {size_t(0), n - 1})
+            for (size_t level : {size_t(0), size_t(1), deltas.count - 1})
+                for (size_t g : {size_t(2), n - 1}) {
+                    double vg = axis.start + g * axis.step, low = axis.start + l * axis.step;
+                    double delta = level == 0 ? kDeltaFloor : deltas.level(level);
+                    double expected = std::asinh(ratioOf(vg, delta, low) / kCurrentScale);
+                    EXPECT_NEAR(stored[(l * deltas.count + level) * n + g], expected, 1e-6 * std::fabs(expected))
+                        << side << " " << l << level << g;
+                }
+    }
+}
+
+TEST(DeviceTable, VdsLevelsBendAndInvert)
+{
+    DeltaGrid deltas{0.025, 61, 1.0};
+    std::printf("Vds levels: %.6f %.6f ... %.6f V\n", deltas.level(1), deltas.level(2), deltas.level(60));
+    EXPECT_DOUBLE_EQ(deltas.level(0), 0.0);
+    EXPECT_NEAR(deltas.level(1), 0.025 + 0.025 * 0.025 / 2, 1e-15);
+    EXPECT_NEAR(deltas.level(60) - deltas.level(59), 0.025 * (1 + 1.4875), 1e-12);
+    EXPECT_GE(deltas.level(60), 2.6);
+    for (double delta : {0.0, 0.0013, 0.4, 2.6})
+        EXPECT_NEAR(deltas.level(0) + deltas.coordinate(delta) + deltas.coordinate(delta) * deltas.coordinate(delta) / 2,
+                    delta, 1e-12);
+    EXPECT_NEAR(deltas.slope(deltas.coordinate(0.4)), 1 + deltas.coordinate(0.4), 1e-15);
 }
 
 TEST(DeviceTable, ChargesIntegrateTheirSlopes)
@@ -191,6 +209,50 @@ TEST(DeviceTable, ChargesIntegrateTheirSlopes)
     std::printf("worst charge error: %.2e C over swings of a few fC\n", worst);
     EXPECT_LT(worst, 1e-20);
     EXPECT_EQ(charges[1][0], 0.0);
+}
+
+// A capacitance that jumps at the border of `inside`, as where a junction turns forward, pulls on no
+// charge inside, and the charge outside runs on from the border with the slope of its own side
+TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
+{
+    size_t n = 21;
+    double start = -0.4, h = 0.1, jump = 5e-15;
+    UniformAxis axis{start, h, n};
+    std::array<std::array<std::vector<double>, 3>, 3> slopes;
+    std::vector<bool> inside(n * n * n);
+    for (size_t z = 0; z < n; ++z)
+        for (size_t y = 0; y < n; ++y)
+            for (size_t x = 0; x < n; ++x) {
+                inside[(z * n + y) * n + x] = z <= 14;
+                for (int i = 0; i < 3; ++i)
+                    for (int j = 0; j < 3; ++j)
+                        slopes[i][j].push_back(slopeOf(i, j, start + x * h, start + y * h, start + z * h) +
+                                               (j == 2 && z > 14 ? jump : 0.0));
+            }
+    auto charges = integrateCharges(slopes, {axis, axis, axis}, inside);
+
+    // Inside, the charges are those of the slopes inside
+    double worst = 0;
+    for (size_t k = 0; k < inside.size(); ++k) {
+        if (!inside[k])
+            continue;
+        size_t x = k % n, y = (k / n) % n, z = k / (n * n);
+        double expected = chargeOf(1, start + x * h, start + y * h, start + z * h) - chargeOf(1, start, start, start);
+        worst = std::max(worst, std::fabs(charges[1][k] - expected));
+    }
+    std::printf("worst charge error inside: %.2e C\n", worst);
+    EXPECT_LT(worst, 1e-19);
+
+    // Outside, each step takes the jump
+    for (size_t z : {size_t(16), size_t(19)}) {
+        size_t from = ((z - 1) * n + 3) * n + 4, to = (z * n + 3) * n + 4;
+        double step = charges[1][to] - charges[1][from];
+        double expected = chargeOf(1, start + 4 * h, start + 3 * h, start + z * h) -
+                          chargeOf(1, start + 4 * h, start + 3 * h, start + (z - 1) * h) + jump * h;
+        std::printf("step to z = %zu outside: %.5e C, expected %.5e C\n", z, step, expected);
+        EXPECT_NEAR(step, expected, 0.01 * std::fabs(expected));
+    }
+    expectFailure([&] { integrateCharges(slopes, {axis, axis, axis}, std::vector<bool>(5, true)); }, {"do not fill"});
 }
 
 TEST(DeviceTable, ModelOffTheGridInEveryAxisAndTheLastInterval)
@@ -373,7 +435,8 @@ DeviceSweepSetup coarseSetup(const std::string& folder, bool pfet = false)
     setup.models = {project.models, project.modelSection, std::string(PROJECT_ROOT) + "/" + optionsDeck, 125};
     setup.grid.currentStep = 0.325;
     setup.grid.chargeStep = 0.65;
-    setup.grid.chargeDeltaStep = 0.325;
+    setup.grid.deltaStep = 0.325;
+    setup.grid.deltaBend = 1e12;  // evenly spaced, so that the test's Vds lies on a level
     setup.folder = folder + "/sweeps";
     setup.command = "unit test";
     return setup;
@@ -474,4 +537,18 @@ TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
         },
         {"nokit_fet", "devices.toml"});
     std::filesystem::remove_all(folder);
+}
+
+// The source level at the body's rail lies on the side where the junction is reversed: above 0 V for
+// an nfet, below VDD for a pfet
+TEST(DeviceSweeps, BodyLevelIsTakenOnTheReverseSide)
+{
+    for (bool pfet : {false, true}) {
+        DeviceSweepSetup setup = coarseSetup("runs", pfet);
+        std::string deck = sweepDeck(setup);
+        std::string expected = pfet ? "let level = 1.8 + -1e-06" : "let level = 0 + 1e-06";
+        std::printf("%s: %s\n", setup.type.key.c_str(), expected.c_str());
+        EXPECT_NE(deck.find("if abs(level - " + std::string(pfet ? "1.8" : "0") + ") < 1e-9\n      " + expected), std::string::npos)
+            << deck.substr(deck.find("let level"), 200);
+    }
 }

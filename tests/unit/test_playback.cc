@@ -13,6 +13,7 @@
 #include "common/text.h"
 #include "devices/playback.h"
 #include "devices/table.h"
+#include "spice/deck.h"
 #include "spice/runs.h"
 #include "support.h"
 
@@ -44,7 +45,7 @@ DeviceTable stressFrame(const std::string& polarity)
     table.body = polarity == "pfet" ? 1.8 : 0;
     table.currentAxis = {-0.4, 0.025, 105};
     table.chargeAxis = {-0.4, 0.05, 53};
-    table.chargeDeltaAxis = {0, 0.025, 105};
+    table.deltas = {0.025, 61, 1.0};
     return table;
 }
 
@@ -210,7 +211,7 @@ TEST(PlaybackClasses, ScalesCapacitancesFrom1p667Femtofarad)
 TEST(PlaybackLog, ReadsEveryPoint)
 {
     std::printf("PlaybackLog: three points of a well-formed log\n");
-    auto samples = readPlaybackLog(threePointLog(), 3, "/runs/nfet");
+    auto samples = readPlaybackLog(threePointLog(), 3, "runs/nfet");
     ASSERT_EQ(samples.size(), 3u);
     EXPECT_DOUBLE_EQ(samples[2].current[1], 3e-6);
     EXPECT_DOUBLE_EQ(samples[2].current[2], -3e-6);
@@ -223,12 +224,12 @@ TEST(PlaybackLog, RefusesAGarbledNumber)
     std::string log = threePointLog();
     log.replace(log.find("3e-06"), 5, "1.2.3");
     std::printf("PlaybackLog: a current of 1.2.3\n");
-    expectFailure([&] { readPlaybackLog(log, 3, "/runs/garbled"); }, {"/runs/garbled/run.log", "1.2.3"});
+    expectFailure([&] { readPlaybackLog(log, 3, "runs/garbled"); }, {"runs/garbled/run.log", "1.2.3"});
 
     std::string capacitance = threePointLog();
     capacitance.replace(capacitance.rfind("5e-16"), 5, "5e-1x");
     std::printf("PlaybackLog: a capacitance of 5e-1x\n");
-    expectFailure([&] { readPlaybackLog(capacitance, 3, "/runs/garbled"); }, {"/runs/garbled/run.log", "5e-1x"});
+    expectFailure([&] { readPlaybackLog(capacitance, 3, "runs/garbled"); }, {"runs/garbled/run.log", "5e-1x"});
 }
 
 TEST(PlaybackLog, RefusesAMissingPoint)
@@ -237,28 +238,28 @@ TEST(PlaybackLog, RefusesAMissingPoint)
     size_t start = log.find("current 1 ");
     log.erase(start, log.find('\n', start) + 1 - start);
     std::printf("PlaybackLog: no current line for point 1\n");
-    expectFailure([&] { readPlaybackLog(log, 3, "/runs/short"); }, {"/runs/short/run.log", "point 1"});
+    expectFailure([&] { readPlaybackLog(log, 3, "runs/short"); }, {"runs/short/run.log", "point 1"});
 
     std::string cut = threePointLog();
     cut.erase(cut.find("capacitance 2 "));
     std::printf("PlaybackLog: the log ends before the capacitances of point 2\n");
-    expectFailure([&] { readPlaybackLog(cut, 3, "/runs/short"); }, {"/runs/short/run.log", "point 2"});
+    expectFailure([&] { readPlaybackLog(cut, 3, "runs/short"); }, {"runs/short/run.log", "point 2"});
 
     std::string line = threePointLog();
     size_t field = line.find(" 5e-16", line.find("capacitance 0 "));
     line.erase(field, 6);
     std::printf("PlaybackLog: a capacitance line with eight values\n");
-    expectFailure([&] { readPlaybackLog(line, 3, "/runs/short"); }, {"/runs/short/run.log"});
+    expectFailure([&] { readPlaybackLog(line, 3, "runs/short"); }, {"runs/short/run.log"});
 }
 
 TEST(PlaybackLog, RefusesAnIndexPastTheCount)
 {
     std::printf("PlaybackLog: a point 3 of three points, and a point repeated\n");
     std::string log = threePointLog() + "current 3 0 1e-6 -1e-6 0\n";
-    expectFailure([&] { readPlaybackLog(log, 3, "/runs/past"); }, {"/runs/past/run.log"});
+    expectFailure([&] { readPlaybackLog(log, 3, "runs/past"); }, {"runs/past/run.log"});
 
     std::string twice = threePointLog() + "current 1 0 1e-6 -1e-6 0\n";
-    expectFailure([&] { readPlaybackLog(twice, 3, "/runs/twice"); }, {"/runs/twice/run.log", "point 1"});
+    expectFailure([&] { readPlaybackLog(twice, 3, "runs/twice"); }, {"runs/twice/run.log", "point 1"});
 }
 
 TEST(PlaybackPoints, DrawsTheCountWithATenthNearTheDiagonal)
@@ -463,12 +464,12 @@ TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
     DeviceTable table = stressFrame("pfet");
     std::vector<BiasPoint> points = {{-0.25, 1.65, 1.7, true}, {0.5, 0.1, 2.1, false}};
     PlaybackModels project;
-    project.library = "/opt/models/sky130.lib.spice";
+    project.library = "models/sky130.lib.spice";
     project.section = "tt";
     std::string deck = playbackDeck(table, points, project);
     std::printf("PlaybackDeck: %zu bytes for two points with the project's models\n", deck.size());
     EXPECT_EQ(deck.find("* idle-stress playback of pfet_01v8_hvt_w1_l0.15 at stress_125C_1v80\n"), 0u);
-    EXPECT_NE(deck.find(".lib \"/opt/models/sky130.lib.spice\" tt\n.temp 125\n"), std::string::npos);
+    EXPECT_NE(deck.find(".lib \"" + deckPath("models/sky130.lib.spice") + "\" tt\n.temp 125\n"), std::string::npos);
     EXPECT_NE(deck.find("Vb b 0 1.8\n"), std::string::npos);
     EXPECT_NE(deck.find("Xats ats_d ats_g ats_s ats_b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"), std::string::npos);
     EXPECT_NE(deck.find("alter vg dc = -0.25\nalter vd dc = 1.65\nalter vs dc = 1.7\nop\n"), std::string::npos);
@@ -477,10 +478,10 @@ TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
     EXPECT_NE(deck.find("set num_threads=1\n"), std::string::npos);
 
     PlaybackModels header;
-    header.header = "/opt/signoff/models.spice";
+    header.header = "signoff/models.spice";
     std::string signoff = playbackDeck(table, points, header);
     std::printf("PlaybackDeck: with a sign-off header\n");
-    EXPECT_NE(signoff.find("\n.include \"/opt/signoff/models.spice\"\n"), std::string::npos);
+    EXPECT_NE(signoff.find("\n.include \"" + deckPath("signoff/models.spice") + "\"\n"), std::string::npos);
     EXPECT_EQ(signoff.find(".temp"), std::string::npos);
     EXPECT_EQ(signoff.find(".lib"), std::string::npos);
 
@@ -585,14 +586,16 @@ struct AnalyticTable {
         table.command = "test_playback";
         table.currentAxis = {-0.4, 0.1, 27};
         table.chargeAxis = {-0.4, 0.2, 14};
-        table.chargeDeltaAxis = deltaAxis(table.chargeAxis);
+
+        // A bend this large keeps the Vds levels evenly spaced, so that the polynomials stay cubic in the table's axis
+        table.deltas = {0.1, 27, 1e12};
 
         // Fill the current grid, Vg fastest, then Vds from 0, then Vlow
         const UniformAxis& current = table.currentAxis;
         for (size_t l = 0; l < current.count; ++l)
-            for (size_t d = 0; d < current.count; ++d)
+            for (size_t d = 0; d < table.deltas.count; ++d)
                 for (size_t g = 0; g < current.count; ++g) {
-                    const double at[3] = {current.start + g * current.step, d * current.step,
+                    const double at[3] = {current.start + g * current.step, table.deltas.level(d),
                                           current.start + l * current.step};
                     table.channel.push_back(evaluatePolynomial(kChannel, at));
                     table.common.push_back(evaluatePolynomial(kCommon, at));
@@ -603,9 +606,9 @@ struct AnalyticTable {
         const UniformAxis& axis = table.chargeAxis;
         const double corner[3] = {axis.start, 0, axis.start};
         for (size_t l = 0; l < axis.count; ++l)
-            for (size_t d = 0; d < axis.count; ++d)
+            for (size_t d = 0; d < table.deltas.count; ++d)
                 for (size_t g = 0; g < axis.count; ++g) {
-                    const double at[3] = {axis.start + g * axis.step, d * axis.step, axis.start + l * axis.step};
+                    const double at[3] = {axis.start + g * axis.step, table.deltas.level(d), axis.start + l * axis.step};
                     for (int i = 0; i < 3; ++i) {
                         double slope[3];
                         for (int along = 0; along < 3; ++along)
@@ -681,7 +684,7 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
             sample.current[kDrain] *= 1.005;
         log += echoLines(k, sample);
     }
-    std::vector<ReferenceSample> reference = readPlaybackLog(log, points.size(), "/runs/analytic");
+    std::vector<ReferenceSample> reference = readPlaybackLog(log, points.size(), "runs/analytic");
     PlaybackResult result = comparePlayback(analytic.table.device, points, samples, reference);
     std::printf("%s", signoffLines(result).c_str());
 

@@ -238,3 +238,27 @@ TEST(JobsFailure, BadInputsFailBeforeAnyFolderIsMade)
     EXPECT_EQ(logs[2], "done\n");
     fs::remove_all(folder);
 }
+
+// Every run reads the project's start-up file from its folder, whatever the home folder holds
+TEST(JobsStartup, RunFolderStartupWinsOverTheHome)
+{
+    std::string folder = scratchFolder("idle-stress-startup");
+    std::string home = folder + "/home";
+    writeFile(home + "/.spiceinit", "set ngbehavior=ps\n");
+    const char* previous = std::getenv("HOME");
+    std::string saved = previous ? previous : "";
+    setenv("HOME", home.c_str(), 1);
+    std::string deck = "* start-up check\nR1 a 0 1k\nV1 a 0 1\n.control\necho \"behaviour $ngbehavior\"\nquit\n.endc\n.end\n";
+    std::vector<std::string> logs;
+    std::string failure = failureText([&] { logs = runSpiceJobs({{folder + "/run", deck, "start-up check"}}, 1); });
+    if (previous)
+        setenv("HOME", saved.c_str(), 1);
+    else
+        unsetenv("HOME");
+    ASSERT_EQ(failure, "");
+    std::printf("%s holds %s\n", (folder + "/run/.spiceinit").c_str(),
+                fs::exists(folder + "/run/.spiceinit") ? "the start-up file" : "nothing");
+    EXPECT_NE(logs[0].find("behaviour hsa"), std::string::npos) << logs[0];
+    EXPECT_EQ(readFile(folder + "/run/.spiceinit"), readFile(std::string(PROJECT_ROOT) + "/decks/spiceinit"));
+    fs::remove_all(folder);
+}

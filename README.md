@@ -33,7 +33,7 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 
 CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1), and TYPE a device type of `build/netlists/devices.toml` (nfet_01v8_w0.65_l0.15). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
 
-Every ngspice run works in a folder of its own below `build/runs/`, with one thread, and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
+Every ngspice run works in a folder of its own below `build/runs/`, with one thread and the kit's HSPICE compatibility (`decks/spiceinit`, copied into each folder as `.spiceinit`), and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
 
 Each step reads and checks all of its input before it writes its first file, so a step that stops on bad input leaves every earlier output as it was. A step that has started simulating removes its old result first, so no later step reads a stale one. The checks that you are most likely to meet are these:
 
@@ -78,14 +78,14 @@ The transient solver of the analog golden works on device tables, one for each d
 
 | Table | Grid | Sweep | Stored |
 |---|---|---|---|
-| Current | 25 mV on every axis, 105 points each | a nested DC sweep of Vg and the source, with a device copy for each Vds level | the channel part (Id - Is) / 2 over tanh((Vd - Vs) / 2 U_T), the common part (Id + Is) / 2 and Ig, each as asinh(I / 1 fA) |
-| Capacitance and charge | 50 mV on Vg and the source, 25 mV on Vds | one AC point at 1 MHz for each gate and source level, three copies for each Vds level, each excited at one terminal | C(i, j) = Im(Y(i, j)) / 2 pi f, and Qg, Qd, Qs fitted to them |
+| Current | 25 mV on Vg and the source (105 levels each), 75 Vds levels | a nested DC sweep of Vg and the source, with device copies for each Vds level | the channel part (Id - Is) / 2 over tanh((Vd - Vs) / 2 U_T), the common part (Id + Is) / 2 and Ig, each as asinh(I / 1 fA) |
+| Capacitance and charge | 50 mV on Vg and the source (53 levels each), the same 75 Vds levels | one AC point at 1 MHz for each gate and source level, three copies for each Vds level, each excited at one terminal | C(i, j) = Im(Y(i, j)) / 2 pi f, and Qg, Qd, Qs fitted to them |
 
-The tables hold each device as BSIM4 computes it in normal mode, with the source as the lower terminal of an nfet and the upper terminal of a pfet. The axes are Vg and the source level from -0.4 V to VDD + 0.4 V, and Vds = abs(Vd - Vs) from 0 over the same span. A bias the other way round is mirrored. This is because BSIM4 swaps drain and source where Vds changes sign, and there its Cgd and Cgs trade places (-0.158 fF and -0.381 fF on the hd nfet 1 mV either side, from `ReviewCases.CapacitancesTradePlacesAtVdEqualsVs`), so no smooth table on (Vg, Vd, Vs) can follow it. With the source as an axis, the plane where its junction turns forward, at the body's rail, is a grid plane too. The Vds = 0 plane is simulated at 1 uV, so that it lies on the normal side, and the Vds grid of the charges is as fine as that of the currents, because the capacitances bend most along Vds in the linear region.
+The tables hold each device as BSIM4 computes it in normal mode, with the source as the lower terminal of an nfet and the upper terminal of a pfet. The axes are Vg and the source level from -0.4 V to VDD + 0.4 V, and Vds = abs(Vd - Vs) from 0 over the same span. A bias the other way round is mirrored. This is because BSIM4 swaps drain and source where Vds changes sign, and there its Cgd and Cgs trade places (-0.158 fF and -0.381 fF on the hd nfet 1 mV either side, from `ReviewCases.CapacitancesTradePlacesAtVdEqualsVs`), so no smooth table on (Vg, Vd, Vs) can follow it. With the source as an axis, the plane where its junction turns forward, at the body's rail, is a grid plane too. The Vds = 0 plane is simulated at 1 uV, so that it lies on the normal side, and the source level at the body's rail 1 uV on the reverse side. The Vds levels lie 12.5 mV apart at 0 and 58 mV apart at 2.6 V, because the capacitances bend most along Vds in the linear region.
 
-The charges are the least-squares fit to the integral of the capacitances along every grid edge, so that the error of one edge stays local instead of adding up along a path. Edges whose drain lies beyond the grid's span (Vds can reach 2.6 V above any source level) weigh next to nothing. Currents are interpolated by tricubic B-splines and charges by tricubic Hermite on the measured capacitances, so the solver gets values and continuous first derivatives. A bias outside the grid is an error.
+The charges are the least-squares fit to the integral of the capacitances along every grid edge, so that the error of one edge stays local instead of adding up along a path. The fit takes first the nodes whose drain lies on the grid's span and whose junctions are not forward biased, then the others with those held, so that a junction biased far forward beyond a rail pulls on no charge between the rails. Currents are interpolated by tricubic B-splines and charges by tricubic Hermite on the measured capacitances, so the solver gets values and continuous first derivatives. A bias outside the grid is an error.
 
-The tables are played back against ngspice by `idle-stress playback`, which `signoff run signoff/device_tables.toml` runs on the model header that signoff supplies. It draws 1000 bias points a type off the grid (seed 1) with every terminal between the rails, where a cell's inputs and nodes lie, 100 of them within 50 mV of Vd = Vs on an on device, and compares every terminal current and every C(i, j) with an operating point and an AC run. The grid's margin beyond the rails only keeps a transient overshoot on the table, and it is not held to the bounds: there BSIM4's capacitances jump where a junction turns forward (by 0.09 fF on the hd pfet at Vs = 1.8 V), which no smooth table follows. The bounds follow from the solver's 20 mV node bound: 0.3% for a current above 1 uA, 1% or 10 fA below, and 0.3% or 0.005 fF for a capacitance, whichever is larger. `make playback` writes the worst point of each class to `reports/devices/playback.md`.
+The tables are played back against ngspice by `idle-stress playback`, which `signoff run signoff/device_tables.toml` runs on the model header that signoff supplies. It draws 1000 bias points a type off the grid (seed 1) with every terminal between the rails, where a cell's inputs and nodes lie, 100 of them within 50 mV of Vd = Vs on an on device, and compares every terminal current and every C(i, j) with an operating point and an AC run. The grid's margin beyond the rails only keeps a transient overshoot on the table, and it is not held to the bounds: there BSIM4's capacitances jump where a junction turns forward (by 0.09 fF on the hd pfet at Vs = 1.8 V, from `ReviewCases.CapacitanceJumpsWhereAJunctionTurnsForward`), which no smooth table follows. The bounds follow from the solver's 20 mV node bound: 0.3% for a current above 1 uA, 1% or 10 fA below, and 0.3% or 0.005 fF for a capacitance, whichever is larger. `make playback` writes the worst point of each class to `reports/devices/playback.md`.
 
 ### Defect parameters
 
@@ -95,12 +95,12 @@ The parameters are assumed, and they are chosen so that the shift grows like mea
 
 ## Results
 
-The figures below come from `make all` and the four `signoff run` commands on the committed grids, and the committed files hold them. Every configuration ends in `SIGNOFF PASS`.
+The figures below come from `make all` and the four `signoff run` commands of the libraries on the committed grids, and the committed files hold them. Each of the four ends in `SIGNOFF PASS`.
 
 | Library | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, fresh and aged, all within 5% or 2 ps |
 |---|---|---|
-| sky130_fd_sc_hdll | 14.1% | 38 fresh, 76 aged |
-| sky130_fd_sc_hd | 8.5% | 32 fresh, 64 aged |
+| sky130_fd_sc_hdll | 14.3% | 48 fresh, 98 aged |
+| sky130_fd_sc_hd | 8.5% | 43 fresh, 86 aged |
 
 Ten years of either workload slow every delay entry of both cells. The median rise delay grows by 4.3 to 5.2% and the median fall delay by 2.7 to 5.9%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
 
@@ -110,6 +110,17 @@ Ten years of either workload slow every delay entry of both cells. The median ri
 | pfet | sleep | 25.51 | 29.79 | 34.25 |
 | nfet | random | 14.80 | 17.54 | 20.46 |
 | nfet | sleep | 13.76 | 16.34 | 19.09 |
+
+The device tables are played back by `make playback`, which wrote `reports/devices/playback.md` with the worst point of each class. `signoff run signoff/device_tables.toml` gives the same figures on its own model header and ends in `SIGNOFF OPEN`, because the capacitances of both pfets miss their bound and stand on `signoff/pending`. Every current meets its bound with a wide margin.
+
+| Device type | Current above 1 uA (bound 0.3%) | 1 pA to 1 uA (bound 1%) | Below 1 pA (bound 10 fA) | Capacitance (bound 0.005 fF) |
+|---|---:|---:|---:|---:|
+| nfet_01v8_w0.65_l0.15 | 0.0057% | 0.011% | 1.5 fA | 0.0048 fF |
+| nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 | 0.0045% | 0.011% | 1.5 fA | 0.0045 fF |
+| pfet_01v8_hvt_w1_l0.15 | 0.0009% | 0.0067% | 1.3 fA | 0.0109 fF (misses) |
+| pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 0.0009% | 0.0063% | 1.4 fA | 0.0162 fF (misses) |
+
+Both pfet misses lie in the linear region of an on device, where the Vds levels are 30 mV apart and the capacitances still bend. The run times of the device tables are in `reports/benchmarks.md`.
 
 ## Files
 
