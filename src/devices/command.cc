@@ -22,7 +22,7 @@ struct DevicesOptions {
     std::string config = "config/cells.toml";
     std::string assumed = "config/pdo_assumed.toml";
     std::string devices = "build/netlists/devices.toml";
-    std::string out = "build/devices";
+    std::string out = kDeviceFolder;
     std::string runs = runRoot;
     std::vector<std::string> types;
     int jobs = 0;

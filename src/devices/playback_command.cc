@@ -22,7 +22,8 @@ namespace {
 
 struct PlaybackOptions {
     std::string config = "config/cells.toml";
-    std::string tables = "build/devices/stress_125C_1v80";
+    std::string assumed = "config/pdo_assumed.toml";
+    std::string tables;  // build/devices/CONDITION unless given
     std::string devices = "build/netlists/devices.toml";
     std::string runs = runRoot + "/playback";
     std::string header;
@@ -100,7 +101,12 @@ void runPlayback(const PlaybackOptions& options)
     if (options.jobs && *options.jobs < 1)
         throw FlowError("the count of parallel runs must be at least 1, not " + std::to_string(*options.jobs));
     int workers = options.jobs ? *options.jobs : defaultWorkers();
-    std::vector<DeviceTable> tables = readTables(options);
+
+    // Take the tables of the stress condition unless a folder is given
+    PlaybackOptions settled = options;
+    if (settled.tables.empty())
+        settled.tables = kDeviceFolder + "/" + loadStressCondition(options.assumed).name;
+    std::vector<DeviceTable> tables = readTables(settled);
 
     // Take the sign-off header, or the project's models at the table's temperature
     PlaybackModels models;
@@ -152,7 +158,7 @@ void runPlayback(const PlaybackOptions& options)
         std::fputs(signoffLines(result).c_str(), stdout);
     std::fflush(stdout);
     if (!options.report.empty()) {
-        writeFile(options.report, playbackReport(results, tables.front().condition, commandLine(options)));
+        writeFile(options.report, playbackReport(results, tables.front().condition, commandLine(settled)));
         std::printf("wrote %s\n", options.report.c_str());
     }
     checkEveryClass(results);
@@ -164,7 +170,9 @@ void addPlaybackCommand(CLI::App& app)
 {
     auto options = std::make_shared<PlaybackOptions>();
     CLI::App* command = app.add_subcommand("playback", "compare the device tables with direct ngspice runs at random bias points");
-    command->add_option("--tables", options->tables, "folder of the device tables TYPE.tbl")->capture_default_str();
+    command->add_option("--tables", options->tables, "folder of the device tables TYPE.tbl (default: build/devices/CONDITION)");
+    command->add_option("--assumed", options->assumed, "defect parameters, which hold the stress condition")
+        ->capture_default_str();
     command->add_option("--devices", options->devices, "device list; every type needs a table")->capture_default_str();
     command->add_option("--points", options->points, "bias points per type")->capture_default_str();
     command->add_option("--seed", options->seed, "seed of the point draw")->capture_default_str();

@@ -77,6 +77,9 @@ double thermalVoltage(double temperature);
 void writeDeviceTable(const std::string& path, const DeviceTable& table);
 DeviceTable readDeviceTable(const std::string& path);
 
+// The folder that holds a folder of tables for each condition.
+inline const std::string kDeviceFolder = "build/devices";
+
 // build/devices/CONDITION/TYPE.tbl
 std::string deviceTablePath(const std::string& folder, const std::string& condition, const std::string& device);
 
