@@ -8,9 +8,9 @@ Vg g 0 0
 Vs s 0 0
 Vb b 0 {{body}}
 
-* Drain levels and device copies
-* Each drain level of the current grid has a copy that gives the currents. On the charge grid that
-* copy also takes the gate's AC excitation, and two more copies take the drain's and the source's.
+* Vds levels and device copies
+* The drains of each Vds level follow the source on its normal-mode side. Each level has three
+* copies, each excited at one terminal for AC, and the copy excited at the gate gives the currents.
 {{copies}}
 
 .control
@@ -18,7 +18,7 @@ set num_threads=1
 set filetype=binary
 set appendwrite
 
-* Currents: Vg inner, Vs outer, every drain level at once
+* Currents: Vg inner, Vs outer, every Vds level at once
 * A save list keeps each write short; naming the vectors in every write costs half a second an AC point.
 save {{current_vectors}}
 dc vg {{low}} {{high}} {{current_step}} vs {{low}} {{high}} {{current_step}}

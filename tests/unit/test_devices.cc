@@ -25,7 +25,7 @@ namespace {
 
 const double kThermal = thermalVoltage(125);
 
-// Made-up device on the drain-above axes (Vg, Vds, Vlow): channel ratio, common part and gate current (A)
+// Made-up device on the normal-mode axes (Vg, Vds, Vsource): channel ratio, common part and gate current (A)
 double ratioOf(double vg, double delta, double low)
 {
     return 1e-9 * std::exp(3 * vg - 0.5 * delta - 0.7 * low) * (1 + 0.2 * delta * low);
@@ -39,8 +39,8 @@ double gateOf(double vg, double delta, double low)
     return 1e-14 * (vg - 0.3 * delta - 0.2 * low);
 }
 
-// Charges of the gate, the upper and the lower terminal, and their slopes along Vg, Vds and Vlow. The
-// upper and lower terminals hold the same charge at Vds = 0, as on a symmetric device.
+// Charges of the gate, the drain and the source in normal mode, and their slopes along Vg, Vds and
+// Vsource. Drain and source hold the same charge at Vds = 0, as on a symmetric device.
 double chargeOf(int i, double vg, double delta, double low)
 {
     double scale = i == 0 ? 2e-15 : 1e-15, phase = i == 0 ? 0.4 : 0.2;

@@ -521,7 +521,7 @@ TEST(PlaybackSpice, ReadsThreePointsOfTheHdNfet)
 constexpr double kBoltzmann = 1.380649e-23;  // J/K
 constexpr double kCharge = 1.602176634e-19;  // C
 
-// One term coefficient * Vg^a * Vds^b * Vlow^c of a polynomial on the drain-above axes
+// One term coefficient * Vg^a * Vds^b * Vlow^c of a polynomial on an nfet's normal-mode axes
 struct Term {
     double coefficient;
     int power[3];
