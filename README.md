@@ -120,7 +120,7 @@ The device tables are played back by `make playback`, which wrote `reports/devic
 | pfet_01v8_hvt_w1_l0.15 | 0.0009% | 0.0067% | 1.3 fA | 0.0109 fF (misses) |
 | pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 0.0009% | 0.0063% | 1.4 fA | 0.0162 fF (misses) |
 
-Both pfet misses lie in the linear region of an on device, where the Vds levels are 30 mV apart and the capacitances still bend. The run times of the device tables are in `reports/benchmarks.md`.
+Both pfet misses lie in the linear region of an on device. There the capacitance, which is the slope of the tricubic charge and so a quadratic in each grid cell, misses along every axis of the 50 mV grid, and a finer grid would not fit the 10 minute budget. The run times of the device tables are in `reports/benchmarks.md`.
 
 ## Files
 

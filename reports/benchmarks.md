@@ -17,4 +17,4 @@ Reading the raw files and fitting the charges then takes about 15 s a type. The 
 
 ## CI
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone of commit aded066, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`), passed in 3010 s (50 min) against the 60 minute budget. The device tables took 906 s of it, as `idle-stress devices --jobs 2` printed: ngspice runs of 441, 438, 400 and 383 s, two at a time.
