@@ -1,5 +1,5 @@
 * idle-stress current and capacitance sweeps of {{device}} at {{condition}}
-.lib "{{models}}" {{section}}
+{{models}}
 .include "{{options}}"
 .temp {{temperature}}
 

@@ -1,5 +1,5 @@
 * idle-stress leakage of {{cell}} in every input state
-.lib "{{models}}" {{section}}
+{{models}}
 .include "{{netlist}}"
 .include "{{options}}"
 .temp {{temperature}}

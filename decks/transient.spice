@@ -1,5 +1,5 @@
 * idle-stress {{purpose}} of {{cell}}
-.lib "{{models}}" {{section}}
+{{models}}
 .include "{{netlist}}"
 .include "{{options}}"
 .temp {{temperature}}

@@ -33,7 +33,7 @@ std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, 
     std::string ports;
     for (const std::string& port : setup.ports)
         ports += (ports.empty() ? "" : " ") + port;
-    auto values = modelFields({setup.models, setup.section, setup.options, setup.temperature});
+    auto values = modelFields({setup.models, setup.options, setup.temperature});
     values.insert({{"purpose", purpose},
                    {"cell", setup.cell},
                    {"netlist", deckPath(setup.netlist)},

@@ -30,7 +30,7 @@ struct CharacteriseSetup {
     Thresholds thresholds;
     std::vector<double> slews;  // ns, Liberty index_1 (already derated values as written)
     std::vector<double> loads;  // pF
-    std::string models, section, options;  // model library, its section and the options deck
+    std::string models, options;           // lines that load the models (modelLines) and the options deck
     std::string runFolder;                 // each run gets a folder below this one
     std::vector<std::string> innerNets;    // nets of the netlist that are no port
     double settle = 0;                     // s, from the pin's previous edge to the measured one

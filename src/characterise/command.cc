@@ -107,9 +107,9 @@ CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const
     setup.thresholds = thresholdsOf(kit.header());
     setup.slews = grid.slews;
     setup.loads = grid.loads;
-    setup.models = project.models;
-    setup.section = project.modelSection;
-    setup.options = optionsDeck;
+    SpiceModels models = projectModels(project, setup.temperature);
+    setup.models = models.lines;
+    setup.options = models.options;
     setup.runFolder = runFolder;
     return setup;
 }

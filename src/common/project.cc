@@ -48,9 +48,12 @@ Project loadProject(const std::string& path)
     project.temperature = requiredNumber(table, "temperature", path);
     project.models = expandEnvironment(requiredText(table, "models", path));
     project.modelSection = requiredText(table, "model_section", path);
+    project.modelFiles = names(table, "model_files", path);
+    if (project.modelFiles.empty())
+        throw FlowError(path + ": 'model_files' names no file");
     project.cells = names(table, "cells", path);
     project.laterCells = names(table, "later_cells", path);
-    checkKeys(table, {"corner", "vdd", "temperature", "models", "model_section", "cells", "later_cells", "library"}, path);
+    checkKeys(table, {"corner", "vdd", "temperature", "models", "model_section", "model_files", "cells", "later_cells", "library"}, path);
 
     const toml::array* libraries = table["library"].as_array();
     if (!libraries || libraries->empty())

@@ -21,6 +21,7 @@ struct Project {
     double temperature = 0;
     std::string models;        // expanded path of the combined model library
     std::string modelSection;  // tt
+    std::vector<std::string> modelFiles;  // includes of the section that decks load, as shell patterns
     std::vector<std::string> cells;       // short names, built in every library
     std::vector<std::string> laterCells;  // short names, not built yet
     std::vector<LibraryInfo> libraries;

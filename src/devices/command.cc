@@ -49,6 +49,7 @@ void runDevices(const DevicesOptions& options)
     }
 
     // Set up one run a type and check every output path before the first run
+    SpiceModels models = projectModels(project, condition.temperature);
     std::vector<DeviceSweepSetup> setups;
     std::vector<SpiceJob> jobs;
     for (const DeviceType& type : types) {
@@ -57,7 +58,7 @@ void runDevices(const DevicesOptions& options)
         DeviceSweepSetup setup;
         setup.type = type;
         setup.condition = condition;
-        setup.models = {project.models, project.modelSection, optionsDeck, condition.temperature};
+        setup.models = models;
         setup.folder = options.runs + "/devices/" + condition.name + "/" + type.key;
         setup.command = commandLine(options, type.key);
         checkWriteTarget(deviceTablePath(options.out, condition.name, type.key));

@@ -143,11 +143,10 @@ std::string playbackDeck(const DeviceTable& table, const std::vector<BiasPoint>&
     std::string modelLines;
     if (!models.header.empty())
         modelLines = ".include \"" + deckPath(models.header) + "\"";
-    else if (!models.library.empty())
-        modelLines = ".lib \"" + deckPath(models.library) + "\" " + models.section + "\n.temp " +
-                     formatNumber(table.temperature, 6);
+    else if (!models.lines.empty())
+        modelLines = models.lines + "\n.temp " + formatNumber(table.temperature, 6);
     else
-        throw FlowError(table.device + ": the playback deck needs a model header or a model library");
+        throw FlowError(table.device + ": the playback deck needs a model header or model lines");
 
     // Bias, operating point and currents, then the small-signal capacitances of every point
     std::ostringstream text;

@@ -26,10 +26,10 @@ struct BiasPoint {
 std::vector<BiasPoint> drawBiasPoints(const DeviceTable& table, size_t count, uint64_t seed);
 
 // The models a playback deck starts with: a header that holds its own .temp, or else the project's
-// library and section at the table's temperature.
+// model lines (modelLines) at the table's temperature.
 struct PlaybackModels {
     std::string header;
-    std::string library, section;
+    std::string lines;
     std::string options = optionsDeck;
 };
 

@@ -115,9 +115,7 @@ void runPlayback(const PlaybackOptions& options)
             throw FlowError("model header " + options.header + " does not exist");
         models.header = options.header;
     } else {
-        Project project = loadProject(options.config);
-        models.library = project.models;
-        models.section = project.modelSection;
+        models.lines = projectModels(loadProject(options.config), 0).lines;
     }
 
     // Draw the points and write one deck per type

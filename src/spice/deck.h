@@ -3,17 +3,32 @@
 
 #include <map>
 #include <string>
+#include <vector>
+
+#include "common/project.h"
 
 namespace idle {
 
 // The options line that every deck includes, below the project root.
 inline const std::string optionsDeck = "decks/options.spice";
 
-// Model library, its section, the shared options deck and the temperature, which every deck states first.
+// What every deck states first: the lines that load the models, the shared options deck and the temperature.
 struct SpiceModels {
-    std::string library, section, options;
+    std::string lines;       // modelLines() of the project, or another deck's own model lines
+    std::string options;     // the options deck
     double temperature = 0;  // C
 };
+
+// The lines that load the kit's FET models: the .param lines of `section` in the model library, then each
+// .include of the section whose path matches one of `files` (shell patterns, as the section writes its paths),
+// in the section's order and with absolute paths. Bipolar, diode, passive and legacy models are left out,
+// because loading them costs about 9 s a run against 0.16 s. A missing library or section, a pattern that
+// matches no include of the section, and a line of the section that is no comment, .param or .include throw
+// FlowError naming the library.
+std::string modelLines(const std::string& library, const std::string& section, const std::vector<std::string>& files);
+
+// The project's FET models and the shared options deck, at a temperature.
+SpiceModels projectModels(const Project& project, double temperature);
 
 // Fills every {{KEY}} of a template; an unclosed field or a key that was not given throws FlowError.
 std::string fillTemplate(const std::string& text, const std::map<std::string, std::string>& values);
@@ -27,7 +42,7 @@ std::string deckPath(const std::string& path);
 // A voltage, time, capacitance or charge as a deck writes it, to nine significant digits.
 std::string deckNumber(double value);
 
-// The fields models, section, options and temperature of a deck template.
+// The fields models, options and temperature of a deck template.
 std::map<std::string, std::string> modelFields(const SpiceModels& models);
 
 }  // namespace idle

@@ -412,8 +412,7 @@ CharacteriseSetup norSetup()
     setup.temperature = 25;
     setup.slews = {0.01, 0.5};
     setup.loads = {0.001, 0.01};
-    setup.models = "models.lib";
-    setup.section = "tt";
+    setup.models = ".include \"models/fet.spice\"";
     setup.options = "decks/options.spice";
     setup.runFolder = "runs";
     setup.settle = 10e-9;

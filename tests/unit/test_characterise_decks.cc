@@ -7,6 +7,7 @@
 
 #include "characterise/characterise.h"
 #include "common/text.h"
+#include "spice/deck.h"
 #include "support.h"
 
 using namespace idle;
@@ -28,8 +29,7 @@ CharacteriseSetup nandSetup()
     setup.thresholds.slewDerate = 0.75;
     setup.slews = {0.01, 0.5};
     setup.loads = {0.0005, 0.02};
-    setup.models = "models/sky130.lib.spice";
-    setup.section = "tt";
+    setup.models = modelLines("tests/cases/spice/models.lib", "tt", {"continuous/parameters_*", "continuous/models_fet.spice"});
     setup.options = "decks/options.spice";
     setup.runFolder = "build/runs/decks";
     setup.innerNets = {"n1", "n2"};

@@ -10,6 +10,7 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "spice/deck.h"
 #include "spice/runs.h"
 #include "support.h"
 
@@ -37,8 +38,7 @@ struct Nand3 {
         setup.temperature = project.temperature;
         setup.slews = {0.05};
         setup.loads = {0.002};
-        setup.models = project.models;
-        setup.section = project.modelSection;
+        setup.models = projectModels(project, project.temperature).lines;
         setup.options = std::string(PROJECT_ROOT) + "/decks/options.spice";
         setup.runFolder = folder + "/runs";
     }
@@ -47,7 +47,7 @@ struct Nand3 {
     std::pair<double, double> meteredCharges() const
     {
         double ramp = rampTime(setup.slews[0], setup.thresholds, true) * 1e-9;
-        std::string deck = "* metered pin charge of nand3_1 A with B and C high\n.lib \"" + setup.models + "\" " + setup.section +
+        std::string deck = "* metered pin charge of nand3_1 A with B and C high\n" + setup.models +
                            "\n.include \"" + setup.netlist + "\"\n.option gmin=1e-15 reltol=1e-4\n.temp 25\n" +
                            "Xdut A B C 0 0 vdd vdd Y sky130_fd_sc_hd__nand3_1\nVdd vdd 0 1.8\nVB B 0 1.8\nVC C 0 1.8\n" +
                            "Vmeter drive A 0\nCload Y 0 2f\n" +
@@ -68,7 +68,7 @@ struct Nand3 {
     double statePower(bool a, bool b, bool c) const
     {
         auto level = [](bool high) { return high ? std::string("1.8") : std::string("0"); };
-        std::string deck = "* leakage of nand3_1 in one state\n.lib \"" + setup.models + "\" " + setup.section + "\n.include \"" +
+        std::string deck = "* leakage of nand3_1 in one state\n" + setup.models + "\n.include \"" +
                            setup.netlist + "\"\n.option gmin=1e-15 reltol=1e-4\n.temp 25\n" +
                            "Xdut A B C 0 0 vpb vdd Y sky130_fd_sc_hd__nand3_1\nVdd vdd 0 1.8\nVpb vpb 0 1.8\n" +
                            "VA A 0 " + level(a) + "\nVB B 0 " + level(b) + "\nVC C 0 " + level(c) + "\n" +

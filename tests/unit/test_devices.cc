@@ -432,7 +432,7 @@ DeviceSweepSetup coarseSetup(const std::string& folder, bool pfet = false)
     setup.type.pfet = pfet;
     setup.type.parameters = {{"w", pfet ? "1" : "0.65"}, {"l", "0.15"}};
     setup.condition = {"stress_125C_1v80", 125, 1.8};
-    setup.models = {project.models, project.modelSection, std::string(PROJECT_ROOT) + "/" + optionsDeck, 125};
+    setup.models = projectModels(project, 125);
     setup.grid.currentStep = 0.325;
     setup.grid.chargeStep = 0.65;
     setup.grid.deltaStep = 0.325;
@@ -445,8 +445,7 @@ DeviceSweepSetup coarseSetup(const std::string& folder, bool pfet = false)
 // Terminal currents and capacitances of one direct operating point and AC run
 std::vector<double> directRun(const DeviceSweepSetup& setup, const std::string& folder, double vg, double vd, double vs)
 {
-    std::string deck = "* direct run of one bias\n.lib \"" + setup.models.library + "\" " + setup.models.section +
-                       "\n.include \"" + deckPath(setup.models.options) + "\"\n.temp 125\n"
+    std::string deck = "* direct run of one bias\n" + setup.models.lines + "\n.include \"" + deckPath(setup.models.options) + "\"\n.temp 125\n"
                        "Vg g 0 " + deckNumber(vg) + "\nVd d 0 " + deckNumber(vd) + "\nVs s 0 " + deckNumber(vs) +
                        " ac 1\nVb b 0 " + (setup.type.pfet ? "1.8" : "0") + "\n"
                        "X1 d g s b " + setup.type.model + " w=" + setup.type.parameters[0].second + " l=0.15\n"
@@ -508,11 +507,15 @@ TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)
 
 TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
 {
+    // A model library whose section includes files that do not exist, so that ngspice stops
     std::string folder = scratchFolder("idle-stress-devices");
     std::string config = readFile(std::string(PROJECT_ROOT) + "/config/cells.toml");
     size_t models = config.find("models = ");
     config.replace(models, config.find('\n', models) - models, "models = \"" + folder + "/nokit.lib.spice\"");
     writeScratch(folder, "cells.toml", config);
+    writeScratch(folder, "nokit.lib.spice",
+                 "* nokit\n.lib tt\n.param mc_switch=0\n.include continuous/parameters_fet_tt.spice\n"
+                 ".include continuous/models_global.spice\n.include continuous/models_fet.spice\n.endl tt\n");
 
     // A device list of the hd nfet, and an old table that the run must remove
     Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
@@ -522,7 +525,7 @@ TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
     std::string old = deviceTablePath(folder + "/tables", "stress_125C_1v80", "nfet_01v8_w0.65_l0.15");
     writeFile(old, "old table\n");
 
-    std::printf("devices with a model library that does not exist\n");
+    std::printf("devices with a model library that names files that do not exist\n");
     expectFailure(
         [&] {
             runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices",
@@ -531,6 +534,21 @@ TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
         },
         {folder + "/runs/devices/stress_125C_1v80/nfet_01v8_w0.65_l0.15"});
     EXPECT_FALSE(std::filesystem::exists(old));
+
+    // A model library that does not exist stops the step before it removes a table or starts a run
+    std::printf("devices with a model library that does not exist\n");
+    writeFile(old, "old table\n");
+    std::filesystem::remove(folder + "/nokit.lib.spice");
+    std::filesystem::remove_all(folder + "/runs");
+    expectFailure(
+        [&] {
+            runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices",
+                                              folder + "/devices.toml", "--out", folder + "/tables", "--runs",
+                                              folder + "/runs", "--types", "nfet_01v8_w0.65_l0.15", "--jobs", "1"});
+        },
+        {folder + "/nokit.lib.spice"});
+    EXPECT_TRUE(std::filesystem::exists(old));
+    EXPECT_FALSE(std::filesystem::exists(folder + "/runs"));
     expectFailure(
         [&] {
             runSubcommand(addDevicesCommand, {"devices", "--devices", folder + "/devices.toml", "--types", "nokit_fet"});

@@ -10,6 +10,7 @@
 #include "common/project.h"
 #include "common/text.h"
 #include "netlist/netlist.h"
+#include "spice/deck.h"
 #include "spice/runs.h"
 #include "support.h"
 
@@ -170,8 +171,8 @@ TEST(NetlistAgeing, GateSourceSign)
     ASSERT_FALSE(nfet.pfet);
     ASSERT_TRUE(pfet.pfet);
 
-    std::string header = "* gate source sign of the aged " + cell.name + "\n.lib " + project.models + " " +
-                         project.modelSection + "\n.option gmin=1e-15 reltol=1e-4\n.temp " +
+    std::string header = "* gate source sign of the aged " + cell.name + "\n" +
+                         projectModels(project, project.temperature).lines + "\n.option gmin=1e-15 reltol=1e-4\n.temp " +
                          formatNumber(project.temperature) + "\nVdd vdd 0 " + formatNumber(vdd) + "\nVA a 0 " +
                          formatNumber(input) + "\nVY y 0 " + formatNumber(output) + "\n";
     auto control = [](const std::string& prints) {

@@ -464,12 +464,11 @@ TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
     DeviceTable table = stressFrame("pfet");
     std::vector<BiasPoint> points = {{-0.25, 1.65, 1.7, true}, {0.5, 0.1, 2.1, false}};
     PlaybackModels project;
-    project.library = "models/sky130.lib.spice";
-    project.section = "tt";
+    project.lines = ".include \"models/fet.spice\"";
     std::string deck = playbackDeck(table, points, project);
     std::printf("PlaybackDeck: %zu bytes for two points with the project's models\n", deck.size());
     EXPECT_EQ(deck.find("* idle-stress playback of pfet_01v8_hvt_w1_l0.15 at stress_125C_1v80\n"), 0u);
-    EXPECT_NE(deck.find(".lib \"" + deckPath("models/sky130.lib.spice") + "\" tt\n.temp 125\n"), std::string::npos);
+    EXPECT_NE(deck.find("\n.include \"models/fet.spice\"\n.temp 125\n"), std::string::npos);
     EXPECT_NE(deck.find("Vb b 0 1.8\n"), std::string::npos);
     EXPECT_NE(deck.find("Xats ats_d ats_g ats_s ats_b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"), std::string::npos);
     EXPECT_NE(deck.find("alter vg dc = -0.25\nalter vd dc = 1.65\nalter vs dc = 1.7\nop\n"), std::string::npos);
@@ -485,7 +484,7 @@ TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
     EXPECT_EQ(signoff.find(".temp"), std::string::npos);
     EXPECT_EQ(signoff.find(".lib"), std::string::npos);
 
-    std::printf("PlaybackDeck: neither a header nor a library\n");
+    std::printf("PlaybackDeck: neither a header nor model lines\n");
     expectFailure([&] { playbackDeck(table, points, PlaybackModels{}); }, {"pfet_01v8_hvt_w1_l0.15"});
 }
 
@@ -495,8 +494,7 @@ TEST(PlaybackSpice, ReadsThreePointsOfTheHdNfet)
     DeviceTable table = stressFrame("nfet");
     std::vector<BiasPoint> points = drawBiasPoints(table, 3, 1);
     PlaybackModels models;
-    models.library = project.models;
-    models.section = project.modelSection;
+    models.lines = projectModels(project, 125).lines;
     models.options = std::string(PROJECT_ROOT) + "/decks/options.spice";
 
     std::string folder = scratchFolder("idle-stress-playback") + "/nfet_01v8_w0.65_l0.15";

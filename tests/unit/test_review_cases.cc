@@ -27,8 +27,7 @@ TEST(ReviewCases, StackNodesDrainAtMissionTemperature)
     std::string netlist = support::writeScratch(folder, "nand3_1.sp", spiceText(cell));
 
     std::string deck = fillTemplate(readFile(std::string(PROJECT_ROOT) + "/tests/cases/review/stack_drift.spice"),
-                                    {{"models", project.models},
-                                     {"section", project.modelSection},
+                                    {{"models", projectModels(project, 25).lines},
                                      {"netlist", netlist},
                                      {"options", std::filesystem::absolute("decks/options.spice").string()}});
     auto logs = runSpiceJobs({{folder + "/drift", deck, "nand3_1 stack drift at 25 C and 125 C"}}, 1);
@@ -53,8 +52,8 @@ TEST(ReviewCases, CapacitancesTradePlacesAtVdEqualsVs)
 {
     Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
     std::string folder = support::scratchFolder("idle-stress-review");
-    std::string deck = "* hd nfet capacitances either side of Vd = Vs\n.lib \"" + project.models + "\" " +
-                       project.modelSection + "\n.include \"" + deckPath(optionsDeck) +
+    std::string deck = "* hd nfet capacitances either side of Vd = Vs\n" + projectModels(project, 125).lines +
+                       "\n.include \"" + deckPath(optionsDeck) +
                        "\"\n.temp 125\nVg g 0 1.15\nVd d 0 0.549\nVs s 0 0.55\nVb b 0 0\n"
                        "* one copy excited at the drain, one at the source\n"
                        "Vg1 g1 g 0\nVd1 d1 d 0 ac 1\nVs1 s1 s 0\nX1 d1 g1 s1 b sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
@@ -84,8 +83,8 @@ TEST(ReviewCases, CapacitanceJumpsWhereAJunctionTurnsForward)
 {
     Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
     std::string folder = support::scratchFolder("idle-stress-review");
-    std::string deck = "* hd pfet source capacitance either side of the n-well level\n.lib \"" + project.models + "\" " +
-                       project.modelSection + "\n.include \"" + deckPath(optionsDeck) +
+    std::string deck = "* hd pfet source capacitance either side of the n-well level\n" +
+                       projectModels(project, 125).lines + "\n.include \"" + deckPath(optionsDeck) +
                        "\"\n.temp 125\nVg g 0 1.3\nVd d 0 0\nVs s 0 1.799 ac 1\nVb b 0 1.8\n"
                        "X1 d g s b sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
                        ".control\nset num_threads=1\n"

@@ -2,8 +2,10 @@
 #include <gtest/gtest.h>
 
 #include <cstdio>
+#include <filesystem>
 
 #include "common/error.h"
+#include "common/project.h"
 #include "common/text.h"
 #include "spice/deck.h"
 #include "spice/echo.h"
@@ -20,16 +22,75 @@ TEST(SpiceDeck, TemplateNeedsEveryKey)
     expectFailure([] { fillTemplate("* {{a", {{"a", "1"}}); }, {"unclosed"});
 }
 
-TEST(SpiceDeck, ModelFieldsAreAbsolute)
+TEST(SpiceDeck, ModelFieldsHoldTheLinesAndAnAbsoluteOptionsDeck)
 {
-    auto fields = modelFields({"models/x.lib", "tt", "decks/options.spice", 125});
+    auto fields = modelFields({".include \"models/fet.spice\"", "decks/options.spice", 125});
     std::printf("models %s, options %s, temperature %s\n", fields["models"].c_str(), fields["options"].c_str(),
                 fields["temperature"].c_str());
-    EXPECT_EQ(fields["models"].front(), '/');
+    EXPECT_EQ(fields["models"], ".include \"models/fet.spice\"");
+    EXPECT_EQ(fields["options"].front(), '/');
     EXPECT_TRUE(endsWith(fields["options"], "/decks/options.spice"));
-    EXPECT_EQ(fields["section"], "tt");
+    EXPECT_EQ(fields.count("section"), 0u);
     EXPECT_EQ(fields["temperature"], "125");
     EXPECT_EQ(deckNumber(1.0 / 3.0), "0.333333333");
+}
+
+namespace {
+
+const std::string testLibrary = std::string(PROJECT_ROOT) + "/tests/cases/spice/models.lib";
+const std::vector<std::string> fetFiles = {"continuous/parameters_*.spice", "continuous/models_fet.spice"};
+
+}  // namespace
+
+TEST(ModelLines, KeepTheParametersAndListedIncludesInTheSectionsOrder)
+{
+    std::string folder = deckPath(std::string(PROJECT_ROOT) + "/tests/cases/spice");
+    std::string lines = modelLines(testLibrary, "tt", fetFiles);
+    std::printf("section tt:\n%s\n", lines.c_str());
+    EXPECT_EQ(lines, ".param MC_MM_SWITCH=0\n.param corner_factor=1\n"
+                     ".include \"" + folder + "/continuous/parameters_fet_tt.spice\"\n"
+                     ".include \"" + folder + "/continuous/parameters_res_nom.spice\"\n"
+                     ".include \"" + folder + "/continuous/models_fet.spice\"");
+
+    // Another section takes its own parameter file, by the same patterns
+    std::string slow = modelLines(testLibrary, "SS", fetFiles);
+    std::printf("section ss:\n%s\n", slow.c_str());
+    EXPECT_EQ(slow, ".param MC_MM_SWITCH=0\n.include \"" + folder + "/continuous/parameters_fet_ss.spice\"\n"
+                    ".include \"" + folder + "/continuous/models_fet.spice\"");
+}
+
+TEST(ModelLines, BadLibrarySectionOrPatternFails)
+{
+    std::printf("a missing library, a missing section, a pattern that matches nothing, a nested .lib, no .endl\n");
+    expectFailure([] { modelLines("tests/cases/spice/none.lib", "tt", fetFiles); }, {"tests/cases/spice/none.lib"});
+    expectFailure([] { modelLines(testLibrary, "ff", fetFiles); }, {"models.lib", "no section ff"});
+    expectFailure([] { modelLines(testLibrary, "tt", {"continuous/models_fet.spice", "continuous/models_diodes.spice"}); },
+                  {"models.lib", "continuous/models_diodes.spice"});
+    expectFailure([] { modelLines(testLibrary, "nested", fetFiles); }, {"models.lib:24", ".lib other.spice tt"});
+    expectFailure([] { modelLines(testLibrary, "unended", fetFiles); }, {"models.lib", "no .endl"});
+}
+
+TEST(ModelLines, TheProjectLoadsTheKitsFetModelsAlone)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    SpiceModels models = projectModels(project, 125);
+    std::printf("%s\n", models.lines.c_str());
+    std::vector<std::string> includes, parameters;
+    for (const std::string& line : split(models.lines, '\n')) {
+        auto words = splitWords(line);
+        ASSERT_FALSE(words.empty());
+        if (words[0] == ".include")
+            includes.push_back(std::filesystem::path(words[1].substr(1, words[1].size() - 2)).filename().string());
+        else if (words[0] == ".param")
+            parameters.push_back(line);
+        else
+            ADD_FAILURE() << "unexpected line " << line;
+    }
+    EXPECT_EQ(parameters.size(), 5u);
+    EXPECT_EQ(includes, (std::vector<std::string>{"parameters_fet_tt.spice", "parameters_res_nom.spice",
+                                                  "parameters_cap_nom.spice", "models_global.spice", "models_fet.spice"}));
+    EXPECT_EQ(models.temperature, 125);
+    EXPECT_TRUE(endsWith(models.options, "decks/options.spice"));
 }
 
 TEST(SpiceEcho, ReadsTaggedLinesAndLeavesOthers)

@@ -1,5 +1,9 @@
 * idle-stress leakage of nokit__nand3_1 in every input state
-.lib "{root}/models/sky130.lib.spice" tt
+.param MC_MM_SWITCH=0
+.param corner_factor=1
+.include "{root}/tests/cases/spice/continuous/parameters_fet_tt.spice"
+.include "{root}/tests/cases/spice/continuous/parameters_res_nom.spice"
+.include "{root}/tests/cases/spice/continuous/models_fet.spice"
 .include "{root}/tests/cases/decks/nokit__nand3_1.sp"
 .include "{root}/decks/options.spice"
 .temp 25

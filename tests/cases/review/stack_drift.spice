@@ -1,6 +1,6 @@
 * idle-stress review case S1: nand3_1 stack nodes with A=0 B=1 C=0 at 25 C and at 125 C
 * A template: ReviewCases.StackNodesDrainAtMissionTemperature fills in the models and paths.
-.lib "{{models}}" {{section}}
+{{models}}
 .include "{{netlist}}"
 .include "{{options}}"
 .temp 25
