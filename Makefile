@@ -15,11 +15,13 @@ BUILD     := build
 # ALONE=1 runs a step on what earlier steps left in build/, without rerunning them
 after      = $(if $(ALONE),tool,$(1))
 
-# Share compiled objects between this tree and the patched copies that the fault entries build
-export CCACHE_DIR     ?= $(HOME)/.cache/idle-stress-ccache
+# Share compiled objects between this tree and the patched copies that the fault entries build. The cache
+# lies in the build folder, which signoff copies with the tree, so a copy finds the main build's objects
+# whatever HOME it runs with. The launcher is looked up when a recipe runs, after setup has installed it.
+export CCACHE_DIR     ?= $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
-CMAKE_FLAGS := -DCMAKE_BUILD_TYPE=Release $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
+CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 CMAKE_DIR := $(BUILD)/cmake
 TOOL      := $(CMAKE_DIR)/idle-stress
 AGED      := $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
