@@ -23,9 +23,6 @@ namespace idle {
 
 namespace {
 
-// The arcs bound of the specification (5% or 2 ps, whichever is larger); probes are held to half of it
-const double boundPercent = 5.0;
-const double boundFloor = 0.002;  // ns
 const int refinementRounds = 4;
 
 struct StepOptions {
@@ -190,7 +187,7 @@ Refinement probeGrid(CharacteriseSetup setup, const std::vector<ArcCase>& cases,
         lists.push_back(delays);
         lists.push_back(transitions);
     }
-    return refineAll(grid, lists, boundPercent, boundFloor);
+    return refineAll(grid, lists, arcBoundPercent, arcBoundFloor);
 }
 
 // Probe the kit grid of every arc case and add midpoints where interpolation needs them

@@ -7,6 +7,10 @@
 
 namespace idle {
 
+// Bound of the specification on delays and slews, 5% of the value or 2 ps, whichever is larger
+constexpr double arcBoundPercent = 5.0;
+constexpr double arcBoundFloor = 0.002;  // ns
+
 struct IndexGrid {
     std::vector<double> slews;  // ns
     std::vector<double> loads;  // pF
