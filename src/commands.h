@@ -16,5 +16,6 @@ void addCharacteriseCommand(CLI::App& app);  // characterise/command.cc
 void addGridCommand(CLI::App& app);          // characterise/command.cc
 void addLibertyCommand(CLI::App& app);       // liberty/command.cc
 void addCompareCommand(CLI::App& app);       // liberty/compare_command.cc
+void addSignoffSummaryCommand(CLI::App& app);  // report/command.cc
 
 }  // namespace idle

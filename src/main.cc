@@ -21,6 +21,7 @@ int main(int argc, char** argv)
     idle::addGridCommand(app);
     idle::addCharacteriseCommand(app);
     idle::addLibertyCommand(app);
+    idle::addSignoffSummaryCommand(app);
 
     try {
         app.parse(argc, argv);
