@@ -1,6 +1,7 @@
 // Project configuration
 #include "common/project.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -53,7 +54,12 @@ Project loadProject(const std::string& path)
         throw FlowError(path + ": 'model_files' names no file");
     project.cells = names(table, "cells", path);
     project.laterCells = names(table, "later_cells", path);
-    checkKeys(table, {"corner", "vdd", "temperature", "models", "model_section", "model_files", "cells", "later_cells", "library"}, path);
+    project.sampleCells = names(table, "sample_cells", path);
+    project.sampleAnalogLibrary = requiredText(table, "sample_analog_library", path);
+    project.sampleWorkload = requiredText(table, "sample_workload", path);
+    checkKeys(table, {"corner", "vdd", "temperature", "models", "model_section", "model_files", "cells", "later_cells",
+                      "sample_cells", "sample_analog_library", "sample_workload", "library"},
+              path);
 
     const toml::array* libraries = table["library"].as_array();
     if (!libraries || libraries->empty())
@@ -75,6 +81,18 @@ Project loadProject(const std::string& path)
         checkKeys(*library, {"name", "kit", "netlist", "netlist_form", "liberty", "lef"}, where);
         project.libraries.push_back(info);
     }
+
+    // Hold the sample to the project's cells and libraries
+    if (project.sampleCells.empty())
+        throw FlowError(path + ": 'sample_cells' names no cell");
+    for (const std::string& cell : project.sampleCells)
+        if (std::find(project.cells.begin(), project.cells.end(), cell) == project.cells.end())
+            throw FlowError(path + ": sample cell " + cell + " is not among the cells that the flow builds");
+    bool known = false;
+    for (const LibraryInfo& library : project.libraries)
+        known = known || library.name == project.sampleAnalogLibrary;
+    if (!known)
+        throw FlowError(path + ": sample_analog_library " + project.sampleAnalogLibrary + " is no [[library]] of the file");
     return project;
 }
 

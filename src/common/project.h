@@ -26,6 +26,12 @@ struct Project {
     std::vector<std::string> laterCells;  // short names, not built yet
     std::vector<LibraryInfo> libraries;
 
+    // The CI sample: its cells in every library at the timing corner, and one library on the analog path
+    // (device tables and the aged corner of one workload)
+    std::vector<std::string> sampleCells;
+    std::string sampleAnalogLibrary;
+    std::string sampleWorkload;
+
     const LibraryInfo& library(const std::string& name) const;
 };
 

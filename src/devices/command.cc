@@ -24,7 +24,7 @@ struct DevicesOptions {
     std::string devices = "build/netlists/devices.toml";
     std::string out = kDeviceFolder;
     std::string runs = runRoot;
-    std::vector<std::string> types;
+    std::vector<std::string> libraries, types;
     int jobs = 0;
 };
 
@@ -39,7 +39,7 @@ void runDevices(const DevicesOptions& options)
     // Read the project, the stress condition and the device list
     Project project = loadProject(options.config);
     StressCondition condition = loadStressCondition(options.assumed);
-    std::vector<DeviceType> types = readDeviceList(options.devices);
+    std::vector<DeviceType> types = typesOfLibraries(readDeviceList(options.devices), options.libraries, options.devices);
     for (const std::string& wanted : options.types) {
         bool found = false;
         for (const DeviceType& type : types)
@@ -101,6 +101,8 @@ void addDevicesCommand(CLI::App& app)
     command->add_option("--out", options->out, "folder of the tables, one folder a condition")->capture_default_str();
     command->add_option("--runs", options->runs, "folder below which each ngspice run gets a folder of its own")
         ->capture_default_str();
+    command->add_option("--libraries", options->libraries, "only the types that cells of these libraries use")
+        ->delimiter(',');
     command->add_option("--types", options->types, "device type keys (default: every type of the list)")->delimiter(',');
     command->add_option("--jobs", options->jobs, "parallel ngspice runs (default: one a core)")->check(runCountValidator());
     command->callback([options] { runDevices(*options); });

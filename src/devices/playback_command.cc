@@ -23,8 +23,10 @@ namespace {
 struct PlaybackOptions {
     std::string config = "config/cells.toml";
     std::string assumed = "config/pdo_assumed.toml";
-    std::string tables;  // build/devices/CONDITION unless given
+    std::string tables;  // FOLDER/CONDITION unless given
+    std::string folder = kDeviceFolder;
     std::string devices = "build/netlists/devices.toml";
+    std::vector<std::string> libraries;
     std::string runs = runRoot + "/playback";
     std::string header;
     std::string report;
@@ -47,8 +49,13 @@ bool sameValue(double given, double table)
 // The command line as the report quotes it, every default spelled out
 std::string commandLine(const PlaybackOptions& options)
 {
-    std::string line = "idle-stress playback --tables " + options.tables + " --devices " + options.devices +
-                       " --points " + std::to_string(options.points) + " --seed " + std::to_string(options.seed);
+    std::string line = "idle-stress playback --tables " + options.tables + " --devices " + options.devices;
+    if (!options.libraries.empty()) {
+        line += " --libraries ";
+        for (size_t k = 0; k < options.libraries.size(); ++k)
+            line += (k ? "," : "") + options.libraries[k];
+    }
+    line += " --points " + std::to_string(options.points) + " --seed " + std::to_string(options.seed);
     if (!options.header.empty())
         line += " --header " + options.header;
     else
@@ -65,7 +72,7 @@ std::string commandLine(const PlaybackOptions& options)
 // Read the table of every listed type and hold it to the list and to the given condition
 std::vector<DeviceTable> readTables(const PlaybackOptions& options)
 {
-    std::vector<DeviceType> types = readDeviceList(options.devices);
+    std::vector<DeviceType> types = typesOfLibraries(readDeviceList(options.devices), options.libraries, options.devices);
     for (const DeviceType& type : types) {
         std::string path = options.tables + "/" + type.key + ".tbl";
         if (!std::filesystem::is_regular_file(path))
@@ -105,7 +112,7 @@ void runPlayback(const PlaybackOptions& options)
     // Take the tables of the stress condition unless a folder is given
     PlaybackOptions settled = options;
     if (settled.tables.empty())
-        settled.tables = kDeviceFolder + "/" + loadStressCondition(options.assumed).name;
+        settled.tables = options.folder + "/" + loadStressCondition(options.assumed).name;
     std::vector<DeviceTable> tables = readTables(settled);
 
     // Take the sign-off header, or the project's models at the table's temperature
@@ -168,10 +175,13 @@ void addPlaybackCommand(CLI::App& app)
 {
     auto options = std::make_shared<PlaybackOptions>();
     CLI::App* command = app.add_subcommand("playback", "compare the device tables with direct ngspice runs at random bias points");
-    command->add_option("--tables", options->tables, "folder of the device tables TYPE.tbl (default: build/devices/CONDITION)");
+    command->add_option("--tables", options->tables, "folder of the device tables TYPE.tbl (default: FOLDER/CONDITION)");
+    command->add_option("--folder", options->folder, "folder that holds a folder of tables a condition")->capture_default_str();
     command->add_option("--assumed", options->assumed, "defect parameters, which hold the stress condition")
         ->capture_default_str();
     command->add_option("--devices", options->devices, "device list; every type needs a table")->capture_default_str();
+    command->add_option("--libraries", options->libraries, "only the types that cells of these libraries use")
+        ->delimiter(',');
     command->add_option("--points", options->points, "bias points per type")->capture_default_str();
     command->add_option("--seed", options->seed, "seed of the point draw")->capture_default_str();
     command->add_option("--runs", options->runs, "folder below which each type's ngspice run gets a folder")

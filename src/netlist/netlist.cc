@@ -471,6 +471,30 @@ std::vector<DeviceType> collectDeviceTypes(const std::vector<CellNetlist>& cells
     return list;
 }
 
+std::vector<DeviceType> typesOfLibraries(const std::vector<DeviceType>& types, const std::vector<std::string>& libraries,
+                                         const std::string& listPath)
+{
+    if (libraries.empty())
+        return types;
+    std::vector<DeviceType> kept;
+    std::set<std::string> found;
+    for (const DeviceType& type : types) {
+        bool wanted = false;
+        for (const auto& [cell, transistors] : type.users)
+            for (const std::string& library : libraries)
+                if (startsWith(cell, fullCellName(library, ""))) {
+                    wanted = true;
+                    found.insert(library);
+                }
+        if (wanted)
+            kept.push_back(type);
+    }
+    for (const std::string& library : libraries)
+        if (!found.count(library))
+            throw FlowError(listPath + " lists no device type of a cell of library " + library);
+    return kept;
+}
+
 void writeDeviceList(const std::string& path, const std::vector<DeviceType>& types)
 {
     std::string text = "# Device types of the cell netlists, written by idle-stress netlist\n";

@@ -76,6 +76,11 @@ struct DeviceType {
 // Every device type of the cells, in key order.
 std::vector<DeviceType> collectDeviceTypes(const std::vector<CellNetlist>& cells);
 
+// The types that cells of the given libraries use, in list order; no library takes every type. A library
+// whose cells use no type of the list throws FlowError naming the list.
+std::vector<DeviceType> typesOfLibraries(const std::vector<DeviceType>& types, const std::vector<std::string>& libraries,
+                                         const std::string& listPath);
+
 // build/netlists/devices.toml; a missing or garbled file throws FlowError naming it.
 void writeDeviceList(const std::string& path, const std::vector<DeviceType>& types);
 std::vector<DeviceType> readDeviceList(const std::string& path);

@@ -216,3 +216,22 @@ TEST(ConfigFiles, ValueOfTheWrongTypeFails)
     EXPECT_EQ(loadProject(path).vdd, 2.0);
     std::filesystem::remove_all(folder);
 }
+
+TEST(ConfigFiles, SampleAndModelFilesMustLieInTheProject)
+{
+    std::string folder = support::scratchFolder("config-sample");
+    std::string text = readFile(root + "/config/cells.toml");
+    for (const auto& [anchor, line, part] : std::vector<std::tuple<std::string, std::string, std::string>>{
+             {"sample_cells =", "sample_cells = [\"nand3_1\", \"o22ai_1\"]", "sample cell o22ai_1 is not among the cells"},
+             {"sample_cells =", "sample_cells = []", "'sample_cells' names no cell"},
+             {"sample_analog_library =", "sample_analog_library = \"nokit\"", "sample_analog_library nokit is no [[library]]"},
+             {"sample_workload =", "# no workload", "'sample_workload'"},
+             {"model_files =", "model_files = []", "'model_files' names no file"},
+             {"model_files =", "# no model files", "'model_files'"},
+         }) {
+        std::printf("  %s\n", line.c_str());
+        std::string path = support::writeScratch(folder, "cells.toml", replaceLine(text, "", anchor, line).text);
+        support::expectFailure([&] { loadProject(path); }, {path, part});
+    }
+    std::filesystem::remove_all(folder);
+}

@@ -232,6 +232,38 @@ TEST(NetlistDevices, ListReadsBack)
     std::filesystem::remove_all(folder);
 }
 
+// The types of one library are those of its cells; a cell name holds its library as the prefix
+TEST(NetlistDevices, TypesOfLibrariesFollowTheCellNames)
+{
+    std::vector<CellNetlist> cells = {
+        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__nand2_2"),
+        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__inv_1"),
+        readKitCell(testLibrary("test_spice", "small.spice", "spice"), "test_spice__nand2_2")};
+    std::vector<DeviceType> types = collectDeviceTypes(cells);
+    auto keys = [](const std::vector<DeviceType>& list) {
+        std::vector<std::string> found;
+        for (const DeviceType& type : list)
+            found.push_back(type.key);
+        return found;
+    };
+    std::vector<std::string> cdl, spice;
+    for (const DeviceType& type : types)
+        (type.users.count("test_spice__nand2_2") ? spice : cdl).push_back(type.key);
+    std::printf("test_cdl: %zu types, test_spice: %zu types\n", cdl.size(), spice.size());
+    ASSERT_FALSE(cdl.empty());
+    ASSERT_FALSE(spice.empty());
+
+    EXPECT_EQ(keys(typesOfLibraries(types, {"test_cdl"}, "devices.toml")), cdl);
+    EXPECT_EQ(keys(typesOfLibraries(types, {"test_spice"}, "devices.toml")), spice);
+    EXPECT_EQ(keys(typesOfLibraries(types, {"test_spice", "test_cdl"}, "devices.toml")), keys(types));
+    EXPECT_EQ(keys(typesOfLibraries(types, {}, "devices.toml")), keys(types));
+
+    // A library whose name is only the start of another's, and one with no cell, find nothing
+    std::printf("libraries test and nokit\n");
+    expectFailure([&] { typesOfLibraries(types, {"test"}, "devices.toml"); }, {"devices.toml", "library test"});
+    expectFailure([&] { typesOfLibraries(types, {"test_cdl", "nokit"}, "devices.toml"); }, {"devices.toml", "nokit"});
+}
+
 TEST(NetlistTwins, MissingTwinIsListed)
 {
     Project project;

@@ -1,6 +1,7 @@
 // Netlist step tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <map>
@@ -102,7 +103,7 @@ TEST(NetlistStep, CellInNoKitFailsBeforeWriting)
         std::string label, from, to;
     };
     std::vector<Case> cases = {
-        {"built now", "cells = [\"nand3_1\", \"inv_8\"]", "cells = [\"nand3_1\", \"nokit_cell_1\", \"inv_8\"]"},
+        {"built now", "\ncells = [\"nand3_1\", \"inv_8\"]", "\ncells = [\"nand3_1\", \"nokit_cell_1\", \"inv_8\"]"},
         {"built later", "later_cells = [\"o22ai_1\",", "later_cells = [\"nokit_cell_1\", \"o22ai_1\","},
     };
     for (const Case& item : cases) {
@@ -141,6 +142,11 @@ TEST(NetlistStep, LibraryOfNoKitFailsBeforeWriting)
         std::printf("LibraryOfNoKitFailsBeforeWriting: %s renamed nokit\n", library.c_str());
         std::string folder = scratchFolder("netlist-no-kit-library");
         std::string config = editedConfig(folder, "name = \"" + library + "\"\n", "name = \"nokit\"\n");
+
+        // Keep the sample's analog library among the libraries of the file
+        std::string other = library == "sky130_fd_sc_hd" ? "sky130_fd_sc_hdll" : "sky130_fd_sc_hd";
+        writeFile(config, replaceOnce(readFile(config), "sample_analog_library = \"" + project.sampleAnalogLibrary + "\"",
+                                      "sample_analog_library = \"" + other + "\""));
         placeSentinels(folder);
         auto before = folderState(folder);
 
@@ -149,6 +155,44 @@ TEST(NetlistStep, LibraryOfNoKitFailsBeforeWriting)
         EXPECT_EQ(changedFiles(before, folderState(folder)), std::vector<std::string>{}) << library;
         std::filesystem::remove_all(folder);
     }
+}
+
+// A selection of the project's cells, as the CI sample takes, without the later cells
+TEST(NetlistStep, SelectedCellsAlone)
+{
+    std::string folder = scratchFolder("netlist-selected-cells");
+    std::vector<std::string> run = freshRun(folder, root + "/config/cells.toml");
+    run.insert(run.end(), {"--cells", "inv_8"});
+    std::printf("SelectedCellsAlone: inv_8 of both libraries\n");
+    runSubcommand(addNetlistCommand, run);
+
+    std::vector<std::string> written;
+    for (const auto& entry : std::filesystem::directory_iterator(folder + "/netlists/tt_025C_1v80"))
+        written.push_back(entry.path().filename().string());
+    std::sort(written.begin(), written.end());
+    EXPECT_EQ(written, (std::vector<std::string>{"sky130_fd_sc_hd__inv_8.sp", "sky130_fd_sc_hdll__inv_8.sp"}));
+    for (const DeviceType& type : readDeviceList(folder + "/netlists/devices.toml"))
+        for (const auto& [cell, transistors] : type.users)
+            EXPECT_TRUE(endsWith(cell, "__inv_8")) << type.key << " " << cell;
+    std::string twins = readFile(folder + "/twins.md");
+    EXPECT_NE(twins.find("| inv_8 | now |"), std::string::npos) << twins;
+    EXPECT_EQ(twins.find("nand3_1"), std::string::npos) << twins;
+    EXPECT_EQ(twins.find("o22ai_1"), std::string::npos) << twins;
+
+    // A later cell, an unknown cell and a selection of aged netlists are refused before anything is written
+    placeSentinels(folder);
+    auto before = folderState(folder);
+    for (const std::string cell : {"o22ai_1", "nokit_cell_1"}) {
+        std::printf("SelectedCellsAlone: --cells %s\n", cell.c_str());
+        std::vector<std::string> refused = freshRun(folder, root + "/config/cells.toml");
+        refused.insert(refused.end(), {"--cells", "inv_8," + cell});
+        expectFailure([&] { runSubcommand(addNetlistCommand, refused); }, {"--cells", cell, "config/cells.toml"});
+    }
+    std::vector<std::string> aged = agedRun(folder, folder + "/absent.csv");
+    aged.insert(aged.end(), {"--cells", "inv_8"});
+    expectFailure([&] { runSubcommand(addNetlistCommand, aged); }, {"--cells", "--aged"});
+    EXPECT_EQ(changedFiles(before, folderState(folder)), std::vector<std::string>{});
+    std::filesystem::remove_all(folder);
 }
 
 // Real cells of one kit only: a21o_6 is hdll's alone, a2111oi_0 hd's alone

@@ -736,6 +736,16 @@ TEST(PlaybackCommand, NamesAMissingTableAndAWrongCondition)
                                        "[[device]]\nkey = \"nfet_01v8_w0.65_l0.15\"\nmodel = \"sky130_fd_pr__nfet_01v8\"\n"
                                        "polarity = \"nfet\"\nparameters = \"w=0.65 l=0.15\"\n[[device.user]]\n"
                                        "cell = \"sky130_fd_sc_hd__inv_8\"\ntransistors = [\"X0\"]\n");
+    std::printf("PlaybackCommand: the types of hdll from a list of hd cells\n");
+    expectFailure([&] {
+        runSubcommand(addPlaybackCommand,
+                      {"playback", "--tables", folder, "--devices", devices, "--libraries", "sky130_fd_sc_hdll"});
+    }, {devices, "sky130_fd_sc_hdll"});
+    std::printf("PlaybackCommand: no table below the given folder of conditions\n");
+    expectFailure([&] {
+        runSubcommand(addPlaybackCommand,
+                      {"playback", "--folder", folder + "/conditions", "--devices", devices, "--libraries", "sky130_fd_sc_hd"});
+    }, {folder + "/conditions/stress_125C_1v80/nfet_01v8_w0.65_l0.15.tbl"});
     std::printf("PlaybackCommand: no table for the listed nfet in %s\n", folder.c_str());
     expectFailure([&] { runSubcommand(addPlaybackCommand, {"playback", "--tables", folder, "--devices", devices}); },
                   {"nfet_01v8_w0.65_l0.15.tbl"});
