@@ -1,41 +1,57 @@
 # idle-stress flow
 
-# Read the corner, libraries and cells from the project configuration, which holds the one list
+# Read the corner, libraries, cells and CI sample from the project configuration, which holds each list once
 CONFIG    := config/cells.toml
-CORNER    := $(shell sed -n 's/^corner *= *"\(.*\)".*/\1/p' $(CONFIG))
-LIBRARIES := $(shell sed -n 's/^name *= *"\(.*\)".*/\1/p' $(CONFIG))
-CELLS     := $(shell sed -n 's/^cells *= *\[\(.*\)\].*/\1/p' $(CONFIG) | tr -d '",')
-$(if $(and $(CORNER),$(LIBRARIES),$(CELLS)),,$(error cannot read the corner, libraries and cells from $(CONFIG)))
+text       = $(shell sed -n 's/^$(1) *= *"\(.*\)".*/\1/p' $(CONFIG))
+names      = $(shell sed -n 's/^$(1) *= *\[\(.*\)\].*/\1/p' $(CONFIG) | tr -d '",')
+CORNER    := $(call text,corner)
+LIBRARIES := $(call text,name)
+CELLS     := $(call names,cells)
+SAMPLE_CELLS    := $(call names,sample_cells)
+SAMPLE_ANALOG   := $(call text,sample_analog_library)
+SAMPLE_WORKLOAD := $(call text,sample_workload)
+$(if $(and $(CORNER),$(LIBRARIES),$(CELLS),$(SAMPLE_CELLS),$(SAMPLE_ANALOG),$(SAMPLE_WORKLOAD)),,\
+  $(error cannot read the corner, libraries, cells and sample from $(CONFIG)))
 WORKLOADS := random sleep
 LIFETIME  := 10y
 JOBS      ?= $(shell nproc)
 
+# What a flow run builds and where it writes. The full run takes every library, cell and workload into
+# build/ and writes the committed reports; make ci sets these to the CI sample and build/ci.
 BUILD     := build
+REPORTS   := reports
+VECTORS   := tests/cases/workloads
+ANALOG    := $(LIBRARIES)
 
-# ALONE=1 runs a step on what earlier steps left in build/, without rerunning them
+# ALONE=1 runs a step on what earlier steps left in the build folder, without rerunning them
 after      = $(if $(ALONE),tool,$(1))
 
 # Share compiled objects between this tree and the patched copies that the fault entries build. The cache
 # lies in the build folder, which signoff copies with the tree, so a copy finds the main build's objects
 # whatever HOME it runs with. The launcher is looked up when a recipe runs, after setup has installed it.
-export CCACHE_DIR     ?= $(CURDIR)/$(BUILD)/ccache
+export CCACHE_DIR     ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
-CMAKE_DIR := $(BUILD)/cmake
+CMAKE_DIR := build/cmake
 TOOL      := $(CMAKE_DIR)/idle-stress
-AGED      := $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
-CORNERS   := $(CORNER) $(AGED)
+
 comma     := ,
 space     := $(subst ,, )
-FULL      := $(foreach library,$(LIBRARIES),$(foreach cell,$(CELLS),$(library)__$(cell)))
+commas     = $(subst $(space),$(comma),$(strip $(1)))
+AGED       = $(foreach workload,$(WORKLOADS),$(CORNER)_$(workload)_$(LIFETIME))
+
+# Every library at the timing corner, and the libraries of the analog path at the aged corners too
+PAIRS      = $(foreach library,$(LIBRARIES),$(foreach corner,$(CORNER) $(if $(filter $(library),$(ANALOG)),$(AGED)),\
+               $(library):$(corner)))
 
 PACKAGES  := cmake g++ make pkg-config patch ccache libeigen3-dev libgtest-dev libtomlplusplus-dev \
              nlohmann-json3-dev libcli11-dev zlib1g-dev
 
-.PHONY: all flow setup tool netlists devices playback workloads stress shifts aged characterise liberty report install grids check check-one clean
+.PHONY: all flow ci install signoff setup tool netlists devices playback workloads stress shifts aged characterise \
+        liberty report grids check check-one clean
 
-all: flow install
+all: flow
 
 # Install the Debian packages that the build uses, where one is missing
 setup:
@@ -51,68 +67,91 @@ tool: setup
 	cmake -S . -B $(CMAKE_DIR) $(CMAKE_FLAGS) > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
-# Run every step into build/
+# Run every step into the build folder
 flow: report
 
+# Build the CI sample into build/ci
+ci:
+	$(MAKE) flow BUILD=build/ci REPORTS=build/ci/reports VECTORS=build/ci/workloads CELLS="$(SAMPLE_CELLS)" \
+	  ANALOG=$(SAMPLE_ANALOG) WORKLOADS=$(SAMPLE_WORKLOAD) JOBS=$(JOBS)
+
+# Copy the sample's Liberty into the committed lib/ folder, which CI rebuilds and compares
+install: ci
+	rm -f lib/*/*.lib
+	for library in $(LIBRARIES); do \
+	  mkdir -p lib/$$library && cp build/ci/lib/$$library/*.lib lib/$$library/ || exit 1; \
+	done
+
 netlists: tool
-	$(TOOL) netlist
+	$(TOOL) netlist --cells $(call commas,$(CELLS)) --out $(BUILD)/netlists --twins $(REPORTS)/twins.md
 
 # Device tables at the stress condition, one single-threaded ngspice run a type
 devices: $(call after,netlists)
-	$(TOOL) devices --jobs $(JOBS)
+	$(TOOL) devices --libraries $(call commas,$(ANALOG)) --devices $(BUILD)/netlists/devices.toml \
+	  --out $(BUILD)/devices --runs $(BUILD)/runs --jobs $(JOBS)
 
 # Play the tables back against direct ngspice runs, as signoff/device_tables.toml does
 playback: $(call after,devices)
-	$(TOOL) playback --jobs $(JOBS) --report reports/devices/playback.md
+	$(TOOL) playback --libraries $(call commas,$(ANALOG)) --devices $(BUILD)/netlists/devices.toml \
+	  --folder $(BUILD)/devices --runs $(BUILD)/runs/playback --jobs $(JOBS) --report $(REPORTS)/devices/playback.md
 
 workloads: $(call after,devices)
-	for cell in $(FULL); do \
-	  $(TOOL) workload --netlist $(BUILD)/netlists/$(CORNER)/$$cell.sp --out tests/cases/workloads || exit 1; \
-	done
+	for library in $(ANALOG); do for cell in $(CELLS); do \
+	  $(TOOL) workload --netlist $(BUILD)/netlists/$(CORNER)/$${library}__$$cell.sp --out $(VECTORS) || exit 1; \
+	done; done
 
 stress: $(call after,workloads)
-	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do for cell in $(CELLS); do \
+	for library in $(ANALOG); do for workload in $(WORKLOADS); do for cell in $(CELLS); do \
 	  $(TOOL) monitor --netlist $(BUILD)/netlists/$(CORNER)/$${library}__$$cell.sp \
-	    --vectors tests/cases/workloads/$${library}__$$cell.$$workload.vec \
+	    --vectors $(VECTORS)/$${library}__$$cell.$$workload.vec \
 	    --out $(BUILD)/stress/$$library/$$workload/$${library}__$$cell.digital.json || exit 1; \
 	done; done; done
 
 shifts: $(call after,stress)
-	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
-	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload/*.digital.json --out reports/shifts/$$library.$$workload.csv || exit 1; \
+	for library in $(ANALOG); do for workload in $(WORKLOADS); do \
+	  $(TOOL) age --stress $(BUILD)/stress/$$library/$$workload/*.digital.json \
+	    --out $(REPORTS)/shifts/$$library.$$workload.csv || exit 1; \
 	done; \
-	$(TOOL) summary --library $$library --workloads $(subst $(space),$(comma),$(WORKLOADS)) || exit 1; \
+	$(TOOL) summary --library $$library --workloads $(call commas,$(WORKLOADS)) --folder $(REPORTS)/shifts || exit 1; \
 	done
 
 aged: $(call after,shifts)
-	for library in $(LIBRARIES); do for workload in $(WORKLOADS); do \
-	  $(TOOL) netlist --aged --shifts reports/shifts/$$library.$$workload.csv \
-	    --corner $(CORNER)_$${workload}_$(LIFETIME) --golden digital || exit 1; \
+	for library in $(ANALOG); do for workload in $(WORKLOADS); do \
+	  $(TOOL) netlist --aged --shifts $(REPORTS)/shifts/$$library.$$workload.csv \
+	    --corner $(CORNER)_$${workload}_$(LIFETIME) --golden digital --out $(BUILD)/netlists || exit 1; \
 	done; done
 
 characterise: $(call after,aged)
-	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
-	  $(TOOL) characterise --library $$library --corner $$corner --jobs $(JOBS) || exit 1; \
-	done; done
+	for pair in $(PAIRS); do library=$${pair%%:*}; corner=$${pair#*:}; \
+	  $(TOOL) characterise --library $$library --corner $$corner --cells $(call commas,$(CELLS)) \
+	    --netlists $(BUILD)/netlists/$$corner --out $(BUILD)/arcs/$$corner --runs $(BUILD)/runs --jobs $(JOBS) || exit 1; \
+	done
 
 liberty: $(call after,characterise)
-	for library in $(LIBRARIES); do for corner in $(CORNERS); do \
-	  $(TOOL) liberty --library $$library --corner $$corner || exit 1; \
-	done; done
+	for pair in $(PAIRS); do library=$${pair%%:*}; corner=$${pair#*:}; \
+	  $(TOOL) liberty --library $$library --corner $$corner --cells $(call commas,$(CELLS)) \
+	    --arcs $(BUILD)/arcs/$$corner --out $(BUILD)/lib/$$library/idle_stress__$$corner.lib || exit 1; \
+	done
 
 # Report how far every aged table moves from the fresh one, per library
 report: $(call after,liberty)
-	for library in $(LIBRARIES); do \
+	for library in $(ANALOG); do \
 	  $(TOOL) compare --fresh $(BUILD)/lib/$$library/idle_stress__$(CORNER).lib \
 	    $(foreach corner,$(AGED),--aged $(BUILD)/lib/$$library/idle_stress__$(corner).lib) \
-	    --names $(subst $(space),$(comma),$(WORKLOADS)) --out reports/ageing/$$library.md || exit 1; \
+	    --names $(call commas,$(WORKLOADS)) --out $(REPORTS)/ageing/$$library.md || exit 1; \
 	done
 
-# Copy the written Liberty into the committed lib/ folder
-install:
-	for library in $(LIBRARIES); do \
-	  mkdir -p lib/$$library && cp $(BUILD)/lib/$$library/*.lib lib/$$library/ || exit 1; \
-	done
+# Sign off every full configuration and summarise the verdicts in reports/signoff.md
+signoff: tool
+	@status=0; configs=""; \
+	for file in signoff/*.toml; do \
+	  config=$$(basename $$file .toml); case $$config in ci_*) continue ;; esac; \
+	  echo "signoff run $$file"; \
+	  signoff run $$file > build/signoff-$$config.txt 2>&1 || status=1; \
+	  tail -n 1 build/signoff-$$config.txt; configs="$$configs --report build/signoff/$$config/report.json"; \
+	done; \
+	$(TOOL) signoff-summary $$configs --command "make signoff" --commit "$$(git describe --always --dirty)" \
+	  --out reports/signoff.md && exit $$status
 
 # Probe the kit grids and write config/grids (committed)
 grids: netlists
@@ -126,10 +165,10 @@ check: tool
 
 # One unit test in a build folder of its own, as the fault entries run it in a patched copy
 check-one:
-	rm -rf $(BUILD)/check-one
-	cmake -S . -B $(BUILD)/check-one $(CMAKE_FLAGS) > /dev/null
-	cmake --build $(BUILD)/check-one -j $(JOBS) --target unit_tests > /dev/null
-	$(BUILD)/check-one/unit_tests --gtest_filter='$(TEST)'
+	rm -rf build/check-one
+	cmake -S . -B build/check-one $(CMAKE_FLAGS) > /dev/null
+	cmake --build build/check-one -j $(JOBS) --target unit_tests > /dev/null
+	build/check-one/unit_tests --gtest_filter='$(TEST)'
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf build

@@ -46,7 +46,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - On inv_8 at 5 fF a 1% current error moves the output by 28.5 mV and a 3% capacitance error by 67 mV. The first 200 vectors of sleep equal random, so the sleep was never compared.
      - high
      - Table bounds of 0.3%, a 50 mV capacitance grid, a 0.5 ps reference compared at ngspice's own time points, windows at vectors 1 to 100 of random and 801 to 900 of sleep.
-     - The table bounds are the ``[[spec]]`` rows of ``signoff/device_tables.toml``, on the 50 mV capacitance grid. The solver part is not built yet.
+     - The table bounds are the ``[[spec]]`` rows of ``signoff/parts/device_tables_hd.toml`` and ``device_tables_hdll.toml``, which ``signoff/device_tables.toml`` includes, on the 50 mV capacitance grid. The solver part is not built yet.
    * - 8
      - Relative coefficients a/d0 blow up where d0 crosses zero (inv_8 hd cell_fall).
      - high
@@ -136,7 +136,7 @@ A check of the shifts against an independent implementation of the article's eq.
      - Swapping capture and emission in the steady state negates every shift, so the growth band, the iteration test and the weight test cannot see it.
      - medium
      - The fault stays tied to the hand integral, which codes its own steady state and compares signed values.
-     - The ``swapped_capture_emission`` fault entry of ``signoff/hd_aged.toml`` with ``OccupancyDcStress.*``.
+     - The ``swapped_capture_emission`` fault entry of ``signoff/parts/faults.toml`` with ``OccupancyDcStress.*``, planted by ``signoff run signoff/ci_hdll_aged.toml`` in CI and by ``signoff/hdll_aged.toml`` in ``make signoff``.
    * - R4
      - A transistor never stressed was expected to shift by exactly zero, but a model that forms each interval from the two rates shifts by 3e-20 V.
      - low
