@@ -17,7 +17,9 @@ LIFETIME  := 10y
 JOBS      ?= $(shell nproc)
 
 # What a flow run builds and where it writes. The full run takes every library, cell and workload into
-# build/ and writes the committed reports; make ci sets these to the CI sample and build/ci.
+# build/ and writes the committed reports, and its netlist step also reads the later cells for the twin
+# table; make ci sets these to the CI sample and build/ci.
+SELECTION :=
 BUILD     := build
 REPORTS   := reports
 VECTORS   := tests/cases/workloads
@@ -73,7 +75,7 @@ flow: report
 # Build the CI sample into build/ci
 ci:
 	$(MAKE) flow BUILD=build/ci REPORTS=build/ci/reports VECTORS=build/ci/workloads CELLS="$(SAMPLE_CELLS)" \
-	  ANALOG=$(SAMPLE_ANALOG) WORKLOADS=$(SAMPLE_WORKLOAD) JOBS=$(JOBS)
+	  SELECTION="--cells $(call commas,$(SAMPLE_CELLS))" ANALOG=$(SAMPLE_ANALOG) WORKLOADS=$(SAMPLE_WORKLOAD) JOBS=$(JOBS)
 
 # Copy the sample's Liberty into the committed lib/ folder, which CI rebuilds and compares
 install: ci
@@ -83,7 +85,7 @@ install: ci
 	done
 
 netlists: tool
-	$(TOOL) netlist --cells $(call commas,$(CELLS)) --out $(BUILD)/netlists --twins $(REPORTS)/twins.md
+	$(TOOL) netlist $(SELECTION) --out $(BUILD)/netlists --twins $(REPORTS)/twins.md
 
 # Device tables at the stress condition, one single-threaded ngspice run a type
 devices: $(call after,netlists)
