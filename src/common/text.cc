@@ -218,6 +218,13 @@ std::string expandEnvironment(const std::string& text)
     return result;
 }
 
+std::string formatFixed(double value, int decimals)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    return text;
+}
+
 std::string formatNumber(double value, int digits)
 {
     char buffer[64];

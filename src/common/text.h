@@ -37,4 +37,7 @@ std::string expandEnvironment(const std::string& text);
 // Formats a number with the given significant digits, as Liberty and SPICE decks print them.
 std::string formatNumber(double value, int digits = 6);
 
+// Formats a number with a fixed count of decimals, as the reports' tables print them.
+std::string formatFixed(double value, int decimals);
+
 }  // namespace idle

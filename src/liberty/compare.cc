@@ -133,13 +133,6 @@ void requireSameAxis(const std::vector<double>& fresh, const std::vector<double>
                             " against " + formatNumber(fresh[i]) + ")");
 }
 
-std::string fixed(double value, int decimals)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", decimals, value);
-    return text;
-}
-
 std::string escapeXml(const std::string& text)
 {
     std::string escaped;
@@ -432,7 +425,7 @@ std::string comparisonMarkdown(const LibraryComparison& comparison, const std::s
          << "a slower cell or a slower edge. A percent change divides the change by the size of the fresh value. "
          << "Largest is the change of greatest size, with its sign, and the point column gives the slew (ns) and "
          << "load (pF) of the largest percent change.\n\n"
-         << "Points whose fresh value lies within " << fixed(nearZeroPs, 0)
+         << "Points whose fresh value lies within " << formatFixed(nearZeroPs, 0)
          << " ps of zero are left out of the percent figures, because the percent of a near-zero delay means "
          << "nothing. They still count in the ps figures. The near-zero column counts them, " << nearZero << " of "
          << points << " points in this library. A largest percent far above the median usually sits where the "
@@ -452,11 +445,11 @@ std::string comparisonMarkdown(const LibraryComparison& comparison, const std::s
              << " | " << row.corners.front().nearZero << " |";
         for (const TableChange& change : row.corners) {
             if (change.hasPercent)
-                text << " " << fixed(change.medianPercent, 2) << " | " << fixed(change.largestPercent, 2) << " | "
+                text << " " << formatFixed(change.medianPercent, 2) << " | " << formatFixed(change.largestPercent, 2) << " | "
                      << formatNumber(change.largestSlew, 4) << ", " << formatNumber(change.largestLoad, 4) << " |";
             else
                 text << " none | none | none |";
-            text << " " << fixed(change.medianPs, 2) << " | " << fixed(change.largestPs, 2) << " |";
+            text << " " << formatFixed(change.medianPs, 2) << " | " << formatFixed(change.largestPs, 2) << " |";
         }
         text << "\n";
     }
@@ -497,8 +490,8 @@ std::string comparisonSvg(const LibraryComparison& comparison, const std::string
         axisLow -= step;
 
     std::ostringstream svg;
-    svg << "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"" << width << "\" height=\"" << fixed(height, 0)
-        << "\" viewBox=\"0 0 " << width << " " << fixed(height, 0) << "\" font-family=\"sans-serif\" font-size=\"12\">\n"
+    svg << "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"" << width << "\" height=\"" << formatFixed(height, 0)
+        << "\" viewBox=\"0 0 " << width << " " << formatFixed(height, 0) << "\" font-family=\"sans-serif\" font-size=\"12\">\n"
         << "<rect width=\"100%\" height=\"100%\" fill=\"white\"/>\n"
         << "<text x=\"" << width / 2 << "\" y=\"24\" text-anchor=\"middle\" font-size=\"16\">"
         << escapeXml("Median delay change from fresh, " + library) << "</text>\n";
@@ -506,9 +499,9 @@ std::string comparisonSvg(const LibraryComparison& comparison, const std::string
     // Draw the legend
     double legendX = plotLeft;
     for (size_t k = 0; k < corners; ++k) {
-        svg << "<rect x=\"" << fixed(legendX, 1) << "\" y=\"44\" width=\"14\" height=\"14\" fill=\""
+        svg << "<rect x=\"" << formatFixed(legendX, 1) << "\" y=\"44\" width=\"14\" height=\"14\" fill=\""
             << colours[k % colours.size()] << "\"/>\n"
-            << "<text x=\"" << fixed(legendX + 20, 1) << "\" y=\"56\">" << escapeXml(comparison.names[k]) << "</text>\n";
+            << "<text x=\"" << formatFixed(legendX + 20, 1) << "\" y=\"56\">" << escapeXml(comparison.names[k]) << "</text>\n";
         legendX += 40 + 8 * comparison.names[k].size();
     }
 
@@ -516,16 +509,16 @@ std::string comparisonSvg(const LibraryComparison& comparison, const std::string
     for (double tick = axisLow; tick <= axisHigh + step / 2; tick += step) {
         double x = xOf(tick);
         bool zero = std::fabs(tick) < step / 2;
-        svg << "<line x1=\"" << fixed(x, 1) << "\" y1=\"" << top << "\" x2=\"" << fixed(x, 1) << "\" y2=\""
-            << fixed(top + plotHeight, 1) << "\" stroke=\"" << (zero ? "#000000" : "#dddddd") << "\"/>\n"
-            << "<text x=\"" << fixed(x, 1) << "\" y=\"" << fixed(top + plotHeight + 18, 1)
+        svg << "<line x1=\"" << formatFixed(x, 1) << "\" y1=\"" << top << "\" x2=\"" << formatFixed(x, 1) << "\" y2=\""
+            << formatFixed(top + plotHeight, 1) << "\" stroke=\"" << (zero ? "#000000" : "#dddddd") << "\"/>\n"
+            << "<text x=\"" << formatFixed(x, 1) << "\" y=\"" << formatFixed(top + plotHeight + 18, 1)
             << "\" text-anchor=\"middle\">" << formatNumber(zero ? 0.0 : tick, 4) << "</text>\n";
     }
     svg << "<rect x=\"" << plotLeft << "\" y=\"" << top << "\" width=\"" << plotRight - plotLeft << "\" height=\""
-        << fixed(plotHeight, 1) << "\" fill=\"none\" stroke=\"#000000\"/>\n"
-        << "<text x=\"" << fixed((plotLeft + plotRight) / 2, 1) << "\" y=\"" << fixed(height - 16, 1)
+        << formatFixed(plotHeight, 1) << "\" fill=\"none\" stroke=\"#000000\"/>\n"
+        << "<text x=\"" << formatFixed((plotLeft + plotRight) / 2, 1) << "\" y=\"" << formatFixed(height - 16, 1)
         << "\" text-anchor=\"middle\">Median change of the aged table from the fresh one (%)</text>\n"
-        << "<text transform=\"translate(16 " << fixed(top + plotHeight / 2, 1)
+        << "<text transform=\"translate(16 " << formatFixed(top + plotHeight / 2, 1)
         << ") rotate(-90)\" text-anchor=\"middle\">Cell, arc and table</text>\n";
 
     // Draw one group of bars a table
@@ -533,30 +526,30 @@ std::string comparisonSvg(const LibraryComparison& comparison, const std::string
     std::string previousCell;
     for (const TableComparison& row : comparison.tables) {
         if (!previousCell.empty() && row.cell != previousCell)
-            svg << "<line x1=\"24\" y1=\"" << fixed(y - groupGap / 2, 1) << "\" x2=\"" << plotRight << "\" y2=\""
-                << fixed(y - groupGap / 2, 1) << "\" stroke=\"#888888\" stroke-dasharray=\"4 3\"/>\n";
+            svg << "<line x1=\"24\" y1=\"" << formatFixed(y - groupGap / 2, 1) << "\" x2=\"" << plotRight << "\" y2=\""
+                << formatFixed(y - groupGap / 2, 1) << "\" stroke=\"#888888\" stroke-dasharray=\"4 3\"/>\n";
         previousCell = row.cell;
 
-        svg << "<text x=\"" << plotLeft - 8 << "\" y=\"" << fixed(y + groupHeight / 2 + 4, 1)
+        svg << "<text x=\"" << plotLeft - 8 << "\" y=\"" << formatFixed(y + groupHeight / 2 + 4, 1)
             << "\" text-anchor=\"end\">" << escapeXml(shortCell(row.cell) + " " + row.arc + " " + row.table)
             << "</text>\n";
         for (size_t k = 0; k < corners; ++k) {
             const TableChange& change = row.corners[k];
             double barTop = y + k * (barHeight + barGap);
             if (!change.hasPercent) {
-                svg << "<text x=\"" << fixed(xOf(0) + 4, 1) << "\" y=\"" << fixed(barTop + barHeight - 2, 1)
+                svg << "<text x=\"" << formatFixed(xOf(0) + 4, 1) << "\" y=\"" << formatFixed(barTop + barHeight - 2, 1)
                     << "\" font-size=\"10\">n/a</text>\n";
                 continue;
             }
             double from = xOf(std::min(0.0, change.medianPercent));
             double to = xOf(std::max(0.0, change.medianPercent));
             bool positive = change.medianPercent >= 0;
-            svg << "<rect x=\"" << fixed(from, 2) << "\" y=\"" << fixed(barTop, 1) << "\" width=\""
-                << fixed(std::max(to - from, 0.5), 2) << "\" height=\"" << barHeight << "\" fill=\""
+            svg << "<rect x=\"" << formatFixed(from, 2) << "\" y=\"" << formatFixed(barTop, 1) << "\" width=\""
+                << formatFixed(std::max(to - from, 0.5), 2) << "\" height=\"" << barHeight << "\" fill=\""
                 << colours[k % colours.size()] << "\"/>\n"
-                << "<text x=\"" << fixed(positive ? to + 4 : from - 4, 1) << "\" y=\""
-                << fixed(barTop + barHeight - 2, 1) << "\" font-size=\"10\" text-anchor=\""
-                << (positive ? "start" : "end") << "\">" << fixed(change.medianPercent, 2) << "</text>\n";
+                << "<text x=\"" << formatFixed(positive ? to + 4 : from - 4, 1) << "\" y=\""
+                << formatFixed(barTop + barHeight - 2, 1) << "\" font-size=\"10\" text-anchor=\""
+                << (positive ? "start" : "end") << "\">" << formatFixed(change.medianPercent, 2) << "</text>\n";
         }
         y += groupHeight + groupGap;
     }

@@ -23,13 +23,6 @@ using Json = nlohmann::ordered_json;
 const std::string kitMedianPrefix = "kit_median_error_";
 const std::string percentSuffix = "_pct";
 
-std::string fixed(double value, int decimals)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", decimals, value);
-    return text;
-}
-
 // Escape the column bar of a table cell
 std::string tableCell(const std::string& text)
 {
@@ -133,7 +126,7 @@ std::string itemName(const SignoffItem& item)
 
 std::string percentText(double share)
 {
-    return fixed(100 * share, 1) + "% of its bound";
+    return formatFixed(100 * share, 1) + "% of its bound";
 }
 
 }  // namespace
@@ -264,7 +257,7 @@ std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std
     for (const SignoffReport& report : reports) {
         std::string medians;
         for (const KitMedian& median : report.kitMedians)
-            medians += (medians.empty() ? "" : ", ") + median.corner + " " + fixed(median.percent, 2) + "%";
+            medians += (medians.empty() ? "" : ", ") + median.corner + " " + formatFixed(median.percent, 2) + "%";
         text << "| " << tableCell(report.name) << " | " << tableCell(report.verdict) << " | "
              << (medians.empty() ? "none measured" : tableCell(medians)) << " | " << tableCell(worstText(worstItem(report)))
              << " |\n";

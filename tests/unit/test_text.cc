@@ -105,3 +105,11 @@ TEST(TextWrite, UnwritableFolderFailsAndLeavesTheTarget)
     ASSERT_EQ(chmod(locked.c_str(), 0755), 0);
     fs::remove_all(folder);
 }
+
+TEST(TextNumbers, FixedDecimals)
+{
+    std::printf("fixed decimals: 14.2846 to two, 3 to none, -1.26 to one\n");
+    EXPECT_EQ(formatFixed(14.2846, 2), "14.28");
+    EXPECT_EQ(formatFixed(3, 0), "3");
+    EXPECT_EQ(formatFixed(-1.26, 1), "-1.3");
+}
