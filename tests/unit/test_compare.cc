@@ -344,14 +344,13 @@ TEST(CompareFailures, AgedNames)
     support::expectFailure([] { compareLibraries(casePath("base.lib"), {}, {}); }, {"no aged library"});
 }
 
-TEST(CompareCommitted, HdDelaysSlowDown)
+// The committed libraries are the CI sample's: hdll fresh and at the sleep corner
+TEST(CompareCommitted, SampleDelaysSlowDown)
 {
-    std::string folder = std::string(PROJECT_ROOT) + "/lib/sky130_fd_sc_hd/";
-    std::printf("  comparing %sidle_stress__tt_025C_1v80.lib with the random and sleep corners\n", folder.c_str());
-    LibraryComparison comparison =
-        compareLibraries(folder + "idle_stress__tt_025C_1v80.lib",
-                         {folder + "idle_stress__tt_025C_1v80_random_10y.lib", folder + "idle_stress__tt_025C_1v80_sleep_10y.lib"},
-                         {"random", "sleep"});
+    std::string folder = std::string(PROJECT_ROOT) + "/lib/sky130_fd_sc_hdll/";
+    std::printf("  comparing %sidle_stress__tt_025C_1v80.lib with the sleep corner\n", folder.c_str());
+    LibraryComparison comparison = compareLibraries(folder + "idle_stress__tt_025C_1v80.lib",
+                                                    {folder + "idle_stress__tt_025C_1v80_sleep_10y.lib"}, {"sleep"});
 
     size_t checked = 0;
     for (const TableComparison& row : comparison.tables) {
