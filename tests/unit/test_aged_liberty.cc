@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cstdio>
+#include <filesystem>
 
 #include "common/error.h"
 #include "liberty/reader.h"
@@ -39,23 +40,30 @@ std::map<std::string, double> delays(const std::string& path)
 
 }  // namespace
 
+// Every committed aged library (the CI sample's) against the fresh one of its library
 TEST(AgedLiberty, EveryDelayIsSlowerThanFresh)
 {
-    for (std::string library : {"sky130_fd_sc_hdll", "sky130_fd_sc_hd"}) {
-        std::string folder = std::string(PROJECT_ROOT) + "/lib/" + library + "/";
-        auto fresh = delays(folder + "idle_stress__tt_025C_1v80.lib");
-        for (std::string workload : {"random", "sleep"}) {
-            auto aged = delays(folder + "idle_stress__tt_025C_1v80_" + workload + "_10y.lib");
-            ASSERT_EQ(aged.size(), fresh.size()) << library << " " << workload;
+    size_t compared = 0;
+    for (const auto& folder : std::filesystem::directory_iterator(std::string(PROJECT_ROOT) + "/lib")) {
+        std::string library = folder.path().filename().string();
+        auto fresh = delays(folder.path().string() + "/idle_stress__tt_025C_1v80.lib");
+        for (const auto& file : std::filesystem::directory_iterator(folder.path())) {
+            std::string name = file.path().filename().string();
+            if (name == "idle_stress__tt_025C_1v80.lib")
+                continue;
+            auto aged = delays(file.path().string());
+            ASSERT_EQ(aged.size(), fresh.size()) << name;
             std::vector<double> slowdowns;
             for (const auto& [key, value] : fresh) {
                 ASSERT_TRUE(aged.count(key)) << key;
-                EXPECT_GT(aged[key], value) << library << " " << workload << " " << key;
+                EXPECT_GT(aged[key], value) << name << " " << key;
                 slowdowns.push_back(aged[key] - value);
             }
             std::sort(slowdowns.begin(), slowdowns.end());
-            std::printf("%s %s: %zu delays, least slowdown %.3f ps, median %.3f ps\n", library.c_str(), workload.c_str(),
+            std::printf("%s %s: %zu delays, least slowdown %.3f ps, median %.3f ps\n", library.c_str(), name.c_str(),
                         slowdowns.size(), slowdowns.front() * 1e3, slowdowns[slowdowns.size() / 2] * 1e3);
+            ++compared;
         }
     }
+    EXPECT_GE(compared, 1u);
 }
