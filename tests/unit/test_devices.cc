@@ -525,14 +525,13 @@ TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
     std::string old = deviceTablePath(folder + "/tables", "stress_125C_1v80", "nfet_01v8_w0.65_l0.15");
     writeFile(old, "old table\n");
 
+    auto runNfet = [&] {
+        runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices", folder + "/devices.toml",
+                                          "--out", folder + "/tables", "--runs", folder + "/runs", "--types",
+                                          "nfet_01v8_w0.65_l0.15", "--jobs", "1"});
+    };
     std::printf("devices with a model library that names files that do not exist\n");
-    expectFailure(
-        [&] {
-            runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices",
-                                              folder + "/devices.toml", "--out", folder + "/tables", "--runs",
-                                              folder + "/runs", "--types", "nfet_01v8_w0.65_l0.15", "--jobs", "1"});
-        },
-        {folder + "/runs/devices/stress_125C_1v80/nfet_01v8_w0.65_l0.15"});
+    expectFailure(runNfet, {folder + "/runs/devices/stress_125C_1v80/nfet_01v8_w0.65_l0.15"});
     EXPECT_FALSE(std::filesystem::exists(old));
 
     // A model library that does not exist stops the step before it removes a table or starts a run
@@ -540,13 +539,7 @@ TEST(DevicesCommand, FailedRunNamesItsFolderAndWritesNoTable)
     writeFile(old, "old table\n");
     std::filesystem::remove(folder + "/nokit.lib.spice");
     std::filesystem::remove_all(folder + "/runs");
-    expectFailure(
-        [&] {
-            runSubcommand(addDevicesCommand, {"devices", "--config", folder + "/cells.toml", "--devices",
-                                              folder + "/devices.toml", "--out", folder + "/tables", "--runs",
-                                              folder + "/runs", "--types", "nfet_01v8_w0.65_l0.15", "--jobs", "1"});
-        },
-        {folder + "/nokit.lib.spice"});
+    expectFailure(runNfet, {folder + "/nokit.lib.spice"});
     EXPECT_TRUE(std::filesystem::exists(old));
     EXPECT_FALSE(std::filesystem::exists(folder + "/runs"));
     expectFailure(

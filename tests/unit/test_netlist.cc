@@ -188,13 +188,21 @@ TEST(NetlistGarbled, WrittenNetlistFailsNamingTheFile)
     std::filesystem::remove_all(folder);
 }
 
+namespace {
+
+// Device types of three cells of the small test netlists, two of them in the CDL form
+std::vector<DeviceType> smallCellTypes()
+{
+    return collectDeviceTypes({readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__nand2_2"),
+                               readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__inv_1"),
+                               readKitCell(testLibrary("test_spice", "small.spice", "spice"), "test_spice__nand2_2")});
+}
+
+}  // namespace
+
 TEST(NetlistDevices, ListReadsBack)
 {
-    std::vector<CellNetlist> cells = {
-        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__nand2_2"),
-        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__inv_1"),
-        readKitCell(testLibrary("test_spice", "small.spice", "spice"), "test_spice__nand2_2")};
-    std::vector<DeviceType> types = collectDeviceTypes(cells);
+    std::vector<DeviceType> types = smallCellTypes();
     ASSERT_EQ(types.size(), 4u);
     EXPECT_EQ(types[1].users.at("test_cdl__nand2_2"), (std::vector<std::string>{"MMN0", "MMN1"}));
     EXPECT_EQ(types[1].users.at("test_cdl__inv_1"), std::vector<std::string>{"MMIN0"});
@@ -235,11 +243,7 @@ TEST(NetlistDevices, ListReadsBack)
 // The types of one library are those of its cells; a cell name holds its library as the prefix
 TEST(NetlistDevices, TypesOfLibrariesFollowTheCellNames)
 {
-    std::vector<CellNetlist> cells = {
-        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__nand2_2"),
-        readKitCell(testLibrary("test_cdl", "small.cdl", "cdl"), "test_cdl__inv_1"),
-        readKitCell(testLibrary("test_spice", "small.spice", "spice"), "test_spice__nand2_2")};
-    std::vector<DeviceType> types = collectDeviceTypes(cells);
+    std::vector<DeviceType> types = smallCellTypes();
     auto keys = [](const std::vector<DeviceType>& list) {
         std::vector<std::string> found;
         for (const DeviceType& type : list)
