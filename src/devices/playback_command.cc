@@ -122,7 +122,8 @@ void runPlayback(const PlaybackOptions& options)
             throw FlowError("model header " + options.header + " does not exist");
         models.header = options.header;
     } else {
-        models.lines = projectModels(loadProject(options.config), 0).lines;
+        Project project = loadProject(options.config);
+        models.lines = modelLines(project.models, project.modelSection, project.modelFiles);
     }
 
     // Draw the points and write one deck per type

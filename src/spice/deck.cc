@@ -56,8 +56,8 @@ std::string modelLines(const std::string& library, const std::string& section, c
 
     // Find the section
     std::vector<std::string> lines = split(text, '\n');
-    auto opens = [&](const std::string& text) {
-        std::vector<std::string> words = splitWords(text);
+    auto opens = [&](const std::string& candidate) {
+        std::vector<std::string> words = splitWords(candidate);
         return words.size() == 2 && lower(words[0]) == ".lib" && lower(words[1]) == lower(section);
     };
     size_t line = 0;
