@@ -182,3 +182,38 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
      - high
      - Every run folder gets ``decks/spiceinit`` as ``.spiceinit``, which ngspice reads ahead of the home folder's, so that every project run and every sign-off run simulates the same models.
      - ``JobsStartup.RunFolderStartupWinsOverTheHome``; ``signoff run signoff/device_tables.toml``; the libraries rebuilt with it and signed off by the four library configurations.
+
+Third reading
+-------------
+
+The plan changed after the first landings: device tables in BSIM4's normal mode, decks that load only the FET models, bands on the assumed defect parameters, a CI sample with the full library built outside CI, and two cells added so that ABC maps. One reviewer who had no part in the changes read the specification and the plan, ran small ngspice decks and numerical models, and reported five cases. Rows T1, T2, T3 and T5 are built here. Row T4 concerns the defect parameters and stays with that part of the plan. The figures in the failing cases are the reviewer's, except where the covering run prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - CI at 3010 s on 2 cores (the project's own run of aded066) less one library's device tables is still 2545 s, above the planned 35 minutes, and one 100-vector window of the solver's ngspice reference at 0.5 ps and 125 °C takes 85 s (hd nand3_1, 10 fF) and 198 s (hd inv_8, 70 fF).
+     - high
+     - CI is budgeted from measured CPU-seconds of each part. Decks load the FET models alone (0.16 s instead of 9.8 s a run), the fault entries rebuild from the main build's objects, CI builds one library's device tables and the sample's three library corners, and the solver bench will share one ngspice reference a window between the node bench and the speed ratio.
+     - The clean-clone run of ``.ci/run`` on commit 9afa7ac, on 2 cores with an empty HOME, passed in 1398 s (3418 s before), and ``reports/benchmarks.md`` gives it step by step with the CPU-seconds of each part. ``ModelLoad.*`` holds both model loads to byte-identical results.
+   * - T2
+     - With the analog path on hd only, the hdll aged corner of the sample needs hdll tables that CI does not build, and no hd netlist uses ``m`` (hd inv_8 is 16 devices, hdll inv_8 has m=8), so the solver's multipliers would never run in CI.
+     - high
+     - The analog path and the sample's aged corner are on hdll, and hd is sampled at its fresh corner.
+     - ``sample_analog_library`` in ``config/cells.toml``; ``signoff/ci_device_tables.toml`` (the two hdll types) and ``signoff/ci_hdll_aged.toml`` in ``.ci/run``; ``SignoffParts.TheSampleFollowsTheProjectsAnalogLibraryAndWorkload``.
+   * - T3
+     - With ``[[rebuilt]]`` only in ``make signoff``, a landing that changes the defect parameters without ``make all`` leaves the committed libraries stale while CI passes.
+     - medium
+     - The committed ``lib/`` holds exactly the CI sample's libraries, which CI rebuilds and compares. The full library is a build product, and ``reports/signoff.md`` names the commit and command of the full run.
+     - The ``[[rebuilt]]`` entries of ``signoff/ci_hdll.toml``, ``ci_hd.toml`` and ``ci_hdll_aged.toml`` (the three libraries of ``lib/`` and the sample's workloads) in ``.ci/run``.
+   * - T5
+     - The verification table gave the device-table playback 1% or 10 fA and 3% or 0.01 fF, while the device-table section gives 0.3% and 0.3% or 0.005 fF. By the plan's own numbers 3% of capacitance is 67 mV on inv_8 at 5 fF.
+     - low
+     - One set of bounds, the device-table section's, in both places. The playback bounds are model bounds, listed by type with the measured error while they miss, and the solver bench stays an accuracy gate.
+     - The ``[[spec]]`` rows of ``signoff/parts/device_tables_hd.toml`` and ``device_tables_hdll.toml`` hold the section's bounds, in ``signoff/device_tables.toml`` and in CI's ``signoff/ci_device_tables.toml``.

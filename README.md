@@ -2,18 +2,35 @@
 
 idle-stress turns the workload of a standard cell into a BTI threshold shift for each of its transistors, and those shifts into aged NLDM Liberty that OpenSTA and Yosys read. The shifts come from the Probabilistic Defect Occupancy model of the article "Workload Compression Techniques to Scale Defect-Centric BTI Models to the Circuit Level". Every table in a written library comes from the project's own ngspice runs on the sky130 kits of this machine. You can use the aged libraries in place of a flat ageing margin: a cell that rests most of its life is aged less than one that sits under stress.
 
-The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025C_1v80. Today it builds nand3_1 and inv_8 of both libraries, fresh and at two aged corners. What is not built yet is listed in `signoff/pending`.
+The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025C_1v80. Today it builds nand3_1 and inv_8 of both libraries, fresh and at two aged corners, and the device tables of their four device types. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
-You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_ROOT`, and the `signoff` command. Both commands below first install any missing Debian package that the build uses (cmake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, zlib and ccache, which lets the fault entries rebuild a patched copy in seconds), so run them as root on a fresh machine.
+You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_ROOT`, and the `signoff` command. Every command below first installs any missing Debian package that the build uses (cmake, Eigen, GoogleTest, toml++, nlohmann-json, CLI11, zlib and ccache, which lets the fault entries rebuild a patched copy from the main build's objects), so run them as root on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | builds `idle-stress`, runs every step on the default cells and copies the Liberty into `lib/` |
+| `make` | builds `idle-stress` and runs every step on every library, cell, corner and device type into `build/`, in about 13 minutes on 8 cores once the program is built |
 | `make check` | builds and runs the unit tests |
+| `make ci` | builds the CI sample into `build/ci` (below) |
+| `make signoff` | signs off every full configuration of `signoff/` on what `make` wrote, and summarises the verdicts in `reports/signoff.md` |
+| `make install` | builds the CI sample and copies its Liberty into `lib/` |
 
-`signoff` is a tool that the project needs. It is installed on the machine and judges the written libraries: `signoff run signoff/hdll.toml` and the three other configurations of the libraries in `signoff/`. `signoff run signoff/device_tables.toml` plays the device tables back against ngspice. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+`signoff` is a tool that the project needs. It is installed on the machine and judges what the flow writes. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+
+### Sign-off configurations
+
+The full library is a build product. `make` builds it, and `make signoff` runs `signoff run` on the five full configurations and writes `reports/signoff.md`, with the verdict, worst item and kit median error of each and the commit and command that made them.
+
+CI builds a fixed sample instead, listed once in `config/cells.toml`: nand3_1 and inv_8, which cover every arc kind built so far, in both libraries at the timing corner, and the analog path in hdll alone (its two device tables and its aged corner of the sleep workload). hdll is the analog library because only its netlists use `m` and `mult` (hdll inv_8 has m=8, while hd draws every finger as a device). `.ci/run` runs `make ci` and signs off the four sample configurations whole. `lib/` holds exactly the sample's three libraries, and the sample configurations compare them and the sample's workloads in `tests/cases/workloads` with the files just built (`[[rebuilt]]`), so a committed file can't go stale unseen.
+
+| Full (`make signoff`) | Sample (`.ci/run`) | Judges |
+|---|---|---|
+| `signoff/hdll.toml`, `signoff/hd.toml` | `signoff/ci_hdll.toml`, `signoff/ci_hd.toml` | the fresh library on the kit's netlists, against ngspice and the kit's own tables |
+| `signoff/hdll_aged.toml`, `signoff/hd_aged.toml` | `signoff/ci_hdll_aged.toml` (sleep corner) | the aged libraries on the aged netlists, and the fault entries (hdll only) |
+| `signoff/device_tables.toml` | `signoff/ci_device_tables.toml` (hdll types) | the device tables, played back against ngspice |
+
+A sample configuration includes the same parts of `signoff/parts/` as its full configuration: the kit, the corner conditions, the playback bench with its bounds, and the fault entries. Only the cell list (`signoff/cells/`), the file paths and the `[[rebuilt]]` entries differ, and the unit tests `SignoffParts.*` fail when a sample configuration holds a part that its full one lacks.
 
 ## Flow
 
@@ -31,7 +48,11 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 | Liberty (`liberty`) | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
 | Report (`report`) | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
 
+The paths are those of `make`. `make ci` runs the same steps on the sample and writes everything below `build/ci`, the workloads to `build/ci/workloads` and the reports to `build/ci/reports`, so the two runs never share a file. It passes the sample to each command with `--cells`, and its analog library with `--libraries`, which makes `devices` and `playback` take only the device types of that library's cells.
+
 CELL is always the full cell name (sky130_fd_sc_hdll__nand3_1), and TYPE a device type of `build/netlists/devices.toml` (nfet_01v8_w0.65_l0.15). The aged corners are named after their workload and lifetime, tt_025C_1v80_random_10y and tt_025C_1v80_sleep_10y. `make grids` probes the kit's index grids and writes `config/grids/LIB.toml`, which is committed and read by every characterisation.
+
+Every deck loads only the kit's FET models: the `.param` lines of the `tt` section of `libs.tech/combined/sky130.lib.spice`, then the files of the section that `model_files` in `config/cells.toml` names (the FET, resistor and capacitor parameters, `models_global` and `models_fet`), in the section's order. The whole section also loads bipolar, diode, passive and legacy models and costs about 9 s a run, against 0.16 s. `ModelLoad.*` characterises hdll inv_8 and plays back one bias point of each device type with both loads and requires byte-identical results. The sign-off's own runs use the header that signoff supplies.
 
 Every ngspice run works in a folder of its own below `build/runs/`, with one thread and the kit's HSPICE compatibility (`decks/spiceinit`, copied into each folder as `.spiceinit`), and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
 
@@ -45,18 +66,20 @@ Each step reads and checks all of its input before it writes its first file, so 
 | Shift tables | a shift outside 0 to 100 mV in any column, the range of the delay fit; `summary` and `netlist --aged` read the table the same way |
 | Measured tables (`characterise` writes them, `liberty` reads them) | a delay or slew that falls as the load grows at a fixed slew, a delay outside -1 to 100 ns, a slew outside 0 to 100 ns, a pin capacitance outside 0 to 1 pF, and a leakage outside 0 to 1000 nW a state; the message names the ngspice run folder |
 | Device tables (`devices` writes them, `playback` reads them) | a garbled or truncated table file (the message names its path), a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written) |
+| `--cells`, `--libraries` | a cell that is not among the `cells` of `config/cells.toml`, and a library whose cells use no device type of the list |
 | `--out` | a folder, or a path below a file |
 | `--jobs` | a count below 1 |
 
 ## Adding a cell
 
-The cells of the flow are listed once, as short names under `cells` in `config/cells.toml`, and the Makefile reads them from there. The sign-off can't read that file, so each library's full cell names also stand in `signoff/cells/LIB.toml`, which the fresh and aged configurations of the library include. The unit test `CellLists.*` fails when the two lists differ. To add a cell that both kits hold:
+The cells of the flow are listed once, as short names under `cells` in `config/cells.toml`, and the Makefile reads them from there. The sign-off can't read that file, so each library's full cell names also stand in `signoff/cells/LIB.toml`, which the full configurations of the library include, and the sample's in `signoff/cells/ci_LIB.toml`. The unit test `CellLists.*` fails when a list differs from `config/cells.toml`. To add a cell that both kits hold:
 
 1. Move its short name from `later_cells` to `cells` in `config/cells.toml`.
 2. Add its full name to `signoff/cells/sky130_fd_sc_hdll.toml` and `signoff/cells/sky130_fd_sc_hd.toml`.
 3. Run `make grids`, which probes the new cell's grid and rewrites `config/grids/LIB.toml`.
-4. Run `make all` and the four `signoff run` commands, then remove the cell's `spec:cells` rows from `signoff/pending`.
-5. Commit `config/`, `signoff/`, `lib/`, `reports/` and any workload that `make` wrote to `tests/cases/workloads/`.
+4. Run `make` and `make signoff`, then remove the cell's `spec:cells` rows from `signoff/pending`.
+5. If the cell brings an arc kind that the sample lacks, add it to `sample_cells` and to `signoff/cells/ci_LIB.toml`, and run `make install`.
+6. Commit `config/`, `signoff/`, `lib/`, `reports/` and any workload that `make` wrote to `tests/cases/workloads/`.
 
 A cell that neither kit holds stops `idle-stress netlist` with an error. A cell that only one kit holds is listed in `reports/twins.md`.
 
@@ -95,7 +118,7 @@ The parameters are assumed, and they are chosen so that the shift grows like mea
 
 ## Results
 
-The figures below come from `make all` and the four `signoff run` commands of the libraries on the committed grids, and the committed files hold them. Each of the four ends in `SIGNOFF PASS`.
+The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. `make` took 12.9 minutes on the 8 cores of this machine with the program already built (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
 
 | Library | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, fresh and aged, all within 5% or 2 ps |
 |---|---|---|
@@ -126,15 +149,15 @@ Both pfet misses lie in the linear region of an on device. There the capacitance
 
 | Folder | Contents |
 |---|---|
-| `src/` | C++ sources, one folder a step, and the shared modules `spice` (deck templates, the run pool, echoed lines and raw files) and `common` (configuration and text) |
+| `src/` | C++ sources, one folder a step, the sign-off summary (`report`), and the shared modules `spice` (deck templates, model loads, the run pool, echoed lines and raw files) and `common` (configuration and text) |
 | `decks/` | SPICE deck templates and the shared options line |
 | `config/` | cells and kits, index grids, workloads, `pdo_assumed.toml` |
-| `signoff/` | sign-off configurations and the list of open items |
+| `signoff/` | sign-off configurations of the full library and the CI sample, their shared parts (`parts/`) and cell lists (`cells/`), and the list of open items |
 | `tests/unit/` | GoogleTest |
 | `tests/cases/` | inputs that the project writes (workloads, small netlists and Liberty files) |
 | `tests/faults/` | deliberate test bugs, applied as patches to a copy |
-| `lib/` | committed Liberty, written by `idle-stress liberty` |
-| `reports/` | shifts, twins and short reports |
+| `lib/` | the CI sample's Liberty, written by `make install` and rebuilt and compared by CI |
+| `reports/` | shifts, twins, the sign-off summary and short reports of the full run, and the benchmarks |
 | `doc/` | design review |
 
 The defect parameters in `config/pdo_assumed.toml` are assumed, because the article gives none that can be recomputed.

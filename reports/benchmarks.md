@@ -1,20 +1,70 @@
 # Benchmarks
 
-Each figure names the run that made it. The machine has 8 cores; CI gives the flow 2.
-
-## Device tables
-
-`idle-stress devices` runs one single-threaded ngspice deck a device type at stress_125C_1v80. The budget is 10 minutes a type. These times are the ngspice run of each type as the command prints it, from `build/cmake/idle-stress devices --jobs 4` with the library characterisation running on the other cores at the same time.
-
-| Device type | ngspice run (s) |
-|---|---:|
-| nfet_01v8_w0.65_l0.15 | 428 |
-| nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 | 440 |
-| pfet_01v8_hvt_w1_l0.15 | 455 |
-| pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 453 |
-
-Reading the raw files and fitting the charges then takes about 15 s a type. The AC points take about five sixths of each run: 2809 gate and source levels, each an operating point and an AC solve of 225 device copies.
+Each figure names the run that made it. The machine has 8 cores, and CI gives the flow 2.
 
 ## CI
 
-`.ci/run` on a clean clone of commit aded066, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`), passed in 3010 s (50 min) against the 60 minute budget. The device tables took 906 s of it, as `idle-stress devices --jobs 2` printed: ngspice runs of 441, 438, 400 and 383 s, two at a time.
+`.ci/run` on a clean clone of commit 9afa7ac, with an empty HOME and pinned to 2 cores (`env HOME=EMPTY taskset -c 0,1 bash .ci/run`), passed in 1398 s (23.3 minutes) against the 35 minutes planned and the 60 minutes of the specification. The column before is the same kind of run on commit 0ad843f, which built and signed off the full library. The steps inside `make ci` are read from the times that `idle-stress devices` and the characterisation runs print.
+
+| Step of .ci/run | Before (s) | Now (s) | What costs now |
+|---|---:|---:|---|
+| build (`make tool`) | 515 | 517 | a cold build of the program and the unit tests, 898 CPU-s |
+| unit tests (`make check`) | 129 | 68 | 280 tests; `ModelLoad.*` makes eight runs with the whole model section for its comparison |
+| device tables | 1077 | 566 | the two hdll types side by side, ngspice runs of 509 and 525 s |
+| workloads to report | 779 | 179 | nearly all of it the characterisation of 2 cells in 3 library corners (hdll fresh and sleep, hd fresh), at 0.2 s a model load |
+| sign-off without faults | 32 | 23 | four sample configurations, 3 to 7 s each |
+| faults | 891 | 45 | three entries, 17 to 27 s each for a clean and a patched copy, two at a time |
+| whole run | 3418 | 1398 | |
+
+Before, setup, build and unit tests took 644 s together, 129 s of it the tests, and the characterisation 772 s.
+
+Three changes give the difference. Every deck loads only the FET models of the kit (0.16 s a run against 9 s for the whole `tt` section, with results byte for byte equal in `ModelLoad.*`). The compiler cache lies in `build/ccache`, which signoff copies with the tree, so a fault's patched copy finds the main build's objects whatever HOME it runs with, and recompiles only the patched file before it links. CI builds the sample of `config/cells.toml` instead of the full library: the two hdll device tables and three library corners instead of four tables and six corners.
+
+Before, each copy compiled every file at one job (`nproc` gives 1 there, because signoff sets `OMP_NUM_THREADS` to the cores of each entry). The old cache under `$HOME/.cache` served the copies whenever the main build had filled it under the same HOME: a repeat on commit 0ad843f here (`make setup`, `make tool`, then `signoff run signoff/hd_aged.toml --only faults`, all with one HOME) hit 429 of 432 compilations. Two ways left the copies without it: a first `make` on a fresh machine built without the launcher, because the Makefile looked ccache up before `make setup` had installed it, and a copy run under another HOME looked in another cache. Both are gone, and the cause of the miss in the CI run before was not found beyond that.
+
+## Full run
+
+`make all JOBS=8` on commit c52aa00, with the program already built, took 773 s (12.9 minutes) and 2637 CPU-s. The four device tables ran side by side, ngspice runs of 447 to 456 s, and the characterisation of 2 cells in 6 library corners took 738 CPU-s. `make signoff` then took 69 s, the fault entries of `signoff/hdll_aged.toml` 41 s of it.
+
+## Device tables
+
+`idle-stress devices` runs one single-threaded ngspice deck a device type at stress_125C_1v80. The budget is 10 minutes a type.
+
+| Device type | `make all JOBS=8` (s) | CI, `taskset -c 0,1` (s) |
+|---|---:|---:|
+| nfet_01v8_w0.65_l0.15 | 447 | |
+| nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 | 450 | 525 |
+| pfet_01v8_hvt_w1_l0.15 | 456 | |
+| pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 456 | 509 |
+
+Reading the raw files and fitting the charges then takes about 20 s a type. The AC points take about five sixths of each run: 2809 gate and source levels, each an operating point and an AC solve of 225 device copies.
+
+## CPU-seconds by part
+
+| Part | CPU-s | Unit | Run |
+|---|---:|---|---|
+| cold build of the program and tests | 898 | once | `make tool JOBS=6` on 6fa064a |
+| unit tests | 105 | once | `make check JOBS=8` on 1984c33 |
+| device table | 450 to 525 | a type and condition | the two runs above |
+| characterisation, hdll nand3_1 | 68 to 75 | a corner | `make all JOBS=8` on c52aa00 |
+| characterisation, hdll inv_8 | 12 to 14 | a corner | the same |
+| characterisation, hd nand3_1 | 85 to 97 | a corner | the same |
+| characterisation, hd inv_8 | 61 to 83 | a corner | the same |
+| sign-off of a library configuration | 6 to 7 | a configuration | CI on 9afa7ac |
+| fault entry | 17 to 27 | an entry, clean and patched copy | CI on 9afa7ac |
+
+A delay run costs 0.087 CPU-s a grid point and arc case on hdll nand3_1 (each point simulated twice, a coarse and a fine run), 0.042 on hdll inv_8 and 0.144 on hd inv_8, whose netlist draws 16 devices where hdll's has 2 with m=8. Those rates carry the estimate below.
+
+## Estimate of CI with the solver bench, more cells and the fit
+
+The estimate adds, to the CPU-seconds of today's CI (about 2550), the parts still to come, for the sample of today and for a sample of six cells that covers the arc kinds and mapping of the full eight-cell library (inv_8, nand3_1, nand2_1, buf_4, xnor2_1, o22ai_1). It is a calculation from the rates above, not a run.
+
+| Part | Basis | 2 cells (CPU-s) | 6 cells (CPU-s) |
+|---|---|---:|---:|
+| characterisation, 3 library corners | measured for 2 cells; other cells at 0.087 CPU-s a point and case on 130 points, hd 1.3 times hdll | 314 | 1583 |
+| solver bench | two 100-vector windows a cell of ngspice at 0.5 ps and 125 °C (85 s for hd nand3_1 at 10 fF, 198 s for hd inv_8 at 70 fF, 150 s taken for the others); the solver at 1/50 of it | 566 | 1800 |
+| analog golden | the solver over a workload and 10 s of occupancy a transistor | 140 | 500 |
+| fit | every hdll transistor shifted by 30 and 60 mV, every case on the kit's 7 by 7 grid | 341 | 2455 |
+| unseen points | 20 shift vectors a cell, 5 points an arc case | 70 | 365 |
+
+With the two cells of today, CI would grow from about 2550 to about 3650 CPU-s, about 31 minutes on 2 cores. With six cells it would need about 9000 CPU-s, about 75 minutes, past the 60 minute budget. The fit of o22ai_1 alone (8 transistors, 20 arc cases) is half of that growth, so a larger sample needs the fit's single-shift runs on a coarser grid, or the fit and solver bench on fewer cells of the sample than its characterisation.
