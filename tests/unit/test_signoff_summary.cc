@@ -184,6 +184,7 @@ TEST(SignoffSummaryWorst, ArcsInBothOrders)
     std::printf("SignoffSummaryWorst: arcs without the 5 ps miss: %s\n", worstText(worstItem(report)).c_str());
     EXPECT_EQ(worstText(worstItem(report)),
               "`arcs/sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/fall`: table 103 ps, ngspice 100 to 101 ps, 39.6% of its bound");
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryWorst, SpecInBothOrders)
@@ -207,6 +208,7 @@ TEST(SignoffSummaryWorst, SpecInBothOrders)
     SignoffReport report = readChanged(folder, "points.json", document);
     std::printf("SignoffSummaryWorst: spec with 1000 points: %s\n", worstText(worstItem(report)).c_str());
     EXPECT_EQ(worstText(worstItem(report)), "`spec/hd_nfet_points`: 1000 (at least 1000), 100.0% of its bound");
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryWorst, FailingItemWins)
@@ -231,6 +233,7 @@ TEST(SignoffSummaryWorst, FailingItemWins)
     SignoffReport ordered = readChanged(folder, "ordered.json", document);
     std::printf("SignoffSummaryWorst: failing logic and arcs items: %s\n", worstText(worstItem(ordered)).c_str());
     EXPECT_EQ(worstName(ordered), "logic/sky130_fd_sc_hd__inv_8/tt_025C_1v80/liberty/Y");
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryWorst, NoGatedItem)
@@ -242,6 +245,7 @@ TEST(SignoffSummaryWorst, NoGatedItem)
     std::printf("SignoffSummaryWorst: no arcs entry and no spec row: %s\n", worstText(worstItem(report)).c_str());
     EXPECT_EQ(worstItem(report).item, nullptr);
     EXPECT_EQ(worstText(worstItem(report)), "no gated item");
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryMarkdown, KitMedianLine)
@@ -261,6 +265,7 @@ TEST(SignoffSummaryMarkdown, KitMedianLine)
     std::string line = signoffMarkdown({two}, "make signoff", "abc1234");
     std::printf("SignoffSummaryMarkdown: two medians: %s\n", line.c_str());
     EXPECT_TRUE(contains(line, "| hd | PASS | tt_025C_1v80 plain 8.45%, ss_100C_1v60 constraints 12.30% |")) << line;
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryMarkdown, ListsItemsThatDidNotPass)
@@ -368,6 +373,7 @@ TEST(SignoffSummaryInput, GarbledOrMissing)
     Json unit = loadCase("aged.json");
     unit["figures"]["kit_median_error_tt_025C_1v80_plain"] = 8.45;
     expectReadFails("kit median without _pct", writeCase(folder, "median_unit.json", unit), {"kit_median_error_tt_025C_1v80_plain"});
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryCommand, WritesTheSummary)
@@ -387,6 +393,7 @@ TEST(SignoffSummaryCommand, WritesTheSummary)
     EXPECT_THROW(support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--command", "make signoff", "--commit",
                                                                    "96b439c", "--out", out}),
                  CLI::ParseError);
+    std::filesystem::remove_all(folder);
 }
 
 TEST(SignoffSummaryCommand, ChecksTheOutputFirst)
@@ -418,4 +425,5 @@ TEST(SignoffSummaryCommand, ChecksTheOutputFirst)
     message = support::failureText([&] { run(folder + "/missing.json", file); });
     EXPECT_FALSE(message.empty());
     EXPECT_EQ(readFile(file), written);
+    std::filesystem::remove_all(folder);
 }
