@@ -106,6 +106,7 @@ PdoConfig loadPdoConfig(const std::string& path)
     config.vref = requiredNumber(root, "vref", path);
     config.referenceTemperature = requiredNumber(root, "reference_temperature", path);
     config.stressTemperature = requiredNumber(root, "stress_temperature", path);
+    double stressSupply = requiredNumber(root, "stress_supply", path);
     config.lifetime = requiredNumber(root, "lifetime_s", path);
     config.reportYears = risingNumbers(root, "report_years", path, 0);
     checkKeys(root,
@@ -115,6 +116,12 @@ PdoConfig loadPdoConfig(const std::string& path)
     require(config.vref > 0, path, "vref must be positive");
     require(config.referenceTemperature > -kKelvin && config.stressTemperature > -kKelvin, path,
             "temperatures must lie above absolute zero");
+    require(config.stressTemperature >= -55 && config.stressTemperature <= 175, path,
+            "stress_temperature must lie from -55 to 175 C, not " + formatNumber(config.stressTemperature));
+    require(stressSupply >= 0.5 && stressSupply <= 2.5, path,
+            "stress_supply must lie from 0.5 to 2.5 V, not " + formatNumber(stressSupply));
+    config.stress = {conditionName("stress", config.stressTemperature, stressSupply), config.stressTemperature,
+                     stressSupply};
     require(config.lifetime > 0, path, "lifetime_s must be positive");
     for (double years : config.reportYears)
         require(years * kSecondsPerYear < config.lifetime, path,
@@ -130,6 +137,11 @@ PdoConfig loadPdoConfig(const std::string& path)
         checkGrowth(parameters->growth, path + " [" + parameters->name + "]");
     }
     return config;
+}
+
+StressCondition loadStressCondition(const std::string& path)
+{
+    return loadPdoConfig(path).stress;
 }
 
 void buildDefectGrid(BtiParameters& parameters, const std::string& where)

@@ -6,6 +6,7 @@
 
 #include <Eigen/Core>
 
+#include "common/project.h"
 #include "workload/stress.h"
 
 namespace idle {
@@ -72,6 +73,7 @@ struct PdoConfig {
     double stressTemperature = 0;     // C, mission profile
     double lifetime = 0;              // s
     std::vector<double> reportYears;  // earlier ages reported beside the lifetime, rising, each below it
+    StressCondition stress;           // the stress temperature and supply, named as a corner
     BtiParameters nbti, pbti;
 
     const BtiParameters& polarity(bool pfet) const { return pfet ? nbti : pbti; }
@@ -79,6 +81,10 @@ struct PdoConfig {
 
 // Reads and checks the file: every key, the grid's held weight and each polarity's ten-year growth.
 PdoConfig loadPdoConfig(const std::string& path = "config/pdo_assumed.toml");
+
+// The stress condition of a parameter file, which is read and checked whole, so that a key the file does
+// not use stops the device tables as it stops the shifts.
+StressCondition loadStressCondition(const std::string& path = "config/pdo_assumed.toml");
 
 // Fills parameters.grid from the distribution; throws FlowError naming `where` if the kept cells miss more
 // than kOutsideLimit of the weight, or hold more than all of it (sigmas too narrow for the lattice).

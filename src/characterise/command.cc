@@ -153,13 +153,19 @@ void runCharacterise(const StepOptions& given)
         checkWriteTarget(options.out + "/" + fullName + ".json");
     }
 
-    // Remove a cell's old result before its first run, so that a run that fails leaves none for the liberty step
+    // Remove the old result of every cell before the first run, so that a run that fails leaves no stale
+    // result of a later cell for the liberty step
     for (const CharacteriseSetup& setup : setups) {
         std::string path = options.out + "/" + setup.cell + ".json";
         std::error_code failure;
         std::filesystem::remove(path, failure);
         if (failure)
             throw FlowError("cannot remove the old result " + path + ": " + failure.message());
+    }
+
+    // Characterise the cells in turn
+    for (const CharacteriseSetup& setup : setups) {
+        std::string path = options.out + "/" + setup.cell + ".json";
         CellResult result = characteriseCell(setup, options.jobs);
         writeCellResult(path, result);
         std::printf("wrote %s\n", path.c_str());
@@ -198,6 +204,7 @@ void runGrid(const StepOptions& given)
     const LibraryInfo& library = project.library(options.library);
 
     KitLibrary kit = readKitLibrary(library);
+    checkWriteTarget(options.grids);
     std::map<std::string, IndexGrid> grids;
     if (std::filesystem::exists(options.grids))
         grids = readGrids(options.grids);

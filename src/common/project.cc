@@ -114,20 +114,6 @@ std::string conditionName(const std::string& prefix, double temperature, double 
     return prefix + "_" + text;
 }
 
-StressCondition loadStressCondition(const std::string& path)
-{
-    toml::table table = parseConfig(path);
-    StressCondition condition;
-    condition.temperature = requiredNumber(table, "stress_temperature", path);
-    condition.vdd = requiredNumber(table, "stress_supply", path);
-    if (condition.temperature < -55 || condition.temperature > 175)
-        throw FlowError(path + ": stress_temperature must lie from -55 to 175 C, not " + formatNumber(condition.temperature));
-    if (condition.vdd < 0.5 || condition.vdd > 2.5)
-        throw FlowError(path + ": stress_supply must lie from 0.5 to 2.5 V, not " + formatNumber(condition.vdd));
-    condition.name = conditionName("stress", condition.temperature, condition.vdd);
-    return condition;
-}
-
 void defaultSelection(const Project& project, std::string& corner, std::vector<std::string>& cells)
 {
     if (corner.empty())

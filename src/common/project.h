@@ -46,9 +46,6 @@ struct StressCondition {
     double vdd = 0;          // V
 };
 
-// Reads stress_temperature and stress_supply; a missing or out-of-range value throws FlowError naming the file.
-StressCondition loadStressCondition(const std::string& path = "config/pdo_assumed.toml");
-
 // A condition named as the kit names corners: PREFIX_125C_1v80, PREFIX_025C_1v80, PREFIX_n40C_1v44.
 std::string conditionName(const std::string& prefix, double temperature, double vdd);
 

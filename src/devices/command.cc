@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <filesystem>
 
+#include "ageing/occupancy.h"
 #include "commands.h"
 #include "common/error.h"
 #include "common/project.h"

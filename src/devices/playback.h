@@ -17,6 +17,9 @@ struct BiasPoint {
     bool nearDiagonal = false;      // on, with |Vd - Vs| below 50 mV
 };
 
+// The most bias points a type that one playback draws, a hundred times the default
+constexpr size_t kMaxPlaybackPoints = 100000;
+
 // Draws `count` points with std::mt19937_64 from `seed`, every terminal between the rails (0 and VDD), where
 // a cell's inputs and nodes lie. The grid's 0.4 V margin beyond the rails only keeps a transient overshoot on
 // the table: there BSIM4's capacitances jump where a junction turns forward, which no smooth table follows.

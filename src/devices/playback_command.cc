@@ -4,11 +4,14 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <memory>
 #include <optional>
 
+#include "ageing/occupancy.h"
 #include "commands.h"
 #include "common/error.h"
+#include "common/options.h"
 #include "common/project.h"
 #include "common/text.h"
 #include "devices/playback.h"
@@ -49,7 +52,8 @@ bool sameValue(double given, double table)
 // The command line as the report quotes it, every default spelled out
 std::string commandLine(const PlaybackOptions& options)
 {
-    std::string line = "idle-stress playback --tables " + options.tables + " --devices " + options.devices;
+    std::string line = "idle-stress playback --assumed " + options.assumed + " --tables " + options.tables + " --devices " +
+                       options.devices;
     if (!options.libraries.empty()) {
         line += " --libraries ";
         for (size_t k = 0; k < options.libraries.size(); ++k)
@@ -69,8 +73,8 @@ std::string commandLine(const PlaybackOptions& options)
     return line;
 }
 
-// Read the table of every listed type and hold it to the list and to the given condition
-std::vector<DeviceTable> readTables(const PlaybackOptions& options)
+// Read the table of every listed type and hold it to the list and to the stress condition
+std::vector<DeviceTable> readTables(const PlaybackOptions& options, const StressCondition& condition)
 {
     std::vector<DeviceType> types = typesOfLibraries(readDeviceList(options.devices), options.libraries, options.devices);
     for (const DeviceType& type : types) {
@@ -82,7 +86,7 @@ std::vector<DeviceTable> readTables(const PlaybackOptions& options)
     std::vector<DeviceTable> tables;
     for (const DeviceType& type : types) {
         std::string path = options.tables + "/" + type.key + ".tbl";
-        DeviceTable table = readDeviceTable(path);
+        DeviceTable table = readDeviceTable(path, condition);
         if (table.device != type.key || table.model != type.model || table.polarity != (type.pfet ? "pfet" : "nfet"))
             throw FlowError(path + " holds " + table.polarity + " " + table.device + " (" + table.model + "), but " +
                             options.devices + " lists " + type.key + " (" + type.model + ")");
@@ -91,9 +95,6 @@ std::vector<DeviceTable> readTables(const PlaybackOptions& options)
                             formatNumber(*options.temperature));
         if (options.vdd && !sameValue(*options.vdd, table.vdd))
             throw FlowError(path + " is at " + formatNumber(table.vdd) + " V, but --vdd is " + formatNumber(*options.vdd));
-        if (!tables.empty() && table.condition != tables.front().condition)
-            throw FlowError(path + " is at " + table.condition + ", but " + tables.front().device + " is at " +
-                            tables.front().condition);
         tables.push_back(std::move(table));
     }
     return tables;
@@ -101,19 +102,16 @@ std::vector<DeviceTable> readTables(const PlaybackOptions& options)
 
 void runPlayback(const PlaybackOptions& options)
 {
-    if (options.points < 1)
-        throw FlowError("playback needs at least one point, not " + std::to_string(options.points));
     if (!options.report.empty())
         checkWriteTarget(options.report);
-    if (options.jobs && *options.jobs < 1)
-        throw FlowError("the count of parallel runs must be at least 1, not " + std::to_string(*options.jobs));
     int workers = options.jobs ? *options.jobs : defaultWorkers();
 
-    // Take the tables of the stress condition unless a folder is given
+    // Take the tables of the stress condition, from its folder unless one is given
+    StressCondition condition = loadStressCondition(options.assumed);
     PlaybackOptions settled = options;
     if (settled.tables.empty())
-        settled.tables = options.folder + "/" + loadStressCondition(options.assumed).name;
-    std::vector<DeviceTable> tables = readTables(settled);
+        settled.tables = options.folder + "/" + condition.name;
+    std::vector<DeviceTable> tables = readTables(settled, condition);
 
     // Take the sign-off header, or the project's models at the table's temperature
     PlaybackModels models;
@@ -183,11 +181,15 @@ void addPlaybackCommand(CLI::App& app)
     command->add_option("--devices", options->devices, "device list; every type needs a table")->capture_default_str();
     command->add_option("--libraries", options->libraries, "only the types that cells of these libraries use")
         ->delimiter(',');
-    command->add_option("--points", options->points, "bias points per type")->capture_default_str();
-    command->add_option("--seed", options->seed, "seed of the point draw")->capture_default_str();
+    command->add_option("--points", options->points, "bias points per type")
+        ->capture_default_str()
+        ->check(countValidator("the count of points", 1, kMaxPlaybackPoints));
+    command->add_option("--seed", options->seed, "seed of the point draw")
+        ->capture_default_str()
+        ->check(countValidator("the seed", 0, std::numeric_limits<uint64_t>::max()));
     command->add_option("--runs", options->runs, "folder below which each type's ngspice run gets a folder")
         ->capture_default_str();
-    command->add_option("--jobs", options->jobs, "parallel ngspice runs (default: one a core)");
+    command->add_option("--jobs", options->jobs, "parallel ngspice runs (default: one a core)")->check(runCountValidator());
     command->add_option("--config", options->config, "project configuration, for the models")->capture_default_str();
     command->add_option("--header", options->header, "model header with its own .temp, instead of the project's models");
     command->add_option("--temperature", options->temperature, "temperature the tables must have (C)");

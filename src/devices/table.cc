@@ -20,6 +20,8 @@ const char* const kLayout = "Vg fastest, then Vds = |Vd - Vs| on its levels, the
 const char* const kUnits = "V, A, C and F; channel, common and gate as asinh(I / 1e-15 A)";
 const char* const kBlocks = "channel common gate qg qd qs cgg cgd cgs cdg cdd cds csg csd css";
 const char* const kTerminals = "gds";
+const char* const kHeaderKeys[] = {"device", "model", "polarity", "parameters", "condition", "temperature", "vdd", "body",
+                                   "current_grid", "charge_grid", "vds_grid", "layout", "units", "blocks", "command"};
 
 std::string axisText(const UniformAxis& axis)
 {
@@ -159,7 +161,43 @@ void writeDeviceTable(const std::string& path, const DeviceTable& table)
     writeFile(path, bytes);
 }
 
-DeviceTable readDeviceTable(const std::string& path)
+namespace {
+
+bool sameNumber(double a, double b)
+{
+    return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(b));
+}
+
+void checkCondition(const DeviceTable& table, const StressCondition& condition, const std::string& path)
+{
+    if (table.condition != condition.name || !sameNumber(table.temperature, condition.temperature) ||
+        !sameNumber(table.vdd, condition.vdd))
+        throw FlowError(path + " is a table of " + table.condition + " (" + formatNumber(table.temperature) + " C, " +
+                        formatNumber(table.vdd) + " V), not of " + condition.name + " (" +
+                        formatNumber(condition.temperature) + " C, " + formatNumber(condition.vdd) + " V)");
+}
+
+// Every axis must reach past both rails, so that no bias of a cell between its rails falls off the grid
+void checkCoverage(const DeviceTable& table, const std::string& path)
+{
+    auto refuse = [&](const std::string& grid, double low, double high) {
+        throw FlowError(path + ": the " + grid + " spans " + formatNumber(low) + " to " + formatNumber(high) +
+                        " V, which does not reach from below 0 V to above VDD = " + formatNumber(table.vdd) + " V");
+    };
+    for (const auto& [grid, axis] : {std::pair{"current_grid", table.currentAxis}, std::pair{"charge_grid", table.chargeAxis}}) {
+        double high = axis.start + axis.step * double(axis.count - 1);
+        if (!(axis.start < 0) || !(high > table.vdd))
+            refuse(grid, axis.start, high);
+    }
+    double widest = table.deltas.level(table.deltas.count - 1);
+    if (!(widest > table.vdd))
+        throw FlowError(path + ": the vds_grid ends at " + formatNumber(widest) + " V, which is not above VDD = " +
+                        formatNumber(table.vdd) + " V");
+}
+
+}  // namespace
+
+DeviceTable readDeviceTable(const std::string& path, const StressCondition& condition)
 {
     std::string bytes = readFile(path);
 
@@ -186,11 +224,7 @@ DeviceTable readDeviceTable(const std::string& path)
         }
         size_t space = text.find(' ');
         std::string key = text.substr(0, space), value = space == std::string::npos ? "" : text.substr(space + 1);
-        static const std::vector<std::string> known = {"device", "model",        "polarity",    "parameters", "condition",
-                                                       "temperature", "vdd",      "body",        "current_grid",
-                                                       "charge_grid", "vds_grid", "layout", "units", "blocks",
-                                                       "command"};
-        if (std::find(known.begin(), known.end(), key) == known.end())
+        if (std::find(std::begin(kHeaderKeys), std::end(kHeaderKeys), key) == std::end(kHeaderKeys))
             throw FlowError(where + ": unknown header line '" + text + "'");
         if (header.count(key))
             throw FlowError(where + ": '" + key + "' is given twice");
@@ -200,8 +234,7 @@ DeviceTable readDeviceTable(const std::string& path)
         throw FlowError(path + ": empty file, not a device table");
     if (!binary)
         throw FlowError(path + ": the header ends without its 'binary' line; the file is truncated or garbled");
-    for (const char* key : {"device", "model", "polarity", "parameters", "condition", "temperature", "vdd", "body",
-                            "current_grid", "charge_grid", "vds_grid", "layout", "units", "blocks", "command"})
+    for (const char* key : kHeaderKeys)
         if (!header.count(key) || header[key].empty())
             throw FlowError(path + ": the header has no '" + key + "' line");
     if (header["layout"] != kLayout || header["units"] != kUnits || header["blocks"] != kBlocks)
@@ -230,6 +263,8 @@ DeviceTable readDeviceTable(const std::string& path)
     if (!(table.deltas.step > 0) || !(table.deltas.bend > 0) || count < 4 || count > 10000 || count != std::floor(count))
         throw FlowError(path + " vds_grid has a step of " + vds[0] + ", a count of " + vds[1] + " and a bend of " + vds[2]);
     table.deltas.count = static_cast<size_t>(count);
+    checkCondition(table, condition, path);
+    checkCoverage(table, path);
 
     // Read the blocks, which must fill the rest of the file exactly
     size_t expected = 0;

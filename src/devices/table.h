@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "common/project.h"
 #include "devices/interpolate.h"
 
 namespace idle {
@@ -72,10 +73,11 @@ double drainSide(const std::string& polarity);
 double thermalVoltage(double temperature);
 
 // Writes a short text header (device, condition, grids, units, command) and the blocks as little-endian
-// doubles. Reading checks every header line, the block sizes and that every value is finite; a
-// garbled or truncated file throws FlowError naming its path.
+// doubles. Reading checks every header line, the block sizes and that every value is finite, that the
+// table is of the condition asked for, and that its Vg, source and Vds axes reach past both rails of
+// that condition. Any other file throws FlowError naming its path.
 void writeDeviceTable(const std::string& path, const DeviceTable& table);
-DeviceTable readDeviceTable(const std::string& path);
+DeviceTable readDeviceTable(const std::string& path, const StressCondition& condition);
 
 // The folder that holds a folder of tables for each condition.
 inline const std::string kDeviceFolder = "build/devices";

@@ -26,6 +26,8 @@ void runCompare(const CompareOptions& options)
     std::filesystem::path report(options.out);
     std::string chart = std::filesystem::path(report).replace_extension(".svg").string();
     std::string library = report.stem().string();
+    checkWriteTarget(options.out);
+    checkWriteTarget(chart);
 
     // Name the run in the report
     std::string command = "idle-stress compare --fresh " + options.fresh;
@@ -41,8 +43,6 @@ void runCompare(const CompareOptions& options)
     LibraryComparison comparison = compareLibraries(options.fresh, options.aged, options.names);
     std::printf("compare: %zu tables\n", comparison.tables.size());
 
-    if (report.has_parent_path())
-        std::filesystem::create_directories(report.parent_path());
     writeFile(options.out, comparisonMarkdown(comparison, library, command, chart));
     writeFile(chart, comparisonSvg(comparison, library));
     std::printf("compare: wrote %s and %s\n", options.out.c_str(), chart.c_str());

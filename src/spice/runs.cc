@@ -12,12 +12,14 @@
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
+#include <limits>
 #include <map>
 #include <set>
 #include <thread>
 #include <utility>
 
 #include "common/error.h"
+#include "common/options.h"
 #include "common/text.h"
 #include "spice/deck.h"
 
@@ -209,14 +211,7 @@ private:
 
 CLI::Validator runCountValidator()
 {
-    auto check = [](std::string& text) -> std::string {
-        char* end = nullptr;
-        long count = std::strtol(text.c_str(), &end, 10);
-        if (end != text.c_str() && *end == '\0' && count < 1)
-            return "the count of parallel runs must be at least 1, not " + text;
-        return "";
-    };
-    return CLI::Validator(check, "COUNT");
+    return countValidator("the count of parallel runs", 1, std::numeric_limits<int>::max());
 }
 
 int defaultWorkers()

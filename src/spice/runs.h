@@ -31,8 +31,7 @@ struct SpiceJob {
 std::vector<std::string> runSpiceJobs(const std::vector<SpiceJob>& jobs, int workers,
                                       std::vector<double>* seconds = nullptr);
 
-// Refuses a --jobs count below one, naming the count rather than the range of a double as
-// CLI::PositiveNumber does.
+// Refuses a --jobs count below one or an empty one, naming the count.
 CLI::Validator runCountValidator();
 
 // The number of parallel runs: $IDLE_STRESS_JOBS when set, else the machine's cores.

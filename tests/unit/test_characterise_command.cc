@@ -79,7 +79,7 @@ void expectRefusal(Call call, const std::vector<std::string>& parts)
 TEST(CharacteriseCommand, RunCountBelowOneIsRefused)
 {
     Scratch scratch;
-    for (const char* jobs : {"0", "-1"}) {
+    for (const char* jobs : {"0", "-1", ""}) {
         expectRefusal([&] { scratch.characterise("inv_8", jobs); }, {"--jobs", jobs});
         expectRefusal([&] { runSubcommand(addGridCommand, {"grid", "--library", library, "--grids", scratch.grids,
                                                            "--runs", scratch.runs, "--jobs", jobs}); },
@@ -156,4 +156,26 @@ TEST(CharacteriseCommand, FailedSimulationLeavesNoOldResult)
     expectFailure([&] { scratch.characterise("inv_8"); }, {scratch.runs + "/" + scratch.project.corner + "/" + inverter});
     EXPECT_FALSE(std::filesystem::exists(scratch.resultPath(inverter)));
     EXPECT_TRUE(scratch.keepsOldResult(nand));
+
+    // A later cell of the same run loses its old result too, though its own runs never start
+    writeFile(scratch.resultPath(inverter), oldResult);
+    std::printf("characterising inv_8 and nand3_1, the first of which fails\n");
+    std::fflush(stdout);
+    expectFailure([&] { scratch.characterise("inv_8,nand3_1"); }, {scratch.runs + "/" + scratch.project.corner + "/" + inverter});
+    EXPECT_FALSE(std::filesystem::exists(scratch.resultPath(inverter)));
+    EXPECT_FALSE(std::filesystem::exists(scratch.resultPath(nand)));
+}
+
+TEST(GridCommand, GridPathBelowAFileIsRefusedBeforeAnyProbe)
+{
+    Scratch scratch;
+    std::string file = scratch.folder + "/afile";
+    writeFile(file, "a file, not a folder\n");
+    std::string grids = file + "/g.toml";
+    std::printf("grid --grids %s\n", grids.c_str());
+    expectFailure([&] { runSubcommand(addGridCommand, {"grid", "--library", library, "--cells", "inv_8", "--netlists",
+                                                       scratch.netlists, "--grids", grids, "--runs", scratch.runs,
+                                                       "--jobs", "1"}); },
+                  {grids, file + " is not a folder"});
+    EXPECT_FALSE(std::filesystem::exists(scratch.runs));
 }

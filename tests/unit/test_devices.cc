@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <filesystem>
 
+#include "ageing/occupancy.h"
 #include "commands.h"
 #include "common/error.h"
 #include "common/project.h"
@@ -138,6 +139,8 @@ DeviceTable coarseMadeUpTable()
 {
     return madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0.65, 5, 1.0});
 }
+
+const StressCondition kStress{"stress_125C_1v80", 125, 1.8};
 
 }  // namespace
 
@@ -339,7 +342,7 @@ TEST(DeviceTable, FileReadsBackExactly)
     DeviceTable table = coarseMadeUpTable();
     std::string path = deviceTablePath(folder, table.condition, table.device);
     writeDeviceTable(path, table);
-    DeviceTable back = readDeviceTable(path);
+    DeviceTable back = readDeviceTable(path, kStress);
     std::printf("%s: %ju bytes\n", path.c_str(), std::uintmax_t(std::filesystem::file_size(path)));
     EXPECT_EQ(back.device, table.device);
     EXPECT_EQ(back.parameters, table.parameters);
@@ -362,7 +365,7 @@ TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
     auto broken = [&](const std::string& name, const std::string& text, const std::string& says) {
         std::printf("  %s\n", name.c_str());
         std::string bad = writeScratch(folder, name + ".tbl", text);
-        expectFailure([&] { readDeviceTable(bad); }, {bad, says});
+        expectFailure([&] { readDeviceTable(bad, kStress); }, {bad, says});
     };
     broken("truncated", good.substr(0, good.size() - 1), "truncated");
     broken("longer", good + "x", "truncated or garbled");
@@ -384,7 +387,52 @@ TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
     double nan = std::nan("");
     text.replace(text.size() - 8, 8, std::string(reinterpret_cast<const char*>(&nan), 8));
     broken("nan", text, "css");
-    expectFailure([&] { readDeviceTable(folder + "/missing.tbl"); }, {"missing.tbl"});
+    expectFailure([&] { readDeviceTable(folder + "/missing.tbl", kStress); }, {"missing.tbl"});
+    std::filesystem::remove_all(folder);
+}
+
+// A table of another condition, or one whose grid stops short of a rail, is refused as it is read
+TEST(DeviceTable, OtherConditionOrShortGridIsRefused)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    auto refused = [&](const std::string& name, const DeviceTable& table, const std::vector<std::string>& says) {
+        std::printf("  %s\n", name.c_str());
+        std::string path = folder + "/" + name + ".tbl";
+        writeDeviceTable(path, table);
+        std::vector<std::string> parts = says;
+        parts.push_back(path);
+        expectFailure([&] { readDeviceTable(path, kStress); }, parts);
+    };
+
+    // Conditions: another temperature, another supply, and a name that its numbers contradict
+    DeviceTable cool = coarseMadeUpTable();
+    cool.condition = "stress_025C_1v80";
+    cool.temperature = 25;
+    refused("cool", cool, {"stress_025C_1v80", "not of stress_125C_1v80"});
+    DeviceTable low = coarseMadeUpTable();
+    low.condition = "stress_125C_1v60";
+    low.vdd = 1.6;
+    refused("low_supply", low, {"stress_125C_1v60", "not of stress_125C_1v80"});
+    DeviceTable misnamed = coarseMadeUpTable();
+    misnamed.temperature = 25;
+    refused("misnamed", misnamed, {"(25 C", "not of stress_125C_1v80"});
+
+    // Grids: five points 0.45 V apart from -0.4 V stop at 1.4 V; one from 0 V starts on the rail
+    DeviceTable shortCurrent = madeUpTable("nfet", {-0.4, 0.45, 5}, {-0.4, 0.65, 5}, {0.65, 5, 1.0});
+    refused("short_current", shortCurrent, {"current_grid", "-0.4 to 1.4 V"});
+    DeviceTable shortCharge = madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.45, 5}, {0.65, 5, 1.0});
+    refused("short_charge", shortCharge, {"charge_grid", "-0.4 to 1.4 V"});
+    DeviceTable onRail = madeUpTable("nfet", {0, 0.65, 5}, {-0.4, 0.65, 5}, {0.65, 5, 1.0});
+    refused("on_rail", onRail, {"current_grid", "0 to 2.6 V"});
+    DeviceTable shortVds = madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0.4, 5, 1e12});
+    refused("short_vds", shortVds, {"vds_grid ends at 1.6 V"});
+
+    // Just past each rail is enough
+    DeviceTable tight = madeUpTable("nfet", {-0.01, 0.455, 5}, {-0.01, 0.455, 5}, {0.4525, 5, 1e12});
+    std::string path = folder + "/tight.tbl";
+    writeDeviceTable(path, tight);
+    std::printf("  tight: axes from -0.01 to 1.81 V, Vds to 1.81 V\n");
+    EXPECT_NO_THROW(readDeviceTable(path, kStress));
     std::filesystem::remove_all(folder);
 }
 
@@ -418,6 +466,26 @@ TEST(StressCondition, NamedLikeACorner)
     EXPECT_EQ(condition.name, "stress_125C_1v80");
     EXPECT_EQ(condition.temperature, 125);
     EXPECT_EQ(condition.vdd, 1.8);
+}
+
+// The devices step reads the parameter file whole, as summary and shifts do, so a key that the file
+// does not use stops it before the first run
+TEST(StressCondition, UnknownKeyStopsTheDeviceRuns)
+{
+    std::string folder = scratchFolder("idle-stress-stress-condition");
+    std::string assumed = writeScratch(folder, "pdo_assumed.toml",
+                                       readFile(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml") +
+                                           "\nlifetime_years = 20\n");
+    std::printf("StressCondition: %s with lifetime_years added\n", assumed.c_str());
+    expectFailure([&] { loadStressCondition(assumed); }, {assumed, "lifetime_years"});
+    expectFailure(
+        [&] {
+            runSubcommand(addDevicesCommand, {"devices", "--assumed", assumed, "--out", folder + "/tables", "--runs",
+                                              folder + "/runs", "--jobs", "1"});
+        },
+        {assumed, "lifetime_years"});
+    EXPECT_FALSE(std::filesystem::exists(folder + "/runs"));
+    std::filesystem::remove_all(folder);
 }
 
 namespace {

@@ -207,3 +207,22 @@ TEST(CompareDriver, BadInputLeavesEarlierReport)
     EXPECT_FALSE(std::filesystem::exists(folder + "/testlib.txt"));
     std::filesystem::remove_all(folder);
 }
+
+TEST(CompareDriver, UnwritableReportOrChartWritesNeither)
+{
+    std::string folder = support::scratchFolder("compare-driver-targets");
+    std::string file = support::writeScratch(folder, "afile", "a file, not a folder\n");
+    std::filesystem::create_directories(folder + "/f3/x.svg");
+    auto compare = [&](const std::string& out) {
+        support::runSubcommand(addCompareCommand, {"compare", "--fresh", projectPath("tests/cases/compare/fresh.lib"),
+                                                   "--aged", projectPath("tests/cases/compare/random.lib"), "--names",
+                                                   "random", "--out", out});
+    };
+
+    // Check a report below a file, then a chart whose path is a folder
+    std::printf("CompareDriver: --out below a file, and a folder where the chart goes\n");
+    support::expectFailure([&] { compare(file + "/x.md"); }, {file + "/x.md", file + " is not a folder"});
+    support::expectFailure([&] { compare(folder + "/f3/x.md"); }, {folder + "/f3/x.svg", "is a folder"});
+    EXPECT_FALSE(std::filesystem::exists(folder + "/f3/x.md"));
+    std::filesystem::remove_all(folder);
+}

@@ -762,6 +762,64 @@ TEST(PlaybackCommand, NamesAMissingTableAndAWrongCondition)
         runSubcommand(addPlaybackCommand,
                       {"playback", "--tables", folder, "--devices", devices, "--temperature", "125", "--vdd", "1.6"});
     }, {"nfet_01v8_w0.65_l0.15.tbl", "--vdd"});
+    std::filesystem::remove_all(folder);
+}
+
+TEST(PlaybackCommand, RefusesAnotherConditionAShortGridAndBadCounts)
+{
+    std::string folder = scratchFolder("idle-stress-playback-refusals");
+    std::string devices = writeScratch(folder, "devices.toml",
+                                       "[[device]]\nkey = \"nfet_01v8_w0.65_l0.15\"\nmodel = \"sky130_fd_pr__nfet_01v8\"\n"
+                                       "polarity = \"nfet\"\nparameters = \"w=0.65 l=0.15\"\n[[device.user]]\n"
+                                       "cell = \"sky130_fd_sc_hd__inv_8\"\ntransistors = [\"X0\"]\n");
+    std::string tables = folder + "/conditions/stress_125C_1v80";
+    std::string path = tables + "/nfet_01v8_w0.65_l0.15.tbl";
+    std::string report = folder + "/playback.md";
+    auto playback = [&](std::vector<std::string> extra) {
+        std::vector<std::string> words = {"playback", "--folder", folder + "/conditions", "--devices", devices,
+                                          "--runs", folder + "/runs", "--report", report};
+        words.insert(words.end(), extra.begin(), extra.end());
+        runSubcommand(addPlaybackCommand, words);
+    };
+
+    // A table made at 25 C, placed in the folder of the stress condition
+    AnalyticTable cool;
+    cool.table.condition = "stress_025C_1v80";
+    cool.table.temperature = 25;
+    writeDeviceTable(path, cool.table);
+    std::printf("PlaybackCommand: a 25 C table in %s\n", tables.c_str());
+    expectFailure([&] { playback({}); }, {path, "stress_025C_1v80", "not of stress_125C_1v80"});
+
+    // A grid from -0.4 V in five steps of 0.45 V, which stops at 1.4 V
+    AnalyticTable short_;
+    short_.table.currentAxis = {-0.4, 0.45, 5};
+    short_.table.channel.resize(5 * 5 * short_.table.deltas.count);
+    short_.table.common.resize(short_.table.channel.size());
+    short_.table.gate.resize(short_.table.channel.size());
+    writeDeviceTable(path, short_.table);
+    std::printf("PlaybackCommand: a current grid that stops at 1.4 V\n");
+    expectFailure([&] { playback({}); }, {path, "current_grid", "1.4 V"});
+
+    // Counts: too many points, and an empty seed
+    AnalyticTable good;
+    writeDeviceTable(path, good.table);
+    std::printf("PlaybackCommand: --points 99999999999999 and --seed ''\n");
+    try {
+        playback({"--points", "99999999999999"});
+        ADD_FAILURE() << "--points 99999999999999 was taken";
+    } catch (const CLI::ParseError& error) {
+        EXPECT_NE(std::string(error.what()).find("99999999999999"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("100000"), std::string::npos) << error.what();
+    }
+    try {
+        playback({"--seed", ""});
+        ADD_FAILURE() << "an empty --seed was taken";
+    } catch (const CLI::ParseError& error) {
+        EXPECT_NE(std::string(error.what()).find("whole number"), std::string::npos) << error.what();
+    }
+    EXPECT_FALSE(std::filesystem::exists(report));
+    EXPECT_FALSE(std::filesystem::exists(folder + "/runs"));
+    std::filesystem::remove_all(folder);
 }
 
 }  // namespace

@@ -56,7 +56,7 @@ Every deck loads only the kit's FET models: the `.param` lines of the `tt` secti
 
 Every ngspice run works in a folder of its own below `build/runs/`, with one thread and the kit's HSPICE compatibility (`decks/spiceinit`, copied into each folder as `.spiceinit`), and at most one run a core is started (`JOBS=N` sets the count, for `make check` too). A failed run stops the step with the run's folder in the message. When you stop a step with Ctrl-C or SIGTERM, it stops every ngspice run it started and removes their logs before it exits, and a rerun empties each run folder before it writes its deck.
 
-Each step reads and checks all of its input before it writes its first file, so a step that stops on bad input leaves every earlier output as it was. A step that has started simulating removes its old result first, so no later step reads a stale one. The checks that you are most likely to meet are these:
+Each step reads and checks all of its input before it writes its first file, so a step that stops on bad input leaves every earlier output as it was. A step that starts simulating first removes the old results of everything it was asked to make, so no later step reads a stale one, even when an early cell or type fails. The checks that you are most likely to meet are these:
 
 | Input | Refused |
 |---|---|
@@ -65,10 +65,12 @@ Each step reads and checks all of its input before it writes its first file, so 
 | Vector files | a stream whose length differs from `config/workloads.toml` (random: `vectors`; sleep: `active_vectors` plus `sleep_vectors`) |
 | Shift tables | a shift outside 0 to 100 mV in any column, the range of the delay fit; `summary` and `netlist --aged` read the table the same way |
 | Measured tables (`characterise` writes them, `liberty` reads them) | a delay or slew that falls as the load grows at a fixed slew, a delay outside -1 to 100 ns, a slew outside 0 to 100 ns, a pin capacitance outside 0 to 1 pF, and a leakage outside 0 to 1000 nW a state; the message names the ngspice run folder |
-| Device tables (`devices` writes them, `playback` reads them) | a garbled or truncated table file (the message names its path), a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written) |
+| Device tables (`devices` writes them, `playback` reads them) | a garbled or truncated table file (the message names its path), a table of another condition than the stress condition of `--assumed`, a grid whose Vg, source or Vds axis does not reach from below 0 V to above VDD, a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written) |
+| `config/pdo_assumed.toml` as `devices` and `playback` read it (`--assumed`) | the same as for `summary` and `age`: the whole file is read and checked, although only the stress condition is used |
 | `--cells`, `--libraries` | a cell that is not among the `cells` of `config/cells.toml`, and a library whose cells use no device type of the list |
-| `--out` | a folder, or a path below a file |
-| `--jobs` | a count below 1 |
+| `--out`, `--grids`, `--report` | a folder, or a path below a file; `compare` checks its report and its chart before it writes either, and `grid` checks its file before the first probe |
+| `--jobs` | a count below 1, or a value that is not a whole number (an empty one too) |
+| `--points`, `--seed` of `playback` | a value that is not a whole number (an empty one too), and more than 100000 points a type |
 
 ## Adding a cell
 
