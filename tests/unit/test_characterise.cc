@@ -108,6 +108,20 @@ TEST(CharacteriseGrid, SlewProbeJustPastHalfTheBound)
     EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{false, false}));
 }
 
+TEST(CharacteriseGrid, ArcBoundSplitsAtHalfOfFivePercent)
+{
+    // Set one slew probe below a table of ones, so that interpolation misses it by 2.51% and then 2.49% of
+    // the probe, on either side of half of a 5% bound
+    Probes probes;
+    probes.slew[0][1] = 1 / 1.0251;
+    Refinement marked = refine(probes.grid, probes.slew, probes.load, probes.cell, arcBoundPercent, arcBoundFloor);
+    EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{true, false})) << "bound " << arcBoundPercent << "%";
+
+    probes.slew[0][1] = 1 / 1.0249;
+    marked = refine(probes.grid, probes.slew, probes.load, probes.cell, arcBoundPercent, arcBoundFloor);
+    EXPECT_EQ(marked.slewIntervals, (std::vector<bool>{false, false})) << "bound " << arcBoundPercent << "%";
+}
+
 TEST(CharacteriseGrid, FloorOfTwoPicoseconds)
 {
     Probes probes;

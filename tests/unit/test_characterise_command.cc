@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <filesystem>
 
+#include "characterise/grid.h"
 #include "commands.h"
 #include "common/error.h"
 #include "common/project.h"
@@ -178,4 +179,35 @@ TEST(GridCommand, GridPathBelowAFileIsRefusedBeforeAnyProbe)
                                                        "--jobs", "1"}); },
                   {grids, file + " is not a folder"});
     EXPECT_FALSE(std::filesystem::exists(scratch.runs));
+}
+
+TEST(CharacteriseCommand, GridSettlesFromASmallKitGrid)
+{
+    // Point the hd library at a kit Liberty whose inv_8 tables lie on 2 by 2 points
+    Scratch scratch;
+    std::string config = readFile(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::string kitLiberty = "liberty = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/";
+    size_t line = config.find(kitLiberty);
+    ASSERT_NE(line, std::string::npos);
+    config.replace(line, config.find('\n', line) - line,
+                   "liberty = \"" + std::string(PROJECT_ROOT) + "/tests/cases/characterise/grid_kit.lib\"");
+    std::string configPath = writeScratch(scratch.folder, "cells.toml", config);
+
+    std::printf("grid of inv_8 from a 2 by 2 kit grid, in %s\n", scratch.folder.c_str());
+    std::fflush(stdout);
+    EXPECT_EQ(failureText([&] {
+                  runSubcommand(addGridCommand, {"grid", "--config", configPath, "--library", library, "--cells", "inv_8",
+                                                 "--netlists", scratch.netlists, "--grids", scratch.grids, "--runs",
+                                                 scratch.runs, "--jobs", "1"});
+              }),
+              "");
+
+    // Expect the kit's ends for inv_8, and the other cell's grid kept
+    auto grids = readGrids(scratch.grids);
+    ASSERT_EQ(grids.count(inverter), 1u);
+    EXPECT_EQ(grids[inverter].slews.front(), 0.01);
+    EXPECT_EQ(grids[inverter].slews.back(), 0.0231);
+    EXPECT_EQ(grids[inverter].loads.front(), 0.0005);
+    EXPECT_EQ(grids[inverter].loads.back(), 0.0018);
+    EXPECT_EQ(grids[nand].slews, (std::vector<double>{0.01, 0.1}));
 }

@@ -256,6 +256,16 @@ TEST(CompareReport, MarkdownAndChart)
     EXPECT_EQ(chart.substr(chart.size() - 7), "</svg>\n");
 }
 
+TEST(CompareReport, NotApplicableLabelLiesRightOfTheZeroLine)
+{
+    std::string chart = comparisonSvg(figures(), "testlib");
+    std::smatch zero, label;
+    ASSERT_TRUE(std::regex_search(chart, zero, std::regex("<line x1=\"([^\"]*)\"[^>]*stroke=\"#000000\"/>")));
+    ASSERT_TRUE(std::regex_search(chart, label, std::regex("<text x=\"([^\"]*)\"[^>]*>n/a</text>")));
+    std::printf("  zero line at x %s, n/a label at x %s\n", zero[1].str().c_str(), label[1].str().c_str());
+    EXPECT_NEAR(parseNumber(label[1].str(), "n/a x") - parseNumber(zero[1].str(), "zero x"), 4, 0.11);
+}
+
 TEST(CompareReport, ZeroTickReadsZero)
 {
     const std::vector<std::pair<std::string, LibraryComparison>> charts = {
@@ -332,6 +342,12 @@ TEST(CompareFailures, UnreadableFiles)
     expectPairFails("base.lib", "no_template.lib", {"no_template.lib", "cell_rise uses template 'slew_9x9'"});
     expectPairFails("base.lib", "pin_template.lib", {"pin_template.lib", "input_transition_time"});
     expectPairFails("base.lib", "duplicate_arc.lib", {"duplicate_arc.lib", "arc A to Y is given twice"});
+}
+
+TEST(CompareFailures, VoltageAxisIsRefused)
+{
+    expectPairFails("base.lib", "voltage_template.lib",
+                    {"voltage_template.lib", "template volt_2x3", "axes input_net_transition and voltage"});
 }
 
 TEST(CompareFailures, AgedNames)

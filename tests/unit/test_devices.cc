@@ -532,6 +532,13 @@ std::vector<double> directRun(const DeviceSweepSetup& setup, const std::string& 
 
 }  // namespace
 
+TEST(DeviceSweeps, NanCurrentStepIsRefused)
+{
+    DeviceSweepSetup setup = coarseSetup("runs");
+    setup.grid.currentStep = std::nan("");
+    expectFailure([&] { currentAxis(setup); }, {"nfet_01v8_w0.65_l0.15", "a step of nan V"});
+}
+
 // A second simulation at one grid point of each table: a direct operating point and AC run, with the
 // bias in normal mode and mirrored, for an nfet and a pfet
 TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)

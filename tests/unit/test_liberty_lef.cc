@@ -48,6 +48,11 @@ TEST(LibertyLef, GarbledMacrosFailNamingTheMacro)
     EXPECT_THROW(idle::macroArea(casePath("no_such.lef"), "small__inv_2"), idle::FlowError);
 }
 
+TEST(LibertyLef, ZeroWidthIsRefused)
+{
+    expectFailure("small__zerowidth_1", "SIZE of small__zerowidth_1 is not positive");
+}
+
 // The kit LEF and the kit Liberty are separate views of the same cell, so their areas must agree.
 TEST(LibertyLef, KitAreasAgreeWithKitLiberty)
 {

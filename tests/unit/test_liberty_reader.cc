@@ -150,6 +150,14 @@ TEST(LibertyReader, QuotedValueWithoutSemicolonFails)
     }
 }
 
+TEST(LibertyReader, ArgumentsWithoutASeparatorFail)
+{
+    std::string message = idle::support::failureText(
+        [] { idle::parseLiberty("library (a) {\n    values (\"1, 2\" 3) ;\n}\n", "separator.lib"); });
+    std::cout << "  values (\"1, 2\" 3): " << message << "\n";
+    EXPECT_NE(message.find("separator.lib:2: expected ',' or ')' in the arguments of 'values'"), std::string::npos) << message;
+}
+
 TEST(LibertyReader, MalformedTextFails)
 {
     EXPECT_THROW(idle::parseLiberty("", "empty.lib"), idle::FlowError);

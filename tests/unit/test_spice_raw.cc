@@ -127,6 +127,26 @@ TEST(SpiceRaw, AppendedRealAndComplexPlotsReadBackExactly)
     EXPECT_EQ(again[1].source, "memory");
 }
 
+TEST(SpiceRaw, ComplexPlotOfThreePointsAndThreeVariables)
+{
+    // Write (real, imaginary) pairs whose parts count up, so that each lands in one place only
+    std::string bytes = header("* hand built ac", "AC Analysis", "complex", {"frequency", "v(in)", "v(out)"}, "3");
+    std::vector<double> pairs, real, imaginary;
+    for (int index = 0; index < 9; ++index) {
+        pairs.insert(pairs.end(), {1.0 + index, -0.5 - index});
+        real.push_back(1.0 + index);
+        imaginary.push_back(-0.5 - index);
+    }
+    appendDoubles(bytes, pairs);
+
+    std::vector<RawPlot> plots = parseRaw(bytes, "ac3.raw");
+    ASSERT_EQ(plots.size(), 1u);
+    EXPECT_EQ(plots[0].points, 3u);
+    EXPECT_EQ(plots[0].real, real);
+    EXPECT_EQ(plots[0].imaginary, imaginary);
+    std::printf("  raw: ac holds %zu imaginary parts for 3 points of 3 variables\n", plots[0].imaginary.size());
+}
+
 TEST(SpiceRaw, PaddedPointCountAndCarriageReturnsAreRead)
 {
     // ngspice -r pads the point count with spaces

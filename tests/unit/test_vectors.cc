@@ -39,6 +39,20 @@ TEST(VectorFile, WritesTheHeaderAndReadsItBack)
     std::filesystem::remove_all(folder);
 }
 
+TEST(VectorFile, WriterRefusesAVectorNarrowerThanThePins)
+{
+    idle::VectorStream stream;
+    stream.pins = {"A", "B"};
+    stream.period = 10e-9;
+    stream.ramp = 100e-12;
+    stream.vectors = {{true}};
+    std::string folder = scratchFolder("vectors-narrow");
+    std::string path = folder + "/narrow.vec";
+    expectFailure([&] { idle::writeVectors(path, stream); }, {path, "width differs from the pin count"});
+    EXPECT_FALSE(std::filesystem::exists(path));
+    std::filesystem::remove_all(folder);
+}
+
 TEST(VectorFile, GarbledFilesFailNamingPathAndLine)
 {
     std::string folder = scratchFolder("vectors-garbled");

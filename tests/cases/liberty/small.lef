@@ -38,5 +38,9 @@ MACRO small__twice_1
   SIZE 2.000 BY 1.000 ;
 END small__twice_1
 
+MACRO small__zerowidth_1
+  SIZE 0 BY 2.72 ;
+END small__zerowidth_1
+
 MACRO small__unclosed_1
   SIZE 1.000 BY 1.000 ;
