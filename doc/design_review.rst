@@ -96,7 +96,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
 Occupancy change
 ----------------
 
-A check of the shifts against an independent implementation of the article's eq. 1 to 6 found that the code followed the equations but that the assumed parameters and the defect grid were not credible. Rows P1 to P3 are those cases. The occupancy section of the plan was then changed (separate activation energies for capture and emission, new assumed distributions held to a growth band, a grid whose span follows the parameters and a weight floor of 1e-10 instead of 1e-9), and the changed section was reviewed against the specification alone, with numerical models of the plan's formulas. Rows R1 to R5 are that review's findings. Its figures come from the review's own numerical models and were not repeated, except where the covering test prints them.
+A check of the shifts against an independent implementation of the article's eq. 1 to 6 found that the code followed the equations but that the assumed parameters and the defect grid were not credible. Rows P1 to P3 are those cases. The occupancy section of the plan was then changed (separate activation energies for capture and emission, new assumed distributions held to a growth band, a grid whose span follows the parameters and a weight floor of 1e-10 instead of 1e-9), and the changed section was reviewed against the specification alone, with numerical models of the plan's formulas. Rows R1 to R5 are that review's findings. Its figures come from the review's own numerical models and were not repeated, except where the covering test prints them. Rows P4 and P5 come from a second check against an independent implementation, which ran on the parameters of rows P1 to P3, and its figures are quoted as reported.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ A check of the shifts against an independent implementation of the article's eq.
      - With every capture time below a few months at 125 °C, inv_8's pfet under the random workload shifted 30.38247 mV at 1e6 s and 30.38255 mV from 1e7 s to 1e10 s, so a ten-year corner equalled a four-month one.
      - high
      - Capture times are centred so far out that only part of the distribution has captured at ten years. The DC shift at vref and the mission temperature must grow 1.2 to 1.8 times from one to ten years, and a file outside that band is refused.
-     - ``OccupancyGrowth.TenYearToOneYearRatioInItsBand`` (1.383 for nbti, 1.437 for pbti, and files at 1.199 and 1.802 refused). ``reports/shifts/LIB.md`` gives every shift at 1, 3 and 10 years.
+     - ``OccupancyBands.CommittedFileInsideEveryBand`` (1.280 for nbti and 1.312 for pbti on the parameters of rows P4 and P5) and ``OccupancyBands.FileJustOutsideEachBandIsRefused`` (files at 1.1994 and 1.8018 refused). ``reports/shifts/LIB.md`` gives every shift at 1, 3 and 10 years.
    * - P2
      - One activation energy moved capture and emission together, so the steady state did not depend on temperature and a 150 °C mission aged slightly less than a 25 °C one.
      - medium
@@ -120,8 +120,8 @@ A check of the shifts against an independent implementation of the article's eq.
    * - P3
      - The fixed grid from -10 to 10 decades held 97.66% of the nbti weight and 96.02% of the pbti weight, so every shift was 2 to 4% low, and the hand integral shared the grid.
      - high
-     - Each axis spans the mean plus and minus 6.79 sigmas and two steps, at most 50 decades. The kept cells may miss at most 1e-9 of the weight. The floor drops cells below 1e-10 of the largest weight, because the weight outside the contour where a bivariate normal falls to c times its peak is exactly c.
-     - ``OccupancyGrid.WeightOutsideStaysBelowItsBound`` (8.95e-10 missed at a capture sigma of 4.08 passes, 1.07e-9 at 4.10 fails), ``OccupancyGrid.RimCarriesNoOccupancy``, and ``OccupancyDcStress.TenYearsMatchesHandIntegral`` on a grid of its own (0.05 decade, ten sigmas each way), within 1e-9 relative at one and ten years.
+     - Each axis spans the mean plus and minus 6.79 sigmas and two steps, at most 100 decades since row P4 (50 before). The kept cells may miss at most 1e-9 of the weight. The floor drops cells below 1e-10 of the largest weight, because the weight outside the contour where a bivariate normal falls to c times its peak is exactly c.
+     - ``OccupancyGrid.WeightOutsideStaysBelowItsBound`` (9.7e-10 missed at a capture sigma of 8.17 passes, 1.01e-9 at 8.18 fails), ``OccupancyGrid.RimCarriesNoOccupancy``, and ``OccupancyDcStress.TenYearsMatchesHandIntegral`` on a grid of its own (0.05 decade, ten sigmas each way), within 1e-9 relative at one and ten years.
    * - R1
      - The plan named expm1 for B but not for A. Formed as P_ss + (P - P_ss) exp(-s), A cancels for slow defects, whose exponent in a 10 ns interval is 4e-17, and the ten-year DC shift split into 26,000 intervals came out 43% low.
      - high
@@ -136,7 +136,7 @@ A check of the shifts against an independent implementation of the article's eq.
      - Swapping capture and emission in the steady state negates every shift, so the growth band, the iteration test and the weight test cannot see it.
      - medium
      - The fault stays tied to the hand integral, which codes its own steady state and compares signed values.
-     - The ``swapped_capture_emission`` fault entry of ``signoff/parts/faults.toml`` with ``OccupancyDcStress.*``, planted by ``signoff run signoff/ci_hdll_aged.toml`` in CI and by ``signoff/hdll_aged.toml`` in ``make signoff``.
+     - The ``swapped_capture_emission`` fault entry of ``signoff/parts/faults.toml`` with ``OccupancyDcStress.*``, planted by ``signoff run signoff/ci_hdll_aged.toml`` in CI and by ``signoff/hdll_aged.toml`` in ``make signoff``. On the parameters of row P4 the patched copy gives -43.21 mV against the hand integral's 43.21 mV for ten years of pfet DC stress, a relative difference of 2.0 against the test's 1e-9.
    * - R4
      - A transistor never stressed was expected to shift by exactly zero, but a model that forms each interval from the two rates shifts by 3e-20 V.
      - low
@@ -147,6 +147,16 @@ A check of the shifts against an independent implementation of the article's eq.
      - low
      - The message blames the span only when the span was cut, and otherwise a distribution too narrow for the lattice.
      - ``OccupancyGrid.WeightOutsideStaysBelowItsBound``, the case centred between two lattice points.
+   * - P4
+     - A second independent implementation of eq. 1 to 4 agreed with the shift tables to 3.3e-9, and found that a pfet recovered far slower than measured BTI does: after one year of DC at 1.8 V and 125 °C, 99.47% of the shift was left after 1e3 s of rest at 0 V and 93.4% after 1e5 s.
+     - high
+     - After 1e4 s of DC stress at vref and the mission temperature, rest at 0 V must remove at least 5% of the shift within 1 s and 20% to 60% within 1e3 s, and a file outside either band is refused. The new parameters are wide and strongly correlated lognormals (capture 10.5 and 3.3 decades, emission 14.5 and 4.3 decades, correlation 0.95), which need a lattice of up to 100 decades an axis.
+     - ``OccupancyBands.CommittedFileInsideEveryBand`` prints 7.5% and 39.4% (nbti) and 7.1% and 39.3% (pbti), each against eq. 2 applied cell by cell. ``OccupancyBands.FileJustOutsideEachBandIsRefused`` refuses files at 4.97%, 19.8% and 60.05%. ``reports/shifts/LIB.md`` sets inv_8's shifts beside a year of DC stress and 1e3 s of rest.
+   * - P5
+     - The same check found the DC growth steeper than a power law at short ages: the pfet shifted 0.556 mV at 100 s, 1.3% of its ten-year value, with a local time exponent of 0.49 at 100 s and 0.36 at 1e4 s, inside 0.08 to 0.25 only from about 1e6 s.
+     - medium
+     - The local time exponent of the DC shift must lie within 0.08 to 0.3 over every decade from 1e4 s to ten years. Ages below 1e4 s are held to no band.
+     - ``OccupancyBands.CommittedFileInsideEveryBand`` prints the exponents, 0.208 falling to 0.101 (nbti) and 0.221 to 0.111 (pbti), each against a difference of the DC shift. ``OccupancyBands.FileJustOutsideEachBandIsRefused`` refuses files at 0.07959 and 0.30089.
 
 Device tables
 -------------
@@ -186,7 +196,7 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
 Third reading
 -------------
 
-The plan changed after the first landings: device tables in BSIM4's normal mode, decks that load only the FET models, bands on the assumed defect parameters, a CI sample with the full library built outside CI, and two cells added so that ABC maps. One reviewer who had no part in the changes read the specification and the plan, ran small ngspice decks and numerical models, and reported five cases. Rows T1, T2, T3 and T5 are built here. Row T4 concerns the defect parameters and stays with that part of the plan. The figures in the failing cases are the reviewer's, except where the covering run prints them.
+The plan changed after the first landings: device tables in BSIM4's normal mode, decks that load only the FET models, bands on the assumed defect parameters, a CI sample with the full library built outside CI, and two cells added so that ABC maps. One reviewer who had no part in the changes read the specification and the plan, ran small ngspice decks and numerical models, and reported five cases, which are all built here. The figures in the failing cases are the reviewer's, except where the covering run prints them.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +222,11 @@ The plan changed after the first landings: device tables in BSIM4's normal mode,
      - medium
      - The committed ``lib/`` holds exactly the CI sample's libraries, which CI rebuilds and compares. The full library is a build product, and ``reports/signoff.md`` names the commit and command of the full run.
      - The ``[[rebuilt]]`` entries of ``signoff/ci_hdll.toml``, ``ci_hd.toml`` and ``ci_hdll_aged.toml`` (the three libraries of ``lib/`` and the sample's workloads) in ``.ci/run``.
+   * - T4
+     - The planned band "1% of the weight below 10 us" is met by fast-emission, slow-capture defects that are almost never occupied (1e-6 to 1e-9 of the occupancy), so it does not make the workload's timing matter. Passing sets keep about 155,000 cells, which at 26,000 intervals and 4 ns is 16 s against the 10 s occupancy budget.
+     - medium
+     - The band is dropped, and the README says that the order of the vectors within a period barely matters at this time scale until the frequency factor. The committed parameters keep 64,101 cells a polarity, and the occupancy budget is measured at that count.
+     - ``OccupancyBenchmark.AnalogGoldenOfOneTransistor``: 64,101 cells and 26,000 intervals in 5.4 s (3.2 ns a cell and interval) on this machine. ``OccupancyBands.CommittedFileInsideEveryBand`` prints the share of the ten-year DC shift on defects that capture within 10 us (4e-5 for nbti, 2.2e-5 for pbti).
    * - T5
      - The verification table gave the device-table playback 1% or 10 fA and 3% or 0.01 fF, while the device-table section gives 0.3% and 0.3% or 0.005 fF. By the plan's own numbers 3% of capacitance is 67 mV on inv_8 at 5 fF.
      - low

@@ -28,7 +28,7 @@ void runAge(const AgeOptions& options)
         ages += formatNumber(years, 4) + " y, ";
     std::printf("age: %zu stress files, report ages %slifetime %g s, %d threads\n", options.stressFiles.size(), ages.c_str(),
                 config.lifetime, workers);
-    std::printf("age: DC growth from one to ten years %.3f (nbti), %.3f (pbti)\n", config.nbti.growth, config.pbti.growth);
+    std::printf("age: DC growth from one to ten years %.3f (nbti), %.3f (pbti)\n", config.nbti.bands.growth, config.pbti.bands.growth);
     std::fflush(stdout);
 
     std::vector<ShiftRow> rows = ageStressFiles(config, options.stressFiles, workers);
@@ -52,7 +52,7 @@ void runSummary(const SummaryOptions& options)
     PdoConfig config = loadPdoConfig(options.config);
     std::string path = options.folder + "/" + options.library + ".md";
     writeFile(path, shiftSummary(options.library, options.workloads, tables, generator, config.lifetime / kSecondsPerYear) +
-                        growthSummary(config));
+                        growthSummary(config) + recoverySummary(config, options.library, options.workloads, tables));
     std::printf("summary: wrote %s\n", path.c_str());
 }
 

@@ -131,10 +131,10 @@ PdoConfig loadPdoConfig(const std::string& path)
     config.nbti = readPolarity(root, "nbti", path);
     config.pbti = readPolarity(root, "pbti", path);
 
-    // Hold each polarity to the growth of measured BTI
+    // Hold each polarity to the growth and recovery of measured BTI
     for (BtiParameters* parameters : {&config.nbti, &config.pbti}) {
-        parameters->growth = tenYearGrowth(config, parameters == &config.nbti);
-        checkGrowth(parameters->growth, path + " [" + parameters->name + "]");
+        parameters->bands = measureBands(config, parameters == &config.nbti);
+        checkBands(parameters->bands, path + " [" + parameters->name + "]");
     }
     return config;
 }
@@ -214,12 +214,77 @@ double tenYearGrowth(const PdoConfig& config, bool pfet)
     return late / early;
 }
 
-void checkGrowth(double ratio, const std::string& where)
+std::vector<TimeExponent> localExponents(const PdoConfig& config, bool pfet)
 {
-    if (!(ratio >= kGrowthLow && ratio <= kGrowthHigh))
-        throw FlowError(where + ": the DC shift at vref and the mission temperature grows " + formatNumber(ratio, 4) +
-                        " times from one to ten years, outside the 1.2 to 1.8 times (a time exponent of 0.08 to 0.25) "
-                        "of measured BTI");
+    std::vector<double> ages;
+    for (double age = kExponentFrom; age < 10 * kSecondsPerYear * (1 - 1e-9); age *= 10)
+        ages.push_back(age);
+    ages.push_back(10 * kSecondsPerYear);
+
+    std::vector<TimeExponent> exponents;
+    double before = dcShift(config, pfet, config.vref, ages[0]);
+    for (size_t k = 1; k < ages.size(); ++k) {
+        double after = dcShift(config, pfet, config.vref, ages[k]);
+        exponents.push_back({ages[k - 1], ages[k], std::log(after / before) / std::log(ages[k] / ages[k - 1])});
+        before = after;
+    }
+    return exponents;
+}
+
+double restedShift(const PdoConfig& config, bool pfet, double stress, double rest)
+{
+    PeriodFold fold = foldPeriod(config, pfet, {{stress, config.vref}, {rest, 0.0}});
+    return shiftOf(config.polarity(pfet), fold.a);
+}
+
+double recoveredShare(const PdoConfig& config, bool pfet, double rest)
+{
+    double stressed = dcShift(config, pfet, config.vref, kRecoveryStress);
+    return 1 - restedShift(config, pfet, kRecoveryStress, rest) / stressed;
+}
+
+BtiBands measureBands(const PdoConfig& config, bool pfet)
+{
+    BtiBands bands;
+    bands.growth = tenYearGrowth(config, pfet);
+    bands.exponents = localExponents(config, pfet);
+    bands.recoveredInASecond = recoveredShare(config, pfet, 1);
+    bands.recoveredInAKilosecond = recoveredShare(config, pfet, 1e3);
+    return bands;
+}
+
+void checkBands(const BtiBands& bands, const std::string& where)
+{
+    std::vector<std::string> misses;
+    auto percent = [](double share) { return formatNumber(share * 100, 5) + "%"; };
+
+    // Growth and time exponents of the DC shift
+    if (!(bands.growth >= kGrowthLow && bands.growth <= kGrowthHigh))
+        misses.push_back("it grows " + formatNumber(bands.growth, 5) + " times from one to ten years, not " +
+                         formatNumber(kGrowthLow) + " to " + formatNumber(kGrowthHigh) + " times");
+    for (const TimeExponent& decade : bands.exponents)
+        if (!(decade.exponent >= kExponentLow && decade.exponent <= kExponentHigh))
+            misses.push_back("it grows with a time exponent of " + formatNumber(decade.exponent, 5) + " from " +
+                             formatNumber(decade.from, 4) + " to " + formatNumber(decade.to, 4) + " s, not " +
+                             formatNumber(kExponentLow) + " to " + formatNumber(kExponentHigh));
+
+    // Recovery at rest
+    std::string after = " of rest at 0 V after " + formatNumber(kRecoveryStress) + " s of stress removes ";
+    if (!(bands.recoveredInASecond >= kRecoveredInASecondLeast))
+        misses.push_back("1 s" + after + percent(bands.recoveredInASecond) + " of it, not at least " +
+                         percent(kRecoveredInASecondLeast));
+    if (!(bands.recoveredInAKilosecond >= kRecoveredInAKilosecondLow &&
+          bands.recoveredInAKilosecond <= kRecoveredInAKilosecondHigh))
+        misses.push_back("1e3 s" + after + percent(bands.recoveredInAKilosecond) + " of it, not " +
+                         percent(kRecoveredInAKilosecondLow) + " to " + percent(kRecoveredInAKilosecondHigh));
+
+    if (misses.empty())
+        return;
+    std::string text;
+    for (const std::string& miss : misses)
+        text += (text.empty() ? "" : "; ") + miss;
+    throw FlowError(where + ": the DC shift at vref and the mission temperature lies outside the bands of measured BTI: " +
+                    text);
 }
 
 PeriodFold foldPeriod(const PdoConfig& config, bool pfet, const std::vector<StressInterval>& intervals)

@@ -15,7 +15,7 @@ namespace idle {
 constexpr double kGridStep = 0.1;
 
 // Largest axis of a defect grid, 50 decades
-constexpr int kMaxAxisPoints = 501;
+constexpr int kMaxAxisPoints = 1001;
 
 // Cells below this share of the largest cell weight are dropped
 constexpr double kWeightFloor = 1e-10;
@@ -25,9 +25,18 @@ constexpr double kOutsideLimit = 1e-9;
 
 constexpr double kSecondsPerYear = 3.156e7;
 
-// Band of the ten-year to one-year DC shift at vref and the mission temperature
+// Bands of the DC shift at vref and the mission temperature, which measured BTI keeps: the ten-year to
+// one-year ratio, the local time exponent over every decade from 1e4 s to ten years, and the share of
+// the shift after 1e4 s of stress that rest at 0 V removes within 1 s and within 1e3 s
 constexpr double kGrowthLow = 1.2;
 constexpr double kGrowthHigh = 1.8;
+constexpr double kExponentFrom = 1e4;  // s
+constexpr double kExponentLow = 0.08;
+constexpr double kExponentHigh = 0.3;
+constexpr double kRecoveryStress = 1e4;  // s
+constexpr double kRecoveredInASecondLeast = 0.05;
+constexpr double kRecoveredInAKilosecondLow = 0.2;
+constexpr double kRecoveredInAKilosecondHigh = 0.6;
 
 // Kept defect cells at vref and the reference temperature, ordered by capture line, then emission line.
 // The capture axis holds lattice indexes captureFirst to captureFirst + capturePoints - 1, the emission
@@ -45,6 +54,20 @@ struct DefectGrid {
     double outside = 0;            // share of the distribution's weight on no kept cell
 };
 
+// Local time exponent d ln(shift) / d ln(t) of the DC shift from one age to another
+struct TimeExponent {
+    double from = 0, to = 0;  // s
+    double exponent = 0;
+};
+
+// The figures that the bands hold, of one polarity
+struct BtiBands {
+    double growth = 0;                    // ten-year over one-year DC shift
+    std::vector<TimeExponent> exponents;  // every decade from kExponentFrom, the last ending at ten years
+    double recoveredInASecond = 0;        // share of the shift that rest removes
+    double recoveredInAKilosecond = 0;
+};
+
 // One polarity: nbti (pfets) or pbti (nfets).
 struct BtiParameters {
     std::string name;
@@ -60,7 +83,7 @@ struct BtiParameters {
     double captureActivation = 0;     // eV
     double emissionActivation = 0;    // eV
     DefectGrid grid;
-    double growth = 0;                // ten-year over one-year DC shift, set and checked by loadPdoConfig
+    BtiBands bands;                   // set and checked by loadPdoConfig
 
     // Mean shift (V) with every defect occupied; the same for every gate area.
     double fullShift() const { return defectDensity * shiftPerDefect; }
@@ -93,8 +116,20 @@ void buildDefectGrid(BtiParameters& parameters, const std::string& where);
 // DC shift at vref and the mission temperature after ten years over that after one year.
 double tenYearGrowth(const PdoConfig& config, bool pfet);
 
-// Throws FlowError naming `where` and the ratio unless it lies within kGrowthLow to kGrowthHigh.
-void checkGrowth(double ratio, const std::string& where);
+// Local time exponents of the DC shift at vref over each decade from kExponentFrom, the last one ending
+// at ten years.
+std::vector<TimeExponent> localExponents(const PdoConfig& config, bool pfet);
+
+// Mean shift (V) after `stress` seconds of DC at vref followed by `rest` seconds at 0 V, from fresh.
+double restedShift(const PdoConfig& config, bool pfet, double stress, double rest);
+
+// Share of the DC shift after kRecoveryStress seconds at vref that `rest` seconds at 0 V remove.
+double recoveredShare(const PdoConfig& config, bool pfet, double rest);
+
+// Every band figure of one polarity, and the check that throws FlowError naming `where` and, for every
+// figure outside its band, the figure and the band.
+BtiBands measureBands(const PdoConfig& config, bool pfet);
+void checkBands(const BtiBands& bands, const std::string& where);
 
 // Occupancy is counted from the fresh state, the equilibrium at zero stress at the mission temperature,
 // so a transistor that is never stressed does not shift. A negative stress voltage is taken as zero.

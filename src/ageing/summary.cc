@@ -128,8 +128,69 @@ std::string growthSummary(const PdoConfig& config)
         for (double age : years)
             text << " " << millivolts(dcShift(config, pfet, config.vref, age * kSecondsPerYear)) << " |";
         char ratio[32];
-        std::snprintf(ratio, sizeof ratio, " %.3f |", parameters.growth);
+        std::snprintf(ratio, sizeof ratio, " %.3f |", parameters.bands.growth);
         text << ratio << "\n";
+    }
+    return text.str();
+}
+
+std::string recoverySummary(const PdoConfig& config, const std::string& library, const std::vector<std::string>& workloads,
+                            const std::vector<std::vector<ShiftRow>>& tables)
+{
+    if (workloads.size() != tables.size())
+        throw FlowError("recovery summary of " + library + ": one table a workload is needed");
+    double year = kSecondsPerYear, rest = 1e3;
+    std::string cell = library + "__inv_8";
+
+    // DC stress, then rest, for each polarity
+    std::map<std::string, std::pair<double, double>> dc;
+    for (bool pfet : {true, false})
+        dc[pfet ? "pfet" : "nfet"] = {dcShift(config, pfet, config.vref, year), restedShift(config, pfet, year, rest)};
+
+    std::ostringstream text;
+    text << "\n## Recovery at rest\n\n"
+         << "A transistor that rests loses part of its shift within seconds. Each " << cell
+         << " transistor's shift at the end of life under each workload stands beside the shift of its polarity after "
+            "one year of DC stress at "
+         << formatNumber(config.vref, 4) << " V and " << formatNumber(config.stressTemperature, 4)
+         << " C, and after 1e3 s of rest at 0 V that follows it.\n\n";
+
+    // One row a transistor of the first table, with its shift from every table
+    std::ostringstream body;
+    size_t rows = 0;
+    for (const ShiftRow& row : tables.empty() ? std::vector<ShiftRow>{} : tables[0]) {
+        if (row.cell != cell)
+            continue;
+        auto found = dc.find(row.polarity);
+        if (found == dc.end())
+            throw FlowError("recovery summary: " + row.cell + " " + row.transistor + " has polarity '" + row.polarity + "'");
+        body << "| " << row.transistor << " | " << row.polarity << " | " << row.golden << " |";
+        for (size_t k = 0; k < tables.size(); ++k) {
+            const ShiftRow* match = nullptr;
+            for (const ShiftRow& other : tables[k])
+                if (other.cell == row.cell && other.transistor == row.transistor && other.golden == row.golden)
+                    match = &other;
+            if (!match)
+                throw FlowError("recovery summary: " + row.cell + " " + row.transistor + " has no " + workloads[k] + " row");
+            body << " " << millivolts(match->shift) << " |";
+        }
+        char recovered[32];
+        std::snprintf(recovered, sizeof recovered, " %.1f%% |", 100 * (1 - found->second.second / found->second.first));
+        body << " " << millivolts(found->second.first) << " | " << millivolts(found->second.second) << " |" << recovered << "\n";
+        ++rows;
+    }
+    if (rows > 0) {
+        text << "| Transistor | Polarity | Golden |";
+        for (const std::string& workload : workloads)
+            text << " dVth " << workload << " (mV) |";
+        text << " 1 y DC (mV) | then 1e3 s rest (mV) | Recovered |\n|---|---|---|";
+        for (size_t k = 0; k < workloads.size() + 3; ++k)
+            text << "---:|";
+        text << "\n" << body.str();
+    } else {
+        text << cell << " is not among the cells of these tables, so only the DC figures are given: "
+             << "pfet " << millivolts(dc["pfet"].first) << " mV, then " << millivolts(dc["pfet"].second) << " mV; nfet "
+             << millivolts(dc["nfet"].first) << " mV, then " << millivolts(dc["nfet"].second) << " mV.\n";
     }
     return text.str();
 }

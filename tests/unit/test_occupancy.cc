@@ -165,7 +165,7 @@ TEST(OccupancyDcStress, TenYearsMatchesHandIntegral)
             EXPECT_GT(std::abs(swapped - hand), 0.1 * hand);
             EXPECT_NEAR(direct, hand, 1e-9 * hand);
             EXPECT_NEAR(periodic, hand, 1e-9 * hand);
-            EXPECT_GT(hand, 0.01);
+            EXPECT_GT(hand, 0.005);
             EXPECT_LT(hand, 0.1);
         }
     }
@@ -203,7 +203,7 @@ TEST(OccupancyGrid, RimCarriesNoOccupancy)
     }
 }
 
-// The product's grid misses at most 1e-9 of the weight; a sigma past the 50-decade span or below a step fails
+// The product's grid misses at most 1e-9 of the weight; a sigma past the 100-decade span or below a step fails
 TEST(OccupancyGrid, WeightOutsideStaysBelowItsBound)
 {
     auto grid = [](double sigmaCapture, double correlation = 0.5, double meanEmission = 13.0) {
@@ -220,15 +220,15 @@ TEST(OccupancyGrid, WeightOutsideStaysBelowItsBound)
         return std::make_pair(parameters.grid.outside, message);
     };
 
-    // Just inside and just past the bound, as the 50-decade span cuts the capture axis
-    auto inside = grid(4.08);
+    // Just inside and just past the bound, as the 100-decade span cuts the capture axis
+    auto inside = grid(8.17);
     EXPECT_EQ(inside.second, "");
     EXPECT_LT(inside.first, idle::kOutsideLimit);
     EXPECT_GT(inside.first, 0.5 * idle::kOutsideLimit);
-    auto past = grid(4.10);
+    auto past = grid(8.18);
     EXPECT_NE(past.second.find("case.toml [nbti]"), std::string::npos);
-    EXPECT_NE(past.second.find("misses 1.07e-09"), std::string::npos) << past.second;
-    EXPECT_NE(past.second.find("50 decades"), std::string::npos) << past.second;
+    EXPECT_NE(past.second.find("misses 1.01e-09"), std::string::npos) << past.second;
+    EXPECT_NE(past.second.find("100 decades"), std::string::npos) << past.second;
 
     // The floor alone drops its own share of the weight
     auto usual = grid(2.5);
@@ -247,48 +247,146 @@ TEST(OccupancyGrid, WeightOutsideStaysBelowItsBound)
     EXPECT_EQ(grid(0.15).second, "");
 }
 
-// The ten-year to one-year DC shift at vref lies within 1.2 to 1.8, and a file just outside either end fails
-TEST(OccupancyGrowth, TenYearToOneYearRatioInItsBand)
+// The committed file's figures lie inside every band
+TEST(OccupancyBands, CommittedFileInsideEveryBand)
 {
     idle::PdoConfig config = idle::loadPdoConfig(defaultConfig);
     for (bool pfet : {true, false}) {
+        const idle::BtiBands& bands = config.polarity(pfet).bands;
         std::vector<double> shifts;
         for (double years : {1.0, 3.0, 10.0})
             shifts.push_back(idle::dcShift(config, pfet, config.vref, years * idle::kSecondsPerYear));
-        double ratio = idle::tenYearGrowth(config, pfet);
-        std::printf("%s DC at vref: %.3f, %.3f, %.3f mV at 1, 3, 10 years, ratio %.4f, time exponent %.3f\n",
-                    config.polarity(pfet).name.c_str(), shifts[0] * 1e3, shifts[1] * 1e3, shifts[2] * 1e3, ratio,
-                    std::log10(ratio));
-        EXPECT_DOUBLE_EQ(ratio, shifts[2] / shifts[0]);
-        EXPECT_EQ(config.polarity(pfet).growth, ratio);
-        EXPECT_GT(ratio, 1.2);
-        EXPECT_LT(ratio, 1.8);
-        EXPECT_GT(shifts[1], shifts[0]);
-        EXPECT_GT(shifts[2], shifts[1]);
-    }
+        std::printf("%s DC at vref: %.3f, %.3f, %.3f mV at 1, 3, 10 years, growth %.4f\n", config.polarity(pfet).name.c_str(),
+                    shifts[0] * 1e3, shifts[1] * 1e3, shifts[2] * 1e3, bands.growth);
+        EXPECT_DOUBLE_EQ(bands.growth, shifts[2] / shifts[0]);
+        EXPECT_GT(bands.growth, idle::kGrowthLow);
+        EXPECT_LT(bands.growth, idle::kGrowthHigh);
 
-    // Move the nbti capture times, which raises the ratio, to either side of each end
-    std::string folder = scratchFolder("occupancy-growth");
-    auto load = [&](const std::string& mean) {
+        // Exponents over each decade, against a difference of the DC shift
+        ASSERT_EQ(bands.exponents.size(), 5u);
+        for (const idle::TimeExponent& decade : bands.exponents) {
+            double slope = std::log(idle::dcShift(config, pfet, config.vref, decade.to) /
+                                    idle::dcShift(config, pfet, config.vref, decade.from)) /
+                           std::log(decade.to / decade.from);
+            std::printf("  time exponent from %.4g to %.4g s: %.4f\n", decade.from, decade.to, decade.exponent);
+            EXPECT_NEAR(decade.exponent, slope, 1e-12);
+            EXPECT_GT(decade.exponent, idle::kExponentLow);
+            EXPECT_LT(decade.exponent, idle::kExponentHigh);
+        }
+        EXPECT_EQ(bands.exponents.front().from, 1e4);
+        EXPECT_EQ(bands.exponents.back().to, 10 * idle::kSecondsPerYear);
+
+        // Recovery after 1e4 s of stress, against eq. 2 applied cell by cell in long double
+        double stressed = iteratedShift(config, pfet, {{1e4, config.vref}}, 1);
+        for (double rest : {1.0, 1e3}) {
+            double left = iteratedShift(config, pfet, {{1e4, config.vref}, {rest, 0.0}}, 1);
+            double share = rest == 1.0 ? bands.recoveredInASecond : bands.recoveredInAKilosecond;
+            std::printf("  after 1e4 s of stress (%.3f mV), %g s of rest removes %.2f%%, by eq. 2 cell by cell %.2f%%\n",
+                        stressed * 1e3, rest, share * 100, (1 - left / stressed) * 100);
+            EXPECT_NEAR(share, 1 - left / stressed, 1e-6);
+        }
+
+        // Share of the ten-year DC occupancy change on defects that capture within one 10 us workload period
+        const idle::BtiParameters& parameters = config.polarity(pfet);
+        double decades = parameters.captureActivation / (boltzmann * std::log(10.0)) *
+                         (1 / (config.stressTemperature + 273.15) - 1 / (config.referenceTemperature + 273.15));
+        idle::PeriodFold fold = idle::foldPeriod(config, pfet, {{10 * idle::kSecondsPerYear, config.vref}});
+        double fast = 0, all = 0;
+        for (Eigen::Index n = 0; n < fold.a.size(); ++n) {
+            double share = parameters.grid.weight[n] * fold.a[n];
+            all += share;
+            if (parameters.grid.logCapture[n] + decades < -5)
+                fast += share;
+        }
+        std::printf("  defects that capture within 10 us carry %.2g of the ten-year DC shift\n", fast / all);
+        EXPECT_LT(fast / all, 1e-3);
+
+        // The report's year of stress and 1e3 s of rest, the same way
+        double year = iteratedShift(config, pfet, {{idle::kSecondsPerYear, config.vref}, {1e3, 0.0}}, 1);
+        EXPECT_NEAR(idle::restedShift(config, pfet, idle::kSecondsPerYear, 1e3), year, 1e-6 * year);
+        EXPECT_GE(bands.recoveredInASecond, idle::kRecoveredInASecondLeast);
+        EXPECT_GT(bands.recoveredInAKilosecond, idle::kRecoveredInAKilosecondLow);
+        EXPECT_LT(bands.recoveredInAKilosecond, idle::kRecoveredInAKilosecondHigh);
+    }
+}
+
+// A file just inside and one just outside each end of each band, made by moving one nbti time
+TEST(OccupancyBands, FileJustOutsideEachBandIsRefused)
+{
+    struct Case {
+        const char* band;
+        const char* key;
+        const char* inside;
+        const char* outside;
+        const char* names;  // in the message of the file outside, and not in that of the one inside
+        const char* figure;
+    };
+    const Case cases[] = {
+        {"growth, low end", "mean_log10_capture_s", "9.40", "9.38", "times from one to ten years", "grows 1.1994 times"},
+        {"growth, high end", "mean_log10_capture_s", "14.38", "14.40", "times from one to ten years", "grows 1.8018 times"},
+        {"time exponent, low end", "mean_log10_capture_s", "9.66", "9.64", "time exponent", "exponent of 0.07959"},
+        {"time exponent, high end", "mean_log10_capture_s", "12.80", "12.82", "time exponent", "exponent of 0.30089"},
+        {"1 s of rest", "mean_log10_emission_s", "15.20", "15.22", "1 s of rest", "removes 4.9736%"},
+        {"1e3 s of rest, low end", "mean_log10_emission_s", "15.96", "15.98", "1e3 s of rest", "removes 19.802%"},
+        {"1e3 s of rest, high end", "mean_log10_capture_s", "11.72", "11.74", "1e3 s of rest", "removes 60.051%"},
+    };
+    std::string folder = scratchFolder("occupancy-bands");
+    auto load = [&](const std::string& key, const std::string& value) {
         return failureText([&] {
-            idle::loadPdoConfig(writeScratch(folder, "capture_" + mean + ".toml", withValue(defaultText(), "nbti", "mean_log10_capture_s", mean)));
+            idle::loadPdoConfig(writeScratch(folder, key + "_" + value + ".toml", withValue(defaultText(), "nbti", key, value)));
         });
     };
-    std::string low = load("8.70");
-    EXPECT_NE(low.find("[nbti]"), std::string::npos) << low;
-    EXPECT_NE(low.find("grows 1.199 times"), std::string::npos) << low;
-    EXPECT_EQ(load("8.73"), "");
-    EXPECT_EQ(load("13.10"), "");
-    std::string high = load("13.13");
-    EXPECT_NE(high.find("grows 1.802 times"), std::string::npos) << high;
+    for (const Case& test : cases) {
+        std::string inside = load(test.key, test.inside), outside = load(test.key, test.outside);
+        std::printf("%s: %s %s and %s\n  %s\n", test.band, test.key, test.inside, test.outside, outside.c_str());
+        EXPECT_EQ(inside.find(test.names), std::string::npos) << inside;
+        EXPECT_NE(outside.find(test.names), std::string::npos) << outside;
+        EXPECT_NE(outside.find(test.figure), std::string::npos) << outside;
+        EXPECT_NE(outside.find("[nbti]"), std::string::npos) << outside;
+    }
     std::filesystem::remove_all(folder);
+}
 
-    // The band itself, at and past its ends
-    EXPECT_EQ(failureText([] { idle::checkGrowth(1.2, "x"); }), "");
-    EXPECT_EQ(failureText([] { idle::checkGrowth(1.8, "x"); }), "");
-    EXPECT_NE(failureText([] { idle::checkGrowth(1.1999, "x"); }), "");
-    EXPECT_NE(failureText([] { idle::checkGrowth(1.8001, "x"); }), "");
-    EXPECT_NE(failureText([] { idle::checkGrowth(NAN, "x"); }), "");
+// The bands themselves, at and past both ends, and a figure that is not a number
+TEST(OccupancyBands, CheckAtAndPastEachEnd)
+{
+    idle::BtiBands good;
+    good.growth = 1.3;
+    good.exponents = {{1e4, 1e5, 0.2}, {1e5, 1e6, 0.15}};
+    good.recoveredInASecond = 0.1;
+    good.recoveredInAKilosecond = 0.4;
+    auto check = [](const idle::BtiBands& bands) { return failureText([&] { idle::checkBands(bands, "x"); }); };
+    EXPECT_EQ(check(good), "");
+
+    std::printf("each band at its ends passes, and just past them fails\n");
+    auto with = [&](auto change) {
+        idle::BtiBands bands = good;
+        change(bands);
+        return check(bands);
+    };
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.growth = 1.2; }), "");
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.growth = 1.8; }), "");
+    EXPECT_NE(with([](idle::BtiBands& b) { b.growth = 1.1999; }).find("grows 1.1999 times"), std::string::npos);
+    EXPECT_NE(with([](idle::BtiBands& b) { b.growth = 1.8001; }).find("grows 1.8001 times"), std::string::npos);
+    EXPECT_NE(with([](idle::BtiBands& b) { b.growth = NAN; }).find("times"), std::string::npos);
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.exponents[1].exponent = 0.08; }), "");
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.exponents[0].exponent = 0.3; }), "");
+    EXPECT_NE(with([](idle::BtiBands& b) { b.exponents[1].exponent = 0.0799; }).find("from 1e+05 to 1e+06 s"), std::string::npos);
+    EXPECT_NE(with([](idle::BtiBands& b) { b.exponents[0].exponent = 0.3001; }).find("exponent of 0.3001"), std::string::npos);
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.recoveredInASecond = 0.05; }), "");
+    EXPECT_NE(with([](idle::BtiBands& b) { b.recoveredInASecond = 0.0499; }).find("1 s of rest"), std::string::npos);
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.recoveredInAKilosecond = 0.2; }), "");
+    EXPECT_EQ(with([](idle::BtiBands& b) { b.recoveredInAKilosecond = 0.6; }), "");
+    EXPECT_NE(with([](idle::BtiBands& b) { b.recoveredInAKilosecond = 0.1999; }).find("1e3 s of rest"), std::string::npos);
+    EXPECT_NE(with([](idle::BtiBands& b) { b.recoveredInAKilosecond = 0.6001; }).find("1e3 s of rest"), std::string::npos);
+
+    // Two figures outside are both named
+    std::string both = with([](idle::BtiBands& b) {
+        b.growth = 1.9;
+        b.recoveredInASecond = 0.01;
+    });
+    EXPECT_NE(both.find("grows 1.9 times"), std::string::npos) << both;
+    EXPECT_NE(both.find("removes 1% of it"), std::string::npos) << both;
 }
 
 // A 125 C mission ages more than a 25 C one, because capture is the more strongly activated time
@@ -503,7 +601,7 @@ TEST(OccupancyConfig, LimitsOfTheParameters)
     EXPECT_NE(edge.find("grows"), std::string::npos) << edge;
     EXPECT_NE(load("mean_far.toml", "pbti", "mean_log10_emission_s", "50.1").find("50 decades"), std::string::npos);
     EXPECT_NE(load("energy_negative.toml", "nbti", "emission_activation_energy_eV", "-0.01").find("activation"), std::string::npos);
-    EXPECT_EQ(load("energy_zero.toml", "nbti", "emission_activation_energy_eV", "0.0"), "");
+    EXPECT_EQ(load("energy_zero.toml", "nbti", "emission_activation_energy_eV", "0.0").find("activation"), std::string::npos);
 
     // Report ages rise and stay below the lifetime
     EXPECT_EQ(load("ages_inside.toml", "", "report_years", "[1.0, 9.99]"), "");

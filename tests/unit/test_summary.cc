@@ -65,3 +65,35 @@ TEST(ShiftSummary, GrowthTableMatchesTheDcShifts)
     EXPECT_NE(text.find(row), std::string::npos) << row;
     EXPECT_NE(text.find("| pbti (nfets) |"), std::string::npos);
 }
+
+TEST(ShiftSummary, RecoveryTableOfInv8)
+{
+    PdoConfig config = loadPdoConfig(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    std::vector<ShiftRow> random = {{"lib__inv_8", "X1", "pfet", "digital", 0.5, 0.0304, {}},
+                                    {"lib__nand3_1", "X2", "nfet", "digital", 0.5, 0.0171, {}},
+                                    {"lib__inv_8", "X3", "nfet", "digital", 0.5, 0.0062, {}}};
+    std::vector<ShiftRow> sleep = {{"lib__inv_8", "X3", "nfet", "digital", 0.4, 0.0051, {}},
+                                   {"lib__nand3_1", "X2", "nfet", "digital", 0.4, 0.0165, {}},
+                                   {"lib__inv_8", "X1", "pfet", "digital", 0.6, 0.0328, {}}};
+    std::string text = recoverySummary(config, "lib", {"random", "sleep"}, {random, sleep});
+    std::printf("%s", text.c_str());
+
+    // Each polarity's DC figures beside the inv_8 rows, and no row of another cell
+    for (bool pfet : {true, false}) {
+        double stressed = dcShift(config, pfet, 1.8, kSecondsPerYear), rested = restedShift(config, pfet, kSecondsPerYear, 1e3);
+        char row[200];
+        std::snprintf(row, sizeof row, "| %s | %s | digital | %s | %.2f | %.2f | %.1f%% |", pfet ? "X1" : "X3",
+                      pfet ? "pfet" : "nfet", pfet ? "30.40 | 32.80" : "6.20 | 5.10", stressed * 1e3, rested * 1e3,
+                      100 * (1 - rested / stressed));
+        EXPECT_NE(text.find(row), std::string::npos) << row;
+        EXPECT_LT(rested, stressed);
+    }
+    EXPECT_EQ(text.find("X2"), std::string::npos);
+
+    // A transistor missing from one workload, and a library without inv_8
+    std::vector<ShiftRow> short_ = {sleep[0]};
+    EXPECT_THROW(recoverySummary(config, "lib", {"random", "sleep"}, {random, short_}), FlowError);
+    std::string none = recoverySummary(config, "other", {"random"}, {random});
+    EXPECT_NE(none.find("other__inv_8 is not among the cells"), std::string::npos) << none;
+    EXPECT_EQ(none.find("| Transistor |"), std::string::npos) << none;
+}

@@ -114,9 +114,20 @@ The tables are played back against ngspice by `idle-stress playback`, which `sig
 
 ### Defect parameters
 
-The shifts follow the article's eq. 1 to 4 on a lattice of log10 capture and emission times in steps of 0.1 decade. Each axis spans the distribution's mean plus and minus 6.79 sigmas, where the density falls to 1e-10 of its peak, and cells below 1e-10 of the largest weight are dropped. A parameter file whose kept cells miss more than 1e-9 of the distribution's weight is refused, with the cause: a sigma that needs more than 50 decades, or one too narrow for the lattice.
+The shifts follow the article's eq. 1 to 4 on a lattice of log10 capture and emission times in steps of 0.1 decade. Each axis spans the distribution's mean plus and minus 6.79 sigmas, where the density falls to 1e-10 of its peak, and cells below 1e-10 of the largest weight are dropped. A parameter file whose kept cells miss more than 1e-9 of the distribution's weight is refused, with the cause: a sigma that needs more than 100 decades, or one too narrow for the lattice.
 
-The parameters are assumed, and they are chosen so that the shift grows like measured BTI, as a small power of time. Under DC stress at 1.8 V and 125 °C a pfet shifts 31.2, 36.9 and 43.1 mV after 1, 3 and 10 years, and an nfet 19.9, 23.9 and 28.5 mV. That is 1.38 and 1.44 times from one to ten years, time exponents of 0.14 and 0.16. `idle-stress` refuses a file whose ten-year to one-year ratio lies outside 1.2 to 1.8 (exponents of 0.08 to 0.25). Capture and emission each have an activation energy, and capture has the larger one, so a hotter mission ages more. Ten years of DC stress shift a pfet 43.1 mV at 125 °C and 19.3 mV at 25 °C. These figures are printed by the unit tests `OccupancyGrowth.*` and `OccupancyTemperature.*`, and `reports/shifts/LIB.md` repeats the DC growth below every shift table.
+The parameters of `config/pdo_assumed.toml` are assumed, and they are chosen so that the DC shift at 1.8 V and the mission temperature behaves as measured BTI does. `idle-stress` refuses a file that leaves any of these bands, and the message names each figure outside its band:
+
+| Band | Limits | nbti (pfets) | pbti (nfets) |
+|---|---|---:|---:|
+| Ten-year over one-year shift | 1.2 to 1.8 | 1.280 | 1.312 |
+| Local time exponent, every decade from 1e4 s to ten years | 0.08 to 0.3 | 0.101 to 0.208 | 0.111 to 0.221 |
+| Share that 1 s of rest at 0 V removes after 1e4 s of stress | at least 5% | 7.5% | 7.1% |
+| Share that 1e3 s of rest removes | 20% to 60% | 39.4% | 39.3% |
+
+The figures are those of the committed file at 125 °C, as the unit test `OccupancyBands.CommittedFileInsideEveryBand` prints them. Ten years of DC stress shift a pfet 43.2 mV and an nfet 9.8 mV. The nfet shift is taken at a quarter of the pfet shift, because PBTI in a SiO2 gate such as sky130's is much weaker than NBTI; that ratio is an assumption. Capture and emission each have an activation energy, and capture has the larger one, so a hotter mission ages more: ten years of DC stress shift a pfet 43.2 mV at 125 °C and 23.4 mV at 25 °C (`OccupancyTemperature.*`). `reports/shifts/LIB.md` repeats the DC growth below every shift table, and sets inv_8's shifts beside the shift after a year of DC stress and after 1e3 s of rest that follows it.
+
+Only wide and strongly correlated distributions meet all four bands (capture 10.5 and 3.3 decades, emission 14.5 and 4.3 decades, correlation 0.95). The earlier parameters grew as measured BTI does, but after a year of DC stress 1e3 s of rest removed only 0.5% of the pfet shift (row P4 of `doc/design_review.rst`), so a transistor that rested for most of its life kept nearly all of its shift. Such a distribution also gives almost no weight to defects that capture within one workload period of 10 us: they carry 4e-5 of the ten-year pfet DC shift. The order of the vectors within a period therefore barely changes a shift, while the duty cycle does. The article's frequency factor (Section IV-C), a later item, is what changes this. Each polarity keeps 64,101 defect cells, and the occupancy of one transistor over 26,000 analog intervals takes 5.4 s (`OccupancyBenchmark.AnalogGoldenOfOneTransistor` on this machine).
 
 ## Results
 
@@ -127,14 +138,14 @@ The figures below come from `make` and `make signoff` on the committed grids, an
 | sky130_fd_sc_hdll | 14.3% | 48 fresh, 98 aged |
 | sky130_fd_sc_hd | 8.5% | 43 fresh, 86 aged |
 
-Ten years of either workload slow every delay entry of both cells. The median rise delay grows by 4.3 to 5.2% and the median fall delay by 2.7 to 5.9%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
+Ten years of either workload slow both cells. The median rise delay grows by 4.6 to 5.4% and the median fall delay by 1.0 to 1.6%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The fall delays age less than the rise delays because the nfet shift is taken at a quarter of the pfet shift (see Defect parameters). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
 
 | inv_8 transistor | Workload | 1 year (mV) | 3 years (mV) | 10 years (mV) |
 |---|---|---:|---:|---:|
-| pfet | random | 24.13 | 28.22 | 32.49 |
-| pfet | sleep | 25.51 | 29.79 | 34.25 |
-| nfet | random | 14.80 | 17.54 | 20.46 |
-| nfet | sleep | 13.76 | 16.34 | 19.09 |
+| pfet | random | 25.22 | 29.18 | 33.65 |
+| pfet | sleep | 26.93 | 31.01 | 35.60 |
+| nfet | random | 5.54 | 6.49 | 7.59 |
+| nfet | sleep | 5.10 | 6.01 | 7.07 |
 
 The device tables are played back by `make playback`, which wrote `reports/devices/playback.md` with the worst point of each class. `signoff run signoff/device_tables.toml` gives the same figures on its own model header and ends in `SIGNOFF OPEN`, because the capacitances of both pfets miss their bound and stand on `signoff/pending`. Every current meets its bound with a wide margin.
 
