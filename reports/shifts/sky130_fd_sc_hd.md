@@ -5,28 +5,28 @@ Each row gives one transistor's duty cycle and mean threshold shift at 1, 3 and 
 
 | Cell | Transistor | Polarity | Golden | Duty random | dVth random 1 y (mV) | dVth random 3 y (mV) | dVth random 10 y (mV) | Duty sleep | dVth sleep 1 y (mV) | dVth sleep 3 y (mV) | dVth sleep 10 y (mV) |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
-| sky130_fd_sc_hd__inv_8 | X0 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X1 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X2 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X3 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X4 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X5 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X6 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X7 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X8 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X9 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__inv_8 | X10 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X11 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X12 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X13 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X14 | nfet | digital | 0.510 | 14.80 | 17.54 | 20.46 | 0.397 | 13.76 | 16.34 | 19.09 |
-| sky130_fd_sc_hd__inv_8 | X15 | pfet | digital | 0.490 | 24.13 | 28.22 | 32.49 | 0.603 | 25.51 | 29.79 | 34.25 |
-| sky130_fd_sc_hd__nand3_1 | X0 | pfet | digital | 0.511 | 24.40 | 28.53 | 32.83 | 0.621 | 25.72 | 30.03 | 34.52 |
-| sky130_fd_sc_hd__nand3_1 | X1 | nfet | digital | 0.508 | 14.79 | 17.52 | 20.43 | 0.414 | 13.92 | 16.53 | 19.31 |
-| sky130_fd_sc_hd__nand3_1 | X2 | nfet | digital | 0.500 | 14.72 | 17.44 | 20.34 | 0.410 | 13.89 | 16.49 | 19.26 |
-| sky130_fd_sc_hd__nand3_1 | X3 | nfet | digital | 0.489 | 14.62 | 17.33 | 20.21 | 0.379 | 13.57 | 16.13 | 18.86 |
-| sky130_fd_sc_hd__nand3_1 | X4 | pfet | digital | 0.500 | 24.26 | 28.37 | 32.65 | 0.590 | 25.36 | 29.61 | 34.05 |
-| sky130_fd_sc_hd__nand3_1 | X5 | pfet | digital | 0.492 | 24.16 | 28.25 | 32.52 | 0.586 | 25.31 | 29.56 | 33.99 |
+| sky130_fd_sc_hd__inv_8 | X0 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X1 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X2 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X3 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X4 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X5 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X6 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X7 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X8 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X9 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__inv_8 | X10 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X11 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X12 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X13 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X14 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__inv_8 | X15 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__nand3_1 | X0 | pfet | digital | 0.511 | 25.55 | 29.53 | 34.03 | 0.621 | 27.19 | 31.28 | 35.89 |
+| sky130_fd_sc_hd__nand3_1 | X1 | nfet | digital | 0.508 | 5.53 | 6.48 | 7.58 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hd__nand3_1 | X2 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
+| sky130_fd_sc_hd__nand3_1 | X3 | nfet | digital | 0.489 | 5.46 | 6.41 | 7.50 | 0.379 | 5.02 | 5.93 | 6.98 |
+| sky130_fd_sc_hd__nand3_1 | X4 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.590 | 26.74 | 30.81 | 35.38 |
+| sky130_fd_sc_hd__nand3_1 | X5 | pfet | digital | 0.492 | 25.25 | 29.21 | 33.69 | 0.586 | 26.68 | 30.74 | 35.32 |
 
 ## Growth under DC stress
 
@@ -34,5 +34,28 @@ The assumed defect parameters of config/pdo_assumed.toml give these shifts under
 
 | Polarity | 1 y (mV) | 3 y (mV) | 10 y (mV) | 10 y / 1 y |
 |---|---:|---:|---:|---:|
-| nbti (pfets) | 31.20 | 36.90 | 43.15 | 1.383 |
-| pbti (nfets) | 19.85 | 23.93 | 28.52 | 1.437 |
+| nbti (pfets) | 33.77 | 38.26 | 43.21 | 1.280 |
+| pbti (nfets) | 7.47 | 8.57 | 9.80 | 1.312 |
+
+## Recovery at rest
+
+A transistor that rests loses part of its shift within seconds. Each sky130_fd_sc_hd__inv_8 transistor's shift at the end of life under each workload stands beside the shift of its polarity after one year of DC stress at 1.8 V and 125 C, and after 1e3 s of rest at 0 V that follows it.
+
+| Transistor | Polarity | Golden | dVth random (mV) | dVth sleep (mV) | 1 y DC (mV) | then 1e3 s rest (mV) | Recovered |
+|---|---|---|---:|---:|---:|---:|---:|
+| X0 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X1 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X2 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X3 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X4 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X5 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X6 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X7 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X8 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X9 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
+| X10 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X11 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X12 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X13 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X14 | nfet | digital | 7.59 | 7.07 | 7.47 | 6.74 | 9.7% |
+| X15 | pfet | digital | 33.65 | 35.60 | 33.77 | 30.18 | 10.6% |
