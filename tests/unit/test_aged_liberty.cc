@@ -4,6 +4,9 @@
 #include <algorithm>
 #include <cstdio>
 #include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
 
 #include "common/error.h"
 #include "liberty/reader.h"
@@ -12,7 +15,7 @@ using namespace idle;
 
 namespace {
 
-// Every delay entry of a library, keyed by cell, output, related pin, table and index
+// Every delay entry of a library, keyed by cell, output, related pin, sense, table, slew index and load index
 std::map<std::string, double> delays(const std::string& path)
 {
     std::map<std::string, double> entries;
@@ -21,18 +24,23 @@ std::map<std::string, double> delays(const std::string& path)
         for (const LibertyGroup* pin : cell->groups("pin"))
             for (const LibertyGroup* timing : pin->groups("timing")) {
                 const LibertySimpleAttribute* related = timing->simple("related_pin");
-                if (!related)
-                    throw FlowError(timing->where() + ": timing group without related_pin");
+                const LibertySimpleAttribute* sense = timing->simple("timing_sense");
+                if (!related || !sense)
+                    throw FlowError(timing->where() + ": timing group without related_pin or timing_sense");
+                const LibertySimpleAttribute* when = timing->simple("when");
+                std::string arc = cell->name() + "/" + pin->name() + "/" + related->value + "/" + sense->value +
+                                  (when ? "/" + when->value : "");
                 for (const char* table : {"cell_rise", "cell_fall"})
                     for (const LibertyGroup* group : timing->groups(table)) {
                         const LibertyComplexAttribute* values = group->complex("values");
                         if (!values)
                             throw FlowError(group->where() + ": table without values");
-                        size_t index = 0;
-                        for (const std::string& row : values->values)
-                            for (double value : parseNumberList(row, group->where()))
-                                entries[cell->name() + "/" + pin->name() + "/" + related->value + "/" + table + "/" +
-                                        std::to_string(index++)] = value;
+                        for (size_t row = 0; row < values->values.size(); ++row) {
+                            std::vector<double> numbers = parseNumberList(values->values[row], group->where());
+                            for (size_t column = 0; column < numbers.size(); ++column)
+                                entries[arc + "/" + table + "/" + std::to_string(row) + "/" + std::to_string(column)] =
+                                    numbers[column];
+                        }
                     }
             }
     return entries;
@@ -40,8 +48,11 @@ std::map<std::string, double> delays(const std::string& path)
 
 }  // namespace
 
-// Every committed aged library (the CI sample's) against the fresh one of its library
-TEST(AgedLiberty, EveryDelayIsSlowerThanFresh)
+// Every committed aged library (the CI sample's) against the fresh one of its library. The pfets shift
+// four to five times as much as the nfets, so every rise delay is slower. A fall delay at the fastest slew
+// is slower too, because the nfet alone pulls the output down. At slower slews the weaker pfet fights the
+// falling output less, and a fall delay may come out faster; those entries are counted and printed.
+TEST(AgedLiberty, EveryRiseAndFastSlewFallDelayIsSlowerThanFresh)
 {
     size_t compared = 0;
     for (const auto& folder : std::filesystem::directory_iterator(std::string(PROJECT_ROOT) + "/lib")) {
@@ -54,14 +65,25 @@ TEST(AgedLiberty, EveryDelayIsSlowerThanFresh)
             auto aged = delays(file.path().string());
             ASSERT_EQ(aged.size(), fresh.size()) << name;
             std::vector<double> slowdowns;
+            size_t faster = 0;
+            double fastest = 0;
             for (const auto& [key, value] : fresh) {
                 ASSERT_TRUE(aged.count(key)) << key;
-                EXPECT_GT(aged[key], value) << name << " " << key;
                 slowdowns.push_back(aged[key] - value);
+                bool rise = key.find("/cell_rise/") != std::string::npos;
+                bool fastSlew = key.find("/cell_fall/0/") != std::string::npos;
+                if (rise || fastSlew)
+                    EXPECT_GT(aged[key], value) << name << " " << key;
+                else if (aged[key] < value) {
+                    ++faster;
+                    fastest = std::min(fastest, aged[key] - value);
+                }
             }
             std::sort(slowdowns.begin(), slowdowns.end());
-            std::printf("%s %s: %zu delays, least slowdown %.3f ps, median %.3f ps\n", library.c_str(), name.c_str(),
-                        slowdowns.size(), slowdowns.front() * 1e3, slowdowns[slowdowns.size() / 2] * 1e3);
+            std::printf("%s %s: %zu delays, least slowdown %.3f ps, median %.3f ps; %zu fall entries faster, "
+                        "by up to %.3f ps\n",
+                        library.c_str(), name.c_str(), slowdowns.size(), slowdowns.front() * 1e3,
+                        slowdowns[slowdowns.size() / 2] * 1e3, faster, -fastest * 1e3);
             ++compared;
         }
     }
