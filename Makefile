@@ -25,6 +25,10 @@ REPORTS   := reports
 VECTORS   := tests/cases/workloads
 ANALOG    := $(LIBRARIES)
 
+# The design that the mapping step maps onto every written library
+MAPPING_DESIGN := tests/cases/mapping/adder_comparator.v
+MAPPING_TOP    := adder_comparator
+
 # ALONE=1 runs a step on what earlier steps left in the build folder, without rerunning them
 after      = $(if $(ALONE),tool,$(1))
 
@@ -51,7 +55,7 @@ PACKAGES  := cmake g++ make pkg-config patch ccache libeigen3-dev libgtest-dev l
              nlohmann-json3-dev libcli11-dev zlib1g-dev
 
 .PHONY: all flow ci install signoff setup tool netlists devices playback workloads stress shifts aged characterise \
-        liberty report grids check check-one clean
+        liberty mapping report grids check check-one clean
 
 all: flow
 
@@ -135,8 +139,17 @@ liberty: $(call after,characterise)
 	    --arcs $(BUILD)/arcs/$$corner --out $(BUILD)/lib/$$library/idle_stress__$$corner.lib || exit 1; \
 	done
 
+# Map the design onto every written library with Yosys and time it with OpenSTA. A tool that fails or
+# prints a warning or error, a netlist without a cell of the library or a report without a path stops the step.
+mapping: $(call after,liberty)
+	for pair in $(PAIRS); do library=$${pair%%:*}; corner=$${pair#*:}; \
+	  synth/map_library.sh $(MAPPING_DESIGN) $(MAPPING_TOP) $(BUILD)/lib/$$library/idle_stress__$$corner.lib \
+	    $(BUILD)/mapping/$$library/$$corner || exit 1; \
+	done
+	synth/mapping_report.sh $(REPORTS)/mapping.md $(foreach pair,$(PAIRS),$(BUILD)/mapping/$(subst :,/,$(pair)))
+
 # Report how far every aged table moves from the fresh one, per library
-report: $(call after,liberty)
+report: $(call after,mapping)
 	for library in $(ANALOG); do \
 	  $(TOOL) compare --fresh $(BUILD)/lib/$$library/idle_stress__$(CORNER).lib \
 	    $(foreach corner,$(AGED),--aged $(BUILD)/lib/$$library/idle_stress__$(corner).lib) \

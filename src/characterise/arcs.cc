@@ -2,6 +2,7 @@
 #include "characterise/arcs.h"
 
 #include <algorithm>
+#include <optional>
 
 #include "common/error.h"
 
@@ -22,8 +23,8 @@ std::vector<ArcGroup> arcsOf(const std::string& outputPin, const Function& funct
             if (other != pin)
                 others.push_back(other);
 
-        ArcGroup group{pin, outputPin, "", {}};
-        bool follows = false, inverts = false;
+        // Collect the side states in which the output follows the pin, and those in which it inverts it
+        ArcGroup follows{pin, outputPin, "positive_unate", {}, ""}, inverts{pin, outputPin, "negative_unate", {}, ""};
         for (unsigned state = 0; state < (1u << others.size()); ++state) {
             std::map<std::string, bool> values;
             for (size_t k = 0; k < others.size(); ++k)
@@ -37,20 +38,68 @@ std::vector<ArcGroup> arcsOf(const std::string& outputPin, const Function& funct
             bool high = function.evaluate(values);
             if (low == high)
                 continue;
-            (high ? follows : inverts) = true;
 
             std::string when = whenText(others, sideState);
             for (bool inputRises : {true, false}) {
                 bool outputRises = inputRises ? high : low;
-                group.cases.push_back({pin, outputPin, outputRises, inputRises, sideState, when});
+                (high ? follows : inverts).cases.push_back({pin, outputPin, outputRises, inputRises, sideState, when});
+            }
+        }
+
+        // Write the inverting group first, as the kits do
+        for (const ArcGroup* group : {&inverts, &follows})
+            if (!group->cases.empty())
+                groups.push_back(*group);
+    }
+    return groups;
+}
+
+std::vector<ArcGroup> followTimingGroups(const std::vector<ArcGroup>& groups, const std::vector<TimingGroupKey>& kit,
+                                         const std::string& cell)
+{
+    std::vector<ArcGroup> followed;
+    std::map<std::string, int> allowed;  // how many kit groups take each case
+    auto caseName = [](const ArcCase& arcCase) {
+        return arcCase.relatedPin + (arcCase.inputRises ? " rising" : " falling") + " with " +
+               (arcCase.when.empty() ? "no side input" : arcCase.when);
+    };
+
+    for (const TimingGroupKey& key : kit) {
+        std::string name = key.relatedPin + " to its output (" + key.sense + (key.when.empty() ? "" : ", when " + key.when) + ")";
+        ArcGroup group{key.relatedPin, "", key.sense, {}, key.when};
+        std::optional<Function> condition;
+        if (!key.when.empty())
+            condition = Function::parse(key.when);
+        for (const ArcGroup& source : groups) {
+            if (source.relatedPin != key.relatedPin || source.sense != key.sense)
+                continue;
+            group.outputPin = source.outputPin;
+            for (const ArcCase& arcCase : source.cases) {
+                if (condition) {
+                    for (const std::string& variable : condition->variables())
+                        if (!arcCase.sideState.count(variable))
+                            throw FlowError(cell + ": the kit's timing group " + name + " names " + variable +
+                                            ", which is no side input of " + key.relatedPin);
+                    if (!condition->evaluate(arcCase.sideState))
+                        continue;
+                }
+                group.cases.push_back(arcCase);
+                ++allowed[caseName(arcCase)];
             }
         }
         if (group.cases.empty())
-            continue;
-        group.sense = follows && inverts ? "non_unate" : follows ? "positive_unate" : "negative_unate";
-        groups.push_back(group);
+            throw FlowError(cell + ": the kit's timing group " + name + " allows no side state in which the function "
+                            "moves the output that way");
+        followed.push_back(group);
     }
-    return groups;
+
+    // Every side state must stand in a kit group, so that no measured case is lost
+    for (const ArcGroup& source : groups)
+        for (const ArcCase& arcCase : source.cases)
+            if (!allowed.count(caseName(arcCase)))
+                throw FlowError(cell + ": " + caseName(arcCase) + " moves the output, but no timing group of the kit "
+                                "allows it");
+    return followed;
 }
 
 }  // namespace idle

@@ -231,9 +231,13 @@ std::string caseFolderName(const ArcCase& arcCase)
 std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup)
 {
     std::vector<ArcGroup> groups;
-    for (const auto& [output, function] : setup.outputs)
-        for (const ArcGroup& group : arcsOf(output, function, setup.inputs))
-            groups.push_back(group);
+    for (const auto& [output, function] : setup.outputs) {
+        std::vector<ArcGroup> fromFunction = arcsOf(output, function, setup.inputs);
+        auto kit = setup.timing.find(output);
+        if (kit != setup.timing.end())
+            fromFunction = followTimingGroups(fromFunction, kit->second, setup.cell);
+        groups.insert(groups.end(), fromFunction.begin(), fromFunction.end());
+    }
     return groups;
 }
 
@@ -392,7 +396,7 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     // Enumerate arcs, their side states and the grid
     std::vector<ArcCase> cases;
     for (const ArcGroup& group : arcGroups(setup)) {
-        result.groups.push_back({group.relatedPin, group.outputPin, group.sense, {}});
+        result.groups.push_back({group.relatedPin, group.outputPin, group.sense, group.when, {}});
         for (const ArcCase& arcCase : group.cases) {
             result.groups.back().cases.push_back({arcCase, {}, {}});
             cases.push_back(arcCase);
@@ -519,6 +523,7 @@ void writeCellResult(const std::string& path, const CellResult& result)
         entry["related_pin"] = group.relatedPin;
         entry["output_pin"] = group.outputPin;
         entry["sense"] = group.sense;
+        entry["when"] = group.when;
         for (const CaseResult& caseResult : group.cases) {
             nlohmann::json item;
             item["when"] = caseResult.arcCase.when;
@@ -557,6 +562,7 @@ CellResult readCellResult(const std::string& path)
             group.relatedPin = entry.at("related_pin").get<std::string>();
             group.outputPin = entry.at("output_pin").get<std::string>();
             group.sense = entry.at("sense").get<std::string>();
+            group.when = entry.at("when").get<std::string>();
             for (const auto& item : entry.at("cases")) {
                 CaseResult caseResult;
                 caseResult.arcCase.relatedPin = group.relatedPin;

@@ -25,6 +25,7 @@ struct CharacteriseSetup {
     std::vector<std::string> ports;
     std::vector<std::string> inputs;
     std::map<std::string, Function> outputs;  // output pin and its function
+    std::map<std::string, std::vector<TimingGroupKey>> timing;  // the kit's timing groups of each output
     double vdd = 0;
     double temperature = 0;
     Thresholds thresholds;
@@ -47,7 +48,7 @@ struct CaseResult {
 };
 
 struct GroupResult {
-    std::string relatedPin, outputPin, sense;
+    std::string relatedPin, outputPin, sense, when;
     std::vector<CaseResult> cases;
 };
 

@@ -96,8 +96,11 @@ CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const
     std::vector<std::string> kitInputs = facts.inputs();
     if (std::set<std::string>(kitInputs.begin(), kitInputs.end()) != std::set<std::string>(setup.inputs.begin(), setup.inputs.end()))
         throw FlowError(fullName + ": the input pins of " + setup.netlist + " differ from the kit Liberty's");
-    for (const std::string& output : facts.outputs())
+    for (const std::string& output : facts.outputs()) {
         setup.outputs.emplace(output, Function::parse(facts.pin(output).function));
+        for (const KitArc& arc : facts.pin(output).arcs)
+            setup.timing[output].push_back({arc.relatedPin, arc.sense, arc.when});
+    }
 
     setup.vdd = project.vdd;
     setup.temperature = project.temperature;

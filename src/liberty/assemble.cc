@@ -65,7 +65,7 @@ CellModel cellModel(const CellResult& result, const KitCell& facts, double area)
             TimingArc arc;
             arc.relatedPin = group.relatedPin;
             arc.sense = group.sense;
-            arc.when = "1";
+            arc.when = group.when.empty() ? "1" : group.when;
             slowestTables(result, group, true, arc.cellRise, arc.riseTransition);
             slowestTables(result, group, false, arc.cellFall, arc.fallTransition);
             pin.arcs.push_back(arc);

@@ -86,13 +86,22 @@ void requireSameKeys(const std::map<std::string, const LibertyGroup*>& fresh,
                             " has it");
 }
 
-std::string arcLabel(const LibertyGroup& timing, const std::string& pin)
+std::string arcLabel(const LibertyGroup& timing, const LibertyGroup& pin)
 {
     const LibertySimpleAttribute* related = timing.simple("related_pin");
     if (!related)
-        throw FlowError(timing.where() + ": timing group of pin " + pin + " has no related_pin");
+        throw FlowError(timing.where() + ": timing group of pin " + pin.name() + " has no related_pin");
 
-    std::string label = related->value + " to " + pin;
+    // Name the sense where the related pin drives the output both ways, with a timing group of each
+    std::string label = related->value + " to " + pin.name();
+    size_t groups = 0;
+    for (const LibertyGroup* other : pin.groups("timing")) {
+        const LibertySimpleAttribute* otherRelated = other->simple("related_pin");
+        groups += otherRelated && otherRelated->value == related->value;
+    }
+    const LibertySimpleAttribute* sense = timing.simple("timing_sense");
+    if (groups > 1 && sense)
+        label += " (" + sense->value + ")";
     if (const LibertySimpleAttribute* when = timing.simple("when"))
         label += " when " + when->value;
     const LibertySimpleAttribute* type = timing.simple("timing_type");
@@ -358,16 +367,18 @@ LibraryComparison compareLibraries(const std::string& freshPath, const std::vect
 
         for (const LibertyGroup* pin : cell->groups("pin")) {
             std::string pinItem = cellItem + "pin " + pin->name() + " ";
-            auto byArc = [&pin](const LibertyGroup& group) { return arcLabel(group, pin->name()); };
+            auto byArc = [&pin](const LibertyGroup& group) { return arcLabel(group, *pin); };
             auto freshArcs = indexGroups(pin->groups("timing"), byArc, "arc", pinItem);
             std::vector<std::map<std::string, const LibertyGroup*>> agedArcs;
             for (size_t k = 0; k < aged.size(); ++k) {
-                agedArcs.push_back(indexGroups(agedPins[k].at(pin->name())->groups("timing"), byArc, "arc", pinItem));
+                const LibertyGroup* agedPin = agedPins[k].at(pin->name());
+                auto byAgedArc = [agedPin](const LibertyGroup& group) { return arcLabel(group, *agedPin); };
+                agedArcs.push_back(indexGroups(agedPin->groups("timing"), byAgedArc, "arc", pinItem));
                 requireSameKeys(freshArcs, agedArcs[k], freshPath, agedPaths[k], "arc", pinItem);
             }
 
             for (const LibertyGroup* timing : pin->groups("timing")) {
-                std::string arc = arcLabel(*timing, pin->name());
+                std::string arc = arcLabel(*timing, *pin);
                 std::string arcItem = pinItem + "arc " + arc + " ";
                 auto freshTables = indexGroups(delayTables(*timing), byType, "table", arcItem);
                 std::vector<std::map<std::string, const LibertyGroup*>> agedTables;

@@ -4,7 +4,9 @@
 #include <CLI/CLI.hpp>
 #include <gtest/gtest.h>
 #include <stdlib.h>
+#include <sys/wait.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <string>
 #include <vector>
@@ -56,6 +58,28 @@ void expectFailure(Call call, const std::vector<std::string>& parts)
         for (const std::string& part : parts)
             EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what() << " lacks " << part;
     }
+}
+
+// Exit status and joined output and error text of a shell command
+struct ToolRun {
+    int status = -1;
+    std::string output;
+};
+
+// Run a shell command and keep what it prints. A command that cannot start keeps status -1.
+inline ToolRun runCommand(const std::string& command)
+{
+    ToolRun run;
+    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return run;
+    char buffer[4096];
+    size_t count;
+    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        run.output.append(buffer, count);
+    int status = pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
 }
 
 // Run one subcommand as main() does, from the words after the program name. FlowError and

@@ -36,7 +36,7 @@ CellResult measured(bool reversed)
     result.vdd = 1.8;
     result.slews = {0.01, 0.1};
     result.loads = {0.001, 0.01};
-    GroupResult group{"A", "Y", "non_unate", {}};
+    GroupResult group{"A", "Y", "non_unate", "", {}};
     group.cases.push_back(side(true, true, {{0.030, 0.050}, {0.040, 0.070}}));
     group.cases.push_back(side(true, false, {{0.035, 0.045}, {0.040, 0.071}}));
     group.cases.push_back(side(false, true, {{0.020, 0.030}, {0.025, 0.035}}));

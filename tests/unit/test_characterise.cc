@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 
 #include "characterise/arcs.h"
@@ -29,12 +30,40 @@ TEST(CharacteriseArcs, Nand3HasOneSideStatePerPin)
     EXPECT_EQ(groups[1].cases[0].when, "A&C");
 }
 
-TEST(CharacteriseArcs, XnorIsNonUnateWithTwoSideStates)
+TEST(CharacteriseArcs, XnorPinDrivesBothSensesInGroupsOfTheirOwn)
 {
-    auto groups = arcsOf("Y", Function::parse("!(A^B)"), {"A", "B"});
-    ASSERT_EQ(groups.size(), 2u);
-    EXPECT_EQ(groups[0].sense, "non_unate");
-    EXPECT_EQ(groups[0].cases.size(), 4u);
+    auto groups = arcsOf("Y", Function::parse("(!A&!B) | (A&B)"), {"A", "B"});
+    std::printf("xnor2: %zu groups\n", groups.size());
+    ASSERT_EQ(groups.size(), 4u);
+    const char* pins[] = {"A", "A", "B", "B"};
+    const char* senses[] = {"negative_unate", "positive_unate", "negative_unate", "positive_unate"};
+    for (size_t k = 0; k < groups.size(); ++k) {
+        EXPECT_EQ(groups[k].relatedPin, pins[k]);
+        EXPECT_EQ(groups[k].sense, senses[k]);
+        ASSERT_EQ(groups[k].cases.size(), 2u);
+        bool positive = groups[k].sense == "positive_unate";
+        for (const ArcCase& arcCase : groups[k].cases) {
+            EXPECT_EQ(arcCase.inputRises == arcCase.outputRises, positive);
+            EXPECT_EQ(arcCase.sideState.begin()->second, positive);
+        }
+    }
+    EXPECT_EQ(groups[0].cases[0].when, "!B");
+    EXPECT_EQ(groups[1].cases[0].when, "B");
+}
+
+TEST(CharacteriseArcs, MuxSelectDrivesBothSensesAndDataPinsOne)
+{
+    auto groups = arcsOf("Y", Function::parse("(!A0&!S) | (!A1&S)"), {"A0", "A1", "S"});
+    ASSERT_EQ(groups.size(), 4u);
+    EXPECT_EQ(groups[0].relatedPin, "A0");
+    EXPECT_EQ(groups[0].sense, "negative_unate");
+    EXPECT_EQ(groups[0].cases.size(), 4u);  // two states of A1 with S low, two edges
+    EXPECT_EQ(groups[1].relatedPin, "A1");
+    EXPECT_EQ(groups[2].relatedPin, "S");
+    EXPECT_EQ(groups[2].sense, "negative_unate");
+    EXPECT_EQ(groups[2].cases[0].when, "!A0&A1");
+    EXPECT_EQ(groups[3].sense, "positive_unate");
+    EXPECT_EQ(groups[3].cases[0].when, "A0&!A1");
 }
 
 TEST(CharacteriseArcs, PositiveUnateAndUnusedPin)

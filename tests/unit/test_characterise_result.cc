@@ -27,7 +27,7 @@ CellResult madeUp()
     result.slews = {0.01, 0.1, 1.0};
     result.loads = {0.001, 0.01, 0.1};
     result.runFolder = runFolder;
-    result.groups.push_back({"A", "Y", "negative_unate", {}});
+    result.groups.push_back({"A", "Y", "negative_unate", "", {}});
     for (bool inputRises : {true, false}) {
         CaseResult caseResult;
         caseResult.arcCase = {"A", "Y", !inputRises, inputRises, {{"B", true}}, "B"};

@@ -1,18 +1,25 @@
 // Characterisation against second simulations
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 
 #include "characterise/characterise.h"
+#include "commands.h"
 #include "common/error.h"
 #include "common/project.h"
 #include "common/text.h"
+#include "kit_cache.h"
+#include "liberty/assemble.h"
 #include "netlist/netlist.h"
 #include "spice/deck.h"
+#include "spice/echo.h"
 #include "spice/runs.h"
 #include "support.h"
+#include "workload/vectors.h"
 
 using namespace idle;
 using namespace idle::support;
@@ -92,6 +99,91 @@ struct Nand3 {
     }
 };
 
+// hd mux2i_1 through the characterise command, on the 2 by 2 grid of tests/cases/characterise
+struct Mux2i {
+    const std::string root = PROJECT_ROOT;
+    Project project = loadProject(root + "/config/cells.toml");
+    std::string folder = scratchFolder("idle-stress-side-states");
+    CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__mux2i_1");
+    std::string netlist = folder + "/netlists/" + cell.name + ".sp";
+
+    Mux2i() { writeFile(netlist, spiceText(cell)); }
+    ~Mux2i() { std::filesystem::remove_all(folder); }
+
+    CellResult characterise() const
+    {
+        std::string out = folder + "/arcs";
+        runSubcommand(addCharacteriseCommand, {"characterise", "--library", "sky130_fd_sc_hd", "--cells", "mux2i_1",
+                                               "--netlists", folder + "/netlists", "--grids",
+                                               root + "/tests/cases/characterise/mux2i_1_grids.toml", "--out", out,
+                                               "--runs", folder + "/runs", "--jobs", "2"});
+        return readCellResult(out + "/" + cell.name + ".json");
+    }
+
+    // Second simulation of A0 to Y with S low and A1 held: A0's previous edge, a workload period at rest,
+    // then the measured edge. Returns the 50% delay in ns, [A0 rises][A1].
+    std::array<std::array<double, 2>, 2> sideStateDelays(double slew, double load) const
+    {
+        const LibraryHeader& header = kit("sky130_fd_sc_hd").header();
+        Thresholds limits;
+        limits.lowerRise = header.slewLowerRise;
+        limits.lowerFall = header.slewLowerFall;
+        limits.upperRise = header.slewUpperRise;
+        limits.upperFall = header.slewUpperFall;
+        limits.slewDerate = header.slewDerate;
+        WorkloadConfig workload = loadWorkloads(root + "/config/workloads.toml");
+        SpiceModels models = projectModels(project, project.temperature);
+        double vdd = project.vdd;
+
+        std::string ports;
+        for (const std::string& port : cell.ports)
+            ports += " " + port;
+
+        // Write one deck a side state and edge
+        std::vector<SpiceJob> jobs;
+        for (bool rises : {false, true}) {
+            for (bool a1 : {false, true}) {
+                double ramp = rampTime(slew, limits, rises) * 1e-9;
+                double start = rises ? 0 : vdd, end = vdd - start;
+                double inputLevel = vdd * (rises ? header.inputThresholdRise : header.inputThresholdFall) / 100;
+                double outputLevel = vdd * (rises ? header.outputThresholdFall : header.outputThresholdRise) / 100;
+
+                // Lay the edges out as characterisation does: the previous one from 10 ps, a workload period at
+                // rest, where the precondition run takes the inner nodes, then the measured one 10 ps later
+                double previousEnd = 10e-12 + workload.ramp;
+                double edge = previousEnd + workload.period + 10e-12;
+                std::string pwl = "pwl(0 " + deckNumber(end) + " 10p " + deckNumber(end) + " " + deckNumber(previousEnd) +
+                                  " " + deckNumber(start) + " " + deckNumber(edge) + " " + deckNumber(start) + " " +
+                                  deckNumber(edge + ramp) + " " + deckNumber(end) + ")";
+                std::string name = std::string("A0_") + (rises ? "rise" : "fall") + "_A1_" + (a1 ? "1" : "0");
+                std::string deck = "* " + name + " of " + cell.name + " with S low\n" + models.lines + "\n.include \"" +
+                                   deckPath(netlist) + "\"\n.include \"" + deckPath(models.options) + "\"\n.temp " +
+                                   deckNumber(project.temperature) + "\n";
+                deck += "Xdut" + ports + " " + cell.name + "\nVvpwr VPWR 0 " + deckNumber(vdd) + "\nVvgnd VGND 0 0\nVvpb VPB 0 " +
+                        deckNumber(vdd) + "\nVvnb VNB 0 0\n";
+                deck += "VS S 0 0\nVA1 A1 0 " + deckNumber(a1 ? vdd : 0) + "\nVA0 A0 0 " + pwl + "\nCload Y 0 " +
+                        deckNumber(load * 1e-12) + "\n";
+                deck += ".control\nset num_threads=1\ntran 1p " + deckNumber(edge + ramp + 2e-9) + " 0 1p\n" +
+                        "meas tran delay trig v(A0) val=" + deckNumber(inputLevel) + (rises ? " rise=1" : " fall=1") +
+                        " targ v(Y) val=" + deckNumber(outputLevel) + (rises ? " fall=1" : " rise=1") + "\n" +
+                        "echo \"side 0 $&delay\"\nquit\n.endc\n.end\n";
+                jobs.push_back({folder + "/second/" + name, deck, cell.name + " " + name});
+            }
+        }
+
+        // Run them and read each delay
+        std::vector<std::string> logs = runSpiceJobs(jobs, 2);
+        std::array<std::array<double, 2>, 2> delays{};
+        for (size_t k = 0; k < jobs.size(); ++k) {
+            std::vector<EchoLine> lines = readEchoLines(logs[k], "side", 1, 1, jobs[k].folder);
+            if (lines.size() != 1)
+                throw FlowError("no delay in " + jobs[k].folder + "/run.log");
+            delays[k / 2][k % 2] = lines[0].number(0, "delay") * 1e9;
+        }
+        return delays;
+    }
+};
+
 }  // namespace
 
 TEST(CharacteriseSpice, PinChargeAndLeakageAgainstSecondSimulations)
@@ -124,4 +216,82 @@ TEST(CharacteriseSpice, PinChargeAndLeakageAgainstSecondSimulations)
     EXPECT_GT(std::fabs(other - hand), 0.5 * hand);
 
     std::filesystem::remove_all(nand3.folder);
+}
+
+// The A0 to Y tables hold the slower of the two side states that the kit's group allows, S low with A1
+// low or high, checked at one grid point against a simulation of each state on its own
+TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
+{
+    Mux2i mux;
+    std::printf("characterising hd mux2i_1 on a 2 by 2 grid in %s\n", mux.folder.c_str());
+    std::fflush(stdout);
+    CellResult result = mux.characterise();
+
+    // Find the kit's A0 group: no condition, and S low with A1 either way for each edge
+    auto group = std::find_if(result.groups.begin(), result.groups.end(),
+                              [](const GroupResult& entry) { return entry.relatedPin == "A0"; });
+    ASSERT_NE(group, result.groups.end());
+    EXPECT_EQ(group->sense, "negative_unate");
+    EXPECT_EQ(group->when, "");
+    ASSERT_EQ(group->cases.size(), 4u);
+    const CaseResult* cases[2][2] = {};  // [A0 rises][A1]
+    for (const CaseResult& caseResult : group->cases) {
+        const ArcCase& arcCase = caseResult.arcCase;
+        ASSERT_EQ(arcCase.sideState.size(), 2u) << arcCase.when;
+        ASSERT_FALSE(arcCase.sideState.at("S")) << arcCase.when;
+        EXPECT_NE(arcCase.inputRises, arcCase.outputRises) << arcCase.when;
+        cases[arcCase.inputRises][arcCase.sideState.at("A1")] = &caseResult;
+    }
+    for (int rises : {0, 1})
+        for (int a1 : {0, 1})
+            ASSERT_NE(cases[rises][a1], nullptr) << "A0 " << (rises ? "rising" : "falling") << " with A1=" << a1;
+
+    // Take the assembled A0 arc of Y
+    CellModel model = cellModel(result, kit("sky130_fd_sc_hd").cell(mux.cell.name), 0);
+    const TimingArc* arc = nullptr;
+    for (const PinModel& pin : model.pins)
+        for (const TimingArc& entry : pin.arcs)
+            if (pin.name == "Y" && entry.relatedPin == "A0")
+                arc = &entry;
+    ASSERT_NE(arc, nullptr);
+
+    // Simulate each side state on its own at the slower slew and the lighter load
+    const size_t row = 1, column = 0;
+    double slew = result.slews[row], load = result.loads[column];
+    std::printf("second simulations at slew %g ns and load %g pF\n", slew, load);
+    std::fflush(stdout);
+    auto second = mux.sideStateDelays(slew, load);
+
+    for (int rises : {1, 0}) {
+        const Table2D& table = rises ? arc->cellFall : arc->cellRise;
+        const char* name = rises ? "cell_fall" : "cell_rise";
+        double written = table.values[row][column];
+        int slow = second[rises][1] > second[rises][0] ? 1 : 0;
+        double slower = second[rises][slow], faster = second[rises][1 - slow];
+        double tolerance = 0.01 * slower;
+        std::printf("A0 %s: second runs A1=0 %.2f ps, A1=1 %.2f ps; characterised A1=0 %.2f ps, A1=1 %.2f ps; "
+                    "%s %.2f ps against the slower %.2f ps, tolerance %.2f ps\n",
+                    rises ? "rising" : "falling", second[rises][0] * 1e3, second[rises][1] * 1e3,
+                    cases[rises][0]->delay[row][column] * 1e3, cases[rises][1]->delay[row][column] * 1e3, name,
+                    written * 1e3, slower * 1e3, tolerance * 1e3);
+
+        // Hold the table to the slower state, each case to its own run, and keep the faster one out of reach
+        EXPECT_NEAR(written, slower, tolerance) << name;
+        for (int a1 : {0, 1})
+            EXPECT_NEAR(cases[rises][a1]->delay[row][column], second[rises][a1], tolerance) << name << " A1=" << a1;
+        EXPECT_GT(slower - faster, tolerance) << name << ": the side states are too close to tell apart";
+        EXPECT_GT(std::fabs(cases[rises][1 - slow]->delay[row][column] - slower), tolerance) << name;
+
+        // Pick the slowest with the side states in both orders
+        for (bool reversed : {false, true}) {
+            GroupResult ordered = *group;
+            if (reversed)
+                std::reverse(ordered.cases.begin(), ordered.cases.end());
+            Table2D delay, transition;
+            slowestTables(result, ordered, !rises, delay, transition);
+            EXPECT_DOUBLE_EQ(delay.values[row][column], written) << name << (reversed ? " reversed" : "");
+            EXPECT_DOUBLE_EQ(delay.values[row][column], cases[rises][slow]->delay[row][column]) << name;
+            EXPECT_DOUBLE_EQ(transition.values[row][column], cases[rises][slow]->transition[row][column]) << name;
+        }
+    }
 }

@@ -57,7 +57,7 @@ CellResult inverterResult(double leakage)
     result.vdd = 1.8;
     result.slews = {0.01, 0.5};
     result.loads = {0.0005, 0.05};
-    GroupResult group{"A", "Y", "negative_unate", {}};
+    GroupResult group{"A", "Y", "negative_unate", "", {}};
     for (bool outputRises : {true, false}) {
         CaseResult edge;
         edge.arcCase.relatedPin = "A";

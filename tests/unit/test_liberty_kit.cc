@@ -8,7 +8,9 @@
 #include <memory>
 #include <set>
 
+#include "characterise/arcs.h"
 #include "common/error.h"
+#include "common/logic.h"
 #include "common/project.h"
 #include "common/text.h"
 #include "liberty/kit.h"
@@ -265,4 +267,31 @@ TEST(LibertyKit, MissingCellFactsFail)
     expectFailure("index_2 (\"0.0010, 0.0300, 0.2500\") ;", "index_2 (\"0.0010, 0.0300, 0.2400\") ;", "another grid");
     EXPECT_THROW(idle::KitLibrary(casePath("no_such_kit.lib")), idle::FlowError);
     std::filesystem::remove(path);
+}
+
+// The arc groups that characterisation builds are the kit's timing groups: the same related pins, senses
+// and conditions, in the kit's order, for every cell of the flow in both kits, and a conditional group
+// holds exactly its one side state (both edges)
+TEST(LibertyKit, ArcGroupsFollowTheKitsTimingGroups)
+{
+    for (const std::string& library : libraries) {
+        for (const std::string& cell : project().cells) {
+            std::string fullName = idle::fullCellName(library, cell);
+            idle::KitCell facts = kit(library).cell(fullName);
+            const idle::KitPin& output = facts.pin(facts.outputs().front());
+            std::vector<idle::TimingGroupKey> keys;
+            for (const idle::KitArc& arc : output.arcs)
+                keys.push_back({arc.relatedPin, arc.sense, arc.when});
+            std::vector<idle::ArcGroup> groups = idle::followTimingGroups(
+                idle::arcsOf(output.name, idle::Function::parse(output.function), facts.inputs()), keys, fullName);
+            std::cout << "  " << fullName << ": " << groups.size() << " arc groups, kit " << output.arcs.size() << "\n";
+            ASSERT_EQ(groups.size(), output.arcs.size()) << fullName;
+            for (size_t k = 0; k < groups.size(); ++k) {
+                EXPECT_EQ(groups[k].relatedPin, output.arcs[k].relatedPin) << fullName << " group " << k;
+                EXPECT_EQ(groups[k].sense, output.arcs[k].sense) << fullName << " group " << k;
+                EXPECT_EQ(groups[k].when, output.arcs[k].when) << fullName << " group " << k;
+                EXPECT_EQ(groups[k].cases.size(), output.arcs[k].when.empty() ? groups[k].cases.size() : 2u) << fullName;
+            }
+        }
+    }
 }

@@ -1,6 +1,5 @@
 // Liberty writer tests
 #include <gtest/gtest.h>
-#include <sys/wait.h>
 #include <unistd.h>
 
 #include <cmath>
@@ -21,9 +20,12 @@
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "kit_cache.h"
+#include "support.h"
 
 using idle::support::kit;
 using idle::support::project;
+using idle::support::runCommand;
+using idle::support::ToolRun;
 
 namespace {
 
@@ -105,26 +107,6 @@ idle::LibraryModel smallLibrary(const std::string& library = hdll)
     model.cells.push_back(cellModel(library, "nand3_1", {"A", "B", "C"}, "(!A) | (!B) | (!C)", {"1", "A&C", "A&B"}));
     cache[library] = model;
     return model;
-}
-
-struct ToolRun {
-    int status = -1;
-    std::string output;
-};
-
-ToolRun runCommand(const std::string& command)
-{
-    ToolRun run;
-    FILE* pipe = popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[4096];
-    size_t count;
-    while ((count = fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        run.output.append(buffer, count);
-    int status = pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
 }
 
 std::vector<std::string> complaints(const std::string& output)

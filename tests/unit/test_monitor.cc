@@ -1,6 +1,7 @@
 // Digital golden tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -156,6 +157,66 @@ TEST(Monitor, InnerGatesFollowTheFirstStage)
         EXPECT_DOUBLE_EQ(transistor.intervals[0].voltage, 0.0);
         EXPECT_DOUBLE_EQ(transistor.intervals[1].voltage, 1.8);
     }
+}
+
+// buf_4 of both kits on a hand stream: the first stage's gates take A, the second stage's the inner node
+TEST(Monitor, Buf4SecondStageFollowsTheInnerNode)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+    VectorStream hand = readVectors(root + "/tests/cases/monitor/buf_4.hand.vec");
+    ASSERT_EQ(hand.pins, std::vector<std::string>{"A"});
+    ASSERT_EQ(hand.vectors.size(), 5u);
+    ASSERT_DOUBLE_EQ(hand.period, 10e-9);
+
+    // Count by hand: A is 1 1 1 0 1, so the inner node is 0 0 0 1 0. An nfet is stressed with its gate
+    // high, a pfet with its gate low; a stressed period is marked 1.
+    struct Count {
+        std::string library, transistor, periods;
+        double stressed;  // ns
+    };
+    std::vector<Count> counts = {
+        {"sky130_fd_sc_hdll", "MMIN1", "11101", 40}, {"sky130_fd_sc_hdll", "MMIP1", "00010", 10},
+        {"sky130_fd_sc_hdll", "MMIN2", "00010", 10}, {"sky130_fd_sc_hdll", "MMIP2", "11101", 40},
+        {"sky130_fd_sc_hd", "X5", "11101", 40},      {"sky130_fd_sc_hd", "X7", "00010", 10},
+        {"sky130_fd_sc_hd", "X0", "00010", 10},      {"sky130_fd_sc_hd", "X1", "00010", 10},
+        {"sky130_fd_sc_hd", "X2", "00010", 10},      {"sky130_fd_sc_hd", "X3", "00010", 10},
+        {"sky130_fd_sc_hd", "X4", "11101", 40},      {"sky130_fd_sc_hd", "X6", "11101", 40},
+        {"sky130_fd_sc_hd", "X8", "11101", 40},      {"sky130_fd_sc_hd", "X9", "11101", 40}};
+
+    size_t checked = 0;
+    for (const LibraryInfo& library : project.libraries) {
+        CellNetlist cell = readKitCell(library, fullCellName(library.name, "buf_4"));
+        CellStress stress = digitalStress(cell, hand, project.vdd, "hand");
+        size_t counted = 0;
+        for (const Count& count : counts) {
+            if (count.library != library.name)
+                continue;
+            ++counted;
+            const Transistor& device = cell.transistor(count.transistor);
+            auto found = std::find_if(stress.transistors.begin(), stress.transistors.end(),
+                                      [&](const TransistorStress& entry) { return entry.transistor == count.transistor; });
+            ASSERT_NE(found, stress.transistors.end()) << cell.name << " " << count.transistor;
+
+            // Spell the square wave out period by period
+            std::string periods;
+            double stressed = 0;
+            for (const StressInterval& interval : found->intervals) {
+                bool high = interval.voltage > project.vdd / 2;
+                periods += std::string(static_cast<size_t>(std::lround(interval.duration / hand.period)), high ? '1' : '0');
+                stressed += high ? interval.duration : 0;
+            }
+            std::printf("Monitor: %s %s (%s, gate %s): stressed %g ns of %g ns, periods %s (hand %g ns, %s), duty %.2f\n",
+                        cell.name.c_str(), count.transistor.c_str(), device.pfet ? "pfet" : "nfet", device.gate.c_str(),
+                        stressed * 1e9, found->length() * 1e9, periods.c_str(), count.stressed, count.periods.c_str(),
+                        found->dutyCycle(project.vdd));
+            EXPECT_EQ(periods, count.periods) << cell.name << " " << count.transistor;
+            EXPECT_NEAR(stressed * 1e9, count.stressed, 1e-9) << cell.name << " " << count.transistor;
+            EXPECT_NEAR(found->dutyCycle(project.vdd), count.stressed / 50, 1e-12) << cell.name << " " << count.transistor;
+        }
+        EXPECT_EQ(counted, stress.transistors.size()) << cell.name << " has a transistor that the hand count lacks";
+        checked += counted;
+    }
+    EXPECT_EQ(checked, counts.size()) << "a library of the hand count is not in the project";
 }
 
 // Switch-level outputs of every cell against its function, over every input vector

@@ -67,14 +67,14 @@ TEST(NetlistKit, HdAndHdllNfetsAreDifferentDeviceTypes)
     EXPECT_EQ(hdll.transistor("MMN0").deviceType, "nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28");
     EXPECT_NE(hd.transistor("X1").deviceType, hdll.transistor("MMN0").deviceType);
 
-    // Count the types of all twelve cells
+    // Count the types of every cell of the flow and of the later cells, in both kits
     std::vector<CellNetlist> cells;
     std::vector<std::string> names = project.cells;
     names.insert(names.end(), project.laterCells.begin(), project.laterCells.end());
     for (const LibraryInfo& library : project.libraries)
         for (const std::string& name : names)
             cells.push_back(readKitCell(library, fullCellName(library.name, name)));
-    ASSERT_EQ(cells.size(), 12u);
+    ASSERT_EQ(cells.size(), 16u);
     std::vector<DeviceType> types = collectDeviceTypes(cells);
     std::vector<std::string> keys;
     for (const DeviceType& type : types)

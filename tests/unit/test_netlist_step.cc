@@ -103,7 +103,7 @@ TEST(NetlistStep, CellInNoKitFailsBeforeWriting)
         std::string label, from, to;
     };
     std::vector<Case> cases = {
-        {"built now", "\ncells = [\"nand3_1\", \"inv_8\"]", "\ncells = [\"nand3_1\", \"nokit_cell_1\", \"inv_8\"]"},
+        {"built now", "\ncells = [\"nand3_1\", \"inv_8\",", "\ncells = [\"nand3_1\", \"nokit_cell_1\", \"inv_8\","},
         {"built later", "later_cells = [\"o22ai_1\",", "later_cells = [\"nokit_cell_1\", \"o22ai_1\","},
     };
     for (const Case& item : cases) {

@@ -46,6 +46,7 @@ Each step reads files on disk and writes files. The Makefile runs them in this o
 | Aged netlists (`aged`) | `idle-stress netlist --aged` | `build/netlists/CORNER/CELL.sp` |
 | Characterisation (`characterise`) | `idle-stress characterise` | `build/arcs/CORNER/CELL.json` |
 | Liberty (`liberty`) | `idle-stress liberty` | `build/lib/LIB/idle_stress__CORNER.lib` |
+| Mapping (`mapping`) | `synth/map_library.sh` (Yosys and OpenSTA), `synth/mapping_report.sh` | `build/mapping/LIB/CORNER.v` with its logs, `reports/mapping.md` |
 | Report (`report`) | `idle-stress compare` | `reports/ageing/LIB.md` and a chart, `reports/ageing/LIB.svg` |
 
 The paths are those of `make`. `make ci` runs the same steps on the sample and writes everything below `build/ci`, the workloads to `build/ci/workloads` and the reports to `build/ci/reports`, so the two runs never share a file. It passes the sample to each command with `--cells`, and its analog library with `--libraries`, which makes `devices` and `playback` take only the device types of that library's cells.
@@ -72,6 +73,12 @@ Each step reads and checks all of its input before it writes its first file, so 
 | `--jobs` | a count below 1, or a value that is not a whole number (an empty one too) |
 | `--points`, `--seed` of `playback` | a value that is not a whole number (an empty one too), and more than 100000 points a type |
 
+### Mapping
+
+The mapping step shows that Yosys and OpenSTA can use every library that the liberty step wrote, fresh and aged. For each library and corner, `synth/map_library.sh` has Yosys map the project's own small design, a 4-bit adder beside a 4-bit comparator (`tests/cases/mapping/adder_comparator.v`), with `abc -liberty` (`synth/map.tcl`), and has OpenSTA report the worst path of the mapped netlist against a virtual clock (`sta/worst_path.tcl`). It keeps the mapped netlist and the two logs as `build/mapping/LIB/CORNER.v`, `CORNER.yosys.log` and `CORNER.sta.log`, and prints one line for each library and corner. `reports/mapping.md` gives the cells of each type that the design mapped to and the arrival time of the worst path, with the command that made each row.
+
+The step stops and names the log when a tool exits with an error, when a log holds any line with `Warning`, `WARNING`, `Error` or `ERROR` (Yosys writes `ERROR:`, ABC `ABC: Warning:` and OpenSTA `Warning 1294:`), when the netlist holds no cell of the library, or when OpenSTA reports no path. A library without a 2-input NAND fails there, because ABC refuses it ("Library with only 2 cell classes cannot be used" on nand3_1 and inv_8 alone), which is why every library also holds nand2_1 and buf_4. `map.tcl` runs ABC's default Liberty script without `scorr` and `dretime`, which only act on registers and would warn on this combinational design. The unit tests `Mapping.*` run the step on a small library in `tests/cases/mapping/` and show that an inverter alone, a missing library and a warning each fail it.
+
 ## Adding a cell
 
 The cells of the flow are listed once, as short names under `cells` in `config/cells.toml`, and the Makefile reads them from there. The sign-off can't read that file, so each library's full cell names also stand in `signoff/cells/LIB.toml`, which the full configurations of the library include, and the sample's in `signoff/cells/ci_LIB.toml`. The unit test `CellLists.*` fails when a list differs from `config/cells.toml`. To add a cell that both kits hold:
@@ -87,7 +94,7 @@ A cell that neither kit holds stops `idle-stress netlist` with an error. A cell 
 
 ## Method
 
-Arcs come from the output function in the kit's Liberty. For each input pin and output edge, every side state in which the output follows the pin is simulated, and the written table holds the slowest side state at each point, so an arc needs no `when`. Input edges are straight ramps whose 20 to 80% time is the index value times `slew_derate_from_library` (0.75 for hdll, 1.0 for hd), and measured slews are divided by the derate. Thresholds, units and the derate are read from the kit's header.
+Arcs follow the timing groups of the kit's Liberty: their related pins, senses and `when` conditions, in the kit's order. The output function gives, for each input pin, the side states in which the output follows the pin (positive_unate) and those in which it inverts it (negative_unate). A pin that drives the output both ways, as an xnor2_1 input and the select of mux2i_1 do, gets a timing group of each sense. Every side state that a group allows is simulated, and its tables hold the slowest side state at each point. A group without a `when` allows every side state of its sense (hd mux2i_1 A0 to Y takes A1 low and high), and a group with one allows those that meet it (hdll mux2i_1 writes a group for each side state, as its kit does). A side state that no group of the kit allows stops the step, so none is lost. Input edges are straight ramps whose 20 to 80% time is the index value times `slew_derate_from_library` (0.75 for hdll, 1.0 for hd), and measured slews are divided by the derate. Thresholds, units and the derate are read from the kit's header.
 
 Before a measured edge, the same pin makes the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes of a stack, and the delay runs hold them while the operating point is found. A DC operating point alone charges those nodes as only a pin held for milliseconds does, and the sign-off found such a table 5.3% slower than the cell switches after a recent edge (`signoff run signoff/hd_aged.toml`, hd nand3_1 C to Y falling at 1.22 ns and 0.5 fF on the random corner).
 
@@ -131,14 +138,16 @@ Only wide and strongly correlated distributions meet all four bands (capture 10.
 
 ## Results
 
-The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. `make` took 12.9 minutes on the 8 cores of this machine with the program already built (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
+The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. With the six cells, `make all JOBS=6` took 25.5 minutes (1532 s) on 6 of the 8 cores of this machine while CI ran on the other two, and the mapping step, which that run did not yet hold, took 6 s more (`make mapping ALONE=1`). With two cells `make` took 12.9 minutes on 8 cores (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
 
-| Library | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, fresh and aged, all within 5% or 2 ps |
-|---|---|---|
-| sky130_fd_sc_hdll | 14.3% | 48 fresh, 98 aged |
-| sky130_fd_sc_hd | 8.5% | 43 fresh, 86 aged |
+| Library | Cells | Timing groups | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, all within 5% or 2 ps |
+|---|---:|---:|---|---|
+| sky130_fd_sc_hdll | 6 | 17 | 13.4% | 142 fresh, 284 aged |
+| sky130_fd_sc_hd | 6 | 15 | 9.7% | 120 fresh, 240 aged |
 
-Ten years of either workload slow both cells. The median rise delay grows by 4.6 to 5.4% and the median fall delay by 1.0 to 1.6%, depending on cell, arc and workload, against the fresh library (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). The fall delays age less than the rise delays because the nfet shift is taken at a quarter of the pfet shift (see Defect parameters). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
+The six cells are inv_8, nand3_1, xnor2_1, mux2i_1, nand2_1 and buf_4. The hdll kit writes a timing group for each side state of nand3_1, nand2_1, xnor2_1 and mux2i_1, with its `when`, and the hd kit one for each related pin and sense, which is why the counts differ.
+
+Ten years of either workload slow every cell (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). In a negative-unate arc the median rise delay, which the pfets drive, grows by 4.6 to 5.9% and the median fall delay by 0.7 to 1.8%, depending on cell, arc and workload. The fall delays age less because the nfet shift is taken at a quarter of the pfet shift (see Defect parameters). In a positive-unate arc (buf_4, and the positive groups of xnor2_1 and mux2i_1) an inner stage inverts the input first, so a pfet also drives the output's fall, and the medians are 2.5 to 5.2% (rise) and 2.7 to 4.6% (fall). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
 
 | inv_8 transistor | Workload | 1 year (mV) | 3 years (mV) | 10 years (mV) |
 |---|---|---:|---:|---:|
@@ -167,7 +176,8 @@ Both pfet misses lie in the linear region of an on device. There the capacitance
 | `config/` | cells and kits, index grids, workloads, `pdo_assumed.toml` |
 | `signoff/` | sign-off configurations of the full library and the CI sample, their shared parts (`parts/`) and cell lists (`cells/`), and the list of open items |
 | `tests/unit/` | GoogleTest |
-| `tests/cases/` | inputs that the project writes (workloads, small netlists and Liberty files) |
+| `tests/cases/` | inputs that the project writes (workloads, small netlists and Liberty files, and the design of the mapping step) |
+| `synth/`, `sta/` | the mapping step's Yosys script, OpenSTA script and shell helpers |
 | `tests/faults/` | deliberate test bugs, applied as patches to a copy |
 | `lib/` | the CI sample's Liberty, written by `make install` and rebuilt and compared by CI |
 | `reports/` | shifts, twins, the sign-off summary and short reports of the full run, and the benchmarks |
