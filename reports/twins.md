@@ -6,9 +6,11 @@
 |---|---|---|---|---|
 | nand3_1 | now | present | present | yes |
 | inv_8 | now | present | present | yes |
+| xnor2_1 | now | present | present | yes |
+| mux2i_1 | now | present | present | yes |
+| nand2_1 | now | present | present | yes |
+| buf_4 | now | present | present | yes |
 | o22ai_1 | later | present | present | yes |
-| mux2i_1 | later | present | present | yes |
-| xnor2_1 | later | present | present | yes |
 | a21oi_2 | later | present | present | yes |
 
 Every cell has its twin.

@@ -7,7 +7,7 @@ It was written by `idle-stress compare --fresh build/lib/sky130_fd_sc_hd/idle_st
 
 A change is the aged value minus the fresh value at the same index point, so a positive change means a slower cell or a slower edge. A percent change divides the change by the size of the fresh value. Largest is the change of greatest size, with its sign, and the point column gives the slew (ns) and load (pF) of the largest percent change.
 
-Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 1 of 2848 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
+Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 2 of 9904 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
 
 | Cell | Arc | Table | Points | Near zero | random median (%) | random largest (%) | random point (ns, pF) | random median (ps) | random largest (ps) | sleep median (%) | sleep largest (%) | sleep point (ns, pF) | sleep median (ps) | sleep largest (ps) |
 |---|---|---|---:|---:|---:|---:|---|---:|---:|---:|---:|---|---:|---:|
@@ -27,3 +27,47 @@ Points whose fresh value lies within 1 ps of zero are left out of the percent fi
 | sky130_fd_sc_hd__inv_8 | A to Y | cell_fall | 208 | 1 | 1.60 | 68.62 | 0.988, 0.008761 | 1.13 | 10.31 | 1.48 | 10.65 | 0.988, 0.008761 | 0.94 | 9.58 |
 | sky130_fd_sc_hd__inv_8 | A to Y | rise_transition | 208 | 0 | 3.04 | 4.38 | 0.1859, 1.035 | 2.57 | 59.73 | 3.23 | 4.65 | 0.2823, 1.035 | 2.65 | 63.39 |
 | sky130_fd_sc_hd__inv_8 | A to Y | fall_transition | 208 | 0 | 0.67 | 1.79 | 1.5, 0.01655 | 0.46 | 4.46 | 0.65 | 1.85 | 1.5, 0.01655 | 0.46 | 4.15 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_rise | 169 | 0 | 5.55 | 9.93 | 1.5, 0.0005 | 21.56 | 91.45 | 5.83 | 10.47 | 1.5, 0.0005 | 22.60 | 95.96 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_fall | 169 | 0 | 1.35 | 6.37 | 1.5, 0.0005 | 2.38 | 11.61 | 1.26 | 4.93 | 1.5, 0.0005 | 2.18 | 11.03 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | rise_transition | 169 | 0 | 3.65 | 5.09 | 0.6507, 0.06959 | 3.66 | 75.59 | 3.84 | 5.35 | 0.6507, 0.06959 | 3.84 | 79.44 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | fall_transition | 169 | 0 | -0.12 | -1.63 | 0.1859, 0.0005 | -0.08 | 4.64 | -0.15 | -1.71 | 0.1859, 0.0005 | -0.09 | 4.62 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | cell_rise | 169 | 0 | 3.53 | 6.10 | 1.5, 0.0005 | 6.04 | 25.98 | 3.34 | 5.24 | 1.5, 0.0005 | 5.56 | 24.24 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | cell_fall | 169 | 0 | 4.10 | 8.63 | 1.5, 0.0005 | 8.81 | 40.38 | 4.30 | 9.12 | 1.5, 0.0005 | 9.25 | 42.41 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.01, 0.06959 | 1.61 | 26.63 | 2.85 | 3.41 | 0.01, 0.06959 | 1.53 | 25.24 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | fall_transition | 169 | 0 | 0.96 | 1.97 | 1.5, 0.0005 | 0.45 | 4.86 | 0.96 | 2.05 | 1.5, 0.0005 | 0.47 | 4.86 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | cell_rise | 169 | 0 | 5.42 | 8.37 | 1.5, 0.0005 | 19.50 | 83.17 | 5.69 | 8.86 | 1.5, 0.0005 | 20.48 | 87.31 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | cell_fall | 169 | 0 | 1.78 | 95.64 | 1.5, 0.0007544 | 2.56 | 11.66 | 1.69 | 68.31 | 1.5, 0.0007544 | 2.31 | 11.05 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | rise_transition | 169 | 0 | 3.60 | 5.09 | 0.8018, 0.06959 | 5.52 | 75.64 | 3.77 | 5.35 | 0.8018, 0.06959 | 5.80 | 79.45 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | fall_transition | 169 | 0 | 0.38 | 0.97 | 0.05313, 0.0089 | 0.35 | 4.85 | 0.39 | 0.97 | 0.05313, 0.0089 | 0.35 | 4.85 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | cell_rise | 169 | 0 | 3.13 | 3.74 | 0.01, 0.06959 | 4.15 | 23.77 | 2.78 | 3.54 | 0.01, 0.06959 | 3.59 | 22.22 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | cell_fall | 169 | 0 | 4.34 | 9.06 | 1.5, 0.0005 | 8.69 | 38.52 | 4.57 | 9.59 | 1.5, 0.0005 | 9.14 | 40.52 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.6507, 0.03057 | 1.65 | 26.67 | 2.85 | 3.41 | 0.6507, 0.03057 | 1.57 | 25.28 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | fall_transition | 169 | 0 | 0.83 | 2.66 | 1.5, 0.0005 | 0.60 | 4.91 | 0.82 | 2.75 | 1.5, 0.0005 | 0.61 | 4.93 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y | cell_rise | 168 | 0 | 5.40 | 8.45 | 1.5, 0.0005 | 19.21 | 82.23 | 5.70 | 9.01 | 1.5, 0.0005 | 20.32 | 86.78 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y | cell_fall | 168 | 0 | 0.88 | 2.68 | 1.5, 0.003888 | 1.43 | 10.42 | 0.82 | 2.20 | 1.5, 0.00586 | 1.10 | 9.71 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y | rise_transition | 168 | 0 | 3.87 | 5.08 | 0.6507, 0.06867 | 6.47 | 74.60 | 4.11 | 5.36 | 0.2823, 0.06867 | 6.72 | 78.72 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.08 | 0.10 | -1.21 | 0.1225, 0.0005 | 0.13 | 3.90 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y | cell_rise | 168 | 0 | 5.36 | 8.34 | 1.5, 0.0005 | 19.02 | 81.55 | 5.51 | 8.81 | 1.5, 0.0005 | 19.84 | 83.98 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y | cell_fall | 168 | 0 | 0.89 | 2.77 | 1.5, 0.003888 | 1.46 | 10.53 | 0.82 | 2.32 | 1.5, 0.00586 | 1.19 | 9.86 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y | rise_transition | 168 | 0 | 3.86 | 5.04 | 0.4286, 0.06867 | 6.45 | 74.05 | 3.90 | 5.14 | 0.1225, 0.06867 | 6.58 | 75.43 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.11 | 0.07 | -1.24 | 0.1225, 0.0005 | 0.12 | 3.84 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_rise | 168 | 0 | 5.54 | 9.95 | 1.5, 0.0005 | 21.51 | 90.74 | 5.83 | 10.47 | 1.5, 0.0005 | 22.55 | 95.40 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_fall | 168 | 0 | 1.12 | 5.51 | 1.5, 0.0005 | 2.24 | 11.29 | 1.04 | 4.15 | 1.5, 0.0007536 | 2.03 | 10.61 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | rise_transition | 168 | 0 | 3.99 | 5.09 | 0.02305, 0.06867 | 4.77 | 74.69 | 4.23 | 5.37 | 0.02305, 0.06867 | 5.06 | 78.82 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | fall_transition | 168 | 0 | 0.00 | -1.38 | 0.1859, 0.0005 | 0.00 | 4.12 | -0.02 | -1.43 | 0.1859, 0.0005 | -0.03 | 3.85 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_rise | 168 | 0 | 5.17 | 5.88 | 1.5, 0.0005 | 8.91 | 66.11 | 5.02 | 5.75 | 1.5, 0.06867 | 8.73 | 66.93 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_fall | 168 | 0 | 3.58 | 8.34 | 1.5, 0.0005 | 8.10 | 36.26 | 3.74 | 8.83 | 1.5, 0.0005 | 8.51 | 38.03 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | rise_transition | 168 | 0 | 4.62 | 5.05 | 0.01, 0.06867 | 6.58 | 74.16 | 4.69 | 5.15 | 0.01, 0.06867 | 6.69 | 75.55 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | fall_transition | 168 | 0 | 0.36 | -1.09 | 0.1225, 0.0005 | 0.20 | 4.13 | 0.32 | -1.18 | 0.1225, 0.0005 | 0.18 | 3.94 |
+| sky130_fd_sc_hd__nand2_1 | A to Y | cell_rise | 168 | 0 | 4.66 | 10.70 | 1.5, 0.0005 | 15.25 | 80.52 | 4.89 | 11.36 | 1.5, 0.0005 | 16.01 | 84.47 |
+| sky130_fd_sc_hd__nand2_1 | A to Y | cell_fall | 168 | 1 | 0.96 | -22.45 | 1.217, 0.0005 | 1.65 | 13.45 | 0.90 | -31.64 | 1.217, 0.0005 | 1.46 | 12.67 |
+| sky130_fd_sc_hd__nand2_1 | A to Y | rise_transition | 168 | 0 | 3.63 | 4.39 | 0.988, 0.1666 | 4.50 | 77.20 | 3.74 | 4.61 | 0.988, 0.1666 | 4.69 | 81.02 |
+| sky130_fd_sc_hd__nand2_1 | A to Y | fall_transition | 168 | 0 | 0.78 | 1.89 | 1.5, 0.002136 | 1.16 | 10.49 | 0.73 | 1.95 | 1.5, 0.002136 | 1.15 | 9.90 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | cell_rise | 168 | 0 | 4.67 | 10.05 | 1.5, 0.0005 | 16.31 | 81.97 | 4.91 | 10.64 | 1.5, 0.0005 | 17.12 | 86.02 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | cell_fall | 168 | 0 | 1.31 | 21.84 | 1.5, 0.0008113 | 2.56 | 15.01 | 1.22 | 10.42 | 1.217, 0.0005 | 2.31 | 14.10 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | rise_transition | 168 | 0 | 3.38 | 4.45 | 0.988, 0.1666 | 4.19 | 78.51 | 3.49 | 4.67 | 0.4286, 0.1666 | 4.31 | 82.43 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | fall_transition | 168 | 0 | 0.64 | 1.35 | 1.5, 0.001317 | 0.78 | 10.49 | 0.64 | 1.40 | 1.5, 0.001034 | 0.79 | 9.89 |
+| sky130_fd_sc_hd__buf_4 | A to X | cell_rise | 80 | 0 | 3.36 | 5.13 | 1.5, 0.0005 | 6.34 | 58.54 | 3.10 | 4.53 | 1.5, 0.0005 | 5.82 | 54.20 |
+| sky130_fd_sc_hd__buf_4 | A to X | cell_fall | 80 | 0 | 3.61 | 7.26 | 1.5, 0.0005 | 8.48 | 43.57 | 3.90 | 7.78 | 1.5, 0.0005 | 9.07 | 46.53 |
+| sky130_fd_sc_hd__buf_4 | A to X | rise_transition | 80 | 0 | 2.72 | 4.43 | 0.1859, 0.5612 | 0.85 | 65.58 | 2.52 | 4.13 | 0.1859, 0.5612 | 0.85 | 61.14 |
+| sky130_fd_sc_hd__buf_4 | A to X | fall_transition | 80 | 0 | 0.92 | 3.15 | 0.02305, 0.0005 | 0.52 | 4.93 | 0.98 | 3.42 | 0.02305, 0.0005 | 0.57 | 5.24 |

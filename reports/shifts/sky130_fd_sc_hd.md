@@ -5,6 +5,16 @@ Each row gives one transistor's duty cycle and mean threshold shift at 1, 3 and 
 
 | Cell | Transistor | Polarity | Golden | Duty random | dVth random 1 y (mV) | dVth random 3 y (mV) | dVth random 10 y (mV) | Duty sleep | dVth sleep 1 y (mV) | dVth sleep 3 y (mV) | dVth sleep 10 y (mV) |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hd__buf_4 | X0 | nfet | digital | 0.490 | 5.47 | 6.41 | 7.50 | 0.603 | 5.86 | 6.84 | 7.97 |
+| sky130_fd_sc_hd__buf_4 | X1 | nfet | digital | 0.490 | 5.47 | 6.41 | 7.50 | 0.603 | 5.86 | 6.84 | 7.97 |
+| sky130_fd_sc_hd__buf_4 | X2 | nfet | digital | 0.490 | 5.47 | 6.41 | 7.50 | 0.603 | 5.86 | 6.84 | 7.97 |
+| sky130_fd_sc_hd__buf_4 | X3 | nfet | digital | 0.490 | 5.47 | 6.41 | 7.50 | 0.603 | 5.86 | 6.84 | 7.97 |
+| sky130_fd_sc_hd__buf_4 | X4 | pfet | digital | 0.510 | 25.54 | 29.52 | 34.02 | 0.397 | 23.63 | 27.46 | 31.83 |
+| sky130_fd_sc_hd__buf_4 | X5 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
+| sky130_fd_sc_hd__buf_4 | X6 | pfet | digital | 0.510 | 25.54 | 29.52 | 34.02 | 0.397 | 23.63 | 27.46 | 31.83 |
+| sky130_fd_sc_hd__buf_4 | X7 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__buf_4 | X8 | pfet | digital | 0.510 | 25.54 | 29.52 | 34.02 | 0.397 | 23.63 | 27.46 | 31.83 |
+| sky130_fd_sc_hd__buf_4 | X9 | pfet | digital | 0.510 | 25.54 | 29.52 | 34.02 | 0.397 | 23.63 | 27.46 | 31.83 |
 | sky130_fd_sc_hd__inv_8 | X0 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
 | sky130_fd_sc_hd__inv_8 | X1 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
 | sky130_fd_sc_hd__inv_8 | X2 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
@@ -21,12 +31,36 @@ Each row gives one transistor's duty cycle and mean threshold shift at 1, 3 and 
 | sky130_fd_sc_hd__inv_8 | X13 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
 | sky130_fd_sc_hd__inv_8 | X14 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
 | sky130_fd_sc_hd__inv_8 | X15 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
+| sky130_fd_sc_hd__mux2i_1 | X0 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.590 | 26.74 | 30.81 | 35.38 |
+| sky130_fd_sc_hd__mux2i_1 | X1 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.590 | 26.74 | 30.81 | 35.38 |
+| sky130_fd_sc_hd__mux2i_1 | X2 | pfet | digital | 0.511 | 25.55 | 29.53 | 34.03 | 0.621 | 27.19 | 31.28 | 35.89 |
+| sky130_fd_sc_hd__mux2i_1 | X3 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
+| sky130_fd_sc_hd__mux2i_1 | X4 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.410 | 23.87 | 27.72 | 32.10 |
+| sky130_fd_sc_hd__mux2i_1 | X5 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.590 | 5.82 | 6.80 | 7.92 |
+| sky130_fd_sc_hd__mux2i_1 | X6 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
+| sky130_fd_sc_hd__mux2i_1 | X7 | pfet | digital | 0.492 | 25.25 | 29.21 | 33.69 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hd__mux2i_1 | X8 | nfet | digital | 0.508 | 5.53 | 6.48 | 7.58 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hd__mux2i_1 | X9 | nfet | digital | 0.489 | 5.46 | 6.41 | 7.50 | 0.379 | 5.02 | 5.93 | 6.98 |
+| sky130_fd_sc_hd__nand2_1 | X0 | pfet | digital | 0.494 | 25.28 | 29.24 | 33.73 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hd__nand2_1 | X1 | pfet | digital | 0.518 | 25.66 | 29.65 | 34.16 | 0.614 | 27.09 | 31.18 | 35.78 |
+| sky130_fd_sc_hd__nand2_1 | X2 | nfet | digital | 0.482 | 5.44 | 6.38 | 7.47 | 0.386 | 5.05 | 5.96 | 7.01 |
+| sky130_fd_sc_hd__nand2_1 | X3 | nfet | digital | 0.506 | 5.53 | 6.48 | 7.57 | 0.414 | 5.17 | 6.09 | 7.15 |
 | sky130_fd_sc_hd__nand3_1 | X0 | pfet | digital | 0.511 | 25.55 | 29.53 | 34.03 | 0.621 | 27.19 | 31.28 | 35.89 |
 | sky130_fd_sc_hd__nand3_1 | X1 | nfet | digital | 0.508 | 5.53 | 6.48 | 7.58 | 0.414 | 5.17 | 6.09 | 7.15 |
 | sky130_fd_sc_hd__nand3_1 | X2 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
 | sky130_fd_sc_hd__nand3_1 | X3 | nfet | digital | 0.489 | 5.46 | 6.41 | 7.50 | 0.379 | 5.02 | 5.93 | 6.98 |
 | sky130_fd_sc_hd__nand3_1 | X4 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.590 | 26.74 | 30.81 | 35.38 |
 | sky130_fd_sc_hd__nand3_1 | X5 | pfet | digital | 0.492 | 25.25 | 29.21 | 33.69 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hd__xnor2_1 | X0 | pfet | digital | 0.494 | 25.28 | 29.24 | 33.73 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hd__xnor2_1 | X1 | pfet | digital | 0.518 | 25.66 | 29.65 | 34.16 | 0.614 | 27.09 | 31.18 | 35.78 |
+| sky130_fd_sc_hd__xnor2_1 | X2 | pfet | digital | 0.243 | 20.27 | 23.80 | 27.89 | 0.202 | 19.10 | 22.52 | 26.49 |
+| sky130_fd_sc_hd__xnor2_1 | X3 | nfet | digital | 0.506 | 5.53 | 6.48 | 7.57 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hd__xnor2_1 | X4 | nfet | digital | 0.482 | 5.44 | 6.38 | 7.47 | 0.386 | 5.05 | 5.96 | 7.01 |
+| sky130_fd_sc_hd__xnor2_1 | X5 | nfet | digital | 0.482 | 5.44 | 6.38 | 7.47 | 0.386 | 5.05 | 5.96 | 7.01 |
+| sky130_fd_sc_hd__xnor2_1 | X6 | pfet | digital | 0.518 | 25.66 | 29.65 | 34.16 | 0.614 | 27.09 | 31.18 | 35.78 |
+| sky130_fd_sc_hd__xnor2_1 | X7 | pfet | digital | 0.494 | 25.28 | 29.24 | 33.73 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hd__xnor2_1 | X8 | nfet | digital | 0.506 | 5.53 | 6.48 | 7.57 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hd__xnor2_1 | X9 | nfet | digital | 0.757 | 6.37 | 7.39 | 8.55 | 0.798 | 6.50 | 7.53 | 8.70 |
 
 ## Growth under DC stress
 
