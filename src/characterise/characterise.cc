@@ -215,8 +215,6 @@ std::vector<PointResult> readDelayLog(const std::string& log, size_t count, doub
     return results;
 }
 
-namespace {
-
 std::string caseFolderName(const ArcCase& arcCase)
 {
     std::string name = arcCase.relatedPin + (arcCase.inputRises ? "_rise_" : "_fall_") + arcCase.outputPin + "_" +
@@ -226,7 +224,20 @@ std::string caseFolderName(const ArcCase& arcCase)
     return name;
 }
 
-}  // namespace
+Thresholds thresholdsOf(const LibraryHeader& header)
+{
+    Thresholds limits;
+    limits.inputRise = header.inputThresholdRise;
+    limits.inputFall = header.inputThresholdFall;
+    limits.outputRise = header.outputThresholdRise;
+    limits.outputFall = header.outputThresholdFall;
+    limits.lowerRise = header.slewLowerRise;
+    limits.lowerFall = header.slewLowerFall;
+    limits.upperRise = header.slewUpperRise;
+    limits.upperFall = header.slewUpperFall;
+    limits.slewDerate = header.slewDerate;
+    return limits;
+}
 
 std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup)
 {
@@ -248,6 +259,21 @@ SpiceJob preconditionJob(const CharacteriseSetup& setup, const std::vector<ArcCa
     return {setup.runFolder + "/precondition", preconditionDeck(setup, cases), setup.cell + " inner nodes before each edge"};
 }
 
+// Read the inner nodes of every case and print them, a line a case
+std::vector<InnerState> readInnerStates(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                        const std::string& log, const std::string& folder)
+{
+    std::vector<InnerState> inner = readPreconditionLog(log, setup, cases.size(), folder);
+    for (size_t k = 0; k < cases.size(); ++k) {
+        std::string levels;
+        for (const auto& [net, value] : inner[k])
+            levels += " " + net + "=" + formatFixed(value, 3);
+        std::printf("%s %s inner nodes%s\n", setup.cell.c_str(), caseFolderName(cases[k]).c_str(), levels.c_str());
+    }
+    std::fflush(stdout);
+    return inner;
+}
+
 std::vector<SpiceJob> caseJobs(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
                                const std::vector<GridPoint>& points, const std::vector<InnerState>& inner)
 {
@@ -267,7 +293,7 @@ std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setu
     std::vector<InnerState> inner(cases.size());
     if (!setup.innerNets.empty()) {
         SpiceJob job = preconditionJob(setup, cases);
-        inner = readPreconditionLog(runSpiceJobs({job}, 1)[0], setup, cases.size(), job.folder);
+        inner = readInnerStates(setup, cases, runSpiceJobs({job}, 1)[0], job.folder);
     }
 
     std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
@@ -419,7 +445,7 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     std::vector<std::string> firstLogs = runSpiceJobs(first, workers);
     std::vector<InnerState> inner(cases.size());
     if (!setup.innerNets.empty())
-        inner = readPreconditionLog(firstLogs[2], setup, cases.size(), first[2].folder);
+        inner = readInnerStates(setup, cases, firstLogs[2], first[2].folder);
 
     std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
     std::vector<std::string> logs = runSpiceJobs(jobs, workers);

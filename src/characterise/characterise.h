@@ -8,6 +8,7 @@
 #include "characterise/arcs.h"
 #include "characterise/grid.h"
 #include "common/logic.h"
+#include "liberty/model.h"
 
 namespace idle {
 
@@ -17,6 +18,12 @@ struct Thresholds {
     double lowerRise = 20, lowerFall = 20, upperRise = 80, upperFall = 80;
     double slewDerate = 1;
 };
+
+// The thresholds and the slew derate of a kit Liberty's header.
+Thresholds thresholdsOf(const LibraryHeader& header);
+
+// The name of a case's run folder and of its line of inner nodes in the log, as A_rise_Y_B_nC.
+std::string caseFolderName(const ArcCase& arcCase);
 
 struct CharacteriseSetup {
     std::string cell;     // full cell name

@@ -50,21 +50,6 @@ void addCommonOptions(CLI::App* command, StepOptions& options)
         ->capture_default_str();
 }
 
-Thresholds thresholdsOf(const LibraryHeader& header)
-{
-    Thresholds limits;
-    limits.inputRise = header.inputThresholdRise;
-    limits.inputFall = header.inputThresholdFall;
-    limits.outputRise = header.outputThresholdRise;
-    limits.outputFall = header.outputThresholdFall;
-    limits.lowerRise = header.slewLowerRise;
-    limits.lowerFall = header.slewLowerFall;
-    limits.upperRise = header.slewUpperRise;
-    limits.upperFall = header.slewUpperFall;
-    limits.slewDerate = header.slewDerate;
-    return limits;
-}
-
 // Fill the setup of one cell from the kit Liberty, its netlist and a grid
 CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const std::string& fullName,
                             const std::string& corner, const std::string& netlistFolder, const IndexGrid& grid,

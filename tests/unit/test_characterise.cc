@@ -13,6 +13,7 @@
 #include "support.h"
 
 using namespace idle;
+using namespace idle::support;
 
 TEST(CharacteriseArcs, Nand3HasOneSideStatePerPin)
 {
@@ -72,6 +73,46 @@ TEST(CharacteriseArcs, PositiveUnateAndUnusedPin)
     ASSERT_EQ(groups.size(), 2u);
     EXPECT_EQ(groups[0].sense, "positive_unate");
     EXPECT_EQ(groups[0].cases.size(), 4u);  // two states of C, two edges
+}
+
+TEST(CharacteriseArcs, KitGroupsTakeTheSideStatesTheirConditionsAllow)
+{
+    auto groups = arcsOf("Y", Function::parse("(!A0&!S) | (!A1&S)"), {"A0", "A1", "S"});
+
+    // Conditions split A0's group; no condition takes both side states
+    std::vector<TimingGroupKey> split = {{"A0", "negative_unate", "(!A1&!S)"}, {"A0", "negative_unate", "(A1&!S)"},
+                                         {"A1", "negative_unate", ""},         {"S", "negative_unate", ""},
+                                         {"S", "positive_unate", ""}};
+    auto followed = followTimingGroups(groups, split, "nokit__mux2i_1");
+    ASSERT_EQ(followed.size(), 5u);
+    EXPECT_EQ(followed[0].when, "(!A1&!S)");
+    ASSERT_EQ(followed[0].cases.size(), 2u);
+    EXPECT_FALSE(followed[0].cases[0].sideState.at("A1"));
+    EXPECT_TRUE(followed[1].cases[0].sideState.at("A1"));
+    EXPECT_EQ(followed[2].cases.size(), 4u);
+    std::printf("mux2i_1: %zu groups as the conditions split them\n", followed.size());
+
+    // A group that allows nothing, a condition on the related pin, and a side state that no group takes
+    auto failure = [&](std::vector<TimingGroupKey> kit) {
+        return failureText([&] { followTimingGroups(groups, kit, "nokit__mux2i_1"); });
+    };
+    std::vector<TimingGroupKey> none = split;
+    none[0].when = "(A1&S)";
+    EXPECT_NE(failure(none).find("allows no side state"), std::string::npos) << failure(none);
+    std::vector<TimingGroupKey> own = split;
+    own[0].when = "(!A0&!S)";
+    EXPECT_NE(failure(own).find("names A0"), std::string::npos) << failure(own);
+    std::vector<TimingGroupKey> lost = split;
+    lost.erase(lost.begin() + 1);
+    std::string message = failure(lost);
+    EXPECT_NE(message.find("A0 rising with A1&!S"), std::string::npos) << message;
+    EXPECT_NE(message.find("nokit__mux2i_1"), std::string::npos) << message;
+    std::vector<TimingGroupKey> wrongSense = split;
+    wrongSense[2].sense = "positive_unate";
+    EXPECT_NE(failure(wrongSense).find("allows no side state"), std::string::npos);
+    std::vector<TimingGroupKey> garbled = split;
+    garbled[0].when = "(!A1&";
+    EXPECT_THROW(followTimingGroups(groups, garbled, "nokit__mux2i_1"), FlowError);
 }
 
 TEST(CharacteriseArcs, UnknownPinFails)

@@ -2,10 +2,12 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
-#include <array>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <set>
+#include <string>
+#include <vector>
 
 #include "characterise/characterise.h"
 #include "commands.h"
@@ -99,90 +101,147 @@ struct Nand3 {
     }
 };
 
-// hd mux2i_1 through the characterise command, on the 2 by 2 grid of tests/cases/characterise
-struct Mux2i {
+// One kit cell through the characterise command in a folder of its own, and hand-written decks of its edges
+// for second simulations
+struct CellBench {
     const std::string root = PROJECT_ROOT;
     Project project = loadProject(root + "/config/cells.toml");
-    std::string folder = scratchFolder("idle-stress-side-states");
-    CellNetlist cell = readKitCell(project.library("sky130_fd_sc_hd"), "sky130_fd_sc_hd__mux2i_1");
-    std::string netlist = folder + "/netlists/" + cell.name + ".sp";
+    WorkloadConfig workload = loadWorkloads(root + "/config/workloads.toml");
+    std::string library, shortName;
+    std::string folder;
+    CellNetlist cell;
+    std::string netlist;
 
-    Mux2i() { writeFile(netlist, spiceText(cell)); }
-    ~Mux2i() { std::filesystem::remove_all(folder); }
+    CellBench(const std::string& libraryName, const std::string& cellName)
+        : library(libraryName), shortName(cellName), folder(scratchFolder("idle-stress-" + cellName)),
+          cell(readKitCell(project.library(libraryName), fullCellName(libraryName, cellName))),
+          netlist(folder + "/netlists/" + cell.name + ".sp")
+    {
+        writeFile(netlist, spiceText(cell));
+    }
+    ~CellBench() { std::filesystem::remove_all(folder); }
 
-    CellResult characterise() const
+    // Write a grid file that holds this cell alone
+    std::string gridFile(const IndexGrid& grid) const
+    {
+        std::string path = folder + "/grids.toml";
+        writeGrids(path, {{cell.name, grid}}, "the test bench of " + cell.name);
+        return path;
+    }
+
+    // Run the characterise command on this cell alone
+    CellResult characterise(const std::string& grids) const
     {
         std::string out = folder + "/arcs";
-        runSubcommand(addCharacteriseCommand, {"characterise", "--library", "sky130_fd_sc_hd", "--cells", "mux2i_1",
-                                               "--netlists", folder + "/netlists", "--grids",
-                                               root + "/tests/cases/characterise/mux2i_1_grids.toml", "--out", out,
-                                               "--runs", folder + "/runs", "--jobs", "2"});
+        runSubcommand(addCharacteriseCommand, {"characterise", "--library", library, "--cells", shortName, "--netlists",
+                                               folder + "/netlists", "--grids", grids, "--out", out, "--runs",
+                                               folder + "/runs", "--jobs", "2"});
         return readCellResult(out + "/" + cell.name + ".json");
     }
 
-    // Second simulation of A0 to Y with S low and A1 held: A0's previous edge, a workload period at rest,
-    // then the measured edge. Returns the 50% delay in ns, [A0 rises][A1].
-    std::array<std::array<double, 2>, 2> sideStateDelays(double slew, double load) const
-    {
-        const LibraryHeader& header = kit("sky130_fd_sc_hd").header();
-        Thresholds limits;
-        limits.lowerRise = header.slewLowerRise;
-        limits.lowerFall = header.slewLowerFall;
-        limits.upperRise = header.slewUpperRise;
-        limits.upperFall = header.slewUpperFall;
-        limits.slewDerate = header.slewDerate;
-        WorkloadConfig workload = loadWorkloads(root + "/config/workloads.toml");
-        SpiceModels models = projectModels(project, project.temperature);
-        double vdd = project.vdd;
+    // Take the thresholds and the derate from the kit's header
+    Thresholds thresholds() const { return thresholdsOf(kit(library).header()); }
 
+    // Lay the edges out as characterisation does: the previous one from 10 ps with the workload's ramp, a
+    // workload period at rest, where the precondition run takes the inner nodes, then the measured one 10 ps later
+    double measuredStart() const { return 10e-12 + workload.ramp + workload.period + 10e-12; }
+
+    // Write a deck of one case: its pin makes both edges while the side inputs hold, and ngspice steps 1 ps at most
+    std::string edgeDeck(const ArcCase& arcCase, double ramp, double load, double stop, const std::string& measures) const
+    {
+        double vdd = project.vdd;
+        double start = arcCase.inputRises ? 0 : vdd, end = vdd - start;
+        double previousEnd = 10e-12 + workload.ramp, edge = measuredStart();
+        std::string pwl = "pwl(0 " + deckNumber(end) + " 10p " + deckNumber(end) + " " + deckNumber(previousEnd) + " " +
+                          deckNumber(start) + " " + deckNumber(edge) + " " + deckNumber(start) + " " +
+                          deckNumber(edge + ramp) + " " + deckNumber(end) + ")";
         std::string ports;
         for (const std::string& port : cell.ports)
             ports += " " + port;
+        SpiceModels models = projectModels(project, project.temperature);
 
-        // Write one deck a side state and edge
+        std::string deck = "* " + caseFolderName(arcCase) + " of " + cell.name + " after the pin's previous edge\n" +
+                           models.lines + "\n.include \"" + deckPath(netlist) + "\"\n.include \"" +
+                           deckPath(models.options) + "\"\n.temp " + deckNumber(project.temperature) + "\n";
+        deck += "Xdut" + ports + " " + cell.name + "\nVvpwr VPWR 0 " + deckNumber(vdd) + "\nVvgnd VGND 0 0\nVvpb VPB 0 " +
+                deckNumber(vdd) + "\nVvnb VNB 0 0\n";
+        for (const auto& [pin, high] : arcCase.sideState)
+            deck += "V" + pin + " " + pin + " 0 " + deckNumber(high ? vdd : 0) + "\n";
+        deck += "V" + arcCase.relatedPin + " " + arcCase.relatedPin + " 0 " + pwl + "\nCload " + arcCase.outputPin +
+                " 0 " + deckNumber(load * 1e-12) + "\n";
+        deck += ".control\nset num_threads=1\ntran 1p " + deckNumber(stop) + " 0 1p\n" + measures + "quit\n.endc\n.end\n";
+        return deck;
+    }
+
+    // Simulate each case on its own at one point; returns the 50% delays in ns, in case order
+    std::vector<double> secondDelays(const std::vector<ArcCase>& cases, double slew, double load) const
+    {
+        Thresholds limits = thresholds();
+        double vdd = project.vdd;
+
+        // Write one deck a case
         std::vector<SpiceJob> jobs;
-        for (bool rises : {false, true}) {
-            for (bool a1 : {false, true}) {
-                double ramp = rampTime(slew, limits, rises) * 1e-9;
-                double start = rises ? 0 : vdd, end = vdd - start;
-                double inputLevel = vdd * (rises ? header.inputThresholdRise : header.inputThresholdFall) / 100;
-                double outputLevel = vdd * (rises ? header.outputThresholdFall : header.outputThresholdRise) / 100;
-
-                // Lay the edges out as characterisation does: the previous one from 10 ps, a workload period at
-                // rest, where the precondition run takes the inner nodes, then the measured one 10 ps later
-                double previousEnd = 10e-12 + workload.ramp;
-                double edge = previousEnd + workload.period + 10e-12;
-                std::string pwl = "pwl(0 " + deckNumber(end) + " 10p " + deckNumber(end) + " " + deckNumber(previousEnd) +
-                                  " " + deckNumber(start) + " " + deckNumber(edge) + " " + deckNumber(start) + " " +
-                                  deckNumber(edge + ramp) + " " + deckNumber(end) + ")";
-                std::string name = std::string("A0_") + (rises ? "rise" : "fall") + "_A1_" + (a1 ? "1" : "0");
-                std::string deck = "* " + name + " of " + cell.name + " with S low\n" + models.lines + "\n.include \"" +
-                                   deckPath(netlist) + "\"\n.include \"" + deckPath(models.options) + "\"\n.temp " +
-                                   deckNumber(project.temperature) + "\n";
-                deck += "Xdut" + ports + " " + cell.name + "\nVvpwr VPWR 0 " + deckNumber(vdd) + "\nVvgnd VGND 0 0\nVvpb VPB 0 " +
-                        deckNumber(vdd) + "\nVvnb VNB 0 0\n";
-                deck += "VS S 0 0\nVA1 A1 0 " + deckNumber(a1 ? vdd : 0) + "\nVA0 A0 0 " + pwl + "\nCload Y 0 " +
-                        deckNumber(load * 1e-12) + "\n";
-                deck += ".control\nset num_threads=1\ntran 1p " + deckNumber(edge + ramp + 2e-9) + " 0 1p\n" +
-                        "meas tran delay trig v(A0) val=" + deckNumber(inputLevel) + (rises ? " rise=1" : " fall=1") +
-                        " targ v(Y) val=" + deckNumber(outputLevel) + (rises ? " fall=1" : " rise=1") + "\n" +
-                        "echo \"side 0 $&delay\"\nquit\n.endc\n.end\n";
-                jobs.push_back({folder + "/second/" + name, deck, cell.name + " " + name});
-            }
+        for (const ArcCase& arcCase : cases) {
+            double ramp = rampTime(slew, limits, arcCase.inputRises) * 1e-9;
+            double inputLevel = vdd * (arcCase.inputRises ? limits.inputRise : limits.inputFall) / 100;
+            double outputLevel = vdd * (arcCase.outputRises ? limits.outputRise : limits.outputFall) / 100;
+            double stop = measuredStart() + ramp + 3e-9 + 60e-9 * load;
+            std::string measures = "meas tran delay trig v(" + arcCase.relatedPin + ") val=" + deckNumber(inputLevel) +
+                                   (arcCase.inputRises ? " rise=1" : " fall=1") + " targ v(" + arcCase.outputPin +
+                                   ") val=" + deckNumber(outputLevel) + (arcCase.outputRises ? " rise=1" : " fall=1") +
+                                   "\necho \"side 0 $&delay\"\n";
+            jobs.push_back({folder + "/second/" + caseFolderName(arcCase), edgeDeck(arcCase, ramp, load, stop, measures),
+                            cell.name + " " + caseFolderName(arcCase)});
         }
 
         // Run them and read each delay
         std::vector<std::string> logs = runSpiceJobs(jobs, 2);
-        std::array<std::array<double, 2>, 2> delays{};
+        std::vector<double> delays;
         for (size_t k = 0; k < jobs.size(); ++k) {
             std::vector<EchoLine> lines = readEchoLines(logs[k], "side", 1, 1, jobs[k].folder);
             if (lines.size() != 1)
                 throw FlowError("no delay in " + jobs[k].folder + "/run.log");
-            delays[k / 2][k % 2] = lines[0].number(0, "delay") * 1e9;
+            delays.push_back(lines[0].number(0, "delay") * 1e9);
         }
         return delays;
     }
+
+    // Simulate one inner net of a case up to the moment the measured edge starts, and return its voltage
+    double innerVoltage(const ArcCase& arcCase, const std::string& net, double load) const
+    {
+        double edge = measuredStart();
+        std::string measures = "meas tran level find v(xdut." + net + ") at=" + deckNumber(edge) +
+                               "\necho \"node 0 $&level\"\n";
+        SpiceJob job{folder + "/node/" + caseFolderName(arcCase), edgeDeck(arcCase, workload.ramp, load, edge + 20e-12, measures),
+                     cell.name + " " + caseFolderName(arcCase) + " " + net};
+        std::string log = runSpiceJobs({job}, 1)[0];
+        std::vector<EchoLine> lines = readEchoLines(log, "node", 1, 1, job.folder);
+        if (lines.size() != 1)
+            throw FlowError("no voltage of " + net + " in " + job.folder + "/run.log");
+        return lines[0].number(0, net);
+    }
 };
+
+// Find the timing group of one related pin
+const GroupResult& findGroup(const CellResult& result, const std::string& relatedPin)
+{
+    auto group = std::find_if(result.groups.begin(), result.groups.end(),
+                              [&](const GroupResult& entry) { return entry.relatedPin == relatedPin; });
+    if (group == result.groups.end())
+        throw FlowError(result.cell + " has no timing group of " + relatedPin);
+    return *group;
+}
+
+// Take the assembled arc of one related pin to Y
+TimingArc assembledArc(const CellResult& result, const std::string& library, const std::string& relatedPin)
+{
+    CellModel model = cellModel(result, kit(library).cell(result.cell), 0);
+    for (const PinModel& pin : model.pins)
+        for (const TimingArc& arc : pin.arcs)
+            if (pin.name == "Y" && arc.relatedPin == relatedPin)
+                return arc;
+    throw FlowError(result.cell + " has no arc of " + relatedPin + " to Y");
+}
 
 }  // namespace
 
@@ -222,20 +281,18 @@ TEST(CharacteriseSpice, PinChargeAndLeakageAgainstSecondSimulations)
 // low or high, checked at one grid point against a simulation of each state on its own
 TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
 {
-    Mux2i mux;
+    CellBench mux("sky130_fd_sc_hd", "mux2i_1");
     std::printf("characterising hd mux2i_1 on a 2 by 2 grid in %s\n", mux.folder.c_str());
     std::fflush(stdout);
-    CellResult result = mux.characterise();
+    CellResult result = mux.characterise(mux.root + "/tests/cases/characterise/mux2i_1_grids.toml");
 
     // Find the kit's A0 group: no condition, and S low with A1 either way for each edge
-    auto group = std::find_if(result.groups.begin(), result.groups.end(),
-                              [](const GroupResult& entry) { return entry.relatedPin == "A0"; });
-    ASSERT_NE(group, result.groups.end());
-    EXPECT_EQ(group->sense, "negative_unate");
-    EXPECT_EQ(group->when, "");
-    ASSERT_EQ(group->cases.size(), 4u);
+    const GroupResult& group = findGroup(result, "A0");
+    EXPECT_EQ(group.sense, "negative_unate");
+    EXPECT_EQ(group.when, "");
+    ASSERT_EQ(group.cases.size(), 4u);
     const CaseResult* cases[2][2] = {};  // [A0 rises][A1]
-    for (const CaseResult& caseResult : group->cases) {
+    for (const CaseResult& caseResult : group.cases) {
         const ArcCase& arcCase = caseResult.arcCase;
         ASSERT_EQ(arcCase.sideState.size(), 2u) << arcCase.when;
         ASSERT_FALSE(arcCase.sideState.at("S")) << arcCase.when;
@@ -247,23 +304,22 @@ TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
             ASSERT_NE(cases[rises][a1], nullptr) << "A0 " << (rises ? "rising" : "falling") << " with A1=" << a1;
 
     // Take the assembled A0 arc of Y
-    CellModel model = cellModel(result, kit("sky130_fd_sc_hd").cell(mux.cell.name), 0);
-    const TimingArc* arc = nullptr;
-    for (const PinModel& pin : model.pins)
-        for (const TimingArc& entry : pin.arcs)
-            if (pin.name == "Y" && entry.relatedPin == "A0")
-                arc = &entry;
-    ASSERT_NE(arc, nullptr);
+    TimingArc arc = assembledArc(result, "sky130_fd_sc_hd", "A0");
 
     // Simulate each side state on its own at the slower slew and the lighter load
     const size_t row = 1, column = 0;
     double slew = result.slews[row], load = result.loads[column];
     std::printf("second simulations at slew %g ns and load %g pF\n", slew, load);
     std::fflush(stdout);
-    auto second = mux.sideStateDelays(slew, load);
+    std::vector<ArcCase> hand;
+    for (int rises : {0, 1})
+        for (int a1 : {0, 1})
+            hand.push_back(cases[rises][a1]->arcCase);
+    std::vector<double> delays = mux.secondDelays(hand, slew, load);
+    double second[2][2] = {{delays[0], delays[1]}, {delays[2], delays[3]}};  // [A0 rises][A1]
 
     for (int rises : {1, 0}) {
-        const Table2D& table = rises ? arc->cellFall : arc->cellRise;
+        const Table2D& table = rises ? arc.cellFall : arc.cellRise;
         const char* name = rises ? "cell_fall" : "cell_rise";
         double written = table.values[row][column];
         int slow = second[rises][1] > second[rises][0] ? 1 : 0;
@@ -284,7 +340,7 @@ TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
 
         // Pick the slowest with the side states in both orders
         for (bool reversed : {false, true}) {
-            GroupResult ordered = *group;
+            GroupResult ordered = group;
             if (reversed)
                 std::reverse(ordered.cases.begin(), ordered.cases.end());
             Table2D delay, transition;
@@ -294,4 +350,159 @@ TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
             EXPECT_DOUBLE_EQ(transition.values[row][column], cases[rises][slow]->transition[row][column]) << name;
         }
     }
+}
+
+// hd o22ai_1 A1 rising to Y falling: the kit's A1 group has no condition, so A2 stays low and B1, B2 take the three
+// states that let Y fall. The table must hold the slowest of them at the fastest slew and lightest load and at the
+// slowest slew and heaviest load of the kit's grid, whichever state that is.
+TEST(CharacteriseSpice, O22aiA1TableHoldsTheSlowestSideStateAtTheGridCorners)
+{
+    CellBench o22ai("sky130_fd_sc_hd", "o22ai_1");
+    KitGrid kitGrid = kit("sky130_fd_sc_hd").cell(o22ai.cell.name).timingGrid();
+    auto [fastest, slowest] = std::minmax_element(kitGrid.slews.begin(), kitGrid.slews.end());
+    auto [lightest, heaviest] = std::minmax_element(kitGrid.loads.begin(), kitGrid.loads.end());
+    IndexGrid corners{{*fastest, *slowest}, {*lightest, *heaviest}};
+    std::printf("characterising hd o22ai_1 at slews %g and %g ns and loads %g and %g pF of the kit grid in %s\n",
+                *fastest, *slowest, *lightest, *heaviest, o22ai.folder.c_str());
+    std::fflush(stdout);
+    CellResult result = o22ai.characterise(o22ai.gridFile(corners));
+    ASSERT_EQ(result.slews, corners.slews);
+    ASSERT_EQ(result.loads, corners.loads);
+
+    // Find the three rising cases of the kit's A1 group
+    const GroupResult& group = findGroup(result, "A1");
+    EXPECT_EQ(group.sense, "negative_unate");
+    EXPECT_EQ(group.when, "");
+    std::vector<const CaseResult*> rising;
+    std::set<std::pair<bool, bool>> bStates;
+    for (const CaseResult& caseResult : group.cases) {
+        const ArcCase& arcCase = caseResult.arcCase;
+        if (!arcCase.inputRises)
+            continue;
+        EXPECT_FALSE(arcCase.outputRises) << arcCase.when;
+        EXPECT_FALSE(arcCase.sideState.at("A2")) << arcCase.when;
+        bStates.insert({arcCase.sideState.at("B1"), arcCase.sideState.at("B2")});
+        rising.push_back(&caseResult);
+    }
+    ASSERT_EQ(rising.size(), 3u);
+    EXPECT_EQ(bStates, (std::set<std::pair<bool, bool>>{{false, true}, {true, false}, {true, true}}));
+
+    // Name the slowest side state at each corner and hold the written cell_fall to it
+    TimingArc arc = assembledArc(result, "sky130_fd_sc_hd", "A1");
+    struct Corner {
+        const char* name;
+        size_t row, column;
+    };
+    const Corner points[2] = {{"fastest slew, lightest load", 0, 0}, {"slowest slew, heaviest load", 1, 1}};
+    const CaseResult* winners[2] = {};
+    for (int k : {0, 1}) {
+        const Corner& point = points[k];
+        std::printf("A1 rising at the %s (%g ns, %g pF):\n", point.name, result.slews[point.row], result.loads[point.column]);
+        for (const CaseResult* caseResult : rising) {
+            double delay = caseResult->delay[point.row][point.column];
+            std::printf("  when %s: %.2f ps\n", caseResult->arcCase.when.c_str(), delay * 1e3);
+            if (!winners[k] || delay > winners[k]->delay[point.row][point.column])
+                winners[k] = caseResult;
+        }
+        double slowestDelay = winners[k]->delay[point.row][point.column];
+        double written = arc.cellFall.values[point.row][point.column];
+        std::printf("  slowest when %s at %.2f ps; cell_fall %.2f ps\n", winners[k]->arcCase.when.c_str(),
+                    slowestDelay * 1e3, written * 1e3);
+        EXPECT_DOUBLE_EQ(written, slowestDelay) << point.name;
+        EXPECT_DOUBLE_EQ(arc.fallTransition.values[point.row][point.column],
+                         winners[k]->transition[point.row][point.column])
+            << point.name;
+    }
+    if (winners[0] != winners[1])
+        std::printf("the corners pick different side states: %s at the %s, %s at the %s\n",
+                    winners[0]->arcCase.when.c_str(), points[0].name, winners[1]->arcCase.when.c_str(), points[1].name);
+    else
+        std::printf("both corners pick the side state %s\n", winners[0]->arcCase.when.c_str());
+
+    // Simulate each side state on its own at the fastest slew and lightest load
+    const Corner& point = points[0];
+    std::printf("second simulations at the %s\n", point.name);
+    std::fflush(stdout);
+    std::vector<ArcCase> hand;
+    for (const CaseResult* caseResult : rising)
+        hand.push_back(caseResult->arcCase);
+    std::vector<double> second = o22ai.secondDelays(hand, result.slews[point.row], result.loads[point.column]);
+    double slowestSecond = *std::max_element(second.begin(), second.end());
+    for (size_t k = 0; k < rising.size(); ++k) {
+        double characterised = rising[k]->delay[point.row][point.column];
+        double tolerance = std::max(0.01 * second[k], 0.001);
+        std::printf("  when %s: second run %.2f ps, characterised %.2f ps, tolerance %.2f ps\n",
+                    rising[k]->arcCase.when.c_str(), second[k] * 1e3, characterised * 1e3, tolerance * 1e3);
+        EXPECT_NEAR(characterised, second[k], tolerance) << rising[k]->arcCase.when;
+    }
+    double written = arc.cellFall.values[point.row][point.column];
+    std::printf("  cell_fall %.2f ps against the slowest second run %.2f ps\n", written * 1e3, slowestSecond * 1e3);
+    EXPECT_NEAR(written, slowestSecond, std::max(0.01 * slowestSecond, 0.001));
+}
+
+// The characterisation log gives the inner nodes that the precondition run found before each measured edge.
+// hd a21oi_2 A2 rising with A1 high and B1 low: A2 fell a workload period earlier and Y rose, so the node between
+// the A1 and A2 nfets charged through the A1 nfet towards a threshold below Y, and was left floating there. A hand-set
+// run of that edge must leave it at the logged level.
+TEST(CharacteriseSpice, LoggedStackNodeOfA21oiBySecondSimulation)
+{
+    CellBench a21oi("sky130_fd_sc_hd", "a21oi_2");
+    const std::string net = "a_114_47#";
+    KitGrid kitGrid = kit("sky130_fd_sc_hd").cell(a21oi.cell.name).timingGrid();
+    std::sort(kitGrid.slews.begin(), kitGrid.slews.end());
+    std::sort(kitGrid.loads.begin(), kitGrid.loads.end());
+    IndexGrid quick{{kitGrid.slews[0], kitGrid.slews[1]}, {kitGrid.loads[0], kitGrid.loads[1]}};
+    std::printf("characterising hd a21oi_2 on the kit grid's two fastest slews and two lightest loads in %s; "
+                "its log follows once it ends\n", a21oi.folder.c_str());
+    std::fflush(stdout);
+
+    // Keep the characterisation's log and print it afterwards
+    testing::internal::CaptureStdout();
+    CellResult result;
+    try {
+        result = a21oi.characterise(a21oi.gridFile(quick));
+    } catch (...) {
+        std::fputs(testing::internal::GetCapturedStdout().c_str(), stdout);
+        throw;
+    }
+    std::string log = testing::internal::GetCapturedStdout();
+    std::fputs(log.c_str(), stdout);
+
+    // Find the case and its line: the cell, the case, then NET=V for every inner net
+    const ArcCase* arcCase = nullptr;
+    size_t caseCount = 0;
+    for (const GroupResult& group : result.groups)
+        for (const CaseResult& caseResult : group.cases) {
+            const ArcCase& entry = caseResult.arcCase;
+            ++caseCount;
+            if (entry.relatedPin == "A2" && entry.inputRises && entry.sideState.at("A1") && !entry.sideState.at("B1"))
+                arcCase = &entry;
+        }
+    ASSERT_NE(arcCase, nullptr);
+    size_t lineCount = 0;
+    double logged = NAN;
+    for (const std::string& line : split(log, '\n')) {
+        std::vector<std::string> words = splitWords(line);
+        if (words.size() < 4 || words[0] != a21oi.cell.name || words[2] != "inner" || words[3] != "nodes")
+            continue;
+        ++lineCount;
+        if (words[1] != caseFolderName(*arcCase))
+            continue;
+        for (size_t k = 4; k < words.size(); ++k)
+            if (startsWith(words[k], net + "="))
+                logged = parseNumber(words[k].substr(net.size() + 1), net);
+    }
+    EXPECT_EQ(lineCount, caseCount) << "one line of inner nodes a case";
+    ASSERT_FALSE(std::isnan(logged)) << "no " << net << " of " << caseFolderName(*arcCase) << " in the log";
+
+    // Apply A2's previous edge by hand and read the node where the measured edge would start
+    std::printf("second simulation of %s in %s\n", net.c_str(), caseFolderName(*arcCase).c_str());
+    std::fflush(stdout);
+    double hand = a21oi.innerVoltage(*arcCase, net, quick.loads[0]);
+    std::printf("%s before A2 rises with A1 high and B1 low: logged %.3f V, second run %.4f V\n", net.c_str(), logged, hand);
+    EXPECT_NEAR(logged, hand, 0.003);
+
+    // Keep the node off both rails, where the previous edge matters
+    EXPECT_GT(hand, 0.1);
+    EXPECT_LT(hand, a21oi.project.vdd - 0.1);
 }

@@ -222,7 +222,7 @@ TEST(ConfigFiles, SampleAndModelFilesMustLieInTheProject)
     std::string folder = support::scratchFolder("config-sample");
     std::string text = readFile(root + "/config/cells.toml");
     for (const auto& [anchor, line, part] : std::vector<std::tuple<std::string, std::string, std::string>>{
-             {"sample_cells =", "sample_cells = [\"nand3_1\", \"o22ai_1\"]", "sample cell o22ai_1 is not among the cells"},
+             {"sample_cells =", "sample_cells = [\"nand3_1\", \"a21o_6\"]", "sample cell a21o_6 is not among the cells"},
              {"sample_cells =", "sample_cells = []", "'sample_cells' names no cell"},
              {"sample_analog_library =", "sample_analog_library = \"nokit\"", "sample_analog_library nokit is no [[library]]"},
              {"sample_workload =", "# no workload", "'sample_workload'"},

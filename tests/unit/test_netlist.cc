@@ -1,6 +1,7 @@
 // Netlist reader and writer tests
 #include <gtest/gtest.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <set>
 
@@ -77,12 +78,38 @@ TEST(NetlistKit, HdAndHdllNfetsAreDifferentDeviceTypes)
     ASSERT_EQ(cells.size(), 16u);
     std::vector<DeviceType> types = collectDeviceTypes(cells);
     std::vector<std::string> keys;
-    for (const DeviceType& type : types)
+    for (const DeviceType& type : types) {
+        std::printf("%s: %zu of the %zu cells\n", type.key.c_str(), type.users.size(), cells.size());
         keys.push_back(type.key);
+    }
     EXPECT_EQ(keys, (std::vector<std::string>{"nfet_01v8_w0.65_l0.15", "nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28",
                                               "pfet_01v8_hvt_w1_l0.15", "pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28"}));
     EXPECT_EQ(types[1].users.count("sky130_fd_sc_hd__inv_8"), 0u);
     EXPECT_EQ(types[0].users.at("sky130_fd_sc_hd__inv_8").size(), 8u);
+}
+
+// hdll a21oi_2 gives each device m=2 where hd draws two devices, so the twins must still drive with the same width
+TEST(NetlistKit, A21oi2TwinsHaveTheSameWidthOfEachPolarity)
+{
+    Project project = loadProject(root + "/config/cells.toml");
+
+    // Sum w times m and mult over each polarity of both twins
+    double widths[2][2] = {};  // [hdll][pfet], um
+    for (bool hdll : {false, true}) {
+        std::string library = hdll ? "sky130_fd_sc_hdll" : "sky130_fd_sc_hd";
+        CellNetlist cell = readKitCell(project.library(library), fullCellName(library, "a21oi_2"));
+        size_t devices[2] = {};
+        for (const Transistor& device : cell.transistors) {
+            EXPECT_DOUBLE_EQ(device.multiplier, hdll ? 2 : 1) << cell.name << " " << device.name;
+            widths[hdll][device.pfet] += device.width * device.multiplier;
+            ++devices[device.pfet];
+        }
+        std::printf("%s: %zu nfets of %.2f um in all, %zu pfets of %.2f um in all\n", cell.name.c_str(), devices[0],
+                    widths[hdll][0], devices[1], widths[hdll][1]);
+    }
+
+    EXPECT_NEAR(widths[1][0], widths[0][0], 1e-9) << "nfet width";
+    EXPECT_NEAR(widths[1][1], widths[0][1], 1e-9) << "pfet width";
 }
 
 TEST(NetlistCdl, ConvertsAsSignoffReadsIt)

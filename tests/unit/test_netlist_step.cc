@@ -104,7 +104,7 @@ TEST(NetlistStep, CellInNoKitFailsBeforeWriting)
     };
     std::vector<Case> cases = {
         {"built now", "\ncells = [\"nand3_1\", \"inv_8\",", "\ncells = [\"nand3_1\", \"nokit_cell_1\", \"inv_8\","},
-        {"built later", "later_cells = [\"o22ai_1\",", "later_cells = [\"nokit_cell_1\", \"o22ai_1\","},
+        {"built later", "later_cells = []", "later_cells = [\"nokit_cell_1\"]"},
     };
     for (const Case& item : cases) {
         std::printf("CellInNoKitFailsBeforeWriting: nokit_cell_1 %s\n", item.label.c_str());
@@ -180,13 +180,14 @@ TEST(NetlistStep, SelectedCellsAlone)
     EXPECT_EQ(twins.find("o22ai_1"), std::string::npos) << twins;
 
     // A later cell, an unknown cell and a selection of aged netlists are refused before anything is written
+    std::string withLater = editedConfig(folder, "later_cells = []", "later_cells = [\"a21o_6\"]");
     placeSentinels(folder);
     auto before = folderState(folder);
-    for (const std::string cell : {"o22ai_1", "nokit_cell_1"}) {
+    for (const std::string cell : {"a21o_6", "nokit_cell_1"}) {
         std::printf("SelectedCellsAlone: --cells %s\n", cell.c_str());
-        std::vector<std::string> refused = freshRun(folder, root + "/config/cells.toml");
+        std::vector<std::string> refused = freshRun(folder, withLater);
         refused.insert(refused.end(), {"--cells", "inv_8," + cell});
-        expectFailure([&] { runSubcommand(addNetlistCommand, refused); }, {"--cells", cell, "config/cells.toml"});
+        expectFailure([&] { runSubcommand(addNetlistCommand, refused); }, {"--cells", cell, withLater});
     }
     std::vector<std::string> aged = agedRun(folder, folder + "/absent.csv");
     aged.insert(aged.end(), {"--cells", "inv_8"});
@@ -200,7 +201,7 @@ TEST(NetlistStep, CellInOneKitStaysAListedTwin)
 {
     std::string folder = scratchFolder("netlist-one-kit-cell");
     std::string config =
-        editedConfig(folder, "later_cells = [\"o22ai_1\",", "later_cells = [\"a21o_6\", \"a2111oi_0\", \"o22ai_1\",");
+        editedConfig(folder, "later_cells = []", "later_cells = [\"a21o_6\", \"a2111oi_0\"]");
     placeSentinels(folder);
     runSubcommand(addNetlistCommand, freshRun(folder, config));
 

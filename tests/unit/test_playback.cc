@@ -729,13 +729,19 @@ TEST(PlaybackChain, MatchesAHandCalculationThroughTheModel)
     }
 }
 
+// A device list of the hd nfet alone, used by inv_8
+std::string writeNfetList(const std::string& folder)
+{
+    return writeScratch(folder, "devices.toml",
+                        "[[device]]\nkey = \"nfet_01v8_w0.65_l0.15\"\nmodel = \"sky130_fd_pr__nfet_01v8\"\n"
+                        "polarity = \"nfet\"\nparameters = \"w=0.65 l=0.15\"\n[[device.user]]\n"
+                        "cell = \"sky130_fd_sc_hd__inv_8\"\ntransistors = [\"X0\"]\n");
+}
+
 TEST(PlaybackCommand, NamesAMissingTableAndAWrongCondition)
 {
     std::string folder = scratchFolder("idle-stress-playback-command");
-    std::string devices = writeScratch(folder, "devices.toml",
-                                       "[[device]]\nkey = \"nfet_01v8_w0.65_l0.15\"\nmodel = \"sky130_fd_pr__nfet_01v8\"\n"
-                                       "polarity = \"nfet\"\nparameters = \"w=0.65 l=0.15\"\n[[device.user]]\n"
-                                       "cell = \"sky130_fd_sc_hd__inv_8\"\ntransistors = [\"X0\"]\n");
+    std::string devices = writeNfetList(folder);
     std::printf("PlaybackCommand: the types of hdll from a list of hd cells\n");
     expectFailure([&] {
         runSubcommand(addPlaybackCommand,
@@ -768,10 +774,7 @@ TEST(PlaybackCommand, NamesAMissingTableAndAWrongCondition)
 TEST(PlaybackCommand, RefusesAnotherConditionAShortGridAndBadCounts)
 {
     std::string folder = scratchFolder("idle-stress-playback-refusals");
-    std::string devices = writeScratch(folder, "devices.toml",
-                                       "[[device]]\nkey = \"nfet_01v8_w0.65_l0.15\"\nmodel = \"sky130_fd_pr__nfet_01v8\"\n"
-                                       "polarity = \"nfet\"\nparameters = \"w=0.65 l=0.15\"\n[[device.user]]\n"
-                                       "cell = \"sky130_fd_sc_hd__inv_8\"\ntransistors = [\"X0\"]\n");
+    std::string devices = writeNfetList(folder);
     std::string tables = folder + "/conditions/stress_125C_1v80";
     std::string path = tables + "/nfet_01v8_w0.65_l0.15.tbl";
     std::string report = folder + "/playback.md";

@@ -4,10 +4,12 @@
 #include <sys/stat.h>
 #include <unistd.h>
 
+#include <cstdio>
 #include <filesystem>
 #include <string>
 
 #include "common/error.h"
+#include "common/options.h"
 #include "common/text.h"
 #include "support.h"
 
@@ -112,4 +114,20 @@ TEST(TextNumbers, FixedDecimals)
     EXPECT_EQ(formatFixed(14.2846, 2), "14.28");
     EXPECT_EQ(formatFixed(3, 0), "3");
     EXPECT_EQ(formatFixed(-1.26, 1), "-1.3");
+}
+
+TEST(CountValidator, LimitsEmptyAndGarbledValues)
+{
+    CLI::Validator points = idle::countValidator("the count of points", 1, 100000);
+    auto check = [&](std::string text) { return points(text); };
+    std::printf("the count of points from 1 to 100000: 0, 1, 100000, 100001, '', -1, 1e3, 12x\n");
+    EXPECT_NE(check("0"), "");
+    EXPECT_EQ(check("1"), "");
+    EXPECT_EQ(check("100000"), "");
+    EXPECT_NE(check("100001").find("100001"), std::string::npos);
+    EXPECT_NE(check("").find("whole number"), std::string::npos);
+    EXPECT_NE(check("-1").find("whole number"), std::string::npos);
+    EXPECT_NE(check("1e3").find("whole number"), std::string::npos);
+    EXPECT_NE(check("12x").find("whole number"), std::string::npos);
+    EXPECT_NE(check("99999999999999999999999").find("must lie"), std::string::npos);
 }

@@ -96,7 +96,7 @@ A cell that neither kit holds stops `idle-stress netlist` with an error. A cell 
 
 Arcs follow the timing groups of the kit's Liberty: their related pins, senses and `when` conditions, in the kit's order. The output function gives, for each input pin, the side states in which the output follows the pin (positive_unate) and those in which it inverts it (negative_unate). A pin that drives the output both ways, as an xnor2_1 input and the select of mux2i_1 do, gets a timing group of each sense. Every side state that a group allows is simulated, and its tables hold the slowest side state at each point. A group without a `when` allows every side state of its sense (hd mux2i_1 A0 to Y takes A1 low and high), and a group with one allows those that meet it (hdll mux2i_1 writes a group for each side state, as its kit does). A side state that no group of the kit allows stops the step, so none is lost. Input edges are straight ramps whose 20 to 80% time is the index value times `slew_derate_from_library` (0.75 for hdll, 1.0 for hd), and measured slews are divided by the derate. Thresholds, units and the derate are read from the kit's header.
 
-Before a measured edge, the same pin makes the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes of a stack, and the delay runs hold them while the operating point is found. A DC operating point alone charges those nodes as only a pin held for milliseconds does, and the sign-off found such a table 5.3% slower than the cell switches after a recent edge (`signoff run signoff/hd_aged.toml`, hd nand3_1 C to Y falling at 1.22 ns and 0.5 fF on the random corner).
+Before a measured edge, the same pin makes the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes of a stack, and the delay runs hold them while the operating point is found. The step's log gives them, a line a case, as `CELL CASE inner nodes NET=V ...` with CASE the name of the case's run folder (`sky130_fd_sc_hd__a21oi_2 A2_rise_Y_A1_nB1 inner nodes a_114_47#=1.223 ...`). A DC operating point alone charges those nodes as only a pin held for milliseconds does, and the sign-off found such a table 5.3% slower than the cell switches after a recent edge (`signoff run signoff/hd_aged.toml`, hd nand3_1 C to Y falling at 1.22 ns and 0.5 fF on the random corner).
 
 Each point is simulated twice. A coarse run finds the output edge, and a second run resolves it with steps of a fortieth of the faster of the input and output edges, because ngspice's own step control put the 20 to 80% time of a 5 ps edge at 8.8 ps, which the sign-off flagged (`signoff run signoff/hd.toml`, hd inv_8 falling at 23 ps and 0.5 fF).
 
@@ -138,16 +138,16 @@ Only wide and strongly correlated distributions meet all four bands (capture 10.
 
 ## Results
 
-The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. With the six cells, `make all JOBS=6` took 25.5 minutes (1532 s) on 6 of the 8 cores of this machine while CI ran on the other two, and the mapping step, which that run did not yet hold, took 6 s more (`make mapping ALONE=1`). With two cells `make` took 12.9 minutes on 8 cores (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
+The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. With the eight cells, `make all JOBS=8` took 35.3 minutes (2116 s) on the 8 cores of this machine, 8.5 minutes of it in the device tables, and `make signoff` 87 s. With two cells `make` took 12.9 minutes on 8 cores (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
 
 | Library | Cells | Timing groups | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, all within 5% or 2 ps |
 |---|---:|---:|---|---|
-| sky130_fd_sc_hdll | 6 | 17 | 13.4% | 142 fresh, 284 aged |
-| sky130_fd_sc_hd | 6 | 15 | 9.7% | 120 fresh, 240 aged |
+| sky130_fd_sc_hdll | 8 | 34 | 13.3% | 278 fresh, 556 aged |
+| sky130_fd_sc_hd | 8 | 22 | 8.8% | 176 fresh, 352 aged |
 
-The six cells are inv_8, nand3_1, xnor2_1, mux2i_1, nand2_1 and buf_4. The hdll kit writes a timing group for each side state of nand3_1, nand2_1, xnor2_1 and mux2i_1, with its `when`, and the hd kit one for each related pin and sense, which is why the counts differ.
+The eight cells are inv_8, nand3_1, xnor2_1, mux2i_1, o22ai_1, a21oi_2, nand2_1 and buf_4. The hdll kit writes a timing group for each side state of every cell with a side input, with its `when`, and the hd kit one for each related pin and sense, which is why the counts differ.
 
-Ten years of either workload slow every cell (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). In a negative-unate arc the median rise delay, which the pfets drive, grows by 4.6 to 5.9% and the median fall delay by 0.7 to 1.8%, depending on cell, arc and workload. The fall delays age less because the nfet shift is taken at a quarter of the pfet shift (see Defect parameters). In a positive-unate arc (buf_4, and the positive groups of xnor2_1 and mux2i_1) an inner stage inverts the input first, so a pfet also drives the output's fall, and the medians are 2.5 to 5.2% (rise) and 2.7 to 4.6% (fall). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
+Ten years of either workload slow every cell (`reports/ageing/LIB.md`, with a chart in `reports/ageing/LIB.svg`). In a negative-unate arc the median rise delay, which the pfets drive, grows by 4.6 to 5.9% and the median fall delay by 0.6 to 1.8%, depending on cell, arc and workload. The fall delays age less because the nfet shift is taken at a quarter of the pfet shift (see Defect parameters). In a positive-unate arc (buf_4, and the positive groups of xnor2_1 and mux2i_1) an inner stage inverts the input first, so a pfet also drives the output's fall, and the medians are 2.5 to 5.2% (rise) and 2.7 to 4.6% (fall). The sleep workload, which holds every input low for its last fifth, ages the pfets more and the nfets less. The shift keeps growing over the whole life, as the table below shows for inv_8 (the same in both libraries, from `reports/shifts/LIB.md`). A flat margin would miss that the rise and fall delays of the same arc age differently.
 
 | inv_8 transistor | Workload | 1 year (mV) | 3 years (mV) | 10 years (mV) |
 |---|---|---:|---:|---:|

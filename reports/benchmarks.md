@@ -18,6 +18,8 @@ Each figure names the run that made it. The machine has 8 cores, and CI gives th
 
 Before, setup, build and unit tests took 644 s together, 129 s of it the tests, and the characterisation 772 s.
 
+With five sample cells (nand3_1, inv_8, xnor2_1, nand2_1 and buf_4) and the mapping step, the same kind of run on commit d0bdc2f passed in 1727 s (28.8 minutes): `make tool` 500 s, `make check` 81 s, `make ci` 1059 s and the four sign-off configurations 86 s.
+
 Three changes give the difference. Every deck loads only the FET models of the kit (0.16 s a run against 9 s for the whole `tt` section, with results byte for byte equal in `ModelLoad.*`). The compiler cache lies in `build/ccache`, which signoff copies with the tree, so a fault's patched copy finds the main build's objects whatever HOME it runs with, and recompiles only the patched file before it links. CI builds the sample of `config/cells.toml` instead of the full library: the two hdll device tables and three library corners instead of four tables and six corners.
 
 Before, each copy compiled every file at one job (`nproc` gives 1 there, because signoff sets `OMP_NUM_THREADS` to the cores of each entry). The old cache under `$HOME/.cache` served the copies whenever the main build had filled it under the same HOME: a repeat on commit 0ad843f here (`make setup`, `make tool`, then `signoff run signoff/hd_aged.toml --only faults`, all with one HOME) hit 429 of 432 compilations. Two ways left the copies without it: a first `make` on a fresh machine built without the launcher, because the Makefile looked ccache up before `make setup` had installed it, and a copy run under another HOME looked in another cache. Both are gone, and the cause of the miss in the CI run before was not found beyond that.
