@@ -10,7 +10,7 @@
 | mux2i_1 | now | present | present | yes |
 | nand2_1 | now | present | present | yes |
 | buf_4 | now | present | present | yes |
-| o22ai_1 | later | present | present | yes |
-| a21oi_2 | later | present | present | yes |
+| o22ai_1 | now | present | present | yes |
+| a21oi_2 | now | present | present | yes |
 
 Every cell has its twin.

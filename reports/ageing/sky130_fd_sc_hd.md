@@ -7,7 +7,7 @@ It was written by `idle-stress compare --fresh build/lib/sky130_fd_sc_hd/idle_st
 
 A change is the aged value minus the fresh value at the same index point, so a positive change means a slower cell or a slower edge. A percent change divides the change by the size of the fresh value. Largest is the change of greatest size, with its sign, and the point column gives the slew (ns) and load (pF) of the largest percent change.
 
-Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 2 of 9904 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
+Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 2 of 15304 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
 
 | Cell | Arc | Table | Points | Near zero | random median (%) | random largest (%) | random point (ns, pF) | random median (ps) | random largest (ps) | sleep median (%) | sleep largest (%) | sleep point (ns, pF) | sleep median (ps) | sleep largest (ps) |
 |---|---|---|---:|---:|---:|---:|---|---:|---:|---:|---:|---|---:|---:|
@@ -71,3 +71,31 @@ Points whose fresh value lies within 1 ps of zero are left out of the percent fi
 | sky130_fd_sc_hd__buf_4 | A to X | cell_fall | 80 | 0 | 3.61 | 7.26 | 1.5, 0.0005 | 8.48 | 43.57 | 3.90 | 7.78 | 1.5, 0.0005 | 9.07 | 46.53 |
 | sky130_fd_sc_hd__buf_4 | A to X | rise_transition | 80 | 0 | 2.72 | 4.43 | 0.1859, 0.5612 | 0.85 | 65.58 | 2.52 | 4.13 | 0.1859, 0.5612 | 0.85 | 61.14 |
 | sky130_fd_sc_hd__buf_4 | A to X | fall_transition | 80 | 0 | 0.92 | 3.15 | 0.02305, 0.0005 | 0.52 | 4.93 | 0.98 | 3.42 | 0.02305, 0.0005 | 0.57 | 5.24 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_rise | 180 | 0 | 5.47 | 9.30 | 1.5, 0.0005 | 21.97 | 95.32 | 5.78 | 9.85 | 1.5, 0.0005 | 23.20 | 100.70 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_fall | 180 | 0 | 0.91 | 3.86 | 1.5, 0.0005 | 1.91 | 11.30 | 0.83 | 3.07 | 1.5, 0.0009326 | 1.66 | 10.47 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | rise_transition | 180 | 0 | 4.02 | 5.05 | 0.4286, 0.07325 | 4.86 | 79.69 | 4.31 | 5.34 | 0.4286, 0.07325 | 5.18 | 84.32 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | fall_transition | 180 | 0 | -0.63 | -2.04 | 0.2823, 0.0005 | -0.37 | 4.22 | -0.66 | -2.13 | 0.2823, 0.0005 | -0.42 | 3.87 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | cell_rise | 180 | 0 | 5.33 | 7.85 | 1.5, 0.0005 | 19.03 | 86.73 | 5.64 | 8.37 | 1.5, 0.0005 | 20.15 | 91.67 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | cell_fall | 180 | 0 | 1.10 | 6.02 | 1.5, 0.0005 | 2.21 | 11.49 | 1.01 | 4.63 | 1.5, 0.0005 | 1.96 | 10.66 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | rise_transition | 180 | 0 | 4.02 | 5.05 | 0.6507, 0.07325 | 5.86 | 79.70 | 4.30 | 5.35 | 0.988, 0.07325 | 6.11 | 84.41 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | fall_transition | 180 | 0 | -0.15 | -1.37 | 0.1859, 0.0005 | -0.10 | 4.44 | -0.19 | -1.42 | 0.1859, 0.0005 | -0.13 | 4.10 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | cell_rise | 180 | 0 | 5.47 | 10.26 | 1.217, 0.0005 | 20.08 | 92.38 | 5.80 | 10.98 | 1.217, 0.0005 | 21.31 | 97.93 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | cell_fall | 180 | 0 | 0.82 | 2.27 | 1.5, 0.006052 | 1.43 | 10.50 | 0.68 | 1.87 | 1.5, 0.00917 | 0.97 | 9.67 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | rise_transition | 180 | 0 | 2.18 | 4.97 | 0.05313, 0.07325 | 3.48 | 78.16 | 2.31 | 5.27 | 0.988, 0.07325 | 3.68 | 82.86 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | fall_transition | 180 | 0 | -0.40 | -2.03 | 0.1225, 0.0005 | -0.34 | 4.19 | -0.46 | -2.16 | 0.1225, 0.0005 | -0.38 | 3.83 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | cell_rise | 180 | 0 | 5.32 | 8.41 | 1.5, 0.0005 | 16.37 | 84.39 | 5.63 | 9.00 | 1.5, 0.0005 | 17.36 | 89.23 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | cell_fall | 180 | 0 | 0.89 | 2.74 | 1.5, 0.003994 | 1.39 | 10.57 | 0.80 | 2.24 | 1.5, 0.006052 | 1.05 | 9.80 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | rise_transition | 180 | 0 | 2.49 | 4.97 | 0.6507, 0.07325 | 5.79 | 78.18 | 2.60 | 5.26 | 0.6507, 0.07325 | 6.02 | 82.79 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | fall_transition | 180 | 0 | 0.08 | -1.17 | 0.1225, 0.0005 | 0.09 | 4.43 | 0.06 | -1.25 | 0.1225, 0.0005 | 0.06 | 4.10 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | cell_rise | 210 | 0 | 5.59 | 11.62 | 1.217, 0.0005 | 22.48 | 85.76 | 5.88 | 12.35 | 1.217, 0.0005 | 23.71 | 90.32 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | cell_fall | 210 | 0 | 0.96 | -3.02 | 1.5, 0.0005 | 1.34 | 10.32 | 0.80 | -6.40 | 1.5, 0.0005 | 1.05 | 9.52 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | rise_transition | 210 | 0 | 2.95 | 5.07 | 0.6507, 0.1282 | 3.17 | 68.61 | 3.11 | 5.33 | 0.1859, 0.1282 | 3.26 | 72.13 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | fall_transition | 210 | 0 | 0.06 | -1.76 | 0.1225, 0.0005 | 0.06 | 3.75 | 0.02 | -1.83 | 0.0994, 0.0005 | 0.03 | 3.46 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_rise | 210 | 0 | 5.51 | 10.37 | 1.5, 0.0005 | 22.79 | 86.25 | 5.79 | 10.94 | 1.5, 0.0005 | 23.90 | 90.49 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_fall | 210 | 0 | 1.30 | 5.74 | 1.5, 0.0005 | 2.39 | 11.18 | 1.19 | 4.07 | 1.5, 0.002001 | 2.15 | 10.47 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | rise_transition | 210 | 0 | 3.51 | 5.05 | 0.8018, 0.1282 | 3.47 | 69.09 | 3.72 | 5.30 | 0.8018, 0.1282 | 3.63 | 72.54 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | fall_transition | 210 | 0 | -0.16 | -1.76 | 0.1859, 0.0005 | -0.12 | 3.77 | -0.18 | -1.82 | 0.1859, 0.0005 | -0.14 | 3.48 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | cell_rise | 210 | 0 | 5.40 | 8.30 | 1.5, 0.0005 | 19.74 | 77.37 | 5.66 | 8.79 | 1.5, 0.0005 | 20.75 | 81.13 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | cell_fall | 210 | 0 | 1.72 | 79.06 | 1.217, 0.002521 | 1.33 | 9.91 | 1.59 | 52.15 | 1.217, 0.002521 | 1.14 | 9.33 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | rise_transition | 210 | 0 | 3.62 | 5.05 | 0.6507, 0.1282 | 5.73 | 69.09 | 3.76 | 5.30 | 0.2823, 0.1282 | 5.98 | 72.50 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | fall_transition | 210 | 0 | 0.43 | 1.62 | 1.5, 0.0005 | 0.41 | 2.79 | 0.43 | 1.69 | 1.5, 0.0005 | 0.42 | 2.90 |

@@ -5,6 +5,12 @@ Each row gives one transistor's duty cycle and mean threshold shift at 1, 3 and 
 
 | Cell | Transistor | Polarity | Golden | Duty random | dVth random 1 y (mV) | dVth random 3 y (mV) | dVth random 10 y (mV) | Duty sleep | dVth sleep 1 y (mV) | dVth sleep 3 y (mV) | dVth sleep 10 y (mV) |
 |---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hdll__a21oi_2 | MMPA0 | pfet | digital | 0.511 | 25.55 | 29.53 | 34.03 | 0.621 | 27.19 | 31.28 | 35.89 |
+| sky130_fd_sc_hdll__a21oi_2 | MMPA1 | pfet | digital | 0.492 | 25.25 | 29.21 | 33.69 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hdll__a21oi_2 | MMPB0 | pfet | digital | 0.500 | 25.38 | 29.35 | 33.84 | 0.590 | 26.74 | 30.81 | 35.38 |
+| sky130_fd_sc_hdll__a21oi_2 | MMNA0 | nfet | digital | 0.489 | 5.46 | 6.41 | 7.50 | 0.379 | 5.02 | 5.93 | 6.98 |
+| sky130_fd_sc_hdll__a21oi_2 | MMNA1 | nfet | digital | 0.508 | 5.53 | 6.48 | 7.58 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hdll__a21oi_2 | MMNB0 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
 | sky130_fd_sc_hdll__buf_4 | MMIN1 | nfet | digital | 0.510 | 5.54 | 6.49 | 7.59 | 0.397 | 5.10 | 6.01 | 7.07 |
 | sky130_fd_sc_hdll__buf_4 | MMIN2 | nfet | digital | 0.490 | 5.47 | 6.41 | 7.50 | 0.603 | 5.86 | 6.84 | 7.97 |
 | sky130_fd_sc_hdll__buf_4 | MMIP1 | pfet | digital | 0.490 | 25.22 | 29.18 | 33.65 | 0.603 | 26.93 | 31.01 | 35.60 |
@@ -31,6 +37,14 @@ Each row gives one transistor's duty cycle and mean threshold shift at 1, 3 and 
 | sky130_fd_sc_hdll__nand3_1 | MMN0 | nfet | digital | 0.489 | 5.46 | 6.41 | 7.50 | 0.379 | 5.02 | 5.93 | 6.98 |
 | sky130_fd_sc_hdll__nand3_1 | MMN1 | nfet | digital | 0.508 | 5.53 | 6.48 | 7.58 | 0.414 | 5.17 | 6.09 | 7.15 |
 | sky130_fd_sc_hdll__nand3_1 | MMN2 | nfet | digital | 0.500 | 5.50 | 6.45 | 7.55 | 0.410 | 5.16 | 6.07 | 7.13 |
+| sky130_fd_sc_hdll__o22ai_1 | MMPA0 | pfet | digital | 0.495 | 25.30 | 29.26 | 33.75 | 0.601 | 26.90 | 30.98 | 35.56 |
+| sky130_fd_sc_hdll__o22ai_1 | MMPA1 | pfet | digital | 0.498 | 25.35 | 29.31 | 33.80 | 0.605 | 26.96 | 31.04 | 35.63 |
+| sky130_fd_sc_hdll__o22ai_1 | MMPB0 | pfet | digital | 0.470 | 24.90 | 28.83 | 33.28 | 0.586 | 26.68 | 30.74 | 35.32 |
+| sky130_fd_sc_hdll__o22ai_1 | MMPB1 | pfet | digital | 0.502 | 25.41 | 29.38 | 33.87 | 0.607 | 26.99 | 31.07 | 35.66 |
+| sky130_fd_sc_hdll__o22ai_1 | MMNA0 | nfet | digital | 0.505 | 5.52 | 6.47 | 7.57 | 0.399 | 5.11 | 6.02 | 7.08 |
+| sky130_fd_sc_hdll__o22ai_1 | MMNA1 | nfet | digital | 0.502 | 5.51 | 6.46 | 7.55 | 0.395 | 5.09 | 6.00 | 7.06 |
+| sky130_fd_sc_hdll__o22ai_1 | MMNB0 | nfet | digital | 0.530 | 5.61 | 6.57 | 7.67 | 0.414 | 5.17 | 6.09 | 7.15 |
+| sky130_fd_sc_hdll__o22ai_1 | MMNB1 | nfet | digital | 0.498 | 5.50 | 6.44 | 7.54 | 0.393 | 5.08 | 5.99 | 7.05 |
 | sky130_fd_sc_hdll__xnor2_1 | MMNnand0 | nfet | digital | 0.506 | 5.53 | 6.48 | 7.57 | 0.414 | 5.17 | 6.09 | 7.15 |
 | sky130_fd_sc_hdll__xnor2_1 | MMNnand1 | nfet | digital | 0.482 | 5.44 | 6.38 | 7.47 | 0.386 | 5.05 | 5.96 | 7.01 |
 | sky130_fd_sc_hdll__xnor2_1 | MMNaoi10 | nfet | digital | 0.506 | 5.53 | 6.48 | 7.57 | 0.414 | 5.17 | 6.09 | 7.15 |
