@@ -44,11 +44,6 @@ double secondsSince(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-bool sameValue(double given, double table)
-{
-    return std::fabs(given - table) <= 1e-9 * std::max(1.0, std::fabs(table));
-}
-
 // The command line as the report quotes it, every default spelled out
 std::string commandLine(const PlaybackOptions& options)
 {
@@ -90,10 +85,10 @@ std::vector<DeviceTable> readTables(const PlaybackOptions& options, const Stress
         if (table.device != type.key || table.model != type.model || table.polarity != (type.pfet ? "pfet" : "nfet"))
             throw FlowError(path + " holds " + table.polarity + " " + table.device + " (" + table.model + "), but " +
                             options.devices + " lists " + type.key + " (" + type.model + ")");
-        if (options.temperature && !sameValue(*options.temperature, table.temperature))
+        if (options.temperature && !sameNumber(*options.temperature, table.temperature))
             throw FlowError(path + " is at " + formatNumber(table.temperature) + " C, but --temperature is " +
                             formatNumber(*options.temperature));
-        if (options.vdd && !sameValue(*options.vdd, table.vdd))
+        if (options.vdd && !sameNumber(*options.vdd, table.vdd))
             throw FlowError(path + " is at " + formatNumber(table.vdd) + " V, but --vdd is " + formatNumber(*options.vdd));
         tables.push_back(std::move(table));
     }

@@ -161,12 +161,12 @@ void writeDeviceTable(const std::string& path, const DeviceTable& table)
     writeFile(path, bytes);
 }
 
-namespace {
-
 bool sameNumber(double a, double b)
 {
     return std::fabs(a - b) <= 1e-9 * std::max(1.0, std::fabs(b));
 }
+
+namespace {
 
 void checkCondition(const DeviceTable& table, const StressCondition& condition, const std::string& path)
 {

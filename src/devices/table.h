@@ -63,6 +63,9 @@ struct DeviceTable {
     std::array<std::array<std::vector<double>, 3>, 3> capacitance;
 };
 
+// Whether a given temperature or supply equals a table's, to 1e-9 relative.
+bool sameNumber(double a, double b);
+
 // The Vds at which the plane Vds = 0 of a table is simulated (V).
 constexpr double kDeltaFloor = 1e-6;
 

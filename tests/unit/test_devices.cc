@@ -427,6 +427,12 @@ TEST(DeviceTable, OtherConditionOrShortGridIsRefused)
     DeviceTable shortVds = madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.65, 5}, {0.4, 5, 1e12});
     refused("short_vds", shortVds, {"vds_grid ends at 1.6 V"});
 
+    // A grid that ends exactly on the upper rail does not reach past it
+    DeviceTable onUpperRail = madeUpTable("nfet", {-0.2, 0.5, 5}, {-0.4, 0.65, 5}, {0.65, 5, 1.0});
+    std::printf("  on_upper_rail: current grid ends at %.17g V\n", onUpperRail.currentAxis.end());
+    ASSERT_EQ(onUpperRail.currentAxis.end(), 1.8);
+    refused("on_upper_rail", onUpperRail, {"current_grid", "-0.2 to 1.8 V"});
+
     // Just past each rail is enough
     DeviceTable tight = madeUpTable("nfet", {-0.01, 0.455, 5}, {-0.01, 0.455, 5}, {0.4525, 5, 1e12});
     std::string path = folder + "/tight.tbl";
