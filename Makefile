@@ -55,7 +55,7 @@ PACKAGES  := cmake g++ make pkg-config patch ccache libeigen3-dev libgtest-dev l
              nlohmann-json3-dev libcli11-dev zlib1g-dev
 
 .PHONY: all flow ci install signoff setup tool netlists devices playback workloads stress shifts aged characterise \
-        liberty mapping report grids check check-one clean
+        liberty mapping report grids check check-tables check-one clean
 
 all: flow
 
@@ -174,9 +174,13 @@ grids: netlists
 	  $(TOOL) grid --library $$library --jobs $(JOBS) || exit 1; \
 	done
 
-# Unit tests
+# Unit tests; the tests of built device tables wait for check-tables
 check: tool
-	cd $(CMAKE_DIR) && IDLE_STRESS_JOBS=$(JOBS) ctest --output-on-failure -j $(JOBS)
+	cd $(CMAKE_DIR) && IDLE_STRESS_JOBS=$(JOBS) ctest --output-on-failure -j $(JOBS) -E '^StoredTables\.'
+
+# Tests of the device tables that the flow has built into $(BUILD)/devices
+check-tables: tool
+	IDLE_STRESS_JOBS=$(JOBS) IDLE_STRESS_DEVICES=$(BUILD)/devices $(CMAKE_DIR)/unit_tests --gtest_filter='StoredTables.*'
 
 # One unit test in a build folder of its own, as the fault entries run it in a patched copy
 check-one:

@@ -161,7 +161,7 @@ A check of the shifts against an independent implementation of the article's eq.
 Device tables
 -------------
 
-A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found four more cases, rows D1 to D4. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
+A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found four more cases, rows D1 to D4. Row D5 comes from the playback's pfet capacitance misses. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
      - high
      - Every run folder gets ``decks/spiceinit`` as ``.spiceinit``, which ngspice reads ahead of the home folder's, so that every project run and every sign-off run simulates the same models.
      - ``JobsStartup.RunFolderStartupWinsOverTheHome``; ``signoff run signoff/device_tables.toml``; the libraries rebuilt with it and signed off by the four library configurations.
+   * - D5
+     - Both pfets missed the 0.005 fF capacitance bound (0.0109 fF hd, 0.0162 fF hdll, playback seed 1). The charges were fitted to ngspice's capacitances and then interpolated by a Hermite that took those same capacitances as its slopes. Because ngspice's capacitances are not the gradient of any charge (a curl of 6.5e-3 fF/V around one 50 mV face of the hd pfet's grid), the fitted charge differences disagree with the slopes, and the cubic between two Vds levels bulged: on the earlier tables ``StoredTables.CapacitanceErrorMidwayBetweenVdsLevelsIsNoLargerThanOnThem`` measured 0.0119 fF midway against 0.0043 fF on the levels (hd pfet) and 0.0156 against 0.0062 fF (hdll pfet). The hdll pfet's C(d, s) also steps by +0.0080 fF where Vgs passes -1.770 V, 7 mV from its miss.
+     - medium
+     - The charge interpolant takes its slopes from the charges themselves, one-sided at the border where a junction turns forward, so the capacitance that the model returns is the gradient of the charge that a solver integrates. The fit weighs each edge's misfit by its slope error per volt and the volume it stands for. A type that still misses stays on ``signoff/pending`` with its error and this cause.
+     - ``StoredTables.CapacitanceErrorMidwayBetweenVdsLevelsIsNoLargerThanOnThem`` (``make check-tables``, in CI on the sample's hdll tables); ``PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace`` and ``PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770`` print the curl and the step from ngspice; ``DeviceTable.ChargeFitSharesALoopMisfitByTheEdgeWeights``, ``HermiteTable.FromValues*``; ``signoff run signoff/device_tables.toml``.
 
 Third reading
 -------------

@@ -71,13 +71,14 @@ void locateAll(const UniformAxis (&axes)[3], const double (&point)[3], const std
     }
 }
 
-// Differentiate a polynomial through five neighbours (four on the shortest axes), centred where the
-// axis allows and one-sided at the ends, so a quartic (cubic) is differentiated exactly.
-Stencil stencilAt(size_t node, size_t count)
+// Differentiate a polynomial through up to five neighbours from `low` to `high` (four on the shortest
+// axes), centred where the span allows and one-sided at its ends, so a quartic (cubic) is
+// differentiated exactly.
+Stencil stencilWithin(size_t node, size_t low, size_t high)
 {
     Stencil stencil{};
-    stencil.size = std::min<size_t>(5, count);
-    stencil.first = std::min(node < 2 ? 0 : node - 2, count - stencil.size);
+    stencil.size = std::min<size_t>(5, high - low + 1);
+    stencil.first = std::min(std::max(node < 2 ? 0 : node - 2, low), high + 1 - stencil.size);
 
     // Take the derivative of each Lagrange basis polynomial at the node
     double at = double(node - stencil.first);
@@ -103,12 +104,27 @@ Stencil stencilAt(size_t node, size_t count)
     return stencil;
 }
 
-std::vector<Stencil> stencilsOf(const UniformAxis& axis)
+Stencil stencilAt(size_t node, size_t count)
 {
-    std::vector<Stencil> stencils;
-    for (size_t node = 0; node < axis.count; ++node)
-        stencils.push_back(stencilAt(node, axis.count));
-    return stencils;
+    return stencilWithin(node, 0, count - 1);
+}
+
+// The stencil of a node along one axis that stays on the node's side of the region's border. A side
+// of a single node along the line takes the whole line.
+Stencil regionStencil(const UniformAxis (&axes)[3], const std::vector<bool>& region, size_t node, int axis)
+{
+    const size_t stride[3] = {1, axes[0].count, axes[0].count * axes[1].count};
+    size_t count = axes[axis].count, index = node / stride[axis] % count;
+    if (region.empty())
+        return stencilAt(index, count);
+    size_t base = node - index * stride[axis];
+    auto same = [&](size_t other) { return region[base + other * stride[axis]] == region[node]; };
+    size_t low = index, high = index;
+    while (low > 0 && same(low - 1))
+        --low;
+    while (high + 1 < count && same(high + 1))
+        ++high;
+    return high > low ? stencilWithin(index, low, high) : stencilAt(index, count);
 }
 
 // Turn the n samples of one line into its n + 2 B-spline coefficients, in place. The line holds
@@ -259,9 +275,36 @@ Sample SplineTable3::evaluate(double x, double y, double z) const
     return sample;
 }
 
+namespace {
+
+// Check a region against its grid: empty, or one flag a node
+void checkRegion(const UniformAxis (&axes)[3], const std::vector<bool>& region, const std::string& table)
+{
+    size_t nodes = axes[0].count * axes[1].count * axes[2].count;
+    if (!region.empty() && region.size() != nodes)
+        throw FlowError(table + ": the region has " + std::to_string(region.size()) + " flags, and the grid has " +
+                        std::to_string(nodes) + " nodes");
+}
+
+// Differentiate a field along one axis at a node, on the node's side of the region's border
+double differenceAt(const UniformAxis (&axes)[3], const std::vector<bool>& region, const std::vector<double>& field,
+                    size_t node, int axis)
+{
+    const size_t stride[3] = {1, axes[0].count, axes[0].count * axes[1].count};
+    Stencil stencil = regionStencil(axes, region, node, axis);
+    const double* line = &field[node - node / stride[axis] % axes[axis].count * stride[axis]];
+    double sum = 0;
+    for (size_t m = 0; m < stencil.size; ++m)
+        sum += stencil.weight[m] * line[(stencil.first + m) * stride[axis]];
+    return sum / axes[axis].step;
+}
+
+}  // namespace
+
 HermiteTable3::HermiteTable3(const UniformAxis& x, const UniformAxis& y, const UniformAxis& z,
                              const std::vector<double>& values, const std::vector<double>& dx,
-                             const std::vector<double>& dy, const std::vector<double>& dz, const std::string& name)
+                             const std::vector<double>& dy, const std::vector<double>& dz, const std::string& name,
+                             const std::vector<bool>& region)
     : axes_{x, y, z}, name_(name)
 {
     for (int axis = 0; axis < 3; ++axis)
@@ -270,28 +313,19 @@ HermiteTable3::HermiteTable3(const UniformAxis& x, const UniformAxis& y, const U
     checkSamples(axes_, dx, name_ + " d/dx");
     checkSamples(axes_, dy, name_ + " d/dy");
     checkSamples(axes_, dz, name_ + " d/dz");
+    checkRegion(axes_, region, name_);
 
-    const size_t nx = x.count, ny = y.count, nz = z.count;
-    const size_t stride[3] = {1, nx, nx * ny};
-    const std::vector<Stencil> stencils[3] = {stencilsOf(x), stencilsOf(y), stencilsOf(z)};
-
-    // Differentiate a field along one axis at a node
-    size_t index[3] = {0, 0, 0};
+    // Differentiate a field along one axis, and along two axes, at a node
     size_t node = 0;
     auto along = [&](const std::vector<double>& field, int axis) {
-        const Stencil& stencil = stencils[axis][index[axis]];
-        const double* line = &field[node - index[axis] * stride[axis]];
-        double sum = 0;
-        for (size_t m = 0; m < stencil.size; ++m)
-            sum += stencil.weight[m] * line[(stencil.first + m) * stride[axis]];
-        return sum / axes_[axis].step;
+        return differenceAt(axes_, region, field, node, axis);
     };
-
-    // Differentiate a field along two axes at a node
+    const size_t stride[3] = {1, x.count, x.count * y.count};
     auto across = [&](const std::vector<double>& field, int first, int second) {
-        const Stencil& outer = stencils[first][index[first]];
-        const Stencil& inner = stencils[second][index[second]];
-        const double* plane = &field[node - index[first] * stride[first] - index[second] * stride[second]];
+        Stencil outer = regionStencil(axes_, region, node, first);
+        Stencil inner = regionStencil(axes_, region, node, second);
+        const double* plane = &field[node - node / stride[first] % axes_[first].count * stride[first] -
+                                     node / stride[second] % axes_[second].count * stride[second]];
         double sum = 0;
         for (size_t m = 0; m < outer.size; ++m)
             for (size_t n = 0; n < inner.size; ++n)
@@ -302,22 +336,37 @@ HermiteTable3::HermiteTable3(const UniformAxis& x, const UniformAxis& y, const U
 
     // Average the estimates of every cross derivative that the given slopes offer
     derivatives_.resize(8 * values.size());
-    for (index[2] = 0; index[2] < nz; ++index[2]) {
-        for (index[1] = 0; index[1] < ny; ++index[1]) {
-            for (index[0] = 0; index[0] < nx; ++index[0]) {
-                node = (index[2] * ny + index[1]) * nx + index[0];
-                double* entry = &derivatives_[8 * node];
-                entry[0] = values[node];
-                entry[1] = dx[node];
-                entry[2] = dy[node];
-                entry[3] = (along(dx, 1) + along(dy, 0)) / 2;
-                entry[4] = dz[node];
-                entry[5] = (along(dx, 2) + along(dz, 0)) / 2;
-                entry[6] = (along(dy, 2) + along(dz, 1)) / 2;
-                entry[7] = (across(dx, 1, 2) + across(dy, 0, 2) + across(dz, 0, 1)) / 3;
-            }
-        }
+    for (node = 0; node < values.size(); ++node) {
+        double* entry = &derivatives_[8 * node];
+        entry[0] = values[node];
+        entry[1] = dx[node];
+        entry[2] = dy[node];
+        entry[3] = (along(dx, 1) + along(dy, 0)) / 2;
+        entry[4] = dz[node];
+        entry[5] = (along(dx, 2) + along(dz, 0)) / 2;
+        entry[6] = (along(dy, 2) + along(dz, 1)) / 2;
+        entry[7] = (across(dx, 1, 2) + across(dy, 0, 2) + across(dz, 0, 1)) / 3;
     }
+}
+
+HermiteTable3 HermiteTable3::fromValues(const UniformAxis& x, const UniformAxis& y, const UniformAxis& z,
+                                        const std::vector<double>& values, const std::vector<bool>& region,
+                                        const std::string& name)
+{
+    const UniformAxis axes[3] = {x, y, z};
+    for (int axis = 0; axis < 3; ++axis)
+        checkAxis(axes[axis], kAxisNames[axis], name);
+    checkSamples(axes, values, name + " values");
+    checkRegion(axes, region, name);
+
+    // Difference the values along each axis, on each node's side of the border
+    std::vector<double> slopes[3];
+    for (int axis = 0; axis < 3; ++axis) {
+        slopes[axis].resize(values.size());
+        for (size_t node = 0; node < values.size(); ++node)
+            slopes[axis][node] = differenceAt(axes, region, values, node, axis);
+    }
+    return HermiteTable3(x, y, z, values, slopes[0], slopes[1], slopes[2], name, region);
 }
 
 Sample HermiteTable3::evaluate(double x, double y, double z) const

@@ -52,15 +52,24 @@ private:
     std::vector<double> coefficients_;  // (nx + 2) x (ny + 2) x (nz + 2), x fastest
 };
 
-// Tricubic Hermite interpolation after Lekien and Marsden, from the value and the exact first
-// derivatives at every node (same storage order as SplineTable3). The cross derivatives come from
-// central differences of the given first derivatives, so the interpolant matches the value and the
-// gradient at every node and has a continuous gradient everywhere.
+// Tricubic Hermite interpolation after Lekien and Marsden, from the value and the first derivatives at
+// every node (same storage order as SplineTable3). The cross derivatives come from differences of the
+// given first derivatives, so the interpolant matches the value and the gradient at every node and has a
+// continuous gradient everywhere. A region (empty, or one flag a node) splits the grid at a border where
+// the function kinks: every difference stays on the node's own side, one-sided next to the border.
 class HermiteTable3 {
 public:
     HermiteTable3(const UniformAxis& x, const UniformAxis& y, const UniformAxis& z, const std::vector<double>& values,
                   const std::vector<double>& dx, const std::vector<double>& dy, const std::vector<double>& dz,
-                  const std::string& name = "Hermite table");
+                  const std::string& name = "Hermite table", const std::vector<bool>& region = {});
+
+    // Slopes from the values themselves, each a polynomial's through up to five neighbours on the node's
+    // side of the border. The slopes at the nodes are then those of the values, and no slope is given that
+    // the values do not integrate to. A tricubic comes back exactly on a side with four or more nodes along
+    // every line.
+    static HermiteTable3 fromValues(const UniformAxis& x, const UniformAxis& y, const UniformAxis& z,
+                                    const std::vector<double>& values, const std::vector<bool>& region,
+                                    const std::string& name);
 
     // A point outside the grid throws FlowError; the table never extrapolates.
     Sample evaluate(double x, double y, double z) const;

@@ -338,11 +338,15 @@ std::string playbackReport(const std::vector<PlaybackResult>& results, const std
             "difference in fF scaled by 0.005 fF / max(0.3% of |C|, 0.005 fF), C being the ngspice value. Below "
             "1.667 fF it is the plain difference, and above it an error of 0.3% reads as 0.005 fF. The tables give "
             "the worst error of every class, with the bias and both values where it occurred.\n\n"
+         << "The model's capacitances are the gradient of its charges, which are fitted to ngspice's AC capacitances. "
+            "Those are not exactly the gradient of any charge (PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace), "
+            "so a capacitance error remains on the grid as well as between its levels.\n\n"
          << "The report was made by `" << command << "`.\n";
 
     for (const PlaybackResult& result : results) {
         text << "\n## " << result.device << "\n\n"
-             << result.points.size() << " points, " << result.nearDiagonal() << " of them near Vd = Vs.\n\n"
+             << result.points.size() << " points, " << result.nearDiagonal() << " of them near Vd = Vs."
+             << (result.tableCommand.empty() ? "" : " The table was made by `" + result.tableCommand + "`.") << "\n\n"
              << "| Class | Worst | Bound | Point | Vg (V) | Vd (V) | Vs (V) | Value | Table | ngspice |\n"
              << "|---|---|---|---|---|---|---|---|---|---|\n";
         for (size_t kind = 0; kind < kPlaybackClasses; ++kind) {

@@ -94,6 +94,7 @@ std::optional<Deviation> worstDeviation(const std::vector<Deviation>& deviations
 // Worst error of every class for one device type
 struct PlaybackResult {
     std::string device;
+    std::string tableCommand;  // the command that built the table, when known
     std::vector<BiasPoint> points;
     std::array<std::optional<Deviation>, kPlaybackClasses> worst;
 

@@ -147,6 +147,7 @@ void runPlayback(const PlaybackOptions& options)
         for (const BiasPoint& point : points[n])
             samples.push_back(model.evaluate(point.vg, point.vd, point.vs));
         results.push_back(comparePlayback(tables[n].device, points[n], samples, reference));
+        results.back().tableCommand = tables[n].command;
         std::printf("playback: %s: %zu points compared from %s, ngspice %.1f s for all types, table %.2f s\n",
                     tables[n].device.c_str(), points[n].size(), jobs[n].folder.c_str(), spiceSeconds,
                     secondsSince(begin));

@@ -156,7 +156,8 @@ std::vector<double> channelPart(const std::vector<double>& drain, const std::vec
 }
 
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
-                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside)
+                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside,
+                                                    const std::function<double(double)>& stretch)
 {
     const size_t count[3] = {axes[0].count, axes[1].count, axes[2].count};
     const size_t stride[3] = {1, count[0], count[0] * count[1]};
@@ -212,8 +213,19 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
                 for (size_t z = 1; z < count[2]; ++z)
                     charge[at(x, y, z)] = charge[at(x, y, z - 1)] + edges[2][at(x, y, z - 1)];
 
-        // Fit the free nodes to the used edges in least squares, every other node held: solve the grid
-        // Laplacian of the free nodes against the divergence of the edges by conjugate gradients
+        // Weigh each edge's misfit r by (r / L)^2 times the volume that the edge stands for, L being its
+        // length in volts, so the fit minimises the slope error per volt over the grid's volume. Per unit
+        // of the plain volume: an edge along the stretched axis weighs 1 / (h^2 stretch) at its middle,
+        // any other edge stretch / h^2 at its node.
+        auto weight = [&](size_t k, int j) {
+            double h = axes[j].step, u = axes[1].start + axes[1].step * double((k / stride[1]) % count[1]);
+            if (j == 1)
+                return 1 / (h * h * stretch(u + h / 2));
+            return stretch(u) / (h * h);
+        };
+
+        // Fit the free nodes to the used edges in least squares, every other node held: solve the weighted
+        // grid Laplacian of the free nodes against the divergence of the edges by conjugate gradients
         auto fit = [&](const std::vector<bool>& free, auto used) {
             auto edge = [&](size_t k, int j) { return (k / stride[j]) % count[j] + 1 < count[j] && used(k, k + stride[j]); };
             std::vector<double> right(nodes, 0.0), degree(nodes, 0.0);
@@ -222,13 +234,14 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
                     if (!edge(k, j))
                         continue;
                     size_t next = k + stride[j];
+                    double w = weight(k, j);
                     if (free[k]) {
-                        right[k] -= edges[j][k] - (free[next] ? 0.0 : charge[next]);
-                        degree[k] += 1;
+                        right[k] -= w * (edges[j][k] - (free[next] ? 0.0 : charge[next]));
+                        degree[k] += w;
                     }
                     if (free[next]) {
-                        right[next] += edges[j][k] + (free[k] ? 0.0 : charge[k]);
-                        degree[next] += 1;
+                        right[next] += w * (edges[j][k] + (free[k] ? 0.0 : charge[k]));
+                        degree[next] += w;
                     }
                 }
             for (size_t k = 0; k < nodes; ++k)
@@ -236,17 +249,21 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
                     right[k] = 0;
                     degree[k] = 1;
                 }
-            std::vector<std::pair<size_t, size_t>> couplings;
+            struct Coupling {
+                size_t a, b;
+                double weight;
+            };
+            std::vector<Coupling> couplings;
             for (int j = 0; j < 3; ++j)
                 for (size_t k = 0; k < nodes; ++k)
                     if (edge(k, j) && free[k] && free[k + stride[j]])
-                        couplings.push_back({k, k + stride[j]});
+                        couplings.push_back({k, k + stride[j], weight(k, j)});
             auto laplacian = [&](const std::vector<double>& q, std::vector<double>& out) {
                 for (size_t k = 0; k < nodes; ++k)
                     out[k] = free[k] ? degree[k] * q[k] : 0.0;
-                for (const auto& [a, b] : couplings) {
-                    out[a] -= q[b];
-                    out[b] -= q[a];
+                for (const Coupling& coupling : couplings) {
+                    out[coupling.a] -= coupling.weight * q[coupling.b];
+                    out[coupling.b] -= coupling.weight * q[coupling.a];
                 }
             };
 
@@ -388,8 +405,8 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
             }
     }
 
-    // Integrate along Vg, u (the drain alone) and the source level (drain and source together). Inside
-    // lie the nodes whose drain is on the grid's span and whose junctions are not forward biased.
+    // Integrate along Vg, u (the drain alone) and the source level (drain and source together), inside
+    // the chargeRegion() first
     std::array<std::array<std::vector<double>, 3>, 3> slopes;
     for (int i = 0; i < 3; ++i) {
         slopes[i][0] = table.capacitance[i][kGate];
@@ -401,17 +418,8 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup)
             slopes[i][2][k] += table.capacitance[i][kSource][k];
         }
     }
-    std::vector<bool> inside(nodes);
-    for (size_t s = 0; s < nc; ++s)
-        for (size_t d = 0; d < nd; ++d) {
-            double sourceLevel = charges.start + charges.step * s;
-            double drainLevel = sourceLevel + side(setup) * deltas.level(d);
-            bool reverse = setup.type.pfet ? sourceLevel <= body(setup) + 1e-9 : sourceLevel >= body(setup) - 1e-9;
-            for (size_t g = 0; g < nc; ++g)
-                inside[(s * nd + d) * nc + g] =
-                    reverse && drainLevel >= charges.start - 1e-9 && drainLevel <= charges.end() + 1e-9;
-        }
-    table.charge = integrateCharges(slopes, {charges, deltas.axis(), charges}, inside);
+    table.charge = integrateCharges(slopes, {charges, deltas.axis(), charges}, chargeRegion(table),
+                                    [&](double u) { return deltas.slope(u); });
     return table;
 }
 

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -52,11 +53,14 @@ DeviceTable readSweeps(const DeviceSweepSetup& setup);
 std::vector<double> channelPart(const std::vector<double>& drain, const std::vector<double>& source,
                                 const UniformAxis& axis, const DeltaGrid& deltas, double thermal, double side);
 
-// Charges from their slopes along the three axes of a grid (first axis fastest), slopes[i][axis].
+// Charges from their slopes along the three axes of a grid (first axis fastest), slopes[i][axis]. The
+// first and third axes are in volts; one unit of the second spans stretch(u) volts (DeltaGrid::slope).
 // Every grid edge is integrated with the end-corrected trapezoid rule. The charges of the nodes `inside`
-// are the least-squares fit to the edges between them, zero at the first corner, which must be inside;
-// the others keep the charge integrated along the axes in turn.
+// are the least-squares fit to the edges between them, zero at the first corner, which must be inside:
+// the fit minimises the slope error per volt over the grid's volume. The others are fitted the same way
+// to their own edges, the inside held.
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
-                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside);
+                                                    const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside,
+                                                    const std::function<double(double)>& stretch = [](double) { return 1.0; });
 
 }  // namespace idle

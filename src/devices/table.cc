@@ -113,6 +113,41 @@ std::string deviceTablePath(const std::string& folder, const std::string& condit
     return folder + "/" + condition + "/" + device + ".tbl";
 }
 
+namespace {
+
+// Every charge-grid node, with whether its source lies on the reverse side of the body's rail and its
+// drain on the grid's span
+template <typename Take>
+std::vector<bool> chargeNodes(const DeviceTable& table, Take take)
+{
+    const UniformAxis& axis = table.chargeAxis;
+    double side = drainSide(table.polarity);
+    size_t n = axis.count, levels = table.deltas.count;
+    std::vector<bool> nodes(n * levels * n);
+    for (size_t s = 0; s < n; ++s)
+        for (size_t d = 0; d < levels; ++d) {
+            double sourceLevel = axis.start + axis.step * double(s);
+            double drainLevel = sourceLevel + side * table.deltas.level(d);
+            bool reverse = side < 0 ? sourceLevel <= table.body + 1e-9 : sourceLevel >= table.body - 1e-9;
+            bool onGrid = drainLevel >= axis.start - 1e-9 && drainLevel <= axis.end() + 1e-9;
+            for (size_t g = 0; g < n; ++g)
+                nodes[(s * levels + d) * n + g] = take(reverse, onGrid);
+        }
+    return nodes;
+}
+
+}  // namespace
+
+std::vector<bool> reverseSide(const DeviceTable& table)
+{
+    return chargeNodes(table, [](bool reverse, bool) { return reverse; });
+}
+
+std::vector<bool> chargeRegion(const DeviceTable& table)
+{
+    return chargeNodes(table, [](bool reverse, bool onGrid) { return reverse && onGrid; });
+}
+
 void writeDeviceTable(const std::string& path, const DeviceTable& table)
 {
     // Check every block against its grid
@@ -295,20 +330,11 @@ DeviceTable readDeviceTable(const std::string& path, const StressCondition& cond
 
 namespace {
 
-// Charge of one terminal on the normal-mode axes: d/du moves the drain alone, d/dVsource both
-HermiteTable3 chargeTable(const DeviceTable& table, int terminal)
+// Charge of one terminal on the normal-mode axes, its slopes from its own values
+HermiteTable3 chargeTable(const DeviceTable& table, const std::vector<bool>& region, int terminal)
 {
-    double side = drainSide(table.polarity);
-    const auto& row = table.capacitance[terminal];
-    size_t n = table.chargeAxis.count;
-    std::vector<double> delta(row[kDrain].size()), source(row[kDrain].size());
-    for (size_t k = 0; k < delta.size(); ++k) {
-        double u = table.deltas.step * double((k / n) % table.deltas.count);
-        delta[k] = side * row[kDrain][k] * table.deltas.slope(u);
-        source[k] = row[kDrain][k] + row[kSource][k];
-    }
-    return HermiteTable3(table.chargeAxis, table.deltas.axis(), table.chargeAxis, table.charge[terminal], row[kGate],
-                         delta, source, table.device + " charge q" + std::string(1, kTerminals[terminal]));
+    return HermiteTable3::fromValues(table.chargeAxis, table.deltas.axis(), table.chargeAxis, table.charge[terminal],
+                                     region, table.device + " charge q" + std::string(1, kTerminals[terminal]));
 }
 
 SplineTable3 currentTable(const DeviceTable& table, const std::vector<double>& values, const std::string& what)
@@ -327,7 +353,8 @@ DeviceModel::DeviceModel(const DeviceTable& table)
       channel_(currentTable(table, table.channel, "channel current")),
       common_(currentTable(table, table.common, "common current")),
       gate_(currentTable(table, table.gate, "gate current")),
-      charges_{chargeTable(table, kGate), chargeTable(table, kDrain), chargeTable(table, kSource)}
+      charges_{chargeTable(table, reverseSide(table), kGate), chargeTable(table, reverseSide(table), kDrain),
+               chargeTable(table, reverseSide(table), kSource)}
 {
 }
 

@@ -58,7 +58,8 @@ struct DeviceTable {
     std::vector<double> channel, common, gate;
 
     // On the charge grid: Qg, Qd, Qs (C), zero at the grid's first corner, and C(i, j) = dQi / dVj (F)
-    // for i and j in g, d, s.
+    // for i and j in g, d, s as ngspice's AC analysis gives them. The charges are the least-squares fit to
+    // these capacitances (integrateCharges); the model takes its capacitances from the charges alone.
     std::array<std::vector<double>, 3> charge;
     std::array<std::array<std::vector<double>, 3>, 3> capacitance;
 };
@@ -82,6 +83,14 @@ double thermalVoltage(double temperature);
 void writeDeviceTable(const std::string& path, const DeviceTable& table);
 DeviceTable readDeviceTable(const std::string& path, const StressCondition& condition);
 
+// The charge-grid nodes whose source level lies on the reverse side of the body's rail, so that no
+// junction is forward biased (storage order of the charge blocks). The charges kink on the border of
+// this side, so no difference of the charges that the model takes crosses it.
+std::vector<bool> reverseSide(const DeviceTable& table);
+
+// The nodes of reverseSide() whose drain also lies on the grid's span, which the charge fit takes first.
+std::vector<bool> chargeRegion(const DeviceTable& table);
+
 // The folder that holds a folder of tables for each condition.
 inline const std::string kDeviceFolder = "build/devices";
 
@@ -96,9 +105,11 @@ struct DeviceSample {
     std::array<std::array<double, 3>, 3> capacitance{};    // dQ(terminal) / dV(g, d, s), F
 };
 
-// Interpolates one table: tricubic B-splines for the currents, tricubic Hermite on the measured
-// capacitances for the charges, each on the normal-mode axes; a bias the other way round is mirrored.
-// A bias outside a grid throws FlowError naming the device.
+// Interpolates one table: tricubic B-splines for the currents and tricubic Hermite for the charges, its
+// slopes from the charges themselves on each side of the reverseSide() border, each on the normal-mode
+// axes; a bias the other way round is mirrored. The capacitances are the gradient of the interpolated
+// charges, so they are what a solver that integrates the charges acts on. A bias outside a grid throws
+// FlowError naming the device.
 class DeviceModel {
 public:
     explicit DeviceModel(const DeviceTable& table);

@@ -258,6 +258,75 @@ TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
     expectFailure([&] { integrateCharges(slopes, {axis, axis, axis}, std::vector<bool>(5, true)); }, {"do not fill"});
 }
 
+// Slopes whose loop integral is not zero leave the fit a misfit around the loop, which it shares out in
+// inverse proportion to each edge's weight: along the stretched axis 1 / (h^2 stretch), along the others
+// stretch / h^2. A hand calculation on one square with a stretch of 3 and unequal steps.
+TEST(DeviceTable, ChargeFitSharesALoopMisfitByTheEdgeWeights)
+{
+    const UniformAxis x{0.0, 0.05, 2}, y{0.0, 0.0125, 2}, z{0.0, 0.04, 2};
+    const double stretch = 3, b = 2e-16;
+    std::array<std::array<std::vector<double>, 3>, 3> slopes;
+    for (int i = 0; i < 3; ++i)
+        for (int j = 0; j < 3; ++j)
+            slopes[i][j].assign(8, 0.0);
+
+    // dQ/dy is b on the plane x = 0.05 and 0 on x = 0: the loop integral is b h_y on each z plane
+    for (size_t node = 0; node < 8; ++node)
+        if (node % 2 == 1)
+            slopes[1][1][node] = b;
+    auto charges = integrateCharges(slopes, {x, y, z}, std::vector<bool>(8, true), [&](double) { return stretch; });
+
+    // Residuals around the loop go as 1 / weight; the edge along y at x = 0.05 takes its share
+    double wx = stretch / (x.step * x.step), wy = 1 / (y.step * y.step * stretch);
+    double loop = b * y.step, inverse = 2 / wx + 2 / wy;
+    double expected = b * y.step - loop / (wy * inverse);
+    double fitted = charges[1][3] - charges[1][1];
+    std::printf("loop misfit %.4e C: the edge along y at x = 0.05 takes %.6e C, hand calculation %.6e C (unweighted %.6e C)\n",
+                loop, fitted, expected, b * y.step - loop / 4);
+    EXPECT_NEAR(fitted, expected, 1e-6 * std::fabs(expected));
+    EXPECT_NEAR(charges[1][7] - charges[1][5], expected, 1e-6 * std::fabs(expected));
+}
+
+// The charge region ends where a junction turns forward and where the drain leaves the grid, the reverse
+// side only where the junction turns forward: a pfet's
+// source level on the body's rail is inside and one step above it outside; a drain on the grid's last
+// level is inside and one level further outside
+TEST(DeviceTable, ChargeRegionEndsAtTheRailAndTheGridEdge)
+{
+    DeviceTable table = madeUpTable("pfet", {-0.4, 0.65, 5}, {-0.4, 0.05, 53}, {0.05, 53, 1e12});
+    table.body = 1.8;
+    std::vector<bool> region = chargeRegion(table);
+    size_t n = table.chargeAxis.count, levels = table.deltas.count;
+    auto at = [&](double vg, size_t level, double source) {
+        size_t g = size_t(std::lround((vg + 0.4) / 0.05)), s = size_t(std::lround((source + 0.4) / 0.05));
+        return bool(region[(s * levels + level) * n + g]);
+    };
+    // Source on the rail and one step above it, drain 1.8 V below
+    std::printf("pfet source 1.80 V: %d, 1.85 V: %d\n", int(at(0.3, 36, 1.8)), int(at(0.3, 36, 1.85)));
+    EXPECT_TRUE(at(0.3, 36, 1.8));
+    EXPECT_FALSE(at(0.3, 36, 1.85));
+    // Drain at the grid's lower end, -0.4 V, and one level below it
+    std::printf("pfet source 1.00 V, drain -0.40 V: %d, -0.45 V: %d\n", int(at(0.3, 28, 1.0)), int(at(0.3, 29, 1.0)));
+    EXPECT_TRUE(at(0.3, 28, 1.0));
+    EXPECT_FALSE(at(0.3, 29, 1.0));
+
+    // The reverse side ends at the rail alone: a drain beyond the grid keeps it
+    std::vector<bool> reverse = reverseSide(table);
+    size_t beyond = (28 * levels + 29) * n + 14, forward = (45 * levels + 36) * n + 14;
+    std::printf("pfet reverse side: drain -0.45 V %d, source 1.85 V %d\n", int(reverse[beyond]), int(reverse[forward]));
+    EXPECT_TRUE(reverse[beyond]);
+    EXPECT_FALSE(reverse[forward]);
+
+    // An nfet's body lies on the lower rail: a source level on it is inside, one step below outside
+    DeviceTable nfet = madeUpTable("nfet", {-0.4, 0.65, 5}, {-0.4, 0.05, 53}, {0.05, 53, 1e12});
+    nfet.body = 0;
+    std::vector<bool> lower = chargeRegion(nfet);
+    size_t onRail = (8 * levels + 2) * n + 10, below = (7 * levels + 2) * n + 10;
+    std::printf("nfet source 0.00 V: %d, -0.05 V: %d\n", int(lower[onRail]), int(lower[below]));
+    EXPECT_TRUE(lower[onRail]);
+    EXPECT_FALSE(lower[below]);
+}
+
 TEST(DeviceTable, ModelOffTheGridInEveryAxisAndTheLastInterval)
 {
     for (std::string polarity : {"nfet", "pfet"}) {
@@ -546,7 +615,9 @@ TEST(DeviceSweeps, NanCurrentStepIsRefused)
 }
 
 // A second simulation at one grid point of each table: a direct operating point and AC run, with the
-// bias in normal mode and mirrored, for an nfet and a pfet
+// bias in normal mode and mirrored, for an nfet and a pfet. The model's currents and the table's stored
+// capacitances agree with it; the model's capacitances are the slopes of its charges, which the playback
+// judges off the grid.
 TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)
 {
     for (bool pfet : {false, true}) {
@@ -559,19 +630,34 @@ TEST(DeviceSweeps, CoarseRunAgreesWithADirectRunAtAGridPoint)
         ASSERT_EQ(table.chargeAxis.count, 5u);
         DeviceModel model(table);
 
+        // Find the charge-grid node of a normal-mode bias
+        auto nodeOf = [&](double vg, double delta, double low) {
+            auto index = [&](double v) { return size_t(std::lround((v - table.chargeAxis.start) / table.chargeAxis.step)); };
+            size_t level = 0;
+            while (level < table.deltas.count && std::fabs(table.deltas.level(level) - delta) > 1e-9)
+                ++level;
+            EXPECT_LT(level, table.deltas.count) << "Vds " << delta << " is no level of the grid";
+            return (index(low) * table.deltas.count + level) * table.chargeAxis.count + index(vg);
+        };
+
         // These levels lie on both grids; the nfet's drain is the upper terminal, the pfet's the lower
         double vg = pfet ? -0.4 : 1.55, upper = 0.9, lower = 0.25;
         for (bool mirrored : {false, true}) {
             double vd = (pfet != mirrored) ? lower : upper, vs = (pfet != mirrored) ? upper : lower;
             std::vector<double> direct = directRun(setup, folder, vg, vd, vs);
             DeviceSample sample = model.evaluate(vg, vd, vs);
-            std::printf("  Vd %.2f Vs %.2f: Id %.6e (direct %.6e), Is %.6e (%.6e), Cds %.6e (%.6e), Css %.6e (%.6e)\n", vd, vs,
-                        sample.current[kDrain], direct[0], sample.current[kSource], direct[1],
-                        sample.capacitance[kDrain][kSource], direct[2], sample.capacitance[kSource][kSource], direct[3]);
+
+            // The table holds the device in normal mode: a mirrored bias swaps its drain and source
+            size_t at = nodeOf(vg, upper - lower, mirrored ? vd : vs);
+            int drain = mirrored ? kSource : kDrain, source = mirrored ? kDrain : kSource;
+            double storedDs = table.capacitance[drain][source][at], storedSs = table.capacitance[source][source][at];
+            std::printf("  Vd %.2f Vs %.2f: Id %.6e (direct %.6e), Is %.6e (%.6e), stored Cds %.6e (%.6e), Css %.6e (%.6e)\n",
+                        vd, vs, sample.current[kDrain], direct[0], sample.current[kSource], direct[1], storedDs, direct[2],
+                        storedSs, direct[3]);
             EXPECT_NEAR(sample.current[kDrain], direct[0], 1e-5 * std::fabs(direct[0]));
             EXPECT_NEAR(sample.current[kSource], direct[1], 1e-5 * std::fabs(direct[1]));
-            EXPECT_NEAR(sample.capacitance[kDrain][kSource], direct[2], 1e-5 * std::fabs(direct[2]) + 1e-21);
-            EXPECT_NEAR(sample.capacitance[kSource][kSource], direct[3], 1e-5 * std::fabs(direct[3]));
+            EXPECT_NEAR(storedDs, direct[2], 1e-5 * std::fabs(direct[2]) + 1e-21);
+            EXPECT_NEAR(storedSs, direct[3], 1e-5 * std::fabs(direct[3]));
             EXPECT_GT(std::fabs(direct[0]), 1e-6);
             EXPECT_GT(direct[3], 1e-17);
         }

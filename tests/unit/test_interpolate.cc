@@ -623,3 +623,83 @@ TEST(HermiteTable, HoldsTheSlopeOfATiltedStep)
                 100 * hermiteError, 100 * splineError);
     EXPECT_LT(hermiteError, 0.002);
 }
+
+TEST(HermiteTable, FromValuesReproducesATricubic)
+{
+    // The slopes come from the values: five-point differences are exact for a quartic, so a tricubic
+    // comes back exactly off the grid in every axis and in the last interval
+    idle::HermiteTable3 table = idle::HermiteTable3::fromValues(kGrid.x, kGrid.y, kGrid.z, sampled(kGrid, tricubic).value,
+                                                                {}, "test charge");
+    expectClose("HermiteTable.FromValuesReproducesATricubic",
+                [&](double x, double y, double z) { return table.evaluate(x, y, z); }, tricubic, kPoints, 1e-10, 1e-9);
+}
+
+TEST(HermiteTable, FromValuesFollowsABlendWithUnequalCorners)
+{
+    expectCornersDiffer();
+    idle::HermiteTable3 table =
+        idle::HermiteTable3::fromValues(kGrid.x, kGrid.y, kGrid.z, sampled(kGrid, blend).value, {}, "test charge");
+    expectClose("HermiteTable.FromValuesFollowsABlendWithUnequalCorners",
+                [&](double x, double y, double z) { return table.evaluate(x, y, z); }, blend, kPoints, kBlendValue,
+                kBlendSlope);
+    expectGradientMatchesDifferences("HermiteTable.FromValuesFollowsABlendWithUnequalCorners", table);
+}
+
+// A tricubic below the plane z = 0 and another above it, equal on the plane and with slopes that jump
+// there, as the charges kink where a junction turns forward
+Exact kinkedAtZero(double x, double y, double z)
+{
+    Exact exact = tricubic(x, y, z);
+    if (z > 0) {
+        // Add z (0.8 + 0.3 x - 0.2 y + 0.5 z^2), zero on the plane with a slope of its own
+        double bend = 0.8 + 0.3 * x - 0.2 * y;
+        exact.value += z * (bend + 0.5 * z * z);
+        exact.dx += 0.3 * z;
+        exact.dy -= 0.2 * z;
+        exact.dz += bend + 1.5 * z * z;
+    }
+    return exact;
+}
+
+TEST(HermiteTable, FromValuesKeepsEachSideOfABorder)
+{
+    // Nine levels of z from -1 to 1: five below and on the plane, four above it
+    const Grid grid = {{-0.3, 0.1, 9}, {0.2, 0.15, 7}, {-1.0, 0.25, 9}};
+    std::vector<double> values = sampled(grid, kinkedAtZero).value;
+    std::vector<bool> region(values.size());
+    for (size_t node = 0; node < region.size(); ++node)
+        region[node] = node / (grid.x.count * grid.y.count) <= 4;
+
+    // Off the grid in every axis, in cells wholly on one side and in the last interval of each axis
+    const std::vector<Point> points = {
+        {"below", node(grid.x, 2.37), node(grid.y, 3.61), node(grid.z, 1.23)},
+        {"next to the plane below", node(grid.x, 7.71), node(grid.y, 5.42), node(grid.z, 3.55)},
+        {"next to the plane above", node(grid.x, 0.46), node(grid.y, 1.83), node(grid.z, 5.29)},
+        {"last interval above", node(grid.x, 7.18), node(grid.y, 5.74), node(grid.z, 7.67)},
+    };
+    idle::HermiteTable3 table = idle::HermiteTable3::fromValues(grid.x, grid.y, grid.z, values, region, "kinked charge");
+    expectClose("HermiteTable.FromValuesKeepsEachSideOfABorder",
+                [&](double x, double y, double z) { return table.evaluate(x, y, z); }, kinkedAtZero, points, 1e-10, 1e-9);
+
+    // Without the region the differences reach across the kink and miss next to it
+    idle::HermiteTable3 across = idle::HermiteTable3::fromValues(grid.x, grid.y, grid.z, values, {}, "kinked charge");
+    idle::Sample sample = across.evaluate(points[1].x, points[1].y, points[1].z);
+    double miss = std::fabs(sample.gradient[2] - kinkedAtZero(points[1].x, points[1].y, points[1].z).dz);
+    std::printf("HermiteTable.FromValuesKeepsEachSideOfABorder: without the region the z slope next to the plane misses by %.3g\n",
+                miss);
+    EXPECT_GT(miss, 0.01);
+}
+
+TEST(HermiteTable, FromValuesRefusesARegionOfAnotherSize)
+{
+    std::vector<double> values = sampled(kGrid, blend).value;
+    for (size_t flags : {values.size() - 1, values.size() + 1}) {
+        std::printf("HermiteTable.FromValuesRefusesARegionOfAnotherSize: %zu flags for %zu nodes\n", flags, values.size());
+        expectFailure([&] { idle::HermiteTable3::fromValues(kGrid.x, kGrid.y, kGrid.z, values, std::vector<bool>(flags), "odd charge"); },
+                      {"odd charge", std::to_string(flags) + " flags", std::to_string(values.size()) + " nodes"});
+    }
+    std::vector<double> broken = values;
+    broken[17] = std::numeric_limits<double>::quiet_NaN();
+    expectFailure([&] { idle::HermiteTable3::fromValues(kGrid.x, kGrid.y, kGrid.z, broken, {}, "odd charge"); },
+                  {"odd charge values", "nan"});
+}

@@ -396,6 +396,15 @@ TEST(PlaybackCompare, FindsTheWorstOfEveryClassOnHandValues)
               std::string::npos)
         << report;
     EXPECT_NE(report.find("0.005 fF / max(0.3% of |C|, 0.005 fF)"), std::string::npos);
+    EXPECT_EQ(report.find("The table was made by"), std::string::npos);
+
+    // A result that knows its table's command names it under the type's heading
+    result.tableCommand = "idle-stress devices --types nfet_01v8_w0.65_l0.15";
+    report = playbackReport({result}, "stress_125C_1v80", "idle-stress playback --points 2");
+    EXPECT_NE(report.find("2 points, 0 of them near Vd = Vs. The table was made by `idle-stress devices --types "
+                          "nfet_01v8_w0.65_l0.15`.\n"),
+              std::string::npos)
+        << report;
 }
 
 TEST(PlaybackCompare, PicksTheWorstCapacitanceInBothOrders)
@@ -826,3 +835,111 @@ TEST(PlaybackCommand, RefusesAnotherConditionAShortGridAndBadCounts)
 }
 
 }  // namespace
+
+namespace {
+
+// ngspice's currents and capacitances of one device type at a list of biases, through the playback deck
+std::vector<ReferenceSample> ngspiceAt(const DeviceTable& frame, const std::vector<BiasPoint>& points, const std::string& label)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    PlaybackModels models;
+    models.lines = projectModels(project, frame.temperature).lines;
+    models.options = std::string(PROJECT_ROOT) + "/decks/options.spice";
+    std::string folder = scratchFolder("idle-stress-playback") + "/" + label;
+    std::printf("%s: %zu points of %s in %s\n", label.c_str(), points.size(), frame.device.c_str(), folder.c_str());
+    auto logs = runSpiceJobs({{folder, playbackDeck(frame, points, models), label}}, 1);
+    auto samples = readPlaybackLog(logs[0], points.size(), folder);
+    std::filesystem::remove_all(folder);
+    return samples;
+}
+
+// The hdll pfet, on the same grids as stressFrame
+DeviceTable hdllPfetFrame()
+{
+    DeviceTable table = stressFrame("pfet");
+    table.device = "pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28";
+    table.parameters = "w=1 l=0.18 sa=0.265 sb=0.265 sd=0.28";
+    return table;
+}
+
+}  // namespace
+
+// ngspice's AC capacitances are not the gradient of any charge. Around one face of the hd pfet's charge
+// grid, Vg from -0.10 to -0.05 V and the source level from 1.65 to 1.70 V at Vds = 0.536 V, the loop
+// integral of the drain charge's slopes (C(d, g) along Vg, C(d, d) + C(d, s) along the source level,
+// which moves drain and source together) is not zero. Each edge is integrated by Gauss-Legendre with four
+// points, exact for a polynomial of degree 7, and again with two; the loop must exceed ten times the
+// change between the two rules, so that it is no error of the integration.
+TEST(PlaybackSpice, DrainChargeSlopesOfTheHdPfetCurlAroundAFace)
+{
+    const double vgLow = -0.10, vgHigh = -0.05, low = 1.65, high = 1.70, vds = 0.536;
+    const std::vector<std::pair<double, double>> rules[2] = {
+        {{-0.5773502691896258, 1.0}, {0.5773502691896258, 1.0}},
+        {{-0.8611363115940526, 0.3478548451374538}, {-0.3399810435848563, 0.6521451548625461},
+         {0.3399810435848563, 0.6521451548625461}, {0.8611363115940526, 0.3478548451374538}}};
+
+    // Bottom and top edges along Vg, then right and left edges along the source level
+    std::vector<BiasPoint> points;
+    for (const auto& rule : rules)
+        for (int edge = 0; edge < 4; ++edge)
+            for (const auto& [x, w] : rule) {
+                double t = (x + 1) / 2;
+                double vg = edge < 2 ? vgLow + t * (vgHigh - vgLow) : (edge == 2 ? vgHigh : vgLow);
+                double level = edge < 2 ? (edge == 0 ? low : high) : low + t * (high - low);
+                points.push_back({vg, level - vds, level, false});
+            }
+    std::vector<ReferenceSample> samples = ngspiceAt(stressFrame("pfet"), points, "curl-hd-pfet");
+
+    // Sum each rule's edges counter-clockwise in (Vg, source level)
+    double loop[2] = {0, 0};
+    size_t k = 0;
+    for (int r = 0; r < 2; ++r)
+        for (int edge = 0; edge < 4; ++edge)
+            for (const auto& [x, w] : rules[r]) {
+                const auto& c = samples[k++].capacitance;
+                double sign = (edge == 0 || edge == 2) ? 1 : -1;
+                double slope = edge < 2 ? c[kDrain][kGate] : c[kDrain][kDrain] + c[kDrain][kSource];
+                double length = edge < 2 ? vgHigh - vgLow : high - low;
+                loop[r] += sign * slope * w * length / 2;
+            }
+    double area = (vgHigh - vgLow) * (high - low);
+    std::printf("PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace: loop integral %.4g fC (two-point rule %.4g fC), "
+                "curl %.4g fF/V over %.4g V^2\n",
+                loop[1] * 1e15, loop[0] * 1e15, loop[1] / area * 1e15, area);
+    EXPECT_GT(std::fabs(loop[1]), 10 * std::fabs(loop[1] - loop[0]));
+    EXPECT_GT(std::fabs(loop[1]), 1e-21);
+}
+
+// ngspice's C(d, s) of the hdll pfet steps where Vgs passes about -1.770 V: at the source level and Vds of
+// the hdll capacitance miss (Vd = 1.1648 V, Vs = 1.7993 V), Vg from 0.0280 to 0.0305 V in 0.5 mV. One
+// neighbour pair must differ by more than 0.005 fF, every other by less than 0.0005 fF, so that it is a
+// step and not a steep slope.
+TEST(PlaybackSpice, HdllPfetCapacitanceStepsNearVgsOfMinus1p770)
+{
+    std::vector<BiasPoint> points;
+    for (int n = 0; n <= 5; ++n)
+        points.push_back({0.0280 + 0.0005 * n, 1.1648, 1.7993, false});
+    std::vector<ReferenceSample> samples = ngspiceAt(hdllPfetFrame(), points, "step-hdll-pfet");
+
+    // Find the largest change between neighbours, and the largest of the others
+    size_t at = 0;
+    std::vector<double> change;
+    for (size_t n = 1; n < samples.size(); ++n) {
+        change.push_back(samples[n].capacitance[kDrain][kSource] - samples[n - 1].capacitance[kDrain][kSource]);
+        if (std::fabs(change.back()) > std::fabs(change[at]))
+            at = change.size() - 1;
+    }
+    double others = 0;
+    for (size_t n = 0; n < change.size(); ++n) {
+        std::printf("PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770: Vg %.4f to %.4f V, C(d, s) %.5f to %.5f fF\n",
+                    points[n].vg, points[n + 1].vg, samples[n].capacitance[kDrain][kSource] * 1e15,
+                    samples[n + 1].capacitance[kDrain][kSource] * 1e15);
+        if (n != at)
+            others = std::max(others, std::fabs(change[n]));
+    }
+    std::printf("PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770: step %+.4f fF between Vg %.4f and %.4f V "
+                "(Vgs %.4f V), largest other change %.5f fF\n",
+                change[at] * 1e15, points[at].vg, points[at + 1].vg, points[at].vg - 1.7993, others * 1e15);
+    EXPECT_GT(std::fabs(change[at]), 0.005e-15);
+    EXPECT_LT(others, 0.0005e-15);
+}
