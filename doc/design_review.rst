@@ -185,7 +185,7 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
    * - D3
      - Charges integrated along one path from the first corner gather the small error of every step, so two neighbouring columns differ by up to 0.03 fF times the step after 40 steps, and the capacitance of the interpolant between them missed by 0.03 fF. The capacitances also bend so sharply along Vds near 0 that a 50 mV Vds step missed by 0.02 fF.
      - high
-     - The charges are the least-squares fit to the integral of every grid edge, with edges beyond the grid's span weighted 1e-6, and the Vds step of the charges is 25 mV.
+     - The charges are the least-squares fit to the integral of every grid edge: first the nodes whose drain lies on the grid's span and whose junctions are not forward biased, then the others with those held (row D5 gives the edge weights). The Vds levels lie 12.5 mV apart at 0 and widen towards the end of the span.
      - ``DeviceTable.ChargesIntegrateTheirSlopes`` and ``signoff run signoff/device_tables.toml``.
    * - D4
      - The project's ngspice runs started without the kit's start-up settings, which the kit's own spinit and the sign-off both use (``set ngbehavior=hsa``). The hdll pfet (l 0.18 with sa, sb and sd) then conducts about 6% less: at the first playback point, Id was -3.078e-8 A in the project's run and -3.263e-8 A under ``signoff run signoff/device_tables.toml``, whose current rows for that pfet missed by up to 4.2%.
