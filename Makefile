@@ -178,9 +178,10 @@ grids: netlists
 check: tool
 	cd $(CMAKE_DIR) && IDLE_STRESS_JOBS=$(JOBS) ctest --output-on-failure -j $(JOBS) -E '^StoredTables\.'
 
-# Tests of the device tables that the flow has built into $(BUILD)/devices
+# Tests of the device tables and netlists that the flow has built into $(BUILD)
 check-tables: tool
-	IDLE_STRESS_JOBS=$(JOBS) IDLE_STRESS_DEVICES=$(BUILD)/devices $(CMAKE_DIR)/unit_tests --gtest_filter='StoredTables.*'
+	IDLE_STRESS_JOBS=$(JOBS) IDLE_STRESS_DEVICES=$(BUILD)/devices IDLE_STRESS_NETLISTS=$(BUILD)/netlists \
+	  $(CMAKE_DIR)/unit_tests --gtest_filter='StoredTables.*'
 
 # One unit test in a build folder of its own, as the fault entries run it in a patched copy
 check-one:

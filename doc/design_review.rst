@@ -81,7 +81,7 @@ The plan of idle-stress was reviewed before design work by reviewers who had onl
      - The stress waveform is simulated at the timing corner, not at the mission's stress temperature and supply, so a floating stack node that leaks away at 125 °C is held near 1.2 V at 25 °C and ageing is understated.
      - high
      - Device tables, the golden workload and its ngspice comparison are to run at the mission's stress conditions, and the shifts are applied at every timing corner. The digital golden of today takes no node voltage, so the case cannot show yet.
-     - ``ReviewCases.StackNodesDrainAtMissionTemperature`` shows the case in ngspice: with the stack nodes started at 1.2 V, the middle nfet's stress after 10 us is -0.016 V at 25 °C (the nodes charge to VDD) and 0.307 V at 125 °C. The fix is not built yet (device tables and solver), and ``spec:stress_conditions`` stands on ``signoff/pending``.
+     - ``ReviewCases.StackNodesDrainAtMissionTemperature`` shows the case in ngspice: with the stack nodes started at 1.2 V, the middle nfet's stress after 10 us is -0.016 V at 25 °C (the nodes charge to VDD) and 0.307 V at 125 °C. ``StoredTables.Nand3StackNodesSettleWhereNgspicePutsThem`` runs the solver on the tables of stress_125C_1v80 against ngspice on the same case, both libraries: settled, the stack nodes lie at 0.0830 V (hdll) and 0.0827 V (hd) in both, and after 10 us from 1.2 V at 1.1386 V (ngspice 1.1385 V) and 1.0851 V (ngspice 1.0851 V), so the middle nfet's stress is 0.715 V on hd. That run starts from ngspice's operating point with the stack nodes held at 1.2 V, since the review's deck starts with uic and its sources step up from 0 V in the first step. The golden workload is not built yet, and ``spec:stress_conditions`` stands on ``signoff/pending``.
    * - S2
      - CI signed off the committed libraries, so a Liberty writer fault that keeps the delays passed CI, and only size-1 cells were in the sample.
      - medium
@@ -161,7 +161,7 @@ A check of the shifts against an independent implementation of the article's eq.
 Device tables
 -------------
 
-A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found four more cases, rows D1 to D4. Row D5 comes from the playback's pfet capacitance misses. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
+A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points against ngspice before the playback bench was written, and the first playback of all four types found four more cases, rows D1 to D4. Row D5 comes from the playback's pfet capacitance misses, and row D6 from the first solver runs on the tables. Neither the probe nor that playback is kept, so their figures are quoted as they were printed, except where a covering test prints them again. The cases changed the axes and the charge fit of the tables.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,11 @@ A first hd nfet table on the plan's axes (Vg, Vd, Vs), probed at 300 points agai
      - medium
      - The charge interpolant takes its slopes from the charges themselves, one-sided at the border where a junction turns forward, so the capacitance that the model returns is the gradient of the charge that a solver integrates. The fit weighs each edge's misfit by its slope error per volt and the volume it stands for. A type that still misses stays on ``signoff/pending`` with its error and this cause.
      - ``StoredTables.CapacitanceErrorMidwayBetweenVdsLevelsIsNoLargerThanOnThem`` (``make check-tables``, in CI on the sample's hdll tables); ``PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace`` and ``PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770`` print the curl and the step from ngspice; ``DeviceTable.ChargeFitSharesALoopMisfitByTheEdgeWeights``, ``HermiteTable.FromValues*``; ``signoff run signoff/device_tables.toml``.
+   * - D6
+     - The drain and source charges were fitted each on its own, so at Vds = 0, where a mirrored bias takes the other terminal's charge, they differed by as much as 4.6 aC (hdll nfet) and 8.6 aC (hd pfet) at nine biases sampled on the tables of commit 91d8268: a bias crossing Vd = Vs moved that charge. The solver's Newton iteration then cycled on hdll nand3_1 held at A = 0, B = 1, C = 0, whose middle nfet sits at Vd = Vs, and the start did not settle in 200 steps.
+     - high
+     - The fit takes the sum of the drain and source charges, and their difference with the Vds = 0 plane held at 0, so they agree there exactly. It costs capacitance accuracy near Vd = Vs: the playback's worst capacitance grew from 0.0028 to 0.0046 fF (hd nfet), 0.0055 to 0.0086 fF (hd pfet) and 0.0113 to 0.0133 fF (hdll pfet).
+     - ``DeviceTable.DrainAndSourceChargesAgreeAtVdsZero``; ``StoredTables.Nand3StackNodesSettleWhereNgspicePutsThem``, which settles; ``signoff run signoff/device_tables.toml``.
 
 Third reading
 -------------

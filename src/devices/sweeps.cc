@@ -163,18 +163,28 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
     const size_t stride[3] = {1, count[0], count[0] * count[1]};
     size_t nodes = count[0] * count[1] * count[2];
     auto at = [&](size_t x, size_t y, size_t z) { return (z * count[1] + y) * count[0] + x; };
-    std::array<std::vector<double>, 3> charges;
-    for (int i = 0; i < 3; ++i) {
+    for (int i = 0; i < 3; ++i)
         for (int j = 0; j < 3; ++j)
             if (slopes[i][j].size() != nodes || inside.size() != nodes)
                 throw FlowError("charges: the capacitances do not fill the grid");
+
+    // Fit the gate's charge, the sum of the second and third charges and their difference, which is held
+    // at 0 on the first plane of the second axis
+    std::array<std::vector<double>, 3> charges;
+    for (int i = 0; i < 3; ++i) {
+        std::array<std::vector<double>, 3> field = slopes[i];
+        bool difference = i == 2;
+        if (i > 0)
+            for (int j = 0; j < 3; ++j)
+                for (size_t k = 0; k < nodes; ++k)
+                    field[j][k] = slopes[1][j][k] + (difference ? -1 : 1) * slopes[2][j][k];
 
         // Integrate every grid edge on its own: trapezoid less h^2/12 times the change of the slope. The
         // slope of a node takes only neighbours on its own side of the border of `inside`, so that a
         // forward junction's capacitance does not reach an edge inside.
         std::array<std::vector<double>, 3> edges;
         for (int j = 0; j < 3; ++j) {
-            const std::vector<double>& c = slopes[i][j];
+            const std::vector<double>& c = field[j];
             size_t n = count[j], s = stride[j];
             double h = axes[j].step;
             auto usable = [&](size_t node, size_t along, long offset) {
@@ -200,18 +210,21 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
             }
         }
 
-        // Start from the charges integrated along the first axis, then the second, then the third
+        // Start from the charges integrated along the first axis, then the third, then the second; the
+        // difference stays 0 on the first plane of the second axis
         std::vector<double>& charge = charges[i];
         charge.assign(nodes, 0.0);
-        for (size_t x = 1; x < count[0]; ++x)
-            charge[at(x, 0, 0)] = charge[at(x - 1, 0, 0)] + edges[0][at(x - 1, 0, 0)];
-        for (size_t x = 0; x < count[0]; ++x)
-            for (size_t y = 1; y < count[1]; ++y)
-                charge[at(x, y, 0)] = charge[at(x, y - 1, 0)] + edges[1][at(x, y - 1, 0)];
-        for (size_t x = 0; x < count[0]; ++x)
-            for (size_t y = 0; y < count[1]; ++y)
+        if (!difference) {
+            for (size_t x = 1; x < count[0]; ++x)
+                charge[at(x, 0, 0)] = charge[at(x - 1, 0, 0)] + edges[0][at(x - 1, 0, 0)];
+            for (size_t x = 0; x < count[0]; ++x)
                 for (size_t z = 1; z < count[2]; ++z)
-                    charge[at(x, y, z)] = charge[at(x, y, z - 1)] + edges[2][at(x, y, z - 1)];
+                    charge[at(x, 0, z)] = charge[at(x, 0, z - 1)] + edges[2][at(x, 0, z - 1)];
+        }
+        for (size_t x = 0; x < count[0]; ++x)
+            for (size_t z = 0; z < count[2]; ++z)
+                for (size_t y = 1; y < count[1]; ++y)
+                    charge[at(x, y, z)] = charge[at(x, y - 1, z)] + edges[1][at(x, y - 1, z)];
 
         // Weigh each edge's misfit r by (r / L)^2 times the volume that the edge stands for, L being its
         // length in volts, so the fit minimises the slope error per volt over the grid's volume. Per unit
@@ -315,10 +328,20 @@ std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<
         // inside and the charge still runs on smoothly across the border.
         std::vector<bool> first(inside), second(nodes);
         first[0] = false;
-        for (size_t k = 0; k < nodes; ++k)
+        for (size_t k = 0; k < nodes; ++k) {
             second[k] = !inside[k];
+            if (difference && k / stride[1] % count[1] == 0)
+                first[k] = second[k] = false;
+        }
         fit(first, [&](size_t a, size_t b) { return inside[a] && inside[b]; });
         fit(second, [&](size_t a, size_t b) { return !inside[a] || !inside[b]; });
+    }
+
+    // Take the second and third charges apart again
+    for (size_t k = 0; k < nodes; ++k) {
+        double sum = charges[1][k], difference = charges[2][k];
+        charges[1][k] = (sum + difference) / 2;
+        charges[2][k] = (sum - difference) / 2;
     }
     return charges;
 }

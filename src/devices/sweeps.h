@@ -58,7 +58,9 @@ std::vector<double> channelPart(const std::vector<double>& drain, const std::vec
 // Every grid edge is integrated with the end-corrected trapezoid rule. The charges of the nodes `inside`
 // are the least-squares fit to the edges between them, zero at the first corner, which must be inside:
 // the fit minimises the slope error per volt over the grid's volume. The others are fitted the same way
-// to their own edges, the inside held.
+// to their own edges, the inside held. The second and third charges are a symmetric device's drain and
+// source, equal where the second axis (Vds) is 0: their sum is fitted so, and their difference with the
+// first plane of the second axis held at 0, so a bias that crosses Vd = Vs moves no charge.
 std::array<std::vector<double>, 3> integrateCharges(const std::array<std::array<std::vector<double>, 3>, 3>& slopes,
                                                     const std::array<UniformAxis, 3>& axes, const std::vector<bool>& inside,
                                                     const std::function<double(double)>& stretch = [](double) { return 1.0; });

@@ -198,15 +198,15 @@ TEST(DeviceTable, ChargesIntegrateTheirSlopes)
             for (size_t z = 0; z < n; ++z)
                 for (size_t y = 0; y < n; ++y)
                     for (size_t x = 0; x < n; ++x)
-                        slopes[i][axis].push_back(slopeOf(i, axis, start + x * h, start + y * h, start + z * h));
-    UniformAxis axis{start, h, n};
-    auto charges = integrateCharges(slopes, {axis, axis, axis}, std::vector<bool>(n * n * n, true));
+                        slopes[i][axis].push_back(slopeOf(i, axis, start + x * h, y * h, start + z * h));
+    UniformAxis axis{start, h, n}, vds{0, h, n};
+    auto charges = integrateCharges(slopes, {axis, vds, axis}, std::vector<bool>(n * n * n, true));
     double worst = 0;
     for (int i = 0; i < 3; ++i)
         for (size_t z : {size_t(0), size_t(17), n - 1})
             for (size_t y : {size_t(0), size_t(30), n - 1})
                 for (size_t x : {size_t(0), size_t(9), n - 1}) {
-                    double expected = chargeOf(i, start + x * h, start + y * h, start + z * h) - chargeOf(i, start, start, start);
+                    double expected = chargeOf(i, start + x * h, y * h, start + z * h) - chargeOf(i, start, 0, start);
                     worst = std::max(worst, std::fabs(charges[i][(z * n + y) * n + x] - expected));
                 }
     std::printf("worst charge error: %.2e C over swings of a few fC\n", worst);
@@ -220,7 +220,7 @@ TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
 {
     size_t n = 21;
     double start = -0.4, h = 0.1, jump = 5e-15;
-    UniformAxis axis{start, h, n};
+    UniformAxis axis{start, h, n}, vds{0, h, n};
     std::array<std::array<std::vector<double>, 3>, 3> slopes;
     std::vector<bool> inside(n * n * n);
     for (size_t z = 0; z < n; ++z)
@@ -229,10 +229,10 @@ TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
                 inside[(z * n + y) * n + x] = z <= 14;
                 for (int i = 0; i < 3; ++i)
                     for (int j = 0; j < 3; ++j)
-                        slopes[i][j].push_back(slopeOf(i, j, start + x * h, start + y * h, start + z * h) +
+                        slopes[i][j].push_back(slopeOf(i, j, start + x * h, y * h, start + z * h) +
                                                (j == 2 && z > 14 ? jump : 0.0));
             }
-    auto charges = integrateCharges(slopes, {axis, axis, axis}, inside);
+    auto charges = integrateCharges(slopes, {axis, vds, axis}, inside);
 
     // Inside, the charges are those of the slopes inside
     double worst = 0;
@@ -240,7 +240,7 @@ TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
         if (!inside[k])
             continue;
         size_t x = k % n, y = (k / n) % n, z = k / (n * n);
-        double expected = chargeOf(1, start + x * h, start + y * h, start + z * h) - chargeOf(1, start, start, start);
+        double expected = chargeOf(1, start + x * h, y * h, start + z * h) - chargeOf(1, start, 0, start);
         worst = std::max(worst, std::fabs(charges[1][k] - expected));
     }
     std::printf("worst charge error inside: %.2e C\n", worst);
@@ -250,12 +250,12 @@ TEST(DeviceTable, ChargesInsideIgnoreTheSlopesOutside)
     for (size_t z : {size_t(16), size_t(19)}) {
         size_t from = ((z - 1) * n + 3) * n + 4, to = (z * n + 3) * n + 4;
         double step = charges[1][to] - charges[1][from];
-        double expected = chargeOf(1, start + 4 * h, start + 3 * h, start + z * h) -
-                          chargeOf(1, start + 4 * h, start + 3 * h, start + (z - 1) * h) + jump * h;
+        double expected = chargeOf(1, start + 4 * h, 3 * h, start + z * h) -
+                          chargeOf(1, start + 4 * h, 3 * h, start + (z - 1) * h) + jump * h;
         std::printf("step to z = %zu outside: %.5e C, expected %.5e C\n", z, step, expected);
         EXPECT_NEAR(step, expected, 0.01 * std::fabs(expected));
     }
-    expectFailure([&] { integrateCharges(slopes, {axis, axis, axis}, std::vector<bool>(5, true)); }, {"do not fill"});
+    expectFailure([&] { integrateCharges(slopes, {axis, vds, axis}, std::vector<bool>(5, true)); }, {"do not fill"});
 }
 
 // Slopes whose loop integral is not zero leave the fit a misfit around the loop, which it shares out in
@@ -270,21 +270,51 @@ TEST(DeviceTable, ChargeFitSharesALoopMisfitByTheEdgeWeights)
         for (int j = 0; j < 3; ++j)
             slopes[i][j].assign(8, 0.0);
 
-    // dQ/dy is b on the plane x = 0.05 and 0 on x = 0: the loop integral is b h_y on each z plane
+    // The gate's dQ/dy is b on the plane x = 0.05 and 0 on x = 0: the loop integral is b h_y on each z plane
     for (size_t node = 0; node < 8; ++node)
         if (node % 2 == 1)
-            slopes[1][1][node] = b;
+            slopes[0][1][node] = b;
     auto charges = integrateCharges(slopes, {x, y, z}, std::vector<bool>(8, true), [&](double) { return stretch; });
 
     // Residuals around the loop go as 1 / weight; the edge along y at x = 0.05 takes its share
     double wx = stretch / (x.step * x.step), wy = 1 / (y.step * y.step * stretch);
     double loop = b * y.step, inverse = 2 / wx + 2 / wy;
     double expected = b * y.step - loop / (wy * inverse);
-    double fitted = charges[1][3] - charges[1][1];
+    double fitted = charges[0][3] - charges[0][1];
     std::printf("loop misfit %.4e C: the edge along y at x = 0.05 takes %.6e C, hand calculation %.6e C (unweighted %.6e C)\n",
                 loop, fitted, expected, b * y.step - loop / 4);
     EXPECT_NEAR(fitted, expected, 1e-6 * std::fabs(expected));
-    EXPECT_NEAR(charges[1][7] - charges[1][5], expected, 1e-6 * std::fabs(expected));
+    EXPECT_NEAR(charges[0][7] - charges[0][5], expected, 1e-6 * std::fabs(expected));
+}
+
+// The drain and source charges of a symmetric device agree where Vds = 0, even where their slopes carry a
+// curl that no charge follows, so that a bias crossing Vd = Vs moves no charge. One level above that plane
+// they may differ.
+TEST(DeviceTable, DrainAndSourceChargesAgreeAtVdsZero)
+{
+    size_t n = 9;
+    double start = -0.4, h = 0.1;
+    UniformAxis axis{start, h, n}, vds{0, h, n};
+    std::array<std::array<std::vector<double>, 3>, 3> slopes;
+    for (size_t z = 0; z < n; ++z)
+        for (size_t y = 0; y < n; ++y)
+            for (size_t x = 0; x < n; ++x)
+                for (int i = 0; i < 3; ++i)
+                    for (int j = 0; j < 3; ++j) {
+                        // The drain's slope along the source level grows with Vg: a curl of 2e-16 F/V
+                        double curl = i == 1 && j == 2 ? 2e-16 * (start + x * h) : 0.0;
+                        slopes[i][j].push_back(slopeOf(i, j, start + x * h, y * h, start + z * h) + curl);
+                    }
+    auto charges = integrateCharges(slopes, {axis, vds, axis}, std::vector<bool>(n * n * n, true));
+    double onPlane = 0, above = 0;
+    for (size_t z = 0; z < n; ++z)
+        for (size_t x = 0; x < n; ++x) {
+            onPlane = std::max(onPlane, std::fabs(charges[1][(z * n) * n + x] - charges[2][(z * n) * n + x]));
+            above = std::max(above, std::fabs(charges[1][(z * n + 1) * n + x] - charges[2][(z * n + 1) * n + x]));
+        }
+    std::printf("largest Qd - Qs: %.3g C at Vds = 0, %.3g C one level above\n", onPlane, above);
+    EXPECT_LT(onPlane, 1e-30);
+    EXPECT_GT(above, 1e-19);
 }
 
 // The charge region ends where a junction turns forward and where the drain leaves the grid, the reverse

@@ -1,4 +1,4 @@
-// Tests on the device tables that a flow run has built
+// Tests on the device tables and netlists that a flow run has built
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -13,16 +13,21 @@
 #include "common/error.h"
 #include "common/project.h"
 #include "devices/playback.h"
+#include "common/text.h"
 #include "devices/table.h"
+#include "netlist/netlist.h"
+#include "solver/solver.h"
 #include "spice/deck.h"
+#include "spice/echo.h"
 #include "spice/runs.h"
 #include "support.h"
 
 using namespace idle;
 using namespace idle::support;
 
-// These tests read the tables of IDLE_STRESS_DEVICES/CONDITION, the condition of config/pdo_assumed.toml.
-// make check-tables runs them after a flow run has built the tables; make check leaves them out.
+// These tests read the tables of IDLE_STRESS_DEVICES/CONDITION, the condition of config/pdo_assumed.toml,
+// and the fresh netlists of IDLE_STRESS_NETLISTS/CORNER. make check-tables runs them after a flow run has
+// built both; make check leaves them out.
 
 namespace {
 
@@ -126,4 +131,155 @@ TEST(StoredTables, CapacitanceErrorMidwayBetweenVdsLevelsIsNoLargerThanOnThem)
         EXPECT_LE(worst[1], worst[0] + 0.001) << tables[t].device;
     }
     std::filesystem::remove_all(scratch);
+}
+
+namespace {
+
+// The fresh nand3_1 of every library whose device types all have a table; none is a failure
+struct StoredCell {
+    std::string library;
+    CellNetlist cell;
+    std::map<std::string, DeviceModel> models;
+};
+
+std::vector<StoredCell> storedCells(const std::string& name)
+{
+    const char* netlists = std::getenv("IDLE_STRESS_NETLISTS");
+    if (!netlists || !*netlists)
+        throw FlowError("IDLE_STRESS_NETLISTS names no folder of netlists; run make check-tables");
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::vector<DeviceTable> tables = storedTables();
+    std::vector<StoredCell> cells;
+    for (const LibraryInfo& library : project.libraries) {
+        std::string path = std::string(netlists) + "/" + project.corner + "/" + library.name + "__" + name + ".sp";
+        if (!std::filesystem::is_regular_file(path))
+            throw FlowError(path + " does not exist; build the netlists first");
+        StoredCell stored{library.name, readCellNetlist(path), {}};
+        bool complete = true;
+        for (const Transistor& device : stored.cell.transistors) {
+            auto table = std::find_if(tables.begin(), tables.end(),
+                                      [&](const DeviceTable& t) { return t.device == device.deviceType; });
+            if (table == tables.end())
+                complete = false;
+            else if (!stored.models.count(device.deviceType))
+                stored.models.emplace(device.deviceType, DeviceModel(*table));
+        }
+        std::printf("StoredTables: %s %s: %s\n", library.name.c_str(), name.c_str(),
+                    complete ? "every device type has a table" : "some device type has no table, left out");
+        if (complete)
+            cells.push_back(std::move(stored));
+    }
+    if (cells.empty())
+        throw FlowError("no library has a table of every device type of " + name);
+    return cells;
+}
+
+// ngspice on the same cell with held inputs: the settled voltage of every free node, and each one's
+// voltage after a transient to `end` from the operating point with the `start` nodes held there
+struct HeldReference {
+    std::vector<double> settled, after;
+};
+
+HeldReference ngspiceHeld(const StoredCell& stored, const Circuit& circuit, const std::map<std::string, double>& levels,
+                          const std::map<std::string, double>& start, double end, double vdd, double temperature)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    std::string folder = scratchFolder("idle-stress-held") + "/" + stored.library;
+    std::string netlist = writeScratch(folder, "cell.sp", spiceText(stored.cell));
+
+    // Name the ports, the sources and the nodes to print
+    std::string ports, sources, ics, settled, held;
+    for (const std::string& port : stored.cell.ports) {
+        bool supply = port == "VPWR" || port == "VPB";
+        bool ground = port == "VGND" || port == "VNB";
+        ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
+    }
+    for (const auto& [pin, level] : levels)
+        sources += "V" + pin + " " + pin + " 0 " + deckNumber(level) + "\n";
+    const std::vector<int>& free = circuit.freeNodes();
+    for (size_t k = 0; k < free.size(); ++k) {
+        const std::string& net = circuit.nodeName(free[k]);
+        std::string probe = std::count(stored.cell.ports.begin(), stored.cell.ports.end(), net) ? net : "xdut." + net;
+        if (start.count(net))
+            ics += " v(" + probe + ")=" + deckNumber(start.at(net));
+        settled += "let s" + std::to_string(k) + " = v(" + probe + ")\necho \"settled " + std::to_string(k) + " $&s" +
+                   std::to_string(k) + "\"\n";
+        held += "meas tran h" + std::to_string(k) + " find v(" + probe + ") at=" + deckNumber(end) + "\necho \"held " +
+                std::to_string(k) + " $&h" + std::to_string(k) + "\"\n";
+    }
+    std::string deck = fillTemplate(readFile(std::string(PROJECT_ROOT) + "/tests/cases/solver/cell_hold.spice"),
+                                    {{"cell", stored.cell.name},
+                                     {"temperature", deckNumber(temperature)},
+                                     {"models", projectModels(project, temperature).lines},
+                                     {"netlist", netlist},
+                                     {"options", std::filesystem::absolute("decks/options.spice").string()},
+                                     {"ports", ports},
+                                     {"vdd", deckNumber(vdd)},
+                                     {"sources", sources},
+                                     {"start", ics},
+                                     {"settled", settled},
+                                     {"end", deckNumber(end)},
+                                     {"held", held}});
+    std::string log = runSpiceJobs({{folder + "/run", deck, stored.cell.name + " held"}}, 1)[0];
+    HeldReference reference;
+    reference.settled.assign(free.size(), std::nan(""));
+    reference.after.assign(free.size(), std::nan(""));
+    for (const EchoLine& line : readEchoLines(log, "settled", 1, free.size(), folder + "/run"))
+        reference.settled[line.index] = line.number(0, "settled voltage");
+    for (const EchoLine& line : readEchoLines(log, "held", 1, free.size(), folder + "/run"))
+        reference.after[line.index] = line.number(0, "voltage after the transient");
+    for (size_t k = 0; k < free.size(); ++k)
+        if (!std::isfinite(reference.settled[k]) || !std::isfinite(reference.after[k]))
+            throw FlowError(folder + "/run/run.log gives no voltage of " + circuit.nodeName(free[k]));
+    std::filesystem::remove_all(folder);
+    return reference;
+}
+
+}  // namespace
+
+// Review case S1 and a node between two off devices: nand3_1 held at A = 0, B = 1, C = 0 at the stress
+// condition. The nfets of A and C are off, so the two stack nodes between them float on leakage. The
+// solver's settled state must lie within 20 mV (the solver's node bound) of ngspice's operating point on
+// every node, and so must every node after 10 us from stack nodes at 1.2 V and the output at VDD. The
+// review's deck (ReviewCases.StackNodesDrainAtMissionTemperature) starts ngspice with uic, so that its
+// sources step up from 0 V in the first step and kick the stack nodes to about 2 V, and the output below
+// the tables' grid; this run starts from ngspice's operating point with the stack nodes held at 1.2 V.
+TEST(StoredTables, Nand3StackNodesSettleWhereNgspicePutsThem)
+{
+    StressCondition condition = loadStressCondition(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    const double vdd = condition.vdd, end = 10e-6;
+    const std::map<std::string, double> levels = {{"A", 0.0}, {"B", vdd}, {"C", 0.0}};
+    for (const StoredCell& stored : storedCells("nand3_1")) {
+        // The settled state with every source at its level
+        std::map<std::string, Waveform> held;
+        for (const auto& [pin, level] : levels)
+            held[pin] = Waveform{{{0.0, level}}};
+        Circuit steady = cellCircuit(stored.cell, stored.models, held, vdd, 0);
+        std::vector<double> settled = settle(steady);
+
+        // The stack nodes start at 1.2 V and the output at VDD, where ngspice's operating point with the
+        // stack nodes held at 1.2 V puts it
+        std::map<std::string, double> start;
+        std::vector<double> voltages(steady.nodeCount(), 0.0);
+        for (int node : steady.freeNodes()) {
+            bool output = steady.nodeName(node) == "Y";
+            voltages[node] = output ? vdd : 1.2;
+            if (!output)
+                start[steady.nodeName(node)] = 1.2;
+        }
+        std::vector<SolverPoint> points = simulate(steady, end, {}, voltages);
+        const Circuit& circuit = steady;
+        HeldReference reference = ngspiceHeld(stored, circuit, levels, start, end, vdd, condition.temperature);
+
+        const std::vector<int>& free = circuit.freeNodes();
+        for (size_t k = 0; k < free.size(); ++k) {
+            int node = free[k];
+            std::printf("StoredTables: %s nand3_1 %s: settled %.4f V (ngspice %.4f V), after 10 us %.4f V (ngspice %.4f V)\n",
+                        stored.library.c_str(), circuit.nodeName(node).c_str(), settled[node], reference.settled[k],
+                        points.back().voltages[node], reference.after[k]);
+            EXPECT_NEAR(settled[node], reference.settled[k], 0.020) << stored.library << " " << circuit.nodeName(node);
+            EXPECT_NEAR(points.back().voltages[node], reference.after[k], 0.020) << stored.library << " " << circuit.nodeName(node);
+        }
+        std::printf("StoredTables: %s nand3_1: %zu solver points to 10 us\n", stored.library.c_str(), points.size());
+    }
 }

@@ -115,16 +115,22 @@ The transient solver of the analog golden works on device tables, one for each d
 
 The tables hold each device as BSIM4 computes it in normal mode, with the source as the lower terminal of an nfet and the upper terminal of a pfet. The axes are Vg and the source level from -0.4 V to VDD + 0.4 V, and Vds = abs(Vd - Vs) from 0 over the same span. A bias the other way round is mirrored. This is because BSIM4 swaps drain and source where Vds changes sign, and there its Cgd and Cgs trade places (-0.158 fF and -0.381 fF on the hd nfet 1 mV either side, from `ReviewCases.CapacitancesTradePlacesAtVdEqualsVs`), so no smooth table on (Vg, Vd, Vs) can follow it. With the source as an axis, the plane where its junction turns forward, at the body's rail, is a grid plane too. The Vds = 0 plane is simulated at 1 uV, so that it lies on the normal side, and the source level at the body's rail 1 uV on the reverse side. The Vds levels lie 12.5 mV apart at 0 and 58 mV apart at 2.6 V, because the capacitances bend most along Vds in the linear region.
 
-The capacitances come from ngspice's AC analysis, and the charges are fitted to them: the integral of the capacitances along every grid edge gives that edge's charge difference, and the charges are the least-squares fit to all of them, so that the error of one edge stays local instead of adding up along a path. Each edge's misfit is weighed by its slope error per volt and the volume it stands for, so the fit spreads the error evenly over the grid in volts. The fit takes first the nodes whose drain lies on the grid's span and whose junctions are not forward biased, then the others with those held, so that a junction biased far forward beyond a rail pulls on no charge between the rails. Currents are interpolated by tricubic B-splines and charges by tricubic Hermite, whose slopes at the nodes are differences of the charges themselves, taken on each node's own side of the border where a junction turns forward. The capacitances that the model returns are the gradient of those charges, so they are what a solver that integrates the charges acts on. A bias outside the grid is an error.
+The capacitances come from ngspice's AC analysis, and the charges are fitted to them: the integral of the capacitances along every grid edge gives that edge's charge difference, and the charges are the least-squares fit to all of them, so that the error of one edge stays local instead of adding up along a path. Each edge's misfit is weighed by its slope error per volt and the volume it stands for, so the fit spreads the error evenly over the grid in volts. The fit takes first the nodes whose drain lies on the grid's span and whose junctions are not forward biased, then the others with those held, so that a junction biased far forward beyond a rail pulls on no charge between the rails. The drain and source charges are fitted as their sum and their difference, and the difference is held at 0 where Vds = 0, so that the two agree there: a mirrored bias takes the other terminal's charge, and a bias that crosses Vd = Vs moves no charge. Currents are interpolated by tricubic B-splines and charges by tricubic Hermite, whose slopes at the nodes are differences of the charges themselves, taken on each node's own side of the border where a junction turns forward. The capacitances that the model returns are the gradient of those charges, so they are what a solver that integrates the charges acts on. A bias outside the grid is an error.
 
 ngspice's capacitances are not exactly the gradient of any charge, so no charge table can match all of them. You can see this in two cases:
 
 - **The curl.** Around one 50 mV face of the hd pfet's grid (Vg -0.10 to -0.05 V, source 1.65 to 1.70 V, Vds 0.536 V), the loop integral of the drain charge's slopes is 1.63e-5 fC instead of 0, a curl of 6.5e-3 fF/V (`PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace`). The least-squares charges cannot follow it. It shows as an error that is as large on the Vds levels as between them (`make check-tables` prints both), largest for the pfets at Vg near 0 V with the source near the upper rail, a corner of the fitted region.
 - **The step.** The hdll pfet's C(d, s) steps by +0.0080 fF where Vgs passes -1.770 V (Vg from 0.0290 to 0.0295 V at Vd = 1.1648 V, Vs = 1.7993 V; `PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770`). A table with continuous slopes misses by about half of that next to the step.
 
-For you as a user of the tables, this means that a capacitance between the rails is within 0.003 fF for the nfets and within 0.0055 fF (hd) and 0.0113 fF (hdll) for the pfets, at the playback's 1000 points a type (`make playback`, in Results), and that the charge a solver integrates is conserved. Whether that serves the solver's 20 mV node bound is what the solver bench decides. `make check-tables` runs `StoredTables.*` on the tables that the flow has built: the capacitance error midway between two Vds levels must be no larger than on the levels, within 0.001 fF.
+For you as a user of the tables, this means that a capacitance between the rails is within 0.005 fF for the nfets and within 0.0086 fF (hd) and 0.0133 fF (hdll) for the pfets, at the playback's 1000 points a type (`make playback`, in Results), and that the charge a solver integrates is conserved, also where a bias crosses Vd = Vs. Holding drain and source to one charge at Vds = 0 costs some of that accuracy near Vd = Vs (row D6 of `doc/design_review.rst`). Whether that serves the solver's 20 mV node bound is what the solver bench decides. `make check-tables` runs `StoredTables.*` on the tables that the flow has built: the capacitance error midway between two Vds levels must be no larger than on the levels, within 0.001 fF.
 
 The tables are played back against ngspice by `idle-stress playback`, which `signoff run signoff/device_tables.toml` runs on the model header that signoff supplies. It draws 1000 bias points a type off the grid (seed 1) with every terminal between the rails, where a cell's inputs and nodes lie, 100 of them within 50 mV of Vd = Vs on an on device, and compares every terminal current and every C(i, j) with an operating point and an AC run. The grid's margin beyond the rails only keeps a transient overshoot on the table, and it is not held to the bounds: there BSIM4's capacitances jump where a junction turns forward (by 0.09 fF on the hd pfet at Vs = 1.8 V, from `ReviewCases.CapacitanceJumpsWhereAJunctionTurnsForward`), which no smooth table follows. The bounds follow from the solver's 20 mV node bound: 0.3% for a current above 1 uA, 1% or 10 fA below, and 0.3% or 0.005 fF for a capacitance, whichever is larger. `make playback` writes the worst point of each class to `reports/devices/playback.md`.
+
+### Transient solver
+
+The solver (`src/solver/`) integrates a cell's node charges in time on the device tables of the stress condition: the rails and inputs are ideal sources, every other net is solved for, and each transistor adds its table currents and charges times `m` and `mult`. It steps trapezoidally, with a backward-Euler step after every ramp corner, holds the step to 1 ps from a ramp start until every node moves less than 1 mV a ns, and otherwise controls the step by the truncation error of the node charges. Newton's method solves each step with a dense LU. A run starts from its settled state, found by backward-Euler steps from 1 ns growing to 1 ms. A step that fails after 30 halvings stops the run with the time and the node.
+
+`make check-tables` runs it on the tables and netlists that the flow built, against ngspice on the same case: nand3_1 held at A = 0, B = 1, C = 0, whose two stack nodes float between off nfets (`StoredTables.Nand3StackNodesSettleWhereNgspicePutsThem`). On the tables of this tree, the stack nodes settle at 0.0830 V (hdll) and 0.0827 V (hd) in both, and after 10 us from 1.2 V they are at 1.1386 V against ngspice's 1.1385 V (hdll) and at 1.0851 V in both (hd). The vector-stream driver, the stress recording and the bench against ngspice are not built yet (`spec:solver` on `signoff/pending`).
 
 ### Defect parameters
 
@@ -167,12 +173,12 @@ The device tables are played back by `make playback`, which wrote `reports/devic
 
 | Device type | Current above 1 uA (bound 0.3%) | 1 pA to 1 uA (bound 1%) | Below 1 pA (bound 10 fA) | Capacitance (bound 0.005 fF) |
 |---|---:|---:|---:|---:|
-| nfet_01v8_w0.65_l0.15 | 0.0057% | 0.011% | 1.5 fA | 0.0028 fF |
-| nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 | 0.0045% | 0.011% | 1.5 fA | 0.0027 fF |
-| pfet_01v8_hvt_w1_l0.15 | 0.0009% | 0.0067% | 1.3 fA | 0.0055 fF (misses) |
-| pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 0.0009% | 0.0063% | 1.4 fA | 0.0113 fF (misses) |
+| nfet_01v8_w0.65_l0.15 | 0.0057% | 0.011% | 1.5 fA | 0.0046 fF |
+| nfet_01v8_w0.65_l0.15_sa0.265_sb0.265_sd0.28 | 0.0045% | 0.011% | 1.5 fA | 0.0044 fF |
+| pfet_01v8_hvt_w1_l0.15 | 0.0009% | 0.0067% | 1.3 fA | 0.0086 fF (misses) |
+| pfet_01v8_hvt_w1_l0.18_sa0.265_sb0.265_sd0.28 | 0.0009% | 0.0063% | 1.4 fA | 0.0133 fF (misses) |
 
-Both pfet misses lie in the linear region of an on device, with the gate near 0 V and the source near the upper rail. The hd pfet's is the curl of ngspice's capacitances, and the hdll pfet's lies 7 mV past the step of its C(d, s) (see Device tables). The tables that took ngspice's capacitances as the slopes of the charges missed by 0.0109 and 0.0162 fF, and the nfets by 0.0048 and 0.0045 fF (`reports/devices/playback.md` of commit de40e53). The run times of the device tables are in `reports/benchmarks.md`.
+Both pfet misses lie in the linear region of an on device, with the gate near 0 V and the source near the upper rail, the hd one 14 mV from Vd = Vs. The hd pfet's is the curl of ngspice's capacitances, and the hdll pfet's lies 7 mV past the step of its C(d, s) (see Device tables). The tables that took ngspice's capacitances as the slopes of the charges missed by 0.0109 and 0.0162 fF, and the nfets by 0.0048 and 0.0045 fF (`reports/devices/playback.md` of commit de40e53). The run times of the device tables are in `reports/benchmarks.md`.
 
 ## Files
 
