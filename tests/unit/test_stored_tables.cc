@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -19,6 +20,7 @@
 #include "solver/solver.h"
 #include "spice/deck.h"
 #include "spice/echo.h"
+#include "spice/raw.h"
 #include "spice/runs.h"
 #include "support.h"
 
@@ -281,5 +283,137 @@ TEST(StoredTables, Nand3StackNodesSettleWhereNgspicePutsThem)
             EXPECT_NEAR(points.back().voltages[node], reference.after[k], 0.020) << stored.library << " " << circuit.nodeName(node);
         }
         std::printf("StoredTables: %s nand3_1: %zu solver points to 10 us\n", stored.library.c_str(), points.size());
+    }
+}
+
+namespace {
+
+// A cell's inputs as ramps: each pin toggles at its listed times, from its start level, in `ramp`
+std::map<std::string, Waveform> toggling(const std::map<std::string, std::pair<double, std::vector<double>>>& pins,
+                                         double vdd, double ramp)
+{
+    std::map<std::string, Waveform> inputs;
+    for (const auto& [pin, plan] : pins) {
+        double level = plan.first;
+        Waveform wave{{{0.0, level}}};
+        for (double at : plan.second) {
+            wave.corners.push_back({at, level});
+            level = vdd - level;
+            wave.corners.push_back({at + ramp, level});
+        }
+        inputs[pin] = wave;
+    }
+    return inputs;
+}
+
+// The voltage of one node of a solver run at a time, linear between accepted points
+double solverAt(const std::vector<SolverPoint>& points, int node, double time)
+{
+    auto after = std::lower_bound(points.begin(), points.end(), time,
+                                  [](const SolverPoint& point, double t) { return point.time < t; });
+    if (after == points.end())
+        return points.back().voltages[node];
+    if (after == points.begin() || after->time == time)
+        return after->voltages[node];
+    auto before = after - 1;
+    double share = (time - before->time) / (after->time - before->time);
+    return before->voltages[node] + share * (after->voltages[node] - before->voltages[node]);
+}
+
+}  // namespace
+
+// The solver against ngspice on switching cells at the stress condition, compared at ngspice's own time
+// points (0.5 ps maximum step) on every free node: nand3_1 at 10 fF and inv_8 at 70 fF, the loads of the
+// architecture's budget runs, with 100 ps ramps. The bound is the solver's, 20 mV. This is a test of the
+// solver on a few edges, not the bench over the workloads.
+TEST(StoredTables, SwitchingCellsFollowNgspiceWithin20mV)
+{
+    StressCondition condition = loadStressCondition(std::string(PROJECT_ROOT) + "/config/pdo_assumed.toml");
+    const double vdd = condition.vdd, ramp = 100e-12, end = 8e-9;
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    struct Case {
+        const char* cell;
+        double load;
+        std::map<std::string, std::pair<double, std::vector<double>>> pins;
+    };
+    const Case cases[] = {
+        {"nand3_1", 10e-15, {{"A", {0.0, {1e-9, 3e-9, 5e-9}}}, {"B", {vdd, {}}}, {"C", {vdd, {2e-9, 6e-9}}}}},
+        {"inv_8", 70e-15, {{"A", {0.0, {1e-9, 4e-9}}}}},
+    };
+    for (const Case& item : cases) {
+        for (const StoredCell& stored : storedCells(item.cell)) {
+            std::map<std::string, Waveform> inputs = toggling(item.pins, vdd, ramp);
+            Circuit circuit = cellCircuit(stored.cell, stored.models, inputs, vdd, item.load);
+            auto started = std::chrono::steady_clock::now();
+            std::vector<SolverPoint> points = simulate(circuit, end);
+            double solverSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+            // Run ngspice on the same cell, sources and load
+            std::string folder = scratchFolder("idle-stress-edges") + "/" + stored.library;
+            std::string netlist = writeScratch(folder, "cell.sp", spiceText(stored.cell));
+            std::string ports, sources, loads, nodes;
+            for (const std::string& port : stored.cell.ports) {
+                bool supply = port == "VPWR" || port == "VPB", ground = port == "VGND" || port == "VNB";
+                ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
+            }
+            for (const auto& [pin, wave] : inputs) {
+                sources += "V" + pin + " " + pin + " 0 pwl(";
+                for (size_t k = 0; k < wave.corners.size(); ++k)
+                    sources += (k ? " " : "") + deckNumber(wave.corners[k].first) + " " + deckNumber(wave.corners[k].second);
+                sources += ")\n";
+            }
+            for (const std::string& pin : stored.cell.outputPins())
+                loads += "Cload_" + pin + " " + pin + " 0 " + deckNumber(item.load) + "\n";
+            std::vector<std::string> probes;
+            for (int node : circuit.freeNodes()) {
+                const std::string& net = circuit.nodeName(node);
+                bool port = std::count(stored.cell.ports.begin(), stored.cell.ports.end(), net) > 0;
+                probes.push_back(port ? "v(" + net + ")" : "v(xdut." + net + ")");
+                nodes += probes.back() + " ";
+            }
+            std::string raw = folder + "/run/edges.raw";
+            std::string deck = fillTemplate(readFile(std::string(PROJECT_ROOT) + "/tests/cases/solver/cell_edges.spice"),
+                                            {{"cell", stored.cell.name},
+                                             {"temperature", deckNumber(condition.temperature)},
+                                             {"models", projectModels(project, condition.temperature).lines},
+                                             {"netlist", netlist},
+                                             {"options", std::filesystem::absolute("decks/options.spice").string()},
+                                             {"ports", ports},
+                                             {"vdd", deckNumber(vdd)},
+                                             {"sources", sources},
+                                             {"loads", loads},
+                                             {"nodes", nodes},
+                                             {"step", "0.5p"},
+                                             {"end", deckNumber(end)},
+                                             {"raw", std::filesystem::absolute(raw).string()}});
+            started = std::chrono::steady_clock::now();
+            runSpiceJobs({{folder + "/run", deck, stored.cell.name + " edges"}}, 1);
+            double spiceSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+            std::vector<RawPlot> plots = readRawFile(raw);
+            ASSERT_EQ(plots.size(), 1u);
+            const RawPlot& plot = plots[0];
+
+            // Compare every free node at every ngspice point
+            double worst = 0, at = 0;
+            std::string where;
+            const std::vector<int>& free = circuit.freeNodes();
+            for (size_t k = 0; k < free.size(); ++k) {
+                size_t column = plot.column(probes[k]);
+                for (size_t p = 0; p < plot.points; ++p) {
+                    double time = plot.at(p, 0), error = std::fabs(solverAt(points, free[k], time) - plot.at(p, column));
+                    if (error > worst) {
+                        worst = error;
+                        at = time;
+                        where = circuit.nodeName(free[k]);
+                    }
+                }
+            }
+            std::printf("StoredTables: %s %s at %.0f fF: %zu solver points in %.3f s, %zu ngspice points in %.3f s "
+                        "(with its model load), worst %.2f mV on %s at %.4f ns\n",
+                        stored.library.c_str(), item.cell, item.load * 1e15, points.size(), solverSeconds, plot.points,
+                        spiceSeconds, worst * 1e3, where.c_str(), at * 1e9);
+            EXPECT_LT(worst, 0.020) << stored.library << " " << item.cell;
+            std::filesystem::remove_all(folder);
+        }
     }
 }
