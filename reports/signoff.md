@@ -1,10 +1,10 @@
 # Sign-off summary
 
-This summary was made by `make signoff` on commit `54fdef4-dirty`.
+This summary was made by `make signoff` on commit `f51b901-dirty`.
 
 | Configuration | Verdict | Kit median error | Worst item |
 |---|---|---|---|
-| device_tables | OPEN | none measured | `spec/hd_pfet_capacitance_fF`: 0.00547435 fF (at most 0.005) at stress_125C_1v80 |
+| device_tables | OPEN | none measured | `spec/hd_pfet_capacitance_fF`: 0.00859577 fF (at most 0.005) at stress_125C_1v80 |
 | hd | PASS | tt_025C_1v80 plain 8.84% | `arcs/sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/delay/A1-Y/rise`: table 49.012 ps, ngspice 50.133 ps, 44.7% of its bound |
 | hd_aged | PASS | none measured | `arcs/sky130_fd_sc_hd__xnor2_1/tt_025C_1v80_sleep_10y/delay/B-Y~neg/fall`: table 49.768 ps, ngspice 52.051 ps, 87.7% of its bound |
 | hdll | PASS | tt_025C_1v80 plain 13.33% | `arcs/sky130_fd_sc_hdll__o22ai_1/tt_025C_1v80/slew/B1-Y@(A1&!A2&!B2)/rise`: table 86.254 ps, ngspice 89.653 ps, 75.8% of its bound |
@@ -16,7 +16,7 @@ The worst item of a configuration is the first item that did not pass. When ever
 
 ### device_tables
 
-- `spec/hd_pfet_capacitance_fF` (fail): 0.00547435 fF (at most 0.005) at stress_125C_1v80
-  - Pending: 0.00547 fF against 0.005 fF, C(d, d) at Vg = 0.169 V, Vd = 1.789 V, Vs = 1.273 V; ngspice's capacitances are not the gradient of any charge (a curl of 6.5e-3 fF/V, PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace), and the least-squares charges leave that as an error on the Vds levels as large as between them (make check-tables), largest at Vg near 0 V with the source near the upper rail
-- `spec/hdll_pfet_capacitance_fF` (fail): 0.0113235 fF (at most 0.005) at stress_125C_1v80
-  - Pending: 0.0113 fF against 0.005 fF, C(s, d) at Vg = 0.022 V, Vd = 1.799 V, Vs = 1.165 V; 7 mV past a +0.0080 fF step of ngspice's C(d, s) at Vgs = -1.770 V (PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770), which no table with continuous slopes follows, on top of the curl of the hd row
+- `spec/hd_pfet_capacitance_fF` (fail): 0.00859577 fF (at most 0.005) at stress_125C_1v80
+  - Pending: 0.0086 fF against 0.005 fF, C(s, d) at Vg = 0.056 V, Vd = 1.767 V, Vs = 1.753 V; ngspice's capacitances are not the gradient of any charge (a curl of 6.5e-3 fF/V, PlaybackSpice.DrainChargeSlopesOfTheHdPfetCurlAroundAFace), and the least-squares charges, whose drain and source agree at Vds = 0 so that no charge moves where a bias crosses Vd = Vs, leave that as an error on the Vds levels as large as between them (make check-tables), largest at Vg near 0 V with the source near the upper rail
+- `spec/hdll_pfet_capacitance_fF` (fail): 0.0133143 fF (at most 0.005) at stress_125C_1v80
+  - Pending: 0.0133 fF against 0.005 fF, C(s, d) at Vg = 0.022 V, Vd = 1.799 V, Vs = 1.165 V; 7 mV past a +0.0080 fF step of ngspice's C(d, s) at Vgs = -1.770 V (PlaybackSpice.HdllPfetCapacitanceStepsNearVgsOfMinus1p770), which no table with continuous slopes follows, on top of the curl of the hd row
