@@ -8,6 +8,7 @@ namespace idle {
 void addNetlistCommand(CLI::App& app);       // netlist/command.cc
 void addDevicesCommand(CLI::App& app);       // devices/command.cc
 void addPlaybackCommand(CLI::App& app);      // devices/playback_command.cc
+void addSolverBenchCommand(CLI::App& app);   // solver/command.cc
 void addWorkloadCommand(CLI::App& app);      // workload/command.cc
 void addMonitorCommand(CLI::App& app);       // workload/monitor_command.cc
 void addAgeCommand(CLI::App& app);           // ageing/command.cc

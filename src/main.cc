@@ -13,6 +13,7 @@ int main(int argc, char** argv)
     idle::addNetlistCommand(app);
     idle::addDevicesCommand(app);
     idle::addPlaybackCommand(app);
+    idle::addSolverBenchCommand(app);
     idle::addWorkloadCommand(app);
     idle::addMonitorCommand(app);
     idle::addAgeCommand(app);

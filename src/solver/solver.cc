@@ -187,6 +187,7 @@ struct StepResult {
     bool converged = false;
     int worst = 0;
     Circuit::Evaluation evaluation;
+    std::string offTables;  // why a bias could not be evaluated, when that stopped Newton
 };
 
 StepResult newtonStep(const Circuit& circuit, std::vector<double>& voltages, double time, double h, double theta,
@@ -203,8 +204,9 @@ StepResult newtonStep(const Circuit& circuit, std::vector<double>& voltages, dou
         // Evaluate the residual of every free node's charge balance, in amperes
         try {
             result.evaluation = circuit.evaluate(trial);
-        } catch (const FlowError&) {
-            return result;  // a bias off the tables counts as a failed step
+        } catch (const FlowError& error) {
+            result.offTables = error.what();  // a bias off the tables counts as a failed step
+            return result;
         }
         const Circuit::Evaluation& e = result.evaluation;
         double worst = 0;
@@ -230,7 +232,8 @@ StepResult newtonStep(const Circuit& circuit, std::vector<double>& voltages, dou
         if (largest <= limits.updateTolerance && worst <= allowed) {
             try {
                 result.evaluation = circuit.evaluate(trial);
-            } catch (const FlowError&) {
+            } catch (const FlowError& error) {
+                result.offTables = error.what();
                 return result;
             }
             voltages = trial;
@@ -334,7 +337,7 @@ std::vector<SolverPoint> simulate(const Circuit& circuit, double end, const Solv
         double target = breakpoints[next];
         if (capped)
             h = std::min(h, limits.settledStep);
-        bool landing = time + h >= target * (1 - 1e-12);
+        bool landing = time + h >= target - limits.smallestStep;
         double step = landing ? target - time : h;
 
         // Take the step, halving it until Newton converges and the truncation error is within bounds
@@ -361,17 +364,20 @@ std::vector<SolverPoint> simulate(const Circuit& circuit, double end, const Solv
                 }
                 double ratio = worstError > 0 ? limits.truncationTolerance / worstError : 8.0;
                 growth = std::clamp(0.9 * std::cbrt(ratio), 0.25, 2.0);
-                if (worstError > limits.truncationTolerance) {
-                    accepted = false;
-                    result.worst = 0;
+                // Shorten a step whose error is too large, unless it is as short as a step may be
+                if (worstError > limits.truncationTolerance && step * growth >= limits.smallestStep) {
+                    step *= growth;
+                    landing = false;
+                    continue;
                 }
             }
             if (accepted)
                 break;
             if (++halvings > limits.halvings)
-                failAt(circuit, time + step, result.worst, "the step did not converge after " +
-                                                               std::to_string(limits.halvings) + " halvings");
-            step *= result.converged ? std::max(growth, 0.25) : 0.5;
+                failAt(circuit, time + step, result.worst,
+                       "the step did not converge after " + std::to_string(limits.halvings) + " halvings" +
+                           (result.offTables.empty() ? "" : " (" + result.offTables + ")"));
+            step *= 0.5;
             landing = false;
         }
 
@@ -393,7 +399,7 @@ std::vector<SolverPoint> simulate(const Circuit& circuit, double end, const Solv
             afterBreakpoint = false;
             if (capped && moved / step < limits.settledSlope)
                 capped = false;
-            h = step * growth;
+            h = std::max(step * growth, limits.smallestStep);
         }
         history.push_back({time, state.charge});
         if (history.size() > 3)

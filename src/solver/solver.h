@@ -27,6 +27,7 @@ struct SolverLimits {
     double updateTolerance = 1e-6;      // V, every Newton update below this
     double currentTolerance = 1e-15;    // A, every residual below this plus 1e-6 of the largest branch current
     double truncationTolerance = 1e-4;  // V, the local truncation error of a step's node charges over their capacitance
+    double smallestStep = 1e-15;        // s, a step this short is kept whatever its truncation error
     double firstStep = 1e-9;     // s, of the settling at the start
     double lastStep = 1e-3;      // s, of the settling at the start
     int settlingSteps = 200;

@@ -3,11 +3,14 @@
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <string>
 #include <vector>
 
 #include "common/error.h"
+#include "solver/bench.h"
 #include "solver/solver.h"
+#include "workload/vectors.h"
 #include "support.h"
 
 using namespace idle;
@@ -103,6 +106,24 @@ TEST(Solver, FailedStepNamesTheTimeAndTheNode)
     expectFailure([&] { simulate(rc.circuit(), 1e-9, limits); }, {"solver:", "30 halvings", "t = 0.1 ns", "node out"});
 }
 
+// With a truncation tolerance that no step meets, steps shrink to the smallest step and are kept there,
+// so the run ends instead of shrinking without end
+TEST(Solver, StepsStopShrinkingAtTheSmallestStep)
+{
+    RampedRc rc;
+    SolverLimits limits;
+    limits.truncationTolerance = 1e-30;
+    std::vector<SolverPoint> points = simulate(rc.circuit(), 0.11e-9, limits);
+    double shortest = 1;
+    for (size_t k = 1; k < points.size(); ++k)
+        shortest = std::min(shortest, points[k].time - points[k - 1].time);
+    std::printf("Solver.StepsStopShrinkingAtTheSmallestStep: %zu points to 0.11 ns, shortest step %.3g s\n", points.size(),
+                shortest);
+    EXPECT_NEAR(points.back().time, 0.11e-9, 1e-21);
+    EXPECT_GE(shortest, 0.25 * limits.smallestStep);
+    EXPECT_LT(points.size(), 100000u);
+}
+
 TEST(Solver, BadCircuitsAreRefused)
 {
     Circuit circuit;
@@ -117,4 +138,108 @@ TEST(Solver, BadCircuitsAreRefused)
     expectFailure([&] { circuit.addFixedNode("in", {{{1e-9, 0.0}, {0.5e-9, 1.0}}}); }, {"in", "back in time"});
     expectFailure([&] { circuit.addFixedNode("empty", Waveform{}); }, {"empty", "no waveform"});
     expectFailure([&] { circuit.node("b"); }, {"no node b"});
+}
+
+// Bench helpers: the window's inputs, the fanout load, the stress fraction and the worst node
+TEST(SolverBench, WindowInputsRampAtEveryChangeAndStagger)
+{
+    VectorStream stream;
+    stream.pins = {"A", "B"};
+    stream.period = 10e-9;
+    stream.ramp = 100e-12;
+    stream.vectors = {{false, true}, {true, true}, {true, false}, {false, false}};
+    double end = 0;
+    auto inputs = windowInputs(stream, {"random", 2, 4}, 1.8, 0.5e-12, end);
+    std::printf("SolverBench: A has %zu corners, B %zu, end %.3g ns\n", inputs["A"].corners.size(),
+                inputs["B"].corners.size(), end * 1e9);
+    EXPECT_DOUBLE_EQ(end, 30e-9);
+    // A starts high at vector 2 and falls at vector 4, 20 ns in; B starts high and falls at vector 3, 0.5 ps late
+    EXPECT_DOUBLE_EQ(inputs["A"].at(0), 1.8);
+    EXPECT_DOUBLE_EQ(inputs["A"].at(20e-9), 1.8);
+    EXPECT_DOUBLE_EQ(inputs["A"].at(20.05e-9), 0.9);
+    EXPECT_DOUBLE_EQ(inputs["A"].at(20.1e-9), 0.0);
+    EXPECT_DOUBLE_EQ(inputs["B"].at(10.0005e-9), 1.8);
+    EXPECT_NEAR(inputs["B"].at(10.1005e-9), 0.0, 1e-12);
+    EXPECT_EQ(inputs["A"].corners.size(), 3u);
+
+    // Just past the stream's end, before its start, and a stagger that reaches the next period
+    expectFailure([&] { windowInputs(stream, {"random", 2, 5}, 1.8, 0, end); }, {"outside", "4 vectors"});
+    expectFailure([&] { windowInputs(stream, {"random", 0, 2}, 1.8, 0, end); }, {"outside"});
+    expectFailure([&] { windowInputs(stream, {"random", 1, 2}, 1.8, 4.96e-9, end); }, {"stagger", "past its period"});
+    EXPECT_NO_THROW(windowInputs(stream, {"random", 1, 2}, 1.8, 4.94e-9, end));
+}
+
+TEST(SolverBench, GarbledVectorFileFails)
+{
+    std::string folder = scratchFolder("idle-stress-bench");
+    std::string path = writeScratch(folder, "cell.random.vec", "# pins A B period 10n ramp 100p\n01\n1x\n");
+    std::printf("SolverBench: a vector line with an x\n");
+    expectFailure([&] { readVectors(path); }, {path});
+    std::filesystem::remove_all(folder);
+}
+
+// A hand calculation: 1.8 V for the first half of 2 ns, 0.9 V for the second, clipped above VDD and below 0
+TEST(SolverBench, StressFractionIsTheClippedTimeAverage)
+{
+    std::vector<double> times = {0, 1e-9, 1e-9 + 1e-15, 2e-9};
+    std::vector<double> stress = {2.5, 2.5, 0.9, 0.9};
+    double fraction = stressFraction(times, stress, 1.8);
+    double expected = (1e-9 * 1.8 + 1e-15 * (1.8 + 0.9) / 2 + (1e-9 - 1e-15) * 0.9) / 2e-9 / 1.8;
+    std::printf("SolverBench: stress fraction %.9f, hand %.9f\n", fraction, expected);
+    EXPECT_NEAR(fraction, expected, 1e-12);
+    EXPECT_NEAR(stressFraction({0, 1e-9}, {-0.3, -0.3}, 1.8), 0.0, 1e-15);
+    expectFailure([] { stressFraction({0}, {1.0}, 1.8); }, {"two or more"});
+    expectFailure([] { stressFraction({0, 0}, {1.0, 1.0}, 1.8); }, {"do not rise"});
+}
+
+// Unequal differences in both orders, and a NaN
+TEST(SolverBench, WorstNodeDifferencePicksTheLargestInBothOrders)
+{
+    std::vector<SolverPoint> points = {{0.0, {1.0, 0.0}}, {1e-9, {1.0, 0.0}}};
+    std::vector<double> times = {0.0, 0.5e-9};
+    for (bool swapped : {false, true}) {
+        std::vector<std::vector<double>> reference = {{1.003, 1.0}, {0.0, -0.007}};
+        std::vector<int> nodes = {0, 1};
+        std::vector<std::string> names = {"n0", "n1"};
+        if (swapped) {
+            std::swap(reference[0], reference[1]);
+            std::swap(nodes[0], nodes[1]);
+            std::swap(names[0], names[1]);
+        }
+        NodeDifference worst = worstNodeDifference(points, nodes, names, times, reference);
+        std::printf("SolverBench: %s order: worst %.4f V on %s at %.2g s\n", swapped ? "swapped" : "given", worst.volts,
+                    worst.node.c_str(), worst.time);
+        EXPECT_NEAR(worst.volts, 0.007, 1e-12);
+        EXPECT_EQ(worst.node, "n1");
+        EXPECT_DOUBLE_EQ(worst.time, 0.5e-9);
+    }
+    std::vector<std::vector<double>> broken = {{1.0, std::nan("")}, {0.5, 0.0}};
+    NodeDifference nan = worstNodeDifference(points, {0, 1}, {"n0", "n1"}, times, broken);
+    EXPECT_TRUE(std::isnan(nan.volts));
+    EXPECT_EQ(nan.node, "n0");
+    expectFailure([&] { worstNodeDifference(points, {0, 1}, {"n0", "n1"}, {0.0}, broken); }, {"reference samples"});
+}
+
+// Four times the largest input pin capacitance, in the library's capacitive unit
+TEST(SolverBench, FanoutLoadIsFourTimesTheLargestInputPin)
+{
+    std::string folder = scratchFolder("idle-stress-bench");
+    auto library = [](const std::string& unit, const std::string& pins) {
+        return "library (test) {\n  capacitive_load_unit (" + unit + ");\n  cell (nokit__nand2_1) {\n" + pins + "  }\n}\n";
+    };
+    const std::string pins = "    pin (A) { direction : input; capacitance : 0.0017; }\n"
+                             "    pin (B) { direction : input; capacitance : 0.0023; }\n"
+                             "    pin (Y) { direction : output; capacitance : 0.5; }\n";
+    std::string picofarads = writeScratch(folder, "pf.lib", library("1, pf", pins));
+    std::string femtofarads = writeScratch(folder, "ff.lib", library("1, ff", pins));
+    double load = fanoutLoad(picofarads, "nokit__nand2_1"), small = fanoutLoad(femtofarads, "nokit__nand2_1");
+    std::printf("SolverBench: fanout load %.4g fF (pF library), %.4g fF (fF library)\n", load * 1e15, small * 1e15);
+    EXPECT_NEAR(load, 9.2e-15, 1e-21);
+    EXPECT_NEAR(small, 9.2e-18, 1e-24);
+
+    std::string bare = writeScratch(folder, "bare.lib",
+                                    library("1, pf", "    pin (A) { direction : input; }\n    pin (Y) { direction : output; }\n"));
+    expectFailure([&] { fanoutLoad(picofarads, "nokit__inv_1"); }, {"no cell nokit__inv_1"});
+    expectFailure([&] { fanoutLoad(bare, "nokit__nand2_1"); }, {"input pin A", "no capacitance"});
+    std::filesystem::remove_all(folder);
 }

@@ -130,7 +130,9 @@ The tables are played back against ngspice by `idle-stress playback`, which `sig
 
 The solver (`src/solver/`) integrates a cell's node charges in time on the device tables of the stress condition: the rails and inputs are ideal sources, every other net is solved for, and each transistor adds its table currents and charges times `m` and `mult`. It steps trapezoidally, with a backward-Euler step after every ramp corner, holds the step to 1 ps from a ramp start until every node moves less than 1 mV a ns, and otherwise controls the step by the truncation error of the node charges. Newton's method solves each step with a dense LU. A run starts from its settled state, found by backward-Euler steps from 1 ns growing to 1 ms. A step that fails after 30 halvings stops the run with the time and the node.
 
-`make check-tables` runs it on the tables and netlists that the flow built, against ngspice on the same case: nand3_1 held at A = 0, B = 1, C = 0, whose two stack nodes float between off nfets (`StoredTables.Nand3StackNodesSettleWhereNgspicePutsThem`). On the tables of this tree, the stack nodes settle at 0.0830 V (hdll) and 0.0827 V (hd) in both, and after 10 us from 1.2 V they are at 1.1386 V against ngspice's 1.1385 V (hdll) and at 1.0851 V in both (hd). The vector-stream driver, the stress recording and the bench against ngspice are not built yet (`spec:solver` on `signoff/pending`).
+`make check-tables` runs it on the tables and netlists that the flow built, against ngspice on the same case: nand3_1 held at A = 0, B = 1, C = 0, whose two stack nodes float between off nfets (`StoredTables.Nand3StackNodesSettleWhereNgspicePutsThem`). On the tables of this tree, the stack nodes settle at 0.0830 V (hdll) and 0.0827 V (hd) in both, and after 10 us from 1.2 V they are at 1.1386 V against ngspice's 1.1385 V (hdll) and at 1.0851 V in both (hd). `StoredTables.SwitchingCellsFollowNgspiceWithin20mV` switches nand3_1 at 10 fF and inv_8 at 70 fF a few times and compares every node at ngspice's own time points (0.5 ps maximum step): the worst difference was 4.3 mV (nand3_1) and 3.3 mV (hd inv_8).
+
+`idle-stress solver-bench --libraries LIB --cells inv_8,nand3_1` runs the architecture's bench on the built tables, netlists and fresh Liberty: vectors 1 to 100 of random and 801 to 900 of sleep, a fanout-of-four load, ngspice at a 0.5 ps maximum step, and every node and every transistor's stress fraction compared at ngspice's time points. When two pins change at one vector, the later pin's edge comes 0.5 ps after the earlier one's, in both, because ngspice 45 stops with "timestep too small" where A of hdll nand3_1 falls as B rises. `idle-stress solver-bench --libraries sky130_fd_sc_hdll,sky130_fd_sc_hd --cells inv_8 --jobs 4` on the tables of this tree gave a worst node difference of 0.37 mV (hdll) and 0.33 mV (hd) and a stress-fraction difference below 1e-4 %, with the solver taking 0.6 s and 3.8 s on random against 63 s and 292 s for ngspice; the sleep window holds inv_8's input low throughout. On hdll nand3_1 the solver stops at 10.099 ns of random: a stack node reaches the tables' lower edge at -0.4 V, and ngspice takes it to -0.63 V, where the junction clamps it. The tables' margin must grow before the bench can be a sign-off configuration (`spec:solver` on `signoff/pending`).
 
 ### Defect parameters
 

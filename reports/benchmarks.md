@@ -41,6 +41,17 @@ Before, each copy compiled every file at one job (`nproc` gives 1 there, because
 
 Reading the raw files and fitting the charges then takes about 20 s a type. The AC points take about five sixths of each run: 2809 gate and source levels, each an operating point and an AC solve of 225 device copies.
 
+## Solver against ngspice
+
+`idle-stress solver-bench --libraries sky130_fd_sc_hdll,sky130_fd_sc_hd --cells inv_8 --jobs 4` on this machine, vectors 1 to 100 of random with the fanout-of-four load, ngspice at a 0.5 ps maximum step. Each pair of times comes from that one run, the ngspice runs four at a time on 6 cores.
+
+| Cell | Load | Solver | ngspice | Ratio |
+|---|---:|---:|---:|---:|
+| sky130_fd_sc_hdll__inv_8 | 72.07 fF | 0.6 s | 63.0 s | 105 |
+| sky130_fd_sc_hd__inv_8 | 65.95 fF | 3.8 s | 292.3 s | 77 |
+
+nand3_1 is not timed: its solver run stops where a stack node leaves the device tables' grid (see `spec:solver` on `signoff/pending`). The analog golden occupancy of one transistor is not built yet.
+
 ## CPU-seconds by part
 
 | Part | CPU-s | Unit | Run |
