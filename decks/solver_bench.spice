@@ -1,4 +1,4 @@
-* idle-stress solver bench reference: {{cell}} on {{window}} at {{condition}}
+* idle-stress solver bench reference: {{cell}}, {{label}}
 {{models}}
 .include "{{netlist}}"
 .include "{{options}}"

@@ -3,10 +3,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 
 #include "common/error.h"
 #include "common/text.h"
 #include "liberty/reader.h"
+#include "spice/deck.h"
 
 namespace idle {
 
@@ -132,6 +134,52 @@ NodeDifference worstNodeDifference(const std::vector<SolverPoint>& points, const
     if (!found)
         throw FlowError("node difference: no node and time to compare");
     return worst;
+}
+
+std::string cellPorts(const CellNetlist& cell)
+{
+    std::string ports;
+    for (const std::string& port : cell.ports) {
+        bool supply = port == "VPWR" || port == "VPB", ground = port == "VGND" || port == "VNB";
+        ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
+    }
+    return ports;
+}
+
+std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
+                          double load, const std::string& models, double vdd, const std::string& label, double end,
+                          const std::string& netlist, const std::string& raw, std::vector<std::string>& probes)
+{
+    // Write the inputs as PWL sources, the loads and the probes of every free node
+    std::string sources, loads, nodes;
+    for (const auto& [pin, wave] : inputs) {
+        sources += "V" + pin + " " + pin + " 0 pwl(";
+        for (size_t k = 0; k < wave.corners.size(); ++k)
+            sources += (k ? " " : "") + deckNumber(wave.corners[k].first) + " " + deckNumber(wave.corners[k].second);
+        sources += ")\n";
+    }
+    for (const std::string& pin : cell.outputPins())
+        loads += "Cload_" + pin + " " + pin + " 0 " + deckNumber(load) + "\n";
+    probes.clear();
+    for (int node : circuit.freeNodes()) {
+        const std::string& net = circuit.nodeName(node);
+        bool port = std::count(cell.ports.begin(), cell.ports.end(), net) > 0;
+        probes.push_back(port ? "v(" + net + ")" : "v(xdut." + net + ")");
+        nodes += probes.back() + " ";
+    }
+    return fillTemplate(deckTemplate("solver_bench.spice"), {{"cell", cell.name},
+                                                             {"label", label},
+                                                             {"models", models},
+                                                             {"netlist", std::filesystem::absolute(netlist).string()},
+                                                             {"options", deckPath(optionsDeck)},
+                                                             {"ports", cellPorts(cell)},
+                                                             {"vdd", deckNumber(vdd)},
+                                                             {"sources", sources},
+                                                             {"loads", loads},
+                                                             {"nodes", nodes},
+                                                             {"step", "0.5p"},
+                                                             {"end", deckNumber(end)},
+                                                             {"raw", std::filesystem::absolute(raw).string()}});
 }
 
 }  // namespace idle

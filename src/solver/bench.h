@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "netlist/netlist.h"
 #include "solver/solver.h"
 #include "workload/vectors.h"
 
@@ -54,5 +55,15 @@ NodeDifference worstNodeDifference(const std::vector<SolverPoint>& points, const
 
 // The voltage of one node of a solver run at a time, linear between accepted points.
 double solverVoltage(const std::vector<SolverPoint>& points, int node, double time);
+
+// The instance ports of a cell in an ngspice deck: VPWR and VPB on vdd, VGND and VNB on 0, the rest by name.
+std::string cellPorts(const CellNetlist& cell);
+
+// The ngspice deck that the bench compares with: the cell of `netlist` (its .subckt file) as Xdut, the
+// same inputs as PWL sources and the load on every output, at a 0.5 ps maximum step, writing every free
+// node of the circuit to `raw`. `probes` gets each free node's vector name, in the circuit's order.
+std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
+                          double load, const std::string& models, double vdd, const std::string& label, double end,
+                          const std::string& netlist, const std::string& raw, std::vector<std::string>& probes);
 
 }  // namespace idle

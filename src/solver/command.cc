@@ -54,47 +54,6 @@ double secondsSince(std::chrono::steady_clock::time_point start)
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
-// The ngspice deck of one case: the same cell, sources and load, at a 0.5 ps maximum step
-std::string benchDeck(const BenchCase& item, const Circuit& circuit, const std::string& models, double vdd,
-                      const std::string& condition, const std::string& raw, std::vector<std::string>& probes)
-{
-    std::string netlist = item.folder + "/cell.sp";
-    writeFile(netlist, spiceText(item.netlist));
-    std::string ports, sources, loads, nodes;
-    for (const std::string& port : item.netlist.ports) {
-        bool supply = port == "VPWR" || port == "VPB", ground = port == "VGND" || port == "VNB";
-        ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
-    }
-    for (const auto& [pin, wave] : item.inputs) {
-        sources += "V" + pin + " " + pin + " 0 pwl(";
-        for (size_t k = 0; k < wave.corners.size(); ++k)
-            sources += (k ? " " : "") + deckNumber(wave.corners[k].first) + " " + deckNumber(wave.corners[k].second);
-        sources += ")\n";
-    }
-    for (const std::string& pin : item.netlist.outputPins())
-        loads += "Cload_" + pin + " " + pin + " 0 " + deckNumber(item.load) + "\n";
-    for (int node : circuit.freeNodes()) {
-        const std::string& net = circuit.nodeName(node);
-        bool port = std::count(item.netlist.ports.begin(), item.netlist.ports.end(), net) > 0;
-        probes.push_back(port ? "v(" + net + ")" : "v(xdut." + net + ")");
-        nodes += probes.back() + " ";
-    }
-    return fillTemplate(deckTemplate("solver_bench.spice"), {{"cell", item.netlist.name},
-                                                             {"window", item.label},
-                                                             {"condition", condition},
-                                                             {"models", models},
-                                                             {"netlist", std::filesystem::absolute(netlist).string()},
-                                                             {"options", deckPath(optionsDeck)},
-                                                             {"ports", ports},
-                                                             {"vdd", deckNumber(vdd)},
-                                                             {"sources", sources},
-                                                             {"loads", loads},
-                                                             {"nodes", nodes},
-                                                             {"step", "0.5p"},
-                                                             {"end", deckNumber(item.end)},
-                                                             {"raw", std::filesystem::absolute(raw).string()}});
-}
-
 void runBench(const BenchOptions& options)
 {
     int workers = options.jobs ? *options.jobs : defaultWorkers();
@@ -150,8 +109,11 @@ void runBench(const BenchOptions& options)
         BenchCase& item = cases[n];
         circuits.push_back(cellCircuit(item.netlist, tables, item.inputs, condition.vdd, item.load));
         std::filesystem::create_directories(item.folder);
-        std::string deck = benchDeck(item, circuits.back(), models, condition.vdd, condition.name,
-                                     item.folder + "/run/bench.raw", probes[n]);
+        std::string netlist = item.folder + "/cell.sp";
+        writeFile(netlist, spiceText(item.netlist));
+        std::string deck = referenceDeck(item.netlist, circuits.back(), item.inputs, item.load, models, condition.vdd,
+                                         item.label + " at " + condition.name, item.end, netlist,
+                                         item.folder + "/run/bench.raw", probes[n]);
         jobs.push_back({item.folder + "/run", deck, item.library + "__" + item.cell + " " + item.label});
         std::printf("solver-bench: %s__%s %s vectors %zu to %zu, load %.2f fF, in %s\n", item.library.c_str(),
                     item.cell.c_str(), item.label.c_str(), item.window.first, item.window.last, item.load * 1e15,

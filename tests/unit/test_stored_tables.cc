@@ -17,6 +17,7 @@
 #include "common/text.h"
 #include "devices/table.h"
 #include "netlist/netlist.h"
+#include "solver/bench.h"
 #include "solver/solver.h"
 #include "spice/deck.h"
 #include "spice/echo.h"
@@ -190,12 +191,7 @@ HeldReference ngspiceHeld(const StoredCell& stored, const Circuit& circuit, cons
     std::string netlist = writeScratch(folder, "cell.sp", spiceText(stored.cell));
 
     // Name the ports, the sources and the nodes to print
-    std::string ports, sources, ics, settled, held;
-    for (const std::string& port : stored.cell.ports) {
-        bool supply = port == "VPWR" || port == "VPB";
-        bool ground = port == "VGND" || port == "VNB";
-        ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
-    }
+    std::string ports = cellPorts(stored.cell), sources, ics, settled, held;
     for (const auto& [pin, level] : levels)
         sources += "V" + pin + " " + pin + " 0 " + deckNumber(level) + "\n";
     const std::vector<int>& free = circuit.freeNodes();
@@ -306,20 +302,6 @@ std::map<std::string, Waveform> toggling(const std::map<std::string, std::pair<d
     return inputs;
 }
 
-// The voltage of one node of a solver run at a time, linear between accepted points
-double solverAt(const std::vector<SolverPoint>& points, int node, double time)
-{
-    auto after = std::lower_bound(points.begin(), points.end(), time,
-                                  [](const SolverPoint& point, double t) { return point.time < t; });
-    if (after == points.end())
-        return points.back().voltages[node];
-    if (after == points.begin() || after->time == time)
-        return after->voltages[node];
-    auto before = after - 1;
-    double share = (time - before->time) / (after->time - before->time);
-    return before->voltages[node] + share * (after->voltages[node] - before->voltages[node]);
-}
-
 }  // namespace
 
 // The solver against ngspice on switching cells at the stress condition, compared at ngspice's own time
@@ -348,44 +330,15 @@ TEST(StoredTables, SwitchingCellsFollowNgspiceWithin20mV)
             std::vector<SolverPoint> points = simulate(circuit, end);
             double solverSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
-            // Run ngspice on the same cell, sources and load
+            // Run ngspice on the same cell, sources and load, with the bench's deck
             std::string folder = scratchFolder("idle-stress-edges") + "/" + stored.library;
             std::string netlist = writeScratch(folder, "cell.sp", spiceText(stored.cell));
-            std::string ports, sources, loads, nodes;
-            for (const std::string& port : stored.cell.ports) {
-                bool supply = port == "VPWR" || port == "VPB", ground = port == "VGND" || port == "VNB";
-                ports += (ports.empty() ? "" : " ") + (supply ? std::string("vdd") : ground ? std::string("0") : port);
-            }
-            for (const auto& [pin, wave] : inputs) {
-                sources += "V" + pin + " " + pin + " 0 pwl(";
-                for (size_t k = 0; k < wave.corners.size(); ++k)
-                    sources += (k ? " " : "") + deckNumber(wave.corners[k].first) + " " + deckNumber(wave.corners[k].second);
-                sources += ")\n";
-            }
-            for (const std::string& pin : stored.cell.outputPins())
-                loads += "Cload_" + pin + " " + pin + " 0 " + deckNumber(item.load) + "\n";
-            std::vector<std::string> probes;
-            for (int node : circuit.freeNodes()) {
-                const std::string& net = circuit.nodeName(node);
-                bool port = std::count(stored.cell.ports.begin(), stored.cell.ports.end(), net) > 0;
-                probes.push_back(port ? "v(" + net + ")" : "v(xdut." + net + ")");
-                nodes += probes.back() + " ";
-            }
             std::string raw = folder + "/run/edges.raw";
-            std::string deck = fillTemplate(readFile(std::string(PROJECT_ROOT) + "/tests/cases/solver/cell_edges.spice"),
-                                            {{"cell", stored.cell.name},
-                                             {"temperature", deckNumber(condition.temperature)},
-                                             {"models", projectModels(project, condition.temperature).lines},
-                                             {"netlist", netlist},
-                                             {"options", std::filesystem::absolute("decks/options.spice").string()},
-                                             {"ports", ports},
-                                             {"vdd", deckNumber(vdd)},
-                                             {"sources", sources},
-                                             {"loads", loads},
-                                             {"nodes", nodes},
-                                             {"step", "0.5p"},
-                                             {"end", deckNumber(end)},
-                                             {"raw", std::filesystem::absolute(raw).string()}});
+            std::vector<std::string> probes;
+            std::string deck = referenceDeck(stored.cell, circuit, inputs, item.load,
+                                             projectModels(project, condition.temperature).lines + "\n.temp " +
+                                                 deckNumber(condition.temperature),
+                                             vdd, "a few edges", end, netlist, raw, probes);
             started = std::chrono::steady_clock::now();
             runSpiceJobs({{folder + "/run", deck, stored.cell.name + " edges"}}, 1);
             double spiceSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -400,7 +353,7 @@ TEST(StoredTables, SwitchingCellsFollowNgspiceWithin20mV)
             for (size_t k = 0; k < free.size(); ++k) {
                 size_t column = plot.column(probes[k]);
                 for (size_t p = 0; p < plot.points; ++p) {
-                    double time = plot.at(p, 0), error = std::fabs(solverAt(points, free[k], time) - plot.at(p, column));
+                    double time = plot.at(p, 0), error = std::fabs(solverVoltage(points, free[k], time) - plot.at(p, column));
                     if (error > worst) {
                         worst = error;
                         at = time;
