@@ -10,8 +10,9 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 
 | Command | What it does |
 |---|---|
-| `make` | builds `idle-stress` and runs every step on every library, cell, corner and device type into `build/`, in about 13 minutes on 8 cores once the program is built |
-| `make check` | builds and runs the unit tests |
+| `make` | builds `idle-stress` and runs every step on every library, cell, corner and device type into `build/`, in about 35 minutes on 8 cores once the program is built (see Results) |
+| `make check` | builds and runs the unit tests, but for those of built device tables |
+| `make check-tables` | runs the tests of the device tables, netlists and solver on what `make` wrote (`BUILD=build/ci` for the CI sample) |
 | `make ci` | builds the CI sample into `build/ci` (below) |
 | `make signoff` | signs off every full configuration of `signoff/` on what `make` wrote, and summarises the verdicts in `reports/signoff.md` |
 | `make install` | builds the CI sample and copies its Liberty into `lib/` |
