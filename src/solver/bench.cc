@@ -97,6 +97,23 @@ double stressFraction(const std::vector<double>& times, const std::vector<double
     return area / (times.back() - times.front()) / vdd;
 }
 
+StressDifference worstStressDifference(const std::vector<std::string>& transistors, const std::vector<double>& ours,
+                                       const std::vector<double>& theirs)
+{
+    if (transistors.empty() || ours.size() != transistors.size() || theirs.size() != transistors.size())
+        throw FlowError("stress difference: " + std::to_string(transistors.size()) + " transistors, " +
+                        std::to_string(ours.size()) + " solver and " + std::to_string(theirs.size()) +
+                        " reference fractions");
+    StressDifference worst{std::fabs(ours[0] - theirs[0]), transistors[0]};
+    for (size_t k = 1; k < transistors.size(); ++k) {
+        double difference = std::fabs(ours[k] - theirs[k]);
+        bool larger = std::isnan(difference) ? !std::isnan(worst.fraction) : difference > worst.fraction;
+        if (larger)
+            worst = {difference, transistors[k]};
+    }
+    return worst;
+}
+
 double solverVoltage(const std::vector<SolverPoint>& points, int node, double time)
 {
     auto after = std::lower_bound(points.begin(), points.end(), time,

@@ -53,6 +53,16 @@ NodeDifference worstNodeDifference(const std::vector<SolverPoint>& points, const
                                    const std::vector<std::string>& names, const std::vector<double>& times,
                                    const std::vector<std::vector<double>>& reference);
 
+// The transistor whose stress fractions differ most between the solver (ours) and the reference (theirs),
+// and by how much. The first of equal differences wins; a NaN counts as the largest. Lists of unequal
+// length, or none, throw FlowError.
+struct StressDifference {
+    double fraction = 0;
+    std::string transistor;
+};
+StressDifference worstStressDifference(const std::vector<std::string>& transistors, const std::vector<double>& ours,
+                                       const std::vector<double>& theirs);
+
 // The voltage of one node of a solver run at a time, linear between accepted points.
 double solverVoltage(const std::vector<SolverPoint>& points, int node, double time);
 

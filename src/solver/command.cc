@@ -169,8 +169,8 @@ void runBench(const BenchOptions& options)
             size_t k = size_t(std::find(free.begin(), free.end(), node) - free.begin());
             return solver ? solverVoltage(runs[n], node, times[p]) : reference[k][p];
         };
-        double stressWorst = 0;
-        std::string stressDevice;
+        std::vector<std::string> transistors;
+        std::vector<double> ourFractions, theirFractions;
         for (const Transistor& device : item.netlist.transistors) {
             std::vector<double> ours(times.size()), theirs(times.size());
             for (size_t p = 0; p < times.size(); ++p) {
@@ -179,20 +179,18 @@ void runBench(const BenchOptions& options)
                 theirs[p] = stressVoltage(device.pfet, voltageAt(device.gate, p, false), voltageAt(device.drain, p, false),
                                           voltageAt(device.source, p, false));
             }
-            double difference = std::fabs(stressFraction(times, ours, condition.vdd) -
-                                          stressFraction(times, theirs, condition.vdd));
-            if (difference > stressWorst || stressDevice.empty()) {
-                stressWorst = difference;
-                stressDevice = device.name;
-            }
+            transistors.push_back(device.name);
+            ourFractions.push_back(stressFraction(times, ours, condition.vdd));
+            theirFractions.push_back(stressFraction(times, theirs, condition.vdd));
         }
+        StressDifference stress = worstStressDifference(transistors, ourFractions, theirFractions);
         std::string key = item.library + "__" + item.cell + "_" + item.label;
         std::printf("solver-bench: %s: worst node %.3f mV on %s at %.4f ns, worst stress fraction %.4f%% on %s, "
                     "solver %.1f s, ngspice %.1f s for all runs\n",
-                    key.c_str(), worst.volts * 1e3, worst.node.c_str(), worst.time * 1e9, stressWorst * 100,
-                    stressDevice.c_str(), solverSeconds[n], spiceSeconds);
+                    key.c_str(), worst.volts * 1e3, worst.node.c_str(), worst.time * 1e9, stress.fraction * 100,
+                    stress.transistor.c_str(), solverSeconds[n], spiceSeconds);
         lines.push_back(key + "_node_mV = " + formatNumber(worst.volts * 1e3, 6));
-        lines.push_back(key + "_stress_pct = " + formatNumber(stressWorst * 100, 6));
+        lines.push_back(key + "_stress_pct = " + formatNumber(stress.fraction * 100, 6));
     }
     for (const std::string& line : lines)
         std::printf("%s\n", line.c_str());

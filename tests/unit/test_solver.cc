@@ -243,3 +243,28 @@ TEST(SolverBench, FanoutLoadIsFourTimesTheLargestInputPin)
     expectFailure([&] { fanoutLoad(bare, "nokit__nand2_1"); }, {"input pin A", "no capacitance"});
     std::filesystem::remove_all(folder);
 }
+
+// Unequal differences in both orders, a tie, a NaN and lists that do not match
+TEST(SolverBench, WorstStressDifferencePicksTheLargestInBothOrders)
+{
+    for (bool swapped : {false, true}) {
+        std::vector<std::string> names = {"X0", "X1"};
+        std::vector<double> ours = {0.500, 0.250}, theirs = {0.504, 0.243};
+        if (swapped) {
+            std::swap(names[0], names[1]);
+            std::swap(ours[0], ours[1]);
+            std::swap(theirs[0], theirs[1]);
+        }
+        StressDifference worst = worstStressDifference(names, ours, theirs);
+        std::printf("SolverBench: %s order: worst stress difference %.4f on %s\n", swapped ? "swapped" : "given",
+                    worst.fraction, worst.transistor.c_str());
+        EXPECT_NEAR(worst.fraction, 0.007, 1e-12);
+        EXPECT_EQ(worst.transistor, "X1");
+    }
+    EXPECT_EQ(worstStressDifference({"X0", "X1"}, {0.1, 0.2}, {0.2, 0.3}).transistor, "X0");
+    StressDifference nan = worstStressDifference({"X0", "X1"}, {0.1, std::nan("")}, {0.5, 0.2});
+    EXPECT_TRUE(std::isnan(nan.fraction));
+    EXPECT_EQ(nan.transistor, "X1");
+    expectFailure([] { worstStressDifference({"X0", "X1"}, {0.1}, {0.2, 0.3}); }, {"2 transistors", "1 solver"});
+    expectFailure([] { worstStressDifference({}, {}, {}); }, {"0 transistors"});
+}
