@@ -38,6 +38,10 @@ after      = $(if $(ALONE),tool,$(1))
 export CCACHE_DIR     ?= $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
+
+# Keep the locale out of the cache key. ccache hashes LANG, LC_ALL, LC_CTYPE and LC_MESSAGES, and signoff
+# builds its copies with LC_CTYPE=C.UTF-8, so a main build made without it would serve no copy.
+export CCACHE_SLOPPINESS := locale
 CMAKE_FLAGS = -DCMAKE_BUILD_TYPE=Release $(if $(shell command -v ccache),-DCMAKE_CXX_COMPILER_LAUNCHER=ccache)
 CMAKE_DIR := build/cmake
 TOOL      := $(CMAKE_DIR)/idle-stress
@@ -183,11 +187,16 @@ check-tables: tool
 	IDLE_STRESS_JOBS=$(JOBS) IDLE_STRESS_DEVICES=$(BUILD)/devices IDLE_STRESS_NETLISTS=$(BUILD)/netlists \
 	  $(CMAKE_DIR)/unit_tests --gtest_filter='StoredTables.*'
 
-# One unit test in a build folder of its own, as the fault entries run it in a patched copy
+# One unit test in a build folder of its own, as the fault entries run it in a patched copy, with the
+# compiler cache's hits of that build
 check-one:
 	rm -rf build/check-one
+	$(if $(shell command -v ccache),ccache --zero-stats > /dev/null)
 	cmake -S . -B build/check-one $(CMAKE_FLAGS) > /dev/null
 	cmake --build build/check-one -j $(JOBS) --target unit_tests > /dev/null
+	$(if $(shell command -v ccache),@ccache --print-stats | awk -F '\t' \
+	  '$$1 ~ /^(direct|preprocessed)_cache_hit$$/ { hits += $$2 } $$1 == "cache_miss" { misses = $$2 } \
+	   END { printf "check-one: compiler cache %d hits and %d misses\n", hits, misses }')
 	build/check-one/unit_tests --gtest_filter='$(TEST)'
 
 clean:
