@@ -40,6 +40,14 @@ check() {
   fail "$tool printed a warning or error, see $log"
 }
 
+# Clear the last run before anything can fail, so that no earlier output outlives a failed run
+partial=$prefix.cells.partial
+trap 'rm -f "$partial"' EXIT
+trap 'exit 1' INT TERM
+mkdir -p "$(dirname "$prefix")" 2> /dev/null || fail "cannot make the folder of $prefix"
+rm -f "$prefix".yosys.log "$prefix".v "$prefix".sta.log "$prefix".cells "$partial" "$prefix".command
+echo "synth/map_library.sh $design $top $liberty $prefix" > "$prefix".command
+
 # Check the tools and inputs
 for tool in yosys sta; do
   command -v "$tool" > /dev/null || fail "$tool is not installed"
@@ -47,12 +55,6 @@ done
 for file in "$design" "$liberty"; do
   [ -f "$file" ] || fail "$file does not exist"
 done
-
-# Clear the last run
-mkdir -p "$(dirname "$prefix")"
-rm -f "$prefix".yosys.log "$prefix".v "$prefix".sta.log "$prefix".cells "$prefix".cells.partial "$prefix".command
-echo "synth/map_library.sh $design $top $liberty $prefix" > "$prefix".command
-
 export MAPPING_DESIGN=$design MAPPING_TOP=$top MAPPING_LIBERTY=$liberty MAPPING_NETLIST=$prefix.v
 
 # Map
@@ -65,8 +67,8 @@ check Yosys "$status" "$prefix".yosys.log
 [ -f "$prefix".v ] || fail "Yosys wrote no netlist, see $prefix.yosys.log"
 sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"\{0,1\}\([^")[:space:]]*\)"\{0,1\}[[:space:]]*).*/\1/p' "$liberty" |
   awk 'NR == FNR { known[$1] = 1; next } ($1 in known) && $3 == "(" { count[$1]++ }
-       END { for (cell in count) print count[cell], cell }' - "$prefix".v | sort -k2 > "$prefix".cells.partial
-[ -s "$prefix".cells.partial ] || fail "the netlist holds no cell of $liberty, see $prefix.v"
+       END { for (cell in count) print count[cell], cell }' - "$prefix".v | sort -k2 > "$partial"
+[ -s "$partial" ] || fail "the netlist holds no cell of $liberty, see $prefix.v"
 
 # Time
 status=0
@@ -77,7 +79,7 @@ check OpenSTA "$status" "$prefix".sta.log
 arrival=$(awk '$2 == "data" && $3 == "arrival" && $4 == "time" { print $1; exit }' "$prefix".sta.log)
 [ -n "$arrival" ] || fail "OpenSTA reports no path, see $prefix.sta.log"
 
-mv "$prefix".cells.partial "$prefix".cells
+mv "$partial" "$prefix".cells
 cells=$(awk '{ total += $1 } END { print total }' "$prefix".cells)
 types=$(wc -l < "$prefix".cells)
 echo "mapping $name: $cells cells of $types types, worst path arrives at $arrival ns"

@@ -19,16 +19,24 @@ fail() {
   exit 1
 }
 
-# Check that every run left its files
+# Check the report's path before anything is read or written
+[ ! -d "$report" ] || fail "$report is a folder, not a report file"
+mkdir -p "$(dirname "$report")" 2> /dev/null || fail "cannot make the folder of $report"
+
+# Check that every run left its files, and that its last mapping passed
 for prefix in "$@"; do
+  if [ -f "$prefix".command ] && [ ! -f "$prefix".cells ]; then
+    fail "the last mapping of $prefix failed and left no $prefix.cells, run synth/map_library.sh for it again"
+  fi
   for file in "$prefix".command "$prefix".cells "$prefix".sta.log; do
     [ -s "$file" ] || fail "$file is missing or empty, run synth/map_library.sh for $prefix first"
   done
 done
 
 # Write the report beside its final path, and move it there once it is whole
-mkdir -p "$(dirname "$report")"
 partial=$report.partial
+trap 'rm -f "$partial"' EXIT
+trap 'exit 1' INT TERM
 {
   echo "# Mapping onto the written libraries"
   echo

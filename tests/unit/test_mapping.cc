@@ -5,6 +5,7 @@
 #include <iostream>
 #include <regex>
 #include <string>
+#include <vector>
 
 #include "common/text.h"
 #include "support.h"
@@ -128,6 +129,7 @@ TEST(Mapping, WarningFailsTheStep)
     EXPECT_TRUE(contains(run.output, "Warning")) << run.output;
     EXPECT_TRUE(contains(run.output, "OpenSTA printed a warning or error, see " + prefix + ".sta.log")) << run.output;
     EXPECT_FALSE(std::filesystem::exists(prefix + ".cells"));
+    EXPECT_FALSE(std::filesystem::exists(prefix + ".cells.partial"));
 }
 
 TEST(Mapping, MissingLibraryFails)
@@ -137,4 +139,59 @@ TEST(Mapping, MissingLibraryFails)
     ToolRun run = mapLibrary(liberty, scratch.path("mapping/nokit/tt_025C_1v80"));
     EXPECT_NE(run.status, 0);
     EXPECT_TRUE(contains(run.output, liberty + " does not exist")) << run.output;
+}
+
+// A run that stops on bad input removes what the last run of its prefix left, and the report refuses it
+TEST(Mapping, FailedRunLeavesNothingOfTheLastRun)
+{
+    Scratch scratch;
+    const std::string prefix = scratch.path("mapping/mapping_small/tt_025C_1v80");
+    const std::string report = scratch.path("mapping.md");
+    const std::vector<std::string> outputs = {".v", ".cells", ".sta.log", ".yosys.log", ".cells.partial"};
+
+    // Map once
+    ToolRun good = mapLibrary(cases + "/small.lib", prefix);
+    ASSERT_EQ(good.status, 0) << good.output;
+    ASSERT_TRUE(std::filesystem::exists(prefix + ".cells"));
+
+    // Map again with a missing Liberty, then with a missing design
+    for (const std::string& input : {std::string("liberty"), std::string("design")}) {
+        std::cout << "  missing " << input << std::endl;
+        ToolRun run = input == "liberty"
+                          ? mapLibrary(scratch.path("nokit.lib"), prefix)
+                          : runCommand(root + "/synth/map_library.sh " + scratch.path("nokit.v") + " " +
+                                       makefileValue("MAPPING_TOP") + " " + cases + "/small.lib " + prefix);
+        std::cout << run.output;
+        EXPECT_NE(run.status, 0);
+        EXPECT_TRUE(contains(run.output, "nokit." + std::string(input == "liberty" ? "lib" : "v") + " does not exist"))
+            << run.output;
+        for (const std::string& extension : outputs)
+            EXPECT_FALSE(std::filesystem::exists(prefix + extension)) << prefix + extension << " outlived the run";
+
+        // Refuse to report the prefix
+        ToolRun summary = runCommand(root + "/synth/mapping_report.sh " + report + " " + prefix);
+        std::cout << summary.output;
+        EXPECT_NE(summary.status, 0);
+        EXPECT_TRUE(contains(summary.output, "the last mapping of " + prefix + " failed")) << summary.output;
+        EXPECT_FALSE(std::filesystem::exists(report));
+        EXPECT_FALSE(std::filesystem::exists(report + ".partial"));
+    }
+}
+
+// A report path that is a folder is refused before anything is written into it
+TEST(Mapping, ReportThatIsAFolderIsRefused)
+{
+    Scratch scratch;
+    const std::string prefix = scratch.path("mapping/mapping_small/tt_025C_1v80");
+    ToolRun good = mapLibrary(cases + "/small.lib", prefix);
+    ASSERT_EQ(good.status, 0) << good.output;
+
+    const std::string report = scratch.path("reports");
+    std::filesystem::create_directories(report);
+    ToolRun summary = runCommand(root + "/synth/mapping_report.sh " + report + " " + prefix);
+    std::cout << summary.output;
+    EXPECT_NE(summary.status, 0);
+    EXPECT_TRUE(contains(summary.output, report + " is a folder")) << summary.output;
+    EXPECT_FALSE(contains(summary.output, "wrote")) << summary.output;
+    EXPECT_TRUE(std::filesystem::is_empty(report)) << "the report step wrote into " << report;
 }
