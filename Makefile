@@ -191,12 +191,12 @@ check-tables: tool
 # compiler cache's hits of that build
 check-one:
 	rm -rf build/check-one
-	$(if $(shell command -v ccache),ccache --zero-stats > /dev/null)
+	@if command -v ccache > /dev/null; then ccache --zero-stats > /dev/null; fi
 	cmake -S . -B build/check-one $(CMAKE_FLAGS) > /dev/null
 	cmake --build build/check-one -j $(JOBS) --target unit_tests > /dev/null
-	$(if $(shell command -v ccache),@ccache --print-stats | awk -F '\t' \
+	@if command -v ccache > /dev/null; then ccache --print-stats | awk -F '\t' \
 	  '$$1 ~ /^(direct|preprocessed)_cache_hit$$/ { hits += $$2 } $$1 == "cache_miss" { misses = $$2 } \
-	   END { printf "check-one: compiler cache %d hits and %d misses\n", hits, misses }')
+	   END { printf "check-one: compiler cache %d hits and %d misses\n", hits, misses }'; fi
 	build/check-one/unit_tests --gtest_filter='$(TEST)'
 
 clean:
