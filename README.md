@@ -2,7 +2,7 @@
 
 idle-stress turns the workload of a standard cell into a BTI threshold shift for each of its transistors, and those shifts into aged NLDM Liberty that OpenSTA and Yosys read. The shifts come from the Probabilistic Defect Occupancy model of the article "Workload Compression Techniques to Scale Defect-Centric BTI Models to the Circuit Level". Every table in a written library comes from the project's own ngspice runs on the sky130 kits of this machine. You can use the aged libraries in place of a flat ageing margin: a cell that rests most of its life is aged less than one that sits under stress.
 
-The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025C_1v80. Today it builds nand3_1 and inv_8 of both libraries, fresh and at two aged corners, and the device tables of their four device types. What is not built yet is listed in `signoff/pending`.
+The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025C_1v80. It builds the six cells of the specification (nand3_1, o22ai_1, mux2i_1, xnor2_1, a21oi_2 and inv_8) and the two that mapping needs (nand2_1 and buf_4) in both libraries, fresh and at two aged corners, and the device tables of their four device types. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -23,7 +23,7 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 
 The full library is a build product. `make` builds it, and `make signoff` runs `signoff run` on the five full configurations and writes `reports/signoff.md`, with the verdict, worst item and kit median error of each and the commit and command that made them.
 
-CI builds a fixed sample instead, listed once in `config/cells.toml`: nand3_1 and inv_8, which cover every arc kind built so far, in both libraries at the timing corner, and the analog path in hdll alone (its two device tables and its aged corner of the sleep workload). hdll is the analog library because only its netlists use `m` and `mult` (hdll inv_8 has m=8, while hd draws every finger as a device). `.ci/run` runs `make ci` and signs off the four sample configurations whole. `lib/` holds exactly the sample's three libraries, and the sample configurations compare them and the sample's workloads in `tests/cases/workloads` with the files just built (`[[rebuilt]]`), so a committed file can't go stale unseen.
+CI builds a fixed sample instead, listed once in `config/cells.toml`: nand3_1, inv_8, xnor2_1, nand2_1 and buf_4, which cover every arc kind built so far and let ABC map, in both libraries at the timing corner, and the analog path in hdll alone (its two device tables and its aged corner of the sleep workload). hdll is the analog library because only its netlists use `m` and `mult` (hdll inv_8 has m=8, while hd draws every finger as a device). `.ci/run` runs `make ci` and signs off the four sample configurations whole. `lib/` holds exactly the sample's three libraries, and the sample configurations compare them and the sample's workloads in `tests/cases/workloads` with the files just built (`[[rebuilt]]`), so a committed file can't go stale unseen.
 
 | Full (`make signoff`) | Sample (`.ci/run`) | Judges |
 |---|---|---|
