@@ -199,4 +199,23 @@ std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const
                                                              {"raw", std::filesystem::absolute(raw).string()}});
 }
 
+RawPlot readBenchReference(const std::string& folder, double end)
+{
+    std::string raw = folder + "/bench.raw";
+    std::vector<RawPlot> plots = readRawFile(raw);
+    if (plots.size() != 1 || plots[0].points < 2 || plots[0].variables.empty() || plots[0].variables[0] != "time")
+        throw FlowError("run " + folder + ": " + raw + " holds no transient of two or more time points");
+
+    // Hold the reference's times to the window, so that no stress fraction covers a part of it
+    const RawPlot& plot = plots[0];
+    double first = plot.at(0, 0), last = plot.at(plot.points - 1, 0);
+    if (!(std::fabs(first) <= kReferenceSpanTolerance))
+        throw FlowError("run " + folder + ": " + raw + " starts at " + formatNumber(first * 1e9, 9) +
+                        " ns, not at the window's start, 0 ns");
+    if (!(std::fabs(last - end) <= kReferenceSpanTolerance))
+        throw FlowError("run " + folder + ": " + raw + " ends at " + formatNumber(last * 1e9, 9) + " ns, not at the window's end, " +
+                        formatNumber(end * 1e9, 9) + " ns");
+    return plot;
+}
+
 }  // namespace idle

@@ -7,6 +7,7 @@
 
 #include "netlist/netlist.h"
 #include "solver/solver.h"
+#include "spice/raw.h"
 #include "workload/vectors.h"
 
 namespace idle {
@@ -75,5 +76,15 @@ std::string cellPorts(const CellNetlist& cell);
 std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
                           double load, const std::string& models, double vdd, const std::string& label, double end,
                           const std::string& netlist, const std::string& raw, std::vector<std::string>& probes);
+
+// How far a reference's first and last times may lie from the window's start and end. ngspice lands its
+// last point on the stop time, so only the rounding of a double near 1 us (about 2e-22 s) parts them, and
+// 1 fs, a five-hundredth of the bench's 0.5 ps step, holds that with room while no lost step fits in it.
+constexpr double kReferenceSpanTolerance = 1e-15;  // s
+
+// The transient of a reference run, the one plot of FOLDER/bench.raw, for a window from 0 to `end`. A file
+// that holds no transient of two or more points, or whose times start or end more than
+// kReferenceSpanTolerance from the window's, throws FlowError naming the folder and the file.
+RawPlot readBenchReference(const std::string& folder, double end);
 
 }  // namespace idle

@@ -139,10 +139,7 @@ void runBench(const BenchOptions& options)
     std::vector<std::string> lines;
     for (size_t n = 0; n < cases.size(); ++n) {
         const BenchCase& item = cases[n];
-        std::vector<RawPlot> plots = readRawFile(jobs[n].folder + "/bench.raw");
-        if (plots.size() != 1 || plots[0].points < 2)
-            throw FlowError(jobs[n].folder + "/bench.raw holds no transient");
-        const RawPlot& plot = plots[0];
+        RawPlot plot = readBenchReference(jobs[n].folder, item.end);
         std::vector<double> times(plot.points);
         for (size_t p = 0; p < plot.points; ++p)
             times[p] = plot.at(p, 0);

@@ -10,6 +10,8 @@
 #include "common/error.h"
 #include "solver/bench.h"
 #include "solver/solver.h"
+#include "spice/raw.h"
+#include "spice/runs.h"
 #include "workload/vectors.h"
 #include "support.h"
 
@@ -267,4 +269,61 @@ TEST(SolverBench, WorstStressDifferencePicksTheLargestInBothOrders)
     EXPECT_EQ(nan.transistor, "X1");
     expectFailure([] { worstStressDifference({"X0", "X1"}, {0.1}, {0.2, 0.3}); }, {"2 transistors", "1 solver"});
     expectFailure([] { worstStressDifference({}, {}, {}); }, {"0 transistors"});
+}
+
+namespace {
+
+// Run an RC deck whose transient line is `analysis` in FOLDER/NAME, writing bench.raw there as the
+// reference deck does
+SpiceJob referenceStandIn(const std::string& folder, const std::string& name, const std::string& analysis)
+{
+    std::string run = std::filesystem::absolute(folder + "/" + name).string();
+    std::string deck = "* solver bench reference stand-in, " + name +
+                       "\nV1 in 0 pwl(0 0 10n 0 10.1n 1.8)\nR1 in out 10k\nC1 out 0 10f\n.control\n" + analysis +
+                       "\nwrite " + run + "/bench.raw v(out)\nquit\n.endc\n.end\n";
+    return {run, deck, "reference stand-in " + name};
+}
+
+}  // namespace
+
+// ngspice runs that end at 500 ns, start at 100 ns, end at 1 us or hold an operating point, against windows
+// just within and just past the tolerance
+TEST(SolverBench, ReferenceThatMissesTheWindowIsRefused)
+{
+    std::string folder = scratchFolder("idle-stress-bench");
+    std::vector<SpiceJob> jobs = {referenceStandIn(folder, "half", "tran 1n 500n"),
+                                  referenceStandIn(folder, "late", "tran 1n 1u 100n"),
+                                  referenceStandIn(folder, "whole", "tran 1n 1u"),
+                                  referenceStandIn(folder, "operating_point", "op")};
+    std::printf("SolverBench: four ngspice runs of an RC in %s\n", folder.c_str());
+    std::fflush(stdout);
+    runSpiceJobs(jobs, 2);
+    const std::string& half = jobs[0].folder;
+    const std::string& late = jobs[1].folder;
+    const std::string& whole = jobs[2].folder;
+    const std::string& operatingPoint = jobs[3].folder;
+
+    // A reference cut at half the window, and one that starts late
+    std::string halfText = failureText([&] { readBenchReference(half, 1e-6); });
+    std::printf("SolverBench: half window: %s\n", halfText.c_str());
+    expectFailure([&] { readBenchReference(half, 1e-6); }, {half, half + "/bench.raw", "ends at 500 ns", "1000 ns"});
+    expectFailure([&] { readBenchReference(late, 1e-6); }, {late + "/bench.raw", "starts at 100.", "start, 0 ns"});
+
+    // The whole window, and a window just within and just past the tolerance either side of its end
+    RawPlot plot = readBenchReference(whole, 1e-6);
+    std::printf("SolverBench: whole window: %zu points from %.17g to %.17g s\n", plot.points, plot.at(0, 0),
+                plot.at(plot.points - 1, 0));
+    EXPECT_DOUBLE_EQ(plot.at(plot.points - 1, 0), 1e-6);
+    EXPECT_NO_THROW(readBenchReference(whole, 1e-6 + 0.9 * kReferenceSpanTolerance));
+    EXPECT_NO_THROW(readBenchReference(whole, 1e-6 - 0.9 * kReferenceSpanTolerance));
+    expectFailure([&] { readBenchReference(whole, 1e-6 + 1.1 * kReferenceSpanTolerance); }, {"not at the window's end"});
+    expectFailure([&] { readBenchReference(whole, 1e-6 - 1.1 * kReferenceSpanTolerance); }, {"not at the window's end"});
+
+    // A missing or garbled raw file, and one whose plot is no transient
+    expectFailure([&] { readBenchReference(operatingPoint, 1e-6); }, {operatingPoint + "/bench.raw", "no transient"});
+    expectFailure([&] { readBenchReference(folder + "/none", 1e-6); }, {folder + "/none/bench.raw"});
+    std::string garbled = folder + "/garbled";
+    writeScratch(folder, "garbled/bench.raw", "Title: * cut\n");
+    expectFailure([&] { readBenchReference(garbled, 1e-6); }, {garbled + "/bench.raw"});
+    std::filesystem::remove_all(folder);
 }
