@@ -38,26 +38,61 @@ size_t chargeCount(const DeviceTable& table)
     return table.chargeAxis.count * table.chargeAxis.count * table.deltas.count;
 }
 
-// Every block in file order, with its name and the grid it lies on
+enum BlockKind { kCurrentBlock, kChargeBlock, kCapacitanceBlock };
+
+// Every block in file order, with its name, what it holds and the grid it lies on
 struct Block {
     std::string name;
     const std::vector<double>* values;
     std::vector<double>* target;
-    bool current;
+    BlockKind kind;
+
+    bool current() const { return kind == kCurrentBlock; }
 };
 
 std::vector<Block> blocks(const DeviceTable& table, DeviceTable* target)
 {
-    std::vector<Block> list = {{"channel", &table.channel, target ? &target->channel : nullptr, true},
-                               {"common", &table.common, target ? &target->common : nullptr, true},
-                               {"gate", &table.gate, target ? &target->gate : nullptr, true}};
+    std::vector<Block> list = {{"channel", &table.channel, target ? &target->channel : nullptr, kCurrentBlock},
+                               {"common", &table.common, target ? &target->common : nullptr, kCurrentBlock},
+                               {"gate", &table.gate, target ? &target->gate : nullptr, kCurrentBlock}};
     for (int i = 0; i < 3; ++i)
-        list.push_back({std::string("q") + kTerminals[i], &table.charge[i], target ? &target->charge[i] : nullptr, false});
+        list.push_back(
+            {std::string("q") + kTerminals[i], &table.charge[i], target ? &target->charge[i] : nullptr, kChargeBlock});
     for (int i = 0; i < 3; ++i)
         for (int j = 0; j < 3; ++j)
             list.push_back({std::string("c") + kTerminals[i] + kTerminals[j], &table.capacitance[i][j],
-                            target ? &target->capacitance[i][j] : nullptr, false});
+                            target ? &target->capacitance[i][j] : nullptr, kCapacitanceBlock});
     return list;
+}
+
+// What makes a stored value impossible for its block, or nothing
+std::string impossibleValue(const Block& block, double value, double chargeLimit)
+{
+    if (!std::isfinite(value))
+        return "is not finite (" + formatNumber(value) + ")";
+    switch (block.kind) {
+    case kCurrentBlock: {
+        // Compare in the stored form, where the bound itself reads back exactly
+        if (std::fabs(value) <= std::asinh(kCurrentBound / kCurrentScale))
+            return "";
+        double current = kCurrentScale * std::sinh(value);
+        if (!std::isfinite(current))
+            return "holds asinh(I / 1 fA) = " + formatNumber(value) + ", a current that overflows a double";
+        return "is a current of " + formatNumber(current, 9) + " A, beyond the " + formatNumber(kCurrentBound) +
+               " A that no device of the kit passes";
+    }
+    case kChargeBlock:
+        if (std::fabs(value) <= chargeLimit)
+            return "";
+        return "is a charge of " + formatNumber(value, 9) + " C, beyond the " + formatNumber(chargeLimit) +
+               " C that 1 pF a terminal pair holds over the grid's swing";
+    case kCapacitanceBlock:
+        if (std::fabs(value) <= kCapacitanceBound)
+            return "";
+        return "is a capacitance of " + formatNumber(value, 9) + " F, beyond the " + formatNumber(kCapacitanceBound) +
+               " F that no device of the kit holds";
+    }
+    return "";
 }
 
 // Three numbers "START STEP COUNT" of a grid line in the header
@@ -108,6 +143,13 @@ double thermalVoltage(double temperature)
     return boltzmann * (temperature + 273.15) / charge;
 }
 
+double chargeBound(const DeviceTable& table)
+{
+    double span = table.chargeAxis.end() - table.chargeAxis.start;
+    double widest = table.deltas.level(table.deltas.count - 1);
+    return kCapacitanceBound * (3 * span + widest);
+}
+
 std::string deviceTablePath(const std::string& folder, const std::string& condition, const std::string& device)
 {
     return folder + "/" + condition + "/" + device + ".tbl";
@@ -150,16 +192,19 @@ std::vector<bool> chargeRegion(const DeviceTable& table)
 
 void writeDeviceTable(const std::string& path, const DeviceTable& table)
 {
-    // Check every block against its grid
+    // Check every block against its grid and every value against its bound
+    double chargeLimit = chargeBound(table);
     for (const Block& block : blocks(table, nullptr)) {
-        size_t expected = block.current ? currentCount(table) : chargeCount(table);
+        size_t expected = block.current() ? currentCount(table) : chargeCount(table);
         if (block.values->size() != expected)
             throw FlowError(table.device + ": block " + block.name + " holds " + std::to_string(block.values->size()) +
                             " values, its grid " + std::to_string(expected) + "; nothing written to " + path);
-        for (double value : *block.values)
-            if (!std::isfinite(value))
-                throw FlowError(table.device + ": block " + block.name + " holds a value that is not finite; nothing written to " +
-                                path);
+        for (size_t k = 0; k < block.values->size(); ++k) {
+            std::string fault = impossibleValue(block, (*block.values)[k], chargeLimit);
+            if (!fault.empty())
+                throw FlowError(table.device + ": block " + block.name + " value " + std::to_string(k) + " " + fault +
+                                "; nothing written to " + path);
+        }
     }
 
     // Write the header, then the blocks
@@ -305,14 +350,15 @@ DeviceTable readDeviceTable(const std::string& path, const StressCondition& cond
     size_t expected = 0;
     auto list = blocks(table, &table);
     for (const Block& block : list)
-        expected += block.current ? currentCount(table) : chargeCount(table);
+        expected += block.current() ? currentCount(table) : chargeCount(table);
     size_t have = bytes.size() - position;
     if (have != expected * 8)
         throw FlowError(path + ": the blocks need " + std::to_string(expected * 8) + " bytes after the header, the file has " +
                         std::to_string(have) + "; it is truncated or garbled");
     const unsigned char* data = reinterpret_cast<const unsigned char*>(bytes.data()) + position;
+    double chargeLimit = chargeBound(table);
     for (const Block& block : list) {
-        size_t count = block.current ? currentCount(table) : chargeCount(table);
+        size_t count = block.current() ? currentCount(table) : chargeCount(table);
         block.target->resize(count);
         for (size_t k = 0; k < count; ++k, data += 8) {
             uint64_t bits = 0;
@@ -320,8 +366,9 @@ DeviceTable readDeviceTable(const std::string& path, const StressCondition& cond
                 bits |= uint64_t(data[b]) << (8 * b);
             double value;
             std::memcpy(&value, &bits, 8);
-            if (!std::isfinite(value))
-                throw FlowError(path + ": block " + block.name + " value " + std::to_string(k) + " is not finite");
+            std::string fault = impossibleValue(block, value, chargeLimit);
+            if (!fault.empty())
+                throw FlowError(path + ": block " + block.name + " value " + std::to_string(k) + " " + fault);
             (*block.target)[k] = value;
         }
     }

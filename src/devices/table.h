@@ -13,6 +13,12 @@ namespace idle {
 // Currents are kept as asinh(I / kCurrentScale), close to a logarithm for leakage and exact in sign.
 constexpr double kCurrentScale = 1e-15;  // A
 
+// A current that no device of the kit's cells reaches, since they pass milliamps at most.
+constexpr double kCurrentBound = 1.0;  // A
+
+// A capacitance that no device of the kit's cells reaches, since they hold a few fF between two terminals.
+constexpr double kCapacitanceBound = 1e-12;  // F
+
 // Terminals in table order; the body is the fourth, held at its rail.
 enum Terminal { kGate = 0, kDrain = 1, kSource = 2, kBody = 3 };
 
@@ -76,10 +82,18 @@ double drainSide(const std::string& polarity);
 // The thermal voltage kT/q at a temperature in C.
 double thermalVoltage(double temperature);
 
+// The largest charge a table may hold (C). The charges are zero at the grid's first corner, and each is
+// the integral of three capacitances, each at most kCapacitanceBound, over the swing of its terminal from
+// there: the span of the charge grid for the gate and the source, and that span and the widest Vds for
+// the drain.
+double chargeBound(const DeviceTable& table);
+
 // Writes a short text header (device, condition, grids, units, command) and the blocks as little-endian
-// doubles. Reading checks every header line, the block sizes and that every value is finite, that the
-// table is of the condition asked for, and that its Vg, source and Vds axes reach past both rails of
-// that condition. Any other file throws FlowError naming its path.
+// doubles. Writing and reading refuse a value that is not finite, a current beyond kCurrentBound (the
+// stored asinh form of one that overflows a double too), a capacitance beyond kCapacitanceBound and a
+// charge beyond chargeBound(), naming the block and the value's index. Reading also checks every header
+// line and the block sizes, that the table is of the condition asked for, and that its Vg, source and Vds
+// axes reach past both rails of that condition. Any other file throws FlowError naming its path.
 void writeDeviceTable(const std::string& path, const DeviceTable& table);
 DeviceTable readDeviceTable(const std::string& path, const StressCondition& condition);
 

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 
 #include "ageing/occupancy.h"
 #include "commands.h"
@@ -475,6 +476,12 @@ TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
     text.replace(text.find("current_grid -0.4 0.65 5"), 24, "current_grid -0.4 0.65 x");
     broken("bad_count", text, "current_grid count");
     text = good;
+    text.replace(text.find("\nvdd 1.8\n"), 9, "\nvdd 1.8x\n");
+    broken("garbled_vdd", text, "vdd: '1.8x' is not a number");
+    text = good;
+    text.replace(text.find("\ntemperature 125\n"), 17, "\ntemperature 1e999\n");
+    broken("overflowing_temperature", text, "temperature: '1e999' is not a number");
+    text = good;
     text.replace(text.find("\nvdd "), 5, "\nvcc ");
     broken("unknown_key", text, "unknown header line");
     text = good;
@@ -487,6 +494,94 @@ TEST(DeviceTable, GarbledOrTruncatedFileFailsAndNamesItsPath)
     text.replace(text.size() - 8, 8, std::string(reinterpret_cast<const char*>(&nan), 8));
     broken("nan", text, "css");
     expectFailure([&] { readDeviceTable(folder + "/missing.tbl", kStress); }, {"missing.tbl"});
+    std::filesystem::remove_all(folder);
+}
+
+namespace {
+
+// The bytes of a written table with one value replaced: entry `index` of the block at `position` in the
+// file's block order (channel, common, gate, qg, qd, qs, then the nine capacitances)
+std::string withValue(const std::string& good, const DeviceTable& table, size_t position, size_t index, double value)
+{
+    size_t currents = table.currentAxis.count * table.currentAxis.count * table.deltas.count;
+    size_t charges = table.chargeAxis.count * table.chargeAxis.count * table.deltas.count;
+    size_t entry = (position < 3 ? position * currents : 3 * currents + (position - 3) * charges) + index;
+    std::string bytes = good;
+    bytes.replace(bytes.find("\nbinary\n") + 8 + 8 * entry, 8, std::string(reinterpret_cast<const char*>(&value), 8));
+    return bytes;
+}
+
+}  // namespace
+
+// Values just within and just past the bound of every block kind, in both signs, and values no device can
+// hold; each refusal names the file, the block and the entry
+TEST(DeviceTable, ValueBeyondItsBlockBoundIsRefused)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    DeviceTable table = coarseMadeUpTable();
+    std::string path = folder + "/good.tbl";
+    writeDeviceTable(path, table);
+    std::string good = readFile(path);
+    const double ampere = std::asinh(kCurrentBound / kCurrentScale), coulombs = chargeBound(table);
+    const double infinity = std::numeric_limits<double>::infinity();
+    std::printf("  bounds: %.17g stored for 1 A, %.6g C of charge, %.6g F of capacitance\n", ampere, coulombs,
+                kCapacitanceBound);
+
+    struct Case {
+        const char* name;
+        size_t block;
+        double value;
+        std::vector<std::string> says;  // empty when the value is read
+    };
+    const std::vector<Case> cases = {
+        {"current_at_bound", 0, ampere, {}},
+        {"current_below_bound", 1, -std::asinh(0.9999 / kCurrentScale), {}},
+        {"current_past_bound", 0, std::nextafter(ampere, infinity), {"block channel value 7", "beyond the 1 A"}},
+        {"current_negative_past_bound", 2, -std::asinh(1.0001 / kCurrentScale), {"block gate value 7", "-1.0001 A"}},
+        {"current_overflow", 1, 1e300, {"block common value 7", "overflows a double"}},
+        {"current_nan", 2, std::nan(""), {"block gate value 7", "not finite"}},
+        {"current_infinite", 0, -infinity, {"block channel value 7", "not finite"}},
+        {"charge_at_bound", 4, -coulombs, {}},
+        {"charge_past_bound", 3, std::nextafter(coulombs, infinity), {"block qg value 7", "beyond the"}},
+        {"charge_huge", 5, 1e300, {"block qs value 7", "charge of 1e+300 C"}},
+        {"capacitance_at_bound", 7, kCapacitanceBound, {}},
+        {"capacitance_past_bound", 8, std::nextafter(kCapacitanceBound, infinity), {"block cgs value 7", "beyond the 1e-12 F"}},
+        {"capacitance_negative_past_bound", 10, -1.0001e-12, {"block cdd value 7", "-1.0001e-12 F"}},
+        {"capacitance_huge", 14, 1e300, {"block css value 7", "beyond the 1e-12 F"}},
+        {"capacitance_infinite", 9, infinity, {"block cdg value 7", "not finite"}},
+        {"capacitance_nan", 6, std::nan(""), {"block cgg value 7", "not finite"}},
+    };
+    for (const Case& item : cases) {
+        std::string file = writeScratch(folder, std::string(item.name) + ".tbl", withValue(good, table, item.block, 7, item.value));
+        std::string text = failureText([&] { readDeviceTable(file, kStress); });
+        std::printf("  %s: %s\n", item.name, text.empty() ? "read" : text.c_str());
+        if (item.says.empty()) {
+            EXPECT_EQ(text, "");
+            continue;
+        }
+        std::vector<std::string> parts = item.says;
+        parts.push_back(file);
+        expectFailure([&] { readDeviceTable(file, kStress); }, parts);
+    }
+    std::filesystem::remove_all(folder);
+}
+
+// The writer holds a table to the same bounds, and writes nothing past them
+TEST(DeviceTable, ValueBeyondItsBlockBoundIsNotWritten)
+{
+    std::string folder = scratchFolder("idle-stress-devices");
+    DeviceTable table = coarseMadeUpTable();
+    table.common[7] = 1e300;
+    std::string path = folder + "/huge.tbl";
+    std::printf("  common current 1e300 in asinh form\n");
+    expectFailure([&] { writeDeviceTable(path, table); }, {"block common value 7", "overflows", "nothing written", path});
+    EXPECT_FALSE(std::filesystem::exists(path));
+    table = coarseMadeUpTable();
+    table.capacitance[1][2][7] = 1.0001e-12;
+    std::printf("  C(d, s) of 1.0001 pF\n");
+    expectFailure([&] { writeDeviceTable(path, table); }, {"block cds value 7", "beyond the 1e-12 F"});
+    table.capacitance[1][2][7] = kCapacitanceBound;
+    EXPECT_NO_THROW(writeDeviceTable(path, table));
     std::filesystem::remove_all(folder);
 }
 

@@ -561,8 +561,9 @@ Polynomial joined(Polynomial first, const Polynomial& second)
     return first;
 }
 
-// Stored currents, asinh(I / 1 fA), of the channel ratio, the common part and the gate
-const Polynomial kChannel = {{22, {0, 0, 0}}, {6, {1, 0, 0}}, {-1, {0, 1, 0}}, {0.5, {0, 0, 1}}, {0.1, {1, 1, 1}},
+// Stored currents, asinh(I / 1 fA), of the channel ratio, the common part and the gate. The channel ratio
+// peaks at 0.4 A in the grid's corner, within the 1 A that a table may hold.
+const Polynomial kChannel = {{20, {0, 0, 0}}, {6, {1, 0, 0}}, {-1, {0, 1, 0}}, {0.5, {0, 0, 1}}, {0.1, {1, 1, 1}},
                              {-0.05, {0, 3, 0}}};
 const Polynomial kCommon = {{2, {0, 0, 0}}, {0.3, {1, 0, 0}}, {5, {0, 1, 0}}, {2, {0, 0, 1}}, {-0.2, {2, 0, 1}}};
 const Polynomial kGateCurrent = {{1, {0, 0, 0}}, {1, {1, 0, 0}}, {-0.2, {0, 1, 0}}, {0.1, {0, 0, 1}}, {0.05, {3, 0, 0}}};
@@ -812,8 +813,18 @@ TEST(PlaybackCommand, RefusesAnotherConditionAShortGridAndBadCounts)
     std::printf("PlaybackCommand: a current grid that stops at 1.4 V\n");
     expectFailure([&] { playback({}); }, {path, "current_grid", "1.4 V"});
 
-    // Counts: too many points, and an empty seed
+    // A common current stored as 1e300, an infinite current once out of its asinh form
     AnalyticTable good;
+    writeDeviceTable(path, good.table);
+    std::string bytes = readFile(path);
+    size_t common = bytes.find("\nbinary\n") + 8 + 8 * good.table.channel.size();
+    double huge = 1e300;
+    bytes.replace(common, 8, std::string(reinterpret_cast<const char*>(&huge), 8));
+    writeFile(path, bytes);
+    std::printf("PlaybackCommand: a table whose first common current is asinh(I / 1 fA) = 1e300\n");
+    expectFailure([&] { playback({}); }, {path, "block common value 0", "overflows a double"});
+
+    // Counts: too many points, and an empty seed
     writeDeviceTable(path, good.table);
     std::printf("PlaybackCommand: --points 99999999999999 and --seed ''\n");
     try {
