@@ -83,6 +83,20 @@ std::string physicalValue(double value, bool capacitance)
     return formatNumber(value, 6) + " A";
 }
 
+// Stop at a value or error that is not finite, since no sign-off line or report row may hold one
+void refuseNonFinite(const std::string& device, const std::vector<BiasPoint>& points, const Deviation& deviation)
+{
+    if (std::isfinite(deviation.error) && std::isfinite(deviation.model) && std::isfinite(deviation.reference))
+        return;
+    const BiasPoint& point = points.at(deviation.point);
+    std::string unit = deviation.terminals.size() == 2 ? " F" : " A";
+    throw FlowError(device + ": point " + std::to_string(deviation.point) + " (Vg " + formatNumber(point.vg, 8) + ", Vd " +
+                    formatNumber(point.vd, 8) + ", Vs " + formatNumber(point.vs, 8) + " V) gives " +
+                    valueName(deviation.terminals) + " = " + formatNumber(deviation.model) + unit + " from the table and " +
+                    formatNumber(deviation.reference) + unit +
+                    " from ngspice, an error that is not finite; playback writes no figure of it");
+}
+
 }  // namespace
 
 std::vector<BiasPoint> drawBiasPoints(const DeviceTable& table, size_t count, uint64_t seed)
@@ -280,12 +294,14 @@ PlaybackResult comparePlayback(const std::string& device, const std::vector<Bias
             double ours = model[k].current[terminal], theirs = reference[k].current[terminal];
             Judgement judgement = judgeCurrent(ours, theirs);
             classes[judgement.kind].push_back({judgement.error, k, std::string(1, kTerminalNames[terminal]), ours, theirs});
+            refuseNonFinite(device, points, classes[judgement.kind].back());
         }
         for (size_t row = 0; row < 3; ++row)
             for (size_t column = 0; column < 3; ++column) {
                 double ours = model[k].capacitance[row][column], theirs = reference[k].capacitance[row][column];
                 Judgement judgement = judgeCapacitance(ours, theirs);
                 classes[judgement.kind].push_back({judgement.error, k, terminalLabel(row, column), ours, theirs});
+                refuseNonFinite(device, points, classes[judgement.kind].back());
             }
     }
 
@@ -310,8 +326,10 @@ std::string signoffLines(const PlaybackResult& result)
     std::string text = name + "_points = " + std::to_string(result.points.size()) + "\n" + name +
                        "_near_diagonal_points = " + std::to_string(result.nearDiagonal()) + "\n";
     for (size_t kind = 0; kind < kPlaybackClasses; ++kind)
-        if (result.worst[kind])
+        if (result.worst[kind]) {
+            refuseNonFinite(result.device, result.points, *result.worst[kind]);
             text += name + "_" + kLimits[kind].name + " = " + formatNumber(result.worst[kind]->error, 6) + "\n";
+        }
     return text;
 }
 
@@ -357,6 +375,7 @@ std::string playbackReport(const std::vector<PlaybackResult>& results, const std
                 text << "| " << limit.label << " | no value | " << bound << " | | | | | | | |\n";
                 continue;
             }
+            refuseNonFinite(result.device, result.points, *worst);
             const BiasPoint& point = result.points.at(worst->point);
             bool capacitance = worst->terminals.size() == 2;
             text << "| " << limit.label << " | " << formatNumber(worst->error, 4) << " " << limit.unit << " | " << bound

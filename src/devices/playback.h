@@ -102,7 +102,8 @@ struct PlaybackResult {
 };
 
 // Compares the model's four currents and nine capacitances with ngspice at every point, each value on its
-// own. The three lists must be of one length.
+// own. The three lists must be of one length. A value or error that is not finite throws FlowError naming
+// the device, the point and its bias, as signoffLines() and playbackReport() do on a result that holds one.
 PlaybackResult comparePlayback(const std::string& device, const std::vector<BiasPoint>& points,
                                const std::vector<DeviceSample>& model, const std::vector<ReferenceSample>& reference);
 

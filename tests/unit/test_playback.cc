@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -466,6 +467,75 @@ TEST(PlaybackCompare, RefusesAClassWithoutValue)
     model.push_back(model[0]);
     expectFailure([&] { comparePlayback("pfet_01v8_hvt_w1_l0.15", points, model, reference); },
                   {"pfet_01v8_hvt_w1_l0.15"});
+}
+
+// Values that are not finite, and finite ones whose error overflows, from the table or from ngspice: the
+// comparison stops at the point, before a sign-off line or the report can hold the figure
+TEST(PlaybackCompare, RefusesAFigureThatIsNotFinite)
+{
+    std::vector<BiasPoint> points(2);
+    points[0] = {1.21, 0.93, 0.11, false};
+    points[1] = {0.31, 1.77, 0.02, false};
+    std::vector<ReferenceSample> reference(2);
+    for (size_t k = 0; k < 2; ++k) {
+        reference[k].current = {1e-13, 20e-6, -20e-6, 0};
+        reference[k].capacitance = {{{2e-15, -0.5e-15, -1.4e-15}, {-0.4e-15, 0.8e-15, -0.3e-15}, {-1.5e-15, -0.2e-15, 1.9e-15}}};
+    }
+    auto sameAs = [](const std::vector<ReferenceSample>& values) {
+        std::vector<DeviceSample> model(values.size());
+        for (size_t k = 0; k < values.size(); ++k) {
+            model[k].current = values[k].current;
+            for (size_t i = 0; i < 3; ++i)
+                for (size_t j = 0; j < 3; ++j)
+                    model[k].capacitance[i][j] = values[k].capacitance[i][j];
+        }
+        return model;
+    };
+
+    // Compare, then write the lines and the report as the command does
+    auto written = [&](const std::vector<DeviceSample>& model, const std::vector<ReferenceSample>& theirs) {
+        PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, model, theirs);
+        return signoffLines(result) + playbackReport({result}, "stress_125C_1v80", "idle-stress playback --points 2");
+    };
+    auto refused = [&](const std::string& name, const std::vector<DeviceSample>& model,
+                       const std::vector<ReferenceSample>& theirs, const std::vector<std::string>& says) {
+        std::string text = failureText([&] { written(model, theirs); });
+        std::printf("PlaybackCompare: %s: %s\n", name.c_str(), text.c_str());
+        if (text.empty()) {
+            ADD_FAILURE() << name << " was written:\n" << written(model, theirs).substr(0, 400);
+            return;
+        }
+        std::vector<std::string> parts = says;
+        parts.push_back("nfet_01v8_w0.65_l0.15: point 1 (Vg 0.31, Vd 1.77, Vs 0.02 V)");
+        for (const std::string& part : parts)
+            EXPECT_NE(text.find(part), std::string::npos) << text << " lacks " << part;
+    };
+    const double infinity = std::numeric_limits<double>::infinity();
+    EXPECT_NO_THROW(written(sameAs(reference), reference));
+
+    std::vector<DeviceSample> model = sameAs(reference);
+    model[1].current[2] = -infinity;
+    refused("table Is of -inf", model, reference, {"Is = -inf A from the table", "not finite"});
+    model = sameAs(reference);
+    model[1].capacitance[0][1] = std::nan("");
+    refused("table Cgd of nan", model, reference, {"C(g, d) = nan F from the table"});
+
+    std::vector<ReferenceSample> huge = reference;
+    huge[1].current[1] = 1e308;
+    model = sameAs(reference);
+    model[1].current[1] = -1e308;
+    refused("currents of 1e308 A either way", model, huge, {"Id = -1e+308 A from the table and 1e+308 A from ngspice"});
+    huge = reference;
+    huge[1].capacitance[2][2] = 1e308;
+    refused("an ngspice Css of 1e308 F", sameAs(reference), huge, {"C(s, s) = 1.9e-15 F from the table and 1e+308 F from ngspice"});
+
+    // A result built by hand, whose worst figure is not finite
+    PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, sameAs(reference), reference);
+    result.worst[kCurrentAbove1uA]->point = 1;
+    result.worst[kCurrentAbove1uA]->error = std::nan("");
+    std::printf("PlaybackCompare: a hand-built worst current of nan %%\n");
+    expectFailure([&] { signoffLines(result); }, {"point 1 (Vg 0.31", "not finite"});
+    expectFailure([&] { playbackReport({result}, "stress_125C_1v80", "idle-stress playback"); }, {"point 1", "not finite"});
 }
 
 TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
