@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -468,6 +469,75 @@ TEST(PlaybackCompare, RefusesAClassWithoutValue)
                   {"pfet_01v8_hvt_w1_l0.15"});
 }
 
+// Values that are not finite, and finite ones whose error overflows, from the table or from ngspice: the
+// comparison stops at the point, before a sign-off line or the report can hold the figure
+TEST(PlaybackCompare, RefusesAFigureThatIsNotFinite)
+{
+    std::vector<BiasPoint> points(2);
+    points[0] = {1.21, 0.93, 0.11, false};
+    points[1] = {0.31, 1.77, 0.02, false};
+    std::vector<ReferenceSample> reference(2);
+    for (size_t k = 0; k < 2; ++k) {
+        reference[k].current = {1e-13, 20e-6, -20e-6, 0};
+        reference[k].capacitance = {{{2e-15, -0.5e-15, -1.4e-15}, {-0.4e-15, 0.8e-15, -0.3e-15}, {-1.5e-15, -0.2e-15, 1.9e-15}}};
+    }
+    auto sameAs = [](const std::vector<ReferenceSample>& values) {
+        std::vector<DeviceSample> model(values.size());
+        for (size_t k = 0; k < values.size(); ++k) {
+            model[k].current = values[k].current;
+            for (size_t i = 0; i < 3; ++i)
+                for (size_t j = 0; j < 3; ++j)
+                    model[k].capacitance[i][j] = values[k].capacitance[i][j];
+        }
+        return model;
+    };
+
+    // Compare, then write the lines and the report as the command does
+    auto written = [&](const std::vector<DeviceSample>& model, const std::vector<ReferenceSample>& theirs) {
+        PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, model, theirs);
+        return signoffLines(result) + playbackReport({result}, "stress_125C_1v80", "idle-stress playback --points 2");
+    };
+    auto refused = [&](const std::string& name, const std::vector<DeviceSample>& model,
+                       const std::vector<ReferenceSample>& theirs, const std::vector<std::string>& says) {
+        std::string text = failureText([&] { written(model, theirs); });
+        std::printf("PlaybackCompare: %s: %s\n", name.c_str(), text.c_str());
+        if (text.empty()) {
+            ADD_FAILURE() << name << " was written:\n" << written(model, theirs).substr(0, 400);
+            return;
+        }
+        std::vector<std::string> parts = says;
+        parts.push_back("nfet_01v8_w0.65_l0.15: point 1 (Vg 0.31, Vd 1.77, Vs 0.02 V)");
+        for (const std::string& part : parts)
+            EXPECT_NE(text.find(part), std::string::npos) << text << " lacks " << part;
+    };
+    const double infinity = std::numeric_limits<double>::infinity();
+    EXPECT_NO_THROW(written(sameAs(reference), reference));
+
+    std::vector<DeviceSample> model = sameAs(reference);
+    model[1].current[2] = -infinity;
+    refused("table Is of -inf", model, reference, {"Is = -inf A from the table", "not finite"});
+    model = sameAs(reference);
+    model[1].capacitance[0][1] = std::nan("");
+    refused("table Cgd of nan", model, reference, {"C(g, d) = nan F from the table"});
+
+    std::vector<ReferenceSample> huge = reference;
+    huge[1].current[1] = 1e308;
+    model = sameAs(reference);
+    model[1].current[1] = -1e308;
+    refused("currents of 1e308 A either way", model, huge, {"Id = -1e+308 A from the table and 1e+308 A from ngspice"});
+    huge = reference;
+    huge[1].capacitance[2][2] = 1e308;
+    refused("an ngspice Css of 1e308 F", sameAs(reference), huge, {"C(s, s) = 1.9e-15 F from the table and 1e+308 F from ngspice"});
+
+    // A result built by hand, whose worst figure is not finite
+    PlaybackResult result = comparePlayback("nfet_01v8_w0.65_l0.15", points, sameAs(reference), reference);
+    result.worst[kCurrentAbove1uA]->point = 1;
+    result.worst[kCurrentAbove1uA]->error = std::nan("");
+    std::printf("PlaybackCompare: a hand-built worst current of nan %%\n");
+    expectFailure([&] { signoffLines(result); }, {"point 1 (Vg 0.31", "not finite"});
+    expectFailure([&] { playbackReport({result}, "stress_125C_1v80", "idle-stress playback"); }, {"point 1", "not finite"});
+}
+
 TEST(PlaybackDeck, StatesTheModelsAndEveryPoint)
 {
     DeviceTable table = stressFrame("pfet");
@@ -561,8 +631,9 @@ Polynomial joined(Polynomial first, const Polynomial& second)
     return first;
 }
 
-// Stored currents, asinh(I / 1 fA), of the channel ratio, the common part and the gate
-const Polynomial kChannel = {{22, {0, 0, 0}}, {6, {1, 0, 0}}, {-1, {0, 1, 0}}, {0.5, {0, 0, 1}}, {0.1, {1, 1, 1}},
+// Stored currents, asinh(I / 1 fA), of the channel ratio, the common part and the gate. The channel ratio
+// peaks at 0.4 A in the grid's corner, within the 1 A that a table may hold.
+const Polynomial kChannel = {{20, {0, 0, 0}}, {6, {1, 0, 0}}, {-1, {0, 1, 0}}, {0.5, {0, 0, 1}}, {0.1, {1, 1, 1}},
                              {-0.05, {0, 3, 0}}};
 const Polynomial kCommon = {{2, {0, 0, 0}}, {0.3, {1, 0, 0}}, {5, {0, 1, 0}}, {2, {0, 0, 1}}, {-0.2, {2, 0, 1}}};
 const Polynomial kGateCurrent = {{1, {0, 0, 0}}, {1, {1, 0, 0}}, {-0.2, {0, 1, 0}}, {0.1, {0, 0, 1}}, {0.05, {3, 0, 0}}};
@@ -812,8 +883,18 @@ TEST(PlaybackCommand, RefusesAnotherConditionAShortGridAndBadCounts)
     std::printf("PlaybackCommand: a current grid that stops at 1.4 V\n");
     expectFailure([&] { playback({}); }, {path, "current_grid", "1.4 V"});
 
-    // Counts: too many points, and an empty seed
+    // A common current stored as 1e300, an infinite current once out of its asinh form
     AnalyticTable good;
+    writeDeviceTable(path, good.table);
+    std::string bytes = readFile(path);
+    size_t common = bytes.find("\nbinary\n") + 8 + 8 * good.table.channel.size();
+    double huge = 1e300;
+    bytes.replace(common, 8, std::string(reinterpret_cast<const char*>(&huge), 8));
+    writeFile(path, bytes);
+    std::printf("PlaybackCommand: a table whose first common current is asinh(I / 1 fA) = 1e300\n");
+    expectFailure([&] { playback({}); }, {path, "block common value 0", "overflows a double"});
+
+    // Counts: too many points, and an empty seed
     writeDeviceTable(path, good.table);
     std::printf("PlaybackCommand: --points 99999999999999 and --seed ''\n");
     try {
