@@ -22,6 +22,7 @@ using Json = nlohmann::ordered_json;
 
 const std::string kitMedianPrefix = "kit_median_error_";
 const std::string percentSuffix = "_pct";
+const std::vector<std::string> takenVerdicts = {"PASS", "OPEN", "FAIL"};
 
 // Escape the column bar of a table cell
 std::string tableCell(const std::string& text)
@@ -71,15 +72,27 @@ std::vector<KitMedian> readKitMedians(const Json& figures, const std::string& pa
             throw FlowError(path + ": the figure " + key + " names no corner in percent (KIT_MEDIAN_ERROR_CORNER_KIND_pct)");
         if (!isNumber(value))
             throw FlowError(path + ": the figure " + key + " is not a number");
+        if (value.get<double>() < 0)
+            throw FlowError(path + ": the figure " + key + " is " + formatNumber(value.get<double>()) +
+                            ", and a median error cannot be below 0");
 
         // Set the kind of cell apart from the corner name
         std::string corner = key.substr(kitMedianPrefix.size(), key.size() - kitMedianPrefix.size() - percentSuffix.size());
         size_t last = corner.rfind('_');
         if (last != std::string::npos)
             corner[last] = ' ';
-        medians.push_back({corner, value.get<double>()});
+
+        // Add 0 so that a median of -0 prints as 0.00
+        medians.push_back({corner, value.get<double>() + 0.0});
     }
     return medians;
+}
+
+// Refuse a share that would print as inf or nan
+void checkShare(double share, const std::string& where, const std::string& figures)
+{
+    if (!std::isfinite(100 * share))
+        throw FlowError(where + ": " + figures + " gives no finite share of its bound");
 }
 
 SignoffItem readItem(const Json& entry, const std::string& check, size_t index, const std::string& path)
@@ -110,13 +123,50 @@ SignoffItem readItem(const Json& entry, const std::string& check, size_t index, 
             throw FlowError(where + ": ngspice_ps runs from " + formatNumber(figures.low) + " down to " +
                             formatNumber(figures.high) + " ps, not from the lowest to the highest value");
         item.arc = figures;
+        checkShare(boundShare(figures), where, "table " + formatNumber(figures.table) + " ps against ngspice " +
+                                                   formatNumber(figures.low) + " to " + formatNumber(figures.high) + " ps");
     }
 
     // Hold only a passing spec item to the bound form, because signoff puts its own reason into the
     // text of one that did not pass (such as "no value was measured")
-    if (check == "spec" && item.passed())
-        item.spec = parseSpecText(item.text, where);
+    if (check == "spec" && item.passed()) {
+        SpecFigures figures = parseSpecText(item.text, where);
+        if (figures.atMost ? figures.value > figures.limit : figures.value < figures.limit)
+            throw FlowError(where + " passed, yet '" + item.text + "' puts its value outside its limit");
+        checkShare(boundShare(figures), where, "'" + item.text + "'");
+        item.spec = figures;
+    }
     return item;
+}
+
+std::string itemWhere(const SignoffReport& report, const SignoffItem& item)
+{
+    return report.path + ": " + item.check + " item " + item.name;
+}
+
+// Hold the verdict to the items, as signoff derives it from them
+void checkVerdict(const SignoffReport& report)
+{
+    if (std::find(takenVerdicts.begin(), takenVerdicts.end(), report.verdict) == takenVerdicts.end())
+        throw FlowError(report.path + ": the verdict '" + report.verdict + "' is none of PASS, OPEN or FAIL, the verdicts of a " +
+                        "full signoff run that the summary takes (PARTIAL comes of a run that left checks out, and a run " +
+                        "that ends in ERROR writes no report)");
+
+    const SignoffItem* open = nullptr;
+    for (const SignoffItem& item : report.items) {
+        if (item.passed())
+            continue;
+        if (report.verdict == "PASS")
+            throw FlowError(itemWhere(report, item) + " has the status " + item.status + ", yet the verdict is PASS");
+        if (report.verdict == "OPEN" && !item.pending)
+            throw FlowError(itemWhere(report, item) + " has the status " + item.status +
+                            " and stands on no pending row, yet the verdict is OPEN");
+        open = open ? open : &item;
+    }
+    if (!open && !report.items.empty() && report.verdict != "PASS")
+        throw FlowError(report.path + ": the verdict is " + report.verdict + ", yet every item passed");
+    if (!open && report.verdict == "OPEN")
+        throw FlowError(report.path + ": the verdict is OPEN, yet no item is open");
 }
 
 std::string itemName(const SignoffItem& item)
@@ -141,7 +191,7 @@ SignoffReport readSignoffReport(const std::string& path)
     Json document;
     try {
         document = Json::parse(text);
-    } catch (const Json::parse_error& error) {
+    } catch (const Json::exception& error) {
         throw FlowError(path + " is no JSON: " + error.what());
     }
     if (!document.is_object())
@@ -164,6 +214,7 @@ SignoffReport readSignoffReport(const std::string& path)
         for (size_t k = 0; k < items->size(); ++k)
             report.items.push_back(readItem((*items)[k], check, k, path));
     }
+    checkVerdict(report);
     return report;
 }
 

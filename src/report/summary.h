@@ -41,7 +41,8 @@ struct SignoffReport {
     std::vector<SignoffItem> items;  // in the order of the checks and items in the file
 };
 
-// Reads one report.json of signoff; throws FlowError naming the file and the item at fault.
+// Reads one report.json of signoff; throws FlowError naming the file and the item at fault. A report whose
+// verdict, items or figures contradict one another is refused.
 SignoffReport readSignoffReport(const std::string& path);
 
 // Parses the text of a spec item; throws FlowError naming where.

@@ -2,8 +2,10 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -191,6 +193,7 @@ TEST(SignoffSummaryWorst, SpecInBothOrders)
 {
     std::string folder = support::scratchFolder("signoff-spec");
     Json document = loadCase("spec.json");
+    document["verdict"] = "PASS";
     for (bool reverse : {false, true}) {
         Json changed = document;
         keepPassing(changed, "spec", reverse);
@@ -222,6 +225,7 @@ TEST(SignoffSummaryWorst, FailingItemWins)
 
     // Take a failing arcs entry of no share over the passing 5 ps miss
     Json document = loadCase("arcs.json");
+    document["verdict"] = "FAIL";
     itemNamed(document, "arcs", "sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/rise")["status"] = "fail";
     SignoffReport arcs = readChanged(folder, "arcs.json", document);
     std::printf("SignoffSummaryWorst: failing arcs entry: %s\n", worstText(worstItem(arcs)).c_str());
@@ -425,5 +429,168 @@ TEST(SignoffSummaryCommand, ChecksTheOutputFirst)
     message = support::failureText([&] { run(folder + "/missing.json", file); });
     EXPECT_FALSE(message.empty());
     EXPECT_EQ(readFile(file), written);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, VerdictAgainstItems)
+{
+    std::string folder = support::scratchFolder("signoff-verdict");
+    const Json arcs = loadCase("arcs.json");
+    const Json spec = loadCase("spec.json");
+    const std::string slew = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/fall";
+    const std::string delay = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/delay/A-Y/rise";
+
+    // Refuse PASS beside a failed item, pending or not
+    Json failed = arcs;
+    itemNamed(failed, "arcs", slew)["status"] = "fail";
+    expectReadFails("PASS with a failed item", writeCase(folder, "pass_failed.json", failed), {"PASS", "arcs item " + slew});
+    itemNamed(failed, "arcs", slew)["pending"] = "a row of signoff/pending";
+    expectReadFails("PASS with a pending item", writeCase(folder, "pass_pending.json", failed), {"PASS", "arcs item " + slew});
+
+    // Name the first of two failed items, in both orders
+    for (bool reverse : {false, true}) {
+        Json two = arcs;
+        itemNamed(two, "arcs", slew)["status"] = "fail";
+        itemNamed(two, "arcs", delay)["status"] = "error";
+        Json& items = two["checks"]["arcs"]["items"];
+        if (reverse)
+            std::reverse(items.begin(), items.end());
+        std::string path = writeCase(folder, reverse ? "two_reversed.json" : "two.json", two);
+        std::string message = support::failureText([&] { readSignoffReport(path); });
+        std::printf("SignoffSummaryInput: PASS with two failed items%s: %s\n", reverse ? ", reversed" : "", message.c_str());
+        std::string first = "arcs item " + (reverse ? delay : slew), second = "arcs item " + (reverse ? slew : delay);
+        EXPECT_TRUE(contains(message, path) && contains(message, first)) << message;
+        EXPECT_FALSE(contains(message, second)) << message;
+    }
+
+    // Refuse OPEN beside a failed item without a pending row, and OPEN with nothing open
+    Json open = spec;
+    itemNamed(open, "spec", "hdll_pfet_capacitance_fF").erase("pending");
+    expectReadFails("OPEN with a failed item not pending", writeCase(folder, "open_failed.json", open),
+                    {"OPEN", "spec item hdll_pfet_capacitance_fF", "pending"});
+    Json nothingOpen = spec;
+    keepPassing(nothingOpen, "spec", false);
+    expectReadFails("OPEN with every item passed", writeCase(folder, "open_passed.json", nothingOpen), {"OPEN", "every item passed"});
+
+    // Refuse FAIL when every item passed, and take it without items or beside a failed one
+    Json fail = arcs;
+    fail["verdict"] = "FAIL";
+    expectReadFails("FAIL with every item passed", writeCase(folder, "fail_passed.json", fail), {"FAIL", "every item passed"});
+    for (auto& [check, body] : fail["checks"].items())
+        body["items"] = Json::array();
+    std::string empty = writeCase(folder, "fail_empty.json", fail);
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(empty); }), "");
+    Json failing = arcs;
+    failing["verdict"] = "FAIL";
+    itemNamed(failing, "arcs", slew)["status"] = "fail";
+    std::string consistent = writeCase(folder, "fail_failed.json", failing);
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(consistent); }), "");
+
+    // Take OPEN where every failed item is pending
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(casePath("spec.json")); }), "");
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, UnknownVerdict)
+{
+    std::string folder = support::scratchFolder("signoff-unknown");
+    Json document = loadCase("arcs.json");
+    for (std::string verdict : {"MAYBE", "PARTIAL", "ERROR", "pass", ""}) {
+        document["verdict"] = verdict;
+        expectReadFails("verdict '" + verdict + "'", writeCase(folder, "verdict.json", document),
+                        {"verdict '" + verdict + "'", "PASS, OPEN or FAIL"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, KitMedianBelowZero)
+{
+    std::string folder = support::scratchFolder("signoff-negative");
+    Json document = loadCase("arcs.json");
+    const std::string key = "kit_median_error_tt_025C_1v80_plain_pct";
+
+    // Take a median of 0, and print one of -0 as 0
+    for (double zero : {0.0, -0.0}) {
+        document["figures"][key] = zero;
+        SignoffReport report = readChanged(folder, "zero.json", document);
+        std::string text = signoffMarkdown({report}, "make signoff", "abc1234");
+        std::printf("SignoffSummaryInput: kit median %g: %s\n", zero, text.substr(text.find("| hd |"), 40).c_str());
+        EXPECT_TRUE(contains(text, "| hd | PASS | tt_025C_1v80 plain 0.00% |")) << text;
+    }
+
+    // Refuse the smallest median below 0, and -5%
+    for (double below : {-std::numeric_limits<double>::denorm_min(), -5.0}) {
+        document["figures"][key] = below;
+        expectReadFails("kit median " + formatNumber(below), writeCase(folder, "below.json", document), {key, "below 0"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, SpecRowOutsideItsLimit)
+{
+    std::string folder = support::scratchFolder("signoff-limit");
+    const Json spec = loadCase("spec.json");
+    auto exact = [](double value) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%.17g", value);
+        return std::string(text);
+    };
+    struct Row {
+        std::string name, text;
+        bool taken;
+    };
+    const double most = 0.005, least = 1000;
+    const std::vector<Row> rows = {
+        {"hd_nfet_capacitance_fF", "0.005 fF (at most 0.005) at stress_125C_1v80", true},
+        {"hd_nfet_capacitance_fF", exact(std::nextafter(most, 1.0)) + " fF (at most 0.005) at stress_125C_1v80", false},
+        {"hd_nfet_capacitance_fF", "0.016196 fF (at most 0.005) at stress_125C_1v80", false},
+        {"hd_nfet_capacitance_fF", "1 fF (at most 1e-320) at stress_125C_1v80", false},
+        {"hd_nfet_points", "1000 (at least 1000) at stress_125C_1v80", true},
+        {"hd_nfet_points", exact(std::nextafter(least, 0.0)) + " (at least 1000) at stress_125C_1v80", false},
+    };
+    for (const Row& row : rows) {
+        Json changed = spec;
+        itemNamed(changed, "spec", row.name)["text"] = row.text;
+        std::string path = writeCase(folder, "row.json", changed);
+        if (row.taken) {
+            std::string message = support::failureText([&] { readSignoffReport(path); });
+            std::printf("SignoffSummaryInput: passing row '%s' taken%s\n", row.text.c_str(), message.empty() ? "" : (": " + message).c_str());
+            EXPECT_EQ(message, "");
+        } else {
+            expectReadFails("passing row '" + row.text + "'", path, {"spec item " + row.name, "outside its limit"});
+        }
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, ShareThatIsNotFinite)
+{
+    std::string folder = support::scratchFolder("signoff-finite");
+    const Json arcs = loadCase("arcs.json");
+    const std::string entry = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/delay/A-Y/fall";
+
+    // Overflow the error, then the share in percent
+    const std::vector<std::pair<double, double>> cases = {{1.5e308, -1.5e308}, {1e308, 0}};
+    for (const auto& [table, ngspice] : cases) {
+        Json changed = arcs;
+        itemNamed(changed, "arcs", entry)["table_ps"] = table;
+        itemNamed(changed, "arcs", entry)["ngspice_ps"] = Json::array({ngspice, ngspice});
+        std::string path = writeCase(folder, "huge.json", changed);
+        expectReadFails("table " + formatNumber(table) + " ps against " + formatNumber(ngspice) + " ps", path,
+                        {"arcs item " + entry, "no finite share"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, NumberTooLargeForADouble)
+{
+    std::string folder = support::scratchFolder("signoff-overflow");
+    std::string text = readFile(casePath("arcs.json"));
+    std::string median = text;
+    median.replace(median.find("8.450117266497658"), 17, "1e999");
+    expectReadFails("kit median 1e999", support::writeScratch(folder, "median.json", median), {"no JSON"});
+    std::string table = text;
+    table.replace(table.find("\"table_ps\": 105.0"), 17, "\"table_ps\": -1e999");
+    expectReadFails("table_ps -1e999", support::writeScratch(folder, "table.json", table), {"no JSON"});
     std::filesystem::remove_all(folder);
 }
