@@ -115,6 +115,24 @@ void checkWriteTarget(const std::string& path)
     }
 }
 
+void checkWriteApart(const std::string& path, const std::vector<std::string>& inputs)
+{
+    namespace fs = std::filesystem;
+    auto resolved = [](const std::string& name) {
+        std::error_code status;
+        fs::path found = fs::weakly_canonical(name, status);
+        return status ? fs::absolute(name).lexically_normal() : found;
+    };
+
+    // Compare the resolved names, then the files themselves for a hard link
+    fs::path target = resolved(path);
+    for (const std::string& input : inputs) {
+        std::error_code status;
+        if (resolved(input) == target || fs::equivalent(path, input, status))
+            throw FlowError("cannot write " + path + ": it is the input " + input + ", which it would replace");
+    }
+}
+
 void writeFile(const std::string& path, const std::string& text)
 {
     namespace fs = std::filesystem;

@@ -20,6 +20,10 @@ std::string readFile(const std::string& path);
 // folders should be. A step with several outputs checks them all before it writes the first.
 void checkWriteTarget(const std::string& path);
 
+// Throws FlowError naming both paths when the output is one of the inputs, by another name or a symbolic link
+// too, as writing it would replace that input.
+void checkWriteApart(const std::string& path, const std::vector<std::string>& inputs);
+
 // Writes through PATH.partial and a rename, so a failed step never leaves half a file, and makes the
 // missing folders. Every failure throws FlowError naming the path, leaves no PATH.partial and leaves
 // an existing file at PATH as it was.

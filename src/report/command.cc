@@ -3,6 +3,7 @@
 #include <memory>
 
 #include "commands.h"
+#include "common/error.h"
 #include "common/text.h"
 #include "report/summary.h"
 
@@ -20,6 +21,9 @@ struct SummaryOptions {
 void runSignoffSummary(const SummaryOptions& options)
 {
     checkWriteTarget(options.out);
+    checkWriteApart(options.out, options.reports);
+    if (options.commit.empty())
+        throw FlowError("--commit is empty: give the commit of the runs, as git describe --always --dirty prints it");
 
     // Read every report before the summary is written
     std::vector<SignoffReport> reports;

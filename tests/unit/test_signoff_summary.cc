@@ -393,6 +393,16 @@ TEST(SignoffSummaryCommand, WritesTheSummary)
     size_t hd = text.find("| hd |"), aged = text.find("| hdll_aged |"), tables = text.find("| device_tables |");
     EXPECT_TRUE(hd < aged && aged < tables && tables != std::string::npos) << text;
 
+    // Refuse an empty commit before anything is written
+    std::string empty = folder + "/empty.md";
+    std::string message = support::failureText([&] {
+        support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--report", casePath("arcs.json"), "--command", "make signoff",
+                                                          "--commit", "", "--out", empty});
+    });
+    std::printf("SignoffSummaryCommand: empty --commit: %s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "--commit")) << message;
+    EXPECT_FALSE(std::filesystem::exists(empty));
+
     // Refuse a missing option
     EXPECT_THROW(support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--command", "make signoff", "--commit",
                                                                    "96b439c", "--out", out}),
@@ -592,5 +602,39 @@ TEST(SignoffSummaryInput, NumberTooLargeForADouble)
     std::string table = text;
     table.replace(table.find("\"table_ps\": 105.0"), 17, "\"table_ps\": -1e999");
     expectReadFails("table_ps -1e999", support::writeScratch(folder, "table.json", table), {"no JSON"});
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryCommand, OutputIsNoReport)
+{
+    std::string folder = support::scratchFolder("signoff-same");
+    std::string report = support::writeScratch(folder, "report.json", readFile(casePath("arcs.json")));
+    std::string other = support::writeScratch(folder, "other.json", readFile(casePath("aged.json")));
+    std::filesystem::create_directory(folder + "/below");
+    std::filesystem::create_symlink(report, folder + "/link.json");
+    const std::string original = readFile(report);
+
+    // Refuse the report itself under four names, as the first or the second report
+    for (std::string out : {report, folder + "/./report.json", folder + "/below/../report.json", folder + "/link.json"}) {
+        for (bool second : {false, true}) {
+            std::vector<std::string> words = {"signoff-summary", "--report", second ? other : report, "--report", second ? report : other,
+                                              "--command", "make signoff", "--commit", "96b439c", "--out", out};
+            std::string message = support::failureText([&] { support::runSubcommand(addSignoffSummaryCommand, words); });
+            std::printf("SignoffSummaryCommand: --out %s: %s\n", out.c_str(), message.c_str());
+            EXPECT_TRUE(contains(message, out) && contains(message, report)) << message;
+            EXPECT_EQ(readFile(report), original);
+            EXPECT_TRUE(std::filesystem::is_symlink(folder + "/link.json"));
+        }
+    }
+
+    // Refuse the report by its name relative to the working folder
+    std::string relative = std::filesystem::relative(report).string();
+    std::string message = support::failureText([&] {
+        support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--report", report, "--command", "make signoff",
+                                                          "--commit", "96b439c", "--out", relative});
+    });
+    std::printf("SignoffSummaryCommand: --out %s: %s\n", relative.c_str(), message.c_str());
+    EXPECT_TRUE(contains(message, relative) && contains(message, report)) << message;
+    EXPECT_EQ(readFile(report), original);
     std::filesystem::remove_all(folder);
 }
