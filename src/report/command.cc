@@ -33,6 +33,9 @@ void runSignoffSummary(const SummaryOptions& options)
                     reports.back().verdict.c_str(), path.c_str());
     }
 
+    std::string base = uncommittedBase(options.commit);
+    if (!base.empty())
+        std::printf("signoff-summary: the runs were made on a tree with uncommitted changes to commit %s\n", base.c_str());
     writeFile(options.out, signoffMarkdown(reports, options.command, options.commit));
     std::printf("signoff-summary: wrote %s\n", options.out.c_str());
 }

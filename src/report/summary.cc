@@ -23,6 +23,7 @@ using Json = nlohmann::ordered_json;
 const std::string kitMedianPrefix = "kit_median_error_";
 const std::string percentSuffix = "_pct";
 const std::vector<std::string> takenVerdicts = {"PASS", "OPEN", "FAIL"};
+const std::vector<std::string> cellChecks = {"logic", "arcs"};
 
 // Escape the column bar of a table cell
 std::string tableCell(const std::string& text)
@@ -296,11 +297,42 @@ std::string worstText(const WorstItem& worst)
            (spec.atMost ? "at most " : "at least ") + formatNumber(spec.limit) + "), " + percentText(worst.share);
 }
 
+std::string uncommittedBase(const std::string& commit)
+{
+    const std::string dirty = "-dirty";
+    if (!endsWith(commit, dirty) || commit.size() == dirty.size())
+        return "";
+    return commit.substr(0, commit.size() - dirty.size());
+}
+
+std::vector<CornerCells> cellsByCorner(const SignoffReport& report)
+{
+    std::vector<CornerCells> corners;
+    for (const SignoffItem& item : report.items) {
+        std::vector<std::string> parts = split(item.name, '/');
+        if (std::find(cellChecks.begin(), cellChecks.end(), item.check) == cellChecks.end() || parts.size() < 3 ||
+            parts[0] == "pending")
+            continue;
+        auto corner = std::find_if(corners.begin(), corners.end(), [&](const CornerCells& entry) { return entry.corner == parts[1]; });
+        if (corner == corners.end())
+            corner = corners.insert(corners.end(), {parts[1], {}});
+        auto cell = std::lower_bound(corner->cells.begin(), corner->cells.end(), parts[0]);
+        if (cell == corner->cells.end() || *cell != parts[0])
+            corner->cells.insert(cell, parts[0]);
+    }
+    return corners;
+}
+
 std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std::string& command, const std::string& commit)
 {
     std::ostringstream text;
     text << "# Sign-off summary\n\n"
-         << "This summary was made by `" << command << "` on commit `" << commit << "`.\n\n";
+         << "This summary was made by `" << command << "` on commit `" << commit << "`.";
+    std::string base = uncommittedBase(commit);
+    if (!base.empty())
+        text << " The runs were made on a tree with uncommitted changes to commit `" << base
+             << "`, so that commit alone does not reproduce them.";
+    text << "\n\n";
 
     // Write one row a configuration
     text << "| Configuration | Verdict | Kit median error | Worst item |\n"
@@ -319,6 +351,25 @@ std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std
          << "judged on how far the table lies outside the range of ngspice over the side states, against "
          << formatNumber(arcBoundPercent) << "% of the nearer end of that range or " << formatNumber(arcBoundFloor * 1e3)
          << " ps, whichever is larger. A spec row is judged on its value against its limit.\n\n";
+
+    // List the cells of each corner
+    text << "## Cells and corners\n\n"
+         << "The cells and corners of a configuration are read from the names of the items of its logic and arcs checks, "
+         << "which begin with the cell and the corner, because report.json lists them nowhere else.\n\n"
+         << "| Configuration | Corner | Cells |\n"
+         << "|---|---|---|\n";
+    for (const SignoffReport& report : reports) {
+        std::vector<CornerCells> corners = cellsByCorner(report);
+        if (corners.empty())
+            text << "| " << tableCell(report.name) << " | none | no item of the logic or arcs check names a cell |\n";
+        for (const CornerCells& corner : corners) {
+            std::string cells;
+            for (const std::string& cell : corner.cells)
+                cells += (cells.empty() ? "`" : ", `") + cell + "`";
+            text << "| " << tableCell(report.name) << " | `" << tableCell(corner.corner) << "` | " << tableCell(cells) << " |\n";
+        }
+    }
+    text << "\n";
 
     // List the items that did not pass
     text << "## Items that did not pass\n\n";

@@ -63,7 +63,20 @@ WorstItem worstItem(const SignoffReport& report);
 // Cell text of the worst item, as the summary table shows it.
 std::string worstText(const WorstItem& worst);
 
-// The Markdown summary of the reports, in the order given.
+// Cells of one corner, by name
+struct CornerCells {
+    std::string corner;
+    std::vector<std::string> cells;
+};
+
+// The corners in the order met and their cells, from the names of the logic and arcs items (CELL/CORNER/...)
+std::vector<CornerCells> cellsByCorner(const SignoffReport& report);
+
+// The commit before the -dirty that git describe --dirty appends for uncommitted changes, or empty for a clean tree
+std::string uncommittedBase(const std::string& commit);
+
+// The Markdown summary of the reports, in the order given. A commit that ends in -dirty is named as a tree
+// with uncommitted changes.
 std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std::string& command, const std::string& commit);
 
 }  // namespace idle

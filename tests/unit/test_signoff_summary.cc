@@ -277,7 +277,8 @@ TEST(SignoffSummaryMarkdown, ListsItemsThatDidNotPass)
     std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json")), readSignoffReport(casePath("spec.json"))};
     std::string text = signoffMarkdown(reports, "make signoff", "abc1234-dirty");
     std::printf("%s\n", text.c_str());
-    EXPECT_TRUE(contains(text, "This summary was made by `make signoff` on commit `abc1234-dirty`.")) << text;
+    EXPECT_TRUE(contains(text, "This summary was made by `make signoff` on commit `abc1234-dirty`. The runs were made on a tree "
+                               "with uncommitted changes to commit `abc1234`")) << text;
     EXPECT_TRUE(contains(text, "| device_tables | OPEN | none measured | `spec/hd_pfet_capacitance_fF`: 0.0109444 fF (at most 0.005) "
                                "at stress_125C_1v80 |")) << text;
     EXPECT_TRUE(contains(text, "## Items that did not pass\n\n### device_tables\n\n"
@@ -389,7 +390,8 @@ TEST(SignoffSummaryCommand, WritesTheSummary)
                             casePath("spec.json"), "--command", "make signoff", "--commit", "96b439c-dirty", "--out", out});
     std::string text = readFile(out);
     std::printf("SignoffSummaryCommand: wrote %s\n", out.c_str());
-    EXPECT_TRUE(contains(text, "# Sign-off summary\n\nThis summary was made by `make signoff` on commit `96b439c-dirty`.\n")) << text;
+    EXPECT_TRUE(contains(text, "# Sign-off summary\n\nThis summary was made by `make signoff` on commit `96b439c-dirty`. The runs "
+                               "were made on a tree with uncommitted changes to commit `96b439c`")) << text;
     size_t hd = text.find("| hd |"), aged = text.find("| hdll_aged |"), tables = text.find("| device_tables |");
     EXPECT_TRUE(hd < aged && aged < tables && tables != std::string::npos) << text;
 
@@ -603,6 +605,58 @@ TEST(SignoffSummaryInput, NumberTooLargeForADouble)
     table.replace(table.find("\"table_ps\": 105.0"), 17, "\"table_ps\": -1e999");
     expectReadFails("table_ps -1e999", support::writeScratch(folder, "table.json", table), {"no JSON"});
     std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryMarkdown, CellsAndCorners)
+{
+    std::string folder = support::scratchFolder("signoff-cells");
+    std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json")), readSignoffReport(casePath("aged.json")),
+                                          readSignoffReport(casePath("spec.json"))};
+    std::string text = signoffMarkdown(reports, "make signoff", "abc1234");
+    std::printf("%s\n", text.c_str());
+    EXPECT_TRUE(contains(text, "names of the items of its logic and arcs checks")) << text;
+    EXPECT_TRUE(contains(text, "| Configuration | Corner | Cells |\n|---|---|---|\n"
+                               "| hd | `tt_025C_1v80` | `sky130_fd_sc_hd__inv_8` |\n"
+                               "| hdll_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hdll__inv_8` |\n"
+                               "| hdll_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hdll__inv_8` |\n"
+                               "| device_tables | none | no item of the logic or arcs check names a cell |\n"))
+        << text;
+
+    // List the cells by name and the corners as met, in both orders of the arcs items
+    Json document = loadCase("aged.json");
+    document["checks"]["logic"]["items"] = Json::array();
+    Json added = document["checks"]["arcs"]["items"][0];
+    added["name"] = "sky130_fd_sc_hdll__a21oi_2/tt_025C_1v80_sleep_10y/delay/A1-Y/rise/bend1";
+    document["checks"]["arcs"]["items"].push_back(added);
+    Json pending = added;
+    pending["name"] = "pending/sky130_fd_sc_hdll__nand3_1/tt_025C_1v80_random_10y/present";
+    document["checks"]["arcs"]["items"].push_back(pending);
+    for (bool reverse : {false, true}) {
+        Json changed = document;
+        Json& items = changed["checks"]["arcs"]["items"];
+        if (reverse)
+            std::reverse(items.begin(), items.end());
+        std::string table = signoffMarkdown({readChanged(folder, "two.json", changed)}, "make signoff", "abc1234");
+        std::printf("SignoffSummaryMarkdown: two cells%s:\n%s\n", reverse ? ", reversed" : "", table.c_str());
+        std::string random = "| hdll_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hdll__inv_8` |\n";
+        std::string sleep = "| hdll_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hdll__a21oi_2`, `sky130_fd_sc_hdll__inv_8` |\n";
+        EXPECT_TRUE(contains(table, reverse ? sleep + random : random + sleep)) << table;
+        EXPECT_FALSE(contains(table, "`pending`")) << table;
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryMarkdown, UncommittedChanges)
+{
+    std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json"))};
+    std::string dirty = signoffMarkdown(reports, "make signoff", "96b439c-dirty");
+    std::printf("SignoffSummaryMarkdown: dirty: %s\n", dirty.substr(0, dirty.find("| Configuration")).c_str());
+    EXPECT_TRUE(contains(dirty, "The runs were made on a tree with uncommitted changes to commit `96b439c`")) << dirty;
+    std::string clean = signoffMarkdown(reports, "make signoff", "96b439c");
+    EXPECT_TRUE(contains(clean, "This summary was made by `make signoff` on commit `96b439c`.\n")) << clean;
+    EXPECT_FALSE(contains(clean, "uncommitted")) << clean;
+    EXPECT_EQ(uncommittedBase("-dirty"), "");
+    EXPECT_EQ(uncommittedBase("v1.2-3-g96b439c-dirty"), "v1.2-3-g96b439c");
 }
 
 TEST(SignoffSummaryCommand, OutputIsNoReport)
