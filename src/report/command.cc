@@ -3,6 +3,7 @@
 #include <memory>
 
 #include "commands.h"
+#include "common/error.h"
 #include "common/text.h"
 #include "report/summary.h"
 
@@ -20,6 +21,9 @@ struct SummaryOptions {
 void runSignoffSummary(const SummaryOptions& options)
 {
     checkWriteTarget(options.out);
+    checkWriteApart(options.out, options.reports);
+    if (options.commit.empty())
+        throw FlowError("--commit is empty: give the commit of the runs, as git describe --always --dirty prints it");
 
     // Read every report before the summary is written
     std::vector<SignoffReport> reports;
@@ -29,6 +33,9 @@ void runSignoffSummary(const SummaryOptions& options)
                     reports.back().verdict.c_str(), path.c_str());
     }
 
+    std::string base = uncommittedBase(options.commit);
+    if (!base.empty())
+        std::printf("signoff-summary: the runs were made on a tree with uncommitted changes to commit %s\n", base.c_str());
     writeFile(options.out, signoffMarkdown(reports, options.command, options.commit));
     std::printf("signoff-summary: wrote %s\n", options.out.c_str());
 }

@@ -22,6 +22,8 @@ using Json = nlohmann::ordered_json;
 
 const std::string kitMedianPrefix = "kit_median_error_";
 const std::string percentSuffix = "_pct";
+const std::vector<std::string> takenVerdicts = {"PASS", "OPEN", "FAIL"};
+const std::vector<std::string> cellChecks = {"logic", "arcs"};
 
 // Escape the column bar of a table cell
 std::string tableCell(const std::string& text)
@@ -71,15 +73,27 @@ std::vector<KitMedian> readKitMedians(const Json& figures, const std::string& pa
             throw FlowError(path + ": the figure " + key + " names no corner in percent (KIT_MEDIAN_ERROR_CORNER_KIND_pct)");
         if (!isNumber(value))
             throw FlowError(path + ": the figure " + key + " is not a number");
+        if (value.get<double>() < 0)
+            throw FlowError(path + ": the figure " + key + " is " + formatNumber(value.get<double>()) +
+                            ", and a median error cannot be below 0");
 
         // Set the kind of cell apart from the corner name
         std::string corner = key.substr(kitMedianPrefix.size(), key.size() - kitMedianPrefix.size() - percentSuffix.size());
         size_t last = corner.rfind('_');
         if (last != std::string::npos)
             corner[last] = ' ';
-        medians.push_back({corner, value.get<double>()});
+
+        // Add 0 so that a median of -0 prints as 0.00
+        medians.push_back({corner, value.get<double>() + 0.0});
     }
     return medians;
+}
+
+// Refuse a share that would print as inf or nan
+void checkShare(double share, const std::string& where, const std::string& figures)
+{
+    if (!std::isfinite(100 * share))
+        throw FlowError(where + ": " + figures + " gives no finite share of its bound");
 }
 
 SignoffItem readItem(const Json& entry, const std::string& check, size_t index, const std::string& path)
@@ -110,13 +124,50 @@ SignoffItem readItem(const Json& entry, const std::string& check, size_t index, 
             throw FlowError(where + ": ngspice_ps runs from " + formatNumber(figures.low) + " down to " +
                             formatNumber(figures.high) + " ps, not from the lowest to the highest value");
         item.arc = figures;
+        checkShare(boundShare(figures), where, "table " + formatNumber(figures.table) + " ps against ngspice " +
+                                                   formatNumber(figures.low) + " to " + formatNumber(figures.high) + " ps");
     }
 
     // Hold only a passing spec item to the bound form, because signoff puts its own reason into the
     // text of one that did not pass (such as "no value was measured")
-    if (check == "spec" && item.passed())
-        item.spec = parseSpecText(item.text, where);
+    if (check == "spec" && item.passed()) {
+        SpecFigures figures = parseSpecText(item.text, where);
+        if (figures.atMost ? figures.value > figures.limit : figures.value < figures.limit)
+            throw FlowError(where + " passed, yet '" + item.text + "' puts its value outside its limit");
+        checkShare(boundShare(figures), where, "'" + item.text + "'");
+        item.spec = figures;
+    }
     return item;
+}
+
+std::string itemWhere(const SignoffReport& report, const SignoffItem& item)
+{
+    return report.path + ": " + item.check + " item " + item.name;
+}
+
+// Hold the verdict to the items, as signoff derives it from them
+void checkVerdict(const SignoffReport& report)
+{
+    if (std::find(takenVerdicts.begin(), takenVerdicts.end(), report.verdict) == takenVerdicts.end())
+        throw FlowError(report.path + ": the verdict '" + report.verdict + "' is none of PASS, OPEN or FAIL, the verdicts of a " +
+                        "full signoff run that the summary takes (PARTIAL comes of a run that left checks out, and a run " +
+                        "that ends in ERROR writes no report)");
+
+    const SignoffItem* open = nullptr;
+    for (const SignoffItem& item : report.items) {
+        if (item.passed())
+            continue;
+        if (report.verdict == "PASS")
+            throw FlowError(itemWhere(report, item) + " has the status " + item.status + ", yet the verdict is PASS");
+        if (report.verdict == "OPEN" && !item.pending)
+            throw FlowError(itemWhere(report, item) + " has the status " + item.status +
+                            " and stands on no pending row, yet the verdict is OPEN");
+        open = open ? open : &item;
+    }
+    if (!open && !report.items.empty() && report.verdict != "PASS")
+        throw FlowError(report.path + ": the verdict is " + report.verdict + ", yet every item passed");
+    if (!open && report.verdict == "OPEN")
+        throw FlowError(report.path + ": the verdict is OPEN, yet no item is open");
 }
 
 std::string itemName(const SignoffItem& item)
@@ -141,7 +192,7 @@ SignoffReport readSignoffReport(const std::string& path)
     Json document;
     try {
         document = Json::parse(text);
-    } catch (const Json::parse_error& error) {
+    } catch (const Json::exception& error) {
         throw FlowError(path + " is no JSON: " + error.what());
     }
     if (!document.is_object())
@@ -164,6 +215,7 @@ SignoffReport readSignoffReport(const std::string& path)
         for (size_t k = 0; k < items->size(); ++k)
             report.items.push_back(readItem((*items)[k], check, k, path));
     }
+    checkVerdict(report);
     return report;
 }
 
@@ -245,11 +297,42 @@ std::string worstText(const WorstItem& worst)
            (spec.atMost ? "at most " : "at least ") + formatNumber(spec.limit) + "), " + percentText(worst.share);
 }
 
+std::string uncommittedBase(const std::string& commit)
+{
+    const std::string dirty = "-dirty";
+    if (!endsWith(commit, dirty) || commit.size() == dirty.size())
+        return "";
+    return commit.substr(0, commit.size() - dirty.size());
+}
+
+std::vector<CornerCells> cellsByCorner(const SignoffReport& report)
+{
+    std::vector<CornerCells> corners;
+    for (const SignoffItem& item : report.items) {
+        std::vector<std::string> parts = split(item.name, '/');
+        if (std::find(cellChecks.begin(), cellChecks.end(), item.check) == cellChecks.end() || parts.size() < 3 ||
+            parts[0] == "pending")
+            continue;
+        auto corner = std::find_if(corners.begin(), corners.end(), [&](const CornerCells& entry) { return entry.corner == parts[1]; });
+        if (corner == corners.end())
+            corner = corners.insert(corners.end(), {parts[1], {}});
+        auto cell = std::lower_bound(corner->cells.begin(), corner->cells.end(), parts[0]);
+        if (cell == corner->cells.end() || *cell != parts[0])
+            corner->cells.insert(cell, parts[0]);
+    }
+    return corners;
+}
+
 std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std::string& command, const std::string& commit)
 {
     std::ostringstream text;
     text << "# Sign-off summary\n\n"
-         << "This summary was made by `" << command << "` on commit `" << commit << "`.\n\n";
+         << "This summary was made by `" << command << "` on commit `" << commit << "`.";
+    std::string base = uncommittedBase(commit);
+    if (!base.empty())
+        text << " The runs were made on a tree with uncommitted changes to commit `" << base
+             << "`, so that commit alone does not reproduce them.";
+    text << "\n\n";
 
     // Write one row a configuration
     text << "| Configuration | Verdict | Kit median error | Worst item |\n"
@@ -268,6 +351,25 @@ std::string signoffMarkdown(const std::vector<SignoffReport>& reports, const std
          << "judged on how far the table lies outside the range of ngspice over the side states, against "
          << formatNumber(arcBoundPercent) << "% of the nearer end of that range or " << formatNumber(arcBoundFloor * 1e3)
          << " ps, whichever is larger. A spec row is judged on its value against its limit.\n\n";
+
+    // List the cells of each corner
+    text << "## Cells and corners\n\n"
+         << "The cells and corners of a configuration are read from the names of the items of its logic and arcs checks, "
+         << "which begin with the cell and the corner, because report.json lists them nowhere else.\n\n"
+         << "| Configuration | Corner | Cells |\n"
+         << "|---|---|---|\n";
+    for (const SignoffReport& report : reports) {
+        std::vector<CornerCells> corners = cellsByCorner(report);
+        if (corners.empty())
+            text << "| " << tableCell(report.name) << " | none | no item of the logic or arcs check names a cell |\n";
+        for (const CornerCells& corner : corners) {
+            std::string cells;
+            for (const std::string& cell : corner.cells)
+                cells += (cells.empty() ? "`" : ", `") + cell + "`";
+            text << "| " << tableCell(report.name) << " | `" << tableCell(corner.corner) << "` | " << tableCell(cells) << " |\n";
+        }
+    }
+    text << "\n";
 
     // List the items that did not pass
     text << "## Items that did not pass\n\n";

@@ -2,8 +2,10 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <limits>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -191,6 +193,7 @@ TEST(SignoffSummaryWorst, SpecInBothOrders)
 {
     std::string folder = support::scratchFolder("signoff-spec");
     Json document = loadCase("spec.json");
+    document["verdict"] = "PASS";
     for (bool reverse : {false, true}) {
         Json changed = document;
         keepPassing(changed, "spec", reverse);
@@ -222,6 +225,7 @@ TEST(SignoffSummaryWorst, FailingItemWins)
 
     // Take a failing arcs entry of no share over the passing 5 ps miss
     Json document = loadCase("arcs.json");
+    document["verdict"] = "FAIL";
     itemNamed(document, "arcs", "sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/rise")["status"] = "fail";
     SignoffReport arcs = readChanged(folder, "arcs.json", document);
     std::printf("SignoffSummaryWorst: failing arcs entry: %s\n", worstText(worstItem(arcs)).c_str());
@@ -273,7 +277,8 @@ TEST(SignoffSummaryMarkdown, ListsItemsThatDidNotPass)
     std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json")), readSignoffReport(casePath("spec.json"))};
     std::string text = signoffMarkdown(reports, "make signoff", "abc1234-dirty");
     std::printf("%s\n", text.c_str());
-    EXPECT_TRUE(contains(text, "This summary was made by `make signoff` on commit `abc1234-dirty`.")) << text;
+    EXPECT_TRUE(contains(text, "This summary was made by `make signoff` on commit `abc1234-dirty`. The runs were made on a tree "
+                               "with uncommitted changes to commit `abc1234`")) << text;
     EXPECT_TRUE(contains(text, "| device_tables | OPEN | none measured | `spec/hd_pfet_capacitance_fF`: 0.0109444 fF (at most 0.005) "
                                "at stress_125C_1v80 |")) << text;
     EXPECT_TRUE(contains(text, "## Items that did not pass\n\n### device_tables\n\n"
@@ -385,9 +390,20 @@ TEST(SignoffSummaryCommand, WritesTheSummary)
                             casePath("spec.json"), "--command", "make signoff", "--commit", "96b439c-dirty", "--out", out});
     std::string text = readFile(out);
     std::printf("SignoffSummaryCommand: wrote %s\n", out.c_str());
-    EXPECT_TRUE(contains(text, "# Sign-off summary\n\nThis summary was made by `make signoff` on commit `96b439c-dirty`.\n")) << text;
+    EXPECT_TRUE(contains(text, "# Sign-off summary\n\nThis summary was made by `make signoff` on commit `96b439c-dirty`. The runs "
+                               "were made on a tree with uncommitted changes to commit `96b439c`")) << text;
     size_t hd = text.find("| hd |"), aged = text.find("| hdll_aged |"), tables = text.find("| device_tables |");
     EXPECT_TRUE(hd < aged && aged < tables && tables != std::string::npos) << text;
+
+    // Refuse an empty commit before anything is written
+    std::string empty = folder + "/empty.md";
+    std::string message = support::failureText([&] {
+        support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--report", casePath("arcs.json"), "--command", "make signoff",
+                                                          "--commit", "", "--out", empty});
+    });
+    std::printf("SignoffSummaryCommand: empty --commit: %s\n", message.c_str());
+    EXPECT_TRUE(contains(message, "--commit")) << message;
+    EXPECT_FALSE(std::filesystem::exists(empty));
 
     // Refuse a missing option
     EXPECT_THROW(support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--command", "make signoff", "--commit",
@@ -425,5 +441,254 @@ TEST(SignoffSummaryCommand, ChecksTheOutputFirst)
     message = support::failureText([&] { run(folder + "/missing.json", file); });
     EXPECT_FALSE(message.empty());
     EXPECT_EQ(readFile(file), written);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, VerdictAgainstItems)
+{
+    std::string folder = support::scratchFolder("signoff-verdict");
+    const Json arcs = loadCase("arcs.json");
+    const Json spec = loadCase("spec.json");
+    const std::string slew = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/fall";
+    const std::string delay = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/delay/A-Y/rise";
+
+    // Refuse PASS beside a failed item, pending or not
+    Json failed = arcs;
+    itemNamed(failed, "arcs", slew)["status"] = "fail";
+    expectReadFails("PASS with a failed item", writeCase(folder, "pass_failed.json", failed), {"PASS", "arcs item " + slew});
+    itemNamed(failed, "arcs", slew)["pending"] = "a row of signoff/pending";
+    expectReadFails("PASS with a pending item", writeCase(folder, "pass_pending.json", failed), {"PASS", "arcs item " + slew});
+
+    // Name the first of two failed items, in both orders
+    for (bool reverse : {false, true}) {
+        Json two = arcs;
+        itemNamed(two, "arcs", slew)["status"] = "fail";
+        itemNamed(two, "arcs", delay)["status"] = "error";
+        Json& items = two["checks"]["arcs"]["items"];
+        if (reverse)
+            std::reverse(items.begin(), items.end());
+        std::string path = writeCase(folder, reverse ? "two_reversed.json" : "two.json", two);
+        std::string message = support::failureText([&] { readSignoffReport(path); });
+        std::printf("SignoffSummaryInput: PASS with two failed items%s: %s\n", reverse ? ", reversed" : "", message.c_str());
+        std::string first = "arcs item " + (reverse ? delay : slew), second = "arcs item " + (reverse ? slew : delay);
+        EXPECT_TRUE(contains(message, path) && contains(message, first)) << message;
+        EXPECT_FALSE(contains(message, second)) << message;
+    }
+
+    // Refuse OPEN beside a failed item without a pending row, and OPEN with nothing open
+    Json open = spec;
+    itemNamed(open, "spec", "hdll_pfet_capacitance_fF").erase("pending");
+    expectReadFails("OPEN with a failed item not pending", writeCase(folder, "open_failed.json", open),
+                    {"OPEN", "spec item hdll_pfet_capacitance_fF", "pending"});
+    Json nothingOpen = spec;
+    keepPassing(nothingOpen, "spec", false);
+    expectReadFails("OPEN with every item passed", writeCase(folder, "open_passed.json", nothingOpen), {"OPEN", "every item passed"});
+
+    // Refuse FAIL when every item passed, and take it without items or beside a failed one
+    Json fail = arcs;
+    fail["verdict"] = "FAIL";
+    expectReadFails("FAIL with every item passed", writeCase(folder, "fail_passed.json", fail), {"FAIL", "every item passed"});
+    for (auto& [check, body] : fail["checks"].items())
+        body["items"] = Json::array();
+    std::string empty = writeCase(folder, "fail_empty.json", fail);
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(empty); }), "");
+    Json failing = arcs;
+    failing["verdict"] = "FAIL";
+    itemNamed(failing, "arcs", slew)["status"] = "fail";
+    std::string consistent = writeCase(folder, "fail_failed.json", failing);
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(consistent); }), "");
+
+    // Take OPEN where every failed item is pending
+    EXPECT_EQ(support::failureText([&] { readSignoffReport(casePath("spec.json")); }), "");
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, UnknownVerdict)
+{
+    std::string folder = support::scratchFolder("signoff-unknown");
+    Json document = loadCase("arcs.json");
+    for (std::string verdict : {"MAYBE", "PARTIAL", "ERROR", "pass", ""}) {
+        document["verdict"] = verdict;
+        expectReadFails("verdict '" + verdict + "'", writeCase(folder, "verdict.json", document),
+                        {"verdict '" + verdict + "'", "PASS, OPEN or FAIL"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, KitMedianBelowZero)
+{
+    std::string folder = support::scratchFolder("signoff-negative");
+    Json document = loadCase("arcs.json");
+    const std::string key = "kit_median_error_tt_025C_1v80_plain_pct";
+
+    // Take a median of 0, and print one of -0 as 0
+    for (double zero : {0.0, -0.0}) {
+        document["figures"][key] = zero;
+        SignoffReport report = readChanged(folder, "zero.json", document);
+        std::string text = signoffMarkdown({report}, "make signoff", "abc1234");
+        std::printf("SignoffSummaryInput: kit median %g: %s\n", zero, text.substr(text.find("| hd |"), 40).c_str());
+        EXPECT_TRUE(contains(text, "| hd | PASS | tt_025C_1v80 plain 0.00% |")) << text;
+    }
+
+    // Refuse the smallest median below 0, and -5%
+    for (double below : {-std::numeric_limits<double>::denorm_min(), -5.0}) {
+        document["figures"][key] = below;
+        expectReadFails("kit median " + formatNumber(below), writeCase(folder, "below.json", document), {key, "below 0"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, SpecRowOutsideItsLimit)
+{
+    std::string folder = support::scratchFolder("signoff-limit");
+    const Json spec = loadCase("spec.json");
+    auto exact = [](double value) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%.17g", value);
+        return std::string(text);
+    };
+    struct Row {
+        std::string name, text;
+        bool taken;
+    };
+    const double most = 0.005, least = 1000;
+    const std::vector<Row> rows = {
+        {"hd_nfet_capacitance_fF", "0.005 fF (at most 0.005) at stress_125C_1v80", true},
+        {"hd_nfet_capacitance_fF", exact(std::nextafter(most, 1.0)) + " fF (at most 0.005) at stress_125C_1v80", false},
+        {"hd_nfet_capacitance_fF", "0.016196 fF (at most 0.005) at stress_125C_1v80", false},
+        {"hd_nfet_capacitance_fF", "1 fF (at most 1e-320) at stress_125C_1v80", false},
+        {"hd_nfet_points", "1000 (at least 1000) at stress_125C_1v80", true},
+        {"hd_nfet_points", exact(std::nextafter(least, 0.0)) + " (at least 1000) at stress_125C_1v80", false},
+    };
+    for (const Row& row : rows) {
+        Json changed = spec;
+        itemNamed(changed, "spec", row.name)["text"] = row.text;
+        std::string path = writeCase(folder, "row.json", changed);
+        if (row.taken) {
+            std::string message = support::failureText([&] { readSignoffReport(path); });
+            std::printf("SignoffSummaryInput: passing row '%s' taken%s\n", row.text.c_str(), message.empty() ? "" : (": " + message).c_str());
+            EXPECT_EQ(message, "");
+        } else {
+            expectReadFails("passing row '" + row.text + "'", path, {"spec item " + row.name, "outside its limit"});
+        }
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, ShareThatIsNotFinite)
+{
+    std::string folder = support::scratchFolder("signoff-finite");
+    const Json arcs = loadCase("arcs.json");
+    const std::string entry = "sky130_fd_sc_hd__inv_8/tt_025C_1v80/delay/A-Y/fall";
+
+    // Overflow the error, then the share in percent
+    const std::vector<std::pair<double, double>> cases = {{1.5e308, -1.5e308}, {1e308, 0}};
+    for (const auto& [table, ngspice] : cases) {
+        Json changed = arcs;
+        itemNamed(changed, "arcs", entry)["table_ps"] = table;
+        itemNamed(changed, "arcs", entry)["ngspice_ps"] = Json::array({ngspice, ngspice});
+        std::string path = writeCase(folder, "huge.json", changed);
+        expectReadFails("table " + formatNumber(table) + " ps against " + formatNumber(ngspice) + " ps", path,
+                        {"arcs item " + entry, "no finite share"});
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryInput, NumberTooLargeForADouble)
+{
+    std::string folder = support::scratchFolder("signoff-overflow");
+    std::string text = readFile(casePath("arcs.json"));
+    std::string median = text;
+    median.replace(median.find("8.450117266497658"), 17, "1e999");
+    expectReadFails("kit median 1e999", support::writeScratch(folder, "median.json", median), {"no JSON"});
+    std::string table = text;
+    table.replace(table.find("\"table_ps\": 105.0"), 17, "\"table_ps\": -1e999");
+    expectReadFails("table_ps -1e999", support::writeScratch(folder, "table.json", table), {"no JSON"});
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryMarkdown, CellsAndCorners)
+{
+    std::string folder = support::scratchFolder("signoff-cells");
+    std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json")), readSignoffReport(casePath("aged.json")),
+                                          readSignoffReport(casePath("spec.json"))};
+    std::string text = signoffMarkdown(reports, "make signoff", "abc1234");
+    std::printf("%s\n", text.c_str());
+    EXPECT_TRUE(contains(text, "names of the items of its logic and arcs checks")) << text;
+    EXPECT_TRUE(contains(text, "| Configuration | Corner | Cells |\n|---|---|---|\n"
+                               "| hd | `tt_025C_1v80` | `sky130_fd_sc_hd__inv_8` |\n"
+                               "| hdll_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hdll__inv_8` |\n"
+                               "| hdll_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hdll__inv_8` |\n"
+                               "| device_tables | none | no item of the logic or arcs check names a cell |\n"))
+        << text;
+
+    // List the cells by name and the corners as met, in both orders of the arcs items
+    Json document = loadCase("aged.json");
+    document["checks"]["logic"]["items"] = Json::array();
+    Json added = document["checks"]["arcs"]["items"][0];
+    added["name"] = "sky130_fd_sc_hdll__a21oi_2/tt_025C_1v80_sleep_10y/delay/A1-Y/rise/bend1";
+    document["checks"]["arcs"]["items"].push_back(added);
+    Json pending = added;
+    pending["name"] = "pending/sky130_fd_sc_hdll__nand3_1/tt_025C_1v80_random_10y/present";
+    document["checks"]["arcs"]["items"].push_back(pending);
+    for (bool reverse : {false, true}) {
+        Json changed = document;
+        Json& items = changed["checks"]["arcs"]["items"];
+        if (reverse)
+            std::reverse(items.begin(), items.end());
+        std::string table = signoffMarkdown({readChanged(folder, "two.json", changed)}, "make signoff", "abc1234");
+        std::printf("SignoffSummaryMarkdown: two cells%s:\n%s\n", reverse ? ", reversed" : "", table.c_str());
+        std::string random = "| hdll_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hdll__inv_8` |\n";
+        std::string sleep = "| hdll_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hdll__a21oi_2`, `sky130_fd_sc_hdll__inv_8` |\n";
+        EXPECT_TRUE(contains(table, reverse ? sleep + random : random + sleep)) << table;
+        EXPECT_FALSE(contains(table, "`pending`")) << table;
+    }
+    std::filesystem::remove_all(folder);
+}
+
+TEST(SignoffSummaryMarkdown, UncommittedChanges)
+{
+    std::vector<SignoffReport> reports = {readSignoffReport(casePath("arcs.json"))};
+    std::string dirty = signoffMarkdown(reports, "make signoff", "96b439c-dirty");
+    std::printf("SignoffSummaryMarkdown: dirty: %s\n", dirty.substr(0, dirty.find("| Configuration")).c_str());
+    EXPECT_TRUE(contains(dirty, "The runs were made on a tree with uncommitted changes to commit `96b439c`")) << dirty;
+    std::string clean = signoffMarkdown(reports, "make signoff", "96b439c");
+    EXPECT_TRUE(contains(clean, "This summary was made by `make signoff` on commit `96b439c`.\n")) << clean;
+    EXPECT_FALSE(contains(clean, "uncommitted")) << clean;
+    EXPECT_EQ(uncommittedBase("-dirty"), "");
+    EXPECT_EQ(uncommittedBase("v1.2-3-g96b439c-dirty"), "v1.2-3-g96b439c");
+}
+
+TEST(SignoffSummaryCommand, OutputIsNoReport)
+{
+    std::string folder = support::scratchFolder("signoff-same");
+    std::string report = support::writeScratch(folder, "report.json", readFile(casePath("arcs.json")));
+    std::string other = support::writeScratch(folder, "other.json", readFile(casePath("aged.json")));
+    std::filesystem::create_directory(folder + "/below");
+    std::filesystem::create_symlink(report, folder + "/link.json");
+    const std::string original = readFile(report);
+
+    // Refuse the report itself under four names, as the first or the second report
+    for (std::string out : {report, folder + "/./report.json", folder + "/below/../report.json", folder + "/link.json"}) {
+        for (bool second : {false, true}) {
+            std::vector<std::string> words = {"signoff-summary", "--report", second ? other : report, "--report", second ? report : other,
+                                              "--command", "make signoff", "--commit", "96b439c", "--out", out};
+            std::string message = support::failureText([&] { support::runSubcommand(addSignoffSummaryCommand, words); });
+            std::printf("SignoffSummaryCommand: --out %s: %s\n", out.c_str(), message.c_str());
+            EXPECT_TRUE(contains(message, out) && contains(message, report)) << message;
+            EXPECT_EQ(readFile(report), original);
+            EXPECT_TRUE(std::filesystem::is_symlink(folder + "/link.json"));
+        }
+    }
+
+    // Refuse the report by its name relative to the working folder
+    std::string relative = std::filesystem::relative(report).string();
+    std::string message = support::failureText([&] {
+        support::runSubcommand(addSignoffSummaryCommand, {"signoff-summary", "--report", report, "--command", "make signoff",
+                                                          "--commit", "96b439c", "--out", relative});
+    });
+    std::printf("SignoffSummaryCommand: --out %s: %s\n", relative.c_str(), message.c_str());
+    EXPECT_TRUE(contains(message, relative) && contains(message, report)) << message;
+    EXPECT_EQ(readFile(report), original);
     std::filesystem::remove_all(folder);
 }
