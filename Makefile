@@ -165,7 +165,7 @@ signoff: tool
 	@status=0; configs=""; \
 	for file in signoff/*.toml; do \
 	  config=$$(basename $$file .toml); case $$config in ci_*) continue ;; esac; \
-	  echo "signoff run $$file"; \
+	  echo "signoff run $$file"; rm -f build/signoff/$$config/report.json; \
 	  signoff run $$file > build/signoff-$$config.txt 2>&1 || status=1; \
 	  tail -n 1 build/signoff-$$config.txt; configs="$$configs --report build/signoff/$$config/report.json"; \
 	done; \

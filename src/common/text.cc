@@ -238,8 +238,11 @@ std::string expandEnvironment(const std::string& text)
 
 std::string formatFixed(double value, int decimals)
 {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.*f", decimals, value);
+    // Size the text first, because a large value has as many digits as its magnitude
+    int length = std::snprintf(nullptr, 0, "%.*f", decimals, value);
+    std::string text(static_cast<size_t>(std::max(length, 0)) + 1, '\0');
+    std::snprintf(text.data(), text.size(), "%.*f", decimals, value);
+    text.resize(static_cast<size_t>(std::max(length, 0)));
     return text;
 }
 

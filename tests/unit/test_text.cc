@@ -114,6 +114,12 @@ TEST(TextNumbers, FixedDecimals)
     EXPECT_EQ(formatFixed(14.2846, 2), "14.28");
     EXPECT_EQ(formatFixed(3, 0), "3");
     EXPECT_EQ(formatFixed(-1.26, 1), "-1.3");
+
+    // Keep every digit of a value wider than a short buffer
+    std::string wide = formatFixed(-1e70, 2);
+    EXPECT_EQ(wide.size(), 75u) << wide;
+    EXPECT_EQ(wide.substr(0, 3), "-10") << wide;
+    EXPECT_EQ(wide.substr(wide.size() - 3), ".00") << wide;
 }
 
 TEST(CountValidator, LimitsEmptyAndGarbledValues)
