@@ -1,6 +1,7 @@
 // ngspice run pool
 #include "spice/runs.h"
 
+#include <fcntl.h>
 #include <signal.h>
 #include <spawn.h>
 #include <sys/wait.h>
@@ -62,16 +63,28 @@ void prepareFolder(const SpiceJob& job, const std::string& startup)
     writeFile(job.folder + "/.spiceinit", startup);
 }
 
+std::string describeStatus(int status)
+{
+    if (WIFSIGNALED(status))
+        return "was killed by signal " + std::to_string(WTERMSIG(status));
+    return "exited with " + std::to_string(WEXITSTATUS(status));
+}
+
 std::string finishRun(const SpiceJob& job, int status)
 {
-    std::string log = std::filesystem::exists(job.folder + "/run.log") ? readFile(job.folder + "/run.log") : "";
-    bool exited = WIFEXITED(status) && WEXITSTATUS(status) == 0;
-    if (!exited)
-        throw FlowError("ngspice failed in " + job.folder + " (see run.log there)");
+    std::string path = job.folder + "/run.log";
+    bool logged = std::filesystem::exists(path);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw FlowError("ngspice " + describeStatus(status) + " in " + job.folder +
+                        (logged ? " (see run.log there)" : ", leaving no run.log"));
+    if (!logged)
+        throw FlowError("ngspice left no run.log in " + job.folder);
+    std::string log = readFile(path);
     for (const std::string& line : split(log, '\n')) {
         std::string text = lower(line);
-        if (startsWith(text, "error") || text.find("fatal") != std::string::npos ||
-            text.find("timestep too small") != std::string::npos || text.find("no convergence") != std::string::npos)
+        if (startsWith(text, "error") || startsWith(text, "doanalyses:") || text.find("fatal") != std::string::npos ||
+            text.find("timestep too small") != std::string::npos || text.find("no convergence") != std::string::npos ||
+            text.find("simulation(s) aborted") != std::string::npos)
             throw FlowError("ngspice reported '" + trim(line) + "' in " + job.folder);
     }
     return log;
@@ -109,10 +122,21 @@ public:
         const SpiceJob& job = jobs_[index];
         prepareFolder(job, startup_);
 
-        // Start ngspice in the run folder through the shell, so that relative paths in the deck resolve there.
+        // Start ngspice in the run folder with no shell between, so that the folder's name is never parsed.
         // Its group is not the terminal's foreground group, so stdin is /dev/null: a read would stop it.
-        std::string command = "cd '" + job.folder + "' && exec ngspice -b run.sp < /dev/null > run.log 2>&1";
-        const char* arguments[] = {"sh", "-c", command.c_str(), nullptr};
+        const char* arguments[] = {"ngspice", "-b", "run.sp", nullptr};
+        posix_spawn_file_actions_t actions;
+        if (posix_spawn_file_actions_init(&actions) != 0)
+            throw FlowError("cannot prepare the start of ngspice in " + job.folder + ": out of memory");
+        int logFlags = O_WRONLY | O_CREAT | O_TRUNC;
+        bool prepared = posix_spawn_file_actions_addchdir_np(&actions, job.folder.c_str()) == 0 &&
+                        posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0) == 0 &&
+                        posix_spawn_file_actions_addopen(&actions, STDOUT_FILENO, "run.log", logFlags, 0644) == 0 &&
+                        posix_spawn_file_actions_adddup2(&actions, STDOUT_FILENO, STDERR_FILENO) == 0;
+        if (!prepared) {
+            posix_spawn_file_actions_destroy(&actions);
+            throw FlowError("cannot prepare the start of ngspice in " + job.folder + ": out of memory");
+        }
 
         // Give the run a group of its own, no held signal and the default SIGTERM
         posix_spawnattr_t attributes;
@@ -126,10 +150,13 @@ public:
         posix_spawnattr_setsigdefault(&attributes, &defaults);
         posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP | POSIX_SPAWN_SETSIGMASK | POSIX_SPAWN_SETSIGDEF);
         pid_t pid = 0;
-        int failed = posix_spawnp(&pid, "sh", nullptr, &attributes, const_cast<char**>(arguments), environ);
+        int failed = posix_spawnp(&pid, "ngspice", &actions, &attributes, const_cast<char**>(arguments), environ);
         posix_spawnattr_destroy(&attributes);
+        posix_spawn_file_actions_destroy(&actions);
+        if (failed == ENOENT)
+            throw FlowError("cannot start ngspice in " + job.folder + ": ngspice is not on PATH");
         if (failed != 0)
-            throw FlowError("cannot start ngspice for " + job.folder + ": " + std::strerror(failed));
+            throw FlowError("cannot start ngspice in " + job.folder + ": " + std::strerror(failed));
         running_[pid] = index;
     }
 

@@ -19,9 +19,10 @@ struct SpiceJob {
 };
 
 // Runs every job, at most `workers` at once, each as one single-threaded ngspice in its own folder and
-// its own process group. Returns the text of each run's log, in the order given. A run that exits
-// non-zero, or whose log holds an ngspice error, throws FlowError naming its folder; so do a worker
-// count below 1 and a job without a folder or sharing one, before any folder is touched.
+// its own process group, started without a shell. Returns the text of each run's log, in the order given.
+// A run that cannot start, exits non-zero, or whose log holds an ngspice error or an aborted analysis,
+// throws FlowError naming its folder; so do a worker count below 1 and a job without a folder or sharing
+// one, before any folder is touched.
 //
 // While runs are going, SIGINT and SIGTERM are held in the calling thread (the tool has no other). On
 // one of them every running group gets SIGTERM and is reaped, the run.log of each stopped run is

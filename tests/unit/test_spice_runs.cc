@@ -13,6 +13,8 @@
 
 #include "common/error.h"
 #include "common/text.h"
+#include "spice/deck.h"
+#include "spice/raw.h"
 #include "spice/runs.h"
 #include "support.h"
 
@@ -261,4 +263,107 @@ TEST(JobsStartup, RunFolderStartupWinsOverTheHome)
     EXPECT_NE(logs[0].find("behaviour hsa"), std::string::npos) << logs[0];
     EXPECT_EQ(readFile(folder + "/run/.spiceinit"), readFile(std::string(PROJECT_ROOT) + "/decks/spiceinit"));
     fs::remove_all(folder);
+}
+
+// A run folder whose name a shell would parse still runs ngspice, which reads its deck and writes its log there
+TEST(JobsFolderName, ApostropheSpaceAndSemicolonRun)
+{
+    std::string folder = scratchFolder("jobs-odd-name");
+    std::string run = folder + "/it's a run;here";
+    std::string deck = "* odd folder\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"odd folder done\"\nquit\n.endc\n.end\n";
+    std::vector<std::string> logs;
+    std::string failure = failureText([&] { logs = runSpiceJobs({{run, deck, "odd folder"}}, 1); });
+    std::printf("JobsFolderName: ngspice in '%s': %s\n", run.c_str(), failure.empty() ? "ran" : failure.c_str());
+    ASSERT_EQ(failure, "");
+    EXPECT_NE(logs[0].find("odd folder done"), std::string::npos) << logs[0];
+    EXPECT_TRUE(fs::is_regular_file(run + "/run.log"));
+    fs::remove_all(folder);
+}
+
+// A command inside a folder name is never run, whichever way a shell would have read it
+TEST(JobsFolderName, InjectedCommandsDoNotRun)
+{
+    std::string folder = scratchFolder("jobs-injected");
+    std::string marker = folder + "/INJECTED";
+    std::string deck = "* injected folder\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nquit\n.endc\n.end\n";
+    std::vector<SpiceJob> jobs;
+    for (const std::string& name : {"q';touch " + marker + ";'", "$(touch " + marker + ")",
+                                    "q'$(touch " + marker + ")'", "q'`touch " + marker + "`'"})
+        jobs.push_back({folder + "/runs/" + name, deck, "injected " + std::to_string(jobs.size() + 1)});
+    std::string failure = failureText([&] { runSpiceJobs(jobs, 2); });
+    std::printf("JobsFolderName: %zu injected folder names: %s, %s\n", jobs.size(),
+                failure.empty() ? "ran" : failure.c_str(), fs::exists(marker) ? "the command ran" : "no command ran");
+    EXPECT_EQ(failure, "");
+    EXPECT_FALSE(fs::exists(marker)) << "a command in a folder name ran";
+    for (const SpiceJob& job : jobs)
+        EXPECT_TRUE(fs::is_regular_file(job.folder + "/run.log")) << job.folder;
+    fs::remove_all(folder);
+}
+
+// ngspice 45 prints an aborted analysis on a line of its own and still exits 0
+TEST(JobsFailure, AbortedAnalysisNamesItsFolder)
+{
+    std::string folder = scratchFolder("jobs-aborted");
+    std::string bin = fakeNgspice(folder, "#!/bin/sh\necho 'Initial Transient Solution'\necho\n"
+                                          "echo 'tran simulation(s) aborted'\necho 'ngspice-45 done'\n");
+    FrontOfPath path(bin);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+    std::string message = failureText([&] { runSpiceJobs({jobs[0]}, 1); });
+    std::printf("JobsFailure: aborted tran: %s\n", message.c_str());
+    EXPECT_NE(message.find(jobs[0].folder), std::string::npos) << message;
+    EXPECT_NE(message.find("tran simulation(s) aborted"), std::string::npos) << message;
+    fs::remove_all(folder);
+}
+
+// Without ngspice on PATH the runner names the folder and the cause; a shell alone on PATH starts nothing
+TEST(JobsFailure, MissingNgspiceNamesItsFolder)
+{
+    std::string folder = scratchFolder("jobs-no-ngspice");
+    std::string bin = folder + "/bin";
+    fs::create_directories(bin);
+    fs::create_symlink("/bin/sh", bin + "/sh");
+    const char* previous = std::getenv("PATH");
+    std::string saved = previous ? previous : "";
+    setenv("PATH", bin.c_str(), 1);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+    std::string message = failureText([&] { runSpiceJobs({jobs[0]}, 1); });
+    setenv("PATH", saved.c_str(), 1);
+    std::printf("JobsFailure: no ngspice on PATH: %s\n", message.c_str());
+    EXPECT_NE(message.find(jobs[0].folder), std::string::npos) << message;
+    EXPECT_NE(message.find("not on PATH"), std::string::npos) << message;
+    EXPECT_EQ(message.find("see run.log"), std::string::npos) << message;
+    fs::remove_all(folder);
+}
+
+// A run that fails and removes its log is not sent to read it
+TEST(JobsFailure, FailedRunWithoutLogSaysSo)
+{
+    std::string folder = scratchFolder("jobs-no-log");
+    std::string bin = fakeNgspice(folder, "#!/bin/sh\nrm run.log\nexit 1\n");
+    FrontOfPath path(bin);
+    std::vector<SpiceJob> jobs = threeJobs(folder);
+    std::string message = failureText([&] { runSpiceJobs({jobs[0]}, 1); });
+    std::printf("JobsFailure: failed run without a log: %s\n", message.c_str());
+    EXPECT_NE(message.find(jobs[0].folder), std::string::npos) << message;
+    EXPECT_NE(message.find("no run.log"), std::string::npos) << message;
+    EXPECT_EQ(message.find("see run.log"), std::string::npos) << message;
+    fs::remove_all(folder);
+}
+
+// A deck includes a file by its quoted path in such a folder and writes its raw file by a plain name beside it
+TEST(JobsFolderName, IncludeAndWriteInAnOddFolder)
+{
+    std::string folder = scratchFolder("jobs-odd-write") + "/it's a kit;here";
+    std::string include = writeScratch(folder, "divider.sp", "R1 a b 1k\nR2 b 0 1k\n");
+    std::string deck = "* odd include\n.include \"" + deckPath(include) +
+                       "\"\nV1 a 0 1\n.control\nset filetype=binary\nop\nwrite divider.raw v(b)\nquit\n.endc\n.end\n";
+    std::string run = folder + "/run 'one';two";
+    std::string failure = failureText([&] { runSpiceJobs({{run, deck, "odd include"}}, 1); });
+    std::printf("JobsFolderName: include and write in '%s': %s\n", run.c_str(),
+                failure.empty() ? "ran" : failure.c_str());
+    ASSERT_EQ(failure, "");
+    std::vector<RawPlot> plots = readRawFile(run + "/divider.raw");
+    ASSERT_EQ(plots.size(), 1u);
+    EXPECT_NEAR(plots[0].at(0, plots[0].column("v(b)")), 0.5, 1e-9);
+    fs::remove_all(fs::path(folder).parent_path());
 }
