@@ -2,8 +2,8 @@
 #include "solver/bench.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
-#include <filesystem>
 
 #include "common/error.h"
 #include "common/text.h"
@@ -184,10 +184,20 @@ std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const
         probes.push_back(port ? "v(" + net + ")" : "v(xdut." + net + ")");
         nodes += probes.back() + " ";
     }
+
+    // Refuse a raw file name that ngspice's write would split or place outside the run folder
+    bool plain = !raw.empty() && raw != "." && raw != "..";
+    for (char character : raw)
+        plain = plain && (std::isalnum(static_cast<unsigned char>(character)) || character == '.' ||
+                          character == '_' || character == '-');
+    if (!plain)
+        throw FlowError("the bench's raw file '" + raw +
+                        "' must be a plain name in the run folder, of letters, digits, '.', '_' and '-'");
+
     return fillTemplate(deckTemplate("solver_bench.spice"), {{"cell", cell.name},
                                                              {"label", label},
                                                              {"models", models},
-                                                             {"netlist", std::filesystem::absolute(netlist).string()},
+                                                             {"netlist", deckPath(netlist)},
                                                              {"options", deckPath(optionsDeck)},
                                                              {"ports", cellPorts(cell)},
                                                              {"vdd", deckNumber(vdd)},
@@ -196,7 +206,7 @@ std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const
                                                              {"nodes", nodes},
                                                              {"step", "0.5p"},
                                                              {"end", deckNumber(end)},
-                                                             {"raw", std::filesystem::absolute(raw).string()}});
+                                                             {"raw", raw}});
 }
 
 }  // namespace idle

@@ -71,7 +71,9 @@ std::string cellPorts(const CellNetlist& cell);
 
 // The ngspice deck that the bench compares with: the cell of `netlist` (its .subckt file) as Xdut, the
 // same inputs as PWL sources and the load on every output, at a 0.5 ps maximum step, writing every free
-// node of the circuit to `raw`. `probes` gets each free node's vector name, in the circuit's order.
+// node of the circuit to the file `raw` in the run folder. `probes` gets each free node's vector name, in the
+// circuit's order. A raw name with a character other than a letter, digit, '.', '_' or '-' throws FlowError,
+// and so does a netlist path that deckPath() refuses.
 std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
                           double load, const std::string& models, double vdd, const std::string& label, double end,
                           const std::string& netlist, const std::string& raw, std::vector<std::string>& probes);

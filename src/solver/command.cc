@@ -108,12 +108,11 @@ void runBench(const BenchOptions& options)
     for (size_t n = 0; n < cases.size(); ++n) {
         BenchCase& item = cases[n];
         circuits.push_back(cellCircuit(item.netlist, tables, item.inputs, condition.vdd, item.load));
-        std::filesystem::create_directories(item.folder);
         std::string netlist = item.folder + "/cell.sp";
-        writeFile(netlist, spiceText(item.netlist));
         std::string deck = referenceDeck(item.netlist, circuits.back(), item.inputs, item.load, models, condition.vdd,
-                                         item.label + " at " + condition.name, item.end, netlist,
-                                         item.folder + "/run/bench.raw", probes[n]);
+                                         item.label + " at " + condition.name, item.end, netlist, "bench.raw",
+                                         probes[n]);
+        writeFile(netlist, spiceText(item.netlist));
         jobs.push_back({item.folder + "/run", deck, item.library + "__" + item.cell + " " + item.label});
         std::printf("solver-bench: %s__%s %s vectors %zu to %zu, load %.2f fF, in %s\n", item.library.c_str(),
                     item.cell.c_str(), item.label.c_str(), item.window.first, item.window.last, item.load * 1e15,

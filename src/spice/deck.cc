@@ -41,7 +41,15 @@ std::string deckTemplate(const std::string& name)
 
 std::string deckPath(const std::string& path)
 {
-    return std::filesystem::absolute(path).lexically_normal().string();
+    std::string absolute = std::filesystem::absolute(path).lexically_normal().string();
+    const std::map<char, std::string> unreadable = {
+        {'"', "a double quote"}, {'\n', "a line feed"}, {'\r', "a carriage return"}};
+    for (char character : absolute) {
+        auto found = unreadable.find(character);
+        if (found != unreadable.end())
+            throw FlowError("ngspice cannot read the path " + path + " in a deck: it holds " + found->second);
+    }
+    return absolute;
 }
 
 std::string deckNumber(double value)
@@ -92,7 +100,7 @@ std::string modelLines(const std::string& library, const std::string& section, c
             if (fnmatch(files[k].c_str(), path.c_str(), FNM_PATHNAME) == 0)
                 wanted = used[k] = true;
         if (wanted)
-            kept += ".include \"" + (folder / path).lexically_normal().string() + "\"\n";
+            kept += ".include \"" + deckPath((folder / path).string()) + "\"\n";
     }
     if (line == lines.size())
         throw FlowError(library + ": section " + section + " has no .endl");

@@ -36,7 +36,9 @@ std::string fillTemplate(const std::string& text, const std::map<std::string, st
 // The text of decks/NAME, below the project root, which is where every step runs.
 std::string deckTemplate(const std::string& name);
 
-// A file as a deck names it: absolute and normal, because ngspice runs in a folder of its own.
+// A file as a deck names it inside double quotes: absolute and normal, because ngspice runs in a folder of
+// its own. A quoted path in ngspice 45 ends at a double quote and its line at a line feed or carriage return,
+// so a path holding one of these throws FlowError naming the path and the character.
 std::string deckPath(const std::string& path);
 
 // A voltage, time, capacitance or charge as a deck writes it, to nine significant digits.

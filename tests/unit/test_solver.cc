@@ -4,12 +4,16 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "common/error.h"
+#include "netlist/netlist.h"
 #include "solver/bench.h"
 #include "solver/solver.h"
+#include "spice/raw.h"
+#include "spice/runs.h"
 #include "workload/vectors.h"
 #include "support.h"
 
@@ -267,4 +271,49 @@ TEST(SolverBench, WorstStressDifferencePicksTheLargestInBothOrders)
     EXPECT_EQ(nan.transistor, "X1");
     expectFailure([] { worstStressDifference({"X0", "X1"}, {0.1}, {0.2, 0.3}); }, {"2 transistors", "1 solver"});
     expectFailure([] { worstStressDifference({}, {}, {}); }, {"0 transistors"});
+}
+
+// The bench's deck names its raw file inside the run folder and its netlist by a quoted path, so a run
+// folder with an apostrophe, a space and a semicolon still gives the transient
+TEST(SolverBench, ReferenceDeckRunsInAnOddFolder)
+{
+    RampedRc rc;
+    Circuit circuit;
+    int in = circuit.addFixedNode("A", {{{rc.t0, 0.0}, {rc.t0 + rc.ramp, rc.swing}}});
+    int ground = circuit.addFixedNode("0", {{{0.0, 0.0}}});
+    int out = circuit.addNode("Y");
+    circuit.addResistor("R1", in, out, rc.ohms);
+    circuit.addCapacitor("C1", out, ground, rc.farads);
+    Transistor device;
+    device.name = "M1";
+    device.drain = "Y";
+    device.gate = "A";
+    device.source = device.body = "VGND";
+    CellNetlist cell{"rc_cell", {"A", "Y", "VPWR", "VGND"}, {device}};
+    std::map<std::string, Waveform> inputs = {{"A", {{{rc.t0, 0.0}, {rc.t0 + rc.ramp, rc.swing}}}}};
+
+    std::string folder = scratchFolder("idle-stress-bench") + "/it's a bench;here";
+    std::string netlist =
+        writeScratch(folder, "cell.sp", ".subckt rc_cell A Y VPWR VGND\nR1 A Y 10k\nC1 Y VGND 10f\n.ends\n");
+    std::vector<std::string> probes;
+    auto deckWith = [&](const std::string& path, const std::string& raw) {
+        return referenceDeck(cell, circuit, inputs, 1e-15, "", 1.8, "an odd folder", 1e-9, path, raw, probes);
+    };
+    std::string deck = deckWith(netlist, "bench.raw");
+    std::string failure = failureText([&] { runSpiceJobs({{folder + "/run", deck, "rc_cell in an odd folder"}}, 1); });
+    std::printf("SolverBench: reference deck in '%s': %s\n", folder.c_str(), failure.empty() ? "ran" : failure.c_str());
+    ASSERT_EQ(failure, "");
+    EXPECT_NE(deck.find("\nwrite bench.raw "), std::string::npos) << deck;
+    std::vector<RawPlot> plots = readRawFile(folder + "/run/bench.raw");
+    ASSERT_EQ(plots.size(), 1u);
+    const RawPlot& plot = plots[0];
+    ASSERT_EQ(probes, std::vector<std::string>{"v(Y)"});
+    EXPECT_NEAR(plot.at(plot.points - 1, plot.column("v(Y)")), rc.swing, 1e-3);
+
+    // Refuse raw names that write would split or place elsewhere, and a netlist path the deck cannot quote
+    for (std::string raw : {"../bench.raw", "a b.raw", "a;b.raw", ""})
+        expectFailure([&] { deckWith(netlist, raw); }, {"raw file '" + raw + "'"});
+    std::string quoted = folder + "/say \"cell\".sp";
+    expectFailure([&] { deckWith(quoted, "bench.raw"); }, {quoted, "double quote"});
+    std::filesystem::remove_all(std::filesystem::path(folder).parent_path());
 }

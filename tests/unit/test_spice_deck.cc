@@ -35,6 +35,18 @@ TEST(SpiceDeck, ModelFieldsHoldTheLinesAndAnAbsoluteOptionsDeck)
     EXPECT_EQ(deckNumber(1.0 / 3.0), "0.333333333");
 }
 
+// ngspice 45 reads a double-quoted path up to its next double quote, and a line feed or carriage return ends the line
+TEST(SpiceDeck, PathsTheDeckCannotQuoteAreRefused)
+{
+    std::string odd = deckPath("build/it's a run;here/cell.sp");
+    std::printf("deck path %s\n", odd.c_str());
+    EXPECT_EQ(odd.front(), '/');
+    EXPECT_TRUE(endsWith(odd, "/build/it's a run;here/cell.sp"));
+    expectFailure([] { deckPath("build/say \"cell\"/cell.sp"); }, {"build/say \"cell\"/cell.sp", "double quote"});
+    expectFailure([] { deckPath("build/two\nlines/cell.sp"); }, {"build/two\nlines/cell.sp", "line feed"});
+    expectFailure([] { deckPath("build/two\rlines/cell.sp"); }, {"carriage return"});
+}
+
 namespace {
 
 const std::string testLibrary = std::string(PROJECT_ROOT) + "/tests/cases/spice/models.lib";
@@ -68,6 +80,15 @@ TEST(ModelLines, BadLibrarySectionOrPatternFails)
                   {"models.lib", "continuous/models_diodes.spice"});
     expectFailure([] { modelLines(testLibrary, "nested", fetFiles); }, {"models.lib:24", ".lib other.spice tt"});
     expectFailure([] { modelLines(testLibrary, "unended", fetFiles); }, {"models.lib", "no .endl"});
+}
+
+TEST(ModelLines, LibraryInAFolderTheDeckCannotQuoteFails)
+{
+    std::string folder = scratchFolder("idle-stress-quoted") + "/kit \"tt\"";
+    std::string library = writeScratch(folder, "models.lib", readFile(testLibrary));
+    std::printf("model library %s\n", library.c_str());
+    expectFailure([&] { modelLines(library, "tt", fetFiles); }, {folder, "double quote"});
+    std::filesystem::remove_all(std::filesystem::path(folder).parent_path());
 }
 
 TEST(ModelLines, TheProjectLoadsTheKitsFetModelsAlone)

@@ -333,16 +333,15 @@ TEST(StoredTables, SwitchingCellsFollowNgspiceWithin20mV)
             // Run ngspice on the same cell, sources and load, with the bench's deck
             std::string folder = scratchFolder("idle-stress-edges") + "/" + stored.library;
             std::string netlist = writeScratch(folder, "cell.sp", spiceText(stored.cell));
-            std::string raw = folder + "/run/edges.raw";
             std::vector<std::string> probes;
             std::string deck = referenceDeck(stored.cell, circuit, inputs, item.load,
                                              projectModels(project, condition.temperature).lines + "\n.temp " +
                                                  deckNumber(condition.temperature),
-                                             vdd, "a few edges", end, netlist, raw, probes);
+                                             vdd, "a few edges", end, netlist, "edges.raw", probes);
             started = std::chrono::steady_clock::now();
             runSpiceJobs({{folder + "/run", deck, stored.cell.name + " edges"}}, 1);
             double spiceSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-            std::vector<RawPlot> plots = readRawFile(raw);
+            std::vector<RawPlot> plots = readRawFile(folder + "/run/edges.raw");
             ASSERT_EQ(plots.size(), 1u);
             const RawPlot& plot = plots[0];
 
