@@ -21,7 +21,7 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 
 ### Sign-off configurations
 
-The full library is a build product. `make` builds it, and `make signoff` runs `signoff run` on the five full configurations and writes `reports/signoff.md`, with the verdict, worst item and kit median error of each and the commit and command that made them.
+The full library is a build product. `make` builds it, and `make signoff` runs `signoff run` on the five full configurations and writes `reports/signoff.md`, with the verdict, worst item and kit median error of each and the commit and command that made them. The summary also lists the corners of each configuration and the cells of each corner, read from the names of its logic and arcs items (CELL/CORNER/...), because report.json lists them nowhere else. When the runs were made on a tree with uncommitted changes (`git describe --dirty` ends in `-dirty`), the summary says so.
 
 CI builds a fixed sample instead, listed once in `config/cells.toml`: nand3_1, inv_8, xnor2_1, nand2_1 and buf_4, which cover every arc kind built so far and let ABC map, in both libraries at the timing corner, and the analog path in hdll alone (its two device tables and its aged corner of the sleep workload). hdll is the analog library because only its netlists use `m` and `mult` (hdll inv_8 has m=8, while hd draws every finger as a device). `.ci/run` runs `make ci` and signs off the four sample configurations whole. `lib/` holds exactly the sample's three libraries, and the sample configurations compare them and the sample's workloads in `tests/cases/workloads` with the files just built (`[[rebuilt]]`), so a committed file can't go stale unseen.
 
@@ -67,12 +67,19 @@ Each step reads and checks all of its input before it writes its first file, so 
 | Vector files | a stream whose length differs from `config/workloads.toml` (random: `vectors`; sleep: `active_vectors` plus `sleep_vectors`) |
 | Shift tables | a shift outside 0 to 100 mV in any column, the range of the delay fit; `summary` and `netlist --aged` read the table the same way |
 | Measured tables (`characterise` writes them, `liberty` reads them) | a delay or slew that falls as the load grows at a fixed slew, a delay outside -1 to 100 ns, a slew outside 0 to 100 ns, a pin capacitance outside 0 to 1 pF, and a leakage outside 0 to 1000 nW a state; the message names the ngspice run folder |
-| Device tables (`devices` writes them, `playback` reads them) | a garbled or truncated table file (the message names its path), a table of another condition than the stress condition of `--assumed`, a grid whose Vg, source or Vds axis does not reach from below 0 V to above VDD, a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written) |
+| Device tables (`devices` writes them, `playback` and `solver-bench` read them) | a garbled or truncated table file (the message names its path), a table of another condition than the stress condition of `--assumed`, a grid whose Vg, source or Vds axis does not reach from below 0 V to above VDD, a bias outside the grid, and an ngspice run that failed or left a short raw file (the message names its folder, and no table is written); a stored value that is not finite, a current beyond 1 A (also one whose asinh form overflows a double), a capacitance beyond 1 pF, and a charge beyond 1 pF times the swing of the three terminals over the charge grid (the message names the file, the block and the entry, and `devices` writes no such table) |
+| Playback figures | a table or ngspice value, or its error, that is not finite; playback names the device type, the point and its bias, and writes no sign-off line or report |
+| Reference raw files of `solver-bench` (`bench.raw` in each run folder) | a file that holds no transient of two or more time points, and one whose first time lies more than 1 fs from 0 or whose last lies more than 1 fs from the window's end (the message names the run folder, the time and the window's end) |
+| ngspice runs of every step | ngspice not on PATH, a run that exits non-zero or is killed (the message names the run folder and says whether it left a run.log), and a run.log with an error, `timestep too small`, `no convergence`, a `doAnalyses:` line or `simulation(s) aborted` (the message names the folder and the line) |
+| `--runs`, and every path that a deck includes (model library and its files, cell netlist, options deck, sign-off header) | a path holding a double quote, a line feed or a carriage return, which ngspice cannot read in a quoted path (the message names the path and the character). Any other character, such as a space, an apostrophe, `;`, `$( )` or a backquote, is used as it is, because ngspice starts in its run folder without a shell |
 | `config/pdo_assumed.toml` as `devices` and `playback` read it (`--assumed`) | the same as for `summary` and `age`: the whole file is read and checked, although only the stress condition is used |
 | `--cells`, `--libraries` | a cell that is not among the `cells` of `config/cells.toml`, and a library whose cells use no device type of the list |
 | `--out`, `--grids`, `--report` | a folder, or a path below a file; `compare` checks its report and its chart before it writes either, and `grid` checks its file before the first probe |
 | `--jobs` | a count below 1, or a value that is not a whole number (an empty one too) |
 | `--points`, `--seed` of `playback` | a value that is not a whole number (an empty one too), and more than 100000 points a type |
+| `signoff-summary --report` (a report.json of `signoff run`) | a verdict other than PASS, OPEN or FAIL (PARTIAL comes of a run that left checks out, and a run that ends in ERROR writes no report), a PASS beside an item that did not pass, an OPEN beside a failed item on no pending row or with nothing open, a FAIL where every item passed, a kit median below 0, a passing spec row whose value lies outside its own limit, a share of a bound that is not finite, and a number too large for a double (the message names the report's path and the item or figure) |
+| `signoff-summary --out`, `--commit` | an `--out` that is one of the `--report` files, also by another name such as `./x.json`, through `..` or a symbolic link, or as a hard link, refused before any report is read, and an empty `--commit` |
+| `synth/map_library.sh`, `synth/mapping_report.sh` | a missing tool, design or Liberty, and a report path that is a folder. A mapping run first removes every file that the last run of its prefix left, so a run that stops leaves none of them and no `.partial` file, and the report refuses a prefix whose last mapping failed |
 
 ### Mapping
 
