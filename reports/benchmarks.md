@@ -4,6 +4,31 @@ Each figure names the run that made it. The machine has 8 cores, and CI gives th
 
 ## CI
 
+`.ci/run` on a clean clone of commit ebac0c8, run as a new user would run it, with nothing in the environment but PATH, PDK_ROOT, PDK, PYTHON_EXE and an empty HOME, and pinned to 2 cores (`env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... HOME= taskset -c 0,1 bash .ci/run`), passed in 999 s (16.7 minutes). The same kind of run on commit 648cecb, made before the change, took 3905 s, 2707 s of it in the three fault entries of `signoff/ci_hdll_aged.toml`, because every patched and clean copy compiled all its objects again: signoff builds its copies with `LC_CTYPE=C.UTF-8`, the main build had run without a locale variable, and ccache hashes LANG, LC_ALL, LC_CTYPE and LC_MESSAGES. The Makefile now exports `CCACHE_SLOPPINESS=locale`, and `make check-one` prints the cache's hits of each copy's build.
+
+| Step of .ci/run | Time (s) |
+|---|---:|
+| build (`make tool`) | 317 |
+| unit tests (`make check`) | 62 |
+| CI sample (`make ci`) | 556 |
+| tests of the sample's device tables (`make check-tables`) | 21 |
+| sign-off of `ci_device_tables`, `ci_hd`, `ci_hdll` | 15 |
+| sign-off of `ci_hdll_aged`, with the fault entries | 28 |
+| whole run | 999 |
+
+The fault entries took 25.1 s together (the plan's budget is 90 s an entry). Each copy's build, as `make check-one` printed it in `build/signoff/ci_hdll_aged/faults/`:
+
+| Copy | Compiler cache |
+|---|---|
+| `swapped_capture_emission`, patched | 82 hits, 1 miss |
+| `gate_source_sign`, patched | 82 hits, 1 miss |
+| `pfet_polarity`, patched | 82 hits, 1 miss |
+| each of the three clean copies | 83 hits, 0 misses |
+
+The one miss of a patched copy is the file that its patch changes. The two hdll device tables took 258 s and 271 s in this run, against 509 s and 525 s with the same decks on commit 9afa7ac, and the build 317 s against 517 s, so this run was faster throughout than the earlier ones for a cause outside the change, which was not measured (the host's other load is not recorded). Only the fault step's gain comes from the change.
+
+### Earlier runs
+
 `.ci/run` on a clean clone of commit 9afa7ac, with an empty HOME and pinned to 2 cores (`env HOME=EMPTY taskset -c 0,1 bash .ci/run`), passed in 1398 s (23.3 minutes) against the 35 minutes planned and the 60 minutes of the specification. The column before is the same kind of run on commit 0ad843f, which built and signed off the full library. The steps inside `make ci` are read from the times that `idle-stress devices` and the characterisation runs print.
 
 | Step of .ci/run | Before (s) | Now (s) | What costs now |
