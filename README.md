@@ -161,7 +161,7 @@ Only wide and strongly correlated distributions meet all four bands (capture 10.
 
 ## Results
 
-The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. With the eight cells, `make all JOBS=8` took 35.3 minutes (2116 s) on the 8 cores of this machine, 8.5 minutes of it in the device tables, and `make signoff` 87 s (both on the tree of commit a04ac35, whose sign-off summary is `reports/signoff.md`). With two cells `make` took 12.9 minutes on 8 cores (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
+The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. With the eight cells, `make all JOBS=8` took 35.3 minutes (2116 s) on the 8 cores of this machine, 8.5 minutes of it in the device tables, and `make signoff` 87 s (both on the tree of commit a04ac35). `reports/signoff.md` comes from `make all JOBS=6` and `make signoff` on commit ebac0c8, which gave the same verdicts, kit medians and worst items. With two cells `make` took 12.9 minutes on 8 cores (`make all JOBS=8` on commit c52aa00, 773 s), most of it in the device tables, whose four runs of 447 to 456 s ran side by side. `reports/benchmarks.md` gives the times of each part and of CI.
 
 | Library | Cells | Timing groups | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, all within 5% or 2 ps |
 |---|---:|---:|---|---|

@@ -1,6 +1,6 @@
 # Sign-off summary
 
-This summary was made by `make signoff` on commit `f51b901-dirty`.
+This summary was made by `make signoff` on commit `ebac0c8`.
 
 | Configuration | Verdict | Kit median error | Worst item |
 |---|---|---|---|
@@ -11,6 +11,20 @@ This summary was made by `make signoff` on commit `f51b901-dirty`.
 | hdll_aged | PASS | none measured | `arcs/sky130_fd_sc_hdll__a21oi_2/tt_025C_1v80_random_10y/slew/A1-Y@(A2&!B1)/rise`: table 75.784 ps, ngspice 72.856 ps, 80.4% of its bound |
 
 The worst item of a configuration is the first item that did not pass. When every item passed, it is the gated item that uses the largest share of its bound. A delay or slew entry of the arcs check is judged on how far the table lies outside the range of ngspice over the side states, against 5% of the nearer end of that range or 2 ps, whichever is larger. A spec row is judged on its value against its limit.
+
+## Cells and corners
+
+The cells and corners of a configuration are read from the names of the items of its logic and arcs checks, which begin with the cell and the corner, because report.json lists them nowhere else.
+
+| Configuration | Corner | Cells |
+|---|---|---|
+| device_tables | none | no item of the logic or arcs check names a cell |
+| hd | `tt_025C_1v80` | `sky130_fd_sc_hd__a21oi_2`, `sky130_fd_sc_hd__buf_4`, `sky130_fd_sc_hd__inv_8`, `sky130_fd_sc_hd__mux2i_1`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__o22ai_1`, `sky130_fd_sc_hd__xnor2_1` |
+| hd_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hd__a21oi_2`, `sky130_fd_sc_hd__buf_4`, `sky130_fd_sc_hd__inv_8`, `sky130_fd_sc_hd__mux2i_1`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__o22ai_1`, `sky130_fd_sc_hd__xnor2_1` |
+| hd_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hd__a21oi_2`, `sky130_fd_sc_hd__buf_4`, `sky130_fd_sc_hd__inv_8`, `sky130_fd_sc_hd__mux2i_1`, `sky130_fd_sc_hd__nand2_1`, `sky130_fd_sc_hd__nand3_1`, `sky130_fd_sc_hd__o22ai_1`, `sky130_fd_sc_hd__xnor2_1` |
+| hdll | `tt_025C_1v80` | `sky130_fd_sc_hdll__a21oi_2`, `sky130_fd_sc_hdll__buf_4`, `sky130_fd_sc_hdll__inv_8`, `sky130_fd_sc_hdll__mux2i_1`, `sky130_fd_sc_hdll__nand2_1`, `sky130_fd_sc_hdll__nand3_1`, `sky130_fd_sc_hdll__o22ai_1`, `sky130_fd_sc_hdll__xnor2_1` |
+| hdll_aged | `tt_025C_1v80_random_10y` | `sky130_fd_sc_hdll__a21oi_2`, `sky130_fd_sc_hdll__buf_4`, `sky130_fd_sc_hdll__inv_8`, `sky130_fd_sc_hdll__mux2i_1`, `sky130_fd_sc_hdll__nand2_1`, `sky130_fd_sc_hdll__nand3_1`, `sky130_fd_sc_hdll__o22ai_1`, `sky130_fd_sc_hdll__xnor2_1` |
+| hdll_aged | `tt_025C_1v80_sleep_10y` | `sky130_fd_sc_hdll__a21oi_2`, `sky130_fd_sc_hdll__buf_4`, `sky130_fd_sc_hdll__inv_8`, `sky130_fd_sc_hdll__mux2i_1`, `sky130_fd_sc_hdll__nand2_1`, `sky130_fd_sc_hdll__nand3_1`, `sky130_fd_sc_hdll__o22ai_1`, `sky130_fd_sc_hdll__xnor2_1` |
 
 ## Items that did not pass
 
