@@ -2,7 +2,6 @@
 #include "solver/bench.h"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 
 #include "common/error.h"
@@ -165,7 +164,7 @@ std::string cellPorts(const CellNetlist& cell)
 
 std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
                           double load, const std::string& models, double vdd, const std::string& label, double end,
-                          const std::string& netlist, const std::string& raw, std::vector<std::string>& probes)
+                          const std::string& netlist, std::vector<std::string>& probes)
 {
     // Write the inputs as PWL sources, the loads and the probes of every free node
     std::string sources, loads, nodes;
@@ -185,15 +184,6 @@ std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const
         nodes += probes.back() + " ";
     }
 
-    // Refuse a raw file name that ngspice's write would split or place outside the run folder
-    bool plain = !raw.empty() && raw != "." && raw != "..";
-    for (char character : raw)
-        plain = plain && (std::isalnum(static_cast<unsigned char>(character)) || character == '.' ||
-                          character == '_' || character == '-');
-    if (!plain)
-        throw FlowError("the bench's raw file '" + raw +
-                        "' must be a plain name in the run folder, of letters, digits, '.', '_' and '-'");
-
     return fillTemplate(deckTemplate("solver_bench.spice"), {{"cell", cell.name},
                                                              {"label", label},
                                                              {"models", models},
@@ -206,12 +196,12 @@ std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const
                                                              {"nodes", nodes},
                                                              {"step", "0.5p"},
                                                              {"end", deckNumber(end)},
-                                                             {"raw", raw}});
+                                                             {"raw", benchReferenceFile}});
 }
 
 RawPlot readBenchReference(const std::string& folder, double end)
 {
-    std::string raw = folder + "/bench.raw";
+    std::string raw = folder + "/" + benchReferenceFile;
     std::vector<RawPlot> plots = readRawFile(raw);
     if (plots.size() != 1 || plots[0].points < 2 || plots[0].variables.empty() || plots[0].variables[0] != "time")
         throw FlowError("run " + folder + ": " + raw + " holds no transient of two or more time points");

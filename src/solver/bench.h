@@ -72,19 +72,22 @@ std::string cellPorts(const CellNetlist& cell);
 
 // The ngspice deck that the bench compares with: the cell of `netlist` (its .subckt file) as Xdut, the
 // same inputs as PWL sources and the load on every output, at a 0.5 ps maximum step, writing every free
-// node of the circuit to the file `raw` in the run folder. `probes` gets each free node's vector name, in the
-// circuit's order. A raw name with a character other than a letter, digit, '.', '_' or '-' throws FlowError,
-// and so does a netlist path that deckPath() refuses.
+// node of the circuit to benchReferenceFile in the run folder. `probes` gets each free node's vector name, in
+// the circuit's order. A netlist path that deckPath() refuses throws FlowError.
 std::string referenceDeck(const CellNetlist& cell, const Circuit& circuit, const std::map<std::string, Waveform>& inputs,
                           double load, const std::string& models, double vdd, const std::string& label, double end,
-                          const std::string& netlist, const std::string& raw, std::vector<std::string>& probes);
+                          const std::string& netlist, std::vector<std::string>& probes);
+
+// The raw file that a reference run writes in its own folder. It is a plain name, because ngspice's write
+// keeps quotes as part of a file name and splits an unquoted one at a space.
+inline const std::string benchReferenceFile = "bench.raw";
 
 // How far a reference's first and last times may lie from the window's start and end. ngspice lands its
 // last point on the stop time, so only the rounding of a double near 1 us (about 2e-22 s) parts them, and
 // 1 fs, a five-hundredth of the bench's 0.5 ps step, holds that with room while no lost step fits in it.
 constexpr double kReferenceSpanTolerance = 1e-15;  // s
 
-// The transient of a reference run, the one plot of FOLDER/bench.raw, for a window from 0 to `end`. A file
+// The transient of a reference run, the one plot of benchReferenceFile in FOLDER, for a window from 0 to `end`. A file
 // that holds no transient of two or more points, or whose times start or end more than
 // kReferenceSpanTolerance from the window's, throws FlowError naming the folder and the file.
 RawPlot readBenchReference(const std::string& folder, double end);

@@ -110,8 +110,7 @@ void runBench(const BenchOptions& options)
         circuits.push_back(cellCircuit(item.netlist, tables, item.inputs, condition.vdd, item.load));
         std::string netlist = item.folder + "/cell.sp";
         std::string deck = referenceDeck(item.netlist, circuits.back(), item.inputs, item.load, models, condition.vdd,
-                                         item.label + " at " + condition.name, item.end, netlist, "bench.raw",
-                                         probes[n]);
+                                         item.label + " at " + condition.name, item.end, netlist, probes[n]);
         writeFile(netlist, spiceText(item.netlist));
         jobs.push_back({item.folder + "/run", deck, item.library + "__" + item.cell + " " + item.label});
         std::printf("solver-bench: %s__%s %s vectors %zu to %zu, load %.2f fF, in %s\n", item.library.c_str(),

@@ -275,14 +275,14 @@ TEST(SolverBench, WorstStressDifferencePicksTheLargestInBothOrders)
 
 namespace {
 
-// Run an RC deck whose transient line is `analysis` in FOLDER/NAME, writing bench.raw there as the
+// Run an RC deck whose transient line is `analysis` in FOLDER/NAME, writing its raw file there as the
 // reference deck does
 SpiceJob referenceStandIn(const std::string& folder, const std::string& name, const std::string& analysis)
 {
     std::string run = std::filesystem::absolute(folder + "/" + name).string();
     std::string deck = "* solver bench reference stand-in, " + name +
                        "\nV1 in 0 pwl(0 0 10n 0 10.1n 1.8)\nR1 in out 10k\nC1 out 0 10f\n.control\n" + analysis +
-                       "\nwrite " + run + "/bench.raw v(out)\nquit\n.endc\n.end\n";
+                       "\nwrite " + benchReferenceFile + " v(out)\nquit\n.endc\n.end\n";
     return {run, deck, "reference stand-in " + name};
 }
 
@@ -353,24 +353,22 @@ TEST(SolverBench, ReferenceDeckRunsInAnOddFolder)
     std::string netlist =
         writeScratch(folder, "cell.sp", ".subckt rc_cell A Y VPWR VGND\nR1 A Y 10k\nC1 Y VGND 10f\n.ends\n");
     std::vector<std::string> probes;
-    auto deckWith = [&](const std::string& path, const std::string& raw) {
-        return referenceDeck(cell, circuit, inputs, 1e-15, "", 1.8, "an odd folder", 1e-9, path, raw, probes);
+    auto deckWith = [&](const std::string& path) {
+        return referenceDeck(cell, circuit, inputs, 1e-15, "", 1.8, "an odd folder", 1e-9, path, probes);
     };
-    std::string deck = deckWith(netlist, "bench.raw");
+    std::string deck = deckWith(netlist);
     std::string failure = failureText([&] { runSpiceJobs({{folder + "/run", deck, "rc_cell in an odd folder"}}, 1); });
     std::printf("SolverBench: reference deck in '%s': %s\n", folder.c_str(), failure.empty() ? "ran" : failure.c_str());
     ASSERT_EQ(failure, "");
     EXPECT_NE(deck.find("\nwrite bench.raw "), std::string::npos) << deck;
-    std::vector<RawPlot> plots = readRawFile(folder + "/run/bench.raw");
+    std::vector<RawPlot> plots = readRawFile(folder + "/run/" + benchReferenceFile);
     ASSERT_EQ(plots.size(), 1u);
     const RawPlot& plot = plots[0];
     ASSERT_EQ(probes, std::vector<std::string>{"v(Y)"});
     EXPECT_NEAR(plot.at(plot.points - 1, plot.column("v(Y)")), rc.swing, 1e-3);
 
-    // Refuse raw names that write would split or place elsewhere, and a netlist path the deck cannot quote
-    for (std::string raw : {"../bench.raw", "a b.raw", "a;b.raw", ""})
-        expectFailure([&] { deckWith(netlist, raw); }, {"raw file '" + raw + "'"});
+    // Refuse a netlist path the deck cannot quote
     std::string quoted = folder + "/say \"cell\".sp";
-    expectFailure([&] { deckWith(quoted, "bench.raw"); }, {quoted, "double quote"});
+    expectFailure([&] { deckWith(quoted); }, {quoted, "double quote"});
     std::filesystem::remove_all(std::filesystem::path(folder).parent_path());
 }

@@ -337,11 +337,11 @@ TEST(StoredTables, SwitchingCellsFollowNgspiceWithin20mV)
             std::string deck = referenceDeck(stored.cell, circuit, inputs, item.load,
                                              projectModels(project, condition.temperature).lines + "\n.temp " +
                                                  deckNumber(condition.temperature),
-                                             vdd, "a few edges", end, netlist, "edges.raw", probes);
+                                             vdd, "a few edges", end, netlist, probes);
             started = std::chrono::steady_clock::now();
             runSpiceJobs({{folder + "/run", deck, stored.cell.name + " edges"}}, 1);
             double spiceSeconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-            std::vector<RawPlot> plots = readRawFile(folder + "/run/edges.raw");
+            std::vector<RawPlot> plots = readRawFile(folder + "/run/" + benchReferenceFile);
             ASSERT_EQ(plots.size(), 1u);
             const RawPlot& plot = plots[0];
 
