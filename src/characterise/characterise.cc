@@ -28,6 +28,8 @@ std::string seconds(double value)
     return deckNumber(value);
 }
 
+}  // namespace
+
 std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, const std::string& purpose)
 {
     std::string ports;
@@ -42,7 +44,6 @@ std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, 
     return values;
 }
 
-// Input sources for a state, every one a PWL so that later points can alter them
 std::string inputSources(const CharacteriseSetup& setup, const std::map<std::string, bool>& state)
 {
     std::string text;
@@ -60,7 +61,7 @@ std::string edgePwl(double startLevel, double endLevel, double start, double ram
            " " + volts(endLevel) + " ]";
 }
 
-const double edgeStart = 10e-12;
+namespace {
 
 // Alter lines that set every input of a case: the side inputs held, the pin making one edge
 std::string caseInputs(const CharacteriseSetup& setup, const ArcCase& arcCase, double pinStart, double start, double ramp)
@@ -84,13 +85,12 @@ std::string initialConditions(const InnerState& inner)
     return text;
 }
 
-// Simulation span after the ramp, long enough for the heaviest load to settle
+}  // namespace
+
 double settleTime(double load)
 {
     return 3e-9 + 60e-9 * (load / 1e-12);
 }
-
-}  // namespace
 
 double rampTime(double slew, const Thresholds& thresholds, bool rising)
 {

@@ -90,6 +90,22 @@ struct PointResult {
     double delay = 0, transition = 0;
 };
 
+// Deck pieces shared with the rest bench
+// The measured ramp starts this long after t = 0 (s).
+constexpr double edgeStart = 10e-12;
+
+// Simulation span after the measured ramp, long enough for the heaviest load to settle (s, load in F).
+double settleTime(double load);
+
+// The title, models, netlist, supplies and ports of every transient deck.
+std::map<std::string, std::string> commonValues(const CharacteriseSetup& setup, const std::string& purpose);
+
+// Input sources for a state, every one a PWL so that later points can alter them.
+std::string inputSources(const CharacteriseSetup& setup, const std::map<std::string, bool>& state);
+
+// A PWL vector of one edge from startLevel to endLevel, ramping from `start` for `ramp` seconds.
+std::string edgePwl(double startLevel, double endLevel, double start, double ramp);
+
 // Deck text, exposed for tests.
 std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
                       const InnerState& inner = {});
