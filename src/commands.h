@@ -15,6 +15,7 @@ void addAgeCommand(CLI::App& app);           // ageing/command.cc
 void addSummaryCommand(CLI::App& app);       // ageing/command.cc
 void addCharacteriseCommand(CLI::App& app);  // characterise/command.cc
 void addGridCommand(CLI::App& app);          // characterise/command.cc
+void addRestBenchCommand(CLI::App& app);     // characterise/rest_command.cc
 void addLibertyCommand(CLI::App& app);       // liberty/command.cc
 void addCompareCommand(CLI::App& app);       // liberty/compare_command.cc
 void addSignoffSummaryCommand(CLI::App& app);  // report/command.cc

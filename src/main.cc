@@ -21,6 +21,7 @@ int main(int argc, char** argv)
     idle::addCompareCommand(app);
     idle::addGridCommand(app);
     idle::addCharacteriseCommand(app);
+    idle::addRestBenchCommand(app);
     idle::addLibertyCommand(app);
     idle::addSignoffSummaryCommand(app);
 
