@@ -58,10 +58,23 @@ void runRestBench(const RestOptions& given)
 {
     Project project = loadProject(given.config);
     RestOptions options = given;
-    defaultSelection(project, options.corner, options.cells);
+    std::vector<std::string> projectCells;
+    defaultSelection(project, options.corner, projectCells);
     const LibraryInfo& library = project.library(options.library);
     if (options.liberty.empty())
         options.liberty = "build/lib/" + library.name + "/idle_stress__" + options.corner + ".lib";
+
+    // Take every cell of the written library unless cells are given
+    LibertyGroup written = readLiberty(options.liberty);
+    if (options.cells.empty())
+        for (const LibertyGroup* cell : written.groups("cell")) {
+            std::string prefix = fullCellName(library.name, "");
+            if (cell->name().compare(0, prefix.size(), prefix) != 0)
+                throw FlowError(cell->where() + ": cell " + cell->name() + " is not of " + library.name);
+            options.cells.push_back(cell->name().substr(prefix.size()));
+        }
+    if (options.cells.empty())
+        throw FlowError(options.liberty + " holds no cell");
     if (options.netlists.empty())
         options.netlists = "build/netlists/" + options.corner;
     if (options.runs.empty())
@@ -88,7 +101,6 @@ void runRestBench(const RestOptions& given)
 
     // Plan every cell on its netlist and the written tables before the first run
     KitLibrary kit = readKitLibrary(library);
-    LibertyGroup written = readLiberty(options.liberty);
     std::vector<CellPlan> plans;
     for (const std::string& cell : options.cells) {
         std::string fullName = fullCellName(library.name, cell);
@@ -152,7 +164,7 @@ void addRestBenchCommand(CLI::App& app)
     command->add_option("--config", options->config, "project configuration")->capture_default_str();
     command->add_option("--library", options->library, "kit library, such as sky130_fd_sc_hd")->required();
     command->add_option("--corner", options->corner, "corner name (default: the project's timing corner)");
-    command->add_option("--cells", options->cells, "short cell names (default: the project's cells)")->delimiter(',');
+    command->add_option("--cells", options->cells, "short cell names (default: every cell of the written Liberty)")->delimiter(',');
     command->add_option("--liberty", options->liberty, "written Liberty (default: build/lib/LIB/idle_stress__CORNER.lib)");
     command->add_option("--netlists", options->netlists, "folder of the cell netlists (default: build/netlists/CORNER)");
     command->add_option("--header", options->header, "model header with its own .temp, instead of the project's models");

@@ -425,6 +425,13 @@ TEST(RestBenchInput, PointOnAnotherCellFails)
                   {"twice", "given twice"});
 }
 
+// Without --cells the command benches every cell of the written library, and refuses one of another library
+TEST(RestBenchInput, CellOfAnotherLibraryFails)
+{
+    expectFailure([] { runSubcommand(addRestBenchCommand, {"rest-bench", "--library", "sky130_fd_sc_hd", "--liberty", tablesPath}); },
+                  {tablesPath, "cell test__nand2 is not of sky130_fd_sc_hd"});
+}
+
 // A garbled, missing or repeated log line fails, naming the run folder
 TEST(RestBenchInput, GarbledOrMissingLogLineFails)
 {
