@@ -284,10 +284,45 @@ std::vector<SpiceJob> caseJobs(const CharacteriseSetup& setup, const std::vector
     return jobs;
 }
 
+// Delay runs from the DC operating point, a folder CASE_rested each; none for a cell without inner nets
+std::vector<SpiceJob> restedJobs(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                 const std::vector<GridPoint>& points)
+{
+    std::vector<SpiceJob> jobs;
+    if (setup.innerNets.empty())
+        return jobs;
+    for (const ArcCase& arcCase : cases)
+        jobs.push_back({setup.runFolder + "/" + caseFolderName(arcCase) + "_rested", delayDeck(setup, arcCase, points, {}),
+                        setup.cell + " " + arcCase.relatedPin + "->" + arcCase.outputPin + " when " + arcCase.when +
+                            " at rest"});
+    return jobs;
+}
+
+// Run the delay decks of both histories and read them back, case by case
+std::vector<CaseMeasures> runHistories(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                       const std::vector<GridPoint>& points, const std::vector<InnerState>& inner,
+                                       int workers)
+{
+    std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
+    std::vector<SpiceJob> rested = restedJobs(setup, cases, points);
+    jobs.insert(jobs.end(), rested.begin(), rested.end());
+    std::vector<std::string> logs = runSpiceJobs(jobs, workers);
+
+    std::vector<CaseMeasures> measures(cases.size());
+    double derate = setup.thresholds.slewDerate;
+    for (size_t k = 0; k < cases.size(); ++k) {
+        measures[k].recent = readDelayLog(logs[k], points.size(), derate, jobs[k].folder);
+        measures[k].rested = rested.empty() ? measures[k].recent
+                                            : readDelayLog(logs[cases.size() + k], points.size(), derate,
+                                                           jobs[cases.size() + k].folder);
+    }
+    return measures;
+}
+
 }  // namespace
 
-std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
-                                                   const std::vector<GridPoint>& points, int workers)
+std::vector<CaseMeasures> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                       const std::vector<GridPoint>& points, int workers)
 {
     // Find the inner nodes first, where the cell has any
     std::vector<InnerState> inner(cases.size());
@@ -295,13 +330,7 @@ std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setu
         SpiceJob job = preconditionJob(setup, cases);
         inner = readInnerStates(setup, cases, runSpiceJobs({job}, 1)[0], job.folder);
     }
-
-    std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
-    std::vector<std::string> logs = runSpiceJobs(jobs, workers);
-    std::vector<std::vector<PointResult>> results;
-    for (size_t k = 0; k < cases.size(); ++k)
-        results.push_back(readDelayLog(logs[k], points.size(), setup.thresholds.slewDerate, jobs[k].folder));
-    return results;
+    return runHistories(setup, cases, points, inner, workers);
 }
 
 std::string capacitanceDeck(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases, double slew, double load)
@@ -418,13 +447,14 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
     result.slews = setup.slews;
     result.loads = setup.loads;
     result.runFolder = setup.runFolder;
+    result.stackNets = setup.stackNets;
 
     // Enumerate arcs, their side states and the grid
     std::vector<ArcCase> cases;
     for (const ArcGroup& group : arcGroups(setup)) {
         result.groups.push_back({group.relatedPin, group.outputPin, group.sense, group.when, {}});
         for (const ArcCase& arcCase : group.cases) {
-            result.groups.back().cases.push_back({arcCase, {}, {}});
+            result.groups.back().cases.push_back({arcCase, {}, {}, {}, {}});
             cases.push_back(arcCase);
         }
     }
@@ -433,38 +463,41 @@ CellResult characteriseCell(const CharacteriseSetup& setup, int workers)
         for (double load : setup.loads)
             points.push_back({slew, load});
 
-    // Run the pin charge, leakage and inner node runs, then the delay runs
+    // Run the pin charge, leakage and inner node runs, then the delay runs of both histories
     double quickSlew = setup.slews.front(), lightLoad = setup.loads.front();
     std::vector<SpiceJob> first = {{setup.runFolder + "/capacitance", capacitanceDeck(setup, cases, quickSlew, lightLoad),
                                     setup.cell + " pin capacitance"},
                                    {setup.runFolder + "/leakage", leakageDeck(setup), setup.cell + " leakage"}};
     if (!setup.innerNets.empty())
         first.push_back(preconditionJob(setup, cases));
-    std::printf("%s at %s: %zu ngspice runs\n", setup.cell.c_str(), setup.corner.c_str(), first.size() + cases.size());
+    size_t delayRuns = cases.size() * (setup.innerNets.empty() ? 1 : 2);
+    std::printf("%s at %s: %zu ngspice runs\n", setup.cell.c_str(), setup.corner.c_str(), first.size() + delayRuns);
     std::fflush(stdout);
     std::vector<std::string> firstLogs = runSpiceJobs(first, workers);
     std::vector<InnerState> inner(cases.size());
     if (!setup.innerNets.empty())
         inner = readInnerStates(setup, cases, firstLogs[2], first[2].folder);
-
-    std::vector<SpiceJob> jobs = caseJobs(setup, cases, points, inner);
-    std::vector<std::string> logs = runSpiceJobs(jobs, workers);
+    std::vector<CaseMeasures> measures = runHistories(setup, cases, points, inner, workers);
 
     // Gather the delay tables
+    auto fill = [&](const std::vector<PointResult>& measured, CaseResult& caseResult, bool rested) {
+        auto& delay = rested ? caseResult.restedDelay : caseResult.delay;
+        auto& transition = rested ? caseResult.restedTransition : caseResult.transition;
+        delay.assign(setup.slews.size(), std::vector<double>(setup.loads.size()));
+        transition = delay;
+        for (size_t i = 0; i < setup.slews.size(); ++i)
+            for (size_t j = 0; j < setup.loads.size(); ++j) {
+                delay[i][j] = measured[i * setup.loads.size() + j].delay;
+                transition[i][j] = measured[i * setup.loads.size() + j].transition;
+            }
+    };
     size_t next = 0;
-    for (GroupResult& group : result.groups) {
+    for (GroupResult& group : result.groups)
         for (CaseResult& caseResult : group.cases) {
-            auto measured = readDelayLog(logs[next], points.size(), setup.thresholds.slewDerate, jobs[next].folder);
-            caseResult.delay.assign(setup.slews.size(), std::vector<double>(setup.loads.size()));
-            caseResult.transition = caseResult.delay;
-            for (size_t i = 0; i < setup.slews.size(); ++i)
-                for (size_t j = 0; j < setup.loads.size(); ++j) {
-                    caseResult.delay[i][j] = measured[i * setup.loads.size() + j].delay;
-                    caseResult.transition[i][j] = measured[i * setup.loads.size() + j].transition;
-                }
+            fill(measures[next].recent, caseResult, false);
+            fill(measures[next].rested, caseResult, true);
             ++next;
         }
-    }
     result.capacitance = readChargeLog(firstLogs[0], setup, cases, first[0].folder);
     result.leakage = readLeakageLog(firstLogs[1], setup, first[1].folder);
     return result;
@@ -496,12 +529,15 @@ void checkCellResult(const CellResult& result)
     for (const GroupResult& group : result.groups)
         for (const CaseResult& caseResult : group.cases) {
             const ArcCase& arcCase = caseResult.arcCase;
-            std::string folder = result.runFolder + "/" + caseFolderName(arcCase);
+            std::string caseFolder = result.runFolder + "/" + caseFolderName(arcCase);
             std::string arc = arcCase.relatedPin + (arcCase.inputRises ? " rising" : " falling") + " to " +
                               arcCase.outputPin + " when " + arcCase.when;
-            for (bool delay : {true, false}) {
-                const auto& table = delay ? caseResult.delay : caseResult.transition;
-                std::string name = cell + (delay ? "delay of " : "slew of ") + arc;
+            for (int kind = 0; kind < 4; ++kind) {
+                bool delay = kind % 2 == 0, rested = kind >= 2;
+                const auto& table = rested ? (delay ? caseResult.restedDelay : caseResult.restedTransition)
+                                           : (delay ? caseResult.delay : caseResult.transition);
+                std::string name = cell + (delay ? "delay of " : "slew of ") + arc + (rested ? " at rest" : "");
+                std::string folder = caseFolder + (rested ? "_rested" : "");
                 if (table.size() != rows)
                     throw FlowError(name + " does not match the slew axis; see " + folder);
                 for (size_t i = 0; i < rows; ++i) {
@@ -544,6 +580,7 @@ void writeCellResult(const std::string& path, const CellResult& result)
     document["vdd"] = result.vdd;
     document["slews_ns"] = result.slews;
     document["loads_pF"] = result.loads;
+    document["stack_nets"] = result.stackNets;
     for (const GroupResult& group : result.groups) {
         nlohmann::json entry;
         entry["related_pin"] = group.relatedPin;
@@ -561,6 +598,8 @@ void writeCellResult(const std::string& path, const CellResult& result)
             item["side_state"] = side;
             item["delay_ns"] = caseResult.delay;
             item["transition_ns"] = caseResult.transition;
+            item["rested_delay_ns"] = caseResult.restedDelay;
+            item["rested_transition_ns"] = caseResult.restedTransition;
             entry["cases"].push_back(item);
         }
         document["arcs"].push_back(entry);
@@ -583,6 +622,7 @@ CellResult readCellResult(const std::string& path)
         result.vdd = document.at("vdd").get<double>();
         result.slews = document.at("slews_ns").get<std::vector<double>>();
         result.loads = document.at("loads_pF").get<std::vector<double>>();
+        result.stackNets = document.at("stack_nets").get<std::vector<std::string>>();
         for (const auto& entry : document.at("arcs")) {
             GroupResult group;
             group.relatedPin = entry.at("related_pin").get<std::string>();
@@ -600,11 +640,16 @@ CellResult readCellResult(const std::string& path)
                     caseResult.arcCase.sideState[pin] = level.get<bool>();
                 caseResult.delay = item.at("delay_ns").get<std::vector<std::vector<double>>>();
                 caseResult.transition = item.at("transition_ns").get<std::vector<std::vector<double>>>();
-                if (caseResult.delay.size() != result.slews.size() || caseResult.transition.size() != result.slews.size())
-                    throw FlowError("a table of " + group.relatedPin + " does not match the slew axis");
-                for (size_t i = 0; i < result.slews.size(); ++i)
-                    if (caseResult.delay[i].size() != result.loads.size() || caseResult.transition[i].size() != result.loads.size())
-                        throw FlowError("a table of " + group.relatedPin + " does not match the load axis");
+                caseResult.restedDelay = item.at("rested_delay_ns").get<std::vector<std::vector<double>>>();
+                caseResult.restedTransition = item.at("rested_transition_ns").get<std::vector<std::vector<double>>>();
+                for (const auto* table : {&caseResult.delay, &caseResult.transition, &caseResult.restedDelay,
+                                          &caseResult.restedTransition}) {
+                    if (table->size() != result.slews.size())
+                        throw FlowError("a table of " + group.relatedPin + " does not match the slew axis");
+                    for (const std::vector<double>& row : *table)
+                        if (row.size() != result.loads.size())
+                            throw FlowError("a table of " + group.relatedPin + " does not match the load axis");
+                }
                 group.cases.push_back(caseResult);
             }
             result.groups.push_back(group);

@@ -41,6 +41,7 @@ struct CharacteriseSetup {
     std::string models, options;           // lines that load the models (modelLines) and the options deck
     std::string runFolder;                 // each run gets a folder below this one
     std::vector<std::string> innerNets;    // nets of the netlist that are no port
+    std::vector<std::string> stackNets;    // inner nets that no gate reaches: the inner nodes of series stacks
     double settle = 0;                     // s, from the pin's previous edge to the measured one
     double previousRamp = 0;               // s, 0 to 100% time of the previous edge
 };
@@ -48,10 +49,16 @@ struct CharacteriseSetup {
 // Inner net voltages that the previous edge leaves, {net: V}, one map a case.
 using InnerState = std::map<std::string, double>;
 
+// Each table is measured after two histories of the related pin. After its recent edge, the pin made the
+// opposite edge one workload period earlier, which leaves a stack's inner nodes furthest from their DC value.
+// At rest, the run starts from the DC operating point, as after a pin held since power-up. Every rest in
+// between lies between the two, because the inner nodes charge toward the DC point the longer the pin rests.
 struct CaseResult {
     ArcCase arcCase;
-    std::vector<std::vector<double>> delay;       // ns, [slew][load]
+    std::vector<std::vector<double>> delay;       // ns, [slew][load], after the recent edge
     std::vector<std::vector<double>> transition;  // ns, already divided by the derate
+    std::vector<std::vector<double>> restedDelay;       // ns, at rest
+    std::vector<std::vector<double>> restedTransition;  // ns
 };
 
 struct GroupResult {
@@ -71,6 +78,7 @@ struct CellResult {
     std::map<std::string, PinCharge> capacitance;
     std::vector<std::pair<std::string, double>> leakage;  // when and nW
     std::string runFolder;                                 // the cell's runs, a folder below it for each deck
+    std::vector<std::string> stackNets;                    // as in the setup; none for a cell without a stack
 };
 
 // Physical ranges of a measured result, each far outside what the committed libraries hold: delays of
@@ -130,9 +138,15 @@ std::map<std::string, PinCharge> readChargeLog(const std::string& log, const Cha
 std::vector<std::pair<std::string, double>> readLeakageLog(const std::string& log, const CharacteriseSetup& setup,
                                                            const std::string& folder);
 
-// Delay runs of many cases at the same points, one ngspice run a case.
-std::vector<std::vector<PointResult>> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
-                                                   const std::vector<GridPoint>& points, int workers);
+// Delay and transition of one case at every point, after the recent edge and at rest.
+struct CaseMeasures {
+    std::vector<PointResult> recent, rested;
+};
+
+// Delay runs of many cases at the same points, one ngspice run a case and history. A cell without inner nets
+// is run once, because its two decks would be the same.
+std::vector<CaseMeasures> measureCases(const CharacteriseSetup& setup, const std::vector<ArcCase>& cases,
+                                       const std::vector<GridPoint>& points, int workers);
 
 // Every side state of every arc of the setup's outputs.
 std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup);
@@ -140,8 +154,8 @@ std::vector<ArcGroup> arcGroups(const CharacteriseSetup& setup);
 // Full input ramp (0 to 100%) for a Liberty slew index value, both in ns.
 double rampTime(double slew, const Thresholds& thresholds, bool rising);
 
-// Holds a result to its axes and the physical ranges above, and every delay and slew to a load that does
-// not lower it at a fixed slew. A failure throws FlowError naming the cell and the run folder of the value.
+// Holds a result to its axes and the physical ranges above, and every delay and slew of both histories to
+// a load that does not lower it at a fixed slew. A failure throws FlowError naming the cell and the run folder of the value.
 void checkCellResult(const CellResult& result);
 
 // JSON under build/arcs/CORNER/CELL.json; both check the result, so no step writes or reads one that fails.

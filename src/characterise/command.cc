@@ -122,17 +122,18 @@ Refinement probeGrid(CharacteriseSetup setup, const std::vector<ArcCase>& cases,
     std::fflush(stdout);
     auto measured = measureCases(setup, cases, points, workers);
 
-    // Refine on every delay and transition table
+    // Refine on every delay and transition table of both histories
     std::vector<std::vector<double>> lists;
-    for (const std::vector<PointResult>& results : measured) {
-        std::vector<double> delays, transitions;
-        for (const PointResult& point : results) {
-            delays.push_back(point.delay);
-            transitions.push_back(point.transition);
+    for (const CaseMeasures& measures : measured)
+        for (const std::vector<PointResult>* results : {&measures.recent, &measures.rested}) {
+            std::vector<double> delays, transitions;
+            for (const PointResult& point : *results) {
+                delays.push_back(point.delay);
+                transitions.push_back(point.transition);
+            }
+            lists.push_back(delays);
+            lists.push_back(transitions);
         }
-        lists.push_back(delays);
-        lists.push_back(transitions);
-    }
     return refineAll(grid, lists, arcBoundPercent, arcBoundFloor);
 }
 

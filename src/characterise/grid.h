@@ -11,6 +11,11 @@ namespace idle {
 constexpr double arcBoundPercent = 5.0;
 constexpr double arcBoundFloor = 0.002;  // ns
 
+// Wider bound of the arcs of a cell with a series stack, as a factor on the bound above. Such a table holds
+// the cell after the related pin's recent edge and from the DC point at once, and the two differ by up to
+// the figures in the README's Method.
+constexpr double stackBoundFactor = 2.0;
+
 struct IndexGrid {
     std::vector<double> slews;  // ns
     std::vector<double> loads;  // pF

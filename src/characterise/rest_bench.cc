@@ -33,22 +33,6 @@ Rest microsecondRest()
     return {"1us", false, 1e-6};
 }
 
-std::vector<std::string> stackNodes(const CellNetlist& netlist)
-{
-    std::set<std::string> gates;
-    for (const Transistor& device : netlist.transistors)
-        gates.insert(device.gate);
-
-    std::vector<std::string> nodes;
-    for (const Transistor& device : netlist.transistors)
-        for (const std::string& net : {device.drain, device.source}) {
-            bool port = std::find(netlist.ports.begin(), netlist.ports.end(), net) != netlist.ports.end();
-            if (!port && !gates.count(net) && std::find(nodes.begin(), nodes.end(), net) == nodes.end())
-                nodes.push_back(net);
-        }
-    return nodes;
-}
-
 std::vector<BenchPoint> offGridPoints(const TimingTable& table, const std::vector<Rest>& rests, const std::string& what)
 {
     const std::vector<double>& slews = table.slews;
@@ -361,7 +345,7 @@ CellPlan planCell(const CharacteriseSetup& setup, const CellNetlist& netlist, co
 {
     CellPlan plan;
     plan.setup = setup;
-    plan.stackNodes = stackNodes(netlist);
+    plan.stackNodes = netlist.stackNets();
     std::vector<Rest> gridRests = {edgeRest(setup), dcRest()};
     std::vector<Rest> requestRests = {edgeRest(setup), dcRest(), microsecondRest()};
 

@@ -27,9 +27,6 @@ Rest edgeRest(const CharacteriseSetup& setup);
 Rest dcRest();
 Rest microsecondRest();
 
-// Inner nets (no port) that no gate reaches, the nodes of a series stack; a cell with one is a stack cell.
-std::vector<std::string> stackNodes(const CellNetlist& netlist);
-
 // One slew and load where an edge of a timing group is benched, and the rests it is benched after.
 struct BenchPoint {
     std::string name;  // P1, P2 or the name of a --point

@@ -29,6 +29,7 @@ CharacteriseSetup makeSetup(const Project& project, const KitLibrary& kit, const
             if (std::find(netlist.ports.begin(), netlist.ports.end(), net) == netlist.ports.end() &&
                 std::find(setup.innerNets.begin(), setup.innerNets.end(), net) == setup.innerNets.end())
                 setup.innerNets.push_back(net);
+    setup.stackNets = netlist.stackNets();
 
     // Let the pin's previous edge come one workload period before the measured one, with the workload's ramp,
     // so that stacked nodes hold the charge a running circuit leaves rather than their DC operating point

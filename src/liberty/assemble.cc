@@ -1,37 +1,90 @@
 // Liberty cells from measured tables
 #include "liberty/assemble.h"
 
+#include <algorithm>
+#include <cmath>
+
+#include "characterise/grid.h"
 #include "common/error.h"
 
 namespace idle {
 
-void slowestTables(const CellResult& result, const GroupResult& group, bool outputRises, Table2D& delay, Table2D& transition)
+namespace {
+
+double arcBound(double value)
+{
+    return std::max(arcBoundPercent / 100 * std::fabs(value), arcBoundFloor);
+}
+
+// The side state of the largest delay at one point, after one history
+const CaseResult* slowestCase(const GroupResult& group, bool outputRises, bool rested, size_t i, size_t j)
+{
+    const CaseResult* slowest = nullptr;
+    for (const CaseResult& caseResult : group.cases) {
+        if (caseResult.arcCase.outputRises != outputRises)
+            continue;
+        auto delay = [rested, i, j](const CaseResult& one) { return (rested ? one.restedDelay : one.delay)[i][j]; };
+        if (!slowest || delay(caseResult) > delay(*slowest))
+            slowest = &caseResult;
+    }
+    return slowest;
+}
+
+void keepWorst(HistoryShare& worst, double share, double slew, double load)
+{
+    if (share > worst.share)
+        worst = {share, slew, load};
+}
+
+}  // namespace
+
+Balanced balanceHistories(double recent, double rested)
+{
+    double recentBound = arcBound(recent), restedBound = arcBound(rested);
+    return {(recent * restedBound + rested * recentBound) / (recentBound + restedBound),
+            std::fabs(rested - recent) / (recentBound + restedBound)};
+}
+
+HistorySpread slowestTables(const CellResult& result, const GroupResult& group, bool outputRises, Table2D& delay,
+                            Table2D& transition)
 {
     delay = {result.slews, result.loads, {}};
     transition = delay;
     delay.values.assign(result.slews.size(), std::vector<double>(result.loads.size()));
     transition.values = delay.values;
+    HistorySpread spread;
     bool found = false;
     for (size_t i = 0; i < result.slews.size(); ++i) {
         for (size_t j = 0; j < result.loads.size(); ++j) {
-            const CaseResult* slowest = nullptr;
-            for (const CaseResult& caseResult : group.cases)
-                if (caseResult.arcCase.outputRises == outputRises && (!slowest || caseResult.delay[i][j] > slowest->delay[i][j]))
-                    slowest = &caseResult;
-            if (!slowest)
+            const CaseResult* recent = slowestCase(group, outputRises, false, i, j);
+            const CaseResult* rested = slowestCase(group, outputRises, true, i, j);
+            if (!recent)
                 continue;
             found = true;
-            delay.values[i][j] = slowest->delay[i][j];
-            transition.values[i][j] = slowest->transition[i][j];
+
+            // Take each figure between its two histories
+            Balanced delays = balanceHistories(recent->delay[i][j], rested->restedDelay[i][j]);
+            Balanced transitions = balanceHistories(recent->transition[i][j], rested->restedTransition[i][j]);
+            delay.values[i][j] = delays.value;
+            transition.values[i][j] = transitions.value;
+            keepWorst(spread.delay, delays.share, result.slews[i], result.loads[j]);
+            keepWorst(spread.transition, transitions.share, result.slews[i], result.loads[j]);
         }
     }
     if (!found)
         throw FlowError(result.cell + ": " + group.relatedPin + " to " + group.outputPin + " has no " +
                         (outputRises ? "rising" : "falling") + " output case");
+    return spread;
 }
 
-CellModel cellModel(const CellResult& result, const KitCell& facts, double area)
+double historyBoundFactor(const CellResult& result)
 {
+    return result.stackNets.empty() ? 1.0 : stackBoundFactor;
+}
+
+CellModel cellModel(const CellResult& result, const KitCell& facts, double area, std::vector<LeftOutArc>* leftOut)
+{
+    double factor = historyBoundFactor(result);
     CellModel cell;
     cell.name = result.cell;
     cell.area = area;
@@ -66,11 +119,30 @@ CellModel cellModel(const CellResult& result, const KitCell& facts, double area)
             arc.relatedPin = group.relatedPin;
             arc.sense = group.sense;
             arc.when = group.when.empty() ? "1" : group.when;
-            slowestTables(result, group, true, arc.cellRise, arc.riseTransition);
-            slowestTables(result, group, false, arc.cellFall, arc.fallTransition);
+            HistorySpread rise = slowestTables(result, group, true, arc.cellRise, arc.riseTransition);
+            HistorySpread fall = slowestTables(result, group, false, arc.cellFall, arc.fallTransition);
+
+            // Leave out an arc that misses its histories
+            LeftOutArc worst{result.cell, group.relatedPin, name, arc.when, true, true, rise.delay, factor};
+            for (auto [outputRises, spread] : {std::pair{true, rise}, std::pair{false, fall}})
+                for (bool delay : {true, false}) {
+                    const HistoryShare& share = delay ? spread.delay : spread.transition;
+                    if (share.share > worst.worst.share) {
+                        worst.outputRises = outputRises;
+                        worst.delay = delay;
+                        worst.worst = share;
+                    }
+                }
+            if (worst.worst.share > factor) {
+                if (leftOut)
+                    leftOut->push_back(worst);
+                continue;
+            }
             pin.arcs.push_back(arc);
         }
-        if (pin.arcs.empty())
+        bool measured = std::any_of(result.groups.begin(), result.groups.end(),
+                                    [&name](const GroupResult& group) { return group.outputPin == name; });
+        if (!measured)
             throw FlowError(result.cell + ": output " + name + " has no measured arc");
         cell.pins.push_back(pin);
     }
@@ -85,6 +157,12 @@ CellModel cellModel(const CellResult& result, const KitCell& facts, double area)
         throw FlowError(result.cell + ": no leakage measured");
     cell.cellLeakage = total / cell.leakage.size();
     return cell;
+}
+
+bool completeCell(const CellModel& cell)
+{
+    return std::all_of(cell.pins.begin(), cell.pins.end(),
+                       [](const PinModel& pin) { return pin.direction != "output" || !pin.arcs.empty(); });
 }
 
 }  // namespace idle

@@ -53,8 +53,22 @@ void runLiberty(const LibertyOptions& given)
         CellResult result = readCellResult(options.arcs + "/" + name + ".json");
         if (result.corner != options.corner)
             throw FlowError(options.arcs + "/" + name + ".json was measured at " + result.corner + ", not " + options.corner);
-        model.cells.push_back(cellModel(result, kit.cell(name), areas.at(name)));
-        std::printf("  %s\n", name.c_str());
+        std::vector<LeftOutArc> leftOut;
+        CellModel cell = cellModel(result, kit.cell(name), areas.at(name), &leftOut);
+        if (completeCell(cell)) {
+            model.cells.push_back(cell);
+            std::printf("  %s\n", name.c_str());
+        } else {
+            std::printf("  left out: %s, an output of which keeps no arc\n", name.c_str());
+        }
+
+        // Name every arc left out, with its miss
+        for (const LeftOutArc& arc : leftOut)
+            std::printf("  left out: %s %s to %s when %s, %s %s %.2f times the bound on its two histories at "
+                        "slew %s ns and load %s pF, where %.0f times is allowed\n",
+                        arc.cell.c_str(), arc.relatedPin.c_str(), arc.outputPin.c_str(), arc.when.c_str(),
+                        arc.outputRises ? "rise" : "fall", arc.delay ? "delay" : "transition", arc.worst.share,
+                        formatNumber(arc.worst.slew).c_str(), formatNumber(arc.worst.load).c_str(), arc.factor);
     }
     writeLiberty(options.out, model);
     std::printf("wrote %s\n", options.out.c_str());

@@ -274,6 +274,20 @@ std::vector<std::string> CellNetlist::outputPins() const
     return signalPorts(*this, true);
 }
 
+std::vector<std::string> CellNetlist::stackNets() const
+{
+    std::vector<std::string> nets;
+    for (const Transistor& device : transistors)
+        for (const std::string& net : {device.drain, device.source}) {
+            bool port = std::find(ports.begin(), ports.end(), net) != ports.end();
+            bool gated = std::any_of(transistors.begin(), transistors.end(),
+                                     [&net](const Transistor& other) { return other.gate == net; });
+            if (!port && !gated && std::find(nets.begin(), nets.end(), net) == nets.end())
+                nets.push_back(net);
+        }
+    return nets;
+}
+
 const Transistor& CellNetlist::transistor(const std::string& wanted) const
 {
     for (const Transistor& device : transistors)

@@ -33,6 +33,10 @@ struct CellNetlist {
     std::vector<std::string> inputPins() const;
     std::vector<std::string> outputPins() const;
 
+    // Nets that are no port and that no gate reaches, in the order they are first met: the inner nodes of
+    // series stacks, which hold charge while the transistors about them are off.
+    std::vector<std::string> stackNets() const;
+
     const Transistor& transistor(const std::string& name) const;  // throws FlowError naming a missing one
 };
 

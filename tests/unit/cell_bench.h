@@ -64,8 +64,10 @@ struct CellBench {
     // workload period at rest, where the precondition run takes the inner nodes, then the measured one 10 ps later
     double measuredStart() const { return 10e-12 + workload.ramp + workload.period + 10e-12; }
 
-    // Write a deck of one case: its pin makes both edges while the side inputs hold, and ngspice steps 1 ps at most
-    std::string edgeDeck(const ArcCase& arcCase, double ramp, double load, double stop, const std::string& measures) const
+    // Write a deck of one case: its pin makes both edges while the side inputs hold, and ngspice steps 1 ps at most.
+    // At rest, the pin holds its start level from the DC operating point instead of making the previous edge.
+    std::string edgeDeck(const ArcCase& arcCase, double ramp, double load, double stop, const std::string& measures,
+                         bool rested = false) const
     {
         double vdd = project.vdd;
         double start = arcCase.inputRises ? 0 : vdd, end = vdd - start;
@@ -73,6 +75,9 @@ struct CellBench {
         std::string pwl = "pwl(0 " + deckNumber(end) + " 10p " + deckNumber(end) + " " + deckNumber(previousEnd) + " " +
                           deckNumber(start) + " " + deckNumber(edge) + " " + deckNumber(start) + " " +
                           deckNumber(edge + ramp) + " " + deckNumber(end) + ")";
+        if (rested)
+            pwl = "pwl(0 " + deckNumber(start) + " " + deckNumber(edge) + " " + deckNumber(start) + " " +
+                  deckNumber(edge + ramp) + " " + deckNumber(end) + ")";
         std::string ports;
         for (const std::string& port : cell.ports)
             ports += " " + port;
@@ -91,8 +96,9 @@ struct CellBench {
         return deck;
     }
 
-    // Simulate each case on its own at one point; returns the 50% delays in ns, in case order
-    std::vector<double> secondDelays(const std::vector<ArcCase>& cases, double slew, double load) const
+    // Simulate each case on its own at one point, after the recent edge or at rest; returns the 50% delays in ns,
+    // in case order
+    std::vector<double> secondDelays(const std::vector<ArcCase>& cases, double slew, double load, bool rested = false) const
     {
         Thresholds limits = thresholds();
         double vdd = project.vdd;
@@ -108,8 +114,9 @@ struct CellBench {
                                    (arcCase.inputRises ? " rise=1" : " fall=1") + " targ v(" + arcCase.outputPin +
                                    ") val=" + deckNumber(outputLevel) + (arcCase.outputRises ? " rise=1" : " fall=1") +
                                    "\necho \"side 0 $&delay\"\n";
-            jobs.push_back({folder + "/second/" + caseFolderName(arcCase), edgeDeck(arcCase, ramp, load, stop, measures),
-                            cell.name + " " + caseFolderName(arcCase)});
+            std::string name = caseFolderName(arcCase) + (rested ? "_rested" : "");
+            jobs.push_back({folder + "/second/" + name, edgeDeck(arcCase, ramp, load, stop, measures, rested),
+                            cell.name + " " + name});
         }
 
         // Run them and read each delay

@@ -2,7 +2,9 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 
+#include "characterise/grid.h"
 #include "common/error.h"
 #include "liberty/assemble.h"
 
@@ -24,6 +26,8 @@ CaseResult side(bool outputRises, bool level, std::vector<std::vector<double>> d
         for (double& value : row)
             value = value * 2 + (level ? 0.001 : 0.002);
     result.delay = std::move(delay);
+    result.restedDelay = result.delay;
+    result.restedTransition = result.transition;
     return result;
 }
 
@@ -116,4 +120,132 @@ TEST(LibertyAssemble, MissingFiguresFail)
     CellResult noArcs = measured(false);
     noArcs.groups.clear();
     EXPECT_THROW(cellModel(noArcs, facts(), 1.0), FlowError);
+}
+
+// Figures between the two histories, by hand: both on the 2 ps floor, both on the 5% bound, and one each
+TEST(LibertyAssemble, BalancedValueBetweenTheHistoriesByHand)
+{
+    struct Case {
+        double recent, rested, value, share;
+    };
+    const Case cases[] = {
+        {0.02260, 0.02909, 0.025845, 0.00649 / 0.004},                        // 2 ps and 2 ps
+        {0.100, 0.120, (0.100 * 0.006 + 0.120 * 0.005) / 0.011, 0.020 / 0.011},  // 5 ps and 6 ps
+        {0.030, 0.050, (0.030 * 0.0025 + 0.050 * 0.002) / 0.0045, 0.020 / 0.0045},  // 2 ps and 2.5 ps
+    };
+    for (const Case& one : cases)
+        for (bool swapped : {false, true}) {
+            Balanced found = swapped ? balanceHistories(one.rested, one.recent) : balanceHistories(one.recent, one.rested);
+            std::printf("recent %.2f ps, rested %.2f ps%s: %.4f ps, %.4f of the bound\n", one.recent * 1e3,
+                        one.rested * 1e3, swapped ? " (swapped)" : "", found.value * 1e3, found.share);
+            EXPECT_NEAR(found.value, one.value, 1e-12);
+            EXPECT_NEAR(found.share, one.share, 1e-9);
+
+            // Miss both histories by the same share of each one's own bound
+            double recentBound = std::max(0.05 * one.recent, 0.002), restedBound = std::max(0.05 * one.rested, 0.002);
+            EXPECT_NEAR(std::fabs(found.value - one.recent) / recentBound, found.share, 1e-9);
+            EXPECT_NEAR(std::fabs(found.value - one.rested) / restedBound, found.share, 1e-9);
+        }
+    Balanced same = balanceHistories(0.040, 0.040);
+    EXPECT_DOUBLE_EQ(same.value, 0.040);
+    EXPECT_DOUBLE_EQ(same.share, 0.0);
+}
+
+// Each history takes its own slowest side state: one state is slowest after the recent edge, the other at rest
+TEST(LibertyAssemble, EachHistoryTakesItsOwnSlowestSideState)
+{
+    for (bool reversed : {false, true}) {
+        CellResult result = measured(reversed);
+        GroupResult& group = result.groups[0];
+        for (CaseResult& caseResult : group.cases) {
+            bool high = caseResult.arcCase.sideState.at("B");
+            if (!caseResult.arcCase.outputRises)
+                continue;
+            caseResult.delay[0][0] = high ? 0.040 : 0.030;
+            caseResult.transition[0][0] = high ? 0.050 : 0.060;
+            caseResult.restedDelay[0][0] = high ? 0.041 : 0.046;
+            caseResult.restedTransition[0][0] = high ? 0.070 : 0.080;
+        }
+        Table2D delay, transition;
+        HistorySpread spread = slowestTables(result, group, true, delay, transition);
+        Balanced delays = balanceHistories(0.040, 0.046), transitions = balanceHistories(0.050, 0.080);
+        EXPECT_DOUBLE_EQ(delay.values[0][0], delays.value) << reversed;
+        EXPECT_DOUBLE_EQ(transition.values[0][0], transitions.value) << "the transition of each history's slowest state";
+        EXPECT_DOUBLE_EQ(spread.delay.share, delays.share);
+        EXPECT_DOUBLE_EQ(spread.transition.share, transitions.share);
+        EXPECT_DOUBLE_EQ(spread.delay.slew, 0.01);
+        EXPECT_DOUBLE_EQ(spread.delay.load, 0.001);
+    }
+}
+
+// The worst share of a table over its points, with the larger share at either point
+TEST(LibertyAssemble, WorstHistoryShareInBothOrders)
+{
+    for (bool later : {false, true}) {
+        CellResult result = measured(false);
+        for (CaseResult& caseResult : result.groups[0].cases) {
+            caseResult.restedDelay[0][0] += later ? 0.001 : 0.003;
+            caseResult.restedDelay[1][1] += later ? 0.003 : 0.001;
+        }
+        Table2D delay, transition;
+        HistorySpread spread = slowestTables(result, result.groups[0], true, delay, transition);
+        EXPECT_NEAR(spread.delay.share, later ? balanceHistories(0.071, 0.074).share : 0.75, 1e-12) << later;
+        EXPECT_DOUBLE_EQ(spread.delay.slew, later ? 0.1 : 0.01);
+        EXPECT_DOUBLE_EQ(spread.delay.load, later ? 0.01 : 0.001);
+    }
+}
+
+// An arc just inside its cell's bound on the two histories is written, one just past it is left out and named
+TEST(LibertyAssemble, ArcJustPastItsHistoryBoundIsLeftOut)
+{
+    for (bool stack : {false, true})
+        for (double past : {0.999, 1.001}) {
+            CellResult result = measured(false);
+            if (stack)
+                result.stackNets = {"a_109_47#"};
+            double factor = stack ? stackBoundFactor : 1.0;
+            EXPECT_DOUBLE_EQ(historyBoundFactor(result), factor);
+
+            // Spread the B group's falling delay at one point by the share wanted; each side state alike
+            double recent = 0.025, spread = past * factor * 0.004;
+            for (CaseResult& caseResult : result.groups[1].cases)
+                if (!caseResult.arcCase.outputRises) {
+                    caseResult.delay[1][0] = recent;
+                    caseResult.restedDelay[1][0] = recent + spread;
+                }
+            std::vector<LeftOutArc> leftOut;
+            CellModel cell = cellModel(result, facts(), 8.7584, &leftOut);
+            const PinModel& output = cell.pins[2];
+            bool kept = past < 1;
+            std::printf("%s cell, B fall delay %.3f of its bound: %s\n", stack ? "stack" : "plain", past * factor,
+                        kept ? "kept" : "left out");
+            EXPECT_EQ(output.arcs.size(), kept ? 2u : 1u);
+            EXPECT_TRUE(completeCell(cell));
+            ASSERT_EQ(leftOut.size(), kept ? 0u : 1u);
+            if (!kept) {
+                EXPECT_EQ(output.arcs[0].relatedPin, "A");
+                EXPECT_EQ(leftOut[0].relatedPin, "B");
+                EXPECT_FALSE(leftOut[0].outputRises);
+                EXPECT_TRUE(leftOut[0].delay);
+                EXPECT_NEAR(leftOut[0].worst.share, past * factor, 1e-9);
+                EXPECT_DOUBLE_EQ(leftOut[0].worst.slew, 0.1);
+                EXPECT_DOUBLE_EQ(leftOut[0].worst.load, 0.001);
+                EXPECT_DOUBLE_EQ(leftOut[0].factor, factor);
+            }
+        }
+}
+
+// A cell whose every arc misses keeps no arc on its output, which completeCell tells
+TEST(LibertyAssemble, CellWithoutArcsIsIncomplete)
+{
+    CellResult result = measured(false);
+    for (GroupResult& group : result.groups)
+        for (CaseResult& caseResult : group.cases)
+            caseResult.restedTransition[0][0] += 0.1;
+    std::vector<LeftOutArc> leftOut;
+    CellModel cell = cellModel(result, facts(), 8.7584, &leftOut);
+    EXPECT_EQ(leftOut.size(), 2u);
+    EXPECT_TRUE(cell.pins[2].arcs.empty());
+    EXPECT_FALSE(completeCell(cell));
+    EXPECT_TRUE(completeCell(cellModel(measured(false), facts(), 8.7584)));
 }

@@ -39,6 +39,11 @@ CellResult madeUp()
                 caseResult.transition.back().push_back(0.01 + 0.05 * slew + 8 * load + (inputRises ? 0.002 : 0));
             }
         }
+        caseResult.restedDelay = caseResult.delay;
+        caseResult.restedTransition = caseResult.transition;
+        for (auto& row : caseResult.restedDelay)
+            for (double& value : row)
+                value *= 1.1;
         result.groups.back().cases.push_back(caseResult);
     }
     result.capacitance["A"] = {0.0021, 0.0022};
@@ -47,14 +52,20 @@ CellResult madeUp()
     return result;
 }
 
-std::vector<std::vector<double>>& table(CellResult& result, size_t caseIndex, bool delay)
+std::vector<std::vector<double>>& table(CellResult& result, size_t caseIndex, bool delay, bool rested = false)
 {
     CaseResult& caseResult = result.groups[0].cases[caseIndex];
+    if (rested)
+        return delay ? caseResult.restedDelay : caseResult.restedTransition;
     return delay ? caseResult.delay : caseResult.transition;
 }
 
-// The run folder of the first case (A rising) and of the second (A falling)
-const std::vector<std::string> caseFolders = {runFolder + "/A_rise_Y_B", runFolder + "/A_fall_Y_B"};
+// The run folder of the first case (A rising) and of the second (A falling), after the recent edge or at rest
+std::string caseFolder(size_t caseIndex, bool rested = false)
+{
+    return runFolder + (caseIndex == 0 ? "/A_rise_Y_B" : "/A_fall_Y_B") + (rested ? "_rested" : "");
+}
+const std::vector<std::string> caseFolders = {caseFolder(0), caseFolder(1)};
 
 }  // namespace
 
@@ -69,36 +80,43 @@ TEST(CharacteriseResult, MadeUpAndCommittedResultsPass)
 
 TEST(CharacteriseResult, DelayJustPastEachLimit)
 {
-    for (size_t k = 0; k < 2; ++k) {
-        CellResult result = madeUp();
-        table(result, k, true)[0][0] = leastDelay;
-        table(result, k, true)[2][2] = greatestDelay;
-        EXPECT_NO_THROW(checkCellResult(result));
+    for (bool rested : {false, true})
+        for (size_t k = 0; k < 2; ++k) {
+            CellResult result = madeUp();
+            auto& delays = table(result, k, true, rested);
+            delays[0][0] = leastDelay;
+            delays[2][2] = greatestDelay;
+            EXPECT_NO_THROW(checkCellResult(result));
 
-        table(result, k, true)[0][0] = leastDelay - 1e-6;
-        support::expectFailure([&] { checkCellResult(result); }, {"nokit__nand2_1", "delay", caseFolders[k]});
-        table(result, k, true)[0][0] = leastDelay;
-        table(result, k, true)[2][2] = greatestDelay + 1e-6;
-        support::expectFailure([&] { checkCellResult(result); }, {"delay", caseFolders[k]});
-    }
+            std::string name = rested ? "delay of A" : "delay";
+            delays[0][0] = leastDelay - 1e-6;
+            support::expectFailure([&] { checkCellResult(result); }, {"nokit__nand2_1", name, caseFolder(k, rested)});
+            if (rested)
+                support::expectFailure([&] { checkCellResult(result); }, {"at rest"});
+            delays[0][0] = leastDelay;
+            delays[2][2] = greatestDelay + 1e-6;
+            support::expectFailure([&] { checkCellResult(result); }, {name, caseFolder(k, rested)});
+        }
 }
 
 TEST(CharacteriseResult, SlewJustPastEachLimit)
 {
-    for (size_t k = 0; k < 2; ++k) {
-        CellResult result = madeUp();
-        table(result, k, false)[0][0] = 1e-9;
-        table(result, k, false)[1][2] = greatestSlew;
-        EXPECT_NO_THROW(checkCellResult(result));
+    for (bool rested : {false, true})
+        for (size_t k = 0; k < 2; ++k) {
+            CellResult result = madeUp();
+            auto& slews = table(result, k, false, rested);
+            slews[0][0] = 1e-9;
+            slews[1][2] = greatestSlew;
+            EXPECT_NO_THROW(checkCellResult(result));
 
-        for (double value : {0.0, -1e-9, -0.01}) {
-            table(result, k, false)[0][0] = value;
-            support::expectFailure([&] { checkCellResult(result); }, {"slew", caseFolders[k]});
+            for (double value : {0.0, -1e-9, -0.01}) {
+                slews[0][0] = value;
+                support::expectFailure([&] { checkCellResult(result); }, {"slew", caseFolder(k, rested)});
+            }
+            slews[0][0] = 1e-9;
+            slews[1][2] = greatestSlew + 1e-6;
+            support::expectFailure([&] { checkCellResult(result); }, {"slew", caseFolder(k, rested)});
         }
-        table(result, k, false)[0][0] = 1e-9;
-        table(result, k, false)[1][2] = greatestSlew + 1e-6;
-        support::expectFailure([&] { checkCellResult(result); }, {"slew", caseFolders[k]});
-    }
 }
 
 TEST(CharacteriseResult, CapacitanceJustPastEachLimit)
@@ -137,12 +155,13 @@ TEST(CharacteriseResult, LeakageJustPastEachLimit)
 
 TEST(CharacteriseResult, NotANumberFails)
 {
-    for (size_t k = 0; k < 2; ++k)
-        for (bool delay : {true, false}) {
-            CellResult result = madeUp();
-            table(result, k, delay)[1][1] = NAN;
-            support::expectFailure([&] { checkCellResult(result); }, {caseFolders[k]});
-        }
+    for (bool rested : {false, true})
+        for (size_t k = 0; k < 2; ++k)
+            for (bool delay : {true, false}) {
+                CellResult result = madeUp();
+                table(result, k, delay, rested)[1][1] = NAN;
+                support::expectFailure([&] { checkCellResult(result); }, {caseFolder(k, rested)});
+            }
     CellResult result = madeUp();
     result.capacitance["A"].fall = NAN;
     support::expectFailure([&] { checkCellResult(result); }, {runFolder + "/capacitance"});
@@ -154,34 +173,38 @@ TEST(CharacteriseResult, NotANumberFails)
 TEST(CharacteriseResult, FallWithLoadIsFoundWhereverItIs)
 {
     // Swap every pair of neighbours in turn: the rising order passes and the falling order fails
-    for (size_t k = 0; k < 2; ++k)
-        for (bool delay : {true, false})
-            for (size_t i = 0; i < 3; ++i)
-                for (size_t j = 0; j + 1 < 3; ++j) {
-                    CellResult result = madeUp();
-                    std::vector<double>& row = table(result, k, delay)[i];
-                    ASSERT_LT(row[j], row[j + 1]);
-                    EXPECT_NO_THROW(checkCellResult(result));
-                    std::swap(row[j], row[j + 1]);
-                    support::expectFailure([&] { checkCellResult(result); },
-                                           {delay ? "delay" : "slew", "falls", caseFolders[k]});
-                }
+    for (bool rested : {false, true})
+        for (size_t k = 0; k < 2; ++k)
+            for (bool delay : {true, false})
+                for (size_t i = 0; i < 3; ++i)
+                    for (size_t j = 0; j + 1 < 3; ++j) {
+                        CellResult result = madeUp();
+                        std::vector<double>& row = table(result, k, delay, rested)[i];
+                        ASSERT_LT(row[j], row[j + 1]);
+                        EXPECT_NO_THROW(checkCellResult(result));
+                        std::swap(row[j], row[j + 1]);
+                        support::expectFailure([&] { checkCellResult(result); },
+                                               {delay ? "delay" : "slew", "falls", caseFolder(k, rested)});
+                    }
 
     // Equal neighbours do not fall
     CellResult result = madeUp();
     table(result, 1, true)[2][1] = table(result, 1, true)[2][0];
     table(result, 0, false)[0][2] = table(result, 0, false)[0][1];
+    table(result, 0, true, true)[1][1] = table(result, 0, true, true)[1][0];
     EXPECT_NO_THROW(checkCellResult(result));
 }
 
 TEST(CharacteriseResult, TableOffItsAxesFails)
 {
-    CellResult rows = madeUp();
-    table(rows, 1, true).pop_back();
-    support::expectFailure([&] { checkCellResult(rows); }, {"slew axis", caseFolders[1]});
-    CellResult columns = madeUp();
-    table(columns, 0, false)[2].pop_back();
-    support::expectFailure([&] { checkCellResult(columns); }, {"load axis", caseFolders[0]});
+    for (bool rested : {false, true}) {
+        CellResult rows = madeUp();
+        table(rows, 1, true, rested).pop_back();
+        support::expectFailure([&] { checkCellResult(rows); }, {"slew axis", caseFolder(1, rested)});
+        CellResult columns = madeUp();
+        table(columns, 0, false, rested)[2].pop_back();
+        support::expectFailure([&] { checkCellResult(columns); }, {"load axis", caseFolder(0, rested)});
+    }
 }
 
 TEST(CharacteriseResult, LostExponentFromTheLogFails)
@@ -224,6 +247,9 @@ TEST(CharacteriseResult, ReadRefusesAFailingResult)
     CellResult back = readCellResult(path);
     EXPECT_EQ(back.runFolder, runFolder);
     EXPECT_EQ(back.groups[0].cases[1].delay, madeUp().groups[0].cases[1].delay);
+    EXPECT_EQ(back.groups[0].cases[1].restedDelay, madeUp().groups[0].cases[1].restedDelay);
+    EXPECT_EQ(back.groups[0].cases[0].restedTransition, madeUp().groups[0].cases[0].restedTransition);
+    EXPECT_TRUE(back.stackNets.empty());
 
     // A slew that lost its exponent
     nlohmann::json document = nlohmann::json::parse(readFile(path));
@@ -237,5 +263,29 @@ TEST(CharacteriseResult, ReadRefusesAFailingResult)
     document.erase("run_folder");
     writeFile(path, document.dump(1));
     support::expectFailure([&] { readCellResult(path); }, {path, "run_folder"});
+
+    // A result without its rested tables, with a short one, or without its stack nets
+    for (const char* key : {"rested_delay_ns", "rested_transition_ns"}) {
+        writeCellResult(path, madeUp());
+        document = nlohmann::json::parse(readFile(path));
+        document["arcs"][0]["cases"][0].erase(key);
+        writeFile(path, document.dump(1));
+        support::expectFailure([&] { readCellResult(path); }, {path, key});
+        document["arcs"][0]["cases"][0][key] = document["arcs"][0]["cases"][1]["delay_ns"];
+        document["arcs"][0]["cases"][0][key].erase(2);
+        writeFile(path, document.dump(1));
+        support::expectFailure([&] { readCellResult(path); }, {path, "slew axis"});
+    }
+    writeCellResult(path, madeUp());
+    document = nlohmann::json::parse(readFile(path));
+    document.erase("stack_nets");
+    writeFile(path, document.dump(1));
+    support::expectFailure([&] { readCellResult(path); }, {path, "stack_nets"});
+
+    // Stack nets come back as written
+    CellResult stacked = madeUp();
+    stacked.stackNets = {"a_109_47#", "a_193_47#"};
+    writeCellResult(path, stacked);
+    EXPECT_EQ(readCellResult(path).stackNets, stacked.stackNets);
     std::filesystem::remove_all(scratch);
 }

@@ -158,7 +158,8 @@ TEST(CharacteriseSpice, PinChargeAndLeakageAgainstSecondSimulations)
 }
 
 // The A0 to Y tables hold the slower of the two side states that the kit's group allows, S low with A1
-// low or high, checked at one grid point against a simulation of each state on its own
+// low or high, after each history and written between the two, checked at one grid point against a
+// simulation of each state and history on its own
 TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
 {
     CellBench mux("sky130_fd_sc_hd", "mux2i_1");
@@ -196,29 +197,47 @@ TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
         for (int a1 : {0, 1})
             hand.push_back(cases[rises][a1]->arcCase);
     std::vector<double> delays = mux.secondDelays(hand, slew, load);
-    double second[2][2] = {{delays[0], delays[1]}, {delays[2], delays[3]}};  // [A0 rises][A1]
+    std::vector<double> restedDelays = mux.secondDelays(hand, slew, load, true);
+    double second[2][2][2];  // [at rest][A0 rises][A1]
+    for (int rested : {0, 1})
+        for (int k = 0; k < 4; ++k)
+            second[rested][k / 2][k % 2] = (rested ? restedDelays : delays)[k];
 
     for (int rises : {1, 0}) {
         const Table2D& table = rises ? arc.cellFall : arc.cellRise;
         const char* name = rises ? "cell_fall" : "cell_rise";
         double written = table.values[row][column];
-        int slow = second[rises][1] > second[rises][0] ? 1 : 0;
-        double slower = second[rises][slow], faster = second[rises][1 - slow];
-        double tolerance = 0.01 * slower;
-        std::printf("A0 %s: second runs A1=0 %.2f ps, A1=1 %.2f ps; characterised A1=0 %.2f ps, A1=1 %.2f ps; "
-                    "%s %.2f ps against the slower %.2f ps, tolerance %.2f ps\n",
-                    rises ? "rising" : "falling", second[rises][0] * 1e3, second[rises][1] * 1e3,
-                    cases[rises][0]->delay[row][column] * 1e3, cases[rises][1]->delay[row][column] * 1e3, name,
-                    written * 1e3, slower * 1e3, tolerance * 1e3);
+        int slow[2];
+        double slower[2];
+        for (int rested : {0, 1}) {
+            slow[rested] = second[rested][rises][1] > second[rested][rises][0] ? 1 : 0;
+            slower[rested] = second[rested][rises][slow[rested]];
+            std::printf("A0 %s%s: second runs A1=0 %.2f ps, A1=1 %.2f ps; characterised A1=0 %.2f ps, A1=1 %.2f ps\n",
+                        rises ? "rising" : "falling", rested ? " at rest" : " after the recent edge",
+                        second[rested][rises][0] * 1e3, second[rested][rises][1] * 1e3,
+                        (rested ? cases[rises][0]->restedDelay : cases[rises][0]->delay)[row][column] * 1e3,
+                        (rested ? cases[rises][1]->restedDelay : cases[rises][1]->delay)[row][column] * 1e3);
+        }
+        double expected = balanceHistories(slower[0], slower[1]).value;
+        double tolerance = 0.01 * expected;
+        std::printf("%s %.2f ps against %.2f ps between the slower states' %.2f and %.2f ps, tolerance %.2f ps\n", name,
+                    written * 1e3, expected * 1e3, slower[0] * 1e3, slower[1] * 1e3, tolerance * 1e3);
 
-        // Hold the table to the slower state, each case to its own run, and keep the faster one out of reach
-        EXPECT_NEAR(written, slower, tolerance) << name;
-        for (int a1 : {0, 1})
-            EXPECT_NEAR(cases[rises][a1]->delay[row][column], second[rises][a1], tolerance) << name << " A1=" << a1;
-        EXPECT_GT(slower - faster, tolerance) << name << ": the side states are too close to tell apart";
-        EXPECT_GT(std::fabs(cases[rises][1 - slow]->delay[row][column] - slower), tolerance) << name;
+        // Hold the table between the slower states, each case to its own runs, and keep the faster one out of reach
+        EXPECT_NEAR(written, expected, tolerance) << name;
+        for (int a1 : {0, 1}) {
+            EXPECT_NEAR(cases[rises][a1]->delay[row][column], second[0][rises][a1], 0.01 * second[0][rises][a1])
+                << name << " A1=" << a1;
+            EXPECT_NEAR(cases[rises][a1]->restedDelay[row][column], second[1][rises][a1], 0.01 * second[1][rises][a1])
+                << name << " A1=" << a1 << " at rest";
+        }
+        double faster = second[0][rises][1 - slow[0]];
+        EXPECT_GT(slower[0] - faster, tolerance) << name << ": the side states are too close to tell apart";
+        EXPECT_GT(std::fabs(cases[rises][1 - slow[0]]->delay[row][column] - slower[0]), tolerance) << name;
 
         // Pick the slowest with the side states in both orders
+        const CaseResult* recent = cases[rises][slow[0]];
+        const CaseResult* rested = cases[rises][slow[1]];
         for (bool reversed : {false, true}) {
             GroupResult ordered = group;
             if (reversed)
@@ -226,15 +245,20 @@ TEST(CharacteriseSpice, TableHoldsTheSlowestSideStateBySecondSimulation)
             Table2D delay, transition;
             slowestTables(result, ordered, !rises, delay, transition);
             EXPECT_DOUBLE_EQ(delay.values[row][column], written) << name << (reversed ? " reversed" : "");
-            EXPECT_DOUBLE_EQ(delay.values[row][column], cases[rises][slow]->delay[row][column]) << name;
-            EXPECT_DOUBLE_EQ(transition.values[row][column], cases[rises][slow]->transition[row][column]) << name;
+            EXPECT_DOUBLE_EQ(delay.values[row][column],
+                             balanceHistories(recent->delay[row][column], rested->restedDelay[row][column]).value)
+                << name;
+            EXPECT_DOUBLE_EQ(transition.values[row][column],
+                             balanceHistories(recent->transition[row][column], rested->restedTransition[row][column]).value)
+                << name;
         }
     }
 }
 
 // hd o22ai_1 A1 rising to Y falling: the kit's A1 group has no condition, so A2 stays low and B1, B2 take the three
-// states that let Y fall. The table must hold the slowest of them at the fastest slew and lightest load and at the
-// slowest slew and heaviest load of the kit's grid, whichever state that is.
+// states that let Y fall. The table must hold the slowest of them after each history, written between the two, at
+// the fastest slew and lightest load and at the slowest slew and heaviest load of the kit's grid, whichever state
+// that is.
 TEST(CharacteriseSpice, O22aiA1TableHoldsTheSlowestSideStateAtTheGridCorners)
 {
     CellBench o22ai("sky130_fd_sc_hd", "o22ai_1");
@@ -274,50 +298,64 @@ TEST(CharacteriseSpice, O22aiA1TableHoldsTheSlowestSideStateAtTheGridCorners)
         size_t row, column;
     };
     const Corner points[2] = {{"fastest slew, lightest load", 0, 0}, {"slowest slew, heaviest load", 1, 1}};
-    const CaseResult* winners[2] = {};
+    const CaseResult* winners[2][2] = {};  // [corner][at rest]
     for (int k : {0, 1}) {
         const Corner& point = points[k];
         std::printf("A1 rising at the %s (%g ns, %g pF):\n", point.name, result.slews[point.row], result.loads[point.column]);
-        for (const CaseResult* caseResult : rising) {
-            double delay = caseResult->delay[point.row][point.column];
-            std::printf("  when %s: %.2f ps\n", caseResult->arcCase.when.c_str(), delay * 1e3);
-            if (!winners[k] || delay > winners[k]->delay[point.row][point.column])
-                winners[k] = caseResult;
+        double slowestDelay[2] = {};
+        for (int rested : {0, 1}) {
+            for (const CaseResult* caseResult : rising) {
+                double delay = (rested ? caseResult->restedDelay : caseResult->delay)[point.row][point.column];
+                std::printf("  when %s%s: %.2f ps\n", caseResult->arcCase.when.c_str(), rested ? " at rest" : "", delay * 1e3);
+                if (!winners[k][rested] || delay > slowestDelay[rested]) {
+                    winners[k][rested] = caseResult;
+                    slowestDelay[rested] = delay;
+                }
+            }
         }
-        double slowestDelay = winners[k]->delay[point.row][point.column];
+        double expected = balanceHistories(slowestDelay[0], slowestDelay[1]).value;
         double written = arc.cellFall.values[point.row][point.column];
-        std::printf("  slowest when %s at %.2f ps; cell_fall %.2f ps\n", winners[k]->arcCase.when.c_str(),
-                    slowestDelay * 1e3, written * 1e3);
-        EXPECT_DOUBLE_EQ(written, slowestDelay) << point.name;
+        std::printf("  slowest when %s at %.2f ps, at rest when %s at %.2f ps; cell_fall %.2f ps\n",
+                    winners[k][0]->arcCase.when.c_str(), slowestDelay[0] * 1e3, winners[k][1]->arcCase.when.c_str(),
+                    slowestDelay[1] * 1e3, written * 1e3);
+        EXPECT_DOUBLE_EQ(written, expected) << point.name;
         EXPECT_DOUBLE_EQ(arc.fallTransition.values[point.row][point.column],
-                         winners[k]->transition[point.row][point.column])
+                         balanceHistories(winners[k][0]->transition[point.row][point.column],
+                                          winners[k][1]->restedTransition[point.row][point.column])
+                             .value)
             << point.name;
     }
-    if (winners[0] != winners[1])
+    if (winners[0][0] != winners[1][0])
         std::printf("the corners pick different side states: %s at the %s, %s at the %s\n",
-                    winners[0]->arcCase.when.c_str(), points[0].name, winners[1]->arcCase.when.c_str(), points[1].name);
+                    winners[0][0]->arcCase.when.c_str(), points[0].name, winners[1][0]->arcCase.when.c_str(), points[1].name);
     else
-        std::printf("both corners pick the side state %s\n", winners[0]->arcCase.when.c_str());
+        std::printf("both corners pick the side state %s\n", winners[0][0]->arcCase.when.c_str());
 
-    // Simulate each side state on its own at the fastest slew and lightest load
+    // Simulate each side state on its own at the fastest slew and lightest load, after each history
     const Corner& point = points[0];
     std::printf("second simulations at the %s\n", point.name);
     std::fflush(stdout);
     std::vector<ArcCase> hand;
     for (const CaseResult* caseResult : rising)
         hand.push_back(caseResult->arcCase);
-    std::vector<double> second = o22ai.secondDelays(hand, result.slews[point.row], result.loads[point.column]);
-    double slowestSecond = *std::max_element(second.begin(), second.end());
-    for (size_t k = 0; k < rising.size(); ++k) {
-        double characterised = rising[k]->delay[point.row][point.column];
-        double tolerance = std::max(0.01 * second[k], 0.001);
-        std::printf("  when %s: second run %.2f ps, characterised %.2f ps, tolerance %.2f ps\n",
-                    rising[k]->arcCase.when.c_str(), second[k] * 1e3, characterised * 1e3, tolerance * 1e3);
-        EXPECT_NEAR(characterised, second[k], tolerance) << rising[k]->arcCase.when;
+    double slowestSecond[2] = {};
+    for (int rested : {0, 1}) {
+        std::vector<double> second = o22ai.secondDelays(hand, result.slews[point.row], result.loads[point.column], rested);
+        slowestSecond[rested] = *std::max_element(second.begin(), second.end());
+        for (size_t k = 0; k < rising.size(); ++k) {
+            double characterised = (rested ? rising[k]->restedDelay : rising[k]->delay)[point.row][point.column];
+            double tolerance = std::max(0.01 * second[k], 0.001);
+            std::printf("  when %s%s: second run %.2f ps, characterised %.2f ps, tolerance %.2f ps\n",
+                        rising[k]->arcCase.when.c_str(), rested ? " at rest" : "", second[k] * 1e3, characterised * 1e3,
+                        tolerance * 1e3);
+            EXPECT_NEAR(characterised, second[k], tolerance) << rising[k]->arcCase.when << (rested ? " at rest" : "");
+        }
     }
     double written = arc.cellFall.values[point.row][point.column];
-    std::printf("  cell_fall %.2f ps against the slowest second run %.2f ps\n", written * 1e3, slowestSecond * 1e3);
-    EXPECT_NEAR(written, slowestSecond, std::max(0.01 * slowestSecond, 0.001));
+    double expected = balanceHistories(slowestSecond[0], slowestSecond[1]).value;
+    std::printf("  cell_fall %.2f ps against %.2f ps between the slowest second runs %.2f and %.2f ps\n", written * 1e3,
+                expected * 1e3, slowestSecond[0] * 1e3, slowestSecond[1] * 1e3);
+    EXPECT_NEAR(written, expected, std::max(0.01 * expected, 0.001));
 }
 
 // The characterisation log gives the inner nodes that the precondition run found before each measured edge.

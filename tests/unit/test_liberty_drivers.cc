@@ -68,6 +68,8 @@ CellResult inverterResult(double leakage)
         double scale = outputRises ? 1.2 : 1.0;
         edge.delay = {{0.012 * scale, 0.090 * scale}, {0.060 * scale, 0.150 * scale}};
         edge.transition = {{0.008 * scale, 0.160 * scale}, {0.090 * scale, 0.200 * scale}};
+        edge.restedDelay = edge.delay;
+        edge.restedTransition = edge.transition;
         group.cases.push_back(edge);
     }
     result.groups.push_back(group);

@@ -3,6 +3,7 @@
 
 #include <cstdio>
 #include <filesystem>
+#include <algorithm>
 #include <set>
 
 #include "common/error.h"
@@ -323,4 +324,21 @@ TEST(NetlistTwins, MissingTwinIsListed)
     expectFailure([&] { writeFreshNetlists(project, folder + "/none", folder + "/none/devices.toml", folder + "/none.md"); },
                   {"no cell"});
     std::filesystem::remove_all(folder);
+}
+
+// Stack nets are the inner nets that no gate reaches: nand3_1 has two and nand2_1 one, while inv_8 has no inner
+// net and buf_4's drives the output stage's gates
+TEST(NetlistKit, StackNetsOfTheKitCells)
+{
+    Project project = loadProject(std::string(PROJECT_ROOT) + "/config/cells.toml");
+    const LibraryInfo& library = project.library("sky130_fd_sc_hd");
+    const std::pair<const char*, std::vector<std::string>> cells[] = {
+        {"nand3_1", {"a_109_47#", "a_193_47#"}}, {"inv_8", {}}, {"buf_4", {}}, {"nand2_1", {"a_113_47#"}}};
+    for (const auto& [name, nets] : cells) {
+        CellNetlist cell = readKitCell(library, fullCellName(library.name, name));
+        std::vector<std::string> found = cell.stackNets();
+        std::sort(found.begin(), found.end());
+        std::printf("%s: %zu stack nets\n", name, found.size());
+        EXPECT_EQ(found, nets) << name;
+    }
 }

@@ -221,9 +221,9 @@ TEST(RestBenchStack, Nand2HasOneNodeInverterAndBufferNone)
     CellNetlist buffer{"nokit__buf_1", {"A", "VGND", "VNB", "VPB", "VPWR", "X"},
                        {fet("inner", "A", "VPWR", true), fet("inner", "A", "VGND", false), fet("X", "inner", "VPWR", true),
                         fet("VGND", "inner", "X", false)}};
-    EXPECT_EQ(stackNodes(nand2), std::vector<std::string>{"n1"});
-    EXPECT_TRUE(stackNodes(inverter).empty());
-    EXPECT_TRUE(stackNodes(buffer).empty());
+    EXPECT_EQ(nand2.stackNets(), std::vector<std::string>{"n1"});
+    EXPECT_TRUE(inverter.stackNets().empty());
+    EXPECT_TRUE(buffer.stackNets().empty());
 }
 
 // The share is the error over 5% of the run or 2 ps, whichever is larger
@@ -538,7 +538,7 @@ TEST(RestBenchSpice, DcAndEdgeRunsMatchTheCharacterisationDecks)
     KitGrid grid = kit("sky130_fd_sc_hd").cell(nand2.cell.name).timingGrid();
     CharacteriseSetup setup = makeSetup(nand2.project, kit("sky130_fd_sc_hd"), nand2.cell.name, nand2.project.corner,
                                         nand2.folder + "/netlists", {grid.slews, grid.loads}, nand2.folder + "/runs");
-    ASSERT_EQ(stackNodes(nand2.cell), std::vector<std::string>{"a_113_47#"});
+    ASSERT_EQ(nand2.cell.stackNets(), std::vector<std::string>{"a_113_47#"});
     ArcCase arcCase = findCase(setup, "B", true);
     ASSERT_TRUE(arcCase.sideState.at("A"));
     ASSERT_FALSE(arcCase.outputRises);
