@@ -110,8 +110,8 @@ double tableValue(const TimingTable& table, const GridPoint& point)
     return lookup.at(point.slew, point.load);
 }
 
-EdgeTables edgeTables(const LibertyGroup& library, const std::string& path, const std::string& cell, const ArcGroup& group,
-                      bool outputRises)
+const LibertyGroup* findTimingGroup(const LibertyGroup& library, const std::string& path, const std::string& cell,
+                                    const ArcGroup& group)
 {
     std::string wanted = group.when == "1" ? "" : group.when;
     std::string arc = group.relatedPin + " to " + group.outputPin + " " + group.sense +
@@ -133,10 +133,20 @@ EdgeTables edgeTables(const LibertyGroup& library, const std::string& path, cons
         if (related && related->value == group.relatedPin && sense && sense->value == group.sense && condition == wanted)
             found.push_back(timing);
     }
-    if (found.empty())
-        throw FlowError(path + ": " + cell + " has no timing group of " + arc);
     if (found.size() > 1)
         throw FlowError(found[1]->where() + ": " + cell + " has a second timing group of " + arc);
+    return found.empty() ? nullptr : found[0];
+}
+
+EdgeTables edgeTables(const LibertyGroup& library, const std::string& path, const std::string& cell, const ArcGroup& group,
+                      bool outputRises)
+{
+    std::string wanted = group.when == "1" ? "" : group.when;
+    std::string arc = group.relatedPin + " to " + group.outputPin + " " + group.sense +
+                      (wanted.empty() ? "" : " when " + wanted);
+    const LibertyGroup* timing = findTimingGroup(library, path, cell, group);
+    if (!timing)
+        throw FlowError(path + ": " + cell + " has no timing group of " + arc);
 
     // Read its delay and slew tables of this output edge
     EdgeTables tables;
@@ -144,9 +154,9 @@ EdgeTables edgeTables(const LibertyGroup& library, const std::string& path, cons
     tables.transitionName = outputRises ? "rise_transition" : "fall_transition";
     for (bool delay : {true, false}) {
         const std::string& name = delay ? tables.delayName : tables.transitionName;
-        std::vector<const LibertyGroup*> groups = found[0]->groups(name);
+        std::vector<const LibertyGroup*> groups = timing->groups(name);
         if (groups.size() != 1)
-            throw FlowError(found[0]->where() + ": the timing group of " + cell + " " + arc + " holds " +
+            throw FlowError(timing->where() + ": the timing group of " + cell + " " + arc + " holds " +
                             std::to_string(groups.size()) + " " + name + " tables instead of one");
         (delay ? tables.delay : tables.transition) = readTimingTable(library, *groups[0], cell + " " + arc + " " + name);
     }
@@ -359,9 +369,19 @@ CellPlan planCell(const CharacteriseSetup& setup, const CellNetlist& netlist, co
             throw FlowError("--point " + request.name + ": " + setup.cell + " has no output " + request.outputPin);
     }
 
-    // Take each group's edges, their tables and points
+    // Take each group's edges, their tables and points; a group that the liberty step left out is only named
     std::set<std::string> placed;
-    for (const ArcGroup& group : arcGroups(setup))
+    for (const ArcGroup& group : arcGroups(setup)) {
+        if (!findTimingGroup(library, libertyPath, setup.cell, group)) {
+            plan.leftOut.push_back(group);
+            for (const PointRequest& request : requests)
+                if (request.cell == setup.cell && request.relatedPin == group.relatedPin &&
+                    request.outputPin == group.outputPin) {
+                    plan.leftOutRequests.push_back(request.name);
+                    placed.insert(request.name);
+                }
+            continue;
+        }
         for (bool outputRises : {true, false}) {
             EdgePlan edge;
             edge.group = group;
@@ -388,6 +408,7 @@ CellPlan planCell(const CharacteriseSetup& setup, const CellNetlist& netlist, co
             }
             plan.edges.push_back(edge);
         }
+    }
 
     for (const PointRequest& request : requests)
         if (request.cell == setup.cell && !placed.count(request.name))

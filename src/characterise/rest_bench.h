@@ -143,11 +143,14 @@ struct CellPlan {
     CharacteriseSetup setup;
     std::vector<std::string> stackNodes;
     std::vector<EdgePlan> edges;
+    std::vector<ArcGroup> leftOut;             // groups that the written Liberty lacks, as the liberty step leaves
+    std::vector<std::string> leftOutRequests;  // out an arc that misses its bound; not benched, and no figure
 };
 
 // The edges of every timing group of a cell, their tables from the written Liberty, P1 and P2 after the
 // edge and dc rests, and each request of this cell (by full name) on its edge after the edge, dc and 1us
-// rests. A request for a pin, output or edge that no group has, or outside the axes, throws FlowError naming it.
+// rests. A group that the Liberty lacks goes to leftOut, with the requests on it. A request for a pin,
+// output or edge that no group has, or outside the axes, throws FlowError naming it.
 CellPlan planCell(const CharacteriseSetup& setup, const CellNetlist& netlist, const LibertyGroup& library,
                   const std::string& libertyPath, const std::vector<PointRequest>& requests);
 

@@ -130,6 +130,14 @@ void runRestBench(const RestOptions& given)
         std::printf("rest-bench: %s, %s, %zu edges, %zu ngspice runs below %s\n", plan.setup.cell.c_str(),
                     plan.stackNodes.empty() ? "plain" : ("stack cell (nodes" + nodes + ")").c_str(), plan.edges.size(),
                     jobs.size(), plan.setup.runFolder.c_str());
+        for (const ArcGroup& group : plan.leftOut)
+            std::printf("rest-bench: %s %s to %s %s%s is left out of %s, so it is not benched\n", plan.setup.cell.c_str(),
+                        group.relatedPin.c_str(), group.outputPin.c_str(), group.sense.c_str(),
+                        group.when == "1" || group.when.empty() ? "" : (" when " + group.when).c_str(),
+                        options.liberty.c_str());
+        for (const std::string& name : plan.leftOutRequests)
+            std::printf("rest-bench: --point %s lies on an arc left out of %s, so it has no figure\n", name.c_str(),
+                        options.liberty.c_str());
         std::fflush(stdout);
         std::vector<SpiceJob> spiceJobs;
         for (const RestJob& job : jobs)

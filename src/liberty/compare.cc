@@ -370,15 +370,27 @@ LibraryComparison compareLibraries(const std::string& freshPath, const std::vect
             auto byArc = [&pin](const LibertyGroup& group) { return arcLabel(group, *pin); };
             auto freshArcs = indexGroups(pin->groups("timing"), byArc, "arc", pinItem);
             std::vector<std::map<std::string, const LibertyGroup*>> agedArcs;
+            std::set<std::string> leftOut;
             for (size_t k = 0; k < aged.size(); ++k) {
                 const LibertyGroup* agedPin = agedPins[k].at(pin->name());
                 auto byAgedArc = [agedPin](const LibertyGroup& group) { return arcLabel(group, *agedPin); };
                 agedArcs.push_back(indexGroups(agedPin->groups("timing"), byAgedArc, "arc", pinItem));
-                requireSameKeys(freshArcs, agedArcs[k], freshPath, agedPaths[k], "arc", pinItem);
+
+                // List an arc that either library left out, and compare it nowhere
+                for (const auto& [arc, group] : freshArcs)
+                    if (!agedArcs[k].count(arc)) {
+                        comparison.leftOut.push_back({cell->name(), arc, agedPaths[k]});
+                        leftOut.insert(arc);
+                    }
+                for (const auto& [arc, group] : agedArcs[k])
+                    if (!freshArcs.count(arc))
+                        comparison.leftOut.push_back({cell->name(), arc, freshPath});
             }
 
             for (const LibertyGroup* timing : pin->groups("timing")) {
                 std::string arc = arcLabel(*timing, *pin);
+                if (leftOut.count(arc))
+                    continue;
                 std::string arcItem = pinItem + "arc " + arc + " ";
                 auto freshTables = indexGroups(delayTables(*timing), byType, "table", arcItem);
                 std::vector<std::map<std::string, const LibertyGroup*>> agedTables;
@@ -442,6 +454,11 @@ std::string comparisonMarkdown(const LibraryComparison& comparison, const std::s
          << points << " points in this library. A largest percent far above the median usually sits where the "
          << "fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero "
          << "at slow input slews, and the ps columns then give the size of the change.";
+    if (!comparison.leftOut.empty()) {
+        text << "\n\nThese arcs are left out of one library, so their tables are compared in none:\n";
+        for (const ArcLeftOut& arc : comparison.leftOut)
+            text << "\n- " << arc.cell << " " << arc.arc << ", not in `" << arc.missingFrom << "`";
+    }
     text << "\n\n| Cell | Arc | Table | Points | Near zero |";
     for (const std::string& name : comparison.names)
         text << " " << name << " median (%) | " << name << " largest (%) | " << name << " point (ns, pF) | " << name

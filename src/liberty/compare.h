@@ -41,11 +41,18 @@ struct TableComparison {
     std::vector<TableChange> corners;  // one an aged file, in the order given
 };
 
+// An arc that one library holds and another left out.
+struct ArcLeftOut {
+    std::string cell, arc;
+    std::string missingFrom;  // the path of the library without it
+};
+
 struct LibraryComparison {
     std::string freshPath;
     std::vector<std::string> agedPaths;
     std::vector<std::string> names;  // one an aged file, such as random
     std::vector<TableComparison> tables;
+    std::vector<ArcLeftOut> leftOut;
 };
 
 // Median of a list; an even count takes the mean of the two middle values. An empty list is an error.
@@ -61,7 +68,8 @@ TimingTable readTimingTable(const LibertyGroup& library, const LibertyGroup& tab
 // Pairs fresh and aged points by index; the axes must agree exactly.
 TableChange compareTables(const TimingTable& fresh, const TimingTable& aged, const std::string& what);
 
-// Compares every cell, pin, arc and table of the fresh library with each aged library.
+// Compares every cell, pin, arc and table of the fresh library with each aged library. An arc that a library
+// left out (the liberty step names it) is listed and compared in none; any other missing item is an error.
 LibraryComparison compareLibraries(const std::string& freshPath, const std::vector<std::string>& agedPaths,
                                    const std::vector<std::string>& names);
 

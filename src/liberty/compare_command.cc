@@ -42,6 +42,9 @@ void runCompare(const CompareOptions& options)
     std::fflush(stdout);
     LibraryComparison comparison = compareLibraries(options.fresh, options.aged, options.names);
     std::printf("compare: %zu tables\n", comparison.tables.size());
+    for (const ArcLeftOut& arc : comparison.leftOut)
+        std::printf("compare: %s %s is left out of %s and compared nowhere\n", arc.cell.c_str(), arc.arc.c_str(),
+                    arc.missingFrom.c_str());
 
     writeFile(options.out, comparisonMarkdown(comparison, library, command, chart));
     writeFile(chart, comparisonSvg(comparison, library));

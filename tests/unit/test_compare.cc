@@ -309,8 +309,26 @@ TEST(CompareFailures, MissingItemInEitherFile)
         };
         pair("extra_cell.lib", {"cell test__buf is missing"});
         pair("extra_pin.lib", {"cell test__inv pin C is missing"});
-        pair("extra_arc.lib", {"cell test__inv pin Y arc B to Y is missing"});
         pair("extra_table.lib", {"cell test__inv pin Y arc A to Y table rise_transition is missing"});
+    }
+}
+
+// An arc that one library left out is listed with the library that lacks it and compared in none, in either order
+TEST(CompareLeftOut, ArcOfOneLibraryIsListedAndNotCompared)
+{
+    for (bool swapped : {false, true}) {
+        std::string base = casePath("base.lib"), extra = casePath("extra_arc.lib");
+        LibraryComparison comparison = swapped ? compareLibraries(extra, {base}, {"aged"})
+                                               : compareLibraries(base, {extra}, {"aged"});
+        ASSERT_EQ(comparison.leftOut.size(), 1u) << swapped;
+        EXPECT_EQ(comparison.leftOut[0].cell, "test__inv");
+        EXPECT_EQ(comparison.leftOut[0].arc, "B to Y");
+        EXPECT_EQ(comparison.leftOut[0].missingFrom, base);
+        for (const TableComparison& row : comparison.tables)
+            EXPECT_EQ(row.arc, "A to Y") << swapped;
+        EXPECT_FALSE(comparison.tables.empty());
+        std::string text = comparisonMarkdown(comparison, "test", "idle-stress compare", "chart.svg");
+        EXPECT_NE(text.find("- test__inv B to Y, not in `" + base + "`"), std::string::npos) << text;
     }
 }
 

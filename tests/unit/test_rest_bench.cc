@@ -344,8 +344,17 @@ TEST(RestBenchInput, MissingTimingGroupFails)
     other.outputPin = "Z";
     expectFailure([&] { edgeTables(tables(), tablesPath, "test__nand2", other, true); }, {"no pin Z"});
 
-    // A cell whose every group the bench needs must be in the Liberty: test__nand2 has none for B
-    expectFailure([] { planCell(nand2Setup(), {}, tables(), tablesPath, {}); }, {tablesPath, "no timing group of B"});
+    // A group that the Liberty lacks, as the liberty step leaves out an arc that misses its bound, is only named:
+    // test__nand2 has none for B, so B is not benched and a point on it gets no figure
+    PointRequest onB = parsePointRequest("onb=test__nand2:B:Y:fall:0.1:0.01");
+    onB.cell = "test__nand2";
+    CellPlan plan = planCell(nand2Setup(), {}, tables(), tablesPath, {onB});
+    ASSERT_EQ(plan.leftOut.size(), 1u);
+    EXPECT_EQ(plan.leftOut[0].relatedPin, "B");
+    EXPECT_EQ(plan.leftOutRequests, std::vector<std::string>{"onb"});
+    for (const EdgePlan& edge : plan.edges)
+        EXPECT_EQ(edge.group.relatedPin, "A");
+    EXPECT_FALSE(plan.edges.empty());
 
     // A table of two slews has no P1
     expectFailure([] { planCell(handSetup("test__narrow", {"A"}, "!A"), {}, tables(), tablesPath, {}); },
