@@ -242,3 +242,21 @@ The plan changed after the first landings: device tables in BSIM4's normal mode,
      - low
      - One set of bounds, the device-table section's, in both places. The playback bounds are model bounds, listed by type with the measured error while they miss, and the solver bench stays an accuracy gate.
      - The ``[[spec]]`` rows of ``signoff/parts/device_tables_hd.toml`` and ``device_tables_hdll.toml`` hold the section's bounds, in ``signoff/device_tables.toml`` and in CI's ``signoff/ci_device_tables.toml``.
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - U1
+     - Tables held the recent edge's stack nodes only: hd nand3_1 C to Y ran 22% fast from DC.
+     - high
+     - Both histories run; tables lie between; stack cells take 10% or 4 ps.
+     - ``idle-stress rest-bench`` in each library configuration.
