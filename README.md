@@ -1,6 +1,6 @@
 # idle-stress
 
-idle-stress turns the workload of a standard cell into a BTI threshold shift for each of its transistors, and those shifts into aged NLDM Liberty that OpenSTA and Yosys read. The shifts come from the Probabilistic Defect Occupancy model of the article "Workload Compression Techniques to Scale Defect-Centric BTI Models to the Circuit Level". Every table in a written library comes from the project's own ngspice runs on the sky130 kits of this machine. You can use the aged libraries in place of a flat ageing margin: a cell that rests most of its life is aged less than one that sits under stress.
+idle-stress turns the workload of a standard cell into a BTI threshold shift for each of its transistors, and those shifts into aged NLDM Liberty that OpenSTA and Yosys read. The shifts come from the Probabilistic Defect Occupancy model of the article "Workload Compression Techniques to Scale Defect-Centric BTI Models to the Circuit Level". Every table in a written library comes from the project's own ngspice runs on the schematic netlists of the sky130 kits of this machine. These netlists hold none of the layout's wiring capacitance or junction areas, so a laid-out cell is slower than the tables say and its input pins load more. What they give you in place of a flat ageing margin is the ageing itself, the aged tables against the fresh ones arc by arc: a cell that rests most of its life is aged less than one that sits under stress.
 
 The kit covers sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins at tt_025C_1v80. It builds the six cells of the specification (nand3_1, o22ai_1, mux2i_1, xnor2_1, a21oi_2 and inv_8) and the two that mapping needs (nand2_1 and buf_4) in both libraries, fresh and at two aged corners, and the device tables of their four device types. What is not built yet is listed in `signoff/pending`.
 
@@ -172,6 +172,8 @@ The figures below come from `make` and `make signoff` on the committed grids, an
 |---|---:|---:|---|---|
 | sky130_fd_sc_hdll | 8 | 34 | 13.27% | 278 fresh, 556 aged |
 | sky130_fd_sc_hd | 8 | 22 fresh, 21 aged | 8.87% | 176 fresh, 336 aged |
+
+The kit median is the median size of the error against the kit's own tables. The tables are faster than the kit's: the signed median error of every delay and slew is -7.9% (hd) and -12.4% (hdll), and 79% and 83% of the entries lie below the kit's (`build/signoff/LIB/models/reference.tt_025C_1v80.csv` of the same run). The schematic netlists carry none of the layout's wiring capacitance and junction areas, so the tables are faster than a laid-out cell, and the pin capacitances leave out the wiring.
 
 The rest bench gives these worst errors, as a share of the bound, in the same sign-off run. The stack cells are held to 2, the others to 1, and no figure comes near its limit. hd_aged has no case of nand3_1 C to Y, because that arc is left out of both aged hd libraries (see Method).
 
