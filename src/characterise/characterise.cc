@@ -100,15 +100,22 @@ double rampTime(double slew, const Thresholds& thresholds, bool rising)
     return slew * thresholds.slewDerate * 100.0 / span;
 }
 
+EdgeLevels edgeLevels(const CharacteriseSetup& setup, const ArcCase& arcCase)
+{
+    const Thresholds& limits = setup.thresholds;
+    double swing = setup.vdd;
+    return {swing * (arcCase.inputRises ? limits.inputRise : limits.inputFall) / 100,
+            swing * (arcCase.outputRises ? limits.outputRise : limits.outputFall) / 100,
+            swing * (arcCase.outputRises ? limits.lowerRise : limits.lowerFall) / 100,
+            swing * (arcCase.outputRises ? limits.upperRise : limits.upperFall) / 100};
+}
+
 std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
                       const InnerState& inner)
 {
     const Thresholds& limits = setup.thresholds;
     double swing = setup.vdd;
-    double inputLevel = swing * (arcCase.inputRises ? limits.inputRise : limits.inputFall) / 100;
-    double outputLevel = swing * (arcCase.outputRises ? limits.outputRise : limits.outputFall) / 100;
-    double lowerLevel = swing * (arcCase.outputRises ? limits.lowerRise : limits.lowerFall) / 100;
-    double upperLevel = swing * (arcCase.outputRises ? limits.upperRise : limits.upperFall) / 100;
+    auto [inputLevel, outputLevel, lowerLevel, upperLevel] = edgeLevels(setup, arcCase);
     std::string inputEdge = arcCase.inputRises ? "rise=1" : "fall=1";
     std::string outputEdge = arcCase.outputRises ? "rise=1" : "fall=1";
     double startLevel = arcCase.inputRises ? 0 : swing, endLevel = arcCase.inputRises ? swing : 0;

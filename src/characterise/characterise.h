@@ -114,6 +114,13 @@ std::string inputSources(const CharacteriseSetup& setup, const std::map<std::str
 // A PWL vector of one edge from startLevel to endLevel, ramping from `start` for `ramp` seconds.
 std::string edgePwl(double startLevel, double endLevel, double start, double ramp);
 
+// Voltages of the input's and output's delay thresholds and of the output's lower and upper slew thresholds,
+// for one case's edges.
+struct EdgeLevels {
+    double input = 0, output = 0, lower = 0, upper = 0;  // V
+};
+EdgeLevels edgeLevels(const CharacteriseSetup& setup, const ArcCase& arcCase);
+
 // Deck text, exposed for tests.
 std::string delayDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, const std::vector<GridPoint>& points,
                       const InnerState& inner = {});

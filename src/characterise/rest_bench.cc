@@ -187,11 +187,7 @@ std::string restDeck(const CharacteriseSetup& setup, const ArcCase& arcCase, con
                      const Rest& rest, const std::string& header)
 {
     const Thresholds& limits = setup.thresholds;
-    double swing = setup.vdd;
-    double inputLevel = swing * (arcCase.inputRises ? limits.inputRise : limits.inputFall) / 100;
-    double outputLevel = swing * (arcCase.outputRises ? limits.outputRise : limits.outputFall) / 100;
-    double lowerLevel = swing * (arcCase.outputRises ? limits.lowerRise : limits.lowerFall) / 100;
-    double upperLevel = swing * (arcCase.outputRises ? limits.upperRise : limits.upperFall) / 100;
+    auto [inputLevel, outputLevel, lowerLevel, upperLevel] = edgeLevels(setup, arcCase);
     std::string inputEdge = arcCase.inputRises ? " rise=1" : " fall=1";
     std::string outputEdge = arcCase.outputRises ? " rise=1" : " fall=1";
     std::string input = "v(" + arcCase.relatedPin + ")", output = "v(" + arcCase.outputPin + ")";
@@ -277,6 +273,17 @@ double boundShare(double table, double run)
 {
     double bound = std::max(arcBoundPercent / 100 * std::fabs(run), arcBoundFloor * 1e3);
     return std::fabs(table - run) / bound;
+}
+
+std::vector<std::string> judgedPoints(const std::vector<std::string>& names, const std::vector<CellPlan>& plans)
+{
+    std::vector<std::string> judged;
+    for (const std::string& name : names)
+        if (std::none_of(plans.begin(), plans.end(), [&name](const CellPlan& plan) {
+                return std::count(plan.leftOutRequests.begin(), plan.leftOutRequests.end(), name) > 0;
+            }))
+            judged.push_back(name);
+    return judged;
 }
 
 std::vector<std::pair<std::string, double>> restFigures(const std::vector<RestComparison>& comparisons,

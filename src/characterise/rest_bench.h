@@ -154,6 +154,10 @@ struct CellPlan {
 CellPlan planCell(const CharacteriseSetup& setup, const CellNetlist& netlist, const LibertyGroup& library,
                   const std::string& libertyPath, const std::vector<PointRequest>& requests);
 
+// The --point names that get a figure: all but those on an arc that the library left out, whose rows then fail
+// for want of a figure while the others stand.
+std::vector<std::string> judgedPoints(const std::vector<std::string>& names, const std::vector<CellPlan>& plans);
+
 // A deck of one case after one rest, and which of the edge's points it holds.
 struct RestJob {
     SpiceJob job;

@@ -154,7 +154,7 @@ void runRestBench(const RestOptions& given)
     std::printf("rest-bench: %zu ngspice runs in %.1f s\n", runs, seconds);
 
     // Print the figures, then write the report
-    for (const auto& [name, value] : restFigures(comparisons, names))
+    for (const auto& [name, value] : restFigures(comparisons, judgedPoints(names, plans)))
         std::printf("%s = %s\n", name.c_str(), formatNumber(value, 6).c_str());
     std::fflush(stdout);
     if (!options.report.empty()) {

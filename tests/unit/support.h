@@ -35,6 +35,16 @@ inline std::string writeScratch(const std::string& folder, const std::string& na
     return path;
 }
 
+// Every line of a deck that starts with the prefix
+inline std::vector<std::string> linesStarting(const std::string& deck, const std::string& prefix)
+{
+    std::vector<std::string> found;
+    for (const std::string& line : split(deck, '\n'))
+        if (startsWith(line, prefix))
+            found.push_back(line);
+    return found;
+}
+
 // Return the FlowError text, or an empty string when the call succeeds
 template <typename Call>
 std::string failureText(Call call)

@@ -504,16 +504,6 @@ CharacteriseSetup norSetup()
     return setup;
 }
 
-// Every line of a deck that starts with the prefix
-std::vector<std::string> linesStarting(const std::string& deck, const std::string& prefix)
-{
-    std::vector<std::string> found;
-    for (const std::string& line : split(deck, '\n'))
-        if (startsWith(line, prefix))
-            found.push_back(line);
-    return found;
-}
-
 }  // namespace
 
 TEST(CharacteriseDeck, SideInputHeldLowIsDrivenAtZero)

@@ -72,16 +72,6 @@ ArcCase findCase(const CharacteriseSetup& setup, const std::string& pin, bool in
     throw FlowError(setup.cell + " has no case of " + pin);
 }
 
-// The lines of a deck that start with a word
-std::vector<std::string> linesStarting(const std::string& deck, const std::string& word)
-{
-    std::vector<std::string> found;
-    for (const std::string& line : split(deck, '\n'))
-        if (startsWith(line, word))
-            found.push_back(line);
-    return found;
-}
-
 Transistor fet(const std::string& drain, const std::string& gate, const std::string& source, bool pfet)
 {
     Transistor device;
@@ -355,6 +345,8 @@ TEST(RestBenchInput, MissingTimingGroupFails)
     for (const EdgePlan& edge : plan.edges)
         EXPECT_EQ(edge.group.relatedPin, "A");
     EXPECT_FALSE(plan.edges.empty());
+    EXPECT_EQ(judgedPoints({"ona", "onb", "other"}, {plan}), (std::vector<std::string>{"ona", "other"}));
+    EXPECT_EQ(judgedPoints({"onb"}, {CellPlan{}, plan}), std::vector<std::string>{});
 
     // A table of two slews has no P1
     expectFailure([] { planCell(handSetup("test__narrow", {"A"}, "!A"), {}, tables(), tablesPath, {}); },
