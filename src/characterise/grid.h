@@ -1,6 +1,8 @@
 // Index grids of the characterised tables
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <map>
 #include <string>
 #include <vector>
@@ -10,6 +12,12 @@ namespace idle {
 // Bound of the specification on delays and slews, 5% of the value or 2 ps, whichever is larger
 constexpr double arcBoundPercent = 5.0;
 constexpr double arcBoundFloor = 0.002;  // ns
+
+// The bound of a delay or slew, in the value's own unit of ns
+inline double arcBound(double value)
+{
+    return std::max(arcBoundPercent / 100 * std::fabs(value), arcBoundFloor);
+}
 
 // Wider bound of the arcs of a cell with a series stack, as a factor on the bound above. Such a table holds
 // the cell after the related pin's recent edge and from the DC point at once, and the two differ by up to

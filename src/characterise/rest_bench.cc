@@ -271,8 +271,7 @@ size_t slowestCase(const std::vector<PointResult>& cases)
 
 double boundShare(double table, double run)
 {
-    double bound = std::max(arcBoundPercent / 100 * std::fabs(run), arcBoundFloor * 1e3);
-    return std::fabs(table - run) / bound;
+    return std::fabs(table - run) / (arcBound(run / 1e3) * 1e3);
 }
 
 std::vector<std::string> judgedPoints(const std::vector<std::string>& names, const std::vector<CellPlan>& plans)

@@ -11,11 +11,6 @@ namespace idle {
 
 namespace {
 
-double arcBound(double value)
-{
-    return std::max(arcBoundPercent / 100 * std::fabs(value), arcBoundFloor);
-}
-
 // The side state of the largest delay at one point, after one history
 const CaseResult* slowestCase(const GroupResult& group, bool outputRises, bool rested, size_t i, size_t j)
 {
