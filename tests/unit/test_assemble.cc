@@ -249,3 +249,28 @@ TEST(LibertyAssemble, CellWithoutArcsIsIncomplete)
     EXPECT_FALSE(completeCell(cell));
     EXPECT_TRUE(completeCell(cellModel(measured(false), facts(), 8.7584)));
 }
+
+// A left-out arc is named by its worst table, whichever edge and figure that is
+TEST(LibertyAssemble, LeftOutArcNamesItsWorstTableInBothOrders)
+{
+    for (bool riseWorse : {false, true}) {
+        CellResult result = measured(false);
+        for (CaseResult& caseResult : result.groups[1].cases) {
+            bool worse = caseResult.arcCase.outputRises == riseWorse;
+            if (caseResult.arcCase.outputRises)
+                caseResult.restedDelay[0][1] += worse ? 0.006 : 0.005;
+            else
+                caseResult.restedTransition[1][0] += worse ? 0.006 : 0.005;
+        }
+        std::vector<LeftOutArc> leftOut;
+        cellModel(result, facts(), 8.7584, &leftOut);
+        ASSERT_EQ(leftOut.size(), 1u) << riseWorse;
+        EXPECT_EQ(leftOut[0].outputRises, riseWorse);
+        EXPECT_EQ(leftOut[0].delay, riseWorse) << "the rise case spreads its delay, the fall case its transition";
+        double expected = riseWorse ? balanceHistories(0.050, 0.056).share : balanceHistories(0.054, 0.060).share;
+        double other = riseWorse ? balanceHistories(0.054, 0.059).share : balanceHistories(0.050, 0.055).share;
+        std::printf("worst %.3f of the bound, the other table %.3f\n", leftOut[0].worst.share, other);
+        EXPECT_DOUBLE_EQ(leftOut[0].worst.share, expected);
+        EXPECT_GT(expected, other);
+    }
+}
