@@ -7,7 +7,12 @@ It was written by `idle-stress compare --fresh build/lib/sky130_fd_sc_hd/idle_st
 
 A change is the aged value minus the fresh value at the same index point, so a positive change means a slower cell or a slower edge. A percent change divides the change by the size of the fresh value. Largest is the change of greatest size, with its sign, and the point column gives the slew (ns) and load (pF) of the largest percent change.
 
-Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 2 of 15304 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
+Points whose fresh value lies within 1 ps of zero are left out of the percent figures, because the percent of a near-zero delay means nothing. They still count in the ps figures. The near-zero column counts them, 2 of 14632 points in this library. A largest percent far above the median usually sits where the fresh value is only a little more than 1 ps from zero, as where a strong cell's fall delay crosses zero at slow input slews, and the ps columns then give the size of the change.
+
+These arcs are left out of one library, so their tables are compared in none:
+
+- sky130_fd_sc_hd__nand3_1 C to Y, not in `build/lib/sky130_fd_sc_hd/idle_stress__tt_025C_1v80_random_10y.lib`
+- sky130_fd_sc_hd__nand3_1 C to Y, not in `build/lib/sky130_fd_sc_hd/idle_stress__tt_025C_1v80_sleep_10y.lib`
 
 | Cell | Arc | Table | Points | Near zero | random median (%) | random largest (%) | random point (ns, pF) | random median (ps) | random largest (ps) | sleep median (%) | sleep largest (%) | sleep point (ns, pF) | sleep median (ps) | sleep largest (ps) |
 |---|---|---|---:|---:|---:|---:|---|---:|---:|---:|---:|---|---:|---:|
@@ -16,86 +21,82 @@ Points whose fresh value lies within 1 ps of zero are left out of the percent fi
 | sky130_fd_sc_hd__nand3_1 | A to Y | rise_transition | 168 | 0 | 3.32 | 4.44 | 0.988, 0.1465 | 4.19 | 68.70 | 3.43 | 4.69 | 0.988, 0.1465 | 4.39 | 72.65 |
 | sky130_fd_sc_hd__nand3_1 | A to Y | fall_transition | 168 | 0 | 0.82 | 2.01 | 1.5, 0.001289 | 1.55 | 13.62 | 0.77 | 2.07 | 1.5, 0.001289 | 1.56 | 12.74 |
 | sky130_fd_sc_hd__nand3_1 | B to Y | cell_rise | 168 | 0 | 4.57 | 10.06 | 1.5, 0.0005 | 15.01 | 73.81 | 4.81 | 10.65 | 1.5, 0.0005 | 15.76 | 77.52 |
-| sky130_fd_sc_hd__nand3_1 | B to Y | cell_fall | 168 | 0 | 1.21 | 4.79 | 0.988, 0.0005 | 2.88 | 17.81 | 1.13 | 4.20 | 0.6507, 0.0005 | 2.60 | 16.71 |
+| sky130_fd_sc_hd__nand3_1 | B to Y | cell_fall | 168 | 0 | 1.22 | 5.31 | 0.988, 0.0005 | 2.99 | 17.83 | 1.14 | 4.42 | 0.6507, 0.0005 | 2.70 | 16.73 |
 | sky130_fd_sc_hd__nand3_1 | B to Y | rise_transition | 168 | 0 | 3.05 | 4.39 | 0.988, 0.1465 | 3.84 | 68.23 | 3.15 | 4.61 | 0.988, 0.1465 | 3.98 | 71.71 |
-| sky130_fd_sc_hd__nand3_1 | B to Y | fall_transition | 168 | 0 | 0.70 | 1.36 | 1.5, 0.001289 | 1.07 | 13.65 | 0.67 | 1.41 | 1.5, 0.001017 | 1.09 | 12.78 |
-| sky130_fd_sc_hd__nand3_1 | C to Y | cell_rise | 168 | 0 | 4.57 | 9.49 | 1.5, 0.0005 | 15.44 | 74.56 | 4.79 | 10.01 | 1.5, 0.0005 | 16.18 | 78.13 |
-| sky130_fd_sc_hd__nand3_1 | C to Y | cell_fall | 168 | 0 | 1.38 | 15.03 | 1.5, 0.0005 | 3.55 | 18.65 | 1.30 | 11.64 | 1.5, 0.0005 | 3.22 | 17.51 |
-| sky130_fd_sc_hd__nand3_1 | C to Y | rise_transition | 168 | 0 | 3.01 | 4.40 | 0.6507, 0.1465 | 3.40 | 68.79 | 3.14 | 4.62 | 0.6507, 0.1465 | 3.54 | 72.12 |
-| sky130_fd_sc_hd__nand3_1 | C to Y | fall_transition | 168 | 0 | 0.61 | 0.90 | 0.4286, 0.1465 | 0.66 | 13.64 | 0.58 | 0.85 | 0.4286, 0.1465 | 0.67 | 12.75 |
+| sky130_fd_sc_hd__nand3_1 | B to Y | fall_transition | 168 | 0 | 0.67 | 1.16 | 1.5, 0.002069 | 0.95 | 13.64 | 0.66 | 1.21 | 1.5, 0.001289 | 0.95 | 12.78 |
 | sky130_fd_sc_hd__inv_8 | A to Y | cell_rise | 208 | 0 | 5.04 | 10.31 | 0.988, 0.0005 | 12.50 | 67.00 | 5.33 | 11.14 | 1.217, 0.0005 | 13.29 | 71.01 |
 | sky130_fd_sc_hd__inv_8 | A to Y | cell_fall | 208 | 1 | 1.60 | 68.62 | 0.988, 0.008761 | 1.13 | 10.31 | 1.48 | 10.65 | 0.988, 0.008761 | 0.94 | 9.58 |
 | sky130_fd_sc_hd__inv_8 | A to Y | rise_transition | 208 | 0 | 3.04 | 4.38 | 0.1859, 1.035 | 2.57 | 59.73 | 3.23 | 4.65 | 0.2823, 1.035 | 2.65 | 63.39 |
 | sky130_fd_sc_hd__inv_8 | A to Y | fall_transition | 208 | 0 | 0.67 | 1.79 | 1.5, 0.01655 | 0.46 | 4.46 | 0.65 | 1.85 | 1.5, 0.01655 | 0.46 | 4.15 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_rise | 169 | 0 | 5.55 | 9.93 | 1.5, 0.0005 | 21.56 | 91.45 | 5.83 | 10.47 | 1.5, 0.0005 | 22.60 | 95.96 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_fall | 169 | 0 | 1.35 | 6.37 | 1.5, 0.0005 | 2.38 | 11.61 | 1.26 | 4.93 | 1.5, 0.0005 | 2.18 | 11.03 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | rise_transition | 169 | 0 | 3.65 | 5.09 | 0.6507, 0.06959 | 3.66 | 75.59 | 3.84 | 5.35 | 0.6507, 0.06959 | 3.84 | 79.44 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | fall_transition | 169 | 0 | -0.12 | -1.63 | 0.1859, 0.0005 | -0.08 | 4.64 | -0.15 | -1.71 | 0.1859, 0.0005 | -0.09 | 4.62 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | cell_rise | 169 | 0 | 3.53 | 6.10 | 1.5, 0.0005 | 6.04 | 25.98 | 3.34 | 5.24 | 1.5, 0.0005 | 5.56 | 24.24 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_rise | 169 | 0 | 5.55 | 10.05 | 1.5, 0.0005 | 21.68 | 91.52 | 5.83 | 10.59 | 1.5, 0.0005 | 22.73 | 96.03 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | cell_fall | 169 | 0 | 1.35 | 6.90 | 1.5, 0.0005 | 2.40 | 11.63 | 1.27 | 5.50 | 1.5, 0.0005 | 2.23 | 11.05 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | rise_transition | 169 | 0 | 3.66 | 5.09 | 0.6507, 0.06959 | 3.69 | 75.59 | 3.84 | 5.35 | 0.6507, 0.06959 | 3.89 | 79.43 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (negative_unate) | fall_transition | 169 | 0 | -0.17 | -1.67 | 0.1859, 0.0005 | -0.11 | 4.63 | -0.19 | -1.74 | 0.1859, 0.0005 | -0.12 | 4.61 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | cell_rise | 169 | 0 | 3.54 | 6.27 | 1.5, 0.0005 | 6.13 | 26.15 | 3.33 | 5.42 | 1.5, 0.0005 | 5.67 | 24.41 |
 | sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | cell_fall | 169 | 0 | 4.10 | 8.63 | 1.5, 0.0005 | 8.81 | 40.38 | 4.30 | 9.12 | 1.5, 0.0005 | 9.25 | 42.41 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.01, 0.06959 | 1.61 | 26.63 | 2.85 | 3.41 | 0.01, 0.06959 | 1.53 | 25.24 |
-| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | fall_transition | 169 | 0 | 0.96 | 1.97 | 1.5, 0.0005 | 0.45 | 4.86 | 0.96 | 2.05 | 1.5, 0.0005 | 0.47 | 4.86 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.01, 0.06959 | 1.61 | 26.63 | 2.85 | 3.41 | 0.01, 0.06959 | 1.52 | 25.24 |
+| sky130_fd_sc_hd__xnor2_1 | A to Y (positive_unate) | fall_transition | 169 | 0 | 0.96 | 1.97 | 1.5, 0.0005 | 0.45 | 4.86 | 0.96 | 2.05 | 1.5, 0.0005 | 0.47 | 4.85 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | cell_rise | 169 | 0 | 5.42 | 8.37 | 1.5, 0.0005 | 19.50 | 83.17 | 5.69 | 8.86 | 1.5, 0.0005 | 20.48 | 87.31 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | cell_fall | 169 | 0 | 1.78 | 95.64 | 1.5, 0.0007544 | 2.56 | 11.66 | 1.69 | 68.31 | 1.5, 0.0007544 | 2.31 | 11.05 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | cell_fall | 169 | 0 | 1.79 | 76.07 | 1.5, 0.0007544 | 2.68 | 11.68 | 1.70 | 58.01 | 1.5, 0.0007544 | 2.49 | 11.07 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | rise_transition | 169 | 0 | 3.60 | 5.09 | 0.8018, 0.06959 | 5.52 | 75.64 | 3.77 | 5.35 | 0.8018, 0.06959 | 5.80 | 79.45 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | fall_transition | 169 | 0 | 0.38 | 0.97 | 0.05313, 0.0089 | 0.35 | 4.85 | 0.39 | 0.97 | 0.05313, 0.0089 | 0.35 | 4.85 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (negative_unate) | fall_transition | 169 | 0 | 0.31 | 0.98 | 0.02305, 0.00391 | 0.28 | 4.86 | 0.32 | 0.99 | 0.02305, 0.00391 | 0.28 | 4.85 |
 | sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | cell_rise | 169 | 0 | 3.13 | 3.74 | 0.01, 0.06959 | 4.15 | 23.77 | 2.78 | 3.54 | 0.01, 0.06959 | 3.59 | 22.22 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | cell_fall | 169 | 0 | 4.34 | 9.06 | 1.5, 0.0005 | 8.69 | 38.52 | 4.57 | 9.59 | 1.5, 0.0005 | 9.14 | 40.52 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.6507, 0.03057 | 1.65 | 26.67 | 2.85 | 3.41 | 0.6507, 0.03057 | 1.57 | 25.28 |
-| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | fall_transition | 169 | 0 | 0.83 | 2.66 | 1.5, 0.0005 | 0.60 | 4.91 | 0.82 | 2.75 | 1.5, 0.0005 | 0.61 | 4.93 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | cell_fall | 169 | 0 | 4.34 | 9.07 | 1.5, 0.0005 | 8.72 | 38.57 | 4.57 | 9.59 | 1.5, 0.0005 | 9.16 | 40.57 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | rise_transition | 169 | 0 | 3.01 | 3.60 | 0.6507, 0.03057 | 1.65 | 26.67 | 2.85 | 3.41 | 0.988, 0.06959 | 1.57 | 25.28 |
+| sky130_fd_sc_hd__xnor2_1 | B to Y (positive_unate) | fall_transition | 169 | 0 | 0.83 | 2.61 | 1.5, 0.0005 | 0.57 | 4.92 | 0.82 | 2.69 | 1.5, 0.0005 | 0.58 | 4.93 |
 | sky130_fd_sc_hd__mux2i_1 | A0 to Y | cell_rise | 168 | 0 | 5.40 | 8.45 | 1.5, 0.0005 | 19.21 | 82.23 | 5.70 | 9.01 | 1.5, 0.0005 | 20.32 | 86.78 |
 | sky130_fd_sc_hd__mux2i_1 | A0 to Y | cell_fall | 168 | 0 | 0.88 | 2.68 | 1.5, 0.003888 | 1.43 | 10.42 | 0.82 | 2.20 | 1.5, 0.00586 | 1.10 | 9.71 |
 | sky130_fd_sc_hd__mux2i_1 | A0 to Y | rise_transition | 168 | 0 | 3.87 | 5.08 | 0.6507, 0.06867 | 6.47 | 74.60 | 4.11 | 5.36 | 0.2823, 0.06867 | 6.72 | 78.72 |
-| sky130_fd_sc_hd__mux2i_1 | A0 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.08 | 0.10 | -1.21 | 0.1225, 0.0005 | 0.13 | 3.90 |
+| sky130_fd_sc_hd__mux2i_1 | A0 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.08 | 0.10 | -1.21 | 0.1225, 0.0005 | 0.14 | 3.90 |
 | sky130_fd_sc_hd__mux2i_1 | A1 to Y | cell_rise | 168 | 0 | 5.36 | 8.34 | 1.5, 0.0005 | 19.02 | 81.55 | 5.51 | 8.81 | 1.5, 0.0005 | 19.84 | 83.98 |
 | sky130_fd_sc_hd__mux2i_1 | A1 to Y | cell_fall | 168 | 0 | 0.89 | 2.77 | 1.5, 0.003888 | 1.46 | 10.53 | 0.82 | 2.32 | 1.5, 0.00586 | 1.19 | 9.86 |
 | sky130_fd_sc_hd__mux2i_1 | A1 to Y | rise_transition | 168 | 0 | 3.86 | 5.04 | 0.4286, 0.06867 | 6.45 | 74.05 | 3.90 | 5.14 | 0.1225, 0.06867 | 6.58 | 75.43 |
-| sky130_fd_sc_hd__mux2i_1 | A1 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.11 | 0.07 | -1.24 | 0.1225, 0.0005 | 0.12 | 3.84 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_rise | 168 | 0 | 5.54 | 9.95 | 1.5, 0.0005 | 21.51 | 90.74 | 5.83 | 10.47 | 1.5, 0.0005 | 22.55 | 95.40 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_fall | 168 | 0 | 1.12 | 5.51 | 1.5, 0.0005 | 2.24 | 11.29 | 1.04 | 4.15 | 1.5, 0.0007536 | 2.03 | 10.61 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | rise_transition | 168 | 0 | 3.99 | 5.09 | 0.02305, 0.06867 | 4.77 | 74.69 | 4.23 | 5.37 | 0.02305, 0.06867 | 5.06 | 78.82 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | fall_transition | 168 | 0 | 0.00 | -1.38 | 0.1859, 0.0005 | 0.00 | 4.12 | -0.02 | -1.43 | 0.1859, 0.0005 | -0.03 | 3.85 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_rise | 168 | 0 | 5.17 | 5.88 | 1.5, 0.0005 | 8.91 | 66.11 | 5.02 | 5.75 | 1.5, 0.06867 | 8.73 | 66.93 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_fall | 168 | 0 | 3.58 | 8.34 | 1.5, 0.0005 | 8.10 | 36.26 | 3.74 | 8.83 | 1.5, 0.0005 | 8.51 | 38.03 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | rise_transition | 168 | 0 | 4.62 | 5.05 | 0.01, 0.06867 | 6.58 | 74.16 | 4.69 | 5.15 | 0.01, 0.06867 | 6.69 | 75.55 |
-| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | fall_transition | 168 | 0 | 0.36 | -1.09 | 0.1225, 0.0005 | 0.20 | 4.13 | 0.32 | -1.18 | 0.1225, 0.0005 | 0.18 | 3.94 |
+| sky130_fd_sc_hd__mux2i_1 | A1 to Y | fall_transition | 168 | 0 | 0.11 | -1.17 | 0.1225, 0.0005 | 0.16 | 4.11 | 0.07 | -1.25 | 0.1225, 0.0005 | 0.12 | 3.84 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_rise | 168 | 0 | 5.54 | 10.07 | 1.5, 0.0005 | 21.65 | 90.80 | 5.82 | 10.59 | 1.5, 0.0005 | 22.69 | 95.46 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | cell_fall | 168 | 0 | 1.12 | 5.85 | 1.5, 0.0005 | 2.27 | 11.31 | 1.04 | 4.52 | 1.5, 0.0005 | 2.08 | 10.62 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | rise_transition | 168 | 0 | 3.99 | 5.09 | 0.01, 0.06867 | 4.75 | 74.69 | 4.22 | 5.37 | 0.02305, 0.06867 | 5.03 | 78.82 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (negative_unate) | fall_transition | 168 | 0 | -0.03 | -1.40 | 0.1859, 0.0005 | -0.02 | 4.11 | -0.05 | -1.46 | 0.1859, 0.0005 | -0.05 | 3.84 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_rise | 168 | 0 | 5.18 | 5.86 | 1.5, 0.0005 | 8.93 | 66.02 | 5.01 | 5.73 | 0.01, 0.06867 | 8.76 | 66.85 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | cell_fall | 168 | 0 | 3.58 | 8.33 | 1.5, 0.0005 | 8.12 | 36.34 | 3.74 | 8.82 | 1.5, 0.0005 | 8.53 | 38.11 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | rise_transition | 168 | 0 | 4.61 | 5.05 | 0.01, 0.06867 | 6.59 | 74.16 | 4.69 | 5.14 | 0.01, 0.06867 | 6.70 | 75.55 |
+| sky130_fd_sc_hd__mux2i_1 | S to Y (positive_unate) | fall_transition | 168 | 0 | 0.35 | -1.10 | 0.1225, 0.0005 | 0.20 | 4.12 | 0.32 | -1.19 | 0.1225, 0.0005 | 0.18 | 3.94 |
 | sky130_fd_sc_hd__nand2_1 | A to Y | cell_rise | 168 | 0 | 4.66 | 10.70 | 1.5, 0.0005 | 15.25 | 80.52 | 4.89 | 11.36 | 1.5, 0.0005 | 16.01 | 84.47 |
 | sky130_fd_sc_hd__nand2_1 | A to Y | cell_fall | 168 | 1 | 0.96 | -22.45 | 1.217, 0.0005 | 1.65 | 13.45 | 0.90 | -31.64 | 1.217, 0.0005 | 1.46 | 12.67 |
 | sky130_fd_sc_hd__nand2_1 | A to Y | rise_transition | 168 | 0 | 3.63 | 4.39 | 0.988, 0.1666 | 4.50 | 77.20 | 3.74 | 4.61 | 0.988, 0.1666 | 4.69 | 81.02 |
 | sky130_fd_sc_hd__nand2_1 | A to Y | fall_transition | 168 | 0 | 0.78 | 1.89 | 1.5, 0.002136 | 1.16 | 10.49 | 0.73 | 1.95 | 1.5, 0.002136 | 1.15 | 9.90 |
 | sky130_fd_sc_hd__nand2_1 | B to Y | cell_rise | 168 | 0 | 4.67 | 10.05 | 1.5, 0.0005 | 16.31 | 81.97 | 4.91 | 10.64 | 1.5, 0.0005 | 17.12 | 86.02 |
-| sky130_fd_sc_hd__nand2_1 | B to Y | cell_fall | 168 | 0 | 1.31 | 21.84 | 1.5, 0.0008113 | 2.56 | 15.01 | 1.22 | 10.42 | 1.217, 0.0005 | 2.31 | 14.10 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | cell_fall | 168 | 0 | 1.31 | 26.54 | 1.5, 0.0008113 | 2.59 | 15.02 | 1.23 | 14.31 | 1.217, 0.0005 | 2.41 | 14.12 |
 | sky130_fd_sc_hd__nand2_1 | B to Y | rise_transition | 168 | 0 | 3.38 | 4.45 | 0.988, 0.1666 | 4.19 | 78.51 | 3.49 | 4.67 | 0.4286, 0.1666 | 4.31 | 82.43 |
-| sky130_fd_sc_hd__nand2_1 | B to Y | fall_transition | 168 | 0 | 0.64 | 1.35 | 1.5, 0.001317 | 0.78 | 10.49 | 0.64 | 1.40 | 1.5, 0.001034 | 0.79 | 9.89 |
+| sky130_fd_sc_hd__nand2_1 | B to Y | fall_transition | 168 | 0 | 0.60 | 1.12 | 1.5, 0.001317 | 0.69 | 10.49 | 0.59 | 1.17 | 1.5, 0.001317 | 0.69 | 9.89 |
 | sky130_fd_sc_hd__buf_4 | A to X | cell_rise | 80 | 0 | 3.36 | 5.13 | 1.5, 0.0005 | 6.34 | 58.54 | 3.10 | 4.53 | 1.5, 0.0005 | 5.82 | 54.20 |
 | sky130_fd_sc_hd__buf_4 | A to X | cell_fall | 80 | 0 | 3.61 | 7.26 | 1.5, 0.0005 | 8.48 | 43.57 | 3.90 | 7.78 | 1.5, 0.0005 | 9.07 | 46.53 |
 | sky130_fd_sc_hd__buf_4 | A to X | rise_transition | 80 | 0 | 2.72 | 4.43 | 0.1859, 0.5612 | 0.85 | 65.58 | 2.52 | 4.13 | 0.1859, 0.5612 | 0.85 | 61.14 |
-| sky130_fd_sc_hd__buf_4 | A to X | fall_transition | 80 | 0 | 0.92 | 3.15 | 0.02305, 0.0005 | 0.52 | 4.93 | 0.98 | 3.42 | 0.02305, 0.0005 | 0.57 | 5.24 |
-| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_rise | 180 | 0 | 5.47 | 9.30 | 1.5, 0.0005 | 21.97 | 95.32 | 5.78 | 9.85 | 1.5, 0.0005 | 23.20 | 100.70 |
-| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_fall | 180 | 0 | 0.91 | 3.86 | 1.5, 0.0005 | 1.91 | 11.30 | 0.83 | 3.07 | 1.5, 0.0009326 | 1.66 | 10.47 |
-| sky130_fd_sc_hd__o22ai_1 | A1 to Y | rise_transition | 180 | 0 | 4.02 | 5.05 | 0.4286, 0.07325 | 4.86 | 79.69 | 4.31 | 5.34 | 0.4286, 0.07325 | 5.18 | 84.32 |
-| sky130_fd_sc_hd__o22ai_1 | A1 to Y | fall_transition | 180 | 0 | -0.63 | -2.04 | 0.2823, 0.0005 | -0.37 | 4.22 | -0.66 | -2.13 | 0.2823, 0.0005 | -0.42 | 3.87 |
+| sky130_fd_sc_hd__buf_4 | A to X | fall_transition | 80 | 0 | 0.92 | 3.15 | 0.02305, 0.0005 | 0.52 | 4.94 | 0.98 | 3.42 | 0.02305, 0.0005 | 0.57 | 5.24 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_rise | 180 | 0 | 5.48 | 9.38 | 1.5, 0.0005 | 22.08 | 95.39 | 5.78 | 9.95 | 1.5, 0.0005 | 23.31 | 100.77 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | cell_fall | 180 | 0 | 0.92 | 4.09 | 1.5, 0.0005 | 1.96 | 11.33 | 0.83 | 3.28 | 1.5, 0.0009326 | 1.69 | 10.50 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | rise_transition | 180 | 0 | 4.05 | 5.05 | 0.4286, 0.07325 | 4.86 | 79.69 | 4.33 | 5.34 | 0.4286, 0.07325 | 5.18 | 84.32 |
+| sky130_fd_sc_hd__o22ai_1 | A1 to Y | fall_transition | 180 | 0 | -0.65 | -2.07 | 0.2823, 0.0005 | -0.38 | 4.22 | -0.71 | -2.16 | 0.2823, 0.0005 | -0.42 | 3.86 |
 | sky130_fd_sc_hd__o22ai_1 | A2 to Y | cell_rise | 180 | 0 | 5.33 | 7.85 | 1.5, 0.0005 | 19.03 | 86.73 | 5.64 | 8.37 | 1.5, 0.0005 | 20.15 | 91.67 |
-| sky130_fd_sc_hd__o22ai_1 | A2 to Y | cell_fall | 180 | 0 | 1.10 | 6.02 | 1.5, 0.0005 | 2.21 | 11.49 | 1.01 | 4.63 | 1.5, 0.0005 | 1.96 | 10.66 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | cell_fall | 180 | 0 | 1.11 | 6.44 | 1.5, 0.0005 | 2.29 | 11.52 | 1.02 | 5.10 | 1.5, 0.0005 | 2.04 | 10.69 |
 | sky130_fd_sc_hd__o22ai_1 | A2 to Y | rise_transition | 180 | 0 | 4.02 | 5.05 | 0.6507, 0.07325 | 5.86 | 79.70 | 4.30 | 5.35 | 0.988, 0.07325 | 6.11 | 84.41 |
-| sky130_fd_sc_hd__o22ai_1 | A2 to Y | fall_transition | 180 | 0 | -0.15 | -1.37 | 0.1859, 0.0005 | -0.10 | 4.44 | -0.19 | -1.42 | 0.1859, 0.0005 | -0.13 | 4.10 |
-| sky130_fd_sc_hd__o22ai_1 | B1 to Y | cell_rise | 180 | 0 | 5.47 | 10.26 | 1.217, 0.0005 | 20.08 | 92.38 | 5.80 | 10.98 | 1.217, 0.0005 | 21.31 | 97.93 |
+| sky130_fd_sc_hd__o22ai_1 | A2 to Y | fall_transition | 180 | 0 | -0.20 | -1.41 | 0.1859, 0.0005 | -0.12 | 4.44 | -0.22 | -1.46 | 0.1859, 0.0005 | -0.14 | 4.11 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | cell_rise | 180 | 0 | 5.47 | 10.43 | 1.217, 0.0005 | 20.21 | 92.43 | 5.80 | 11.16 | 1.217, 0.0005 | 21.45 | 97.98 |
 | sky130_fd_sc_hd__o22ai_1 | B1 to Y | cell_fall | 180 | 0 | 0.82 | 2.27 | 1.5, 0.006052 | 1.43 | 10.50 | 0.68 | 1.87 | 1.5, 0.00917 | 0.97 | 9.67 |
-| sky130_fd_sc_hd__o22ai_1 | B1 to Y | rise_transition | 180 | 0 | 2.18 | 4.97 | 0.05313, 0.07325 | 3.48 | 78.16 | 2.31 | 5.27 | 0.988, 0.07325 | 3.68 | 82.86 |
+| sky130_fd_sc_hd__o22ai_1 | B1 to Y | rise_transition | 180 | 0 | 2.25 | 4.97 | 0.988, 0.07325 | 3.58 | 78.30 | 2.39 | 5.27 | 0.988, 0.07325 | 3.74 | 82.99 |
 | sky130_fd_sc_hd__o22ai_1 | B1 to Y | fall_transition | 180 | 0 | -0.40 | -2.03 | 0.1225, 0.0005 | -0.34 | 4.19 | -0.46 | -2.16 | 0.1225, 0.0005 | -0.38 | 3.83 |
-| sky130_fd_sc_hd__o22ai_1 | B2 to Y | cell_rise | 180 | 0 | 5.32 | 8.41 | 1.5, 0.0005 | 16.37 | 84.39 | 5.63 | 9.00 | 1.5, 0.0005 | 17.36 | 89.23 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | cell_rise | 180 | 0 | 5.32 | 8.40 | 1.5, 0.0005 | 16.37 | 84.38 | 5.63 | 9.00 | 1.5, 0.0005 | 17.35 | 89.22 |
 | sky130_fd_sc_hd__o22ai_1 | B2 to Y | cell_fall | 180 | 0 | 0.89 | 2.74 | 1.5, 0.003994 | 1.39 | 10.57 | 0.80 | 2.24 | 1.5, 0.006052 | 1.05 | 9.80 |
-| sky130_fd_sc_hd__o22ai_1 | B2 to Y | rise_transition | 180 | 0 | 2.49 | 4.97 | 0.6507, 0.07325 | 5.79 | 78.18 | 2.60 | 5.26 | 0.6507, 0.07325 | 6.02 | 82.79 |
+| sky130_fd_sc_hd__o22ai_1 | B2 to Y | rise_transition | 180 | 0 | 2.54 | 4.97 | 0.6507, 0.07325 | 5.88 | 78.27 | 2.66 | 5.27 | 0.4286, 0.07325 | 6.08 | 82.88 |
 | sky130_fd_sc_hd__o22ai_1 | B2 to Y | fall_transition | 180 | 0 | 0.08 | -1.17 | 0.1225, 0.0005 | 0.09 | 4.43 | 0.06 | -1.25 | 0.1225, 0.0005 | 0.06 | 4.10 |
-| sky130_fd_sc_hd__a21oi_2 | A1 to Y | cell_rise | 210 | 0 | 5.59 | 11.62 | 1.217, 0.0005 | 22.48 | 85.76 | 5.88 | 12.35 | 1.217, 0.0005 | 23.71 | 90.32 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | cell_rise | 210 | 0 | 5.59 | 11.96 | 1.217, 0.0005 | 22.61 | 85.87 | 5.88 | 12.70 | 1.217, 0.0005 | 23.83 | 90.43 |
 | sky130_fd_sc_hd__a21oi_2 | A1 to Y | cell_fall | 210 | 0 | 0.96 | -3.02 | 1.5, 0.0005 | 1.34 | 10.32 | 0.80 | -6.40 | 1.5, 0.0005 | 1.05 | 9.52 |
-| sky130_fd_sc_hd__a21oi_2 | A1 to Y | rise_transition | 210 | 0 | 2.95 | 5.07 | 0.6507, 0.1282 | 3.17 | 68.61 | 3.11 | 5.33 | 0.1859, 0.1282 | 3.26 | 72.13 |
+| sky130_fd_sc_hd__a21oi_2 | A1 to Y | rise_transition | 210 | 0 | 2.98 | 5.07 | 0.6507, 0.1282 | 2.96 | 68.61 | 3.14 | 5.33 | 0.2823, 0.1282 | 3.07 | 72.14 |
 | sky130_fd_sc_hd__a21oi_2 | A1 to Y | fall_transition | 210 | 0 | 0.06 | -1.76 | 0.1225, 0.0005 | 0.06 | 3.75 | 0.02 | -1.83 | 0.0994, 0.0005 | 0.03 | 3.46 |
-| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_rise | 210 | 0 | 5.51 | 10.37 | 1.5, 0.0005 | 22.79 | 86.25 | 5.79 | 10.94 | 1.5, 0.0005 | 23.90 | 90.49 |
-| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_fall | 210 | 0 | 1.30 | 5.74 | 1.5, 0.0005 | 2.39 | 11.18 | 1.19 | 4.07 | 1.5, 0.002001 | 2.15 | 10.47 |
-| sky130_fd_sc_hd__a21oi_2 | A2 to Y | rise_transition | 210 | 0 | 3.51 | 5.05 | 0.8018, 0.1282 | 3.47 | 69.09 | 3.72 | 5.30 | 0.8018, 0.1282 | 3.63 | 72.54 |
-| sky130_fd_sc_hd__a21oi_2 | A2 to Y | fall_transition | 210 | 0 | -0.16 | -1.76 | 0.1859, 0.0005 | -0.12 | 3.77 | -0.18 | -1.82 | 0.1859, 0.0005 | -0.14 | 3.48 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_rise | 210 | 0 | 5.51 | 10.59 | 1.5, 0.0005 | 22.89 | 86.36 | 5.78 | 11.16 | 1.5, 0.0005 | 24.01 | 90.60 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | cell_fall | 210 | 0 | 1.30 | 6.19 | 1.5, 0.0005 | 2.41 | 11.18 | 1.20 | 4.43 | 1.351, 0.0005 | 2.18 | 10.47 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | rise_transition | 210 | 0 | 3.55 | 5.05 | 0.8018, 0.1282 | 3.48 | 69.09 | 3.76 | 5.30 | 0.8018, 0.1282 | 3.69 | 72.52 |
+| sky130_fd_sc_hd__a21oi_2 | A2 to Y | fall_transition | 210 | 0 | -0.18 | -1.79 | 0.1859, 0.0005 | -0.14 | 3.76 | -0.23 | -1.84 | 0.1859, 0.0005 | -0.16 | 3.47 |
 | sky130_fd_sc_hd__a21oi_2 | B1 to Y | cell_rise | 210 | 0 | 5.40 | 8.30 | 1.5, 0.0005 | 19.74 | 77.37 | 5.66 | 8.79 | 1.5, 0.0005 | 20.75 | 81.13 |
-| sky130_fd_sc_hd__a21oi_2 | B1 to Y | cell_fall | 210 | 0 | 1.72 | 79.06 | 1.217, 0.002521 | 1.33 | 9.91 | 1.59 | 52.15 | 1.217, 0.002521 | 1.14 | 9.33 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | cell_fall | 210 | 0 | 1.72 | 64.78 | 1.217, 0.002521 | 1.30 | 9.90 | 1.58 | 42.54 | 1.217, 0.002521 | 1.13 | 9.32 |
 | sky130_fd_sc_hd__a21oi_2 | B1 to Y | rise_transition | 210 | 0 | 3.62 | 5.05 | 0.6507, 0.1282 | 5.73 | 69.09 | 3.76 | 5.30 | 0.2823, 0.1282 | 5.98 | 72.50 |
-| sky130_fd_sc_hd__a21oi_2 | B1 to Y | fall_transition | 210 | 0 | 0.43 | 1.62 | 1.5, 0.0005 | 0.41 | 2.79 | 0.43 | 1.69 | 1.5, 0.0005 | 0.42 | 2.90 |
+| sky130_fd_sc_hd__a21oi_2 | B1 to Y | fall_transition | 210 | 0 | 0.44 | 1.68 | 1.5, 0.0005 | 0.42 | 2.93 | 0.44 | 1.75 | 1.5, 0.0005 | 0.43 | 3.05 |
