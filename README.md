@@ -10,7 +10,7 @@ You need Debian 13 with ngspice 45, OpenSTA, Yosys, the sky130 kits under `$PDK_
 
 | Command | What it does |
 |---|---|
-| `make` | builds `idle-stress` and runs every step on every library, cell, corner and device type into `build/`, in about 35 minutes on 8 cores once the program is built (see Results) |
+| `make` | builds `idle-stress` and runs every step on every library, cell, corner and device type into `build/`, in about an hour on 6 cores (see Results) |
 | `make check` | builds and runs the unit tests, but for those of built device tables |
 | `make check-tables` | runs the tests of the device tables, netlists and solver on what `make` wrote (`BUILD=build/ci` for the CI sample) |
 | `make ci` | builds the CI sample into `build/ci` (below) |
@@ -107,7 +107,7 @@ Arcs follow the timing groups of the kit's Liberty: their related pins, senses a
 
 The inner nodes of a series stack hold charge while the related pin rests, and a cell switches slower the longer its pin has rested, so every delay and slew is measured after two histories of the pin. After a recent edge, the pin made the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes, and the delay runs hold them while the operating point is found. At rest, the delay run starts from the DC operating point, as after a pin held since power-up. Any rest in between gives a delay between the two, because the nodes charge toward their DC value by about 70 mV a decade of rest. The step's log gives the inner nodes of the recent edge, a line a case, as `CELL CASE inner nodes NET=V ...` with CASE the name of the case's run folder (`sky130_fd_sc_hd__a21oi_2 A2_rise_Y_A1_nB1 inner nodes a_114_47#=1.223 ...`), and the runs at rest have folders CASE_rested.
 
-Each table takes, at each point and after each history, the slowest side state, and holds the value between the two histories that misses both by the same share of the bound (5% or 2 ps of each history's own value). A cell with a series stack, which has an inner net that no gate reaches, is held to twice that bound (10% or 4 ps), because at a grid point the value between its histories misses each by up to 1.62 times the bound on the fresh hd library (nand3_1 C to Y falling at 1.5 ns and 0.5 fF: 22.60 ps after a recent edge and 29.10 ps at rest) and by up to 1.09 times on the aged ones (xnor2_1 B to Y falling). hdll misses by at most 0.89 times. Every other cell keeps the bound of 5% or 2 ps. An arc that misses its cell's bound at a grid point is left out of the written library, named in the liberty step's log as `left out: CELL PIN to OUTPUT ...` with its miss, and listed on `signoff/pending`. Today this is hd nand3_1 C to Y at both aged corners, whose cell_fall at 1.5 ns and 0.5 fF misses by 2.10 and 2.11 times (26.00 ps after a recent edge and 34.42 ps at rest on the random corner). `compare` lists such an arc and compares it in no library. The figures come from `make all JOBS=6` on commit FULLCOMMIT.
+Each table takes, at each point and after each history, the slowest side state, and holds the value between the two histories that misses both by the same share of the bound (5% or 2 ps of each history's own value). A cell with a series stack, which has an inner net that no gate reaches, is held to twice that bound (10% or 4 ps), because at a grid point the value between its histories misses each by up to 1.62 times the bound on the fresh hd library (nand3_1 C to Y falling at 1.5 ns and 0.5 fF: 22.60 ps after a recent edge and 29.10 ps at rest) and by up to 1.09 times on the aged ones (xnor2_1 B to Y falling). hdll misses by at most 0.89 times. Every other cell keeps the bound of 5% or 2 ps. An arc that misses its cell's bound at a grid point is left out of the written library, named in the liberty step's log as `left out: CELL PIN to OUTPUT ...` with its miss, and listed on `signoff/pending`. Today this is hd nand3_1 C to Y at both aged corners, whose cell_fall at 1.5 ns and 0.5 fF misses by 2.10 and 2.11 times (26.00 ps after a recent edge and 34.42 ps at rest on the random corner). `compare` lists such an arc and compares it in no library. The figures come from `make all JOBS=6` on commit 939a500.
 
 `idle-stress rest-bench` holds the written tables to the cells after a rest, in every library configuration of the sign-off (`signoff/parts/rest_bench.toml`). It runs every timing group of the library at two points off the grid, one in the second slew interval and the first load interval and one in the last interval of both, after the related pin's recent edge and from the DC operating point. A `--point NAME=CELL:PIN:OUTPUT:EDGE:SLEW:LOAD` case runs after 1 us of rest as well. Each run is one continuous ngspice transient from the operating point, with no node held, and steps at a fortieth of the faster of the input ramp and the output edge, which a first run at a fortieth of the ramp finds, because that first run alone put a slow ramp into a light load 7% slow. The bench prints the worst error as a share of the bound, for the cells with a series stack (`stack_share`, at most 2), for the other cells (`plain_share`, at most 1) and for each case (`NAME_share`). The fresh configurations add the cases of nand3_1 C to Y falling in `signoff/parts/rest_cases_KIT.toml`. An arc that the library left out is named and not benched.
 
@@ -166,7 +166,7 @@ Only wide and strongly correlated distributions meet all four bands (capture 10.
 
 ## Results
 
-The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. `reports/signoff.md` and the figures of this section come from `make all JOBS=6` on commit FULLCOMMIT, which took FULLTIME, and `make signoff` on commit SIGNCOMMIT. With the eight cells before the runs at rest, `make all JOBS=8` took 35.3 minutes (2116 s) on the 8 cores of this machine, 8.5 minutes of it in the device tables (commit a04ac35). `reports/benchmarks.md` gives the times of each part and of CI.
+The figures below come from `make` and `make signoff` on the committed grids, and `reports/signoff.md` gives the commit they ran on, with each configuration's verdict and worst item. The four library configurations end in `SIGNOFF PASS`. `reports/signoff.md` and the figures of this section come from `make all JOBS=6` on a clean clone of commit 939a500, which took 58.5 minutes (3510 s) with a cold build of the program, and `make signoff` on commit bdb8c1a, which holds that run's reports. CI ran on the machine's other two cores at the same time. Before the runs at rest, `make all JOBS=8` took 35.3 minutes (2116 s) on the 8 cores of this machine (commit a04ac35). `reports/benchmarks.md` gives the times of each part and of CI.
 
 | Library | Cells | Timing groups | Kit median error, fresh (`signoff run signoff/LIB.toml`, bound 25%) | Delay and slew items of `arcs`, all within 5% or 2 ps |
 |---|---:|---:|---|---|
@@ -175,7 +175,7 @@ The figures below come from `make` and `make signoff` on the committed grids, an
 
 The kit median is the median size of the error against the kit's own tables. The tables are faster than the kit's: the signed median error of every delay and slew is -7.9% (hd) and -12.4% (hdll), and 79% and 83% of the entries lie below the kit's (`build/signoff/LIB/models/reference.tt_025C_1v80.csv` of the same run). The schematic netlists carry none of the layout's wiring capacitance and junction areas, so the tables are faster than a laid-out cell, and the pin capacitances leave out the wiring.
 
-The rest bench gives these worst errors, as a share of the bound, in the same sign-off run. The stack cells are held to 2, the others to 1, and no figure comes near its limit. hd_aged has no case of nand3_1 C to Y, because that arc is left out of both aged hd libraries (see Method).
+The rest bench gives these worst errors, as a share of the bound, in the same sign-off run. The stack cells are held to 2 and the others to 1. Every figure lies within its limit, and the nearest is hd's stack cells at 1.73. hd_aged has no case of nand3_1 C to Y, because that arc is left out of both aged hd libraries (see Method).
 
 | Configuration | Corner | Stack cells | Other cells | Comparisons | nand3_1 C to Y cases |
 |---|---|---:|---:|---:|---|
@@ -184,7 +184,7 @@ The rest bench gives these worst errors, as a share of the bound, in the same si
 | hdll | tt_025C_1v80 | 0.92 | 0.32 | 556 | 0.92 at 1.244 ns and 0.6386 fF, 0.79 at 1.5 ns and 0.5 fF |
 | hdll_aged | random_10y, sleep_10y | 0.81, 0.81 | 0.36, 0.36 | 544 each | none |
 
-At the hd case of 1.5 ns and 0.5 fF, the written cell_fall is 25.85 ps, and the cell takes 22.59 ps after a recent edge of C, 25.68 ps after 1 us of rest and 29.12 ps from the DC point. The tables of the recent edge alone gave 22.60 ps there, 22.4% faster than the cell from the DC point, and the row failed at 3.26 times the bound.
+At the hd case of 1.5 ns and 0.5 fF, the written cell_fall is 25.85 ps, and the cell takes 22.59 ps after a recent edge of C, 25.68 ps after 1 us of rest and 29.12 ps from the DC point. The tables of the recent edge alone gave 22.60 ps there, 22.4% faster than the cell from the DC point, and the row failed at 3.26 times the bound (`signoff run signoff/hd.toml --only spec` on the hd library of `make all` on commit 79910d0).
 
 The eight cells are inv_8, nand3_1, xnor2_1, mux2i_1, o22ai_1, a21oi_2, nand2_1 and buf_4. The hdll kit writes a timing group for each side state of every cell with a side input, with its `when`, and the hd kit one for each related pin and sense, which is why the counts differ.
 

@@ -4,17 +4,26 @@ Each figure names the run that made it. The machine has 8 cores, and CI gives th
 
 ## CI
 
+`.ci/run` on a clean clone of commit 9a84cb6, which characterises every table after two histories of its pin and runs the rest bench in each library configuration, run the same way as below (`env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... HOME= taskset -c 0,1 bash .ci/run`), passed in 2526 s (42.1 minutes). `make all JOBS=6` of the full library ran on the machine's other six cores at the same time, and every step was slower than in the run of ebac0c8 below, the build and the device tables too, which this change does not touch.
+
+| Step of .ci/run | ebac0c8 (s) | 9a84cb6 (s) |
+|---|---:|---:|
+| build (`make tool`) | 317 | 602 |
+| unit tests (`make check`) | 62 | 157 |
+| CI sample (`make ci`) | 556 | 1407 |
+| of it the two hdll device tables | about 270 | 491 |
+| tests of the sample's device tables (`make check-tables`) | 21 | 54 |
+| sign-off of `ci_device_tables`, `ci_hd`, `ci_hdll` | 15 | 194 |
+| sign-off of `ci_hdll_aged`, with the fault entries | 28 | 112 |
+| whole run | 999 | 2526 |
+
+Every cell with an inner net now runs its delay decks twice, so the characterisation of the sample's three library corners runs about twice as many ngspice decks. The rest bench took 86 s (`ci_hd`), 90 s (`ci_hdll`) and 53 s (`ci_hdll_aged`) of the sign-off, as its spec check printed. The full library's `make all JOBS=6` on a clean clone of 939a500 took 3510 s, against 2116 s with `JOBS=8` before the runs at rest (a04ac35).
+
+### Run of ebac0c8
+
 `.ci/run` on a clean clone of commit ebac0c8, run as a new user would run it, with nothing in the environment but PATH, PDK_ROOT, PDK, PYTHON_EXE and an empty HOME, and pinned to 2 cores (`env -i PATH=... PDK_ROOT=... PDK=... PYTHON_EXE=... HOME= taskset -c 0,1 bash .ci/run`), passed in 999 s (16.7 minutes). The same kind of run on commit 648cecb, made before the change, took 3905 s, 2707 s of it in the three fault entries of `signoff/ci_hdll_aged.toml`, because every patched and clean copy compiled all its objects again: signoff builds its copies with `LC_CTYPE=C.UTF-8`, the main build had run without a locale variable, and ccache hashes LANG, LC_ALL, LC_CTYPE and LC_MESSAGES. The Makefile now exports `CCACHE_SLOPPINESS=locale`, and `make check-one` prints the cache's hits of each copy's build.
 
-| Step of .ci/run | Time (s) |
-|---|---:|
-| build (`make tool`) | 317 |
-| unit tests (`make check`) | 62 |
-| CI sample (`make ci`) | 556 |
-| tests of the sample's device tables (`make check-tables`) | 21 |
-| sign-off of `ci_device_tables`, `ci_hd`, `ci_hdll` | 15 |
-| sign-off of `ci_hdll_aged`, with the fault entries | 28 |
-| whole run | 999 |
+The table above gives its steps.
 
 The fault entries took 25.1 s together (the plan's budget is 90 s an entry). Each copy's build, as `make check-one` printed it in `build/signoff/ci_hdll_aged/faults/`:
 

@@ -1,14 +1,14 @@
 # Sign-off summary
 
-This summary was made by `make signoff` on commit `ebac0c8`.
+This summary was made by `make signoff` on commit `bdb8c1a`.
 
 | Configuration | Verdict | Kit median error | Worst item |
 |---|---|---|---|
 | device_tables | OPEN | none measured | `spec/hd_pfet_capacitance_fF`: 0.00859577 fF (at most 0.005) at stress_125C_1v80 |
-| hd | PASS | tt_025C_1v80 plain 8.84% | `arcs/sky130_fd_sc_hd__a21oi_2/tt_025C_1v80/delay/A1-Y/rise`: table 49.012 ps, ngspice 50.133 ps, 44.7% of its bound |
-| hd_aged | PASS | none measured | `arcs/sky130_fd_sc_hd__xnor2_1/tt_025C_1v80_sleep_10y/delay/B-Y~neg/fall`: table 49.768 ps, ngspice 52.051 ps, 87.7% of its bound |
-| hdll | PASS | tt_025C_1v80 plain 13.33% | `arcs/sky130_fd_sc_hdll__o22ai_1/tt_025C_1v80/slew/B1-Y@(A1&!A2&!B2)/rise`: table 86.254 ps, ngspice 89.653 ps, 75.8% of its bound |
-| hdll_aged | PASS | none measured | `arcs/sky130_fd_sc_hdll__a21oi_2/tt_025C_1v80_random_10y/slew/A1-Y@(A2&!B1)/rise`: table 75.784 ps, ngspice 72.856 ps, 80.4% of its bound |
+| hd | PASS | tt_025C_1v80 plain 8.87% | `spec/rest_stack_share`: 1.72806 (at most 2), 86.4% of its bound |
+| hd_aged | PASS | none measured | `arcs/sky130_fd_sc_hd__inv_8/tt_025C_1v80_sleep_10y/delay/A-Y/fall/between`: table 220.16 ps, ngspice 224.23 ps, 36.3% of its bound |
+| hdll | PASS | tt_025C_1v80 plain 13.27% | `spec/rest_stack_share`: 0.919189 (at most 2), 46.0% of its bound |
+| hdll_aged | PASS | none measured | `arcs/sky130_fd_sc_hdll__o22ai_1/tt_025C_1v80_sleep_10y/delay/A2-Y@(!A1&B1&B2)/fall/between`: table 82.267 ps, ngspice 84.137 ps, 44.5% of its bound |
 
 The worst item of a configuration is the first item that did not pass. When every item passed, it is the gated item that uses the largest share of its bound. A delay or slew entry of the arcs check is judged on how far the table lies outside the range of ngspice over the side states, against 5% of the nearer end of that range or 2 ps, whichever is larger. A spec row is judged on its value against its limit.
 
