@@ -107,7 +107,7 @@ Arcs follow the timing groups of the kit's Liberty: their related pins, senses a
 
 The inner nodes of a series stack hold charge while the related pin rests, and a cell switches slower the longer its pin has rested, so every delay and slew is measured after two histories of the pin. After a recent edge, the pin made the opposite edge one workload period earlier (10 ns, with the workload's 100 ps ramp). A separate run finds the voltages that this leaves on the inner nodes, and the delay runs hold them while the operating point is found. At rest, the delay run starts from the DC operating point, as after a pin held since power-up. Any rest in between gives a delay between the two, because the nodes charge toward their DC value by about 70 mV a decade of rest. The step's log gives the inner nodes of the recent edge, a line a case, as `CELL CASE inner nodes NET=V ...` with CASE the name of the case's run folder (`sky130_fd_sc_hd__a21oi_2 A2_rise_Y_A1_nB1 inner nodes a_114_47#=1.223 ...`), and the runs at rest have folders CASE_rested.
 
-Each table takes, at each point and after each history, the slowest side state, and holds the value between the two histories that misses both by the same share of the bound (5% or 2 ps of each history's own value). A cell with a series stack, which has an inner net that no gate reaches, is held to twice that bound (10% or 4 ps), because at a grid point the value between its histories misses each by up to 1.62 times the bound on the fresh hd library (nand3_1 C to Y falling at 1.5 ns and 0.5 fF: 22.60 ps after a recent edge and 29.10 ps at rest) and by up to 1.09 times on the aged ones (xnor2_1 B to Y falling). hdll misses by at most 0.89 times. Every other cell keeps the bound of 5% or 2 ps. An arc that misses its cell's bound at a grid point is left out of the written library, named in the liberty step's log as `left out: CELL PIN to OUTPUT ...` with its miss, and listed on `signoff/pending`. Today this is hd nand3_1 C to Y at both aged corners, whose cell_fall at 1.5 ns and 0.5 fF misses by 2.10 and 2.11 times (26.00 ps after a recent edge and 34.42 ps at rest on the random corner). `compare` lists such an arc and compares it in no library. The figures come from `make all JOBS=6` on commit 939a500.
+Each table takes, at each point and after each history, the slowest side state, and holds the value between the two histories that misses both by the same share of the bound (5% or 2 ps of each history's own value). A cell with a series stack, which has an inner net that no gate reaches, is held to twice that bound (10% or 4 ps), because at a grid point the value between its histories misses each by up to 1.62 times the bound on the fresh hd library (nand3_1 C to Y falling at 1.5 ns and 0.5 fF: 22.60 ps after a recent edge and 29.10 ps at rest) and by up to 1.09 times on the aged ones (xnor2_1 B to Y falling). hdll misses by at most 0.89 times. Every other cell keeps the bound of 5% or 2 ps. An arc that misses its cell's bound at a grid point is left out of the written library, named in the liberty step's log as `left out: CELL PIN to OUTPUT ...` with its miss, and listed on `signoff/pending`. Today this is hd nand3_1 C to Y at both aged corners, whose cell_fall at 1.5 ns and 0.5 fF misses by 2.10 and 2.11 times (26.00 ps after a recent edge and 34.42 ps at rest on the random corner). OpenSTA times no path through a left-out arc, so a path that enters that cell by that pin is not timed on such a library. `compare` lists such an arc and compares it in no library. The figures come from `make all JOBS=6` on commit 939a500.
 
 `idle-stress rest-bench` holds the written tables to the cells after a rest, in every library configuration of the sign-off (`signoff/parts/rest_bench.toml`). It runs every timing group of the library at two points off the grid, one in the second slew interval and the first load interval and one in the last interval of both, after the related pin's recent edge and from the DC operating point. A `--point NAME=CELL:PIN:OUTPUT:EDGE:SLEW:LOAD` case runs after 1 us of rest as well. Each run is one continuous ngspice transient from the operating point, with no node held, and steps at a fortieth of the faster of the input ramp and the output edge, which a first run at a fortieth of the ramp finds, because that first run alone put a slow ramp into a light load 7% slow. The bench prints the worst error as a share of the bound, for the cells with a series stack (`stack_share`, at most 2), for the other cells (`plain_share`, at most 1) and for each case (`NAME_share`). The fresh configurations add the cases of nand3_1 C to Y falling in `signoff/parts/rest_cases_KIT.toml`. An arc that the library left out is named and not benched.
 
